@@ -59,19 +59,28 @@ xmdivt vdd vdd mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3
 xmdivb mid mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=2
 
+* vocm regulator
+* it senses vocm on its own input, so the loop can be opened in a bench
+xregulator vdd vss mid vnb vocm vocm vocm_regulator
+
+* decoupling, 3.6 pF on vcmi
+xcvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+.ends
+
 * vocm regulator, 5 uA error amplifier and 5 uA pass device
+.subckt vocm_regulator vdd vss ref vnb sense out
+
 * the diode beside the mirror output lowers the amplifier gain, so the pole at the pass gate
 * stays above the loop crossover that the 7.3 pF on vocm sets
 xmtail tail vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmina da vocm tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xminb pg mid tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmina da sense tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xminb pg ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xmlmir pg da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmlpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass vocm pg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
-xmsink vocm vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpass out pg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
+xmsink out vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* decoupling, 7.3 pF on vocm and 3.6 pF on vcmi
-xcvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
-xcvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* decoupling, 7.3 pF
+xcvocm out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 .ends
