@@ -24,7 +24,9 @@ xlight vdd 0 ref vnb lightsense lightout vocm_regulator
 * heavy load: every switched capacitor that draws from vocm, connected at once
 * Four CMFB refresh units close on ph1d and the two Cs2 returns on ph2. The
 * bootstrap capacitors of those six switches take about 3.5 uA from vocm on
-* average at tt, drawn here as a DC load.
+* average at tt, drawn here as a DC load. Their bootstrapped gates have no DC path,
+* so the operating point leaves them about 0.85 V above vocm instead of vdd, which
+* only adds a little series resistance to these loads.
 xheavy vdd 0 ref vnb heavysense heavyout vocm_regulator
 xrefresh1 vdd 0 heavyout refresh1 vdd boot_switch
 xrefresh2 vdd 0 heavyout refresh2 vdd boot_switch
