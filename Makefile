@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl density check test signoff deps plots clean
+.PHONY: all rtl layout density check test signoff deps plots clean
 
 all: rtl
 
@@ -13,6 +13,15 @@ rtl: build/rtl/ones_counter.vvp
 build/rtl/ones_counter.vvp: rtl/ones_counter_cosim.sv rtl/ones_counter.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# drawn core, rebuilt every time because it takes seconds
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ota1.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	test -s build/layout/ota1.gds
 
 # main job: the modulator at +0.25 of full scale, typical corner
 density: rtl

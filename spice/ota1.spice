@@ -70,9 +70,4 @@ xmbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 
 * that recharges the 0.5 pF of refresh capacitors within 10 ns in ph1d
 xmsrcref cmref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3
 xmref cmref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=2 mult=2
-
-* estimated wire loads
-* fold nodes run between the pair, the sinks and the cascodes
-cwfoldp foldp vss 20f
-cwfoldn foldn vss 20f
 .ends

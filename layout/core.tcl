@@ -1,0 +1,336 @@
+# Drawn core of the first integrator, built from the kit's device generators.
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+drc off
+snap internal
+set outdir build/layout
+file mkdir $outdir
+
+# Geometry helpers
+#
+# Every device is a kit generator cell with its own guard ring, placed by its
+# centre. Its contacted stripes sit at a pitch of l + 0.29 um, the gate pads
+# just beyond the diffusion ends, and the left side of the ring carries metal1.
+# Nets run on metal2 tracks across a band of devices and meet metal3 trunks
+# in a channel on the left of the cell.
+
+proc q {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc device {name type w l nf x y} {
+    global dev
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
+        w $w l $l nf $nf guard 1 viagl 100]
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0
+    set pitch [expr {$l + 0.29}]
+    if {[string match nfet* $type]} {set padoffset 0.275} else {set padoffset 0.32}
+    set dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch padoffset $padoffset]
+}
+
+proc dget {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+proc stripe_x {name i} {
+    return [expr {[dget $name x] + ($i - [dget $name nf] / 2.0) * [dget $name pitch]}]
+}
+
+proc finger_x {name j} {
+    return [expr {([stripe_x $name $j] + [stripe_x $name [expr {$j + 1}]]) / 2.0}]
+}
+
+proc pad_y {name side} {
+    set offset [expr {[dget $name w] / 2.0 + [dget $name padoffset]}]
+    if {$side eq "top"} {return [expr {[dget $name y] + $offset}]}
+    return [expr {[dget $name y] - $offset}]
+}
+
+proc ring_x {name} {
+    return [expr {[stripe_x $name 0] - 0.57}]
+}
+
+proc half_width {type w l nf} {
+    return [expr {$nf * ($l + 0.29) / 2.0 + 0.835}]
+}
+
+proc half_height {type w} {
+    if {[string match nfet* $type]} {return [expr {$w / 2.0 + 1.05}]}
+    return [expr {$w / 2.0 + 1.095}]
+}
+
+# Vias
+# Metal1 runs on along a stripe or a ring side (vertical) or along a gate pad
+# (horizontal), so the enclosure of 0.085 um is taken along that direction.
+
+proc via1 {x y dir} {
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    } else {
+        rect metal1 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
+    }
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Tracks and trunks
+# A track is one net at one height. Its metal2 is drawn at the end, from its
+# trunk to the furthest via on it.
+
+proc connect {net y x} {
+    global tracks
+    set key [list $net [q $y]]
+    if {[info exists tracks($key)]} {
+        set tracks($key) [expr {max($tracks($key), $x)}]
+    } else {
+        set tracks($key) $x
+    }
+}
+
+proc stripe {name i net y} {
+    set x [stripe_x $name $i]
+    set y [expr {[dget $name y] + $y}]
+    via1 $x $y v
+    connect $net $y $x
+}
+
+proc gate {name j side net} {
+    set x [finger_x $name $j]
+    set y [pad_y $name $side]
+    via1 $x $y h
+    connect $net $y $x
+}
+
+proc ring {name net y} {
+    set x [ring_x $name]
+    set y [expr {[dget $name y] + $y}]
+    via1 $x $y v
+    connect $net $y $x
+}
+
+# A shorted dummy or a diode: the top gate pad of finger j is tied on metal1
+# to stripe i next to it.
+proc tie {name j i} {
+    set xs [stripe_x $name $i]
+    set xp [finger_x $name $j]
+    set half [expr {[dget $name l] / 2.0 - 0.02}]
+    set yp [pad_y $name top]
+    set ytop [expr {[dget $name y] + [dget $name w] / 2.0}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$ytop - 0.2}] [expr {$xs + 0.115}] [expr {$yp + 0.115}]
+    rect metal1 [expr {min($xs - 0.115, $xp - $half)}] [expr {$yp - 0.115}] \
+        [expr {max($xs + 0.115, $xp + $half)}] [expr {$yp + 0.115}]
+}
+
+# Wire a device from its stripe and gate lists. stripes holds one net for
+# each stripe; gates holds, for each finger, "top NET", "bottom NET", or
+# "tie I" for a pad tied to stripe I. tracks maps a net to its height in the
+# band, relative to the device centre.
+proc wire {name stripes gates ringnet trackmap} {
+    set i 0
+    foreach net $stripes {
+        stripe $name $i $net [dict get $trackmap $net]
+        incr i
+    }
+    set j 0
+    foreach g $gates {
+        switch [lindex $g 0] {
+            top - bottom {gate $name $j [lindex $g 0] [lindex $g 1]}
+            tie {tie $name $j [lindex $g 1]}
+        }
+        incr j
+    }
+    ring $name $ringnet [dict get $trackmap $ringnet]
+}
+
+proc trunks {order xright} {
+    global tracks trunk
+    set k 0
+    foreach net $order {
+        set trunk($net) [expr {$xright - 0.8 * $k}]
+        incr k
+    }
+    foreach key [array names tracks] {
+        lassign $key net y
+        set x1 [expr {$trunk($net) - 0.2}]
+        set x2 [expr {$tracks($key) + 0.19}]
+        rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+        via2 $trunk($net) $y
+        lappend heights($net) $y
+    }
+    foreach net $order {
+        set ys [lsort -real $heights($net)]
+        set x $trunk($net)
+        set y1 [expr {[lindex $ys 0] - 0.2}]
+        set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
+        rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        box values [q [expr {$x - 0.2}]]um [q $y1]um [q [expr {$x + 0.2}]]um [q [expr {$y1 + 0.4}]]um
+        label $net s metal3
+    }
+}
+
+# Unit sequences
+# Each list names the drain of every unit from left to right.
+
+proc pair_stripes {outer units source} {
+    # two fingers a unit around its drain, sources shared, a shorted dummy at each end
+    set stripes [list $outer $source]
+    foreach drain $units {
+        lappend stripes $drain $source
+    }
+    lappend stripes $outer
+    return $stripes
+}
+
+# ota1
+#
+# Bands from the top: the pfet mirror units on ibias, the vbpc diode, the pfet
+# cascodes, the nfet cascodes, the input pair beside the common-mode pair, the
+# vbnc diode, and three rows of sink units on vbn. The fold and output trunks
+# sit next to the devices so that those nodes stay short.
+
+cellname create ota1
+load ota1
+
+set gap 1.6
+set ytop 0.0
+
+proc band {halfheight} {
+    global ytop gap
+    set centre [expr {$ytop - $halfheight}]
+    set ytop [expr {$centre - $halfheight - $gap}]
+    return $centre
+}
+
+# pfet units on ibias
+# P1 holds the tail, the loads and the diode in 28 units around a shared
+# source, with the single-unit drains of loadp and loadn at its ends. P2
+# holds the remaining sources. A dummy at each end is tied to the end drain.
+set yc [band [half_height pfet 8]]
+set x1 [half_width pfet 8 2 30]
+device p1 pfet_01v8 8 2 30 $x1 $yc
+set x2 [expr {2 * $x1 + $gap + [half_width pfet 8 2 12]}]
+device p2 pfet_01v8 8 2 12 $x2 $yc
+set pband [dict create vdd -3.6 tail -2.7 loadp -1.8 loadn -0.9 ibias 0 vbnc 0.9 cmtail 1.8 vbn 2.7 cmref 3.6]
+
+set drains {loadp tail tail tail tail loadn loadn ibias loadp loadp tail tail tail tail loadn}
+set stripes [list loadp]
+set k 0
+foreach drain $drains {
+    if {$k > 0} {lappend stripes vdd}
+    lappend stripes $drain
+    incr k
+}
+lappend stripes loadn
+set gates [list "tie 0"]
+for {set j 1} {$j < 29} {incr j} {lappend gates "top ibias"}
+lappend gates "tie 30"
+wire p1 $stripes $gates vdd $pband
+
+set stripes {vbnc vbnc vdd cmtail vdd vbn vdd cmtail vdd cmref vdd cmref cmref}
+set gates [list "tie 0"]
+for {set j 1} {$j < 11} {incr j} {lappend gates "top ibias"}
+lappend gates "tie 12"
+wire p2 $stripes $gates vdd $pband
+
+# vbpc diode
+set yc [band [half_height pfet 3]]
+device bpc pfet_01v8 3 2 1 [half_width pfet 3 2 1] $yc
+wire bpc {vdd vbpc} {{tie 1}} vdd [dict create vdd -0.6 vbpc 0.6]
+
+# pfet cascodes
+set yc [band [half_height pfet 10]]
+set xa [half_width pfet 10 0.5 6]
+device pcascp pfet_01v8 10 0.5 6 $xa $yc
+device pcascn pfet_01v8 10 0.5 6 [expr {3 * $xa + $gap}] $yc
+set cband [dict create vdd -3.6 loadp -1.8 outp -0.6 loadn 0.6 outn 1.8]
+set gates [lrepeat 6 "top vbpc"]
+wire pcascp {loadp outp loadp outp loadp outp loadp} $gates vdd $cband
+wire pcascn {loadn outn loadn outn loadn outn loadn} $gates vdd $cband
+
+# nfet cascodes
+set yc [band [half_height nfet 5]]
+set xa [half_width nfet 5 0.5 4]
+device cascp nfet_01v8 5 0.5 4 $xa $yc
+device cascn nfet_01v8 5 0.5 4 [expr {3 * $xa + $gap}] $yc
+set nband [dict create vss -2.0 foldp -1.0 outp 0.0 foldn 1.0 outn 2.0]
+set gates [lrepeat 4 "top vbnc"]
+wire cascp {foldp outp foldp outp foldp} $gates vss $nband
+wire cascn {foldn outn foldn outn foldn} $gates vss $nband
+
+# input pair and common-mode pair
+# The input pair is five two-finger units a side in the order ABBAABBAAB,
+# in its own well on the tail, with a dummy at each end tied to the tail.
+set yc [band [half_height pfet 20]]
+set xa [half_width pfet 20 0.75 22]
+device input pfet_01v8 20 0.75 22 $xa $yc
+set order {A B B A A B B A A B}
+set units {}
+set gates [list "tie 0"]
+foreach side $order {
+    if {$side eq "A"} {
+        lappend units foldn
+        lappend gates "top inp" "top inp"
+    } else {
+        lappend units foldp
+        lappend gates "bottom inn" "bottom inn"
+    }
+}
+lappend gates "tie 22"
+wire input [pair_stripes tail $units tail] $gates tail [dict create tail 5.0 foldn 6.0 foldp 7.0]
+
+set xb [expr {2 * $xa + $gap + [half_width pfet 5 1 10]}]
+device cmpair pfet_01v8 5 1 10 $xb $yc
+set gates [list "tie 0" "top cmfb" "top cmfb" "bottom cmref" "bottom cmref" \
+    "bottom cmref" "bottom cmref" "top cmfb" "top cmfb" "tie 10"]
+wire cmpair [pair_stripes cmtail {foldp vss vss foldn} cmtail] $gates cmtail \
+    [dict create cmtail -1.8 foldp -0.6 vss 0.6 foldn 1.8]
+
+# vbnc diode
+# The source is tied to the ring on metal1 because the stripe is too short for two tracks.
+set yc [band [half_height nfet 1]]
+device bnc nfet_01v8 1 6 1 [half_width nfet 1 6 1] $yc
+stripe bnc 1 vbnc 0.0
+tie bnc 0 1
+ring bnc vss 1.1
+rect metal1 [expr {[ring_x bnc] - 0.115}] [expr {$yc - 0.115}] [expr {[stripe_x bnc 0] + 0.115}] [expr {$yc + 0.115}]
+
+# sink units on vbn
+# Eighteen two-finger units in three rows, sinks of both sides interleaved,
+# the vbn diode and the vbpc source in the middle of the first row.
+set rows {
+    {foldp foldn vbn vbpc foldn foldp}
+    {foldn foldp cmref cmref foldp foldn}
+    {foldp foldn foldp foldn foldp foldn}
+}
+set r 0
+foreach units $rows {
+    set yc [band [half_height nfet 3]]
+    set name sink$r
+    device $name nfet_01v8 3 8 14 [half_width nfet 3 8 14] $yc
+    set gates [list "tie 0"]
+    for {set j 1} {$j < 13} {incr j} {lappend gates "top vbn"}
+    lappend gates "tie 14"
+    wire $name [pair_stripes vss $units vss] $gates vss \
+        [dict create vss -1.15 foldp -0.575 foldn 0.0 vbn 0.575 vbpc 1.15 cmref 1.15]
+    incr r
+}
+
+# trunks, nearest first
+trunks {foldn foldp outn outp vss tail inn inp cmfb cmref vbn vbnc cmtail loadn loadp vbpc ibias vdd} -1.2
+
+select top cell
+gds write $outdir/ota1.gds
+quit -noprompt
