@@ -64,6 +64,12 @@ cwsumn ysn 0 30f
 cwoutp outp 0 40f
 cwoutn outn 0 40f
 xservo outp outn ysp ysn cfby cmref vcmi vocm bench_servo
+* tail unit replica
+* Its drain follows the tail through a buffer, so it sits at the operating point of
+* one tail unit and gives that unit's saturation voltage on the extracted netlist too,
+* where the OTA's own devices are renumbered.
+etailcopy tailcopy 0 xdut.tail 0 1
+xmtailcopy tailcopy ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * hold phase
@@ -118,11 +124,11 @@ vhcn hcgn hcsp dc 0
 .control
 save idop idon idgp idgn idsp idsn hdop hdon hdgp hdgn hdsp hdsn iccx iccy hccx hccy
 + vidp#branch vidn#branch vhdp#branch vhdn#branch vic#branch vhc#branch vddid#branch
-+ vddid xid.xdut.tail inoise_spectrum inoise_total @m.xid.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
++ vddid xid.xdut.tail inoise_spectrum inoise_total @m.xid.xmtailcopy.msky130_fd_pr__pfet_01v8[vdsat]
 
 * operating point
 op
-let tail_vds_over_vdsat = (v(vddid) - v(xid.xdut.tail)) / @m.xid.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_vds_over_vdsat = (v(vddid) - v(xid.xdut.tail)) / @m.xid.xmtailcopy.msky130_fd_pr__pfet_01v8[vdsat]
 let output_cm_v = 0.5*(v(idop) + v(idon))
 let ota_current_ua = -i(vddid)*1e6
 print tail_vds_over_vdsat output_cm_v ota_current_ua
