@@ -1,4 +1,7 @@
 First integrator: input-sampling charge injection on DC points across full scale
+.include spice/bias.spice
+.include spice/clockgen.spice
+.include spice/dac.spice
 
 * supply and references
 vsupply vdd 0 {vdd}
