@@ -289,7 +289,7 @@ foreach side $order {
     }
 }
 lappend gates "tie 22"
-wire input [pair_stripes tail $units tail] $gates tail [dict create tail 5.0 foldn 6.0 foldp 7.0]
+wire input [pair_stripes tail $units tail] $gates tail [dict create foldn 4.5 tail 6.0 foldp 7.5]
 
 set xb [expr {2 * $xa + $gap + [half_width pfet 5 1 10]}]
 device cmpair pfet_01v8 5 1 10 $xb $yc
@@ -324,12 +324,14 @@ foreach units $rows {
     for {set j 1} {$j < 13} {incr j} {lappend gates "top vbn"}
     lappend gates "tie 14"
     wire $name [pair_stripes vss $units vss] $gates vss \
-        [dict create vss -1.15 foldp -0.575 foldn 0.0 vbn 0.575 vbpc 1.15 cmref 1.15]
+        [dict create foldp -1.15 vss -0.575 foldn 0.0 vbn 0.575 vbpc 1.15 cmref 1.15]
     incr r
 }
 
 # trunks, nearest first
-trunks {foldn foldp outn outp vss tail inn inp cmfb cmref vbn vbnc cmtail loadn loadp vbpc ibias vdd} -1.2
+# Quiet nets run between the two sides so that the fold nodes and the outputs
+# couple to ground rather than to each other.
+trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd} -1.2
 
 select top cell
 gds write $outdir/ota1.gds
