@@ -335,4 +335,122 @@ trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn 
 
 select top cell
 gds write $outdir/ota1.gds
+
+# Capacitor arrays
+#
+# Each array holds the units of both sides in columns, in the order PNNP
+# repeated, so the two sides share a centroid, inside a ring of dummy units.
+# A column's bottom plates (metal3) are gathered by a wire in the gap on its
+# right and its top plates (metal4) by a wire in the gap on its left, each
+# through a short stub from every unit. The p side's wires run up to buses
+# above the array and the n side's run down to buses below it. Each dummy has
+# its plates shorted and sits on a metal2 loop to vss.
+
+set mimcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+
+# unit outline: metal3 plate, top metal4 from its left edge, gap between plates
+set mimhalfx 6.445
+set mimhalfy 5.715
+set mimtopleft 6.05
+set mimtopright 4.59
+set mimstrip 5.945
+set mimgapx 2.2
+set mimgapy 1.2
+set mimdummyvia 5.2
+
+proc mim_array {name pattern rows nets} {
+    global mimcell mimhalfx mimhalfy mimtopleft mimtopright mimstrip mimgapx mimgapy mimdummyvia
+    lassign $nets topp botp topn botn
+    cellname create $name
+    load $name
+    set pitchx [expr {2 * $mimhalfx + $mimgapx}]
+    set pitchy [expr {2 * $mimhalfy + $mimgapy}]
+    set columns [expr {[string length $pattern] + 2}]
+    set total [expr {$rows + 2}]
+
+    # units, ring first
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $total} {incr r} {
+            set x [expr {$c * $pitchx}]
+            set y [expr {$r * $pitchy}]
+            box values [q $x]um [q $y]um [q $x]um [q $y]um
+            getcell $mimcell child 0 0
+            if {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $total - 1} {
+                rect metal4 [expr {$x + $mimtopright - 0.1}] [expr {$y - 1.0}] \
+                    [expr {$x + $mimstrip + 0.1}] [expr {$y + 1.0}]
+                via2 [expr {$x + $mimdummyvia}] $y
+            }
+        }
+    }
+
+    # dummy loop
+    # The loop meets each dummy right of its MIM, since via2 must stay clear of it.
+    set xmax [expr {($columns - 1) * $pitchx}]
+    set ymax [expr {($total - 1) * $pitchy}]
+    set xl [expr {$mimdummyvia - 0.25}]
+    set xr [expr {$xmax + $mimdummyvia + 0.25}]
+    rect metal2 $xl -0.25 $xr 0.25
+    rect metal2 $xl [expr {$ymax - 0.25}] $xr [expr {$ymax + 0.25}]
+    rect metal2 $xl -0.25 [expr {$xl + 0.5}] [expr {$ymax + 0.25}]
+    rect metal2 [expr {$xr - 0.5}] -0.25 $xr [expr {$ymax + 0.25}]
+    box values [q $xl]um -0.25um [q [expr {$xl + 0.5}]]um 0.25um
+    label vss s metal2
+
+    # column wires and stubs
+    set ylow [expr {$pitchy - $mimhalfy}]
+    set yhigh [expr {$rows * $pitchy + $mimhalfy}]
+    set busp [expr {$ymax + $mimhalfy + 1.5}]
+    set busn [expr {-$mimhalfy - 1.5}]
+    set c 1
+    foreach side [split $pattern ""] {
+        set x [expr {$c * $pitchx}]
+        set bottomwire [expr {$x + $mimhalfx + 0.4}]
+        set topwire [expr {$x - $mimhalfx - $mimgapx + 1.0}]
+        if {$side eq "P"} {
+            set bottomstart $ylow
+            set topstart $ylow
+            set bottomend [expr {$busp + 0.6}]
+            set topend [expr {$busp + 1.8}]
+        } else {
+            set bottomstart [expr {$busn - 0.6}]
+            set topstart [expr {$busn - 1.2 - 0.6}]
+            set bottomend $yhigh
+            set topend $yhigh
+        }
+        rect metal3 $bottomwire $bottomstart [expr {$bottomwire + 0.4}] $bottomend
+        rect metal4 $topwire $topstart [expr {$topwire + 0.4}] $topend
+        for {set r 1} {$r <= $rows} {incr r} {
+            set y [expr {$r * $pitchy}]
+            rect metal3 [expr {$x + $mimhalfx - 0.1}] [expr {$y - 0.5}] [expr {$bottomwire + 0.4}] [expr {$y + 0.5}]
+            rect metal4 $topwire [expr {$y - 0.5}] [expr {$x - $mimtopleft + 0.1}] [expr {$y + 0.5}]
+        }
+        incr c
+    }
+
+    # buses, p side above and n side below
+    set x1 [expr {$pitchx - $mimhalfx - $mimgapx + 1.0}]
+    set x2 [expr {[string length $pattern] * $pitchx + $mimhalfx + 0.7}]
+    rect metal3 $x1 $busp $x2 [expr {$busp + 0.6}]
+    rect metal4 $x1 [expr {$busp + 1.2}] $x2 [expr {$busp + 1.8}]
+    rect metal3 $x1 [expr {$busn - 0.6}] $x2 $busn
+    rect metal4 $x1 [expr {$busn - 1.8}] $x2 [expr {$busn - 1.2}]
+    foreach {net layer y1 y2} [list $botp metal3 $busp [expr {$busp + 0.6}] \
+            $topp metal4 [expr {$busp + 1.2}] [expr {$busp + 1.8}] \
+            $botn metal3 [expr {$busn - 0.6}] $busn \
+            $topn metal4 [expr {$busn - 1.8}] [expr {$busn - 1.2}]] {
+        box values [q $x1]um [q $y1]um [q [expr {$x1 + 0.6}]]um [q $y2]um
+        label $net w $layer
+    }
+
+    select top cell
+}
+
+# Cs1, four units a side
+mim_array cs1_array PNNP 2 {topp botp topn botn}
+gds write $outdir/cs1_array.gds
+
+# Cint1, sixteen units a side
+mim_array cint1_array PNNPPNNP 4 {sump outp sumn outn}
+gds write $outdir/cint1_array.gds
+
 quit -noprompt
