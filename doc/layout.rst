@@ -1,0 +1,131 @@
+Layout of the drawn core
+========================
+
+Design
+------
+
+The drawn core is the first integrator with ota1 as its own cell. It is built by
+``layout/core.tcl``, a Magic script that places the kit's device generators
+(``sky130::sky130_fd_pr__*_draw``, through ``magic::gencell_makecell``) and draws
+every wire itself. ``make layout`` runs it and writes GDS into ``build/layout``.
+Nothing drawn is committed.
+
+Every transistor is one generator device with its own guard ring, so each well
+and each patch of substrate is tied inside the cell. The generator places the
+contacted stripes of a device at a pitch of l + 0.29 um with a metal1 pad on
+each end of every gate, and the left side of the ring carries metal1. We wire
+each device from two lists, one net for each stripe and one connection for each
+gate (the top pad row, the bottom pad row, or a metal1 tie to a neighbouring
+stripe for a dummy or a diode).
+
+Devices of one row of the floorplan share a band. Each net in a band has its
+own metal2 track at one height, reached from the stripes and pads by via1. The
+tracks run left to metal3 trunks in a channel beside the cell, one trunk a net,
+and every net is labelled on its trunk, ports and inner nets alike. Since no two
+nets share a height in a band and no two share a trunk, a short can only come
+from a via, and the script places a via only where a stripe, pad or ring meets
+its own net.
+
+ota1
+----
+
+ota1 is 133 by 88 um (11,676 um^2 of bounding box). The bands, from the top:
+
+==================  ===================================================================
+Band                Devices
+==================  ===================================================================
+pfet mirrors        28 units of 8/2 (tail, loadp, loadn, diode) and 10 (cmtail, sink,
+                    cascode and cmref sources) on ibias, two rows around shared vdd sources
+vbpc diode          3/2
+pfet cascodes       two 6-finger devices of 10/0.5
+nfet cascodes       two 4-finger devices of 5/0.5
+input pair          22 fingers of 20/0.75 in a well on the tail, beside the common-mode
+                    pair (10 fingers of 5/1 in a well on cmtail)
+vbnc diode          1/6
+sinks               three rows of six two-finger units of 3/8 on vbn
+==================  ===================================================================
+
+The input pair is five two-finger units a side in the order ABBAABBAAB (A is
+xminp, B is xminn), so the two centroids are a fifth of a unit apart. inp takes
+the top gate pads and inn the bottom ones. The first pfet row holds its drains
+in the order loadp, tail x4, loadn x2, diode, loadp x2, tail x4, loadn, which
+puts the tail's centroid in the middle and those of the loads within a fifth of
+a drain stripe of it. The single-unit drains of loadp and loadn sit at the ends of the
+row, because every inner drain serves two units. The sink rows interleave the
+two sides' units with the vbn diode, the vbpc sink and the cmref sinks among
+them.
+
+Every row ends in a dummy finger whose gate is tied to the end stripe, and the
+stripes on both sides of it carry the same net, so LVS drops it. The two ends of
+the first pfet row are loadp and loadn, so its dummies sit on those nodes.
+
+The fold nodes and the outputs have their trunks next to the devices, and a
+quiet net (vss, the tail or a bias) lies between the two sides in every band and
+in the channel. With the fold tracks side by side, 31 fF coupled foldp to foldn,
+which the differential loop sees twice. Separating them removed that coupling and
+gained a degree of phase margin at ff_cold. Each fold node now carries about
+100 fF of wiring, mostly to vss and the tail along the sink rows, against 20 fF
+in the first estimate, and each output about 17 fF.
+
+Capacitor arrays
+----------------
+
+Cs1 (four 250 fF units a side) and Cint1 (sixteen a side) are cells of their own
+(``cs1_array`` and ``cint1_array``), each with its units in columns in the order
+PNNP (repeated for Cint1), so the two sides share a centroid in both directions,
+inside a ring of dummy units. Every unit is the generator's
+sky130_fd_pr__cap_mim_m3_1 of 11.03 by 11.03 um.
+
+A column's bottom plates (metal3) are gathered by a wire in the gap on its right,
+and its top plates (metal4) by a wire in the gap on its left, each through a
+short stub from every unit. The p side's wires run up to buses above the array
+and the n side's run down to buses below it, so no wire crosses another of the
+same layer. Each dummy has its top plate shorted to its bottom plate and meets a
+metal2 loop, labelled vss, beside its MIM. The columns are 2.2 um apart and the
+rows 1.2 um, which the MIM's 1.34 um spacing to unrelated metal3 sets.
+
+=============  ==========================  ===========================  =====================
+Cell           Ports (top plate first)     Units                        Outline
+=============  ==========================  ===========================  =====================
+cs1_array      topp botp, topn botn, vss   4 + 4, 16 dummies            91 by 67 um
+cint1_array    sump outp, sumn outn, vss   16 + 16, 28 dummies          152 by 92 um
+=============  ==========================  ===========================  =====================
+
+Verification
+------------
+
+``signoff run signoff/integrator1.toml --only drc,lvs,pex`` passes for ota1 with
+zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS
+match. The arrays are not listed cells, so signoff does not check them yet. Magic's
+full rules and the kit's KLayout deck, run on each array alone, report no errors,
+and a Magic extraction of each gives the expected units on the expected nets with
+the dummies shorted to vss.
+
+The rows of ota1 on the extracted netlist
+(``signoff sim signoff/integrator1.toml ota1_ac --corner CORNER``), next to the
+schematic figures with the earlier 20 fF estimate on each fold node:
+
+===============================  ==========  ==========  ==========  ==========  ===============
+Figure                           tt          ss_hot      ss_cold     ff_cold     schematic range
+===============================  ==========  ==========  ==========  ==========  ===============
+dc_gain_db                       75.2        74.8        77.0        74.4        74.3 to 77.1
+phase_margin_deg (hold)          69.4        71.7        68.4        65.2        67.3 to 74.1
+phase margin, integration        75.8        77.8        75.2        72.1        73.9 to 79.6
+cm_phase_margin_deg              92.1        93.1        97.7        91.3        89.4 to 96.6
+cm phase margin, hold            94.3        95.7        102.5       93.3
+ugf_mhz                          38.4        31.4        42.4        49.8        32.3 to 51.5
+noise_white_vrms2_est            1.68e-12    2.23e-12    1.05e-12    1.09e-12
+noise_flicker_vrms2_est          5.64e-11    6.33e-11    4.32e-11    4.53e-11
+===============================  ==========  ==========  ==========  ==========  ===============
+
+The noise figures are .noise estimates. The extraction carries capacitance only.
+
+Not drawn yet
+-------------
+
+The rest of integrator1 is not drawn: its input switches, slope drivers and
+s1off replica (whose netlist is still changing), S2, the hold capacitors, the
+reference, summing and test switches, and the common-mode feedback with its
+bootstrapped switches. Until it is, integrator1 has no layout in its
+configuration, the injection rows run on its schematic, and the arrays are
+checked only by the runs above.
