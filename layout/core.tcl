@@ -23,15 +23,27 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc device {name type w l nf x y} {
+# A device with pads "top" has no bottom pad row, which moves its diffusion
+# down inside the ring (ydiff) and leaves room for stripes to run down.
+proc device {name type w l nf x y {pads both}} {
     global dev
+    set botc [expr {$pads eq "both"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
-        w $w l $l nf $nf guard 1 viagl 100]
+        w $w l $l nf $nf guard 1 viagl 100 botc $botc]
     box values [q $x]um [q $y]um [q $x]um [q $y]um
     getcell $cell child 0 0
     set pitch [expr {$l + 0.29}]
-    if {[string match nfet* $type]} {set padoffset 0.275} else {set padoffset 0.32}
-    set dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch padoffset $padoffset]
+    if {[string match nfet* $type]} {
+        set padoffset 0.275
+        set shift 0.155
+    } else {
+        set padoffset 0.32
+        set shift 0.18
+    }
+    set ydiff $y
+    if {!$botc} {set ydiff [expr {$y - $shift}]}
+    set dev($name) [dict create x $x y $y ydiff $ydiff w $w l $l nf $nf pitch $pitch \
+        padoffset $padoffset type $type]
 }
 
 proc dget {name key} {
@@ -49,8 +61,8 @@ proc finger_x {name j} {
 
 proc pad_y {name side} {
     set offset [expr {[dget $name w] / 2.0 + [dget $name padoffset]}]
-    if {$side eq "top"} {return [expr {[dget $name y] + $offset}]}
-    return [expr {[dget $name y] - $offset}]
+    if {$side eq "top"} {return [expr {[dget $name ydiff] + $offset}]}
+    return [expr {[dget $name ydiff] - $offset}]
 }
 
 proc ring_x {name} {
@@ -121,6 +133,43 @@ proc ring {name net y} {
     connect $net $y $x
 }
 
+# Small devices
+# Stripes and the ring run down on metal1 to tracks below the band, and gate
+# pads run up to tracks above it, at absolute heights.
+
+proc stripe_down {name i net ytrack} {
+    set x [stripe_x $name $i]
+    set ybottom [expr {[dget $name ydiff] - [dget $name w] / 2.0}]
+    rect metal1 [expr {$x - 0.115}] $ytrack [expr {$x + 0.115}] [expr {$ybottom + 0.1}]
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+proc gate_up {name j net ytrack} {
+    set x [finger_x $name $j]
+    set ypad [pad_y $name top]
+    rect metal1 [expr {$x - 0.115}] [expr {$ypad - 0.1}] [expr {$x + 0.115}] $ytrack
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+proc ring_down {name net ytrack} {
+    set x [ring_x $name]
+    set y [expr {[dget $name y] - [dget $name w] / 2.0}]
+    rect metal1 [expr {$x - 0.115}] $ytrack [expr {$x + 0.115}] $y
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+# One single-finger device: drain, gate, source, ring, then the heights of
+# the tracks of each net below and above the band.
+proc small {name drain gatenet source ringnet below above} {
+    stripe_down $name 1 $drain [dict get $below $drain]
+    stripe_down $name 0 $source [dict get $below $source]
+    ring_down $name $ringnet [dict get $below $ringnet]
+    gate_up $name 0 $gatenet [dict get $above $gatenet]
+}
+
 # A shorted dummy or a diode: the top gate pad of finger j is tied on metal1
 # to stripe i next to it.
 proc tie {name j i} {
@@ -128,7 +177,7 @@ proc tie {name j i} {
     set xp [finger_x $name $j]
     set half [expr {[dget $name l] / 2.0 - 0.02}]
     set yp [pad_y $name top]
-    set ytop [expr {[dget $name y] + [dget $name w] / 2.0}]
+    set ytop [expr {[dget $name ydiff] + [dget $name w] / 2.0}]
     rect metal1 [expr {$xs - 0.115}] [expr {$ytop - 0.2}] [expr {$xs + 0.115}] [expr {$yp + 0.115}]
     rect metal1 [expr {min($xs - 0.115, $xp - $half)}] [expr {$yp - 0.115}] \
         [expr {max($xs + 0.115, $xp + $half)}] [expr {$yp + 0.115}]
@@ -179,6 +228,7 @@ proc trunks {order xright} {
         box values [q [expr {$x - 0.2}]]um [q $y1]um [q [expr {$x + 0.2}]]um [q [expr {$y1 + 0.4}]]um
         label $net s metal3
     }
+    array unset tracks
 }
 
 # Unit sequences
@@ -452,5 +502,91 @@ gds write $outdir/cs1_array.gds
 # Cint1, sixteen units a side
 mim_array cint1_array PNNPPNNP 4 {sump outp sumn outn}
 gds write $outdir/cint1_array.gds
+
+# Bootstrapped switch
+#
+# nfets in the lower band, pfets above them (the two on vdd in one well each,
+# the two on the top plate in theirs), and the bootstrap unit above both.
+
+proc mim_unit {x y topnet bottomnet} {
+    global mimcell
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $mimcell child 0 0
+
+    # bottom plate, right of the MIM where via2 may sit
+    via2 [expr {$x + 5.2}] [expr {$y + 0.45}]
+    connect $bottomnet [expr {$y + 0.45}] [expr {$x + 5.2}]
+
+    # top plate, led out to metal3 clear of the bottom plate
+    set xpad [expr {$x - 7.8}]
+    rect metal4 [expr {$xpad - 0.25}] [expr {$y - 0.05}] [expr {$x - 5.95}] [expr {$y + 0.65}]
+    rect metal3 [expr {$xpad - 0.2}] [expr {$y - 0.6}] [expr {$xpad + 0.2}] [expr {$y + 0.65}]
+    rect via3 [expr {$xpad - 0.16}] [expr {$y + 0.14}] [expr {$xpad + 0.16}] [expr {$y + 0.46}]
+    via2 $xpad [expr {$y - 0.3}]
+    connect $topnet [expr {$y - 0.3}] $xpad
+}
+
+cellname create boot_switch
+load boot_switch
+
+set nfets {
+    minvn 0.42 onb on vss
+    mbotrst 1 bottom onb vss
+    mgaterst 1 gatemid onb vss
+    mgatecas 1 gate vdd gatemid
+    mpkick 0.42 pgate on bottom
+    mphold 0.42 pgate gate bottom
+    mbotin 2 bottom gate in
+    msw 4 in gate out
+}
+set below [dict create]
+set k 0
+foreach net {vss onb bottom gatemid gate pgate in out} {
+    dict set below $net [expr {-3.5 - 0.6 * $k}]
+    incr k
+}
+set above [dict create]
+set k 0
+foreach net {on onb vdd gate} {
+    dict set above $net [expr {3.5 + 0.6 * $k}]
+    incr k
+}
+set x 1.055
+foreach {name w drain gatenet source} $nfets {
+    device $name nfet_01v8 $w 0.15 1 $x 0.0 top
+    small $name $drain $gatenet $source vss $below $above
+    set x [expr {$x + 2.91}]
+}
+
+set pfets {
+    minvp 0.84 onb on vdd vdd
+    mpoff 0.42 pgate on vdd vdd
+    mtopchg 1 vdd gate top top
+    mtopgate 2 gate pgate top top
+}
+set below [dict create]
+set k 0
+foreach net {onb vdd pgate top gate} {
+    dict set below $net [expr {6.1 + 0.6 * $k}]
+    incr k
+}
+set above [dict create]
+set k 0
+foreach net {on gate pgate} {
+    dict set above $net [expr {13.6 + 0.6 * $k}]
+    incr k
+}
+set x 1.055
+foreach {name w drain gatenet source well} $pfets {
+    device $name pfet_01v8 $w 0.15 1 $x 11.1 top
+    small $name $drain $gatenet $source $well $below $above
+    set x [expr {$x + 3.51}]
+}
+
+mim_unit 14.5 22.5 top bottom
+
+trunks {gate top bottom pgate gatemid onb on in out vss vdd} -1.2
+select top cell
+gds write $outdir/boot_switch.gds
 
 quit -noprompt
