@@ -204,8 +204,11 @@ proc wire {name stripes gates ringnet trackmap} {
     ring $name $ringnet [dict get $trackmap $ringnet]
 }
 
-proc trunks {order xright} {
+# Trunks of the nets in ports span every track of the cell, so that a cell
+# placed above can meet them at any free height.
+proc trunks {order xright {ports {}}} {
     global tracks trunk
+    array unset trunk
     set k 0
     foreach net $order {
         set trunk($net) [expr {$xright - 0.8 * $k}]
@@ -219,8 +222,14 @@ proc trunks {order xright} {
         via2 $trunk($net) $y
         lappend heights($net) $y
     }
+    set all {}
+    foreach net $order {
+        lappend all {*}$heights($net)
+    }
+    set all [lsort -real $all]
     foreach net $order {
         set ys [lsort -real $heights($net)]
+        if {$net in $ports} {set ys $all}
         set x $trunk($net)
         set y1 [expr {[lindex $ys 0] - 0.2}]
         set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
@@ -508,22 +517,38 @@ gds write $outdir/cint1_array.gds
 # nfets in the lower band, pfets above them (the two on vdd in one well each,
 # the two on the top plate in theirs), and the bootstrap unit above both.
 
-proc mim_unit {x y topnet bottomnet} {
+# One MIM unit with its plates on tracks at the given heights above its centre.
+proc mim_unit {x y topnet bottomnet {toptrack -0.3} {bottomtrack 0.45}} {
     global mimcell
     box values [q $x]um [q $y]um [q $x]um [q $y]um
     getcell $mimcell child 0 0
 
     # bottom plate, right of the MIM where via2 may sit
-    via2 [expr {$x + 5.2}] [expr {$y + 0.45}]
-    connect $bottomnet [expr {$y + 0.45}] [expr {$x + 5.2}]
+    set yb [expr {$y + $bottomtrack}]
+    via2 [expr {$x + 5.2}] $yb
+    connect $bottomnet $yb [expr {$x + 5.2}]
 
     # top plate, led out to metal3 clear of the bottom plate
     set xpad [expr {$x - 7.8}]
+    set yt [expr {$y + $toptrack}]
     rect metal4 [expr {$xpad - 0.25}] [expr {$y - 0.05}] [expr {$x - 5.95}] [expr {$y + 0.65}]
-    rect metal3 [expr {$xpad - 0.2}] [expr {$y - 0.6}] [expr {$xpad + 0.2}] [expr {$y + 0.65}]
+    rect metal3 [expr {$xpad - 0.2}] [expr {min($yt - 0.2, $y - 0.6)}] [expr {$xpad + 0.2}] [expr {$y + 0.65}]
     rect via3 [expr {$xpad - 0.16}] [expr {$y + 0.14}] [expr {$xpad + 0.16}] [expr {$y + 0.46}]
-    via2 $xpad [expr {$y - 0.3}]
-    connect $topnet [expr {$y - 0.3}] $xpad
+    via2 $xpad $yt
+    connect $topnet $yt $xpad
+}
+
+# A placed cell, and a via from a track onto one of its port trunks
+proc instance {cell x y} {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0
+}
+
+proc port {cell x net ytrack parentnet} {
+    global cellports
+    set xt [expr {$x + [dict get $cellports($cell) $net]}]
+    via2 $xt $ytrack
+    connect $parentnet $ytrack $xt
 }
 
 cellname create boot_switch
@@ -585,8 +610,69 @@ foreach {name w drain gatenet source well} $pfets {
 
 mim_unit 14.5 22.5 top bottom
 
-trunks {gate top bottom pgate gatemid onb on in out vss vdd} -1.2
+trunks {gate top bottom pgate gatemid onb on in out vss vdd} -1.2 {in out on vss vdd}
+set cellports(boot_switch) [array get trunk]
 select top cell
 gds write $outdir/boot_switch.gds
+
+# Common-mode feedback
+#
+# The four bootstrapped switches in a row, the sense and refresh units above
+# them and the four cmfb-side nfets below. The switches' ports are met at
+# heights where a switch has no metal2 of its own: across its pfet band
+# (9.6 to 12.6 um) and its nfet band (-2.4 to 1.2 um).
+
+cellname create cmfb
+load cmfb
+
+set switches {
+    12.0 vocm refreshbotp ph1d
+    45.0 vocm refreshbotn ph1d
+    78.0 outp refreshbotp ph2
+    111.0 outn refreshbotn ph2
+}
+set heights [dict create vdd 9.6 vss 10.2 ph1d 10.8 ph2 11.4 vocm 12.0 \
+    outp -2.4 outn -1.2 refreshbotp 0.0 refreshbotn 1.2]
+foreach {x in out on} $switches {
+    instance boot_switch $x 0.0
+    port boot_switch $x vdd [dict get $heights vdd] vdd
+    port boot_switch $x vss [dict get $heights vss] vss
+    port boot_switch $x in [dict get $heights $in] $in
+    port boot_switch $x out [dict get $heights $out] $out
+    port boot_switch $x on [dict get $heights $on] $on
+}
+
+# sense and refresh units, top plates on the cmfb side
+set k 0
+foreach {topnet bottomnet} {cmfb outp cmfb outn refreshtopp refreshbotp refreshtopn refreshbotn} {
+    mim_unit [expr {20.0 + 18.0 * $k}] 40.0 $topnet $bottomnet [expr {-1.0 - $k}] [expr {1.0 + $k}]
+    incr k
+}
+
+# cmfb-side nfets
+set below [dict create]
+set k 0
+foreach net {vss refreshtopp refreshtopn cmref cmfb} {
+    dict set below $net [expr {-13.6 - 0.6 * $k}]
+    incr k
+}
+set above [dict create ph1d -10.4 ph2 -9.8]
+set x 12.0
+foreach {name drain gatenet source} {
+    mcmrefp refreshtopp ph1d cmref
+    mcmrefn refreshtopn ph1d cmref
+    mcmfbp refreshtopp ph2 cmfb
+    mcmfbn refreshtopn ph2 cmfb
+} {
+    device $name nfet_01v8 0.42 0.15 1 $x -12.0 top
+    small $name $drain $gatenet $source vss $below $above
+    set x [expr {$x + 2.91}]
+}
+
+trunks {cmfb refreshtopp refreshtopn refreshbotp refreshbotn outp outn cmref vocm ph1d ph2 vss vdd} 1.0 \
+    {vdd vss outp outn cmfb cmref vocm ph1d ph2}
+set cellports(cmfb) [array get trunk]
+select top cell
+gds write $outdir/cmfb.gds
 
 quit -noprompt
