@@ -675,4 +675,94 @@ set cellports(cmfb) [array get trunk]
 select top cell
 gds write $outdir/cmfb.gds
 
+# vcmi hold capacitors
+#
+# Each side's 140/10 of gate oxide is two 7-finger devices, one in each band,
+# crossed so that the two sides see the same surroundings. One side takes its
+# gate on the top pads and the other on the bottom pads.
+
+cellname create hold
+load hold
+
+set xa [half_width pfet 10 10 7]
+set xb [expr {3 * $xa + $gap}]
+set row [expr {2 * [half_height pfet 10] + $gap}]
+set stripes [lrepeat 8 vdd]
+device capp1 pfet_01v8 10 10 7 $xa 0.0
+device capn1 pfet_01v8 10 10 7 $xb 0.0
+device capn2 pfet_01v8 10 10 7 $xa -$row
+device capp2 pfet_01v8 10 10 7 $xb -$row
+wire capp1 $stripes [lrepeat 7 "top holdp"] vdd {vdd 0.0}
+wire capn1 $stripes [lrepeat 7 "bottom holdn"] vdd {vdd 0.0}
+wire capn2 $stripes [lrepeat 7 "top holdn"] vdd {vdd 0.0}
+wire capp2 $stripes [lrepeat 7 "bottom holdp"] vdd {vdd 0.0}
+
+set yc [expr {-2 * $row}]
+set below [dict create]
+set k 0
+foreach net {vss holdp holdn vcmi} {
+    dict set below $net [expr {$yc - 2.4 - 0.6 * $k}]
+    incr k
+}
+set above [dict create isolate [expr {$yc + 2.4}]]
+device mholdp nfet_01v8 2 0.15 1 1.055 $yc top
+small mholdp holdp isolate vcmi vss $below $above
+device mholdn nfet_01v8 2 0.15 1 3.965 $yc top
+small mholdn holdn isolate vcmi vss $below $above
+
+trunks {holdp holdn vcmi isolate vss vdd} -1.2 {holdp holdn vcmi isolate vss vdd}
+set cellports(hold) [array get trunk]
+select top cell
+gds write $outdir/hold.gds
+
+# Reference, summing, test and S2 switches
+#
+# The plain nfet switches in one band, and the two bootstrapped vrefp
+# switches above them.
+
+cellname create switches
+load switches
+
+set below [dict create]
+set k 0
+foreach net {vss botp holdp botn holdn topp vrefn topn sump sumn vcm} {
+    dict set below $net [expr {-3.5 - 0.6 * $k}]
+    incr k
+}
+set above [dict create]
+set k 0
+foreach net {ph1d dn dp ph2 teston} {
+    dict set above $net [expr {3.5 + 0.6 * $k}]
+    incr k
+}
+set x 1.055
+foreach {name w drain gatenet source} {
+    ms2p 4 botp ph1d holdp
+    ms2n 4 botn ph1d holdn
+    mrefnp 4 topp dn vrefn
+    mrefnn 4 topn dp vrefn
+    msump 4 botp ph2 sump
+    msumn 4 botn ph2 sumn
+    mtestp 2 topp teston vcm
+    mtestn 2 topn teston vcm
+} {
+    device $name nfet_01v8 $w 0.15 1 $x 0.0 top
+    small $name $drain $gatenet $source vss $below $above
+    set x [expr {$x + 2.91}]
+}
+
+set heights [dict create vdd 9.6 vss 10.2 dp 10.8 dn 11.4 vrefp 12.0 topp -2.4 topn -1.2]
+foreach {x out on} {14.0 topp dp 47.0 topn dn} {
+    instance boot_switch $x 15.0
+    foreach {pin net} [list vdd vdd vss vss in vrefp out $out on $on] {
+        port boot_switch $x $pin [expr {15.0 + [dict get $heights $net]}] $net
+    }
+}
+
+trunks {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd} 1.0 \
+    {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd}
+set cellports(switches) [array get trunk]
+select top cell
+gds write $outdir/switches.gds
+
 quit -noprompt
