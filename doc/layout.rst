@@ -87,19 +87,55 @@ rows 1.2 um, which the MIM's 1.34 um spacing to unrelated metal3 sets.
 =============  ==========================  ===========================  =====================
 Cell           Ports (top plate first)     Units                        Outline
 =============  ==========================  ===========================  =====================
-cs1_array      topp botp, topn botn, vss   4 + 4, 16 dummies            91 by 67 um
-cint1_array    sump outp, sumn outn, vss   16 + 16, 28 dummies          152 by 92 um
+cs1_array      topp botp, topn botn, vss   4 + 4, 16 dummies            88 by 56 um
+cint1_array    sump outp, sumn outn, vss   16 + 16, 28 dummies          149 by 81 um
 =============  ==========================  ===========================  =====================
+
+Switches, hold capacitors and common-mode feedback
+--------------------------------------------------
+
+The parts of integrator1 whose netlist is settled are drawn as cells of their
+own, ready to be placed when integrator1 is assembled. Their devices are small,
+so each is drawn with its bottom gate pads left off. Its stripes and ring then
+run down on metal1 to tracks below the band and its gate runs up to tracks above
+it, past the ring, which carries no metal1 there.
+
+A cell that holds another meets the inner cell's port trunks, which span the
+whole inner cell, at heights where the inner cell has no metal2 of its own. In a
+bootstrapped switch those are its pfet band (9.6 to 12.6 um above its origin)
+and its nfet band (-2.4 to 1.2 um).
+
+===========  ========================================================  ============
+Cell         Contents                                                  Outline
+===========  ========================================================  ============
+boot_switch  the bootstrapped switch (8 nfets, 4 pfets, the 250 fF     32 by 36 um
+             bootstrap unit)
+cmfb         four boot_switch cells, the sense and refresh units, the  142 by 62 um
+             four cmfb-side nfets
+hold         the two 140/10 hold capacitors, each as two 7-finger      154 by 38 um
+             devices crossed between two bands, and the hold switches
+switches     S2, the vrefn, summing and test switches, and the two     82 by 53 um
+             bootstrapped vrefp switches
+===========  ========================================================  ============
+
+The two pfets of a bootstrapped switch whose body is the top plate sit in a
+well of their own on that node.
 
 Verification
 ------------
 
-``signoff run signoff/integrator1.toml --only drc,lvs,pex`` passes for ota1 with
-zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS
-match. The arrays are not listed cells, so signoff does not check them yet. Magic's
-full rules and the kit's KLayout deck, run on each array alone, report no errors,
-and a Magic extraction of each gives the expected units on the expected nets with
-the dummies shorted to vss.
+``signoff run signoff/integrator1.toml --only drc,lvs,pex`` passes for ota1. It
+finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and
+LVS matches. Signoff does not check the other cells yet, because they are not
+listed cells. We ran Magic's full rules on each of them flattened and the kit's
+KLayout deck on each GDS, and both found no errors. A Magic extraction of each,
+compared by netgen with the kit's set-up file, matches its schematic
+(``boot_switch``, ``cmfb``, or the lines of ``spice/integrator1.spice`` for
+``hold`` and ``switches``). For that comparison the schematics' estimated wire
+loads were dropped, and every label of a cell was made a pin, so netgen
+reported the inner nets as pin errors and nothing else. For the arrays, the
+extraction lists the expected units on the expected nets, with the dummies
+shorted to vss.
 
 The rows of ota1 on the extracted netlist
 (``signoff sim signoff/integrator1.toml ota1_ac --corner CORNER``), next to the
@@ -119,13 +155,24 @@ noise_flicker_vrms2_est          5.64e-11    6.33e-11    4.32e-11    4.53e-11
 ===============================  ==========  ==========  ==========  ==========  ===============
 
 The noise figures are .noise estimates. The extraction carries capacitance only.
+Signoff prints 928 fF as ota1's total wiring capacitance.
+
+The layout fault ``tests/faults/input_well_on_vdd.patch`` ties the input pair's
+well to vdd, as the other pfet wells are, instead of to the tail. The patched
+layout is still free of DRC errors, and LVS catches it
+(``signoff run signoff/integrator1.toml --only faults``).
 
 Not drawn yet
 -------------
 
-The rest of integrator1 is not drawn: its input switches, slope drivers and
-s1off replica (whose netlist is still changing), S2, the hold capacitors, the
-reference, summing and test switches, and the common-mode feedback with its
-bootstrapped switches. Until it is, integrator1 has no layout in its
-configuration, the injection rows run on its schematic, and the arrays are
-checked only by the runs above.
+integrator1 is not assembled. Its input switches, slope drivers and s1off
+replica are not drawn, because their netlist is still changing, and neither are
+the inverters that make ph1n, testn, isolate, sample and teston. Until
+integrator1 is assembled it has no layout in its configuration, the injection
+rows run on its schematic, and the cells above are checked only by the runs
+described here.
+
+The bootstrapped switch keeps its estimated wire loads (cwgate, cwtop) and the
+common-mode feedback keeps its own, because the second integrator, which is not
+drawn, uses the same schematics. Once integrator1 is assembled, the drawn core's
+copies need schematics without them, or LVS will refuse the ideal capacitors.
