@@ -63,9 +63,11 @@ The fold nodes and the outputs have their trunks next to the devices, and a
 quiet net (vss, the tail or a bias) lies between the two sides in every band and
 in the channel. With the fold tracks side by side, 31 fF coupled foldp to foldn,
 which the differential loop sees twice. Separating them removed that coupling and
-gained a degree of phase margin at ff_cold. Each fold node now carries about
-100 fF of wiring, mostly to vss and the tail along the sink rows, against 20 fF
-in the first estimate, and each output about 17 fF.
+gained a degree of phase margin at ff_cold, and tracks of 0.2 um rather than
+0.32 um (with the vias' own metal2 around each via) gained another 0.3 degree.
+Each fold node now carries about 95 fF of wiring, mostly to vss and the tail
+along the sink rows, against 20 fF in the first estimate, and each output about
+16 fF.
 
 Capacitor arrays
 ----------------
@@ -145,17 +147,17 @@ schematic figures with the earlier 20 fF estimate on each fold node:
 Figure                           tt          ss_hot      ss_cold     ff_cold     schematic range
 ===============================  ==========  ==========  ==========  ==========  ===============
 dc_gain_db                       75.2        74.8        77.0        74.4        74.3 to 77.1
-phase_margin_deg (hold)          69.4        71.7        68.4        65.2        67.3 to 74.1
-phase margin, integration        75.8        77.8        75.2        72.1        73.9 to 79.6
-cm_phase_margin_deg              92.1        93.1        97.7        91.3        89.4 to 96.6
-cm phase margin, hold            94.3        95.7        102.5       93.3
-ugf_mhz                          38.4        31.4        42.4        49.8        32.3 to 51.5
+phase_margin_deg (hold)          69.7        72.0        68.7        65.5        67.3 to 74.1
+phase margin, integration        76.0        78.0        75.4        72.3        73.9 to 79.6
+cm_phase_margin_deg              92.0        93.1        97.6        91.2        89.4 to 96.6
+cm phase margin, hold            94.3        95.7        102.5       93.2
+ugf_mhz                          38.4        31.4        42.4        49.9        32.3 to 51.5
 noise_white_vrms2_est            1.68e-12    2.23e-12    1.05e-12    1.09e-12
 noise_flicker_vrms2_est          5.64e-11    6.33e-11    4.32e-11    4.53e-11
 ===============================  ==========  ==========  ==========  ==========  ===============
 
 The noise figures are .noise estimates. The extraction carries capacitance only.
-Signoff prints 928 fF as ota1's total wiring capacitance.
+Signoff prints 891 fF as ota1's total wiring capacitance.
 
 The layout fault ``tests/faults/input_well_on_vdd.patch`` ties the input pair's
 well to vdd, as the other pfet wells are, instead of to the tail. The patched

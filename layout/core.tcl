@@ -218,7 +218,7 @@ proc trunks {order xright {ports {}}} {
         lassign $key net y
         set x1 [expr {$trunk($net) - 0.2}]
         set x2 [expr {$tracks($key) + 0.19}]
-        rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+        rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
         via2 $trunk($net) $y
         lappend heights($net) $y
     }
