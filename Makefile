@@ -17,11 +17,12 @@ build/rtl/ones_counter.vvp: rtl/ones_counter_cosim.sv rtl/ones_counter.sv
 # drawn core, rebuilt every time because it takes seconds
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
+LAYOUT_CELLS := ota1 cs1_array cint1_array boot_switch cmfb hold switches
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/ota1.gds
+	rm -f build/layout/*.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/core.log 2>&1
-	test -s build/layout/ota1.gds
+	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
 # main job: the modulator at +0.25 of full scale, typical corner
 density: rtl
