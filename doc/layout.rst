@@ -149,8 +149,8 @@ Figure                           tt          ss_hot      ss_cold     ff_cold    
 dc_gain_db                       75.2        74.8        77.0        74.4        74.3 to 77.1
 phase_margin_deg (hold)          69.7        72.0        68.7        65.5        67.3 to 74.1
 phase margin, integration        76.0        78.0        75.4        72.3        73.9 to 79.6
-cm_phase_margin_deg              92.0        93.1        97.6        91.2        89.4 to 96.6
-cm phase margin, hold            94.3        95.7        102.5       93.2
+cm_phase_margin_deg              92.2        93.2        97.7        91.4        89.4 to 96.6
+cm phase margin, hold            94.5        95.9        102.6       93.5
 ugf_mhz                          38.4        31.4        42.4        49.9        32.3 to 51.5
 noise_white_vrms2_est            1.68e-12    2.23e-12    1.05e-12    1.09e-12
 noise_flicker_vrms2_est          5.64e-11    6.33e-11    4.32e-11    4.53e-11

@@ -69,7 +69,7 @@ proc ring_x {name} {
     return [expr {[stripe_x $name 0] - 0.57}]
 }
 
-proc half_width {type w l nf} {
+proc half_width {l nf} {
     return [expr {$nf * ($l + 0.29) / 2.0 + 0.835}]
 }
 
@@ -79,7 +79,7 @@ proc half_height {type w} {
 }
 
 # Vias
-# Metal1 runs on along a stripe or a ring side (vertical) or along a gate pad
+# Metal1 continues along a stripe or a ring side (vertical) or along a gate pad
 # (horizontal), so the enclosure of 0.085 um is taken along that direction.
 
 proc via1 {x y dir} {
@@ -185,7 +185,7 @@ proc tie {name j i} {
 
 # Wire a device from its stripe and gate lists. stripes holds one net for
 # each stripe; gates holds, for each finger, "top NET", "bottom NET", or
-# "tie I" for a pad tied to stripe I. tracks maps a net to its height in the
+# "tie I" for a pad tied to stripe I. trackmap maps a net to its height in the
 # band, relative to the device centre.
 proc wire {name stripes gates ringnet trackmap} {
     set i 0
@@ -278,11 +278,11 @@ proc band {halfheight} {
 # source, with the single-unit drains of loadp and loadn at its ends. P2
 # holds the remaining sources. A dummy at each end is tied to the end drain.
 set yc [band [half_height pfet 8]]
-set x1 [half_width pfet 8 2 30]
+set x1 [half_width 2 30]
 device p1 pfet_01v8 8 2 30 $x1 $yc
-set x2 [expr {2 * $x1 + $gap + [half_width pfet 8 2 12]}]
+set x2 [expr {2 * $x1 + $gap + [half_width 2 12]}]
 device p2 pfet_01v8 8 2 12 $x2 $yc
-set pband [dict create vdd -3.6 tail -2.7 loadp -1.8 loadn -0.9 ibias 0 vbnc 0.9 cmtail 1.8 vbn 2.7 cmref 3.6]
+set pband [dict create loadp -3.6 vdd -2.7 loadn -1.8 tail -0.9 ibias 0 vbnc 0.9 cmtail 1.8 vbn 2.7 cmref 3.6]
 
 set drains {loadp tail tail tail tail loadn loadn ibias loadp loadp tail tail tail tail loadn}
 set stripes [list loadp]
@@ -306,25 +306,25 @@ wire p2 $stripes $gates vdd $pband
 
 # vbpc diode
 set yc [band [half_height pfet 3]]
-device bpc pfet_01v8 3 2 1 [half_width pfet 3 2 1] $yc
+device bpc pfet_01v8 3 2 1 [half_width 2 1] $yc
 wire bpc {vdd vbpc} {{tie 1}} vdd [dict create vdd -0.6 vbpc 0.6]
 
 # pfet cascodes
 set yc [band [half_height pfet 10]]
-set xa [half_width pfet 10 0.5 6]
+set xa [half_width 0.5 6]
 device pcascp pfet_01v8 10 0.5 6 $xa $yc
 device pcascn pfet_01v8 10 0.5 6 [expr {3 * $xa + $gap}] $yc
-set cband [dict create vdd -3.6 loadp -1.8 outp -0.6 loadn 0.6 outn 1.8]
+set cband [dict create loadp -3.6 outp -2.2 vdd 0.0 outn 2.2 loadn 3.6]
 set gates [lrepeat 6 "top vbpc"]
 wire pcascp {loadp outp loadp outp loadp outp loadp} $gates vdd $cband
 wire pcascn {loadn outn loadn outn loadn outn loadn} $gates vdd $cband
 
 # nfet cascodes
 set yc [band [half_height nfet 5]]
-set xa [half_width nfet 5 0.5 4]
+set xa [half_width 0.5 4]
 device cascp nfet_01v8 5 0.5 4 $xa $yc
 device cascn nfet_01v8 5 0.5 4 [expr {3 * $xa + $gap}] $yc
-set nband [dict create vss -2.0 foldp -1.0 outp 0.0 foldn 1.0 outn 2.0]
+set nband [dict create foldp -2.0 outp -1.0 vss 0.0 outn 1.0 foldn 2.0]
 set gates [lrepeat 4 "top vbnc"]
 wire cascp {foldp outp foldp outp foldp} $gates vss $nband
 wire cascn {foldn outn foldn outn foldn} $gates vss $nband
@@ -333,7 +333,7 @@ wire cascn {foldn outn foldn outn foldn} $gates vss $nband
 # The input pair is five two-finger units a side in the order ABBAABBAAB,
 # in its own well on the tail, with a dummy at each end tied to the tail.
 set yc [band [half_height pfet 20]]
-set xa [half_width pfet 20 0.75 22]
+set xa [half_width 0.75 22]
 device input pfet_01v8 20 0.75 22 $xa $yc
 set order {A B B A A B B A A B}
 set units {}
@@ -350,7 +350,7 @@ foreach side $order {
 lappend gates "tie 22"
 wire input [pair_stripes tail $units tail] $gates tail [dict create foldn 4.5 tail 6.0 foldp 7.5]
 
-set xb [expr {2 * $xa + $gap + [half_width pfet 5 1 10]}]
+set xb [expr {2 * $xa + $gap + [half_width 1 10]}]
 device cmpair pfet_01v8 5 1 10 $xb $yc
 set gates [list "tie 0" "top cmfb" "top cmfb" "bottom cmref" "bottom cmref" \
     "bottom cmref" "bottom cmref" "top cmfb" "top cmfb" "tie 10"]
@@ -360,7 +360,7 @@ wire cmpair [pair_stripes cmtail {foldp vss vss foldn} cmtail] $gates cmtail \
 # vbnc diode
 # The source is tied to the ring on metal1 because the stripe is too short for two tracks.
 set yc [band [half_height nfet 1]]
-device bnc nfet_01v8 1 6 1 [half_width nfet 1 6 1] $yc
+device bnc nfet_01v8 1 6 1 [half_width 6 1] $yc
 stripe bnc 1 vbnc 0.0
 tie bnc 0 1
 ring bnc vss 1.1
@@ -378,7 +378,7 @@ set r 0
 foreach units $rows {
     set yc [band [half_height nfet 3]]
     set name sink$r
-    device $name nfet_01v8 3 8 14 [half_width nfet 3 8 14] $yc
+    device $name nfet_01v8 3 8 14 [half_width 8 14] $yc
     set gates [list "tie 0"]
     for {set j 1} {$j < 13} {incr j} {lappend gates "top vbn"}
     lappend gates "tie 14"
@@ -684,7 +684,7 @@ gds write $outdir/cmfb.gds
 cellname create hold
 load hold
 
-set xa [half_width pfet 10 10 7]
+set xa [half_width 10 7]
 set xb [expr {3 * $xa + $gap}]
 set row [expr {2 * [half_height pfet 10] + $gap}]
 set stripes [lrepeat 8 vdd]
