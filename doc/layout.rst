@@ -55,9 +55,11 @@ row, because every inner drain serves two units. The sink rows interleave the
 two sides' units with the vbn diode, the vbpc sink and the cmref sinks among
 them.
 
-Every row ends in a dummy finger whose gate is tied to the end stripe, and the
-stripes on both sides of it carry the same net, so LVS drops it. The two ends of
-the first pfet row are loadp and loadn, so its dummies sit on those nodes.
+The mirror rows, the sink rows, the input pair and the common-mode pair each end
+in a dummy finger whose gate is tied to the end stripe. The stripes on both
+sides of a dummy carry the same net, so LVS drops it. The ends of the first
+pfet row are the drains of loadp and loadn, and those of the second are vbnc
+and cmref, so their dummies sit on those nodes. The cascodes have no dummies.
 
 The fold nodes and the outputs have their trunks next to the devices, and a
 quiet net (vss, the tail or a bias) lies between the two sides in every band and
@@ -160,7 +162,7 @@ The noise figures are .noise estimates. The extraction carries capacitance only.
 Signoff prints 891 fF as ota1's total wiring capacitance.
 
 The layout fault ``tests/faults/input_well_on_vdd.patch`` ties the input pair's
-well to vdd, as the other pfet wells are, instead of to the tail. The patched
+well to vdd, as the mirror and cascode wells are, instead of to the tail. The patched
 layout is still free of DRC errors, and LVS catches it
 (``signoff run signoff/integrator1.toml --only faults``).
 
