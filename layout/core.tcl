@@ -368,7 +368,8 @@ rect metal1 [expr {[ring_x bnc] - 0.115}] [expr {$yc - 0.115}] [expr {[stripe_x 
 
 # sink units on vbn
 # Eighteen two-finger units in three rows, sinks of both sides interleaved,
-# the vbn diode and the vbpc source in the middle of the first row.
+# with the vbn diode and the vbpc sink in the middle of the first row and the
+# cmref sinks in the middle of the second.
 set rows {
     {foldp foldn vbn vbpc foldn foldp}
     {foldn foldp cmref cmref foldp foldn}
