@@ -1,0 +1,769 @@
+# Drawn core of the first integrator, built from the kit's device generators.
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+drc off
+snap internal
+set outdir build/layout
+file mkdir $outdir
+
+# Geometry helpers
+#
+# Every device is a kit generator cell with its own guard ring, placed by its
+# centre. Its contacted stripes sit at a pitch of l + 0.29 um, the gate pads
+# just beyond the diffusion ends, and the left side of the ring carries metal1.
+# Nets run on metal2 tracks across a band of devices and meet metal3 trunks
+# in a channel on the left of the cell.
+
+proc q {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# A device with pads "top" has no bottom pad row, which moves its diffusion
+# down inside the ring (ydiff) and leaves room for stripes to run down.
+proc device {name type w l nf x y {pads both}} {
+    global dev
+    set botc [expr {$pads eq "both"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
+        w $w l $l nf $nf guard 1 viagl 100 botc $botc]
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0
+    set pitch [expr {$l + 0.29}]
+    if {[string match nfet* $type]} {
+        set padoffset 0.275
+        set shift 0.155
+    } else {
+        set padoffset 0.32
+        set shift 0.18
+    }
+    set ydiff $y
+    if {!$botc} {set ydiff [expr {$y - $shift}]}
+    set dev($name) [dict create x $x y $y ydiff $ydiff w $w l $l nf $nf pitch $pitch \
+        padoffset $padoffset type $type]
+}
+
+proc dget {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+proc stripe_x {name i} {
+    return [expr {[dget $name x] + ($i - [dget $name nf] / 2.0) * [dget $name pitch]}]
+}
+
+proc finger_x {name j} {
+    return [expr {([stripe_x $name $j] + [stripe_x $name [expr {$j + 1}]]) / 2.0}]
+}
+
+proc pad_y {name side} {
+    set offset [expr {[dget $name w] / 2.0 + [dget $name padoffset]}]
+    if {$side eq "top"} {return [expr {[dget $name ydiff] + $offset}]}
+    return [expr {[dget $name ydiff] - $offset}]
+}
+
+proc ring_x {name} {
+    return [expr {[stripe_x $name 0] - 0.57}]
+}
+
+proc half_width {l nf} {
+    return [expr {$nf * ($l + 0.29) / 2.0 + 0.835}]
+}
+
+proc half_height {type w} {
+    if {[string match nfet* $type]} {return [expr {$w / 2.0 + 1.05}]}
+    return [expr {$w / 2.0 + 1.095}]
+}
+
+# Vias
+# Metal1 continues along a stripe or a ring side (vertical) or along a gate pad
+# (horizontal), so the enclosure of 0.085 um is taken along that direction.
+
+proc via1 {x y dir} {
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    } else {
+        rect metal1 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
+    }
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Tracks and trunks
+# A track is one net at one height. Its metal2 is drawn at the end, from its
+# trunk to the furthest via on it.
+
+proc connect {net y x} {
+    global tracks
+    set key [list $net [q $y]]
+    if {[info exists tracks($key)]} {
+        set tracks($key) [expr {max($tracks($key), $x)}]
+    } else {
+        set tracks($key) $x
+    }
+}
+
+proc stripe {name i net y} {
+    set x [stripe_x $name $i]
+    set y [expr {[dget $name y] + $y}]
+    via1 $x $y v
+    connect $net $y $x
+}
+
+proc gate {name j side net} {
+    set x [finger_x $name $j]
+    set y [pad_y $name $side]
+    via1 $x $y h
+    connect $net $y $x
+}
+
+proc ring {name net y} {
+    set x [ring_x $name]
+    set y [expr {[dget $name y] + $y}]
+    via1 $x $y v
+    connect $net $y $x
+}
+
+# Small devices
+# Stripes and the ring run down on metal1 to tracks below the band, and gate
+# pads run up to tracks above it, at absolute heights.
+
+proc stripe_down {name i net ytrack} {
+    set x [stripe_x $name $i]
+    set ybottom [expr {[dget $name ydiff] - [dget $name w] / 2.0}]
+    rect metal1 [expr {$x - 0.115}] $ytrack [expr {$x + 0.115}] [expr {$ybottom + 0.1}]
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+proc gate_up {name j net ytrack} {
+    set x [finger_x $name $j]
+    set ypad [pad_y $name top]
+    rect metal1 [expr {$x - 0.115}] [expr {$ypad - 0.1}] [expr {$x + 0.115}] $ytrack
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+proc ring_down {name net ytrack} {
+    set x [ring_x $name]
+    set y [expr {[dget $name y] - [dget $name w] / 2.0}]
+    rect metal1 [expr {$x - 0.115}] $ytrack [expr {$x + 0.115}] $y
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+# One single-finger device: drain, gate, source, ring, then the heights of
+# the tracks of each net below and above the band.
+proc small {name drain gatenet source ringnet below above} {
+    stripe_down $name 1 $drain [dict get $below $drain]
+    stripe_down $name 0 $source [dict get $below $source]
+    ring_down $name $ringnet [dict get $below $ringnet]
+    gate_up $name 0 $gatenet [dict get $above $gatenet]
+}
+
+# A shorted dummy or a diode: the top gate pad of finger j is tied on metal1
+# to stripe i next to it.
+proc tie {name j i} {
+    set xs [stripe_x $name $i]
+    set xp [finger_x $name $j]
+    set half [expr {[dget $name l] / 2.0 - 0.02}]
+    set yp [pad_y $name top]
+    set ytop [expr {[dget $name ydiff] + [dget $name w] / 2.0}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$ytop - 0.2}] [expr {$xs + 0.115}] [expr {$yp + 0.115}]
+    rect metal1 [expr {min($xs - 0.115, $xp - $half)}] [expr {$yp - 0.115}] \
+        [expr {max($xs + 0.115, $xp + $half)}] [expr {$yp + 0.115}]
+}
+
+# Wire a device from its stripe and gate lists. stripes holds one net for
+# each stripe; gates holds, for each finger, "top NET", "bottom NET", or
+# "tie I" for a pad tied to stripe I. trackmap maps a net to its height in the
+# band, relative to the device centre.
+proc wire {name stripes gates ringnet trackmap} {
+    set i 0
+    foreach net $stripes {
+        stripe $name $i $net [dict get $trackmap $net]
+        incr i
+    }
+    set j 0
+    foreach g $gates {
+        switch [lindex $g 0] {
+            top - bottom {gate $name $j [lindex $g 0] [lindex $g 1]}
+            tie {tie $name $j [lindex $g 1]}
+        }
+        incr j
+    }
+    ring $name $ringnet [dict get $trackmap $ringnet]
+}
+
+# Trunks of the nets in ports span every track of the cell, so that a cell
+# placed above can meet them at any free height.
+proc trunks {order xright {ports {}}} {
+    global tracks trunk
+    array unset trunk
+    set k 0
+    foreach net $order {
+        set trunk($net) [expr {$xright - 0.8 * $k}]
+        incr k
+    }
+    foreach key [array names tracks] {
+        lassign $key net y
+        set x1 [expr {$trunk($net) - 0.2}]
+        set x2 [expr {$tracks($key) + 0.19}]
+        rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        via2 $trunk($net) $y
+        lappend heights($net) $y
+    }
+    set all {}
+    foreach net $order {
+        lappend all {*}$heights($net)
+    }
+    set all [lsort -real $all]
+    foreach net $order {
+        set ys [lsort -real $heights($net)]
+        if {$net in $ports} {set ys $all}
+        set x $trunk($net)
+        set y1 [expr {[lindex $ys 0] - 0.2}]
+        set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
+        rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        box values [q [expr {$x - 0.2}]]um [q $y1]um [q [expr {$x + 0.2}]]um [q [expr {$y1 + 0.4}]]um
+        label $net s metal3
+    }
+    array unset tracks
+}
+
+# Unit sequences
+# Each list names the drain of every unit from left to right.
+
+proc pair_stripes {outer units source} {
+    # two fingers a unit around its drain, sources shared, a shorted dummy at each end
+    set stripes [list $outer $source]
+    foreach drain $units {
+        lappend stripes $drain $source
+    }
+    lappend stripes $outer
+    return $stripes
+}
+
+# ota1
+#
+# Bands from the top: the pfet mirror units on ibias, the vbpc diode, the pfet
+# cascodes, the nfet cascodes, the input pair beside the common-mode pair, the
+# vbnc diode, and three rows of sink units on vbn. The fold and output trunks
+# sit next to the devices so that those nodes stay short.
+
+cellname create ota1
+load ota1
+
+set gap 1.6
+set ytop 0.0
+
+proc band {halfheight} {
+    global ytop gap
+    set centre [expr {$ytop - $halfheight}]
+    set ytop [expr {$centre - $halfheight - $gap}]
+    return $centre
+}
+
+# pfet units on ibias
+# P1 holds the tail, the loads and the diode in 28 units around a shared
+# source, with the single-unit drains of loadp and loadn at its ends. P2
+# holds the remaining sources. A dummy at each end is tied to the end drain.
+set yc [band [half_height pfet 8]]
+set x1 [half_width 2 30]
+device p1 pfet_01v8 8 2 30 $x1 $yc
+set x2 [expr {2 * $x1 + $gap + [half_width 2 12]}]
+device p2 pfet_01v8 8 2 12 $x2 $yc
+set pband [dict create loadp -3.6 vdd -2.7 loadn -1.8 tail -0.9 ibias 0 vbnc 0.9 cmtail 1.8 vbn 2.7 cmref 3.6]
+
+set drains {loadp tail tail tail tail loadn loadn ibias loadp loadp tail tail tail tail loadn}
+set stripes [list loadp]
+set k 0
+foreach drain $drains {
+    if {$k > 0} {lappend stripes vdd}
+    lappend stripes $drain
+    incr k
+}
+lappend stripes loadn
+set gates [list "tie 0"]
+for {set j 1} {$j < 29} {incr j} {lappend gates "top ibias"}
+lappend gates "tie 30"
+wire p1 $stripes $gates vdd $pband
+
+set stripes {vbnc vbnc vdd cmtail vdd vbn vdd cmtail vdd cmref vdd cmref cmref}
+set gates [list "tie 0"]
+for {set j 1} {$j < 11} {incr j} {lappend gates "top ibias"}
+lappend gates "tie 12"
+wire p2 $stripes $gates vdd $pband
+
+# vbpc diode
+set yc [band [half_height pfet 3]]
+device bpc pfet_01v8 3 2 1 [half_width 2 1] $yc
+wire bpc {vdd vbpc} {{tie 1}} vdd [dict create vdd -0.6 vbpc 0.6]
+
+# pfet cascodes
+set yc [band [half_height pfet 10]]
+set xa [half_width 0.5 6]
+device pcascp pfet_01v8 10 0.5 6 $xa $yc
+device pcascn pfet_01v8 10 0.5 6 [expr {3 * $xa + $gap}] $yc
+set cband [dict create loadp -3.6 outp -2.2 vdd 0.0 outn 2.2 loadn 3.6]
+set gates [lrepeat 6 "top vbpc"]
+wire pcascp {loadp outp loadp outp loadp outp loadp} $gates vdd $cband
+wire pcascn {loadn outn loadn outn loadn outn loadn} $gates vdd $cband
+
+# nfet cascodes
+set yc [band [half_height nfet 5]]
+set xa [half_width 0.5 4]
+device cascp nfet_01v8 5 0.5 4 $xa $yc
+device cascn nfet_01v8 5 0.5 4 [expr {3 * $xa + $gap}] $yc
+set nband [dict create foldp -2.0 outp -1.0 vss 0.0 outn 1.0 foldn 2.0]
+set gates [lrepeat 4 "top vbnc"]
+wire cascp {foldp outp foldp outp foldp} $gates vss $nband
+wire cascn {foldn outn foldn outn foldn} $gates vss $nband
+
+# input pair and common-mode pair
+# The input pair is five two-finger units a side in the order ABBAABBAAB,
+# in its own well on the tail, with a dummy at each end tied to the tail.
+set yc [band [half_height pfet 20]]
+set xa [half_width 0.75 22]
+device input pfet_01v8 20 0.75 22 $xa $yc
+set order {A B B A A B B A A B}
+set units {}
+set gates [list "tie 0"]
+foreach side $order {
+    if {$side eq "A"} {
+        lappend units foldn
+        lappend gates "top inp" "top inp"
+    } else {
+        lappend units foldp
+        lappend gates "bottom inn" "bottom inn"
+    }
+}
+lappend gates "tie 22"
+wire input [pair_stripes tail $units tail] $gates tail [dict create foldn 4.5 tail 6.0 foldp 7.5]
+
+set xb [expr {2 * $xa + $gap + [half_width 1 10]}]
+device cmpair pfet_01v8 5 1 10 $xb $yc
+set gates [list "tie 0" "top cmfb" "top cmfb" "bottom cmref" "bottom cmref" \
+    "bottom cmref" "bottom cmref" "top cmfb" "top cmfb" "tie 10"]
+wire cmpair [pair_stripes cmtail {foldp vss vss foldn} cmtail] $gates cmtail \
+    [dict create cmtail -1.8 foldp -0.6 vss 0.6 foldn 1.8]
+
+# vbnc diode
+# The source is tied to the ring on metal1 because the stripe is too short for two tracks.
+set yc [band [half_height nfet 1]]
+device bnc nfet_01v8 1 6 1 [half_width 6 1] $yc
+stripe bnc 1 vbnc 0.0
+tie bnc 0 1
+ring bnc vss 1.1
+rect metal1 [expr {[ring_x bnc] - 0.115}] [expr {$yc - 0.115}] [expr {[stripe_x bnc 0] + 0.115}] [expr {$yc + 0.115}]
+
+# sink units on vbn
+# Eighteen two-finger units in three rows, sinks of both sides interleaved,
+# with the vbn diode and the vbpc sink in the middle of the first row and the
+# cmref sinks in the middle of the second.
+set rows {
+    {foldp foldn vbn vbpc foldn foldp}
+    {foldn foldp cmref cmref foldp foldn}
+    {foldp foldn foldp foldn foldp foldn}
+}
+set r 0
+foreach units $rows {
+    set yc [band [half_height nfet 3]]
+    set name sink$r
+    device $name nfet_01v8 3 8 14 [half_width 8 14] $yc
+    set gates [list "tie 0"]
+    for {set j 1} {$j < 13} {incr j} {lappend gates "top vbn"}
+    lappend gates "tie 14"
+    wire $name [pair_stripes vss $units vss] $gates vss \
+        [dict create foldp -1.15 vss -0.575 foldn 0.0 vbn 0.575 vbpc 1.15 cmref 1.15]
+    incr r
+}
+
+# trunks, nearest first
+# Quiet nets run between the two sides so that the fold nodes and the outputs
+# couple to ground rather than to each other.
+trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd} -1.2
+
+select top cell
+gds write $outdir/ota1.gds
+
+# Capacitor arrays
+#
+# Each array holds the units of both sides in columns, in the order PNNP
+# repeated, so the two sides share a centroid, inside a ring of dummy units.
+# A column's bottom plates (metal3) are gathered by a wire in the gap on its
+# right and its top plates (metal4) by a wire in the gap on its left, each
+# through a short stub from every unit. The p side's wires run up to buses
+# above the array and the n side's run down to buses below it. Each dummy has
+# its plates shorted and sits on a metal2 loop to vss.
+
+set mimcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+
+# unit outline: metal3 plate, top metal4 from its left edge, gap between plates
+set mimhalfx 6.445
+set mimhalfy 5.715
+set mimtopleft 6.05
+set mimtopright 4.59
+set mimstrip 5.945
+set mimgapx 2.2
+set mimgapy 1.2
+set mimdummyvia 5.2
+
+proc mim_array {name pattern rows nets} {
+    global mimcell mimhalfx mimhalfy mimtopleft mimtopright mimstrip mimgapx mimgapy mimdummyvia
+    lassign $nets topp botp topn botn
+    cellname create $name
+    load $name
+    set pitchx [expr {2 * $mimhalfx + $mimgapx}]
+    set pitchy [expr {2 * $mimhalfy + $mimgapy}]
+    set columns [expr {[string length $pattern] + 2}]
+    set total [expr {$rows + 2}]
+
+    # units, ring first
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $total} {incr r} {
+            set x [expr {$c * $pitchx}]
+            set y [expr {$r * $pitchy}]
+            box values [q $x]um [q $y]um [q $x]um [q $y]um
+            getcell $mimcell child 0 0
+            if {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $total - 1} {
+                rect metal4 [expr {$x + $mimtopright - 0.1}] [expr {$y - 1.0}] \
+                    [expr {$x + $mimstrip + 0.1}] [expr {$y + 1.0}]
+                via2 [expr {$x + $mimdummyvia}] $y
+            }
+        }
+    }
+
+    # dummy loop
+    # The loop meets each dummy right of its MIM, since via2 must stay clear of it.
+    set xmax [expr {($columns - 1) * $pitchx}]
+    set ymax [expr {($total - 1) * $pitchy}]
+    set xl [expr {$mimdummyvia - 0.25}]
+    set xr [expr {$xmax + $mimdummyvia + 0.25}]
+    rect metal2 $xl -0.25 $xr 0.25
+    rect metal2 $xl [expr {$ymax - 0.25}] $xr [expr {$ymax + 0.25}]
+    rect metal2 $xl -0.25 [expr {$xl + 0.5}] [expr {$ymax + 0.25}]
+    rect metal2 [expr {$xr - 0.5}] -0.25 $xr [expr {$ymax + 0.25}]
+    box values [q $xl]um -0.25um [q [expr {$xl + 0.5}]]um 0.25um
+    label vss s metal2
+
+    # column wires and stubs
+    set ylow [expr {$pitchy - $mimhalfy}]
+    set yhigh [expr {$rows * $pitchy + $mimhalfy}]
+    set busp [expr {$ymax + $mimhalfy + 1.5}]
+    set busn [expr {-$mimhalfy - 1.5}]
+    set c 1
+    foreach side [split $pattern ""] {
+        set x [expr {$c * $pitchx}]
+        set bottomwire [expr {$x + $mimhalfx + 0.4}]
+        set topwire [expr {$x - $mimhalfx - $mimgapx + 1.0}]
+        if {$side eq "P"} {
+            set bottomstart $ylow
+            set topstart $ylow
+            set bottomend [expr {$busp + 0.6}]
+            set topend [expr {$busp + 1.8}]
+        } else {
+            set bottomstart [expr {$busn - 0.6}]
+            set topstart [expr {$busn - 1.2 - 0.6}]
+            set bottomend $yhigh
+            set topend $yhigh
+        }
+        rect metal3 $bottomwire $bottomstart [expr {$bottomwire + 0.4}] $bottomend
+        rect metal4 $topwire $topstart [expr {$topwire + 0.4}] $topend
+        for {set r 1} {$r <= $rows} {incr r} {
+            set y [expr {$r * $pitchy}]
+            rect metal3 [expr {$x + $mimhalfx - 0.1}] [expr {$y - 0.5}] [expr {$bottomwire + 0.4}] [expr {$y + 0.5}]
+            rect metal4 $topwire [expr {$y - 0.5}] [expr {$x - $mimtopleft + 0.1}] [expr {$y + 0.5}]
+        }
+        incr c
+    }
+
+    # buses, p side above and n side below
+    set x1 [expr {$pitchx - $mimhalfx - $mimgapx + 1.0}]
+    set x2 [expr {[string length $pattern] * $pitchx + $mimhalfx + 0.7}]
+    rect metal3 $x1 $busp $x2 [expr {$busp + 0.6}]
+    rect metal4 $x1 [expr {$busp + 1.2}] $x2 [expr {$busp + 1.8}]
+    rect metal3 $x1 [expr {$busn - 0.6}] $x2 $busn
+    rect metal4 $x1 [expr {$busn - 1.8}] $x2 [expr {$busn - 1.2}]
+    foreach {net layer y1 y2} [list $botp metal3 $busp [expr {$busp + 0.6}] \
+            $topp metal4 [expr {$busp + 1.2}] [expr {$busp + 1.8}] \
+            $botn metal3 [expr {$busn - 0.6}] $busn \
+            $topn metal4 [expr {$busn - 1.8}] [expr {$busn - 1.2}]] {
+        box values [q $x1]um [q $y1]um [q [expr {$x1 + 0.6}]]um [q $y2]um
+        label $net w $layer
+    }
+
+    select top cell
+}
+
+# Cs1, four units a side
+mim_array cs1_array PNNP 2 {topp botp topn botn}
+gds write $outdir/cs1_array.gds
+
+# Cint1, sixteen units a side
+mim_array cint1_array PNNPPNNP 4 {sump outp sumn outn}
+gds write $outdir/cint1_array.gds
+
+# Bootstrapped switch
+#
+# nfets in the lower band, pfets above them (the two on vdd in one well each,
+# the two on the top plate in theirs), and the bootstrap unit above both.
+
+# One MIM unit with its plates on tracks at the given heights above its centre.
+proc mim_unit {x y topnet bottomnet {toptrack -0.3} {bottomtrack 0.45}} {
+    global mimcell
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $mimcell child 0 0
+
+    # bottom plate, right of the MIM where via2 may sit
+    set yb [expr {$y + $bottomtrack}]
+    via2 [expr {$x + 5.2}] $yb
+    connect $bottomnet $yb [expr {$x + 5.2}]
+
+    # top plate, led out to metal3 clear of the bottom plate
+    set xpad [expr {$x - 7.8}]
+    set yt [expr {$y + $toptrack}]
+    rect metal4 [expr {$xpad - 0.25}] [expr {$y - 0.05}] [expr {$x - 5.95}] [expr {$y + 0.65}]
+    rect metal3 [expr {$xpad - 0.2}] [expr {min($yt - 0.2, $y - 0.6)}] [expr {$xpad + 0.2}] [expr {$y + 0.65}]
+    rect via3 [expr {$xpad - 0.16}] [expr {$y + 0.14}] [expr {$xpad + 0.16}] [expr {$y + 0.46}]
+    via2 $xpad $yt
+    connect $topnet $yt $xpad
+}
+
+# A placed cell, and a via from a track onto one of its port trunks
+proc instance {cell x y} {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0
+}
+
+proc port {cell x net ytrack parentnet} {
+    global cellports
+    set xt [expr {$x + [dict get $cellports($cell) $net]}]
+    via2 $xt $ytrack
+    connect $parentnet $ytrack $xt
+}
+
+cellname create boot_switch
+load boot_switch
+
+set nfets {
+    minvn 0.42 onb on vss
+    mbotrst 1 bottom onb vss
+    mgaterst 1 gatemid onb vss
+    mgatecas 1 gate vdd gatemid
+    mpkick 0.42 pgate on bottom
+    mphold 0.42 pgate gate bottom
+    mbotin 2 bottom gate in
+    msw 4 in gate out
+}
+set below [dict create]
+set k 0
+foreach net {vss onb bottom gatemid gate pgate in out} {
+    dict set below $net [expr {-3.5 - 0.6 * $k}]
+    incr k
+}
+set above [dict create]
+set k 0
+foreach net {on onb vdd gate} {
+    dict set above $net [expr {3.5 + 0.6 * $k}]
+    incr k
+}
+set x 1.055
+foreach {name w drain gatenet source} $nfets {
+    device $name nfet_01v8 $w 0.15 1 $x 0.0 top
+    small $name $drain $gatenet $source vss $below $above
+    set x [expr {$x + 2.91}]
+}
+
+set pfets {
+    minvp 0.84 onb on vdd vdd
+    mpoff 0.42 pgate on vdd vdd
+    mtopchg 1 vdd gate top top
+    mtopgate 2 gate pgate top top
+}
+set below [dict create]
+set k 0
+foreach net {onb vdd pgate top gate} {
+    dict set below $net [expr {6.1 + 0.6 * $k}]
+    incr k
+}
+set above [dict create]
+set k 0
+foreach net {on gate pgate} {
+    dict set above $net [expr {13.6 + 0.6 * $k}]
+    incr k
+}
+set x 1.055
+foreach {name w drain gatenet source well} $pfets {
+    device $name pfet_01v8 $w 0.15 1 $x 11.1 top
+    small $name $drain $gatenet $source $well $below $above
+    set x [expr {$x + 3.51}]
+}
+
+mim_unit 14.5 22.5 top bottom
+
+trunks {gate top bottom pgate gatemid onb on in out vss vdd} -1.2 {in out on vss vdd}
+set cellports(boot_switch) [array get trunk]
+select top cell
+gds write $outdir/boot_switch.gds
+
+# Common-mode feedback
+#
+# The four bootstrapped switches in a row, the sense and refresh units above
+# them and the four cmfb-side nfets below. The switches' ports are met at
+# heights where a switch has no metal2 of its own: across its pfet band
+# (9.6 to 12.6 um) and its nfet band (-2.4 to 1.2 um).
+
+cellname create cmfb
+load cmfb
+
+set switches {
+    12.0 vocm refreshbotp ph1d
+    45.0 vocm refreshbotn ph1d
+    78.0 outp refreshbotp ph2
+    111.0 outn refreshbotn ph2
+}
+set heights [dict create vdd 9.6 vss 10.2 ph1d 10.8 ph2 11.4 vocm 12.0 \
+    outp -2.4 outn -1.2 refreshbotp 0.0 refreshbotn 1.2]
+foreach {x in out on} $switches {
+    instance boot_switch $x 0.0
+    port boot_switch $x vdd [dict get $heights vdd] vdd
+    port boot_switch $x vss [dict get $heights vss] vss
+    port boot_switch $x in [dict get $heights $in] $in
+    port boot_switch $x out [dict get $heights $out] $out
+    port boot_switch $x on [dict get $heights $on] $on
+}
+
+# sense and refresh units, top plates on the cmfb side
+set k 0
+foreach {topnet bottomnet} {cmfb outp cmfb outn refreshtopp refreshbotp refreshtopn refreshbotn} {
+    mim_unit [expr {20.0 + 18.0 * $k}] 40.0 $topnet $bottomnet [expr {-1.0 - $k}] [expr {1.0 + $k}]
+    incr k
+}
+
+# cmfb-side nfets
+set below [dict create]
+set k 0
+foreach net {vss refreshtopp refreshtopn cmref cmfb} {
+    dict set below $net [expr {-13.6 - 0.6 * $k}]
+    incr k
+}
+set above [dict create ph1d -10.4 ph2 -9.8]
+set x 12.0
+foreach {name drain gatenet source} {
+    mcmrefp refreshtopp ph1d cmref
+    mcmrefn refreshtopn ph1d cmref
+    mcmfbp refreshtopp ph2 cmfb
+    mcmfbn refreshtopn ph2 cmfb
+} {
+    device $name nfet_01v8 0.42 0.15 1 $x -12.0 top
+    small $name $drain $gatenet $source vss $below $above
+    set x [expr {$x + 2.91}]
+}
+
+trunks {cmfb refreshtopp refreshtopn refreshbotp refreshbotn outp outn cmref vocm ph1d ph2 vss vdd} 1.0 \
+    {vdd vss outp outn cmfb cmref vocm ph1d ph2}
+set cellports(cmfb) [array get trunk]
+select top cell
+gds write $outdir/cmfb.gds
+
+# vcmi hold capacitors
+#
+# Each side's 140/10 of gate oxide is two 7-finger devices, one in each band,
+# crossed so that the two sides see the same surroundings. One side takes its
+# gate on the top pads and the other on the bottom pads.
+
+cellname create hold
+load hold
+
+set xa [half_width 10 7]
+set xb [expr {3 * $xa + $gap}]
+set row [expr {2 * [half_height pfet 10] + $gap}]
+set stripes [lrepeat 8 vdd]
+device capp1 pfet_01v8 10 10 7 $xa 0.0
+device capn1 pfet_01v8 10 10 7 $xb 0.0
+device capn2 pfet_01v8 10 10 7 $xa -$row
+device capp2 pfet_01v8 10 10 7 $xb -$row
+wire capp1 $stripes [lrepeat 7 "top holdp"] vdd {vdd 0.0}
+wire capn1 $stripes [lrepeat 7 "bottom holdn"] vdd {vdd 0.0}
+wire capn2 $stripes [lrepeat 7 "top holdn"] vdd {vdd 0.0}
+wire capp2 $stripes [lrepeat 7 "bottom holdp"] vdd {vdd 0.0}
+
+set yc [expr {-2 * $row}]
+set below [dict create]
+set k 0
+foreach net {vss holdp holdn vcmi} {
+    dict set below $net [expr {$yc - 2.4 - 0.6 * $k}]
+    incr k
+}
+set above [dict create isolate [expr {$yc + 2.4}]]
+device mholdp nfet_01v8 2 0.15 1 1.055 $yc top
+small mholdp holdp isolate vcmi vss $below $above
+device mholdn nfet_01v8 2 0.15 1 3.965 $yc top
+small mholdn holdn isolate vcmi vss $below $above
+
+trunks {holdp holdn vcmi isolate vss vdd} -1.2 {holdp holdn vcmi isolate vss vdd}
+set cellports(hold) [array get trunk]
+select top cell
+gds write $outdir/hold.gds
+
+# Reference, summing, test and S2 switches
+#
+# The plain nfet switches in one band, and the two bootstrapped vrefp
+# switches above them.
+
+cellname create switches
+load switches
+
+set below [dict create]
+set k 0
+foreach net {vss botp holdp botn holdn topp vrefn topn sump sumn vcm} {
+    dict set below $net [expr {-3.5 - 0.6 * $k}]
+    incr k
+}
+set above [dict create]
+set k 0
+foreach net {ph1d dn dp ph2 teston} {
+    dict set above $net [expr {3.5 + 0.6 * $k}]
+    incr k
+}
+set x 1.055
+foreach {name w drain gatenet source} {
+    ms2p 4 botp ph1d holdp
+    ms2n 4 botn ph1d holdn
+    mrefnp 4 topp dn vrefn
+    mrefnn 4 topn dp vrefn
+    msump 4 botp ph2 sump
+    msumn 4 botn ph2 sumn
+    mtestp 2 topp teston vcm
+    mtestn 2 topn teston vcm
+} {
+    device $name nfet_01v8 $w 0.15 1 $x 0.0 top
+    small $name $drain $gatenet $source vss $below $above
+    set x [expr {$x + 2.91}]
+}
+
+set heights [dict create vdd 9.6 vss 10.2 dp 10.8 dn 11.4 vrefp 12.0 topp -2.4 topn -1.2]
+foreach {x out on} {14.0 topp dp 47.0 topn dn} {
+    instance boot_switch $x 15.0
+    foreach {pin net} [list vdd vdd vss vss in vrefp out $out on $on] {
+        port boot_switch $x $pin [expr {15.0 + [dict get $heights $net]}] $net
+    }
+}
+
+trunks {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd} 1.0 \
+    {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd}
+set cellports(switches) [array get trunk]
+select top cell
+gds write $outdir/switches.gds
+
+quit -noprompt
