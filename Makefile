@@ -34,7 +34,7 @@ deps:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
