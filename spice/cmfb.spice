@@ -23,12 +23,4 @@ xmcmrefp refreshtopp ph1d cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xmcmrefn refreshtopn ph1d cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcmfbp refreshtopp ph2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcmfbn refreshtopn ph2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimated wire loads
-* cmfb runs from the capacitors to both halves of the OTA's control pair
-cwcmfb cmfb vss 10f
-cwrefreshtopp refreshtopp vss 3f
-cwrefreshtopn refreshtopn vss 3f
-cwrefreshbotp refreshbotp vss 5f
-cwrefreshbotn refreshbotn vss 5f
 .ends

@@ -68,4 +68,11 @@ cwoutp outp vss 20f
 cwoutn outn vss 20f
 cwtopsp topsp vss 5f
 cwtopsn topsn vss 5f
+* cmfb runs from the capacitors to both halves of the OTA's control pair
+cwcmfb cmfb vss 10f
+* boot_switch and cmfb carry no wire loads, because the first integrator's copies
+* are drawn and LVS takes no ideal capacitor. Their internal-node estimates are
+* dropped here: 3 fF on each bootstrapped gate and 2 fF on each bootstrap top
+* plate (eight switches), 3 fF on each refresh top plate and 5 fF on each
+* refresh bottom plate.
 .ends
