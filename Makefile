@@ -17,7 +17,7 @@ build/rtl/ones_counter.vvp: rtl/ones_counter_cosim.sv rtl/ones_counter.sv
 # drawn core, rebuilt every time because it takes seconds
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
-LAYOUT_CELLS := ota1 cs1_array cint1_array boot_switch cmfb hold switches
+LAYOUT_CELLS := ota1 cs1_array cint1_array boot_switch cmfb hold switches input_network integrator1
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/*.gds
@@ -42,10 +42,11 @@ signoff: rtl layout
 
 check: test signoff
 
-# datasheet curves from the last whole sign-off run
-plots:
+# datasheet curves from the last whole sign-off run, layout pictures from a fresh build
+plots: layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements-plot.txt
 	$(PYTHON) scripts/plot_injection.py build/signoff/modulator doc/injection_deviation.png
+	$(PYTHON) scripts/plot_layout.py build/layout doc
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ proc device {name type w l nf x y {pads both}} {
         w $w l $l nf $nf guard 1 viagl 100 botc $botc]
     box values [q $x]um [q $y]um [q $x]um [q $y]um
     getcell $cell child 0 0
-    set pitch [expr {$l + 0.29}]
+    set pitch [pitch $l $nf]
     if {[string match nfet* $type]} {
         set padoffset 0.275
         set shift 0.155
@@ -41,7 +41,7 @@ proc device {name type w l nf x y {pads both}} {
         set shift 0.18
     }
     set ydiff $y
-    if {!$botc} {set ydiff [expr {$y - $shift}]}
+    if {!$botc && ![alternate $l $nf]} {set ydiff [expr {$y - $shift}]}
     set dev($name) [dict create x $x y $y ydiff $ydiff w $w l $l nf $nf pitch $pitch \
         padoffset $padoffset type $type]
 }
@@ -69,8 +69,19 @@ proc ring_x {name} {
     return [expr {[stripe_x $name 0] - 0.57}]
 }
 
+# Fingers shorter than a gate pad is wide get pads on alternate sides, even
+# fingers below and odd ones above, at a wider pitch and whatever botc says.
+proc alternate {l nf} {
+    return [expr {$l < 0.2 && $nf > 1}]
+}
+
+proc pitch {l nf} {
+    if {[alternate $l $nf]} {return 0.48}
+    return [expr {$l + 0.29}]
+}
+
 proc half_width {l nf} {
-    return [expr {$nf * ($l + 0.29) / 2.0 + 0.835}]
+    return [expr {$nf * [pitch $l $nf] / 2.0 + 0.835}]
 }
 
 proc half_height {type w} {
@@ -153,6 +164,14 @@ proc gate_up {name j net ytrack} {
     connect $net $ytrack $x
 }
 
+proc gate_down {name j net ytrack} {
+    set x [finger_x $name $j]
+    set ypad [pad_y $name bottom]
+    rect metal1 [expr {$x - 0.115}] $ytrack [expr {$x + 0.115}] [expr {$ypad + 0.1}]
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
 proc ring_down {name net ytrack} {
     set x [ring_x $name]
     set y [expr {[dget $name y] - [dget $name w] / 2.0}]
@@ -207,8 +226,9 @@ proc wire {name stripes gates ringnet trackmap} {
 # Trunks of the nets in ports span every track of the cell, so that a cell
 # placed above can meet them at any free height.
 proc trunks {order xright {ports {}}} {
-    global tracks trunk
+    global tracks trunk trunkspan
     array unset trunk
+    array unset trunkspan
     set k 0
     foreach net $order {
         set trunk($net) [expr {$xright - 0.8 * $k}]
@@ -234,6 +254,7 @@ proc trunks {order xright {ports {}}} {
         set y1 [expr {[lindex $ys 0] - 0.2}]
         set y2 [expr {max([lindex $ys end] + 0.2, $y1 + 0.8)}]
         rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        set trunkspan($net) [list $x $y1 $y2]
         box values [q [expr {$x - 0.2}]]um [q $y1]um [q [expr {$x + 0.2}]]um [q [expr {$y1 + 0.4}]]um
         label $net s metal3
     }
@@ -392,6 +413,7 @@ foreach units $rows {
 # Quiet nets run between the two sides so that the fold nodes and the outputs
 # couple to ground rather than to each other.
 trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd} -1.2
+set cellspans(ota1) [array get trunkspan]
 
 select top cell
 gds write $outdir/ota1.gds
@@ -613,6 +635,7 @@ mim_unit 14.5 22.5 top bottom
 
 trunks {gate top bottom pgate gatemid onb on in out vss vdd} -1.2 {in out on vss vdd}
 set cellports(boot_switch) [array get trunk]
+set cellspans(boot_switch) [array get trunkspan]
 select top cell
 gds write $outdir/boot_switch.gds
 
@@ -673,6 +696,7 @@ foreach {name drain gatenet source} {
 trunks {cmfb refreshtopp refreshtopn refreshbotp refreshbotn outp outn cmref vocm ph1d ph2 vss vdd} 1.0 \
     {vdd vss outp outn cmfb cmref vocm ph1d ph2}
 set cellports(cmfb) [array get trunk]
+set cellspans(cmfb) [array get trunkspan]
 select top cell
 gds write $outdir/cmfb.gds
 
@@ -713,6 +737,7 @@ small mholdn holdn isolate vcmi vss $below $above
 
 trunks {holdp holdn vcmi isolate vss vdd} -1.2 {holdp holdn vcmi isolate vss vdd}
 set cellports(hold) [array get trunk]
+set cellspans(hold) [array get trunkspan]
 select top cell
 gds write $outdir/hold.gds
 
@@ -763,7 +788,362 @@ foreach {x out on} {14.0 topp dp 47.0 topn dn} {
 trunks {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd} 1.0 \
     {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd}
 set cellports(switches) [array get trunk]
+set cellspans(switches) [array get trunkspan]
 select top cell
 gds write $outdir/switches.gds
+
+# Input network
+#
+# S1, the slope drivers, the s1off replica and detector, and the enable
+# logic. The small nfets sit in one band and the pfets in the band above,
+# the two S1 switches and the replica load in a band below. The cell meets
+# the rest of integrator1 only through its port trunks, so it can be redrawn
+# without moving anything else.
+
+# Track heights from start, one net a height
+proc heights {start step nets} {
+    set result [dict create]
+    set k 0
+    foreach net $nets {
+        dict set result $net [expr {$start + $step * $k}]
+        incr k
+    }
+    return $result
+}
+
+# A row of small devices with top pads only. Each entry gives the width of a
+# finger, l, nf, a net for each stripe and a net for each gate.
+proc small_row {type y devices ringnet below above} {
+    set x 0.0
+    if {[string match nfet* $type]} {set gap 0.8} else {set gap 1.4}
+    foreach {name w l nf stripes gates} $devices {
+        set half [half_width $l $nf]
+        set x [expr {$x + $half}]
+        device $name $type $w $l $nf $x $y top
+        set i 0
+        foreach net $stripes {
+            stripe_down $name $i $net [dict get $below $net]
+            incr i
+        }
+        set j 0
+        foreach net $gates {
+            gate_up $name $j $net [dict get $above $net]
+            incr j
+        }
+        ring_down $name $ringnet [dict get $below $ringnet]
+        set x [expr {$x + $half + $gap}]
+    }
+}
+
+cellname create input_network
+load input_network
+
+# nfets
+# The starving devices and the bias diode are 1/1 fingers on idrv.
+set nfets {
+    ph1invn 0.42 0.15 1 {vss ph1n} {ph1}
+    testinvn 0.42 0.15 1 {vss testn} {test}
+    isolatena 0.42 0.15 1 {isolatemid isolate} {ph1n}
+    isolatenb 0.42 0.15 1 {vss isolatemid} {ph1d}
+    samplena 0.42 0.15 1 {vss sample} {ph1n}
+    samplenb 0.42 0.15 1 {vss sample} {test}
+    testena 0.42 0.15 1 {vss teston} {ph1n}
+    testenb 0.42 0.15 1 {vss teston} {testn}
+    replicaena 0.42 0.15 1 {vss replicain} {ph1n}
+    replicaenb 0.42 0.15 1 {vss replicain} {vss}
+    driverpinvn 0.42 0.15 1 {vss inbp} {sample}
+    driverpdown 2 0.15 1 {starvep gatep} {inbp}
+    driverpstarve 1 1 2 {vss starvep vss} {idrv idrv}
+    drivernstarve 1 1 2 {vss starven vss} {idrv idrv}
+    drivernndown 2 0.15 1 {starven gaten} {inbn}
+    driverninvn 0.42 0.15 1 {vss inbn} {sample}
+    diode 1 1 4 {vss idrv vss idrv vss} {idrv idrv idrv idrv}
+    driverrinvn 0.42 0.15 1 {vss inbr} {replicain}
+    driverrdown 2 0.15 1 {starver replica} {inbr}
+    driverrstarve 1 1 2 {vss starver vss} {idrv idrv}
+    detect1n 0.42 0.15 1 {vss detect1} {replica}
+    detect2n 0.42 0.15 1 {vss detect2} {detect1}
+    detect3n 1 0.15 1 {vss s1off} {detect2}
+}
+# The gate nets of S1 and the replica have quiet tracks between them.
+set below [heights -3.5 -0.6 {vss ph1n isolate isolatemid sample replicain inbp inbn inbr
+    starvep starven starver detect1 detect2 s1off testn gatep teston gaten idrv replica}]
+set above [heights 3.5 0.6 {ph1 test ph1n ph1d testn vss sample replicain
+    inbp inbn inbr idrv replica detect1 detect2}]
+small_row nfet_01v8 0.0 $nfets vss $below $above
+
+# pfets, each in its own well on vdd
+set pfets {
+    ph1invp 0.84 0.15 1 {vdd ph1n} {ph1}
+    testinvp 0.84 0.15 1 {vdd testn} {test}
+    isolatepa 0.84 0.15 1 {vdd isolate} {ph1n}
+    isolatepb 0.84 0.15 1 {vdd isolate} {ph1d}
+    samplepa 1.68 0.15 1 {vdd samplemid} {ph1n}
+    samplepb 1.68 0.15 1 {samplemid sample} {test}
+    testenpa 1.68 0.15 1 {vdd testonmid} {ph1n}
+    testenpb 1.68 0.15 1 {testonmid teston} {testn}
+    replicaenpa 1.68 0.15 1 {vdd replicamid} {ph1n}
+    replicaenpb 1.68 0.15 1 {replicamid replicain} {vss}
+    driverpinvp 0.84 0.15 1 {vdd inbp} {sample}
+    driverpup 4 0.15 1 {vdd gatep} {inbp}
+    drivernup 4 0.15 1 {vdd gaten} {inbn}
+    driverninvp 0.84 0.15 1 {vdd inbn} {sample}
+    driverrinvp 0.84 0.15 1 {vdd inbr} {replicain}
+    driverrup 4 0.15 1 {vdd replica} {inbr}
+    detect1p 0.84 0.15 1 {vdd detect1} {replica}
+    detect2p 0.84 0.15 1 {vdd detect2} {detect1}
+    detect3p 2 0.15 1 {vdd s1off} {detect2}
+}
+set below [heights 12.5 0.6 {ph1n isolate samplemid sample testonmid replicamid replicain
+    inbp inbn inbr detect1 detect2 s1off testn gatep teston gaten vdd replica}]
+set above [heights 30.6 0.6 {ph1 test ph1n ph1d testn vss sample replicain
+    inbp inbn inbr replica detect1 detect2}]
+small_row pfet_01v8 27.0 $pfets vdd $below $above
+
+# S1 and the replica load
+# Their gates run from the pads to tracks above and below the band, one net a
+# height, because the three pad rows would otherwise share one.
+set yc -24.8
+set xs [half_width 0.15 8]
+device s1p nfet_01v8_lvt 8 0.15 8 $xs $yc top
+device s1n nfet_01v8_lvt 8 0.15 8 [expr {3 * $xs + $gap}] $yc top
+device replicaload nfet_01v8_lvt 8 0.15 16 [expr {4 * $xs + 2 * $gap + [half_width 0.15 16]}] $yc top
+set band [dict create topp -3.0 inp -1.8 vss -0.6 topn 0.6 inn 1.8]
+wire s1p {topp inp topp inp topp inp topp inp topp} {} vss $band
+wire s1n {topn inn topn inn topn inn topn inn topn} {} vss $band
+wire replicaload [lrepeat 17 vss] {} vss $band
+# The vias of the replica load stand closer than their metal2 spacing, so one bar covers the row.
+rect metal2 [expr {[stripe_x replicaload 0] - 0.19}] [expr {$yc - 0.76}] \
+    [expr {[stripe_x replicaload 16] + 0.19}] [expr {$yc - 0.44}]
+set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
+foreach {name net ytrack} {s1p gatep -16.7 s1n gaten -17.9 replicaload replica -19.1} {
+    for {set j 0} {$j < [dget $name nf]} {incr j 2} {
+        gate_down $name $j $net $ylow
+        gate_up $name [expr {$j + 1}] $net $ytrack
+    }
+    set ylow [expr {$ylow - 1.2}]
+}
+
+trunks {inbp inbn inbr starvep starven starver isolatemid samplemid testonmid replicamid
+    replicain detect1 detect2 ph1n sample testn replica test gatep vss gaten teston
+    s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
+    {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd}
+set cellspans(input_network) [array get trunkspan]
+select top cell
+gds write $outdir/input_network.gds
+
+# integrator1
+#
+# Two rows of cells around a channel. Each net of the channel has a metal2
+# track at its own height, and the port trunks of the cells run on metal3
+# into the channel to their tracks, down from the upper row and up from the
+# lower one. An array meets the channel directly from its buses on the near
+# side, and its far buses come round its left end.
+
+proc bbox {cell} {
+    load $cell
+    select top cell
+    return [lmap value [box values] {expr {$value * 0.005}}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# A link is a metal3 drop from a cell at (x, yfrom) to its net's track.
+set links {}
+proc link {net x yfrom} {
+    global links
+    lappend links [list $net $x $yfrom]
+}
+
+# Port trunks of a placed cell. Side "upper" means the cell is above the channel.
+proc link_ports {cell x0 y0 side pairs} {
+    global cellspans
+    foreach {local net} $pairs {
+        lassign [dict get $cellspans($cell) $local] xt y1 y2
+        if {$side eq "upper"} {
+            link $net [expr {$x0 + $xt}] [expr {$y0 + $y1 + 0.2}]
+        } else {
+            link $net [expr {$x0 + $xt}] [expr {$y0 + $y2 - 0.2}]
+        }
+    }
+}
+
+# An array's buses. The near buses drop straight to the channel. The far
+# buses are led left past the dummy column, the bottom plate's on metal3
+# and the top plate's on metal4, and then run along the array's left side.
+set pitchx [expr {2 * $mimhalfx + $mimgapx}]
+set pitchy [expr {2 * $mimhalfy + $mimgapy}]
+proc link_array {cell x0 y0 side rows columns nets} {
+    global mimhalfx mimhalfy pitchx pitchy
+    lassign $nets topp botp topn botn
+    set ymax [expr {($rows + 1) * $pitchy}]
+    set busp [expr {$ymax + $mimhalfy + 1.5}]
+    set busn [expr {-$mimhalfy - 1.5}]
+    set x1 [expr {$x0 + $pitchx - $mimhalfx - 2.2 + 1.0}]
+    set xbottom [expr {$x0 - $mimhalfx - 2.6}]
+    set xtop [expr {$x0 - $mimhalfx - 4.3}]
+    if {$side eq "upper"} {
+        set near [list $topn $botn [expr {$y0 + $busn - 1.5}] [expr {$y0 + $busn - 0.3}]]
+        set far [list $topp $botp [expr {$y0 + $busp + 1.5}] [expr {$y0 + $busp + 0.3}]]
+        set yvss [expr {$y0 - $mimhalfy + 0.5}]
+        set yturn [expr {$y0 + $busn - 3.0}]
+    } else {
+        set near [list $topp $botp [expr {$y0 + $busp + 1.5}] [expr {$y0 + $busp + 0.3}]]
+        set far [list $topn $botn [expr {$y0 + $busn - 1.5}] [expr {$y0 + $busn - 0.3}]]
+        set yvss [expr {$y0 + $ymax + $mimhalfy - 0.5}]
+        set yturn [expr {$y0 + $busp + 3.0}]
+    }
+    lassign $near topnet bottomnet ytop ybottom
+    link $bottomnet [expr {$x1 + 0.3}] $ybottom
+    via3 [expr {$x1 + 1.5}] $ytop
+    link $topnet [expr {$x1 + 1.5}] $ytop
+    link vss $x0 $yvss
+
+    lassign $far topnet bottomnet ytop ybottom
+    rect metal3 [expr {$xbottom - 0.2}] [expr {$ybottom - 0.3}] [expr {$x1 + 0.6}] [expr {$ybottom + 0.3}]
+    link $bottomnet $xbottom $ybottom
+    rect metal4 [expr {$xtop - 0.2}] [expr {$ytop - 0.3}] [expr {$x1 + 0.6}] [expr {$ytop + 0.3}]
+    rect metal4 [expr {$xtop - 0.2}] [expr {min($ytop, $yturn) - 0.2}] [expr {$xtop + 0.2}] [expr {max($ytop, $yturn) + 0.2}]
+    via3 $xtop $yturn
+    link $topnet $xtop $yturn
+}
+
+set cells {input_network cs1_array switches hold cint1_array ota1 cmfb}
+foreach cell $cells {
+    set outline($cell) [bbox $cell]
+    puts "OUTLINE $cell $outline($cell)"
+}
+
+cellname create integrator1
+load integrator1
+
+# channel tracks
+# Power runs wider. A shield track on vss lies on each side of every
+# differential net and of cmfb, so the two sides couple to ground rather
+# than to each other.
+set channel {vss topp - topn - botp - botn - sump - sumn - outp - outn - holdp - holdn -
+    cmfb - cmref isolate teston ph1d ph2 inp inn test ph1 idrv s1off vrefp vrefn vcm dp dn
+    vcmi vocm iota ph1db ph2b vdd}
+set widths [dict create vss 2.0 vdd 2.0]
+set shields {}
+set y 1.0
+foreach net $channel {
+    if {$net eq "-"} {
+        set net shield[llength $shields]
+        lappend shields $net
+    }
+    set width 0.2
+    if {[dict exists $widths $net]} {set width [dict get $widths $net]}
+    set y [expr {$y + $width / 2.0}]
+    set track($net) [list $y $width]
+    set y [expr {$y + $width / 2.0 + 0.4}]
+}
+set channeltop [expr {$y + 0.6}]
+
+# rows, left edges in um
+# The input network is placed by its right edge, so a new version of any
+# width or height fits without moving the other cells.
+set upper {cs1_array 112.0 switches 206.0 hold 294.0}
+set lower {cint1_array 116.0 ota1 272.0 cmfb 412.0}
+lassign $outline(input_network) llx lly urx ury
+set place(input_network) [list [expr {104.0 - $urx}] [expr {$channeltop + 2.0 - $lly}] upper]
+foreach {cell left} $upper {
+    lassign $outline($cell) llx lly urx ury
+    set place($cell) [list [expr {$left - $llx}] [expr {$channeltop + 2.0 - $lly}] upper]
+}
+foreach {cell left} $lower {
+    lassign $outline($cell) llx lly urx ury
+    set place($cell) [list [expr {$left - $llx}] [expr {-2.0 - $ury}] lower]
+}
+foreach cell $cells {
+    lassign $place($cell) x0 y0
+    instance $cell $x0 $y0
+    puts "PLACE $cell $x0 $y0"
+}
+
+set same {vdd vdd vss vss}
+lassign $place(input_network) x0 y0 side
+link_ports input_network $x0 $y0 $side [concat $same {inp inp inn inn topp topp topn topn
+    ph1 ph1 ph1d ph1d test test idrv idrv s1off s1off isolate isolate teston teston}]
+lassign $place(switches) x0 y0 side
+link_ports switches $x0 $y0 $side [concat $same {topp topp topn topn botp botp botn botn
+    holdp holdp holdn holdn sump sump sumn sumn vrefp vrefp vrefn vrefn vcm vcm
+    ph1d ph1d ph2 ph2 dp dp dn dn teston teston}]
+lassign $place(hold) x0 y0 side
+link_ports hold $x0 $y0 $side [concat $same {holdp holdp holdn holdn vcmi vcmi isolate isolate}]
+lassign $place(ota1) x0 y0 side
+link_ports ota1 $x0 $y0 $side [concat $same {inp sumn inn sump outp outp outn outn
+    cmfb cmfb cmref cmref ibias iota}]
+lassign $place(cmfb) x0 y0 side
+link_ports cmfb $x0 $y0 $side [concat $same {outp outp outn outn cmfb cmfb cmref cmref
+    vocm vocm ph1d ph1d ph2 ph2}]
+lassign $place(cs1_array) x0 y0 side
+link_array cs1_array $x0 $y0 $side 2 4 {topp botp topn botn}
+lassign $place(cint1_array) x0 y0 side
+link_array cint1_array $x0 $y0 $side 4 8 {sump outp sumn outn}
+
+# Links of different nets must not meet. Stop here if two would.
+set count [llength $links]
+for {set a 0} {$a < $count} {incr a} {
+    lassign [lindex $links $a] neta xa ya
+    set ta [lindex $track($neta) 0]
+    for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+        lassign [lindex $links $b] netb xb yb
+        if {$neta eq $netb || abs($xa - $xb) >= 0.75} continue
+        set tb [lindex $track($netb) 0]
+        set low [expr {max(min($ya, $ta), min($yb, $tb)) - 0.2}]
+        set high [expr {min(max($ya, $ta), max($yb, $tb)) + 0.2}]
+        if {$low < $high + 0.3} {
+            error "links of $neta and $netb meet at x = $xa"
+        }
+    }
+}
+
+# links and tracks
+foreach entry $links {
+    lassign $entry net x yfrom
+    lassign $track($net) y
+    rect metal3 [expr {$x - 0.2}] [expr {min($y, $yfrom) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yfrom) + 0.2}]
+    via2 $x $y
+    lappend reach($net) $x
+}
+
+# shields, tied to vss by a spine left of every link
+set xs [lmap entry $links {lindex $entry 1}]
+set xspine [expr {[tcl::mathfunc::min {*}$xs] - 2.0}]
+set xfar [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+set ylow [lindex $track(vss) 0]
+foreach net $shields {
+    lassign $track($net) y
+    rect metal2 [expr {$xspine - 0.2}] [expr {$y - 0.1}] $xfar [expr {$y + 0.1}]
+    via2 $xspine $y
+    set ytop $y
+}
+rect metal3 [expr {$xspine - 0.2}] [expr {$ylow - 0.2}] [expr {$xspine + 0.2}] [expr {$ytop + 0.2}]
+via2 $xspine $ylow
+lappend reach(vss) $xspine
+
+set xspare -4.0
+foreach net $channel {
+    if {$net eq "-"} continue
+    lassign $track($net) y width
+    if {[info exists reach($net)]} {
+        set xstart [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.0}]
+        set xend [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
+    } else {
+        set xstart $xspare
+        set xend [expr {$xspare + 2.0}]
+    }
+    rect metal2 $xstart [expr {$y - $width / 2.0}] $xend [expr {$y + $width / 2.0}]
+    box values [q $xstart]um [q [expr {$y - 0.1}]]um [q [expr {$xstart + 0.6}]]um [q [expr {$y + 0.1}]]um
+    label $net w metal2
+}
+
+select top cell
+gds write $outdir/integrator1.gds
 
 quit -noprompt

@@ -146,20 +146,4 @@ xmdetect2n detect2 detect1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xmdetect2p detect2 detect1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdetect3n s1off detect2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdetect3p s1off detect2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-* S1 gates and top plates span the Cs1 array, summing nodes run under Cint1
-cwgatep gatep vss 5f
-cwgaten gaten vss 5f
-cwreplica replica vss 10f
-cwtopp topp vss 8f
-cwtopn topn vss 8f
-cwbotp botp vss 5f
-cwbotn botn vss 5f
-cwholdp holdp vss 3f
-cwholdn holdn vss 3f
-cwsump sump vss 10f
-cwsumn sumn vss 10f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
 .ends
