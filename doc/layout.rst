@@ -4,16 +4,20 @@ Layout of the drawn core
 Design
 ------
 
-The drawn core is the first integrator with ota1 as its own cell. It is built by
+The drawn core is the first integrator, integrator1, with ota1 as its own cell. It is built by
 ``layout/core.tcl``, a Magic script that places the kit's device generators
 (``sky130::sky130_fd_pr__*_draw``, through ``magic::gencell_makecell``) and draws
 every wire itself. ``make layout`` runs it and writes GDS into ``build/layout``.
-Nothing drawn is committed.
+Nothing drawn is committed. ``make plots`` draws the pictures below from that GDS
+with ``scripts/plot_layout.py``.
 
 Every transistor is one generator device with its own guard ring, so each well
 and each patch of substrate is tied inside the cell. The generator places the
 contacted stripes of a device at a pitch of l + 0.29 um with a metal1 pad on
-each end of every gate, and the left side of the ring carries metal1. We wire
+each end of every gate, and the left side of the ring carries metal1. Fingers
+of 0.15 um are the exception. With more than one of them the pitch is 0.48 um
+and each gate has a single pad, on the bottom for even fingers and on the top
+for odd ones, whatever the generator is asked for. We wire
 each device from two lists, one net for each stripe and one connection for each
 gate (the top pad row, the bottom pad row, or a metal1 tie to a neighbouring
 stripe for a dummy or a diode).
@@ -29,7 +33,11 @@ its own net.
 ota1
 ----
 
-ota1 is 133 by 88 um (11,676 um^2 of bounding box). The bands, from the top:
+ota1 is 133 by 88 um (11,676 um^2 of bounding box).
+
+.. image:: ota1_layout.png
+
+The bands, from the top:
 
 ==================  ===================================================================
 Band                Devices
@@ -99,7 +107,7 @@ Switches, hold capacitors and common-mode feedback
 --------------------------------------------------
 
 The parts of integrator1 whose netlist is settled are drawn as cells of their
-own, ready to be placed when integrator1 is assembled. Their devices are small,
+own and placed in integrator1 as they are. Their devices are small,
 so each is drawn with its bottom gate pads left off. Its stripes and ring then
 run down on metal1 to tracks below the band and its gate runs up to tracks above
 it, past the ring, which carries no metal1 there.
@@ -125,21 +133,104 @@ switches     S2, the vrefn, summing and test switches, and the two     82 by 53 
 The two pfets of a bootstrapped switch whose body is the top plate sit in a
 well of their own on that node.
 
+Input network
+-------------
+
+The input network is one cell, ``input_network``, 133 by 87 um. It holds S1
+(two 32/0.15 lvt switches of four fingers), the two slope drivers with their
+low-level sensors and strong pull-downs, the bias diode (eight 1/1 fingers on
+idrv), the s1off gate (the NAND of donep and donen and three inverters) and
+the enable logic (ph1n, testn, isolate, sample and teston). Its small nfets
+share one band and its pfets the band above, each pfet in its own well on vdd,
+wired like the small cells above. S1 sits in a band of its own below the
+nfets. Its 0.15 um fingers have pads on both sides, so each gate net takes the
+odd pads up to a track above the band and the even pads down to one below it.
+
+The two drivers are drawn from one device list, and their devices alternate p
+and n along each row, so gatep and gaten reach the same places. In every band
+their tracks are drawn to the same length with a vss shield on each side, and
+their trunks lie between static nets (teston, test, vss). The extraction gives
+71 fF of wiring on gatep and 74 fF on gaten, with 1 fF between them. A first
+version with the two drivers side by side and no shields had 52 and 69 fF, and
+14 fF from gaten to idrv, which sets the fall rate of both drivers.
+
+The cell meets the rest of integrator1 only through its port trunks:
+
+=====================  ===========================================
+Ports                  Meet
+=====================  ===========================================
+inp, inn               integrator1's inputs (S1 drains)
+topp, topn             Cs1 top plates, reference and test switches
+isolate                hold switches
+teston                 test switches
+ph1, ph1d, test        clocks and test pin
+idrv, s1off            driver bias and the s1off output
+vdd, vss               supplies
+=====================  ===========================================
+
+integrator1 places it by its right edge, so a new version of any width or
+height, with the same ports, takes its place without moving anything else.
+
+integrator1
+-----------
+
+integrator1 is 587 by 211 um (123,894 um^2 of bounding box).
+
+.. image:: integrator1_layout.png
+
+Its cells stand in two rows around a routing channel:
+
+=====  ===============================================================
+Row    Cells from the left, with their left edges
+=====  ===============================================================
+upper  input_network (right edge at 104 um), cs1_array (112), switches
+       (206), hold (294)
+lower  cint1_array (116), ota1 (272), cmfb (412)
+=====  ===============================================================
+
+Each net of the top cell has a metal2 track of its own height in the channel.
+The port trunks of the cells continue on metal3 into the channel, down from the
+upper row and up from the lower one, and end on their net's track with a via2.
+The arrays have no trunks. Their near buses (the n side of cs1_array, the p side
+of cint1_array) drop straight into the channel, and their far buses are led
+round the array's left end, the bottom plate's on metal3 and the top plate's on
+metal4. Each array's dummies reach vss through a metal3 drop from a corner
+dummy. Since no two tracks share a height, two drops of different nets that
+overlap are the only possible short, and the script stops with an error if the
+placement makes one.
+
+vss and vdd have 2 um tracks at the bottom and the top of the channel. A vss
+shield track runs the length of the channel on both sides of each differential
+net (topp, topn, botp, botn, sump, sumn, outp, outn, holdp, holdn) and of cmfb,
+and a metal3 spine at the left end ties the shields to vss. Without the shields
+the neighbouring tracks coupled 22 fF from topp to topn, 24 fF from sump to
+sumn and 41 fF from outp to outn. With them the figures are 8, 14 and 21 fF,
+most of which now comes from inside the cells.
+
+Every port of integrator1 is labelled on its track at the track's left end.
+ph1db and ph2b are not used inside integrator1 and have a short labelled track
+each.
+
+Wire loads
+----------
+
+A drawn block's schematic carries no estimated wire loads, because LVS refuses
+ideal capacitors and the extraction gives the real ones. So
+``spice/integrator1.spice``, ``spice/boot_switch.spice`` and
+``spice/cmfb.spice`` have none. The second integrator is not drawn and uses
+the same bootstrapped switch and CMFB, so ``spice/integrator2.spice`` keeps the
+estimate on cmfb (10 fF), a net it can reach. The internal-node estimates of
+those two cells are dropped there: 3 fF on each bootstrapped gate and 2 fF on
+each bootstrap top plate, 3 fF on each refresh top plate and 5 fF on each
+refresh bottom plate.
+
 Verification
 ------------
 
-``signoff run signoff/integrator1.toml --only drc,lvs,pex`` passes for ota1. It
-finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, and
-LVS matches. Signoff does not check the other cells yet, because they are not
-listed cells. We ran Magic's full rules on each of them flattened and the kit's
-KLayout deck on each GDS, and both found no errors. A Magic extraction of each,
-compared by netgen with the kit's set-up file, matches its schematic
-(``boot_switch``, ``cmfb``, or the lines of ``spice/integrator1.spice`` for
-``hold`` and ``switches``). For that comparison the schematics' estimated wire
-loads were dropped, and every label of a cell was made a pin, so netgen
-reported the inner nets as pin errors and nothing else. For the arrays, the
-extraction lists the expected units on the expected nets, with the dummies
-shorted to vss.
+``signoff run signoff/integrator1.toml --only drc,lvs,pex`` passes for ota1 and
+for integrator1, which contains every other cell. It finds zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, and LVS of the flattened
+layout matches ``spice/integrator1.spice``. The run takes about 35 s.
 
 The rows of ota1 on the extracted netlist
 (``signoff sim signoff/integrator1.toml ota1_ac --corner CORNER``), next to the
@@ -166,17 +257,38 @@ well to vdd, as the mirror and cascode wells are, instead of to the tail. The pa
 layout is still free of DRC errors, and LVS catches it
 (``signoff run signoff/integrator1.toml --only faults``).
 
-Not drawn yet
--------------
+Extracted integrator1
+---------------------
 
-integrator1 is not assembled. Its input switches, slope drivers and s1off
-replica are not drawn, because their netlist is still changing, and neither are
-the inverters that make ph1n, testn, isolate, sample and teston. Until
-integrator1 is assembled it has no layout in its configuration, the injection
-rows run on its schematic, and the cells above are checked only by the runs
-described here.
+Signoff prints 4,997 fF as integrator1's total wiring capacitance. On the nets
+that had estimates in the schematic, the extraction gives (every extracted
+capacitor that touches the net, in fF):
 
-The bootstrapped switch keeps its estimated wire loads (cwgate, cwtop) and the
-common-mode feedback keeps its own, because the second integrator, which is not
-drawn, uses the same schematics. Once integrator1 is assembled, the drawn core's
-copies need schematics without them, or LVS will refuse the ideal capacitors.
+========  =========  ========  =================================================
+Net       Extracted  Estimate  Largest parts
+========  =========  ========  =================================================
+gatep     71         5         vss 49, teston 6, test 6
+gaten     74         5         vss 59, test 7
+topp      175        8         vss 74, botp 51 (inside Cs1), inp 16, ph1 9
+topn      179        8         vss 69, botn 53 (inside Cs1), inn 16, vdd 10
+botp      125        5         vss 54, topp 51
+botn      116        5         topn 53, vss 41
+holdp     166        3         vdd 95 (inside the hold cell), vss 39, holdn 24
+holdn     167        3         vdd 95, vss 33, holdp 24
+sump      320        10        outp 201 (inside Cint1), vss 59, sumn 14
+sumn      331        10        outn 202 (inside Cint1), vss 66, sump 14
+outp      417        20        sump 201, vss 131, outn 21
+outn      435        20        sumn 202, vss 138, outp 21
+========  =========  ========  =================================================
+
+The coupling between the plates of an array (about 5% of Cs1 and of Cint1) lies
+in parallel with the units, so the ratio of the two arrays hardly moves. The
+far buses of the arrays make the two sides differ by about 10 fF (botp against
+botn, sump against sumn, outp against outn).
+
+Magic extracts every finger as a device of its own, so the extracted integrator1
+has 326 transistors against the schematic's 169. With the earlier input
+network (332 against 157) the injection testbench ran 2.3 times as long on the
+extracted netlist as on the schematic (198 s against 88 s for the first 1.2 us
+at tt, measured with ngspice alone on the two netlists). The bench is given 60 minutes
+in both configurations for that reason.

@@ -794,11 +794,11 @@ gds write $outdir/switches.gds
 
 # Input network
 #
-# S1, the slope drivers, the s1off replica and detector, and the enable
-# logic. The small nfets sit in one band and the pfets in the band above,
-# the two S1 switches and the replica load in a band below. The cell meets
-# the rest of integrator1 only through its port trunks, so it can be redrawn
-# without moving anything else.
+# S1, its two slope drivers and their bias diode, the s1off gate, and the
+# enable logic. The small nfets sit in one band and the pfets in the band
+# above, the two S1 switches in a band below. The cell meets the rest of
+# integrator1 only through its port trunks, so it can be redrawn without
+# moving anything else.
 
 # Track heights from start, one net a height
 proc heights {start step nets} {
@@ -838,9 +838,43 @@ proc small_row {type y devices ringnet below above} {
 cellname create input_network
 load input_network
 
+# The two slope drivers come from one list, with @ standing for the side,
+# and their devices alternate p and n along each row. The two gate nets
+# then reach the same places, their tracks are drawn to the same length and
+# a vss shield runs beside each, so the two gates see the same load.
+proc sides {template} {
+    set result {}
+    foreach {name w l nf stripes gates} $template {
+        foreach side {p n} {
+            lappend result {*}[string map [list @ $side] [list $name $w $l $nf $stripes $gates]]
+        }
+    }
+    return $result
+}
+
+proc gate_pair {ypositive ynegative shields} {
+    global tracks
+    set x [expr {max($tracks([list gatep [q $ypositive]]), $tracks([list gaten [q $ynegative]]))}]
+    connect gatep $ypositive $x
+    connect gaten $ynegative $x
+    foreach y $shields {
+        connect vss $y [expr {$x + 0.5}]
+    }
+}
+
 # nfets
 # The starving devices and the bias diode are 1/1 fingers on idrv.
-set nfets {
+set drivernfets {
+    driver@invn 0.42 0.15 1 {vss inb@} {sample}
+    driver@down 2 0.15 1 {starve@ gate@} {inb@}
+    driver@starve 1 1 3 {vss starve@ vss starve@} {idrv idrv idrv}
+    driver@sense 6 0.15 1 {vss sense@} {gate@}
+    driver@andna 0.42 0.15 1 {andmid@ strongb@} {sense@}
+    driver@andnb 0.42 0.15 1 {vss andmid@} {inb@}
+    driver@donen 0.84 0.15 1 {vss done@} {strongb@}
+    driver@pull 4 0.15 1 {vss gate@} {done@}
+}
+set nfets [concat {
     ph1invn 0.42 0.15 1 {vss ph1n} {ph1}
     testinvn 0.42 0.15 1 {vss testn} {test}
     isolatena 0.42 0.15 1 {isolatemid isolate} {ph1n}
@@ -849,31 +883,36 @@ set nfets {
     samplenb 0.42 0.15 1 {vss sample} {test}
     testena 0.42 0.15 1 {vss teston} {ph1n}
     testenb 0.42 0.15 1 {vss teston} {testn}
-    replicaena 0.42 0.15 1 {vss replicain} {ph1n}
-    replicaenb 0.42 0.15 1 {vss replicain} {vss}
-    driverpinvn 0.42 0.15 1 {vss inbp} {sample}
-    driverpdown 2 0.15 1 {starvep gatep} {inbp}
-    driverpstarve 1 1 2 {vss starvep vss} {idrv idrv}
-    drivernstarve 1 1 2 {vss starven vss} {idrv idrv}
-    drivernndown 2 0.15 1 {starven gaten} {inbn}
-    driverninvn 0.42 0.15 1 {vss inbn} {sample}
-    diode 1 1 4 {vss idrv vss idrv vss} {idrv idrv idrv idrv}
-    driverrinvn 0.42 0.15 1 {vss inbr} {replicain}
-    driverrdown 2 0.15 1 {starver replica} {inbr}
-    driverrstarve 1 1 2 {vss starver vss} {idrv idrv}
-    detect1n 0.42 0.15 1 {vss detect1} {replica}
-    detect2n 0.42 0.15 1 {vss detect2} {detect1}
-    detect3n 1 0.15 1 {vss s1off} {detect2}
-}
-# The gate nets of S1 and the replica have quiet tracks between them.
-set below [heights -3.5 -0.6 {vss ph1n isolate isolatemid sample replicain inbp inbn inbr
-    starvep starven starver detect1 detect2 s1off testn gatep teston gaten idrv replica}]
-set above [heights 3.5 0.6 {ph1 test ph1n ph1d testn vss sample replicain
-    inbp inbn inbr idrv replica detect1 detect2}]
+} [sides $drivernfets] {
+    diode 1 1 8 {vss idrv vss idrv vss idrv vss idrv vss} {idrv idrv idrv idrv idrv idrv idrv idrv}
+} {
+    offna 0.42 0.15 1 {offmid s1offb} {donep}
+    offnb 0.42 0.15 1 {vss offmid} {donen}
+    offbn 0.42 0.15 1 {vss s1offd} {s1offb}
+    offcn 0.42 0.15 1 {vss s1offe} {s1offd}
+    offdn 1 0.15 1 {vss s1off} {s1offe}
+}]
+set below [heights -3.5 -0.6 {vss ph1n isolate isolatemid sample inbp starvep sensep andmidp
+    strongbp donep inbn starven sensen andmidn strongbn donen offmid s1offb s1offd s1offe s1off
+    teston testn idrv shield0 gatep shield1 gaten shield2}]
+set above [heights 3.5 0.6 {ph1 ph1n ph1d sample inbp inbn sensep sensen strongbp strongbn
+    donep donen s1offb s1offd s1offe test testn idrv shield0 gatep shield1 gaten shield2}]
 small_row nfet_01v8 0.0 $nfets vss $below $above
+foreach band [list $below $above] {
+    gate_pair [dict get $band gatep] [dict get $band gaten] \
+        [list [dict get $band shield0] [dict get $band shield1] [dict get $band shield2]]
+}
 
 # pfets, each in its own well on vdd
-set pfets {
+set driverpfets {
+    driver@invp 0.84 0.15 1 {vdd inb@} {sample}
+    driver@up 4 0.15 1 {vdd gate@} {inb@}
+    driver@senseup 0.42 8 1 {vdd sense@} {sample}
+    driver@andpa 0.42 0.15 1 {vdd strongb@} {sense@}
+    driver@andpb 0.42 0.15 1 {vdd strongb@} {inb@}
+    driver@donep 1.68 0.15 1 {vdd done@} {strongb@}
+}
+set pfets [concat {
     ph1invp 0.84 0.15 1 {vdd ph1n} {ph1}
     testinvp 0.84 0.15 1 {vdd testn} {test}
     isolatepa 0.84 0.15 1 {vdd isolate} {ph1n}
@@ -882,51 +921,48 @@ set pfets {
     samplepb 1.68 0.15 1 {samplemid sample} {test}
     testenpa 1.68 0.15 1 {vdd testonmid} {ph1n}
     testenpb 1.68 0.15 1 {testonmid teston} {testn}
-    replicaenpa 1.68 0.15 1 {vdd replicamid} {ph1n}
-    replicaenpb 1.68 0.15 1 {replicamid replicain} {vss}
-    driverpinvp 0.84 0.15 1 {vdd inbp} {sample}
-    driverpup 4 0.15 1 {vdd gatep} {inbp}
-    drivernup 4 0.15 1 {vdd gaten} {inbn}
-    driverninvp 0.84 0.15 1 {vdd inbn} {sample}
-    driverrinvp 0.84 0.15 1 {vdd inbr} {replicain}
-    driverrup 4 0.15 1 {vdd replica} {inbr}
-    detect1p 0.84 0.15 1 {vdd detect1} {replica}
-    detect2p 0.84 0.15 1 {vdd detect2} {detect1}
-    detect3p 2 0.15 1 {vdd s1off} {detect2}
-}
-set below [heights 12.5 0.6 {ph1n isolate samplemid sample testonmid replicamid replicain
-    inbp inbn inbr detect1 detect2 s1off testn gatep teston gaten vdd replica}]
-set above [heights 30.6 0.6 {ph1 test ph1n ph1d testn vss sample replicain
-    inbp inbn inbr replica detect1 detect2}]
-small_row pfet_01v8 27.0 $pfets vdd $below $above
+} [sides $driverpfets] {
+    offpa 0.42 0.15 1 {vdd s1offb} {donep}
+    offpb 0.42 0.15 1 {vdd s1offb} {donen}
+    offbp 0.84 0.15 1 {vdd s1offd} {s1offb}
+    offcp 0.84 0.15 1 {vdd s1offe} {s1offd}
+    offdp 2 0.15 1 {vdd s1off} {s1offe}
+}]
+set below [heights 17.9 0.6 {ph1n isolate samplemid sample testonmid inbp inbn sensep sensen
+    strongbp strongbn donep donen s1offb s1offd s1offe s1off testn teston shield0 gatep
+    shield1 gaten shield2 vdd}]
+set above [heights 39.6 0.6 {ph1 test ph1n ph1d testn sample inbp inbn sensep sensen
+    strongbp strongbn donep donen s1offb s1offd s1offe}]
+small_row pfet_01v8 36.0 $pfets vdd $below $above
+gate_pair [dict get $below gatep] [dict get $below gaten] \
+    [list [dict get $below shield0] [dict get $below shield1] [dict get $below shield2]]
 
-# S1 and the replica load
-# Their gates run from the pads to tracks above and below the band, one net a
-# height, because the three pad rows would otherwise share one.
-set yc -24.8
-set xs [half_width 0.15 8]
-device s1p nfet_01v8_lvt 8 0.15 8 $xs $yc top
-device s1n nfet_01v8_lvt 8 0.15 8 [expr {3 * $xs + $gap}] $yc top
-device replicaload nfet_01v8_lvt 8 0.15 16 [expr {4 * $xs + 2 * $gap + [half_width 0.15 16]}] $yc top
+# S1
+# Its 0.15 um fingers have pads on both sides. Each gate net takes the odd
+# pads up to a track above the band and the even ones down to a track below,
+# one net a height.
+set yc -30.1
+set xs [half_width 0.15 4]
+device s1p nfet_01v8_lvt 8 0.15 4 $xs $yc top
+device s1n nfet_01v8_lvt 8 0.15 4 [expr {3 * $xs + $gap}] $yc top
 set band [dict create topp -3.0 inp -1.8 vss -0.6 topn 0.6 inn 1.8]
-wire s1p {topp inp topp inp topp inp topp inp topp} {} vss $band
-wire s1n {topn inn topn inn topn inn topn inn topn} {} vss $band
-wire replicaload [lrepeat 17 vss] {} vss $band
-# The vias of the replica load stand closer than their metal2 spacing, so one bar covers the row.
-rect metal2 [expr {[stripe_x replicaload 0] - 0.19}] [expr {$yc - 0.76}] \
-    [expr {[stripe_x replicaload 16] + 0.19}] [expr {$yc - 0.44}]
+wire s1p {topp inp topp inp topp} {} vss $band
+wire s1n {topn inn topn inn topn} {} vss $band
 set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
-foreach {name net ytrack} {s1p gatep -16.7 s1n gaten -17.9 replicaload replica -19.1} {
+foreach {name net ytrack} {s1p gatep -22.7 s1n gaten -23.9} {
     for {set j 0} {$j < [dget $name nf]} {incr j 2} {
         gate_down $name $j $net $ylow
         gate_up $name [expr {$j + 1}] $net $ytrack
     }
     set ylow [expr {$ylow - 1.2}]
 }
+gate_pair -22.7 -23.9 {-22.1 -23.3 -24.5}
+set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
+gate_pair $ylow [expr {$ylow - 1.2}] [list [expr {$ylow - 0.6}] [expr {$ylow - 1.8}]]
 
-trunks {inbp inbn inbr starvep starven starver isolatemid samplemid testonmid replicamid
-    replicain detect1 detect2 ph1n sample testn replica test gatep vss gaten teston
-    s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
+trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
+    isolatemid samplemid testonmid offmid s1offb s1offd s1offe ph1n sample testn teston gatep
+    test gaten vss s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
     {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd}
 set cellspans(input_network) [array get trunkspan]
 select top cell
