@@ -31,18 +31,19 @@ xmtestenpa testonmid ph1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 xmtestenpb teston testn testonmid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * driver bias
-* four 1/1 units take idrv and set nbias for every slope driver
-xmdiode idrv idrv vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* eight 1/1 units take idrv and set nbias for both slope drivers
+xmdiode idrv idrv vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * slope drivers
-xdriverp vdd vss sample gatep idrv slope_driver
-xdrivern vdd vss sample gaten idrv slope_driver
+xdriverp vdd vss sample gatep idrv donep slope_driver
+xdrivern vdd vss sample gaten idrv donen slope_driver
 
 * input switches S1
-* 64/0.15 keeps the Sheu-Hu argument above 2 at ss_cold with 0.75 V on the input
-* the wider five-strip diffusion faces Cs1, which lowers the injection error slightly
-xs1p inp gatep topp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xs1n inn gaten topn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* 32/0.15 keeps the Sheu-Hu argument near 2 at ss_cold with 0.75 V on the input, and
+* against 64 um it halves the overlap charge that ss_hot and ff_cold turn into distortion
+* the wider three-strip diffusion faces Cs1
+xs1p inp gatep topp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xs1n inn gaten topn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * test switches to vcm
 * 2/0.15 settles Cs1 to vcm in about 1 ns with 0.45 V on the source at ss_cold
@@ -65,7 +66,7 @@ xms2p botp ph1d holdp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xms2n botn ph1d holdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vcmi hold capacitors
-* The slow ramp opens the two S1 switches up to 20 ns apart, depending on the input.
+* The slow ramp opens the two S1 switches several ns apart, depending on the input.
 * On a shared vcmi the first side's injection moved the other side's bottom plate
 * before it opened. So each side holds vcmi on its own 10 pF of pfet gate oxide, cut
 * from vcmi from the fall of ph1 until S2 has opened. The wells sit on vdd, which
@@ -127,31 +128,27 @@ xcint1n16 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xota vdd vss sumn sump outp outn cmfb cmref iota ota1
 xcmfb vdd vss outp outn cmfb cmref vocm ph1d ph2 cmfb
 
-* s1off replica
-* a third driver pulls down twice the S1 gate load, so it lags the real gates
-* and its own level crosses the detector threshold only once they are near ground
-xmreplicaena replicain ph1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmreplicaenb replicain vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmreplicaenpa replicamid ph1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmreplicaenpb replicain vss replicamid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdriverreplica vdd vss replicain replica idrv slope_driver
-* dummy S1 of twice the width with every terminal but the gate at vss, so its
-* channel holds more charge than either real switch at any input
-xmreplicaload vss replica vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-
-* s1off detector
-xmdetect1n detect1 replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdetect1p detect1 replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdetect2n detect2 detect1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdetect2p detect2 detect1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdetect3n s1off detect2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdetect3p s1off detect2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* s1off, both S1 gates pulled down
+* Each driver raises done once its own gate has passed the trip level and its strong
+* pull-down is on, so s1off follows the real gates with a few gate delays and no lag
+* that grows with the fall time.
+xmoffna s1offb donep offmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffnb offmid donen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffpa s1offb donep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffpb s1offb donen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffbn s1offd s1offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffbp s1offd s1offb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmoffcn s1offe s1offd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffcp s1offe s1offd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmoffdn s1off s1offe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffdp s1off s1offe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 * S1 gates and top plates span the Cs1 array, summing nodes run under Cint1
 cwgatep gatep vss 5f
 cwgaten gaten vss 5f
-cwreplica replica vss 10f
+cwdonep donep vss 3f
+cwdonen donen vss 3f
 cwtopp topp vss 8f
 cwtopn topn vss 8f
 cwbotp botp vss 5f
