@@ -5,10 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-SIGNALS = ["outp", "outn", "inpsrc", "innsrc", "dp", "ph1", "ph1d", "ph2", "gatep", "gaten"]
+SIGNALS = ["outp", "outn", "inpsrc", "innsrc", "dp", "ph1", "ph1d", "ph2", "gatep", "gaten", "topp", "botp", "topn", "botn",
+           "s1off"]
 GAIN = 0.25
 SETTLE_BEFORE_SAMPLE = 2e-9
+PLATE_BEFORE_PH2 = 1e-9
 MEASURED_CYCLES = 2
+FALL_START_DROP = 0.05
+U_WINDOW = (1.3, 1.0)
+FALLBACK_NOTE = "Transient op started"
+SOLUTION_MARK = "Initial Transient Solution"
 
 
 def load(path, signals=SIGNALS):
@@ -109,12 +115,112 @@ def deviation(runs, gain=GAIN):
 
 def gate_at_s2_open(waves, vdd, after):
     """Highest S1 gate voltage where ph1d falls through half the supply, from time after on."""
+    return gates_at_s2_open(waves, vdd, after)[0]
+
+
+def plate_charges(waves, vdd):
+    """One row per ph2 rise: input at the preceding ph1 fall and the differential voltage on Cs1 just before."""
+    time = waves["t"]
+    half = vdd / 2
+    samples = falling_edges(time, waves["ph1"], half)
+    rises = rising_edges(time, waves["ph2"], half)
+    plates = (waves["topp"] - waves["botp"]) - (waves["topn"] - waves["botn"])
+    rows = []
+    for rise in rises:
+        before = samples[samples < rise]
+        if len(before) == 0:
+            continue
+        x = np.interp(before[-1], time, waves["inpsrc"] - waves["innsrc"])
+        rows.append((x, np.interp(rise - PLATE_BEFORE_PH2, time, plates)))
+    if not rows:
+        raise ValueError("no ph2 rise follows a ph1 fall")
+    return np.array(rows)
+
+
+def plate_deviation(rows, measured=MEASURED_CYCLES):
+    """Largest distance of the mean plate voltage of each point from the best-fit line, and the largest
+    spread between the measured cycles of one point."""
+    means, inputs, spread, start = [], [], 0.0, 0
+    for k in range(1, len(rows) + 1):
+        if k == len(rows) or abs(rows[k, 0] - rows[start, 0]) > 1e-6:
+            if k - start < measured:
+                raise ValueError(f"input {rows[start, 0]:.4f} V held for {k - start} cycles, {measured} needed")
+            last = rows[k - measured:k, 1]
+            inputs.append(rows[start, 0])
+            means.append(float(np.mean(last)))
+            spread = max(spread, float(np.max(last) - np.min(last)))
+            start = k
+    if len(inputs) < 5:
+        raise ValueError(f"only {len(inputs)} input points found")
+    inputs, means = np.array(inputs), np.array(means)
+    residual = means - np.polyval(np.polyfit(inputs, means, 1), inputs)
+    return float(np.max(np.abs(residual))), spread
+
+
+def gates_at_s2_open(waves, vdd, after):
+    """Highest S1 gate and largest difference between the two gates where ph1d falls, from time after on."""
     opens = falling_edges(waves["t"], waves["ph1d"], vdd / 2)
     opens = opens[opens > after]
     if len(opens) == 0:
         raise ValueError("ph1d never falls in the measured cycles")
-    gates = np.maximum(np.interp(opens, waves["t"], waves["gatep"]), np.interp(opens, waves["t"], waves["gaten"]))
-    return float(np.max(gates))
+    positive = np.interp(opens, waves["t"], waves["gatep"])
+    negative = np.interp(opens, waves["t"], waves["gaten"])
+    return float(np.max(np.maximum(positive, negative))), float(np.max(np.abs(positive - negative)))
+
+
+def fall_timing(waves, vdd, after):
+    """Longest time from the start of the S1 fall to s1off, the highest gate when s1off rises, and the mean
+    fall rate of both gates through U_WINDOW, over the falls from time after on."""
+    time = waves["t"]
+    first = {g: falling_edges(time, waves[g], vdd - FALL_START_DROP) for g in ("gatep", "gaten")}
+    offs = rising_edges(time, waves["s1off"], vdd / 2)
+    longest, highest, rates = 0.0, -np.inf, []
+    for begin in first["gatep"][first["gatep"] > after]:
+        other = first["gaten"][np.abs(first["gaten"] - begin) < 50e-9]
+        if len(other) != 1:
+            raise ValueError(f"the S1 fall at {begin:.4g} s has no partner on the other side")
+        start = min(begin, other[0])
+        later = offs[offs > start]
+        if len(later) == 0:
+            raise ValueError(f"s1off never rises after the S1 fall at {start:.4g} s")
+        longest = max(longest, later[0] - start)
+        highest = max(highest, float(np.interp(later[0], time, waves["gatep"])),
+                      float(np.interp(later[0], time, waves["gaten"])))
+        for gate in ("gatep", "gaten"):
+            upper = falling_edges(time, waves[gate], U_WINDOW[0])
+            lower = falling_edges(time, waves[gate], U_WINDOW[1])
+            upper = upper[(upper > start) & (upper < later[0])]
+            lower = lower[(lower > start) & (lower < later[0])]
+            if len(upper) != 1 or len(lower) != 1:
+                raise ValueError(f"the {gate} fall at {start:.4g} s does not cross {U_WINDOW} once each")
+            rates.append((U_WINDOW[0] - U_WINDOW[1]) / (lower[0] - upper[0]))
+    if not rates:
+        raise ValueError("no S1 fall in the measured cycles")
+    return longest, highest, float(np.mean(rates))
+
+
+def start_note(log):
+    """How the run log says the operating point of the measured run was reached. The deck's seeding run
+    and the measured run each print an initial transient solution; a transient fallback in the measured run
+    fails, one in the seeding run is reported."""
+    path = Path(log)
+    if not path.is_file():
+        raise ValueError(f"no simulator log at {path}")
+    parts = path.read_text(errors="replace").split(SOLUTION_MARK)
+    if len(parts) < 2:
+        raise ValueError(f"{path} shows no initial transient solution")
+    measured = parts[-2]
+    if FALLBACK_NOTE in measured:
+        raise ValueError("the operating point was only reached through the transient fallback")
+    if "Source stepping completed" in measured:
+        note = "operating point reached by source stepping"
+    elif "gmin stepping completed" in measured:
+        note = "operating point reached by gmin stepping"
+    else:
+        note = "operating point reached directly"
+    if any(FALLBACK_NOTE in part for part in parts[:-2]):
+        note += "; the seeding run needed the transient fallback"
+    return note
 
 
 def main(argv):
@@ -122,6 +228,7 @@ def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else folder / "injection.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
+        note = start_note(folder / "run.log") if "SIGNOFF_DIR" in os.environ else None
         waves = load(path)
         if not np.isfinite(vdd):
             vdd = float(np.max(waves["ph2"]))
@@ -129,16 +236,26 @@ def main(argv):
         runs = points(rows)
         worst, sampled, dac, leakage = deviation(runs)
         first = min(measured[0, 0] for _, measured in runs)
-        gate = gate_at_s2_open(waves, vdd, after=first)
+        plates, spread = plate_deviation(plate_charges(waves, vdd))
+        gate, difference = gates_at_s2_open(waves, vdd, after=first)
+        fall, gate_at_off, rate = fall_timing(waves, vdd, after=first - 100e-9)
     except ValueError as error:
         print(f"injection.py: {error}", file=sys.stderr)
         return 1
+    if note:
+        print(f"start: {note}")
     for (x, _), value in zip(runs, sampled):
         print(f"point {x:+.4f} V sampled {value:+.7f} V")
     print(f"dac_level_v = {dac:.6f}")
     print(f"leakage = {leakage:.3e}")
     print(f"deviation_uv = {worst * 1e6:.3f}")
+    print(f"plate_deviation_uv = {plates * 1e6:.3f}")
+    print(f"cycle_spread_uv = {spread * 1e6:.3f}")
     print(f"s1_gate_at_s2_open_v = {gate:.4f}")
+    print(f"s1_gate_difference_at_s2_open_mv = {difference * 1e3:.3f}")
+    print(f"s1_gate_at_s1off_mv = {gate_at_off * 1e3:.3f}")
+    print(f"fall_to_s1off_ns = {fall * 1e9:.2f}")
+    print(f"u_v_per_us = {rate * 1e-6:.2f}")
     return 0
 
 

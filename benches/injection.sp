@@ -16,59 +16,60 @@ vtest testsrc 0 0
 rtest testsrc test 50
 
 * DC points, two cycles each after 8 start-up cycles at zero
-* Each point steps 20 ns into ph1, while S1 is closed, so its first cycle already
-* samples it. The order alternates in sign to keep the output within 0.3 V.
+* Each point steps 1 ns after a rising clock edge, once ph2 has fallen and before ph1
+* rises, so S1 is open during the step whatever the clock generator's timing. The order
+* alternates in sign to keep the output within 0.3 V.
 vinputp inpsrc 0 pwl(0 0.45
-+ 3195.000n 0.450
-+ 3196.000n 0.750
-+ 3976.250n 0.750
-+ 3977.250n 0.150
-+ 4757.500n 0.150
-+ 4758.500n 0.725
-+ 5538.750n 0.725
-+ 5539.750n 0.175
-+ 6320.000n 0.175
-+ 6321.000n 0.700
-+ 7101.250n 0.700
-+ 7102.250n 0.200
-+ 7882.500n 0.200
-+ 7883.500n 0.650
-+ 8663.750n 0.650
-+ 8664.750n 0.250
-+ 9445.000n 0.250
-+ 9446.000n 0.550
-+ 10226.250n 0.550
-+ 10227.250n 0.350)
++ 3176.000n 0.450
++ 3177.000n 0.750
++ 3957.250n 0.750
++ 3958.250n 0.150
++ 4738.500n 0.150
++ 4739.500n 0.725
++ 5519.750n 0.725
++ 5520.750n 0.175
++ 6301.000n 0.175
++ 6302.000n 0.700
++ 7082.250n 0.700
++ 7083.250n 0.200
++ 7863.500n 0.200
++ 7864.500n 0.650
++ 8644.750n 0.650
++ 8645.750n 0.250
++ 9426.000n 0.250
++ 9427.000n 0.550
++ 10207.250n 0.550
++ 10208.250n 0.350)
 vinputn innsrc 0 pwl(0 0.45
-+ 3195.000n 0.450
-+ 3196.000n 0.150
-+ 3976.250n 0.150
-+ 3977.250n 0.750
-+ 4757.500n 0.750
-+ 4758.500n 0.175
-+ 5538.750n 0.175
-+ 5539.750n 0.725
-+ 6320.000n 0.725
-+ 6321.000n 0.200
-+ 7101.250n 0.200
-+ 7102.250n 0.700
-+ 7882.500n 0.700
-+ 7883.500n 0.250
-+ 8663.750n 0.250
-+ 8664.750n 0.650
-+ 9445.000n 0.650
-+ 9446.000n 0.350
-+ 10226.250n 0.350
-+ 10227.250n 0.550)
++ 3176.000n 0.450
++ 3177.000n 0.150
++ 3957.250n 0.150
++ 3958.250n 0.750
++ 4738.500n 0.750
++ 4739.500n 0.175
++ 5519.750n 0.175
++ 5520.750n 0.725
++ 6301.000n 0.725
++ 6302.000n 0.200
++ 7082.250n 0.200
++ 7083.250n 0.700
++ 7863.500n 0.700
++ 7864.500n 0.250
++ 8644.750n 0.250
++ 8645.750n 0.650
++ 9426.000n 0.650
++ 9427.000n 0.350
++ 10207.250n 0.350
++ 10208.250n 0.550)
 rinputp inpsrc inp 100
 rinputn innsrc inn 100
 
 * DAC decisions, alternating every cycle
-* They change in mid ph1, when dp and dn are low, so every point gets one ph2 with
-* each sign and the reference level drops out of the pair.
-vdecision decisionsrc 0 pulse(0 {vdd} 150n 1n 1n 389.625n 781.25n)
+* They change 5 ns after a rising clock edge, when ph2 is low, so every point gets one
+* ph2 with each sign and the reference level drops out of the pair.
+vdecision decisionsrc 0 pulse(0 {vdd} 55n 1n 1n 389.625n 781.25n)
 rdecision decisionsrc q 50
-vdecisionb decisionbsrc 0 pulse({vdd} 0 150n 1n 1n 389.625n 781.25n)
+vdecisionb decisionbsrc 0 pulse({vdd} 0 55n 1n 1n 389.625n 781.25n)
 rdecisionb decisionbsrc qb 50
 
 xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
@@ -87,22 +88,50 @@ xloadn2 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * S1 alone, gate high and 0.75 V on both sides
-xs1copy s1copyd s1copyg s1copys 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs1copy s1copyd s1copyg s1copys 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 vs1copyg s1copyg 0 {vdd}
 vs1copyd s1copyd 0 0.75
 vs1copys s1copys 0 0.75
 
-* The default charge tolerance of 10 fC moved the sampled inputs by about 0.3 mV,
-* so we tighten it with the voltage and current tolerances.
+* start state of the nodes with no DC path
+* The summing nodes, the CMFB capacitors and the gates of the boot switches that are
+* on at t = 0 float at DC. A short first run finds vcmi, cmref and vocm, and the real run
+* starts those nodes there, so that its operating point needs no stepping and never
+* falls back to a transient one. The DAC starts with dn high, and the CMFB output
+* switches are on in ph2, so those boot switches hold about 0.9 vdd on their gates.
+.param sumstart=0.2 cmfbstart=0.16 outstart=0.9
+.ic v(xdut.sump)={sumstart} v(xdut.sumn)={sumstart} v(xdut.cmfb)={cmfbstart}
++ v(xdut.xcmfb.refreshtopp)={cmfbstart} v(xdut.xcmfb.refreshtopn)={cmfbstart}
++ v(outp)={outstart} v(outn)={outstart}
++ v(xdut.xrefpn.gate)={0.75+0.9*vdd} v(xdut.xrefpn.top)={0.75+0.9*vdd}
++ v(xdut.xcmfb.xoutp.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutp.top)={outstart+0.9*vdd}
++ v(xdut.xcmfb.xoutn.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutn.top)={outstart+0.9*vdd}
+
+* The default charge tolerance of 10 fC moved the sampled inputs by about 0.3 mV, so we
+* tighten it with the voltage and current tolerances. A time step above 0.5 ns lets the
+* integration step over the S1 turn-off and leaves up to 0.3 mV of signal-dependent
+* error on Cs1 that grows with U, so the step is held at 0.25 ns.
 .option reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear
 
 .control
-op
-let s1_overdrive_v = @m.xs1copy.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xs1copy.msky130_fd_pr__nfet_01v8_lvt[vth]
-print s1_overdrive_v
+tran 0.1n 1n
+let vcmi_v = v(vcmi)[0]
+let cmref_start = v(xdut.cmref)[0]
+let vocm_start = v(vocm)[0]
+alterparam sumstart = $&vcmi_v
+set vcmistart = $&vcmi_v
+alterparam cmfbstart = $&cmref_start
+alterparam outstart = $&vocm_start
+reset
 
-save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten)
-tran 0.5n 10992.500n 0 2n
-wrdata injection.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten)
+save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
+tran 0.5n 10992.500n 0 0.25n
+wrdata injection.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
+
+* the S1 copy and the bias output are static, so the last time point is their operating point
+let s1_overdrive_v = @m.xs1copy.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xs1copy.msky130_fd_pr__nfet_01v8_lvt[vth]
+let idrv_ua = abs(@m.xbias.xmpoc.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let vcmi_v = $vcmistart
+print s1_overdrive_v idrv_ua vcmi_v
 .endc
 .end

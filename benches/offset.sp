@@ -21,10 +21,10 @@ vinputn innsrc 0 0.45
 rinputp inpsrc inp 100
 rinputn innsrc inn 100
 
-* DAC decisions, alternating every cycle in mid ph1
-vdecision decisionsrc 0 pulse(0 {vdd} 150n 1n 1n 389.625n 781.25n)
+* DAC decisions, alternating every cycle, 5 ns after a rising clock edge while ph2 is low
+vdecision decisionsrc 0 pulse(0 {vdd} 55n 1n 1n 389.625n 781.25n)
 rdecision decisionsrc q 50
-vdecisionb decisionbsrc 0 pulse({vdd} 0 150n 1n 1n 389.625n 781.25n)
+vdecisionb decisionbsrc 0 pulse({vdd} 0 55n 1n 1n 389.625n 781.25n)
 rdecisionb decisionbsrc qb 50
 
 xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
@@ -42,9 +42,32 @@ xloadn1 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xloadn2 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* start state of the nodes with no DC path
+* The summing nodes, the CMFB capacitors and the gates of the boot switches that are
+* on at t = 0 float at DC. A short first run finds vcmi, cmref and vocm, and the real run
+* starts those nodes there, so that its operating point needs no stepping and never
+* falls back to a transient one. The DAC starts with dn high, and the CMFB output
+* switches are on in ph2, so those boot switches hold about 0.9 vdd on their gates.
+.param sumstart=0.2 cmfbstart=0.16 outstart=0.9
+.ic v(xdut.sump)={sumstart} v(xdut.sumn)={sumstart} v(xdut.cmfb)={cmfbstart}
++ v(xdut.xcmfb.refreshtopp)={cmfbstart} v(xdut.xcmfb.refreshtopn)={cmfbstart}
++ v(outp)={outstart} v(outn)={outstart}
++ v(xdut.xrefpn.gate)={0.75+0.9*vdd} v(xdut.xrefpn.top)={0.75+0.9*vdd}
++ v(xdut.xcmfb.xoutp.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutp.top)={outstart+0.9*vdd}
++ v(xdut.xcmfb.xoutn.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutn.top)={outstart+0.9*vdd}
+
 .option reltol=1e-3 method=gear
 
 .control
+tran 0.1n 1n
+let vcmi_start = v(vcmi)[0]
+let cmref_start = v(xdut.cmref)[0]
+let vocm_start = v(vocm)[0]
+alterparam sumstart = $&vcmi_start
+alterparam cmfbstart = $&cmref_start
+alterparam outstart = $&vocm_start
+reset
+
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2)
 tran 0.5n 5523.750n 0 10n
 wrdata offset.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2)

@@ -18,7 +18,7 @@ def sampled_input(x):
 
 
 def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakage=2e-3, dac=0.6, gates=None,
-              signals=injection.SIGNALS):
+              signals=injection.SIGNALS, plate_error=None, s1off_at=211e-9):
     """Waveforms of an ideal first-order loop around a leaky integrator, written as the deck writes them."""
     schedule = [points[0]] * start + [x for x in points for _ in range(per)]
     edges = 50e-9 + PERIOD * np.arange(len(schedule) + 1)
@@ -32,11 +32,13 @@ def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakag
         for name in injection.SIGNALS:
             knots[name].append(values[name])
 
-    state = dict(outp=0.9, outn=0.9, inpsrc=0.45, innsrc=0.45, dp=0.0, ph1=0.0, ph1d=0.0, ph2=VDD, gatep=0.0, gaten=0.0)
+    state = dict(outp=0.9, outn=0.9, inpsrc=0.45, innsrc=0.45, dp=0.0, ph1=0.0, ph1d=0.0, ph2=VDD, gatep=0.0, gaten=0.0,
+                 topp=0.6, botp=0.2, topn=0.6, botn=0.2, s1off=VDD)
     add(0.0, **state)
     for k, x in enumerate(schedule):
         edge, following = edges[k], edges[k + 1]
         gate = gates[k] if gates is not None else (0.01, 0.02)
+        held = sampled(x) + (plate_error[k] if plate_error is not None else 0.0)
 
         # ph2 ends, ph1 samples the input
         add(edge, **state)
@@ -44,13 +46,16 @@ def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakag
         add(edge + ramp, **state)
         state.update(inpsrc=0.45 + x / 2, innsrc=0.45 - x / 2)
         add(edge + 2e-9, **state)
-        state.update(ph1=VDD, ph1d=VDD, gatep=VDD, gaten=VDD)
+        state.update(ph1=VDD, ph1d=VDD, gatep=VDD, gaten=VDD, topp=0.45 + x / 2, topn=0.45 - x / 2, s1off=0.0)
         add(edge + 3e-9, **state)
         add(edge + 190e-9, **state)
         state.update(ph1=0.0)
         add(edge + 190e-9 + ramp, **state)
-        state.update(gatep=gate[0], gaten=gate[1])
+        state.update(gatep=gate[0], gaten=gate[1], topp=0.45 + held / 2, topn=0.45 - held / 2)
         add(edge + 210e-9, **state)
+        add(edge + s1off_at - ramp, **state)
+        state.update(s1off=VDD)
+        add(edge + s1off_at + ramp, **state)
         state.update(ph1d=0.0)
         add(edge + 215e-9 + ramp, **state)
 
@@ -59,7 +64,7 @@ def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakag
         add(edge + 220e-9, **state)
         step = 0.25 * (sampled(x) - dac * sign) - 0.25 * leakage * out
         out += step
-        state.update(outp=0.9 + out / 2, outn=0.9 - out / 2)
+        state.update(outp=0.9 + out / 2, outn=0.9 - out / 2, topp=0.6, topn=0.6)
         add(edge + 240e-9, **state)
         sign = 1.0 if out > 0 else -1.0
         add(following - 1e-9, **state)
@@ -132,3 +137,78 @@ def test_garbled_file_fails(tmp_path, capsys):
     truncated.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
     assert injection.main(["injection.py", str(truncated)]) == 1
     assert "deviation_uv" not in capsys.readouterr().out
+
+
+def test_plate_deviation_known_and_scaled(tmp_path):
+    waves = injection.load(synthetic(tmp_path / "injection.txt"))
+    rows = injection.plate_charges(waves, VDD)
+    positive = rows[np.argmin(np.abs(rows[:, 0] - 0.6))]
+    assert positive[1] == pytest.approx(sampled_input(0.6), abs=1e-9)
+    worst, spread = injection.plate_deviation(rows)
+    assert worst == pytest.approx(expected_deviation(), rel=1e-4)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+    doubled = injection.load(synthetic(tmp_path / "doubled.txt", sampled=lambda x: 0.98 * x + 2e-3 * x**3))
+    assert injection.plate_deviation(injection.plate_charges(doubled, VDD))[0] == pytest.approx(
+        2 * expected_deviation(), rel=1e-3)
+    swapped = dict(waves, topp=waves["topn"], topn=waves["topp"])
+    flipped = injection.plate_charges(swapped, VDD)
+    assert flipped[np.argmin(np.abs(flipped[:, 0] - 0.6)), 1] == pytest.approx(-sampled_input(0.6), abs=1e-9)
+
+
+def test_cycle_spread_in_either_order(tmp_path):
+    cycles = 8 + 4 * len(POINTS)
+    for first in (0, 1):
+        error = np.zeros(cycles)
+        error[8 + 4 * 3 + 2 + first] = 30e-6
+        error[8 + 4 * 5 + 3] = -12e-6
+        waves = injection.load(synthetic(tmp_path / f"spread{first}.txt", plate_error=error))
+        _, spread = injection.plate_deviation(injection.plate_charges(waves, VDD))
+        assert spread == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_gate_difference_in_either_order(tmp_path):
+    cycles = 8 + 4 * len(POINTS)
+    for high_side in (0, 1):
+        gates = [(0.01, 0.02)] * cycles
+        pair = [0.05, 0.05]
+        pair[high_side] = 0.21
+        gates[20] = tuple(pair)
+        gates[30] = (0.12, 0.15)
+        waves = injection.load(synthetic(tmp_path / f"difference{high_side}.txt", gates=gates))
+        highest, difference = injection.gates_at_s2_open(waves, VDD, after=0)
+        assert highest == pytest.approx(0.21, abs=1e-6)
+        assert difference == pytest.approx(0.16, abs=1e-6)
+
+
+def test_fall_timing_known(tmp_path):
+    for delay in (211e-9, 214e-9):
+        waves = injection.load(synthetic(tmp_path / f"fall{delay:.0e}.txt", s1off_at=delay))
+        longest, gate, rate = injection.fall_timing(waves, VDD, after=0)
+        start = 190.5e-9 + (injection.FALL_START_DROP / (VDD - 0.01)) * 19.5e-9
+        assert longest == pytest.approx(delay - start, abs=20e-12)
+        assert gate == pytest.approx(0.02, abs=1e-6)
+    slow_p = (VDD - 0.01) / 19.5e-9
+    slow_n = (VDD - 0.02) / 19.5e-9
+    assert rate == pytest.approx((slow_p + slow_n) / 2, rel=1e-3)
+
+
+def test_start_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    assert pytest.raises(ValueError, injection.start_note, log)
+    seed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"
+    log.write_text(seed + "Note: Starting source stepping\nNote: Source stepping completed\nInitial Transient Solution\n")
+    assert injection.start_note(log) == "operating point reached by source stepping"
+    log.write_text(seed + "Warning: source stepping failed\nNote: Transient op started\nInitial Transient Solution\n")
+    with pytest.raises(ValueError, match="transient"):
+        injection.start_note(log)
+    log.write_text("Note: Transient op started\nInitial Transient Solution\nInitial Transient Solution\n")
+    assert injection.start_note(log) == "operating point reached directly; the seeding run needed the transient fallback"
+    log.write_text("Circuit: injection\n")
+    with pytest.raises(ValueError, match="no initial"):
+        injection.start_note(log)
+
+
+def test_missing_signal_fails(tmp_path, capsys):
+    path = synthetic(tmp_path / "short.txt", signals=injection.SIGNALS[:-1])
+    assert injection.main(["injection.py", str(path)]) == 1
+    assert "plate_deviation_uv" not in capsys.readouterr().out
