@@ -56,6 +56,8 @@ xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 + v(xdut.xcmfb.xoutp.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutp.top)={outstart+0.9*vdd}
 + v(xdut.xcmfb.xoutn.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutn.top)={outstart+0.9*vdd}
 
+* With 10 ns steps the ph1d latch of the clock generator flipped within one step in
+* one mismatch sample and made a 2 ns ph2 glitch, so the step is held at 1 ns.
 .option reltol=1e-3 method=gear
 
 .control
@@ -69,7 +71,7 @@ alterparam outstart = $&vocm_start
 reset
 
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2)
-tran 0.5n 5523.750n 0 10n
+tran 0.5n 5523.750n 0 1n
 wrdata offset.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2)
 .endc
 .end

@@ -18,7 +18,7 @@ xmstarve starve nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.
 
 * low-level sensor
 * The pull-up is on only while the gate falls, so the sensor draws no static current.
-* It trips with the gate near 0.3 V at tt and ss_hot, below the level at which an S1
+* It trips with the gate at 0.2 to 0.3 V at tt and ss_hot, below the level at which an S1
 * with 0.15 V on its input still moves charge; a higher trip costs injection there.
 xmsenseup sense in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsense sense out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
