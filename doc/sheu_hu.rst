@@ -194,7 +194,10 @@ ss_cold  1.62   16.27  106.7  19.5       19.1   0.49    -1.1    0.090   19.6   1
 ff_cold  1.98   23.39  150.9  31.7       31.6   2.48    -1.4    0.102   12.5   14
 =======  =====  =====  =====  =========  =====  ======  ======  ======  =====  =====
 
-The run with the step held at 0.125 ns instead of 0.25 ns has not finished yet.
+With the step held at 0.125 ns instead of 0.25 ns the tt run gave deviation_uv 3.30
+instead of 3.38 and plate_deviation_uv 2.77 instead of 3.05, a change of 0.08 and
+0.28 uV, in 14 minutes. That check was run at tt only. Together with cycle spreads of
+0.01 to 2.5 uV it puts the numerical floor well under the limit.
 
 deviation_uv comes from the integrator's output steps, plate_deviation_uv from the Cs1
 plates 1 ns before ph2 rises. cycle_spread_uv is the largest difference between the
@@ -248,6 +251,26 @@ vocm, and the measured run starts those nodes there. Its operating point still n
 gmin or source stepping. The post script reads the simulator log, fails if the
 measured run fell back to a transient operating point, and prints how the start was
 reached (at ss_cold the seeding run itself needs the fallback, which is reported).
+
+Test mode
+---------
+
+With test high the drivers never rise, so both done outputs stay high and s1off
+would open S2 as soon as ph1 falls, 44 ps after the test switches at tt. s1off is
+therefore also gated by the complement of teston, so S2 opens only after the test
+switches have opened (0.46 ns after them at tt in a 4-cycle test-mode run), as it
+does after S1 in normal operation. The injection and offset figures above were taken
+before this gate was added. It is a third input of the s1off NAND that stays high in
+normal operation, and a 4-cycle run at tt after the change showed s1off, S2 and the
+gate levels as before.
+
+Offset
+------
+
+The offset bench (zero input, 30 mismatch samples at tt, schematic) gives
+|mean| + 3 sigma = 3.82 mV against the 10 mV row, with samples from -3.78 to 1.51 mV
+and a sigma of 1.26 mV. The planted fault that feeds the positive driver's starving
+gate from vdd moves two samples to -53.4 and -13.4 mV, so the row catches it.
 
 References
 ----------
