@@ -51,8 +51,8 @@ ff_cold    1.98   23.40   19.99   0.244
 Currents are in uA and vcmi in V. idrv moves by 4 % and vcmi by 5 % over the supply
 range at tt, against 45 % and 23 % with the triode gate at vdd. The price is a wider
 spread with temperature. The stacked diodes and the resistor's threshold both rise in
-the cold, so idrv is 0.49 of its tt value at ss_hot and 1.6 times at ss_cold, against
-0.55 and 0.85 before. A first version ran iota1 and iota2 from this core as well, and
+the cold, so idrv is 0.49 of its tt value at ss_hot, 1.6 times at ss_cold and 2.3 times
+at ff_cold, against 0.55, 0.85 and 2.0 before. A first version ran iota1 and iota2 from this core as well, and
 at ss_cold their 16 uA pushed the first integrator's leakage up four times and the
 injection bench's output figure to 697 uV while the plates stayed at 18 uV. So the
 OTAs keep the main core. Both cores start from a supply ramp of 10 us at every corner
