@@ -4,9 +4,10 @@ Modulator at +0.25 of full scale, 32 settling and 256 counted cycles
 .include benches/counter_fixture.spice
 
 .control
-save v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
-+ v(vdd) i(vsupply) i(vrefpsource) i(vrefnsource) i(vcmsource)
+save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
++ i(vsupply) i(vrefpsource) i(vrefnsource) i(vcmsource)
 tran 2n 113u 0 5n
+rusage all
 
 * count and density
 * the figures stay unprinted, and so fail, unless the counter has finished
@@ -20,20 +21,10 @@ else
   echo "counter did not finish"
 end
 
-* cross-check: the bit sampled at the same 256 counter edges, read from the
-* analog bitstream of this run
-let ones = 0
-let edge = 33
-while edge <= 288
-  let when = 150e-9 + edge*390.625e-9
-  meas tran level find v(bit) at=$&when
-  if level > 0.8
-    let ones = ones + 1
-  end
-  let edge = edge + 1
-end
-let bitstream_ones = ones
-print bitstream_ones
+* waveforms for the counter cross-check, run after the deck
+set wr_singlescale
+set wr_vecnames
+wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 
 * power over the counted cycles
 meas tran vsupplied avg v(vdd) from=13u to=112.5u

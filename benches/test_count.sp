@@ -4,8 +4,9 @@ Modulator in test mode with the inputs driven to +0.25 of full scale
 .include benches/counter_fixture.spice
 
 .control
-save v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
+save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 tran 2n 113u 0 5n
+rusage all
 
 * the count stays unprinted, and so fails, unless the counter has finished
 let bits = 256*v(a8) + 128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0)
@@ -16,20 +17,11 @@ if finished > 0.5
 else
   echo "counter did not finish"
 end
-* cross-check: the bit sampled at the same 256 counter edges, read from the
-* analog bitstream of this run
-let ones = 0
-let edge = 33
-while edge <= 288
-  let when = 150e-9 + edge*390.625e-9
-  meas tran level find v(bit) at=$&when
-  if level > 0.8
-    let ones = ones + 1
-  end
-  let edge = edge + 1
-end
-let bitstream_ones = ones
-print bitstream_ones
+
+* waveforms for the counter cross-check, run after the deck
+set wr_singlescale
+set wr_vecnames
+wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 
 .endc
 .end

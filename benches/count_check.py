@@ -1,0 +1,101 @@
+"""Co-simulated ones counter against the analog bitstream of the same run."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SIGNALS = ["vdd", "countclk", "startsrc", "bit", "done", "a8", "a7", "a6", "a5", "a4", "a3", "a2", "a1", "a0"]
+SETTLE_EDGES = 32
+COUNT_EDGES = 256
+# dac_bridge levels of the counter outputs
+OUTPUT_HIGH = 1.0
+# closer than this to the threshold at a counter edge, the bit is not a clean sample
+MARGIN = 0.1
+
+
+def load(path):
+    """The counter waveforms that the deck wrote, as {signal: array} with the time under 't'."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no waveform file at {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    names = [name.strip().lower() for name in lines[0].split()]
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    missing = [name for name in ["time"] + SIGNALS if name not in names]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"unreadable waveform file {path}: {error}") from None
+    if table.shape[1] != len(names) or table.shape[0] < 100:
+        raise ValueError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, expected {len(names)}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path} has non-finite values or a time axis that does not increase")
+    waves = {"t": table[:, names.index("time")]}
+    waves.update({name: table[:, names.index(name)] for name in SIGNALS})
+    return waves
+
+
+def rising_edges(time, wave, level):
+    """Times at which wave rises through level, interpolated between samples."""
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def check(waves):
+    """The counter's count, the bitstream's ones at the counted edges and their difference."""
+    time = waves["t"]
+    vdd = float(np.median(waves["vdd"]))
+    if not vdd > 0.5:
+        raise ValueError(f"supply of {vdd:.3g} V")
+    threshold = vdd / 2
+
+    starts = rising_edges(time, waves["startsrc"], threshold)
+    if len(starts) != 1:
+        raise ValueError(f"start rises {len(starts)} times")
+    edges = rising_edges(time, waves["countclk"], threshold)
+    edges = edges[edges > starts[0]]
+
+    # edge 0 leaves IDLE, the next 32 settle and the 256 after them are counted
+    counted = edges[SETTLE_EDGES + 1:SETTLE_EDGES + 1 + COUNT_EDGES]
+    if len(counted) < COUNT_EDGES:
+        raise ValueError(f"the run has {len(edges)} counter edges after start, {SETTLE_EDGES + 1 + COUNT_EDGES} needed")
+    levels = np.interp(counted, time, waves["bit"])
+    unclear = np.abs(levels - threshold) < MARGIN * vdd
+    if np.any(unclear):
+        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} counted edges")
+    ones = int(np.count_nonzero(levels > threshold))
+
+    finished = rising_edges(time, waves["done"], OUTPUT_HIGH / 2)
+    if len(finished) != 1 or waves["done"][-1] < OUTPUT_HIGH / 2:
+        raise ValueError(f"done rises {len(finished)} times and ends at {waves['done'][-1]:.3g} V")
+    # an extra or lost edge in the counter moves done off the last counted edge
+    half_period = (counted[-1] - counted[0]) / (COUNT_EDGES - 1) / 2
+    if abs(finished[0] - counted[-1]) > half_period:
+        raise ValueError(f"done rises at {finished[0]:.6g} s, not at the last counted edge at {counted[-1]:.6g} s")
+    weights = [256, 128, 64, 32, 16, 8, 4, 2, 1]
+    count = sum(weight * int(waves[f"a{8 - k}"][-1] > OUTPUT_HIGH / 2) for k, weight in enumerate(weights))
+    return {"counter_count": count, "bitstream_ones": ones, "count_error": count - ones}
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "counter.txt"
+    try:
+        figures = check(load(path))
+    except ValueError as error:
+        print(f"count check failed: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,110 @@
+Co-simulated ones counter on a bitstream of known count beside the clock generator
+
+* supply and bench clock
+vsupply vdd 0 {vdd}
+vclock clksrc 0 pulse(0 {vdd} 50n 1n 1n 194.3125n 390.625n)
+rclock clksrc clk 50
+
+* The clock generator with its phase loads keeps the time step as short as in the
+* whole circuit, so analog time points land inside the bit and clock edges.
+xclock vdd 0 clk s1off ph1 ph1d ph1db ph2 ph2b strobe clockgen
+cph1 ph1 0 0.3p
+cph1d ph1d 0 0.5p
+cph1db ph1db 0 0.5p
+cph2 ph2 0 0.6p
+cph2b ph2b 0 0.6p
+cstrobe strobe 0 50f
+* s1off rises 25 ns after ph1 falls, through a real inverter pair
+xmsdn1 s1offa ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsdp1 s1offa ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsdcap 0 s1offa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsdn2 s1offb s1offa 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsdp2 s1offb s1offa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsdn3 s1off s1offb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsdp3 s1off s1offb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bitstream, 19 ones in every 32 cycles, so exactly 152 in any 256
+* each bit starts 2 ns after its rising clock edge, as the comparator's does
+vbitsource bitsrc 0 pwl(
++ 0.000n {vdd}
++ 442.625n {vdd}
++ 443.625n 0
++ 833.250n 0
++ 834.250n {vdd}
++ 1614.500n {vdd}
++ 1615.500n 0
++ 2005.125n 0
++ 2006.125n {vdd}
++ 2395.750n {vdd}
++ 2396.750n 0
++ 2786.375n 0
++ 2787.375n {vdd}
++ 3177.000n {vdd}
++ 3178.000n 0
++ 3567.625n 0
++ 3568.625n {vdd}
++ 4348.875n {vdd}
++ 4349.875n 0
++ 4739.500n 0
++ 4740.500n {vdd}
++ 5130.125n {vdd}
++ 5131.125n 0
++ 5520.750n 0
++ 5521.750n {vdd}
++ 5911.375n {vdd}
++ 5912.375n 0
++ 6302.000n 0
++ 6303.000n {vdd}
++ 7083.250n {vdd}
++ 7084.250n 0
++ 7473.875n 0
++ 7474.875n {vdd}
++ 7864.500n {vdd}
++ 7865.500n 0
++ 8255.125n 0
++ 8256.125n {vdd}
++ 9036.375n {vdd}
++ 9037.375n 0
++ 9427.000n 0
++ 9428.000n {vdd}
++ 9817.625n {vdd}
++ 9818.625n 0
++ 10208.250n 0
++ 10209.250n {vdd}
++ 10598.875n {vdd}
++ 10599.875n 0
++ 10989.500n 0
++ 10990.500n {vdd}
++ 11770.750n {vdd}
++ 11771.750n 0
++ 12161.375n 0
++ 12162.375n {vdd}
++ 12500.000n {vdd}
++ r=0)
+rbit bitsrc bit 50
+cbit bit 0 20f
+
+.include benches/counter_fixture.spice
+
+.control
+save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
+tran 2n 113u 0 5n
+rusage all
+
+* the count stays unprinted, and so fails, unless the counter has finished
+let bits = 256*v(a8) + 128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0)
+meas tran finished find v(done) at=112.9u
+meas tran count find bits at=112.9u
+if finished > 0.5
+  let known_error = count - 152
+  print count known_error
+else
+  echo "counter did not finish"
+end
+
+* waveforms for the counter cross-check, run after the deck
+set wr_singlescale
+set wr_vecnames
+wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
+.endc
+.end

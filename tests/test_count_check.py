@@ -1,0 +1,115 @@
+"""Tests of the counter cross-check on synthetic counter waveforms."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import count_check  # noqa: E402
+
+VDD = 1.8
+PERIOD = 390.625e-9
+CYCLES = 300
+EDGE = 1e-9
+
+
+def pattern(cycles, ones_per_32=19):
+    """A 32-cycle bit pattern with the given number of ones, repeated."""
+    base = np.zeros(32, dtype=int)
+    base[np.round(np.linspace(0, 31, ones_per_32)).astype(int)] = 1
+    return np.resize(base, cycles)
+
+
+def synthetic(path, bits, count=None, done_edge=288, shift=0.0, header=None):
+    """Counter waveforms: the bit changes 2 ns after each modulator edge, the counter clock rises 100 ns later."""
+    bits = np.asarray(bits)
+    if count is None:
+        count = int(bits[33:289].sum())
+    times = []
+    for k in range(CYCLES):
+        start = 50e-9 + k * PERIOD
+        times += [start + offset for offset in (0, 2e-9, 3e-9, 100e-9, 101e-9, 150e-9, 290e-9, 291e-9)]
+    time = np.unique(np.concatenate([[0, 5e-9, 30e-9, 31e-9], times]))
+
+    def square(rises, width):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave = np.maximum(wave, np.clip((time - rise) / EDGE, 0, 1) * np.clip((rise + width - time) / EDGE + 1, 0, 1))
+        return VDD * wave
+
+    clock_rises = 150e-9 + shift + PERIOD * np.arange(CYCLES)
+    countclk = square(clock_rises, 190e-9)
+    startsrc = VDD * np.clip((time - 30e-9) / EDGE, 0, 1)
+    cycle = np.clip(np.floor((time - 52e-9) / PERIOD).astype(int), -1, CYCLES - 1)
+    level = np.where(cycle >= 0, bits[np.maximum(cycle, 0)], 0)
+    bit = VDD * level.astype(float)
+    # the edge of edge 0 is the first after start, so edge k of the counter is clock_rises[k]
+    done = np.clip((time - clock_rises[done_edge] - 0.2e-9) / 0.1e-9, 0, 1)
+    columns = {"vdd": np.full_like(time, VDD), "countclk": countclk, "startsrc": startsrc, "bit": bit, "done": done}
+    for k in range(9):
+        columns[f"a{k}"] = np.full_like(time, float((count >> k) & 1))
+    names = header or ["time"] + [f"v({name})" for name in count_check.SIGNALS]
+    table = np.column_stack([time] + [columns[name] for name in count_check.SIGNALS])
+    with open(path, "w") as file:
+        file.write(" ".join(names) + "\n")
+        np.savetxt(file, table, fmt="%.12e")
+    return path
+
+
+def test_known_count(tmp_path, capsys):
+    bits = pattern(CYCLES)
+    path = synthetic(tmp_path / "counter.txt", bits, count=152)
+    figures = count_check.check(count_check.load(path))
+    assert figures == {"counter_count": 152, "bitstream_ones": 152, "count_error": 0}
+    assert count_check.main(["count_check.py", str(path)]) == 0
+    assert "count_error = 0" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("count, error", [(153, 1), (151, -1), (304, 152), (76, -76)])
+def test_counter_error_sign_and_size(tmp_path, count, error):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES), count=count)
+    assert count_check.check(count_check.load(path))["count_error"] == error
+
+
+def test_falling_edges_are_not_taken(tmp_path):
+    # the counter clock rises before the bit changes and falls after it, so its two
+    # edges see different bitstreams
+    bits = np.random.default_rng(0).integers(0, 2, CYCLES)
+    rising, falling = int(bits[33:289].sum()), int(bits[34:290].sum())
+    assert rising != falling
+    path = synthetic(tmp_path / "counter.txt", bits, shift=200e-9)
+    assert count_check.check(count_check.load(path))["bitstream_ones"] == rising
+
+
+def test_counted_window_starts_after_settling(tmp_path):
+    bits = np.zeros(CYCLES, dtype=int)
+    bits[:33] = 1
+    bits[288] = 1
+    bits[289:] = 1
+    path = synthetic(tmp_path / "counter.txt", bits, count=1)
+    assert count_check.check(count_check.load(path))["bitstream_ones"] == 1
+
+
+def test_done_at_the_wrong_edge_fails(tmp_path):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES), done_edge=280)
+    with pytest.raises(ValueError, match="done rises"):
+        count_check.check(count_check.load(path))
+
+
+def test_short_run_fails(tmp_path):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(ValueError):
+        count_check.check(count_check.load(path))
+
+
+def test_missing_or_garbled_file_fails(tmp_path, capsys):
+    assert count_check.main(["count_check.py", str(tmp_path / "absent.txt")]) == 1
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    path.write_text(path.read_text().replace("e-", "x-", 50))
+    assert count_check.main(["count_check.py", str(path)]) == 1
+    renamed = synthetic(tmp_path / "renamed.txt", pattern(CYCLES), header=["time"] + [f"v(n{k})" for k in range(14)])
+    assert count_check.main(["count_check.py", str(renamed)]) == 1
+    assert "count_error" not in capsys.readouterr().out
