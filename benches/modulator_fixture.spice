@@ -35,6 +35,28 @@ cbit bit 0 20f
 * drifts by about 1 mV a cycle over the first ten cycles, 4 mV input referred,
 * which would move the density by 0.004.
 .options reltol=2e-3 chgtol=1e-12 itl4=40
+* ngspice drops trtol to 1 once the counter's XSPICE devices are in, which took about
+* 390 rejected time points in 40 cycles, and sets it back to 7 with xtrtol.
+.options xtrtol=7 klu
 
-* start the output latch from a defined state
-.ic v(bit)=0 v(xdut.bitb)={vdd}
+* defined start
+* The clock is low at t = 0, so ph2 is high, the bit is low and dn is high. The
+* integrators are open loop in DC and their summing nodes, CMFB nodes and refresh
+* plates have no DC path, nor do the gates of the bootstrapped switches that are on, so
+* the operating point holds each of them, the integrator outputs and the output latch
+* at the level of a settled cycle (vocm is close to vdd/2). Every level is scaled by
+* supply_start, so a start-up deck that ramps the supply from 0 V starts them at 0 V.
+.ic v(xdut.xint1.sump)={0.2*supply_start} v(xdut.xint1.sumn)={0.2*supply_start}
++ v(xdut.xint2.sump)={0.2*supply_start} v(xdut.xint2.sumn)={0.2*supply_start}
++ v(xdut.out1p)={0.5*vdd*supply_start} v(xdut.out1n)={0.5*vdd*supply_start}
++ v(xdut.out2p)={0.5*vdd*supply_start} v(xdut.out2n)={0.5*vdd*supply_start}
++ v(xdut.xint1.cmfb)={0.17*supply_start} v(xdut.xint2.cmfb)={0.17*supply_start}
++ v(xdut.xint1.xrefpn.top)={(vdd + 0.75)*supply_start}
++ v(xdut.xint2.xrefpn.top)={(vdd + 0.75)*supply_start}
++ v(xdut.xint1.xcmfb.xoutp.top)={1.5*vdd*supply_start}
++ v(xdut.xint1.xcmfb.xoutn.top)={1.5*vdd*supply_start}
++ v(xdut.xint2.xcmfb.xoutp.top)={1.5*vdd*supply_start}
++ v(xdut.xint2.xcmfb.xoutn.top)={1.5*vdd*supply_start}
++ v(xdut.xint2.xreturnp.top)={1.5*vdd*supply_start}
++ v(xdut.xint2.xreturnn.top)={1.5*vdd*supply_start}
++ v(bit)=0 v(xdut.bitb)={vdd*supply_start}
