@@ -76,23 +76,41 @@ At tt the bias block draws 40 uA from its own supply pin, which includes the 10 
 Clock generator
 ---------------
 
-The clock is buffered into ``ck`` and ``ckb``. ph1 is the NOR of ``ckb`` and a delayed ph2, and ph2 is the NOR of ``ck`` and a delayed ph1d. Each delay is four inverters with 1.5 um channels, which give more than 2 ns at ff_cold. ph1d comes from a NAND latch that is set by the ph1 output and cleared only when ph1 is low and s1off is high, so an early fall of s1off can never raise ph1d during ph2. strobe is the NOR of ph2 and ``ckb``. It rises once ph2 is down and falls with the clock, long before ph2 can rise again.
+Every phase is timed from the rising edge of the bench clock, so its duty cycle does not reach the modulator. The sequence of one cycle is:
 
-Every non-overlap is measured between the outputs themselves at 10 % of vdd. The bench (``clock_tb``) loads ph1 with 0.3 pF, ph1d and ph1db with 0.5 pF, ph2 and ph2b with 0.6 pF and strobe with 50 fF. Its s1off stand-in rises 26 ns after the clock falls (about 25 ns after ph1 falls) and falls 8 ns after the clock rises.
+============================== =====================================================================
+From the rising clock edge      Event
+============================== =====================================================================
+0                               ph2 falls and strobe rises, so the comparator decides on ph2's fall
+gap                             ph1 and ph1d rise: S1 and S2 close and Cs1 tracks the input
+T_track after ph1 rises         ph1 falls and the slope drivers start the S1 gate fall
+when s1off rises                ph1d falls, S2 opens and strobe falls
+gap                             ph2 rises: integration and DAC
+next rising edge                ph2 falls
+============================== =====================================================================
 
-=========== ======= ======= ========= ========= ======== ======== ======== ========= =======
-Corner      ph1     ph2     ph2 fall  ph1d fall ph1d     strobe   strobe   worst     supply
-            width   width   to ph1    to ph2    after    delay    high     edge      (uA)
-            (ns)    (ns)    rise (ns) rise (ns) s1off    (ns)     (ns)     10-90 %
-                                                (ns)                       (ns)
-=========== ======= ======= ========= ========= ======== ======== ======== ========= =======
-tt          190.6   169.5   4.08      4.13      1.02     0.33     194.8    0.98      13.2
-ss_hot      188.4   167.2   6.04      6.12      1.46     0.46     194.6    1.25      11.9
-ss_cold     188.6   167.4   5.88      5.96      1.31     0.59     194.6    1.44      11.8
-ff_cold     192.2   171.1   2.68      2.70      0.72     0.26     195.0    0.78      14.5
-=========== ======= ======= ========= ========= ======== ======== ======== ========= =======
+The clock is buffered into ``ck`` and ``ckb``. ``r1`` is the AND of ``ck`` and ``pending``, a latch node that is set while the clock is low and cleared when the tracking delay runs out. So ``r1`` rises with the clock edge and falls T_track after ph1, whatever the clock's high time. ph1 is the NOR of ``r1b`` and a delayed ph2, ph2 is the NOR of ``r1`` and a delayed ph1d, and ph1d is a latch that ph1 sets and that is cleared only once ph1 is low and s1off is high. strobe is high while ph2 is low and either ``r1`` or ph1d is high, so it falls with ph1d, one gap before ph2 rises, and the SR latch in the comparator holds the bit through ph2.
 
-ph1d rises 0.5 to 1.2 ns after ph1, and ph2 falls 0.4 to 0.9 ns after the bench clock's rising edge. strobe falls 24 to 28 ns before ph2 rises. The supply current is almost all the CV^2f of the 2.55 pF of phase loads. With s1off at its 30 ns limit, ph2 shortens by 5 ns and stays above 160 ns.
+T_track is set by a 0.42/7 um nfet that discharges 36 um^2 of gate oxide from vdd once ph1 is up, and a strong pfet restores the node when ph1 falls. Its current follows the nfet drive that sets how fast the vcmi hold capacitors in integrator1 recover (a time constant of 2 to 5 ns), so T_track is about 20 ns at ff_cold and grows at the slow corners with the devices it waits for. Each gap delays one edge only: a 0.42/2 um pfet charges 9 um^2 of gate oxide after ph2 (or ph1d) falls, while the opposite edge passes at once.
+
+Both latches (``pending`` and ``held``, behind ph1d) are a node that strong devices set and clear, held by a keeper with 1 um channels. A cross-coupled latch regenerates well inside one 5 ns step of the whole-circuit decks, and at ff_cold a NAND latch alone took twice the Newton iterations of tt (20,287 against 10,331 over 10 us, 89 points rejected). The keeper latch takes 9,840 against 9,290, with no rejected point.
+
+The figures below come from the phases testbench (``benches/phases.sp``), which runs the whole circuit at +0.25 of full scale for eight cycles with the time step held to 0.1 ns, so every load is the real one and s1off comes from integrator1. Each figure is the worst of cycles 3 to 7. ph2 is measured at half of vdd from its rise to its fall, the gaps between the outputs themselves at 10 % of vdd, and the S1 fall from ph1's fall to s1off's rise.
+
+======= ======= ======== ================ ============ ============ =================== ==================== ================
+Corner  vdd (V) ph2 (ns) edge to ph2 (ns) T_track (ns) S1 fall (ns) ph2 to ph1 gap (ns) ph1d to ph2 gap (ns) strobe high (ns)
+======= ======= ======== ================ ============ ============ =================== ==================== ================
+tt      1.62    283.5    107.7            40.4         43.8         11.05               11.17                96.0
+tt      1.98    312.8    78.2             30.4         34.3         6.23                6.30                 71.5
+ss_hot  1.62    249.7    141.6            52.9         58.9         14.13               14.27                126.8
+ss_hot  1.98    283.6    107.5            40.8         48.8         8.36                8.36                 98.7
+ss_cold 1.62    279.2    112.1            40.7         44.7         12.63               12.74                98.8
+ss_cold 1.98    318.8    72.3             28.2         31.6         5.69                5.74                 66.2
+ff_cold 1.62    314.5    76.6             28.2         29.2         8.97                9.10                 67.0
+ff_cold 1.98    338.1    52.8             20.8         21.9         4.65                4.69                 47.8
+======= ======= ======== ================ ============ ============ =================== ==================== ================
+
+The time from the rising edge to ph2 rising stays far under 240 ns at every corner and at both ends of the supply range, so ph2 keeps more than 150 ns. The S1 fall comes from the integrator1 of this cut, and a slower driver adds its extra fall time to the same figure one for one.
 
 Comparator and DAC
 ------------------
