@@ -14,7 +14,7 @@ cph1db ph1db 0 0.5p
 cph2 ph2 0 0.6p
 cph2b ph2b 0 0.6p
 cstrobe strobe 0 50f
-* s1off rises 25 ns after ph1 falls, through a real inverter pair
+* s1off rises some tens of ns after ph1 falls, from a slow inverter and a buffer
 xmsdn1 s1offa ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsdp1 s1offa ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsdcap 0 s1offa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
