@@ -261,8 +261,9 @@ therefore also gated by the complement of teston, so S2 opens only after the tes
 switches have opened (0.46 ns after them at tt in a 4-cycle test-mode run), as it
 does after S1 in normal operation. The injection and offset figures above were taken
 before this gate was added. It is a third input of the s1off NAND that stays high in
-normal operation, and a 4-cycle run at tt after the change showed s1off, S2 and the
-gate levels as before.
+normal operation. The injection bench rerun after the change gave 3.47 uV at tt and
+22.69 uV at ss_hot (fall to s1off 25.05 and 45.54 ns), within 0.1 uV and 0.05 ns of
+the table.
 
 Offset
 ------
