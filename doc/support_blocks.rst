@@ -19,7 +19,7 @@ dac         vdd vss q qb ph2 dp dn                       dp = ph2 and q, dn = ph
 Bias
 ----
 
-The core is a beta multiplier. ``xm1`` is the diode and ``xm2`` is four of its fingers with its source on ``r``. The resistor is ``xmres``, an nfet_01v8 in triode with its gate at vdd, so the current is set by the beta of the resistor device and follows mobility. Each core branch carries 2.5 uA and every output is a four-unit copy.
+The core is a beta multiplier. ``xm1`` is the diode and ``xm2`` is four of its fingers with its source on ``r``. The resistor is ``xmres``, an nfet_01v8 in triode with its gate at vdd, so the current is set by the beta of the resistor device and follows mobility. Each core branch carries 2.5 uA and every output is a four-unit copy. This core biases the two OTAs (iota1, iota2) and the sinks. idrv and vcmi come from a second beta multiplier whose triode gate sits on a level made from two stacked diodes, so they follow the process but not vdd (doc/sheu_hu.rst, The driver bias).
 
 ::
 
@@ -55,7 +55,21 @@ ss_cold     8.54    8.45    8.30    0.782   0.164   0.357   0.206     0.773
 ff_cold     19.99   19.98   19.94   0.998   0.233   0.660   0.428     0.798
 =========== ======= ======= ======= ======= ======= ======= ========= ===========
 
-The currents follow beta and the overdrive of the triode device, which is vdd less a threshold. Relative to tt, idrv is 0.55 at ss_hot, 0.85 at ss_cold and 2.04 at ff_cold. The supply term makes the spread wider than mobility alone, most of all at ss_hot (1.62 V, 85 C), so the slowest slope-driver fall is there.
+The table was taken with both triode gates at vdd, before idrv and vcmi moved to the second core, and was not run again since. The OTA currents still follow beta and the overdrive of the triode device, which is vdd less a threshold. The second core's figures (idrv 4.91 uA at ss_hot, 16.27 at ss_cold and 23.40 at ff_cold, and 9.84 to 10.26 uA over 1.62 to 1.98 V at tt) are in doc/sheu_hu.rst.
+
+The vocm regulator is a subcircuit of its own (``vocm_regulator``) with a separate sense input, which the bias block ties to its output. The ``bias_ac`` bench opens the loop at that input in two copies of the regulator, fed from the block's own reference and sink bias. One copy carries only its decoupling and its sink, the other every switched capacitor that draws from vocm closed at once (four CMFB refresh units and the two Cs2 returns, each through its bootstrapped switch) and the 3.5 uA that the bootstrap capacitors take on average. The row is the worse of the two.
+
+=========== ============ ============ ============ ============ ==============
+Corner      margin,      crossover,   margin,      crossover,   DC loop gain
+            light (deg)  light (MHz)  heavy (deg)  heavy (MHz)  (dB)
+=========== ============ ============ ============ ============ ==============
+tt          65.4         5.39         73.8         4.30         53.9
+ss_hot      71.9         2.48         80.3         1.86         51.5
+ss_cold     67.6         4.78         72.0         4.68         52.9
+ff_cold     57.0         12.5         65.9         10.3         55.5
+=========== ============ ============ ============ ============ ==============
+
+These are schematic figures from ``signoff sim signoff/modulator.toml bias_ac --corner C`` on the bias block with both cores. The second core, for idrv and vcmi, does not enter this loop. The lightly loaded regulator is the worse case at every corner, because the switched capacitors add to the output pole.
 
 Start-up and switched loads (``bias_tran``): the supply ramps from 0 to vdd between 1 us and 6 us, and from 8 us a 2.56 MHz bench clock drives three boot switches from vocm into 250 fF plates reset to ground (1.35 pC a cycle, 3.5 uA on average) and two nfet switches from vcmi into 0.5 pF plates reset to 0.45 V and to ground.
 
