@@ -24,11 +24,12 @@ named in the last column.
      - ss_cold with 0.75 V on the input: S1's overdrive falls to about 0.09 V at
        L = 0.15 um, the Sheu-Hu argument to 0.5 to 0.9 and the injection deviation
        over 50 uV.
-     - S1 and U sized at ss_cold with 0.75 V on the input for an argument of at least
-       2. S1 is 64/0.15 um with half of idrv per driver, B = 3.3 there.
-     - injection at ss_cold, with points at ±0.50, ±0.55 and ±0.60 V:
-       s1_overdrive_v = 0.094 V and deviation_uv = 65.6 uV, so the
-       row is still unmet there (listed in signoff/pending).
+     - S1 and U sized from the simulated deviation of the sampling network inside the
+       first integrator at every corner. S1 is 32/0.15 um with 3/8 of idrv per
+       driver, which gives B = 1.5 at ss_cold. The full erf form stays in the model.
+     - injection at ss_cold, with points at ±0.50, ±0.55 and ±0.60 V: deviation
+       19.5 uV on the schematic (the first cut's 65.6 uV was mostly the simulator's
+       time step, see M1 below).
    * - 2
      - high
      - ss_cold: plain nfet and pfet switches do not conduct between about 0.6 and
@@ -60,10 +61,11 @@ named in the last column.
      - high
      - ss_hot, one input at 0.15 V: a logic-level s1off opens S2 while S1 still
        conducts, an error of 0.45 to 1.1 mV.
-     - s1off from a replica driver on twice the S1 gate load, so S2 opens only once the
-       S1 gates are near ground.
-     - injection at ss_hot and tt: s1_gate_at_s2_open_v = -0.0001 V and
-       -0.0055 V (limit 0.3 V).
+     - Each driver trips its strong pull-down only with its gate at 0.2 to 0.3 V (lower
+       in the cold), because an S1 with 0.15 V on its input still moves charge well
+       below its extrapolated turn-off level, and s1off waits for both drivers.
+     - injection at ss_hot and tt: gates at -1.3 and -1.4 mV when S2 opens
+       (limit 0.3 V).
    * - 6
      - medium
      - Hold phase: the feedback factor rises to about 0.95 and ota1's phase margin
@@ -87,3 +89,157 @@ at zero input (exactly 128 of 256), the integrator swings at -6 dBFS (±0.41 V a
 budget, the capacitor area and the CI time once the single-run time is measured.
 The single-run time was measured in this cut and is far over the plan's figure (see
 the README).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation, gave two
+more cases. Both held for the plan. The figures are from the schematic, from
+``signoff sim`` runs of the injection bench on the first integrator at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - R1
+     - high
+     - S2 opens while the two S1 gates are at different, signal-dependent levels.
+       At +full scale the inn-side gate holds more channel charge and falls later, so
+       with a single sensed level S2 can open with the gates about 0.2 V apart, and
+       the overlap leaves about 1 mV differential.
+     - Each slope driver senses its own gate and, once the gate is past its trip
+       level, turns on a strong pull-down that takes it to vss within about 1 ns.
+       s1off is the AND of both drivers' done outputs, so S2 opens only once both
+       gates are at vss.
+     - injection at every corner and at 1.62 and 1.98 V at tt and ss_hot: both gates
+       at -1.1 to -1.5 mV when S2 opens, at most 0.11 mV apart
+       (``s1_gate_difference_at_s2_open_mv``).
+   * - R2
+     - high
+     - One row per drawn cell leaves a binding extracted row judged only on the
+       schematic. If the analog configuration held only ota1's DC gain, layout
+       capacitance on the fold nodes could take the phase margin under 60 degrees
+       while the schematic still passes.
+     - The analog configuration of the drawn core holds ota1's DC gain, both phase
+       margins and the injection rows at all four corners, with the specification's
+       limits, and lists ota1 and integrator1 with their layouts. The modulator
+       configuration gives both cells their layouts too.
+     - ota1_ac on the extracted ota1 at every corner: DC gain 74.4 to 77.0 dB, phase
+       margin 65.5 to 72.0 degrees (hold phase), common-mode margin 91.4 to
+       97.7 degrees.
+
+Review of the changes after the first cut
+-----------------------------------------
+
+The first cut's measurements changed the timing, the bias and the speed budget, and
+a review of those changes found three more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 8
+     - high
+     - ss_hot: a fixed tracking delay sized at ff_cold grows 2.3 to 2.6 times and a
+       replica lags the real gates, so with the slower fall that the injection needs
+       ph2 shrinks to about 103 ns.
+     - The clock generator times every phase from the rising clock edge. T_track is a
+       long nfet discharging gate oxide, so it slows like the hold switches it waits
+       for (21 ns at ff_cold and 1.98 V, 53 ns at ss_hot and 1.62 V). The slow slope
+       ends at a low trip level with a strong pull-down, and s1off follows both real
+       gates with a few gate delays.
+     - phases at every corner and at 1.62 and 1.98 V (row ph2_length, at least
+       150 ns), see the README for the figures of the merged circuit.
+   * - 9
+     - high
+     - ss, 85 C, 1.98 V: with idrv no longer following vdd the gate falls from 1.98 V
+       at the ss_hot rate, and ph2 drops to 77 to 119 ns.
+     - The driver core no longer follows vdd, the slow slope is short because U is
+       set for the window, and the phases row runs at both ends of the supply range.
+       The plan's fast segment above the window was tried and dropped, because its
+       clamp added injection (94 uV at tt with an lvt clamp).
+     - injection at ss_hot and 1.98 V: the fall to s1off takes 51.9 ns, the slowest
+       of every point run; phases at ss_hot and 1.98 V.
+   * - 10
+     - medium
+     - CI: nine 288-cycle runs a corner at 6 minutes (12 at ff_cold) exceed the 240
+       core-minutes of 30 minutes on 8 cores.
+     - Runs of at most 4 minutes at tt and the ss corners and 8 at ff_cold. Not
+       reached: the counter's trtol was restored with xtrtol and KLU was selected,
+       which cut the rejected points of 40 cycles at tt from 395 to 3, but the
+       288-cycle runs still take 8.5 to 9.1 minutes at tt and the ss corners and
+       more than 40 at ff_cold.
+     - run times in the whole-circuit logs, listed in the README; open in
+       signoff/pending.
+
+Faults measured in the first cut
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - M1
+     - high
+     - The injection bench gave 328 uV at tt, 44.5 at ss_hot, 65.6 at ss_cold and
+       213 at ff_cold, growing about as U^1.8.
+     - Most of it was numerical. With 2 ns steps the integration stepped over the S1
+       turn-off. A deck of S1, its driver, Cs1 and a hold capacitor gave 217 uV at
+       2 ns, 73 at 1 ns, 6.4 at 0.5 ns and 5.4 at 0.25 ns. The injection and offset
+       decks now hold the step at 0.25 ns and 1 ns. S1 is 32/0.15 um with 3/8 of idrv
+       per driver.
+     - injection, schematic: 3.4 uV at tt, 22.6 at ss_hot, 19.5 at ss_cold,
+       31.7 at ff_cold; a run at 0.125 ns moved tt by 0.08 uV; the spread between
+       the two cycles of a point is at most 2.5 uV.
+   * - M2
+     - high
+     - idrv followed vdd (0.55 of tt at ss_hot, 2.04 times at ff_cold) because the
+       bias block's triode resistor had its gate at vdd, and the vcmi replica's did
+       too.
+     - A second beta multiplier, whose triode gate sits on two stacked diodes, sets
+       idrv and vcmi.
+     - Bias operating points: idrv 9.84 to 10.26 uA and vcmi 0.188 to 0.197 V over
+       1.62 to 1.98 V at tt.
+   * - M3
+     - high
+     - The co-simulated counter gave 171 ones at ss_cold where the bitstream of the
+       same run had 159.
+     - The input bridges have one threshold, so no clock edge passes through an
+       unknown state, and the reset starts high, falls and rises, so Icarus sees it.
+       The bitstream is counted once, by a script after each whole-circuit run.
+     - count_agreement and test_count_agreement (count minus bitstream ones, 0) at
+       tt, ss_hot and ss_cold; counter_cosim, 152 ones counted from a known
+       bitstream at tt and ss_cold.
+   * - M4
+     - high
+     - The ff_cold whole-circuit run took 34 to 36 minutes, so CI passed or failed
+       with the machine's speed against the 40-minute time-out.
+     - Not fixed. Newton needs many times the iterations of tt at ff_cold in the
+       clock generator's latches and in the bootstrapped switch, whose floating
+       cascode node reaches impossible levels under the relaxed charge tolerance.
+     - The ff_cold whole-circuit rows stay open in signoff/pending.
+   * - M5
+     - medium
+     - Operating points of the test-count and injection decks converged only through
+       ngspice's silent fallback to a transient operating point.
+     - The whole-circuit fixture sets the summing nodes, CMFB nodes, outputs, the
+       gates of the bootstrapped switches that are on at t = 0 and the output latch
+       with ``.ic``. The injection deck seeds its start state from a short run and
+       fails if its measured run falls back.
+     - Every whole-circuit log shows dynamic gmin stepping completed and no
+       transient fallback.
