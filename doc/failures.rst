@@ -79,6 +79,43 @@ A fall rate near the argument's limit gave about 96 uV at ff_cold.
   current brought ff_cold down in those runs, but lengthened the ss_hot fall to 46 ns
   and shortened ph2 there to 130 ns.
 
+The injection error of the first cut was mostly numerical.
+  The deck let ngspice take 2 ns steps, and the integration stepped over the S1
+  turn-off, where the switch conductance falls by decades within one step. The error
+  grew with U and had the smooth odd shape of a real distortion. A deck of S1, its
+  driver, Cs1 and a hold capacitor gave 217 uV with 2 ns steps, 73 uV with 1 ns and
+  5.4 uV with 0.25 ns, while a tighter reltol or trtol left 57 to 84 uV. The
+  injection deck holds its step at 0.25 ns.
+
+A fast fall above the turn-off window added injection.
+  A clamp that pulled the gate quickly to vrefp plus one lvt threshold gave 94 uV at
+  tt against 6.5 uV without it, through the clamp's weak-inversion tail, and a plain
+  nfet clamp still added 5 to 7 uV. The driver has no fast segment above the window.
+
+A strong pull-down that tripped early added injection.
+  An S1 with 0.15 V on its input still moves charge well below its extrapolated
+  turn-off level, and a fast fall from 0.6 V gave 143 uV at ss_hot. The sensor trips
+  with the gate at 0.2 to 0.3 V.
+
+OTA currents from the driver core broke ss_cold.
+  With iota1 and iota2 taken from the core that no longer follows vdd, they reached
+  16 uA at ss_cold, the first integrator's leakage rose fourfold and the output-based
+  injection figure reached 697 uV while the plates showed 18 uV. The OTAs stay on the
+  first core, and the new one serves idrv and vcmi alone.
+
+A weak-inversion driver core followed vdd.
+  Tried first for idrv, it gave 5.7 to 27.9 uA over 1.62 to 1.98 V at tt through
+  channel-length modulation, so it was dropped for the stacked-diode triode gate.
+
+Test mode opened S2 with the test switches.
+  With both drivers' done outputs high in test mode, s1off stayed high and S2 opened
+  44 ps after the test switches. s1off is now gated by the test enable, which puts
+  S2 0.46 ns after them.
+
+The offset deck's ph1d latch flipped within one time step.
+  With 10 ns steps, mismatch sample 9 showed ph1d flipping inside a step and a 2 ns
+  ph2 glitch. The offset deck holds its step at 1 ns.
+
 A shared vcmi carried one side's injection into the other.
   The slow ramp opens the two S1 switches up to 20 ns apart, and the first side's
   charge moved vcmi before the second side opened: 218 uV against 9 uV with an ideal
@@ -119,20 +156,74 @@ The whole-circuit run was far slower than planned.
 
 The co-simulated counter miscounted at ss_cold.
   Clocked on the falling edge of the modulator clock, the counter in Icarus returned
-  137 ones at ss_cold and finished 14 us early, while the bit sampled at the same
-  edges of the same run gives 160. Moving its clock to a quiet point of ph1 changed
-  the count to 171, so the counter still takes extra or lost edges under d_cosim at
-  that corner. The cause is not found. The whole-circuit benches now also print the
-  ones of the analog bitstream at the counter's edges, so each run shows both.
+  137 ones at ss_cold, and on a quiet clock in ph1 it returned 171, while the bit
+  sampled at the same edges of the same run gives 159 to 160. Two causes lay in the
+  fixture. The adc_bridge gives UNKNOWN between its two thresholds and Verilog takes
+  both 0 to x and x to 1 as a rising edge, so an analog time point inside the band
+  clocked the counter twice. And d_cosim passes no input event at t = 0, so a reset
+  held low from the start never reached Icarus. The bridges now have one threshold,
+  the reset starts high, falls and rises, and the count agrees with the bitstream at
+  every corner that finished.
 
-The ff_cold whole-circuit run is four times slower than the others.
-  Newton takes about 21 iterations a time point at ff_cold against 5 at tt, and the
-  clock generator alone shows the same (14 against 4). Single inverters, NOR gates
-  and the delay chains on their own converge normally, and no simulator option tried
-  (gmin, vntol, abstol, reltol, gear, rshunt) changed it. The cause is not found, and
-  the benches stop the run after 40 minutes.
+The ff_cold whole-circuit run is many times slower than the others.
+  Newton takes several times the iterations of tt at ff_cold. Cut down, the clock
+  generator's cross-coupled latch (20,287 against 10,331 iterations in 10 us) and
+  the bootstrapped switch into 1 pF (22,479 against 9,841) carry it, while single
+  gates and drivers are normal. With the relaxed charge tolerance of the
+  whole-circuit decks the floating cascode node of the bootstrapped switch reaches
+  5.45 V, which no device can drive. Keeper latches in place of the cross-coupled
+  ones are normal on their own, but the whole new clock generator is still 6.3 times
+  tt at ff_cold, and a tighter charge tolerance or a smaller step saves at most 30 %.
+  The cause is not fixed, so the ff_cold whole-circuit rows stay open.
+
+The phase order was lost in 5 ns steps.
+  In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
+  whole sequence fell into one time step. The phases deck holds its step at 0.1 ns.
+
+The first edge-timed clock was too short.
+  Its first sizes gave 0.9 ns of gap and 6 ns of T_track at ff_cold. The gap and
+  tracking delays were lengthened to 4.6 ns and 20.8 ns there.
+
+Pinning only the summing nodes moved the outputs to 1.52 V.
+  The integrators are open loop in DC, so the operating point put the outputs at
+  1.52 V. The fixture now holds the outputs at vdd/2 as well.
+
+The start-up row fails at ss_cold after the clock change.
+  The output common modes settle by about 11 us, then the second integrator's output
+  common mode keeps moving between 0.757 and 0.785 V over tens of cycles, more than
+  the bench's 5 mV band about the final value. It passed at 11.7 us with the old
+  clock generator. The cause is not found.
+
+ota1_ac voided every extracted run.
+  Its probe of the tail's saturation voltage named a device of the schematic, which
+  extraction renumbers. The bench now takes it from a replica tail unit beside the
+  OTA.
 
 The start-up bench read a sample past the end of its run.
   linearize placed its last point beyond the end of the transient, where the value is
   extrapolated, so the run never looked settled. The run now ends on a whole number of
   cycles and the final-value window leaves out the last sample.
+
+Layout
+------
+
+LVS refused schematics with estimated wire loads.
+  ota1, the bootstrapped switch, the CMFB and integrator1 carried ideal capacitors
+  for their wiring. A drawn cell's schematic carries none, and integrator2 keeps the
+  estimates that sit on its own nets.
+
+Metal3 trunks that held a single track broke the minimum-area rule.
+  Trunks now have a minimum length.
+
+Adjacent fold tracks coupled 31 fF from foldp to foldn.
+  Quiet nets between the two sides took ota1's extracted phase margin at ff_cold from
+  64.2 to 65.2 degrees, and 0.2 um tracks took it to 65.5.
+
+Vias did not fit the generator's stripes.
+  The metal1 stripes of the kit's device generators are 0.23 um wide, narrower than a
+  via1. Each via now gets its own metal patches.
+
+The MIM arrays broke spacing rules.
+  They first failed met3.3d, capm.8 (a via2 under the MIM) and capm.11 (1.34 um from
+  the MIM to other metal3). Columns 2.2 um apart, rows 1.2 um apart, buses 1.5 um off
+  and dummy vias beside the MIM fixed them.
