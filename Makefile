@@ -35,8 +35,14 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; \
+	  test "$$(cat build/$$name.signoff.status)" = 0 || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
