@@ -252,6 +252,20 @@ noise_flicker_vrms2_est          5.64e-11    6.33e-11    4.32e-11    4.53e-11
 The noise figures are .noise estimates. The extraction carries capacitance only.
 Signoff prints 891 fF as ota1's total wiring capacitance.
 
+The injection testbench on the extracted integrator1
+(``signoff sim signoff/integrator1.toml injection --corner tt``) gives a
+deviation of 1,907 uV for the input network of the previous schematic (64/0.15
+S1 and the replica), against 317 uV for its schematic with the same testbench,
+and 1,895 uV for the present input network in its first drawing (gate wiring of
+52 and 69 fF). The sampled points drift upwards through the run by about 2.6 mV
+in the order they are taken, and the fitted leakage changes sign. Two runs of
+the same extracted netlist with ngspice alone locate the cause in the wiring
+capacitance. With every extracted capacitor removed the deviation is 349 uV,
+and with only those on gatep, gaten and the replica removed it is still
+1,882 uV, so the gate wiring is not the cause even though it slows the gate
+fall from 23 ns to 33 ns. Which of the other nets carries the error has not
+been found yet.
+
 The layout fault ``tests/faults/input_well_on_vdd.patch`` ties the input pair's
 well to vdd, as the mirror and cascode wells are, instead of to the tail. The patched
 layout is still free of DRC errors, and LVS catches it
