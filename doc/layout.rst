@@ -256,8 +256,7 @@ The injection testbench on the extracted integrator1
 (``signoff sim signoff/integrator1.toml injection --corner tt``) gives a
 deviation of 1,907 uV for the input network of the previous schematic (64/0.15
 S1 and the replica), against 317 uV for its schematic with the same testbench,
-and 1,895 uV for the present input network in its first drawing (gate wiring of
-52 and 69 fF). The sampled points drift upwards through the run by about 2.6 mV
+and 1,895 uV for the present input network as drawn here. The sampled points drift upwards through the run by about 2.6 mV
 in the order they are taken, and the fitted leakage changes sign. Two runs of
 the same extracted netlist with ngspice alone locate the cause in the wiring
 capacitance. With every extracted capacitor removed the deviation is 349 uV,
