@@ -136,21 +136,22 @@ well of their own on that node.
 Input network
 -------------
 
-The input network is one cell, ``input_network``, 133 by 87 um. It holds S1
+The input network is one cell, ``input_network``, 141 by 91 um. It holds S1
 (two 32/0.15 lvt switches of four fingers), the two slope drivers with their
 low-level sensors and strong pull-downs, the bias diode (eight 1/1 fingers on
-idrv), the s1off gate (the NAND of donep and donen and three inverters) and
-the enable logic (ph1n, testn, isolate, sample and teston). Its small nfets
-share one band and its pfets the band above, each pfet in its own well on vdd,
-wired like the small cells above. S1 sits in a band of its own below the
-nfets. Its 0.15 um fingers have pads on both sides, so each gate net takes the
-odd pads up to a track above the band and the even pads down to one below it.
+idrv), the s1off gate (the NAND of donep, donen and testoff and three
+inverters) and the enable logic (ph1n, testn, isolate, sample, teston and
+testoff). Its small nfets share one band and its pfets the band above, each
+pfet in its own well on vdd, wired like the small cells above. S1 sits in a
+band of its own below the nfets. Its 0.15 um fingers have pads on both sides,
+so each gate net takes the odd pads up to a track above the band and the even
+pads down to one below it.
 
 The two drivers are drawn from one device list, and their devices alternate p
 and n along each row, so gatep and gaten reach the same places. In every band
 their tracks are drawn to the same length with a vss shield on each side, and
 their trunks lie between static nets (teston, test, vss). The extraction gives
-71 fF of wiring on gatep and 74 fF on gaten, with 1 fF between them. A first
+73 fF of wiring on gatep and 77 fF on gaten, with 1 fF between them. A first
 version with the two drivers side by side and no shields had 52 and 69 fF, and
 14 fF from gaten to idrv, which sets the fall rate of both drivers.
 
@@ -174,7 +175,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 587 by 211 um (123,894 um^2 of bounding box).
+integrator1 is 594 by 215 um (127,958 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
@@ -256,14 +257,15 @@ The injection testbench on the extracted integrator1
 (``signoff sim signoff/integrator1.toml injection --corner tt``) gives a
 deviation of 1,907 uV for the input network of the previous schematic (64/0.15
 S1 and the replica), against 317 uV for its schematic with the same testbench,
-and 1,895 uV for the present input network as drawn here. The sampled points drift upwards through the run by about 2.6 mV
-in the order they are taken, and the fitted leakage changes sign. Two runs of
-the same extracted netlist with ngspice alone locate the cause in the wiring
-capacitance. With every extracted capacitor removed the deviation is 349 uV,
-and with only those on gatep, gaten and the replica removed it is still
-1,882 uV, so the gate wiring is not the cause even though it slows the gate
-fall from 23 ns to 33 ns. Which of the other nets carries the error has not
-been found yet.
+and 1,895 uV for the input network as drawn before testoff was added to the
+s1off gate. That figure has not been taken again for the present layout. The
+sampled points drift upwards through the run by about 2.6 mV in the order they
+are taken, and the fitted leakage changes sign. Two runs of the same extracted
+netlist with ngspice alone locate the cause in the wiring capacitance. With
+every extracted capacitor removed the deviation is 349 uV, and with only those
+on gatep, gaten and the replica removed it is still 1,882 uV, so the gate
+wiring is not the cause even though it slows the gate fall from 23 ns to 33 ns.
+Which of the other nets carries the error has not been found yet.
 
 The layout fault ``tests/faults/input_well_on_vdd.patch`` ties the input pair's
 well to vdd, as the mirror and cascode wells are, instead of to the tail. The patched
@@ -273,17 +275,17 @@ layout is still free of DRC errors, and LVS catches it
 Extracted integrator1
 ---------------------
 
-Signoff prints 4,997 fF as integrator1's total wiring capacitance. On the nets
+Signoff prints 5,120 fF as integrator1's total wiring capacitance. On the nets
 that had estimates in the schematic, the extraction gives (every extracted
 capacitor that touches the net, in fF):
 
 ========  =========  ========  =================================================
 Net       Extracted  Estimate  Largest parts
 ========  =========  ========  =================================================
-gatep     71         5         vss 49, teston 6, test 6
-gaten     74         5         vss 59, test 7
-topp      175        8         vss 74, botp 51 (inside Cs1), inp 16, ph1 9
-topn      179        8         vss 69, botn 53 (inside Cs1), inn 16, vdd 10
+gatep     73         5         vss 51, teston 7, test 6
+gaten     77         5         vss 61, test 7
+topp      177        8         vss 75, botp 51 (inside Cs1), inp 16, ph1 10
+topn      181        8         vss 70, botn 53 (inside Cs1), inn 16, vdd 10
 botp      125        5         vss 54, topp 51
 botn      116        5         topn 53, vss 41
 holdp     166        3         vdd 95 (inside the hold cell), vss 39, holdn 24
@@ -300,7 +302,7 @@ far buses of the arrays make the two sides differ by about 10 fF (botp against
 botn, sump against sumn, outp against outn).
 
 Magic extracts every finger as a device of its own, so the extracted integrator1
-has 326 transistors against the schematic's 169. With the earlier input
+has 330 transistors against the schematic's 173. With the earlier input
 network (332 against 157) the injection testbench ran 2.3 times as long on the
 extracted netlist as on the schematic (198 s against 88 s for the first 1.2 us
 at tt, measured with ngspice alone on the two netlists). The bench is given 60 minutes

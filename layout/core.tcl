@@ -886,17 +886,20 @@ set nfets [concat {
 } [sides $drivernfets] {
     diode 1 1 8 {vss idrv vss idrv vss idrv vss idrv vss} {idrv idrv idrv idrv idrv idrv idrv idrv}
 } {
+    testoffn 0.42 0.15 1 {vss testoff} {teston}
     offna 0.42 0.15 1 {offmid s1offb} {donep}
-    offnb 0.42 0.15 1 {vss offmid} {donen}
+    offnb 0.42 0.15 1 {offlow offmid} {donen}
+    offnc 0.42 0.15 1 {vss offlow} {testoff}
     offbn 0.42 0.15 1 {vss s1offd} {s1offb}
     offcn 0.42 0.15 1 {vss s1offe} {s1offd}
     offdn 1 0.15 1 {vss s1off} {s1offe}
 }]
 set below [heights -3.5 -0.6 {vss ph1n isolate isolatemid sample inbp starvep sensep andmidp
-    strongbp donep inbn starven sensen andmidn strongbn donen offmid s1offb s1offd s1offe s1off
-    teston testn idrv shield0 gatep shield1 gaten shield2}]
+    strongbp donep inbn starven sensen andmidn strongbn donen offmid offlow s1offb s1offd s1offe
+    s1off teston testoff testn idrv shield0 gatep shield1 gaten shield2}]
 set above [heights 3.5 0.6 {ph1 ph1n ph1d sample inbp inbn sensep sensen strongbp strongbn
-    donep donen s1offb s1offd s1offe test testn idrv shield0 gatep shield1 gaten shield2}]
+    donep donen s1offb s1offd s1offe teston testoff test testn idrv shield0 gatep shield1 gaten
+    shield2}]
 small_row nfet_01v8 0.0 $nfets vss $below $above
 foreach band [list $below $above] {
     gate_pair [dict get $band gatep] [dict get $band gaten] \
@@ -924,16 +927,18 @@ set pfets [concat {
 } [sides $driverpfets] {
     offpa 0.42 0.15 1 {vdd s1offb} {donep}
     offpb 0.42 0.15 1 {vdd s1offb} {donen}
+    offpc 0.42 0.15 1 {vdd s1offb} {testoff}
+    testoffp 0.84 0.15 1 {vdd testoff} {teston}
     offbp 0.84 0.15 1 {vdd s1offd} {s1offb}
     offcp 0.84 0.15 1 {vdd s1offe} {s1offd}
     offdp 2 0.15 1 {vdd s1off} {s1offe}
 }]
-set below [heights 17.9 0.6 {ph1n isolate samplemid sample testonmid inbp inbn sensep sensen
-    strongbp strongbn donep donen s1offb s1offd s1offe s1off testn teston shield0 gatep
+set below [heights 19.1 0.6 {ph1n isolate samplemid sample testonmid inbp inbn sensep sensen
+    strongbp strongbn donep donen s1offb s1offd s1offe s1off testoff testn teston shield0 gatep
     shield1 gaten shield2 vdd}]
-set above [heights 39.6 0.6 {ph1 test ph1n ph1d testn sample inbp inbn sensep sensen
-    strongbp strongbn donep donen s1offb s1offd s1offe}]
-small_row pfet_01v8 36.0 $pfets vdd $below $above
+set above [heights 41.4 0.6 {ph1 test ph1n ph1d testn sample inbp inbn sensep sensen
+    strongbp strongbn donep donen s1offb s1offd s1offe teston testoff}]
+small_row pfet_01v8 37.8 $pfets vdd $below $above
 gate_pair [dict get $below gatep] [dict get $below gaten] \
     [list [dict get $below shield0] [dict get $below shield1] [dict get $below shield2]]
 
@@ -941,7 +946,7 @@ gate_pair [dict get $below gatep] [dict get $below gaten] \
 # Its 0.15 um fingers have pads on both sides. Each gate net takes the odd
 # pads up to a track above the band and the even ones down to a track below,
 # one net a height.
-set yc -30.1
+set yc -31.3
 set xs [half_width 0.15 4]
 device s1p nfet_01v8_lvt 8 0.15 4 $xs $yc top
 device s1n nfet_01v8_lvt 8 0.15 4 [expr {3 * $xs + $gap}] $yc top
@@ -949,20 +954,20 @@ set band [dict create topp -3.0 inp -1.8 vss -0.6 topn 0.6 inn 1.8]
 wire s1p {topp inp topp inp topp} {} vss $band
 wire s1n {topn inn topn inn topn} {} vss $band
 set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
-foreach {name net ytrack} {s1p gatep -22.7 s1n gaten -23.9} {
+foreach {name net ytrack} {s1p gatep -23.9 s1n gaten -25.1} {
     for {set j 0} {$j < [dget $name nf]} {incr j 2} {
         gate_down $name $j $net $ylow
         gate_up $name [expr {$j + 1}] $net $ytrack
     }
     set ylow [expr {$ylow - 1.2}]
 }
-gate_pair -22.7 -23.9 {-22.1 -23.3 -24.5}
+gate_pair -23.9 -25.1 {-23.3 -24.5 -25.7}
 set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
 gate_pair $ylow [expr {$ylow - 1.2}] [list [expr {$ylow - 0.6}] [expr {$ylow - 1.8}]]
 
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
-    isolatemid samplemid testonmid offmid s1offb s1offd s1offe ph1n sample testn teston gatep
-    test gaten vss s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
+    isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
+    teston gatep test gaten vss s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
     {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd}
 set cellspans(input_network) [array get trunkspan]
 select top cell
