@@ -34,10 +34,14 @@ deps:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side. The drawn core's four extracted injection
+# runs get three cores and the modulator's benches the rest, which keeps each run
+# near its single-thread time.
 signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	  case $$name in integrator1) cores=3;; *) cores=6;; esac; \
+	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
