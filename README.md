@@ -10,9 +10,16 @@ The input sampling switches are nfet_01v8_lvt devices whose gates are pulled dow
 current-starved inverters. Their fall rate is chosen from the Sheu-Hu error-voltage
 equation with the body-effect threshold, so the channel charge drains back into the
 low-impedance input and the signal-dependent charge injection is kept below the noise
-floor without bottom-plate sampling. The starving current comes from the bias block, so
-the rate follows the corners (doc/sheu_hu.rst). This first cut, all schematic, does not
-meet the injection row yet.
+floor without bottom-plate sampling. The starving current comes from its own bias core,
+which follows the process but not the supply, so the rate tracks the corners
+(doc/sheu_hu.rst). Each driver senses its own gate and finishes the fall with a strong
+pull-down, and S2 opens only once both gates are at ground. The phases are timed from
+the rising clock edge alone.
+
+The first integrator, with ota1 as its own cell, is drawn in Magic Tcl from the kit's
+device generators (doc/layout.rst). ota1 meets its rows on the extracted layout. The
+injection row is met on the schematic at every corner but not yet on the extracted
+first integrator, and the whole-circuit runs at ff_cold take longer than CI can carry.
 
 ```
                  test    vrefp vrefn vcm             vcmi vocm (bias)
@@ -30,79 +37,87 @@ meet the injection row yet.
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads,
-no layout), from the CI run of `signoff run signoff/modulator.toml` on a clean clone
-on 2026-12-19 (commit 7a66e67). The run ended `SIGNOFF OPEN`: lock and faults passed (the planted fault was caught by the offset row), and spec is open. Rows that
-are not met are listed with their reasons in signoff/pending.
+The figures below come from the run of `bash .ci/run` on a clean clone of commit
+186b1b7 on 2026-12-19 (8 cores, both configurations side by side), except where a
+row names a design run (`signoff sim`) instead. In signoff/modulator.toml ota1 is
+simulated from its extracted layout and every other block, the first integrator
+included, from its schematic with junction areas. signoff/integrator1.toml simulates
+ota1 and integrator1 extracted (capacitance only). Rows that are not met are listed
+with their reasons in signoff/pending.
 
-| Row (limit) | tt | ss_hot | ss_cold | ff_cold | Status |
+| Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.617 | 0.637 | 0.668 | not finished in 40 min | met at tt; density open |
-| the same run, ones of the analog bitstream at the counter's 256 edges (not a row) | 159 | 159 | 159 | not finished | |
-| power (at most 1.3 mW, tt) | 0.605 mW | 0.307 mW | 0.460 mW | not finished | met |
-| test_count (125 to 131) | 128 | 128 | 125 | not finished in 40 min | open (ff_cold) |
-| ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.1 dB | 74.3 dB | met |
-| ota1_phase_margin (at least 60 deg, worse phase) | 71.7 | 74.1 | 70.6 | 67.3 | met |
-| ota1_cm_phase_margin (at least 45 deg) | 90.5 | 91.8 | 96.6 | 89.4 | met |
-| ota2_phase_margin (at least 45 deg, worse phase) | 74.6 | 76.1 | 74.0 | 71.8 | met |
-| ota2_cm_phase_margin (at least 45 deg) | 87.4 | 89.3 | 90.7 | 85.5 | met |
-| injection (at most 50 uV) | 328 uV | 44.5 uV | 65.6 uV | 213 uV | open |
-| injection_stretch (at most 15 uV, gates nothing) | 328 uV | 44.5 uV | 65.6 uV | 213 uV | unmet |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 mismatch samples at tt) | 4.95 mV | | | | met |
-| startup (at most 20 us) | 8.59 us | 14.5 us | 11.7 us | 7.03 us | met |
-| sndr, sfdr (model) | | | | | model not built |
-| model_agreement (model) | | | | | model not built |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.613 | 0.625 | 0.621 | stopped at 25 min | CI, schematic; ff_cold open |
+| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | stopped | CI, schematic |
+| power (at most 1.3 mW, tt) | 0.616 mW | 0.312 mW | 0.499 mW | | CI, schematic |
+| test_count (125 to 131) | 128 | 127 | 129 | stopped | tt, ss_hot CI; ss_cold design run on the old first integrator; ff_cold open |
+| ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
+| ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
+| ota1_cm_phase_margin (at least 45 deg) | 92.2 | 93.2 | 97.7 | 91.4 | CI, extracted |
+| injection (at most 50 uV), first integrator schematic | 3.4 uV | 22.6 uV | 19.5 uV | 31.7 uV | design runs, schematic |
+| injection, first integrator extracted | 25.4 uV | | | | design run on the layout before the test-mode gate |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.067 mV | 0.054 mV | 0.090 mV | 0.102 mV | design runs, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 3.82 mV | | | | design run, schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | design run, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.2 ns | 14.1, 8.4 ns | 12.6, 5.7 ns | 9.0, 4.6 ns | design run, schematic |
+| vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | design runs, schematic |
+| counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | design runs |
+| startup (at most 20 us) | 8.2 us | | not settled | | design runs, schematic (tt on the clock change before the new first integrator); ss_cold open |
+| sndr, sfdr, model_agreement (model) | | | | | model not built |
 | counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | not built |
 
-The counter is co-simulated in Icarus through d_cosim and disagrees with the analog
-bitstream of the same run by 1 count at tt, 4 at ss_hot and 12 at ss_cold, so the
-ss_cold density figure is the counter's error, not the modulator's (doc/failures.rst).
-Two more figures of the same run are not rows: the offset samples have a mean of
-0.42 mV and a sigma of 1.51 mV. The bootstrapped switch's on-resistance is at most
-263 ohm from 0.15 to 1.25 V at ss_cold (switch_sweep, which has no row, so CI does not
-run it; this figure is from `signoff sim signoff/modulator.toml switch_sweep --corner
-ss_cold` on the same commit). ota1's input-referred
-flicker noise over 1 Hz to 10 kHz is a .noise estimate of 5.6e-11 V^2 at tt and
-6.3e-11 V^2 at ss_hot, about twice its budget line of 3e-11 V^2. signoff also noted
-that the operating points of test_count and injection converged only through
-ngspice's transient fallback, so a floating node (the summing nodes and the CMFB
-nodes have no DC path) may start unsettled there.
+The design runs are `signoff sim signoff/modulator.toml BENCH --corner C` on the
+merged circuit of this commit or its direct parents (injection on the schematic with
+the step-limited deck; phases with `--at vdd=1.62,1.98`; offset with 30 samples), and
+the extracted injection figure is `signoff sim signoff/integrator1.toml injection
+--corner tt` on the layout drawn just before the test-mode gate was added to s1off. The
+CI run of this commit was still running when these lines were written, so its
+injection, offset, phases, start-up, vocm and fault figures are not in the table.
 
+On the extracted first integrator the S1 gate falls more slowly than on the
+schematic: the 73 to 77 fF of gate wiring roughly doubles the driver's load, so U at
+tt is 30 V/us instead of 66 and the fall from ph1 to s1off takes 103 ns instead of 25
+(extracted design run above). The phases row runs on the schematic, so it does not
+see this yet. At ss_hot the same ratio would leave ph2 under its 150 ns, so the drawn
+driver must be resized for its wiring before the phases row runs on the layout.
 
-A single 288-cycle run of modulator_dc at tt during design took 15.0 minutes (13.5 minutes of CPU) on one thread (ngspice 45,
-`signoff sim signoff/modulator.toml modulator_dc --corner tt`, with three other
-simulations on the 8-core machine). The plan allows 4 minutes, so it is about
-3.75 times over. The circuit has about 450 BSIM4 devices, 192 of them in the 16
-bootstrapped switches, every clock edge sets off a chain of fast events that the time
-step must follow, and the counter's XSPICE devices make ngspice reduce trtol to 1. The
-whole-circuit decks relax reltol and chgtol, which took a 2.4 us run from 115 s to 31 s.
-At ff_cold Newton needs about 21 iterations a time point against 5 at tt, and a run
-there does not finish within the bench's 40 minutes. The whole of CI (`bash .ci/run` on
-a clean clone, 8 cores) took 3,247 s (54 minutes), against an aim of 30 minutes. The two
-ff_cold whole-circuit runs use the bench's full 40 minutes, and the fault reruns the
-30 offset samples.
+Run times, from the ngspice logs of the CI run (ten simulations sharing eight cores):
+modulator_dc took 934 s at tt, 813 s at ss_hot and 1,032 s at ss_cold, and test_count
+841 s and 822 s at tt and ss_hot. Alone on one thread modulator_dc took 9.1 minutes at
+tt, 8.5 at ss_hot and 8.9 at ss_cold, against the plan's 4 minutes, and at ff_cold it
+had not finished after 48 minutes, so the benches stop it at 25. The injection deck
+takes about 14 minutes on the schematic and 2.3 times as long extracted, because it
+holds its time step at 0.25 ns.
+
+The area of the drawn core as signoff prints it is 127,958 um^2 for integrator1
+(594 by 215 um) and 11,676 um^2 for ota1, with 5,121 fF and 891 fF of extracted
+wiring capacitance.
 
 ## Getting started
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with pytest, the sky130A PDK under
-`$PDK_ROOT` and the sign-off command `signoff`, which is installed on the design machines
-and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means every failing item is on the open list in signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with
+pytest, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is
+installed on the design machines and is not part of this repository. Only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on
+the open list in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make density` | builds the ones counter and runs the whole modulator at +0.25 of full scale at the typical corner, printing the ones density |
-| `make check` | installs pytest if it is missing, builds everything from source, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make check` | installs pytest if it is missing, builds everything from source (counter and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
-`make plots` redraws the datasheet's injection curve (doc/injection_deviation.png)
-from the last `signoff run`, installing matplotlib if it is missing.
+`make layout` draws the first integrator into build/layout. `make plots` redraws the
+datasheet's injection curve (doc/injection_deviation.png) from the last `signoff run`
+and the layout pictures (doc/ota1_layout.png, doc/integrator1_layout.png) from
+build/layout, installing matplotlib if it is missing.
 
-The design is described in doc/datasheet.rst, doc/sheu_hu.rst (the input switch and
-its slope driver), doc/ota.rst and doc/support_blocks.rst. doc/design_review.rst keeps
-the review of the plan and doc/failures.rst the design failures met so far.
+The design is described in doc/datasheet.rst, doc/sheu_hu.rst (the input switch, its
+slope driver and the driver bias), doc/ota.rst, doc/support_blocks.rst and
+doc/layout.rst. doc/design_review.rst keeps the reviews of the plan and
+doc/failures.rst the design failures met so far.
 
 ## Layout of the repository
 
@@ -110,7 +125,9 @@ the review of the plan and doc/failures.rst the design failures met so far.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level modulator.spice |
 | benches/ | plain ngspice decks, one a bench, and their measurement scripts |
+| layout/ | the Magic Tcl script that draws the first integrator and ota1 |
 | rtl/ | the ones counter and its d_cosim top level |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
+| signoff/ | the two sign-off configurations, the locked limits and the open list |
+| scripts/ | the generators of the datasheet's pictures |
 | doc/ | design notes, the datasheet, the design review table and the failure notes |
 | tests/ | tests of the project's own measurement scripts, and planted faults |
