@@ -8,10 +8,11 @@ devices with slope-controlled gate drivers, which keep signal-dependent charge
 injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
-loads, no layout) unless it says otherwise, and names the run that made it. The tables
-come from the CI run of ``signoff run signoff/modulator.toml`` on a clean clone of
-commit 7a66e67 on 2026-12-19. Noise figures are ``.noise`` estimates, because ngspice
-has no periodic noise analysis.
+loads) unless it says extracted, and names the run that made it. The performance
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 186b1b7 on
+2026-12-19 and from design runs (``signoff sim``) of the same circuit, as marked.
+ota1 is simulated from its extracted layout in every run. Noise figures are
+``.noise`` estimates, because ngspice has no periodic noise analysis.
 
 Pins
 ----
@@ -51,31 +52,36 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.617     0.637     0.668     unfinished
-(0.610 to 0.640), counter
-Ones of the bitstream, same run     modulator_dc 159       159       159       unfinished
-Power (at most 1.3 mW at tt)        modulator_dc 0.605 mW  0.307 mW  0.460 mW  unfinished
-Test-mode count (125 to 131)        test_count   128       128       125       unfinished
-Injection deviation (at most 50 uV) injection    328 uV    44.5 uV   65.6 uV   213 uV
-S1 overdrive at 0.75 V input        injection    0.391 V   0.218 V   0.094 V   0.563 V
-S1 gate when S2 opens (at most      injection    -5.5 mV   -0.1 mV   -5.6 mV   -6.8 mV
-0.3 V)
-Offset, abs(mean) + 3 sigma (at     offset       4.95 mV
-most 10 mV), 30 samples
-Start-up (at most 20 us)            startup      8.59 us   14.5 us   11.7 us   7.03 us
+Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.621     stopped
+(0.610 to 0.640), CI
+Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.499 mW  stopped
+Test-mode count (125 to 131)        test_count   128       127       129 (d)   stopped
+Injection deviation (at most        injection    3.4 uV    22.6 uV   19.5 uV   31.7 uV
+50 uV), design runs
+Injection deviation, extracted      injection    25.4 uV
+(design run, layout before the
+test-mode gate)
+S1 gates apart when S2 opens        injection    0.067 mV  0.054 mV  0.090 mV  0.102 mV
+(at most 1 mV), design runs
+Fall from ph1 to s1off, design runs injection    25.0 ns   45.5 ns   19.6 ns   12.5 ns
+Offset, abs(mean) + 3 sigma (at     offset       3.82 mV
+most 10 mV), 30 samples, design run
 SNDR at -6 dBFS (at least 78 dB)    model_sndr   the behavioural model is not built yet
 =================================== ============ ========= ========= ========= =========
 
-"Unfinished" means the 288-cycle transient at ff_cold did not finish within the bench's
-40 minutes. The counter and the bitstream disagree at ss_cold and ss_hot (see the
-README), so the density figure there is the co-simulated counter's, and the
-bitstream's 159 of 256 (0.621) is the modulator's.
-
+"Stopped" means the 288-cycle transient at ff_cold takes more than the bench's 25
+minutes (a run alone had not finished after 48). (d) is a design run with the first
+integrator before its present input network. The start-up row is met at tt (8.2 us,
+design run) and not at ss_cold, where the second integrator's output common mode
+keeps moving by more than the bench's 5 mV band. On the extracted first integrator the
+S1 fall at tt takes 103 ns, because the gate wiring doubles the driver's load.
 
 The injection error at each point of the injection bench is plotted below. It is
-drawn by ``make plots`` (scripts/plot_injection.py) from the injection waveforms of
-the CI run, schematic. The error is odd in the input and largest at ±0.2 V at tt, not
-at the ends of the range where the Sheu-Hu argument is smallest.
+drawn by ``make plots`` (scripts/plot_injection.py) from the injection waveforms of a
+sign-off run. The picture committed now is still the one of the first cut's run, with
+the 2 ns steps whose numerical error made most of its 328 uV, and has not been redrawn
+from a run of the present circuit.
 
 .. image:: injection_deviation.png
 
