@@ -129,19 +129,21 @@ and CI does not run it.
 Timing at tt
 ------------
 
-======================================= ==========
-Interval                                Figure
-======================================= ==========
-ph1 width                               190.6 ns
-ph1 fall to the later S1 gate at 0.3 V  28.8 ns
-ph2 width                               153 ns
-strobe to bit, worst corner (ss_cold)   3.1 ns
-======================================= ==========
+=========================================== ========== ==========
+Interval, phases bench                      1.62 V     1.98 V
+=========================================== ========== ==========
+rising edge to ph2 rising                   87.0 ns    68.0 ns
+T_track, ph1 rising to ph1 falling          40.4 ns    30.4 ns
+ph1 fall to s1off                           23.2 ns    24.1 ns
+ph2 width                                   304 ns     323 ns
+shorter gap between phases                  11.1 ns    6.2 ns
+=========================================== ========== ==========
 
-The clock figures are from the clock generator's own testbench with its phase loads,
-and the S1 fall and ph2 width from the injection bench, both schematic (doc/support_blocks.rst,
-doc/sheu_hu.rst). At ss_hot the S1 fall takes 45.7 ns and ph2 shrinks to 130 ns, which
-is outside the plan's 30 ns and 150 ns budgets.
+Every phase is timed from the rising clock edge (doc/support_blocks.rst). The figures
+are from ``signoff sim signoff/modulator.toml phases --schematic`` on the merged
+circuit. Over every corner and both supply ends ph2 stays between 267 ns (ss_hot,
+1.62 V) and 348 ns (ff_cold, 1.98 V), and the shortest gap is 4.6 ns (ff_cold,
+1.98 V).
 
 Power at tt
 -----------
