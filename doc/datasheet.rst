@@ -56,12 +56,10 @@ Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.621     s
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.499 mW  stopped
-Test-mode count (125 to 131)        test_count   128       127       129 (d)   stopped
-Injection deviation (at most        injection    3.4 uV    22.6 uV   19.5 uV   31.7 uV
-50 uV), design runs
-Injection deviation, extracted      injection    25.4 uV
-(design run, layout before the
-test-mode gate)
+Test-mode count (125 to 131), CI    test_count   128       127       127       stopped
+Injection deviation (at most        injection    2.64 uV   23.9 uV   16.8 uV   31.7 uV
+50 uV), CI (ff_cold design run)
+Injection deviation, extracted, CI  injection    21.0 uV   399 uV
 S1 gates apart when S2 opens        injection    0.067 mV  0.054 mV  0.090 mV  0.102 mV
 (at most 1 mV), design runs
 Fall from ph1 to s1off, design runs injection    25.0 ns   45.5 ns   19.6 ns   12.5 ns
@@ -71,11 +69,11 @@ SNDR at -6 dBFS (at least 78 dB)    model_sndr   the behavioural model is not bu
 =================================== ============ ========= ========= ========= =========
 
 "Stopped" means the 288-cycle transient at ff_cold takes more than the bench's 25
-minutes (a run alone had not finished after 48). (d) is a design run with the first
-integrator before its present input network. The start-up row is met at tt (8.2 us,
+minutes (a run alone had not finished after 48). The start-up row is met at tt (8.2 us,
 design run) and not at ss_cold, where the second integrator's output common mode
 keeps moving by more than the bench's 5 mV band. On the extracted first integrator the
-S1 fall at tt takes 103 ns, because the gate wiring doubles the driver's load.
+S1 fall takes 104 ns at tt and 180 ns at ss_hot, because the gate wiring doubles the
+driver's load, and at ss_hot the shortened ph2 leaves the integration unsettled.
 
 The injection error at each point of the injection bench is plotted below. It is
 drawn by ``make plots`` (scripts/plot_injection.py) from the injection waveforms of a

@@ -50,12 +50,12 @@ with their reasons in signoff/pending.
 | density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.613 | 0.625 | 0.621 | stopped at 25 min | CI, schematic; ff_cold open |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | stopped | CI, schematic |
 | power (at most 1.3 mW, tt) | 0.616 mW | 0.312 mW | 0.499 mW | | CI, schematic |
-| test_count (125 to 131) | 128 | 127 | 129 | stopped | tt, ss_hot CI; ss_cold design run on the old first integrator; ff_cold open |
+| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 127, 0 | 127, 0 | stopped | CI, schematic; ff_cold open |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.2 | 93.2 | 97.7 | 91.4 | CI, extracted |
-| injection (at most 50 uV), first integrator schematic | 3.4 uV | 22.6 uV | 19.5 uV | 31.7 uV | design runs, schematic |
-| injection, first integrator extracted | 25.4 uV | | | | design run on the layout before the test-mode gate |
+| injection (at most 50 uV), first integrator schematic | 2.64 uV | 23.9 uV | 16.8 uV | 31.7 uV | CI, schematic; ff_cold design run with the estimated wire loads |
+| injection, first integrator extracted | 21.0 uV | 399 uV (plates 18.2 uV) | | | CI, extracted; open |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.067 mV | 0.054 mV | 0.090 mV | 0.102 mV | design runs, schematic |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 3.82 mV | | | | design run, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | design run, schematic |
@@ -76,10 +76,11 @@ injection, offset, phases, start-up, vocm and fault figures are not in the table
 
 On the extracted first integrator the S1 gate falls more slowly than on the
 schematic: the 73 to 77 fF of gate wiring roughly doubles the driver's load, so U at
-tt is 30 V/us instead of 66 and the fall from ph1 to s1off takes 103 ns instead of 25
-(extracted design run above). The phases row runs on the schematic, so it does not
-see this yet. At ss_hot the same ratio would leave ph2 under its 150 ns, so the drawn
-driver must be resized for its wiring before the phases row runs on the layout.
+tt is 30 V/us instead of 72 and the fall from ph1 to s1off takes 104 ns instead of 23
+(CI). At ss_hot U is 14.9 V/us and the fall takes 180 ns, which shortens ph2 until the
+integration no longer settles: the charge on the Cs1 plates deviates by 18.2 uV, but
+the integrator output by 399 uV. The phases row runs on the schematic, so it does not
+see this yet. The drawn driver must be resized for its wiring.
 
 Run times, from the ngspice logs of the CI run (ten simulations sharing eight cores):
 modulator_dc took 934 s at tt, 813 s at ss_hot and 1,032 s at ss_cold, and test_count
