@@ -57,9 +57,9 @@ Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.621     s
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.499 mW  stopped
 Test-mode count (125 to 131), CI    test_count   128       127       127       stopped
-Injection deviation (at most        injection    2.64 uV   23.9 uV   16.8 uV   31.7 uV
-50 uV), CI (ff_cold design run)
-Injection deviation, extracted, CI  injection    21.0 uV   399 uV
+Injection deviation (at most        injection    2.64 uV   23.9 uV   16.8 uV   39.7 uV
+50 uV), CI
+Injection deviation, extracted, CI  injection    21.0 uV   399 uV    444 uV    36.7 uV
 S1 gates apart when S2 opens        injection    0.067 mV  0.054 mV  0.090 mV  0.102 mV
 (at most 1 mV), design runs
 Fall from ph1 to s1off, design runs injection    25.0 ns   45.5 ns   19.6 ns   12.5 ns

@@ -54,8 +54,8 @@ with their reasons in signoff/pending.
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.2 | 93.2 | 97.7 | 91.4 | CI, extracted |
-| injection (at most 50 uV), first integrator schematic | 2.64 uV | 23.9 uV | 16.8 uV | 31.7 uV | CI, schematic; ff_cold design run with the estimated wire loads |
-| injection, first integrator extracted | 21.0 uV | 399 uV (plates 18.2 uV) | | | CI, extracted; open |
+| injection (at most 50 uV), first integrator schematic | 2.64 uV | 23.9 uV | 16.8 uV | 39.7 uV | CI, schematic |
+| injection, first integrator extracted | 21.0 uV | 399 uV (plates 18.2 uV) | 444 uV (plates 45.9 uV) | 36.7 uV | CI, extracted; open |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.067 mV | 0.054 mV | 0.090 mV | 0.102 mV | design runs, schematic |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 3.82 mV | | | | design run, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | design run, schematic |
@@ -77,9 +77,9 @@ injection, offset, phases, start-up, vocm and fault figures are not in the table
 On the extracted first integrator the S1 gate falls more slowly than on the
 schematic: the 73 to 77 fF of gate wiring roughly doubles the driver's load, so U at
 tt is 30 V/us instead of 72 and the fall from ph1 to s1off takes 104 ns instead of 23
-(CI). At ss_hot U is 14.9 V/us and the fall takes 180 ns, which shortens ph2 until the
-integration no longer settles: the charge on the Cs1 plates deviates by 18.2 uV, but
-the integrator output by 399 uV. The phases row runs on the schematic, so it does not
+(CI). At ss_hot U is 14.9 V/us and the fall takes 180 ns (132 ns at ss_cold), which
+shortens ph2 until the integration no longer settles: the charge on the Cs1 plates
+deviates by 18.2 uV (45.9 at ss_cold), but the integrator output by 399 uV (444). The phases row runs on the schematic, so it does not
 see this yet. The drawn driver must be resized for its wiring.
 
 Run times, from the ngspice logs of the CI run (ten simulations sharing eight cores):
