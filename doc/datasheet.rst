@@ -63,14 +63,14 @@ Injection deviation, extracted, CI  injection    21.0 uV   399 uV    444 uV    3
 S1 gates apart when S2 opens        injection    0.067 mV  0.054 mV  0.090 mV  0.102 mV
 (at most 1 mV), design runs
 Fall from ph1 to s1off, design runs injection    25.0 ns   45.5 ns   19.6 ns   12.5 ns
-Offset, abs(mean) + 3 sigma (at     offset       3.82 mV
-most 10 mV), 30 samples, design run
+Offset, abs(mean) + 3 sigma (at     offset       2.59 mV
+most 10 mV), 30 samples, CI
 SNDR at -6 dBFS (at least 78 dB)    model_sndr   the behavioural model is not built yet
 =================================== ============ ========= ========= ========= =========
 
 "Stopped" means the 288-cycle transient at ff_cold takes more than the bench's 25
-minutes (a run alone had not finished after 48). The start-up row is met at tt (8.2 us,
-design run) and not at ss_cold, where the second integrator's output common mode
+minutes (a run alone had not finished after 48). The start-up row is met at ss_hot (12.9 us, CI) and not
+at tt (25.4 us) or ss_cold, where the second integrator's output common mode
 keeps moving by more than the bench's 5 mV band. On the extracted first integrator the
 S1 fall takes 104 ns at tt and 180 ns at ss_hot, because the gate wiring doubles the
 driver's load, and at ss_hot the shortened ph2 leaves the integration unsettled.

@@ -56,13 +56,14 @@ with their reasons in signoff/pending.
 | ota1_cm_phase_margin (at least 45 deg) | 92.2 | 93.2 | 97.7 | 91.4 | CI, extracted |
 | injection (at most 50 uV), first integrator schematic | 2.64 uV | 23.9 uV | 16.8 uV | 39.7 uV | CI, schematic |
 | injection, first integrator extracted | 21.0 uV | 399 uV (plates 18.2 uV) | 444 uV (plates 45.9 uV) | 36.7 uV | CI, extracted; open |
-| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.067 mV | 0.054 mV | 0.090 mV | 0.102 mV | design runs, schematic |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 3.82 mV | | | | design run, schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | design run, schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.2 ns | 14.1, 8.4 ns | 12.6, 5.7 ns | 9.0, 4.6 ns | design run, schematic |
-| vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | design runs, schematic |
-| counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | design runs |
-| startup (at most 20 us) | 8.2 us | | not settled | | design runs, schematic (tt on the clock change before the new first integrator); ss_cold open |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.122 mV | 0.105 mV | 0.172 mV | 0.168 mV | CI, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.59 mV | | | | CI, schematic (mean 0.21 mV) |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.2 ns | 14.1, 8.4 ns | 12.6, 5.7 ns | 9.0, 4.6 ns | CI, schematic |
+| vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
+| ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.4 | 76.1, 89.3 | 74.0, 90.7 | 71.8, 85.5 | CI, schematic |
+| counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
+| startup (at most 20 us) | 25.4 us | 12.9 us | not settled | | CI, schematic; open (ff_cold still running when this was written) |
 | sndr, sfdr, model_agreement (model) | | | | | model not built |
 | counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | not built |
 
@@ -71,8 +72,8 @@ merged circuit of this commit or its direct parents (injection on the schematic 
 the step-limited deck; phases with `--at vdd=1.62,1.98`; offset with 30 samples), and
 the extracted injection figure is `signoff sim signoff/integrator1.toml injection
 --corner tt` on the layout drawn just before the test-mode gate was added to s1off. The
-CI run of this commit was still running when these lines were written, so its
-injection, offset, phases, start-up, vocm and fault figures are not in the table.
+CI run was still running its ff_cold start-up and the planted fault when these lines
+were written.
 
 On the extracted first integrator the S1 gate falls more slowly than on the
 schematic: the 73 to 77 fF of gate wiring roughly doubles the driver's load, so U at
