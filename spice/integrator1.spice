@@ -39,7 +39,7 @@ xdriverp vdd vss sample gatep idrv donep slope_driver
 xdrivern vdd vss sample gaten idrv donen slope_driver
 
 * input switches S1
-* 32/0.15 keeps the Sheu-Hu argument near 2 at ss_cold with 0.75 V on the input, and
+* 32/0.15 gives a Sheu-Hu argument of about 1.5 at ss_cold with 0.75 V on the input, and
 * against 64 um it halves the overlap charge that ss_hot and ff_cold turn into distortion
 * the wider three-strip diffusion faces Cs1
 xs1p inp gatep topp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
