@@ -114,12 +114,15 @@ proc via2 {x y} {
 # trunk to the furthest via on it.
 
 proc connect {net y x} {
-    global tracks
+    global tracks tracklow trackpoints
     set key [list $net [q $y]]
+    lappend trackpoints($key) $x
     if {[info exists tracks($key)]} {
         set tracks($key) [expr {max($tracks($key), $x)}]
+        set tracklow($key) [expr {min($tracklow($key), $x)}]
     } else {
         set tracks($key) $x
+        set tracklow($key) $x
     }
 }
 
@@ -224,9 +227,11 @@ proc wire {name stripes gates ringnet trackmap} {
 }
 
 # Trunks of the nets in ports span every track of the cell, so that a cell
-# placed above can meet them at any free height.
-proc trunks {order xright {ports {}}} {
-    global tracks trunk trunkspan
+# placed above can meet them at any free height. With local set, a net that
+# is not a port takes its trunk among its own vias instead of at the cell's
+# edge, on a free 0.8 um grid slot, which keeps an internal node's wiring short.
+proc trunks {order xright {ports {}} {local 0}} {
+    global tracks tracklow trackpoints trunk trunkspan
     array unset trunk
     array unset trunkspan
     set k 0
@@ -234,12 +239,27 @@ proc trunks {order xright {ports {}}} {
         set trunk($net) [expr {$xright - 0.8 * $k}]
         incr k
     }
+    if {$local} {
+        set slots {}
+        foreach net $order {
+            if {$net ni $ports} {set trunk($net) [local_trunk $net $slots]}
+            lappend slots $trunk($net)
+        }
+    }
     foreach key [array names tracks] {
         lassign $key net y
-        set x1 [expr {$trunk($net) - 0.2}]
-        set x2 [expr {$tracks($key) + 0.19}]
+        set x1 [expr {min($trunk($net) - 0.2, $tracklow($key) - 0.19)}]
+        set x2 [expr {max($trunk($net) + 0.2, $tracks($key) + 0.19)}]
         rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
         via2 $trunk($net) $y
+        # a via pad within 0.14 um of the trunk's pad leaves a notch
+        foreach x $trackpoints($key) {
+            set gap [expr {abs($x - $trunk($net)) - 0.39}]
+            if {$gap > 0 && $gap < 0.14} {
+                rect metal2 [expr {min($x, $trunk($net))}] [expr {$y - 0.16}] \
+                    [expr {max($x, $trunk($net))}] [expr {$y + 0.16}]
+            }
+        }
         lappend heights($net) $y
     }
     set all {}
@@ -259,6 +279,36 @@ proc trunks {order xright {ports {}}} {
         label $net s metal3
     }
     array unset tracks
+    array unset tracklow
+    array unset trackpoints
+}
+
+# The slot for a local trunk: the via position that gives the least metal2
+# over all of the net's tracks, moved to the nearest slot not yet taken
+proc local_trunk {net slots} {
+    global tracks tracklow
+    set keys [array names tracks [list $net *]]
+    set best {}
+    foreach key $keys {
+        foreach x [list $tracklow($key) $tracks($key)] {
+            set length 0.0
+            foreach other $keys {
+                set length [expr {$length + max($x, $tracks($other)) - min($x, $tracklow($other))}]
+            }
+            if {$best eq {} || $length < [lindex $best 1]} {set best [list $x $length]}
+        }
+    }
+    set slot [expr {round([lindex $best 0] / 0.8)}]
+    for {set step 0} {1} {incr step} {
+        foreach candidate [list [expr {$slot + $step}] [expr {$slot - $step}]] {
+            set x [expr {0.8 * $candidate}]
+            set free 1
+            foreach taken $slots {
+                if {abs($x - $taken) < 0.79} {set free 0}
+            }
+            if {$free} {return $x}
+        }
+    }
 }
 
 # Unit sequences
@@ -857,9 +907,6 @@ proc gate_pair {ypositive ynegative shields} {
     set x [expr {max($tracks([list gatep [q $ypositive]]), $tracks([list gaten [q $ynegative]]))}]
     connect gatep $ypositive $x
     connect gaten $ynegative $x
-    foreach y $shields {
-        connect vss $y [expr {$x + 0.5}]
-    }
 }
 
 # nfets
@@ -874,7 +921,7 @@ set drivernfets {
     driver@donen 0.84 0.15 1 {vss done@} {strongb@}
     driver@pull 4 0.15 1 {vss gate@} {done@}
 }
-set nfets [concat {
+set nfets [concat [sides $drivernfets] {
     ph1invn 0.42 0.15 1 {vss ph1n} {ph1}
     testinvn 0.42 0.15 1 {vss testn} {test}
     isolatena 0.42 0.15 1 {isolatemid isolate} {ph1n}
@@ -883,7 +930,7 @@ set nfets [concat {
     samplenb 0.42 0.15 1 {vss sample} {test}
     testena 0.42 0.15 1 {vss teston} {ph1n}
     testenb 0.42 0.15 1 {vss teston} {testn}
-} [sides $drivernfets] {
+} {
     diode 1 1 8 {vss idrv vss idrv vss idrv vss idrv vss} {idrv idrv idrv idrv idrv idrv idrv idrv}
 } {
     testoffn 0.42 0.15 1 {vss testoff} {teston}
@@ -915,7 +962,7 @@ set driverpfets {
     driver@andpb 0.42 0.15 1 {vdd strongb@} {inb@}
     driver@donep 1.68 0.15 1 {vdd done@} {strongb@}
 }
-set pfets [concat {
+set pfets [concat [sides $driverpfets] {
     ph1invp 0.84 0.15 1 {vdd ph1n} {ph1}
     testinvp 0.84 0.15 1 {vdd testn} {test}
     isolatepa 0.84 0.15 1 {vdd isolate} {ph1n}
@@ -924,7 +971,7 @@ set pfets [concat {
     samplepb 1.68 0.15 1 {samplemid sample} {test}
     testenpa 1.68 0.15 1 {vdd testonmid} {ph1n}
     testenpb 1.68 0.15 1 {testonmid teston} {testn}
-} [sides $driverpfets] {
+} {
     offpa 0.42 0.15 1 {vdd s1offb} {donep}
     offpb 0.42 0.15 1 {vdd s1offb} {donen}
     offpc 0.42 0.15 1 {vdd s1offb} {testoff}
@@ -968,7 +1015,7 @@ gate_pair $ylow [expr {$ylow - 1.2}] [list [expr {$ylow - 0.6}] [expr {$ylow - 1
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
     isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
     teston gatep test gaten vss s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
-    {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd}
+    {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd} 1
 set cellspans(input_network) [array get trunkspan]
 select top cell
 gds write $outdir/input_network.gds
