@@ -57,6 +57,9 @@ xsensep cfby outp unit1
 xsensen cfby outn unit1
 xrefreshp cfby outp unit1
 xrefreshn cfby outn unit1
+* pfet gates on the refresh bottom plates
+xbotcapp vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbotcapn vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * summing node wiring under the Cint1 array plus the S2 and ph2 switch junctions
 cwsump ysp 0 30f
 cwsumn ysn 0 30f

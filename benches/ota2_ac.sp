@@ -53,6 +53,9 @@ xsensep cfby outp unit1
 xsensen cfby outn unit1
 xrefreshp cfby outp unit1
 xrefreshn cfby outn unit1
+* pfet gates on the refresh bottom plates
+xbotcapp vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbotcapn vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcomparatorp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcomparatorn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * summing node wiring under the Cint2 array plus four switch junctions

@@ -57,6 +57,8 @@ Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.621     s
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.499 mW  stopped
 Test-mode count (125 to 131), CI    test_count   128       127       127       stopped
+Start-up settling (at most 20 us),  startup      7.03 us   10.9 us   10.9 us   7.03 us
+design runs
 Injection deviation (at most        injection    2.64 uV   23.9 uV   16.8 uV   39.7 uV
 50 uV), CI
 Injection deviation, extracted, CI  injection    21.0 uV   399 uV    444 uV    36.7 uV
@@ -69,9 +71,9 @@ SNDR at -6 dBFS (at least 78 dB)    model_sndr   the behavioural model is not bu
 =================================== ============ ========= ========= ========= =========
 
 "Stopped" means the 288-cycle transient at ff_cold takes more than the bench's 25
-minutes (a run alone had not finished after 48). The start-up row is met at ss_hot (12.9 us, CI) and not
-at tt (25.4 us) or ss_cold, where the second integrator's output common mode
-keeps moving by more than the bench's 5 mV band. On the extracted first integrator the
+minutes (a run alone had not finished after 48). From a 1 us supply ramp the bias
+and both output common modes settle within 7.03 us at tt and ff_cold and 10.9 us at
+the ss corners. On the extracted first integrator the
 S1 fall takes 104 ns at tt and 180 ns at ss_hot, because the gate wiring doubles the
 driver's load, and at ss_hot the shortened ph2 leaves the integration unsettled.
 

@@ -188,11 +188,26 @@ Pinning only the summing nodes moved the outputs to 1.52 V.
   The integrators are open loop in DC, so the operating point put the outputs at
   1.52 V. The fixture now holds the outputs at vdd/2 as well.
 
-The start-up row fails at ss_cold after the clock change.
-  The output common modes settle by about 11 us, then the second integrator's output
-  common mode keeps moving between 0.757 and 0.785 V over tens of cycles, more than
-  the bench's 5 mV band about the final value. It passed at 11.7 us with the old
-  clock generator. The cause is not found.
+The start-up row failed at tt and ss_cold after the clock change.
+  Once settled, both output common modes kept moving by 10 to 20 mV over tens of
+  cycles (the second integrator's between 0.757 and 0.785 V at ss_cold), so the 5 mV
+  band was held only at 25.4 us at tt and never at ss_cold. The CMFB's refresh
+  capacitors float on both plates between the fall of ph1d and the rise of ph2, with
+  a few fF of junction to ground. The feedthrough of their bootstrapped switches threw
+  each pair by up to 0.8 V and took the top plate 0.6 V below ground, where the
+  cmfb-side nfets conduct with their gates low. The refresh charge then changed by
+  13 mV on average and 10 mV rms from cycle to cycle at ss_cold. The retimed clock
+  made this far worse than before. In the whole-circuit deck's time step the gap
+  between ph1d and ph2 comes out between 0.4 and 14 ns (2.4 ns typical, against
+  12.7 ns in the phases deck and a steady 4.4 ns from the old generator), and ph1d
+  lasts 40 to 60 ns instead of 200, too short for ota2's cmref to recover from the
+  refresh pair's charge, so the refreshed level followed the width of ph1d. With the
+  old clock generator in the present circuit the common modes stay within 1 mV, and
+  swapping the CMFB's phases in the second integrator did not help. We put about
+  100 fF of pfet gate on each refresh bottom plate, which keeps the top plate above
+  -0.35 V and the charge change in the gap at 2 mV with 1 mV of spread, and 0.84 pF
+  of pfet gate on ota2's cmref. Start-up now settles in 7.0 us at tt and 10.9 us at
+  ss_cold.
 
 ota1_ac voided every extracted run.
   Its probe of the tail's saturation voltage named a device of the schematic, which

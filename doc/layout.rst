@@ -122,8 +122,9 @@ Cell         Contents                                                  Outline
 ===========  ========================================================  ============
 boot_switch  the bootstrapped switch (8 nfets, 4 pfets, the 250 fF     32 by 36 um
              bootstrap unit)
-cmfb         four boot_switch cells, the sense and refresh units, the  142 by 62 um
-             four cmfb-side nfets
+cmfb         four boot_switch cells, the sense and refresh units, the  142 by 73 um
+             four cmfb-side nfets and the two 4/3 pfets on the
+             refresh bottom plates
 hold         the two 140/10 hold capacitors, each as two 7-finger      154 by 38 um
              devices crossed between two bands, and the hold switches
 switches     S2, the vrefn, summing and test switches, and the two     82 by 53 um

@@ -693,6 +693,17 @@ foreach {name drain gatenet source} {
     set x [expr {$x + 2.91}]
 }
 
+# refresh bottom-plate pfets, drain, source and well all on vdd, in a row of
+# their own below the cmfb-side nfets
+set below [dict create vdd -27.0]
+set above [dict create refreshbotp -17.4 refreshbotn -18.0]
+set x 30.0
+foreach {name gatenet} {mbotcapp refreshbotp mbotcapn refreshbotn} {
+    device $name pfet_01v8 4 3 1 $x -22.0 top
+    small $name vdd $gatenet vdd vdd $below $above
+    set x [expr {$x + 9.0}]
+}
+
 trunks {cmfb refreshtopp refreshtopn refreshbotp refreshbotn outp outn cmref vocm ph1d ph2 vss vdd} 1.0 \
     {vdd vss outp outn cmfb cmref vocm ph1d ph2}
 set cellports(cmfb) [array get trunk]

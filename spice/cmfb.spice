@@ -23,4 +23,13 @@ xmcmrefp refreshtopp ph1d cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xmcmrefn refreshtopn ph1d cmref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcmfbp refreshtopp ph2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcmfbn refreshtopn ph2 cmfb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* refresh bottom-plate loads
+* Between ph1d and ph2 both refresh plates float on a few fF of junction, so the
+* bootstrapped switches' feedthrough took the top plates 0.6 V below ground, where the
+* cmfb-side nfets conduct, and the refresh charge moved by up to 30 mV a cycle. About
+* 100 fF of pfet gate on each bottom plate, inverted over most of the output range,
+* keeps the top plates above -0.35 V.
+xmbotcapp vdd refreshbotp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbotcapn vdd refreshbotn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

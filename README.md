@@ -63,7 +63,7 @@ with their reasons in signoff/pending.
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.4 | 76.1, 89.3 | 74.0, 90.7 | 71.8, 85.5 | CI, schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
-| startup (at most 20 us) | 25.4 us | 12.9 us | not settled | | CI, schematic; open (ff_cold still running when this was written) |
+| startup (at most 20 us) | 7.03 us | 10.9 us | 10.9 us | 7.03 us | design runs, schematic |
 | sndr, sfdr, model_agreement (model) | | | | | model not built |
 | counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | not built |
 
