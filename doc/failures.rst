@@ -205,9 +205,9 @@ The start-up row failed at tt and ss_cold after the clock change.
   old clock generator in the present circuit the common modes stay within 1 mV, and
   swapping the CMFB's phases in the second integrator did not help. We put about
   100 fF of pfet gate on each refresh bottom plate, which keeps the top plate above
-  -0.35 V and the charge change in the gap at 2 mV with 1 mV of spread, and 0.84 pF
-  of pfet gate on ota2's cmref. Start-up now settles in 7.0 us at tt and 10.9 us at
-  ss_cold.
+  -0.35 V and the charge change in the gap at 2 mV with 1 mV of spread, and about 0.8 pF
+  of pfet gate on ota2's cmref. Start-up now settles in 7.03 us at tt and ff_cold and
+  10.9 us at ss_hot and ss_cold.
 
 ota1_ac voided every extracted run.
   Its probe of the tail's saturation voltage named a device of the schematic, which

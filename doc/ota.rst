@@ -77,10 +77,11 @@ Between ph1d and ph2 both plates of a refresh capacitor float. With nothing but
 junctions to ground, the bootstrapped switches' feedthrough would throw the pair
 by most of a volt and pull the top plate below ground, where the off cmfb-side
 nfets start to conduct and the refresh charge is lost. So each bottom plate
-carries a 4/3 pfet gate to vdd (about 100 fF, inverted over the output range),
-which keeps the top plate above -0.35 V. ph1d lasts only 40 to 60 ns, and ota2's
-cmref, 5 uA into one triode device, does not recover from the refresh pair's
-charge in that time at ss_cold, so ota2 holds cmref on 0.84 pF of pfet gate.
+carries a 4/3 pfet gate to vdd (about 100 fF, inverted over most of the output
+range), which keeps the top plate above -0.35 V. ph1d lasts only 40 to 60 ns,
+and ota2's cmref, 5 uA into one triode device, does not recover from the refresh
+pair's charge in that time at ss_cold, so ota2 holds cmref on about 0.8 pF of pfet
+gate.
 
 In steady state the refresh capacitors hold vocm - cmref, so cmfb settles at
 cmref plus the output common-mode error. A transient of ota1 with the CMFB and a

@@ -70,7 +70,7 @@ xmref1 cmref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 
 * cmref decoupling
 * The refresh pair takes its charge from cmref at every rise of ph1d, and ph1d lasts
-* only 40 to 60 ns, too short for this node to recover at ss_cold. 0.84 pF of pfet
+* only 40 to 60 ns, too short for this node to recover at ss_cold. About 0.8 pF of pfet
 * gate, inverted at every corner with cmref near 0.15 V, holds it within 3 mV by the
 * end of ph1d.
 xmcmrefcap vdd cmref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
