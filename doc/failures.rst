@@ -242,3 +242,35 @@ The MIM arrays broke spacing rules.
   They first failed met3.3d, capm.8 (a via2 under the MIM) and capm.11 (1.34 um from
   the MIM to other metal3). Columns 2.2 um apart, rows 1.2 um apart, buses 1.5 um off
   and dummy vias beside the MIM fixed them.
+
+The drawn slope drivers fell at half the schematic's rate.
+  Every net of the input network ran to a trunk at the cell's edge, and the gate
+  tracks had a vss shield on each side. The gates carried 75 and 79 fF of wiring, as
+  much as S1's own gate, and each sensor node 53 to 60 fF, which its weak pull-up
+  charged late. On the extracted core the fall from its start to s1off took 180 ns at
+  ss_hot and 132 ns at ss_cold. Six starving units instead of three, to bring U on
+  the drawn load back to the schematic's, were drawn first and dropped before their
+  runs finished, because the schematic would then fall at twice the rate. Trunks among their own vias for the
+  inner nets, the drivers beside S1 and no shields took the gates to 28 and 27 fF and
+  the sensor nodes to 14 fF. The fall now takes 76 ns at ss_hot and 42 ns at ss_cold.
+
+A placed trunk's via pad left metal2 notches.
+  A local trunk that lands within 0.14 um of a via pad on its own track leaves a gap
+  narrower than the metal2 spacing rule between the two pads. The gap is filled.
+
+The extracted core misses the injection row at ss_hot and ss_cold.
+  With the redrawn input network the injection bench on the extracted integrator1
+  gives 25.5 uV at tt and 47.8 uV at ff_cold, but 412 uV at ss_hot and 452 uV at
+  ss_cold, while the charge on Cs1 just before ph2 deviates by only 28.6 and 38.2 uV
+  there (schematic at ss_hot: 23.9 uV with the same extracted ota1). The error is even
+  in the input, largest at zero, so it does not come from S1. It enters while the
+  integrator holds. Between the end of one ph2 and the start of the next, the extracted
+  core's output moves by up to 143 uV for 297 mV of output, against 7 uV on the
+  schematic, and the fit finds a leakage of -0.0035 a cycle against +0.0002. These
+  runs ruled out causes in turn, each at ss_hot on a shortened copy of the deck:
+  removing every extracted capacitor on the CMFB nets left 142 uV of that movement,
+  those on the summing nodes 129 uV, those between ota1 and the rest 144 uV and those
+  on the hold and bottom-plate nets 173 uV. 24 start-up cycles instead of 8 gave 396
+  uV at ss_hot and 457 uV at ss_cold, and the phase gaps at the switches are 14 ns.
+  The cause is not found, so the row stays open for the extracted core at the two
+  slow corners.

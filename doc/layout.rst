@@ -149,12 +149,20 @@ so each gate net takes the odd pads up to a track above the band and the even
 pads down to one below it.
 
 The two drivers are drawn from one device list, and their devices alternate p
-and n along each row, so gatep and gaten reach the same places. In every band
-their tracks are drawn to the same length with a vss shield on each side, and
-their trunks lie between static nets (teston, test, vss). The extraction gives
-73 fF of wiring on gatep and 77 fF on gaten, with 1 fF between them. A first
-version with the two drivers side by side and no shields had 52 and 69 fF, and
-14 fF from gaten to idrv, which sets the fall rate of both drivers.
+and n along each row, so gatep and gaten reach the same places. The drivers sit at
+the near end of both rows, beside S1, and the enable and s1off logic follows them.
+The nets that stay inside the cell (the two gates, each driver's sensor, strong
+pull-down and done nodes, the s1off chain) take their trunks among their own vias
+on a free 0.8 um slot, while the port trunks stay at the cell's edge. The
+extraction gives 28 fF of wiring on gatep and 27 fF on gaten, with 4 fF between
+them, and 14 fF on each sensor node.
+
+The first drawing ran every net to a trunk at the cell's edge and put a vss shield
+on each side of the gate tracks. That gave 75 and 79 fF on the gates and 53 and 60
+fF on the sensor nodes, whose weak pull-up then tripped late. The gates of the
+extracted core fell at half the schematic's rate and took 180 ns at ss_hot from the
+start of the fall to s1off. With the present drawing the fall takes 76 ns there
+(``signoff sim signoff/integrator1.toml injection --corner ss_hot``).
 
 The cell meets the rest of integrator1 only through its port trunks:
 
@@ -176,7 +184,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 594 by 215 um (127,958 um^2 of bounding box).
+integrator1 is 594 by 215 um (127,601 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
@@ -276,15 +284,15 @@ layout is still free of DRC errors, and LVS catches it
 Extracted integrator1
 ---------------------
 
-Signoff prints 5,120 fF as integrator1's total wiring capacitance. On the nets
+Signoff prints 4,654 fF as integrator1's total wiring capacitance. On the nets
 that had estimates in the schematic, the extraction gives (every extracted
 capacitor that touches the net, in fF):
 
 ========  =========  ========  =================================================
 Net       Extracted  Estimate  Largest parts
 ========  =========  ========  =================================================
-gatep     73         5         vss 51, teston 7, test 6
-gaten     77         5         vss 61, test 7
+gatep     28         5         vss 12, gaten 4, idrv 4
+gaten     27         5         vss 14, gatep 4
 topp      177        8         vss 75, botp 51 (inside Cs1), inp 16, ph1 10
 topn      181        8         vss 70, botn 53 (inside Cs1), inn 16, vdd 10
 botp      125        5         vss 54, topp 51

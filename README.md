@@ -91,8 +91,8 @@ had not finished after 48 minutes, so the benches stop it at 25. The injection d
 takes about 14 minutes on the schematic and 2.3 times as long extracted, because it
 holds its time step at 0.25 ns.
 
-The area of the drawn core as signoff prints it is 127,958 um^2 for integrator1
-(594 by 215 um) and 11,676 um^2 for ota1, with 5,121 fF and 891 fF of extracted
+The area of the drawn core as signoff prints it is 127,601 um^2 for integrator1
+(594 by 215 um) and 11,676 um^2 for ota1, with 4,654 fF and 891 fF of extracted
 wiring capacitance.
 
 ## Getting started
