@@ -30,10 +30,10 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk test bit modulator
 cbit bit 0 20f
 
 * The whole-circuit runs are judged on ones counts, so the charge and relative
-* tolerances are relaxed and the iteration limit raised, which took a 2.4 us run
-* at tt from 115 s to 31 s. Against default tolerances the first integrator then
-* drifts by about 1 mV a cycle over the first ten cycles, 4 mV input referred,
-* which would move the density by 0.004.
+* tolerances are relaxed, which took a 2.4 us run at tt from 115 s to 31 s. Against
+* default tolerances the first integrator then drifts by about 1 mV a cycle over the
+* first ten cycles, 4 mV input referred, which would move the density by 0.004.
+* ngspice never stops Newton before 100 iterations, so itl4 below 100 changes nothing.
 .options reltol=2e-3 chgtol=1e-12 itl4=40
 * ngspice drops trtol to 1 once the counter's XSPICE devices are in, which took about
 * 390 rejected time points in 40 cycles, and sets it back to 7 with xtrtol.

@@ -166,15 +166,33 @@ The co-simulated counter miscounted at ss_cold.
   every corner that finished.
 
 The ff_cold whole-circuit run is many times slower than the others.
-  Newton takes several times the iterations of tt at ff_cold. Cut down, the clock
-  generator's cross-coupled latch (20,287 against 10,331 iterations in 10 us) and
-  the bootstrapped switch into 1 pF (22,479 against 9,841) carry it, while single
-  gates and drivers are normal. With the relaxed charge tolerance of the
-  whole-circuit decks the floating cascode node of the bootstrapped switch reaches
-  5.45 V, which no device can drive. Keeper latches in place of the cross-coupled
-  ones are normal on their own, but the whole new clock generator is still 6.3 times
-  tt at ff_cold, and a tighter charge tolerance or a smaller step saves at most 30 %.
-  The cause is not fixed, so the ff_cold whole-circuit rows stay open.
+  In 40 cycles at ff_cold Newton spent 290,339 iterations and 2,337 of 13,848 time
+  points were rejected, against 24,997 iterations and 20 rejected points at tt. Nearly
+  every rejected point is a Newton failure, and each costs at least 100 iterations
+  because ngspice never stops Newton earlier, whatever itl4 says. One cause is the
+  kit's nfet_01v8 model at 0.15 um length and widths above 0.42 um. At ff and -40 C
+  it does not converge once the device conducts with little drain voltage, which is
+  the state of every closed switch and every logic low. A single 0.84/0.15 nfet with
+  its gate at 1.98 V and 100 kohm to the supply needs gmin stepping for its operating
+  point (131 iterations), against 9 at 0 C and 10 at 0.16 um. A sweep of its gate
+  from 0 to 1.98 V takes 5,731 iterations, 1,368 at 0.16 um, and the lvt device of S1
+  takes 15,525. Setting the temperature coefficient ub1 (or ute) of that model bin to
+  zero alone restores convergence, so the fault lies in how the bin's mobility scales
+  to -40 C. Tolerances, gmin, body resistance and junctions do not move it.
+
+  The clock generator's nfets are now 0.16 um long. On its own over 10 us at ff_cold it
+  went from 59,502 iterations (428 rejected) to 27,375 (215), and the 40-cycle whole
+  circuit from 290,339 to 261,564 (2,072 rejected). With the comparator and the DAC
+  at 0.16 um as well, the bit lay within 0.18 V of the threshold at one counter edge
+  at tt, and with the second integrator's switches too the tt count fell from 157 to
+  156, below the density row, so those cells keep 0.15 um. The drawn first integrator
+  keeps it too until its layout is redrawn. With every nfet at 0.16 um (a test only)
+  the 40-cycle run took 191,456 iterations. The rest of the excess comes from events
+  that finish within a few ps at ff_cold, such as the comparator decision, the
+  bootstrapped switch turn-on and the done detection on the S1 gate ramp. Two
+  inverters in series still fail Newton about once a cycle at -40 C with 0.16 um
+  nfets, while at 0 C they never fail, and neither gear, a damped trapezoid (xmu) nor
+  a tighter trtol removed it. The ff_cold whole-circuit rows stay open.
 
 The phase order was lost in 5 ns steps.
   In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
