@@ -182,7 +182,8 @@ The ff_cold whole-circuit run is many times slower than the others.
 
   The clock generator's nfets are now 0.16 um long. On its own over 10 us at ff_cold it
   went from 59,502 iterations (428 rejected) to 27,375 (215), and the 40-cycle whole
-  circuit from 290,339 to 261,564 (2,072 rejected). With the comparator and the DAC
+  circuit from 290,339 to 261,564 (2,072 rejected). The counter bench beside the clock
+  generator went from 186 s to 132 s at ff_cold. With the comparator and the DAC
   at 0.16 um as well, the bit lay within 0.18 V of the threshold at one counter edge
   at tt, and with the second integrator's switches too the tt count fell from 157 to
   156, below the density row, so those cells keep 0.15 um. The drawn first integrator
@@ -191,8 +192,11 @@ The ff_cold whole-circuit run is many times slower than the others.
   that finish within a few ps at ff_cold, such as the comparator decision, the
   bootstrapped switch turn-on and the done detection on the S1 gate ramp. Two
   inverters in series still fail Newton about once a cycle at -40 C with 0.16 um
-  nfets, while at 0 C they never fail, and neither gear, a damped trapezoid (xmu) nor
-  a tighter trtol removed it. The ff_cold whole-circuit rows stay open.
+  nfets, while at 0 C even the 0.15 um pair never fails, and neither gear, a damped
+  trapezoid (xmu) nor a tighter trtol removed it. A full 288-cycle run at ff_cold,
+  outside the bench's 25-minute limit, took 43 minutes and gave 160 ones (density
+  0.625, count error 0) but 1.367 mW, above the 1.3 mW power row. The ff_cold
+  whole-circuit rows stay open.
 
 The phase order was lost in 5 ns steps.
   In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
