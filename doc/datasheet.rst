@@ -9,7 +9,7 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 186b1b7 on
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit d226015 on
 2026-12-19 and from design runs (``signoff sim``) of the same circuit, as marked.
 ota1 is simulated from its extracted layout in every run. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
@@ -52,36 +52,36 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.621     stopped
+Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.633     stopped
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.499 mW  stopped
-Test-mode count (125 to 131), CI    test_count   128       127       127       stopped
-Start-up settling (at most 20 us),  startup      7.03 us   10.9 us   10.9 us   7.03 us
-design runs
-Injection deviation (at most        injection    2.64 uV   23.9 uV   16.8 uV   39.7 uV
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.500 mW  stopped
+Test-mode count (125 to 131), CI    test_count   128       129       128       stopped
+Start-up settling (at most 20 us),  startup      7.42 us   10.9 us   15.2 us   7.03 us
+CI
+Injection deviation (at most        injection    2.89 uV   23.5 uV   17.1 uV   38.7 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    21.0 uV   399 uV    444 uV    36.7 uV
-S1 gates apart when S2 opens        injection    0.067 mV  0.054 mV  0.090 mV  0.102 mV
-(at most 1 mV), design runs
-Fall from ph1 to s1off, design runs injection    25.0 ns   45.5 ns   19.6 ns   12.5 ns
-Offset, abs(mean) + 3 sigma (at     offset       2.59 mV
+Injection deviation, extracted, CI  injection    25.2 uV   467 uV    496 uV    48.1 uV
+S1 gates apart when S2 opens        injection    0.119 mV  0.103 mV  0.168 mV  0.169 mV
+(at most 1 mV), CI
+Fall from ph1 to s1off, CI          injection    23.5 ns   42.6 ns   18.8 ns   11.8 ns
+Offset, abs(mean) + 3 sigma (at     offset       2.61 mV
 most 10 mV), 30 samples, CI
 SNDR at -6 dBFS (at least 78 dB)    model_sndr   the behavioural model is not built yet
 =================================== ============ ========= ========= ========= =========
 
 "Stopped" means the 288-cycle transient at ff_cold takes more than the bench's 25
-minutes (a run alone had not finished after 48). From a 1 us supply ramp the bias
-and both output common modes settle within 7.03 us at tt and ff_cold and 10.9 us at
-the ss corners. On the extracted first integrator the
-S1 fall takes 104 ns at tt and 180 ns at ss_hot, because the gate wiring doubles the
-driver's load, and at ss_hot the shortened ph2 leaves the integration unsettled.
+minutes (43 minutes alone in a design run). From a 1 us supply ramp the bias and both
+output common modes settle within 7.42 us at tt and 15.2 us at ss_cold. On the
+extracted first integrator the S1 gates carry 28 fF of wiring each and fall at about
+0.7 of the schematic's rate, taking 76 ns from the start of the fall to s1off at
+ss_hot. The charge on Cs1 deviates by 18 to 45 uV at the four corners there, but at
+ss_hot and ss_cold the integrator output deviates by 467 and 496 uV, an error that
+enters while the integrator holds and whose cause is not found yet.
 
-The injection error at each point of the injection bench is plotted below. It is
-drawn by ``make plots`` (scripts/plot_injection.py) from the injection waveforms of a
-sign-off run. The picture committed now is still the one of the first cut's run, with
-the 2 ns steps whose numerical error made most of its 328 uV, and has not been redrawn
-from a run of the present circuit.
+The injection error at each point of the injection bench is plotted below, for the
+schematic first integrator of the CI run above. It is drawn by ``make plots``
+(scripts/plot_injection.py) from the injection waveforms of a sign-off run.
 
 .. image:: injection_deviation.png
 
@@ -112,7 +112,7 @@ ota2 with its integrator load     tt        ss_hot    ss_cold   ff_cold
 DC gain                           72.1 dB   71.6 dB   73.3 dB   71.5 dB
 Phase margin, worse phase (at     74.6      76.1      74.0      71.8
 least 45)
-CM loop phase margin (at least    87.4      89.3      90.7      85.5
+CM loop phase margin (at least    87.3      89.5      91.9      85.4
 45)
 Supply current                    93 uA     92 uA     91 uA     93 uA
 ================================= ========= ========= ========= =========

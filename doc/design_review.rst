@@ -229,10 +229,16 @@ Faults measured in the first cut
      - high
      - The ff_cold whole-circuit run took 34 to 36 minutes, so CI passed or failed
        with the machine's speed against the 40-minute time-out.
-     - Not fixed. Newton needs many times the iterations of tt at ff_cold in the
-       clock generator's latches and in the bootstrapped switch, whose floating
-       cascode node reaches impossible levels under the relaxed charge tolerance.
-     - The ff_cold whole-circuit rows stay open in signoff/pending.
+     - Partly fixed. At ff and -40 C the kit's nfet_01v8 at 0.15 um and widths above
+       0.42 um fails Newton whenever it conducts with little drain voltage (a single
+       0.84/0.15 nfet swept at its gate took 26,331 iterations at -40 C, 1,809 at
+       0 C and 2,010 at 0.16 um). Every such nfet of the clock generator is now
+       0.16 um long. The rest of the circuit keeps 0.15 um, because the comparator,
+       the DAC and the second integrator moved the tt count when lengthened and the
+       drawn core would need a new layout.
+     - A 288-cycle run at ff_cold takes 43 minutes alone (count_error 0, density
+       0.625), against 48 or more before and the plan's 8. The benches stop it at
+       25, so the ff_cold whole-circuit rows stay open in signoff/pending.
    * - M5
      - medium
      - Operating points of the test-count and injection decks converged only through
@@ -243,3 +249,35 @@ Faults measured in the first cut
        fails if its measured run falls back.
      - Every whole-circuit log shows dynamic gmin stepping completed and no
        transient fallback.
+   * - M6
+     - high
+     - On the extracted first integrator the S1 gates fell at half the schematic's
+       rate (75 to 79 fF of gate wiring and 53 to 60 fF on each sensor node), and the
+       fall from its start to s1off took 180 ns at ss_hot.
+     - The input network's inner nets take their trunks among their own vias, the
+       drivers sit beside S1 and the gate tracks lose their vss shields.
+     - Extraction: 28 and 27 fF on the gates, 14 fF on each sensor node. injection,
+       extracted: fall to s1off 76 ns at ss_hot and 42 ns at ss_cold, U 24.5 and
+       81 V/us.
+   * - M7
+     - high
+     - Start-up settled in 25.4 us at tt and never at ss_cold after the clock was
+       retimed. Between ph1d and ph2 the CMFB refresh capacitors floated on a few fF
+       of junction, the bootstrapped switches' feedthrough took their top plates
+       0.6 V below ground, where the cmfb-side nfets conduct, and ota2's cmref had
+       not settled by the end of the shorter ph1d.
+     - A 4/3 pfet gate on each refresh bottom plate (drawn in the cmfb cell too) and
+       a 10/10 pfet gate on ota2's cmref.
+     - startup, design runs: 7.03 us at tt and ff_cold, 10.9 us at ss_hot and
+       ss_cold.
+   * - M8
+     - high
+     - The injection row on the extracted first integrator gives 467 uV at ss_hot
+       and 496 uV at ss_cold (CI), while the Cs1 plates deviate by 28.6 and 38.2 uV. The
+       error is even in the input and enters while the integrator holds.
+     - Not fixed. With every extracted capacitor removed, and with only those on the
+       Cs1 top plates, the inputs and the references removed, the hold-phase movement
+       of the output falls to the schematic's 7 to 12 uV. Removing the groups on the
+       CMFB, the summing nodes, ota1, the hold and bottom plates or the outputs leaves
+       it, and the capacitors on the inputs alone remove only part of it.
+     - integrator1:spec:injection stays open in signoff/pending.

@@ -282,17 +282,26 @@ A placed trunk's via pad left metal2 notches.
 
 The extracted core misses the injection row at ss_hot and ss_cold.
   With the redrawn input network the injection bench on the extracted integrator1
-  gives 25.5 uV at tt and 47.8 uV at ff_cold, but 412 uV at ss_hot and 452 uV at
-  ss_cold, while the charge on Cs1 just before ph2 deviates by only 28.6 and 38.2 uV
-  there (schematic at ss_hot: 23.9 uV with the same extracted ota1). The error is even
-  in the input, largest at zero, so it does not come from S1. It enters while the
-  integrator holds. Between the end of one ph2 and the start of the next, the extracted
+  gives 25.5 uV at tt and 47.8 uV at ff_cold, but 412 uV at ss_hot (415 uV after the
+  CMFB change) and 452 uV at ss_cold, while the charge on Cs1 just before ph2 deviates
+  by only 28.6 and 38.2 uV there (schematic at ss_hot: 23.9 uV with the same extracted
+  ota1). The error is even in the input and largest at zero, and since the charge on
+  Cs1 is right it does not come from the sampling. It enters while the integrator
+  holds. Between the end of one ph2 and the start of the next, the extracted
   core's output moves by up to 143 uV for 297 mV of output, against 7 uV on the
-  schematic, and the fit finds a leakage of -0.0035 a cycle against +0.0002. These
-  runs ruled out causes in turn, each at ss_hot on a shortened copy of the deck:
+  schematic, and the fit finds a leakage of -0.0035 a cycle against +0.0002. Runs at
+  ss_hot on a shortened copy of the deck narrowed it:
   removing every extracted capacitor on the CMFB nets left 142 uV of that movement,
-  those on the summing nodes 129 uV, those between ota1 and the rest 144 uV and those
-  on the hold and bottom-plate nets 173 uV. 24 start-up cycles instead of 8 gave 396
-  uV at ss_hot and 457 uV at ss_cold, and the phase gaps at the switches are 14 ns.
-  The cause is not found, so the row stays open for the extracted core at the two
-  slow corners.
+  those on the summing nodes 129 uV, those between ota1 and the rest 144 uV, those
+  on the hold and bottom-plate nets 173 uV and those on the outputs 139 uV. With
+  every extracted capacitor removed, or only those on the Cs1 top plates, the inputs
+  and the references, it fell to the schematic's 7 to 12 uV. Of that group the
+  capacitors on inp and inn (16 fF from each top plate to its input, across S1, the
+  largest) took it to 0.7 uV in the cycle after the largest output but left about
+  110 uV in two other cycles, and the top-plate couplings to the supplies, to the
+  other side and to the references left 145 to 163 uV. 24 start-up cycles instead of
+  8 gave 396 uV at ss_hot and 457 uV at ss_cold, and the phase gaps at the switches
+  are 14 ns.
+  The CI run of the final circuit, whose clock generator has the longer nfets, gives
+  25.2, 467, 496 and 48.1 uV at tt, ss_hot, ss_cold and ff_cold. The cause is not
+  found, so the row stays open for the extracted core at the two slow corners.

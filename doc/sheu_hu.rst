@@ -215,6 +215,30 @@ supply and none at ff_cold. The stretch of 15 uV is met at tt, tt at 1.98 V and 
 at 1.98 V only. The lower supply costs more than the process, because the overdrive of
 S1 with 0.75 V on its input falls from 0.39 V to 0.21 V at tt.
 
+On the extracted core
+---------------------
+
+The same bench on the extracted integrator1 (``signoff run signoff/integrator1.toml``,
+CI run of the circuit with the redrawn input network) gives:
+
+=========  =========  =====  ======  ======  =====
+Corner     deviation  plate  cycle   U       fall
+           uV         uV     spread  V/us    ns
+                             uV
+=========  =========  =====  ======  ======  =====
+tt         25.2       18.0   232     50.2    42.9
+ss_hot     467        28.6   222     24.5    76.0
+ss_cold    496        38.2   208     81.2    41.6
+ff_cold    48.1       44.9   363     112.3   22.4
+=========  =========  =====  ======  ======  =====
+
+The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic's.
+The charge on Cs1 deviates by 18 to 45 uV, more than on the schematic but within the
+50 uV row at every corner. At ss_hot and ss_cold the output figure is more than ten
+times the plate figure. That error is even in the input and enters while the
+integrator holds, not in the sampling. Its cause is not found yet (see the failure
+notes, under Layout), and the row is open there.
+
 Gate levels when S2 opens
 -------------------------
 

@@ -18,8 +18,9 @@ the rising clock edge alone.
 
 The first integrator, with ota1 as its own cell, is drawn in Magic Tcl from the kit's
 device generators (doc/layout.rst). ota1 meets its rows on the extracted layout. The
-injection row is met on the schematic at every corner but not yet on the extracted
-first integrator, and the whole-circuit runs at ff_cold take longer than CI can carry.
+injection row is met on the schematic at every corner, and on the extracted first
+integrator at tt and ff_cold but not yet at the two slow corners. The whole-circuit
+runs at ff_cold take longer than CI can carry.
 
 ```
                  test    vrefp vrefn vcm             vcmi vocm (bias)
@@ -38,7 +39,7 @@ first integrator, and the whole-circuit runs at ff_cold take longer than CI can 
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-186b1b7 on 2026-12-19 (8 cores, both configurations side by side), except where a
+d226015 on 2026-12-19 (8 cores, both configurations side by side), except where a
 row names a design run (`signoff sim`) instead. In signoff/modulator.toml ota1 is
 simulated from its extracted layout and every other block, the first integrator
 included, from its schematic with junction areas. signoff/integrator1.toml simulates
@@ -47,49 +48,46 @@ with their reasons in signoff/pending.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.613 | 0.625 | 0.621 | stopped at 25 min | CI, schematic; ff_cold open |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.613 | 0.625 | 0.633 | stopped at 25 min | CI, schematic; ff_cold open |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | stopped | CI, schematic |
-| power (at most 1.3 mW, tt) | 0.616 mW | 0.312 mW | 0.499 mW | | CI, schematic |
-| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 127, 0 | 127, 0 | stopped | CI, schematic; ff_cold open |
+| power (at most 1.3 mW, tt) | 0.616 mW | 0.312 mW | 0.500 mW | | CI, schematic |
+| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 129, 0 | 128, 0 | stopped | CI, schematic; ff_cold open |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
-| ota1_cm_phase_margin (at least 45 deg) | 92.2 | 93.2 | 97.7 | 91.4 | CI, extracted |
-| injection (at most 50 uV), first integrator schematic | 2.64 uV | 23.9 uV | 16.8 uV | 39.7 uV | CI, schematic |
-| injection, first integrator extracted | 21.0 uV | 399 uV (plates 18.2 uV) | 444 uV (plates 45.9 uV) | 36.7 uV | CI, extracted; open |
-| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.122 mV | 0.105 mV | 0.172 mV | 0.168 mV | CI, schematic |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.59 mV | | | | CI, schematic (mean 0.21 mV) |
+| ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
+| injection (at most 50 uV), first integrator schematic | 2.89 uV | 23.5 uV | 17.1 uV | 38.7 uV | CI, schematic |
+| injection, first integrator extracted | 25.2 uV | 467 uV (plates 28.6 uV) | 496 uV (plates 38.2 uV) | 48.1 uV | CI, extracted; open |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.119 mV | 0.103 mV | 0.168 mV | 0.169 mV | CI, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.61 mV | | | | CI, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | CI, schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.2 ns | 14.1, 8.4 ns | 12.6, 5.7 ns | 9.0, 4.6 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.3 ns | 14.1, 8.4 ns | 12.6, 5.7 ns | 9.0, 4.6 ns | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
-| ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.4 | 76.1, 89.3 | 74.0, 90.7 | 71.8, 85.5 | CI, schematic |
+| ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
-| startup (at most 20 us) | 7.03 us | 10.9 us | 10.9 us | 7.03 us | design runs, schematic |
+| startup (at most 20 us) | 7.42 us | 10.9 us | 15.2 us | 7.03 us | CI, schematic |
 | sndr, sfdr, model_agreement (model) | | | | | model not built |
 | counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | not built |
 
-The design runs are `signoff sim signoff/modulator.toml BENCH --corner C` on the
-merged circuit of this commit or its direct parents (injection on the schematic with
-the step-limited deck; phases with `--at vdd=1.62,1.98`; offset with 30 samples), and
-the extracted injection figure is `signoff sim signoff/integrator1.toml injection
---corner tt` on the layout drawn just before the test-mode gate was added to s1off. The
-CI run was still running its ff_cold start-up and the planted fault when these lines
-were written.
+On the extracted first integrator the S1 gates carry 28 fF of wiring each, so they
+fall at about 0.7 of the schematic's rate (U 50.2 V/us at tt, 24.5 at ss_hot), and the
+fall to s1off takes 76 ns at ss_hot. The charge on the Cs1 plates deviates by 18 to
+45 uV at the four corners, but at ss_hot and ss_cold the integrator output deviates
+by 467 and 496 uV. That error enters while the integrator holds, and its cause is not
+found yet (doc/failures.rst).
 
-On the extracted first integrator the S1 gate falls more slowly than on the
-schematic: the 73 to 77 fF of gate wiring roughly doubles the driver's load, so U at
-tt is 30 V/us instead of 72 and the fall from ph1 to s1off takes 104 ns instead of 23
-(CI). At ss_hot U is 14.9 V/us and the fall takes 180 ns (132 ns at ss_cold), which
-shortens ph2 until the integration no longer settles: the charge on the Cs1 plates
-deviates by 18.2 uV (45.9 at ss_cold), but the integrator output by 399 uV (444). The phases row runs on the schematic, so it does not
-see this yet. The drawn driver must be resized for its wiring.
+Run times, from the ngspice logs of the CI run (up to ten simulations sharing eight
+cores): modulator_dc took 581 s at tt, 544 s at ss_hot and 700 s at ss_cold, and
+test_count 576, 587 and 458 s. At ff_cold a 288-cycle run took 43 minutes alone on one
+thread in a design run (count_error 0, density 0.625), against the plan's 8 minutes, so
+the benches still stop it at 25. The kit's nfet_01v8 at 0.15 um and widths above
+0.42 um fails Newton at ff and -40 C whenever it conducts with little drain voltage;
+the clock generator's nfets are 0.16 um long for that reason, and the rest of the
+circuit is not changed yet. The injection deck holds its time step at 0.25 ns.
 
-Run times, from the ngspice logs of the CI run (ten simulations sharing eight cores):
-modulator_dc took 934 s at tt, 813 s at ss_hot and 1,032 s at ss_cold, and test_count
-841 s and 822 s at tt and ss_hot. Alone on one thread modulator_dc took 9.1 minutes at
-tt, 8.5 at ss_hot and 8.9 at ss_cold, against the plan's 4 minutes, and at ff_cold it
-had not finished after 48 minutes, so the benches stop it at 25. The injection deck
-takes about 14 minutes on the schematic and 2.3 times as long extracted, because it
-holds its time step at 0.25 ns.
+The whole CI run took 2,292 s (38 minutes, against the 30-minute aim). Both
+configurations ended SIGNOFF OPEN. The planted fault tests/faults/unstarved_driver.patch
+(the positive-side slope driver starved from vdd) was caught by the offset row at
+-16.5 mV (30 samples at tt), and tests/faults/input_well_on_vdd.patch by LVS.
 
 The area of the drawn core as signoff prints it is 127,601 um^2 for integrator1
 (594 by 215 um) and 11,676 um^2 for ota1, with 4,654 fF and 891 fF of extracted
