@@ -227,7 +227,8 @@ proc wire {name stripes gates ringnet trackmap} {
 }
 
 # Trunks of the nets in ports span every track of the cell, so that a cell
-# placed above can meet them at any free height. With local set, a net that
+# placed above can meet them at any free height. A "-" in order leaves an empty
+# slot, which keeps a sampling plate's trunk away from its input's. With local set, a net that
 # is not a port takes its trunk among its own vias instead of at the cell's
 # edge, on a free 0.8 um grid slot, which keeps an internal node's wiring short.
 proc trunks {order xright {ports {}} {local 0}} {
@@ -236,9 +237,10 @@ proc trunks {order xright {ports {}} {local 0}} {
     array unset trunkspan
     set k 0
     foreach net $order {
-        set trunk($net) [expr {$xright - 0.8 * $k}]
+        if {$net ne "-"} {set trunk($net) [expr {$xright - 0.8 * $k}]}
         incr k
     }
+    set order [lsearch -all -inline -not -exact $order -]
     if {$local} {
         set slots {}
         foreach net $order {
@@ -1008,7 +1010,7 @@ set yc -31.3
 set xs [half_width 0.15 4]
 device s1p nfet_01v8_lvt 8 0.15 4 $xs $yc top
 device s1n nfet_01v8_lvt 8 0.15 4 [expr {3 * $xs + $gap}] $yc top
-set band [dict create topp -3.0 inp -1.8 vss -0.6 topn 0.6 inn 1.8]
+set band [dict create topp -3.0 vss -1.8 inp -0.6 inn 0.6 topn 3.0]
 wire s1p {topp inp topp inp topp} {} vss $band
 wire s1n {topn inn topn inn topn} {} vss $band
 set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
@@ -1025,7 +1027,7 @@ gate_pair $ylow [expr {$ylow - 1.2}] [list [expr {$ylow - 0.6}] [expr {$ylow - 1
 
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
     isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
-    teston gatep test gaten vss s1off isolate idrv ph1d ph1 topp inp vdd topn inn} -1.2 \
+    teston gatep test gaten vss s1off isolate idrv ph1d ph1 - topp - - inp vdd topn - - inn} -1.2 \
     {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd} 1
 set cellspans(input_network) [array get trunkspan]
 select top cell
