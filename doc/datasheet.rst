@@ -9,7 +9,7 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit d226015 on
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 3ce0434 on
 2026-12-19 and from design runs (``signoff sim``) of the same circuit, as marked.
 ota1 is simulated from its extracted layout in every run. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
@@ -61,7 +61,7 @@ Start-up settling (at most 20 us),  startup      7.42 us   10.9 us   15.2 us   7
 CI
 Injection deviation (at most        injection    2.89 uV   23.5 uV   17.1 uV   38.7 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    25.2 uV   467 uV    496 uV    48.1 uV
+Injection deviation, extracted, CI  injection    26.5 uV   277 uV    275 uV    50.8 uV
 S1 gates apart when S2 opens        injection    0.119 mV  0.103 mV  0.168 mV  0.169 mV
 (at most 1 mV), CI
 Fall from ph1 to s1off, CI          injection    23.5 ns   42.6 ns   18.8 ns   11.8 ns
@@ -75,8 +75,8 @@ minutes (43 minutes alone in a design run). From a 1 us supply ramp the bias and
 output common modes settle within 7.42 us at tt and 15.2 us at ss_cold. On the
 extracted first integrator the S1 gates carry 28 fF of wiring each and fall at about
 0.7 of the schematic's rate, taking 76 ns from the start of the fall to s1off at
-ss_hot. The charge on Cs1 deviates by 18 to 45 uV at the four corners there, but at
-ss_hot and ss_cold the integrator output deviates by 467 and 496 uV, an error that
+ss_hot. The charge on Cs1 deviates by 19 to 47 uV at the four corners there, but at
+ss_hot and ss_cold the integrator output deviates by 277 and 275 uV, an error that
 enters while the integrator holds and whose cause is not found yet.
 
 The injection error at each point of the injection bench is plotted below, for the

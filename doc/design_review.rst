@@ -272,12 +272,13 @@ Faults measured in the first cut
        ss_cold.
    * - M8
      - high
-     - The injection row on the extracted first integrator gives 467 uV at ss_hot
-       and 496 uV at ss_cold (CI), while the Cs1 plates deviate by 28.6 and 38.2 uV. The
+     - The injection row on the extracted first integrator gave 467 uV at ss_hot
+       and 496 uV at ss_cold (CI), while the Cs1 plates deviated by 28.6 and 38.2 uV. The
        error is even in the input and enters while the integrator holds.
-     - Not fixed. With every extracted capacitor removed, and with only those on the
-       Cs1 top plates, the inputs and the references removed, the hold-phase movement
-       of the output falls to the schematic's 7 to 12 uV. Removing the groups on the
-       CMFB, the summing nodes, ota1, the hold and bottom plates or the outputs leaves
-       it, and the capacitors on the inputs alone remove only part of it.
-     - integrator1:spec:injection stays open in signoff/pending.
+     - Not fixed. Removing the extracted capacitors on inp and inn alone brings
+       ss_hot to 47.5 uV, and those on the top plates, inputs and references to 32.1
+       uV. Most of that is the 16 fF from each plate to its input, which the redrawn
+       trunks and S1 tracks take to 8.5 and 9.2 fF. The way this coupling reaches
+       the integrator is not understood.
+     - injection, extracted, CI: 26.5 / 277 / 275 / 50.8 uV at tt / ss_hot /
+       ss_cold / ff_cold; integrator1:spec:injection stays open in signoff/pending.

@@ -299,9 +299,17 @@ The extracted core misses the injection row at ss_hot and ss_cold.
   capacitors on inp and inn (16 fF from each top plate to its input, across S1, the
   largest) took it to 0.7 uV in the cycle after the largest output but left about
   110 uV in two other cycles, and the top-plate couplings to the supplies, to the
-  other side and to the references left 145 to 163 uV. 24 start-up cycles instead of
-  8 gave 396 uV at ss_hot and 457 uV at ss_cold, and the phase gaps at the switches
-  are 14 ns.
-  The CI run of the final circuit, whose clock generator has the longer nfets, gives
-  25.2, 467, 496 and 48.1 uV at tt, ss_hot, ss_cold and ff_cold. The cause is not
-  found, so the row stays open for the extracted core at the two slow corners.
+  other side and to the references left 145 to 163 uV. Over the full deck at ss_hot,
+  removing the capacitors on the top plates, inputs and references gave 32.1 uV, and
+  removing only the 26 on inp and inn gave 47.5 uV, both with the normal leakage of
+  +0.0001. So the coupling across S1 (16 fF from each plate to its input, mostly from
+  the plate and input trunks side by side and their tracks over S1) carries the error,
+  although the way it reaches the integrator is not understood. The trunks now have
+  empty slots between them and a vss track separates the tracks over S1, which takes
+  the coupling to 8.5 and 9.2 fF. 24 start-up cycles instead of 8 gave 396 uV at
+  ss_hot and 457 uV at ss_cold, and the phase gaps at the switches are 14 ns.
+  A CI run with the longer clock-generator nfets and the first redrawing gave 25.2,
+  467, 496 and 48.1 uV at tt, ss_hot, ss_cold and ff_cold. With the plate-to-input
+  coupling at 8.5 and 9.2 fF the CI run gives 26.5, 277, 275 and 50.8 uV, and the
+  plates 18.8, 28.4, 39.8 and 47.4 uV. The slow corners' excess fell with the
+  coupling, but ff_cold now misses by 0.8 uV. The row stays open.

@@ -155,7 +155,10 @@ The nets that stay inside the cell (the two gates, each driver's sensor, strong
 pull-down and done nodes, the s1off chain) take their trunks among their own vias
 on a free 0.8 um slot, while the port trunks stay at the cell's edge. The
 extraction gives 28 fF of wiring on gatep and 27 fF on gaten, with 4 fF between
-them, and 14 fF on each sensor node.
+them, and 14 fF on each sensor node. Over S1 a vss track runs between each plate's
+track and its input's, and the port trunks of topp, inp, topn and inn have empty
+slots between them, so each Cs1 top plate couples 8.5 to 9.2 fF to its input, where
+side-by-side trunks gave 16 fF.
 
 The first drawing ran every net to a trunk at the cell's edge and put a vss shield
 on each side of the gate tracks. That gave 75 and 79 fF on the gates and 53 and 60
@@ -184,7 +187,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 594 by 215 um (127,601 um^2 of bounding box).
+integrator1 is 598 by 215 um (128,461 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
@@ -284,17 +287,17 @@ layout is still free of DRC errors, and LVS catches it
 Extracted integrator1
 ---------------------
 
-Signoff prints 4,654 fF as integrator1's total wiring capacitance. On the nets
+Signoff prints 4,679 fF as integrator1's total wiring capacitance. On the nets
 that had estimates in the schematic, the extraction gives (every extracted
 capacitor that touches the net, in fF):
 
 ========  =========  ========  =================================================
 Net       Extracted  Estimate  Largest parts
 ========  =========  ========  =================================================
-gatep     28         5         vss 12, gaten 4, idrv 4
+gatep     28         5         vss 12, gaten 4, idrv 3
 gaten     27         5         vss 14, gatep 4
-topp      177        8         vss 75, botp 51 (inside Cs1), inp 16, ph1 10
-topn      181        8         vss 70, botn 53 (inside Cs1), inn 16, vdd 10
+topp      167        8         vss 78, botp 51 (inside Cs1), inp 9, topn 8
+topn      175        8         vss 72, botn 53 (inside Cs1), vdd 10, inn 9
 botp      125        5         vss 54, topp 51
 botn      116        5         topn 53, vss 41
 holdp     166        3         vdd 95 (inside the hold cell), vss 39, holdn 24

@@ -226,18 +226,20 @@ Corner     deviation  plate  cycle   U       fall
            uV         uV     spread  V/us    ns
                              uV
 =========  =========  =====  ======  ======  =====
-tt         25.2       18.0   232     50.2    42.9
-ss_hot     467        28.6   222     24.5    76.0
-ss_cold    496        38.2   208     81.2    41.6
-ff_cold    48.1       44.9   363     112.3   22.4
+tt         26.5       18.8   232     50.1    42.9
+ss_hot     277        28.4   222     24.5    76.0
+ss_cold    275        39.8   208     81.2    41.6
+ff_cold    50.8       47.4   364     112.3   22.4
 =========  =========  =====  ======  ======  =====
 
 The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic's.
-The charge on Cs1 deviates by 18 to 45 uV, more than on the schematic but within the
-50 uV row at every corner. At ss_hot and ss_cold the output figure is more than ten
-times the plate figure. That error is even in the input and enters while the
-integrator holds, not in the sampling. Its cause is not found yet (see the failure
-notes, under Layout), and the row is open there.
+The charge on Cs1 deviates by 19 to 47 uV, more than on the schematic, and at ff_cold
+the plates alone come within 3 uV of the row. At ss_hot and ss_cold the output figure
+is about seven times the plate figure. That error is even in the input and enters
+while the integrator holds, not in the sampling, and it scales with the coupling from
+each plate to its input. With 16 fF of that coupling the two slow corners gave 467 and
+496 uV. How it reaches the integrator is not found yet (see the failure notes, under
+Layout), and the row is open.
 
 Gate levels when S2 opens
 -------------------------

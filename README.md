@@ -19,7 +19,7 @@ the rising clock edge alone.
 The first integrator, with ota1 as its own cell, is drawn in Magic Tcl from the kit's
 device generators (doc/layout.rst). ota1 meets its rows on the extracted layout. The
 injection row is met on the schematic at every corner, and on the extracted first
-integrator at tt and ff_cold but not yet at the two slow corners. The whole-circuit
+integrator at tt but not yet at the other corners. The whole-circuit
 runs at ff_cold take longer than CI can carry.
 
 ```
@@ -39,7 +39,7 @@ runs at ff_cold take longer than CI can carry.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-d226015 on 2026-12-19 (8 cores, both configurations side by side), except where a
+3ce0434 on 2026-12-19 (8 cores, both configurations side by side), except where a
 row names a design run (`signoff sim`) instead. In signoff/modulator.toml ota1 is
 simulated from its extracted layout and every other block, the first integrator
 included, from its schematic with junction areas. signoff/integrator1.toml simulates
@@ -56,7 +56,7 @@ with their reasons in signoff/pending.
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
 | injection (at most 50 uV), first integrator schematic | 2.89 uV | 23.5 uV | 17.1 uV | 38.7 uV | CI, schematic |
-| injection, first integrator extracted | 25.2 uV | 467 uV (plates 28.6 uV) | 496 uV (plates 38.2 uV) | 48.1 uV | CI, extracted; open |
+| injection, first integrator extracted | 26.5 uV | 277 uV (plates 28.4 uV) | 275 uV (plates 39.8 uV) | 50.8 uV (plates 47.4 uV) | CI, extracted; open |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.119 mV | 0.103 mV | 0.168 mV | 0.169 mV | CI, schematic |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.61 mV | | | | CI, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | CI, schematic |
@@ -69,28 +69,29 @@ with their reasons in signoff/pending.
 | counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | not built |
 
 On the extracted first integrator the S1 gates carry 28 fF of wiring each, so they
-fall at about 0.7 of the schematic's rate (U 50.2 V/us at tt, 24.5 at ss_hot), and the
-fall to s1off takes 76 ns at ss_hot. The charge on the Cs1 plates deviates by 18 to
-45 uV at the four corners, but at ss_hot and ss_cold the integrator output deviates
-by 467 and 496 uV. That error enters while the integrator holds, and its cause is not
-found yet (doc/failures.rst).
+fall at about 0.7 of the schematic's rate (U 50.1 V/us at tt, 24.5 at ss_hot), and the
+fall to s1off takes 76 ns at ss_hot. The charge on the Cs1 plates deviates by 19 to
+47 uV at the four corners, but at ss_hot and ss_cold the integrator output deviates
+by 277 and 275 uV. That error enters while the integrator holds and scales with the
+coupling from each plate to its input (16 fF gave 467 and 496 uV, 8.5 to 9.2 fF give
+these figures). How it reaches the integrator is not found yet (doc/failures.rst).
 
 Run times, from the ngspice logs of the CI run (up to ten simulations sharing eight
-cores): modulator_dc took 581 s at tt, 544 s at ss_hot and 700 s at ss_cold, and
-test_count 576, 587 and 458 s. At ff_cold a 288-cycle run took 43 minutes alone on one
+cores): modulator_dc took 387 s at tt, 345 s at ss_hot and 428 s at ss_cold, and
+test_count 357, 406 and 551 s. At ff_cold a 288-cycle run took 43 minutes alone on one
 thread in a design run (count_error 0, density 0.625), against the plan's 8 minutes, so
 the benches still stop it at 25. The kit's nfet_01v8 at 0.15 um and widths above
 0.42 um fails Newton at ff and -40 C whenever it conducts with little drain voltage;
 the clock generator's nfets are 0.16 um long for that reason, and the rest of the
 circuit is not changed yet. The injection deck holds its time step at 0.25 ns.
 
-The whole CI run took 2,292 s (38 minutes, against the 30-minute aim). Both
+The whole CI run took 2,012 s (34 minutes, against the 30-minute aim). Both
 configurations ended SIGNOFF OPEN. The planted fault tests/faults/unstarved_driver.patch
 (the positive-side slope driver starved from vdd) was caught by the offset row at
 -16.5 mV (30 samples at tt), and tests/faults/input_well_on_vdd.patch by LVS.
 
-The area of the drawn core as signoff prints it is 127,601 um^2 for integrator1
-(594 by 215 um) and 11,676 um^2 for ota1, with 4,654 fF and 891 fF of extracted
+The area of the drawn core as signoff prints it is 128,461 um^2 for integrator1
+(598 by 215 um) and 11,676 um^2 for ota1, with 4,679 fF and 891 fF of extracted
 wiring capacitance.
 
 ## Getting started
