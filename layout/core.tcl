@@ -903,8 +903,9 @@ load input_network
 
 # The two slope drivers come from one list, with @ standing for the side,
 # and their devices alternate p and n along each row. The two gate nets
-# then reach the same places, their tracks are drawn to the same length and
-# a vss shield runs beside each, so the two gates see the same load.
+# then reach the same places and their tracks are drawn to the same length,
+# so the two gates see the same load. An empty track height (gap0 to gap2)
+# lies on each side of them.
 proc sides {template} {
     set result {}
     foreach {name w l nf stripes gates} $template {
@@ -915,7 +916,7 @@ proc sides {template} {
     return $result
 }
 
-proc gate_pair {ypositive ynegative shields} {
+proc gate_pair {ypositive ynegative} {
     global tracks
     set x [expr {max($tracks([list gatep [q $ypositive]]), $tracks([list gaten [q $ynegative]]))}]
     connect gatep $ypositive $x
@@ -956,14 +957,13 @@ set nfets [concat [sides $drivernfets] {
 }]
 set below [heights -3.5 -0.6 {vss ph1n isolate isolatemid sample inbp starvep sensep andmidp
     strongbp donep inbn starven sensen andmidn strongbn donen offmid offlow s1offb s1offd s1offe
-    s1off teston testoff testn idrv shield0 gatep shield1 gaten shield2}]
+    s1off teston testoff testn idrv gap0 gatep gap1 gaten gap2}]
 set above [heights 3.5 0.6 {ph1 ph1n ph1d sample inbp inbn sensep sensen strongbp strongbn
-    donep donen s1offb s1offd s1offe teston testoff test testn idrv shield0 gatep shield1 gaten
-    shield2}]
+    donep donen s1offb s1offd s1offe teston testoff test testn idrv gap0 gatep gap1 gaten
+    gap2}]
 small_row nfet_01v8 0.0 $nfets vss $below $above
 foreach band [list $below $above] {
-    gate_pair [dict get $band gatep] [dict get $band gaten] \
-        [list [dict get $band shield0] [dict get $band shield1] [dict get $band shield2]]
+    gate_pair [dict get $band gatep] [dict get $band gaten]
 }
 
 # pfets, each in its own well on vdd
@@ -994,13 +994,12 @@ set pfets [concat [sides $driverpfets] {
     offdp 2 0.15 1 {vdd s1off} {s1offe}
 }]
 set below [heights 19.1 0.6 {ph1n isolate samplemid sample testonmid inbp inbn sensep sensen
-    strongbp strongbn donep donen s1offb s1offd s1offe s1off testoff testn teston shield0 gatep
-    shield1 gaten shield2 vdd}]
+    strongbp strongbn donep donen s1offb s1offd s1offe s1off testoff testn teston gap0 gatep
+    gap1 gaten gap2 vdd}]
 set above [heights 41.4 0.6 {ph1 test ph1n ph1d testn sample inbp inbn sensep sensen
     strongbp strongbn donep donen s1offb s1offd s1offe teston testoff}]
 small_row pfet_01v8 37.8 $pfets vdd $below $above
-gate_pair [dict get $below gatep] [dict get $below gaten] \
-    [list [dict get $below shield0] [dict get $below shield1] [dict get $below shield2]]
+gate_pair [dict get $below gatep] [dict get $below gaten]
 
 # S1
 # Its 0.15 um fingers have pads on both sides. Each gate net takes the odd
@@ -1021,9 +1020,9 @@ foreach {name net ytrack} {s1p gatep -23.9 s1n gaten -25.1} {
     }
     set ylow [expr {$ylow - 1.2}]
 }
-gate_pair -23.9 -25.1 {-23.3 -24.5 -25.7}
+gate_pair -23.9 -25.1
 set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
-gate_pair $ylow [expr {$ylow - 1.2}] [list [expr {$ylow - 0.6}] [expr {$ylow - 1.8}]]
+gate_pair $ylow [expr {$ylow - 1.2}]
 
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
     isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
