@@ -4,14 +4,21 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout density check test signoff deps plots clean
+.PHONY: all rtl model layout density check test signoff deps plots clean
 
-all: rtl
+all: rtl model
 
 rtl: build/rtl/ones_counter.vvp
 
 build/rtl/ones_counter.vvp: rtl/ones_counter_cosim.sv rtl/ones_counter.sv
 	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# behavioural model with its stimulus top, run by model/run_model.py --build build/model
+model: build/model/modulator_model.vvp
+
+build/model/modulator_model.vvp: model/modulator.sv model/model_run.sv
+	mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 
 # drawn core, rebuilt every time because it takes seconds
@@ -29,7 +36,7 @@ density: rtl
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
 deps:
-	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +44,7 @@ test: deps rtl
 # The configurations run side by side. The drawn core's four extracted injection
 # runs get four cores and the modulator's benches six, which keeps each run near
 # its single-thread time on eight cores.
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in integrator1) cores=4;; *) cores=6;; esac; \
