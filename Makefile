@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout density check test signoff deps plots clean
+.PHONY: all rtl layout density counter-flow counter-bench check test signoff deps plots clean
 
 all: rtl
 
@@ -27,6 +27,13 @@ layout:
 # main job: the modulator at +0.25 of full scale, typical corner
 density: rtl
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
+
+# ones counter through the stock OpenROAD flow, in build/counter_flow
+counter-flow:
+	flow/counter.sh
+
+counter-bench:
+	benches/counter_bench.sh
 
 deps:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
