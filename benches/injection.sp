@@ -19,51 +19,54 @@ vtest testsrc 0 0
 rtest testsrc test 50
 
 * DC points, two cycles each after 8 start-up cycles at zero
-* Each point steps 1 ns after a rising clock edge, once ph2 has fallen and before ph1
-* rises, so S1 is open during the step whatever the clock generator's timing. The order
-* alternates in sign to keep the output within 0.3 V.
+* Each point steps 200 ns after a rising clock edge, inside ph2 at every corner, while
+* the top plates sit on the references and the summing nodes on the OTA. The step's
+* coupling onto Cs1 then settles before ph2 ends and before the next S1 fall. A step
+* at the end of ph2, as the switches open, reached the integrator through the drawn
+* coupling from each input to its top plate. The order alternates in sign to keep the
+* output within 0.3 V.
 vinputp inpsrc 0 pwl(0 0.45
-+ 3176.000n 0.450
-+ 3177.000n 0.750
-+ 3957.250n 0.750
-+ 3958.250n 0.150
-+ 4738.500n 0.150
-+ 4739.500n 0.725
-+ 5519.750n 0.725
-+ 5520.750n 0.175
-+ 6301.000n 0.175
-+ 6302.000n 0.700
-+ 7082.250n 0.700
-+ 7083.250n 0.200
-+ 7863.500n 0.200
-+ 7864.500n 0.650
-+ 8644.750n 0.650
-+ 8645.750n 0.250
-+ 9426.000n 0.250
-+ 9427.000n 0.550
-+ 10207.250n 0.550
-+ 10208.250n 0.350)
++ 2984.375n 0.450
++ 2985.375n 0.750
++ 3765.625n 0.750
++ 3766.625n 0.150
++ 4546.875n 0.150
++ 4547.875n 0.725
++ 5328.125n 0.725
++ 5329.125n 0.175
++ 6109.375n 0.175
++ 6110.375n 0.700
++ 6890.625n 0.700
++ 6891.625n 0.200
++ 7671.875n 0.200
++ 7672.875n 0.650
++ 8453.125n 0.650
++ 8454.125n 0.250
++ 9234.375n 0.250
++ 9235.375n 0.550
++ 10015.625n 0.550
++ 10016.625n 0.350)
 vinputn innsrc 0 pwl(0 0.45
-+ 3176.000n 0.450
-+ 3177.000n 0.150
-+ 3957.250n 0.150
-+ 3958.250n 0.750
-+ 4738.500n 0.750
-+ 4739.500n 0.175
-+ 5519.750n 0.175
-+ 5520.750n 0.725
-+ 6301.000n 0.725
-+ 6302.000n 0.200
-+ 7082.250n 0.200
-+ 7083.250n 0.700
-+ 7863.500n 0.700
-+ 7864.500n 0.250
-+ 8644.750n 0.250
-+ 8645.750n 0.650
-+ 9426.000n 0.650
-+ 9427.000n 0.350
-+ 10207.250n 0.350
-+ 10208.250n 0.550)
++ 2984.375n 0.450
++ 2985.375n 0.150
++ 3765.625n 0.150
++ 3766.625n 0.750
++ 4546.875n 0.750
++ 4547.875n 0.175
++ 5328.125n 0.175
++ 5329.125n 0.725
++ 6109.375n 0.725
++ 6110.375n 0.200
++ 6890.625n 0.200
++ 6891.625n 0.700
++ 7671.875n 0.700
++ 7672.875n 0.250
++ 8453.125n 0.250
++ 8454.125n 0.650
++ 9234.375n 0.650
++ 9235.375n 0.350
++ 10015.625n 0.350
++ 10016.625n 0.550)
 rinputp inpsrc inp 100
 rinputn innsrc inn 100
 
