@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""Ones density of the whole circuit on transistors against the behavioural model, at three DC inputs."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from count_check import rising_edges
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "modulator_fixture.spice"
+RUNNER = ROOT / "model" / "run_model.py"
+
+FULL_SCALE = 0.6
+INPUTS = {"minus_half": -0.5, "zero": 0.0, "plus_half": 0.5}
+SETTLE_CYCLES = 32
+COUNT_CYCLES = 256
+STOP_TIME = 113e-6
+SIGNALS = ["vdd", "clk", "bit"]
+
+# The counter's clock rises 100 ns after each rising clock edge, where the bit has been
+# stable since the strobe. Its first edge after start leaves IDLE, so the counted window
+# begins at clock edge 33.
+SAMPLE_DELAY = 100e-9
+FIRST_COUNTED_EDGE = SETTLE_CYCLES + 1
+# closer than this share of vdd to the threshold, the bit is not a clean sample
+MARGIN = 0.1
+
+LOG_ERRORS = re.compile(
+    r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|unable to open input file|undefined parameter|too (few|many) parameters for subcircuit|"
+    r"ic on non-existent node|warning from checkvalid")
+
+DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 settling and 256 counted cycles
+.include "{header}"
+.include "{netlist}"
+.param supply_start=1 supply_ramp=1n input_diff={input_diff!r} test_level=0
+.include "{fixture}"
+
+.control
+save v(vdd) v(clk) v(bit)
+tran 2n {stop!r} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata {waves} v(vdd) v(clk) v(bit)
+.endc
+.end
+"""
+
+
+# Transistor runs
+
+def write_deck(folder, name, fraction, header, netlist):
+    deck = folder / f"transistors_{name}.sp"
+    deck.write_text(DECK.format(fraction=fraction, header=header, netlist=netlist, input_diff=fraction * FULL_SCALE,
+                                fixture=FIXTURE, stop=STOP_TIME, waves=f"transistors_{name}.txt"))
+    return deck
+
+
+def check_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no simulator log at {path}")
+    found = LOG_ERRORS.search(path.read_text(errors="replace"))
+    if found:
+        line = path.read_text(errors="replace")[found.start():].splitlines()[0].strip()
+        raise ValueError(f"{path.name}: {line}")
+
+
+def load(path):
+    """The saved waveforms as {signal: array}, with the time under 't'."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no waveform file at {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    names = [name.strip().lower() for name in lines[0].split()]
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    missing = [name for name in ["time"] + SIGNALS if name not in names]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"unreadable waveform file {path}: {error}") from None
+    if table.shape[1] != len(names) or table.shape[0] < 100:
+        raise ValueError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, expected {len(names)}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path} has non-finite values or a time axis that does not increase")
+    waves = {"t": table[:, names.index("time")]}
+    waves.update({name: table[:, names.index(name)] for name in SIGNALS})
+    return waves
+
+
+def counted_ones(waves, stop=STOP_TIME):
+    """Ones of the latched bit at the counter's edges over the counted window."""
+    time = waves["t"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the run ends at {time[-1] * 1e6:.4g} us, before its stop time of {stop * 1e6:.4g} us")
+    vdd = float(np.median(waves["vdd"]))
+    if not vdd > 0.5:
+        raise ValueError(f"supply of {vdd:.3g} V")
+    threshold = vdd / 2
+
+    edges = rising_edges(time, waves["clk"], threshold)
+    needed = FIRST_COUNTED_EDGE + COUNT_CYCLES
+    if len(edges) < needed:
+        raise ValueError(f"the run has {len(edges)} rising clock edges, {needed} needed")
+    period = float(np.median(np.diff(edges)))
+    if np.any(np.abs(np.diff(edges[:needed]) - period) > 0.01 * period):
+        raise ValueError("the clock edges are not evenly spaced")
+    samples = edges[FIRST_COUNTED_EDGE:needed] + SAMPLE_DELAY
+    if samples[-1] > time[-1]:
+        raise ValueError(f"the last counted sample at {samples[-1] * 1e6:.4g} us lies after the run")
+
+    levels = np.interp(samples, time, waves["bit"])
+    unclear = np.abs(levels - threshold) < MARGIN * vdd
+    if np.any(unclear):
+        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} counted edges")
+    return int(np.count_nonzero(levels > threshold))
+
+
+def transistor_densities(folder, header, netlist):
+    """Run the three decks side by side, one thread each, and return their densities and run times."""
+    runs = {}
+    for name, fraction in INPUTS.items():
+        deck = write_deck(folder, name, fraction, header, netlist)
+        log = folder / f"transistors_{name}.log"
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+        runs[name] = (process, log, time.monotonic())
+
+    densities, seconds, failures = {}, {}, []
+    for name, (process, log, start) in runs.items():
+        code = process.wait()
+        seconds[name] = time.monotonic() - start
+        try:
+            if code != 0:
+                raise ValueError(f"ngspice exited with {code}, see {log.name}")
+            check_log(log)
+            densities[name] = counted_ones(load(folder / f"transistors_{name}.txt")) / COUNT_CYCLES
+        except ValueError as error:
+            failures.append(f"transistors at {INPUTS[name]:+.2f} of full scale: {error}")
+    if failures:
+        raise ValueError("; ".join(failures))
+    return densities, seconds
+
+
+# Model runs
+
+def read_bitstream(path, cycles=COUNT_CYCLES):
+    """Ones of a bitstream that the model wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no bitstream at {path}")
+    lines = path.read_text().splitlines()
+    header = f"# modulator bitstream cycles={cycles} fs=2560000"
+    if not lines or lines[0] != header:
+        raise ValueError(f"{path.name}: the header is not '{header}'")
+    bits = lines[1:]
+    if len(bits) != cycles or any(bit not in ("0", "1") for bit in bits):
+        raise ValueError(f"{path.name}: {len(bits)} lines where {cycles} lines of 0 or 1 were expected")
+    return bits.count("1")
+
+
+def runner_figures(text):
+    """model_ones and model_seconds from the runner's output. Both must be there."""
+    figures = {}
+    for name in ("model_ones", "model_seconds"):
+        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(found) != 1:
+            raise ValueError(f"the model runner printed {name} {len(found)} times")
+        figures[name] = float(found[0])
+    return figures
+
+
+def model_densities(folder, parameters):
+    densities, seconds = {}, {}
+    for name, fraction in INPUTS.items():
+        out = folder / f"model_{name}.txt"
+        command = [sys.executable, str(RUNNER), "--build", str(folder / "model"), "--params", str(parameters),
+                   "--dc", repr(fraction), str(COUNT_CYCLES), "--settle", str(SETTLE_CYCLES), "--out", str(out)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        if result.returncode != 0:
+            raise ValueError(f"model at {fraction:+.2f} of full scale: {(result.stdout + result.stderr).strip()}")
+        figures = runner_figures(result.stdout)
+        ones = read_bitstream(out)
+        if ones != figures["model_ones"]:
+            raise ValueError(f"model at {fraction:+.2f} of full scale: {ones} ones in the file, {figures['model_ones']:g} printed")
+        densities[name] = ones / COUNT_CYCLES
+        seconds[name] = figures["model_seconds"]
+    return densities, seconds
+
+
+# Comparison
+
+def density_error(transistors, model):
+    """Largest |model - transistors| over the inputs. Every input needs both densities."""
+    missing = [f"{kind} density at {name}" for name in INPUTS for kind, densities in (("transistor", transistors), ("model", model))
+               if not np.isfinite(densities.get(name, np.nan))]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)}")
+    return max(abs(model[name] - transistors[name]) for name in INPUTS)
+
+
+def corner_parameters(folder, given):
+    """The model's parameter file: the one given, or the corner's own from the block decks."""
+    if given:
+        path = Path(given)
+        if not path.is_file():
+            raise ValueError(f"no parameter file at {path}")
+        return path, 0.0
+    try:
+        from characterise import CharacterisationError, parameter_file
+    except ImportError as error:
+        raise ValueError(f"the characterisation cannot be loaded: {error}") from None
+    start = time.monotonic()
+    try:
+        path, _ = parameter_file(folder / "characterisation")
+    except CharacterisationError as error:
+        raise ValueError(f"characterisation: {error}") from None
+    return path, time.monotonic() - start
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="parameter file to run the model with in place of the corner's characterisation")
+    args = parser.parse_args(argv[1:])
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    except KeyError as error:
+        print(f"model agreement: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        transistors, transistor_seconds = transistor_densities(folder, header, netlist)
+        for name in INPUTS:
+            print(f"transistor_density_{name} = {transistors[name]:.8f}")
+        print(f"transistor_seconds = {max(transistor_seconds.values()):.1f}", flush=True)
+
+        parameters, characterisation_seconds = corner_parameters(folder, args.params)
+        if not args.params:
+            print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
+        model, model_seconds = model_densities(folder, parameters)
+        for name in INPUTS:
+            print(f"model_density_{name} = {model[name]:.8f}")
+        print(f"model_seconds = {max(model_seconds.values()):.2f}")
+
+        print(f"density_error = {density_error(transistors, model):.8f}")
+    except (ValueError, OSError, subprocess.TimeoutExpired) as failure:
+        print(f"model agreement failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

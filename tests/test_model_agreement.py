@@ -1,0 +1,125 @@
+"""Tests of the model agreement bench: waveform reading, counted window, logs and the comparison."""
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import model_agreement  # noqa: E402
+
+# ones of agreement_waves.txt at clock edges 33 to 288; the window one edge either way gives 175
+WINDOW_ONES = 176
+
+
+def test_ones_over_the_counted_window():
+    waves = model_agreement.load(CASES / "agreement_waves.txt")
+    assert model_agreement.counted_ones(waves) == WINDOW_ONES
+
+
+def test_truncated_waveform_file_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        model_agreement.load(CASES / "agreement_waves_truncated.txt")
+
+
+def test_run_that_stopped_early_fails():
+    waves = model_agreement.load(CASES / "agreement_waves_early.txt")
+    with pytest.raises(ValueError, match="before its stop time"):
+        model_agreement.counted_ones(waves)
+
+
+def test_too_few_clock_edges_fail_even_at_the_stop_time():
+    waves = model_agreement.load(CASES / "agreement_waves_early.txt")
+    with pytest.raises(ValueError, match="rising clock edges"):
+        model_agreement.counted_ones(waves, stop=waves["t"][-1])
+
+
+def test_missing_waveform_file_and_signal_fail(tmp_path):
+    with pytest.raises(ValueError, match="no waveform file"):
+        model_agreement.load(tmp_path / "absent.txt")
+    lines = (CASES / "agreement_waves.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(bit)", "v(q)")
+    path = tmp_path / "renamed.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="lacks bit"):
+        model_agreement.load(path)
+
+
+def test_bit_between_levels_at_a_counted_edge_fails():
+    waves = model_agreement.load(CASES / "agreement_waves.txt")
+    middle = (waves["t"] > 60e-6) & (waves["t"] < 61e-6)
+    waves["bit"][middle] = 0.9
+    with pytest.raises(ValueError, match="threshold"):
+        model_agreement.counted_ones(waves)
+
+
+def test_aborted_transient_log_fails():
+    model_agreement.check_log(CASES / "agreement_clean.log")
+    with pytest.raises(ValueError, match="Timestep too small"):
+        model_agreement.check_log(CASES / "agreement_aborted.log")
+
+
+def test_short_model_bitstream_fails():
+    with pytest.raises(ValueError, match="160 lines"):
+        model_agreement.read_bitstream(CASES / "agreement_model_short.txt")
+
+
+def test_missing_runner_figure_fails():
+    with pytest.raises(ValueError, match="model_ones"):
+        model_agreement.runner_figures((CASES / "agreement_runner_no_ones.txt").read_text())
+
+
+def test_density_error_is_the_largest_difference():
+    transistors = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    model = {"minus_half": 0.2578125, "zero": 0.5, "plus_half": 0.73828125}
+    assert model_agreement.density_error(transistors, model) == pytest.approx(0.01171875)
+
+
+@pytest.mark.parametrize("density", [None, float("nan")])
+def test_missing_density_fails(density):
+    transistors = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    model = dict(transistors)
+    if density is None:
+        del model["zero"]
+    else:
+        model["zero"] = density
+    with pytest.raises(ValueError, match="model density at zero"):
+        model_agreement.density_error(transistors, model)
+
+
+def test_no_density_error_without_the_model(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    densities = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    seconds = dict.fromkeys(densities, 1.0)
+    monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, seconds))
+    code = model_agreement.main(["model_agreement.py", "--params", str(tmp_path / "absent.params")])
+    assert code == 1
+    assert "density_error" not in capsys.readouterr().out
+
+
+def test_ideal_model_densities(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    densities, seconds = model_agreement.model_densities(tmp_path, CASES / "ideal.params")
+    for name, fraction in model_agreement.INPUTS.items():
+        assert abs(densities[name] - (1 + fraction) / 2) < 2 / 256
+    assert all(np.isfinite(list(seconds.values())))
+
+
+def test_no_density_error_without_the_characterisation(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    densities = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, dict.fromkeys(densities, 1.0)))
+    monkeypatch.setitem(sys.modules, "characterise", None)
+    assert model_agreement.main(["model_agreement.py"]) == 1
+    captured = capsys.readouterr()
+    assert "density_error" not in captured.out
+    assert "characterisation cannot be loaded" in captured.err
