@@ -20,7 +20,8 @@ COMPARATOR_COMMON_MODE = 0.9
 JOBS = 3
 DECK_TIMEOUT = 1200
 
-# capacitors in 250 fF MIM units, per side
+# OTA fixture loads in 250 fF MIM units, per side
+UNIT_SIDE = "11.03"
 CS1_UNITS = 4
 CINT1_UNITS = 16
 CS2_UNITS = 2
@@ -144,7 +145,7 @@ def read_table(path, columns, minimum_rows=3):
     return data
 
 
-def run_deck(folder, name, text, timeout=DECK_TIMEOUT):
+def run_deck(folder, name, text, timeout=DECK_TIMEOUT, simulator="ngspice"):
     """Run one deck in folder on one thread and return its log and wall time."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICE_INIT)
@@ -153,7 +154,7 @@ def run_deck(folder, name, text, timeout=DECK_TIMEOUT):
     deck.write_text(text)
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, capture_output=True,
+        result = subprocess.run([simulator, "-b", deck.name, "-o", log.name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise CharacterisationError(f"{name}.sp did not finish within {timeout} s") from None
@@ -193,6 +194,44 @@ def device_line(netlist_text, subcircuit, instance):
             geometry["model"] = model
             return geometry
     raise CharacterisationError(f"the netlist has no {instance} in subcircuit {subcircuit}")
+
+
+def capacitor_units(netlist_text, subcircuit, first, second):
+    """Number of 250 fF MIM units between two nodes of a subcircuit, each instance counted m times."""
+    inside, count = False, 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subcircuit
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or "sky130_fd_pr__cap_mim_m3_1" not in words or {words[1], words[2]} != {first, second}:
+            continue
+        size = dict(w.split("=", 1) for w in words if "=" in w)
+        if (size.get("w"), size.get("l")) != (UNIT_SIDE, UNIT_SIDE):
+            raise CharacterisationError(f"{words[0]} in {subcircuit} is {size.get('w')} by {size.get('l')} um, "
+                                        f"not the {UNIT_SIDE} um unit")
+        count += int(size.get("m", "1"))
+    if count == 0:
+        raise CharacterisationError(f"{subcircuit} has no MIM unit between {first} and {second}")
+    return count
+
+
+def loop_capacitors(netlist_text):
+    """Units of each loop capacitor, the mean of both sides, from the integrators' schematics."""
+    pairs = {"cs1": ("integrator1", "topp", "botp", "topn", "botn"),
+             "cint1": ("integrator1", "sump", "outp", "sumn", "outn"),
+             "cs2": ("integrator2", "topsp", "botsp", "topsn", "botsn"),
+             "cd2": ("integrator2", "topdp", "botdp", "topdn", "botdn"),
+             "cint2": ("integrator2", "sump", "outp", "sumn", "outn")}
+    units = {}
+    for name, (cell, a, b, c, d) in pairs.items():
+        units[name] = (capacitor_units(netlist_text, cell, a, b) + capacitor_units(netlist_text, cell, c, d)) / 2
+    return units
 
 
 def first_definition_note(netlist_text, subcircuit):
@@ -325,8 +364,9 @@ xmother {other} {other} vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 
 xmdrv idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 vbias {own} ibias 0
 {ota_fixture(ota)}
-* The gain comes from differences of microvolts at the gates, so the tolerances are tight.
-.options reltol=1e-7 vntol=1e-12 abstol=1e-15
+* The gain comes from differences of microvolts at the gates, so the tolerances are tight. With reltol at
+* 1e-7 every point needed gmin stepping.
+.options reltol=1e-6 vntol=1e-12 abstol=1e-15
 
 .control
 dc vtarget {-TARGET_SPAN} {TARGET_SPAN} {TARGET_STEP}
@@ -799,6 +839,7 @@ def characterise(folder, environment=None, jobs=JOBS):
     netlist_text = Path(netlist).read_text()
     geometry = device_line(netlist_text, "integrator1", "xs1p")
     ota1_source = first_definition_note(netlist_text, "ota1")
+    units = loop_capacitors(netlist_text)
 
     decks = {
         "sampling": sampling_deck(header, netlist),
@@ -824,7 +865,7 @@ def characterise(folder, environment=None, jobs=JOBS):
     comparator = comparator_figures(read_table(folder / "comparator.txt", COMPARATOR_COLUMNS, 100), vdd)
 
     unit = switch["unit_f"]
-    cs1, cint1 = CS1_UNITS * unit, CINT1_UNITS * unit
+    cs1, cint1 = units["cs1"] * unit, units["cint1"] * unit
     beta1 = cint1 / (cint1 + cs1)
     vocm = sampling["vocm"]
 
@@ -833,12 +874,10 @@ def characterise(folder, environment=None, jobs=JOBS):
                  "comparator_enable"):
         result.add(name, 1, "every block effect on")
 
-    source = f"switch.sp: MIM units of {unit * 1e15:.2f} fF by AC"
-    result.add("cs1", cs1, source)
-    result.add("cint1", cint1, source)
-    result.add("cs2", CS2_UNITS * unit, source)
-    result.add("cd2", CD2_UNITS * unit, source)
-    result.add("cint2", CINT2_UNITS * unit, source)
+    counts = ", ".join(f"{name} {count:g}" for name, count in units.items())
+    source = f"switch.sp: MIM unit of {unit * 1e15:.2f} fF by AC, times the units in the netlist ({counts})"
+    for name, count in units.items():
+        result.add(name, count * unit, source)
     result.add("hold_capacitance", switch["hold_f"], "switch.sp: vcmi hold pfet, gate at 0.2 V and well on vdd")
 
     result.add("reference_voltage", REFERENCE, "bench references 0.75 and 0.15 V, and the input common mode")
