@@ -13,7 +13,6 @@ import numpy as np
 
 PERIOD = 390.625e-9
 FIRST_EDGE = 50e-9
-FULL_SCALE = 0.6
 INPUT_COMMON_MODE = 0.45
 REFERENCE = 0.6
 COMPARATOR_COMMON_MODE = 0.9
@@ -93,7 +92,8 @@ def check_log(text, deck):
     fell back to a transient one."""
     found = ERROR_LINE.search(text)
     if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        end = text.find("\n", found.end())
+        line = text[text.rfind("\n", 0, found.start()) + 1:end if end >= 0 else len(text)]
         raise CharacterisationError(f"{deck}: simulator reports '{line.strip()}'")
 
     # A seeding run before the measured one may fall back, the measured run itself must not.
@@ -687,6 +687,9 @@ def sampling_figures(waves, vdd, inputs=SAMPLING_INPUTS):
                 marks.append(t[k] + (error[k] - level) / (error[k] - error[k + 1]) * (t[k + 1] - t[k]))
             taus.append((marks[1] - marks[0]) / math.log(SETTLE_ERRORS[0] / SETTLE_ERRORS[1]))
         if cycle in LARGE_CYCLES:
+            # The output first kicks the wrong way, fed through Cint by the jump of the summing node, and then
+            # slews back. The rate found below is the one with which the model's slew-then-settle step takes
+            # as long from 30 to 70 % as the circuit does, not the OTA's peak slew.
             share = (v - start) / step
             marks = []
             for level in SLEW_PROGRESS:
@@ -894,7 +897,8 @@ def characterise(folder, environment=None, jobs=JOBS):
                f"({sampling['tau'] * 1e9:.2f} ns), so ota1_ugf is 1/(2 pi tau) over Cint1/(Cint1 + Cs1) = {beta1:.3f}")
     result.add("ota1_ugf", 1 / (2 * math.pi * beta1 * sampling["tau"]),
                result.entries[-1][2])
-    slew_note = ("slew-then-settle fit of the 0.3 V steps from 30 to 70 %, per side" if sampling["slew_limited"] else
+    slew_note = ("slew-then-settle fit to the time from 30 to 70 % of the 0.3 V steps, per side"
+                 if sampling["slew_limited"] else
                  "the 0.3 V steps settle linearly, so this is the lowest rate that does, per side")
     result.add("ota1_slew_rate", sampling["slew_differential"] / 2, f"sampling.sp: {slew_note}")
     swing = (f"ota1_dc.sp: half the differential output where the incremental gain is {SWING_GAIN_DROP_DB:g} dB "
