@@ -65,6 +65,9 @@ RAMP_STROBES = 60
 RAMP_HOLD = 4
 STROBE_HIGH = 60e-9
 
+# measured injection curves, one file a corner, made by scripts/injection_table.py
+INJECTION_TABLES = Path("model/injection")
+
 # injection bench inputs, differential
 INJECTION_INPUTS = (0.0, 0.2, 0.4, 0.5, 0.55, 0.6, -0.2, -0.4, -0.5, -0.55, -0.6)
 
@@ -795,6 +798,27 @@ def injection_deviation(parameters, inputs=INJECTION_INPUTS):
 
 # Characterisation
 
+def measured_injection(corner, folder=INJECTION_TABLES):
+    """Points of the committed injection curve of the corner, and the file's name, or None if there is none."""
+    path = Path(folder) / f"{corner}.txt"
+    if not path.is_file():
+        return None
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3 or fields[0] != "injection_point":
+                raise ValueError
+            points.append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise CharacterisationError(f"{path}:{number}: not an injection_point line") from None
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise CharacterisationError(f"{path}: two or more points with rising inputs are needed")
+    return points, str(path)
+
+
 class Characterisation:
     def __init__(self, corner):
         self.corner = corner
@@ -924,7 +948,14 @@ def characterise(folder, environment=None, jobs=JOBS):
 
     device = (f"switch.sp: {geometry['model']} w={geometry.get('w')} l={geometry.get('l')} nf={geometry.get('nf', 1)} "
               f"as in integrator1, threshold fit error {fit['fit_error'] * 1e3:.2f} mV")
-    result.add("injection_form", "erf", "model's erf form of the Sheu-Hu error")
+    measured = measured_injection(corner)
+    if measured is None:
+        result.add("injection_form", "erf", "model's erf form of the Sheu-Hu error")
+    else:
+        points, source = measured
+        result.add("injection_form", "table", f"{source}: measured curve, which the erf form underestimates")
+        for x, error in points:
+            result.add("injection_point", f"{x:+.4f} {error:+.4e}", result.entries[-1][2])
     result.add("s1_threshold", fit["threshold"], device)
     result.add("s1_body_factor", fit["body_factor"], device)
     result.add("s1_surface_potential", fit["surface_potential"], device)
