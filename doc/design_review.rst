@@ -274,11 +274,12 @@ Faults measured in the first cut
      - high
      - The injection row on the extracted first integrator gave 467 uV at ss_hot
        and 496 uV at ss_cold (CI), while the Cs1 plates deviated by 28.6 and 38.2 uV. The
-       error is even in the input and enters while the integrator holds.
-     - Not fixed. Removing the extracted capacitors on inp and inn alone brings
-       ss_hot to 47.5 uV, and those on the top plates, inputs and references to 32.1
-       uV. Most of that is the 16 fF from each plate to its input, which the redrawn
-       trunks and S1 tracks take to 8.5 and 9.2 fF. The way this coupling reaches
-       the integrator is not understood.
-     - injection, extracted, CI: 26.5 / 277 / 275 / 50.8 uV at tt / ss_hot /
-       ss_cold / ff_cold; integrator1:spec:injection stays open in signoff/pending.
+       error was even in the input and entered just after ph2.
+     - Fixed in the bench. The deck stepped its input 1 ns after the rising clock
+       edge, while the summing-node switches of the slow corners still conducted, and
+       the drawn coupling from each input to its top plate carried the step into the
+       integrator. The input now steps 200 ns after the edge, inside ph2. The coupling
+       itself was also cut from 16 fF to 8.5 and 9.2 fF by spreading the trunks.
+     - injection, extracted, design runs (``signoff sim signoff/integrator1.toml
+       injection``): 27.0 / 44.8 / 33.9 / 51.1 uV at tt / ss_hot / ss_cold / ff_cold;
+       ff_cold misses by 1.1 uV, with the plates at 47.4 uV, and stays open.

@@ -135,7 +135,9 @@ The DAC level and the integrator leakage could not be told apart.
   changed DAC sign. The bench now drives alternating decisions into the real dac.
 
 An input step during ph2 disturbed that cycle.
-  The injection bench now steps its input 20 ns into ph1.
+  The injection bench then stepped its input 20 ns into ph1, and later 1 ns after a
+  rising clock edge. It now steps 200 ns after the edge, early enough in ph2 for the
+  disturbance to settle before ph2 ends (see the last note under Layout).
 
 The offset fit took leakage for offset.
   With one input and alternating decisions, leakage and offset cannot be separated,
@@ -280,36 +282,27 @@ A placed trunk's via pad left metal2 notches.
   A local trunk that lands within 0.14 um of a via pad on its own track leaves a gap
   narrower than the metal2 spacing rule between the two pads. The gap is filled.
 
-The extracted core misses the injection row at ss_hot and ss_cold.
-  With the redrawn input network the injection bench on the extracted integrator1
-  gives 25.5 uV at tt and 47.8 uV at ff_cold, but 412 uV at ss_hot (415 uV after the
-  CMFB change) and 452 uV at ss_cold, while the charge on Cs1 just before ph2 deviates
-  by only 28.6 and 38.2 uV there (schematic at ss_hot: 23.9 uV with the same extracted
-  ota1). The error is even in the input and largest at zero, and since the charge on
-  Cs1 is right it does not come from the sampling. It enters while the integrator
-  holds. Between the end of one ph2 and the start of the next, the extracted
-  core's output moves by up to 143 uV for 297 mV of output, against 7 uV on the
-  schematic, and the fit finds a leakage of -0.0035 a cycle against +0.0002. Runs at
-  ss_hot on a shortened copy of the deck narrowed it:
-  removing every extracted capacitor on the CMFB nets left 142 uV of that movement,
-  those on the summing nodes 129 uV, those between ota1 and the rest 144 uV, those
-  on the hold and bottom-plate nets 173 uV and those on the outputs 139 uV. With
-  every extracted capacitor removed, or only those on the Cs1 top plates, the inputs
-  and the references, it fell to the schematic's 7 to 12 uV. Of that group the
-  capacitors on inp and inn (16 fF from each top plate to its input, across S1, the
-  largest) took it to 0.7 uV in the cycle after the largest output but left about
-  110 uV in two other cycles, and the top-plate couplings to the supplies, to the
-  other side and to the references left 145 to 163 uV. Over the full deck at ss_hot,
-  removing the capacitors on the top plates, inputs and references gave 32.1 uV, and
-  removing only the 26 on inp and inn gave 47.5 uV, both with the normal leakage of
-  +0.0001. So the coupling across S1 (16 fF from each plate to its input, mostly from
-  the plate and input trunks side by side and their tracks over S1) carries the error,
-  although the way it reaches the integrator is not understood. The trunks now have
-  empty slots between them and a vss track separates the tracks over S1, which takes
-  the coupling to 8.5 and 9.2 fF. 24 start-up cycles instead of 8 gave 396 uV at
-  ss_hot and 457 uV at ss_cold, and the phase gaps at the switches are 14 ns.
-  A CI run with the longer clock-generator nfets and the first redrawing gave 25.2,
-  467, 496 and 48.1 uV at tt, ss_hot, ss_cold and ff_cold. With the plate-to-input
-  coupling at 8.5 and 9.2 fF the CI run gives 26.5, 277, 275 and 50.8 uV, and the
-  plates 18.8, 28.4, 39.8 and 47.4 uV. The slow corners' excess fell with the
-  coupling, but ff_cold now misses by 0.8 uV. The row stays open.
+The injection bench stepped its input as ph2 opened.
+  On the extracted integrator1 the injection bench gave 412 to 467 uV at ss_hot and
+  452 to 496 uV at ss_cold, while the charge on Cs1 just before ph2 deviated by only
+  28 to 40 uV. The error was even in the input, largest at zero, and entered just after
+  ph2. The deck stepped its input 1 ns after a rising clock edge, on the assumption that
+  ph2 had fallen by then. At the slow corners ph2 falls about 1.2 ns after the edge, so
+  the differential step of up to 1.2 V came while the summing-node switches still conducted.
+  The drawn coupling from each input to its top plate (16 fF, 8.5 and 9.2 fF after the
+  trunks were spread) then carried part of the step into the integrator, and since
+  the order of the points alternates in sign, the first cycle of each point took an
+  error that followed the step from the previous point. The schematic has no such
+  coupling, which is why it stayed at 23 uV. On a shortened copy of the deck at ss_hot
+  the output moved between ph2 and ph1 by 37 and 74 uV more, in the first cycles of two
+  points, than with the input capacitors removed, and by the same amount in every other
+  cycle. Bisections of the extracted capacitors (CMFB nets, summing nodes, ota1, hold
+  and bottom plates, outputs) and 24 start-up cycles had left the error in place.
+  The deck now steps its input 200 ns after the rising edge, inside ph2 at every
+  corner, where each top plate sits on its reference and the disturbance settles
+  before ph2 ends. On the extracted core the bench gives 27.0, 44.8, 33.9 and 51.1 uV
+  at tt, ss_hot, ss_cold and ff_cold, with the integrator leakage back at +0.0001 a
+  cycle, and 23.4 uV on the schematic at ss_hot, as before. A full-scale 10 kHz input
+  moves by at most 15 mV in a period, and smoothly, so the circuit itself is not
+  affected. ff_cold still misses by 1.1 uV, because the charge on the plates alone deviates
+  by 47.4 uV there.

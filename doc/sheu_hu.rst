@@ -218,28 +218,28 @@ S1 with 0.75 V on its input falls from 0.39 V to 0.21 V at tt.
 On the extracted core
 ---------------------
 
-The same bench on the extracted integrator1 (``signoff run signoff/integrator1.toml``,
-CI run of the circuit with the redrawn input network) gives:
+The same bench on the extracted integrator1 (``signoff sim signoff/integrator1.toml
+injection`` at each corner, design runs of commit 04504d1) gives:
 
 =========  =========  =====  ======  ======  =====
 Corner     deviation  plate  cycle   U       fall
            uV         uV     spread  V/us    ns
                              uV
 =========  =========  =====  ======  ======  =====
-tt         26.5       18.8   232     50.1    42.9
-ss_hot     277        28.4   222     24.5    76.0
-ss_cold    275        39.8   208     81.2    41.6
-ff_cold    50.8       47.4   364     112.3   22.4
+tt         27.0       18.8   232     50.1    42.9
+ss_hot     44.8       28.4   222     24.5    76.0
+ss_cold    33.9       39.8   208     81.2    41.6
+ff_cold    51.1       47.4   363     112.3   22.4
 =========  =========  =====  ======  ======  =====
 
 The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic's.
 The charge on Cs1 deviates by 19 to 47 uV, more than on the schematic, and at ff_cold
-the plates alone come within 3 uV of the row. At ss_hot and ss_cold the output figure
-is about seven times the plate figure. That error is even in the input and enters
-while the integrator holds, not in the sampling, and it scales with the coupling from
-each plate to its input. With 16 fF of that coupling the two slow corners gave 467 and
-496 uV. How it reaches the integrator is not found yet (see the failure notes, under
-Layout), and the row is open.
+the plates alone come within 3 uV of the row, which the output figure then misses by
+1.1 uV. The cycle spread is the largest difference between the two cycles of one
+point in the plate voltage. Most of it follows the DAC sign of the cycle before, which
+the vcmi hold capacitors remember, so it drops out of the fit with the DAC level and is
+no numerical floor. Until the bench stepped its input inside ph2, the slow corners gave
+277 and 275 uV here (see the failure notes, under Layout).
 
 Gate levels when S2 opens
 -------------------------
