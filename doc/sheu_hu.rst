@@ -236,9 +236,9 @@ The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic
 The charge on Cs1 deviates by 19 to 47 uV, more than on the schematic, and at ff_cold
 the plates alone come within 3 uV of the row, which the output figure then misses by
 1.1 uV. The cycle spread is the largest difference between the two cycles of one
-point in the plate voltage. Most of it follows the DAC sign of the cycle before, which
-the vcmi hold capacitors remember, so it drops out of the fit with the DAC level and is
-no numerical floor. Until the bench stepped its input inside ph2, the slow corners gave
+point in the plate voltage. It follows the DAC sign of the cycle before (0.22 mV
+between the two signs at every input at ss_hot, zero input included), so it drops out
+of the fit with the DAC level and is not a numerical floor. Until the bench stepped its input inside ph2, the slow corners gave
 277 and 275 uV here (see the failure notes, under Layout).
 
 Gate levels when S2 opens
