@@ -17,10 +17,12 @@ pull-down, and S2 opens only once both gates are at ground. The phases are timed
 the rising clock edge alone.
 
 The first integrator, with ota1 as its own cell, is drawn in Magic Tcl from the kit's
-device generators (doc/layout.rst). ota1 meets its rows on the extracted layout. The
-injection row is met on the schematic at every corner, and on the extracted first
-integrator at tt but not yet at the other corners. The whole-circuit
-runs at ff_cold take longer than CI can carry.
+device generators (doc/layout.rst), and its rows are signed off on the extracted
+layout. The SNDR is judged on a real-number SystemVerilog model whose parameters are
+measured at each corner from the same netlists (doc/model.rst). The ones counter has a
+self-checking bench around the model and goes through the kit's stock OpenROAD flow.
+The whole-circuit runs at ff_cold take longer than CI can carry, and the model's ones
+density misses the transistors' by more than its row allows.
 
 ```
                  test    vrefp vrefn vcm             vcmi vocm (bias)
@@ -96,28 +98,34 @@ wiring capacitance.
 
 ## Getting started
 
-The project needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with
-pytest, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is
-installed on the design machines and is not part of this repository. Only a run whose
-last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on
-the open list in signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest,
+the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is installed
+on the design machines and is not part of this repository. Only a run whose last line
+is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the open
+list in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make density` | builds the ones counter and runs the whole modulator at +0.25 of full scale at the typical corner, printing the ones density |
-| `make check` | installs pytest if it is missing, builds everything from source (counter and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
-`make layout` draws the first integrator into build/layout. `make plots` redraws the
-datasheet's injection curve (doc/injection_deviation.png) from the last `signoff run`
-and the layout pictures (doc/ota1_layout.png, doc/integrator1_layout.png) from
-build/layout, installing matplotlib if it is missing.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the first integrator and ota1 into build/layout |
+| `make model` | compiles the behavioural model into build/model |
+| `make counter-bench` | runs the counter's self-checking bench and reset test around the ideal model |
+| `make counter-flow` | takes the counter through the stock OpenROAD flow (sky130hd) into build/counter_flow |
+| `make plots` | redraws the datasheet's curves from the last `signoff run` in build/signoff, and the layout pictures, installing matplotlib if it is missing |
 
 The design is described in doc/datasheet.rst, doc/sheu_hu.rst (the input switch, its
-slope driver and the driver bias), doc/ota.rst, doc/support_blocks.rst and
-doc/layout.rst. doc/design_review.rst keeps the reviews of the plan and
+slope driver and the driver bias), doc/ota.rst, doc/support_blocks.rst, doc/layout.rst
+and doc/model.rst. doc/design_review.rst keeps the reviews of the plan and
 doc/failures.rst the design failures met so far.
 
 ## Layout of the repository
@@ -125,10 +133,12 @@ doc/failures.rst the design failures met so far.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level modulator.spice |
-| benches/ | plain ngspice decks, one a bench, and their measurement scripts |
+| benches/ | plain ngspice decks, one a bench, the command benches of the model and the counter, and their measurement scripts |
 | layout/ | the Magic Tcl script that draws the first integrator and ota1 |
-| rtl/ | the ones counter and its d_cosim top level |
+| model/ | the behavioural model, its runner, the spectrum measurement and the measured injection curves |
+| rtl/ | the ones counter, its d_cosim top level and its self-checking bench |
+| flow/ | the counter's OpenROAD flow configuration, constraints and timing script |
 | signoff/ | the two sign-off configurations, the locked limits and the open list |
-| scripts/ | the generators of the datasheet's pictures |
+| scripts/ | the generators of the datasheet's pictures and of the measured injection curves |
 | doc/ | design notes, the datasheet, the design review table and the failure notes |
-| tests/ | tests of the project's own measurement scripts, and planted faults |
+| tests/ | tests of the project's own scripts, measurements and model, their inputs, and planted faults |
