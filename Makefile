@@ -66,10 +66,15 @@ signoff: rtl model layout
 
 check: test signoff
 
-# datasheet curves from the last whole sign-off run, layout pictures from a fresh build
+# datasheet curves from the last whole sign-off runs of both configurations, layout
+# pictures from a fresh build. The model sweeps take a few minutes.
 plots: layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements-plot.txt
-	$(PYTHON) scripts/plot_injection.py build/signoff/modulator doc/injection_deviation.png
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/modulator doc/model_spectrum_6dbfs.png
+	$(PYTHON) scripts/plot_sndr_level.py build/signoff/modulator doc/model_sndr_vs_level.png
+	$(PYTHON) scripts/plot_density.py build/signoff/modulator doc/ones_density_vs_dc.png
+	$(PYTHON) scripts/plot_loop_gain.py build/signoff/integrator1 doc/ota1_loop_gain.png
+	$(PYTHON) scripts/plot_injection.py build/signoff/integrator1 doc/injection_deviation.png
 	$(PYTHON) scripts/plot_layout.py build/layout doc
 
 clean:

@@ -178,6 +178,9 @@ let ph_hd = 180/pi*cph(t_hd)
 let ph_ic = 180/pi*cph(t_ic)
 let ph_hc = 180/pi*cph(t_hc)
 
+* differential loop gains of both phases for the datasheet plot
+wrdata ota1_loop_gain.txt db_id ph_id db_hd ph_hd
+
 * crossovers and phase at each
 * each measure starts from a negative value so that a failed one is caught below
 let crossover_integration_hz = -1

@@ -8,10 +8,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import run_folders  # noqa: E402
 import injection  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 LIMIT_UV = 50
 
 
@@ -27,30 +26,44 @@ def residuals(path):
     return inputs[order], (sampled - np.polyval(fit, inputs))[order] * 1e6
 
 
+def corners(runs):
+    """{corner: folder} of the injection bench over one or more run folders."""
+    found = {}
+    for run in runs:
+        for corner, folder in run_folders.corner_folders(run, "injection").items():
+            if corner in found:
+                raise run_folders.RunFolderError(f"{corner} is in both {found[corner]} and {folder}")
+            found[corner] = folder
+    return found
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_injection.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: plot_injection.py RUN_FOLDER [RUN_FOLDER ...] OUTPUT.png", file=sys.stderr)
         return 2
-    folder, output = Path(argv[1]), Path(argv[2])
+    runs, output = [Path(name) for name in argv[1:-1]], Path(argv[-1])
+    try:
+        folders = corners(runs)
+        sources = {run_folders.netlist_source(folder, "integrator1") for folder in folders.values()}
+        curves = {corner: residuals(run_folders.required(folder / "injection.txt"))
+                  for corner, folder in folders.items()}
+    except (run_folders.RunFolderError, ValueError) as error:
+        return run_folders.fail("plot_injection.py", error)
+
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    plotted = 0
-    for corner in CORNERS:
-        path = folder / "spec" / "injection" / corner / "injection.txt"
-        if not path.is_file():
-            print(f"plot_injection.py: no waveforms for {corner} at {path}", file=sys.stderr)
-            return 1
-        inputs, error = residuals(path)
-        axes.plot(inputs, error, marker="o", markersize=3, label=corner)
-        plotted += 1
+    for corner, (inputs, error) in curves.items():
+        worst = float(np.max(np.abs(error)))
+        axes.plot(inputs, error, marker="o", markersize=3, label=f"{corner}, {worst:.1f} uV")
+        print(f"{corner}: deviation {worst:.3f} uV")
     axes.axhspan(-LIMIT_UV, LIMIT_UV, color="0.9", label="±50 uV limit")
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("deviation from best-fit line (uV)")
-    axes.set_title("First integrator, input-referred injection error (schematic)")
+    axes.set_title(f"First integrator, input-referred injection error ({', '.join(sorted(sources))})")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
-    print(f"{plotted} corners plotted into {output}")
+    print(f"{len(curves)} corners plotted into {output}")
     return 0
 
 
