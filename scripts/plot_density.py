@@ -43,15 +43,31 @@ def transistor_points(run):
     names = [f"transistor_density_{name}" for name in INPUTS]
     points = {}
     for corner, folder in run_folders.corner_folders(run, "model_agreement").items():
-        printed = run_folders.printed(folder / "command.log", names)
+        try:
+            printed = run_folders.printed(folder / "command.log", names)
+        except run_folders.RunFolderError as error:
+            left_out(corner, "model_agreement", error)
+            continue
         parameters = run_folders.required(folder / "characterisation" / f"model_{corner}.params")
         points[corner] = (parameters, {INPUTS[name]: printed[f"transistor_density_{name}"] for name in INPUTS})
+    if not points:
+        raise run_folders.RunFolderError(f"{run}: no corner of model_agreement printed its densities")
     return points
 
 
 def dc_bench_points(run):
-    return {corner: run_folders.printed(folder / "run.log", ["density"])["density"]
-            for corner, folder in run_folders.corner_folders(run, "modulator_dc").items()}
+    points = {}
+    for corner, folder in run_folders.corner_folders(run, "modulator_dc").items():
+        try:
+            points[corner] = run_folders.printed(folder / "run.log", ["density"])["density"]
+        except run_folders.RunFolderError as error:
+            left_out(corner, "modulator_dc", error)
+    return points
+
+
+def left_out(corner, bench, error):
+    """A corner whose run stopped before it printed (ff_cold's whole-circuit runs do) is said and not drawn."""
+    print(f"plot_density.py: {bench} at {corner} is not drawn: {error}", file=sys.stderr)
 
 
 def main(argv):
