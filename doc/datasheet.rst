@@ -79,9 +79,9 @@ ss_hot. The charge on Cs1 deviates by 19 to 47 uV at the four corners there, but
 ss_hot and ss_cold the integrator output deviates by 277 and 275 uV, an error that
 enters while the integrator holds and whose cause is not found yet.
 
-The injection error at each point of the injection bench is plotted below, for the
-schematic first integrator of the CI run above. It is drawn by ``make plots``
-(scripts/plot_injection.py) from the injection waveforms of a sign-off run.
+The injection error at each point of the injection bench on the extracted first
+integrator is plotted below. It is drawn by ``make plots`` (scripts/plot_injection.py)
+from the injection waveforms of a sign-off run of signoff/integrator1.toml.
 
 .. image:: injection_deviation.png
 
@@ -125,6 +125,43 @@ on-resistance from 0.15 to 1.25 V at ss_cold. That figure is from ``signoff sim
 signoff/modulator.toml switch_sweep --corner ss_cold``, because the sweep has no row
 and CI does not run it.
 
+
+Behavioural model
+-----------------
+
+The SNDR rows are judged on the behavioural model with the parameters that the
+model_sndr bench measures at each corner (doc/model.rst). Its curves below are drawn
+by ``make plots`` from a sign-off run; the figures in them are from design runs at tt
+(``signoff sim signoff/modulator.toml model_sndr --corner tt``, with the erf form of
+the injection error).
+
+.. image:: model_spectrum_6dbfs.png
+
+.. image:: model_sndr_vs_level.png
+
+The ones density against a DC input, from the model over the counter's window and
+from the transistors (model_agreement at -0.5, 0 and +0.5 of full scale and
+modulator_dc at +0.25), is below. The transistors count about 7 % less of the input
+than the model does, which misses the agreement row.
+
+.. image:: ones_density_vs_dc.png
+
+ota1's loop gain in both phases, on the extracted layout (ota1_ac bench of
+signoff/integrator1.toml at tt):
+
+.. image:: ota1_loop_gain.png
+
+Ones counter
+------------
+
+The counter (rtl/ones_counter.sv, 101 cells and 1,075 um^2 after synthesis) goes
+through the kit's stock OpenROAD flow on sky130hd at the 390.625 ns clock, with its
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5 % derate. These
+are the nearest views the kit ships to 1.62 V at 85 C and 1.98 V at -40 C. A design
+run (``signoff sim signoff/modulator.toml counter_flow``) gave no routing violation,
+309.065 ns of setup slack and 0.165 ns of hold slack. The self-checking bench feeds
+the counter from the model's bitstream at -0.5, 0, +0.25 and +0.9 of full scale with
+restarts and resets, and the reset test finds no unknown output.
 
 Timing at tt
 ------------
