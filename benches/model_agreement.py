@@ -126,8 +126,8 @@ def counted_ones(waves, stop=STOP_TIME):
     return int(np.count_nonzero(levels > threshold))
 
 
-def transistor_densities(folder, header, netlist):
-    """Run the three decks side by side, one thread each, and return their densities and run times."""
+def start_transistors(folder, header, netlist):
+    """Start the three decks side by side, one thread each."""
     runs = {}
     for name, fraction in INPUTS.items():
         deck = write_deck(folder, name, fraction, header, netlist)
@@ -136,7 +136,11 @@ def transistor_densities(folder, header, netlist):
             process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
                                        stdout=stream, stderr=subprocess.STDOUT)
         runs[name] = (process, log, time.monotonic())
+    return runs
 
+
+def transistor_densities(folder, runs):
+    """Wait for the decks and return their densities and run times."""
     densities, seconds, failures = {}, {}, []
     for name, (process, log, start) in runs.items():
         code = process.wait()
@@ -241,15 +245,19 @@ def main(argv):
         print(f"model agreement: {error.args[0]} is not set", file=sys.stderr)
         return 1
 
+    # The corner is characterised while the transistor runs go, which keeps the bench
+    # within the time-out at the slow corners when CI shares the machine.
+    runs = start_transistors(folder, header, netlist)
     try:
-        transistors, transistor_seconds = transistor_densities(folder, header, netlist)
+        parameters, characterisation_seconds = corner_parameters(folder, args.params)
+        if not args.params:
+            print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
+
+        transistors, transistor_seconds = transistor_densities(folder, runs)
         for name in INPUTS:
             print(f"transistor_density_{name} = {transistors[name]:.8f}")
         print(f"transistor_seconds = {max(transistor_seconds.values()):.1f}", flush=True)
 
-        parameters, characterisation_seconds = corner_parameters(folder, args.params)
-        if not args.params:
-            print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
         model, model_seconds = model_densities(folder, parameters)
         for name in INPUTS:
             print(f"model_density_{name} = {model[name]:.8f}")
@@ -259,6 +267,10 @@ def main(argv):
     except (ValueError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"model agreement failed: {failure}", file=sys.stderr)
         return 1
+    finally:
+        for process, _, _ in runs.values():
+            if process.poll() is None:
+                process.kill()
     return 0
 
 

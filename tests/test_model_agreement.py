@@ -96,6 +96,7 @@ def test_no_density_error_without_the_model(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     densities = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
     seconds = dict.fromkeys(densities, 1.0)
+    monkeypatch.setattr(model_agreement, "start_transistors", lambda *folders: {})
     monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, seconds))
     code = model_agreement.main(["model_agreement.py", "--params", str(tmp_path / "absent.params")])
     assert code == 1
@@ -117,6 +118,7 @@ def test_no_density_error_without_the_characterisation(tmp_path, monkeypatch, ca
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     densities = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    monkeypatch.setattr(model_agreement, "start_transistors", lambda *folders: {})
     monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, dict.fromkeys(densities, 1.0)))
     monkeypatch.setitem(sys.modules, "characterise", None)
     assert model_agreement.main(["model_agreement.py"]) == 1
