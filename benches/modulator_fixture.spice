@@ -29,12 +29,17 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk test bit modulator
 * output pad and counter input, estimated
 cbit bit 0 20f
 
-* The whole-circuit runs are judged on ones counts, so the charge and relative
-* tolerances are relaxed, which took a 2.4 us run at tt from 115 s to 31 s. Against
-* default tolerances the first integrator then drifts by about 1 mV a cycle over the
-* first ten cycles, 4 mV input referred, which would move the density by 0.004.
+* tolerances and step
+* The S1 gates fall along a straight ramp, which the truncation error does not see, so
+* the step through the turn-off is the decks' maximum step. With 5 ns steps and
+* chgtol=1e-12 S1 opened within two steps, Cs1 kept 17 mV less than a 0.3 V input at
+* tt and the counts fell 3 to 5 short at 0.5 of full scale. With chgtol at 1e-13 or
+* 1e-14 the truncation error shortened the steps elsewhere, and in 9 to 25 of 40 cycles
+* the gates fell, ph1d fell and ph2 rose inside one 5 ns step, which put up to 5 % too
+* much on Cs1. So chgtol stays at its default and the decks hold the step at 1 ns, which
+* takes 5.3 mV off a 0.3 V input against 2.6 mV with 0.25 ns steps.
 * ngspice never stops Newton before 100 iterations, so itl4 below 100 changes nothing.
-.options reltol=2e-3 chgtol=1e-12 itl4=40
+.options reltol=2e-3 itl4=40
 * ngspice drops trtol to 1 once the counter's XSPICE devices are in, which took about
 * 390 rejected time points in 40 cycles, and sets it back to 7 with xtrtol.
 .options xtrtol=7 klu
