@@ -5,7 +5,9 @@ Modulator in test mode with the inputs driven to +0.25 of full scale
 
 .control
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
-tran 2n 113u 0 1n
+* S1 stays open in test mode, so its turn-off never reaches the count and the step
+* is not held at 1 ns here
+tran 2n 113u 0 5n
 rusage all
 
 * the count stays unprinted, and so fails, unless the counter has finished
