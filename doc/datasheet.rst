@@ -141,8 +141,9 @@ the injection error).
 
 The ones density against a DC input, from the model over the counter's window and
 from the transistors (model_agreement at -0.5, 0 and +0.5 of full scale and
-modulator_dc at +0.25), is below. The transistors count about 7 % less of the input
-than the model does, which misses the agreement row.
+modulator_dc at +0.25), is below. The transistor points in the committed picture are
+from runs with 5 ns steps, which lost about 6 % of the input (see doc/failures.rst).
+``make plots`` redraws it from a sign-off run.
 
 .. image:: ones_density_vs_dc.png
 

@@ -177,8 +177,9 @@ a review of those changes found three more faults.
      - Runs of at most 4 minutes at tt and the ss corners and 8 at ff_cold. Not
        reached: the counter's trtol was restored with xtrtol and KLU was selected,
        which cut the rejected points of 40 cycles at tt from 395 to 3, but the
-       288-cycle runs still take 8.5 to 9.1 minutes at tt and the ss corners and
-       more than 40 at ff_cold.
+       288-cycle runs still took 8.5 to 9.1 minutes at tt and the ss corners and
+       43 at ff_cold with 5 ns steps. The 1 ns step that the sampling needs (M9)
+       makes them about 2.6 times as long.
      - run times in the whole-circuit logs, listed in the README; open in
        signoff/pending.
 
@@ -283,3 +284,14 @@ Faults measured in the first cut
      - injection, extracted, design runs (``signoff sim signoff/integrator1.toml
        injection``): 27.0 / 44.8 / 33.9 / 51.1 uV at tt / ss_hot / ss_cold / ff_cold;
        ff_cold misses by 1.1 uV, with the plates at 47.4 uV, and stays open.
+   * - M9
+     - high
+     - The whole circuit at tt counted 68, 128 and 187 ones at -0.5, 0 and +0.5 of
+       full scale, about 6 % short of the input, so the model missed the agreement row
+       (0.0195 against 0.012).
+     - Numerical. With 5 ns steps the S1 turn-off got two or three solved points and
+       Cs1 kept 17 mV less than a 0.3 V input. The fixture keeps chgtol at its default
+       and the decks that sample the input hold the step at 1 ns, which costs 2.6 times
+       the run time.
+     - 288-cycle design runs at tt with 1 ns steps: 65, 160 and 191 ones against 64,
+       160 and 192; model_agreement and modulator_dc in CI.

@@ -154,7 +154,24 @@ The whole-circuit run was far slower than planned.
   of fast events that the time step must follow. Repeated mirror units were merged
   into one instance with ``m`` (ota1 went from 68 devices to 24), and the
   whole-circuit decks relax the charge and relative tolerances, which the ones count
-  does not feel.
+  was then thought not to feel (see the next note).
+
+The relaxed whole-circuit runs lost 6 % of the input.
+  At tt the whole circuit counted 68, 128 and 187 ones at -0.5, 0 and +0.5 of full
+  scale, and 157 at +0.25, where an ideal loop counts 64, 128, 192 and 160, so the model
+  missed the agreement row by 0.0195. A cycle-by-cycle account of the first integrator
+  over 40 cycles at +0.5 (scripts/integrator_steps.py) put the whole loss in the
+  sampling. Cs1 held 17 mV less than the 0.3 V input, against 2.6 mV with 0.25 ns steps
+  and tight tolerances, while the transfer, the hold phase and the DAC level were
+  within 1.3 mV. The S1 gates fall along a straight ramp, which the truncation error
+  does not see, so with 5 ns steps the turn-off got two or three solved points. A
+  tighter chgtol alone made it worse, because the time step then sometimes took the
+  gate fall, ph1d and ph2's rise in one step. The fixture now keeps chgtol at its
+  default, and the decks that sample the input (modulator_dc and the model agreement
+  bench) hold the step at 1 ns. The counts at tt are then 65, 160 and 191, against 64,
+  160 and 192, and a run takes about 2.6 times as long. A 2 ns step gave an input gain
+  of 1.003 and 3 ns let the gates fall inside one step in 21 of 41 cycles. The
+  test-mode deck keeps 5 ns, because S1 stays open in test mode.
 
 The co-simulated counter miscounted at ss_cold.
   Clocked on the falling edge of the modulator clock, the counter in Icarus returned
@@ -305,4 +322,7 @@ The injection bench stepped its input as ph2 opened.
   cycle, and 23.4 uV on the schematic at ss_hot, as before. A full-scale 10 kHz input
   moves by at most 15 mV in a period, and smoothly, so the circuit itself is not
   affected. ff_cold still misses by 1.1 uV, because the charge on the plates alone deviates
-  by 47.4 uV there.
+  by 47.4 uV there. Removing the 0.3 to 0.5 fF from each S1 gate to the two top plates
+  from the extracted netlist brought ff_cold to 44.2 uV, and removing the 4.2 fF from
+  one gate to the other made it worse (54.6 uV), so the gate tracks need more space or a
+  shield from the top plates. That layout change is not made yet.
