@@ -8,8 +8,8 @@ devices with slope-controlled gate drivers, which keep signal-dependent charge
 injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
-loads) unless it says extracted, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 3ce0434 on
+loads) unless it says extracted or model, and names the run that made it. The performance
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit fc656b9 on
 2026-12-19 and from design runs (``signoff sim``) of the same circuit, as marked.
 ota1 is simulated from its extracted layout in every run. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
@@ -52,32 +52,38 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.613     0.625     0.633     stopped
+Ones density at +0.25 FS            modulator_dc 0.625     0.625     0.621     stopped
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.312 mW  0.500 mW  stopped
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.617 mW  0.311 mW  0.498 mW  stopped
 Test-mode count (125 to 131), CI    test_count   128       129       128       stopped
-Start-up settling (at most 20 us),  startup      7.42 us   10.9 us   15.2 us   7.03 us
+Start-up settling (at most 20 us),  startup      7.42 us   11.3 us   11.3 us   7.03 us
 CI
-Injection deviation (at most        injection    2.89 uV   23.5 uV   17.1 uV   38.7 uV
+Injection deviation (at most        injection    2.44 uV   23.4 uV   16.6 uV   38.6 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    26.5 uV   277 uV    275 uV    50.8 uV
+Injection deviation, extracted, CI  injection    27.0 uV   44.8 uV   33.9 uV   51.1 uV
 S1 gates apart when S2 opens        injection    0.119 mV  0.103 mV  0.168 mV  0.169 mV
 (at most 1 mV), CI
-Fall from ph1 to s1off, CI          injection    23.5 ns   42.6 ns   18.8 ns   11.8 ns
 Offset, abs(mean) + 3 sigma (at     offset       2.61 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB)    model_sndr   the behavioural model is not built yet
+SNDR at -6 dBFS (at least 78 dB),   model_sndr   80.1 dB   78.8 dB   81.9 dB   79.9 dB
+model, CI
+SFDR at -6 dBFS (stretch 90 dB),    model_sndr   89.1 dB   84.8 dB   91.6 dB   87.6 dB
+model, CI
+Model against transistors (at most  model_agree- stopped   stopped   stopped   stopped 
+0.012), CI                          ment
 =================================== ============ ========= ========= ========= =========
 
-"Stopped" means the 288-cycle transient at ff_cold takes more than the bench's 25
-minutes (43 minutes alone in a design run). From a 1 us supply ramp the bias and both
-output common modes settle within 7.42 us at tt and 15.2 us at ss_cold. On the
-extracted first integrator the S1 gates carry 28 fF of wiring each and fall at about
-0.7 of the schematic's rate, taking 76 ns from the start of the fall to s1off at
-ss_hot. The charge on Cs1 deviates by 19 to 47 uV at the four corners there, but at
-ss_hot and ss_cold the integrator output deviates by 277 and 275 uV, an error that
-enters while the integrator holds and whose cause is not found yet.
+"Stopped" means the 288-cycle transient at ff_cold takes more than the bench's time-out
+(43 minutes alone with 5 ns steps in a design run). The decks that sample the input
+hold their step at 1 ns, because 5 ns steps lost about 6 % of the input at the S1
+turn-off. From a 1 us supply ramp the bias and both output common modes settle within
+7.42 us at tt and 11.3 us at the ss corners. On the extracted first integrator the S1
+gates carry 28 fF of wiring each and fall at about 0.7 of the schematic's rate, taking
+76 ns from the start of the fall to s1off at ss_hot. The charge on Cs1 deviates by 19
+to 47 uV at the four corners, and the output by 27 to 51 uV, so the injection row is
+missed at ff_cold by 1.1 uV. The SNDR figures use the measured injection curve of the
+drawn core at each corner. The quantisation-only SNDR of the model is 86.2 dB.
 
 The injection error at each point of the injection bench on the extracted first
 integrator is plotted below. It is drawn by ``make plots`` (scripts/plot_injection.py)

@@ -82,21 +82,24 @@ with idle tones; it gave 94.6 dB and keeps the 3rd, 5th and 7th harmonics in ban
 Figures
 -------
 
-Design runs (``signoff sim signoff/modulator.toml model_sndr --corner C``, before the
-measured injection curves were committed, so with the erf form):
+From the CI run of commit fc656b9 (model_sndr, with the measured injection curves);
+the erf form gave 81.1, 80.7, 81.1 and 80.7 dB in design runs before the curves were
+committed.
 
 =========  ========  =========  ==================  ==============
 Corner     SNDR dB   SFDR dB    quantisation only   model time, s
 =========  ========  =========  ==================  ==============
-tt         81.1      90.8       86.2                8.2
-ss_hot     80.7      90.1       86.2                14.0
-ss_cold    81.1      89.6       86.2                10.4
-ff_cold    80.7      88.7       86.2                9.6
+tt         80.1      89.1       86.2                11.6
+ss_hot     78.8      84.8       86.2                19.7
+ss_cold    81.9      91.6       86.2                23.1
+ff_cold    79.9      87.6       86.2                13.9
 =========  ========  =========  ==================  ==============
 
-Where the SFDR stretch is missed, the largest spur is shaped quantisation noise near the
-band edge (bins 226 to 254), not a harmonic. The 2nd, 3rd and 5th harmonics lie 92 to
-100 dB below the signal at every corner.
+With the erf form the largest spur where the SFDR stretch was missed was shaped
+quantisation noise near the band edge (bins 226 to 254), and the 2nd, 3rd and 5th
+harmonics lay 92 to 100 dB below the signal. The measured curves are piecewise linear
+with their largest point at zero input, and they bring the SFDR down to 84.8 dB at
+ss_hot. Which spur sets it there has not been read from the spectrum.
 
 The model_agreement bench runs the whole transistor circuit and the model at -0.5, 0
 and +0.5 of full scale over the counter's window (32 settling and 256 counted cycles)

@@ -41,56 +41,61 @@ density misses the transistors' by more than its row allows.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-3ce0434 on 2026-12-19 (8 cores, both configurations side by side), except where a
+fc656b9 on 2026-12-19 (8 cores, both configurations side by side), except where a
 row names a design run (`signoff sim`) instead. In signoff/modulator.toml ota1 is
 simulated from its extracted layout and every other block, the first integrator
 included, from its schematic with junction areas. signoff/integrator1.toml simulates
-ota1 and integrator1 extracted (capacitance only). Rows that are not met are listed
-with their reasons in signoff/pending.
+ota1 and integrator1 extracted (capacitance only). The SNDR rows come from the
+behavioural model with the parameters that the model_sndr bench measures at each
+corner. Rows that are not met are listed with their reasons in signoff/pending.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.613 | 0.625 | 0.633 | stopped at 25 min | CI, schematic; ff_cold open |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.625 | 0.621 | stopped at 40 min | CI, schematic; ff_cold open |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | stopped | CI, schematic |
-| power (at most 1.3 mW, tt) | 0.616 mW | 0.312 mW | 0.500 mW | | CI, schematic |
+| power (at most 1.3 mW, tt) | 0.617 mW | 0.311 mW | 0.498 mW | | CI, schematic |
 | test_count (125 to 131), test_count_agreement (0) | 128, 0 | 129, 0 | 128, 0 | stopped | CI, schematic; ff_cold open |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
-| injection (at most 50 uV), first integrator schematic | 2.89 uV | 23.5 uV | 17.1 uV | 38.7 uV | CI, schematic |
-| injection, first integrator extracted | 26.5 uV | 277 uV (plates 28.4 uV) | 275 uV (plates 39.8 uV) | 50.8 uV (plates 47.4 uV) | CI, extracted; open |
+| injection (at most 50 uV), first integrator schematic | 2.44 uV | 23.4 uV | 16.6 uV | 38.6 uV | CI, schematic |
+| injection, first integrator extracted | 27.0 uV | 44.8 uV | 33.9 uV | 51.1 uV (plates 47.4 uV) | CI, extracted; ff_cold open |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.119 mV | 0.103 mV | 0.168 mV | 0.169 mV | CI, schematic |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.61 mV | | | | CI, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | CI, schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.3 ns | 14.1, 8.4 ns | 12.6, 5.7 ns | 9.0, 4.6 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.3 ns | 14.1, 8.4 ns | 12.7, 5.7 ns | 9.0, 4.6 ns | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
-| startup (at most 20 us) | 7.42 us | 10.9 us | 15.2 us | 7.03 us | CI, schematic |
-| sndr, sfdr, model_agreement (model) | | | | | model not built |
-| counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | not built |
+| startup (at most 20 us) | 7.42 us | 11.3 us | 11.3 us | 7.03 us | CI, schematic |
+| sndr (at least 78 dB at -6 dBFS) | 80.1 dB | 78.8 dB | 81.9 dB | 79.9 dB | CI, model |
+| sfdr (stretch, at least 90 dB) | 89.1 dB | 84.8 dB | 91.6 dB | 87.6 dB | CI, model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | stopped at 40 min | stopped | stopped | stopped | CI; open |
+| counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI, Icarus |
+| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | CI, OpenROAD |
 
-On the extracted first integrator the S1 gates carry 28 fF of wiring each, so they
-fall at about 0.7 of the schematic's rate (U 50.1 V/us at tt, 24.5 at ss_hot), and the
-fall to s1off takes 76 ns at ss_hot. The charge on the Cs1 plates deviates by 19 to
-47 uV at the four corners, but at ss_hot and ss_cold the integrator output deviates
-by 277 and 275 uV. That error enters while the integrator holds and scales with the
-coupling from each plate to its input (16 fF gave 467 and 496 uV, 8.5 to 9.2 fF give
-these figures). How it reaches the integrator is not found yet (doc/failures.rst).
+The quantisation-only SNDR of the model, with every block effect off, is 86.2 dB. The
+model takes the measured injection curve of the drawn core at each corner
+(model/injection/), which costs 0.9 to 1.9 dB against the erf form of the Sheu-Hu
+error. At ss_hot, the worst corner, the SNDR is 78.8 dB. The SFDR stretch is met at
+ss_cold alone.
 
-Run times, from the ngspice logs of the CI run (up to ten simulations sharing eight
-cores): modulator_dc took 387 s at tt, 345 s at ss_hot and 428 s at ss_cold, and
-test_count 357, 406 and 551 s. At ff_cold a 288-cycle run took 43 minutes alone on one
-thread in a design run (count_error 0, density 0.625), against the plan's 8 minutes, so
-the benches still stop it at 25. The kit's nfet_01v8 at 0.15 um and widths above
-0.42 um fails Newton at ff and -40 C whenever it conducts with little drain voltage;
-the clock generator's nfets are 0.16 um long for that reason, and the rest of the
-circuit is not changed yet. The injection deck holds its time step at 0.25 ns.
+The whole-circuit decks that sample the input hold the time step at 1 ns, because
+5 ns steps passed over the S1 turn-off and lost about 6 % of the input
+(doc/failures.rst). Run times, from the ngspice logs of the CI run (many simulations
+sharing eight cores): modulator_dc took 1,446 s at tt, 1,640 s at ss_hot and 1,588 s
+at ss_cold, and test_count (5 ns steps) 630, 595 and 656 s. At ff_cold a 288-cycle
+run took 43 minutes alone with 5 ns steps, against the plan's 8 minutes, so the
+benches stop it at 40. The kit's nfet_01v8 at 0.15 um and widths above 0.42 um fails
+Newton at ff and -40 C whenever it conducts with little drain voltage; the clock
+generator's nfets are 0.16 um long for that reason, and the rest of the circuit is not
+changed yet. The model's 65,536-cycle record took 11.6 s at tt in CI (model_sndr), against 1,446 s
+for a 288-cycle transistor run of modulator_dc at tt, a ratio of about 1 to 125 for 231
+times the cycles. The characterisation of a corner took 2 to 10 minutes there. The
+model agreement bench's three transistor runs did not finish within its 40 minutes at
+any corner in CI, with up to 14 simulations on the eight cores.
 
-The whole CI run took 2,012 s (34 minutes, against the 30-minute aim). Both
-configurations ended SIGNOFF OPEN. The planted fault tests/faults/unstarved_driver.patch
-(the positive-side slope driver starved from vdd) was caught by the offset row at
--16.5 mV (30 samples at tt), and tests/faults/input_well_on_vdd.patch by LVS.
+CI_TIME_AND_FAULTS
 
 The area of the drawn core as signoff prints it is 128,461 um^2 for integrator1
 (598 by 215 um) and 11,676 um^2 for ota1, with 4,679 fF and 891 fF of extracted
