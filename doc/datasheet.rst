@@ -137,9 +137,8 @@ Behavioural model
 
 The SNDR rows are judged on the behavioural model with the parameters that the
 model_sndr bench measures at each corner (doc/model.rst). Its curves below are drawn
-by ``make plots`` from a sign-off run; the figures in them are from design runs at tt
-(``signoff sim signoff/modulator.toml model_sndr --corner tt``, with the erf form of
-the injection error).
+by the generators of ``make plots`` from the CI run of fc656b9: the spectrum of the
+worst corner (ss_hot) and the SNDR against level with each corner's parameters.
 
 .. image:: model_spectrum_6dbfs.png
 
@@ -147,14 +146,15 @@ the injection error).
 
 The ones density against a DC input, from the model over the counter's window and
 from the transistors (model_agreement at -0.5, 0 and +0.5 of full scale and
-modulator_dc at +0.25), is below. The transistor points in the committed picture are
-from runs with 5 ns steps, which lost about 6 % of the input (see doc/failures.rst).
-``make plots`` redraws it from a sign-off run.
+modulator_dc at +0.25), is below. This picture is from design runs at tt with 5 ns
+steps, which lost about 6 % of the input (see doc/failures.rst), because the model
+agreement bench did not finish in the CI run. ``make plots`` redraws it from a sign-off
+run in which that bench finishes.
 
 .. image:: ones_density_vs_dc.png
 
-ota1's loop gain in both phases, on the extracted layout (ota1_ac bench of
-signoff/integrator1.toml at tt):
+ota1's loop gain in both phases at the four corners, on the extracted layout (ota1_ac
+bench of signoff/integrator1.toml in the same CI run):
 
 .. image:: ota1_loop_gain.png
 
