@@ -21,8 +21,9 @@ device generators (doc/layout.rst), and its rows are signed off on the extracted
 layout. The SNDR is judged on a real-number SystemVerilog model whose parameters are
 measured at each corner from the same netlists (doc/model.rst). The ones counter has a
 self-checking bench around the model and goes through the kit's stock OpenROAD flow.
-The whole-circuit runs at ff_cold take longer than CI can carry, and the model's ones
-density misses the transistors' by more than its row allows.
+The whole-circuit runs at ff_cold take longer than CI can carry, the bench that holds
+the model against the transistors does not finish within its time-out, and the
+injection row on the drawn core misses at ff_cold by 1.1 uV.
 
 ```
                  test    vrefp vrefn vcm             vcmi vocm (bias)
@@ -95,7 +96,13 @@ times the cycles. The characterisation of a corner took 2 to 10 minutes there. T
 model agreement bench's three transistor runs did not finish within its 40 minutes at
 any corner in CI, with up to 14 simulations on the eight cores.
 
-CI_TIME_AND_FAULTS
+The whole CI run took 9,306 s (155 minutes, against the 30-minute aim).
+Both configurations ended SIGNOFF OPEN. The planted faults were caught:
+tests/faults/unstarved_driver.patch (the positive-side slope driver starved from vdd)
+by the offset row at -16.5 mV (30 samples at tt), tests/faults/input_well_on_vdd.patch
+by LVS, tests/faults/double_cs2.patch (Cs2 of four units) by the sndr row at 50.9 to
+53.2 dB, and tests/faults/late_settling.patch (the counter's settling compare one cycle
+late) by counter_bench with 67 failures.
 
 The area of the drawn core as signoff prints it is 128,461 um^2 for integrator1
 (598 by 215 um) and 11,676 um^2 for ota1, with 4,679 fF and 891 fF of extracted
