@@ -49,12 +49,11 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side. The drawn core's four extracted injection
-# runs get three cores and the modulator's benches five, because the model benches
-# start three simulations each, and the eight cores are then about full.
+# runs get two cores, on which they end well before the modulator's benches on six.
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in integrator1) cores=3;; *) cores=5;; esac; \
+	  case $$name in integrator1) cores=2;; *) cores=6;; esac; \
 	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

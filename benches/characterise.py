@@ -50,8 +50,10 @@ SLEW_PROGRESS = (0.3, 0.7)
 SETTLE_ERRORS = (0.5, 0.05)
 
 # OTA DC sweep
+# Every point needs gmin stepping. On ota1 at ss_cold 0.02 V steps gave the gain within
+# 0.002 dB of 0.01 V steps and the same swing, in 0.6 times the time.
 TARGET_SPAN = 1.2
-TARGET_STEP = 0.01
+TARGET_STEP = 0.02
 GAIN_SPACING = 2
 SWING_GAIN_DROP_DB = 20.0
 

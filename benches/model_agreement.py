@@ -41,10 +41,11 @@ DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 se
 .include "{netlist}"
 .param supply_start=1 supply_ramp=1n input_diff={input_diff!r} test_level=0
 .include "{fixture}"
+.options bypass=1
 
 .control
 save v(vdd) v(clk) v(bit)
-tran 2n {stop!r} 0 1n
+tran 2n {stop!r} 0 3n
 set wr_singlescale
 set wr_vecnames
 wrdata {waves} v(vdd) v(clk) v(bit)

@@ -2,11 +2,12 @@ Modulator at +0.25 of full scale, 32 settling and 256 counted cycles
 .param supply_start=1 supply_ramp=1n input_diff=0.15 test_level=0
 .include benches/modulator_fixture.spice
 .include benches/counter_fixture.spice
+.options bypass=1
 
 .control
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 + i(vsupply) i(vrefpsource) i(vrefnsource) i(vcmsource)
-tran 2n 113u 0 1n
+tran 2n 113u 0 5n
 rusage all
 
 * count and density

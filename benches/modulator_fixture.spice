@@ -31,18 +31,21 @@ cbit bit 0 20f
 
 * tolerances and step
 * The S1 gates fall along a straight ramp, which the truncation error does not see, so
-* the step through the turn-off is the decks' maximum step. With 5 ns steps and
-* chgtol=1e-12 S1 opened within two steps, Cs1 kept 17 mV less than a 0.3 V input at
-* tt and the counts fell 3 to 5 short at 0.5 of full scale. With chgtol at 1e-13 or
-* 1e-14 the truncation error shortened the steps elsewhere, and in 9 to 25 of 40 cycles
-* the gates fell, ph1d fell and ph2 rose inside one 5 ns step, which put up to 5 % too
-* much on Cs1. So chgtol stays at its default and the decks hold the step at 1 ns, which
-* takes 5.3 mV off a 0.3 V input against 2.6 mV with 0.25 ns steps.
+* the step through the turn-off is the decks' maximum step. With 5 ns steps S1 often
+* opens inside one step, and the charge that Cs1 keeps scatters from cycle to cycle
+* (12 mV rms at a 0.3 V input at tt), while its mean stays within 1 mV of a run with
+* 0.25 ns steps. 1 ns steps took 3.5 mV more off it. The loop averages the scatter: 288
+* cycles at tt counted 62 and 194 ones at -0.5 and +0.5 of full scale with 5 ns steps,
+* and 64 and 192 with 3 ns, the model's counts. chgtol stays at its default, because
+* at 1e-12 the mean fell 17 mV short.
 * ngspice never stops Newton before 100 iterations, so itl4 below 100 changes nothing.
 .options reltol=2e-3 itl4=40
 * ngspice drops trtol to 1 once the counter's XSPICE devices are in, which took about
 * 390 rejected time points in 40 cycles, and sets it back to 7 with xtrtol.
 .options xtrtol=7 klu
+* The decks that count ones add bypass=1, which skips devices whose terminals have not
+* moved and takes about a fifth off a run. The start-up deck leaves it off, because
+* with it the ota1 bias gate stayed outside its 1 mV band until 25.8 us at tt.
 
 * defined start
 * The clock is low at t = 0, so ph2 is high, the bit is low and dn is high. The

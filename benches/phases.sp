@@ -3,11 +3,13 @@ Clock phases of the whole circuit, timed from the rising clock edge
 .include benches/modulator_fixture.spice
 
 * The whole-circuit decks let one time step cross a clock edge, which leaves the order
-* of the phases to chance, so this deck limits the step to 0.1 ns.
+* of the phases to chance, so this deck limits the step to 0.25 ns. At 0.1 ns the
+* edges at tt and 1.62 V came out within 0.25 ns of these (gaps within 0.16 ns), in
+* 2.5 times the run time.
 
 .control
 save v(vdd) v(clk) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.strobe) v(xdut.s1off)
-tran 0.1n 3250n 0 0.1n
+tran 0.1n 3250n 0 0.25n
 rusage all
 
 * cycles 3 to 7, rising clock edges at 50 ns + k T

@@ -2,11 +2,10 @@ Modulator in test mode with the inputs driven to +0.25 of full scale
 .param supply_start=1 supply_ramp=1n input_diff=0.15 test_level=1
 .include benches/modulator_fixture.spice
 .include benches/counter_fixture.spice
+.options bypass=1
 
 .control
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
-* S1 stays open in test mode, so its turn-off never reaches the count and the step
-* is not held at 1 ns here
 tran 2n 113u 0 5n
 rusage all
 

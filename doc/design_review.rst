@@ -289,9 +289,21 @@ Faults measured in the first cut
      - The whole circuit at tt counted 68, 128 and 187 ones at -0.5, 0 and +0.5 of
        full scale, about 6 % short of the input, so the model missed the agreement row
        (0.0195 against 0.012).
-     - Numerical. With 5 ns steps the S1 turn-off got two or three solved points and
-       Cs1 kept 17 mV less than a 0.3 V input. The fixture keeps chgtol at its default
-       and the decks that sample the input hold the step at 1 ns, which costs 2.6 times
-       the run time.
-     - 288-cycle design runs at tt with 1 ns steps: 65, 160 and 191 ones against 64,
-       160 and 192; model_agreement and modulator_dc in CI.
+     - Numerical. With 5 ns steps and chgtol at 1e-12 the S1 turn-off got two or
+       three solved points and Cs1 kept 17 mV less than a 0.3 V input. The fixture
+       keeps chgtol at its default. With that, 5 ns steps leave the mean within 1 mV
+       of 0.25 ns steps, so the 1 ns step of the first fix was dropped again (M10).
+     - 288-cycle design runs at tt: 62, 128, 161 and 194 ones at -0.5, 0, +0.25 and
+       +0.5 of full scale with 5 ns steps, 64 and 192 at -0.5 and +0.5 with 3 ns,
+       against the model's 64, 127, 160 and 192; model_agreement and modulator_dc
+       in CI.
+   * - M10
+     - high
+     - CI took 9,306 s on eight cores against the 7,200 s at which it is stopped.
+     - The density and test-mode decks take 5 ns steps and the agreement runs 3 ns,
+       the decks that count ones use ngspice's bypass, the whole-circuit benches stop
+       at 20 and 25 minutes, the unstarved-driver fault fails a short slope bench in
+       place of the 30 offset samples, and the phases, offset and OTA sweep decks
+       take coarser steps that moved their figures by at most 0.25 ns, 4 uV and
+       0.002 dB.
+     - CI time, printed by .ci/run and listed in the README.

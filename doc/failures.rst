@@ -114,7 +114,8 @@ Test mode opened S2 with the test switches.
 
 The offset deck's ph1d latch flipped within one time step.
   With 10 ns steps, mismatch sample 9 showed ph1d flipping inside a step and a 2 ns
-  ph2 glitch. The offset deck holds its step at 1 ns.
+  ph2 glitch. The offset deck holds its step at 2 ns, where one sample's offset came
+  within 4 uV of 1 ns steps.
 
 A shared vcmi carried one side's injection into the other.
   The slow ramp opens the two S1 switches up to 20 ns apart, and the first side's
@@ -166,12 +167,32 @@ The relaxed whole-circuit runs lost 6 % of the input.
   within 1.3 mV. The S1 gates fall along a straight ramp, which the truncation error
   does not see, so with 5 ns steps the turn-off got two or three solved points. A
   tighter chgtol alone made it worse, because the time step then sometimes took the
-  gate fall, ph1d and ph2's rise in one step. The fixture now keeps chgtol at its
+  gate fall, ph1d and ph2's rise in one step. The fixture then kept chgtol at its
   default, and the decks that sample the input (modulator_dc and the model agreement
-  bench) hold the step at 1 ns. The counts at tt are then 65, 160 and 191, against 64,
-  160 and 192, and a run takes about 2.6 times as long. A 2 ns step gave an input gain
-  of 1.003 and 3 ns let the gates fall inside one step in 21 of 41 cycles. The
-  test-mode deck keeps 5 ns, because S1 stays open in test mode.
+  bench) held the step at 1 ns. The counts at tt were then 65, 160 and 191, against 64,
+  160 and 192, and a run took about 2.6 times as long, which the next note undoes.
+
+CI ran past its time limit.
+  The CI run of the whole configuration took 9,306 s on eight cores, where the
+  project's CI stops at 7,200 s. Three things made it long. The density and agreement
+  decks held a 1 ns step (26 minutes a run beside other simulations), the twelve
+  agreement runs all reached their 40-minute time-out, and the unstarved-driver fault
+  reran the 30 offset samples one after another (38 minutes after the rest). The 1 ns
+  step had come from the worst cycles of the 40-cycle charge account above. Against a
+  run with 0.25 ns steps at a 0.3 V input, the mean charge that Cs1 keeps is 0.9 mV off
+  with 5 ns steps and 3.5 mV off with 1 ns, and the 5 ns scatter (12 mV rms a cycle)
+  averages out in the loop. 288 cycles at tt counted 62, 128, 161 and 194 ones at -0.5,
+  0, +0.25 and +0.5 of full scale with 5 ns steps, and 64 and 192 at -0.5 and +0.5 with
+  3 ns, where the model counts 64, 127, 160 and 192. The density and test-mode decks now
+  take 5 ns steps and the agreement runs 3 ns, the decks that count ones skip unchanged
+  devices (ngspice's bypass, about a fifth off a run), and the whole-circuit benches stop
+  at 20 and 25 minutes, since ff_cold needs more than an hour in any case. Bypass stays
+  out of the start-up deck, because there it held the ota1 bias gate outside its 1 mV
+  band until 25.8 us at tt (7.42 us without it), and 5 ns steps gave 19.1 us. The
+  unstarved-driver fault now fails a short bench that compares the fall rates of the
+  two S1 gates (0 % apart nominally, 194 % with the fault at tt). The phases deck, the
+  offset deck and the OTA sweeps of the characterisation take coarser steps, given in
+  the notes above and in the decks.
 
 The co-simulated counter miscounted at ss_cold.
   Clocked on the falling edge of the modulator clock, the counter in Icarus returned
@@ -219,7 +240,8 @@ The ff_cold whole-circuit run is many times slower than the others.
 
 The phase order was lost in 5 ns steps.
   In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
-  whole sequence fell into one time step. The phases deck holds its step at 0.1 ns.
+  whole sequence fell into one time step. The phases deck holds its step at 0.25 ns,
+  where the edges at tt and 1.62 V came within 0.25 ns of 0.1 ns steps.
 
 The first edge-timed clock was too short.
   Its first sizes gave 0.9 ns of gap and 6 ns of T_track at ff_cold. The gap and
