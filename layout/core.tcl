@@ -859,7 +859,7 @@ gds write $outdir/switches.gds
 #
 # S1, its two slope drivers and their bias diode, the s1off gate, and the
 # enable logic. The small nfets sit in one band and the pfets in the band
-# above, the two S1 switches in a band below. The cell meets the rest of
+# above, the two S1 switches stacked below. The cell meets the rest of
 # integrator1 only through its port trunks, so it can be redrawn without
 # moving anything else.
 
@@ -1003,26 +1003,28 @@ gate_pair [dict get $below gatep] [dict get $below gaten]
 
 # S1
 # Its 0.15 um fingers have pads on both sides. Each gate net takes the odd
-# pads up to a track above the band and the even ones down to a track below,
-# one net a height.
-set yc -31.3
+# pads up to a track just above its switch and the even ones down to a track
+# just below. The two switches are stacked, s1p above s1n, so that the plate
+# and input tracks of one switch do not cross the gate fingers of the other.
+# Each plate track lies on the side of its switch away from the other one, and
+# the gap between the two holds only gate tracks.
 set xs [half_width 0.15 4]
-device s1p nfet_01v8_lvt 8 0.15 4 $xs $yc top
-device s1n nfet_01v8_lvt 8 0.15 4 [expr {3 * $xs + $gap}] $yc top
-set band [dict create topp -3.0 vss -1.8 inp -0.6 inn 0.6 topn 3.0]
-wire s1p {topp inp topp inp topp} {} vss $band
-wire s1n {topn inn topn inn topn} {} vss $band
-set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
-foreach {name net ytrack} {s1p gatep -23.9 s1n gaten -25.1} {
+set yp -31.3
+set yn [expr {$yp - 2 * [half_height nfet 8] - 2.2}]
+device s1p nfet_01v8_lvt 8 0.15 4 $xs $yp top
+device s1n nfet_01v8_lvt 8 0.15 4 $xs $yn top
+wire s1p {topp inp topp inp topp} {} vss [dict create topp 3.0 vss 1.8 inp 0.6]
+wire s1n {topn inn topn inn topn} {} vss [dict create topn -3.0 vss -1.8 inn -0.6]
+set clear [expr {[half_height nfet 8] + 0.5}]
+foreach {name net} {s1p gatep s1n gaten} {
+    set y [dget $name y]
     for {set j 0} {$j < [dget $name nf]} {incr j 2} {
-        gate_down $name $j $net $ylow
-        gate_up $name [expr {$j + 1}] $net $ytrack
+        gate_down $name $j $net [expr {$y - $clear}]
+        gate_up $name [expr {$j + 1}] $net [expr {$y + $clear}]
     }
-    set ylow [expr {$ylow - 1.2}]
 }
-gate_pair -23.9 -25.1
-set ylow [expr {$yc - [half_height nfet 8] - 0.5}]
-gate_pair $ylow [expr {$ylow - 1.2}]
+gate_pair [expr {$yp + $clear}] [expr {$yn + $clear}]
+gate_pair [expr {$yp - $clear}] [expr {$yn - $clear}]
 
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
     isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
