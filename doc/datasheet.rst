@@ -75,9 +75,9 @@ Model against transistors (at most  model_agree- stopped   stopped   stopped   s
 =================================== ============ ========= ========= ========= =========
 
 "Stopped" means the 288-cycle transient at ff_cold takes more than the bench's time-out
-(43 minutes alone with 5 ns steps in a design run). The decks that sample the input
-hold their step at 1 ns, because 5 ns steps lost about 6 % of the input at the S1
-turn-off. From a 1 us supply ramp the bias and both output common modes settle within
+(40 cycles took 11 minutes with 5 ns steps in a design run). The density deck takes
+5 ns steps and the agreement runs 3 ns, which at tt count the model's 64 and 192 ones
+at -0.5 and +0.5 of full scale. From a 1 us supply ramp the bias and both output common modes settle within
 7.42 us at tt and 11.3 us at the ss corners. On the extracted first integrator the S1
 gates carry 28 fF of wiring each and fall at about 0.7 of the schematic's rate, taking
 76 ns from the start of the fall to s1off at ss_hot. The charge on Cs1 deviates by 19

@@ -103,8 +103,9 @@ ss_hot. Which spur sets it there has not been read from the spectrum.
 
 The model_agreement bench runs the whole transistor circuit and the model at -0.5, 0
 and +0.5 of full scale over the counter's window (32 settling and 256 counted cycles)
-and prints the largest difference of the ones densities. With 5 ns steps the
-transistors at tt counted 68, 128 and 187 ones against the model's 64, 128 and 192,
-which missed the 0.012 row. That loss was numerical (see the failure notes, under Whole
-circuit), and with 1 ns steps design runs of the circuit count 65, 160 and 191 ones at
--0.5, +0.25 and +0.5 of full scale.
+and prints the largest difference of the ones densities. The transistor runs take 3 ns
+steps. An early version of the fixture (chgtol at 1e-12, 5 ns steps) counted 68, 128 and
+187 ones at tt against the model's 64, 128 and 192, a numerical loss of the input (see
+the failure notes, under Whole circuit). With the fixture as it is, 288-cycle design
+runs at tt count 64 and 192 ones at -0.5 and +0.5 of full scale with 3 ns steps, and 62
+and 194 with 5 ns.

@@ -109,7 +109,7 @@ T_track is set by a 0.42/7 um nfet that discharges 36 um^2 of gate oxide from vd
 
 Both latches (``pending`` and ``held``, behind ph1d) are a node that strong devices set and clear, held by a keeper with 1 um channels. A cross-coupled latch regenerates well inside one 5 ns step of the whole-circuit decks, and at ff_cold a NAND latch alone took twice the Newton iterations of tt (20,287 against 10,331 over 10 us, 89 points rejected). The keeper latch takes 9,840 against 9,290, with no rejected point.
 
-The figures below come from the phases testbench (``benches/phases.sp``), which runs the whole circuit at +0.25 of full scale for eight cycles with the time step held to 0.1 ns, so every load is the real one and s1off comes from integrator1. Each figure is the worst of cycles 3 to 7. ph2 is measured at half of vdd from its rise to its fall, the gaps between the outputs themselves at 10 % of vdd, and the S1 fall from ph1's fall to s1off's rise.
+The figures below come from the phases testbench (``benches/phases.sp``), which runs the whole circuit at +0.25 of full scale for eight cycles with the time step held to 0.25 ns, so every load is the real one and s1off comes from integrator1. Each figure is the worst of cycles 3 to 7. ph2 is measured at half of vdd from its rise to its fall, the gaps between the outputs themselves at 10 % of vdd, and the S1 fall from ph1's fall to s1off's rise.
 
 ======= ======= ======== ================ ============ ============ =================== ==================== ================
 Corner  vdd (V) ph2 (ns) edge to ph2 (ns) T_track (ns) S1 fall (ns) ph2 to ph1 gap (ns) ph1d to ph2 gap (ns) strobe high (ns)
