@@ -49,11 +49,13 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side. The drawn core's four extracted injection
-# runs get two cores, on which they end well before the modulator's benches on six.
+# runs get two cores, on which they end well before the modulator's benches. The
+# modulator takes eight, more than are left, so that its queue reaches the long
+# ff_cold start-up run early.
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in integrator1) cores=2;; *) cores=6;; esac; \
+	  case $$name in integrator1) cores=2;; *) cores=8;; esac; \
 	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

@@ -283,7 +283,7 @@ Faults measured in the first cut
        itself was also cut from 16 fF to 8.5 and 9.2 fF by spreading the trunks.
      - injection, extracted, design runs (``signoff sim signoff/integrator1.toml
        injection``): 27.0 / 44.8 / 33.9 / 51.1 uV at tt / ss_hot / ss_cold / ff_cold;
-       ff_cold misses by 1.1 uV, with the plates at 47.4 uV, and stays open.
+       ff_cold missed by 1.1 uV, with the plates at 47.4 uV (M11).
    * - M9
      - high
      - The whole circuit at tt counted 68, 128 and 187 ones at -0.5, 0 and +0.5 of
@@ -307,3 +307,12 @@ Faults measured in the first cut
        take coarser steps that moved their figures by at most 0.25 ns, 4 uV and
        0.002 dB.
      - CI time, printed by .ci/run and listed in the README.
+   * - M11
+     - high
+     - The extracted injection row missed at ff_cold by 1.1 uV (51.1 uV).
+     - Layout. One S1 gate coupled 0.31 fF to the other side's plate where the
+       plate tracks of one switch crossed the gate fingers of the other. The two
+       switches are stacked, so only the gate tracks lie between them and the cross
+       couplings fall under 0.006 fF. The cell grows by 11 um in height.
+     - injection, extracted: 16.4 / 35.3 / 33.4 / 44.6 uV at tt / ss_hot / ss_cold /
+       ff_cold (design runs); CI in the README.

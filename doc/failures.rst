@@ -346,5 +346,19 @@ The injection bench stepped its input as ph2 opened.
   affected. ff_cold still misses by 1.1 uV, because the charge on the plates alone deviates
   by 47.4 uV there. Removing the 0.3 to 0.5 fF from each S1 gate to the two top plates
   from the extracted netlist brought ff_cold to 44.2 uV, and removing the 4.2 fF from
-  one gate to the other made it worse (54.6 uV), so the gate tracks need more space or a
-  shield from the top plates. That layout change is not made yet.
+  one gate to the other made it worse (54.6 uV), so the gate tracks needed more space or a
+  shield from the top plates (next note).
+
+One S1 gate coupled to the other side's plate.
+  In the extracted input network the topn and inn tracks crossed the gate fingers of
+  s1p, and the gatep trunk ran over the last topn stripe of s1n, so gatep coupled
+  0.31 fF to topn and 0.15 fF to inn, while gaten had nothing to topp or inp. Each
+  gate's coupling to its own plate (0.5 fF) comes from the metal1 stripes beside its
+  poly fingers, which a lone switch with no tracks shows too, so spacing cannot remove
+  it, but it is the same on both sides. The two switches are now stacked, s1p above
+  s1n, with each plate track on the side away from the other switch and only the gate
+  tracks between them. The cross couplings fell under 0.006 fF, the cell grew from 91
+  to 102 um in height (integrator1 from 128,461 to 135,097 um^2), and the extracted
+  injection bench gives 16.4, 35.3, 33.4 and 44.6 uV at tt, ss_hot, ss_cold and
+  ff_cold (design runs). Moving the ph1 trunk away from topp as well (4.85 fF against
+  0.05 fF on topn) gave 44.7 uV at ff_cold, so it was left as it is.

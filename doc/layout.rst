@@ -137,16 +137,19 @@ well of their own on that node.
 Input network
 -------------
 
-The input network is one cell, ``input_network``, 141 by 91 um. It holds S1
+The input network is one cell, ``input_network``, 145 by 102 um. It holds S1
 (two 32/0.15 lvt switches of four fingers), the two slope drivers with their
 low-level sensors and strong pull-downs, the bias diode (eight 1/1 fingers on
 idrv), the s1off gate (the NAND of donep, donen and testoff and three
 inverters) and the enable logic (ph1n, testn, isolate, sample, teston and
 testoff). Its small nfets share one band and its pfets the band above, each
 pfet in its own well on vdd, wired like the small cells above. S1 sits in a
-band of its own below the nfets. Its 0.15 um fingers have pads on both sides,
-so each gate net takes the odd pads up to a track above the band and the even
-pads down to one below it.
+pair below the nfets, s1p above s1n, stacked so that the plate and input tracks
+of one switch never cross the gate fingers of the other. Each switch's plate
+track lies on its side away from the other switch, and the gap between the two
+holds only the gate tracks. The 0.15 um fingers have pads on both sides, so each
+gate net takes the odd pads up to a track just above its switch and the even pads
+down to one just below it.
 
 The two drivers are drawn from one device list, and their devices alternate p
 and n along each row, so gatep and gaten reach the same places. The drivers sit at
@@ -154,7 +157,7 @@ the near end of both rows, beside S1, and the enable and s1off logic follows the
 The nets that stay inside the cell (the two gates, each driver's sensor, strong
 pull-down and done nodes, the s1off chain) take their trunks among their own vias
 on a free 0.8 um slot, while the port trunks stay at the cell's edge. The
-extraction gives 28 fF of wiring on gatep and 27 fF on gaten, with 4 fF between
+extraction gives 27.5 fF of wiring on gatep and 28.1 fF on gaten, with 4 fF between
 them, and 14 fF on each sensor node. Over S1 a vss track runs between each plate's
 track and its input's, and the port trunks of topp, inp, topn and inn have empty
 slots between them, so each Cs1 top plate couples 8.5 to 9.2 fF to its input, where
@@ -187,7 +190,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 598 by 215 um (128,461 um^2 of bounding box).
+integrator1 is 598 by 226 um (135,097 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
@@ -287,7 +290,7 @@ layout is still free of DRC errors, and LVS catches it
 Extracted integrator1
 ---------------------
 
-Signoff prints 4,679 fF as integrator1's total wiring capacitance. On the nets
+Signoff prints 4,693 fF as integrator1's total wiring capacitance. On the nets
 that had estimates in the schematic, the extraction gives (every extracted
 capacitor that touches the net, in fF):
 
@@ -295,9 +298,9 @@ capacitor that touches the net, in fF):
 Net       Extracted  Estimate  Largest parts
 ========  =========  ========  =================================================
 gatep     28         5         vss 12, gaten 4, idrv 3
-gaten     27         5         vss 14, gatep 4
-topp      167        8         vss 78, botp 51 (inside Cs1), inp 9, topn 8
-topn      175        8         vss 72, botn 53 (inside Cs1), vdd 10, inn 9
+gaten     28         5         vss 16, gatep 4
+topp      168        8         vss 79, botp 51 (inside Cs1), inp 9, topn 7
+topn      176        8         vss 72, botn 53 (inside Cs1), vdd 12, inn 9
 botp      125        5         vss 54, topp 51
 botn      116        5         topn 53, vss 41
 holdp     166        3         vdd 95 (inside the hold cell), vss 39, holdn 24

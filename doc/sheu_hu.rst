@@ -219,23 +219,28 @@ On the extracted core
 ---------------------
 
 The same bench on the extracted integrator1 (``signoff sim signoff/integrator1.toml
-injection`` at each corner, design runs of commit 04504d1) gives:
+injection`` at each corner, design runs of commit 69b222a, whose two S1 switches are
+stacked) gives:
 
 =========  =========  =====  ======  ======  =====
 Corner     deviation  plate  cycle   U       fall
            uV         uV     spread  V/us    ns
                              uV
 =========  =========  =====  ======  ======  =====
-tt         27.0       18.8   232     50.1    42.9
-ss_hot     44.8       28.4   222     24.5    76.0
-ss_cold    33.9       39.8   208     81.2    41.6
-ff_cold    51.1       47.4   363     112.3   22.4
+tt         16.4       12.1   232     49.8    42.9
+ss_hot     35.3       19.7   222     24.3    76.1
+ss_cold    33.4       39.3   208     80.5    42.0
+ff_cold    44.6       42.5   363     111.5   22.5
 =========  =========  =====  ======  ======  =====
 
 The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic's.
-The charge on Cs1 deviates by 19 to 47 uV, more than on the schematic, and at ff_cold
-the plates alone come within 3 uV of the row, which the output figure then misses by
-1.1 uV. The cycle spread is the largest difference between the two cycles of one
+The charge on Cs1 deviates by 12 to 43 uV, more than on the schematic. With the two
+switches side by side (commit 04504d1) the figures were 27.0, 44.8, 33.9 and 51.1 uV,
+and ff_cold missed the row. There the tracks of topn and inn crossed the gate fingers
+of s1p and the gatep trunk ran over a topn stripe, which gave gatep 0.31 fF to the other
+side's plate and gaten none. Stacked, each gate sees 0.5 fF from its own plate (the
+metal1 stripes beside its fingers, which a lone switch shows too) and under 0.003 fF
+from the other. The cycle spread is the largest difference between the two cycles of one
 point in the plate voltage. It follows the DAC sign of the cycle before (0.22 mV
 between the two signs at every input at ss_hot, zero input included), so it drops out
 of the fit with the DAC level and is not a numerical floor. Until the bench stepped its input inside ph2, the slow corners gave
