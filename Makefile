@@ -49,13 +49,12 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side. The drawn core's four extracted injection
-# runs get two cores, on which they end well before the modulator's benches. The
-# modulator takes eight, more than are left, so that its queue reaches the long
-# ff_cold start-up run early.
+# runs start at once on four cores, and the modulator's benches take six. With two
+# cores for the drawn core its last two runs ended the whole run.
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in integrator1) cores=2;; *) cores=8;; esac; \
+	  case $$name in integrator1) cores=4;; *) cores=6;; esac; \
 	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

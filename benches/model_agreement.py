@@ -45,7 +45,7 @@ DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 se
 
 .control
 save v(vdd) v(clk) v(bit)
-tran 2n {stop!r} 0 3n
+tran 2n {stop!r} 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata {waves} v(vdd) v(clk) v(bit)
