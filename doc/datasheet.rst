@@ -9,8 +9,8 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit fc656b9 on
-2026-12-19 and from design runs (``signoff sim``) of the same circuit, as marked.
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 21b43b3 on
+2026-12-20 and from design runs (``signoff sim``) of the same circuit, as marked.
 ota1 is simulated from its extracted layout in every run. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
@@ -52,38 +52,41 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.625     0.625     0.621     stopped
+Ones density at +0.25 FS            modulator_dc 0.629     0.625     0.629     stopped
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.617 mW  0.311 mW  0.498 mW  stopped
-Test-mode count (125 to 131), CI    test_count   128       129       128       stopped
-Start-up settling (at most 20 us),  startup      7.42 us   11.3 us   11.3 us   7.03 us
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.613 mW  0.310 mW  0.497 mW  stopped
+Test-mode count (125 to 131), CI    test_count   128       128       128       stopped
+Start-up settling (at most 20 us),  startup      7.42 us   11.3 us   11.3 us   7.03 us  
 CI
 Injection deviation (at most        injection    2.44 uV   23.4 uV   16.6 uV   38.6 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    27.0 uV   44.8 uV   33.9 uV   51.1 uV
+Injection deviation, extracted, CI  injection    16.4 uV   35.3 uV   33.4 uV   44.6 uV
 S1 gates apart when S2 opens        injection    0.119 mV  0.103 mV  0.168 mV  0.169 mV
 (at most 1 mV), CI
-Offset, abs(mean) + 3 sigma (at     offset       2.61 mV
+S1 fall rates apart (at most 5 %),  slope        0 %       0.001 %   0 %       0 %
+CI
+Offset, abs(mean) + 3 sigma (at     offset       2.68 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model_sndr   80.1 dB   78.8 dB   81.9 dB   79.9 dB
+SNDR at -6 dBFS (at least 78 dB),   model_sndr   81.5 dB   79.1 dB   81.7 dB   80.1 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model_sndr   89.1 dB   84.8 dB   91.6 dB   87.6 dB
+SFDR at -6 dBFS (stretch 90 dB),    model_sndr   91.9 dB   86.0 dB   90.4 dB   87.2 dB
 model, CI
-Model against transistors (at most  model_agree- stopped   stopped   stopped   stopped 
+Model against transistors (at most  model_agree- 0.0039    0.0039    0.0039    stopped
 0.012), CI                          ment
 =================================== ============ ========= ========= ========= =========
 
 "Stopped" means the 288-cycle transient at ff_cold takes more than the bench's time-out
-(40 cycles took 11 minutes with 5 ns steps in a design run). The density deck takes
-5 ns steps and the agreement runs 3 ns, which at tt count the model's 64 and 192 ones
-at -0.5 and +0.5 of full scale. From a 1 us supply ramp the bias and both output common modes settle within
-7.42 us at tt and 11.3 us at the ss corners. On the extracted first integrator the S1
-gates carry 28 fF of wiring each and fall at about 0.7 of the schematic's rate, taking
-76 ns from the start of the fall to s1off at ss_hot. The charge on Cs1 deviates by 19
-to 47 uV at the four corners, and the output by 27 to 51 uV, so the injection row is
-missed at ff_cold by 1.1 uV. The SNDR figures use the measured injection curve of the
-drawn core at each corner. The quantisation-only SNDR of the model is 86.2 dB.
+(40 cycles took 11 minutes with 5 ns steps in a design run). The density deck and the
+agreement runs take 5 ns steps, which at tt count within 2 ones of the model at -0.5
+and +0.5 of full scale. From a 1 us supply ramp the bias and both output common modes
+settle within 7.42 us at tt and 11.3 us at the ss corners. On the extracted first
+integrator the S1 gates carry 28 fF of wiring each and fall at about 0.7 of the
+schematic's rate, taking 76 ns from the start of the fall to s1off at ss_hot. The two
+switches are stacked so that no plate track of one crosses the gate of the other, and
+the output deviates by 16 to 45 uV at the four corners. The SNDR figures use the
+measured injection curve of the drawn core at each corner. The quantisation-only SNDR
+of the model is 86.2 dB.
 
 The injection error at each point of the injection bench on the extracted first
 integrator is plotted below. It is drawn by ``make plots`` (scripts/plot_injection.py)
@@ -137,8 +140,10 @@ Behavioural model
 
 The SNDR rows are judged on the behavioural model with the parameters that the
 model_sndr bench measures at each corner (doc/model.rst). Its curves below are drawn
-by the generators of ``make plots`` from the CI run of fc656b9: the spectrum of the
-worst corner (ss_hot) and the SNDR against level with each corner's parameters.
+by the generators of ``make plots`` from the CI run of 21b43b3: the spectrum of the
+worst corner (ss_hot) and the SNDR against level with each corner's parameters. The
+level sweep was drawn from the parameter files of an earlier CI run of d787176, which
+are equal byte for byte to those of 21b43b3.
 
 .. image:: model_spectrum_6dbfs.png
 
@@ -146,10 +151,8 @@ worst corner (ss_hot) and the SNDR against level with each corner's parameters.
 
 The ones density against a DC input, from the model over the counter's window and
 from the transistors (model_agreement at -0.5, 0 and +0.5 of full scale and
-modulator_dc at +0.25), is below. This picture is from design runs at tt with 5 ns
-steps, which lost about 6 % of the input (see doc/failures.rst), because the model
-agreement bench did not finish in the CI run. ``make plots`` redraws it from a sign-off
-run in which that bench finishes.
+modulator_dc at +0.25), is below, from the same CI run at tt, ss_hot and ss_cold. The
+model agreement bench stopped at ff_cold, which has no points.
 
 .. image:: ones_density_vs_dc.png
 

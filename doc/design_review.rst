@@ -178,8 +178,9 @@ a review of those changes found three more faults.
        reached: the counter's trtol was restored with xtrtol and KLU was selected,
        which cut the rejected points of 40 cycles at tt from 395 to 3, but the
        288-cycle runs still took 8.5 to 9.1 minutes at tt and the ss corners and
-       43 at ff_cold with 5 ns steps. The 1 ns step that the sampling needs (M9)
-       makes them about 2.6 times as long.
+       43 at ff_cold with 5 ns steps. The 1 ns step of M9 was dropped again (M10),
+       and with bypass the runs took 12.8 to 15.1 minutes in CI at tt and the ss
+       corners, while ff_cold needs over an hour.
      - run times in the whole-circuit logs, listed in the README; open in
        signoff/pending.
 
@@ -300,13 +301,13 @@ Faults measured in the first cut
    * - M10
      - high
      - CI took 9,306 s on eight cores against the 7,200 s at which it is stopped.
-     - The density and test-mode decks take 5 ns steps and the agreement runs 3 ns,
-       the decks that count ones use ngspice's bypass, the whole-circuit benches stop
-       at 20 and 25 minutes, the unstarved-driver fault fails a short slope bench in
-       place of the 30 offset samples, and the phases, offset and OTA sweep decks
+     - The density, test-mode and agreement decks take 5 ns steps, the decks that
+       count ones use ngspice's bypass, the whole-circuit benches stop at 20 or 25
+       minutes, the unstarved-driver fault fails a short slope bench in place of the
+       30 offset samples, and the phases, offset and OTA sweep decks
        take coarser steps that moved their figures by at most 0.25 ns, 4 uV and
        0.002 dB.
-     - CI time, printed by .ci/run and listed in the README.
+     - CI time printed by .ci/run: 4,515 s for 21b43b3.
    * - M11
      - high
      - The extracted injection row missed at ff_cold by 1.1 uV (51.1 uV).

@@ -183,10 +183,15 @@ CI ran past its time limit.
   with 5 ns steps and 3.5 mV off with 1 ns, and the 5 ns scatter (12 mV rms a cycle)
   averages out in the loop. 288 cycles at tt counted 62, 128, 161 and 194 ones at -0.5,
   0, +0.25 and +0.5 of full scale with 5 ns steps, and 64 and 192 at -0.5 and +0.5 with
-  3 ns, where the model counts 64, 127, 160 and 192. The density and test-mode decks now
-  take 5 ns steps and the agreement runs 3 ns, the decks that count ones skip unchanged
+  3 ns, where the model counts 64, 127, 160 and 192. The density, test-mode and
+  agreement decks now take 5 ns steps, the decks that count ones skip unchanged
   devices (ngspice's bypass, about a fifth off a run), and the whole-circuit benches stop
-  at 20 and 25 minutes, since ff_cold needs more than an hour in any case. Bypass stays
+  at 20 or 25 minutes, since ff_cold needs more than an hour. A
+  first CI run with 3 ns agreement runs had their twelve runs share the eight cores with the
+  other benches, and none finished within 25 minutes, while the drawn core's last two
+  extracted injection runs, on two cores, ran to about 80 minutes. That run was stopped,
+  and the drawn core's four runs now start at once. The CI run of 21b43b3 then took
+  4,515 s, with the faults in 234 s. Bypass stays
   out of the start-up deck, because there it held the ota1 bias gate outside its 1 mV
   band until 25.8 us at tt (7.42 us without it), and 5 ns steps gave 19.1 us. The
   unstarved-driver fault now fails a short bench that compares the fall rates of the

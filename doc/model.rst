@@ -82,28 +82,29 @@ with idle tones; it gave 94.6 dB and keeps the 3rd, 5th and 7th harmonics in ban
 Figures
 -------
 
-From the CI run of commit fc656b9 (model_sndr, with the measured injection curves);
-the erf form gave 81.1, 80.7, 81.1 and 80.7 dB in design runs before the curves were
-committed.
+From the CI run of commit 21b43b3 (model_sndr, with the measured injection curves of
+the stacked S1 layout); the erf form gave 81.1, 80.7, 81.1 and 80.7 dB in design runs
+before the curves were committed. The model times were taken with many simulations
+sharing the machine.
 
 =========  ========  =========  ==================  ==============
 Corner     SNDR dB   SFDR dB    quantisation only   model time, s
 =========  ========  =========  ==================  ==============
-tt         80.1      89.1       86.2                11.6
-ss_hot     78.8      84.8       86.2                19.7
-ss_cold    81.9      91.6       86.2                23.1
-ff_cold    79.9      87.6       86.2                13.9
+tt         81.5      91.9       86.2                11.2
+ss_hot     79.1      86.0       86.2                13.0
+ss_cold    81.7      90.4       86.2                25.4
+ff_cold    80.1      87.2       86.2                22.9
 =========  ========  =========  ==================  ==============
 
 With the erf form the largest spur where the SFDR stretch was missed was shaped
 quantisation noise near the band edge (bins 226 to 254), and the 2nd, 3rd and 5th
 harmonics lay 92 to 100 dB below the signal. The measured curves are piecewise linear
-with their largest point at zero input, and they bring the SFDR down to 84.8 dB at
+with their largest point at zero input, and they bring the SFDR down to 86.0 dB at
 ss_hot. Which spur sets it there has not been read from the spectrum.
 
 The model_agreement bench runs the whole transistor circuit and the model at -0.5, 0
 and +0.5 of full scale over the counter's window (32 settling and 256 counted cycles)
-and prints the largest difference of the ones densities. The transistor runs take 3 ns
+and prints the largest difference of the ones densities. The transistor runs take 5 ns
 steps. An early version of the fixture (chgtol at 1e-12, 5 ns steps) counted 68, 128 and
 187 ones at tt against the model's 64, 128 and 192, a numerical loss of the input (see
 the failure notes, under Whole circuit). With the fixture as it is, 288-cycle design
