@@ -50,7 +50,7 @@ test: deps rtl
 
 # The configurations run side by side. The drawn core's four extracted injection
 # runs start at once on four cores, and the modulator's benches take six. With two
-# cores for the drawn core its last two runs ended the whole run.
+# cores its last two runs started only after 53 minutes of a CI run.
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
