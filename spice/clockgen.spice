@@ -7,17 +7,17 @@
 * rejected step. The 0.42 um model converges and keeps 0.15 um.
 
 * clock input buffer
-xmckbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmckbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmckbp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * cycle request, ck and pending
 * pending is set while the clock is low, whenever that is, and cleared when the
 * tracking delay runs out, so r1 rises with the clock and the duty cycle of the clock
 * does not reach the phases.
-xmr1na r1b ck r1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmr1nb r1m pending vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmr1na r1b ck r1m vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmr1nb r1m pending vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmr1pa r1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmr1pb r1b pending vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmr1n r1 r1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,7 +28,7 @@ xmr1p r1 r1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * long-channel keeper. A cross-coupled latch flips faster than any time step at
 * ff_cold, and its Newton iterations then failed over and over.
 xmpendset pending ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmpendclr pending trackdone vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpendclr pending trackdone vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmpendinvn pendingb pending vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpendinvp pendingb pending vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpendkeepn pending pendingb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,9 +51,9 @@ xmp1a p1 r1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 xmp1b n1 ph2late p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ph1 driver, 0.3 pF
-xma1n a1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xma1n a1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xma1p a1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmph1n ph1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmph1n ph1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmph1p ph1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ph1d latch
@@ -61,27 +61,27 @@ xmph1p ph1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xmfbn ph1fb ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfbp ph1fb ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmheldset held ph1fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmheldclra held ph1fb heldm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmheldclrb heldm s1off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmheldclra held ph1fb heldm vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmheldclrb heldm s1off vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmheldinvn heldb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmheldinvp heldb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmheldkeepn held heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmheldkeepp held heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ph1d and ph1db drivers, 0.5 pF each
-xme1n e1 held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xme1n e1 held vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xme1p e1 held vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmf1n f1 e1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmf1n f1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmf1p f1 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmph1dn ph1d e1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmph1dn ph1d e1 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xmph1dp ph1d e1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmph1dbn ph1db f1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmph1dbn ph1db f1 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xmph1dbp ph1db f1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * gap after ph1d falls
 * Only the falling edge is delayed. A weak pfet charges a gate-oxide capacitor, which
 * loads the node so that its own gate coupling cannot push it past the rails.
-xmgdn ph1dslow ph1d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmgdn ph1dslow ph1d vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmgdp ph1dslow ph1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgdcap vss ph1dslow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmgdln ph1dlate ph1dslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,17 +94,17 @@ xmp2a p2 ph1dlate vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 xmp2b n2 r1 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ph2 and ph2b drivers, 0.6 pF each
-xma2n a2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma2n a2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xma2p a2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb2n b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2n b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmb2p b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmph2n ph2 a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmph2n ph2 a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmph2p ph2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmph2bn ph2b b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmph2bn ph2b b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmph2bp ph2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gap after ph2 falls, built like the one after ph1d
-xmg2n ph2slow ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmg2n ph2slow ph2 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmg2p ph2slow ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmg2cap vss ph2slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmg2ln ph2late ph2slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,6 +123,6 @@ xmspa sp idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xmspb sn ph2 sp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmstan sta sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstap sta sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmstn strobe sta vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmstn strobe sta vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmstp strobe sta vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends

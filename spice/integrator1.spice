@@ -47,8 +47,8 @@ xs1n inn gaten topn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=
 
 * test switches to vcm
 * 2/0.15 settles Cs1 to vcm in about 1 ns with 0.45 V on the source at ss_cold
-xmtestp topp teston vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtestn topn teston vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtestp topp teston vcm vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xmtestn topn teston vcm vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 
 * Cs1, 4 units per side
 xcs1p1 topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -62,8 +62,8 @@ xcs1n4 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * S2, bottom plates to their own copy of vcmi until ph1d falls
 * 4/0.15 at 0.2 V is about 250 ohm at ss_cold, a 0.25 ns time constant on Cs1
-xms2p botp ph1d holdp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms2n botn ph1d holdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2p botp ph1d holdp vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
+xms2n botn ph1d holdn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
 * vcmi hold capacitors
 * The slow ramp opens the two S1 switches several ns apart, depending on the input.
@@ -72,8 +72,8 @@ xms2n botn ph1d holdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * from vcmi from the fall of ph1 until S2 has opened. The wells sit on vdd, which
 * moves both copies alike.
 * 2/0.15 ties each hold capacitor to vcmi with about a 5 ns time constant outside that window
-xmholdp holdp isolate vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmholdn holdn isolate vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdp holdp isolate vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xmholdn holdn isolate vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 xmholdcapp vdd holdp vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=10 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 xmholdcapn vdd holdn vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=10 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 
@@ -81,13 +81,13 @@ xmholdcapn vdd holdn vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=10 nf=14 ad=20.3 as
 * vrefn at 0.15 V takes a plain 4/0.15 nfet, about 250 ohm at ss_cold
 xrefpp vdd vss vrefp topp dp boot_switch
 xrefpn vdd vss vrefp topn dn boot_switch
-xmrefnp topp dn vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrefnn topn dp vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrefnp topp dn vrefn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
+xmrefnn topn dp vrefn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
 * bottom plates to the summing nodes on ph2
 * 4/0.15 near vcmi keeps the switch pole far above the OTA's crossover
-xmsump botp ph2 sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsumn botn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsump botp ph2 sump vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
+xmsumn botn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
 * Cint1, 16 units per side
 xcint1p1 sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -146,7 +146,7 @@ xmoffbn s1offd s1offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmoffbp s1offd s1offb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmoffcn s1offe s1offd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffcp s1offe s1offd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmoffdn s1off s1offe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffdn s1off s1offe vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 xmoffdp s1off s1offe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

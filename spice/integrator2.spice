@@ -19,14 +19,14 @@ xcs2n2 topsn botsn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Cd2 reset to vcm on ph1d
 * vcm is 0.45 V, so a plain nfet conducts with 1.17 V of gate drive at 1.62 V
-xmresetp topdp ph1d vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmresetn topdn ph1d vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmresetp topdp ph1d vcm vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmresetn topdn ph1d vcm vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 
 * Cd2 reference on ph2
 xrefpp vdd vss vrefp topdp dp boot_switch
 xrefpn vdd vss vrefp topdn dn boot_switch
-xmrefnp topdp dn vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrefnn topdn dp vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrefnp topdp dn vrefn vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmrefnn topdn dp vrefn vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 
 * Cd2, 1 unit per side
 xcd2p topdp botdp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -34,16 +34,16 @@ xcd2n topdn botdn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * bottom plates to vcmi on ph1d
 * 2/0.15 at 0.2 V gives about 150 ohm, well settled on 0.75 pF in ph1d
-xmbotsp botsp ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbotsn botsn ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbotdp botdp ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbotdn botdn ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbotsp botsp ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xmbotsn botsn ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xmbotdp botdp ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmbotdn botdn ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 
 * bottom plates to the summing nodes on ph2
-xmsumsp botsp ph2 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsumsn botsn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsumdp botdp ph2 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsumdn botdn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsumsp botsp ph2 sump vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xmsumsn botsn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xmsumdp botdp ph2 sump vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmsumdn botdn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 
 * Cint2, 4 units per side
 * the positive path reaches outp through the inverting input

@@ -12,7 +12,7 @@ xmup out inb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * starved fall
 * the switch is wide so nearly all of the output swing lies across the starving device
-xmdown out inb starve vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdown out inb starve vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 * three 1/1 units against the eight-unit diode on nbias, so 3/8 of idrv
 xmstarve starve nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
@@ -21,15 +21,15 @@ xmstarve starve nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.
 * It trips with the gate at 0.2 to 0.3 V at tt and ss_hot, below the level at which an S1
 * with 0.15 V on its input still moves charge; a higher trip costs injection there.
 xmsenseup sense in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsense sense out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsense sense out vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * strong pull-down, sense and not in
 xmandna strongb sense andmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmandnb andmid inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmandpa strongb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmandpb strongb inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdonen done strongb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdonen done strongb vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 xmdonep done strongb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * 4/0.15 takes the gate from the trip level to within a millivolt of vss in about 1 ns
-xmpull out done vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpull out done vss vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 .ends
