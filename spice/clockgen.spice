@@ -1,12 +1,14 @@
 * Non-overlapping clock generator, timed from the rising clock edge
 .subckt clockgen vdd vss clk s1off ph1 ph1d ph1db ph2 ph2b strobe
 
-* Every nfet wider than 0.42 um is 0.16 um long. At ff and -40 C the 0.15 um model of
-* those widths runs Newton to its 100-iteration limit, and fails, whenever the device
+* Every nfet wider than 0.42 um is 0.2 um long. At ff and -40 C the kit's 0.15 to 0.18 um
+* nfet model of those widths runs Newton to its iteration limit whenever the device
 * conducts with little drain voltage, so every logic low cost the whole-circuit run a
-* rejected step. The 0.42 um model converges and keeps 0.15 um.
+* rejected step. The 0.42 um model converges and keeps 0.15 um. An nfet at 0.2 um working
+* against a 0.15 um pfet is 5/8 of the pfet's width, which trips near half of vdd.
 
 * clock input buffer
+* both nfets 1.05/0.2 against 1.68/0.15, trip near half of vdd
 xmckbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmckbp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
@@ -16,6 +18,7 @@ xmckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 * pending is set while the clock is low, whenever that is, and cleared when the
 * tracking delay runs out, so r1 rises with the clock and the duty cycle of the clock
 * does not reach the phases.
+* stacked 1.05/0.2 pair, so r1b falls faster than one 0.84 um pfet raises it
 xmr1na r1b ck r1m vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmr1nb r1m pending vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmr1pa r1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -28,6 +31,7 @@ xmr1p r1 r1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * long-channel keeper. A cross-coupled latch flips faster than any time step at
 * ff_cold, and its Newton iterations then failed over and over.
 xmpendset pending ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1.05/0.2 clears pending at once against the 0.42/1 keeper
 xmpendclr pending trackdone vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmpendinvn pendingb pending vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpendinvp pendingb pending vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -51,6 +55,7 @@ xmp1a p1 r1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 xmp1b n1 ph2late p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ph1 driver, 0.3 pF
+* both nfets 5/8 of their pfets
 xma1n a1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xma1p a1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmph1n ph1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -61,6 +66,7 @@ xmph1p ph1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xmfbn ph1fb ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfbp ph1fb ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmheldset held ph1fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* stacked 1.05/0.2 pair clears held at once against the 0.42/1 keeper
 xmheldclra held ph1fb heldm vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmheldclrb heldm s1off vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmheldinvn heldb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,6 +75,7 @@ xmheldkeepn held heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 xmheldkeepp held heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ph1d and ph1db drivers, 0.5 pF each
+* every nfet 5/8 of its pfet
 xme1n e1 held vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xme1p e1 held vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmf1n f1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
@@ -81,6 +88,7 @@ xmph1dbp ph1db f1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 * gap after ph1d falls
 * Only the falling edge is delayed. A weak pfet charges a gate-oxide capacitor, which
 * loads the node so that its own gate coupling cannot push it past the rails.
+* 1.05/0.2 empties the capacitor in about half a nanosecond
 xmgdn ph1dslow ph1d vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmgdp ph1dslow ph1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgdcap vss ph1dslow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -94,6 +102,7 @@ xmp2a p2 ph1dlate vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 xmp2b n2 r1 p2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ph2 and ph2b drivers, 0.6 pF each
+* every nfet 5/8 of its pfet
 xma2n a2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xma2p a2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2n b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -104,6 +113,7 @@ xmph2bn ph2b b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.
 xmph2bp ph2b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gap after ph2 falls, built like the one after ph1d
+* 1.05/0.2 empties the capacitor in about half a nanosecond
 xmg2n ph2slow ph2 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmg2p ph2slow ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmg2cap vss ph2slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -123,6 +133,7 @@ xmspa sp idle vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xmspb sn ph2 sp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmstan sta sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstap sta sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.05/0.2, 5/8 of the pfet
 xmstn strobe sta vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xmstp strobe sta vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
