@@ -6,11 +6,12 @@ xminvn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xminvp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * main switch
-* 4/0.15 gives about 250 ohm at 1.25 V and ss_cold, a 0.3 ns time constant on 1 pF
+* 5.33/0.2 gives about 240 ohm at 1.25 V and ss_cold (360 at ss_hot), a 0.35 ns time
+* constant on 1 pF at worst
 xmsw in gate out vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
 * bootstrap capacitor
-* one 250 fF unit against about 15 fF on the gate node keeps 94 % of vdd across the gate
+* one 250 fF unit against about 20 fF on the gate node keeps 93 % of vdd across the gate
 xcboot top bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * off phase: charge the capacitor to vdd, ground the gate

@@ -46,7 +46,8 @@ xs1p inp gatep topp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=
 xs1n inn gaten topn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * test switches to vcm
-* 2/0.15 settles Cs1 to vcm in about 1 ns with 0.45 V on the source at ss_cold
+* 2.67/0.2 is about 820 ohm with 0.45 V on the source at ss_cold and settles Cs1 to vcm in
+* about 1 ns
 xmtestp topp teston vcm vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 xmtestn topn teston vcm vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 
@@ -61,7 +62,8 @@ xcs1n3 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcs1n4 topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * S2, bottom plates to their own copy of vcmi until ph1d falls
-* 4/0.15 at 0.2 V is about 250 ohm at ss_cold, a 0.25 ns time constant on Cs1
+* 5.33/0.2 at 0.2 V is about 210 ohm at ss_cold and 320 at ss_hot, a 0.3 ns time constant
+* on Cs1 at worst
 xms2p botp ph1d holdp vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 xms2n botn ph1d holdn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
@@ -71,21 +73,22 @@ xms2n botn ph1d holdn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.54
 * before it opened. So each side holds vcmi on its own 10 pF of pfet gate oxide, cut
 * from vcmi from the fall of ph1 until S2 has opened. The wells sit on vdd, which
 * moves both copies alike.
-* 2/0.15 ties each hold capacitor to vcmi with about a 5 ns time constant outside that window
+* 2.67/0.2 ties each hold capacitor to vcmi with a time constant of about 5 ns (7 at ss_hot)
+* outside that window
 xmholdp holdp isolate vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 xmholdn holdn isolate vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 xmholdcapp vdd holdp vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=10 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 xmholdcapn vdd holdn vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=10 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
 
 * reference on ph2
-* vrefn at 0.15 V takes a plain 4/0.15 nfet, about 250 ohm at ss_cold
+* vrefn at 0.15 V takes a plain 5.33/0.2 nfet, about 200 ohm at ss_cold and 300 at ss_hot
 xrefpp vdd vss vrefp topp dp boot_switch
 xrefpn vdd vss vrefp topn dn boot_switch
 xmrefnp topp dn vrefn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 xmrefnn topn dp vrefn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
 * bottom plates to the summing nodes on ph2
-* 4/0.15 near vcmi keeps the switch pole far above the OTA's crossover
+* 5.33/0.2 near vcmi keeps the switch pole far above the OTA's crossover
 xmsump botp ph2 sump vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 xmsumn botn ph2 sumn vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 
