@@ -192,6 +192,46 @@ proc small {name drain gatenet source ringnet below above} {
     gate_up $name 0 $gatenet [dict get $above $gatenet]
 }
 
+# Track heights from start, one net a height
+proc heights {start step nets} {
+    set result [dict create]
+    set k 0
+    foreach net $nets {
+        dict set result $net [expr {$start + $step * $k}]
+        incr k
+    }
+    return $result
+}
+
+# A row of small devices with top pads only. Each entry gives the width of a
+# finger, l, nf, a net for each stripe and a net for each gate.
+proc small_row {type y devices ringnet below above} {
+    set x 0.0
+    if {[string match nfet* $type]} {set gap 0.8} else {set gap 1.4}
+    foreach {name w l nf stripes gates} $devices {
+        set half [half_width $l $nf]
+        set x [expr {$x + $half}]
+        device $name $type $w $l $nf $x $y top
+        set i 0
+        foreach net $stripes {
+            stripe_down $name $i $net [dict get $below $net]
+            incr i
+        }
+        set j 0
+        foreach net $gates {
+            gate_up $name $j $net [dict get $above $net]
+            incr j
+        }
+        ring_down $name $ringnet [dict get $below $ringnet]
+        set x [expr {$x + $half + $gap}]
+    }
+}
+
+# The first track height beyond the rings of a band's tallest device
+proc clear_of {type w} {
+    return [expr {ceil(round(([half_height $type $w] + 0.45) * 1000) / 100.0) / 10.0}]
+}
+
 # A shorted dummy or a diode: the top gate pad of finger j is tied on metal1
 # to stripe i next to it.
 proc tie {name j i} {
@@ -630,33 +670,22 @@ cellname create boot_switch
 load boot_switch
 
 set nfets {
-    minvn 0.42 onb on vss
-    mbotrst 1 bottom onb vss
-    mgaterst 1 gatemid onb vss
-    mgatecas 1 gate vdd gatemid
-    mpkick 0.42 pgate on bottom
-    mphold 0.42 pgate gate bottom
-    mbotin 2 bottom gate in
-    msw 4 in gate out
+    minvn 0.42 0.15 1 {vss onb} {on}
+    mbotrst 1.33 0.2 1 {vss bottom} {onb}
+    mgaterst 1.33 0.2 1 {vss gatemid} {onb}
+    mgatecas 1.33 0.2 1 {gatemid gate} {vdd}
+    mpkick 0.42 0.15 1 {bottom pgate} {on}
+    mphold 0.42 0.15 1 {bottom pgate} {gate}
+    mbotin 2.67 0.2 1 {in bottom} {gate}
+    msw 5.33 0.2 1 {out in} {gate}
 }
-set below [dict create]
-set k 0
-foreach net {vss onb bottom gatemid gate pgate in out} {
-    dict set below $net [expr {-3.5 - 0.6 * $k}]
-    incr k
-}
-set above [dict create]
-set k 0
-foreach net {on onb vdd gate} {
-    dict set above $net [expr {3.5 + 0.6 * $k}]
-    incr k
-}
-set x 1.055
-foreach {name w drain gatenet source} $nfets {
-    device $name nfet_01v8 $w 0.15 1 $x 0.0 top
-    small $name $drain $gatenet $source vss $below $above
-    set x [expr {$x + 2.91}]
-}
+set clear [clear_of nfet 5.33]
+set below [heights -$clear -0.6 {vss onb bottom gatemid gate pgate in out}]
+set above [heights $clear 0.6 {on onb vdd gate}]
+small_row nfet_01v8 0.0 $nfets vss $below $above
+
+# the pfet band and the bootstrap unit sit above the last nfet track
+set base [expr {[dict get $above gate] + 0.6}]
 
 set pfets {
     minvp 0.84 onb on vdd vdd
@@ -664,26 +693,16 @@ set pfets {
     mtopchg 1 vdd gate top top
     mtopgate 2 gate pgate top top
 }
-set below [dict create]
-set k 0
-foreach net {onb vdd pgate top gate} {
-    dict set below $net [expr {6.1 + 0.6 * $k}]
-    incr k
-}
-set above [dict create]
-set k 0
-foreach net {on gate pgate} {
-    dict set above $net [expr {13.6 + 0.6 * $k}]
-    incr k
-}
+set below [heights $base 0.6 {onb vdd pgate top gate}]
+set above [heights [expr {$base + 7.5}] 0.6 {on gate pgate}]
 set x 1.055
 foreach {name w drain gatenet source well} $pfets {
-    device $name pfet_01v8 $w 0.15 1 $x 11.1 top
+    device $name pfet_01v8 $w 0.15 1 $x [expr {$base + 5.0}] top
     small $name $drain $gatenet $source $well $below $above
     set x [expr {$x + 3.51}]
 }
 
-mim_unit 14.5 22.5 top bottom
+mim_unit 14.5 [expr {$base + 16.4}] top bottom
 
 trunks {gate top bottom pgate gatemid onb on in out vss vdd} -1.2 {in out on vss vdd}
 set cellports(boot_switch) [array get trunk]
@@ -786,17 +805,13 @@ wire capn2 $stripes [lrepeat 7 "top holdn"] vdd {vdd 0.0}
 wire capp2 $stripes [lrepeat 7 "bottom holdp"] vdd {vdd 0.0}
 
 set yc [expr {-2 * $row}]
-set below [dict create]
-set k 0
-foreach net {vss holdp holdn vcmi} {
-    dict set below $net [expr {$yc - 2.4 - 0.6 * $k}]
-    incr k
-}
-set above [dict create isolate [expr {$yc + 2.4}]]
-device mholdp nfet_01v8 2 0.15 1 1.055 $yc top
-small mholdp holdp isolate vcmi vss $below $above
-device mholdn nfet_01v8 2 0.15 1 3.965 $yc top
-small mholdn holdn isolate vcmi vss $below $above
+set clear [clear_of nfet 2.67]
+set below [heights [expr {$yc - $clear}] -0.6 {vss holdp holdn vcmi}]
+set above [dict create isolate [expr {$yc + $clear}]]
+small_row nfet_01v8 $yc {
+    mholdp 2.67 0.2 1 {vcmi holdp} {isolate}
+    mholdn 2.67 0.2 1 {vcmi holdn} {isolate}
+} vss $below $above
 
 trunks {holdp holdn vcmi isolate vss vdd} -1.2 {holdp holdn vcmi isolate vss vdd}
 set cellports(hold) [array get trunk]
@@ -812,39 +827,26 @@ gds write $outdir/hold.gds
 cellname create switches
 load switches
 
-set below [dict create]
-set k 0
-foreach net {vss botp holdp botn holdn topp vrefn topn sump sumn vcm} {
-    dict set below $net [expr {-3.5 - 0.6 * $k}]
-    incr k
-}
-set above [dict create]
-set k 0
-foreach net {ph1d dn dp ph2 teston} {
-    dict set above $net [expr {3.5 + 0.6 * $k}]
-    incr k
-}
-set x 1.055
-foreach {name w drain gatenet source} {
-    ms2p 4 botp ph1d holdp
-    ms2n 4 botn ph1d holdn
-    mrefnp 4 topp dn vrefn
-    mrefnn 4 topn dp vrefn
-    msump 4 botp ph2 sump
-    msumn 4 botn ph2 sumn
-    mtestp 2 topp teston vcm
-    mtestn 2 topn teston vcm
-} {
-    device $name nfet_01v8 $w 0.15 1 $x 0.0 top
-    small $name $drain $gatenet $source vss $below $above
-    set x [expr {$x + 2.91}]
-}
+set clear [clear_of nfet 5.33]
+set below [heights -$clear -0.6 {vss botp holdp botn holdn topp vrefn topn sump sumn vcm}]
+set above [heights $clear 0.6 {ph1d dn dp ph2 teston}]
+small_row nfet_01v8 0.0 {
+    ms2p 5.33 0.2 1 {holdp botp} {ph1d}
+    ms2n 5.33 0.2 1 {holdn botn} {ph1d}
+    mrefnp 5.33 0.2 1 {vrefn topp} {dn}
+    mrefnn 5.33 0.2 1 {vrefn topn} {dp}
+    msump 5.33 0.2 1 {sump botp} {ph2}
+    msumn 5.33 0.2 1 {sumn botn} {ph2}
+    mtestp 2.67 0.2 1 {vcm topp} {teston}
+    mtestn 2.67 0.2 1 {vcm topn} {teston}
+} vss $below $above
 
 set heights [dict create vdd 9.6 vss 10.2 dp 10.8 dn 11.4 vrefp 12.0 topp -2.4 topn -1.2]
+set yboot 16.4
 foreach {x out on} {14.0 topp dp 47.0 topn dn} {
-    instance boot_switch $x 15.0
+    instance boot_switch $x $yboot
     foreach {pin net} [list vdd vdd vss vss in vrefp out $out on $on] {
-        port boot_switch $x $pin [expr {15.0 + [dict get $heights $net]}] $net
+        port boot_switch $x $pin [expr {$yboot + [dict get $heights $net]}] $net
     }
 }
 
@@ -862,41 +864,6 @@ gds write $outdir/switches.gds
 # above, the two S1 switches stacked below. The cell meets the rest of
 # integrator1 only through its port trunks, so it can be redrawn without
 # moving anything else.
-
-# Track heights from start, one net a height
-proc heights {start step nets} {
-    set result [dict create]
-    set k 0
-    foreach net $nets {
-        dict set result $net [expr {$start + $step * $k}]
-        incr k
-    }
-    return $result
-}
-
-# A row of small devices with top pads only. Each entry gives the width of a
-# finger, l, nf, a net for each stripe and a net for each gate.
-proc small_row {type y devices ringnet below above} {
-    set x 0.0
-    if {[string match nfet* $type]} {set gap 0.8} else {set gap 1.4}
-    foreach {name w l nf stripes gates} $devices {
-        set half [half_width $l $nf]
-        set x [expr {$x + $half}]
-        device $name $type $w $l $nf $x $y top
-        set i 0
-        foreach net $stripes {
-            stripe_down $name $i $net [dict get $below $net]
-            incr i
-        }
-        set j 0
-        foreach net $gates {
-            gate_up $name $j $net [dict get $above $net]
-            incr j
-        }
-        ring_down $name $ringnet [dict get $below $ringnet]
-        set x [expr {$x + $half + $gap}]
-    }
-}
 
 cellname create input_network
 load input_network
@@ -927,13 +894,13 @@ proc gate_pair {ypositive ynegative} {
 # The starving devices and the bias diode are 1/1 fingers on idrv.
 set drivernfets {
     driver@invn 0.42 0.15 1 {vss inb@} {sample}
-    driver@down 2 0.15 1 {starve@ gate@} {inb@}
+    driver@down 2.67 0.2 1 {starve@ gate@} {inb@}
     driver@starve 1 1 3 {vss starve@ vss starve@} {idrv idrv idrv}
-    driver@sense 6 0.15 1 {vss sense@} {gate@}
+    driver@sense 6 0.2 1 {vss sense@} {gate@}
     driver@andna 0.42 0.15 1 {andmid@ strongb@} {sense@}
     driver@andnb 0.42 0.15 1 {vss andmid@} {inb@}
-    driver@donen 0.84 0.15 1 {vss done@} {strongb@}
-    driver@pull 4 0.15 1 {vss gate@} {done@}
+    driver@donen 1.12 0.2 1 {vss done@} {strongb@}
+    driver@pull 5.33 0.2 1 {vss gate@} {done@}
 }
 set nfets [concat [sides $drivernfets] {
     ph1invn 0.42 0.15 1 {vss ph1n} {ph1}
@@ -953,7 +920,7 @@ set nfets [concat [sides $drivernfets] {
     offnc 0.42 0.15 1 {vss offlow} {testoff}
     offbn 0.42 0.15 1 {vss s1offd} {s1offb}
     offcn 0.42 0.15 1 {vss s1offe} {s1offd}
-    offdn 1 0.15 1 {vss s1off} {s1offe}
+    offdn 1.33 0.2 1 {vss s1off} {s1offe}
 }]
 set below [heights -3.5 -0.6 {vss ph1n isolate isolatemid sample inbp starvep sensep andmidp
     strongbp donep inbn starven sensen andmidn strongbn donen offmid offlow s1offb s1offd s1offe
