@@ -240,8 +240,19 @@ The ff_cold whole-circuit run is many times slower than the others.
   nfets, while at 0 C even the 0.15 um pair never fails, and neither gear, a damped
   trapezoid (xmu) nor a tighter trtol removed it. A full 288-cycle run at ff_cold,
   outside the bench's 25-minute limit, took 43 minutes and gave 160 ones (density
-  0.625, count error 0) but 1.367 mW, above the 1.3 mW power row. The ff_cold
-  whole-circuit rows stay open.
+  0.625, count error 0) but 1.367 mW, above the 1.3 mW power row.
+
+  Every nfet_01v8 whose fingers are wider than 0.42 um is now 0.2 um long at the same
+  W/L, in every block. S1 is the exception and stays a 32/0.15 um nfet_01v8_lvt in four
+  fingers. A 40-cycle run of the density deck then took 59,236 Newton iterations at
+  ff_cold against 33,333 at tt, and the whole 288-cycle run 414,729 against 230,752
+  (15.5 and 9.2 minutes with four other simulations on the machine, design runs),
+  counting 159 and 160 ones with no count error. So the ff_cold whole-circuit runs now
+  finish well inside the benches' limits. The typical corner pays a little for it: the
+  same 40 cycles took 27,608 iterations and 59 s before the change and 33,333 and 86 s
+  after it, alone on the machine. With S1 in eight 4 um fingers ff_cold took 46,847
+  iterations and in sixteen 51,464, which did not justify a new S1 layout and a new
+  injection study.
 
 The phase order was lost in 5 ns steps.
   In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
