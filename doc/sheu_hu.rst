@@ -14,10 +14,14 @@ bias current, while the rise stays fast. There is no bottom-plate sampling: S1 o
 first, and S2 opens on the fall of ph1d once s1off reports that both S1 gates are at
 vss.
 
-Each driver also senses its own gate. A 6/0.15 nfet_01v8 on the gate fights a weak
-pull-up that is on only while the gate falls, and trips with the gate at 0.2 to 0.3 V
-at tt and ss_hot and lower in the cold. The driver then turns on a 4/0.15 pull-down that takes the gate to vss
-within about 1 ns, and raises its done output. s1off is the AND of both done outputs
+Each driver also senses its own gate. A 6/0.2 nfet_01v8 on the gate fights a weak
+pull-up that is on only while the gate falls, and trips with the gate at 0.26 V at tt
+and 0.25 V at ss_hot, lower in the cold. The driver then turns on a 5.33/0.2 pull-down
+that takes the gate to within a millivolt of vss in 0.17 to 0.25 ns, and raises its
+done output. Like every nfet_01v8 of the design with fingers wider than 0.42 um, the
+driver's switches are 0.2 um long, because the kit's 0.15 to 0.18 um model fails Newton
+at ff and -40 C (doc/failures.rst). A sensor of 8/0.2, the same W/L as the first
+6/0.15, tripped at 0.19 V and loaded the gate enough to slow the fall by 11 %. s1off is the AND of both done outputs
 after three inverters, so it follows the real gates with a few gate delays and has no
 lag that grows as 1/U.
 
@@ -219,22 +223,25 @@ On the extracted core
 ---------------------
 
 The same bench on the extracted integrator1 (``signoff sim signoff/integrator1.toml
-injection`` at each corner, design runs of commit 69b222a, whose two S1 switches are
-stacked) gives:
+injection`` at each corner, design runs of commit 5d49fe0, with every nfet but S1 at
+0.2 um and the two S1 switches stacked) gives:
 
 =========  =========  =====  ======  ======  =====
 Corner     deviation  plate  cycle   U       fall
            uV         uV     spread  V/us    ns
                              uV
 =========  =========  =====  ======  ======  =====
-tt         16.4       12.1   232     49.8    42.9
-ss_hot     35.3       19.7   222     24.3    76.1
-ss_cold    33.4       39.3   208     80.5    42.0
-ff_cold    44.6       42.5   363     111.5   22.5
+tt         16.0       13.4   174     47.4    44.1
+ss_hot     33.9       20.1   127     23.2    78.8
+ss_cold    30.6       36.9   110     76.5    42.6
+ff_cold    47.3       43.1   342     106.8   22.9
 =========  =========  =====  ======  ======  =====
 
+Before the length change (commit 69b222a, 0.15 um switches and a 6/0.15 sensor) the
+figures were 16.4, 35.3, 33.4 and 44.6 uV, so ff_cold now has 2.7 uV left to the row.
+
 The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic's.
-The charge on Cs1 deviates by 12 to 43 uV, more than on the schematic. With the two
+The charge on Cs1 deviates by 13 to 43 uV, more than on the schematic. With the two
 switches side by side (commit 04504d1) the figures were 27.0, 44.8, 33.9 and 51.1 uV,
 and ff_cold missed the row. There the tracks of topn and inn crossed the gate fingers
 of s1p and the gatep trunk ran over a topn stripe, which gave gatep 0.31 fF to the other
@@ -279,8 +286,10 @@ generator, bias and DAC for three cycles at zero input and prints the mean slope
 each S1 gate from 1.3 to 1.0 V in cycles 2 and 3, and the difference between the two
 sides against their mean. The project's row s1_fall_match holds that difference at
 5 % or less, so a driver that falls at the wrong rate on one side is caught in a
-minute at each corner. Design runs on the schematic gave 68.9, 33.4, 110.8 and
-155.3 V/us at tt, ss_hot, ss_cold and ff_cold, with the two sides within 0.001 %.
+minute at each corner. Design runs on the schematic of commit fc43e66 gave 64.8, 31.4,
+103.8 and 146.3 V/us at tt, ss_hot, ss_cold and ff_cold, with the two sides within
+0.003 %, about 6 % slower than with the 6/0.15 sensor, whose gate loaded the S1 gate
+less.
 
 Bench notes
 -----------
