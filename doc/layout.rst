@@ -112,6 +112,12 @@ so each is drawn with its bottom gate pads left off. Its stripes and ring then
 run down on metal1 to tracks below the band and its gate runs up to tracks above
 it, past the ring, which carries no metal1 there.
 
+Each row of small devices is placed from the devices' own widths, so a wider
+device pushes its neighbours along instead of overlapping them, and the first track
+on either side of a band lies just outside the tallest ring in it (4.2 um from the
+band's centre for a 5.33 um nfet). Every nfet of these cells that is wider than
+0.42 um is 0.2 um long.
+
 A cell that holds another meets the inner cell's port trunks, which span the
 whole inner cell, at heights where the inner cell has no metal2 of its own. In a
 bootstrapped switch those are its pfet band (9.6 to 12.6 um above its origin)
@@ -120,14 +126,14 @@ and its nfet band (-2.4 to 1.2 um).
 ===========  ========================================================  ============
 Cell         Contents                                                  Outline
 ===========  ========================================================  ============
-boot_switch  the bootstrapped switch (8 nfets, 4 pfets, the 250 fF     32 by 36 um
+boot_switch  the bootstrapped switch (8 nfets, 4 pfets, the 250 fF     32 by 37 um
              bootstrap unit)
 cmfb         four boot_switch cells, the sense and refresh units, the  142 by 73 um
              four cmfb-side nfets and the two 4/3 pfets on the
              refresh bottom plates
 hold         the two 140/10 hold capacitors, each as two 7-finger      154 by 38 um
              devices crossed between two bands, and the hold switches
-switches     S2, the vrefn, summing and test switches, and the two     82 by 53 um
+switches     S2, the vrefn, summing and test switches, and the two     82 by 56 um
              bootstrapped vrefp switches
 ===========  ========================================================  ============
 
@@ -190,7 +196,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 598 by 226 um (135,097 um^2 of bounding box).
+integrator1 is 599 by 226 um (135,253 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
