@@ -129,7 +129,7 @@ The time from the rising edge to ph2 rising stays far under 240 ns at every corn
 Comparator and DAC
 ------------------
 
-The comparator is a StrongARM latch with a 2/0.15 nfet pair, a strobe-driven tail and reset pfets on all four inner nodes. Each output node drives one inverter pair into a NAND SR latch, which holds the bit while the latch resets. The DAC is two NAND gates with inverters sized for 60 fF.
+The comparator is a StrongARM latch with a 2.67/0.2 nfet pair, a strobe-driven tail and reset pfets on all four inner nodes. Each output node drives one inverter pair into a NAND SR latch, which holds the bit while the latch resets. The DAC is two NAND gates with inverters sized for 60 fF.
 
 The bench (``comp_tb``) drives each input through 5 kohm into 1 pF, standing in for the second integrator's output, at a common mode of 0.48 vdd (0.78 V at 1.62 V, close to vocm there). The input takes the sequence +1 mV, -1 mV, +0.6 V, -1 mV, +0.6 V, -0.6 V, +1 mV, -0.6 V, +1 mV, -1 mV, so every decision flips the bit and every 1 mV decision but the first follows a large one of the other sign. q starts low from an initial condition. q and qb carry 30 fF each on top of the DAC, and dp and dn carry 60 fF each.
 
@@ -146,6 +146,8 @@ ff_cold     0.52      0         1.66       1.75       0.33      0.22      2e-5  
 =========== ========= ========= ========== ========== ========= ========= ========= =========
 
 The kickback is the largest step of the inputs against their sources within 30 ns of the strobe. On 1 pF it comes to about 1.7 fC at most. The slowest decision is 3.1 ns at ss_cold, against the 20 ns budget.
+
+The table is from the comparator of 2/0.15 um nfets. Its nfets are now 0.2 um long at the same W/L, like every nfet of the design with fingers wider than 0.42 um. The same deck on the new sizes, at 1.62 and 1.98 V with ±2 mV decisions (design runs), gave a slowest decision of 2.83 ns at ss_cold and 1.62 V (3.45 ns for ±0.1 mV), no wrong decision at any corner, the bit held until the next strobe, and a largest differential kickback of 2.6 mV at ff_cold and 1.98 V. The clock generator's inverters keep their trip points within 4 mV of the 0.16 um ones, with nfets at 5/8 of their pfets' widths.
 
 Power at tt
 -----------
