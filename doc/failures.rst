@@ -254,6 +254,28 @@ The ff_cold whole-circuit run is many times slower than the others.
   iterations and in sixteen 51,464, which did not justify a new S1 layout and a new
   injection study.
 
+The model agreement failed at tt and ss_hot after the length change.
+  In the CI run of 2e11e17 the agreement bench's 288-cycle runs, with 5 ns steps as
+  before, counted 68, 127 and 194 ones at -0.5, 0 and +0.5 of full scale at ss_hot,
+  against the model's 64, 128 and 192, so the largest difference in density was 0.0156
+  against the 0.012 row. At tt the bench gave no figure. At one counted edge of the
+  -0.5 run the latched bit stayed between 0.77 and 0.90 V from 70 to 129 ns after the
+  clock edge, alternating by about 0.1 V from one 5 ns step to the next, so it was still
+  undecided when the bench samples it 100 ns after the edge, and the bench refuses to
+  count such a bit. A shorter hang (18 ns) came earlier in the same run. ss_cold and
+  ff_cold met the row (0.0039 and 0.0078). The alternation is what the trapezoidal rule
+  does to a regenerating latch near its balance point when the step is many times the
+  latch's time constant, so we take it as numerical, not as a comparator fault. The
+  comparator alone, with a 0.1 mV input and fine steps, decides in 3.45 ns at ss_cold
+  (a scratch deck of the comparator and the DAC, not one of the benches).
+  The same bench counted within one of the model at tt and ss_hot before the change,
+  when the comparator's nfets were 0.15 um. An earlier trial that lengthened the
+  comparator and the DAC to 0.16 um showed the same mid-level bit at one counter edge
+  at tt. Not fixed yet. A fine time step around each decision, placed by a grid source
+  in the fixture as for the S1 turn-off, is the next thing to try, and the agreement
+  inputs move off the simple fractions of full scale, where the loop settles into
+  periodic patterns.
+
 The phase order was lost in 5 ns steps.
   In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
   whole sequence fell into one time step. The phases deck holds its step at 0.25 ns,

@@ -21,8 +21,9 @@ device generators (doc/layout.rst), and its rows are signed off on the extracted
 layout. The SNDR is judged on a real-number SystemVerilog model whose parameters are
 measured at each corner from the same netlists (doc/model.rst). The ones counter has a
 self-checking bench around the model and goes through the kit's stock OpenROAD flow.
-The whole-circuit runs at ff_cold take longer than CI can carry, so the rows that
-need them stay open at that corner.
+Every nfet_01v8 with fingers wider than 0.42 um is 0.2 um long, because the kit's
+shorter model fails Newton at ff and -40 C, and with it the whole-circuit runs finish at
+every corner.
 
 ```
                  test    vrefp vrefn vcm             vcmi vocm (bias)
@@ -41,73 +42,78 @@ need them stay open at that corner.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-21b43b3 on 2026-12-20 (8 cores, both configurations side by side), except where a
-row names a design run (`signoff sim`) instead. In signoff/modulator.toml ota1 is
-simulated from its extracted layout and every other block, the first integrator
-included, from its schematic with junction areas. signoff/integrator1.toml simulates
-ota1 and integrator1 extracted (capacitance only). The SNDR rows come from the
-behavioural model with the parameters that the model_sndr bench measures at each
-corner. Rows that are not met are listed with their reasons in signoff/pending.
+2e11e17 on 2026-12-20 (8 cores, both configurations side by side, HOME empty). In
+signoff/modulator.toml ota1 is simulated from its extracted layout and every other
+block, the first integrator included, from its schematic with junction areas.
+signoff/integrator1.toml simulates ota1 and integrator1 extracted (capacitance only).
+The SNDR rows come from the behavioural model with the parameters that the model_sndr
+bench measures at each corner. Rows that are not met are listed with their reasons in
+signoff/pending. Every nfet_01v8 with fingers wider than 0.42 um is 0.2 um long in
+this commit (S1 excepted), which is what lets the ff_cold whole-circuit runs finish.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.629 | 0.625 | 0.629 | stopped at 20 min | CI, schematic; ff_cold open |
-| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | stopped | CI, schematic |
-| power (at most 1.3 mW, tt) | 0.613 mW | 0.310 mW | 0.497 mW | | CI, schematic |
-| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | stopped | CI, schematic; ff_cold open |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.629 | 0.629 | 0.633 | 0.621 | CI, schematic |
+| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, schematic |
+| power (at most 1.3 mW, tt) | 0.616 mW | 0.311 mW | 0.499 mW | 1.37 mW | CI, schematic; the row holds at tt |
+| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 129, 0 | CI, schematic |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
-| injection (at most 50 uV), first integrator schematic | 2.44 uV | 23.4 uV | 16.6 uV | 38.6 uV | CI, schematic |
-| injection, first integrator extracted | 16.4 uV | 35.3 uV | 33.4 uV | 44.6 uV | CI, extracted |
-| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.119 mV | 0.103 mV | 0.168 mV | 0.169 mV | CI, schematic |
-| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0 % | 0.0011 % | 0 % | 0 % | CI, schematic |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.68 mV | | | | CI, schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 304, 323 ns | 267, 286 ns | 305, 335 ns | 330, 348 ns | CI, schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.0 ns | 14.1, 8.2 ns | 12.5, 5.5 ns | 8.8, 4.5 ns | CI, schematic |
+| injection (at most 50 uV), first integrator schematic | 5.37 uV | 24.6 uV | 24.2 uV | 37.9 uV | CI, schematic |
+| injection, first integrator extracted | 16.0 uV | 33.9 uV | 30.6 uV | 47.3 uV | CI, extracted |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.106 mV | 0.071 mV | 0.172 mV | 0.179 mV | CI, schematic |
+| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0022 % | 0 % | 0 % | 0 % | CI, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.44 mV | | | | CI, schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 302, 321 ns | 264, 282 ns | 303, 334 ns | 329, 347 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.1 ns | 14.1, 8.2 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
-| startup (at most 20 us) | 7.42 us | 11.3 us | 11.3 us | 7.03 us | CI, schematic |
-| sndr (at least 78 dB at -6 dBFS) | 81.5 dB | 79.1 dB | 81.7 dB | 80.1 dB | CI, model |
-| sfdr (stretch, at least 90 dB) | 91.9 dB | 86.0 dB | 90.4 dB | 87.2 dB | CI, model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0039 | 0.0039 | 0.0039 | stopped | CI, schematic and model; ff_cold open |
+| startup (at most 20 us) | 7.42 us | 11.7 us | 10.9 us | 6.64 us | CI, schematic |
+| sndr (at least 78 dB at -6 dBFS) | 80.5 dB | 79.5 dB | 81.7 dB | 80.6 dB | CI, model |
+| sfdr (stretch, at least 90 dB) | 92.0 dB | 86.4 dB | 89.9 dB | 87.7 dB | CI, model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | no figure | 0.0156 | 0.0039 | 0.0078 | CI, schematic and model; open at tt and ss_hot |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI, Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | CI, OpenROAD |
 
 The quantisation-only SNDR of the model, with every block effect off, is 86.2 dB. The
 model takes the measured injection curve of the drawn core at each corner
-(model/injection/, from the extracted injection runs of the stacked S1 layout) in
-place of the erf form of the Sheu-Hu error. At ss_hot, the worst corner, the SNDR is
-79.1 dB. The SFDR stretch is met at tt and ss_cold.
+(model/injection/, from the extracted injection runs of commit 5d49fe0, whose core is
+the one in this commit) in place of the erf form of the Sheu-Hu error. At ss_hot, the
+worst corner, the SNDR is 79.5 dB. The SFDR stretch is met at tt only.
+
+The model agreement is open at two corners. At tt the agreement bench gave no figure,
+because at one counted edge of its -0.5 FS run the latched bit stayed near mid-level
+from 70 to 129 ns after the clock edge and the bench does not count an undecided bit.
+At ss_hot the transistors counted 68, 127 and 194 ones at -0.5, 0 and +0.5 FS against
+the model's 64, 128 and 192. Both appeared with the length change, and neither is
+fixed yet (doc/failures.rst).
 
 The density and test-mode decks and the agreement runs take 5 ns steps and ngspice's
-bypass. With chgtol at its default the charge that S1 leaves scatters from cycle to
-cycle at 5 ns but keeps its mean, and 288-cycle design runs at tt count within 2 ones
-of the model at -0.5 and +0.5 of full scale (doc/failures.rst). Run times, from the
-ngspice logs of the CI run (many simulations sharing eight cores): modulator_dc took
-814, 791 and 887 s at tt, ss_hot and ss_cold, test_count 773, 765 and 905 s, and the
-agreement bench's transistor runs 1,242, 1,228 and 1,269 s. At ff_cold 40 cycles take
-11 minutes, against the plan's 8 minutes for a whole run, so the benches stop there.
-The kit's nfet_01v8 at 0.15 um and widths above 0.42 um fails Newton at ff and -40 C
-whenever it conducts with little drain voltage; the clock generator's nfets are 0.16 um
-long for that reason, and the rest of the circuit is not changed yet. The model's
-65,536-cycle record took 11.2 s at tt in CI (model_sndr), against 814 s for a 288-cycle
-transistor run of modulator_dc. The characterisation of a corner took 4 to 7 minutes
-there.
+bypass. Run times, from the ngspice logs of the CI run (many simulations sharing eight
+cores): modulator_dc took 830, 673, 790 and 1,432 s at tt, ss_hot, ss_cold and
+ff_cold, test_count 797, 665, 877 and 860 s, start-up 235 to 588 s, and the agreement
+bench's transistor runs 1,476 s at ss_hot, 1,588 s at ss_cold and 2,302 s at ff_cold,
+with twelve of them running at once. The plan's 4 minutes at tt and 8 at ff_cold are
+not met. A 288-cycle run at ff_cold costs 1.7 times one at tt, where before the length
+change it did not finish within 25 minutes. The model's 65,536-cycle record took 11.2 s
+at tt in CI (model_sndr), against 830 s for a 288-cycle transistor run of
+modulator_dc. The characterisation of a corner took 4 to 7 minutes there.
 
-The whole CI run took 4,515 s (75 minutes, against the 30-minute aim), where the run
-of fc656b9 took 9,306 s. integrator1 ended SIGNOFF PASS and modulator SIGNOFF OPEN.
-The planted faults were caught: tests/faults/unstarved_driver.patch (the
-positive-side slope driver starved from vdd) by s1_fall_match at 188.6 to 195.2 %,
+The whole CI run took 5,279 s (88 minutes on 8 cores, against the 30-minute aim) and
+36,115 s of processor time (602 core-minutes, counted by `/usr/bin/time` around
+`.ci/run`), so a 2-core machine could not run it within CI's two hours. integrator1
+ended SIGNOFF PASS. modulator ended SIGNOFF FAIL on model_agreement alone, whose row
+was taken off signoff/pending before that run and put back after it. No CI run has
+been made with the row back on the list. The planted faults were caught: tests/faults/unstarved_driver.patch (the
+positive-side slope driver starved from vdd) by s1_fall_match at 189.1 to 195.3 %,
 tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch (Cs2 of
-four units) by the sndr row at 50.9 to 52.2 dB, and tests/faults/late_settling.patch
+four units) by the sndr row at 51.0 to 52.5 dB, and tests/faults/late_settling.patch
 (the counter's settling compare one cycle late) by counter_bench with 67 failures.
-After that run the time-outs of modulator_dc, counter_cosim and counter_flow were
-raised from 20, 10 and 15 minutes to 25, 20 and 20, which no CI run has used yet.
 
-The area of the drawn core as signoff prints it is 135,097 um^2 for integrator1
-(598 by 226 um) and 11,676 um^2 for ota1, with 4,693 fF and 891 fF of extracted
+The area of the drawn core as signoff prints it is 135,253 um^2 for integrator1
+(599 by 226 um) and 11,676 um^2 for ota1, with 4,720 fF and 891 fF of extracted
 wiring capacitance.
 
 ## Getting started
