@@ -9,8 +9,8 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 21b43b3 on
-2026-12-20 and from design runs (``signoff sim``) of the same circuit, as marked.
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 2e11e17 on
+2026-12-20, and the other tables from earlier runs as they say.
 ota1 is simulated from its extracted layout in every run. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
@@ -52,41 +52,43 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.629     0.625     0.629     stopped
+Ones density at +0.25 FS            modulator_dc 0.629     0.629     0.633     0.621
 (0.610 to 0.640), CI
-Counter minus bitstream ones, CI    modulator_dc 0         0         0         stopped
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.613 mW  0.310 mW  0.497 mW  stopped
-Test-mode count (125 to 131), CI    test_count   128       128       128       stopped
-Start-up settling (at most 20 us),  startup      7.42 us   11.3 us   11.3 us   7.03 us  
+Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.311 mW  0.499 mW  1.37 mW
+Test-mode count (125 to 131), CI    test_count   128       128       128       129
+Start-up settling (at most 20 us),  startup      7.42 us   11.7 us   10.9 us   6.64 us
 CI
-Injection deviation (at most        injection    2.44 uV   23.4 uV   16.6 uV   38.6 uV
+Injection deviation (at most        injection    5.37 uV   24.6 uV   24.2 uV   37.9 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    16.4 uV   35.3 uV   33.4 uV   44.6 uV
-S1 gates apart when S2 opens        injection    0.119 mV  0.103 mV  0.168 mV  0.169 mV
+Injection deviation, extracted, CI  injection    16.0 uV   33.9 uV   30.6 uV   47.3 uV
+S1 gates apart when S2 opens        injection    0.106 mV  0.071 mV  0.172 mV  0.179 mV
 (at most 1 mV), CI
-S1 fall rates apart (at most 5 %),  slope        0 %       0.001 %   0 %       0 %
+S1 fall rates apart (at most 5 %),  slope        0.002 %   0 %       0 %       0 %
 CI
-Offset, abs(mean) + 3 sigma (at     offset       2.68 mV
+Offset, abs(mean) + 3 sigma (at     offset       2.44 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model_sndr   81.5 dB   79.1 dB   81.7 dB   80.1 dB
+SNDR at -6 dBFS (at least 78 dB),   model_sndr   80.5 dB   79.5 dB   81.7 dB   80.6 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model_sndr   91.9 dB   86.0 dB   90.4 dB   87.2 dB
+SFDR at -6 dBFS (stretch 90 dB),    model_sndr   92.0 dB   86.4 dB   89.9 dB   87.7 dB
 model, CI
-Model against transistors (at most  model_agree- 0.0039    0.0039    0.0039    stopped
+Model against transistors (at most  model_agree- no figure 0.0156    0.0039    0.0078
 0.012), CI                          ment
 =================================== ============ ========= ========= ========= =========
 
-"Stopped" means the 288-cycle transient at ff_cold takes more than the bench's time-out
-(40 cycles took 11 minutes with 5 ns steps in a design run). The density deck and the
-agreement runs take 5 ns steps, which at tt count within 2 ones of the model at -0.5
-and +0.5 of full scale. From a 1 us supply ramp the bias and both output common modes
-settle within 7.42 us at tt and 11.3 us at the ss corners. On the extracted first
-integrator the S1 gates carry 28 fF of wiring each and fall at about 0.7 of the
-schematic's rate, taking 76 ns from the start of the fall to s1off at ss_hot. The two
-switches are stacked so that no plate track of one crosses the gate of the other, and
-the output deviates by 16 to 45 uV at the four corners. The SNDR figures use the
-measured injection curve of the drawn core at each corner. The quantisation-only SNDR
-of the model is 86.2 dB.
+The power row holds at tt, and the other corners are given for reference. The model
+agreement is not met at tt and ss_hot. At tt the bench gave no figure, because at one
+counted edge the latched bit was still near mid-level 100 ns after the clock edge, and
+at ss_hot the transistors counted 68, 127 and 194 ones at -0.5, 0 and +0.5 of full
+scale against the model's 64, 128 and 192 (doc/failures.rst). The density deck and the
+agreement runs take 5 ns steps. From a 1 us supply ramp the bias and both output common
+modes settle within 7.42 us at tt and 11.7 us at the slowest corner, ss_hot. On the
+extracted first integrator the S1 gates carry about 28 fF of wiring each and fall at
+about 0.7 of the schematic's rate, taking 79 ns from the start of the fall to s1off at
+ss_hot. The two switches are stacked so that no plate track of one crosses the gate of
+the other, and the output deviates by 16 to 47 uV at the four corners. The SNDR
+figures use the measured injection curve of the drawn core at each corner. The
+quantisation-only SNDR of the model is 86.2 dB.
 
 The injection error at each point of the injection bench on the extracted first
 integrator is plotted below. It is drawn by ``make plots`` (scripts/plot_injection.py)
@@ -100,15 +102,15 @@ Blocks
 ================================= ========= ========= ========= =========
 ota1 with its integrator load     tt        ss_hot    ss_cold   ff_cold
 ================================= ========= ========= ========= =========
-DC gain (at least 60 dB)          75.2 dB   74.8 dB   77.1 dB   74.3 dB
-Phase margin, integration phase   77.6      79.6      77.1      73.9
-Phase margin, hold phase          71.7      74.1      70.6      67.3
+DC gain (at least 60 dB)          75.2 dB   74.8 dB   77.0 dB   74.4 dB
+Phase margin, integration phase   76.3      78.2      75.6      72.8
+Phase margin, hold phase          69.7      72.0      68.7      65.5
 (at least 60, worse phase)
-CM loop phase margin (at least    90.5      91.8      96.6      89.4
+CM loop phase margin (at least    92.0      93.0      97.5      91.2
 45)
-Loop crossover, integration       39.5 MHz  32.3 MHz  43.6 MHz  51.5 MHz
+Loop crossover, integration       37.6 MHz  30.9 MHz  42.0 MHz  48.4 MHz
 Tail V_SD over V_DSAT             3.31      2.52      1.76      4.34
-Supply current                    198 uA    196 uA    194 uA    198 uA
+Supply current                    203 uA    201 uA    199 uA    203 uA
 Flicker, 1 Hz to 10 kHz (.noise   5.6e-11   6.3e-11   4.3e-11   4.5e-11
 estimate, V^2)
 White density (.noise estimate)   12.9 nV/  14.9 nV/  10.2 nV/  10.4 nV/
@@ -126,7 +128,8 @@ CM loop phase margin (at least    87.3      89.5      91.9      85.4
 Supply current                    93 uA     92 uA     91 uA     93 uA
 ================================= ========= ========= ========= =========
 
-All from the ota1_ac and ota2_ac benches of the same CI run. The flicker estimate of
+All from the ota1_ac and ota2_ac benches of the CI run of 2e11e17 in
+signoff/modulator.toml, ota1 extracted and ota2 schematic. The flicker estimate of
 ota1 is about twice the 3e-11 V^2 budget line of the plan, and the white figure is
 the input-referred density alone, without the noise folding of the sampled circuit.
 The bootstrapped switch keeps at least 1.50 V of gate drive and at most 263 ohm of
@@ -140,10 +143,8 @@ Behavioural model
 
 The SNDR rows are judged on the behavioural model with the parameters that the
 model_sndr bench measures at each corner (doc/model.rst). Its curves below are drawn
-by the generators of ``make plots`` from the CI run of 21b43b3: the spectrum of the
-worst corner (ss_hot) and the SNDR against level with each corner's parameters. The
-level sweep was drawn from the parameter files of an earlier CI run of d787176, which
-are equal byte for byte to those of 21b43b3.
+by the generators of ``make plots`` from the CI run of 2e11e17: the spectrum of the
+worst corner (ss_hot) and the SNDR against level with each corner's parameters.
 
 .. image:: model_spectrum_6dbfs.png
 
@@ -151,8 +152,8 @@ are equal byte for byte to those of 21b43b3.
 
 The ones density against a DC input, from the model over the counter's window and
 from the transistors (model_agreement at -0.5, 0 and +0.5 of full scale and
-modulator_dc at +0.25), is below, from the same CI run at tt, ss_hot and ss_cold. The
-model agreement bench stopped at ff_cold, which has no points.
+modulator_dc at +0.25), is below, from the same CI run at every corner. The model
+agreement bench gave no figure at tt, so tt has only its modulator_dc point.
 
 .. image:: ones_density_vs_dc.png
 
@@ -179,18 +180,17 @@ Timing at tt
 =========================================== ========== ==========
 Interval, phases bench                      1.62 V     1.98 V
 =========================================== ========== ==========
-rising edge to ph2 rising                   87.0 ns    68.0 ns
-T_track, ph1 rising to ph1 falling          40.4 ns    30.4 ns
-ph1 fall to s1off                           23.2 ns    24.1 ns
-ph2 width                                   304 ns     323 ns
-shorter gap between phases                  11.1 ns    6.2 ns
+rising edge to ph2 rising                   89.0 ns    69.6 ns
+T_track, ph1 rising to ph1 falling          40.5 ns    30.4 ns
+ph1 fall to s1off                           24.6 ns    25.8 ns
+ph2 width                                   302 ns     321 ns
+shorter gap between phases                  11.1 ns    6.1 ns
 =========================================== ========== ==========
 
 Every phase is timed from the rising clock edge (doc/support_blocks.rst). The figures
-are from ``signoff sim signoff/modulator.toml phases --schematic`` on the merged
-circuit. Over every corner and both supply ends ph2 stays between 267 ns (ss_hot,
-1.62 V) and 348 ns (ff_cold, 1.98 V), and the shortest gap is 4.6 ns (ff_cold,
-1.98 V).
+are from the phases bench in the CI run of 2e11e17. Over every corner and both supply
+ends ph2 stays between 264 ns (ss_hot, 1.62 V) and 347 ns (ff_cold, 1.98 V), and the
+shortest gap is 4.4 ns (ff_cold, 1.98 V).
 
 Power at tt
 -----------

@@ -181,8 +181,10 @@ a review of those changes found three more faults.
        43 at ff_cold with 5 ns steps. The 1 ns step of M9 was dropped again (M10),
        and with bypass the runs took 12.8 to 15.1 minutes in CI at tt and the ss
        corners, while ff_cold needs over an hour.
-     - run times in the whole-circuit logs, listed in the README; open in
-       signoff/pending.
+     - run times in the whole-circuit logs, listed in the README. After the length
+       change of M4 (CI run of 2e11e17) modulator_dc took 673 to 830 s at tt and the
+       ss corners and 1,432 s at ff_cold, and the whole CI 5,279 s with 602
+       core-minutes, so the budget is still not met.
 
 Faults measured in the first cut
 --------------------------------
@@ -231,16 +233,15 @@ Faults measured in the first cut
      - high
      - The ff_cold whole-circuit run took 34 to 36 minutes, so CI passed or failed
        with the machine's speed against the 40-minute time-out.
-     - Partly fixed. At ff and -40 C the kit's nfet_01v8 at 0.15 um and widths above
-       0.42 um fails Newton whenever it conducts with little drain voltage (a single
-       0.84/0.15 nfet swept at its gate took 26,331 iterations at -40 C, 1,809 at
-       0 C and 2,010 at 0.16 um). Every such nfet of the clock generator is now
-       0.16 um long. The rest of the circuit keeps 0.15 um, because the comparator,
-       the DAC and the second integrator moved the tt count when lengthened and the
-       drawn core would need a new layout.
-     - A 288-cycle run at ff_cold takes 43 minutes alone (count_error 0, density
-       0.625), against 48 or more before and the plan's 8. The benches stop it at
-       25, so the ff_cold whole-circuit rows stay open in signoff/pending.
+     - Fixed. At ff and -40 C the kit's nfet_01v8 model of 0.15 to 0.18 um and widths
+       above 0.42 um fails Newton whenever the device conducts with little drain
+       voltage (a single 0.84/0.15 nfet swept at its gate took 26,331 iterations at
+       -40 C and 1,809 at 0 C). Every nfet_01v8 with fingers wider than 0.42 um is now
+       0.2 um long at the same W/L, in every block and in the drawn core. S1 keeps
+       0.15 um, because in eight fingers it cut the iterations of a 40-cycle ff_cold
+       run by only a fifth (46,847 against 59,236), too little for a new S1 layout.
+     - modulator_dc in the CI run of 2e11e17: 1,432 s at ff_cold against 830 s at tt
+       (count error 0, density 0.621), with every ff_cold whole-circuit row met.
    * - M5
      - medium
      - Operating points of the test-count and injection decks converged only through
@@ -316,4 +317,17 @@ Faults measured in the first cut
        switches are stacked, so only the gate tracks lie between them and the cross
        couplings fall under 0.006 fF. The cell grows by 11 um in height.
      - injection, extracted: 16.4 / 35.3 / 33.4 / 44.6 uV at tt / ss_hot / ss_cold /
-       ff_cold (design runs); CI in the README.
+       ff_cold (design runs); with the redrawn 0.2 um switches 16.0 / 33.9 / 30.6 /
+       47.3 uV (CI run of 2e11e17).
+   * - M12
+     - high
+     - After the length change of M4 the model agreement failed at tt and ss_hot. At
+       tt the latched bit stayed near mid-level from 70 to 129 ns after one counted
+       clock edge of the -0.5 FS run, alternating from one 5 ns step to the next, so
+       the bench could not count it. At ss_hot the transistors counted 68, 127 and
+       194 ones against the model's 64, 128 and 192 (0.0156 against 0.012).
+     - Not fixed. The mid-level bit looks numerical (a regenerating latch held near
+       balance by steps many times its time constant). A fine step around each
+       decision, placed by a grid source, is the next attempt.
+     - model_agreement in the CI run of 2e11e17: no figure at tt, 0.0156 at ss_hot,
+       0.0039 at ss_cold, 0.0078 at ff_cold; open in signoff/pending.

@@ -109,19 +109,19 @@ T_track is set by a 0.42/7 um nfet that discharges 36 um^2 of gate oxide from vd
 
 Both latches (``pending`` and ``held``, behind ph1d) are a node that strong devices set and clear, held by a keeper with 1 um channels. A cross-coupled latch regenerates well inside one 5 ns step of the whole-circuit decks, and at ff_cold a NAND latch alone took twice the Newton iterations of tt (20,287 against 10,331 over 10 us, 89 points rejected). The keeper latch takes 9,840 against 9,290, with no rejected point.
 
-The figures below come from the phases testbench (``benches/phases.sp``), which runs the whole circuit at +0.25 of full scale for eight cycles with the time step held to 0.25 ns, so every load is the real one and s1off comes from integrator1. Each figure is the worst of cycles 3 to 7. ph2 is measured at half of vdd from its rise to its fall, the gaps between the outputs themselves at 10 % of vdd, and the S1 fall from ph1's fall to s1off's rise.
+The figures below come from the phases testbench (``benches/phases.sp``) in the CI run of 2e11e17, which runs the whole circuit at +0.25 of full scale for eight cycles with the time step held to 0.25 ns, so every load is the real one and s1off comes from integrator1. Each figure is the worst of cycles 3 to 7. ph2 is measured at half of vdd from its rise to its fall, the gaps between the outputs themselves at 10 % of vdd, and the S1 fall from ph1's fall to s1off's rise.
 
 ======= ======= ======== ================ ============ ============ =================== ==================== ================
 Corner  vdd (V) ph2 (ns) edge to ph2 (ns) T_track (ns) S1 fall (ns) ph2 to ph1 gap (ns) ph1d to ph2 gap (ns) strobe high (ns)
 ======= ======= ======== ================ ============ ============ =================== ==================== ================
-tt      1.62    283.5    107.7            40.4         43.8         11.05               11.17                96.0
-tt      1.98    312.8    78.2             30.4         34.3         6.23                6.30                 71.5
-ss_hot  1.62    249.7    141.6            52.9         58.9         14.13               14.27                126.8
-ss_hot  1.98    283.6    107.5            40.8         48.8         8.36                8.36                 98.7
-ss_cold 1.62    279.2    112.1            40.7         44.7         12.63               12.74                98.8
-ss_cold 1.98    318.8    72.3             28.2         31.6         5.69                5.74                 66.2
-ff_cold 1.62    314.5    76.6             28.2         29.2         8.97                9.10                 67.0
-ff_cold 1.98    338.1    52.8             20.8         21.9         4.65                4.69                 47.8
+tt      1.62    302.2    89.0             40.5         24.6         11.09               11.28                76.9
+tt      1.98    321.3    69.6             30.4         25.8         6.06                6.13                 62.7
+ss_hot  1.62    263.6    127.8            53.1         44.4         14.12               14.22                112.4
+ss_hot  1.98    281.9    109.0            40.8         50.2         8.22                8.35                 99.6
+ss_cold 1.62    302.8    88.6             41.0         20.1         12.66               12.86                74.7
+ss_cold 1.98    333.6    57.3             28.2         16.5         5.57                5.70                 50.8
+ff_cold 1.62    328.7    62.3             28.4         14.4         9.01                9.20                 52.2
+ff_cold 1.98    347.4    43.3             20.8         12.4         4.38                4.60                 38.2
 ======= ======= ======== ================ ============ ============ =================== ==================== ================
 
 The time from the rising edge to ph2 rising stays far under 240 ns at every corner and at both ends of the supply range, so ph2 keeps more than 150 ns. The S1 fall comes from the integrator1 of this cut, and a slower driver adds its extra fall time to the same figure one for one.
