@@ -33,7 +33,8 @@ xcd2p topdp botdp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcd2n topdn botdn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * bottom plates to vcmi on ph1d
-* 2.67/0.2 at 0.2 V gives about 150 ohm, well settled on 0.75 pF in ph1d
+* 2.67/0.2 at vcmi is about 450 ohm at ss_cold, like the first integrator's hold switch of the
+* same size, a 0.34 ns time constant on 0.75 pF, well settled in ph1d
 xmbotsp botsp ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 xmbotsn botsn ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 xmbotdp botdp ph1d vcmi vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
