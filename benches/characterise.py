@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -150,10 +151,23 @@ def read_table(path, columns, minimum_rows=3):
     return data
 
 
+def write_spice_init(folder):
+    """The start-up lines in folder, replaced whole and only when they differ."""
+    # Decks of one folder start side by side, and a rewrite in place leaves the file
+    # empty for a moment: a deck that read it then ran without hsa and stopped on the
+    # kit's 'Dsub is negative'.
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICE_INIT:
+        return
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(SPICE_INIT)
+    os.replace(temporary, path)
+
+
 def run_deck(folder, name, text, timeout=DECK_TIMEOUT, simulator="ngspice"):
     """Run one deck in folder on one thread and return its log and wall time."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    write_spice_init(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)

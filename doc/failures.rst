@@ -276,6 +276,15 @@ The model agreement failed at tt and ss_hot after the length change.
   inputs move off the simple fractions of full scale, where the loop settles into
   periodic patterns.
 
+A characterisation deck ran without the simulator's start-up lines.
+  In the second CI run of this circuit (a176e9e) the sampling deck of the ff_cold
+  characterisation inside model_agreement stopped on the kit's fatal 'Dsub is
+  negative', the message the models give without ``ngbehavior=hsa``, while the same
+  deck had passed in the run before. The characterisation starts three decks at a
+  time in one folder, and each rewrote the folder's .spiceinit in place, so a deck
+  that started at that moment could read it empty. The file is now written once,
+  through a temporary file that replaces it whole.
+
 The phase order was lost in 5 ns steps.
   In the whole-circuit step size, ph2 appeared to rise before ph1d fell, because the
   whole sequence fell into one time step. The phases deck holds its step at 0.25 ns,

@@ -56,6 +56,21 @@ def test_crashed_simulator_fails(tmp_path):
         c.run_deck(tmp_path, "crash", "crash test\n.end\n", simulator=str(CASES / "crashing_simulator.sh"))
 
 
+def test_spice_init_written_once(tmp_path):
+    c.write_spice_init(tmp_path)
+    first = (tmp_path / ".spiceinit").stat().st_ino
+    c.write_spice_init(tmp_path)
+    assert (tmp_path / ".spiceinit").stat().st_ino == first
+    assert (tmp_path / ".spiceinit").read_text() == c.SPICE_INIT
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spice_init_replaces_a_stale_file(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=4\n")
+    c.write_spice_init(tmp_path)
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+
+
 def test_garbled_table_fails():
     with pytest.raises(c.CharacterisationError, match="unreadable"):
         c.read_table(CASES / "characterise_garbled_sweep.txt", ["outp", "outn", "gate", "sump"], 2)
