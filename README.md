@@ -105,8 +105,11 @@ The whole CI run took 5,279 s (88 minutes on 8 cores, against the 30-minute aim)
 36,115 s of processor time (602 core-minutes, counted by `/usr/bin/time` around
 `.ci/run`), so a 2-core machine could not run it within CI's two hours. integrator1
 ended SIGNOFF PASS. modulator ended SIGNOFF FAIL on model_agreement alone, whose row
-was taken off signoff/pending before that run and put back after it. No CI run has
-been made with the row back on the list. The planted faults were caught: tests/faults/unstarved_driver.patch (the
+was taken off signoff/pending before that run and put back after it. A second CI run,
+of a176e9e with the row back on the list, exited 0 in 3,960 s with integrator1 SIGNOFF
+PASS and modulator SIGNOFF OPEN. It was shorter because its ff_cold agreement bench
+stopped early, when a characterisation deck read an empty start-up file, a race that
+8da4ecc removes (doc/failures.rst). The planted faults were caught: tests/faults/unstarved_driver.patch (the
 positive-side slope driver starved from vdd) by s1_fall_match at 189.1 to 195.3 %,
 tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch (Cs2 of
 four units) by the sndr row at 51.0 to 52.5 dB, and tests/faults/late_settling.patch
