@@ -73,20 +73,20 @@ def test_missing_runner_figure_fails():
 
 
 def test_density_error_is_the_largest_difference():
-    transistors = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
-    model = {"minus_half": 0.2578125, "zero": 0.5, "plus_half": 0.73828125}
+    transistors = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
+    model = {"minus_0p45": 0.28515625, "plus_0p05": 0.5234375, "plus_0p35": 0.6640625}
     assert model_agreement.density_error(transistors, model) == pytest.approx(0.01171875)
 
 
 @pytest.mark.parametrize("density", [None, float("nan")])
 def test_missing_density_fails(density):
-    transistors = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    transistors = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
     model = dict(transistors)
     if density is None:
-        del model["zero"]
+        del model["plus_0p05"]
     else:
-        model["zero"] = density
-    with pytest.raises(ValueError, match="model density at zero"):
+        model["plus_0p05"] = density
+    with pytest.raises(ValueError, match="model density at plus_0p05"):
         model_agreement.density_error(transistors, model)
 
 
@@ -94,7 +94,7 @@ def test_no_density_error_without_the_model(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    densities = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    densities = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
     seconds = dict.fromkeys(densities, 1.0)
     monkeypatch.setattr(model_agreement, "start_transistors", lambda *folders: {})
     monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, seconds))
@@ -117,7 +117,7 @@ def test_no_density_error_without_the_characterisation(tmp_path, monkeypatch, ca
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    densities = {"minus_half": 0.25, "zero": 0.5, "plus_half": 0.75}
+    densities = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
     monkeypatch.setattr(model_agreement, "start_transistors", lambda *folders: {})
     monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, dict.fromkeys(densities, 1.0)))
     monkeypatch.setitem(sys.modules, "characterise", None)
