@@ -1,5 +1,14 @@
 Co-simulated ones counter on a bitstream of known count beside the clock generator
 
+* tolerances and step, as in the whole-circuit decks (benches/modulator_fixture.spice)
+* The counter is judged on the time points that the decks it serves take. With
+* ngspice's defaults (reltol 1e-3 and trtol dropped to 1 for the XSPICE devices) a
+* 40-cycle run took 18,408 time points (4,325 rejected) and 36 s; with these, 6,001
+* (384 rejected) and 12.5 s. The whole run took 155,654 Newton iterations, against 500,183
+* with the defaults.
+.options reltol=2e-3 itl4=40
+.options xtrtol=7 klu bypass=1
+
 * supply and bench clock
 vsupply vdd 0 {vdd}
 vclock clksrc 0 pulse(0 {vdd} 50n 1n 1n 194.3125n 390.625n)
