@@ -271,10 +271,16 @@ The model agreement failed at tt and ss_hot after the length change.
   The same bench counted within one of the model at tt and ss_hot before the change,
   when the comparator's nfets were 0.15 um. An earlier trial that lengthened the
   comparator and the DAC to 0.16 um showed the same mid-level bit at one counter edge
-  at tt. Not fixed yet. A fine time step around each decision, placed by a grid source
-  in the fixture as for the S1 turn-off, is the next thing to try, and the agreement
-  inputs move off the simple fractions of full scale, where the loop settles into
-  periodic patterns.
+  at tt. The agreement inputs now lie off the simple fractions of full scale, at -0.45,
+  +0.05 and +0.35, where the loop does not settle into the short periodic patterns of
+  1/4, 1/2 and 3/4. In those patterns the second integrator can return to the
+  comparator's threshold at a decision, which is where the bit hung. In design runs of
+  the change (`signoff sim`, one corner at a time, the three transistor runs side by
+  side) the bench met the row at every corner with no undecided bit: 0.0039 at tt (70,
+  134 and 173 ones against the model's 70, 135 and 173), 0.0117 at ss_hot (71, 134 and
+  175 against 70, 135 and 172), 0.0039 at ss_cold (69, 135 and 174 against 70, 135 and
+  173) and 0.0078 at ff_cold (71, 135 and 171 against 70, 135 and 173). ss_hot holds
+  the row by three ones at +0.35 of full scale, so its margin is thin.
 
 A characterisation deck ran without the simulator's start-up lines.
   In the second CI run of this circuit (a176e9e) the sampling deck of the ff_cold
