@@ -895,7 +895,7 @@ proc gate_pair {ypositive ynegative} {
 set drivernfets {
     driver@invn 0.42 0.15 1 {vss inb@} {sample}
     driver@down 2.67 0.2 1 {starve@ gate@} {inb@}
-    driver@starve 1 1 3 {vss starve@ vss starve@} {idrv idrv idrv}
+    driver@starve 1 1 2 {vss starve@ vss} {idrv idrv}
     driver@sense 6 0.2 1 {vss sense@} {gate@}
     driver@andna 0.42 0.15 1 {andmid@ strongb@} {sense@}
     driver@andnb 0.42 0.15 1 {vss andmid@} {inb@}
@@ -969,17 +969,17 @@ small_row pfet_01v8 37.8 $pfets vdd $below $above
 gate_pair [dict get $below gatep] [dict get $below gaten]
 
 # S1
-# Its 0.15 um fingers have pads on both sides. Each gate net takes the odd
+# Its fingers have pads on both sides. Each gate net takes the odd
 # pads up to a track just above its switch and the even ones down to a track
 # just below. The two switches are stacked, s1p above s1n, so that the plate
 # and input tracks of one switch do not cross the gate fingers of the other.
 # Each plate track lies on the side of its switch away from the other one, and
 # the gap between the two holds only gate tracks.
-set xs [half_width 0.15 4]
+set xs [half_width 0.2 4]
 set yp -31.3
 set yn [expr {$yp - 2 * [half_height nfet 8] - 2.2}]
-device s1p nfet_01v8_lvt 8 0.15 4 $xs $yp top
-device s1n nfet_01v8_lvt 8 0.15 4 $xs $yn top
+device s1p nfet_01v8_lvt 8 0.2 4 $xs $yp both
+device s1n nfet_01v8_lvt 8 0.2 4 $xs $yn both
 wire s1p {topp inp topp inp topp} {} vss [dict create topp 3.0 vss 1.8 inp 0.6]
 wire s1n {topn inn topn inn topn} {} vss [dict create topn -3.0 vss -1.8 inn -0.6]
 set clear [expr {[half_height nfet 8] + 0.5}]

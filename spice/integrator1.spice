@@ -39,11 +39,14 @@ xdriverp vdd vss sample gatep idrv donep slope_driver
 xdrivern vdd vss sample gaten idrv donen slope_driver
 
 * input switches S1
-* 32/0.15 gives a Sheu-Hu argument of about 1.5 at ss_cold with 0.75 V on the input, and
-* against 64 um it halves the overlap charge that ss_hot and ff_cold turn into distortion
+* 0.2 um keeps S1 out of the kit's 0.15 to 0.18 um model bin, which doubled the Newton
+* iterations of the whole circuit at ff_cold. The width stays at 32 um, because against
+* 64 um it halves the overlap charge that ss_hot and ff_cold turn into distortion. beta
+* drops from 76 to 58 mA/V^2 at ss_cold, so the drivers sink a quarter of idrv instead of
+* 3/8, which puts the Sheu-Hu argument at about 2.1 with 0.75 V on the input.
 * the wider three-strip diffusion faces Cs1
-xs1p inp gatep topp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xs1n inn gaten topn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xs1p inp gatep topp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xs1n inn gaten topn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * test switches to vcm
 * 2.67/0.2 is about 820 ohm with 0.45 V on the source at ss_cold and settles Cs1 to vcm in
