@@ -144,7 +144,7 @@ Input network
 -------------
 
 The input network is one cell, ``input_network``, 145 by 102 um. It holds S1
-(two 32/0.15 lvt switches of four fingers), the two slope drivers with their
+(two 32/0.2 lvt switches of four fingers), the two slope drivers with their
 low-level sensors and strong pull-downs, the bias diode (eight 1/1 fingers on
 idrv), the s1off gate (the NAND of donep, donen and testoff and three
 inverters) and the enable logic (ph1n, testn, isolate, sample, teston and
@@ -153,7 +153,7 @@ pfet in its own well on vdd, wired like the small cells above. S1 sits in a
 pair below the nfets, s1p above s1n, stacked so that the plate and input tracks
 of one switch never cross the gate fingers of the other. Each switch's plate
 track lies on its side away from the other switch, and the gap between the two
-holds only the gate tracks. The 0.15 um fingers have pads on both sides, so each
+holds only the gate tracks. The fingers have pads on both ends, so each
 gate net takes the odd pads up to a track just above its switch and the even pads
 down to one just below it.
 
@@ -163,7 +163,7 @@ the near end of both rows, beside S1, and the enable and s1off logic follows the
 The nets that stay inside the cell (the two gates, each driver's sensor, strong
 pull-down and done nodes, the s1off chain) take their trunks among their own vias
 on a free 0.8 um slot, while the port trunks stay at the cell's edge. The
-extraction gives 27.5 fF of wiring on gatep and 28.1 fF on gaten, with 4 fF between
+extraction gives 27.1 fF of wiring on gatep and 28.1 fF on gaten, with 3.6 fF between
 them, and 14 fF on each sensor node. Over S1 a vss track runs between each plate's
 track and its input's, and the port trunks of topp, inp, topn and inn have empty
 slots between them, so each Cs1 top plate couples 8.5 to 9.2 fF to its input, where
@@ -196,7 +196,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 599 by 226 um (135,253 um^2 of bounding box).
+integrator1 is 598 by 226 um (135,154 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
@@ -296,7 +296,7 @@ layout is still free of DRC errors, and LVS catches it
 Extracted integrator1
 ---------------------
 
-Signoff prints 4,693 fF as integrator1's total wiring capacitance. On the nets
+Signoff prints 4,711 fF as integrator1's total wiring capacitance. On the nets
 that had estimates in the schematic, the extraction gives (every extracted
 capacitor that touches the net, in fF):
 

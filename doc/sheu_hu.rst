@@ -4,13 +4,13 @@ Input switch sizing from the Sheu-Hu equation
 Design
 ------
 
-Each input switch S1 of the first integrator is an nfet_01v8_lvt of 32/0.15 um in
+Each input switch S1 of the first integrator is an nfet_01v8_lvt of 32/0.2 um in
 four fingers, with the three-strip diffusion on the Cs1 side. Its gate is pulled down
 by a slope driver (spice/slope_driver.spice), a current-starved inverter whose
-pull-down current is 3/8 of the idrv that the bias block sources into integrator1. An
-eight-unit diode in integrator1 turns idrv into nbias, and each driver's three-unit
-starving device mirrors it. The S1 gate therefore falls at a rate U that follows the
-bias current, while the rise stays fast. There is no bottom-plate sampling: S1 opens
+pull-down current is a quarter of the idrv that the bias block sources into
+integrator1. An eight-unit diode in integrator1 turns idrv into nbias, and each
+driver's two-unit starving device mirrors it. The S1 gate therefore falls at a rate U
+that follows the bias current, while the rise stays fast. There is no bottom-plate sampling: S1 opens
 first, and S2 opens on the fall of ph1d once s1off reports that both S1 gates are at
 vss.
 
@@ -18,10 +18,10 @@ Each driver also senses its own gate. A 6/0.2 nfet_01v8 on the gate fights a wea
 pull-up that is on only while the gate falls, and trips with the gate at 0.26 V at tt
 and 0.25 V at ss_hot, lower in the cold. The driver then turns on a 5.33/0.2 pull-down
 that takes the gate to within a millivolt of vss in 0.17 to 0.25 ns, and raises its
-done output. Like every nfet_01v8 of the design with fingers wider than 0.42 um, the
-driver's switches are 0.2 um long, because the kit's 0.15 to 0.18 um model fails Newton
-at ff and -40 C (doc/failures.rst). A sensor of 8/0.2, the same W/L as the first
-6/0.15, tripped at 0.19 V and loaded the gate enough to slow the fall by 11 %. s1off is the AND of both done outputs
+done output. Like every nfet of the design with fingers wider than 0.42 um, S1
+included, the driver's switches are 0.2 um long, because the kit's 0.15 to 0.18 um
+model needs about twice the Newton iterations at ff and -40 C (doc/failures.rst). A
+sensor of 8/0.2, the same W/L as the first 6/0.15, tripped at 0.19 V and loaded the gate enough to slow the fall by 11 %. s1off is the AND of both done outputs
 after three inverters, so it follows the real gates with a few gate delays and has no
 lag that grows as 1/U.
 
@@ -102,22 +102,21 @@ extrapolated linearly from its point of steepest slope, which gives V_TE as the
 intercept and beta as that slope. V_TE(V_in) was then fitted with V_T0 and g by least
 squares for each Phi_B on a 1 mV grid.
 
-========================== ==================
-Parameter, ss_cold          Value
-========================== ==================
-V_T0                        0.710 V
-g                           0.172 V^0.5
-Phi_B                       0.362 V
-largest fit error           0.3 mV
-beta, 32/0.15 um            76 mA/V^2
-V_TE at 0.75 V              0.788 V
-V_HT at 0.75 V, V_H 1.62 V  0.082 V
-========================== ==================
+========================== =========== ===========
+Parameter, ss_cold          32/0.2 um   32/0.15 um
+========================== =========== ===========
+V_T0                        0.671 V     0.710 V
+g                           0.226 V^0.5 0.172 V^0.5
+Phi_B                       0.387 V     0.362 V
+largest fit error           0.3 mV      0.3 mV
+beta                        58 mA/V^2   76 mA/V^2
+V_TE at 0.75 V              0.772 V     0.788 V
+V_HT at 0.75 V, V_H 1.62 V  0.098 V     0.082 V
+========================== =========== ===========
 
-At ss_cold the 32 um switch falls at 107 V/us (mean slope from 1.3 to 1.0 V), which
-gives B = 1.5 at 0.75 V, under the plan's B of 2. The injection deviation there is
-20 uV, the second lowest of the four corners, so the erf form's input dependence near
-B = 2 is not what limits the design. The model must still use the full erf form.
+At ss_cold the 32/0.2 switch falls at 64 V/us (mean slope from 1.3 to 1.0 V in the
+injection bench), which gives B = 2.1 at 0.75 V. The 32/0.15 switch fell at 107 V/us
+with 3/8 of idrv, which gave B = 1.5. The model must still use the full erf form.
 
 What the deviation depends on
 -----------------------------
@@ -178,8 +177,13 @@ The deviation grows with U at ss_hot, ss_cold and ff_cold, and at ss_cold it jum
 once B falls to about 1.2. At tt the half rate is worse than the design point because
 the sensor then trips near 0.4 V, where an S1 with 0.15 V on its input still moves
 some charge. Half the rate would bring the three other corners under 20 uV, but the
-ss_hot fall would take about 85 ns, which the ph2 budget cannot carry. So the design
-point stays at 3/8 of idrv.
+ss_hot fall would take about 85 ns, so that switch stayed at 3/8 of idrv.
+
+The 32/0.2 switch has a quarter less beta and a third more gate capacitance. Its drivers
+sink a quarter of idrv, and the gate then falls at about 0.6 of the former rate, which
+keeps B above 2 at ss_cold. The ss_hot fall to s1off takes 72 ns at 1.62 V and 86 ns
+at 1.98 V in the phases bench, and ph2 still lasts 236 and 247 ns there against the
+150 ns row (264 and 282 ns with the 0.15 um switch).
 
 Results on the whole first integrator
 -------------------------------------
@@ -189,66 +193,79 @@ Corner   vdd    idrv   U      deviation  plate  cycle   gates   gate    fall   r
                 uA     V/us   uV         uV     spread  at S2   diff    ns     min
                                                 uV      mV      mV
 =======  =====  =====  =====  =========  =====  ======  ======  ======  =====  =====
-tt       1.80   10.07  66.0   3.4        3.0    0.05    -1.4    0.067   25.0   14
-tt       1.62   9.84   63.6   24.0       23.5   0.05    -1.4    0.069   24.9   13
-tt       1.98   10.26  65.9   12.1       11.5   0.11    -1.4    0.071   26.3   14
-ss_hot   1.62   4.91   31.8   22.6       21.0   0.03    -1.3    0.054   45.5   15
-ss_hot   1.98   5.08   32.4   13.1       12.2   0.01    -1.3    0.061   51.9   14
-ss_cold  1.62   16.27  106.7  19.5       19.1   0.49    -1.1    0.090   19.6   14
-ff_cold  1.98   23.39  150.9  31.7       31.6   2.48    -1.4    0.102   12.5   14
+tt       1.80   10.07  39.5   11.3       10.6   126     -2.2    0.117   40.0   14
+tt       1.62   9.84   38.1   30.7       30.0   111     -2.2    0.114   37.9   12
+tt       1.98   10.26  39.3   6.9        7.8    147     -2.0    0.144   43.1   12
+ss_hot   1.62   4.91   18.7   16.9       17.0   90      -2.0    0.063   74.0   14
+ss_hot   1.98   5.08   18.9   23.4       24.2   112     -1.8    0.195   87.9   12
+ss_cold  1.62   16.26  63.8   11.5       11.1   68      -1.7    0.177   27.5   13
+ff_cold  1.98   23.39  92.7   30.1       30.0   250     -2.3    0.187   19.3   14
 =======  =====  =====  =====  =========  =====  ======  ======  ======  =====  =====
 
-With the step held at 0.125 ns instead of 0.25 ns the tt run gave deviation_uv 3.30
-instead of 3.38 and plate_deviation_uv 2.77 instead of 3.05, a change of 0.08 and
-0.28 uV, in 14 minutes. That check was run at tt only. Together with cycle spreads of
-0.01 to 2.5 uV it puts the numerical floor well under the limit.
+The 32/0.15 switch with 3/8 of idrv gave 5.37, 24.6, 24.2 and 37.9 uV at tt, ss_hot,
+ss_cold and ff_cold in the same bench, and a cycle spread of 125 uV at tt, so spreads of
+this size belong to the bench and not to the switch. With that switch, and before the
+bench stepped its input inside ph2, a tt run with the step held at 0.125 ns instead of
+0.25 ns moved deviation_uv by 0.08 uV and plate_deviation_uv by 0.28 uV.
 
 deviation_uv comes from the integrator's output steps, plate_deviation_uv from the Cs1
 plates 1 ns before ph2 rises. cycle_spread_uv is the largest difference between the
-two measured cycles of one input. The gate columns are the lower of the two S1 gates
+two measured cycles of one input. The gate columns are the higher of the two S1 gates
 and their largest difference at the fall of ph1d. fall_to_s1off_ns runs from the
 earlier gate leaving vdd - 50 mV to s1off rising, and s1off rose with both gates
-within 2 mV of vss at every point. Run times are wall-clock minutes on one thread
-each, with three such runs and other work on an 8-core machine.
+within 3 mV of vss at every point. Run times are wall-clock minutes on one thread
+each, with four such runs side by side on an 8-core machine.
 
 The figures are schematic, from ``signoff sim signoff/modulator.toml injection`` with
-``--corner`` and ``--at vdd=`` as in the table. Every point meets the 50 uV row. The
-design point of 25 uV is met everywhere except ff_cold (31.7 uV), and tt at 1.62 V
-(24.0 uV) and ss_hot (22.6 uV) are close to it, so extraction has little room at low
-supply and none at ff_cold. The stretch of 15 uV is met at tt, tt at 1.98 V and ss_hot
-at 1.98 V only. The lower supply costs more than the process, because the overdrive of
-S1 with 0.75 V on its input falls from 0.39 V to 0.21 V at tt.
+``--corner`` and ``--at vdd=`` as in the table, run on commit 0760a61. Every point meets
+the 50 uV row, and the four corners at their own supply stay under 31 uV. The worst
+point is tt at 1.62 V (30.7 uV), where the overdrive of S1 with 0.75 V on its input
+falls from 0.39 V to 0.21 V, and the stretch of 15 uV is met at tt, tt at 1.98 V and
+ss_cold.
 
 On the extracted core
 ---------------------
 
 The same bench on the extracted integrator1 (``signoff sim signoff/integrator1.toml
-injection`` at each corner, design runs of commit 5d49fe0, with every nfet but S1 at
-0.2 um and the two S1 switches stacked) gives:
+injection`` at each corner, design runs of commit 0760a61, with S1 at 32/0.2 um and the
+drivers at a quarter of idrv) gives:
 
 =========  =========  =====  ======  ======  =====
 Corner     deviation  plate  cycle   U       fall
            uV         uV     spread  V/us    ns
                              uV
 =========  =========  =====  ======  ======  =====
-tt         16.0       13.4   174     47.4    44.1
-ss_hot     33.9       20.1   127     23.2    78.8
-ss_cold    30.6       36.9   110     76.5    42.6
-ff_cold    47.3       43.1   342     106.8   22.9
+tt         23.2       20.9   175     29.0    63.2
+ss_hot     30.9       665    2798    14.1    112.8
+ss_cold    13.5       7.3    111     47.1    54.3
+ff_cold    45.2       40.4   344     66.0    32.6
 =========  =========  =====  ======  ======  =====
 
-Before the length change (commit 69b222a, 0.15 um switches and a 6/0.15 sensor) the
-figures were 16.4, 35.3, 33.4 and 44.6 uV, so ff_cold now has 2.7 uV left to the row.
+Every corner meets the 50 uV row, and ff_cold has 4.8 uV left. The 32/0.15 switch with
+3/8 of idrv (commit 5d49fe0) gave 16.0, 33.9, 30.6 and 47.3 uV, and before the other
+nfets went to 0.2 um (commit 69b222a) 16.4, 35.3, 33.4 and 44.6 uV. The slower fall
+gains most at ss_cold, where B is smallest, and costs at tt, as half the rate did in
+the deck of the switch alone above.
 
-The drawn gate wiring (28 fF on each gate) slows U to about 0.7 of the schematic's.
-The charge on Cs1 deviates by 13 to 43 uV, more than on the schematic. With the two
+The plate figures at ss_hot do not describe the sampled charge. The gates there take
+113 ns from the start of the fall to s1off, so ph2 rises 197 to 204 ns after the clock
+edge, and the input steps of the bench, 200 ns after the edge, now land after S2 has
+opened and before ph2 rises, while both plates float. In the second cycle of each point
+the step couples through the drawn input-to-plate capacitance and moves the plate
+difference by up to 2.8 mV at the moment the bench reads it. The bottom-plate node keeps
+its charge through the step, so the output steps and deviation_uv do not see it. Read
+2 ns after ph1d falls, the plates of the same run deviate by 11.3 uV with a cycle spread
+of 128 uV. ph2 on the drawn core lasts about 186 ns there.
+
+The drawn gate wiring (27 and 28 fF on the two gates) slows U to about 0.7 of the
+schematic's. The charge on Cs1 deviates by 7 to 40 uV (11 uV at ss_hot, read as above). With the two
 switches side by side (commit 04504d1) the figures were 27.0, 44.8, 33.9 and 51.1 uV,
 and ff_cold missed the row. There the tracks of topn and inn crossed the gate fingers
 of s1p and the gatep trunk ran over a topn stripe, which gave gatep 0.31 fF to the other
 side's plate and gaten none. Stacked, each gate sees 0.5 fF from its own plate (the
 metal1 stripes beside its fingers, which a lone switch shows too) and under 0.003 fF
 from the other. The cycle spread is the largest difference between the two cycles of one
-point in the plate voltage. It follows the DAC sign of the cycle before (0.22 mV
+point in the plate voltage. It follows the DAC sign of the cycle before (0.13 mV
 between the two signs at every input at ss_hot, zero input included), so it drops out
 of the fit with the DAC level and is not a numerical floor. Until the bench stepped its input inside ph2, the slow corners gave
 277 and 275 uV here (see the failure notes, under Layout).
@@ -262,8 +279,8 @@ the deck of the switch alone). S2
 must not open until both are down, or the overlap would turn the difference into
 differential charge (5 fF/1 pF x 0.2 V = 1 mV). Each gate is pulled to vss by its own
 strong pull-down before its done output rises, and s1off waits for both. The bench
-records both gates at the fall of ph1d at every measured cycle. They sit at -1.1 to
--1.5 mV, and the largest difference between them is 0.05 to 0.11 mV at every corner,
+records both gates at the fall of ph1d at every measured cycle. They sit at -1.7 to
+-2.3 mV, and the largest difference between them is 0.06 to 0.19 mV at every corner,
 which is below a nanovolt on Cs1.
 
 Bottom-plate reference
@@ -286,10 +303,10 @@ generator, bias and DAC for three cycles at zero input and prints the mean slope
 each S1 gate from 1.3 to 1.0 V in cycles 2 and 3, and the difference between the two
 sides against their mean. The project's row s1_fall_match holds that difference at
 5 % or less, so a driver that falls at the wrong rate on one side is caught in a
-minute at each corner. Design runs on the schematic of commit fc43e66 gave 64.8, 31.4,
-103.8 and 146.3 V/us at tt, ss_hot, ss_cold and ff_cold, with the two sides within
-0.003 %, about 6 % slower than with the 6/0.15 sensor, whose gate loaded the S1 gate
-less.
+minute at each corner. Design runs on the schematic of commit 0760a61 (32/0.2 switch)
+gave 37.1, 17.8, 58.8 and 85.6 V/us at tt, ss_hot, ss_cold and ff_cold, with the two
+sides within 0.003 %. The 32/0.15 switch with 3/8 of idrv gave 64.8, 31.4, 103.8 and
+146.3 V/us.
 
 Bench notes
 -----------
@@ -310,19 +327,18 @@ With test high the drivers never rise, so both done outputs stay high and s1off
 would open S2 as soon as ph1 falls, 44 ps after the test switches at tt. s1off is
 therefore also gated by the complement of teston, so S2 opens only after the test
 switches have opened (0.46 ns after them at tt in a 4-cycle test-mode run), as it
-does after S1 in normal operation. The injection and offset figures above were taken
-before this gate was added. It is a third input of the s1off NAND that stays high in
-normal operation. The injection bench rerun after the change gave 3.47 uV at tt and
-22.69 uV at ss_hot (fall to s1off 25.05 and 45.54 ns), within 0.1 uV and 0.05 ns of
-the table.
+does after S1 in normal operation. It is a third input of the s1off NAND that stays
+high in normal operation. With the 32/0.15 switch, adding it moved the injection figure
+by under 0.1 uV and the fall to s1off by under 0.05 ns at tt and ss_hot.
 
 Offset
 ------
 
 The offset bench (zero input, 30 mismatch samples at tt, schematic) gives
-|mean| + 3 sigma = 3.82 mV against the 10 mV row, with samples from -3.78 to 1.51 mV
-and a sigma of 1.26 mV. The planted fault that feeds the positive driver's starving
-gate from vdd moves two samples to -53.4 and -13.4 mV, so the row catches it.
+|mean| + 3 sigma = 2.78 mV against the 10 mV row, with samples from -2.22 to 1.78 mV
+and a sigma of 0.87 mV. With the 32/0.15 switch the planted fault that feeds the
+positive driver's starving gate from vdd moved two samples to -53.4 and -13.4 mV, so
+the row catches it.
 
 References
 ----------
