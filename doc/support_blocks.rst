@@ -126,6 +126,21 @@ ff_cold 1.98    347.4    43.3             20.8         12.4         4.38        
 
 The time from the rising edge to ph2 rising stays far under 240 ns at every corner and at both ends of the supply range, so ph2 keeps more than 150 ns. The S1 fall comes from the integrator1 of this cut, and a slower driver adds its extra fall time to the same figure one for one.
 
+S1 is now 32/0.2 um and its drivers sink a quarter of idrv, so its gates fall more slowly. The same bench on that schematic (commit 0760a61, design runs) gives:
+
+======= ======= ======== ================ ============ ===================
+Corner  vdd (V) ph2 (ns) edge to ph2 (ns) S1 fall (ns) shorter gap (ns)
+======= ======= ======== ================ ============ ===================
+tt      1.62    289.6    101.6            37.2         11.10
+tt      1.98    304.5    86.3             42.5         6.06
+ss_hot  1.62    236.0    155.3            71.8         14.16
+ss_hot  1.98    246.6    144.3            85.5         8.25
+ss_cold 1.62    295.5    95.8             27.3         12.66
+ss_cold 1.98    324.2    66.7             26.0         5.57
+ff_cold 1.62    323.4    67.5             19.7         9.01
+ff_cold 1.98    340.7    50.0             19.2         4.38
+======= ======= ======== ================ ============ ===================
+
 Comparator and DAC
 ------------------
 
