@@ -19,54 +19,55 @@ vtest testsrc 0 0
 rtest testsrc test 50
 
 * DC points, two cycles each after 8 start-up cycles at zero
-* Each point steps 200 ns after a rising clock edge, inside ph2 at every corner, while
+* Each point steps 250 ns after a rising clock edge, inside ph2 at every corner, while
 * the top plates sit on the references and the summing nodes on the OTA. The step's
 * coupling onto Cs1 then settles before ph2 ends and before the next S1 fall. A step
 * at the end of ph2, as the switches open, reached the integrator through the drawn
-* coupling from each input to its top plate. The order alternates in sign to keep the
-* output within 0.3 V.
+* coupling from each input to its top plate. At 200 ns the step came before ph2 on the
+* extracted core at ss_hot, where ph2 rises 197 to 204 ns after the edge, and coupled
+* onto the floating plates. The order alternates in sign to keep the output within 0.3 V.
 vinputp inpsrc 0 pwl(0 0.45
-+ 2984.375n 0.450
-+ 2985.375n 0.750
-+ 3765.625n 0.750
-+ 3766.625n 0.150
-+ 4546.875n 0.150
-+ 4547.875n 0.725
-+ 5328.125n 0.725
-+ 5329.125n 0.175
-+ 6109.375n 0.175
-+ 6110.375n 0.700
-+ 6890.625n 0.700
-+ 6891.625n 0.200
-+ 7671.875n 0.200
-+ 7672.875n 0.650
-+ 8453.125n 0.650
-+ 8454.125n 0.250
-+ 9234.375n 0.250
-+ 9235.375n 0.550
-+ 10015.625n 0.550
-+ 10016.625n 0.350)
++ 3034.375n 0.450
++ 3035.375n 0.750
++ 3815.625n 0.750
++ 3816.625n 0.150
++ 4596.875n 0.150
++ 4597.875n 0.725
++ 5378.125n 0.725
++ 5379.125n 0.175
++ 6159.375n 0.175
++ 6160.375n 0.700
++ 6940.625n 0.700
++ 6941.625n 0.200
++ 7721.875n 0.200
++ 7722.875n 0.650
++ 8503.125n 0.650
++ 8504.125n 0.250
++ 9284.375n 0.250
++ 9285.375n 0.550
++ 10065.625n 0.550
++ 10066.625n 0.350)
 vinputn innsrc 0 pwl(0 0.45
-+ 2984.375n 0.450
-+ 2985.375n 0.150
-+ 3765.625n 0.150
-+ 3766.625n 0.750
-+ 4546.875n 0.750
-+ 4547.875n 0.175
-+ 5328.125n 0.175
-+ 5329.125n 0.725
-+ 6109.375n 0.725
-+ 6110.375n 0.200
-+ 6890.625n 0.200
-+ 6891.625n 0.700
-+ 7671.875n 0.700
-+ 7672.875n 0.250
-+ 8453.125n 0.250
-+ 8454.125n 0.650
-+ 9234.375n 0.650
-+ 9235.375n 0.350
-+ 10015.625n 0.350
-+ 10016.625n 0.550)
++ 3034.375n 0.450
++ 3035.375n 0.150
++ 3815.625n 0.150
++ 3816.625n 0.750
++ 4596.875n 0.750
++ 4597.875n 0.175
++ 5378.125n 0.175
++ 5379.125n 0.725
++ 6159.375n 0.725
++ 6160.375n 0.200
++ 6940.625n 0.200
++ 6941.625n 0.700
++ 7721.875n 0.700
++ 7722.875n 0.250
++ 8503.125n 0.250
++ 8504.125n 0.650
++ 9284.375n 0.650
++ 9285.375n 0.350
++ 10065.625n 0.350
++ 10066.625n 0.550)
 rinputp inpsrc inp 100
 rinputn innsrc inn 100
 
@@ -94,7 +95,7 @@ xloadn2 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * S1 alone, gate high and 0.75 V on both sides
-xs1copy s1copyd s1copyg s1copys 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xs1copy s1copyd s1copyg s1copys 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 vs1copyg s1copyg 0 {vdd}
 vs1copyd s1copyd 0 0.75
 vs1copys s1copys 0 0.75
