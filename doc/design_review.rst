@@ -237,11 +237,14 @@ Faults measured in the first cut
        above 0.42 um fails Newton whenever the device conducts with little drain
        voltage (a single 0.84/0.15 nfet swept at its gate took 26,331 iterations at
        -40 C and 1,809 at 0 C). Every nfet_01v8 with fingers wider than 0.42 um is now
-       0.2 um long at the same W/L, in every block and in the drawn core. S1 keeps
-       0.15 um, because in eight fingers it cut the iterations of a 40-cycle ff_cold
-       run by only a fifth (46,847 against 59,236), too little for a new S1 layout.
+       0.2 um long at the same W/L, in every block and in the drawn core. S1 (an
+       nfet_01v8_lvt) followed later at 32/0.2 um in the same four fingers, with its
+       drivers starved at a quarter of idrv in place of 3/8, because its beta fell
+       from 76 to 58 mA/V^2 (doc/sheu_hu.rst).
      - modulator_dc in the CI run of 2e11e17: 1,432 s at ff_cold against 830 s at tt
-       (count error 0, density 0.621), with every ff_cold whole-circuit row met.
+       (count error 0, density 0.621), with every ff_cold whole-circuit row met. With
+       S1 at 0.2 um, design runs side by side: 232,701 Newton iterations at ff_cold
+       against 240,003 at tt (406,927 and 230,867 with S1 at 0.15 um).
    * - M5
      - medium
      - Operating points of the test-count and injection decks converged only through

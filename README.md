@@ -21,9 +21,9 @@ device generators (doc/layout.rst), and its rows are signed off on the extracted
 layout. The SNDR is judged on a real-number SystemVerilog model whose parameters are
 measured at each corner from the same netlists (doc/model.rst). The ones counter has a
 self-checking bench around the model and goes through the kit's stock OpenROAD flow.
-Every nfet_01v8 with fingers wider than 0.42 um is 0.2 um long, because the kit's
-shorter model fails Newton at ff and -40 C, and with it the whole-circuit runs finish at
-every corner.
+Every nfet with fingers wider than 0.42 um is 0.2 um long, S1 included, because the
+kit's shorter model fails Newton at ff and -40 C, and with it a whole-circuit run at
+ff_cold costs what one at tt does.
 
 ```
                  test    vrefp vrefn vcm             vcmi vocm (bias)
