@@ -96,6 +96,11 @@ ss_cold    81.7      90.4       86.2                25.4
 ff_cold    80.1      87.2       86.2                22.9
 =========  ========  =========  ==================  ==============
 
+With the curves of the 0.2 um S1 (extracted injection runs of commit 0760a61), design
+runs of model_sndr gave an SNDR of 79.4, 79.6, 82.0 and 80.8 dB and an SFDR of 86.3,
+86.9, 90.8 and 88.3 dB at tt, ss_hot, ss_cold and ff_cold. The tt curve's largest point
+grew from 16.0 to 23.2 uV, and the SFDR stretch is now met at ss_cold only.
+
 With the erf form the largest spur where the SFDR stretch was missed was shaped
 quantisation noise near the band edge (bins 226 to 254), and the 2nd, 3rd and 5th
 harmonics lay 92 to 100 dB below the signal. The measured curves are piecewise linear
