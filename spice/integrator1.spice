@@ -39,8 +39,8 @@ xdriverp vdd vss sample gatep idrv donep slope_driver
 xdrivern vdd vss sample gaten idrv donen slope_driver
 
 * input switches S1
-* 0.2 um keeps S1 out of the kit's 0.15 to 0.18 um model bin, which doubled the Newton
-* iterations of the whole circuit at ff_cold. The width stays at 32 um, because against
+* 0.2 um keeps S1 out of the kit's 0.15 to 0.18 um model bin, which took 1.75 times the
+* Newton iterations of a whole-circuit run at ff_cold. The width stays at 32 um, because against
 * 64 um it halves the overlap charge that ss_hot and ff_cold turn into distortion. beta
 * drops from 76 to 58 mA/V^2 at ss_cold, so the drivers sink a quarter of idrv instead of
 * 3/8, which puts the Sheu-Hu argument at about 2.1 with 0.75 V on the input.

@@ -16,8 +16,8 @@ xmup out inb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * the rate all the way down to the trip level.
 xmdown out inb starve vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
 * two 1/1 units against the eight-unit diode on nbias, so a quarter of idrv
-* Three units fell at 3/8 of idrv, which was right for the 0.15 um S1. The 0.2 um S1 has a
-* quarter less beta, so the slower fall keeps its turn-off as gradual as before.
+* The 0.2 um S1 has a quarter less beta than the 0.15 um switch that three units were
+* sized for, and the slower fall keeps its Sheu-Hu argument above 2 at ss_cold.
 xmstarve starve nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * low-level sensor
