@@ -20,7 +20,9 @@ and 0.25 V at ss_hot, lower in the cold. The driver then turns on a 5.33/0.2 pul
 that takes the gate to within a millivolt of vss in 0.17 to 0.25 ns, and raises its
 done output. Like every nfet of the design with fingers wider than 0.42 um, S1
 included, the driver's switches are 0.2 um long, because the kit's 0.15 to 0.18 um
-model needs about twice the Newton iterations at ff and -40 C (doc/failures.rst). A
+model needs about twice the Newton iterations at ff and -40 C (doc/failures.rst). With
+S1 at 0.2 um a 288-cycle whole-circuit run (modulator_dc) took 232,701 Newton iterations
+at ff_cold and 240,003 at tt, against 406,927 and 230,867 with the 0.15 um switch. A
 sensor of 8/0.2, the same W/L as the first 6/0.15, tripped at 0.19 V and loaded the gate enough to slow the fall by 11 %. s1off is the AND of both done outputs
 after three inverters, so it follows the real gates with a few gate delays and has no
 lag that grows as 1/U.
