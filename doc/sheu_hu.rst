@@ -185,7 +185,10 @@ The 32/0.2 switch has a quarter less beta and a third more gate capacitance. Its
 sink a quarter of idrv, and the gate then falls at about 0.6 of the former rate, which
 keeps B above 2 at ss_cold. The ss_hot fall to s1off takes 72 ns at 1.62 V and 86 ns
 at 1.98 V in the phases bench, and ph2 still lasts 236 and 247 ns there against the
-150 ns row (264 and 282 ns with the 0.15 um switch).
+150 ns row (264 and 282 ns with the 0.15 um switch). With three starving units the
+32/0.2 switch gave 19.9 uV at ss_cold and 26.8 uV at ff_cold on the schematic (design
+runs, U of 97 and 137 V/us), against 11.5 and 30.1 uV with two, so the slower fall
+buys ss_cold at a small cost at ff_cold.
 
 Results on the whole first integrator
 -------------------------------------
