@@ -25,8 +25,9 @@ named in the last column.
        L = 0.15 um, the Sheu-Hu argument to 0.5 to 0.9 and the injection deviation
        over 50 uV.
      - S1 and U sized from the simulated deviation of the sampling network inside the
-       first integrator at every corner. S1 is 32/0.15 um with 3/8 of idrv per
-       driver, which gives B = 1.5 at ss_cold. The full erf form stays in the model.
+       first integrator at every corner. S1 was 32/0.15 um with 3/8 of idrv per
+       driver, which gave B = 1.5 at ss_cold, and is now 32/0.2 um with a quarter
+       of idrv, B = 2.1 (M4). The full erf form stays in the model.
      - injection at ss_cold, with points at ±0.50, ±0.55 and ±0.60 V: deviation
        19.5 uV on the schematic (the first cut's 65.6 uV was mostly the simulator's
        time step, see M1 below).
@@ -205,8 +206,8 @@ Faults measured in the first cut
      - Most of it was numerical. With 2 ns steps the integration stepped over the S1
        turn-off. A deck of S1, its driver, Cs1 and a hold capacitor gave 217 uV at
        2 ns, 73 at 1 ns, 6.4 at 0.5 ns and 5.4 at 0.25 ns. The injection and offset
-       decks now hold the step at 0.25 ns and 1 ns. S1 is 32/0.15 um with 3/8 of idrv
-       per driver.
+       decks now hold the step at 0.25 ns and 1 ns. S1 was then 32/0.15 um with
+       3/8 of idrv per driver.
      - injection, schematic: 3.4 uV at tt, 22.6 at ss_hot, 19.5 at ss_cold,
        31.7 at ff_cold; a run at 0.125 ns moved tt by 0.08 uV; the spread between
        the two cycles of a point is at most 2.5 uV.

@@ -243,8 +243,8 @@ The ff_cold whole-circuit run is many times slower than the others.
   0.625, count error 0) but 1.367 mW, above the 1.3 mW power row.
 
   Every nfet_01v8 whose fingers are wider than 0.42 um is now 0.2 um long at the same
-  W/L, in every block. S1 is the exception and stays a 32/0.15 um nfet_01v8_lvt in four
-  fingers. A 40-cycle run of the density deck then took 59,236 Newton iterations at
+  W/L, in every block. S1 was the exception at first and stayed a 32/0.15 um
+  nfet_01v8_lvt in four fingers. A 40-cycle run of the density deck then took 59,236 Newton iterations at
   ff_cold against 33,333 at tt, and the whole 288-cycle run 414,729 against 230,752
   (15.5 and 9.2 minutes with four other simulations on the machine, design runs),
   counting 159 and 160 ones with no count error. So the ff_cold whole-circuit runs now
@@ -253,6 +253,9 @@ The ff_cold whole-circuit run is many times slower than the others.
   after it, alone on the machine. With S1 in eight 4 um fingers ff_cold took 46,847
   iterations and in sixteen 51,464, which did not justify a new S1 layout and a new
   injection study.
+  Later S1 went to 32/0.2 um too, with its drivers starved at a quarter of idrv in
+  place of 3/8 (doc/sheu_hu.rst). The 288-cycle run then took 232,701 iterations at
+  ff_cold against 240,003 at tt, side by side (design runs of 0760a61).
 
 The model agreement failed at tt and ss_hot after the length change.
   In the CI run of 2e11e17 the agreement bench's 288-cycle runs, with 5 ns steps as
@@ -415,3 +418,23 @@ One S1 gate coupled to the other side's plate.
   injection bench gives 16.4, 35.3, 33.4 and 44.6 uV at tt, ss_hot, ss_cold and
   ff_cold (design runs). Moving the ph1 trunk away from topp as well (4.85 fF against
   0.05 fF on topn) gave 44.7 uV at ff_cold, so it was left as it is.
+
+The injection bench's input step came before ph2 at ss_hot.
+  With S1 at 32/0.2 um and its drivers at a quarter of idrv the gates fall more slowly,
+  and on the extracted core at ss_hot ph2 rose 197 to 204 ns after the clock edge, so
+  the step at 200 ns came while the plates floated. The output figure hardly moved,
+  because the floating bottom plate keeps its charge, but the plates' own deviation read
+  665 uV (11.3 uV when sampled 2 ns after ph1d falls). The deck now steps its inputs
+  250 ns after the edge, inside ph2 at every corner of the extracted core, with more
+  than 140 ns left for the coupling to settle before ph2 ends.
+
+The model agreement missed again at ss_hot with the 0.2 um S1.
+  The agreement inputs moved to -0.45, +0.05 and +0.35 of full scale, and with S1 at
+  32/0.15 um the bench met the row at every corner, ss_hot by 0.0117 against 0.012. With
+  S1 at 32/0.2 um the transistors counted 70, 133 and 177 ones at ss_hot against the
+  model's 70, 134 and 173 (0.0156), a design run of 65157e3. In both designs the +0.35
+  point at ss_hot sits three to four ones above the model and above the ideal 172.8,
+  about 20 mV of differential input, while -0.45 agrees. The 288-cycle decks take 5 ns
+  steps, and at ss_hot the slower fall lasts about 74 ns, so whether the difference is
+  the circuit or the step is open. A gridded whole-circuit run through the S1 turn-off
+  at ss_hot and +0.35 will tell the two apart.
