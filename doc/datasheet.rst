@@ -9,7 +9,7 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 2e11e17 on
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit de47b37 on
 2026-12-20, and the other tables from earlier runs as they say.
 ota1 is simulated from its extracted layout in every run. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
@@ -52,41 +52,42 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.629     0.629     0.633     0.621
+Ones density at +0.25 FS            modulator_dc 0.629     0.625     0.633     0.633
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.616 mW  0.311 mW  0.499 mW  1.37 mW
-Test-mode count (125 to 131), CI    test_count   128       128       128       129
-Start-up settling (at most 20 us),  startup      7.42 us   11.7 us   10.9 us   6.64 us
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.617 mW  0.312 mW  0.500 mW  1.36 mW
+Test-mode count (125 to 131), CI    test_count   127       129       128       129
+Start-up settling (at most 20 us),  startup      7.42 us   12.9 us   10.5 us   18.0 us
 CI
-Injection deviation (at most        injection    5.37 uV   24.6 uV   24.2 uV   37.9 uV
+Injection deviation (at most        injection    11.6 uV   17.0 uV   11.5 uV   30.0 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    16.0 uV   33.9 uV   30.6 uV   47.3 uV
-S1 gates apart when S2 opens        injection    0.106 mV  0.071 mV  0.172 mV  0.179 mV
+Injection deviation, extracted, CI  injection    23.2 uV   31.0 uV   13.5 uV   45.2 uV
+S1 gates apart when S2 opens        injection    0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
-S1 fall rates apart (at most 5 %),  slope        0.002 %   0 %       0 %       0 %
+S1 fall rates apart (at most 5 %),  slope        0.001 %   0 %       0 %       0.003 %
 CI
-Offset, abs(mean) + 3 sigma (at     offset       2.44 mV
+Offset, abs(mean) + 3 sigma (at     offset       2.78 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model_sndr   80.5 dB   79.5 dB   81.7 dB   80.6 dB
+SNDR at -6 dBFS (at least 78 dB),   model_sndr   79.4 dB   79.6 dB   82.0 dB   80.8 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model_sndr   92.0 dB   86.4 dB   89.9 dB   87.7 dB
+SFDR at -6 dBFS (stretch 90 dB),    model_sndr   86.3 dB   86.9 dB   90.8 dB   88.3 dB
 model, CI
-Model against transistors (at most  model_agree- no figure 0.0156    0.0039    0.0078
+Model against transistors (at most  model_agree- no figure 0.0156    0.0078    0.0078
 0.012), CI                          ment
 =================================== ============ ========= ========= ========= =========
 
 The power row holds at tt, and the other corners are given for reference. The model
-agreement is not met at tt and ss_hot. At tt the bench gave no figure, because at one
-counted edge the latched bit was still near mid-level 100 ns after the clock edge, and
-at ss_hot the transistors counted 68, 127 and 194 ones at -0.5, 0 and +0.5 of full
-scale against the model's 64, 128 and 192 (doc/failures.rst). The density deck and the
-agreement runs take 5 ns steps. From a 1 us supply ramp the bias and both output common
-modes settle within 7.42 us at tt and 11.7 us at the slowest corner, ss_hot. On the
-extracted first integrator the S1 gates carry about 28 fF of wiring each and fall at
-about 0.7 of the schematic's rate, taking 79 ns from the start of the fall to s1off at
-ss_hot. The two switches are stacked so that no plate track of one crosses the gate of
-the other, and the output deviates by 16 to 47 uV at the four corners. The SNDR
+agreement is compared at -0.45, +0.05 and +0.35 of full scale and is not met at tt and
+ss_hot. At tt the bench gave no figure, because at one counted edge of the +0.35 run
+the latched bit was still near mid-level 100 ns after the clock edge, and at ss_hot the
+transistors counted 70, 133 and 177 ones against the model's 70, 134 and 173
+(doc/failures.rst). The density deck and the agreement runs take 5 ns steps. From a
+1 us supply ramp the bias and both output common modes settle within 7.42 us at tt and
+18.0 us at the slowest corner, ff_cold. S1 is 32/0.2 um. On the extracted first
+integrator the S1 gates carry about 28 fF of wiring each and fall more slowly than on
+the schematic, taking 113 ns from the start of the fall to s1off at ss_hot (design
+run). The two switches are stacked so that no plate track of one crosses the gate of
+the other, and the output deviates by 13 to 45 uV at the four corners. The SNDR
 figures use the measured injection curve of the drawn core at each corner. The
 quantisation-only SNDR of the model is 86.2 dB.
 
@@ -128,7 +129,7 @@ CM loop phase margin (at least    87.3      89.5      91.9      85.4
 Supply current                    93 uA     92 uA     91 uA     93 uA
 ================================= ========= ========= ========= =========
 
-All from the ota1_ac and ota2_ac benches of the CI run of 2e11e17 in
+All from the ota1_ac and ota2_ac benches of the CI run of de47b37 in
 signoff/modulator.toml, ota1 extracted and ota2 schematic. The flicker estimate of
 ota1 is about twice the 3e-11 V^2 budget line of the plan, and the white figure is
 the input-referred density alone, without the noise folding of the sampled circuit.
@@ -143,15 +144,15 @@ Behavioural model
 
 The SNDR rows are judged on the behavioural model with the parameters that the
 model_sndr bench measures at each corner (doc/model.rst). Its curves below are drawn
-by the generators of ``make plots`` from the CI run of 2e11e17: the spectrum of the
-worst corner (ss_hot) and the SNDR against level with each corner's parameters.
+by the generators of ``make plots`` from the CI run of de47b37: the spectrum of the
+worst corner (tt) and the SNDR against level with each corner's parameters.
 
 .. image:: model_spectrum_6dbfs.png
 
 .. image:: model_sndr_vs_level.png
 
 The ones density against a DC input, from the model over the counter's window and
-from the transistors (model_agreement at -0.5, 0 and +0.5 of full scale and
+from the transistors (model_agreement at -0.45, +0.05 and +0.35 of full scale and
 modulator_dc at +0.25), is below, from the same CI run at every corner. The model
 agreement bench gave no figure at tt, so tt has only its modulator_dc point.
 
@@ -180,16 +181,16 @@ Timing at tt
 =========================================== ========== ==========
 Interval, phases bench                      1.62 V     1.98 V
 =========================================== ========== ==========
-rising edge to ph2 rising                   89.0 ns    69.6 ns
+rising edge to ph2 rising                   101.6 ns   86.3 ns
 T_track, ph1 rising to ph1 falling          40.5 ns    30.4 ns
-ph1 fall to s1off                           24.6 ns    25.8 ns
-ph2 width                                   302 ns     321 ns
+ph1 fall to s1off                           37.2 ns    42.5 ns
+ph2 width                                   290 ns     305 ns
 shorter gap between phases                  11.1 ns    6.1 ns
 =========================================== ========== ==========
 
 Every phase is timed from the rising clock edge (doc/support_blocks.rst). The figures
-are from the phases bench in the CI run of 2e11e17. Over every corner and both supply
-ends ph2 stays between 264 ns (ss_hot, 1.62 V) and 347 ns (ff_cold, 1.98 V), and the
+are from the phases bench in the CI run of de47b37. Over every corner and both supply
+ends ph2 stays between 236 ns (ss_hot, 1.62 V) and 341 ns (ff_cold, 1.98 V), and the
 shortest gap is 4.4 ns (ff_cold, 1.98 V).
 
 Power at tt

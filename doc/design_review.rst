@@ -330,12 +330,15 @@ Faults measured in the first cut
        clock edge of the -0.5 FS run, alternating from one 5 ns step to the next, so
        the bench could not count it. At ss_hot the transistors counted 68, 127 and
        194 ones against the model's 64, 128 and 192 (0.0156 against 0.012).
-     - The inputs at -0.5, 0 and +0.5 of full scale held the loop in the periodic
-       patterns of 1/4, 1/2 and 3/4, in which the second integrator can return to
-       the comparator's threshold at a decision, and they could not tell a wrong
-       model from a right one either. The bench now compares at -0.45,
-       +0.05 and +0.35 of full scale, fixed before any run at them.
+     - Not fixed. The inputs at -0.5, 0 and +0.5 of full scale held the loop in
+       the periodic patterns of 1/4, 1/2 and 3/4 and could not tell a wrong model
+       from a right one, so the bench now compares at -0.45, +0.05 and +0.35 of
+       full scale, fixed before any run at them. The hang came back at tt at
+       +0.35, so it is not a property of those patterns alone. A gridded run
+       through the decision is the next attempt.
      - model_agreement in the CI run of 2e11e17: no figure at tt, 0.0156 at ss_hot,
-       0.0039 at ss_cold, 0.0078 at ff_cold. At the new inputs, design runs:
-       0.0039 / 0.0117 / 0.0039 / 0.0078 at tt / ss_hot / ss_cold / ff_cold, CI
-       figures in the README.
+       0.0039 at ss_cold, 0.0078 at ff_cold. At the new inputs with S1 at 32/0.15,
+       design runs: 0.0039 / 0.0117 / 0.0039 / 0.0078 at tt / ss_hot / ss_cold /
+       ff_cold. With S1 at 32/0.2, CI run of de47b37: no figure at tt (the bit
+       hung at one counted edge of the +0.35 run), 0.0156 at ss_hot, 0.0078 at
+       ss_cold and ff_cold. Open in signoff/pending.

@@ -436,5 +436,11 @@ The model agreement missed again at ss_hot with the 0.2 um S1.
   point at ss_hot sits three to four ones above the model and above the ideal 172.8,
   about 20 mV of differential input, while -0.45 agrees. The 288-cycle decks take 5 ns
   steps, and at ss_hot the slower fall lasts about 74 ns, so whether the difference is
-  the circuit or the step is open. A gridded whole-circuit run through the S1 turn-off
-  at ss_hot and +0.35 will tell the two apart.
+  the circuit or the step is open. The CI run of de47b37 gave the same 0.0156 at ss_hot,
+  0.0078 at ss_cold and ff_cold, and no figure at tt, where the latched bit of the +0.35
+  run was near mid-level at one counted edge, the hang first seen at -0.5 of full scale.
+  So the hang is not a property of the simple fractions alone. The comparator alone
+  decides a 0.1 mV input in 3.45 ns, so a bit still undecided 100 ns after the edge
+  points to the 5 ns steps through the latch's regeneration. A gridded whole-circuit run
+  through the S1 turn-off and the decision, at ss_hot and tt at +0.35, will tell the
+  circuit from the step. Not fixed yet.

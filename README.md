@@ -42,82 +42,91 @@ ff_cold costs what one at tt does.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-2e11e17 on 2026-12-20 (8 cores, both configurations side by side, HOME empty). In
+de47b37 on 2026-12-20 (8 cores, both configurations side by side, HOME empty). In
 signoff/modulator.toml ota1 is simulated from its extracted layout and every other
 block, the first integrator included, from its schematic with junction areas.
 signoff/integrator1.toml simulates ota1 and integrator1 extracted (capacitance only).
 The SNDR rows come from the behavioural model with the parameters that the model_sndr
 bench measures at each corner. Rows that are not met are listed with their reasons in
-signoff/pending. Every nfet_01v8 with fingers wider than 0.42 um is 0.2 um long in
-this commit (S1 excepted), which is what lets the ff_cold whole-circuit runs finish.
+signoff/pending. Every nfet with fingers wider than 0.42 um is 0.2 um long in this
+commit, S1 included (32/0.2 um, drivers starved at a quarter of idrv).
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.629 | 0.629 | 0.633 | 0.621 | CI, schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.629 | 0.625 | 0.633 | 0.633 | CI, schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, schematic |
-| power (at most 1.3 mW, tt) | 0.616 mW | 0.311 mW | 0.499 mW | 1.37 mW | CI, schematic; the row holds at tt |
-| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 129, 0 | CI, schematic |
+| power (at most 1.3 mW, tt) | 0.617 mW | 0.312 mW | 0.500 mW | 1.36 mW | CI, schematic; the row holds at tt |
+| test_count (125 to 131), test_count_agreement (0) | 127, 0 | 129, 0 | 128, 0 | 129, 0 | CI, schematic |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
-| injection (at most 50 uV), first integrator schematic | 5.37 uV | 24.6 uV | 24.2 uV | 37.9 uV | CI, schematic |
-| injection, first integrator extracted | 16.0 uV | 33.9 uV | 30.6 uV | 47.3 uV | CI, extracted |
-| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.106 mV | 0.071 mV | 0.172 mV | 0.179 mV | CI, schematic |
-| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0022 % | 0 % | 0 % | 0 % | CI, schematic |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.44 mV | | | | CI, schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 302, 321 ns | 264, 282 ns | 303, 334 ns | 329, 347 ns | CI, schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.1 ns | 14.1, 8.2 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
+| injection (at most 50 uV), first integrator schematic | 11.6 uV | 17.0 uV | 11.5 uV | 30.0 uV | CI, schematic |
+| injection, first integrator extracted | 23.2 uV | 31.0 uV | 13.5 uV | 45.2 uV | CI, extracted |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | CI, schematic |
+| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0 % | 0.0029 % | CI, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.78 mV | | | | CI, schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 305 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.1 ns | 14.2, 8.2 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
-| startup (at most 20 us) | 7.42 us | 11.7 us | 10.9 us | 6.64 us | CI, schematic |
-| sndr (at least 78 dB at -6 dBFS) | 80.5 dB | 79.5 dB | 81.7 dB | 80.6 dB | CI, model |
-| sfdr (stretch, at least 90 dB) | 92.0 dB | 86.4 dB | 89.9 dB | 87.7 dB | CI, model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | no figure | 0.0156 | 0.0039 | 0.0078 | CI, schematic and model; open at tt and ss_hot |
+| startup (at most 20 us) | 7.42 us | 12.9 us | 10.5 us | 18.0 us | CI, schematic |
+| sndr (at least 78 dB at -6 dBFS) | 79.4 dB | 79.6 dB | 82.0 dB | 80.8 dB | CI, model |
+| sfdr (stretch, at least 90 dB) | 86.3 dB | 86.9 dB | 90.8 dB | 88.3 dB | CI, model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | no figure | 0.0156 | 0.0078 | 0.0078 | CI, schematic and model; open at tt and ss_hot |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI, Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | CI, OpenROAD |
 
 The quantisation-only SNDR of the model, with every block effect off, is 86.2 dB. The
 model takes the measured injection curve of the drawn core at each corner
-(model/injection/, from the extracted injection runs of commit 5d49fe0, whose core is
-the one in this commit) in place of the erf form of the Sheu-Hu error. At ss_hot, the
-worst corner, the SNDR is 79.5 dB. The SFDR stretch is met at tt only.
+(model/injection/, from the extracted injection runs of commit 0760a61, whose core is
+the one in this commit; those runs stepped the bench's inputs 200 ns after the clock
+edge instead of 250 ns, and gave output deviations within 0.03 uV of the CI's) in place
+of the erf form of the Sheu-Hu error. The worst SNDR is 79.4 dB at tt. The SFDR stretch
+is met at ss_cold only, and tt lost it (92.0 dB with the 0.15 um S1), because the
+extracted injection at tt grew from 16.0 to 23.2 uV.
 
-The model agreement is open at two corners. At tt the agreement bench gave no figure,
-because at one counted edge of its -0.5 FS run the latched bit stayed near mid-level
-from 70 to 129 ns after the clock edge and the bench does not count an undecided bit.
-At ss_hot the transistors counted 68, 127 and 194 ones at -0.5, 0 and +0.5 FS against
-the model's 64, 128 and 192. Both appeared with the length change, and neither is
-fixed yet (doc/failures.rst).
+The model agreement is open at tt and ss_hot. Its inputs moved from -0.5, 0 and +0.5
+of full scale to -0.45, +0.05 and +0.35, where the loop does not fall into the short
+periodic patterns that count the same whatever the model says. At tt the bench gave no
+figure, because at one counted edge of its +0.35 run the latched bit was near mid-level
+and the bench does not count an undecided bit. At ss_hot the transistors counted 70,
+133 and 177 ones against the model's 70, 134 and 173. With S1 at 32/0.15 um the same
+inputs met the row at every corner in design runs, ss_hot by 0.0117 (doc/failures.rst).
+
+The start-up figure at ff_cold grew from 6.64 us to 18.0 us with the 0.2 um S1, within
+the 20 us row. The CI log does not say which of the three settling signals set it.
 
 The density and test-mode decks and the agreement runs take 5 ns steps and ngspice's
 bypass. Run times, from the ngspice logs of the CI run (many simulations sharing eight
-cores): modulator_dc took 830, 673, 790 and 1,432 s at tt, ss_hot, ss_cold and
-ff_cold, test_count 797, 665, 877 and 860 s, start-up 235 to 588 s, and the agreement
-bench's transistor runs 1,476 s at ss_hot, 1,588 s at ss_cold and 2,302 s at ff_cold,
-with twelve of them running at once. The plan's 4 minutes at tt and 8 at ff_cold are
-not met. A 288-cycle run at ff_cold costs 1.7 times one at tt, where before the length
-change it did not finish within 25 minutes. The model's 65,536-cycle record took 11.2 s
-at tt in CI (model_sndr), against 830 s for a 288-cycle transistor run of
-modulator_dc. The characterisation of a corner took 4 to 7 minutes there.
+cores): modulator_dc took 815, 711, 773 and 824 s at tt, ss_hot, ss_cold and ff_cold
+(240,003, 204,614, 222,828 and 232,701 Newton iterations), test_count 628 to 886 s,
+start-up 227 to 350 s, counter_cosim 67 to 114 s (with the whole-circuit decks'
+tolerances, against 426 to 603 s before), and the agreement bench's transistor runs
+1,021 to 1,074 s at ss_hot, ss_cold and ff_cold, with twelve of them running at once.
+With S1 at 0.2 um a 288-cycle run at ff_cold costs what one at tt does; with the 0.15
+um switch it took 1.7 times as long. The plan's 4 minutes at tt and 8 at ff_cold are
+not met. The model's 65,536-cycle record took 9.1 s at tt in CI (model_sndr), against
+815 s for a 288-cycle transistor run of modulator_dc. The characterisation of a corner
+took 1.8 to 4.2 minutes in model_sndr and 4.1 to 6.3 minutes in model_agreement, where
+it shares the machine with the transistor runs.
 
-The whole CI run took 5,279 s (88 minutes on 8 cores, against the 30-minute aim) and
-36,115 s of processor time (602 core-minutes, counted by `/usr/bin/time` around
+The whole CI run took 3,599 s (60 minutes on 8 cores, against the 30-minute aim) and
+27,491 s of processor time (458 core-minutes, counted by `/usr/bin/time` around
 `.ci/run`), so a 2-core machine could not run it within CI's two hours. integrator1
-ended SIGNOFF PASS. modulator ended SIGNOFF FAIL on model_agreement alone, whose row
-was taken off signoff/pending before that run and put back after it. A second CI run,
-of a176e9e with the row back on the list, exited 0 in 3,960 s with integrator1 SIGNOFF
-PASS and modulator SIGNOFF OPEN. It was shorter because its ff_cold agreement bench
-stopped early, when a characterisation deck read an empty start-up file, a race that
-8da4ecc removes (doc/failures.rst). The planted faults were caught: tests/faults/unstarved_driver.patch (the
-positive-side slope driver starved from vdd) by s1_fall_match at 189.1 to 195.3 %,
-tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch (Cs2 of
-four units) by the sndr row at 51.0 to 52.5 dB, and tests/faults/late_settling.patch
-(the counter's settling compare one cycle late) by counter_bench with 67 failures.
+ended SIGNOFF PASS and modulator SIGNOFF OPEN, with model_agreement its one open row.
+The planted faults were caught: tests/faults/unstarved_driver.patch (the positive-side
+slope driver starved from vdd) by s1_fall_match at 190.5 to 195.8 %,
+tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch (Cs2 of four
+units) by the sndr row at 51.5 to 51.6 dB, and tests/faults/late_settling.patch (the
+counter's settling compare one cycle late) by counter_bench with 67 failures.
 
-The area of the drawn core as signoff prints it is 135,253 um^2 for integrator1
-(599 by 226 um) and 11,676 um^2 for ota1, with 4,720 fF and 891 fF of extracted
-wiring capacitance.
+The area of the drawn core as signoff prints it is 135,154 um^2 for integrator1
+(598 by 226 um) and 11,676 um^2 for ota1, with 4,711 fF and 891 fF of extracted
+wiring capacitance. With the drawn core in the whole circuit, a 288-cycle modulator_dc
+run counted the same ones as the schematic (161 at tt, 159 at ff_cold, design runs with
+S1 at 0.15 um) and took 1.5 times as long at tt, so the whole-circuit rows still run
+on the schematic of the first integrator (signoff/modulator.toml).
 
 ## Getting started
 
