@@ -20,9 +20,7 @@ FULL_SCALE = 0.6
 # Three inputs spread over full scale that are no simple fraction of it. At -0.5, 0 and
 # +0.5 a second-order 1-bit loop falls into the periodic patterns of 1/4, 1/2 and 3/4 and
 # counts 64, 128 and 192 almost whatever its non-idealities, so the row could not tell a
-# wrong model from a right one; and in those patterns the second integrator can come back
-# to the comparator's threshold, where at tt the latched bit stayed near mid-level for
-# 60 ns. These levels were fixed before any run at them.
+# wrong model from a right one. These levels were fixed before any run at them.
 INPUTS = {"minus_0p45": -0.45, "plus_0p05": 0.05, "plus_0p35": 0.35}
 SETTLE_CYCLES = 32
 COUNT_CYCLES = 256

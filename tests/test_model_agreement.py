@@ -74,7 +74,7 @@ def test_missing_runner_figure_fails():
 
 def test_density_error_is_the_largest_difference():
     transistors = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
-    model = {"minus_0p45": 0.28515625, "plus_0p05": 0.5234375, "plus_0p35": 0.6640625}
+    model = {"minus_0p45": 0.27734375, "plus_0p05": 0.5234375, "plus_0p35": 0.6640625}
     assert model_agreement.density_error(transistors, model) == pytest.approx(0.01171875)
 
 
