@@ -215,6 +215,77 @@ def device_line(netlist_text, subcircuit, instance):
     raise CharacterisationError(f"the netlist has no {instance} in subcircuit {subcircuit}")
 
 
+def subcircuit_lines(netlist_text, subcircuit):
+    """The instance lines of one subcircuit, each as its words with continuation lines joined."""
+    inside, lines = False, []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subcircuit
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and lines:
+            lines[-1] += " ".join(words)[1:].split()
+        else:
+            lines.append(words)
+    return lines
+
+
+def switch_fingers(netlist_text, subcircuit, gate, first, second):
+    """One device from the parallel fingers of a switch in an extracted netlist, where each finger is an
+    instance of its own between first and second with its gate on gate: the widths and the junctions of each
+    side summed, nf the number of fingers. ad and pd are those of first, as and ps those of second."""
+    fingers = [words for words in subcircuit_lines(netlist_text, subcircuit)
+               if len(words) > 4 and words[2] == gate and {words[1], words[3]} == {first, second}]
+    if not fingers:
+        raise CharacterisationError(f"{subcircuit} has no device from {first} to {second} with its gate on {gate}")
+    models = {next((w for w in words[4:] if w.startswith("sky130_fd_pr__")), None) for words in fingers}
+    if len(models) != 1 or None in models:
+        raise CharacterisationError(f"the fingers on {gate} in {subcircuit} are not one kit device ({models})")
+    sizes = [dict(w.split("=", 1) for w in words if "=" in w) for words in fingers]
+    lengths = {size.get("l") for size in sizes}
+    if len(lengths) != 1 or None in lengths:
+        raise CharacterisationError(f"the fingers on {gate} in {subcircuit} differ in length ({lengths})")
+    try:
+        width = sum(float(size["w"]) * float(size.get("m", "1")) for size in sizes)
+        junction = {first: [0.0, 0.0], second: [0.0, 0.0]}
+        for words, size in zip(fingers, sizes):
+            scale = float(size.get("m", "1"))
+            junction[words[1]][0] += float(size["ad"]) * scale
+            junction[words[1]][1] += float(size["pd"]) * scale
+            junction[words[3]][0] += float(size["as"]) * scale
+            junction[words[3]][1] += float(size["ps"]) * scale
+    except (KeyError, ValueError) as error:
+        raise CharacterisationError(f"a finger on {gate} in {subcircuit} lacks a size ({error})") from None
+    count = sum(int(float(size.get("m", "1"))) for size in sizes)
+    return {"model": models.pop(), "w": f"{width:g}", "l": lengths.pop(), "nf": str(count),
+            "ad": f"{junction[first][0]:g}", "pd": f"{junction[first][1]:g}",
+            "as": f"{junction[second][0]:g}", "ps": f"{junction[second][1]:g}"}
+
+
+def s1_geometry(netlist_text):
+    """S1 of the positive side as the netlist gives it: its schematic line xs1p, or, in an extracted
+    integrator1, its fingers from inp to topp on gatep."""
+    if any(words[0] == "xs1p" for words in subcircuit_lines(netlist_text, "integrator1")):
+        return device_line(netlist_text, "integrator1", "xs1p")
+    return switch_fingers(netlist_text, "integrator1", "gatep", "inp", "topp")
+
+
+def inner_node(netlist_text, subcircuit, path):
+    """The name of a node inside a subcircuit's own subcircuits: the hierarchical path (xcmfb.xoutp.top) in
+    a schematic, or in the flat extracted netlist the same path with underscores (xcmfb_xoutp_top), which
+    is how the extraction names the nets of the schematic's inner instances."""
+    flat = path.replace(".", "_")
+    nets = {word for words in subcircuit_lines(netlist_text, subcircuit) for word in words[1:] if "=" not in word}
+    return flat if flat in nets else path
+
+
 def capacitor_units(netlist_text, subcircuit, first, second):
     """Number of 250 fF MIM units between two nodes of a subcircuit, each instance counted m times."""
     inside, count = False, 0
@@ -396,7 +467,15 @@ wrdata {ota}_sweep.txt v(outp) v(outn) v(gate) v(sump)
 """
 
 
-def sampling_deck(header, netlist, inputs=SAMPLING_INPUTS):
+SAMPLING_START_NODES = ("xcmfb.refreshtopp", "xcmfb.refreshtopn", "xrefpn.gate", "xrefpn.top", "xcmfb.xoutp.gate",
+                        "xcmfb.xoutp.top", "xcmfb.xoutn.gate", "xcmfb.xoutn.top")
+
+
+def sampling_deck(header, netlist, inputs=SAMPLING_INPUTS, netlist_text=None):
+    # the start values inside integrator1's own subcircuits name the nodes as the netlist has them
+    node = {path: (path if netlist_text is None else inner_node(netlist_text, "integrator1", path))
+            for path in SAMPLING_START_NODES}
+
     def knots(sign):
         points, level = ["0 0.45"], INPUT_COMMON_MODE
         for k, x in enumerate(inputs):
@@ -454,11 +533,11 @@ xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 * start state of the nodes with no DC path, found by a 1 ns seeding run as in the injection bench
 .param sumstart=0.2 cmfbstart=0.16 outstart=0.9
 .ic v(xdut.sump)={{sumstart}} v(xdut.sumn)={{sumstart}} v(xdut.cmfb)={{cmfbstart}}
-+ v(xdut.xcmfb.refreshtopp)={{cmfbstart}} v(xdut.xcmfb.refreshtopn)={{cmfbstart}}
++ v(xdut.{node["xcmfb.refreshtopp"]})={{cmfbstart}} v(xdut.{node["xcmfb.refreshtopn"]})={{cmfbstart}}
 + v(outp)={{outstart}} v(outn)={{outstart}}
-+ v(xdut.xrefpn.gate)={{0.75+0.9*vdd}} v(xdut.xrefpn.top)={{0.75+0.9*vdd}}
-+ v(xdut.xcmfb.xoutp.gate)={{outstart+0.9*vdd}} v(xdut.xcmfb.xoutp.top)={{outstart+0.9*vdd}}
-+ v(xdut.xcmfb.xoutn.gate)={{outstart+0.9*vdd}} v(xdut.xcmfb.xoutn.top)={{outstart+0.9*vdd}}
++ v(xdut.{node["xrefpn.gate"]})={{0.75+0.9*vdd}} v(xdut.{node["xrefpn.top"]})={{0.75+0.9*vdd}}
++ v(xdut.{node["xcmfb.xoutp.gate"]})={{outstart+0.9*vdd}} v(xdut.{node["xcmfb.xoutp.top"]})={{outstart+0.9*vdd}}
++ v(xdut.{node["xcmfb.xoutn.gate"]})={{outstart+0.9*vdd}} v(xdut.{node["xcmfb.xoutn.top"]})={{outstart+0.9*vdd}}
 
 .option reltol=1e-4 method=gear
 
@@ -880,12 +959,12 @@ def characterise(folder, environment=None, jobs=JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
-    geometry = device_line(netlist_text, "integrator1", "xs1p")
+    geometry = s1_geometry(netlist_text)
     ota1_source = first_definition_note(netlist_text, "ota1")
     units = loop_capacitors(netlist_text)
 
     decks = {
-        "sampling": sampling_deck(header, netlist),
+        "sampling": sampling_deck(header, netlist, netlist_text=netlist_text),
         "ota1_dc": ota_deck(header, netlist, "ota1"),
         "ota2_dc": ota_deck(header, netlist, "ota2"),
         "switch": switch_deck(header, netlist, geometry, vdd),

@@ -90,6 +90,37 @@ def test_switch_geometry_from_its_own_subcircuit():
         c.device_line(text, "integrator1", "xs1q")
 
 
+def test_switch_geometry_from_extracted_fingers():
+    # four 8 um fingers, the inp side of each taken as it was extracted, in either orientation
+    text = (CASES / "characterise_extracted.spice").read_text()
+    geometry = c.s1_geometry(text)
+    assert geometry["model"] == "sky130_fd_pr__nfet_01v8_lvt"
+    assert (geometry["w"], geometry["l"], geometry["nf"]) == ("32", "0.2", "4")
+    assert (geometry["ad"], geometry["pd"], geometry["as"], geometry["ps"]) == ("4.64", "33.16", "6.96", "49.74")
+
+
+def test_schematic_switch_is_taken_from_its_line():
+    text = (CASES / "characterise_netlist.spice").read_text()
+    assert c.s1_geometry(text)["l"] == "0.15"
+
+
+def test_fingers_of_unequal_length_fail():
+    text = (CASES / "characterise_extracted.spice").read_text()
+    with pytest.raises(c.CharacterisationError, match="differ in length"):
+        c.switch_fingers(text, "integrator1_mixed", "gatep", "inp", "topp")
+    with pytest.raises(c.CharacterisationError, match="no device from inp to topn"):
+        c.switch_fingers(text, "integrator1", "gatep", "inp", "topn")
+
+
+def test_inner_nodes_named_as_the_netlist_has_them():
+    extracted = (CASES / "characterise_extracted.spice").read_text()
+    schematic = (CASES / "characterise_netlist.spice").read_text()
+    assert c.inner_node(extracted, "integrator1", "xcmfb.xoutp.top") == "xcmfb_xoutp_top"
+    assert c.inner_node(schematic, "integrator1", "xcmfb.xoutp.top") == "xcmfb.xoutp.top"
+    deck = c.sampling_deck("header.spice", "cells.spice", netlist_text=extracted)
+    assert "v(xdut.xcmfb_xoutp_top)" in deck and "v(xdut.xcmfb.xoutp.top)" not in deck
+
+
 def test_capacitor_units_counted_from_the_netlist():
     text = (CASES / "characterise_netlist.spice").read_text()
     assert c.capacitor_units(text, "integrator2", "topsp", "botsp") == 2
