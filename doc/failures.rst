@@ -444,3 +444,17 @@ The model agreement missed again at ss_hot with the 0.2 um S1.
   points to the 5 ns steps through the latch's regeneration. A gridded whole-circuit run
   through the S1 turn-off and the decision, at ss_hot and tt at +0.35, will tell the
   circuit from the step. Not fixed yet.
+
+The whole-circuit start values did not reach the extracted first integrator.
+  With integrator1 given its layout in the modulator configuration, every whole-circuit
+  deck stopped on ngspice's '.ic syntax error' before its transient. The fixture starts
+  the boot capacitors of the first integrator's reference and CMFB output switches by
+  their schematic paths (xdut.xint1.xrefpn.top), but the extracted integrator1 is one
+  flat subcircuit in which those nets are named with underscores (xrefpn_top), and the
+  sign-off rewrites such names only for an extracted instance at the top of a deck, not
+  for one inside the schematic modulator. The fixture now names those three nodes as
+  the extracted netlist does, and the characterisation reads from the netlist whether
+  integrator1 is flat before it names its own start nodes and S1's fingers. The
+  planted slope-driver fault had patched the schematic alone, which the extracted core
+  would not have seen; it now patches the layout script in the same way, and its run
+  rebuilds the layout.
