@@ -31,8 +31,8 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
-# main job: the modulator at +0.25 of full scale, typical corner
-density: rtl
+# main job: the modulator at +0.25 of full scale, typical corner, on the drawn first integrator
+density: rtl layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
 # ones counter through the stock OpenROAD flow, in build/counter_flow

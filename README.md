@@ -141,7 +141,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make density` | builds the ones counter and runs the whole modulator at +0.25 of full scale at the typical corner, printing the ones density |
+| `make density` | builds the ones counter and the drawn core, and runs the whole modulator, its first integrator extracted, at +0.25 of full scale at the typical corner, printing the ones density |
 | `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
