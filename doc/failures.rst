@@ -458,3 +458,35 @@ The whole-circuit start values did not reach the extracted first integrator.
   planted slope-driver fault had patched the schematic alone, which the extracted core
   would not have seen; it now patches the layout script in the same way, and its run
   rebuilds the layout.
+
+The agreement bench's bit hung at ff_cold once the first integrator was extracted.
+  With the drawn core in the whole circuit, design runs of the agreement bench (one
+  corner at a time) met the row at tt (0.0039: 69, 136 and 174 ones against the
+  model's 70, 135 and 173), ss_hot (0.0078: 72, 135 and 175 against 70, 134 and 173)
+  and ss_cold (0.0078: 72, 136 and 175 against 70, 135 and 173). At ff_cold the +0.35
+  run left the bit within 0.198 V of the threshold at one counted edge, so the bench
+  gave no figure. The same deck with the comparator's nodes saved showed where it
+  comes from. The decision at the strobe's rise was clean (the falling StrongARM node
+  at 0.04 V 1.5 ns after the clock edge, the bit high by 1.1 ns). Once the steps had
+  grown to 5 ns, bitb and the latch inputs alternated by about 30 mV from one step to
+  the next, the trapezoidal rule's ringing on nodes whose time constants are far
+  shorter than the step; their charge is far under the default charge tolerance, so
+  the truncation error did not see it. The one step across the strobe's fall, from 53
+  to 58 ns after the edge, left the bit and bitb at 0.86 and 0.90 V, the NAND latch's
+  balance point, and there the trapezoidal rule with a step many times the latch's
+  time constant turns regeneration into an alternation that grows by about 1 % a step.
+  The bit stayed there until the breakpoint of the clock's falling edge, at 195 ns, cut
+  the step, and then returned to the high that it held before. The latch holds its
+  state while the StrongARM resets, so the hang is the simulator's, but it also feeds a
+  wrong DAC level into that ph2. Three trials on that deck (design runs, three to four
+  at a time): damped trapezoidal integration (xmu 0.45) made it worse, with three
+  undecided edges and 428 time points with the bit between 30 and 70 % of vdd against
+  158; a truncation-error tolerance of 3 in place of 7 left no undecided edge and 24
+  such points, and 172 ones against the model's 173, but took 455,623 Newton
+  iterations against 246,918 (75,354 time points against 39,723), far over the
+  whole-circuit budget. A grid of source corners through the decision does not reach
+  the strobe's fall, which comes 60 ns (ff_cold) to 198 ns (ss_hot) after the edge on
+  the drawn core, and each corner costs steps: in a small RC deck a corner every 0.5 ns
+  over 12 ns after each edge put 112 time points into those 15 ns, where the
+  whole-circuit decks take 137 in a whole cycle (the whole-circuit runs with such grids
+  were stopped before they finished). Not fixed yet.
