@@ -490,3 +490,22 @@ The agreement bench's bit hung at ff_cold once the first integrator was extracte
   over 12 ns after each edge put 112 time points into those 15 ns, where the
   whole-circuit decks take 137 in a whole cycle (the whole-circuit runs with such grids
   were stopped before they finished). Not fixed yet.
+
+The whole-circuit runs stay over the plan's four minutes.
+  With the first integrator extracted, a 288-cycle modulator_dc took 218,014 Newton
+  iterations over 43,847 time points at tt and 245,731 over 44,808 at ff_cold (design
+  runs beside eight or nine other simulations on eight cores, 615 and 738 s). The
+  loading of the about 660 BSIM4 devices took two thirds of the time, about 2.8 ms an
+  iteration. A cycle takes about 137 time points where the 5 ns maximum step alone
+  gives 78: about 20 more come in the first 10 ns after the rising clock edge, and about
+  10 more after each of the other source edges (the clock's fall and the counter
+  clock's two edges), where ngspice cuts the step to a tenth of the time to the next
+  breakpoint and doubles it back. 40-cycle runs of the same deck at tt, one option
+  changed each time (design runs), against 30,055 iterations and 6,111 time points:
+  Gear integration 77,420 and 12,526; abstol 1e-9 30,693; vntol 1e-4 30,529; chgtol
+  1e-13 27,563 and 5,167; xtrtol 14 the same as 7; bypass off 34,688; damped
+  trapezoidal integration (xmu 0.4 and 0.3) 34,000 and 39,249; the counter clock's edges
+  slowed to 20 ns 31,535 and 6,078. None of them gives the factor of about two and a half
+  that four minutes on one thread needs, and the tolerance changes would have to be
+  shown harmless to the counts first. The run's cost is the device count times the
+  iterations, so the plan's budget stays unmet.
