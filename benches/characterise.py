@@ -190,22 +190,8 @@ def run_deck(folder, name, text, timeout=DECK_TIMEOUT, simulator="ngspice"):
 
 def device_line(netlist_text, subcircuit, instance):
     """Parameters of one instance line inside a subcircuit of the netlist, as {key: text}, with 'model'."""
-    inside = False
-    lines = netlist_text.splitlines()
-    for k, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == subcircuit
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0] == instance:
-            while k + 1 < len(lines) and lines[k + 1].startswith("+"):
-                k += 1
-                words += lines[k][1:].split()
+    for words in subcircuit_lines(netlist_text, subcircuit):
+        if words[0] == instance:
             model = next((w for w in words[1:] if "=" not in w and w.startswith("sky130_fd_pr__")), None)
             if model is None:
                 raise CharacterisationError(f"{instance} in {subcircuit} names no kit device")
@@ -288,18 +274,9 @@ def inner_node(netlist_text, subcircuit, path):
 
 def capacitor_units(netlist_text, subcircuit, first, second):
     """Number of 250 fF MIM units between two nodes of a subcircuit, each instance counted m times."""
-    inside, count = False, 0
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == subcircuit
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or "sky130_fd_pr__cap_mim_m3_1" not in words or {words[1], words[2]} != {first, second}:
+    count = 0
+    for words in subcircuit_lines(netlist_text, subcircuit):
+        if len(words) < 3 or "sky130_fd_pr__cap_mim_m3_1" not in words or {words[1], words[2]} != {first, second}:
             continue
         size = dict(w.split("=", 1) for w in words if "=" in w)
         if (size.get("w"), size.get("l")) != (UNIT_SIDE, UNIT_SIDE):
