@@ -474,16 +474,20 @@ The agreement bench's bit hung at ff_cold once the first integrator was extracte
   the truncation error did not see it. The one step across the strobe's fall, from 53
   to 58 ns after the edge, left the bit and bitb at 0.86 and 0.90 V, the NAND latch's
   balance point, and there the trapezoidal rule with a step many times the latch's
-  time constant turns regeneration into an alternation that grows by about 1 % a step.
+  time constant turns regeneration into an alternation that grows by about 3 % a step.
   The bit stayed there until the breakpoint of the clock's falling edge, at 195 ns, cut
   the step, and then returned to the high that it held before. The latch holds its
-  state while the StrongARM resets, so the hang is the simulator's, but it also feeds a
-  wrong DAC level into that ph2. Three trials on that deck (design runs, three to four
-  at a time): damped trapezoidal integration (xmu 0.45) made it worse, with three
-  undecided edges and 428 time points with the bit between 30 and 70 % of vdd against
-  158; a truncation-error tolerance of 3 in place of 7 left no undecided edge and 24
-  such points, and 172 ones against the model's 173, but took 455,623 Newton
-  iterations against 246,918 (75,354 time points against 39,723), far over the
+  state while the StrongARM resets, so the hang is the simulator's. The DAC takes its
+  level from the bit during ph2, so that cycle's feedback comes from the mid-level bit
+  too (read from the DAC's wiring; dp and dn were not saved in this run). Trials on that deck (design runs, three to four at a
+  time), against the run as it is, whose bit dwelt between 30 and 70 % of vdd for 142
+  ns at the longest and for over 2 ns twice, with 246,918 Newton iterations over 39,723
+  time points: damped trapezoidal integration (xmu 0.45) made it worse, with three
+  undecided edges and four dwells of up to 343 ns; a charge tolerance of 1e-15 in place
+  of 1e-14 left no undecided edge but one dwell of 11.3 ns, with 302,885 iterations over
+  55,642 time points; and a truncation-error tolerance of 3 in place of 7 left no dwell
+  over 0.81 ns and counted 172 ones against the model's 173, but took 455,623 iterations
+  over 75,354 time points, 1.85 times as many, far over the
   whole-circuit budget. A grid of source corners through the decision does not reach
   the strobe's fall, which comes 60 ns (ff_cold) to 198 ns (ss_hot) after the edge on
   the drawn core, and each corner costs steps: in a small RC deck a corner every 0.5 ns
