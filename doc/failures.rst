@@ -485,7 +485,8 @@ The agreement bench's bit hung at ff_cold once the first integrator was extracte
   time points: damped trapezoidal integration (xmu 0.45) made it worse, with three
   undecided edges and four dwells of up to 343 ns; a charge tolerance of 1e-15 in place
   of 1e-14 left no undecided edge but one dwell of 11.3 ns, with 302,885 iterations over
-  55,642 time points; and a truncation-error tolerance of 3 in place of 7 left no dwell
+  55,642 time points, and one of 1e-16 no dwell over 0.65 ns and 172 ones, with 407,712
+  iterations over 83,090 time points, 1.65 times as many; and a truncation-error tolerance of 3 in place of 7 left no dwell
   over 0.81 ns and counted 172 ones against the model's 173, but took 455,623 iterations
   over 75,354 time points, 1.85 times as many, far over the
   whole-circuit budget. A grid of source corners through the decision does not reach
