@@ -49,12 +49,13 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side. The drawn core's four extracted injection
-# runs start at once on four cores, and the modulator's benches take six. With two
-# cores its last two runs started only after 53 minutes of a CI run.
+# runs start at once on four cores, and the modulator's benches take eight, since its
+# list is the longer one: with six, the CI run of ea58ef4 had two cores idle for its
+# last hour, once the drawn core's configuration had finished.
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in integrator1) cores=4;; *) cores=6;; esac; \
+	  case $$name in integrator1) cores=4;; *) cores=8;; esac; \
 	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

@@ -185,7 +185,11 @@ a review of those changes found three more faults.
      - run times in the whole-circuit logs, listed in the README. After the length
        change of M4 (CI run of 2e11e17) modulator_dc took 673 to 830 s at tt and the
        ss corners and 1,432 s at ff_cold, and the whole CI 5,279 s with 602
-       core-minutes, so the budget is still not met.
+       core-minutes, so the budget is still not met. With the drawn core in the whole
+       circuit (M13), design runs took 615 s at tt and 738 s at ff_cold beside eight or
+       nine other simulations, and the CI run of ea58ef4 about two hours on 8 cores, with
+       the extracted injection deck in both configurations; option trials in
+       doc/failures.rst.
 
 Faults measured in the first cut
 --------------------------------
@@ -341,4 +345,33 @@ Faults measured in the first cut
        design runs: 0.0039 / 0.0117 / 0.0039 / 0.0078 at tt / ss_hot / ss_cold /
        ff_cold. With S1 at 32/0.2, CI run of de47b37: no figure at tt (the bit
        hung at one counted edge of the +0.35 run), 0.0156 at ss_hot, 0.0078 at
-       ss_cold and ff_cold. Open in signoff/pending.
+       ss_cold and ff_cold. With the drawn core in the whole circuit (M13), design
+       runs: 0.0039 / 0.0078 / 0.0078 at tt / ss_hot / ss_cold and no figure at ff_cold
+       (M14). Open in signoff/pending.
+   * - M13
+     - high
+     - The density, test-count, agreement, start-up and phases rows ran on the
+       schematic of the first integrator, so no whole-circuit row judged the drawn
+       core. With its layout key the whole-circuit decks stopped on '.ic syntax error',
+       because the fixture named the boot capacitors inside the extracted core by
+       their schematic paths.
+     - integrator1 takes its layout key in signoff/modulator.toml. The fixture names
+       those nodes as the flat extracted netlist does (xrefpn_top), the
+       characterisation reads S1's fingers and its start nodes from the extracted
+       netlist, and the slope-driver fault patches the layout script too.
+     - CI run of ea58ef4, extracted core: density 0.625 / 0.637 / 0.621 / 0.617,
+       test_count 128 / 129 / 128 / 128, count errors 0, start-up 11.7 / 14.8 / 15.6 /
+       7.03 us at tt / ss_hot / ss_cold / ff_cold, sndr 80.7 / 79.8 / 81.7 / 81.0 dB;
+       the fault by s1_fall_match at 194.7 % at tt (design run).
+   * - M14
+     - high
+     - ff_cold, +0.35 FS agreement run on the drawn core: the latched bit stayed near
+       mid-level at one counted edge, so the bench gave no figure.
+     - Not fixed. Numerical: the one 5 ns step across the strobe's fall left the
+       comparator's NAND latch at its balance point, where the trapezoidal rule holds
+       it, after a clean decision; the latch returned to its held high at the next
+       breakpoint. A truncation-error tolerance of 3 or a charge tolerance of 1e-16
+       removes it at 1.85 and 1.65 times the Newton iterations; damped trapezoidal
+       integration made it worse.
+     - the same deck rerun with the comparator's nodes saved (design runs,
+       doc/failures.rst). Open in signoff/pending.
