@@ -31,7 +31,7 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
-# main job: the modulator at +0.25 of full scale, typical corner, on the drawn first integrator
+# main job: the modulator at +0.25 of full scale, typical corner, with the drawn ota1
 density: rtl layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
@@ -50,8 +50,8 @@ test: deps rtl
 
 # The configurations run side by side. The drawn core's four extracted injection
 # runs start at once on four cores, and the modulator's benches take eight, since its
-# list is the longer one: with six, the CI run of ea58ef4 had two cores idle for its
-# last hour, once the drawn core's configuration had finished.
+# list is the longer one: with six, the CI run of ea58ef4 had two cores idle for much
+# of its second hour, once the drawn core's configuration had finished.
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

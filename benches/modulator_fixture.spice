@@ -54,18 +54,15 @@ cbit bit 0 20f
 * the operating point holds each of them, the integrator outputs and the output latch
 * at the level of a settled cycle (vocm is close to vdd/2). Every level is scaled by
 * supply_start, so a start-up deck that ramps the supply from 0 V starts them at 0 V.
-* The first integrator is simulated from its extracted layout, a flat netlist in which
-* the nets of its inner instances carry the schematic's path with underscores
-* (xrefpn_top for xrefpn.top); the second integrator is a schematic and keeps the path.
 .ic v(xdut.xint1.sump)={0.2*supply_start} v(xdut.xint1.sumn)={0.2*supply_start}
 + v(xdut.xint2.sump)={0.2*supply_start} v(xdut.xint2.sumn)={0.2*supply_start}
 + v(xdut.out1p)={0.5*vdd*supply_start} v(xdut.out1n)={0.5*vdd*supply_start}
 + v(xdut.out2p)={0.5*vdd*supply_start} v(xdut.out2n)={0.5*vdd*supply_start}
 + v(xdut.xint1.cmfb)={0.17*supply_start} v(xdut.xint2.cmfb)={0.17*supply_start}
-+ v(xdut.xint1.xrefpn_top)={(vdd + 0.75)*supply_start}
++ v(xdut.xint1.xrefpn.top)={(vdd + 0.75)*supply_start}
 + v(xdut.xint2.xrefpn.top)={(vdd + 0.75)*supply_start}
-+ v(xdut.xint1.xcmfb_xoutp_top)={1.5*vdd*supply_start}
-+ v(xdut.xint1.xcmfb_xoutn_top)={1.5*vdd*supply_start}
++ v(xdut.xint1.xcmfb.xoutp.top)={1.5*vdd*supply_start}
++ v(xdut.xint1.xcmfb.xoutn.top)={1.5*vdd*supply_start}
 + v(xdut.xint2.xcmfb.xoutp.top)={1.5*vdd*supply_start}
 + v(xdut.xint2.xcmfb.xoutn.top)={1.5*vdd*supply_start}
 + v(xdut.xint2.xreturnp.top)={1.5*vdd*supply_start}

@@ -11,10 +11,8 @@ Every figure on this page is from the schematic (junction areas and estimated wi
 loads) unless it says extracted or model, and names the run that made it. The performance
 table comes from the CI run of ``bash .ci/run`` on a clean clone of commit de47b37 on
 2026-12-20, and the other tables from earlier runs as they say.
-ota1 is simulated from its extracted layout in every run. Since commit a8a7c17 the
-first integrator is simulated from its extracted layout in the whole circuit too; the
-figures of that core (CI of ea58ef4 and design runs) are in the README's table of
-results, and this page keeps those of de47b37 until its curves are redrawn. Noise figures are
+ota1 is simulated from its extracted layout in every run. The whole-circuit figures with
+the first integrator extracted as well (CI of ea58ef4) are in the README. Noise figures are
 ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
 Pins

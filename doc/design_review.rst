@@ -346,8 +346,8 @@ Faults measured in the first cut
        ff_cold. With S1 at 32/0.2, CI run of de47b37: no figure at tt (the bit
        hung at one counted edge of the +0.35 run), 0.0156 at ss_hot, 0.0078 at
        ss_cold and ff_cold. With the drawn core in the whole circuit (M13), design
-       runs: 0.0039 / 0.0078 / 0.0078 at tt / ss_hot / ss_cold and no figure at ff_cold
-       (M14). Open in signoff/pending.
+       runs and CI of ea58ef4: 0.0039 / 0.0078 / 0.0078 at tt / ss_hot / ss_cold and
+       no figure at ff_cold (M14). Open in signoff/pending.
    * - M13
      - high
      - The density, test-count, agreement, start-up and phases rows ran on the
@@ -355,14 +355,17 @@ Faults measured in the first cut
        core. With its layout key the whole-circuit decks stopped on '.ic syntax error',
        because the fixture named the boot capacitors inside the extracted core by
        their schematic paths.
-     - integrator1 takes its layout key in signoff/modulator.toml. The fixture names
-       those nodes as the flat extracted netlist does (xrefpn_top), the
-       characterisation reads S1's fingers and its start nodes from the extracted
-       netlist, and the slope-driver fault patches the layout script too.
+     - Not kept yet. With integrator1's layout key in signoff/modulator.toml, the
+       fixture naming those nodes as the flat extracted netlist does (xrefpn_top), the
+       characterisation reading S1's fingers and its start nodes from the netlist and
+       the slope-driver fault patching the layout script too, the rows were met but
+       CI ran past its two hours, so the key was taken out again; the
+       characterisation and the fault serve either netlist.
      - CI run of ea58ef4, extracted core: density 0.625 / 0.637 / 0.621 / 0.617,
        test_count 128 / 129 / 128 / 128, count errors 0, start-up 11.7 / 14.8 / 15.6 /
-       7.03 us at tt / ss_hot / ss_cold / ff_cold, sndr 80.7 / 79.8 / 81.7 / 81.0 dB;
-       the fault by s1_fall_match at 194.7 % at tt (design run).
+       7.03 us at tt / ss_hot / ss_cold / ff_cold, sndr 80.7 / 79.8 / 81.7 / 81.0 dB,
+       over two hours and more than 835 processor-minutes; the fault by
+       s1_fall_match at 194.7 % at tt (design run).
    * - M14
      - high
      - ff_cold, +0.35 FS agreement run on the drawn core: the latched bit stayed near

@@ -514,3 +514,15 @@ The whole-circuit runs stay over the plan's four minutes.
   that four minutes on one thread needs, and the tolerance changes would have to be
   shown harmless to the counts first. The run's cost is the device count times the
   iterations, so the plan's budget stays unmet.
+
+The whole circuit on the extracted core took CI past its two hours.
+  With integrator1's layout key in the modulator configuration the CI run of ea58ef4
+  met every whole-circuit row on the drawn core except the agreement at ff_cold (note
+  above), but it ran for over two hours on eight cores, with more than 835
+  processor-minutes against 458 for de47b37. The extracted injection deck, about 35
+  processor-minutes a corner, then runs in both configurations, the 30 offset samples
+  and the phases, slope and start-up decks run on the extracted core, and with six
+  cores for the modulator's benches two cores stood idle for much of the second hour.
+  The layout key was taken out again, so the whole-circuit rows run on the schematic
+  core as before, and the modulator's benches take eight cores. The key goes back once
+  the injection deck is cheaper.

@@ -42,80 +42,111 @@ ff_cold costs what one at tt does.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-ea58ef4 on 2026-12-20 (8 cores, both configurations side by side, HOME empty), where it
-names CI, and from design runs of the same netlists (`signoff sim`, one bench at a
-time) where it says so. In signoff/modulator.toml ota1 and the first integrator are
-simulated from their extracted layouts (capacitance only), so every whole-circuit row
-runs on the drawn core, and every other block from its schematic with junction areas.
-signoff/integrator1.toml simulates ota1 and integrator1 extracted. The SNDR rows come
-from the behavioural model with the parameters that the model_sndr bench measures at
-each corner on the same netlists. Rows that are not met are listed with their reasons in
-signoff/pending. Every nfet with fingers wider than 0.42 um is 0.2 um long, S1 included
-(32/0.2 um, drivers starved at a quarter of idrv).
+de47b37 on 2026-12-20 (8 cores, both configurations side by side, HOME empty). In
+signoff/modulator.toml ota1 is simulated from its extracted layout and every other
+block, the first integrator included, from its schematic with junction areas.
+signoff/integrator1.toml simulates ota1 and integrator1 extracted (capacitance only).
+The SNDR rows come from the behavioural model with the parameters that the model_sndr
+bench measures at each corner. Rows that are not met are listed with their reasons in
+signoff/pending. Every nfet with fingers wider than 0.42 um is 0.2 um long in this
+commit, S1 included (32/0.2 um, drivers starved at a quarter of idrv).
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.637 | 0.621 | 0.617 | CI, extracted core |
-| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, extracted core |
-| power (at most 1.3 mW, tt) | 0.626 mW | 0.321 mW | 0.508 mW | 1.38 mW | CI, extracted core; the row holds at tt |
-| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 129, 0 | 128, 0 | 128, 0 | CI, extracted core |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.629 | 0.625 | 0.633 | 0.633 | CI, schematic |
+| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, schematic |
+| power (at most 1.3 mW, tt) | 0.617 mW | 0.312 mW | 0.500 mW | 1.36 mW | CI, schematic; the row holds at tt |
+| test_count (125 to 131), test_count_agreement (0) | 127, 0 | 129, 0 | 128, 0 | 129, 0 | CI, schematic |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
-| injection (at most 50 uV), both configurations | 23.2 uV | 31.0 uV | 13.5 uV | 45.2 uV | CI, extracted |
-| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.271 mV | 0.284 mV | 0.188 mV | 0.234 mV | CI, extracted |
-| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.77 to 0.87 % over the four corners | | | | design runs, extracted |
-| offset (at most 10 mV, mean ± 3 sigma, 30 samples at tt) | -3.38 to 3.14 mV | | | | design run, extracted |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 260, 280 ns | 193, 207 ns | 267, 306 ns | 302, 326 ns | design runs, extracted |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.6, 5.6 ns | 8.9, 4.5 ns | design runs, extracted |
+| injection (at most 50 uV), first integrator schematic | 11.6 uV | 17.0 uV | 11.5 uV | 30.0 uV | CI, schematic |
+| injection, first integrator extracted | 23.2 uV | 31.0 uV | 13.5 uV | 45.2 uV | CI, extracted |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | CI, schematic |
+| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0 % | 0.0029 % | CI, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.78 mV | | | | CI, schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 305 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.1 ns | 14.2, 8.2 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
-| counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | design runs |
-| startup (at most 20 us) | 11.7 us | 14.8 us | 15.6 us | 7.03 us | CI, extracted core |
-| sndr (at least 78 dB at -6 dBFS) | 80.7 dB | 79.8 dB | 81.7 dB | 81.0 dB | CI, model from the extracted core |
-| sfdr (stretch, at least 90 dB) | 91.0 dB | 87.1 dB | 89.0 dB | 87.9 dB | CI, model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0039 | 0.0078 | 0.0078 | no figure | design runs, extracted core and model; open at ff_cold |
-| counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI of de47b37, Icarus |
-| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | CI of de47b37, OpenROAD |
+| counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
+| startup (at most 20 us) | 7.42 us | 12.9 us | 10.5 us | 18.0 us | CI, schematic |
+| sndr (at least 78 dB at -6 dBFS) | 79.4 dB | 79.6 dB | 82.0 dB | 80.8 dB | CI, model |
+| sfdr (stretch, at least 90 dB) | 86.3 dB | 86.9 dB | 90.8 dB | 88.3 dB | CI, model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | no figure | 0.0156 | 0.0078 | 0.0078 | CI, schematic and model; open at tt and ss_hot |
+| counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI, Icarus |
+| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | CI, OpenROAD |
 
 The quantisation-only SNDR of the model, with every block effect off, is 86.2 dB. The
 model takes the measured injection curve of the drawn core at each corner
 (model/injection/, from the extracted injection runs of commit 0760a61, whose core is
-the one in this commit) in place of the erf form of the Sheu-Hu error, and reads S1's
-size from the extracted netlist's fingers. The worst SNDR is 79.8 dB at ss_hot. The
-SFDR stretch is met at tt only.
+the one in this commit; those runs stepped the bench's inputs 200 ns after the clock
+edge instead of 250 ns, and gave output deviations within 0.03 uV of the CI's) in place
+of the erf form of the Sheu-Hu error. The worst SNDR is 79.4 dB at tt. The SFDR stretch
+is met at ss_cold only, and tt lost it (92.0 dB with the 0.15 um S1), because the
+extracted injection at tt grew from 16.0 to 23.2 uV.
 
-The model agreement is open at ff_cold. With the drawn core in the whole circuit the
-transistors counted 69, 136 and 174 ones at -0.45, +0.05 and +0.35 of full scale at
-tt, against the model's 70, 135 and 173, and 72, 135 and 175 at ss_hot and 72, 136 and
-175 at ss_cold, against 70, 134 and 173 and 70, 135 and 173. At ff_cold the bench gave
-no figure, because at one counted edge of its +0.35 run the latched bit was near
-mid-level: the one 5 ns step across the strobe's fall left the comparator's output latch
-at its balance point, where the trapezoidal rule holds it until the next breakpoint.
-Tighter truncation or charge tolerances remove it at 1.65 to 1.85 times the run's Newton
-iterations (doc/failures.rst).
+The model agreement is open at tt and ss_hot. Its inputs moved from -0.5, 0 and +0.5
+of full scale to -0.45, +0.05 and +0.35, where the loop does not fall into the short
+periodic patterns that count the same whatever the model says. At tt the bench gave no
+figure, because at one counted edge of its +0.35 run the latched bit was near mid-level
+and the bench does not count an undecided bit. At ss_hot the transistors counted 70,
+133 and 177 ones against the model's 70, 134 and 173. With S1 at 32/0.15 um the same
+inputs met the row at every corner in design runs, ss_hot by 0.0117 (doc/failures.rst).
+
+The start-up figure at ff_cold grew from 6.64 us to 18.0 us with the 0.2 um S1, within
+the 20 us row. The CI log does not say which of the three settling signals set it.
 
 The density and test-mode decks and the agreement runs take 5 ns steps and ngspice's
-bypass. Run times from the ngspice logs of the CI run, with ten to fourteen simulations
-sharing eight cores: modulator_dc took about 25 minutes a corner and the extracted
-injection bench 41 to 48 minutes. In design runs beside eight or nine other simulations,
-a 288-cycle modulator_dc on the extracted core took 615 s at tt and 738 s at ff_cold
-(218,014 and 245,731 Newton iterations), against 240,003 and 232,701 iterations on the
-schematic core. The plan's 4 minutes at tt and 8 at ff_cold are not met; the option
-trials are in doc/failures.rst.
+bypass. Run times, from the ngspice logs of the CI run (many simulations sharing eight
+cores): modulator_dc took 815, 711, 773 and 824 s at tt, ss_hot, ss_cold and ff_cold
+(240,003, 204,614, 222,828 and 232,701 Newton iterations), test_count 628 to 886 s,
+start-up 227 to 350 s, counter_cosim 67 to 114 s (with the whole-circuit decks'
+tolerances, against 426 to 603 s before), and the agreement bench's transistor runs
+1,021 to 1,074 s at ss_hot, ss_cold and ff_cold, with twelve of them running at once.
+With S1 at 0.2 um a 288-cycle run at ff_cold costs what one at tt does; with the 0.15
+um switch it took 1.7 times as long. The plan's 4 minutes at tt and 8 at ff_cold are
+not met. The model's 65,536-cycle record took 9.1 s at tt in CI (model_sndr), against
+815 s for a 288-cycle transistor run of modulator_dc. The characterisation of a corner
+took 1.8 to 4.2 minutes in model_sndr and 4.1 to 6.3 minutes in model_agreement, where
+it shares the machine with the transistor runs.
 
-The CI run took about two hours on 8 cores, against the 30-minute aim: the extracted
-injection deck now runs in both configurations (eight runs of about 35 processor-minutes
-each), and the modulator's benches took six cores, so two stood idle once the drawn
-core's configuration had finished. The Makefile now gives the modulator eight. A 2-core
-machine cannot run CI within its two hours. integrator1 ended SIGNOFF PASS. The planted
-faults were caught in design runs: tests/faults/unstarved_driver.patch (the
-positive-side slope driver starved from vdd, now in the layout script too, so the
-extracted core carries it) by s1_fall_match at 194.7 % at tt, and
-tests/faults/input_well_on_vdd.patch by LVS in CI.
+The whole CI run took 3,599 s (60 minutes on 8 cores, against the 30-minute aim) and
+27,491 s of processor time (458 core-minutes, counted by `/usr/bin/time` around
+`.ci/run`), so a 2-core machine could not run it within CI's two hours. integrator1
+ended SIGNOFF PASS and modulator SIGNOFF OPEN, with model_agreement its one open row.
+The planted faults were caught: tests/faults/unstarved_driver.patch (the positive-side
+slope driver starved from vdd) by s1_fall_match at 190.5 to 195.8 %,
+tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch (Cs2 of four
+units) by the sndr row at 51.5 to 51.6 dB, and tests/faults/late_settling.patch (the
+counter's settling compare one cycle late) by counter_bench with 67 failures.
 
-The area of the drawn core as signoff prints it is 135,154 um^2 for integrator1 (598 by
-226 um) and 11,676 um^2 for ota1.
+The area of the drawn core as signoff prints it is 135,154 um^2 for integrator1
+(598 by 226 um) and 11,676 um^2 for ota1, with 4,711 fF and 891 fF of extracted
+wiring capacitance.
+
+### The whole circuit on the drawn core
+
+The CI run of ea58ef4 (2026-12-20, clean clone, 8 cores, HOME empty) gave integrator1
+its layout key in signoff/modulator.toml as well, so every whole-circuit row ran on the
+extracted first integrator. The rows were met there, apart from the model agreement at
+ff_cold: density 0.625 / 0.637 / 0.621 / 0.617 at tt / ss_hot / ss_cold / ff_cold,
+count errors 0, power 0.626 mW at tt, test_count 128 / 129 / 128 / 128, injection
+23.2 / 31.0 / 13.5 / 45.2 uV, S1 gates 0.271 / 0.284 / 0.188 / 0.234 mV apart when S2
+opens, start-up 11.7 / 14.8 / 15.6 / 7.03 us, sndr 80.7 / 79.8 / 81.7 / 81.0 dB and
+model_agreement 0.0039 / 0.0078 / 0.0078 with no figure at ff_cold, where the
+comparator's output latch hung at its balance point across one 5 ns step
+(doc/failures.rst). Design runs of the same netlists gave ph2 of 193 to 326 ns, phase
+gaps of 4.5 to 14.2 ns, s1_fall_match 0.77 to 0.87 %, the offset's mean ± 3 sigma at
+-3.38 to 3.14 mV (30 samples) and the slope-driver fault caught at 194.7 % at tt.
+But the extracted injection deck then runs in both configurations and the offset
+samples on the extracted core, and that CI run took over two hours on 8 cores and more
+than 835 processor-minutes, past CI's two hours. So the whole-circuit rows above still
+run on the schematic of the first integrator, and the layout key goes in once the
+injection deck is cheaper. The fixture then names the start nodes inside the extracted
+core by their flat names (xint1.xrefpn_top), and the characterisation and the planted
+slope-driver fault already serve either netlist. The Makefile now gives the modulator's
+benches eight cores in place of six.
 
 ## Getting started
 
@@ -130,7 +161,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make density` | builds the ones counter and the drawn core, and runs the whole modulator, its first integrator extracted, at +0.25 of full scale at the typical corner, printing the ones density |
+| `make density` | builds the ones counter and the drawn core, and runs the whole modulator, with ota1 extracted, at +0.25 of full scale at the typical corner, printing the ones density |
 | `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
