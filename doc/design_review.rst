@@ -364,7 +364,7 @@ Faults measured in the first cut
      - CI run of ea58ef4, extracted core: density 0.625 / 0.637 / 0.621 / 0.617,
        test_count 128 / 129 / 128 / 128, count errors 0, start-up 11.7 / 14.8 / 15.6 /
        7.03 us at tt / ss_hot / ss_cold / ff_cold, sndr 80.7 / 79.8 / 81.7 / 81.0 dB,
-       over two hours and more than 835 processor-minutes; the fault by
+       over two hours and 872 processor-minutes; the fault by
        s1_fall_match at 194.7 % at tt (design run).
    * - M14
      - high

@@ -518,7 +518,7 @@ The whole-circuit runs stay over the plan's four minutes.
 The whole circuit on the extracted core took CI past its two hours.
   With integrator1's layout key in the modulator configuration the CI run of ea58ef4
   met every whole-circuit row on the drawn core except the agreement at ff_cold (note
-  above), but it ran for over two hours on eight cores, with more than 835
+  above), but it ran for over two hours on eight cores, with 872
   processor-minutes against 458 for de47b37. The extracted injection deck, about 35
   processor-minutes a corner, then runs in both configurations, the 30 offset samples
   and the phases, slope and start-up decks run on the extracted core, and with six
