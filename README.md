@@ -140,8 +140,10 @@ comparator's output latch hung at its balance point across one 5 ns step
 gaps of 4.5 to 14.2 ns, s1_fall_match 0.77 to 0.87 %, the offset's mean ± 3 sigma at
 -3.38 to 3.14 mV (30 samples) and the slope-driver fault caught at 194.7 % at tt.
 But the extracted injection deck then runs in both configurations and the offset
-samples on the extracted core, and that CI run took over two hours on 8 cores and more
-than 835 processor-minutes, past CI's two hours. So the whole-circuit rows above still
+samples on the extracted core, and that CI run took 7,879 s on 8 cores and 872
+processor-minutes (52,297 s by `/usr/bin/time`), past CI's two hours. It ended exit 0:
+integrator1 SIGNOFF PASS, modulator SIGNOFF OPEN with 26 of 27 rows, and the three
+planted faults of the modulator caught, the slope-driver one on the extracted core. So the whole-circuit rows above still
 run on the schematic of the first integrator, and the layout key goes in once the
 injection deck is cheaper. The fixture then names the start nodes inside the extracted
 core by their flat names (xint1.xrefpn_top), and the characterisation and the planted
