@@ -133,12 +133,14 @@ extracted first integrator. The rows were met there, apart from the model agreem
 ff_cold: density 0.625 / 0.637 / 0.621 / 0.617 at tt / ss_hot / ss_cold / ff_cold,
 count errors 0, power 0.626 mW at tt, test_count 128 / 129 / 128 / 128, injection
 23.2 / 31.0 / 13.5 / 45.2 uV, S1 gates 0.271 / 0.284 / 0.188 / 0.234 mV apart when S2
-opens, start-up 11.7 / 14.8 / 15.6 / 7.03 us, sndr 80.7 / 79.8 / 81.7 / 81.0 dB and
+opens, start-up 11.7 / 14.8 / 15.6 / 7.03 us, sndr 80.7 / 79.8 / 81.7 / 81.0 dB (model, with
+the parameters measured on the extracted core), the offset's mean ± 3 sigma at -3.38
+to 3.14 mV (30 samples at tt) and
 model_agreement 0.0039 / 0.0078 / 0.0078 with no figure at ff_cold, where the
 comparator's output latch hung at its balance point across one 5 ns step
 (doc/failures.rst). Design runs of the same netlists gave ph2 of 193 to 326 ns, phase
-gaps of 4.5 to 14.2 ns, s1_fall_match 0.77 to 0.87 %, the offset's mean ± 3 sigma at
--3.38 to 3.14 mV (30 samples) and the slope-driver fault caught at 194.7 % at tt.
+gaps of 4.5 to 14.2 ns, s1_fall_match 0.77 to 0.87 % and the slope-driver fault caught
+at 194.7 % at tt.
 But the extracted injection deck then runs in both configurations and the offset
 samples on the extracted core, and that CI run took 7,879 s on 8 cores and 872
 processor-minutes (52,297 s by `/usr/bin/time`), past CI's two hours. It ended exit 0:
