@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model layout density counter-flow counter-bench check test signoff deps plots clean
+.PHONY: all rtl model layout density convergence counter-flow counter-bench check test signoff deps plots clean
 
 all: rtl model
 
@@ -35,6 +35,13 @@ layout:
 density: rtl layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
+# convergence study of the whole-circuit density deck (doc/convergence.rst), several hours
+# on eight cores; the table goes to build/convergence/table.md
+convergence: rtl
+	mkdir -p build/convergence
+	$(PYTHON) scripts/convergence.py study --folder build/convergence --jobs $(CORES) > build/convergence/table.md
+	cat build/convergence/table.md
+
 # ones counter through the stock OpenROAD flow, in build/counter_flow
 counter-flow:
 	flow/counter.sh
@@ -48,14 +55,17 @@ deps:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side. The drawn core's four extracted injection
-# runs start at once on four cores, and the modulator's benches take eight, since its
-# list is the longer one: with six, the CI run of ea58ef4 had two cores idle for much
-# of its second hour, once the drawn core's configuration had finished.
+# The configurations run side by side, and every bench, command benches included, runs
+# one simulation at a time, so the -j values add up to the machine's cores and no more
+# simulations than cores run at once. The drawn core's configuration takes a quarter of
+# them: its four extracted injection runs are about a quarter of the work.
+CORES := $(shell nproc)
+DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
+MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in integrator1) cores=4;; *) cores=8;; esac; \
+	  case $$name in integrator1) cores=$(DRAWN_CORES);; *) cores=$(MODEL_CORES);; esac; \
 	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

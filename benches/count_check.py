@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from latch import disturbances, read_table
+
 SIGNALS = ["vdd", "countclk", "startsrc", "bit", "done", "a8", "a7", "a6", "a5", "a4", "a3", "a2", "a1", "a0"]
 SETTLE_EDGES = 32
 COUNT_EDGES = 256
@@ -12,6 +14,7 @@ COUNT_EDGES = 256
 OUTPUT_HIGH = 1.0
 # closer than this to the threshold at a counter edge, the bit is not a clean sample
 MARGIN = 0.1
+LATCH_SIGNALS = ["vdd", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
 
 
 def load(path):
@@ -48,8 +51,8 @@ def rising_edges(time, wave, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def check(waves):
-    """The counter's count, the bitstream's ones at the counted edges and their difference."""
+def counted_edges(waves):
+    """Counter clock edges of the counted window."""
     time = waves["t"]
     vdd = float(np.median(waves["vdd"]))
     if not vdd > 0.5:
@@ -66,6 +69,15 @@ def check(waves):
     counted = edges[SETTLE_EDGES + 1:SETTLE_EDGES + 1 + COUNT_EDGES]
     if len(counted) < COUNT_EDGES:
         raise ValueError(f"the run has {len(edges)} counter edges after start, {SETTLE_EDGES + 1 + COUNT_EDGES} needed")
+    return counted
+
+
+def check(waves):
+    """The counter's count, the bitstream's ones at the counted edges and their difference."""
+    time = waves["t"]
+    counted = counted_edges(waves)
+    vdd = float(np.median(waves["vdd"]))
+    threshold = vdd / 2
     levels = np.interp(counted, time, waves["bit"])
     unclear = np.abs(levels - threshold) < MARGIN * vdd
     if np.any(unclear):
@@ -84,16 +96,30 @@ def check(waves):
     return {"counter_count": count, "bitstream_ones": ones, "count_error": count - ones}
 
 
+def latch_check(path, counted):
+    """Counted decisions whose latch left a rail after settling, from the latch nodes of the same run."""
+    waves = read_table(path, LATCH_SIGNALS)
+    vdd = float(np.median(waves["vdd"]))
+    disturbed, worst = disturbances(waves["time"], waves["xdut.strobe"], waves["xdut.xcomp.ql"],
+                                    waves["xdut.xcomp.qbl"], vdd, counted)
+    return {"latch_disturbed": disturbed, "latch_excursion_pct": 100 * worst}
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "counter.txt"
+    arguments = [argument for argument in argv[1:] if argument != "--latch"]
+    path = Path(arguments[0]) if arguments else folder / "counter.txt"
     try:
-        figures = check(load(path))
+        waves = load(path)
+        figures = check(waves)
+        # the whole-circuit decks write the latch nodes beside the counter's waveforms
+        if "--latch" in argv[1:]:
+            figures.update(latch_check(path.with_name("latch.txt"), counted_edges(waves)))
     except ValueError as error:
         print(f"count check failed: {error}")
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from count_check import rising_edges
+from latch import disturbances
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "modulator_fixture.spice"
@@ -25,12 +26,12 @@ INPUTS = {"minus_0p45": -0.45, "plus_0p05": 0.05, "plus_0p35": 0.35}
 SETTLE_CYCLES = 32
 COUNT_CYCLES = 256
 STOP_TIME = 113e-6
-SIGNALS = ["vdd", "clk", "bit"]
+SIGNALS = ["vdd", "clk", "bit", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
 
-# The counter's clock rises 100 ns after each rising clock edge, where the bit has been
-# stable since the strobe. Its first edge after start leaves IDLE, so the counted window
-# begins at clock edge 33.
-SAMPLE_DELAY = 100e-9
+# The bit is sampled 10 ns before each rising clock edge, at the end of the ph2 in which
+# the DAC applies it, as the counter's clock does (benches/counter_fixture.spice). The
+# sample before edge 33 takes the decision of edge 32, the first counted one.
+SAMPLE_LEAD = 10e-9
 FIRST_COUNTED_EDGE = SETTLE_CYCLES + 1
 # closer than this share of vdd to the threshold, the bit is not a clean sample
 MARGIN = 0.1
@@ -48,11 +49,11 @@ DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 se
 .options bypass=1
 
 .control
-save v(vdd) v(clk) v(bit)
+save v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 tran 2n {stop!r} 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata {waves} v(vdd) v(clk) v(bit)
+wrdata {waves} v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 .endc
 .end
 """
@@ -120,7 +121,7 @@ def counted_ones(waves, stop=STOP_TIME):
     period = float(np.median(np.diff(edges)))
     if np.any(np.abs(np.diff(edges[:needed]) - period) > 0.01 * period):
         raise ValueError("the clock edges are not evenly spaced")
-    samples = edges[FIRST_COUNTED_EDGE:needed] + SAMPLE_DELAY
+    samples = edges[FIRST_COUNTED_EDGE:needed] - SAMPLE_LEAD
     if samples[-1] > time[-1]:
         raise ValueError(f"the last counted sample at {samples[-1] * 1e6:.4g} us lies after the run")
 
@@ -128,38 +129,49 @@ def counted_ones(waves, stop=STOP_TIME):
     unclear = np.abs(levels - threshold) < MARGIN * vdd
     if np.any(unclear):
         raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} counted edges")
-    return int(np.count_nonzero(levels > threshold))
+    return int(np.count_nonzero(levels > threshold)), samples
 
 
-def start_transistors(folder, header, netlist):
-    """Start the three decks side by side, one thread each."""
-    runs = {}
-    for name, fraction in INPUTS.items():
-        deck = write_deck(folder, name, fraction, header, netlist)
-        log = folder / f"transistors_{name}.log"
-        with open(log, "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
-                                       stdout=stream, stderr=subprocess.STDOUT)
-        runs[name] = (process, log, time.monotonic())
-    return runs
+def latch_disturbed(waves, samples):
+    """Counted decisions in which the SR latch left a rail after settling."""
+    vdd = float(np.median(waves["vdd"]))
+    count, _ = disturbances(waves["t"], waves["xdut.strobe"], waves["xdut.xcomp.ql"], waves["xdut.xcomp.qbl"],
+                            vdd, samples)
+    return count
 
 
-def transistor_densities(folder, runs):
-    """Wait for the decks and return their densities and run times."""
-    densities, seconds, failures = {}, {}, []
-    for name, (process, log, start) in runs.items():
-        code = process.wait()
-        seconds[name] = time.monotonic() - start
+def run_transistors(folder, name, header, netlist):
+    """One deck on one thread. Returns its exit code, log and seconds."""
+    deck = write_deck(folder, name, INPUTS[name], header, netlist)
+    log = folder / f"transistors_{name}.log"
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        code = subprocess.call(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=stream, stderr=subprocess.STDOUT)
+    return code, log, time.monotonic() - start
+
+
+def transistor_densities(folder, header, netlist):
+    """Run the decks one after another and return their densities, latch disturbances and run times.
+
+    One at a time, because the bench holds one of signoff's job slots.
+    """
+    densities, disturbed, seconds, failures = {}, {}, {}, []
+    for name in INPUTS:
+        code, log, seconds[name] = run_transistors(folder, name, header, netlist)
         try:
             if code != 0:
                 raise ValueError(f"ngspice exited with {code}, see {log.name}")
             check_log(log)
-            densities[name] = counted_ones(load(folder / f"transistors_{name}.txt")) / COUNT_CYCLES
+            waves = load(folder / f"transistors_{name}.txt")
+            ones, samples = counted_ones(waves)
+            densities[name] = ones / COUNT_CYCLES
+            disturbed[name] = latch_disturbed(waves, samples)
         except ValueError as error:
             failures.append(f"transistors at {INPUTS[name]:+.2f} of full scale: {error}")
     if failures:
         raise ValueError("; ".join(failures))
-    return densities, seconds
+    return densities, disturbed, seconds
 
 
 # Model runs
@@ -250,18 +262,16 @@ def main(argv):
         print(f"model agreement: {error.args[0]} is not set", file=sys.stderr)
         return 1
 
-    # The corner is characterised while the transistor runs go, which keeps the bench
-    # within the time-out at the slow corners when CI shares the machine.
-    runs = start_transistors(folder, header, netlist)
     try:
         parameters, characterisation_seconds = corner_parameters(folder, args.params)
         if not args.params:
             print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
 
-        transistors, transistor_seconds = transistor_densities(folder, runs)
+        transistors, disturbed, transistor_seconds = transistor_densities(folder, header, netlist)
         for name in INPUTS:
             print(f"transistor_density_{name} = {transistors[name]:.8f}")
-        print(f"transistor_seconds = {max(transistor_seconds.values()):.1f}", flush=True)
+        print(f"latch_disturbed = {sum(disturbed.values())}")
+        print(f"transistor_seconds = {sum(transistor_seconds.values()):.1f}", flush=True)
 
         model, model_seconds = model_densities(folder, parameters)
         for name in INPUTS:
@@ -272,10 +282,6 @@ def main(argv):
     except (ValueError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"model agreement failed: {failure}", file=sys.stderr)
         return 1
-    finally:
-        for process, _, _ in runs.values():
-            if process.poll() is None:
-                process.kill()
     return 0
 
 

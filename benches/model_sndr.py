@@ -3,7 +3,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,12 +40,9 @@ def main():
     try:
         parameters, result = characterise.parameter_file(folder)
 
-        # the corner's model and the quantisation-only loop side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            corner = pool.submit(run_model, folder, "corner", ["--params", str(parameters)])
-            ideal = pool.submit(run_model, folder, "ideal", ["--ideal"])
-            corner_bits, corner_seconds = corner.result()
-            ideal_bits, ideal_seconds = ideal.result()
+        # the corner's model, then the quantisation-only loop, one at a time within the bench's slot
+        corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)])
+        ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"])
 
         figures = spectrum.measure_file(corner_bits, SIGNAL_BIN)
         floor = spectrum.measure_file(ideal_bits, SIGNAL_BIN)

@@ -6,6 +6,7 @@ Modulator in test mode with the inputs driven to +0.25 of full scale
 
 .control
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
++ v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 tran 2n 113u 0 5n
 rusage all
 
@@ -23,6 +24,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
+wrdata latch.txt v(vdd) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 
 .endc
 .end

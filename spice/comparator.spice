@@ -35,14 +35,27 @@ xmsbn sb bn vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.2 ad=0.3248 as=0.3248 pd=
 xmsbp sb bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * SR latch
-* sa falls when inp is above inn, which sets q
-* stacked 1.33/0.2 pairs, so q and qb fall faster than one 1 um pfet raises them
-xmqn1 q sa qm vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-xmqn2 qm qb vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-xmqp1 q sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmqp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmqbn1 qb sb qbm vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-xmqbn2 qbm q vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-xmqbp1 qb sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmqbp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sa falls when inp is above inn, which sets ql
+xlatq vdd vss sa qbl ql latch_nand
+xlatqb vdd vss sb ql qbl latch_nand
+
+* output buffers
+* The DAC's NAND gates kick their inputs when ph2 rises, and a latch node that drove
+* them directly was held up by one 1 um pfet alone. Each latch node now drives one
+* small inverter, and the inverters take the DAC and the output pin, so q is the
+* inverse of qbl and qb the inverse of ql.
+* nfets 0.84/0.2 against 1.68/0.15 pfets, about 0.2 ns into the pin's 20 fF
+xmoqn q qbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmoqp q qbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmoqbn qb ql vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmoqbp qb ql vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
+
+* One gate of the SR latch
+.subckt latch_nand vdd vss set other out
+* stacked 1.33/0.2 pair, so out falls faster than one 1 um pfet raises it
+xmn1 out set mid vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmn2 mid other vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmp1 out set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 out other vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

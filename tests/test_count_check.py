@@ -113,3 +113,32 @@ def test_missing_or_garbled_file_fails(tmp_path, capsys):
     renamed = synthetic(tmp_path / "renamed.txt", pattern(CYCLES), header=["time"] + [f"v(n{k})" for k in range(14)])
     assert count_check.main(["count_check.py", str(renamed)]) == 1
     assert "count_error" not in capsys.readouterr().out
+
+
+def test_latch_check_needs_its_file(tmp_path, capsys):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    assert count_check.main(["count_check.py", str(path)]) == 0
+    assert count_check.main(["count_check.py", "--latch", str(path)]) == 1
+    assert "no waveform file" in capsys.readouterr().out
+
+
+def test_latch_check_counts_a_flipped_hold(tmp_path, capsys):
+    # a strobe 10 ns after each edge, falling 100 ns later, the latch following the bit
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    waves = count_check.load(path)
+    time = waves["t"]
+    since = (time - 50e-9) % PERIOD
+    strobe = np.where((since > 1e-9) & (since < 100e-9), VDD, 0.0)
+    q = waves["bit"].copy()
+    qb = VDD - q
+    # one counted hold flips after its sample and back, before the next strobe
+    counted = count_check.counted_edges(waves)
+    flipped = (time > counted[100] + 40e-9) & (time < counted[100] + 60e-9)
+    assert np.count_nonzero(flipped) > 0
+    high = np.interp(counted[100], time, q) > VDD / 2
+    (q if high else qb)[flipped] = 0.0
+    with open(tmp_path / "latch.txt", "w") as file:
+        file.write(" time v(vdd) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)\n")
+        np.savetxt(file, np.column_stack([time, waves["vdd"], strobe, q, qb]), fmt="%.12e")
+    assert count_check.main(["count_check.py", "--latch", str(path)]) == 0
+    assert "latch_disturbed = 1" in capsys.readouterr().out

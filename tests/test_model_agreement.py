@@ -11,13 +11,14 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import model_agreement  # noqa: E402
 
-# ones of agreement_waves.txt at clock edges 33 to 288; the window one edge either way gives 175
-WINDOW_ONES = 176
+# ones of agreement_waves.txt sampled 10 ns before clock edges 33 to 288, the decisions of
+# edges 32 to 287; the decisions of edges 33 to 288 give 176
+WINDOW_ONES = 175
 
 
 def test_ones_over_the_counted_window():
     waves = model_agreement.load(CASES / "agreement_waves.txt")
-    assert model_agreement.counted_ones(waves) == WINDOW_ONES
+    assert model_agreement.counted_ones(waves)[0] == WINDOW_ONES
 
 
 def test_truncated_waveform_file_fails():
@@ -96,8 +97,8 @@ def test_no_density_error_without_the_model(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     densities = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
     seconds = dict.fromkeys(densities, 1.0)
-    monkeypatch.setattr(model_agreement, "start_transistors", lambda *folders: {})
-    monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, seconds))
+    monkeypatch.setattr(model_agreement, "transistor_densities",
+                        lambda *folders: (densities, dict.fromkeys(densities, 0), seconds))
     code = model_agreement.main(["model_agreement.py", "--params", str(tmp_path / "absent.params")])
     assert code == 1
     assert "density_error" not in capsys.readouterr().out
@@ -118,8 +119,8 @@ def test_no_density_error_without_the_characterisation(tmp_path, monkeypatch, ca
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     densities = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
-    monkeypatch.setattr(model_agreement, "start_transistors", lambda *folders: {})
-    monkeypatch.setattr(model_agreement, "transistor_densities", lambda *folders: (densities, dict.fromkeys(densities, 1.0)))
+    monkeypatch.setattr(model_agreement, "transistor_densities",
+                        lambda *folders: (densities, dict.fromkeys(densities, 0), dict.fromkeys(densities, 1.0)))
     monkeypatch.setitem(sys.modules, "characterise", None)
     assert model_agreement.main(["model_agreement.py"]) == 1
     captured = capsys.readouterr()

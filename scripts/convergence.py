@@ -1,0 +1,306 @@
+"""Convergence study of the whole-circuit density deck: one run a setting, and the table of runs."""
+import argparse
+import json
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import integrator_steps  # noqa: E402
+from latch import disturbances  # noqa: E402
+
+PERIOD = 390.625e-9
+FIRST_EDGE = 50e-9
+SETTLE_CYCLES = 32
+FULL_SCALE = 0.6
+# the counter's clock rises 10 ns before each rising clock edge (benches/counter_fixture.spice)
+SAMPLE_LEAD = 10e-9
+
+# Settings. The reference takes the injection deck's tolerances; every other setting
+# changes one thing from it, apart from the candidates, which combine changes that held.
+REFERENCE = {"step": 0.25e-9, "options": "reltol=1e-4 chgtol=1e-16 bypass=0", "window": None}
+SETTINGS = {
+    "reference": REFERENCE,
+    "half_step": {"step": 0.125e-9, "options": "reltol=1e-5 chgtol=1e-16 bypass=0", "window": None},
+    "step_1ns": {**REFERENCE, "step": 1e-9},
+    "step_5ns": {**REFERENCE, "step": 5e-9},
+    "reltol_1e-3": {**REFERENCE, "options": "reltol=1e-3 chgtol=1e-16 bypass=0"},
+    "reltol_2e-3": {**REFERENCE, "options": "reltol=2e-3 chgtol=1e-16 bypass=0"},
+    "chgtol_default": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-14 bypass=0"},
+    "bypass": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-16 bypass=1"},
+    "gear": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-16 bypass=0 method=gear"},
+    "window_5ns": {**REFERENCE, "step": 5e-9, "window": (0e-9, 160e-9)},
+    "landed": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1", "window": None},
+}
+
+# start-up lines that signoff writes for every run; the kit's models need the first three
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n"
+DENSITY_DECK = ROOT / "benches" / "modulator_dc.sp"
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# tt and ss_hot have the slowest S1 falls, ff_cold the fastest
+STUDY_CORNERS = ("tt", "ss_hot", "ff_cold")
+CHECK_CYCLES = 72
+RELAXED_CYCLES = 96
+RELAXATIONS = ("step_1ns", "step_5ns", "reltol_1e-3", "reltol_2e-3", "chgtol_default", "bypass", "gear",
+               "window_5ns", "landed")
+
+SIGNALS = integrator_steps.SIGNALS + integrator_steps.GATES + [
+    "vdd", "bit", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
+
+
+def window_source(window):
+    """Fine steps over part of every cycle without a breakpoint.
+
+    A smooth 1 GHz burst on a dummy 10 ohm and 10 pF forces the truncation error, and so
+    the step, down where the window is open, and PWL corners would restart the integration
+    at first order instead.
+    """
+    start, end = window
+    centre, half = (start + end) / 2, (end - start) / 2
+    phase = f"(time - {FIRST_EDGE!r} - floor((time - {FIRST_EDGE!r})/{PERIOD!r})*{PERIOD!r})"
+    return (f"bwindow burst 0 v = exp(-pwr(({phase} - {centre!r})/{half!r}, 8)) * sin(6.283185307e9*time)\n"
+            "rwindow burst burstload 10\ncwindow burstload 0 10p\n")
+
+
+def inlined(path):
+    """A deck's lines with its .include lines of project files replaced by those files, as signoff does."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            lines += inlined(ROOT / words[1])
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def write_deck(folder, header, cells, fraction, setting, cycles, deck=DENSITY_DECK):
+    """The study deck: the corner's header, the density deck without its control section, the setting's
+    options and the saved nodes."""
+    header_lines = Path(header).read_text().splitlines()
+    supply = next((k for k, line in enumerate(header_lines) if line.startswith(".param vdd=")), None)
+    if supply is None:
+        raise ValueError(f"{header} holds no .param vdd line")
+    body = inlined(deck)
+    control = next((k for k, line in enumerate(body) if line.strip().lower() == ".control"), None)
+    if control is None:
+        raise ValueError(f"{deck} has no control section")
+    lines = [f"Convergence study at {fraction:+.2f} of full scale"] + header_lines[1:supply + 1]
+    lines.append(f'.include "{Path(cells).resolve()}"')
+    for line in body[1:control]:
+        if line.startswith(".param supply_start"):
+            line = f".param supply_start=1 supply_ramp=1n input_diff={fraction * FULL_SCALE!r} test_level=0"
+        if line.strip() == ".options bypass=1":
+            continue
+        lines.append(line)
+    if setting["window"]:
+        lines.append(window_source(setting["window"]))
+    stop = FIRST_EDGE + (cycles + 1) * PERIOD
+    saved = " ".join(name if name.startswith("v(") else f"v({name})" for name in SIGNALS)
+    lines += [".control", f"option {setting['options']}", f"save {saved}",
+              f"tran 0.1n {stop!r} 0 {setting['step']!r}", "rusage all", "set filetype=binary",
+              f"write waves.raw {saved}", ".endc", ".end"]
+    path = folder / "study.sp"
+    path.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return path
+
+
+def read_raw(path):
+    """Real vectors of an ngspice binary rawfile as {name: array}, v() stripped."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode(errors="replace").splitlines()
+    count = int(next(line.split(":")[1] for line in header if line.startswith("No. Variables")))
+    points = int(next(line.split(":")[1] for line in header if line.startswith("No. Points")))
+    start = header.index("Variables:") + 1
+    names = []
+    for line in header[start:start + count]:
+        name = line.split()[1].lower()
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    table = np.frombuffer(data[marker + 8:marker + 8 + 8 * count * points], dtype=np.float64)
+    if table.size != count * points:
+        raise ValueError(f"{path} holds {table.size} values, {count * points} expected")
+    table = table.reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def log_figures(text):
+    """Time points, Newton iterations and analysis seconds from ngspice's rusage."""
+    figures = {}
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                         ("seconds", r"Transient analysis time\s*=\s*([\d.]+)")):
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise ValueError(f"the log gives '{key}' {len(found)} times")
+        figures[key] = float(found[0])
+    return figures
+
+
+def judge(waves, fraction, cycles):
+    """Input taken, scatter, bit changes and count of one run."""
+    time_axis = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    # the settling cycles are left out of the account's means
+    rows = integrator_steps.account(waves, fraction, vdd)[SETTLE_CYCLES:]
+    edges = FIRST_EDGE + np.arange(SETTLE_CYCLES + 1, cycles + 1) * PERIOD + 0.5e-9
+    samples = edges - SAMPLE_LEAD
+    if samples[-1] > time_axis[-1]:
+        raise ValueError("the run ends before its last sample")
+    bits = np.interp(samples, time_axis, waves["bit"]) > vdd / 2
+    disturbed, worst = disturbances(time_axis, waves["xdut.strobe"], waves["xdut.xcomp.ql"],
+                                    waves["xdut.xcomp.qbl"], vdd, samples)
+    sampling = rows[:, 1]
+    return {
+        "input_fs": fraction * (1 + sampling.mean() / (fraction * FULL_SCALE)),
+        "scatter_mv": 1e3 * sampling.std(),
+        "latch_disturbed": disturbed,
+        "latch_excursion_pct": 100 * worst,
+        "ones": int(np.count_nonzero(bits)),
+        "counted": len(samples),
+        # per cycle, for comparing runs of different lengths over the same cycles
+        "sampling_mv": [round(1e3 * value, 5) for value in sampling],
+        "bits": "".join("1" if bit else "0" for bit in bits),
+    }
+
+
+def run(args):
+    setting = SETTINGS[args.setting]
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(folder, args.header, args.cells, args.fraction, setting, args.cycles)
+    started = time.monotonic()
+    with open(folder / "study.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=log, stderr=subprocess.STDOUT)
+    if code != 0:
+        raise ValueError(f"ngspice exited with {code} in {folder}, see study.log")
+    finish(folder, args.setting, args.fraction, args.cycles, args.corner, time.monotonic() - started)
+
+
+def finish(folder, setting, fraction, cycles, corner, wall=None):
+    """Judge a finished run folder, write its result.json and drop its waveforms."""
+    text = (folder / "study.log").read_text(errors="replace")
+    if re.search(r"(?i)timestep too small|simulation\(s\) aborted|^\s*error", text, re.M):
+        raise ValueError(f"ngspice failed in {folder}, see study.log")
+    result = {"setting": setting, "fraction": fraction, "cycles": cycles, "corner": corner, "wall_seconds": wall,
+              **log_figures(text), **judge(read_raw(folder / "waves.raw"), fraction, cycles)}
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    (folder / "waves.raw").unlink()
+    print(json.dumps({key: value for key, value in result.items() if key not in ("sampling_mv", "bits")}))
+
+
+def plan():
+    """The study's runs as (corner, fraction, setting, cycles)."""
+    runs = [(corner, fraction, "reference", 288) for corner in STUDY_CORNERS for fraction in (0.25, 0.35)]
+    runs += [(corner, 0.35, "half_step", CHECK_CYCLES) for corner in STUDY_CORNERS]
+    runs += [(corner, 0.35, setting, RELAXED_CYCLES) for corner in ("tt", "ff_cold") for setting in RELAXATIONS]
+    return runs
+
+
+def prepare(folder):
+    """Header of each corner and the whole circuit's cells, from short signoff runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for corner in CORNERS:
+        subprocess.run(["signoff", "sim", "signoff/modulator.toml", "ota2_ac", "--corner", corner], cwd=ROOT,
+                       check=True, capture_output=True)
+        header = folder / f"header_{corner}.sp"
+        header.write_text((ROOT / f"build/signoff/modulator.sim.ota2_ac/spec/ota2_ac/{corner}/run.sp").read_text())
+        paths[corner] = header
+    subprocess.run(["signoff", "sim", "signoff/modulator.toml", "phases", "--corner", "tt", "--at", "vdd=1.8"],
+                   cwd=ROOT, check=True, capture_output=True)
+    found = sorted((ROOT / "build/signoff/modulator.sim.phases/spec/phases").glob("*/cells.spice"))
+    if not found:
+        raise ValueError("the phases run left no cells.spice")
+    cells = folder / "cells.spice"
+    cells.write_text(found[0].read_text())
+    return paths, cells
+
+
+def study(args):
+    """Every run of the plan, args.jobs at a time, one thread each, then the table."""
+    from concurrent.futures import ThreadPoolExecutor
+    folder = Path(args.folder)
+    headers, cells = prepare(folder)
+
+    def one(run):
+        corner, fraction, setting, cycles = run
+        out = folder / f"{corner}_{fraction:+.2f}_{setting}_{cycles}"
+        if (out / "result.json").is_file():
+            return out / "result.json"
+        command = [sys.executable, __file__, "run", "--header", str(headers[corner]), "--cells", str(cells),
+                   "--corner", corner, "--fraction", repr(fraction), "--setting", setting, "--cycles", str(cycles),
+                   "--folder", str(out)]
+        subprocess.run(command, check=True, capture_output=True)
+        return out / "result.json"
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(one, plan()))
+    args.results = [str(path) for path in results]
+    table(args)
+
+
+def table(args):
+    results = [json.loads(Path(path).read_text()) for path in args.results]
+    results.sort(key=lambda item: (item["corner"], item["fraction"], item["cycles"], item["setting"]))
+    print("| Corner | Input (FS) | Cycles | Setting | Input taken (FS) | Scatter (mV rms) | Latch disturbed | "
+          "Ones | Points | Newton iterations | Minutes alone |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for item in results:
+        print(f"| {item['corner']} | {item['fraction']:+.2f} | {item['cycles']} | {item['setting']} | "
+              f"{item['input_fs']:.4f} | {item['scatter_mv']:.2f} | {item['latch_disturbed']} | "
+              f"{item['ones']} of {item['counted']} | {item['points']:.0f} | {item['iterations']:.0f} | "
+              f"{item['seconds'] / 60:.1f} |")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("run", help="one run of the density deck with one setting")
+    one.add_argument("--header", required=True, help="a run.sp that signoff wrote at the corner, for its header")
+    one.add_argument("--cells", required=True, help="a cells.spice that signoff wrote for a whole-circuit bench")
+    one.add_argument("--corner", required=True)
+    one.add_argument("--fraction", type=float, required=True)
+    one.add_argument("--setting", choices=sorted(SETTINGS), required=True)
+    one.add_argument("--cycles", type=int, default=288)
+    one.add_argument("--folder", required=True)
+    again = commands.add_parser("judge", help="judge a run folder whose simulation has finished")
+    again.add_argument("--corner", required=True)
+    again.add_argument("--fraction", type=float, required=True)
+    again.add_argument("--setting", choices=sorted(SETTINGS), required=True)
+    again.add_argument("--cycles", type=int, default=288)
+    again.add_argument("--folder", required=True)
+    whole = commands.add_parser("study", help="every run of the study, then the table")
+    whole.add_argument("--folder", required=True)
+    whole.add_argument("--jobs", type=int, required=True, help="runs at once, one thread each")
+    summary = commands.add_parser("table", help="the table of finished runs")
+    summary.add_argument("results", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            run(args)
+        elif args.command == "study":
+            study(args)
+        elif args.command == "judge":
+            finish(Path(args.folder), args.setting, args.fraction, args.cycles, args.corner)
+        else:
+            table(args)
+    except (ValueError, OSError, StopIteration, subprocess.CalledProcessError) as error:
+        print(f"convergence: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

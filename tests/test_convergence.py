@@ -1,0 +1,74 @@
+"""Tests of the convergence study's deck, rawfile reader and log figures."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import convergence  # noqa: E402
+
+LOG = """Transient timepoints = 428594
+Accepted timepoints = 400000
+Transient iterations = 2070000
+Transient analysis time = 2520.5
+"""
+
+
+def rawfile(path, names, table, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or table.shape[0]}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype(np.float64).tobytes())
+    return path
+
+
+def test_rawfile_round_trip(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-6, 50), np.linspace(0, 1.8, 50), np.full(50, 0.45)])
+    waves = convergence.read_raw(rawfile(tmp_path / "w.raw", ["time", "v(xdut.ph2)", "inp"], table))
+    assert set(waves) == {"time", "xdut.ph2", "inp"}
+    assert waves["xdut.ph2"] == pytest.approx(table[:, 1])
+
+
+def test_short_or_text_rawfile_fails(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-6, 50), np.zeros(50)])
+    with pytest.raises(ValueError, match="values"):
+        convergence.read_raw(rawfile(tmp_path / "w.raw", ["time", "bit"], table, points=60))
+    text = tmp_path / "text.raw"
+    text.write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(ValueError, match="binary"):
+        convergence.read_raw(text)
+
+
+def test_log_figures_and_a_log_without_them():
+    figures = convergence.log_figures(LOG)
+    assert figures == {"points": 428594, "iterations": 2070000, "seconds": 2520.5}
+    with pytest.raises(ValueError, match="iterations"):
+        convergence.log_figures(LOG.replace("Transient iterations", "Transient steps"))
+
+
+def test_window_has_no_breakpoint_and_is_open_only_inside():
+    source = convergence.window_source((20e-9, 140e-9))
+    assert "pwl" not in source.lower() and "pulse" not in source.lower()
+    # the envelope of the burst, as the B source computes it, at a few times since the edge
+    centre, half = 80e-9, 60e-9
+    for since, open_ in ((80e-9, True), (30e-9, True), (5e-9, False), (300e-9, False)):
+        envelope = np.exp(-((since - centre) / half) ** 8)
+        assert (envelope > 0.5) == open_
+
+
+def test_study_deck_takes_the_setting_and_the_input(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* run at tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n.include cells.spice\nvdd vdd 0 1.8\n")
+    deck = convergence.write_deck(tmp_path, header, tmp_path / "cells.spice", 0.35,
+                                  convergence.SETTINGS["reference"], 72)
+    text = deck.read_text()
+    assert "input_diff=0.21" in text
+    assert "option reltol=1e-4 chgtol=1e-16 bypass=0" in text
+    assert ".options bypass=1" not in text
+    # 73 periods after the first edge, so the 72nd decision is held to its sample
+    assert "tran 0.1n 2.8565625e-05 0 2.5e-10" in text
+    # the corner header stops at its supply, and the deck's own includes are inlined
+    assert "vdd vdd 0 1.8" not in text and ".include benches/" not in text
+    assert (tmp_path / ".spiceinit").read_text().startswith("set ngbehavior=hsa")
