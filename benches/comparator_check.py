@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from latch import RAIL_SHARE, crossings, disturbances, hold_windows, read_table
+from latch import RAIL_SHARE, crossings, disturbances, hold_windows
+from waves import read_waves
 
 SIGNALS = ["vdd", "strobe", "ph2", "inp", "inn", "q", "qb", "xcomp.ql", "xcomp.qbl"]
 # the first two decisions follow the start-up of the clock generator
@@ -24,7 +25,7 @@ def trip_point(sweep, out):
 
 
 def figures(waves, trip):
-    time = waves["time"]
+    time = waves["t"]
     vdd = float(np.median(waves["vdd"]))
     if not vdd > 0.5:
         raise ValueError(f"supply of {vdd:.3g} V")
@@ -59,9 +60,9 @@ def figures(waves, trip):
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        sweep = read_table(folder / "trip.txt", ["tripin", "tripout"])
+        sweep = read_waves(folder / "trip.txt", ["tripin", "tripout"], scale="v-sweep")
         trip = trip_point(sweep["tripin"], sweep["tripout"])
-        result = figures(read_table(folder / "comparator.txt", SIGNALS), trip)
+        result = figures(read_waves(folder / "comparator.txt", SIGNALS), trip)
     except ValueError as error:
         print(f"comparator check failed: {error}")
         return 1

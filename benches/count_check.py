@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from latch import disturbances, read_table
+from latch import disturbances
+from waves import read_waves
 
 SIGNALS = ["vdd", "countclk", "startsrc", "bit", "done", "a8", "a7", "a6", "a5", "a4", "a3", "a2", "a1", "a0"]
 SETTLE_EDGES = 32
@@ -19,28 +20,7 @@ LATCH_SIGNALS = ["vdd", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
 
 def load(path):
     """The counter waveforms that the deck wrote, as {signal: array} with the time under 't'."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no waveform file at {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    names = [name.strip().lower() for name in lines[0].split()]
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
-    missing = [name for name in ["time"] + SIGNALS if name not in names]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"unreadable waveform file {path}: {error}") from None
-    if table.shape[1] != len(names) or table.shape[0] < 100:
-        raise ValueError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, expected {len(names)}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"{path} has non-finite values or a time axis that does not increase")
-    waves = {"t": table[:, names.index("time")]}
-    waves.update({name: table[:, names.index(name)] for name in SIGNALS})
-    return waves
+    return read_waves(path, SIGNALS)
 
 
 def rising_edges(time, wave, level):
@@ -98,9 +78,9 @@ def check(waves):
 
 def latch_check(path, counted):
     """Counted decisions whose latch left a rail after settling, from the latch nodes of the same run."""
-    waves = read_table(path, LATCH_SIGNALS)
+    waves = read_waves(path, LATCH_SIGNALS)
     vdd = float(np.median(waves["vdd"]))
-    disturbed, worst = disturbances(waves["time"], waves["xdut.strobe"], waves["xdut.xcomp.ql"],
+    disturbed, worst = disturbances(waves["t"], waves["xdut.strobe"], waves["xdut.xcomp.ql"],
                                     waves["xdut.xcomp.qbl"], vdd, counted)
     return {"latch_disturbed": disturbed, "latch_excursion_pct": 100 * worst}
 

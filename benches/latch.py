@@ -1,6 +1,4 @@
 """Hold of the comparator's SR latch between its decisions."""
-from pathlib import Path
-
 import numpy as np
 
 # a latch node further than this share of vdd off its rail has been disturbed
@@ -70,25 +68,3 @@ def disturbances(time, strobe, q, qb, vdd, samples):
             count += 1
     return count, worst
 
-
-def read_table(path, signals):
-    """wrdata columns as {name: array}, time under 'time'."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no waveform file at {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 101:
-        raise ValueError(f"{path} has {max(len(lines) - 1, 0)} rows, at least 100 needed")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in lines[0].lower().split()]
-    missing = [name for name in [names[0]] + signals if name not in names]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"unreadable waveform file {path}: {error}") from None
-    if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} has rows that are not {len(names)} finite numbers")
-    columns = {name: table[:, index] for index, name in enumerate(names)}
-    columns["time"] = table[:, 0]
-    return columns

@@ -12,6 +12,7 @@ import numpy as np
 
 from count_check import rising_edges
 from latch import disturbances
+from waves import read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "modulator_fixture.spice"
@@ -80,28 +81,7 @@ def check_log(path):
 
 def load(path):
     """The saved waveforms as {signal: array}, with the time under 't'."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no waveform file at {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    names = [name.strip().lower() for name in lines[0].split()]
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
-    missing = [name for name in ["time"] + SIGNALS if name not in names]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"unreadable waveform file {path}: {error}") from None
-    if table.shape[1] != len(names) or table.shape[0] < 100:
-        raise ValueError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, expected {len(names)}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"{path} has non-finite values or a time axis that does not increase")
-    waves = {"t": table[:, names.index("time")]}
-    waves.update({name: table[:, names.index(name)] for name in SIGNALS})
-    return waves
+    return read_waves(path, SIGNALS)
 
 
 def counted_ones(waves, stop=STOP_TIME):

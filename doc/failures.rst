@@ -526,3 +526,22 @@ The whole circuit on the extracted core took CI past its two hours.
   The layout key was taken out again, so the whole-circuit rows run on the schematic
   core as before, and the modulator's benches take eight cores. The key goes back once
   the injection deck is cheaper.
+
+The counted bit was not always the bit that the DAC applied.
+  At ss_hot the first integrator's step in each ph2 showed which decision the DAC
+  applied, and in 5 (5 ns steps) to 14 (1 ns steps) of 255 counted cycles it was the
+  opposite of the bit that the counter sampled 100 ns after the clock edge. The latch
+  changed again at ph2's rise, about 150 ns after the edge, when the DAC's NAND gate on
+  the high side pulled its output down and coupled that edge back into the latch node,
+  which one 1 um pfet held up. The comparator bench, with that kick resolved in 0.1 ns
+  steps at reltol 1e-4, puts it at 29 to 44 mV at ss_hot and 1.62 V, against a trip
+  point 47.9 % of vdd from either rail, so the flips were the loose tolerances and long
+  steps acting on a real but small kick. The same density deck at tt with 5 ns steps
+  flipped the latch in 6 counted holds, each inside the one step across the strobe's
+  fall. Three changes: the counter and the agreement bench take the bit 10 ns before
+  the next rising edge, at the end of the ph2 in which the DAC applies it; rows of the
+  project's own hold at 0 the counted holds in which a latch node leaves its rail by
+  more than 10 % of vdd, from the same run; and the latch now drives only two small
+  inverters, which drive the DAC and the output pin, so the kick no longer reaches it.
+  The whole-circuit setting that keeps those rows at 0 comes from the convergence
+  study (doc/convergence.rst).

@@ -144,7 +144,7 @@ ff_cold 1.98    340.7    50.0             19.2         4.38
 Comparator and DAC
 ------------------
 
-The comparator is a StrongARM latch with a 2.67/0.2 nfet pair, a strobe-driven tail and reset pfets on all four inner nodes. Each output node drives one inverter pair into a NAND SR latch, which holds the bit while the latch resets. The DAC is two NAND gates with inverters sized for 60 fF.
+The comparator is a StrongARM latch with a 2.67/0.2 nfet pair, a strobe-driven tail and reset pfets on all four inner nodes. Each output node drives one inverter pair into a NAND SR latch, which holds the bit while the latch resets. Each latch node drives one small inverter (0.84/0.2 and 1.68/0.15 um), and those inverters, not the latch, drive the DAC and the output pin. The DAC is two NAND gates with inverters sized for 60 fF.
 
 The bench (``comp_tb``) drives each input through 5 kohm into 1 pF, standing in for the second integrator's output, at a common mode of 0.48 vdd (0.78 V at 1.62 V, close to vocm there). The input takes the sequence +1 mV, -1 mV, +0.6 V, -1 mV, +0.6 V, -0.6 V, +1 mV, -0.6 V, +1 mV, -1 mV, so every decision flips the bit and every 1 mV decision but the first follows a large one of the other sign. q starts low from an initial condition. q and qb carry 30 fF each on top of the DAC, and dp and dn carry 60 fF each.
 
@@ -163,6 +163,49 @@ ff_cold     0.52      0         1.66       1.75       0.33      0.22      2e-5  
 The kickback is the largest step of the inputs against their sources within 30 ns of the strobe. On 1 pF it comes to about 1.7 fC at most. The slowest decision is 3.1 ns at ss_cold, against the 20 ns budget.
 
 The table is from the comparator of 2/0.15 um nfets. Its nfets are now 0.2 um long at the same W/L, like every nfet of the design with fingers wider than 0.42 um. The same deck on the new sizes, at 1.62 and 1.98 V with ±2 mV decisions (design runs), gave a slowest decision of 2.83 ns at ss_cold and 1.62 V (3.45 ns for ±0.1 mV), no wrong decision at any corner, the bit held until the next strobe, and a largest differential kickback of 2.6 mV at ff_cold and 1.98 V. The clock generator's inverters keep their trip points within 4 mV of the 0.16 um ones, with nfets at 5/8 of their pfets' widths.
+
+The latch through the strobe and ph2 edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When ph2 rises, the DAC's NAND gate on the high side pulls its output down, and the
+gate-drain overlap of its stacked nfet couples that fall back into its input. With the
+latch nodes driving the DAC directly, that input was the latch node itself, held up by one
+1 um pfet. The comparator bench (``benches/comparator.sp``) measures how far the latch
+nodes move between the strobe's fall and the next strobe, with the comparator, the clock
+generator and the DAC together, 0.1 ns steps and reltol 1e-4. Its input steps inside ph2
+through 2 kohm into 0.5 pF a side, over nine decisions from ±150 mV down to ±0.15 mV. It
+also sweeps one latch gate on its own for its trip point, the input at which its output
+equals it.
+
+With the latch driving the DAC, at ss_hot and 1.62 V, the held-high node dipped by 29 to
+44 mV at ph2's rise and by about 53 mV at the strobe's fall, against a trip point of
+0.776 V, 47.9 % of vdd from either rail (design runs of the bench on the earlier
+comparator). So the circuit's margin against the DAC's kick is more than ten times the
+kick. The flips that the whole-circuit decks showed at ss_hot are the 5 ns and 1 ns steps
+acting on that kick with loose tolerances, and they went away with tighter tolerances
+alone. The output inverters still take the kick off the latch: with them the latch
+nodes move by 0.1 mV at ph2's rise, the inverter outputs by 21 to 30 mV, and what is left
+on the latch is the strobe's fall, where the StrongARM's outputs return high. That leaves
+the held bit independent of how the simulator resolves the DAC's edge.
+
+=========== ====== ============= ============= =========== ============ =========
+Corner      vdd    wrong         latch nodes   outputs     trip point   trip
+            (V)    decisions     off rail      off rail    (V)          margin
+                   (of 9)        (% of vdd)    (% of vdd)               (% of vdd)
+=========== ====== ============= ============= =========== ============ =========
+tt          1.62   0             2.86          2.09        0.765        47.2
+tt          1.98   0             2.99          2.34        0.888        44.8
+ss_hot      1.62   0             3.21          1.87        0.776        47.9
+ss_hot      1.98   0             3.46          2.09        0.899        45.4
+ss_cold     1.62   0             3.43          2.15        0.731        45.2
+ss_cold     1.98   0             3.66          2.46        0.872        44.1
+ff_cold     1.62   0             2.26          2.39        0.757        46.7
+ff_cold     1.98   0             2.38          2.67        0.877        44.3
+=========== ====== ============= ============= =========== ============ =========
+
+The figures are from ``signoff sim signoff/modulator.toml comparator`` at each corner
+(design runs, schematic). The bench's rows hold the wrong decisions at 0 and the latch
+excursion under 10 % of vdd at both supply ends.
 
 Power at tt
 -----------

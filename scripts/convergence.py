@@ -35,8 +35,20 @@ SETTINGS = {
     "chgtol_default": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-14 bypass=0"},
     "bypass": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-16 bypass=1"},
     "gear": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-16 bypass=0 method=gear"},
-    "window_5ns": {**REFERENCE, "step": 5e-9, "window": (0e-9, 160e-9)},
+    "window_5ns": {**REFERENCE, "step": 5e-9, "window": (0e-9, 170e-9, 1e9)},
     "landed": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1", "window": None},
+    # candidates: a longer step with looser tolerances, fine steps only in the window
+    "step_1ns_reltol_1e-3": {"step": 1e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None},
+    "step_2ns_reltol_1e-3": {"step": 2e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None},
+    "step_1ns_reltol_2e-3": {"step": 1e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0", "window": None},
+    "window_5ns_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0",
+                               "window": (0e-9, 170e-9, 1e9)},
+    "window_200mhz_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0",
+                                  "window": (0e-9, 170e-9, 200e6)},
+    "window_200mhz_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0",
+                                  "window": (0e-9, 170e-9, 200e6)},
+    "window_100mhz_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0",
+                                  "window": (0e-9, 170e-9, 100e6)},
 }
 
 # start-up lines that signoff writes for every run; the kit's models need the first three
@@ -58,15 +70,15 @@ SIGNALS = integrator_steps.SIGNALS + integrator_steps.GATES + [
 def window_source(window):
     """Fine steps over part of every cycle without a breakpoint.
 
-    A smooth 1 GHz burst on a dummy 10 ohm and 10 pF forces the truncation error, and so
-    the step, down where the window is open, and PWL corners would restart the integration
-    at first order instead.
+    A smooth burst on a dummy 10 ohm and 10 pF forces the truncation error, and so the
+    step, down where the window is open, and PWL corners would restart the integration at
+    first order instead. The step in the window scales as the burst's period.
     """
-    start, end = window
+    start, end, frequency = window
     centre, half = (start + end) / 2, (end - start) / 2
     phase = f"(time - {FIRST_EDGE!r} - floor((time - {FIRST_EDGE!r})/{PERIOD!r})*{PERIOD!r})"
-    return (f"bwindow burst 0 v = exp(-pwr(({phase} - {centre!r})/{half!r}, 8)) * sin(6.283185307e9*time)\n"
-            "rwindow burst burstload 10\ncwindow burstload 0 10p\n")
+    return (f"bwindow burst 0 v = exp(-pwr(({phase} - {centre!r})/{half!r}, 8)) * "
+            f"sin({2 * np.pi * frequency!r}*time)\nrwindow burst burstload 10\ncwindow burstload 0 10p\n")
 
 
 def inlined(path):
@@ -147,12 +159,45 @@ def log_figures(text):
     return figures
 
 
+def cycle_steps(waves, vdd):
+    """Each ph2 of the first integrator: the DAC sign, out1 at the start and out1's change to the next ph2."""
+    ph2 = waves["xdut.ph2"]
+    out = waves["xdut.out1p"] - waves["xdut.out1n"]
+    starts = np.flatnonzero((ph2[:-1] < 0.1 * vdd) & (ph2[1:] >= 0.1 * vdd))
+    ends = np.flatnonzero((ph2[:-1] >= 0.9 * vdd) & (ph2[1:] < 0.9 * vdd))
+    rows = []
+    for start, following in zip(starts, starts[1:]):
+        end = ends[(ends > start) & (ends < following)]
+        if len(end) != 1:
+            raise ValueError(f"the ph2 from {waves['time'][start] * 1e6:.4g} us has {len(end)} falls")
+        middle = (start + end[0]) // 2
+        sign = 1.0 if waves["xdut.dp"][middle] > waves["xdut.dn"][middle] else -1.0
+        rows.append((sign, out[start], out[following] - out[start]))
+    return np.array(rows)
+
+
+def input_taken(rows):
+    """Input that the first integrator takes, as a fraction of full scale, and the rms scatter in V at its input.
+
+    Each cycle's step is fitted as A - B sign - L out1: A over B is the input against the DAC
+    level, so A / B is the input in full scale, and the residual over B / FULL_SCALE is the
+    cycle's scatter referred to the input. The DAC sign is the one that the DAC applied.
+    """
+    sign, level, step = rows.T
+    matrix = np.column_stack([np.ones_like(sign), -sign, -level])
+    (a, b, _), *_ = np.linalg.lstsq(matrix, step, rcond=None)
+    if not b > 0:
+        raise ValueError(f"the DAC term of the fit is {b:.3g} V")
+    residual = step - matrix @ np.linalg.lstsq(matrix, step, rcond=None)[0]
+    return a / b, float(np.sqrt(np.mean(residual ** 2)) / (b / FULL_SCALE))
+
+
 def judge(waves, fraction, cycles):
-    """Input taken, scatter, bit changes and count of one run."""
+    """Input taken, scatter, latch holds and count of one run, over the counted cycles."""
     time_axis = waves["time"]
     vdd = float(np.median(waves["vdd"]))
-    # the settling cycles are left out of the account's means
-    rows = integrator_steps.account(waves, fraction, vdd)[SETTLE_CYCLES:]
+    rows = cycle_steps(waves, vdd)[SETTLE_CYCLES:]
+    taken, scatter = input_taken(rows)
     edges = FIRST_EDGE + np.arange(SETTLE_CYCLES + 1, cycles + 1) * PERIOD + 0.5e-9
     samples = edges - SAMPLE_LEAD
     if samples[-1] > time_axis[-1]:
@@ -160,16 +205,19 @@ def judge(waves, fraction, cycles):
     bits = np.interp(samples, time_axis, waves["bit"]) > vdd / 2
     disturbed, worst = disturbances(time_axis, waves["xdut.strobe"], waves["xdut.xcomp.ql"],
                                     waves["xdut.xcomp.qbl"], vdd, samples)
-    sampling = rows[:, 1]
+    # the charge held on Cs1 as ph2 starts, against the input then, from the cycle account
+    sampling = integrator_steps.account(waves, fraction, vdd)[SETTLE_CYCLES:, 1]
     return {
-        "input_fs": fraction * (1 + sampling.mean() / (fraction * FULL_SCALE)),
-        "scatter_mv": 1e3 * sampling.std(),
+        "input_fs": float(taken),
+        "scatter_mv": 1e3 * scatter,
         "latch_disturbed": disturbed,
         "latch_excursion_pct": 100 * worst,
         "ones": int(np.count_nonzero(bits)),
         "counted": len(samples),
+        "sampling_mv": 1e3 * float(np.mean(sampling)),
+        "sampling_spread_mv": 1e3 * float(np.std(sampling)),
         # per cycle, for comparing runs of different lengths over the same cycles
-        "sampling_mv": [round(1e3 * value, 5) for value in sampling],
+        "steps": [[float(value) for value in row] for row in rows],
         "bits": "".join("1" if bit else "0" for bit in bits),
     }
 
@@ -189,15 +237,14 @@ def run(args):
 
 
 def finish(folder, setting, fraction, cycles, corner, wall=None):
-    """Judge a finished run folder, write its result.json and drop its waveforms."""
+    """Judge a finished run folder and write its result.json."""
     text = (folder / "study.log").read_text(errors="replace")
     if re.search(r"(?i)timestep too small|simulation\(s\) aborted|^\s*error", text, re.M):
         raise ValueError(f"ngspice failed in {folder}, see study.log")
     result = {"setting": setting, "fraction": fraction, "cycles": cycles, "corner": corner, "wall_seconds": wall,
               **log_figures(text), **judge(read_raw(folder / "waves.raw"), fraction, cycles)}
-    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-    (folder / "waves.raw").unlink()
-    print(json.dumps({key: value for key, value in result.items() if key not in ("sampling_mv", "bits")}))
+    (folder / "result.json").write_text(json.dumps(result) + "\n")
+    print(json.dumps({key: value for key, value in result.items() if key not in ("steps", "bits")}))
 
 
 def plan():
@@ -270,17 +317,13 @@ def main(argv):
     one = commands.add_parser("run", help="one run of the density deck with one setting")
     one.add_argument("--header", required=True, help="a run.sp that signoff wrote at the corner, for its header")
     one.add_argument("--cells", required=True, help="a cells.spice that signoff wrote for a whole-circuit bench")
-    one.add_argument("--corner", required=True)
-    one.add_argument("--fraction", type=float, required=True)
-    one.add_argument("--setting", choices=sorted(SETTINGS), required=True)
-    one.add_argument("--cycles", type=int, default=288)
-    one.add_argument("--folder", required=True)
     again = commands.add_parser("judge", help="judge a run folder whose simulation has finished")
-    again.add_argument("--corner", required=True)
-    again.add_argument("--fraction", type=float, required=True)
-    again.add_argument("--setting", choices=sorted(SETTINGS), required=True)
-    again.add_argument("--cycles", type=int, default=288)
-    again.add_argument("--folder", required=True)
+    for command in (one, again):
+        command.add_argument("--corner", required=True)
+        command.add_argument("--fraction", type=float, required=True)
+        command.add_argument("--setting", choices=sorted(SETTINGS), required=True)
+        command.add_argument("--cycles", type=int, default=288)
+        command.add_argument("--folder", required=True)
     whole = commands.add_parser("study", help="every run of the study, then the table")
     whole.add_argument("--folder", required=True)
     whole.add_argument("--jobs", type=int, required=True, help="runs at once, one thread each")

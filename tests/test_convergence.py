@@ -49,8 +49,9 @@ def test_log_figures_and_a_log_without_them():
 
 
 def test_window_has_no_breakpoint_and_is_open_only_inside():
-    source = convergence.window_source((20e-9, 140e-9))
+    source = convergence.window_source((20e-9, 140e-9, 200e6))
     assert "pwl" not in source.lower() and "pulse" not in source.lower()
+    assert "sin(1256637061" in source
     # the envelope of the burst, as the B source computes it, at a few times since the edge
     centre, half = 80e-9, 60e-9
     for since, open_ in ((80e-9, True), (30e-9, True), (5e-9, False), (300e-9, False)):
@@ -72,3 +73,22 @@ def test_study_deck_takes_the_setting_and_the_input(tmp_path):
     # the corner header stops at its supply, and the deck's own includes are inlined
     assert "vdd vdd 0 1.8" not in text and ".include benches/" not in text
     assert (tmp_path / ".spiceinit").read_text().startswith("set ngbehavior=hsa")
+
+
+def test_input_taken_from_known_steps():
+    # a first-order loop at 0.35 of full scale: step = 0.25 (0.21 - 0.6 sign) - 2e-3 out1, plus 1 mV rms at the input
+    generator = np.random.default_rng(3)
+    out, rows = 0.0, []
+    for _ in range(400):
+        sign = 1.0 if out > 0 else -1.0
+        noise = 1e-3 * generator.standard_normal()
+        step = 0.25 * (0.21 + noise - 0.6 * sign) - 2e-3 * out
+        rows.append((sign, out, step))
+        out += step
+    taken, scatter = convergence.input_taken(np.array(rows))
+    assert taken == pytest.approx(0.35, abs=2e-4)
+    assert scatter == pytest.approx(1e-3, rel=0.1)
+    # the DAC sign the other way round gives a negative DAC term, which must fail
+    flipped = np.array(rows) * np.array([-1.0, 1.0, 1.0])
+    with pytest.raises(ValueError, match="DAC term"):
+        convergence.input_taken(flipped)

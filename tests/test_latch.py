@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import comparator_check  # noqa: E402
 import latch  # noqa: E402
 import model_agreement  # noqa: E402
+import waves  # noqa: E402
 
 VDD = 1.8
 PERIOD = 400e-9
@@ -107,10 +108,19 @@ def test_trip_point_of_a_flat_curve_fails():
 
 def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(ValueError, match="no waveform file"):
-        latch.read_table(tmp_path / "absent.txt", ["vdd"])
+        waves.read_waves(tmp_path / "absent.txt", ["vdd"])
     path = tmp_path / "garbled.txt"
     path.write_text(" time v(vdd)\n" + "\n".join(f"{k}e-9 1.8" for k in range(150)) + "\n151e-9 x\n")
     with pytest.raises(ValueError, match="unreadable"):
-        latch.read_table(path, ["vdd"])
+        waves.read_waves(path, ["vdd"])
     with pytest.raises(ValueError, match="lacks strobe"):
-        latch.read_table(path, ["vdd", "strobe"])
+        waves.read_waves(path, ["vdd", "strobe"])
+
+
+def test_time_axis_that_goes_back_fails(tmp_path):
+    path = tmp_path / "back.txt"
+    rows = [f"{k}e-9 1.8" for k in range(150)]
+    rows[80] = "10e-9 1.8"
+    path.write_text(" time v(vdd)\n" + "\n".join(rows) + "\n")
+    with pytest.raises(ValueError, match="goes back"):
+        waves.read_waves(path, ["vdd"])

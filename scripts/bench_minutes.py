@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Minutes of every bench of a sign-off run, from the times of the files in its run folders.
+
+Each run (a bench at one corner, supply or sample) runs one simulation at a time on one
+thread, so the span from its first file to its last is its core time, as long as no more
+simulations than cores ran at once. Fault reruns are folded into their bench.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+
+def run_span(folder):
+    """Seconds from the command that started a run to the last file it changed."""
+    # Copied or linked inputs keep their source's times, so the start is signoff's own
+    # command file, which it writes as it starts the run.
+    files = [path for path in Path(folder).rglob("*") if path.is_file()]
+    starts = [path.stat().st_mtime for path in files if path.name.endswith(".cmd")]
+    if not starts:
+        raise ValueError(f"{folder} holds no command file, so its start is not known")
+    return max(path.stat().st_mtime for path in files) - min(starts)
+
+
+def bench_minutes(run):
+    """{bench: (runs, minutes)} over the spec folder of a run and of its faults' copies."""
+    run = Path(run)
+    spec = run / "spec"
+    if not spec.is_dir():
+        raise ValueError(f"{run} holds no spec folder")
+    folders = [spec] + sorted(path for path in run.glob("faults/*/spec") if path.is_dir())
+    totals = {}
+    for folder in folders:
+        for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
+            runs = [path for path in bench.iterdir() if path.is_dir()]
+            count, minutes = totals.get(bench.name, (0, 0.0))
+            totals[bench.name] = (count + len(runs), minutes + sum(run_span(path) for path in runs) / 60)
+    if not totals:
+        raise ValueError(f"{spec} holds no bench folders")
+    return totals
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("runs", nargs="+", help="run folders of signoff, such as build/signoff/modulator")
+    args = parser.parse_args(argv)
+    try:
+        totals = {}
+        for run in args.runs:
+            for bench, value in bench_minutes(run).items():
+                totals[f"{Path(run).name}.{bench}"] = value
+    except (OSError, ValueError) as error:
+        print(f"bench_minutes.py: {error}", file=sys.stderr)
+        return 1
+    print("| Bench | Runs | Core-minutes |")
+    print("|---|---|---|")
+    for name, (count, minutes) in sorted(totals.items(), key=lambda item: -item[1][1]):
+        print(f"| {name} | {count} | {minutes:.1f} |")
+    print(f"| total | {sum(count for count, _ in totals.values())} | {sum(m for _, m in totals.values()):.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,38 @@
+"""Tests of the per-bench minutes of a sign-off run."""
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bench_minutes  # noqa: E402
+
+
+def make_run(folder, start, end, command=True):
+    folder.mkdir(parents=True)
+    files = {"run.log": end, "cells.spice": start - 3600}
+    if command:
+        files["run.log.cmd"] = start
+    for name, stamp in files.items():
+        path = folder / name
+        path.write_text("x")
+        os.utime(path, (stamp, stamp))
+
+
+def test_minutes_by_bench_with_fault_reruns(tmp_path):
+    make_run(tmp_path / "spec" / "density" / "tt", 1000, 1600)
+    make_run(tmp_path / "spec" / "density" / "ff_cold", 1000, 1300)
+    make_run(tmp_path / "spec" / "slope" / "tt", 1000, 1060)
+    make_run(tmp_path / "faults" / "1" / "spec" / "slope" / "tt", 2000, 2120)
+    totals = bench_minutes.bench_minutes(tmp_path)
+    # an input older than the command, such as a copied cell file, does not count
+    assert totals["density"] == (2, pytest.approx(15.0))
+    assert totals["slope"] == (2, pytest.approx(3.0))
+
+
+def test_run_without_its_command_file_fails(tmp_path):
+    make_run(tmp_path / "spec" / "density" / "tt", 1000, 1600, command=False)
+    with pytest.raises(ValueError, match="command file"):
+        bench_minutes.bench_minutes(tmp_path)
+    assert bench_minutes.main([str(tmp_path / "absent")]) == 1
