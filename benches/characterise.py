@@ -12,8 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-import injection
-
 PERIOD = 390.625e-9
 FIRST_EDGE = 50e-9
 INPUT_COMMON_MODE = 0.45
@@ -72,8 +70,8 @@ RAMP_STROBES = 60
 RAMP_HOLD = 4
 STROBE_HIGH = 60e-9
 
-# the injection bench's deck, run on the netlist of the run for the model's curve
-INJECTION_DECK = Path(__file__).resolve().parent / "injection.sp"
+# measured injection curves, one file a corner, made by scripts/injection_table.py
+INJECTION_TABLES = Path("model/injection")
 
 # injection bench inputs, differential
 INJECTION_INPUTS = (0.0, 0.2, 0.4, 0.5, 0.55, 0.6, -0.2, -0.4, -0.5, -0.55, -0.6)
@@ -591,18 +589,6 @@ wrdata comparator.txt v(inpsrc) v(innsrc) v(strobe) v(q)
 COMPARATOR_COLUMNS = ["inpsrc", "innsrc", "strobe", "q"]
 
 
-def injection_deck(header, netlist, netlist_text=None):
-    """The injection bench's own deck on the run's netlist: its cell includes dropped, since the netlist
-    holds every cell, and its start values inside integrator1 named as the netlist names them."""
-    lines = INJECTION_DECK.read_text().splitlines()
-    text = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include")) + "\n"
-    if netlist_text is not None:
-        for path in SAMPLING_START_NODES:
-            text = text.replace(f"v(xdut.{path})", f"v(xdut.{inner_node(netlist_text, 'integrator1', path)})")
-    return deck_head("First integrator: input-sampling charge injection on DC points, for the model", header,
-                     netlist) + text
-
-
 # Reductions
 
 def falling_edges(time, wave, level):
@@ -886,29 +872,25 @@ def injection_deviation(parameters, inputs=INJECTION_INPUTS):
 
 # Characterisation
 
-def injection_curve(folder, vdd):
-    """Sampled gain, DAC level and curve of the first integrator from the injection deck's waveforms.
-
-    The injection bench's reduction gives each point's sampled input and the DAC level as common
-    unknowns. The gain is the slope of the best-fit line through the points, and the curve is each
-    point's distance from that line, in input order.
-    """
-    try:
-        waves = injection.load(Path(folder) / "injection.txt")
-        runs = injection.points(injection.cycles(waves, vdd))
-        _, sampled, dac, _ = injection.deviation(runs)
-    except ValueError as error:
-        raise CharacterisationError(f"injection.sp: {error}") from None
-    inputs = np.array([x for x, _ in runs])
-    if len(set(np.round(inputs, 6))) != len(inputs):
-        raise CharacterisationError("injection.sp: an input point is measured twice")
-    slope, intercept = np.polyfit(inputs, sampled, 1)
-    if not slope > 0 or not dac > 0:
-        raise CharacterisationError(f"injection.sp: sampled gain {slope:.4g} and DAC level {dac:.4g} V")
-    order = np.argsort(inputs)
-    residual = sampled - (slope * inputs + intercept)
-    return {"gain": float(slope), "dac_level": float(dac), "points": [(float(inputs[k]), float(residual[k])) for k in order],
-            "deviation": float(np.max(np.abs(residual)))}
+def measured_injection(corner, folder=INJECTION_TABLES):
+    """Points of the committed injection curve of the corner, and the file's name, or None if there is none."""
+    path = Path(folder) / f"{corner}.txt"
+    if not path.is_file():
+        return None
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3 or fields[0] != "injection_point":
+                raise ValueError
+            points.append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise CharacterisationError(f"{path}:{number}: not an injection_point line") from None
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise CharacterisationError(f"{path}: two or more points with rising inputs are needed")
+    return points, str(path)
 
 
 class Characterisation:
@@ -966,7 +948,6 @@ def characterise(folder, environment=None, jobs=JOBS):
         "ota2_dc": ota_deck(header, netlist, "ota2"),
         "switch": switch_deck(header, netlist, geometry, vdd),
         "comparator": comparator_deck(header, netlist),
-        "injection": injection_deck(header, netlist, netlist_text),
     }
     logs = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -1041,14 +1022,14 @@ def characterise(folder, environment=None, jobs=JOBS):
 
     device = (f"switch.sp: {geometry['model']} w={geometry.get('w')} l={geometry.get('l')} nf={geometry.get('nf', 1)} "
               f"as in integrator1, threshold fit error {fit['fit_error'] * 1e3:.2f} mV")
-    curve = injection_curve(folder, vdd)
-    source = ("injection.sp: the injection bench's deck on this netlist, each point's sampled input against "
-              "its distance from the best-fit line, which the erf form underestimates")
-    result.add("injection_form", "table", source)
-    for x, error in curve["points"]:
-        result.add("injection_point", f"{x:+.4f} {error:+.4e}", source)
-    result.add("sampled_input_gain", curve["gain"], "injection.sp: slope of the sampled inputs against the inputs")
-    result.add("sampled_dac_level", curve["dac_level"], "injection.sp: DAC level fitted with the sampled inputs")
+    measured = measured_injection(corner)
+    if measured is None:
+        result.add("injection_form", "erf", "model's erf form of the Sheu-Hu error")
+    else:
+        points, source = measured
+        result.add("injection_form", "table", f"{source}: measured curve, which the erf form underestimates")
+        for x, error in points:
+            result.add("injection_point", f"{x:+.4f} {error:+.4e}", result.entries[-1][2])
     result.add("s1_threshold", fit["threshold"], device)
     result.add("s1_body_factor", fit["body_factor"], device)
     result.add("s1_surface_potential", fit["surface_potential"], device)
@@ -1081,9 +1062,6 @@ def characterise(folder, environment=None, jobs=JOBS):
         "comparator_offset_uv": comparator["offset"] * 1e6,
         "comparator_hysteresis_uv": comparator["hysteresis"] * 1e6,
         "injection_erf_deviation_uv": injection_deviation(parameters) * 1e6,
-        "injection_table_deviation_uv": curve["deviation"] * 1e6,
-        "sampled_input_gain": curve["gain"],
-        "sampled_dac_level_v": curve["dac_level"],
     }
     return result
 

@@ -33,7 +33,6 @@ module modulator_model (
     // capacitors, references and conditions
     real cs1, cint1, cs2, cd2, cint2, hold_capacitance;
     real reference_voltage, input_common_mode, vocm, temperature, ph2_length;
-    real sampled_input_gain, sampled_dac_level;
     integer noise_seed;
 
     // ota1
@@ -134,8 +133,6 @@ module modulator_model (
             else if (name == "cint2")                  cint2 = value;
             else if (name == "hold_capacitance")       hold_capacitance = value;
             else if (name == "reference_voltage")      reference_voltage = value;
-            else if (name == "sampled_input_gain")     sampled_input_gain = value;
-            else if (name == "sampled_dac_level")      sampled_dac_level = value;
             else if (name == "input_common_mode")      input_common_mode = value;
             else if (name == "vocm")                   vocm = value;
             else if (name == "temperature")            temperature = value;
@@ -261,20 +258,9 @@ module modulator_model (
             require("s1_fall_rate", path);
             if (injection_table_input.size() > 0)
                 $fatal(1, "modulator_model: %s: injection_point lines need injection_form table", path);
-            if (was_seen("sampled_input_gain") || was_seen("sampled_dac_level"))
-                $fatal(1, "modulator_model: %s: the sampled gain and DAC level come with injection_form table",
-                       path);
-            sampled_input_gain = 1.0;
-            sampled_dac_level = reference_voltage;
         end else if (injection_table_input.size() < 2) begin
             $fatal(1, "modulator_model: %s: injection_form table needs two injection_point lines or more",
                    path);
-        end else begin
-            // the injection run that gave the curve measured the input and DAC level that Cs1 takes
-            require("sampled_input_gain", path);
-            require("sampled_dac_level", path);
-            if (sampled_input_gain <= 0.0 || sampled_dac_level <= 0.0)
-                $fatal(1, "modulator_model: %s: the sampled gain and DAC level must be positive", path);
         end
 
         if (cs1 <= 0.0 || cint1 <= 0.0 || cs2 <= 0.0 || cd2 <= 0.0 || cint2 <= 0.0 || hold_capacitance <= 0.0)
@@ -306,8 +292,6 @@ module modulator_model (
         cint2 = 1.0e-12;
         hold_capacitance = 10.0e-12;
         reference_voltage = 0.6;
-        sampled_input_gain = 1.0;
-        sampled_dac_level = 0.6;
         input_common_mode = 0.45;
         vocm = 0.9;
         noise_seed = 1;
@@ -510,7 +494,7 @@ module modulator_model (
             if (ktc_noise_enable)
                 sample_noise = sample_sigma * `STANDARD_NORMAL(seed_sample)
                                + hold_sigma * `STANDARD_NORMAL(seed_hold);
-            cs1_voltage = sampled_input_gain * vin + injection + sample_noise;
+            cs1_voltage = vin + injection + sample_noise;
 
             // ph1d: Cs2 samples the first integrator, Cd2 is reset to vcm
             cs2_voltage = integrator1;
@@ -522,7 +506,7 @@ module modulator_model (
 
             // ph2: the latched decision drives both DAC capacitors
             dac_voltage = latched_bit ? reference_voltage : -reference_voltage;
-            cs1_reference = latched_bit ? sampled_dac_level : -sampled_dac_level;
+            cs1_reference = dac_voltage;
             if (ktc_noise_enable)
                 cs1_reference = cs1_reference + dac_sigma * `STANDARD_NORMAL(seed_dac);
 

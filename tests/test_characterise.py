@@ -355,39 +355,3 @@ def test_injection_deviation_of_a_linear_error_is_zero():
     assert c.injection_deviation(parameters) < 1e-12
     parameters["s1_body_factor"] = 0.2
     assert c.injection_deviation(parameters) > 1e-6
-
-
-# Injection curve from the characterisation's own injection run
-
-def test_injection_curve_gives_gain_dac_level_and_residuals(tmp_path):
-    import test_injection
-    test_injection.synthetic(tmp_path / "injection.txt", dac=0.598)
-    curve = c.injection_curve(tmp_path, test_injection.VDD)
-    x = np.array(sorted(test_injection.POINTS))
-    sampled = test_injection.sampled_input(x)
-    slope, intercept = np.polyfit(x, sampled, 1)
-    assert curve["gain"] == pytest.approx(slope, rel=1e-6)
-    assert 0.97 < curve["gain"] < 0.99
-    assert curve["dac_level"] == pytest.approx(0.598, rel=1e-6)
-    assert [point for point, _ in curve["points"]] == pytest.approx(list(x))
-    residual = sampled - (slope * x + intercept)
-    assert [error for _, error in curve["points"]] == pytest.approx(list(residual), abs=1e-9)
-    assert curve["deviation"] == pytest.approx(np.max(np.abs(residual)), rel=1e-6)
-
-
-def test_injection_curve_of_a_missing_or_short_run_fails(tmp_path):
-    import test_injection
-    with pytest.raises(c.CharacterisationError, match="injection.sp"):
-        c.injection_curve(tmp_path, test_injection.VDD)
-    test_injection.synthetic(tmp_path / "injection.txt", points=test_injection.POINTS[:3])
-    with pytest.raises(c.CharacterisationError, match="points"):
-        c.injection_curve(tmp_path, test_injection.VDD)
-
-
-def test_injection_deck_names_the_start_nodes_of_a_flat_core():
-    flat = (CASES / "characterise_extracted.spice").read_text()
-    deck = c.injection_deck("header.spice", "cells.spice", flat)
-    assert ".include spice/" not in deck
-    assert "v(xdut.xcmfb_xoutp_top)" in deck and "v(xdut.xcmfb.xoutp.top)" not in deck
-    schematic = c.injection_deck("header.spice", "cells.spice", (CASES / "characterise_netlist.spice").read_text())
-    assert "v(xdut.xcmfb.xoutp.top)" in schematic

@@ -209,33 +209,3 @@ def test_injection_table_range(probe):
     value, output = probe(CASES / "injection_table.params", "+input=0.61")
     assert value is None
     assert "outside the injection table" in output
-
-
-# Sampled gain and DAC level
-
-@pytest.mark.parametrize("fraction", [-0.45, 0.35])
-def test_sampled_gain_and_dac_level_set_the_density(build_dir, tmp_path, fraction):
-    bits, _ = bitstream(build_dir, tmp_path / "bits.txt", "--params", str(CASES / "sampled_gain.params"),
-                        "--dc", str(fraction), "288")
-    expected = 256 * (1 + 0.8 * fraction * 0.6 / 0.4) / 2
-    assert abs(bits[32:288].sum() - expected) < 2
-    # the ideal loop at the same input is several counts away, so a dropped factor shows
-    assert abs(expected - 256 * (1 + fraction) / 2) > 8
-
-
-@pytest.mark.parametrize("dropped", ["sampled_input_gain", "sampled_dac_level"])
-def test_table_without_its_sampled_gain_or_dac_level_fails(build_dir, tmp_path, dropped):
-    lines = (CASES / "sampled_gain.params").read_text().splitlines()
-    path = tmp_path / "short.params"
-    path.write_text("\n".join(line for line in lines if not line.startswith(dropped)) + "\n")
-    result = run_model(build_dir, tmp_path / "bits.txt", "--params", str(path), "--dc", "0", "16")
-    assert result.returncode != 0
-    assert f"required parameter {dropped} is missing" in result.stderr
-
-
-def test_erf_form_refuses_a_sampled_gain(build_dir, tmp_path):
-    path = tmp_path / "erf.params"
-    path.write_text((CASES / "ideal.params").read_text() + "sampled_input_gain 0.99\n")
-    result = run_model(build_dir, tmp_path / "bits.txt", "--params", str(path), "--dc", "0", "16")
-    assert result.returncode != 0
-    assert "come with injection_form table" in result.stderr
