@@ -31,7 +31,8 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
-# main job: the modulator at +0.25 of full scale, typical corner, with the drawn ota1
+# main job: the modulator at +0.25 of full scale, typical corner. The configuration
+# extracts the drawn ota1, though this deck takes it inside the first integrator's schematic
 density: rtl layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 

@@ -11,9 +11,12 @@ Every figure on this page is from the schematic (junction areas and estimated wi
 loads) unless it says extracted or model, and names the run that made it. The performance
 table comes from the CI run of ``bash .ci/run`` on a clean clone of commit de47b37 on
 2026-12-20, and the other tables from earlier runs as they say.
-ota1 is simulated from its extracted layout in every run. The whole-circuit figures with
-the first integrator extracted as well (CI of ea58ef4) are in the README. Noise figures are
-``.noise`` estimates, because ngspice has no periodic noise analysis.
+In the modulator's configuration ota1 is extracted in the benches that list it first
+(model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
+the whole-circuit deck benches (modulator_dc, test_count, startup, phases) and the injection,
+offset and slope decks take the first integrator's schematic with the schematic ota1 inside
+it. signoff/integrator1.toml simulates ota1 and the first integrator extracted. Noise
+figures are ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
 Pins
 ----

@@ -378,3 +378,114 @@ Faults measured in the first cut
        integration made it worse.
      - the same deck rerun with the comparator's nodes saved (design runs,
        doc/failures.rst). Open in signoff/pending.
+
+Review of the whole circuit's time step
+---------------------------------------
+
+The whole-circuit decks were run again with one change each (time step, source corners,
+saved nodes) on commit e2f3ce9, and the fix in the plan was read by a reviewer with no part
+in it. Findings 20 to 24 are faults in the landed benches, 25 to 28 in the plan's fix.
+Figures are from design runs of the named benches and of ``scripts/convergence.py``
+(doc/convergence.rst), schematic core with ota1 extracted, unless the last column names a
+CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 20
+     - high
+     - ss_hot: in 5 (5 ns steps) to 14 (1 ns) of 255 counted cycles the bit that the
+       counter sampled 100 ns after the edge was not the decision that the DAC applied.
+       The latch changed again as ph2 rose and the DAC's NAND gate coupled its falling
+       output into the latch node, held by one 1 um pfet. With 1 ns steps the counter
+       saw 166 ones at +0.25 of full scale, outside the density row.
+     - The counter and the agreement bench take the bit 10 ns before the next rising
+       edge, at the end of the ph2 in which the DAC applies it. Rows of the project's
+       own (latch_hold, test_latch_hold, agreement_latch_hold) count the counted holds
+       in which a latch node leaves its rail by more than 10 % of vdd. The latch drives
+       two small inverters, which drive the DAC and the pin.
+     - comparator bench at every corner and both supply ends: no wrong decision, the
+       latch nodes at most 3.66 % of vdd off their rails against a trip margin of 44.1 %
+       or more, 0.1 mV at ph2's rise (the earlier latch: 29 to 44 mV at ss_hot). The
+       latch rows stay open: with the landed 5 ns setting the density deck at tt disturbed
+       6 of 256 holds; the convergence study's reference disturbed none.
+   * - 21
+     - high
+     - Where no bit changes, the step still moves the input that the loop takes (at tt,
+       +0.35 of full scale: 0.3599 with 5 ns, 0.3445 with 1 ns, 0.297 with source
+       corners every 0.5 ns after each edge; the fine injection deck gives 0.347).
+     - A convergence study against a reference at the injection deck's tolerances,
+       judged by the first integrator's cycle account, before any whole-circuit figure
+       counts. Not closed: no setting within the CI budget met its bounds.
+     - doc/convergence.rst: reference 0.34691 (tt) and 0.34653 (ff_cold), 0.05 and 0.06 mV;
+       landed setting +0.81 % of full scale and 16 mV; 1 ns with reltol 1e-3 -0.09 % and
+       0.97 mV at tt, 1.67 mV at ff_cold, at 3.4 times the iterations.
+   * - 22
+     - medium
+     - A listed parent hides its child's layout, so the deck benches of the modulator's
+       configuration ran ota1 from its schematic, while the README and ``make density``
+       said it was extracted there.
+     - Not done yet: integrator1's layout key in the modulator's configuration is the
+       next step, once the whole-circuit setting is chosen. The README now says which
+       benches take ota1 extracted.
+     - the cells.spice of each whole-circuit bench (the command benches model_agreement
+       and model_sndr take ota1 extracted, the deck benches its schematic).
+   * - 23
+     - medium
+     - CI ran 20 to 30 simulations on 8 cores: both configurations at -j 8 and -j 4,
+       and each command bench's own three transistor runs and three characterisation
+       decks.
+     - The Makefile gives the configurations -j values that add up to ``nproc`` (a
+       quarter to the drawn core), and every bench, command benches included, runs one
+       simulation at a time. ``scripts/bench_minutes.py`` gives core-minutes by bench
+       from a run's folders.
+     - CI run recorded in the README: the most simulations at once and the
+       core-minutes by bench.
+   * - 24
+     - medium
+     - The model's injection table is each point's distance from the best-fit line, so
+       the sampled gain (0.989 at tt) and the DAC level (0.5983 V) of the same run are
+       not in the model.
+     - Built on the branch characterised-injection (the characterisation runs the
+       injection bench's deck itself, and the model takes sampled_input_gain and
+       sampled_dac_level beside the curve) but not used: that run took 19.5 minutes
+       at tt with eight simulations sharing the machine, twelve times a CI run.
+     - tests of the branch; the agreement row stays open in signoff/pending.
+   * - 25
+     - high
+     - The counter sampled 100 ns after the edge, before ph2 only at ss_hot, so a
+       counter-against-DAC comparison shows nothing elsewhere.
+     - The latch rows count any disturbed hold from the strobe's fall to the next
+       strobe, at every corner, and the counted bit is taken at the end of ph2.
+     - latch_hold, test_latch_hold and agreement_latch_hold at every corner; the
+       comparator bench at every corner and both supply ends.
+   * - 26
+     - high
+     - The first budget was about a third of the cost of converged runs.
+     - First the converged figure, then its cost. The study shows the cost: the
+       cheapest setting that met the bounds at tt takes 3.4 times the landed
+       iterations and missed the scatter bound at ff_cold; the references took 8.9
+       times.
+     - doc/convergence.rst; CI's core-minutes in the README.
+   * - 27
+     - medium
+     - The study's references sat at tt and ss_hot, the slowest S1 falls, and the
+       reference itself was not checked at a tighter setting.
+     - A reference at ff_cold too, and each reference checked at half its step and
+       reltol 1e-5. The ff_cold reference ran; the half-step checks were stopped
+       unfinished with the 288-cycle references, and are still to run.
+     - doc/convergence.rst: at ff_cold 1 ns with reltol 1e-3 scattered by 1.67 mV
+       against 0.97 at tt, as the finding predicted.
+   * - 28
+     - medium
+     - With bypass the ota1 bias gate of the start-up deck stayed outside its 1 mV band
+       until 25.8 us at tt, past the 20 us row.
+     - The start-up deck keeps options of its own (no bypass, 2 ns steps). Its own
+       reference is still to run.
+     - startup at tt: 9.38 us (design run).

@@ -537,8 +537,9 @@ The counted bit was not always the bit that the DAC applied.
   steps at reltol 1e-4, puts it at 29 to 44 mV at ss_hot and 1.62 V, against a trip
   point 47.9 % of vdd from either rail, so the flips were the loose tolerances and long
   steps acting on a real but small kick. The same density deck at tt with 5 ns steps
-  flipped the latch in 6 counted holds, each inside the one step across the strobe's
-  fall. Three changes: the counter and the agreement bench take the bit 10 ns before
+  disturbed 6 of its 256 counted holds: in four the latch was off its rails as the strobe
+  began to fall, and in two it changed state in the 5 ns steps just after that fall. Three
+  changes: the counter and the agreement bench take the bit 10 ns before
   the next rising edge, at the end of the ph2 in which the DAC applies it; rows of the
   project's own hold at 0 the counted holds in which a latch node leaves its rail by
   more than 10 % of vdd, from the same run; and the latch now drives only two small

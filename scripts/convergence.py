@@ -35,20 +35,12 @@ SETTINGS = {
     "chgtol_default": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-14 bypass=0"},
     "bypass": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-16 bypass=1"},
     "gear": {**REFERENCE, "options": "reltol=1e-4 chgtol=1e-16 bypass=0 method=gear"},
-    "window_5ns": {**REFERENCE, "step": 5e-9, "window": (0e-9, 170e-9, 1e9)},
     "landed": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1", "window": None},
     # candidates: a longer step with looser tolerances, fine steps only in the window
     "step_1ns_reltol_1e-3": {"step": 1e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None},
     "step_2ns_reltol_1e-3": {"step": 2e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None},
-    "step_1ns_reltol_2e-3": {"step": 1e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0", "window": None},
-    "window_5ns_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0",
-                               "window": (0e-9, 170e-9, 1e9)},
-    "window_200mhz_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0",
-                                  "window": (0e-9, 170e-9, 200e6)},
     "window_200mhz_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0",
                                   "window": (0e-9, 170e-9, 200e6)},
-    "window_100mhz_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0",
-                                  "window": (0e-9, 170e-9, 100e6)},
 }
 
 # start-up lines that signoff writes for every run; the kit's models need the first three
@@ -56,12 +48,11 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 DENSITY_DECK = ROOT / "benches" / "modulator_dc.sp"
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-# tt and ss_hot have the slowest S1 falls, ff_cold the fastest
-STUDY_CORNERS = ("tt", "ss_hot", "ff_cold")
-CHECK_CYCLES = 72
+REFERENCE_CYCLES = 64
 RELAXED_CYCLES = 96
-RELAXATIONS = ("step_1ns", "step_5ns", "reltol_1e-3", "reltol_2e-3", "chgtol_default", "bypass", "gear",
-               "window_5ns", "landed")
+TT_RELAXATIONS = ("landed", "reltol_2e-3", "step_5ns", "step_1ns_reltol_1e-3", "step_2ns_reltol_1e-3",
+                  "window_200mhz_reltol_2e-3")
+FF_COLD_RELAXATIONS = ("step_1ns_reltol_1e-3",)
 
 SIGNALS = integrator_steps.SIGNALS + integrator_steps.GATES + [
     "vdd", "bit", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
@@ -248,10 +239,10 @@ def finish(folder, setting, fraction, cycles, corner, wall=None):
 
 
 def plan():
-    """The study's runs as (corner, fraction, setting, cycles)."""
-    runs = [(corner, fraction, "reference", 288) for corner in STUDY_CORNERS for fraction in (0.25, 0.35)]
-    runs += [(corner, 0.35, "half_step", CHECK_CYCLES) for corner in STUDY_CORNERS]
-    runs += [(corner, 0.35, setting, RELAXED_CYCLES) for corner in ("tt", "ff_cold") for setting in RELAXATIONS]
+    """The study's runs as (corner, fraction, setting, cycles), the ones in doc/convergence.rst."""
+    runs = [(corner, 0.35, "reference", REFERENCE_CYCLES) for corner in ("tt", "ff_cold")]
+    runs += [("tt", 0.35, setting, RELAXED_CYCLES) for setting in TT_RELAXATIONS]
+    runs += [("ff_cold", 0.35, setting, RELAXED_CYCLES) for setting in FF_COLD_RELAXATIONS]
     return runs
 
 
@@ -298,17 +289,33 @@ def study(args):
     table(args)
 
 
+def windowed(result, cycles):
+    """Input taken and scatter over the first counted cycles of a run."""
+    rows = np.array(result["steps"][:cycles])
+    if len(rows) < cycles:
+        raise ValueError(f"the {result['setting']} run has {len(rows)} counted cycles, {cycles} needed")
+    return input_taken(rows)
+
+
 def table(args):
+    """Every run against the reference of its corner and input, over the reference's counted cycles."""
     results = [json.loads(Path(path).read_text()) for path in args.results]
-    results.sort(key=lambda item: (item["corner"], item["fraction"], item["cycles"], item["setting"]))
-    print("| Corner | Input (FS) | Cycles | Setting | Input taken (FS) | Scatter (mV rms) | Latch disturbed | "
-          "Ones | Points | Newton iterations | Minutes alone |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    references = {(item["corner"], item["fraction"]): item for item in results if item["setting"] == "reference"}
+    results.sort(key=lambda item: (item["corner"], item["fraction"], item["iterations"]))
+    print("| Corner | Input (FS) | Setting | Cycles | Input taken (FS) | Against the reference (% FS) | "
+          "Scatter (mV rms) | Latch holds disturbed, whole run | Ones | Points | Newton iterations | Minutes |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for item in results:
-        print(f"| {item['corner']} | {item['fraction']:+.2f} | {item['cycles']} | {item['setting']} | "
-              f"{item['input_fs']:.4f} | {item['scatter_mv']:.2f} | {item['latch_disturbed']} | "
-              f"{item['ones']} of {item['counted']} | {item['points']:.0f} | {item['iterations']:.0f} | "
-              f"{item['seconds'] / 60:.1f} |")
+        reference = references.get((item["corner"], item["fraction"]))
+        if reference is None:
+            raise ValueError(f"no reference run at {item['corner']} and {item['fraction']:+.2f}")
+        window = reference["counted"]
+        taken, scatter = windowed(item, window)
+        base, _ = windowed(reference, window)
+        ones = item["bits"][:window].count("1")
+        print(f"| {item['corner']} | {item['fraction']:+.2f} | {item['setting']} | {item['cycles']} | {taken:.5f} | "
+              f"{100 * (taken - base):+.3f} | {1e3 * scatter:.2f} | {item['latch_disturbed']} of {item['counted']} | "
+              f"{ones} of {window} | {item['points']:.0f} | {item['iterations']:.0f} | {item['seconds'] / 60:.1f} |")
 
 
 def main(argv):

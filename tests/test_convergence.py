@@ -92,3 +92,27 @@ def test_input_taken_from_known_steps():
     flipped = np.array(rows) * np.array([-1.0, 1.0, 1.0])
     with pytest.raises(ValueError, match="DAC term"):
         convergence.input_taken(flipped)
+
+
+def test_table_compares_each_run_with_its_reference_over_the_same_cycles(tmp_path, capsys):
+    def result(setting, steps, cycles):
+        return {"corner": "tt", "fraction": 0.35, "setting": setting, "cycles": cycles, "counted": len(steps),
+                "steps": steps, "bits": "1" * len(steps), "latch_disturbed": 0, "points": 10, "iterations": 20,
+                "seconds": 60.0}
+    out, reference, longer = 0.0, [], []
+    for k in range(64):
+        sign = 1.0 if out > 0 else -1.0
+        step = 0.25 * ((0.21 if k < 32 else 0.30) - 0.6 * sign)
+        (reference if k < 32 else []).append([sign, out, step])
+        longer.append([sign, out, step])
+        out += step
+    paths = []
+    for name, item in (("reference", result("reference", reference, 64)), ("other", result("landed", longer, 96))):
+        path = tmp_path / f"{name}.json"
+        path.write_text(__import__("json").dumps(item))
+        paths.append(str(path))
+    convergence.table(type("Arguments", (), {"results": paths}))
+    lines = capsys.readouterr().out.splitlines()
+    # the longer run is judged over the reference's 32 cycles, where both took 0.35 of full scale
+    landed = next(line for line in lines if "| landed |" in line)
+    assert "| 0.35000 | +0.000 |" in landed

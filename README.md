@@ -165,7 +165,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make density` | builds the ones counter and the drawn core, and runs the whole modulator, with ota1 extracted, at +0.25 of full scale at the typical corner, printing the ones density |
+| `make density` | builds the ones counter and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics) at +0.25 of full scale at the typical corner, printing the ones density, the counter's cross-check and the latch holds |
 | `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
@@ -177,6 +177,7 @@ Other targets:
 | `make model` | compiles the behavioural model into build/model |
 | `make counter-bench` | runs the counter's self-checking bench and reset test around the ideal model |
 | `make counter-flow` | takes the counter through the stock OpenROAD flow (sky130hd) into build/counter_flow |
+| `make convergence` | runs the convergence study of the whole-circuit density deck (doc/convergence.rst) into build/convergence, several hours on eight cores |
 | `make plots` | redraws the datasheet's curves from the last `signoff run` in build/signoff, and the layout pictures, installing matplotlib if it is missing |
 
 The design is described in doc/datasheet.rst, doc/sheu_hu.rst (the input switch, its
