@@ -27,7 +27,7 @@ def bench_minutes(run):
     spec = run / "spec"
     if not spec.is_dir():
         raise ValueError(f"{run} holds no spec folder")
-    folders = [spec] + sorted(path for path in run.glob("faults/*/spec") if path.is_dir())
+    folders = [spec] + sorted(path for path in run.glob("faults/*/run/spec") if path.is_dir())
     totals = {}
     for folder in folders:
         for bench in sorted(path for path in folder.iterdir() if path.is_dir()):

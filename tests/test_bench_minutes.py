@@ -24,7 +24,7 @@ def test_minutes_by_bench_with_fault_reruns(tmp_path):
     make_run(tmp_path / "spec" / "density" / "tt", 1000, 1600)
     make_run(tmp_path / "spec" / "density" / "ff_cold", 1000, 1300)
     make_run(tmp_path / "spec" / "slope" / "tt", 1000, 1060)
-    make_run(tmp_path / "faults" / "1" / "spec" / "slope" / "tt", 2000, 2120)
+    make_run(tmp_path / "faults" / "unstarved" / "run" / "spec" / "slope" / "tt", 2000, 2120)
     totals = bench_minutes.bench_minutes(tmp_path)
     # an input older than the command, such as a copied cell file, does not count
     assert totals["density"] == (2, pytest.approx(15.0))
