@@ -9,8 +9,8 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit de47b37 on
-2026-12-20, and the other tables from earlier runs as they say.
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit a967073 on
+2026-12-21, and the other tables from earlier runs as they say.
 In the modulator's configuration ota1 is extracted in the benches that list it first
 (model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
 the whole-circuit deck benches (modulator_dc, test_count, startup, phases) and the injection,
@@ -56,12 +56,12 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.629     0.625     0.633     0.633
+Ones density at +0.25 FS            modulator_dc 0.625     0.621     0.633     0.625
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.617 mW  0.312 mW  0.500 mW  1.36 mW
-Test-mode count (125 to 131), CI    test_count   127       129       128       129
-Start-up settling (at most 20 us),  startup      7.42 us   12.9 us   10.5 us   18.0 us
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.617 mW
+Test-mode count (125 to 131), CI    test_count   128       128       128       128
+Start-up settling (at most 20 us),  startup      9.38 us   12.1 us   10.9 us   9.77 us
 CI
 Injection deviation (at most        injection    11.6 uV   17.0 uV   11.5 uV   30.0 uV
 50 uV), CI
@@ -76,18 +76,20 @@ SNDR at -6 dBFS (at least 78 dB),   model_sndr   79.4 dB   79.6 dB   82.0 dB   8
 model, CI
 SFDR at -6 dBFS (stretch 90 dB),    model_sndr   86.3 dB   86.9 dB   90.8 dB   88.3 dB
 model, CI
-Model against transistors (at most  model_agree- no figure 0.0156    0.0078    0.0078
+Model against transistors (at most  model_agree- 0.0039    0.0039    0.0117    0.0078
 0.012), CI                          ment
 =================================== ============ ========= ========= ========= =========
 
-The power row holds at tt, and the other corners are given for reference. The model
-agreement is compared at -0.45, +0.05 and +0.35 of full scale and is not met at tt and
-ss_hot. At tt the bench gave no figure, because at one counted edge of the +0.35 run
-the latched bit was still near mid-level 100 ns after the clock edge, and at ss_hot the
-transistors counted 70, 133 and 177 ones against the model's 70, 134 and 173
-(doc/failures.rst). The density deck and the agreement runs take 5 ns steps. From a
-1 us supply ramp the bias and both output common modes settle within 7.42 us at tt and
-18.0 us at the slowest corner, ff_cold. S1 is 32/0.2 um. On the extracted first
+The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
+full scale and is met at every corner, with the bit taken 10 ns before each rising clock
+edge, at the end of the ph2 in which the DAC applies it. The density, test-mode and
+agreement decks take 5 ns steps, reltol 2e-3 and bypass, which the convergence study
+(doc/convergence.rst) shows are not converged: at +0.35 of full scale at tt the first
+integrator takes 0.81 % of full scale more than with 0.25 ns steps and reltol 1e-4, and
+the comparator's latch is disturbed in 3 to 15 of 256 counted holds of the density deck,
+so those counts can move by a one or so at the next tighter step. From a 1 us supply
+ramp the bias and both output common modes settle within 9.38 us at tt and 12.1 us at the
+slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first
 integrator the S1 gates carry about 28 fF of wiring each and fall more slowly than on
 the schematic, taking 113 ns from the start of the fall to s1off at ss_hot (design
 run). The two switches are stacked so that no plate track of one crosses the gate of
@@ -157,13 +159,13 @@ worst corner (tt) and the SNDR against level with each corner's parameters.
 
 The ones density against a DC input, from the model over the counter's window and
 from the transistors (model_agreement at -0.45, +0.05 and +0.35 of full scale and
-modulator_dc at +0.25), is below, from the same CI run at every corner. The model
-agreement bench gave no figure at tt, so tt has only its modulator_dc point.
+modulator_dc at +0.25), is below, from the CI run of a967073 at every corner (drawn
+by scripts/plot_density.py from that run's folders).
 
 .. image:: ones_density_vs_dc.png
 
 ota1's loop gain in both phases at the four corners, on the extracted layout (ota1_ac
-bench of signoff/integrator1.toml in the same CI run):
+bench of signoff/integrator1.toml in the CI run of de47b37):
 
 .. image:: ota1_loop_gain.png
 

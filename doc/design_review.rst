@@ -413,8 +413,9 @@ CI run.
      - comparator bench at every corner and both supply ends: no wrong decision, the
        latch nodes at most 3.66 % of vdd off their rails against a trip margin of 44.1 %
        or more, 0.1 mV at ph2's rise (the earlier latch: 29 to 44 mV at ss_hot). The
-       latch rows stay open: with the landed 5 ns setting the density deck at tt disturbed
-       6 of 256 holds; the convergence study's reference disturbed none.
+       latch rows stay open: with the landed 5 ns setting the density deck disturbed 6,
+       3, 15 and 8 of 256 holds at tt, ss_hot, ss_cold and ff_cold (CI run of a967073);
+       the convergence study's references disturbed none.
    * - 21
      - high
      - Where no bit changes, the step still moves the input that the loop takes (at tt,
@@ -445,8 +446,8 @@ CI run.
        quarter to the drawn core), and every bench, command benches included, runs one
        simulation at a time. ``scripts/bench_minutes.py`` gives core-minutes by bench
        from a run's folders.
-     - CI run recorded in the README: the most simulations at once and the
-       core-minutes by bench.
+     - CI run of a967073: at most 8 simulations at once (sampled every 15 s), 92
+       minutes and 579 core-minutes of user time; core-minutes by bench in the README.
    * - 24
      - medium
      - The model's injection table is each point's distance from the best-fit line, so
@@ -456,7 +457,9 @@ CI run.
        injection bench's deck itself, and the model takes sampled_input_gain and
        sampled_dac_level beside the curve) but not used: that run took 19.5 minutes
        at tt with eight simulations sharing the machine, twelve times a CI run.
-     - tests of the branch; the agreement row stays open in signoff/pending.
+     - tests of the branch. The agreement row is met without it in the CI run of
+       a967073 (0.0039 / 0.0039 / 0.0117 / 0.0078 at tt / ss_hot / ss_cold / ff_cold),
+       on the 5 ns setting.
    * - 25
      - high
      - The counter sampled 100 ns after the edge, before ph2 only at ss_hot, so a
@@ -472,7 +475,8 @@ CI run.
        cheapest setting that met the bounds at tt takes 3.4 times the landed
        iterations and missed the scatter bound at ff_cold; the references took 8.9
        times.
-     - doc/convergence.rst; CI's core-minutes in the README.
+     - doc/convergence.rst; CI run of a967073 on the landed setting: 579 core-minutes,
+       against the 500 of the budget.
    * - 27
      - medium
      - The study's references sat at tt and ss_hot, the slowest S1 falls, and the

@@ -546,3 +546,24 @@ The counted bit was not always the bit that the DAC applied.
   inverters, which drive the DAC and the output pin, so the kick no longer reaches it.
   The whole-circuit setting that keeps those rows at 0 comes from the convergence
   study (doc/convergence.rst).
+
+No affordable whole-circuit setting held at the next tighter step.
+  The convergence study (doc/convergence.rst) ran the density deck at +0.35 of full
+  scale against references at 0.25 ns and reltol 1e-4. The landed setting took 0.81 % of
+  full scale more than the reference at tt and scattered by 16 mV. The cheapest setting
+  that met the study's bounds at tt, 1 ns steps with reltol 1e-3 and no bypass, took 3.4
+  times the Newton iterations and scattered by 1.67 mV at ff_cold, over the 1 mV bound. A
+  window of fine steps without breakpoints over the first 170 ns of each cycle did worse
+  at reltol 2e-3 (-0.57 %, 2.1 mV), because the tolerance, not the step, sets the error
+  left on Cs1 there. 288-cycle references at 0.25 ns take about six hours under load, so
+  the references ran over 64 cycles. Twenty whole-circuit runs a CI run at 3.4 times the
+  iterations would take CI past its two hours, so the decks keep the landed setting and
+  the latch-hold rows stay open. Not fixed yet.
+
+The model agreement is met at every corner once the counted bit is the applied one.
+  In the CI run of a967073, with the comparator's output inverters and the bit taken
+  10 ns before each rising clock edge, the agreement came to 0.0039, 0.0039, 0.0117 and
+  0.0078 at tt, ss_hot, ss_cold and ff_cold, where the last runs at 100 ns after the
+  edge gave no figure at tt and 0.0156 at ss_hot. The transistor counts are still those
+  of the 5 ns setting, so the row rests on figures that the convergence study does not
+  yet confirm.

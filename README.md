@@ -42,21 +42,32 @@ ff_cold costs what one at tt does.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-de47b37 on 2026-12-20 (8 cores, both configurations side by side, HOME empty). In
-signoff/modulator.toml ota1 is simulated from its extracted layout and every other
-block, the first integrator included, from its schematic with junction areas.
-signoff/integrator1.toml simulates ota1 and integrator1 extracted (capacitance only).
-The SNDR rows come from the behavioural model with the parameters that the model_sndr
-bench measures at each corner. Rows that are not met are listed with their reasons in
-signoff/pending. Every nfet with fingers wider than 0.42 um is 0.2 um long in this
-commit, S1 included (32/0.2 um, drivers starved at a quarter of idrv).
+a967073 on 2026-12-21 (8 cores, both configurations side by side, HOME empty,
+`/usr/bin/time` around it). In signoff/modulator.toml ota1 is extracted in the benches
+that list it first in `cell` (model_agreement and model_sndr, and the characterisation
+behind them) and in ota1_ac. The whole-circuit deck benches (modulator_dc, test_count,
+startup, phases) and the injection, offset and slope decks take the first integrator's
+schematic, with its schematic ota1 inside. signoff/integrator1.toml simulates ota1 and
+integrator1 extracted (capacitance only). The SNDR rows come from the behavioural model
+with the parameters that model_sndr measures at each corner. Rows that are not met are
+listed with their reasons in signoff/pending.
+
+The whole-circuit decks take 5 ns steps, reltol 2e-3 and ngspice's bypass. The
+convergence study (doc/convergence.rst) shows that this setting is not converged: at
++0.35 of full scale at tt its first integrator takes 0.81 % of full scale more than a
+reference at 0.25 ns and reltol 1e-4, with 16 mV of cycle-to-cycle scatter, and its
+comparator latch is disturbed in some counted holds. So the density, test-count and
+agreement figures below are met on a setting whose counts can move by a one or so at
+the next tighter step, and the latch-hold rows that show it are open.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.629 | 0.625 | 0.633 | 0.633 | CI, schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.621 | 0.633 | 0.625 | CI, schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, schematic |
-| power (at most 1.3 mW, tt) | 0.617 mW | 0.312 mW | 0.500 mW | 1.36 mW | CI, schematic; the row holds at tt |
-| test_count (125 to 131), test_count_agreement (0) | 127, 0 | 129, 0 | 128, 0 | 129, 0 | CI, schematic |
+| latch_hold: disturbed latch holds of 256 (0) | 6 | 3 | 15 | 8 | CI, schematic; open |
+| power (at most 1.3 mW, tt) | 0.617 mW | | | | CI, schematic |
+| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | CI, schematic |
+| test_latch_hold: disturbed latch holds of 256 (0) | 1 | 3 | 9 | 11 | CI, schematic; open |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
@@ -64,62 +75,72 @@ commit, S1 included (32/0.2 um, drivers starved at a quarter of idrv).
 | injection, first integrator extracted | 23.2 uV | 31.0 uV | 13.5 uV | 45.2 uV | CI, extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | CI, schematic |
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0 % | 0.0029 % | CI, schematic |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.78 mV | | | | CI, schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | -2.47 to 2.78 mV | | | | CI, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 305 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | CI, schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1, 6.1 ns | 14.2, 8.2 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
+| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.99 % | 0, 3.21 %; 0, 3.46 % | 0, 3.43 %; 0, 3.66 % | 0, 2.26 %; 0, 2.38 % | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | CI |
-| startup (at most 20 us) | 7.42 us | 12.9 us | 10.5 us | 18.0 us | CI, schematic |
+| startup (at most 20 us) | 9.38 us | 12.1 us | 10.9 us | 9.77 us | CI, schematic |
 | sndr (at least 78 dB at -6 dBFS) | 79.4 dB | 79.6 dB | 82.0 dB | 80.8 dB | CI, model |
 | sfdr (stretch, at least 90 dB) | 86.3 dB | 86.9 dB | 90.8 dB | 88.3 dB | CI, model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | no figure | 0.0156 | 0.0078 | 0.0078 | CI, schematic and model; open at tt and ss_hot |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0039 | 0.0039 | 0.0117 | 0.0078 | CI, schematic with ota1 extracted, and model |
+| agreement_latch_hold: disturbed holds of the three runs' 768 (0) | 15 | 14 | 15 | 29 | CI, schematic; open |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI, Icarus |
-| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | CI, OpenROAD |
+| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.06 ns, 0.165 ns | | | | CI, OpenROAD |
 
-The quantisation-only SNDR of the model, with every block effect off, is 86.2 dB. The
-model takes the measured injection curve of the drawn core at each corner
-(model/injection/, from the extracted injection runs of commit 0760a61, whose core is
-the one in this commit; those runs stepped the bench's inputs 200 ns after the clock
-edge instead of 250 ns, and gave output deviations within 0.03 uV of the CI's) in place
-of the erf form of the Sheu-Hu error. The worst SNDR is 79.4 dB at tt. The SFDR stretch
-is met at ss_cold only, and tt lost it (92.0 dB with the 0.15 um S1), because the
-extracted injection at tt grew from 16.0 to 23.2 uV.
+The comparator's latch now drives two small output inverters, which drive the DAC and
+the output pin, and the counter takes the bit 10 ns before each rising clock edge, at the
+end of the ph2 in which the DAC applies it. With both, the model agreement is met at
+every corner for the first time: the transistors counted 70, 135 and 174 ones at -0.45,
++0.05 and +0.35 of full scale at tt against the model's 70, 135 and 173, and 72, 136
+and 173 at ff_cold against 70, 135 and 172 (the density row's setting, so the same
+caveat holds). The comparator bench shows no wrong decision and at most 3.66 % of vdd
+on the latch nodes at every corner and both supply ends, against a trip margin of 44 %
+or more, so the disturbed holds of the whole-circuit decks are the 5 ns steps. The model
+still takes the committed injection curves of the drawn core (model/injection/, from
+the extracted injection runs of commit 0760a61). The characterisation's own injection
+run, with the sampled gain and DAC level it gives the model, is built on the branch
+characterised-injection but not used, because it took 19.5 minutes at tt with eight
+simulations sharing the machine and would run twelve times in a CI run.
 
-The model agreement is open at tt and ss_hot. Its inputs moved from -0.5, 0 and +0.5
-of full scale to -0.45, +0.05 and +0.35, where the loop does not fall into the short
-periodic patterns that count the same whatever the model says. At tt the bench gave no
-figure, because at one counted edge of its +0.35 run the latched bit was near mid-level
-and the bench does not count an undecided bit. At ss_hot the transistors counted 70,
-133 and 177 ones against the model's 70, 134 and 173. With S1 at 32/0.15 um the same
-inputs met the row at every corner in design runs, ss_hot by 0.0117 (doc/failures.rst).
+The whole CI run took 5,521 s (92 minutes on 8 cores, against the 90-minute limit and
+the 30-minute aim) and 34,744 s of user time (579 core-minutes, against the plan's 500),
+by `/usr/bin/time`. The Makefile gives the two configurations -j 2 and -j 6 on 8 cores,
+and every bench runs one simulation at a time, so at most 8 simulations ran at once
+(sampled every 15 s with `pgrep`). integrator1 ended SIGNOFF PASS. modulator failed on
+one item, the model agreement's pending row, which nothing failed under any more; that
+row is removed in this commit, which leaves the three latch-hold rows open. The planted
+faults were caught: tests/faults/unstarved_driver.patch by s1_fall_match,
+tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch by the sndr
+row and tests/faults/late_settling.patch by counter_bench. 196 tests passed.
 
-The start-up figure at ff_cold grew from 6.64 us to 18.0 us with the 0.2 um S1, within
-the 20 us row. The CI log does not say which of the three settling signals set it.
+Core-minutes by bench, from the times of the files in each run folder
+(`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`
+after that run, fault reruns folded into their bench; each run holds one core):
 
-The density and test-mode decks and the agreement runs take 5 ns steps and ngspice's
-bypass. Run times, from the ngspice logs of the CI run (many simulations sharing eight
-cores): modulator_dc took 815, 711, 773 and 824 s at tt, ss_hot, ss_cold and ff_cold
-(240,003, 204,614, 222,828 and 232,701 Newton iterations), test_count 628 to 886 s,
-start-up 227 to 350 s, counter_cosim 67 to 114 s (with the whole-circuit decks'
-tolerances, against 426 to 603 s before), and the agreement bench's transistor runs
-1,021 to 1,074 s at ss_hot, ss_cold and ff_cold, with twelve of them running at once.
-With S1 at 0.2 um a 288-cycle run at ff_cold costs what one at tt does; with the 0.15
-um switch it took 1.7 times as long. The plan's 4 minutes at tt and 8 at ff_cold are
-not met. The model's 65,536-cycle record took 9.1 s at tt in CI (model_sndr), against
-815 s for a 288-cycle transistor run of modulator_dc. The characterisation of a corner
-took 1.8 to 4.2 minutes in model_sndr and 4.1 to 6.3 minutes in model_agreement, where
-it shares the machine with the transistor runs.
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| model_agreement | 4 | 165.0 |
+| integrator1 injection (extracted) | 4 | 132.4 |
+| injection (schematic) | 4 | 65.2 |
+| modulator_dc | 4 | 50.5 |
+| test_count | 4 | 46.4 |
+| model_sndr, with the Cs2 fault's reruns | 8 | 40.9 |
+| offset | 30 | 34.8 |
+| phases | 8 | 20.1 |
+| startup | 4 | 18.5 |
+| comparator | 8 | 11.1 |
+| slope, with the slope-driver fault's reruns | 8 | 8.2 |
+| counter_cosim, counter_flow, ota1_ac (both), bias_ac, ota2_ac, counter_bench | 24 | 10.1 |
+| total | 109 | 603.3 |
 
-The whole CI run took 3,599 s (60 minutes on 8 cores, against the 30-minute aim) and
-27,491 s of processor time (458 core-minutes, counted by `/usr/bin/time` around
-`.ci/run`), so a 2-core machine could not run it within CI's two hours. integrator1
-ended SIGNOFF PASS and modulator SIGNOFF OPEN, with model_agreement its one open row.
-The planted faults were caught: tests/faults/unstarved_driver.patch (the positive-side
-slope driver starved from vdd) by s1_fall_match at 190.5 to 195.8 %,
-tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch (Cs2 of four
-units) by the sndr row at 51.5 to 51.6 dB, and tests/faults/late_settling.patch (the
-counter's settling compare one cycle late) by counter_bench with 67 failures.
+A 288-cycle whole-circuit run took 11 to 13 minutes with eight simulations sharing the
+machine. model_agreement runs its characterisation (4.4 to 5.9 minutes) and its three
+transistor runs (33 to 38 minutes together) one after another, and signoff started it
+more than 20 minutes into the run, so it and the Cs2 fault's reruns after it set the end of
+the run.
 
 The area of the drawn core as signoff prints it is 135,154 um^2 for integrator1
 (598 by 226 um) and 11,676 um^2 for ota1, with 4,711 fF and 891 fF of extracted
