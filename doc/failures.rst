@@ -544,8 +544,9 @@ The counted bit was not always the bit that the DAC applied.
   project's own hold at 0 the counted holds in which a latch node leaves its rail by
   more than 10 % of vdd, from the same run; and the latch now drives only two small
   inverters, which drive the DAC and the output pin, so the kick no longer reaches it.
-  The whole-circuit setting that keeps those rows at 0 comes from the convergence
-  study (doc/convergence.rst).
+  The convergence study (doc/convergence.rst) looked for a whole-circuit setting that
+  keeps those rows at 0 within CI's budget and has not found one yet (the note below),
+  so the rows are open.
 
 No affordable whole-circuit setting held at the next tighter step.
   The convergence study (doc/convergence.rst) ran the density deck at +0.35 of full
