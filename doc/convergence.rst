@@ -174,7 +174,10 @@ to 63); the latch column counts over the run's own counted cycles.
      - 50.3
 
 The reference takes 0.34691 of full scale at tt and 0.34653 at ff_cold, with 0.05 and
-0.06 mV of scatter and no latch hold disturbed. The fine injection deck gives 0.347 at tt.
+0.06 mV of scatter and no latch hold disturbed. The fine injection deck gave 0.347 at tt
+on the extracted core, a different netlist from these runs, so it is a rough cross-check
+only; the injection deck on the schematic core in the same session printed a DAC level of
+0.59998 V and no sampled gain.
 
 The landed setting (5 ns, reltol 2e-3, bypass) is not converged. It takes 0.81 % of full
 scale more than the reference at tt and scatters by 16 mV, and 3 of its 64 counted latch

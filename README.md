@@ -98,7 +98,8 @@ every corner for the first time: the transistors counted 70, 135 and 174 ones at
 and 173 at ff_cold against 70, 135 and 172 (the density row's setting, so the same
 caveat holds). The comparator bench shows no wrong decision and at most 3.66 % of vdd
 on the latch nodes at every corner and both supply ends, against a trip margin of 44 %
-or more, so the disturbed holds of the whole-circuit decks are the 5 ns steps. The model
+or more, and the study's references (0.25 ns, reltol 1e-4) disturbed no hold, so the
+disturbed holds of the whole-circuit decks come from their 5 ns, reltol 2e-3 setting. The model
 still takes the committed injection curves of the drawn core (model/injection/, from
 the extracted injection runs of commit 0760a61). The characterisation's own injection
 run, with the sampled gain and DAC level it gives the model, is built on the branch
