@@ -28,11 +28,11 @@ input, with nothing changed but the options and the saved nodes. The study runs 
   cycles, and the run's time points, Newton iterations and minutes.
 
 The reference runs take the injection deck's step and the tolerances that reached it in
-the whole circuit: 0.25 ns, reltol 1e-4, chgtol 1e-16, no bypass, trapezoidal. Each
-reference is checked once over 72 cycles at half its step and reltol 1e-5. Each other
-setting changes one thing from the reference, and is judged over the same cycles of the
-reference run: 96-cycle runs (64 counted) for the relaxations, 288 cycles for the
-references and the chosen setting. A setting is accepted when its input is within 0.2 % of
+the whole circuit: 0.25 ns, reltol 1e-4, chgtol 1e-16, no bypass, trapezoidal, over 64
+cycles (32 counted). Each reference is to be checked once over 72 cycles at half its step
+and reltol 1e-5. The other settings change one thing at a time, from the reference or
+from the landed setting, and are judged over the same cycles of the reference run in
+96-cycle runs (64 counted). A setting is accepted when its input is within 0.2 % of
 full scale of the reference's, its scatter under 1 mV rms and no latch hold is disturbed.
 The cheapest accepted setting becomes the whole-circuit setting and is run at all four
 corners.
@@ -43,11 +43,13 @@ table to build/convergence/table.md.
 Results
 -------
 
-The runs below are design runs of ``scripts/convergence.py`` on the schematic core (ota1
-extracted, as in the modulator's configuration) at +0.35 of full scale, with eight
-simulations sharing the machine, so their minutes are two to three times what one run
-alone takes. Each run is judged over the 32 counted cycles of its corner's reference (cycles 32
-to 63); the latch column counts over the run's own counted cycles.
+The runs below are design runs of ``scripts/convergence.py`` on the density deck's netlist
+(the schematic first integrator with its schematic ota1 inside, as the whole-circuit deck
+benches take it) at +0.35 of full scale, with six to eight simulations sharing the machine,
+so their minutes are two to three times what one run alone takes. Each run is judged over
+the 32 counted cycles of its corner's reference (cycles 32 to 63); the latch column counts
+over the run's own counted cycles. The table is the output of ``convergence.py table`` on
+the runs' result files.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +68,54 @@ to 63); the latch column counts over the run's own counted cycles.
      - Minutes
    * - ff_cold
      - +0.35
+     - step_5ns_reltol_2e-3
+     - 96
+     - 0.34116
+     - -0.537
+     - 28.71
+     - 2 of 64
+     - 21 of 32
+     - 26024
+     - 134069
+     - 9.0
+   * - ff_cold
+     - +0.35
+     - step_5ns_reltol_1e-3
+     - 96
+     - 0.34478
+     - -0.175
+     - 2.64
+     - 0 of 64
+     - 22 of 32
+     - 44672
+     - 207469
+     - 13.9
+   * - ff_cold
+     - +0.35
+     - gear_step_5ns_reltol_2e-3
+     - 96
+     - 0.34251
+     - -0.402
+     - 2.44
+     - 2 of 64
+     - 22 of 32
+     - 58595
+     - 266180
+     - 24.7
+   * - ff_cold
+     - +0.35
+     - gear_step_5ns_reltol_2e-3_bypass
+     - 96
+     - 0.34326
+     - -0.327
+     - 2.34
+     - 0 of 64
+     - 22 of 32
+     - 65404
+     - 278318
+     - 18.0
+   * - ff_cold
+     - +0.35
      - step_1ns_reltol_1e-3
      - 96
      - 0.34510
@@ -78,6 +128,30 @@ to 63); the latch column counts over the run's own counted cycles.
      - 19.6
    * - ff_cold
      - +0.35
+     - step_1ns_reltol_1e-3_gear
+     - 96
+     - 0.34674
+     - +0.021
+     - 0.06
+     - 0 of 64
+     - 22 of 32
+     - 146491
+     - 483769
+     - 29.5
+   * - ff_cold
+     - +0.35
+     - step_1ns_reltol_1e-3_trtol_1
+     - 96
+     - 0.34658
+     - +0.005
+     - 0.07
+     - 0 of 64
+     - 22 of 32
+     - 214833
+     - 683153
+     - 41.6
+   * - ff_cold
+     - +0.35
      - reference
      - 64
      - 0.34653
@@ -88,6 +162,42 @@ to 63); the latch column counts over the run's own counted cycles.
      - 229084
      - 695421
      - 48.2
+   * - ss_cold
+     - +0.35
+     - reference
+     - 64
+     - 0.34743
+     - +0.000
+     - 0.02
+     - 0 of 32
+     - 22 of 32
+     - 219247
+     - 653668
+     - 56.4
+   * - ss_hot
+     - +0.35
+     - gear_step_5ns_reltol_2e-3
+     - 96
+     - 0.34690
+     - -0.045
+     - 0.63
+     - 2 of 64
+     - 22 of 32
+     - 55003
+     - 242903
+     - 20.9
+   * - ss_hot
+     - +0.35
+     - reference
+     - 64
+     - 0.34734
+     - +0.000
+     - 0.03
+     - 0 of 32
+     - 22 of 32
+     - 214428
+     - 635461
+     - 41.5
    * - tt
      - +0.35
      - landed
@@ -100,6 +210,66 @@ to 63); the latch column counts over the run's own counted cycles.
      - 14687
      - 79463
      - 3.9
+   * - tt
+     - +0.35
+     - step_5ns_reltol_2e-3
+     - 96
+     - 0.33906
+     - -0.785
+     - 20.04
+     - 0 of 64
+     - 21 of 32
+     - 27737
+     - 128153
+     - 8.8
+   * - tt
+     - +0.35
+     - step_5ns_reltol_2e-3_bypass
+     - 96
+     - 0.34142
+     - -0.549
+     - 7.85
+     - 1 of 64
+     - 21 of 32
+     - 27862
+     - 131152
+     - 6.2
+   * - tt
+     - +0.35
+     - gear_step_5ns_reltol_2e-3_chgtol_default
+     - 96
+     - 0.34219
+     - -0.472
+     - 1.61
+     - 2 of 64
+     - 22 of 32
+     - 24914
+     - 160373
+     - 10.0
+   * - tt
+     - +0.35
+     - gear_landed
+     - 96
+     - 0.34275
+     - -0.415
+     - 1.29
+     - 1 of 64
+     - 21 of 32
+     - 24899
+     - 163113
+     - 5.4
+   * - tt
+     - +0.35
+     - step_5ns_reltol_1e-3
+     - 96
+     - 0.34408
+     - -0.283
+     - 1.76
+     - 0 of 64
+     - 21 of 32
+     - 44856
+     - 194415
+     - 13.5
    * - tt
      - +0.35
      - window_200mhz_reltol_2e-3
@@ -126,6 +296,30 @@ to 63); the latch column counts over the run's own counted cycles.
      - 14.2
    * - tt
      - +0.35
+     - gear_step_5ns_reltol_2e-3_chgtol_1e-15_bypass
+     - 96
+     - 0.34327
+     - -0.364
+     - 1.54
+     - 0 of 64
+     - 21 of 32
+     - 41851
+     - 232826
+     - 13.8
+   * - tt
+     - +0.35
+     - gear_step_5ns_reltol_2e-3_chgtol_1e-15
+     - 96
+     - 0.34130
+     - -0.561
+     - 1.70
+     - 0 of 64
+     - 22 of 32
+     - 41203
+     - 233037
+     - 20.7
+   * - tt
+     - +0.35
      - step_1ns_reltol_1e-3
      - 96
      - 0.34601
@@ -136,6 +330,42 @@ to 63); the latch column counts over the run's own counted cycles.
      - 75398
      - 269830
      - 18.4
+   * - tt
+     - +0.35
+     - gear_step_5ns_reltol_2e-3
+     - 96
+     - 0.34681
+     - -0.010
+     - 0.57
+     - 0 of 64
+     - 22 of 32
+     - 60928
+     - 274749
+     - 15.8
+   * - tt
+     - +0.35
+     - gear_step_5ns_reltol_2e-3_bypass
+     - 96
+     - 0.34763
+     - +0.072
+     - 0.98
+     - 0 of 64
+     - 22 of 32
+     - 61404
+     - 275022
+     - 13.5
+   * - tt
+     - +0.35
+     - step_5ns_reltol_1e-3_gear
+     - 96
+     - 0.34651
+     - -0.040
+     - 0.22
+     - 0 of 64
+     - 21 of 32
+     - 116309
+     - 437107
+     - 27.0
    * - tt
      - +0.35
      - reltol_2e-3
@@ -173,41 +403,59 @@ to 63); the latch column counts over the run's own counted cycles.
      - 705221
      - 50.3
 
-The reference takes 0.34691 of full scale at tt and 0.34653 at ff_cold, with 0.05 and
-0.06 mV of scatter and no latch hold disturbed. The fine injection deck gave 0.347 at tt
-on the extracted core, a different netlist from these runs, so it is a rough cross-check
-only; the injection deck on the schematic core in the same session printed a DAC level of
-0.59998 V and no sampled gain.
+The references take 0.34691, 0.34734 and 0.34653 of full scale at tt, ss_hot and ff_cold
+(0.34743 at ss_cold), with 0.03 to 0.06 mV of scatter and no latch hold disturbed, and their
+latch nodes stay within 2.2 to 3.8 % of vdd of their rails through every hold.
 
-The landed setting (5 ns, reltol 2e-3, bypass) is not converged. It takes 0.81 % of full
-scale more than the reference at tt and scatters by 16 mV, and 3 of its 64 counted latch
-holds are disturbed: twice the latch was off its rails as the strobe began to fall, and once
-it landed on its other state inside the one 5 ns step across the strobe's fall.
+The landed setting (5 ns, reltol 2e-3, bypass, trapezoidal) is not converged. It takes
+0.81 % of full scale more than the reference at tt and scatters by 16 mV, and 3 of its 64
+counted latch holds are disturbed.
 
-The tolerances matter more than the step. The reference's tolerances with 5 ns steps stay
-within 0.024 % and 0.09 mV of the reference, and 0.25 ns steps with reltol 2e-3 within 0.034 %
-and 0.47 mV, but they take 8.9 and 5.9 times the landed setting's Newton iterations, because
-reltol 1e-4 puts fine steps everywhere the circuit moves and 0.25 ns steps do so by force.
-The cheapest setting that meets all three bounds at tt is 1 ns steps with reltol 1e-3 and no
-bypass (-0.090 %, 0.97 mV, no disturbed hold) at 3.4 times the iterations, and at ff_cold
-the same setting scatters by 1.67 mV, over the 1 mV bound, as the faster S1 fall there
-predicts. 2 ns steps with reltol 1e-3 scatter by 1.45 mV at tt.
+Most of that scatter is the trapezoidal rule. It rings after each switch edge, and the
+charge that S1 and the DAC's switches leave on the floating plates then depends on where
+the steps fall. Tighter tolerances on the trapezoidal rule alone did not cure it: chgtol
+1e-16 without bypass left 20 mV at tt and 29 mV at ff_cold, reltol 1e-3 with 5 ns steps
+1.8 and 2.6 mV, and only trtol 1 (a truncation-error bound seven times tighter) matched the
+reference at ff_cold, at the reference's cost. Gear's second-order rule with nothing else
+changed cut the scatter at tt from 16 to 1.3 mV, and with 1 ns steps and reltol 1e-3 it
+matched the reference at ff_cold (+0.021 %, 0.06 mV).
 
-A window of fine steps without breakpoints did not help at these tolerances. A 200 MHz
-burst on a dummy 10 ohm and 10 pF over the first 170 ns of every cycle (the decision, the S1
-fall at every corner, the strobe's fall and ph2's rise), with 5 ns steps elsewhere and reltol
-2e-3, took 0.57 % of full scale less than the reference and scattered by 2.1 mV, at 2.6 times
-the landed iterations. With reltol 2e-3 each solved point may leave node voltages off by
-about a millivolt, and the charge that S1 leaves on Cs1 keeps that error whatever the step.
+With Gear, the charge tolerance sets the input that the loop takes. S1's channel holds
+about 50 fC, and chgtol is the charge that the truncation-error test compares a small
+node's error against, so ngspice's default of 1e-14 and a tenth of it left the input 0.36
+to 0.56 % of full scale low at tt, while 1e-16 brought it within 0.010 % (0.57 mV). That
+setting (5 ns, reltol 2e-3, chgtol 1e-16, no bypass, Gear) takes 3.5 times the landed
+iterations. It holds the input at ss_hot too (-0.045 %, 0.63 mV), but not at ff_cold
+(-0.40 %, 2.4 mV), and it disturbed 2 of 64 holds at ss_hot and at ff_cold. At ff_cold the
+latch changed state within half a nanosecond of the strobe's fall, and at ss_hot in one
+1.2 ns step as the ph2 drivers switched, about 1.5 ns before ph2 rose. Those changes are
+numerical: with a bistable node and a loose Newton tolerance, the solver can settle on
+the latch's other state when a large step crosses an edge. Bypass made ff_cold no better
+(-0.33 %, 2.3 mV).
 
-No setting within the CI budget met the bounds, so the whole-circuit decks keep the landed
-setting for now, and the rows that the study shows it cannot hold stay open in
-signoff/pending: the three latch-hold rows and the model agreement. Twenty whole-circuit runs
-a CI run at 3.4 times the landed iterations would take CI past its two hours.
+Windows of fine steps cost more than they saved. The 200 MHz burst over the first 170 ns
+of every cycle missed the bounds at 2.6 times the landed iterations. Bursts gated by the
+circuit's own nodes (open while S1's gates, ph1d, ph2 or the strobe were between about 15
+and 85 % of vdd, ``gate_source`` in the script) were stopped after 44 to 60 minutes of a
+96-cycle run at tt and ff_cold, longer than the reference took. With Gear at the landed
+tolerances, 12-cycle checks of the cost of three such gates and of a 45 ns window around
+S1's turn-off were stopped after four to six minutes, against 1.6 minutes for the same
+12 cycles without them.
 
-Not run yet: the references at +0.25 of full scale and at ss_hot (288-cycle references at
-0.25 ns took about six hours each under load, and were stopped after 136 minutes), the check
-of each reference at half its step and reltol 1e-5 (stopped with them), the one-at-a-time
-relaxations of chgtol, bypass and Gear integration, the chosen setting at all four corners,
-and the start-up deck against a reference of its own. The settings for them are in the
-script.
+The one setting that met every bound where it ran is Gear with 1 ns steps, reltol 1e-3 and
+chgtol 1e-16, at 6.1 times the landed iterations. At that cost the twenty 288-cycle
+whole-circuit runs of a CI run would take about 540 core-minutes on their own (4.4 minutes
+alone for a landed run), past the budget of 500 for the whole of CI and past CI's two
+hours on eight cores. So no setting within the CI budget holds the study's bounds, the
+whole-circuit decks keep the landed setting, and the three latch-hold rows stay open.
+Three attempts at an affordable setting are on record here: uniform 1 and 2 ns steps with
+reltol 1e-3, windows of fine steps (time-gated and edge-gated), and Gear at 5 ns with the
+tolerances relaxed one at a time.
+
+TIGHT_SECTION
+
+Not run yet: the references at +0.25 of full scale (288-cycle references at 0.25 ns took
+about six hours each under load and were stopped after 136 minutes), the check of each
+reference at half its step and reltol 1e-5 (stopped with them), the model agreement's
+decks and the test-mode deck at a tighter setting, and the start-up deck's reference at
+ss_hot, ss_cold and ff_cold. The settings for them are in the script.

@@ -386,8 +386,8 @@ The whole-circuit decks were run again with one change each (time step, source c
 saved nodes) on commit e2f3ce9, and the fix in the plan was read by a reviewer with no part
 in it. Findings 20 to 24 are faults in the landed benches, 25 to 28 in the plan's fix.
 Figures are from design runs of the named benches and of ``scripts/convergence.py``
-(doc/convergence.rst), schematic core with ota1 extracted, unless the last column names a
-CI run.
+(doc/convergence.rst), on the density deck's netlist (the schematic first integrator with
+its schematic ota1 inside), unless the last column names a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +424,13 @@ CI run.
      - A convergence study against a reference at the injection deck's tolerances,
        judged by the first integrator's cycle account, before any whole-circuit figure
        counts. Not closed: no setting within the CI budget met its bounds.
-     - doc/convergence.rst: reference 0.34691 (tt) and 0.34653 (ff_cold), 0.05 and 0.06 mV;
-       landed setting +0.81 % of full scale and 16 mV; 1 ns with reltol 1e-3 -0.09 % and
-       0.97 mV at tt, 1.67 mV at ff_cold, at 3.4 times the iterations.
+     - doc/convergence.rst: reference 0.34691 (tt), 0.34734 (ss_hot) and 0.34653
+       (ff_cold), 0.03 to 0.06 mV; landed setting +0.81 % of full scale and 16 mV; 1 ns
+       with reltol 1e-3 -0.09 % and 0.97 mV at tt, 1.67 mV at ff_cold, at 3.4 times the
+       iterations. Most of the scatter is the trapezoidal rule's ringing: Gear at 5 ns,
+       reltol 2e-3 and chgtol 1e-16 -0.010 % and 0.57 mV at tt (3.5 times), but -0.40 %,
+       2.4 mV and 2 disturbed holds at ff_cold; Gear at 1 ns and reltol 1e-3 +0.021 % and
+       0.06 mV at ff_cold, at 6.1 times, past the CI budget.
    * - 22
      - medium
      - A listed parent hides its child's layout, so the deck benches of the modulator's

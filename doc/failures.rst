@@ -561,6 +561,25 @@ No affordable whole-circuit setting held at the next tighter step.
   iterations would take CI past its two hours, so the decks keep the landed setting and
   the latch-hold rows stay open. Not fixed yet.
 
+The trapezoidal rule's ringing, not the step, was most of the whole circuit's scatter.
+  The study's second round changed one thing at a time from the landed setting. Tighter
+  tolerances on the trapezoidal rule alone did not converge it (chgtol 1e-16 without
+  bypass left 20 mV of scatter at tt, reltol 1e-3 left 1.8 mV), while Gear's second-order
+  rule with nothing else changed cut the scatter from 16 to 1.3 mV, and with 1 ns steps and
+  reltol 1e-3 it matched the reference at ff_cold (+0.021 % of full scale, 0.06 mV). With
+  Gear the charge tolerance then sets the input taken, because S1's channel holds about
+  50 fC and chgtol is what the truncation-error test compares a small node's charge
+  against: 1e-14 and 1e-15 left the input 0.36 to 0.56 % low at tt, 1e-16 within 0.01 %.
+  The cheapest such setting (5 ns, reltol 2e-3, chgtol 1e-16, Gear, 3.5 times the landed
+  iterations) still missed at ff_cold (-0.40 %, 2.4 mV) and disturbed 2 of 64 holds at
+  ss_hot and at ff_cold: the latch changed state completely within half a nanosecond of
+  the strobe's fall at ff_cold, and in one 1.2 ns step as the ph2 drivers switched at
+  ss_hot, where the references' latches moved by 2.2 and 3.0 % of vdd. Gear with 1 ns steps and reltol 1e-3
+  held every bound where it ran, at 6.1 times the landed iterations, past CI's budget.
+  Windows of fine steps gated by the circuit's own edges cost more than uniform steps and
+  were stopped. Not fixed: the decks keep the landed setting and the latch-hold rows stay
+  open (doc/convergence.rst).
+
 The model agreement is met at every corner once the counted bit is the applied one.
   In the CI run of a967073, with the comparator's output inverters and the bit taken
   10 ns before each rising clock edge, the agreement came to 0.0039, 0.0039, 0.0117 and

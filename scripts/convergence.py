@@ -1,6 +1,7 @@
 """Convergence study of the whole-circuit density deck: one run a setting, and the table of runs."""
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -24,6 +25,9 @@ SAMPLE_LEAD = 10e-9
 
 # Settings. The reference takes the injection deck's tolerances; every other setting
 # changes one thing from it, apart from the candidates, which combine changes that held.
+# the nodes whose edges decide what the first integrator samples and which bit the DAC applies
+DECIDING = ["xdut.xint1.gatep", "xdut.xint1.gaten", "xdut.ph1d", "xdut.ph2", "xdut.strobe"]
+SAMPLING = ["xdut.xint1.gatep", "xdut.xint1.gaten", "xdut.ph2"]
 REFERENCE = {"step": 0.25e-9, "options": "reltol=1e-4 chgtol=1e-16 bypass=0", "window": None}
 SETTINGS = {
     "reference": REFERENCE,
@@ -41,6 +45,45 @@ SETTINGS = {
     "step_2ns_reltol_1e-3": {"step": 2e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None},
     "window_200mhz_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0",
                                   "window": (0e-9, 170e-9, 200e6)},
+    # the landed 5 ns step with one tolerance tightened at a time, and the integration method
+    "step_5ns_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0", "window": None},
+    "step_5ns_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None},
+    "step_5ns_reltol_2e-3_bypass": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=1", "window": None},
+    "step_5ns_reltol_1e-3_gear": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0 method=gear",
+                                  "window": None},
+    "step_1ns_reltol_1e-3_gear": {"step": 1e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0 method=gear",
+                                  "window": None},
+    # fine steps only through the edges of the nodes that decide the sample and the bit
+    "edges_1ghz_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0", "window": None,
+                               "gate": {"nodes": DECIDING, "frequency": 1e9}},
+    "edges_1ghz_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None,
+                               "gate": {"nodes": DECIDING, "frequency": 1e9}},
+    "edges_1ghz_reltol_2e-3_bypass": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=1", "window": None,
+                                      "gate": {"nodes": DECIDING, "frequency": 1e9}},
+    # Gear's second order in place of the trapezoidal rule, which rings on the switch edges
+    "gear_step_5ns_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0 method=gear",
+                                  "window": None},
+    "gear_landed": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1 method=gear", "window": None},
+    "gear_step_5ns_reltol_2e-3_bypass": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=1 method=gear",
+                                         "window": None},
+    "gear_step_5ns_reltol_2e-3_chgtol_default": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=0 method=gear",
+                                                 "window": None},
+    "gear_step_5ns_reltol_2e-3_chgtol_1e-15": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-15 bypass=0 method=gear",
+                                               "window": None},
+    "gear_step_5ns_reltol_2e-3_chgtol_1e-15_bypass": {"step": 5e-9,
+                                                      "options": "reltol=2e-3 chgtol=1e-15 bypass=1 method=gear",
+                                                      "window": None},
+    # Gear at the landed tolerances, with fine steps only through S1's turn-off and ph2's edges
+    "gear_landed_edges_500mhz": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1 method=gear",
+                                 "window": None, "gate": {"nodes": SAMPLING, "frequency": 500e6}},
+    "gear_landed_edges_1ghz": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1 method=gear",
+                               "window": None, "gate": {"nodes": SAMPLING, "frequency": 1e9}},
+    "gear_landed_s1_1ghz": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1 method=gear",
+                            "window": None, "gate": {"nodes": SAMPLING[:2], "frequency": 1e9}},
+    "gear_landed_window_tt_500mhz": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-14 bypass=1 method=gear",
+                                     "window": (55e-9, 100e-9, 500e6)},
+    "step_1ns_reltol_1e-3_trtol_1": {"step": 1e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0 trtol=1",
+                                     "window": None},
 }
 
 # start-up lines that signoff writes for every run; the kit's models need the first three
@@ -50,9 +93,17 @@ DENSITY_DECK = ROOT / "benches" / "modulator_dc.sp"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 REFERENCE_CYCLES = 64
 RELAXED_CYCLES = 96
+REFERENCE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TT_RELAXATIONS = ("landed", "reltol_2e-3", "step_5ns", "step_1ns_reltol_1e-3", "step_2ns_reltol_1e-3",
-                  "window_200mhz_reltol_2e-3")
-FF_COLD_RELAXATIONS = ("step_1ns_reltol_1e-3",)
+                  "window_200mhz_reltol_2e-3", "step_5ns_reltol_2e-3", "step_5ns_reltol_1e-3",
+                  "step_5ns_reltol_2e-3_bypass", "step_5ns_reltol_1e-3_gear", "gear_landed",
+                  "gear_step_5ns_reltol_2e-3", "gear_step_5ns_reltol_2e-3_bypass",
+                  "gear_step_5ns_reltol_2e-3_chgtol_default", "gear_step_5ns_reltol_2e-3_chgtol_1e-15",
+                  "gear_step_5ns_reltol_2e-3_chgtol_1e-15_bypass")
+FF_COLD_RELAXATIONS = ("step_1ns_reltol_1e-3", "step_5ns_reltol_2e-3", "step_5ns_reltol_1e-3",
+                       "step_1ns_reltol_1e-3_gear", "step_1ns_reltol_1e-3_trtol_1", "gear_step_5ns_reltol_2e-3",
+                       "gear_step_5ns_reltol_2e-3_bypass")
+SS_HOT_RELAXATIONS = ("gear_step_5ns_reltol_2e-3",)
 
 SIGNALS = integrator_steps.SIGNALS + integrator_steps.GATES + [
     "vdd", "bit", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
@@ -70,6 +121,20 @@ def window_source(window):
     phase = f"(time - {FIRST_EDGE!r} - floor((time - {FIRST_EDGE!r})/{PERIOD!r})*{PERIOD!r})"
     return (f"bwindow burst 0 v = exp(-pwr(({phase} - {centre!r})/{half!r}, 8)) * "
             f"sin({2 * np.pi * frequency!r}*time)\nrwindow burst burstload 10\ncwindow burstload 0 10p\n")
+
+
+def gate_source(gate):
+    """Fine steps while any of the circuit's deciding nodes is between its rails.
+
+    The same dummy burst as window_source, but its amplitude follows the nodes: it is
+    near one while a node is between about 15 % and 85 % of vdd and near zero on the
+    rails, so the steps are fine through each edge of S1's gates, S2's phase, ph2 and
+    the strobe, wherever the corner puts it, and set by the tolerances elsewhere.
+    """
+    nodes, frequency = gate["nodes"], gate["frequency"]
+    terms = " + ".join(f"exp(-pwr((v({node})/{{vdd}} - 0.5)/0.35, 8))" for node in nodes)
+    return (f"bgate burst 0 v = min({terms}, 1) * sin({2 * np.pi * frequency!r}*time)\n"
+            f"rgate burst burstload 10\ncgate burstload 0 10p\n")
 
 
 def inlined(path):
@@ -105,6 +170,8 @@ def write_deck(folder, header, cells, fraction, setting, cycles, deck=DENSITY_DE
         lines.append(line)
     if setting["window"]:
         lines.append(window_source(setting["window"]))
+    if setting.get("gate"):
+        lines.append(gate_source(setting["gate"]))
     stop = FIRST_EDGE + (cycles + 1) * PERIOD
     saved = " ".join(name if name.startswith("v(") else f"v({name})" for name in SIGNALS)
     lines += [".control", f"option {setting['options']}", f"save {saved}",
@@ -240,9 +307,10 @@ def finish(folder, setting, fraction, cycles, corner, wall=None):
 
 def plan():
     """The study's runs as (corner, fraction, setting, cycles), the ones in doc/convergence.rst."""
-    runs = [(corner, 0.35, "reference", REFERENCE_CYCLES) for corner in ("tt", "ff_cold")]
+    runs = [(corner, 0.35, "reference", REFERENCE_CYCLES) for corner in REFERENCE_CORNERS]
     runs += [("tt", 0.35, setting, RELAXED_CYCLES) for setting in TT_RELAXATIONS]
     runs += [("ff_cold", 0.35, setting, RELAXED_CYCLES) for setting in FF_COLD_RELAXATIONS]
+    runs += [("ss_hot", 0.35, setting, RELAXED_CYCLES) for setting in SS_HOT_RELAXATIONS]
     return runs
 
 
@@ -287,6 +355,74 @@ def study(args):
         results = list(pool.map(one, plan()))
     args.results = [str(path) for path in results]
     table(args)
+
+
+def with_setting(text, setting):
+    """A whole-circuit deck with the setting's options and maximum step in place of its own."""
+    if setting["window"] or setting.get("gate"):
+        raise ValueError("a bench deck takes a setting without a window")
+    lines, controls, steps = [], 0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if line.strip().lower() == ".options bypass=1":
+            continue
+        if words[:1] == ["tran"] and len(words) >= 5:
+            words[4] = repr(setting["step"])
+            line = " ".join(words)
+            steps += 1
+        lines.append(line)
+        if words[:1] == ["tran"] and "rusage all" not in text:
+            lines.append("rusage all")
+        if line.strip().lower() == ".control":
+            lines.append(f"option {setting['options']}")
+            controls += 1
+    if controls != 1 or steps != 1:
+        raise ValueError(f"the deck has {controls} control sections and {steps} tran lines with a maximum step")
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(args):
+    """One whole-circuit deck of a bench, as signoff or the agreement bench wrote it, again with a setting.
+
+    The deck's own files are copied beside it, and its figures are read as its bench reads them.
+    """
+    from model_agreement import counted_ones, latch_disturbed, load, read_bitstream, COUNT_CYCLES
+    source = Path(args.deck).resolve()
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in source.parent.iterdir():
+        if item.is_file() and (item.name in ("cells.spice", "header.spice") or item.name.startswith("cosim")):
+            (folder / item.name).write_bytes(item.read_bytes())
+            (folder / item.name).chmod(item.stat().st_mode)
+    deck = folder / source.name
+    deck.write_text(with_setting(source.read_text(), SETTINGS[args.setting]))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    started = time.monotonic()
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
+                               stderr=subprocess.STDOUT)
+    figures = {"setting": args.setting, "deck": str(source), "wall_seconds": time.monotonic() - started,
+               "exit": code, **log_figures(log.read_text(errors="replace"))}
+    if code != 0:
+        raise ValueError(f"ngspice exited with {code}, see {log}")
+    printed = re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace"))
+    figures.update({name: value for name, value in printed if name not in figures})
+    if source.name == "run.sp" and (folder / "counter.txt").is_file():
+        post = subprocess.run([sys.executable, "benches/count_check.py", "--latch"], cwd=ROOT, capture_output=True,
+                              text=True, env={**os.environ, "SIGNOFF_DIR": str(folder.resolve())})
+        if post.returncode != 0:
+            raise ValueError(post.stdout + post.stderr)
+        figures.update(dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line))
+    elif source.name.startswith("transistors_"):
+        name = source.stem.removeprefix("transistors_")
+        waves = load(folder / f"transistors_{name}.txt")
+        ones, samples = counted_ones(waves)
+        model = read_bitstream(source.parent / f"model_{name}.txt")
+        figures.update({"ones": ones, "model_ones": model, "density_error": abs(model - ones) / COUNT_CYCLES,
+                        "latch_disturbed": latch_disturbed(waves, samples)})
+    (folder / "figures.json").write_text(json.dumps(figures) + "\n")
+    print(json.dumps(figures))
 
 
 def windowed(result, cycles):
@@ -334,6 +470,10 @@ def main(argv):
     whole = commands.add_parser("study", help="every run of the study, then the table")
     whole.add_argument("--folder", required=True)
     whole.add_argument("--jobs", type=int, required=True, help="runs at once, one thread each")
+    bench = commands.add_parser("deck", help="a bench's whole-circuit deck again with a setting")
+    bench.add_argument("--deck", required=True, help="run.sp of a deck bench, or transistors_*.sp of the agreement bench")
+    bench.add_argument("--setting", choices=sorted(SETTINGS), required=True)
+    bench.add_argument("--folder", required=True)
     summary = commands.add_parser("table", help="the table of finished runs")
     summary.add_argument("results", nargs="+")
     args = parser.parse_args(argv)
@@ -342,6 +482,8 @@ def main(argv):
             run(args)
         elif args.command == "study":
             study(args)
+        elif args.command == "deck":
+            bench_deck(args)
         elif args.command == "judge":
             finish(Path(args.folder), args.setting, args.fraction, args.cycles, args.corner)
         else:

@@ -116,3 +116,46 @@ def test_table_compares_each_run_with_its_reference_over_the_same_cycles(tmp_pat
     # the longer run is judged over the reference's 32 cycles, where both took 0.35 of full scale
     landed = next(line for line in lines if "| landed |" in line)
     assert "| 0.35000 | +0.000 |" in landed
+
+
+DECK = """Whole circuit at +0.25 of full scale
+.include cells.spice
+.options reltol=2e-3 itl4=40
+.options bypass=1
+
+.control
+save v(bit)
+tran 2n 113u 0 5n
+rusage all
+.endc
+.end
+"""
+
+
+def test_bench_deck_takes_the_setting_in_place_of_its_own():
+    setting = convergence.SETTINGS["step_1ns_reltol_1e-3_gear"]
+    lines = convergence.with_setting(DECK, setting).splitlines()
+    assert ".options bypass=1" not in lines
+    assert lines[lines.index(".control") + 1] == "option reltol=1e-3 chgtol=1e-16 bypass=0 method=gear"
+    assert "tran 2n 113u 0 1e-09" in lines
+    assert lines.count("rusage all") == 1
+
+
+def test_bench_deck_without_one_control_section_or_one_step_fails():
+    setting = convergence.SETTINGS["landed"]
+    with pytest.raises(ValueError, match="control"):
+        convergence.with_setting(DECK.replace(".control\n", ""), setting)
+    with pytest.raises(ValueError, match="tran"):
+        convergence.with_setting(DECK.replace("tran 2n 113u 0 5n", "tran 2n 113u"), setting)
+    with pytest.raises(ValueError, match="window"):
+        convergence.with_setting(DECK, convergence.SETTINGS["window_200mhz_reltol_2e-3"])
+
+
+def test_edge_gate_is_open_between_the_rails_only():
+    source = convergence.gate_source({"nodes": ["xdut.ph2", "xdut.strobe"], "frequency": 1e9})
+    assert "pwl" not in source.lower() and "v(xdut.ph2)" in source and "v(xdut.strobe)" in source
+    assert "sin(6283185307" in source
+    # the gate of one node, as the B source computes it, at shares of vdd
+    for share, open_ in ((0.5, True), (0.3, True), (0.75, True), (0.05, False), (0.97, False)):
+        gate = np.exp(-((share - 0.5) / 0.35) ** 8)
+        assert (gate > 0.5) == open_
