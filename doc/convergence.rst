@@ -45,7 +45,7 @@ Results
 
 The runs below are design runs of ``scripts/convergence.py`` on the density deck's netlist
 (the schematic first integrator with its schematic ota1 inside, as the whole-circuit deck
-benches take it) at +0.35 of full scale, with six to eight simulations sharing the machine,
+benches take it) at +0.35 of full scale, and two at +0.25 at tt, with six to eight simulations sharing the machine,
 so their minutes are two to three times what one run alone takes. Each run is judged over
 the 32 counted cycles of its corner's reference (cycles 32 to 63); the latch column counts
 over the run's own counted cycles. The table is the output of ``convergence.py table`` on
@@ -198,6 +198,30 @@ the runs' result files.
      - 214428
      - 635461
      - 41.5
+   * - tt
+     - +0.25
+     - step_1ns_reltol_1e-3_gear
+     - 96
+     - 0.24782
+     - +0.001
+     - 0.03
+     - 0 of 64
+     - 20 of 32
+     - 140254
+     - 473081
+     - 37.1
+   * - tt
+     - +0.25
+     - reference
+     - 64
+     - 0.24781
+     - +0.000
+     - 0.03
+     - 0 of 32
+     - 20 of 32
+     - 221492
+     - 661711
+     - 53.2
    * - tt
      - +0.35
      - landed
@@ -380,6 +404,18 @@ the runs' result files.
      - 36.1
    * - tt
      - +0.35
+     - step_1ns_reltol_1e-3_gear
+     - 96
+     - 0.34692
+     - +0.001
+     - 0.05
+     - 0 of 64
+     - 22 of 32
+     - 139995
+     - 473163
+     - 35.9
+   * - tt
+     - +0.35
      - reference
      - 64
      - 0.34691
@@ -403,8 +439,9 @@ the runs' result files.
      - 705221
      - 50.3
 
-The references take 0.34691, 0.34734 and 0.34653 of full scale at tt, ss_hot and ff_cold
-(0.34743 at ss_cold), with 0.03 to 0.06 mV of scatter and no latch hold disturbed, and their
+At +0.35 of full scale the references take 0.34691, 0.34734 and 0.34653 of full scale at
+tt, ss_hot and ff_cold (0.34743 at ss_cold), and at +0.25 0.24781 at tt, with 0.02 to 0.06
+mV of scatter and no latch hold disturbed, and their
 latch nodes stay within 2.2 to 3.8 % of vdd of their rails through every hold.
 
 The landed setting (5 ns, reltol 2e-3, bypass, trapezoidal) is not converged. It takes
@@ -436,15 +473,17 @@ the latch's other state when a large step crosses an edge. Bypass made ff_cold n
 Windows of fine steps cost more than they saved. The 200 MHz burst over the first 170 ns
 of every cycle missed the bounds at 2.6 times the landed iterations. Bursts gated by the
 circuit's own nodes (open while S1's gates, ph1d, ph2 or the strobe were between about 15
-and 85 % of vdd, ``gate_source`` in the script) were stopped after 44 to 60 minutes of a
-96-cycle run at tt and ff_cold, longer than the reference took. With Gear at the landed
+and 85 % of vdd, ``gate_source`` in the script) were stopped unfinished after 44 to 60 minutes of
+96-cycle runs at tt and ff_cold, about what a 64-cycle reference takes. With Gear at the landed
 tolerances, 12-cycle checks of the cost of three such gates and of a 45 ns window around
 S1's turn-off were stopped after four to six minutes, against 1.6 minutes for the same
 12 cycles without them.
 
 The one setting that met every bound where it ran is Gear with 1 ns steps, reltol 1e-3 and
-chgtol 1e-16, at 6.1 times the landed iterations. At that cost the twenty 288-cycle
-whole-circuit runs of a CI run would take about 540 core-minutes on their own (4.4 minutes
+chgtol 1e-16. It takes the reference's input within 0.001 % of full scale at tt at both
++0.25 and +0.35 and within 0.021 % at ff_cold, with 0.03 to 0.06 mV of scatter and no
+disturbed hold, at 5.9 times the landed iterations. At that cost the twenty 288-cycle
+whole-circuit runs of a CI run would take about 520 core-minutes on their own (4.4 minutes
 alone for a landed run), past the budget of 500 for the whole of CI and past CI's two
 hours on eight cores. So no setting within the CI budget holds the study's bounds, the
 whole-circuit decks keep the landed setting, and the three latch-hold rows stay open.
@@ -454,7 +493,23 @@ tolerances relaxed one at a time.
 
 TIGHT_SECTION
 
-Not run yet: the references at +0.25 of full scale (288-cycle references at 0.25 ns took
+The start-up deck
+-----------------
+
+The start-up deck (``benches/startup.sp``) keeps options of its own, 2 ns steps with
+reltol 2e-3 and no bypass, because with bypass its ota1 bias gate stayed outside its 1 mV
+band until 25.8 us at tt. Run again at tt with the reference's tolerances (0.25 ns, reltol 1e-4, chgtol
+1e-16, no bypass, ``convergence.py deck``), it settles in 7.42 us, against 9.38 us with its
+own setting in the CI run of a967073. The final bias gate voltages agree within 0.2 uV
+(0.591838 V), but the integrators' final output common modes sit 2.9 and 3.4 mV higher in
+the reference (0.9195 and 0.9216 V), which is most of the 5 mV band that the deck
+settles them into. So the deck's own setting reads the settling five cycles late, on the
+safe side of the 20 us row, and its common-mode levels move by more than half their band at
+the tighter setting. The reference took 599,590 Newton iterations and 46 minutes with six
+to seven other simulations beside it. It has not been run at the other corners.
+
+
+Not run yet: the references at +0.25 of full scale at ss_hot and ff_cold (288-cycle references at 0.25 ns took
 about six hours each under load and were stopped after 136 minutes), the check of each
 reference at half its step and reltol 1e-5 (stopped with them), the model agreement's
 decks and the test-mode deck at a tighter setting, and the start-up deck's reference at

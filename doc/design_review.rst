@@ -430,7 +430,7 @@ its schematic ota1 inside), unless the last column names a CI run.
        iterations. Most of the scatter is the trapezoidal rule's ringing: Gear at 5 ns,
        reltol 2e-3 and chgtol 1e-16 -0.010 % and 0.57 mV at tt (3.5 times), but -0.40 %,
        2.4 mV and 2 disturbed holds at ff_cold; Gear at 1 ns and reltol 1e-3 +0.021 % and
-       0.06 mV at ff_cold, at 6.1 times, past the CI budget.
+       0.06 mV at ff_cold, at 5.9 times, past the CI budget.
    * - 22
      - medium
      - A listed parent hides its child's layout, so the deck benches of the modulator's
@@ -477,8 +477,9 @@ its schematic ota1 inside), unless the last column names a CI run.
      - The first budget was about a third of the cost of converged runs.
      - First the converged figure, then its cost. The study shows the cost: the
        cheapest setting that met the bounds at tt takes 3.4 times the landed
-       iterations and missed the scatter bound at ff_cold; the references took 8.9
-       times.
+       iterations and missed the scatter bound at ff_cold; the one setting that met
+       them wherever it ran (Gear, 1 ns, reltol 1e-3) takes 5.9 times; the references
+       took 8.9 times.
      - doc/convergence.rst; CI run of a967073 on the landed setting: 579 core-minutes,
        against the 500 of the budget.
    * - 27
@@ -486,14 +487,16 @@ its schematic ota1 inside), unless the last column names a CI run.
      - The study's references sat at tt and ss_hot, the slowest S1 falls, and the
        reference itself was not checked at a tighter setting.
      - A reference at ff_cold too, and each reference checked at half its step and
-       reltol 1e-5. The ff_cold reference ran; the half-step checks were stopped
-       unfinished with the 288-cycle references, and are still to run.
+       reltol 1e-5. References ran at all four corners; the half-step checks were
+       stopped unfinished with the 288-cycle references, and are still to run.
      - doc/convergence.rst: at ff_cold 1 ns with reltol 1e-3 scattered by 1.67 mV
        against 0.97 at tt, as the finding predicted.
    * - 28
      - medium
      - With bypass the ota1 bias gate of the start-up deck stayed outside its 1 mV band
        until 25.8 us at tt, past the 20 us row.
-     - The start-up deck keeps options of its own (no bypass, 2 ns steps). Its own
-       reference is still to run.
-     - startup at tt: 9.38 us (design run).
+     - The start-up deck keeps options of its own (no bypass, 2 ns steps), judged
+       against a reference of its own at tt (0.25 ns, reltol 1e-4, chgtol 1e-16). The
+       reference at the other corners is still to run.
+     - startup at tt: 9.38 us (CI run of a967073), 7.42 us at the reference (design
+       run), with the output common modes 2.9 and 3.4 mV apart; doc/convergence.rst.

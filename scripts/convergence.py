@@ -99,7 +99,7 @@ TT_RELAXATIONS = ("landed", "reltol_2e-3", "step_5ns", "step_1ns_reltol_1e-3", "
                   "step_5ns_reltol_2e-3_bypass", "step_5ns_reltol_1e-3_gear", "gear_landed",
                   "gear_step_5ns_reltol_2e-3", "gear_step_5ns_reltol_2e-3_bypass",
                   "gear_step_5ns_reltol_2e-3_chgtol_default", "gear_step_5ns_reltol_2e-3_chgtol_1e-15",
-                  "gear_step_5ns_reltol_2e-3_chgtol_1e-15_bypass")
+                  "gear_step_5ns_reltol_2e-3_chgtol_1e-15_bypass", "step_1ns_reltol_1e-3_gear")
 FF_COLD_RELAXATIONS = ("step_1ns_reltol_1e-3", "step_5ns_reltol_2e-3", "step_5ns_reltol_1e-3",
                        "step_1ns_reltol_1e-3_gear", "step_1ns_reltol_1e-3_trtol_1", "gear_step_5ns_reltol_2e-3",
                        "gear_step_5ns_reltol_2e-3_bypass")
@@ -311,6 +311,7 @@ def plan():
     runs += [("tt", 0.35, setting, RELAXED_CYCLES) for setting in TT_RELAXATIONS]
     runs += [("ff_cold", 0.35, setting, RELAXED_CYCLES) for setting in FF_COLD_RELAXATIONS]
     runs += [("ss_hot", 0.35, setting, RELAXED_CYCLES) for setting in SS_HOT_RELAXATIONS]
+    runs += [("tt", 0.25, "reference", REFERENCE_CYCLES), ("tt", 0.25, "step_1ns_reltol_1e-3_gear", RELAXED_CYCLES)]
     return runs
 
 
@@ -402,10 +403,10 @@ def bench_deck(args):
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
                                stderr=subprocess.STDOUT)
-    figures = {"setting": args.setting, "deck": str(source), "wall_seconds": time.monotonic() - started,
-               "exit": code, **log_figures(log.read_text(errors="replace"))}
     if code != 0:
         raise ValueError(f"ngspice exited with {code}, see {log}")
+    figures = {"setting": args.setting, "deck": str(source), "wall_seconds": time.monotonic() - started,
+               **log_figures(log.read_text(errors="replace"))}
     printed = re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace"))
     figures.update({name: value for name, value in printed if name not in figures})
     if source.name == "run.sp" and (folder / "counter.txt").is_file():
