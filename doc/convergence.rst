@@ -484,14 +484,25 @@ chgtol 1e-16. It takes the reference's input within 0.001 % of full scale at tt 
 +0.25 and +0.35 and within 0.021 % at ff_cold, with 0.03 to 0.06 mV of scatter and no
 disturbed hold, at 5.9 times the landed iterations. At that cost the twenty 288-cycle
 whole-circuit runs of a CI run would take about 520 core-minutes on their own (4.4 minutes
-alone for a landed run), past the budget of 500 for the whole of CI and past CI's two
-hours on eight cores. So no setting within the CI budget holds the study's bounds, the
+alone for a landed run), past the budget of 500 for the whole of CI, and with the two to
+three times slowdown of each run that eight simulations sharing this machine showed, past
+CI's two hours on its eight cores. So no setting within the CI budget holds the study's bounds, the
 whole-circuit decks keep the landed setting, and the three latch-hold rows stay open.
 Three attempts at an affordable setting are on record here: uniform 1 and 2 ns steps with
 reltol 1e-3, windows of fine steps (time-gated and edge-gated), and Gear at 5 ns with the
 tolerances relaxed one at a time.
 
-TIGHT_SECTION
+The bench decks at the converged setting
+---------------------------------------
+
+The density deck as its bench runs it (``benches/modulator_dc.sp`` with the counter, 288
+cycles, the run.sp that signoff wrote in the CI run of a967073) was started again at all
+four corners with Gear, 1 ns steps, reltol 1e-3 and chgtol 1e-16 (``convergence.py
+deck``). The four runs were stopped unfinished after 106 minutes, with four to eight
+simulations sharing the machine, to leave the machine to a CI run, so they gave no
+figure. The test-mode deck's runs at ss_cold and ff_cold were stopped after 12 minutes for
+the same reason. The density, test-count and agreement figures at the converged setting
+are therefore still to be measured, at about 90 to 110 minutes a run under that load.
 
 The start-up deck
 -----------------
@@ -511,6 +522,6 @@ to seven other simulations beside it. It has not been run at the other corners.
 
 Not run yet: the references at +0.25 of full scale at ss_hot and ff_cold (288-cycle references at 0.25 ns took
 about six hours each under load and were stopped after 136 minutes), the check of each
-reference at half its step and reltol 1e-5 (stopped with them), the model agreement's
-decks and the test-mode deck at a tighter setting, and the start-up deck's reference at
+reference at half its step and reltol 1e-5 (stopped with them), the density, test-mode
+and agreement decks at the converged setting (stopped, above), and the start-up deck's reference at
 ss_hot, ss_cold and ff_cold. The settings for them are in the script.

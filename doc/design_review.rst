@@ -429,8 +429,8 @@ its schematic ota1 inside), unless the last column names a CI run.
        with reltol 1e-3 -0.09 % and 0.97 mV at tt, 1.67 mV at ff_cold, at 3.4 times the
        iterations. Most of the scatter is the trapezoidal rule's ringing: Gear at 5 ns,
        reltol 2e-3 and chgtol 1e-16 -0.010 % and 0.57 mV at tt (3.5 times), but -0.40 %,
-       2.4 mV and 2 disturbed holds at ff_cold; Gear at 1 ns and reltol 1e-3 +0.021 % and
-       0.06 mV at ff_cold, at 5.9 times, past the CI budget.
+       2.4 mV and 2 disturbed holds at ff_cold; Gear at 1 ns and reltol 1e-3 +0.001 % and
+       0.05 mV at tt, +0.021 % and 0.06 mV at ff_cold, at 5.9 times, past the CI budget.
    * - 22
      - medium
      - A listed parent hides its child's layout, so the deck benches of the modulator's

@@ -575,7 +575,9 @@ The trapezoidal rule's ringing, not the step, was most of the whole circuit's sc
   ss_hot and at ff_cold: the latch changed state completely within half a nanosecond of
   the strobe's fall at ff_cold, and in one 1.2 ns step as the ph2 drivers switched at
   ss_hot, where the references' latches moved by 2.2 and 3.0 % of vdd. Gear with 1 ns steps and reltol 1e-3
-  held every bound where it ran, at 5.9 times the landed iterations, past CI's budget.
+  held every bound where it ran (within 0.001 % of the references at tt at +0.25 and +0.35,
+  0.021 % at ff_cold), at 5.9 times the landed iterations, past CI's budget. The density
+  deck itself at that setting was stopped unfinished after 106 minutes a corner.
   Windows of fine steps gated by the circuit's own edges cost more than uniform steps and
   were stopped. Not fixed: the decks keep the landed setting and the latch-hold rows stay
   open (doc/convergence.rst).

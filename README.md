@@ -52,13 +52,17 @@ integrator1 extracted (capacitance only). The SNDR rows come from the behavioura
 with the parameters that model_sndr measures at each corner. Rows that are not met are
 listed with their reasons in signoff/pending.
 
-The whole-circuit decks take 5 ns steps, reltol 2e-3 and ngspice's bypass. The
-convergence study (doc/convergence.rst) shows that this setting is not converged: at
-+0.35 of full scale at tt its first integrator takes 0.81 % of full scale more than a
-reference at 0.25 ns and reltol 1e-4, with 16 mV of cycle-to-cycle scatter, and its
-comparator latch is disturbed in some counted holds. So the density, test-count and
-agreement figures below are met on a setting whose counts can move by a one or so at
-the next tighter step, and the latch-hold rows that show it are open.
+The whole-circuit decks take 5 ns steps, reltol 2e-3, ngspice's bypass and the
+trapezoidal rule. The convergence study (doc/convergence.rst) shows that this setting is
+not converged: at +0.35 of full scale at tt its first integrator takes 0.81 % of full
+scale more than a reference at 0.25 ns and reltol 1e-4, with 16 mV of cycle-to-cycle
+scatter, and its comparator latch is disturbed in some counted holds. Gear integration
+with 1 ns steps, reltol 1e-3 and chgtol 1e-16 matches the references (within 0.001 % of
+full scale at tt and 0.021 % at ff_cold, design runs), but at 5.9 times the landed
+iterations it does not fit CI's budget, and the density deck at that setting was stopped
+unfinished. So the density, test-count and agreement figures below are met on a setting
+whose counts can move by a one or so at the next tighter step, and the latch-hold rows
+that show it are open.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
