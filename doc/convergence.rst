@@ -38,7 +38,10 @@ The cheapest accepted setting becomes the whole-circuit setting and is run at al
 corners.
 
 ``make convergence`` runs the whole study (several hours on eight cores) and writes its
-table to build/convergence/table.md.
+table to build/convergence/table.md. A bench's own whole-circuit deck, as signoff wrote it
+for one corner, runs again with any setting of the study through ``python3
+scripts/convergence.py deck --deck RUN_FOLDER/run.sp --setting NAME --folder FOLDER``,
+which prints the figures that the bench reads from it.
 
 Results
 -------
@@ -441,8 +444,8 @@ the runs' result files.
 
 At +0.35 of full scale the references take 0.34691, 0.34734 and 0.34653 of full scale at
 tt, ss_hot and ff_cold (0.34743 at ss_cold), and at +0.25 0.24781 at tt, with 0.02 to 0.06
-mV of scatter and no latch hold disturbed, and their
-latch nodes stay within 2.2 to 3.8 % of vdd of their rails through every hold.
+mV of scatter and no latch hold disturbed. Their latch nodes stay within 2.2 to 3.1 % of
+vdd of their rails through every hold.
 
 The landed setting (5 ns, reltol 2e-3, bypass, trapezoidal) is not converged. It takes
 0.81 % of full scale more than the reference at tt and scatters by 16 mV, and 3 of its 64
@@ -466,8 +469,8 @@ iterations. It holds the input at ss_hot too (-0.045 %, 0.63 mV), but not at ff_
 (-0.40 %, 2.4 mV), and it disturbed 2 of 64 holds at ss_hot and at ff_cold. At ff_cold the
 latch changed state within half a nanosecond of the strobe's fall, and at ss_hot in one
 1.2 ns step as the ph2 drivers switched, about 1.5 ns before ph2 rose. Those changes are
-numerical: with a bistable node and a loose Newton tolerance, the solver can settle on
-the latch's other state when a large step crosses an edge. Bypass made ff_cold no better
+numerical, because the references' latches at the same corners moved by no more than
+3.1 % of vdd. Bypass made ff_cold no better
 (-0.33 %, 2.3 mV).
 
 Windows of fine steps cost more than they saved. The 200 MHz burst over the first 170 ns
