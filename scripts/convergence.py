@@ -23,11 +23,12 @@ FULL_SCALE = 0.6
 # the counter's clock rises 10 ns before each rising clock edge (benches/counter_fixture.spice)
 SAMPLE_LEAD = 10e-9
 
-# Settings. The reference takes the injection deck's tolerances; every other setting
-# changes one thing from it, apart from the candidates, which combine changes that held.
 # the nodes whose edges decide what the first integrator samples and which bit the DAC applies
 DECIDING = ["xdut.xint1.gatep", "xdut.xint1.gaten", "xdut.ph1d", "xdut.ph2", "xdut.strobe"]
 SAMPLING = ["xdut.xint1.gatep", "xdut.xint1.gaten", "xdut.ph2"]
+
+# Settings. The reference takes the injection deck's tolerances; every other setting
+# changes one thing from it, apart from the candidates, which combine changes that held.
 REFERENCE = {"step": 0.25e-9, "options": "reltol=1e-4 chgtol=1e-16 bypass=0", "window": None}
 SETTINGS = {
     "reference": REFERENCE,
@@ -58,8 +59,6 @@ SETTINGS = {
                                "gate": {"nodes": DECIDING, "frequency": 1e9}},
     "edges_1ghz_reltol_1e-3": {"step": 5e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0", "window": None,
                                "gate": {"nodes": DECIDING, "frequency": 1e9}},
-    "edges_1ghz_reltol_2e-3_bypass": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=1", "window": None,
-                                      "gate": {"nodes": DECIDING, "frequency": 1e9}},
     # Gear's second order in place of the trapezoidal rule, which rings on the switch edges
     "gear_step_5ns_reltol_2e-3": {"step": 5e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0 method=gear",
                                   "window": None},
