@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model layout density convergence counter-flow counter-bench check test signoff deps plots clean
+.PHONY: all rtl model layout merged density convergence counter-flow counter-bench check test signoff deps plots clean
 
 all: rtl model
 
@@ -31,9 +31,17 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
-# main job: the modulator at +0.25 of full scale, typical corner. The configuration
-# extracts the drawn ota1, though this deck takes it inside the first integrator's schematic
-density: rtl layout
+# the drawn first integrator as Magic extracts it (signoff's extract, which matches it
+# against its schematic first), and the same netlist with its parallel fingers merged,
+# which both configurations simulate
+merged: layout
+	$(SIGNOFF) extract -D integrator1_netlist= signoff/integrator1.toml integrator1
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
+
+# main job: the modulator at +0.25 of full scale, typical corner, on the drawn first
+# integrator (its extracted netlist with the fingers merged) and the other blocks' schematics
+density: rtl merged
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
 # convergence study of the whole-circuit density deck (doc/convergence.rst), several hours
@@ -56,19 +64,28 @@ deps:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, and every bench, command benches included, runs
-# one simulation at a time, so the -j values add up to the machine's cores and no more
+# The configurations run side by side with job counts that add up to the machine's
+# cores, and every bench runs one simulation at a time in its job slot, so no more
 # simulations than cores run at once. The drawn core's configuration takes a quarter of
-# them: its four extracted injection runs are about a quarter of the work.
+# them and holds a lock file in build/cores for each while it runs. Once it has finished,
+# the model agreement takes those cores for its second and third transistor runs
+# (benches/cores.py).
 CORES := $(shell nproc)
 DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
-signoff: rtl model layout
-	@for config in $(CONFIGS); do \
+DRAWN_CONFIG := signoff/integrator1.toml
+MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG),$(CONFIGS))
+signoff: rtl model merged
+	@rm -rf build/cores; mkdir -p build/cores; \
+	hold=""; for n in $$(seq 1 $(DRAWN_CORES)); do touch build/cores/core.$$n; hold="$$hold flock build/cores/core.$$n"; done; \
+	name=$(notdir $(basename $(DRAWN_CONFIG))); \
+	( $$hold sh -c 'touch build/cores/held; exec "$$0" run -j "$$1" "$$2"' $(SIGNOFF) $(DRAWN_CORES) $(DRAWN_CONFIG) \
+	    > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	drawn=$$!; while [ ! -e build/cores/held ] && kill -0 $$drawn 2>/dev/null; do sleep 1; done; \
+	for config in $(MODEL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in integrator1) cores=$(DRAWN_CORES);; *) cores=$(MODEL_CORES);; esac; \
-	  ( $(SIGNOFF) run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
-	done; wait; \
+	  ( $(SIGNOFF) run -j $(MODEL_CORES) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; wait; rm -rf build/cores; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/$$name.signoff.log; \

@@ -227,8 +227,9 @@ def subcircuit_lines(netlist_text, subcircuit):
 
 def switch_fingers(netlist_text, subcircuit, gate, first, second):
     """One device from the parallel fingers of a switch in an extracted netlist, where each finger is an
-    instance of its own between first and second with its gate on gate: the widths and the junctions of each
-    side summed, nf the number of fingers. ad and pd are those of first, as and ps those of second."""
+    instance of its own between first and second with its gate on gate (or several fingers are one line with
+    nf): the widths and the junctions of each side summed, nf the number of fingers. ad and pd are those of
+    first, as and ps those of second."""
     fingers = [words for words in subcircuit_lines(netlist_text, subcircuit)
                if len(words) > 4 and words[2] == gate and {words[1], words[3]} == {first, second}]
     if not fingers:
@@ -251,7 +252,8 @@ def switch_fingers(netlist_text, subcircuit, gate, first, second):
             junction[words[3]][1] += float(size["ps"]) * scale
     except (KeyError, ValueError) as error:
         raise CharacterisationError(f"a finger on {gate} in {subcircuit} lacks a size ({error})") from None
-    count = sum(int(float(size.get("m", "1"))) for size in sizes)
+    # a finger line may already stand for several (nf), as in a netlist with its parallel fingers merged
+    count = sum(int(float(size.get("m", "1"))) * int(float(size.get("nf", "1"))) for size in sizes)
     return {"model": models.pop(), "w": f"{width:g}", "l": lengths.pop(), "nf": str(count),
             "ad": f"{junction[first][0]:g}", "pd": f"{junction[first][1]:g}",
             "as": f"{junction[second][0]:g}", "ps": f"{junction[second][1]:g}"}

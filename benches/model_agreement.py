@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cores import Pool
 from count_check import rising_edges
 from latch import disturbances
 from waves import read_waves
@@ -36,6 +37,8 @@ SAMPLE_LEAD = 10e-9
 FIRST_COUNTED_EDGE = SETTLE_CYCLES + 1
 # closer than this share of vdd to the threshold, the bit is not a clean sample
 MARGIN = 0.1
+# how often the runs are looked at, for ends and for spare cores
+POLL_SECONDS = 10
 
 LOG_ERRORS = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -120,25 +123,59 @@ def latch_disturbed(waves, samples):
     return count
 
 
-def run_transistors(folder, name, header, netlist):
-    """One deck on one thread. Returns its exit code, log and seconds."""
+def start_transistors(folder, name, header, netlist):
+    """One deck on one thread, started. Returns the process, its log and its start time."""
     deck = write_deck(folder, name, INPUTS[name], header, netlist)
     log = folder / f"transistors_{name}.log"
-    start = time.monotonic()
     with open(log, "w") as stream:
-        code = subprocess.call(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
-                               stdout=stream, stderr=subprocess.STDOUT)
-    return code, log, time.monotonic() - start
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+    return process, log, time.monotonic()
 
 
-def transistor_densities(folder, header, netlist):
-    """Run the decks one after another and return their densities, latch disturbances and run times.
+def run_decks(folder, header, netlist, pool, poll=POLL_SECONDS):
+    """Run every input's deck and return {name: (exit code, log, seconds)}.
 
-    One at a time, because the bench holds one of signoff's job slots.
+    One deck runs in the bench's own job slot, and one more while the bench holds a spare core
+    from the pool. It holds at most one at a time, so that the spare cores go round the
+    corners' benches rather than all to the first that asks.
     """
+    pending, running, done = list(INPUTS), {}, {}
+    try:
+        while pending or running:
+            if pending and not any(core is None for _, _, _, core in running.values()):
+                name = pending.pop(0)
+                running[name] = (*start_transistors(folder, name, header, netlist), None)
+            if pending and all(core is None for _, _, _, core in running.values()):
+                core = pool.take()
+                if core is not None:
+                    name = pending.pop(0)
+                    running[name] = (*start_transistors(folder, name, header, netlist), core)
+                    print(f"transistors at {INPUTS[name]:+.2f} of full scale run on a spare core", file=sys.stderr)
+            time.sleep(poll)
+            for name, (process, log, start, core) in list(running.items()):
+                code = process.poll()
+                if code is None:
+                    continue
+                done[name] = (code, log, time.monotonic() - start)
+                if core is not None:
+                    pool.give(core)
+                del running[name]
+    finally:
+        for process, _, _, core in running.values():
+            process.kill()
+            process.wait()
+            if core is not None:
+                pool.give(core)
+    return done
+
+
+def transistor_densities(folder, header, netlist, pool=None, poll=POLL_SECONDS):
+    """Run the decks and return their densities, latch disturbances and run times."""
+    results = run_decks(folder, header, netlist, pool or Pool(), poll)
     densities, disturbed, seconds, failures = {}, {}, {}, []
     for name in INPUTS:
-        code, log, seconds[name] = run_transistors(folder, name, header, netlist)
+        code, log, seconds[name] = results[name]
         try:
             if code != 0:
                 raise ValueError(f"ngspice exited with {code}, see {log.name}")

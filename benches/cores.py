@@ -1,0 +1,42 @@
+"""Spare processor cores, lent between the sign-off configurations through lock files.
+
+make signoff runs the two configurations side by side with job counts that add up to the
+machine's cores, and writes one file in build/cores for each core of the drawn core's
+configuration, which holds a lock on each while it runs. Once it has finished, those cores
+are idle, and a bench that has several independent simulations to run (the model agreement's
+three transistor runs) takes a free file's lock for a simulation beside the one that its own
+job slot covers, so no more simulations run at once than there are cores. Without the
+folder, or with every file locked, the bench runs one simulation at a time.
+"""
+import fcntl
+import os
+from pathlib import Path
+
+FOLDER = Path(__file__).resolve().parents[1] / "build" / "cores"
+
+
+class Pool:
+    def __init__(self, folder=FOLDER):
+        self.folder = Path(folder)
+
+    def files(self):
+        if not self.folder.is_dir():
+            return []
+        return sorted(path for path in self.folder.iterdir() if path.name.startswith("core."))
+
+    def take(self):
+        """A held lock on one spare core, or None when none is free."""
+        for path in self.files():
+            descriptor = os.open(path, os.O_RDWR)
+            try:
+                fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(descriptor)
+                continue
+            return descriptor
+        return None
+
+    @staticmethod
+    def give(descriptor):
+        """Hand a core back."""
+        os.close(descriptor)
