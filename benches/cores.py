@@ -1,17 +1,12 @@
-"""Spare processor cores, lent between the sign-off configurations through lock files.
-
-make signoff runs the two configurations side by side with job counts that add up to the
-machine's cores, and writes one file in build/cores for each core of the drawn core's
-configuration, which holds a lock on each while it runs. Once it has finished, those cores
-are idle, and a bench that has several independent simulations to run (the model agreement's
-three transistor runs) takes a free file's lock for a simulation beside the one that its own
-job slot covers, so no more simulations run at once than there are cores. Without the
-folder, or with every file locked, the bench runs one simulation at a time.
-"""
+"""Spare processor cores lent between the sign-off configurations through lock files."""
 import fcntl
 import os
 from pathlib import Path
 
+# make signoff writes one file here for each core of the drawn core's configuration and
+# holds its lock while that configuration runs. Once it has finished, a bench with
+# independent simulations to run takes a free lock for a simulation beside the one that its
+# own job slot covers, so no more simulations run at once than there are cores.
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "cores"
 
 

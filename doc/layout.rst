@@ -326,5 +326,46 @@ Magic extracts every finger as a device of its own, so the extracted integrator1
 has 330 transistors against the schematic's 173. With the earlier input
 network (332 against 157) the injection testbench ran 2.3 times as long on the
 extracted netlist as on the schematic (198 s against 88 s for the first 1.2 us
-at tt, measured with ngspice alone on the two netlists). The bench is given 60 minutes
-in both configurations for that reason.
+at tt, measured with ngspice alone on the two netlists).
+
+Merged fingers
+--------------
+
+Both configurations therefore simulate Magic's netlist with its parallel fingers
+merged. ``make merged`` extracts integrator1 with ``signoff extract`` (which matches it
+against the schematic first) into build/extracted, and ``scripts/merge_fingers.py``
+writes build/merged/integrator1.spice from it. Fingers of one transistor share gate,
+body, model, length and width, and their drains and sources sit on the same two nets,
+so each such group becomes one device with the widths summed and nf the number of
+fingers, which keeps each finger's width for the model's bins. The junction area and
+perimeter of each net are summed from the fingers' own, on whichever side of a finger
+the net was. The ten dummies whose four terminals are one net are left out, as LVS
+leaves them out, and every capacitor and MIM unit is kept as Magic wrote it. The result
+has 179 transistors. signoff matches it against the schematic (225 devices and 22 ports)
+and prints the same 4,711 fF of wiring as for Magic's netlist.
+
+The same benches on both netlists (design runs with ``signoff sim``, four to seven
+simulations sharing the machine, whole-circuit decks at their landed setting of 5 ns,
+reltol 2e-3 and bypass):
+
+=================================  ==================  ==================  ==================
+Run                                Schematic core      Magic's netlist     Merged fingers
+=================================  ==================  ==================  ==================
+modulator_dc, tt: count, density   160, 0.625          159, 0.621          162, 0.633
+  power, disturbed holds           0.617 mW, 6         0.627 mW, 2         0.626 mW, 1
+  Newton iterations, seconds       237,998, 828        231,002, 1,203      222,602, 906
+modulator_dc, ff_cold: count       160, 0.625          160, 0.625          162, 0.633
+  power, disturbed holds           1.363 mW, 8         1.379 mW, 9         1.379 mW, 15
+  Newton iterations, seconds       245,403, 884        260,267, 1,329      267,215, 1,075
+injection at tt: deviation         11.6 uV (CI)        23.202 uV           23.202 uV
+  S1 gates apart at S2 open        0.117 mV (CI)       0.271 mV            0.271 mV
+  minutes                          16.4 (CI)           38.6                24.3
+injection at ff_cold: deviation    30.0 uV (CI)        45.2 uV (CI)        42.11 uV
+=================================  ==================  ==================  ==================
+
+The injection bench gives the same figures to the last digit on both extracted netlists
+at tt, in 63 % of the time. The whole circuit counts one to three ones apart between
+Magic's netlist and the merged one, which are the same circuit, so those counts show the
+scatter of the landed setting (doc/convergence.rst) rather than a difference between the
+netlists. The merged netlist's whole-circuit run costs 1.1 to 1.2 times the schematic
+core's and 0.75 to 0.8 times Magic's.

@@ -1,16 +1,4 @@
-"""The drawn core's extracted netlist with its parallel fingers merged.
-
-Magic extracts each finger of a transistor as a device of its own, so the first integrator's
-netlist holds about twice the transistors of its schematic, and every whole-circuit run pays
-for each finger. Fingers of one subcircuit that share their gate, body, model, length and width, and whose
-drain and source sit on the same two nets, carry one current between the same nodes: they
-are written as one device with the widths summed and nf the number of fingers, so the kit's
-model keeps each finger's width for its bins, and with each net's junction area and
-perimeter summed from the fingers' own (ad and pd go to the drain net, as and ps to the
-source net, whichever side of a finger that net was on). A device whose four terminals are
-one net (a dummy tied off) carries nothing and is left out, as the layout-versus-schematic
-match leaves it out. Capacitors, the MIM units and every line that is not a transistor are
-kept as Magic wrote them, so all of the extracted capacitance stays.
+"""The drawn core's extracted netlist with its parallel fingers merged into one device each.
 
     python3 scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
 """
@@ -79,7 +67,15 @@ def number(text):
 
 
 def merge(text):
-    """The merged netlist's text and (transistors in, devices out, dummies left out)."""
+    """The merged netlist's text and (transistors in, devices out, dummies left out).
+
+    Fingers in parallel share subcircuit, model, gate, body, length and width, and have their
+    drains and sources on the same two nets. Each group becomes one device with the widths
+    summed and nf the finger count, so the model still bins on the finger's width, and each
+    net keeps the sum of its fingers' junctions, on whichever side of a finger it was. A
+    device with all four terminals on one net carries nothing and is left out, as LVS leaves
+    it out. Every other line, the capacitors among them, is kept as it is.
+    """
     lines = logical_lines(text)
     groups, order, out = {}, [], []
     dummies = count = 0
