@@ -33,15 +33,15 @@ layout:
 
 # the drawn first integrator as Magic extracts it (signoff's extract, which matches it
 # against its schematic first), and the same netlist with its parallel fingers merged,
-# which both configurations simulate
+# which signoff/integrator1.toml simulates
 merged: layout
 	$(SIGNOFF) extract -D integrator1_netlist= signoff/integrator1.toml integrator1
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
 
-# main job: the modulator at +0.25 of full scale, typical corner, on the drawn first
-# integrator (its extracted netlist with the fingers merged) and the other blocks' schematics
-density: rtl merged
+# main job: the modulator at +0.25 of full scale, typical corner. The configuration
+# extracts the drawn ota1, though this deck takes it inside the first integrator's schematic
+density: rtl layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
 # convergence study of the whole-circuit density deck (doc/convergence.rst), several hours

@@ -137,8 +137,9 @@ def run_decks(folder, header, netlist, pool, poll=POLL_SECONDS):
     """Run every input's deck and return {name: (exit code, log, seconds)}.
 
     One deck runs in the bench's own job slot, and one more while the bench holds a spare core
-    from the pool. It holds at most one at a time, so that the spare cores go round the
-    corners' benches rather than all to the first that asks.
+    from the pool. It holds at most one at a time and takes one only while two decks are still
+    waiting, so that the spare cores go round the corners' benches: otherwise the last deck
+    takes a spare core just before its own slot comes free, and the later corners get none.
     """
     pending, running, done = list(INPUTS), {}, {}
     try:
@@ -146,7 +147,7 @@ def run_decks(folder, header, netlist, pool, poll=POLL_SECONDS):
             if pending and not any(core is None for _, _, _, core in running.values()):
                 name = pending.pop(0)
                 running[name] = (*start_transistors(folder, name, header, netlist), None)
-            if pending and all(core is None for _, _, _, core in running.values()):
+            if len(pending) >= 2 and all(core is None for _, _, _, core in running.values()):
                 core = pool.take()
                 if core is not None:
                     name = pending.pop(0)

@@ -59,10 +59,10 @@ cbit bit 0 20f
 + v(xdut.out1p)={0.5*vdd*supply_start} v(xdut.out1n)={0.5*vdd*supply_start}
 + v(xdut.out2p)={0.5*vdd*supply_start} v(xdut.out2n)={0.5*vdd*supply_start}
 + v(xdut.xint1.cmfb)={0.17*supply_start} v(xdut.xint2.cmfb)={0.17*supply_start}
-+ v(xdut.xint1.xrefpn_top)={(vdd + 0.75)*supply_start}
++ v(xdut.xint1.xrefpn.top)={(vdd + 0.75)*supply_start}
 + v(xdut.xint2.xrefpn.top)={(vdd + 0.75)*supply_start}
-+ v(xdut.xint1.xcmfb_xoutp_top)={1.5*vdd*supply_start}
-+ v(xdut.xint1.xcmfb_xoutn_top)={1.5*vdd*supply_start}
++ v(xdut.xint1.xcmfb.xoutp.top)={1.5*vdd*supply_start}
++ v(xdut.xint1.xcmfb.xoutn.top)={1.5*vdd*supply_start}
 + v(xdut.xint2.xcmfb.xoutp.top)={1.5*vdd*supply_start}
 + v(xdut.xint2.xcmfb.xoutn.top)={1.5*vdd*supply_start}
 + v(xdut.xint2.xreturnp.top)={1.5*vdd*supply_start}

@@ -48,8 +48,10 @@ Results
 
 The runs below are design runs of ``scripts/convergence.py`` on the density deck's netlist
 (the schematic first integrator with its schematic ota1 inside, as the whole-circuit deck
-benches take it) at +0.35 of full scale, and two at +0.25 at tt, with six to eight simulations sharing the machine,
-so their minutes are two to three times what one run alone takes. Each run is judged over
+benches took it until they moved to the drawn core, doc/layout.rst) at +0.35 of full scale,
+and two at +0.25 at tt, with six to eight simulations sharing the machine. Newton
+iterations are the measure of cost here, because they do not depend on the machine's load.
+Each run is judged over
 the 32 counted cycles of its corner's reference (cycles 32 to 63); the latch column counts
 over the run's own counted cycles. The table is the output of ``convergence.py table`` on
 the runs' result files.
@@ -485,11 +487,12 @@ S1's turn-off were stopped after four to six minutes, against 1.6 minutes for th
 The one setting that met every bound where it ran is Gear with 1 ns steps, reltol 1e-3 and
 chgtol 1e-16. It takes the reference's input within 0.001 % of full scale at tt at both
 +0.25 and +0.35 and within 0.021 % at ff_cold, with 0.03 to 0.06 mV of scatter and no
-disturbed hold, at 5.9 times the landed iterations. At that cost the twenty 288-cycle
-whole-circuit runs of a CI run would take about 520 core-minutes on their own (4.4 minutes
-alone for a landed run), past the budget of 500 for the whole of CI, and with the two to
-three times slowdown of each run that eight simulations sharing this machine showed, past
-CI's two hours on its eight cores. So no setting within the CI budget holds the study's bounds, the
+disturbed hold, at 5.9 times the landed iterations. A landed 288-cycle run takes 12 to
+14 minutes of one core (CI run of a967073, where eight simulations sharing the machine
+slowed each by well under a tenth: a 31-cycle cut of the density deck took 84 s alone
+and 88 to 93 s with eight at once), so at that cost the twenty whole-circuit runs of a CI
+run would take about 1,500 core-minutes on their own, three times the budget of 500 for
+the whole of CI and past CI's two hours on its eight cores. So no setting within the CI budget holds the study's bounds, the
 whole-circuit decks keep the landed setting, and the three latch-hold rows stay open.
 Three attempts at an affordable setting are on record here: uniform 1 and 2 ns steps with
 reltol 1e-3, windows of fine steps (time-gated and edge-gated), and Gear at 5 ns with the

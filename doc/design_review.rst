@@ -436,22 +436,30 @@ its schematic ota1 inside), unless the last column names a CI run.
      - A listed parent hides its child's layout, so the deck benches of the modulator's
        configuration ran ota1 from its schematic, while the README and ``make density``
        said it was extracted there.
-     - Not done yet: integrator1's layout key in the modulator's configuration is the
-       next step, once the whole-circuit setting is chosen. The README now says which
-       benches take ota1 extracted.
-     - the cells.spice of each whole-circuit bench (the command benches model_agreement
-       and model_sndr take ota1 extracted, the deck benches its schematic).
+     - integrator1 has its layout key in the modulator's configuration, so every bench
+       that instantiates it takes the drawn core with the drawn ota1 inside. Both
+       configurations simulate Magic's netlist with its parallel fingers merged
+       (``scripts/merge_fingers.py``, 330 transistors as 179), which signoff matches
+       against the schematic with all of Magic's 4,711 fF. The README and the datasheet
+       list the extracted cells bench by bench.
+     - the cells.spice of each bench ("integrator1, extracted by the project"); design
+       runs on Magic's and on the merged netlist: the injection bench gives 23.202 uV at
+       tt on both, in 38.6 and 24.3 minutes, and the density deck 159 and 162 ones at tt
+       in 1,203 and 906 s (doc/layout.rst). CI run of dff1b33: every row met on the drawn
+       core but the three latch-hold rows.
    * - 23
      - medium
      - CI ran 20 to 30 simulations on 8 cores: both configurations at -j 8 and -j 4,
        and each command bench's own three transistor runs and three characterisation
        decks.
      - The Makefile gives the configurations -j values that add up to ``nproc`` (a
-       quarter to the drawn core), and every bench, command benches included, runs one
-       simulation at a time. ``scripts/bench_minutes.py`` gives core-minutes by bench
-       from a run's folders.
-     - CI run of a967073: at most 8 simulations at once (sampled every 15 s), 92
-       minutes and 579 core-minutes of user time; core-minutes by bench in the README.
+       quarter to the drawn core), and every bench runs one simulation in its job slot.
+       The drawn core's configuration holds a lock file for each of its cores while it
+       runs, and once it has finished the model agreement takes one of them at a time for
+       a second transistor run beside its own (``benches/cores.py``).
+       ``scripts/bench_minutes.py`` gives core-minutes by bench from a run's folders.
+     - CI run of dff1b33: at most 8 simulations at once (sampled every 15 s); minutes
+       and core-minutes by bench in the README.
    * - 24
      - medium
      - The model's injection table is each point's distance from the best-fit line, so

@@ -99,6 +99,32 @@ def test_a_bench_takes_one_spare_core_at_a_time_and_hands_it_back(tmp_path, monk
         pool.give(core)
 
 
+def test_the_last_deck_waits_for_the_own_slot(tmp_path, monkeypatch):
+    # the spare-core run ends first, while the own slot is still busy: the third deck
+    # waits for the own slot instead of taking the spare core again
+    pool = pool_of(tmp_path / "cores", 1)
+    lengths = {"minus_0p45": 1.0, "plus_0p05": 0.2, "plus_0p35": 0.2}
+    starts, cores_held = {}, {}
+
+    def start(folder, name, header, netlist):
+        starts[name] = time.monotonic()
+        process = subprocess.Popen([sys.executable, "-c", f"import time; time.sleep({lengths[name]})"])
+        return process, folder / f"{name}.log", starts[name]
+
+    monkeypatch.setattr(model_agreement, "start_transistors", start)
+    real_take = pool.take
+
+    def take():
+        core = real_take()
+        cores_held[len(cores_held)] = core is not None
+        return core
+
+    pool.take = take
+    model_agreement.run_decks(tmp_path, "h", "n", pool, poll=0.05)
+    assert starts["plus_0p35"] - starts["minus_0p45"] > 0.9
+    assert sum(cores_held.values()) == 1
+
+
 def test_a_failed_run_is_reported_by_its_input(tmp_path, monkeypatch):
     sleeper = Sleeper(0.1, codes={"plus_0p05": 3})
     monkeypatch.setattr(model_agreement, "start_transistors", sleeper.start)
