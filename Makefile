@@ -32,10 +32,10 @@ layout:
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 
 # the drawn first integrator as Magic extracts it (signoff's extract, which matches it
-# against its schematic first), and the same netlist with its parallel fingers merged,
-# which signoff/integrator1.toml simulates
+# against its schematic first), and the same netlist with its parallel fingers merged
+# (doc/layout.rst). No configuration simulates the merged netlist yet.
 merged: layout
-	$(SIGNOFF) extract -D integrator1_netlist= signoff/integrator1.toml integrator1
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
 
@@ -75,7 +75,7 @@ DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
 DRAWN_CONFIG := signoff/integrator1.toml
 MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG),$(CONFIGS))
-signoff: rtl model merged
+signoff: rtl model layout
 	@rm -rf build/cores; mkdir -p build/cores; \
 	hold=""; for n in $$(seq 1 $(DRAWN_CORES)); do touch build/cores/core.$$n; hold="$$hold flock build/cores/core.$$n"; done; \
 	name=$(notdir $(basename $(DRAWN_CONFIG))); \

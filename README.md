@@ -192,7 +192,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make density` | builds the ones counter and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics) at +0.25 of full scale at the typical corner, printing the ones density, the counter's cross-check and the latch holds |
-| `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model, layout and the merged extracted netlist), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
 Other targets:
@@ -200,7 +200,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the first integrator and ota1 into build/layout |
-| `make merged` | draws the core, extracts the first integrator with `signoff extract` into build/extracted, and writes the same netlist with its parallel fingers merged into build/merged, which signoff/integrator1.toml simulates |
+| `make merged` | draws the core, extracts the first integrator with `signoff extract` into build/extracted, and writes the same netlist with its parallel fingers merged into build/merged (doc/layout.rst), which no configuration simulates yet |
 | `make model` | compiles the behavioural model into build/model |
 | `make counter-bench` | runs the counter's self-checking bench and reset test around the ideal model |
 | `make counter-flow` | takes the counter through the stock OpenROAD flow (sky130hd) into build/counter_flow |
