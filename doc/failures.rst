@@ -338,6 +338,29 @@ The start-up bench read a sample past the end of its run.
   extrapolated, so the run never looked settled. The run now ends on a whole number of
   cycles and the final-value window leaves out the last sample.
 
+The model agreement missed at tt with the drawn core in every whole-circuit row.
+  With integrator1's layout key in the modulator's configuration (CI run of dff1b33, on
+  the netlist with the parallel fingers merged), every row held on the drawn core but the
+  agreement at tt, where the merged netlist and Magic's are the same circuit (next note
+  under Layout): the transistors counted 67, 135 and 177 ones at -0.45, +0.05 and +0.35
+  of full scale against the model's 70, 135 and 173 (0.0156 against 0.012), as if the
+  loop took about 1.6 % more input, while ss_hot, ss_cold and ff_cold came to 0.0039,
+  0.0039 and 0.0078. On the schematic core the same bench gives 70, 135 and 174 at tt. The
+  convergence study found the landed 5 ns setting taking 0.81 % of full scale too much at
+  tt on the schematic core, so the drawn core's miss may be the same numerical error made
+  larger by its parasitics, but no reference has been run on the drawn core. The
+  whole-circuit benches went back to the schematic first integrator. Not fixed yet.
+
+The model agreement's spare cores all went to the first two corners.
+  In that CI run the drawn core's configuration finished 52 minutes in and handed back its
+  two cores just as the four agreement benches started. The tt and ss_hot benches each
+  took a spare core for their second run, and when those ended a few seconds before their
+  own first runs, took them again for the third. ss_cold and ff_cold ran their first two
+  decks one after another in their own slots and started the third on a spare core only
+  82 minutes in, and the spec check ended 96 minutes in. A bench now takes a spare core
+  only while two of its decks are still waiting, so the last deck waits for the bench's
+  own slot.
+
 Layout
 ------
 
@@ -589,3 +612,16 @@ The model agreement is met at every corner once the counted bit is the applied o
   edge gave no figure at tt and 0.0156 at ss_hot. The transistor counts are still those
   of the 5 ns setting, so the row rests on figures that the convergence study does not
   yet confirm.
+
+Fingers merged into one device moved the corner figures.
+  Magic extracts each finger as a device of its own (330 in integrator1 against 173 in
+  the schematic), and the extracted injection bench took 38.6 minutes at tt against 24.3
+  on the same netlist with each transistor's parallel fingers written as one device with
+  nf. At tt both gave 23.202 uV and the same operating point, but in the CI run of
+  dff1b33 the merged netlist gave 20.932, 15.252 and 42.11 uV at ss_hot, ss_cold and
+  ff_cold, where Magic's netlist had given 30.959, 13.473 and 45.202. The kit scales its
+  corner threshold shift with the width given on the instance line, by (0.035 · 7/w +
+  0.965), so a 32 um S1 with nf = 4 takes 0.973 of the shift and each 8 um finger 0.996,
+  and at tt the shift is zero. signoff/integrator1.toml simulates Magic's netlist again. The
+  fingers' own width would be kept by one line with m and mult set to the finger count,
+  which has not been run.

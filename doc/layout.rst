@@ -331,22 +331,21 @@ at tt, measured with ngspice alone on the two netlists).
 Merged fingers
 --------------
 
-Both configurations therefore simulate Magic's netlist with its parallel fingers
-merged. ``make merged`` extracts integrator1 with ``signoff extract`` (which matches it
-against the schematic first) into build/extracted, and ``scripts/merge_fingers.py``
-writes build/merged/integrator1.spice from it. Fingers of one transistor share gate,
-body, model, length and width, and their drains and sources sit on the same two nets,
-so each such group becomes one device with the widths summed and nf the number of
-fingers, which keeps each finger's width for the model's bins. The junction area and
-perimeter of each net are summed from the fingers' own, on whichever side of a finger
-the net was. The ten dummies whose four terminals are one net are left out, as LVS
-leaves them out, and every capacitor and MIM unit is kept as Magic wrote it. The result
-has 179 transistors. signoff matches it against the schematic (225 devices and 22 ports)
-and prints the same 4,711 fF of wiring as for Magic's netlist.
+``make merged`` extracts integrator1 with ``signoff extract`` (which matches it against
+the schematic first) into build/extracted, and ``scripts/merge_fingers.py`` writes
+build/merged/integrator1.spice from it. Fingers of one transistor share gate, body,
+model, length and width, and their drains and sources sit on the same two nets, so each
+such group becomes one device with the widths summed and nf the number of fingers. The
+junction area and perimeter of each net are summed from the fingers' own, on whichever
+side of a finger the net was. The ten dummies whose four terminals are one net are left
+out, as LVS leaves them out, and every capacitor and MIM unit is kept as Magic wrote it.
+The result has 179 transistors. signoff matches it against the schematic (225 devices
+and 22 ports) and prints the same 4,711 fF of wiring as for Magic's netlist, so its
+``extracted`` key accepts it.
 
-The same benches on both netlists (design runs with ``signoff sim``, four to seven
+The same benches on the three netlists (design runs with ``signoff sim``, four to seven
 simulations sharing the machine, whole-circuit decks at their landed setting of 5 ns,
-reltol 2e-3 and bypass):
+reltol 2e-3 and bypass; the CI columns are the CI runs of a967073 and dff1b33):
 
 =================================  ==================  ==================  ==================
 Run                                Schematic core      Magic's netlist     Merged fingers
@@ -360,12 +359,21 @@ modulator_dc, ff_cold: count       160, 0.625          160, 0.625          162, 
 injection at tt: deviation         11.6 uV (CI)        23.202 uV           23.202 uV
   S1 gates apart at S2 open        0.117 mV (CI)       0.271 mV            0.271 mV
   minutes                          16.4 (CI)           38.6                24.3
-injection at ff_cold: deviation    30.0 uV (CI)        45.2 uV (CI)        42.11 uV
+injection at ss_hot (CI)           17.0 uV             30.959 uV           20.932 uV
+injection at ss_cold (CI)          11.5 uV             13.473 uV           15.252 uV
+injection at ff_cold (CI)          30.0 uV             45.202 uV           42.11 uV
 =================================  ==================  ==================  ==================
 
-The injection bench gives the same figures to the last digit on both extracted netlists
-at tt, in 63 % of the time. The whole circuit counts one to three ones apart between
-Magic's netlist and the merged one, which are the same circuit, so those counts show the
-scatter of the landed setting (doc/convergence.rst) rather than a difference between the
-netlists. The merged netlist's whole-circuit run costs 1.1 to 1.2 times the schematic
-core's and 0.75 to 0.8 times Magic's.
+At tt the injection bench gives the same figures to the last digit on both extracted
+netlists, and the same operating point, in 63 % of the time. At the other corners it does
+not, because the kit shifts each transistor's threshold at a process corner by an amount
+that it scales with the instance's width: the nfet's ``delvto`` is the corner's shift times
+(0.035 · 7/w + 0.965), with w the whole width given on the line. A merged S1 of w = 32 and
+nf = 4 takes 0.973 of the shift where each of Magic's 8 um fingers takes 0.996, and at tt
+the shift is zero. So a device with nf is not the same as its fingers drawn apart at the
+slow and fast corners, and the merged netlist is not used in either configuration. The
+form that keeps the fingers' own width is one line with the finger's w and ``m`` (and the
+kit's ``mult``) set to the finger count, which signoff's match also treats as parallel
+devices; it has not been run. The whole circuit counts one to three ones apart between
+Magic's netlist and the merged one at tt, where the two are the same circuit, which is the
+scatter of the landed setting (doc/convergence.rst).
