@@ -436,17 +436,16 @@ its schematic ota1 inside), unless the last column names a CI run.
      - A listed parent hides its child's layout, so the deck benches of the modulator's
        configuration ran ota1 from its schematic, while the README and ``make density``
        said it was extracted there.
-     - integrator1 has its layout key in the modulator's configuration, so every bench
-       that instantiates it takes the drawn core with the drawn ota1 inside. Both
-       configurations simulate Magic's netlist with its parallel fingers merged
-       (``scripts/merge_fingers.py``, 330 transistors as 179), which signoff matches
-       against the schematic with all of Magic's 4,711 fF. The README and the datasheet
-       list the extracted cells bench by bench.
-     - the cells.spice of each bench ("integrator1, extracted by the project"); design
-       runs on Magic's and on the merged netlist: the injection bench gives 23.202 uV at
-       tt on both, in 38.6 and 24.3 minutes, and the density deck 159 and 162 ones at tt
-       in 1,203 and 906 s (doc/layout.rst). CI run of dff1b33: every row met on the drawn
-       core but the three latch-hold rows.
+     - integrator1's layout key in the modulator's configuration, on Magic's netlist with
+       the parallel fingers merged (``scripts/merge_fingers.py``, 330 transistors as 179).
+       Tried and taken out again: on the drawn core the model agreement missed at tt, and
+       the merged fingers take the kit's corner threshold shift for their summed width, so
+       they match Magic's fingers only at tt (doc/layout.rst). The README says which
+       benches take which cells extracted.
+     - CI run of dff1b33 with the key: every row met on the drawn core but the agreement at
+       tt (0.0156; 67 and 177 ones at -0.45 and +0.35 against 70 and 173) and the three
+       latch rows, 103 minutes and 660 core-minutes. Design runs: the injection bench gives
+       23.202 uV at tt on Magic's netlist and on the merged one, in 38.6 and 24.3 minutes.
    * - 23
      - medium
      - CI ran 20 to 30 simulations on 8 cores: both configurations at -j 8 and -j 4,
@@ -488,8 +487,10 @@ its schematic ota1 inside), unless the last column names a CI run.
        iterations and missed the scatter bound at ff_cold; the one setting that met
        them wherever it ran (Gear, 1 ns, reltol 1e-3) takes 5.9 times; the references
        took 8.9 times.
-     - doc/convergence.rst; CI run of a967073 on the landed setting: 579 core-minutes,
-       against the 500 of the budget.
+     - doc/convergence.rst; CI runs on the landed setting: a967073, 579 core-minutes
+       against the 500 of the budget; dff1b33 with the drawn core in every whole-circuit
+       row (merged fingers), 660 core-minutes and 103 minutes, past the 90-minute bound
+       even before any converged setting.
    * - 27
      - medium
      - The study's references sat at tt and ss_hot, the slowest S1 falls, and the

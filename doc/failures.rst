@@ -341,7 +341,7 @@ The start-up bench read a sample past the end of its run.
 The model agreement missed at tt with the drawn core in every whole-circuit row.
   With integrator1's layout key in the modulator's configuration (CI run of dff1b33, on
   the netlist with the parallel fingers merged), every row held on the drawn core but the
-  agreement at tt, where the merged netlist and Magic's are the same circuit (next note
+  agreement at tt, where the merged netlist and Magic's are the same circuit (the last note
   under Layout): the transistors counted 67, 135 and 177 ones at -0.45, +0.05 and +0.35
   of full scale against the model's 70, 135 and 173 (0.0156 against 0.012), as if the
   loop took about 1.6 % more input, while ss_hot, ss_cold and ff_cold came to 0.0039,

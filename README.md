@@ -153,30 +153,26 @@ wiring capacitance.
 
 ### The whole circuit on the drawn core
 
-The CI run of ea58ef4 (2026-12-20, clean clone, 8 cores, HOME empty) gave integrator1
-its layout key in signoff/modulator.toml as well, so every whole-circuit row ran on the
-extracted first integrator. The rows were met there, apart from the model agreement at
-ff_cold: density 0.625 / 0.637 / 0.621 / 0.617 at tt / ss_hot / ss_cold / ff_cold,
-count errors 0, power 0.626 mW at tt, test_count 128 / 129 / 128 / 128, injection
-23.2 / 31.0 / 13.5 / 45.2 uV, S1 gates 0.271 / 0.284 / 0.188 / 0.234 mV apart when S2
-opens, start-up 11.7 / 14.8 / 15.6 / 7.03 us, sndr 80.7 / 79.8 / 81.7 / 81.0 dB (model, with
-the parameters measured on the extracted core), the offset's mean ± 3 sigma at -3.38
-to 3.14 mV (30 samples at tt) and
-model_agreement 0.0039 / 0.0078 / 0.0078 with no figure at ff_cold, where the
-comparator's output latch hung at its balance point across one 5 ns step
-(doc/failures.rst). Design runs of the same netlists gave ph2 of 193 to 326 ns, phase
-gaps of 4.5 to 14.2 ns, s1_fall_match 0.77 to 0.87 % and the slope-driver fault caught
-at 194.7 % at tt.
-But the extracted injection deck then runs in both configurations and the offset
-samples on the extracted core, and that CI run took 7,879 s on 8 cores and 872
-processor-minutes (52,297 s by `/usr/bin/time`), past CI's two hours. It ended exit 0:
-integrator1 SIGNOFF PASS, modulator SIGNOFF OPEN with 26 of 27 rows, and the three
-planted faults of the modulator caught, the slope-driver one on the extracted core. So the whole-circuit rows above still
-run on the schematic of the first integrator, and the layout key goes in once the
-injection deck is cheaper. The fixture then names the start nodes inside the extracted
-core by their flat names (xint1.xrefpn_top), and the characterisation and the planted
-slope-driver fault already serve either netlist. The Makefile now gives the modulator's
-benches eight cores in place of six.
+The CI run of dff1b33 (2026-12-21, clean clone, 8 cores, HOME empty) gave integrator1 its
+layout key in signoff/modulator.toml, on Magic's netlist with the parallel fingers merged
+(doc/layout.rst), so every whole-circuit row ran on the drawn first integrator with the
+drawn ota1 inside. The rows were met there but the model agreement at tt and the three
+latch-hold rows (extracted, tt / ss_hot / ss_cold / ff_cold): density 0.633 / 0.621 /
+0.625 / 0.633, count errors 0, power 0.626 mW at tt, test_count 128 / 129 / 128 / 127,
+injection 23.2 / 20.9 / 15.3 / 42.1 uV, S1 gates 0.271 / 0.284 / 0.188 / 0.234 mV apart
+when S2 opens, s1_fall_match 0.78 / 0.77 / 0.83 / 0.87 %, offset -2.02 to 2.14 mV (30
+samples at tt), ph2 190 to 326 ns, phase gaps 4.5 to 14.1 ns, start-up 7.81 / 14.8 / 11.7
+/ 14.8 us, sndr 80.9 / 79.5 / 81.8 / 80.3 dB (model, with the parameters measured on the
+drawn core), latch holds disturbed 1 / 1 / 6 / 15, 1 / 4 / 9 / 8 and 6 / 5 / 13 / 19.
+model_agreement came to 0.0156 / 0.0039 / 0.0039 / 0.0078: at tt the transistors counted
+67, 135 and 177 ones at -0.45, +0.05 and +0.35 of full scale against the model's 70, 135
+and 173. integrator1 ended SIGNOFF PASS and every planted fault was caught, but the
+modulator ended SIGNOFF FAIL on the agreement, in 103 minutes and 660 core-minutes
+(39,590 s of user time). The merged fingers also turned out to match Magic's fingers only
+at tt, because the kit scales its corner threshold shift with the instance's width, so the
+figures at the other corners are those of the merged netlist, not of Magic's. So the
+whole-circuit benches take the schematic first integrator again, and signoff/integrator1.toml
+Magic's netlist.
 
 ## Getting started
 
