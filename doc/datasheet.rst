@@ -9,8 +9,9 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit a967073 on
-2026-12-21, and the other tables from earlier runs as they say.
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit b8d702e on
+2026-12-21, which gave every figure of the run of a967073 again, and the other tables from
+earlier runs as they say.
 In the modulator's configuration ota1 is extracted in the benches that list it first
 (model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
 the whole-circuit deck benches (modulator_dc, test_count, startup, phases) and the injection,

@@ -457,8 +457,9 @@ its schematic ota1 inside), unless the last column names a CI run.
        runs, and once it has finished the model agreement takes one of them at a time for
        a second transistor run beside its own (``benches/cores.py``).
        ``scripts/bench_minutes.py`` gives core-minutes by bench from a run's folders.
-     - CI run of dff1b33: at most 8 simulations at once (sampled every 15 s); minutes
-       and core-minutes by bench in the README.
+     - CI runs of dff1b33 and b8d702e: at most 8 simulations at once (sampled every
+       15 s); b8d702e took 83 minutes and 517 core-minutes, core-minutes by bench in the
+       README.
    * - 24
      - medium
      - The model's injection table is each point's distance from the best-fit line, so

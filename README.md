@@ -42,8 +42,9 @@ ff_cold costs what one at tt does.
 ## Results
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-a967073 on 2026-12-21 (8 cores, both configurations side by side, HOME empty,
-`/usr/bin/time` around it). In signoff/modulator.toml ota1 is extracted in the benches
+b8d702e on 2026-12-21 (8 cores, both configurations side by side, HOME empty,
+`/usr/bin/time` around it), which gave every figure of the run of a967073 again to the
+last digit. In signoff/modulator.toml ota1 is extracted in the benches
 that list it first in `cell` (model_agreement and model_sndr, and the characterisation
 behind them) and in ota1_ac. The whole-circuit deck benches (modulator_dc, test_count,
 startup, phases) and the injection, offset and slope decks take the first integrator's
@@ -110,16 +111,15 @@ run, with the sampled gain and DAC level it gives the model, is built on the bra
 characterised-injection but not used, because it took 19.5 minutes at tt with eight
 simulations sharing the machine and would run twelve times in a CI run.
 
-The whole CI run took 5,521 s (92 minutes on 8 cores, against the 90-minute limit and
-the 30-minute aim) and 34,744 s of user time (579 core-minutes, against the plan's 500),
+The whole CI run took 5,000 s (83 minutes on 8 cores, against the 90-minute limit and
+the 30-minute aim) and 31,021 s of user time (517 core-minutes, against the plan's 500),
 by `/usr/bin/time`. The Makefile gives the two configurations -j 2 and -j 6 on 8 cores,
-and every bench runs one simulation at a time, so at most 8 simulations ran at once
-(sampled every 15 s with `pgrep`). integrator1 ended SIGNOFF PASS. modulator failed on
-one item, the model agreement's pending row, which nothing failed under any more; that
-row is removed in this commit, which leaves the three latch-hold rows open. The planted
-faults were caught: tests/faults/unstarved_driver.patch by s1_fall_match,
-tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch by the sndr
-row and tests/faults/late_settling.patch by counter_bench. 196 tests passed.
+and every bench runs one simulation in its job slot, so at most 8 simulations ran at once
+(sampled every 15 s with `pgrep`). integrator1 ended SIGNOFF PASS and modulator SIGNOFF
+OPEN with the three latch-hold rows. The planted faults were caught:
+tests/faults/unstarved_driver.patch by s1_fall_match, tests/faults/input_well_on_vdd.patch
+by LVS, tests/faults/double_cs2.patch by the sndr row and tests/faults/late_settling.patch
+by counter_bench. 214 tests passed.
 
 Core-minutes by bench, from the times of the files in each run folder
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`
@@ -127,25 +127,27 @@ after that run, fault reruns folded into their bench; each run holds one core):
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| model_agreement | 4 | 165.0 |
-| integrator1 injection (extracted) | 4 | 132.4 |
-| injection (schematic) | 4 | 65.2 |
-| modulator_dc | 4 | 50.5 |
-| test_count | 4 | 46.4 |
-| model_sndr, with the Cs2 fault's reruns | 8 | 40.9 |
-| offset | 30 | 34.8 |
-| phases | 8 | 20.1 |
-| startup | 4 | 18.5 |
-| comparator | 8 | 11.1 |
-| slope, with the slope-driver fault's reruns | 8 | 8.2 |
-| counter_cosim, counter_flow, ota1_ac (both), bias_ac, ota2_ac, counter_bench | 24 | 10.1 |
-| total | 109 | 603.3 |
+| model_agreement | 4 | 156.2 |
+| integrator1 injection (extracted) | 4 | 114.2 |
+| injection (schematic) | 4 | 49.2 |
+| model_sndr, with the Cs2 fault's reruns | 8 | 43.4 |
+| modulator_dc | 4 | 37.7 |
+| test_count | 4 | 35.2 |
+| offset | 30 | 26.8 |
+| startup | 4 | 19.9 |
+| phases | 8 | 19.0 |
+| comparator | 8 | 11.0 |
+| slope, with the slope-driver fault's reruns | 8 | 7.3 |
+| counter_cosim, counter_flow, ota1_ac (both), bias_ac, ota2_ac, counter_bench | 24 | 9.0 |
+| total | 109 | 529.0 |
 
-A 288-cycle whole-circuit run took 11 to 13 minutes with eight simulations sharing the
-machine. model_agreement runs its characterisation (4.4 to 5.9 minutes) and its three
-transistor runs (33 to 38 minutes together) one after another, and signoff started it
-more than 20 minutes into the run, so it and the Cs2 fault's reruns after it set the end of
-the run.
+model_agreement runs its characterisation and then its three transistor runs in its own
+job slot. The drawn core's configuration holds a lock file for each of its two cores
+while it runs, and once it has finished the agreement takes one of them for a second run
+beside its own while two of its runs still wait (benches/cores.py). In this run the
+drawn core's configuration finished 61 minutes in, when every agreement bench had one run
+left, so no spare core was taken; in the CI run of dff1b33, where it finished as the
+agreement benches started, the tt and ss_hot benches ran two decks side by side.
 
 The area of the drawn core as signoff prints it is 135,154 um^2 for integrator1
 (598 by 226 um) and 11,676 um^2 for ota1, with 4,711 fF and 891 fF of extracted
