@@ -145,7 +145,7 @@ model_agreement runs its characterisation and then its three transistor runs in 
 job slot. The drawn core's configuration holds a lock file for each of its two cores
 while it runs, and once it has finished the agreement takes one of them for a second run
 beside its own while two of its runs still wait (benches/cores.py). In this run the
-drawn core's configuration finished 61 minutes in, when every agreement bench had one run
+drawn core's configuration finished 59 minutes in, when every agreement bench had one run
 left, so no spare core was taken; in the CI run of dff1b33, where it finished as the
 agreement benches started, the tt and ss_hot benches ran two decks side by side.
 
