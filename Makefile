@@ -68,8 +68,8 @@ test: deps rtl
 # cores, and every bench runs one simulation at a time in its job slot, so no more
 # simulations than cores run at once. The drawn core's configuration takes a quarter of
 # them and holds a lock file in build/cores for each while it runs. Once it has finished,
-# the model agreement takes those cores for its second and third transistor runs
-# (benches/cores.py).
+# a model agreement bench with two transistor runs still waiting takes one of those cores
+# for a second run beside its own (benches/cores.py).
 CORES := $(shell nproc)
 DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
