@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model layout merged density convergence counter-flow counter-bench check test signoff deps plots clean
+.PHONY: all rtl model layout merged decks density convergence postlayout counter-flow counter-bench check test signoff deps plots clean
 
 all: rtl model
 
@@ -66,32 +66,39 @@ test: deps rtl
 
 # The configurations run side by side with job counts that add up to the machine's
 # cores, and every bench runs one simulation at a time in its job slot, so no more
-# simulations than cores run at once. The drawn core's configuration takes a quarter of
-# them and holds a lock file in build/cores for each while it runs. Once it has finished,
-# a model agreement bench with two transistor runs still waiting takes one of those cores
-# for a second run beside its own (benches/cores.py).
+# simulations than cores run at once. The drawn core's configuration takes a quarter.
 CORES := $(shell nproc)
 DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
 DRAWN_CONFIG := signoff/integrator1.toml
 MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG),$(CONFIGS))
-signoff: rtl model layout
-	@rm -rf build/cores; mkdir -p build/cores; \
-	hold=""; for n in $$(seq 1 $(DRAWN_CORES)); do touch build/cores/core.$$n; hold="$$hold flock build/cores/core.$$n"; done; \
-	name=$(notdir $(basename $(DRAWN_CONFIG))); \
-	( $$hold sh -c 'touch build/cores/held; exec "$$0" run -j "$$1" "$$2"' $(SIGNOFF) $(DRAWN_CORES) $(DRAWN_CONFIG) \
-	    > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
-	drawn=$$!; while [ ! -e build/cores/held ] && kill -0 $$drawn 2>/dev/null; do sleep 1; done; \
+signoff: rtl model layout decks
+	@name=$(notdir $(basename $(DRAWN_CONFIG))); \
+	( $(SIGNOFF) run -j $(DRAWN_CORES) $(DRAWN_CONFIG) > build/$$name.signoff.log 2>&1; \
+	  echo $$? > build/$$name.signoff.status ) & \
 	for config in $(MODEL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( $(SIGNOFF) run -j $(MODEL_CORES) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
-	done; wait; rm -rf build/cores; \
+	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/$$name.signoff.log; \
 	  test "$$(cat build/$$name.signoff.status)" = 0 || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# whole-circuit decks for the drawn first integrator, generated from the benches' own
+decks:
+	$(PYTHON) scripts/drawn_decks.py build/drawn
+
+# post-layout sweep: every whole-circuit deck at every corner on the drawn first
+# integrator at the converged setting (doc/postlayout.rst). It is not part of CI; about an
+# hour on eight cores of the faster machine measured, two to three on the slower.
+SWEEP_CONFIG := postlayout/modulator_postlayout.toml
+postlayout: rtl model layout decks
+	$(SIGNOFF) run -j $(CORES) $(SWEEP_CONFIG) > build/postlayout.signoff.log 2>&1; \
+	status=$$?; cat build/postlayout.signoff.log; \
+	$(PYTHON) scripts/bench_minutes.py build/signoff/modulator_postlayout; exit $$status
 
 check: test signoff
 

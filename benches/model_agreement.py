@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cores import Pool
 from count_check import rising_edges
+from drawn_core import flattened, is_extracted
 from latch import disturbances
 from waves import read_waves
 
@@ -37,8 +37,6 @@ SAMPLE_LEAD = 10e-9
 FIRST_COUNTED_EDGE = SETTLE_CYCLES + 1
 # closer than this share of vdd to the threshold, the bit is not a clean sample
 MARGIN = 0.1
-# how often the runs are looked at, for ends and for spare cores
-POLL_SECONDS = 10
 
 LOG_ERRORS = re.compile(
     r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -53,8 +51,17 @@ DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 se
 .options bypass=1
 
 .control
+* a configuration may set a step and tolerances of its own for the whole-circuit decks
+if $?whole_circuit_options
+  option $whole_circuit_options
+end
 save v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
-tran 2n {stop!r} 0 5n
+if $?whole_circuit_step
+  tran 2n {stop!r} 0 $whole_circuit_step
+else
+  tran 2n {stop!r} 0 5n
+end
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata {waves} v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
@@ -65,10 +72,23 @@ wrdata {waves} v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp
 
 # Transistor runs
 
-def write_deck(folder, name, fraction, header, netlist):
+def write_fixture(folder, netlist):
+    """The whole-circuit fixture beside the decks, its start values named as the netlist names them."""
+    text = FIXTURE.read_text()
+    if is_extracted(Path(netlist).read_text()):
+        text = flattened(text)
+    include = ".include spice/modulator.spice"
+    if text.count(include) != 1:
+        raise ValueError(f"{FIXTURE.name} does not include spice/modulator.spice once")
+    path = folder / "fixture.spice"
+    path.write_text(text.replace(include, f'.include "{ROOT / "spice" / "modulator.spice"}"'))
+    return path
+
+
+def write_deck(folder, name, fraction, header, netlist, fixture):
     deck = folder / f"transistors_{name}.sp"
     deck.write_text(DECK.format(fraction=fraction, header=header, netlist=netlist, input_diff=fraction * FULL_SCALE,
-                                fixture=FIXTURE, stop=STOP_TIME, waves=f"transistors_{name}.txt"))
+                                fixture=fixture, stop=STOP_TIME, waves=f"transistors_{name}.txt"))
     return deck
 
 
@@ -123,59 +143,28 @@ def latch_disturbed(waves, samples):
     return count
 
 
-def start_transistors(folder, name, header, netlist):
-    """One deck on one thread, started. Returns the process, its log and its start time."""
-    deck = write_deck(folder, name, INPUTS[name], header, netlist)
+def run_transistors(folder, name, header, netlist, fixture):
+    """One deck on one thread, to its end. Returns the exit code, the log and the seconds it took."""
+    deck = write_deck(folder, name, INPUTS[name], header, netlist, fixture)
     log = folder / f"transistors_{name}.log"
+    start = time.monotonic()
     with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=stream, stderr=subprocess.STDOUT)
-    return process, log, time.monotonic()
+        code = subprocess.call(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=stream, stderr=subprocess.STDOUT)
+    return code, log, time.monotonic() - start
 
 
-def run_decks(folder, header, netlist, pool, poll=POLL_SECONDS):
-    """Run every input's deck and return {name: (exit code, log, seconds)}.
-
-    One deck runs in the bench's own job slot, and one more while the bench holds a spare core
-    from the pool. It holds at most one at a time and takes one only while two decks are still
-    waiting, so that the spare cores go round the corners' benches: otherwise the last deck
-    takes a spare core just before its own slot comes free, and the later corners get none.
-    """
-    pending, running, done = list(INPUTS), {}, {}
-    try:
-        while pending or running:
-            if pending and not any(core is None for _, _, _, core in running.values()):
-                name = pending.pop(0)
-                running[name] = (*start_transistors(folder, name, header, netlist), None)
-            if len(pending) >= 2 and all(core is None for _, _, _, core in running.values()):
-                core = pool.take()
-                if core is not None:
-                    name = pending.pop(0)
-                    running[name] = (*start_transistors(folder, name, header, netlist), core)
-                    print(f"transistors at {INPUTS[name]:+.2f} of full scale run on a spare core", file=sys.stderr)
-            time.sleep(poll)
-            for name, (process, log, start, core) in list(running.items()):
-                code = process.poll()
-                if code is None:
-                    continue
-                done[name] = (code, log, time.monotonic() - start)
-                if core is not None:
-                    pool.give(core)
-                del running[name]
-    finally:
-        for process, _, _, core in running.values():
-            process.kill()
-            process.wait()
-            if core is not None:
-                pool.give(core)
-    return done
+def run_decks(folder, header, netlist, names):
+    """Run each input's deck, one after another in the bench's job slot: {name: (exit code, log, seconds)}."""
+    fixture = write_fixture(folder, netlist)
+    return {name: run_transistors(folder, name, header, netlist, fixture) for name in names}
 
 
-def transistor_densities(folder, header, netlist, pool=None, poll=POLL_SECONDS):
+def transistor_densities(folder, header, netlist, names=tuple(INPUTS)):
     """Run the decks and return their densities, latch disturbances and run times."""
-    results = run_decks(folder, header, netlist, pool or Pool(), poll)
+    results = run_decks(folder, header, netlist, names)
     densities, disturbed, seconds, failures = {}, {}, {}, []
-    for name in INPUTS:
+    for name in names:
         code, log, seconds[name] = results[name]
         try:
             if code != 0:
@@ -220,9 +209,10 @@ def runner_figures(text):
     return figures
 
 
-def model_densities(folder, parameters):
+def model_densities(folder, parameters, names=tuple(INPUTS)):
     densities, seconds = {}, {}
-    for name, fraction in INPUTS.items():
+    for name in names:
+        fraction = INPUTS[name]
         out = folder / f"model_{name}.txt"
         command = [sys.executable, str(RUNNER), "--build", str(folder / "model"), "--params", str(parameters),
                    "--dc", repr(fraction), str(COUNT_CYCLES), "--settle", str(SETTLE_CYCLES), "--out", str(out)]
@@ -240,13 +230,13 @@ def model_densities(folder, parameters):
 
 # Comparison
 
-def density_error(transistors, model):
+def density_error(transistors, model, names=tuple(INPUTS)):
     """Largest |model - transistors| over the inputs. Every input needs both densities."""
-    missing = [f"{kind} density at {name}" for name in INPUTS for kind, densities in (("transistor", transistors), ("model", model))
+    missing = [f"{kind} density at {name}" for name in names for kind, densities in (("transistor", transistors), ("model", model))
                if not np.isfinite(densities.get(name, np.nan))]
     if missing:
         raise ValueError(f"no {', '.join(missing)}")
-    return max(abs(model[name] - transistors[name]) for name in INPUTS)
+    return max(abs(model[name] - transistors[name]) for name in names)
 
 
 def corner_parameters(folder, given):
@@ -271,7 +261,9 @@ def corner_parameters(folder, given):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="parameter file to run the model with in place of the corner's characterisation")
+    parser.add_argument("--input", choices=sorted(INPUTS), help="one of the three inputs alone, for a bench of its own")
     args = parser.parse_args(argv[1:])
+    names = (args.input,) if args.input else tuple(INPUTS)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -285,18 +277,18 @@ def main(argv):
         if not args.params:
             print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
 
-        transistors, disturbed, transistor_seconds = transistor_densities(folder, header, netlist)
-        for name in INPUTS:
+        transistors, disturbed, transistor_seconds = transistor_densities(folder, header, netlist, names)
+        for name in names:
             print(f"transistor_density_{name} = {transistors[name]:.8f}")
         print(f"latch_disturbed = {sum(disturbed.values())}")
         print(f"transistor_seconds = {sum(transistor_seconds.values()):.1f}", flush=True)
 
-        model, model_seconds = model_densities(folder, parameters)
-        for name in INPUTS:
+        model, model_seconds = model_densities(folder, parameters, names)
+        for name in names:
             print(f"model_density_{name} = {model[name]:.8f}")
         print(f"model_seconds = {max(model_seconds.values()):.2f}")
 
-        print(f"density_error = {density_error(transistors, model):.8f}")
+        print(f"density_error = {density_error(transistors, model, names):.8f}")
     except (ValueError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"model agreement failed: {failure}", file=sys.stderr)
         return 1

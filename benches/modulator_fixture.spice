@@ -30,14 +30,15 @@ xdut vdd 0 inp inn vrefp vrefn vcm clk test bit modulator
 cbit bit 0 20f
 
 * tolerances and step
-* The S1 gates fall along a straight ramp, which the truncation error does not see, so
-* the step through the turn-off is the decks' maximum step. With 5 ns steps S1 often
-* opens inside one step, and the charge that Cs1 keeps scatters from cycle to cycle
-* (12 mV rms at a 0.3 V input at tt), while its mean stays within 1 mV of a run with
-* 0.25 ns steps. 1 ns steps took 3.5 mV more off it. The loop averages the scatter: 288
-* cycles at tt counted 62 and 194 ones at -0.5 and +0.5 of full scale with 5 ns steps,
-* and 64 and 192 with 3 ns, the model's counts. chgtol stays at its default, because
-* at 1e-12 the mean fell 17 mV short.
+* These are the regression's tolerances, with 5 ns steps in the decks. They are not
+* converged (doc/convergence.rst): the trapezoidal rule rings on the switch edges, S1
+* often opens inside one step, and at +0.35 of full scale at tt the first integrator
+* takes 0.81 % of full scale more than a reference at 0.25 ns and reltol 1e-4, with
+* 16 mV of cycle-to-cycle scatter on the schematic core and five times that error on the
+* drawn one. Gear integration and chgtol 1e-16 remove most of it, and Gear with 1 ns
+* steps, reltol 1e-3, chgtol 1e-16 and no bypass matches the reference at every corner
+* measured, at 5.9 times the iterations, so the post-layout sweep takes a setting of that
+* kind through the decks' whole_circuit variables and CI keeps this one.
 * ngspice never stops Newton before 100 iterations, so itl4 below 100 changes nothing.
 .options reltol=2e-3 itl4=40
 * ngspice drops trtol to 1 once the counter's XSPICE devices are in, which took about

@@ -1,4 +1,7 @@
 First integrator: fall rate of the two S1 gates through the turn-off window
+.include spice/bias.spice
+.include spice/clockgen.spice
+.include spice/dac.spice
 .include benches/integrator1_fixture.spice
 
 .option reltol=1e-3 method=gear klu

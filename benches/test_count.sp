@@ -5,9 +5,17 @@ Modulator in test mode with the inputs driven to +0.25 of full scale
 .options bypass=1
 
 .control
+* a configuration may set a step and tolerances of its own for the whole-circuit decks
+if $?whole_circuit_options
+  option $whole_circuit_options
+end
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 + v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
-tran 2n 113u 0 5n
+if $?whole_circuit_step
+  tran 2n 113u 0 $whole_circuit_step
+else
+  tran 2n 113u 0 5n
+end
 rusage all
 
 * the count stays unprinted, and so fails, unless the counter has finished

@@ -6,8 +6,11 @@ thread, so the span from its first file to its last is its core time, as long as
 simulations than cores ran at once. Fault reruns are folded into their bench.
 """
 import argparse
+import re
 import sys
 from pathlib import Path
+
+ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)\s*$")
 
 
 def run_span(folder):
@@ -21,8 +24,14 @@ def run_span(folder):
     return max(path.stat().st_mtime for path in files) - min(starts)
 
 
+def run_iterations(folder):
+    """Transient Newton iterations of a run, summed over the ngspice logs in its folder that print them."""
+    return sum(int(value) for path in Path(folder).rglob("*.log") if path.is_file()
+               for value in ITERATIONS.findall(path.read_text(errors="replace")))
+
+
 def bench_minutes(run):
-    """{bench: (runs, minutes)} over the spec folder of a run and of its faults' copies."""
+    """{bench: (runs, minutes, iterations)} over the spec folder of a run and of its faults' copies."""
     run = Path(run)
     spec = run / "spec"
     if not spec.is_dir():
@@ -32,8 +41,9 @@ def bench_minutes(run):
     for folder in folders:
         for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
             runs = [path for path in bench.iterdir() if path.is_dir()]
-            count, minutes = totals.get(bench.name, (0, 0.0))
-            totals[bench.name] = (count + len(runs), minutes + sum(run_span(path) for path in runs) / 60)
+            count, minutes, iterations = totals.get(bench.name, (0, 0.0, 0))
+            totals[bench.name] = (count + len(runs), minutes + sum(run_span(path) for path in runs) / 60,
+                                  iterations + sum(run_iterations(path) for path in runs))
     if not totals:
         raise ValueError(f"{spec} holds no bench folders")
     return totals
@@ -51,11 +61,12 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"bench_minutes.py: {error}", file=sys.stderr)
         return 1
-    print("| Bench | Runs | Core-minutes |")
-    print("|---|---|---|")
-    for name, (count, minutes) in sorted(totals.items(), key=lambda item: -item[1][1]):
-        print(f"| {name} | {count} | {minutes:.1f} |")
-    print(f"| total | {sum(count for count, _ in totals.values())} | {sum(m for _, m in totals.values()):.1f} |")
+    print("| Bench | Runs | Core-minutes | Transient Newton iterations |")
+    print("|---|---|---|---|")
+    for name, (count, minutes, iterations) in sorted(totals.items(), key=lambda item: -item[1][1]):
+        print(f"| {name} | {count} | {minutes:.1f} | {iterations} |")
+    print(f"| total | {sum(value[0] for value in totals.values())} | {sum(value[1] for value in totals.values()):.1f} | "
+          f"{sum(value[2] for value in totals.values())} |")
     return 0
 
 

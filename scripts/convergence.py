@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import integrator_steps  # noqa: E402
+from drawn_core import flattened, is_extracted  # noqa: E402
 from latch import disturbances  # noqa: E402
 
 PERIOD = 390.625e-9
@@ -83,6 +84,13 @@ SETTINGS = {
                                      "window": (55e-9, 100e-9, 500e6)},
     "step_1ns_reltol_1e-3_trtol_1": {"step": 1e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0 trtol=1",
                                      "window": None},
+    # Gear with chgtol 1e-16 between 5 and 1 ns, for the drawn core
+    "gear_step_2ns_reltol_2e-3": {"step": 2e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0 method=gear",
+                                  "window": None},
+    "gear_step_2ns_reltol_1e-3": {"step": 2e-9, "options": "reltol=1e-3 chgtol=1e-16 bypass=0 method=gear",
+                                  "window": None},
+    "gear_step_1ns_reltol_2e-3": {"step": 1e-9, "options": "reltol=2e-3 chgtol=1e-16 bypass=0 method=gear",
+                                  "window": None},
 }
 
 # start-up lines that signoff writes for every run; the kit's models need the first three
@@ -156,6 +164,8 @@ def write_deck(folder, header, cells, fraction, setting, cycles, deck=DENSITY_DE
     if supply is None:
         raise ValueError(f"{header} holds no .param vdd line")
     body = inlined(deck)
+    if is_extracted(Path(cells).read_text()):
+        body = flattened("\n".join(body)).splitlines()
     control = next((k for k, line in enumerate(body) if line.strip().lower() == ".control"), None)
     if control is None:
         raise ValueError(f"{deck} has no control section")
@@ -299,9 +309,42 @@ def finish(folder, setting, fraction, cycles, corner, wall=None):
     if re.search(r"(?i)timestep too small|simulation\(s\) aborted|^\s*error", text, re.M):
         raise ValueError(f"ngspice failed in {folder}, see study.log")
     result = {"setting": setting, "fraction": fraction, "cycles": cycles, "corner": corner, "wall_seconds": wall,
-              **log_figures(text), **judge(read_raw(folder / "waves.raw"), fraction, cycles)}
+              **log_figures(text)}
+    # a short run, a check of a reference, has no counted cycles and is compared with the check command
+    if cycles > SETTLE_CYCLES:
+        result.update(judge(read_raw(folder / "waves.raw"), fraction, cycles))
     (folder / "result.json").write_text(json.dumps(result) + "\n")
     print(json.dumps({key: value for key, value in result.items() if key not in ("steps", "bits")}))
+
+
+def early_cycles(folder, first, count):
+    """The per-cycle account of cycles first to first + count of a run, from its rawfile."""
+    waves = read_raw(Path(folder) / "waves.raw")
+    rows = cycle_steps(waves, float(np.median(waves["vdd"])))
+    if len(rows) < first + count:
+        raise ValueError(f"{folder} has {len(rows)} cycles, {first + count} needed")
+    return rows[first:first + count]
+
+
+def check(args):
+    """A reference against a run at half its step and a tighter reltol, over the same early cycles.
+
+    Both start from the same operating point, so before the loop settles their cycles are
+    still the same circuit's and can be compared one by one.
+    """
+    reference = early_cycles(args.reference, args.first, args.count)
+    tighter = early_cycles(args.tighter, args.first, args.count)
+    if np.any(reference[:, 0] != tighter[:, 0]):
+        raise ValueError("the two runs applied different DAC signs")
+    taken, scatter = input_taken(reference)
+    again, scatter_again = input_taken(tighter)
+    sign, level, step = reference.T
+    gain = np.linalg.lstsq(np.column_stack([np.ones_like(sign), -sign, -level]), step, rcond=None)[0][1]
+    step_difference = np.max(np.abs(reference[:, 2] - tighter[:, 2])) / (gain / FULL_SCALE)
+    print(json.dumps({"reference": str(args.reference), "tighter": str(args.tighter), "cycles": [args.first, args.first + args.count],
+                      "input_fs": taken, "tighter_input_fs": again, "difference_pct_fs": 100 * (again - taken),
+                      "scatter_mv": 1e3 * scatter, "tighter_scatter_mv": 1e3 * scatter_again,
+                      "largest_step_difference_mv": 1e3 * step_difference}))
 
 
 def plan():
@@ -314,8 +357,9 @@ def plan():
     return runs
 
 
-def prepare(folder):
-    """Header of each corner and the whole circuit's cells, from short signoff runs."""
+def prepare(folder, config="signoff/modulator.toml"):
+    """Header of each corner and the whole circuit's cells, from short signoff runs. The cells come from
+    the given configuration, so postlayout/modulator_postlayout.toml gives the drawn first integrator."""
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
     for corner in CORNERS:
@@ -324,9 +368,10 @@ def prepare(folder):
         header = folder / f"header_{corner}.sp"
         header.write_text((ROOT / f"build/signoff/modulator.sim.ota2_ac/spec/ota2_ac/{corner}/run.sp").read_text())
         paths[corner] = header
-    subprocess.run(["signoff", "sim", "signoff/modulator.toml", "phases", "--corner", "tt", "--at", "vdd=1.8"],
+    subprocess.run(["signoff", "sim", config, "phases", "--corner", "tt", "--at", "vdd=1.8"],
                    cwd=ROOT, check=True, capture_output=True)
-    found = sorted((ROOT / "build/signoff/modulator.sim.phases/spec/phases").glob("*/cells.spice"))
+    name = Path(config).stem
+    found = sorted((ROOT / f"build/signoff/{name}.sim.phases/spec/phases").glob("*/cells.spice"))
     if not found:
         raise ValueError("the phases run left no cells.spice")
     cells = folder / "cells.spice"
@@ -357,28 +402,19 @@ def study(args):
     table(args)
 
 
-def with_setting(text, setting):
-    """A whole-circuit deck with the setting's options and maximum step in place of its own."""
+def deck_init(setting):
+    """Start-up lines for a bench's own whole-circuit deck: signoff's, the project on the source
+    path as in signoff's run folders, and the setting in the variables that the deck reads."""
     if setting["window"] or setting.get("gate"):
         raise ValueError("a bench deck takes a setting without a window")
-    lines, controls, steps = [], 0, 0
-    for line in text.splitlines():
-        words = line.split()
-        if line.strip().lower() == ".options bypass=1":
-            continue
-        if words[:1] == ["tran"] and len(words) >= 5:
-            words[4] = repr(setting["step"])
-            line = " ".join(words)
-            steps += 1
-        lines.append(line)
-        if words[:1] == ["tran"] and "rusage all" not in text:
-            lines.append("rusage all")
-        if line.strip().lower() == ".control":
-            lines.append(f"option {setting['options']}")
-            controls += 1
-    if controls != 1 or steps != 1:
-        raise ValueError(f"the deck has {controls} control sections and {steps} tran lines with a maximum step")
-    return "\n".join(lines) + "\n"
+    return (SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+            f"set whole_circuit_step={setting['step']!r}\n"
+            f"set whole_circuit_options=( {setting['options']} )\n")
+
+
+def reads_setting(text):
+    """Whether a deck takes its step and tolerances from the whole-circuit variables."""
+    return "$whole_circuit_step" in text and "$whole_circuit_options" in text
 
 
 def bench_deck(args):
@@ -389,14 +425,7 @@ def bench_deck(args):
     from model_agreement import counted_ones, latch_disturbed, load, read_bitstream, COUNT_CYCLES
     source = Path(args.deck).resolve()
     folder = Path(args.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for item in source.parent.iterdir():
-        if item.is_file() and (item.name in ("cells.spice", "header.spice") or item.name.startswith("cosim")):
-            (folder / item.name).write_bytes(item.read_bytes())
-            (folder / item.name).chmod(item.stat().st_mode)
-    deck = folder / source.name
-    deck.write_text(with_setting(source.read_text(), SETTINGS[args.setting]))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = prepare_deck(source, folder, SETTINGS[args.setting])
     started = time.monotonic()
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
@@ -425,6 +454,24 @@ def bench_deck(args):
     print(json.dumps(figures))
 
 
+def prepare_deck(source, folder, setting):
+    """The folder for a bench deck's run again: the deck, the files it names beside it, and start-up lines."""
+    source = Path(source)
+    text = source.read_text()
+    if not reads_setting(text):
+        raise ValueError(f"{source.name} does not read the whole-circuit step and options")
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in source.parent.iterdir():
+        if item.is_file() and (item.name in ("cells.spice", "header.spice", "fixture.spice")
+                               or item.name.startswith("cosim")):
+            (folder / item.name).write_bytes(item.read_bytes())
+            (folder / item.name).chmod(item.stat().st_mode)
+    deck = folder / source.name
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(deck_init(setting))
+    return deck
+
+
 def windowed(result, cycles):
     """Input taken and scatter over the first counted cycles of a run."""
     rows = np.array(result["steps"][:cycles])
@@ -436,6 +483,7 @@ def windowed(result, cycles):
 def table(args):
     """Every run against the reference of its corner and input, over the reference's counted cycles."""
     results = [json.loads(Path(path).read_text()) for path in args.results]
+    results = [item for item in results if "steps" in item]
     references = {(item["corner"], item["fraction"]): item for item in results if item["setting"] == "reference"}
     results.sort(key=lambda item: (item["corner"], item["fraction"], item["iterations"]))
     print("| Corner | Input (FS) | Setting | Cycles | Input taken (FS) | Against the reference (% FS) | "
@@ -445,7 +493,8 @@ def table(args):
         reference = references.get((item["corner"], item["fraction"]))
         if reference is None:
             raise ValueError(f"no reference run at {item['corner']} and {item['fraction']:+.2f}")
-        window = reference["counted"]
+        # a check of the reference itself runs fewer cycles, and is judged over its own
+        window = min(reference["counted"], item["counted"])
         taken, scatter = windowed(item, window)
         base, _ = windowed(reference, window)
         ones = item["bits"][:window].count("1")
@@ -474,6 +523,11 @@ def main(argv):
     bench.add_argument("--deck", required=True, help="run.sp of a deck bench, or transistors_*.sp of the agreement bench")
     bench.add_argument("--setting", choices=sorted(SETTINGS), required=True)
     bench.add_argument("--folder", required=True)
+    tighter = commands.add_parser("check", help="a reference against a short run at half its step and reltol 1e-5")
+    tighter.add_argument("--reference", required=True, help="the reference's run folder")
+    tighter.add_argument("--tighter", required=True, help="the tighter run's folder")
+    tighter.add_argument("--first", type=int, default=8, help="first cycle compared")
+    tighter.add_argument("--count", type=int, default=12, help="cycles compared")
     summary = commands.add_parser("table", help="the table of finished runs")
     summary.add_argument("results", nargs="+")
     args = parser.parse_args(argv)
@@ -484,6 +538,8 @@ def main(argv):
             study(args)
         elif args.command == "deck":
             bench_deck(args)
+        elif args.command == "check":
+            check(args)
         elif args.command == "judge":
             finish(Path(args.folder), args.setting, args.fraction, args.cycles, args.corner)
         else:

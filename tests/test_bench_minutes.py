@@ -27,8 +27,19 @@ def test_minutes_by_bench_with_fault_reruns(tmp_path):
     make_run(tmp_path / "faults" / "unstarved" / "run" / "spec" / "slope" / "tt", 2000, 2120)
     totals = bench_minutes.bench_minutes(tmp_path)
     # an input older than the command, such as a copied cell file, does not count
-    assert totals["density"] == (2, pytest.approx(15.0))
-    assert totals["slope"] == (2, pytest.approx(3.0))
+    assert totals["density"] == (2, pytest.approx(15.0), 0)
+    assert totals["slope"] == (2, pytest.approx(3.0), 0)
+
+
+def test_iterations_are_summed_over_the_logs_of_each_run(tmp_path):
+    run = tmp_path / "spec" / "agreement" / "tt"
+    make_run(run, 1000, 1600)
+    (run / "run.log").write_text("Transient iterations = 120\nTransient iterations for the last time point = 0\n")
+    (run / "characterisation").mkdir()
+    (run / "characterisation" / "switch.log").write_text("  Transient iterations = 30\n")
+    make_run(tmp_path / "spec" / "agreement" / "ss_hot", 1000, 1300)
+    (tmp_path / "spec" / "agreement" / "ss_hot" / "run.log").write_text("Transient iterations = 7\n")
+    assert bench_minutes.bench_minutes(tmp_path)["agreement"][2] == 157
 
 
 def test_run_without_its_command_file_fails(tmp_path):

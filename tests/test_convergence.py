@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import convergence  # noqa: E402
 
 LOG = """Transient timepoints = 428594
@@ -62,9 +63,11 @@ def test_window_has_no_breakpoint_and_is_open_only_inside():
 def test_study_deck_takes_the_setting_and_the_input(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text("* run at tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n.include cells.spice\nvdd vdd 0 1.8\n")
-    deck = convergence.write_deck(tmp_path, header, tmp_path / "cells.spice", 0.35,
-                                  convergence.SETTINGS["reference"], 72)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt integrator1 a b\nxrefpn vdd vss vrefp topn dn boot_switch\n.ends\n")
+    deck = convergence.write_deck(tmp_path, header, cells, 0.35, convergence.SETTINGS["reference"], 72)
     text = deck.read_text()
+    assert "v(xdut.xint1.xrefpn.top)" in text
     assert "input_diff=0.21" in text
     assert "option reltol=1e-4 chgtol=1e-16 bypass=0" in text
     assert ".options bypass=1" not in text
@@ -73,6 +76,18 @@ def test_study_deck_takes_the_setting_and_the_input(tmp_path):
     # the corner header stops at its supply, and the deck's own includes are inlined
     assert "vdd vdd 0 1.8" not in text and ".include benches/" not in text
     assert (tmp_path / ".spiceinit").read_text().startswith("set ngbehavior=hsa")
+
+
+def test_study_deck_on_the_drawn_core_names_the_start_values_as_its_netlist(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* run at tt\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* integrator1, extracted by Magic\n.subckt integrator1 a b\nc1 xrefpn_top 0 1f\n.ends\n")
+    text = convergence.write_deck(tmp_path, header, cells, 0.35, convergence.SETTINGS["reference"], 72).read_text()
+    assert "v(xdut.xint1.xrefpn_top)" in text and "v(xdut.xint1.xcmfb_xoutn_top)" in text
+    assert "v(xdut.xint1.xrefpn.top)" not in text
+    # the second integrator stays a schematic
+    assert "v(xdut.xint2.xcmfb.xoutp.top)" in text
 
 
 def test_input_taken_from_known_steps():
@@ -118,37 +133,43 @@ def test_table_compares_each_run_with_its_reference_over_the_same_cycles(tmp_pat
     assert "| 0.35000 | +0.000 |" in landed
 
 
-DECK = """Whole circuit at +0.25 of full scale
-.include cells.spice
-.options reltol=2e-3 itl4=40
-.options bypass=1
-
-.control
-save v(bit)
-tran 2n 113u 0 5n
-rusage all
-.endc
-.end
-"""
+def agreement_deck(folder):
+    """An agreement deck as the bench writes it, with its fixture, on a made-up header and netlist."""
+    import model_agreement
+    folder.mkdir()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* header\n.param vdd=1.8\n")
+    netlist.write_text(".subckt integrator1 a b\nxrefpn vdd vss vrefp topn dn boot_switch\n.ends\n")
+    fixture = model_agreement.write_fixture(folder, netlist)
+    return model_agreement.write_deck(folder, "plus_0p35", 0.35, header, netlist, fixture)
 
 
-def test_bench_deck_takes_the_setting_in_place_of_its_own():
-    setting = convergence.SETTINGS["step_1ns_reltol_1e-3_gear"]
-    lines = convergence.with_setting(DECK, setting).splitlines()
-    assert ".options bypass=1" not in lines
-    assert lines[lines.index(".control") + 1] == "option reltol=1e-3 chgtol=1e-16 bypass=0 method=gear"
-    assert "tran 2n 113u 0 1e-09" in lines
-    assert lines.count("rusage all") == 1
+def test_agreement_deck_runs_again_with_the_setting_and_the_project_on_the_source_path(tmp_path):
+    source = agreement_deck(tmp_path / "bench")
+    deck = convergence.prepare_deck(source, tmp_path / "again", convergence.SETTINGS["step_1ns_reltol_1e-3_gear"])
+    init = (tmp_path / "again" / ".spiceinit").read_text().splitlines()
+    assert "set whole_circuit_step=1e-09" in init
+    assert "set whole_circuit_options=( reltol=1e-3 chgtol=1e-16 bypass=0 method=gear )" in init
+    assert f"setcs sourcepath = ( $sourcepath '{ROOT}' )" in init
+    assert "set ngbehavior=hsa" in init
+    # the deck is the bench's own, and its fixture names the project's top level by its whole path
+    assert deck.read_text() == source.read_text()
+    assert (tmp_path / "again" / "fixture.spice").is_file()
+    assert f'.include "{ROOT / "spice" / "modulator.spice"}"' in (tmp_path / "bench" / "fixture.spice").read_text()
 
 
-def test_bench_deck_without_one_control_section_or_one_step_fails():
-    setting = convergence.SETTINGS["landed"]
-    with pytest.raises(ValueError, match="control"):
-        convergence.with_setting(DECK.replace(".control\n", ""), setting)
-    with pytest.raises(ValueError, match="tran"):
-        convergence.with_setting(DECK.replace("tran 2n 113u 0 5n", "tran 2n 113u"), setting)
+def test_bench_deck_that_does_not_read_the_setting_fails(tmp_path):
+    source = tmp_path / "run.sp"
+    source.write_text("Whole circuit\n.control\ntran 2n 113u 0 5n\n.endc\n.end\n")
+    with pytest.raises(ValueError, match="does not read"):
+        convergence.prepare_deck(source, tmp_path / "again", convergence.SETTINGS["landed"])
     with pytest.raises(ValueError, match="window"):
-        convergence.with_setting(DECK, convergence.SETTINGS["window_200mhz_reltol_2e-3"])
+        convergence.deck_init(convergence.SETTINGS["window_200mhz_reltol_2e-3"])
+
+
+def test_every_whole_circuit_deck_reads_the_setting():
+    for name in ("modulator_dc.sp", "test_count.sp"):
+        assert convergence.reads_setting((ROOT / "benches" / name).read_text())
 
 
 def test_edge_gate_is_open_between_the_rails_only():
@@ -159,3 +180,23 @@ def test_edge_gate_is_open_between_the_rails_only():
     for share, open_ in ((0.5, True), (0.3, True), (0.75, True), (0.05, False), (0.97, False)):
         gate = np.exp(-((share - 0.5) / 0.35) ** 8)
         assert (gate > 0.5) == open_
+
+
+def test_reference_check_compares_the_same_early_cycles(monkeypatch, capsys):
+    signs = np.array([1.0, -1.0, -1.0, 1.0, -1.0, 1.0, -1.0, -1.0, 1.0, -1.0, 1.0, -1.0])
+    levels = np.linspace(-0.1, 0.1, len(signs))
+    reference = np.column_stack([signs, levels, 0.25 * (0.21 - 0.6 * signs) - 2e-3 * levels])
+    tighter = reference.copy()
+    tighter[:, 2] += 0.25 * 0.0006
+    runs = {"ref": reference, "half": tighter}
+    monkeypatch.setattr(convergence, "early_cycles", lambda folder, first, count: runs[folder])
+    arguments = type("Arguments", (), {"reference": "ref", "tighter": "half", "first": 8, "count": 12})
+    convergence.check(arguments)
+    figures = __import__("json").loads(capsys.readouterr().out)
+    # 0.6 mV more at the input is 0.1 % of full scale
+    assert figures["input_fs"] == pytest.approx(0.35)
+    assert figures["difference_pct_fs"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["largest_step_difference_mv"] == pytest.approx(0.6, rel=1e-3)
+    runs["half"] = np.column_stack([-signs, levels, tighter[:, 2]])
+    with pytest.raises(ValueError, match="different DAC signs"):
+        convergence.check(arguments)

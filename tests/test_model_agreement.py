@@ -126,3 +126,66 @@ def test_no_density_error_without_the_characterisation(tmp_path, monkeypatch, ca
     captured = capsys.readouterr()
     assert "density_error" not in captured.out
     assert "characterisation cannot be loaded" in captured.err
+
+
+# Transistor runs
+
+SCHEMATIC = ".subckt integrator1 a b\nxrefpn vdd vss vrefp topn dn boot_switch\n.ends\n"
+EXTRACTED = "* integrator1, extracted by Magic\n.subckt integrator1 a b\nc1 xrefpn_top 0 1f\n.ends\n"
+
+
+def test_runs_go_one_after_another_in_the_given_order(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    order = []
+
+    def run(folder, name, header, path, fixture):
+        order.append(name)
+        return 0, folder / f"{name}.log", 1.0
+
+    monkeypatch.setattr(model_agreement, "run_transistors", run)
+    results = model_agreement.run_decks(tmp_path, "h", netlist, ("plus_0p35", "minus_0p45"))
+    assert order == ["plus_0p35", "minus_0p45"]
+    assert set(results) == {"plus_0p35", "minus_0p45"}
+
+
+def test_a_failed_run_is_reported_by_its_input(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    monkeypatch.setattr(model_agreement, "run_transistors",
+                        lambda folder, name, *rest: (3 if name == "plus_0p05" else 0, folder / f"{name}.log", 1.0))
+    with pytest.raises(ValueError, match=r"\+0\.05 of full scale: ngspice exited with 3"):
+        model_agreement.transistor_densities(tmp_path, "h", netlist)
+
+
+def test_fixture_names_the_start_values_as_the_netlist_does(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    text = model_agreement.write_fixture(tmp_path, netlist).read_text()
+    assert "v(xdut.xint1.xrefpn.top)" in text and "xrefpn_top" not in text
+    netlist.write_text(EXTRACTED)
+    text = model_agreement.write_fixture(tmp_path, netlist).read_text()
+    assert "v(xdut.xint1.xrefpn_top)" in text and "v(xdut.xint1.xcmfb_xoutp_top)" in text
+    assert "v(xdut.xint1.xrefpn.top)" not in text and "v(xdut.xint2.xrefpn.top)" in text
+    netlist.write_text(".subckt integrator2 a b\n.ends\n")
+    with pytest.raises(ValueError, match="no integrator1"):
+        model_agreement.write_fixture(tmp_path, netlist)
+
+
+def test_one_input_alone(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    asked = []
+
+    def transistors(folder, header, netlist, names):
+        asked.append(names)
+        return {"plus_0p35": 0.67578125}, {"plus_0p35": 0}, {"plus_0p35": 1.0}
+
+    monkeypatch.setattr(model_agreement, "transistor_densities", transistors)
+    monkeypatch.setattr(model_agreement, "model_densities",
+                        lambda folder, parameters, names: ({"plus_0p35": 0.6640625}, {"plus_0p35": 0.5}))
+    code = model_agreement.main(["model_agreement.py", "--params", str(CASES / "ideal.params"), "--input", "plus_0p35"])
+    out = capsys.readouterr().out
+    assert code == 0 and asked == [("plus_0p35",)]
+    assert "density_error = 0.01171875" in out and "minus_0p45" not in out
