@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model layout merged decks density convergence postlayout counter-flow counter-bench check test signoff deps plots clean
+.PHONY: all rtl model layout merged decks density convergence convergence-drawn postlayout counter-flow counter-bench check test signoff deps plots clean
 
 all: rtl model
 
@@ -50,6 +50,13 @@ convergence: rtl
 	mkdir -p build/convergence
 	$(PYTHON) scripts/convergence.py study --folder build/convergence --jobs $(CORES) > build/convergence/table.md
 	cat build/convergence/table.md
+
+# the same study on the drawn first integrator, about three hours on eight cores
+convergence-drawn: rtl layout decks
+	mkdir -p build/convergence_drawn
+	$(PYTHON) scripts/convergence.py study --config postlayout/modulator_postlayout.toml --folder build/convergence_drawn \
+	  --jobs $(CORES) > build/convergence_drawn/table.md
+	cat build/convergence_drawn/table.md
 
 # ones counter through the stock OpenROAD flow, in build/counter_flow
 counter-flow:

@@ -531,3 +531,243 @@ about six hours each under load and were stopped after 136 minutes), the check o
 reference at half its step and reltol 1e-5 (stopped with them), the density, test-mode
 and agreement decks at the converged setting (stopped, above), and the start-up deck's reference at
 ss_hot, ss_cold and ff_cold. The settings for them are in the script.
+
+
+The drawn core
+--------------
+
+The runs above are on the first integrator's schematic, which has no wire loads since it
+was drawn. On Magic's extracted first integrator, with its drawn ota1 inside (capacitance
+only, the cells that ``signoff sim postlayout/modulator_postlayout.toml phases`` writes),
+the density deck at the decks' setting takes 3.107 % of full scale less input than a
+reference on the same netlist at tt, and scatters by 52.2 mV rms, five times the
+schematic's error. The earlier runs on the drawn core (commit d14d7fa, the configuration of
+dff1b33) gave, against each corner's reference and in iterations against the decks' 79,250
+at tt:
+
+* Gear, 5 ns, reltol 2e-3, bypass (2.2 times): -0.169, -0.057 and +0.139 % of full scale
+  at tt, ss_hot and ss_cold, under 0.8 mV, but +0.683 %, 104 mV and 4 disturbed holds at
+  ff_cold.
+* Gear, 5 ns, reltol 2e-3, chgtol 1e-16, no bypass (4.1 times): -0.000 % and 0.17 mV at
+  tt, +0.177 % and 1.21 mV at ff_cold, past the scatter bound.
+* Gear, 2 ns, reltol 2e-3, chgtol 1e-16, no bypass (4.2 times): within 0.06 % and 0.7 mV
+  at every corner, but 1 of 64 holds disturbed at ss_cold.
+
+The runs below complete the table on Magic's netlist (design runs of
+``scripts/convergence.py run`` on commit 6cfb0d7, eight simulations sharing the machine,
+chgtol 1e-16 and no bypass in every setting). ss_cold came first, where Gear at 2 ns had
+disturbed a hold, with three tighter settings, and the cheapest of them then ran at the
+other corners and at +0.25 of full scale. Each relaxed run is judged over its reference's
+32 counted cycles, and its hold count is over its own 64.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 26 14 10 10 12 10
+
+   * - Corner
+     - Input (FS)
+     - Setting
+     - Input taken (FS), or against the reference (% FS)
+     - Scatter (mV rms)
+     - Holds disturbed
+     - Newton iterations
+     - Minutes
+   * - tt
+     - +0.25
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.24762
+     - 0.06
+     - 0 of 32
+     - 710,020
+     - 33.6
+   * - tt
+     - +0.25
+     - Gear, 1 ns, reltol 2e-3
+     - -0.000
+     - 0.10
+     - 0 of 64
+     - 387,350
+     - 19.5
+   * - ss_hot
+     - +0.25
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.24801
+     - 0.03
+     - 0 of 32
+     - 729,328
+     - 34.0
+   * - ss_hot
+     - +0.25
+     - Gear, 1 ns, reltol 2e-3
+     - +0.003
+     - 0.05
+     - 0 of 64
+     - 380,426
+     - 19.9
+   * - ss_cold
+     - +0.25
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.24805
+     - 0.03
+     - 0 of 32
+     - 708,737
+     - 32.2
+   * - ss_cold
+     - +0.25
+     - Gear, 1 ns, reltol 2e-3
+     - -0.002
+     - 0.04
+     - 0 of 64
+     - 411,470
+     - 20.7
+   * - ff_cold
+     - +0.25
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.24724
+     - 0.12
+     - 0 of 32
+     - 742,440
+     - 34.6
+   * - ff_cold
+     - +0.25
+     - Gear, 1 ns, reltol 2e-3
+     - +0.041
+     - 0.68
+     - 0 of 64
+     - 368,377
+     - 18.8
+   * - tt
+     - +0.35
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.34687
+     - 0.05
+     - 0 of 32
+     - 709,034
+     - 31.6
+   * - tt
+     - +0.35
+     - Gear, 1 ns, reltol 2e-3
+     - +0.002
+     - 0.11
+     - 0 of 64
+     - 393,832
+     - 23.0
+   * - ss_hot
+     - +0.35
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.34725
+     - 0.05
+     - 0 of 32
+     - 724,419
+     - 32.9
+   * - ss_hot
+     - +0.35
+     - Gear, 1 ns, reltol 2e-3
+     - +0.000
+     - 0.14
+     - 0 of 64
+     - 376,894
+     - 20.9
+   * - ss_cold
+     - +0.35
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.34735
+     - 0.04
+     - 0 of 32
+     - 707,596
+     - 32.3
+   * - ss_cold
+     - +0.35
+     - Gear, 1 ns, reltol 2e-3
+     - +0.002
+     - 0.06
+     - 0 of 64
+     - 415,164
+     - 16.6
+   * - ss_cold
+     - +0.35
+     - Gear, 2 ns, reltol 1e-3
+     - +0.014
+     - 0.03
+     - 0 of 64
+     - 539,577
+     - 20.9
+   * - ss_cold
+     - +0.35
+     - Gear, 1 ns, reltol 1e-3
+     - -0.001
+     - 0.04
+     - 0 of 64
+     - 547,942
+     - 21.7
+   * - ff_cold
+     - +0.35
+     - reference: 0.25 ns, reltol 1e-4
+     - 0.34633
+     - 0.13
+     - 0 of 32
+     - 742,542
+     - 34.0
+   * - ff_cold
+     - +0.35
+     - Gear, 1 ns, reltol 2e-3
+     - +0.013
+     - 0.52
+     - 0 of 64
+     - 367,156
+     - 21.7
+
+Gear with 1 ns steps, reltol 2e-3 and chgtol 1e-16 takes every corner's reference input
+within 0.041 % of full scale at both inputs, scatters by 0.68 mV at most (ff_cold) and
+disturbed no hold in 512 counted cycles, so it is the sweep's setting. At tt it takes
+393,832 iterations for 96 cycles, 4.97 times the decks' 79,250, against 547,942 at ss_cold
+for the same step at reltol 1e-3 and 539,577 for 2 ns at reltol 1e-3. Eight at once, a
+96-cycle run took 17 to 23 minutes, so a 288-cycle deck takes about an hour of one core
+under that load; alone, this machine runs the regression's density deck in 161 s, as fast
+as the faster machine measured (169 s).
+
+Each reference was checked over cycles 8 to 19 against a 20-cycle run from the same start
+at half its step and reltol 1e-5 (``convergence.py check``), at +0.35 of full scale. Both
+runs applied the same DAC signs in every cycle:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 16 16
+
+   * - Corner
+     - Input taken, reference (FS)
+     - Half step against it (% FS)
+     - Largest step difference (mV at the input)
+     - Newton iterations
+     - Minutes
+   * - tt
+     - 0.34681
+     - +0.0003
+     - 0.013
+     - 462,312
+     - 21.1
+   * - ss_hot
+     - 0.34729
+     - +0.0005
+     - 0.029
+     - 470,274
+     - 21.6
+   * - ss_cold
+     - 0.34733
+     - -0.0000
+     - 0.013
+     - 451,206
+     - 20.6
+   * - ff_cold
+     - 0.34631
+     - -0.0003
+     - 0.020
+     - 470,574
+     - 22.2
+
+So the references are converged to well inside the study's bounds. The start-up deck on
+the drawn core, run once at tt at the reference's tolerances (0.25 ns, reltol 1e-4, chgtol
+1e-16, no bypass, through a throwaway configuration that takes the sweep's start-up deck
+with those options), settles in 7.42 us, with the ota1 bias gate at 0.59184 V and the
+output common modes at 0.92219 and 0.92258 V. The sweep's start-up figures are in
+doc/postlayout.rst.

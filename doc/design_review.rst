@@ -510,3 +510,111 @@ its schematic ota1 inside), unless the last column names a CI run.
        reference at the other corners is still to run.
      - startup at tt: 9.38 us (CI run of a967073), 7.42 us at the reference (design
        run), with the output common modes 2.9 and 3.4 mV apart; doc/convergence.rst.
+
+Review of the convergence study and the drawn core in the whole circuit
+------------------------------------------------------------------------
+
+The landed verification (commit d14d7fa) was measured again with the study script on the
+drawn first integrator's netlist, with a clean-clone CI run and with ``make density`` as a
+newcomer runs it, and the plan's fix was read by a reviewer with no part in it. Findings 29
+to 33 are faults of the landed verification, 34 to 38 faults in the plan's fix. Figures
+are from design runs of ``scripts/convergence.py`` on Magic's extracted first integrator
+(doc/convergence.rst, the drawn core's table) unless the last column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 29
+     - high
+     - The drawn core at the decks' setting (5 ns, reltol 2e-3, bypass, trapezoidal), tt,
+       +0.35 of full scale: the first integrator takes 3.1 % of full scale less than a
+       reference on the same netlist and scatters by 52 mV rms, five times the schematic's
+       error, so the agreement miss on the drawn core at tt (67 and 177 ones against 70 and
+       173) was the setting's, not the layout's.
+     - The drawn core's whole-circuit runs take a setting shown to hold on the drawn core
+       at every corner: Gear, 1 ns, reltol 2e-3, chgtol 1e-16, no bypass.
+     - the drawn core's table: +0.002, +0.000, +0.002 and +0.013 % of full scale against
+       the references at tt, ss_hot, ss_cold and ff_cold at +0.35, 0.11 to 0.52 mV, no
+       hold disturbed in 64; FILL_025
+   * - 30
+     - high
+     - No setting that holds on the drawn core fits CI: twenty 288-cycle runs at four
+       corners at about five times the decks' iterations, beside CI's own runs.
+     - Two tiers. CI stays the regression on the schematic core, and a recorded
+       post-layout sweep (``make postlayout``) runs every whole-circuit deck at every
+       corner on the drawn core at the sweep's setting. Costs are given in Newton
+       iterations beside minutes.
+     - doc/postlayout.rst: FILL_SWEEP
+   * - 31
+     - medium
+     - A setting chosen where it is cheapest fails at ff_cold (Gear at 5 ns with bypass:
+       4 of 64 holds disturbed and 104 mV of scatter there, under 0.8 mV elsewhere).
+     - The setting is chosen on the drawn core at every corner, with each reference
+       checked at half its step and reltol 1e-5.
+     - the drawn core's table: Gear at 2 ns and reltol 2e-3 disturbed a hold at ss_cold
+       and was not taken; Gear at 1 ns and reltol 2e-3 gave +0.013 % and 0.52 mV at
+       ff_cold. FILL_HALF
+   * - 32
+     - medium
+     - ``make density``, the README's main job, exited with Error 1 on a clean clone
+       because the latch-hold row counted 6 disturbed holds at the decks' setting.
+     - The latch-hold rows left the regression's configuration (finding 34), so the main
+       job judges the density, power and counter rows, and the README says what it
+       prints and what its exit status means.
+     - ``make density`` on a clean clone: FILL_DENSITY
+   * - 33
+     - low
+     - The study's deck mode stopped at once on an agreement deck, which could not find
+       spice/modulator.spice, and the fixture's comments on tolerances contradicted the
+       study.
+     - The deck mode puts the project on ngspice's source path in its folder, as
+       signoff's run folders have it, and passes the setting through the decks' own
+       variables. The agreement bench writes its fixture with the top level's whole
+       path. The fixture's comments say what the study found.
+     - test_convergence: an agreement deck prepared again with a setting
+   * - 34
+     - high
+     - The three latch-hold rows could never be met in CI at the regression setting,
+       where they count numerical flips, and an open row bars every release.
+     - The latch-hold rows moved to the sweep's configuration, held at 0 at every corner.
+       CI's decks print the count unjudged, and the comparator bench judges the latch's
+       margin in CI.
+     - FILL_LATCH
+   * - 35
+     - high
+     - Costs were priced on the faster machine, so the sweep's runs would pass the
+       benches' time-outs on the slower one, and a sweep on a configuration with the
+       locked limits would run every locked row too.
+     - The sweep runs on a configuration outside signoff/ with its own limits file,
+       time-outs twice a run on the slower machine, the agreement's three inputs as three
+       benches side by side. CI is kept under 120 minutes on the slower machine.
+     - FILL_COST
+   * - 36
+     - high
+     - The regression's agreement verdict sits inside the regression setting's numerical
+       error, about three counts on the schematic (69, 134 and 176 ones at ss_cold
+       against 71, 134 and 173 at Gear and 1 ns).
+     - The README gives each regression figure beside the sweep's, with the regression's
+       numerical error, and a deck whose figures differ by more than one count gets a
+       tighter regression setting.
+     - FILL_TIERS
+   * - 37
+     - medium
+     - Neither tier judged ph2 on the drawn core, where the extracted S1 falls more slowly
+       (ph2 at ss_hot 236 ns on the schematic, 190 ns on the drawn core).
+     - phases at both supply ends and slope run on the extracted core in
+       signoff/integrator1.toml, and phases is among the sweep's decks.
+     - FILL_PHASES
+   * - 38
+     - medium
+     - 64 clean holds a corner bound a setting's flip rate only to about 1 % a hold, while
+       a sweep judges about 1,300 holds a corner.
+     - The first full sweep is the setting's acceptance test: a disturbed hold reopens the
+       study at that corner and input.
+     - FILL_ACCEPT

@@ -361,6 +361,20 @@ The model agreement's spare cores all went to the first two corners.
   only while two of its decks are still waiting, so the last deck waits for the bench's
   own slot.
 
+The drawn core's start values stopped every whole-circuit deck.
+  The fixture starts the nodes with no DC path by their schematic paths, and three of
+  them lie below the first integrator's own instances (xdut.xint1.xrefpn.top). The
+  extracted integrator1 is flat and names those nets xrefpn_top. signoff renames such a
+  path below a listed cell that a deck instantiates itself (the injection deck's
+  xdut.xrefpn.gate), but not below one inside the modulator, and ngspice stops with
+  ".ic syntax error" on a path that does not exist. A ``.if`` on a parameter set by each
+  configuration was tried first, and ngspice then stopped on the kit's own model
+  parameters ("Undefined parameter [crdlm2]"), since its ``.if`` evaluates parameters
+  before the libraries define them. ``make decks`` now writes the whole-circuit decks for
+  the drawn core with those three paths flattened (scripts/drawn_decks.py), and the
+  agreement bench flattens them in its own fixture when its netlist's integrator1 is
+  extracted.
+
 Layout
 ------
 

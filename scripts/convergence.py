@@ -100,6 +100,8 @@ DENSITY_DECK = ROOT / "benches" / "modulator_dc.sp"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 REFERENCE_CYCLES = 64
 RELAXED_CYCLES = 96
+# a reference's check at half its step, compared over cycles 8 to 19
+HALF_STEP_CYCLES = 20
 REFERENCE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TT_RELAXATIONS = ("landed", "reltol_2e-3", "step_5ns", "step_1ns_reltol_1e-3", "step_2ns_reltol_1e-3",
                   "window_200mhz_reltol_2e-3", "step_5ns_reltol_2e-3", "step_5ns_reltol_1e-3",
@@ -357,6 +359,17 @@ def plan():
     return runs
 
 
+def drawn_plan():
+    """The runs on the drawn first integrator in doc/convergence.rst, The drawn core."""
+    runs = [(corner, fraction, "reference", REFERENCE_CYCLES) for corner in CORNERS for fraction in (0.25, 0.35)]
+    runs += [("ss_cold", 0.35, setting, RELAXED_CYCLES) for setting in ("gear_step_2ns_reltol_1e-3",
+                                                                           "step_1ns_reltol_1e-3_gear")]
+    runs += [(corner, fraction, "gear_step_1ns_reltol_2e-3", RELAXED_CYCLES) for corner in CORNERS
+             for fraction in (0.25, 0.35)]
+    runs += [(corner, 0.35, "half_step", HALF_STEP_CYCLES) for corner in CORNERS]
+    return runs
+
+
 def prepare(folder, config="signoff/modulator.toml"):
     """Header of each corner and the whole circuit's cells, from short signoff runs. The cells come from
     the given configuration, so postlayout/modulator_postlayout.toml gives the drawn first integrator."""
@@ -383,7 +396,7 @@ def study(args):
     """Every run of the plan, args.jobs at a time, one thread each, then the table."""
     from concurrent.futures import ThreadPoolExecutor
     folder = Path(args.folder)
-    headers, cells = prepare(folder)
+    headers, cells = prepare(folder, args.config)
 
     def one(run):
         corner, fraction, setting, cycles = run
@@ -396,8 +409,9 @@ def study(args):
         subprocess.run(command, check=True, capture_output=True)
         return out / "result.json"
 
+    runs = plan() if args.config == "signoff/modulator.toml" else drawn_plan()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(one, plan()))
+        results = list(pool.map(one, runs))
     args.results = [str(path) for path in results]
     table(args)
 
@@ -519,6 +533,9 @@ def main(argv):
     whole = commands.add_parser("study", help="every run of the study, then the table")
     whole.add_argument("--folder", required=True)
     whole.add_argument("--jobs", type=int, required=True, help="runs at once, one thread each")
+    whole.add_argument("--config", default="signoff/modulator.toml",
+                       help="configuration whose cells the study runs; any other than the regression's "
+                            "takes the drawn core's plan")
     bench = commands.add_parser("deck", help="a bench's whole-circuit deck again with a setting")
     bench.add_argument("--deck", required=True, help="run.sp of a deck bench, or transistors_*.sp of the agreement bench")
     bench.add_argument("--setting", choices=sorted(SETTINGS), required=True)

@@ -91,10 +91,15 @@ def test_missing_density_fails(density):
         model_agreement.density_error(transistors, model)
 
 
+def signoff_environment(monkeypatch, folder):
+    """The variables that signoff gives a command bench, pointing into a test folder."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+
+
 def test_no_density_error_without_the_model(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    signoff_environment(monkeypatch, tmp_path)
     densities = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
     seconds = dict.fromkeys(densities, 1.0)
     monkeypatch.setattr(model_agreement, "transistor_densities",
@@ -115,9 +120,7 @@ def test_ideal_model_densities(tmp_path):
 
 
 def test_no_density_error_without_the_characterisation(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    signoff_environment(monkeypatch, tmp_path)
     densities = {"minus_0p45": 0.2734375, "plus_0p05": 0.5234375, "plus_0p35": 0.67578125}
     monkeypatch.setattr(model_agreement, "transistor_densities",
                         lambda *folders: (densities, dict.fromkeys(densities, 0), dict.fromkeys(densities, 1.0)))
@@ -173,9 +176,7 @@ def test_fixture_names_the_start_values_as_the_netlist_does(tmp_path):
 
 
 def test_one_input_alone(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    signoff_environment(monkeypatch, tmp_path)
     asked = []
 
     def transistors(folder, header, netlist, names):

@@ -189,7 +189,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make density` | builds the ones counter and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics) at +0.25 of full scale at the typical corner, printing the ones density, the counter's cross-check and the latch holds |
+| `make density` | builds the ones counter and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics, the regression setting) at +0.25 of full scale at the typical corner, printing the ones density, the power, the counter's cross-check and the latch holds; it exits 0 when the density, power and counter rows are met (the latch holds are printed, not judged) |
 | `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
@@ -202,7 +202,10 @@ Other targets:
 | `make model` | compiles the behavioural model into build/model |
 | `make counter-bench` | runs the counter's self-checking bench and reset test around the ideal model |
 | `make counter-flow` | takes the counter through the stock OpenROAD flow (sky130hd) into build/counter_flow |
-| `make convergence` | runs the convergence study of the whole-circuit density deck (doc/convergence.rst) into build/convergence, several hours on eight cores |
+| `make convergence` | runs the convergence study of the whole-circuit density deck on the schematic core (doc/convergence.rst) into build/convergence, several hours on eight cores |
+| `make convergence-drawn` | runs the same study's runs on the drawn first integrator into build/convergence_drawn, about three hours on eight cores |
+| `make decks` | writes the whole-circuit decks for the drawn first integrator into build/drawn |
+| `make postlayout` | the post-layout sweep: every whole-circuit deck at every corner on the drawn first integrator at the converged setting, through postlayout/modulator_postlayout.toml (doc/postlayout.rst), about three and a half hours on the eight cores measured; not part of CI |
 | `make plots` | redraws the datasheet's curves from the last `signoff run` in build/signoff, and the layout pictures, installing matplotlib if it is missing |
 
 The design is described in doc/datasheet.rst, doc/sheu_hu.rst (the input switch, its
@@ -221,6 +224,7 @@ doc/failures.rst the design failures met so far.
 | rtl/ | the ones counter, its d_cosim top level and its self-checking bench |
 | flow/ | the counter's OpenROAD flow configuration, constraints and timing script |
 | signoff/ | the two sign-off configurations, the locked limits and the open list |
+| postlayout/ | the post-layout sweep's configuration and its own limits file |
 | scripts/ | the generators of the datasheet's pictures and of the measured injection curves |
 | doc/ | design notes, the datasheet, the design review table and the failure notes |
 | tests/ | tests of the project's own scripts, measurements and model, their inputs, and planted faults |
