@@ -51,7 +51,7 @@ convergence: rtl
 	$(PYTHON) scripts/convergence.py study --folder build/convergence --jobs $(CORES) > build/convergence/table.md
 	cat build/convergence/table.md
 
-# the same study on the drawn first integrator, about three hours on eight cores
+# the same study on the drawn first integrator, about an hour and a half on eight cores
 convergence-drawn: rtl layout decks
 	mkdir -p build/convergence_drawn
 	$(PYTHON) scripts/convergence.py study --config postlayout/modulator_postlayout.toml --folder build/convergence_drawn \
@@ -99,8 +99,8 @@ decks:
 	$(PYTHON) scripts/drawn_decks.py build/drawn
 
 # post-layout sweep: every whole-circuit deck at every corner on the drawn first
-# integrator at the converged setting (doc/postlayout.rst). It is not part of CI; about an
-# hour on eight cores of the faster machine measured, two to three on the slower.
+# integrator at the converged setting (doc/postlayout.rst). It is not part of CI; about three
+# hours on eight cores of the machine measured.
 SWEEP_CONFIG := postlayout/modulator_postlayout.toml
 postlayout: rtl model layout decks
 	$(SIGNOFF) run -j $(CORES) $(SWEEP_CONFIG) > build/postlayout.signoff.log 2>&1; \

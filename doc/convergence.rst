@@ -537,13 +537,12 @@ The drawn core
 --------------
 
 The runs above are on the first integrator's schematic, which has no wire loads since it
-was drawn. On Magic's extracted first integrator, with its drawn ota1 inside (capacitance
-only, the cells that ``signoff sim postlayout/modulator_postlayout.toml phases`` writes),
-the density deck at the decks' setting takes 3.107 % of full scale less input than a
-reference on the same netlist at tt, and scatters by 52.2 mV rms, five times the
-schematic's error. The earlier runs on the drawn core (commit d14d7fa, the configuration of
-dff1b33) gave, against each corner's reference and in iterations against the decks' 79,250
-at tt:
+was drawn. Runs of this script on the drawn first integrator on commit d14d7fa (the cells of
+the configuration of dff1b33: the merged-finger netlist at tt, Magic's netlist at the other
+corners) found that the density deck at the decks' setting takes 3.107 % of full scale less
+input than a reference on the same netlist at tt, and scatters by 52.2 mV rms, five times
+the schematic's error. Against each corner's reference, and in iterations against the
+decks' 79,250 at tt, they gave:
 
 * Gear, 5 ns, reltol 2e-3, bypass (2.2 times): -0.169, -0.057 and +0.139 % of full scale
   at tt, ss_hot and ss_cold, under 0.8 mV, but +0.683 %, 104 mV and 4 disturbed holds at
@@ -553,8 +552,10 @@ at tt:
 * Gear, 2 ns, reltol 2e-3, chgtol 1e-16, no bypass (4.2 times): within 0.06 % and 0.7 mV
   at every corner, but 1 of 64 holds disturbed at ss_cold.
 
-The runs below complete the table on Magic's netlist (design runs of
-``scripts/convergence.py run`` on commit 6cfb0d7, eight simulations sharing the machine,
+The runs below complete the table on Magic's extracted first integrator with its drawn ota1
+inside (capacitance only, the cells that ``signoff sim postlayout/modulator_postlayout.toml
+phases`` writes), as design runs of ``scripts/convergence.py run`` on commit 6cfb0d7 (eight
+simulations sharing the machine,
 chgtol 1e-16 and no bypass in every setting). ss_cold came first, where Gear at 2 ns had
 disturbed a hold, with three tighter settings, and the cheapest of them then ran at the
 other corners and at +0.25 of full scale. Each relaxed run is judged over its reference's
@@ -769,5 +770,10 @@ So the references are converged to well inside the study's bounds. The start-up 
 the drawn core, run once at tt at the reference's tolerances (0.25 ns, reltol 1e-4, chgtol
 1e-16, no bypass, through a throwaway configuration that takes the sweep's start-up deck
 with those options), settles in 7.42 us, with the ota1 bias gate at 0.59184 V and the
-output common modes at 0.92219 and 0.92258 V. The sweep's start-up figures are in
-doc/postlayout.rst.
+output common modes at 0.92219 and 0.92258 V, and the deck with its own options gave the
+same 7.42 us there in the sweep's first part. At ff_cold the deck with its own options
+printed no settling time on the drawn core (doc/postlayout.rst), and its reference there
+has not been run.
+
+``make convergence-drawn`` runs these runs again (the reference checks print with
+``convergence.py check --reference FOLDER --tighter FOLDER``).

@@ -453,10 +453,10 @@ its schematic ota1 inside), unless the last column names a CI run.
        decks.
      - The Makefile gives the configurations -j values that add up to ``nproc`` (a
        quarter to the drawn core), and every bench runs one simulation in its job slot.
-       The drawn core's configuration holds a lock file for each of its cores while it
-       runs, and once it has finished the model agreement takes one of them at a time for
-       a second transistor run beside its own (``benches/cores.py``).
-       ``scripts/bench_minutes.py`` gives core-minutes by bench from a run's folders.
+       ``scripts/bench_minutes.py`` gives core-minutes and Newton iterations by bench from
+       a run's folders. The spare-core lending between the configurations
+       (``benches/cores.py``) was tried and removed, because in the CI run of b8d702e it
+       took no core.
      - CI runs of dff1b33 and b8d702e: at most 8 simulations at once (sampled every
        15 s); b8d702e took 83 minutes and 517 core-minutes, core-minutes by bench in the
        README.
@@ -541,7 +541,7 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        at every corner: Gear, 1 ns, reltol 2e-3, chgtol 1e-16, no bypass.
      - the drawn core's table: +0.002, +0.000, +0.002 and +0.013 % of full scale against
        the references at tt, ss_hot, ss_cold and ff_cold at +0.35, 0.11 to 0.52 mV, no
-       hold disturbed in 64; FILL_025
+       hold disturbed in 64; at +0.25 -0.000, +0.003, -0.002 and +0.041 %, 0.04 to 0.68 mV
    * - 30
      - high
      - No setting that holds on the drawn core fits CI: twenty 288-cycle runs at four
@@ -550,7 +550,10 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        post-layout sweep (``make postlayout``) runs every whole-circuit deck at every
        corner on the drawn core at the sweep's setting. Costs are given in Newton
        iterations beside minutes.
-     - doc/postlayout.rst: FILL_SWEEP
+     - doc/postlayout.rst: the first part of the sweep on 6cfb0d7 (density, test mode,
+       start-up and phases at every corner), 457.7 core-minutes and 9.38 million Newton
+       iterations, 59 minutes on eight cores. The agreement's twelve runs are still to
+       run, about three hours of the whole sweep on eight cores.
    * - 31
      - medium
      - A setting chosen where it is cheapest fails at ff_cold (Gear at 5 ns with bypass:
@@ -559,7 +562,8 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        checked at half its step and reltol 1e-5.
      - the drawn core's table: Gear at 2 ns and reltol 2e-3 disturbed a hold at ss_cold
        and was not taken; Gear at 1 ns and reltol 2e-3 gave +0.013 % and 0.52 mV at
-       ff_cold. FILL_HALF
+       ff_cold. Each reference against a run at half its step and reltol 1e-5 over
+       cycles 8 to 19: within 0.0005 % of full scale and 0.03 mV a cycle at every corner.
    * - 32
      - medium
      - ``make density``, the README's main job, exited with Error 1 on a clean clone
@@ -567,7 +571,9 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - The latch-hold rows left the regression's configuration (finding 34), so the main
        job judges the density, power and counter rows, and the README says what it
        prints and what its exit status means.
-     - ``make density`` on a clean clone: FILL_DENSITY
+     - ``make density`` on a clean clone: exit 0 after 268 s on a clean clone of 6cfb0d7, with seven other
+       simulations on the machine: density 0.625, power 0.617 mW, count error 0, 6 latch
+       holds printed
    * - 33
      - low
      - The study's deck mode stopped at once on an agreement deck, which could not find
@@ -585,7 +591,10 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - The latch-hold rows moved to the sweep's configuration, held at 0 at every corner.
        CI's decks print the count unjudged, and the comparator bench judges the latch's
        margin in CI.
-     - FILL_LATCH
+     - the sweep's first part: no hold disturbed in the 2,048 counted cycles of
+       the density and test-mode runs at four corners; the comparator bench in CI
+       (CI run of a2eeb45): no wrong decision, the latch nodes at most
+       3.66 % of vdd off their rails
    * - 35
      - high
      - Costs were priced on the faster machine, so the sweep's runs would pass the
@@ -594,7 +603,11 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - The sweep runs on a configuration outside signoff/ with its own limits file,
        time-outs twice a run on the slower machine, the agreement's three inputs as three
        benches side by side. CI is kept under 120 minutes on the slower machine.
-     - FILL_COST
+     - the sweep's first part: 56 minutes a 288-cycle run with eight at once on
+       the machine measured, which alone runs the regression's density deck in 161 s, the
+       faster machine's speed, but each of eight simulations at about half speed. The
+       288-cycle benches stop at 260 minutes. The CI run of a2eeb45 took 2,215 s and 253 core-minutes on that machine, about 93
+       minutes scaled to the slower machine by the density deck's time alone
    * - 36
      - high
      - The regression's agreement verdict sits inside the regression setting's numerical
@@ -603,18 +616,27 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - The README gives each regression figure beside the sweep's, with the regression's
        numerical error, and a deck whose figures differ by more than one count gets a
        tighter regression setting.
-     - FILL_TIERS
+     - README, Both tiers: the density at ss_cold (162 against 160) and the test
+       count at ff_cold (128 against 126) differ by two counts. Gear at the regression's
+       tolerances brought the density deck within one count at every corner (159, 159,
+       160 and 160) at 2.1 times the iterations, but left the test-mode deck three and
+       two counts away at ss_hot and ff_cold (design runs after the CI run of a2eeb45).
+       No regression setting has changed, so this finding stays open. The agreement's
+       sweep has not run.
    * - 37
      - medium
      - Neither tier judged ph2 on the drawn core, where the extracted S1 falls more slowly
        (ph2 at ss_hot 236 ns on the schematic, 190 ns on the drawn core).
      - phases at both supply ends and slope run on the extracted core in
        signoff/integrator1.toml, and phases is among the sweep's decks.
-     - FILL_PHASES
+     - signoff/integrator1.toml in the CI run of a2eeb45: ph2 at least 192.7 ns (ss_hot,
+       1.62 V) on the drawn core against 236.4 ns on the schematic, gaps at least
+       4.46 ns, s1_fall_match 0.77 to 0.87 %
    * - 38
      - medium
      - 64 clean holds a corner bound a setting's flip rate only to about 1 % a hold, while
        a sweep judges about 1,300 holds a corner.
      - The first full sweep is the setting's acceptance test: a disturbed hold reopens the
        study at that corner and input.
-     - FILL_ACCEPT
+     - the sweep's first part: 0 of 2,048 counted holds disturbed. The
+       agreement's 3,072 are still to run.

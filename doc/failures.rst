@@ -357,9 +357,22 @@ The model agreement's spare cores all went to the first two corners.
   took a spare core for their second run, and when those ended a few seconds before their
   own first runs, took them again for the third. ss_cold and ff_cold ran their first two
   decks one after another in their own slots and started the third on a spare core only
-  82 minutes in, and the spec check ended 96 minutes in. A bench now takes a spare core
-  only while two of its decks are still waiting, so the last deck waits for the bench's
-  own slot.
+  82 minutes in, and the spec check ended 96 minutes in. A bench then took a spare core
+  only while two of its decks were still waiting. In the landed CI run of b8d702e no spare
+  core was taken at all, because the drawn core's configuration finished when every
+  agreement bench had one run left, so the lending and its lock files were removed again,
+  and the agreement's runs go one after another in the bench's own slot.
+
+The start-up deck gave no settling time on the drawn core at ff_cold.
+  In the first part of the post-layout sweep the start-up deck, with its own 2 ns steps,
+  reltol 2e-3 and the trapezoidal rule, left the output common modes outside their 5 mV
+  band through its final-value window at ff_cold, while tt, ss_hot and ss_cold settled in
+  7.42, 15.6 and 10.9 us. Run to 48 us the same deck settled at 36.7 us, and with Gear
+  integration at 16.8 us, with the same final bias gate voltage and common modes within
+  1.6 mV. So the trapezoidal rule's ringing, which the convergence study found in the
+  288-cycle decks, also moves the start-up deck on the drawn core. Not fixed: the deck's
+  reference at ff_cold (0.25 ns, reltol 1e-4) is to decide between the two figures before
+  the deck's options change, and the row is open for the sweep.
 
 The drawn core's start values stopped every whole-circuit deck.
   The fixture starts the nodes with no DC path by their schematic paths, and three of

@@ -41,38 +41,39 @@ ff_cold costs what one at tt does.
 
 ## Results
 
+The whole-circuit rows are judged in two tiers (doc/postlayout.rst). CI's regression runs
+every row of the specification at every corner on each landing, with the long
+whole-circuit decks on the first integrator's schematic at the regression setting (5 ns
+steps, reltol 2e-3, bypass, the trapezoidal rule). The post-layout sweep runs the same
+decks on the drawn first integrator, Magic's extracted netlist with the drawn ota1 inside,
+at the setting that the convergence study found to hold there at every corner (Gear, 1 ns
+steps, reltol 2e-3, chgtol 1e-16, no bypass; doc/convergence.rst). The regression setting
+is not converged. On the schematic at +0.35 of full scale at tt its first integrator takes
+0.81 % of full scale more input than a reference at 0.25 ns and reltol 1e-4, about one
+count in 256, and the agreement decks at ss_cold counted up to three ones away from the
+same decks at Gear and 1 ns. On the drawn core its error is five times larger, so the
+regression keeps the schematic and the sweep runs outside CI.
+
+### Regression (CI)
+
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-b8d702e on 2026-12-21 (8 cores, both configurations side by side, HOME empty,
-`/usr/bin/time` around it), which gave every figure of the run of a967073 again to the
-last digit. In signoff/modulator.toml ota1 is extracted in the benches
+a2eeb45 on 2026-12-22 (8 cores, both configurations side by side, HOME empty,
+`/usr/bin/time` around it). In signoff/modulator.toml ota1 is extracted in the benches
 that list it first in `cell` (model_agreement and model_sndr, and the characterisation
 behind them) and in ota1_ac. The whole-circuit deck benches (modulator_dc, test_count,
-startup, phases) and the injection, offset and slope decks take the first integrator's
-schematic, with its schematic ota1 inside. signoff/integrator1.toml simulates ota1 and
-integrator1 extracted (capacitance only). The SNDR rows come from the behavioural model
-with the parameters that model_sndr measures at each corner. Rows that are not met are
-listed with their reasons in signoff/pending.
-
-The whole-circuit decks take 5 ns steps, reltol 2e-3, ngspice's bypass and the
-trapezoidal rule. The convergence study (doc/convergence.rst) shows that this setting is
-not converged: at +0.35 of full scale at tt its first integrator takes 0.81 % of full
-scale more than a reference at 0.25 ns and reltol 1e-4, with 16 mV of cycle-to-cycle
-scatter, and its comparator latch is disturbed in some counted holds. Gear integration
-with 1 ns steps, reltol 1e-3 and chgtol 1e-16 matches the references (within 0.001 % of
-full scale at tt and 0.021 % at ff_cold, design runs), but at 5.9 times the landed
-iterations it does not fit CI's budget, and the density deck at that setting was stopped
-unfinished. So the density, test-count and agreement figures below are met on a setting
-whose counts can move by a one or so at the next tighter step, and the latch-hold rows
-that show it are open.
+startup, phases) and the injection, offset and slope decks there take the first
+integrator's schematic, with its schematic ota1 inside. signoff/integrator1.toml
+simulates ota1 and integrator1 extracted (capacitance only), and runs the phases and the
+S1 slope on the drawn core as well. The SNDR rows come from the behavioural model with the
+parameters that model_sndr measures at each corner. Rows that are not met are listed with
+their reasons in signoff/pending.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
 | density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.621 | 0.633 | 0.625 | CI, schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, schematic |
-| latch_hold: disturbed latch holds of 256 (0) | 6 | 3 | 15 | 8 | CI, schematic; open |
 | power (at most 1.3 mW, tt) | 0.617 mW | | | | CI, schematic |
 | test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | CI, schematic |
-| test_latch_hold: disturbed latch holds of 256 (0) | 1 | 3 | 9 | 11 | CI, schematic; open |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 92.0 | 93.0 | 97.5 | 91.2 | CI, extracted |
@@ -80,9 +81,12 @@ that show it are open.
 | injection, first integrator extracted | 23.2 uV | 31.0 uV | 13.5 uV | 45.2 uV | CI, extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | CI, schematic |
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0 % | 0.0029 % | CI, schematic |
+| s1_fall_match on the drawn core (at most 5 %) | 0.78 % | 0.77 % | 0.83 % | 0.87 % | CI, extracted |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | -2.47 to 2.78 mV | | | | CI, schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 305 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | CI, schematic |
 | phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | CI, schematic |
+| ph2_length on the drawn core (at least 150 ns, at 1.62 and 1.98 V) | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 305.9 ns | 302.2, 325.9 ns | CI, extracted |
+| phase_gap on the drawn core (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.6, 5.6 ns | 8.9, 4.5 ns | CI, extracted |
 | comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.99 % | 0, 3.21 %; 0, 3.46 % | 0, 3.43 %; 0, 3.66 % | 0, 2.26 %; 0, 2.38 % | CI, schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | CI, schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg) | 74.6, 87.3 | 76.1, 89.5 | 74.0, 91.9 | 71.8, 85.4 | CI, schematic |
@@ -91,90 +95,102 @@ that show it are open.
 | sndr (at least 78 dB at -6 dBFS) | 79.4 dB | 79.6 dB | 82.0 dB | 80.8 dB | CI, model |
 | sfdr (stretch, at least 90 dB) | 86.3 dB | 86.9 dB | 90.8 dB | 88.3 dB | CI, model |
 | model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0039 | 0.0039 | 0.0117 | 0.0078 | CI, schematic with ota1 extracted, and model |
-| agreement_latch_hold: disturbed holds of the three runs' 768 (0) | 15 | 14 | 15 | 29 | CI, schematic; open |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | CI, Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.06 ns, 0.165 ns | | | | CI, OpenROAD |
 
-The comparator's latch now drives two small output inverters, which drive the DAC and
-the output pin, and the counter takes the bit 10 ns before each rising clock edge, at the
-end of the ph2 in which the DAC applies it. With both, the model agreement is met at
-every corner for the first time: the transistors counted 70, 135 and 174 ones at -0.45,
-+0.05 and +0.35 of full scale at tt against the model's 70, 135 and 173, and 72, 136
-and 173 at ff_cold against 70, 135 and 172 (the density row's setting, so the same
-caveat holds). The comparator bench shows no wrong decision and at most 3.66 % of vdd
-on the latch nodes at every corner and both supply ends, against a trip margin of 44 %
-or more, and the study's references (0.25 ns, reltol 1e-4) disturbed no hold, so the
-disturbed holds of the whole-circuit decks come from their 5 ns, reltol 2e-3 setting. The model
-still takes the committed injection curves of the drawn core (model/injection/, from
-the extracted injection runs of commit 0760a61). The characterisation's own injection
-run, with the sampled gain and DAC level it gives the model, is built on the branch
-characterised-injection but not used, because it took 19.5 minutes at tt with eight
-simulations sharing the machine and would run twelve times in a CI run.
 
-The whole CI run took 5,000 s (83 minutes on 8 cores, against the 90-minute limit and
-the 30-minute aim) and 31,021 s of user time (517 core-minutes, against the plan's 500),
-by `/usr/bin/time`. The Makefile gives the two configurations -j 2 and -j 6 on 8 cores,
+The latch-hold counts of the whole-circuit decks are printed in CI and not judged there.
+At the regression setting they count numerical flips, which none of the convergence
+study's references shows, and the comparator bench judges the latch's margin in CI (at
+most 3.66 % of vdd off the rails against a trip margin of 44 % or more). The sweep holds
+them at 0.
+
+The figures equal those of the CI runs of a967073 and b8d702e to the last digit, apart from
+the rows that are new here. The whole CI run took 2,215 s (37 minutes on 8 cores) and
+15,153 s of user time (253 core-minutes), by `/usr/bin/time`. On the same machine the
+regression's density deck takes 161 s alone at tt, against 169 s on the faster machine
+measured and about 405 s (2.4 times) on the slower, so the run scales to about 93 minutes
+there, under CI's 120. The Makefile gives the two configurations -j 2 and -j 6 on 8 cores,
 and every bench runs one simulation in its job slot, so at most 8 simulations ran at once
-(sampled every 15 s with `pgrep`). integrator1 ended SIGNOFF PASS and modulator SIGNOFF
-OPEN with the three latch-hold rows. The planted faults were caught:
-tests/faults/unstarved_driver.patch by s1_fall_match, tests/faults/input_well_on_vdd.patch
-by LVS, tests/faults/double_cs2.patch by the sndr row and tests/faults/late_settling.patch
-by counter_bench. 214 tests passed.
+(sampled every 15 s with `pgrep`). integrator1 and modulator both ended SIGNOFF PASS;
+signoff/pending holds the sweep's open rows and the two later blocks. The planted faults
+were caught: tests/faults/unstarved_driver.patch by s1_fall_match,
+tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch by the sndr row
+and tests/faults/late_settling.patch by counter_bench. 219 tests passed.
 
-Core-minutes by bench, from the times of the files in each run folder
+Core-minutes and Newton iterations by bench, from the run folders
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`
-after that run, fault reruns folded into their bench; each run holds one core):
+after that run, fault reruns folded into their bench; each run holds one core; decks that
+print no `rusage` show no iterations):
 
-| Bench | Runs | Core-minutes |
-|---|---|---|
-| model_agreement | 4 | 156.2 |
-| integrator1 injection (extracted) | 4 | 114.2 |
-| injection (schematic) | 4 | 49.2 |
-| model_sndr, with the Cs2 fault's reruns | 8 | 43.4 |
-| modulator_dc | 4 | 37.7 |
-| test_count | 4 | 35.2 |
-| offset | 30 | 26.8 |
-| startup | 4 | 19.9 |
-| phases | 8 | 19.0 |
-| comparator | 8 | 11.0 |
-| slope, with the slope-driver fault's reruns | 8 | 7.3 |
-| counter_cosim, counter_flow, ota1_ac (both), bias_ac, ota2_ac, counter_bench | 24 | 9.0 |
-| total | 109 | 529.0 |
+| Bench | Runs | Core-minutes | Transient Newton iterations |
+|---|---|---|---|
+| model_agreement | 4 | 71.4 | 2,497,378 |
+| integrator1 injection (extracted) | 4 | 48.5 | |
+| injection (schematic) | 4 | 24.4 | |
+| test_count | 4 | 18.2 | 857,570 |
+| modulator_dc | 4 | 17.5 | 924,430 |
+| integrator1 phases (extracted) | 8 | 16.0 | 302,330 |
+| model_sndr, with the Cs2 fault's reruns | 8 | 15.8 | |
+| offset | 30 | 10.5 | |
+| phases | 8 | 9.2 | 293,555 |
+| startup | 4 | 6.8 | 273,645 |
+| comparator | 8 | 4.5 | 1,034,177 |
+| integrator1 slope (extracted), slope with the slope-driver fault's reruns | 12 | 6.8 | |
+| counter_flow, counter_cosim, ota1_ac (both), bias_ac, ota2_ac, counter_bench | 23 | 3.6 | 676,490 |
+| total | 121 | 253.3 | 6,859,575 |
 
-model_agreement runs its characterisation and then its three transistor runs in its own
-job slot. The drawn core's configuration holds a lock file for each of its two cores
-while it runs, and once it has finished the agreement takes one of them for a second run
-beside its own while two of its runs still wait (benches/cores.py). In this run the
-drawn core's configuration finished 59 minutes in, when every agreement bench had one run
-left, so no spare core was taken; in the CI run of dff1b33, where it finished as the
-agreement benches started, the tt and ss_hot benches ran two decks side by side.
+The model agreement's three transistor runs go one after another in the bench's own job
+slot after its characterisation. At tt they counted 70, 135 and 174 ones at -0.45, +0.05
+and +0.35 of full scale against the model's 70, 135 and 173, and at ss_cold 69, 134 and
+176 against 70, 135 and 173.
 
 The area of the drawn core as signoff prints it is 135,154 um^2 for integrator1
 (598 by 226 um) and 11,676 um^2 for ota1, with 4,711 fF and 891 fF of extracted
 wiring capacitance.
 
-### The whole circuit on the drawn core
+### Both tiers
 
-The CI run of dff1b33 (2026-12-21, clean clone, 8 cores, HOME empty) gave integrator1 its
-layout key in signoff/modulator.toml, on Magic's netlist with the parallel fingers merged
-(doc/layout.rst), so every whole-circuit row ran on the drawn first integrator with the
-drawn ota1 inside. The rows were met there but the model agreement at tt and the three
-latch-hold rows (extracted, tt / ss_hot / ss_cold / ff_cold): density 0.633 / 0.621 /
-0.625 / 0.633, count errors 0, power 0.626 mW at tt, test_count 128 / 129 / 128 / 127,
-injection 23.2 / 20.9 / 15.3 / 42.1 uV, S1 gates 0.271 / 0.284 / 0.188 / 0.234 mV apart
-when S2 opens, s1_fall_match 0.78 / 0.77 / 0.83 / 0.87 %, offset -2.02 to 2.14 mV (30
-samples at tt), ph2 190 to 326 ns, phase gaps 4.5 to 14.1 ns, start-up 7.81 / 14.8 / 11.7
-/ 14.8 us, sndr 80.9 / 79.5 / 81.8 / 80.3 dB (model, with the parameters measured on the
-drawn core), latch holds disturbed 1 / 1 / 6 / 15, 1 / 4 / 9 / 8 and 6 / 5 / 13 / 19.
-model_agreement came to 0.0156 / 0.0039 / 0.0039 / 0.0078: at tt the transistors counted
-67, 135 and 177 ones at -0.45, +0.05 and +0.35 of full scale against the model's 70, 135
-and 173. integrator1 ended SIGNOFF PASS and every planted fault was caught, but the
-modulator ended SIGNOFF FAIL on the agreement, in 103 minutes and 660 core-minutes
-(39,590 s of user time). The merged fingers also turned out to match Magic's fingers only
-at tt, because the kit scales its corner threshold shift with the instance's width, so the
-figures at the other corners are those of the merged netlist, not of Magic's. So the
-whole-circuit benches take the schematic first integrator again, and signoff/integrator1.toml
-Magic's netlist.
+The post-layout sweep has not yet run whole. Its first part (density, test mode,
+start-up and phases at every corner, on commit 6cfb0d7, doc/postlayout.rst) ran through a
+throwaway configuration with exactly the sweep's cells, start-up lines and those benches.
+Each whole-circuit figure in both tiers:
+
+| Row (limit) | Tier | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| density: ones of 256 at +0.25 FS (157 to 163) | regression, schematic | 160 | 159 | 162 | 160 |
+| | post-layout, extracted | 160 | 160 | 160 | 160 |
+| test_count (125 to 131) | regression, schematic | 128 | 128 | 128 | 128 |
+| | post-layout, extracted | 127 | 127 | 127 | 126 |
+| count_agreement, test_count_agreement (0) | both | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| latch holds disturbed of 256, density and test mode | regression (printed) | 6, 1 | 3, 3 | 15, 9 | 8, 11 |
+| latch_hold, test_latch_hold (0) | post-layout, extracted | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| power (at most 1.3 mW, tt) | regression / post-layout | 0.617 / 0.632 mW | | | |
+| startup (at most 20 us) | regression, schematic | 9.38 us | 12.1 us | 10.9 us | 9.77 us |
+| | post-layout, extracted | 7.42 us | 15.6 us | 10.9 us | not settled; missed |
+| ph2_length at 1.62, 1.98 V (at least 150 ns) | regression, schematic | 290, 305 | 236, 247 | 296, 324 | 323, 341 |
+| | post-layout, extracted | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 |
+| model_agreement (at most 0.012) | regression, schematic with ota1 extracted | 0.0039 | 0.0039 | 0.0117 | 0.0078 |
+| | post-layout | not run | not run | not run | not run |
+
+The regression's numerical error is about one count at tt (the input error above) and up
+to three measured. The two tiers differ by two counts in the density at ss_cold (162
+against 160) and in the test count at ff_cold (128 against 126), where both tiers meet the
+rows. By the plan's rule those two decks' regression setting is to be tightened to the
+cheapest one that matches the sweep within one count. One candidate ran after CI: the CI
+run's own decks again with Gear integration at the regression's tolerances (5 ns, reltol
+2e-3, default chgtol, bypass; `scripts/convergence.py deck`, design runs on the schematic).
+The density deck then counted 159, 159, 160 and 160 at tt, ss_hot, ss_cold and ff_cold,
+within one count of the sweep everywhere, at 2.1 times the iterations at tt (506,266
+against 237,998), but the test-mode deck counted 130, 128 and 128 at ss_hot, ss_cold and
+ff_cold, three and two counts from the sweep, and both decks still disturbed 0 to 5 latch
+holds a run. So no regression setting has been changed yet, and the figures stand as the
+regression's with that error. Each difference mixes the drawn core's wiring with the
+setting's error, and only the setting's part is the regression's. The start-up deck's own setting (2 ns, trapezoidal) does not hold on the
+drawn core at ff_cold, where it printed no settling time (36.7 us when run to 48 us, 16.8
+us with Gear integration, design runs); that row is open in signoff/pending for the sweep.
+The agreement's twelve runs on the drawn core, about two of the sweep's three hours on
+eight cores, have not run, and are open in signoff/pending too.
 
 ## Getting started
 
@@ -192,6 +208,11 @@ Two commands do all the set-up on a fresh machine:
 | `make density` | builds the ones counter and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics, the regression setting) at +0.25 of full scale at the typical corner, printing the ones density, the power, the counter's cross-check and the latch holds; it exits 0 when the density, power and counter rows are met (the latch holds are printed, not judged) |
 | `make check` | installs numpy and pytest if they are missing, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
+On a clean clone of 6cfb0d7, with seven other simulations running on the 8-core machine
+measured, `make density` took 268 s and exited 0. It prints the run's figures (count 160,
+density 0.625, power_mw 0.61728, count_error 0, latch_disturbed 6) and one line for each
+judged row. Alone, the same deck's transient takes 161 s (237,998 Newton iterations), and
+the whole target about 3 minutes.
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
 Other targets:
 
@@ -203,14 +224,15 @@ Other targets:
 | `make counter-bench` | runs the counter's self-checking bench and reset test around the ideal model |
 | `make counter-flow` | takes the counter through the stock OpenROAD flow (sky130hd) into build/counter_flow |
 | `make convergence` | runs the convergence study of the whole-circuit density deck on the schematic core (doc/convergence.rst) into build/convergence, several hours on eight cores |
-| `make convergence-drawn` | runs the same study's runs on the drawn first integrator into build/convergence_drawn, about three hours on eight cores |
+| `make convergence-drawn` | runs the study's runs on the drawn first integrator into build/convergence_drawn, about an hour and a half on eight cores |
 | `make decks` | writes the whole-circuit decks for the drawn first integrator into build/drawn |
-| `make postlayout` | the post-layout sweep: every whole-circuit deck at every corner on the drawn first integrator at the converged setting, through postlayout/modulator_postlayout.toml (doc/postlayout.rst), about three and a half hours on the eight cores measured; not part of CI |
+| `make postlayout` | the post-layout sweep: every whole-circuit deck at every corner on the drawn first integrator at the converged setting, through postlayout/modulator_postlayout.toml (doc/postlayout.rst), about three hours on the eight cores measured; not part of CI |
 | `make plots` | redraws the datasheet's curves from the last `signoff run` in build/signoff, and the layout pictures, installing matplotlib if it is missing |
 
 The design is described in doc/datasheet.rst, doc/sheu_hu.rst (the input switch, its
 slope driver and the driver bias), doc/ota.rst, doc/support_blocks.rst, doc/layout.rst
-and doc/model.rst. doc/design_review.rst keeps the reviews of the plan and
+and doc/model.rst, and its whole-circuit verification in doc/convergence.rst and
+doc/postlayout.rst. doc/design_review.rst keeps the reviews of the plan and
 doc/failures.rst the design failures met so far.
 
 ## Layout of the repository
