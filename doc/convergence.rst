@@ -771,9 +771,10 @@ the drawn core, run once at tt at the reference's tolerances (0.25 ns, reltol 1e
 1e-16, no bypass, through a throwaway configuration that takes the sweep's start-up deck
 with those options), settles in 7.42 us, with the ota1 bias gate at 0.59184 V and the
 output common modes at 0.92219 and 0.92258 V, and the deck with its own options gave the
-same 7.42 us there in the sweep's first part. At ff_cold the deck with its own options
-printed no settling time on the drawn core (doc/postlayout.rst), and its reference there
-has not been run.
+same 7.42 us there in the sweep's first part. At ff_cold the reference settles in 7.42 us
+too (bias gate 0.62385 V, common modes 1.0092 and 1.0088 V), while the deck with its own
+options printed no settling time on the drawn core, and 16.8 us with Gear at 2 ns and
+16.0 us with Gear at 1 ns and chgtol 1e-16 (doc/postlayout.rst).
 
 ``make convergence-drawn`` runs these runs again (the reference checks print with
 ``convergence.py check --reference FOLDER --tighter FOLDER``).

@@ -369,10 +369,13 @@ The start-up deck gave no settling time on the drawn core at ff_cold.
   band through its final-value window at ff_cold, while tt, ss_hot and ss_cold settled in
   7.42, 15.6 and 10.9 us. Run to 48 us the same deck settled at 36.7 us, and with Gear
   integration at 16.8 us, with the same final bias gate voltage and common modes within
-  1.6 mV. So the trapezoidal rule's ringing, which the convergence study found in the
-  288-cycle decks, also moves the start-up deck on the drawn core. Not fixed: the deck's
-  reference at ff_cold (0.25 ns, reltol 1e-4) is to decide between the two figures before
-  the deck's options change, and the row is open for the sweep.
+  1.6 mV. The deck's reference at ff_cold (0.25 ns, reltol 1e-4, chgtol 1e-16, no bypass)
+  settles in 7.42 us, and Gear at 1 ns with chgtol 1e-16, the sweep's setting of the long
+  decks, reads 16.0 us there (7.42, 14.8 and 11.7 us at tt, ss_hot and ss_cold). The
+  settling time counts the last cycle outside a 5 mV band, so a few millivolts of numerical
+  ripple on the output common modes move it by many cycles, and at ff_cold every setting
+  cheaper than the reference reads it late. Not fixed: the deck's options on the drawn core
+  are still to be chosen against that reference, and the row is open for the sweep.
 
 The drawn core's start values stopped every whole-circuit deck.
   The fixture starts the nodes with no DC path by their schematic paths, and three of

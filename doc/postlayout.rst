@@ -140,10 +140,13 @@ setting passed this part of its acceptance test, and the latch nodes stayed with
 modes were still outside their 5 mV band in the deck's final-value window, so the deck
 printed no settling time. Run again to 48 us with its own options, the same deck settled at
 36.7 us, and with Gear integration in place of the trapezoidal rule at 16.8 us, with the
-same final bias gate voltage (0.62385 V) and common modes within 1.6 mV (design runs). So
-the start-up deck's own setting does not hold on the drawn core at ff_cold. At tt it gave
-exactly the settling time of its reference (7.42 us). The reference at ff_cold decides
-which figure stands and has not been run.
+same final bias gate voltage (0.62385 V) and common modes within 1.6 mV (design runs). The
+deck's reference at ff_cold (0.25 ns, reltol 1e-4, chgtol 1e-16, no bypass) settles in
+7.42 us, as at tt, where the deck's own options gave the same figure. With the long decks'
+sweep setting (Gear, 1 ns, chgtol 1e-16) the deck read 7.42, 14.8, 11.7 and 16.0 us at tt,
+ss_hot, ss_cold and ff_cold. So the start-up deck's own setting does not hold on the drawn
+core at ff_cold, no cheaper setting run reproduces the reference there, and the row stays
+open until the deck's options on the drawn core are chosen against it.
 
 Cost by bench (``python3 scripts/bench_minutes.py`` on the run's folder, each run on one
 core):

@@ -187,8 +187,10 @@ ff_cold, three and two counts from the sweep, and both decks still disturbed 0 t
 holds a run. So no regression setting has been changed yet, and the figures stand as the
 regression's with that error. Each difference mixes the drawn core's wiring with the
 setting's error, and only the setting's part is the regression's. The start-up deck's own setting (2 ns, trapezoidal) does not hold on the
-drawn core at ff_cold, where it printed no settling time (36.7 us when run to 48 us, 16.8
-us with Gear integration, design runs); that row is open in signoff/pending for the sweep.
+drawn core at ff_cold, where it printed no settling time. Its reference there settles in
+7.42 us, and the deck read 36.7 us when run to 48 us, 16.8 us with Gear at 2 ns and 16.0 us
+with Gear at 1 ns and chgtol 1e-16 (design runs), so that row is open in signoff/pending
+for the sweep until the deck's options on the drawn core are chosen against it.
 The agreement's twelve runs on the drawn core, about two of the sweep's three hours on
 eight cores, have not run, and are open in signoff/pending too.
 
