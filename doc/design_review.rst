@@ -606,7 +606,7 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - the sweep's first part: 56 minutes a 288-cycle run with eight at once on
        the machine measured, which alone runs the regression's density deck in 161 s, the
        faster machine's speed, but each of eight simulations at about half speed. The
-       288-cycle benches stop at 260 minutes. The CI run of a2eeb45 took 2,215 s and 253 core-minutes on that machine, about 93
+       288-cycle benches stop at 300 minutes. The CI run of a2eeb45 took 2,215 s and 253 core-minutes on that machine, about 93
        minutes scaled to the slower machine by the density deck's time alone
    * - 36
      - high
