@@ -8,6 +8,11 @@ Modulator at +0.25 of full scale, 32 settling and 256 counted cycles
 * a configuration may set a step and tolerances of its own for the whole-circuit decks
 if $?whole_circuit_options
   option $whole_circuit_options
+else
+* the regression integrates this deck by Gear's rule: with the trapezoidal rule it counted
+* two ones more than the post-layout sweep at ss_cold, and with Gear it is within one count
+* of the sweep at every corner, at 2.1 times the iterations
+  option method=gear
 end
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 + v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)

@@ -4,8 +4,16 @@ Modulator start-up from a 1 us supply ramp with the clock running
 
 .control
 save v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+* a configuration may set a step and tolerances of its own for this deck
+if $?startup_options
+  option $startup_options
+end
 * 62 cycles, so that the final values come from after the row's 20 us
-tran 390.625n 24.21875u 0 2n uic
+if $?startup_step
+  tran 390.625n 24.21875u 0 $startup_step uic
+else
+  tran 390.625n 24.21875u 0 2n uic
+end
 rusage all
 
 * one sample a cycle, 50 ns before the clock's rising edge

@@ -200,3 +200,11 @@ def test_reference_check_compares_the_same_early_cycles(monkeypatch, capsys):
     runs["half"] = np.column_stack([-signs, levels, tighter[:, 2]])
     with pytest.raises(ValueError, match="different DAC signs"):
         convergence.check(arguments)
+
+
+def test_density_deck_integrates_by_gear_in_the_regression_only():
+    deck = (ROOT / "benches" / "modulator_dc.sp").read_text()
+    assert "if $?whole_circuit_options\n  option $whole_circuit_options\nelse\n" in deck
+    branch = deck.split("else\n", 1)[1].split("end\n", 1)[0]
+    assert "  option method=gear\n" in branch
+    assert "method=gear" not in (ROOT / "benches" / "test_count.sp").read_text()

@@ -41,3 +41,13 @@ def test_schematic_and_extracted_first_integrators_are_told_apart():
     assert drawn_core.is_extracted(".subckt integrator1 a\nc1 xrefpn_top 0 1f\n.ends\n")
     with pytest.raises(ValueError, match="no integrator1"):
         drawn_core.is_extracted(".subckt integrator2 a\n.ends\n")
+
+
+def test_start_up_deck_takes_the_sweep_setting_and_keeps_its_own_otherwise():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    assert "if $?startup_options\n  option $startup_options\nend" in deck
+    assert "if $?startup_step\n  tran 390.625n 24.21875u 0 $startup_step uic\nelse\n  tran 390.625n 24.21875u 0 2n uic\nend" in deck
+    sweep = (ROOT / "postlayout" / "modulator_postlayout.toml").read_text()
+    regression = (ROOT / "signoff" / "modulator.toml").read_text()
+    assert '"set startup_step=' in sweep and '"set startup_options=' in sweep
+    assert "startup_step" not in regression and "startup_options" not in regression
