@@ -766,15 +766,59 @@ runs applied the same DAC signs in every cycle:
      - 470,574
      - 22.2
 
-So the references are converged to well inside the study's bounds. The start-up deck on
-the drawn core, run once at tt at the reference's tolerances (0.25 ns, reltol 1e-4, chgtol
-1e-16, no bypass, through a throwaway configuration that takes the sweep's start-up deck
-with those options), settles in 7.42 us, with the ota1 bias gate at 0.59184 V and the
-output common modes at 0.92219 and 0.92258 V, and the deck with its own options gave the
-same 7.42 us there in the sweep's first part. At ff_cold the reference settles in 7.42 us
-too (bias gate 0.62385 V, common modes 1.0092 and 1.0088 V), while the deck with its own
-options printed no settling time on the drawn core, and 16.8 us with Gear at 2 ns and
-16.0 us with Gear at 1 ns and chgtol 1e-16 (doc/postlayout.rst).
+So the references are converged to well inside the study's bounds.
+
+The start-up deck on the drawn core
+-----------------------------------
+
+The start-up deck settles on a settling time, the last cycle in which the ota1 bias gate is
+outside a 1 mV band or an output common mode outside a 5 mV band of its final value, so a
+setting holds when it reads the same cycle and the same final values as a reference at
+half its step. Each run below is the sweep's start-up deck on the drawn core (build/drawn,
+``signoff sim`` of a throwaway configuration with the sweep's cells and the setting in its
+start-up lines, design runs on 6cfb0d7 and 855bff2, four to eight simulations sharing the
+machine). The reference is 0.25 ns, reltol 1e-4, chgtol 1e-16, no bypass, trapezoidal:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Setting: settling time, Newton iterations, minutes
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - reference, 0.25 ns, reltol 1e-4
+     - 7.42 us
+     - 14.45 us, 632,344, 29.5
+     - 11.72 us, 658,817, 30.5
+     - 7.42 us, 683,946, 25.6
+   * - 0.5 ns, reltol 1e-4, chgtol 1e-16, no bypass (the sweep's)
+     - in the sweep
+     - 14.45 us, 533,582, 25.6
+     - 11.72 us, 561,552, 26.9
+     - 7.42 us, 582,885, 26.7
+   * - the deck's own: 2 ns, reltol 2e-3, no bypass
+     - 7.42 us
+     - 15.6 us
+     - 10.9 us
+     - not settled
+   * - Gear, 1 ns, reltol 2e-3, chgtol 1e-16 (the long decks' sweep setting)
+     - 7.42 us
+     - 14.8 us
+     - 11.7 us
+     - 16.0 us
+
+At 0.5 ns and reltol 1e-4 the deck reads the reference's cycle at ss_hot, ss_cold and
+ff_cold, with the final bias gate voltages and common modes equal to the printed digits
+(ss_hot 0.53905, 0.82632 and 0.83728 V; ss_cold 0.3257, 0.790 and 0.78869 V; ff_cold
+0.62385, 1.0092 and 1.0088 V), so that is the sweep's start-up setting. It costs about
+0.85 times the reference's iterations; the reference's cost is set by its reltol more than
+by its step. The deck's own setting reads the settling three cycles late at ss_hot and two early at
+ss_cold, and not at all at ff_cold, where the common modes were still outside their band in
+the final-value window; run to 48 us it settled at 36.7 us, and Gear at 2 ns read 16.8 us.
+At tt the reference settles in 7.42 us with the ota1 bias gate at 0.59184 V and the output
+common modes at 0.92219 and 0.92258 V; the sweep runs the setting there.
 
 ``make convergence-drawn`` runs these runs again (the reference checks print with
 ``convergence.py check --reference FOLDER --tighter FOLDER``).

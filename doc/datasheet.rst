@@ -12,7 +12,7 @@ loads) unless it says extracted or model, and names the run that made it. The pe
 table comes from the CI run of ``bash .ci/run`` on a clean clone of commit a2eeb45 on
 2026-12-22, which gave every figure of the runs of a967073 and b8d702e again, and the other
 tables from earlier runs as they say. Figures of the drawn first integrator in the whole
-circuit come from the first part of the post-layout sweep (doc/postlayout.rst) and say so.
+circuit come from the post-layout sweep on commit 855bff2 (doc/postlayout.rst) and say so.
 In the modulator's configuration ota1 is extracted in the benches that list it first
 (model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
 the whole-circuit deck benches (modulator_dc, test_count, startup, phases) and the injection,
@@ -90,9 +90,10 @@ agreement decks take 5 ns steps, reltol 2e-3 and bypass, which the convergence s
 integrator takes 0.81 % of full scale more than with 0.25 ns steps and reltol 1e-4, and
 the comparator's latch is disturbed in 3 to 15 of 256 counted holds of the density deck,
 so those counts can move by a one or so at the next tighter step. On the drawn first
-integrator at the converged setting (post-layout sweep, first part, commit 6cfb0d7,
-extracted) the density deck counted 160 ones at every corner, the test mode 127, 127, 127
-and 126, with no latch hold disturbed, and the power at tt was 0.632 mW
+integrator at the converged setting (post-layout sweep, commit 855bff2, extracted) the
+density deck counted 160 ones at every corner, the test mode 127, 127, 127 and 126, the
+agreement within 0.0039 of the model at every corner and input, with no latch hold disturbed, the power at tt was 0.632 mW, and the
+start-up settled in 7.42, 14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and ff_cold
 (doc/postlayout.rst). From a 1 us supply
 ramp the bias and both output common modes settle within 9.38 us at tt and 12.1 us at the
 slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first
@@ -206,7 +207,7 @@ both supply ends ph2 stays between 236 ns (ss_hot, 1.62 V) and 341 ns (ff_cold, 
 and the shortest gap is 4.4 ns (ff_cold, 1.98 V). On the drawn first integrator, whose S1
 gates fall more slowly, ph2 is 259.8 and 280.3 ns at tt and between 192.7 ns (ss_hot,
 1.62 V) and 325.9 ns (ff_cold, 1.98 V) over the corners, with the shortest gap 4.5 ns
-(ff_cold, 1.98 V), extracted, in the first part of the post-layout sweep on commit 6cfb0d7
+(ff_cold, 1.98 V), extracted, in the post-layout sweep on commit 855bff2
 (doc/postlayout.rst).
 
 Power at tt

@@ -505,11 +505,16 @@ its schematic ota1 inside), unless the last column names a CI run.
      - medium
      - With bypass the ota1 bias gate of the start-up deck stayed outside its 1 mV band
        until 25.8 us at tt, past the 20 us row.
-     - The start-up deck keeps options of its own (no bypass, 2 ns steps), judged
-       against a reference of its own at tt (0.25 ns, reltol 1e-4, chgtol 1e-16). The
-       reference at the other corners is still to run.
+     - The start-up deck keeps options of its own (no bypass, 2 ns steps) in the
+       regression, judged against a reference of its own (0.25 ns, reltol 1e-4, chgtol
+       1e-16). On the drawn core that setting left ff_cold unsettled, so the deck reads a
+       step and tolerances from the configuration, and the sweep runs it at 0.5 ns and
+       reltol 1e-4, which reads the reference's cycle at every corner. The schematic's
+       references at ss_hot, ss_cold and ff_cold have not run.
      - startup at tt: 9.38 us (CI run of a967073), 7.42 us at the reference (design
-       run), with the output common modes 2.9 and 3.4 mV apart; doc/convergence.rst.
+       run), with the output common modes 2.9 and 3.4 mV apart; on the drawn core the
+       sweep (855bff2) read 7.42, 14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and
+       ff_cold, the references' figures to the cycle; doc/convergence.rst.
 
 Review of the convergence study and the drawn core in the whole circuit
 ------------------------------------------------------------------------
@@ -552,8 +557,9 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        iterations beside minutes.
      - doc/postlayout.rst: the first part of the sweep on 6cfb0d7 (density, test mode,
        start-up and phases at every corner), 457.7 core-minutes and 9.38 million Newton
-       iterations, 59 minutes on eight cores. The agreement's twelve runs are still to
-       run, about three hours of the whole sweep on eight cores.
+       iterations, 59 minutes on eight cores; the whole sweep on 855bff2, 186 minutes on
+       eight cores, 1,333.8 core-minutes and 24.9 million Newton iterations, every row met
+       at every corner.
    * - 31
      - medium
      - A setting chosen where it is cheapest fails at ff_cold (Gear at 5 ns with bypass:
@@ -616,13 +622,14 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - The README gives each regression figure beside the sweep's, with the regression's
        numerical error, and a deck whose figures differ by more than one count gets a
        tighter regression setting.
-     - README, Both tiers: the density at ss_cold (162 against 160) and the test
-       count at ff_cold (128 against 126) differ by two counts. Gear at the regression's
-       tolerances brought the density deck within one count at every corner (159, 159,
-       160 and 160) at 2.1 times the iterations, but left the test-mode deck three and
-       two counts away at ss_hot and ff_cold (design runs after the CI run of a2eeb45).
-       No regression setting has changed, so this finding stays open. The agreement's
-       sweep has not run.
+     - README, Both tiers, and doc/postlayout.rst: against the sweep on 855bff2 the
+       density deck differed by two counts at ss_cold (162 against 160), and Gear at the
+       regression's tolerances brought it within one count at every corner (159, 159, 160
+       and 160, 2.1 times the iterations), so the regression's density deck now
+       integrates by Gear's rule. The test-mode deck (128 against 126 at ff_cold) matched
+       with neither candidate run, and the agreement decks differ by two to four counts at
+       four of twelve points, with no candidate run. This finding stays open for those
+       two decks.
    * - 37
      - medium
      - Neither tier judged ph2 on the drawn core, where the extracted S1 falls more slowly
@@ -638,5 +645,6 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        a sweep judges about 1,300 holds a corner.
      - The first full sweep is the setting's acceptance test: a disturbed hold reopens the
        study at that corner and input.
-     - the sweep's first part: 0 of 2,048 counted holds disturbed. The
-       agreement's 3,072 are still to run.
+     - the sweep on 855bff2: 0 of 5,120 counted holds disturbed (density, test mode and
+       the agreement's three inputs at four corners), latch nodes within 2.4 to 4.3 % of
+       vdd of their rails.

@@ -374,8 +374,12 @@ The start-up deck gave no settling time on the drawn core at ff_cold.
   decks, reads 16.0 us there (7.42, 14.8 and 11.7 us at tt, ss_hot and ss_cold). The
   settling time counts the last cycle outside a 5 mV band, so a few millivolts of numerical
   ripple on the output common modes move it by many cycles, and at ff_cold every setting
-  cheaper than the reference reads it late. Not fixed: the deck's options on the drawn core
-  are still to be chosen against that reference, and the row is open for the sweep.
+  cheaper than the reference reads it late. Fixed: the deck reads a step and tolerances of
+  its own from the configuration's start-up lines, and the sweep sets 0.5 ns, reltol 1e-4,
+  chgtol 1e-16 and no bypass. That read the reference's settling cycle and final values at
+  ss_hot, ss_cold and ff_cold (14.45, 11.72 and 7.42 us; references at ss_hot and ss_cold
+  run for it), at 0.85 times the reference's iterations; the regression keeps the deck's
+  own setting on the schematic.
 
 The drawn core's start values stopped every whole-circuit deck.
   The fixture starts the nodes with no DC path by their schematic paths, and three of
@@ -655,3 +659,18 @@ Fingers merged into one device moved the corner figures.
   and at tt the shift is zero. signoff/integrator1.toml simulates Magic's netlist again. The
   fingers' own width would be kept by one line with m and mult set to the finger count,
   which has not been run.
+
+The regression's density deck counted two ones more than the drawn core at ss_cold.
+  In the CI run of a2eeb45 the density deck on the schematic at the regression setting
+  (5 ns, reltol 2e-3, bypass, the trapezoidal rule) counted 160, 159, 162 and 160 ones at
+  tt, ss_hot, ss_cold and ff_cold, where the post-layout sweep's first part counted 160 at
+  every corner, and the test-mode deck 128 at every corner against the sweep's 127, 127,
+  127 and 126. The same decks again with Gear's rule and nothing else changed (design
+  runs of ``scripts/convergence.py deck``) counted 159, 159, 160 and 160 in density mode,
+  within one count of the sweep everywhere, at 2.1 times the iterations (506,266 at tt
+  against 237,998). Fixed for the density deck: it integrates by Gear's rule when no
+  configuration sets its options, which the regression and ``make density`` now run.
+  Not fixed for the test-mode deck: Gear at the regression's tolerances counted 130, 128
+  and 128 at ss_hot, ss_cold and ff_cold, and Gear at 5 ns with chgtol 1e-16 and no bypass
+  128, 128 and 130 at tt, ss_hot and ff_cold (design runs), two and four counts from the
+  sweep's 126 at ff_cold, so neither matches the sweep within one count there.

@@ -36,7 +36,7 @@ specification's limits for the rows it judges:
      - one agreement input each, after the corner's characterisation
      - model_agreement_* (0.012 each), agreement_latch_hold_*
    * - startup
-     - supply ramp with the clock running, its own options
+     - supply ramp with the clock running, 0.5 ns steps, reltol 1e-4
      - startup
    * - phases
      - clock phases at 1.62 and 1.98 V, 0.25 ns steps
@@ -50,8 +50,12 @@ The 288-cycle decks read their step and tolerances from two ngspice variables,
 ``whole_circuit_step`` and ``whole_circuit_options``, which the sweep's configuration sets in
 its start-up lines and the regression leaves unset. The sweep's setting is Gear
 integration with 1 ns steps, reltol 2e-3, chgtol 1e-16 and no bypass, the cheapest of the
-settings run that held on the drawn core at every corner. The start-up and phase decks
-keep their own options, and the start-up deck is checked against a reference of its own.
+settings run that held on the drawn core at every corner. The start-up deck reads
+``startup_step`` and ``startup_options`` the same way: the sweep runs it at 0.5 ns,
+reltol 1e-4, chgtol 1e-16 and no bypass, which reads the same settling cycle and final
+values as its reference at half the step at ss_hot, ss_cold and ff_cold, where the deck's
+own 2 ns and reltol 2e-3 did not (doc/convergence.rst, the start-up deck on the drawn
+core). The phase decks keep their own 0.25 ns steps.
 
 The drawn core's decks are the benches' own decks, written by ``scripts/drawn_decks.py``
 into build/drawn with the three start values below the first integrator's instances under
@@ -65,19 +69,16 @@ twice a run on the slower machine measured.
 The first integrator's wiring also moves the clock phases and the S1 slope, which CI judges
 on the extracted core in signoff/integrator1.toml (phases at both supply ends, slope).
 
-The first part of the sweep
----------------------------
+The sweep
+---------
 
-The whole sweep has not run yet. Its 288-cycle runs take about 56 minutes of one core each
-with eight simulations sharing the machine measured (8 cores, which runs the regression's
-density deck in 161 s alone but each of eight simulations about half as fast), so the
-twenty long runs, the twelve characterisations and the short decks take about three hours
-on eight cores. Its first part ran on commit 6cfb0d7 on 2026-12-22: the density, test-mode,
-start-up and phase decks at all four corners, through a throwaway configuration that holds
-exactly the sweep's cells, start-up lines and those benches, with the sweep's limits for
-their rows (``signoff run -j 8``, 59 minutes, at most 8 simulations at once sampled every
-15 s). The agreement's twelve runs are still to run. Every figure is from the whole circuit
-with ota1 and integrator1 extracted and the other blocks from their schematics:
+The whole sweep ran once, ``make postlayout`` on a clean clone of commit 855bff2 on
+2026-12-22, on the machine measured (8 cores, which runs the regression setting's density
+deck in 161 s alone, the faster machine's speed, but each of eight simulations at about
+half that speed): ``signoff run -j 8``, 186 minutes, at most 8
+simulations at once (``pgrep`` every 15 s). It ended with every one of its 17 rows met at every corner, and SIGNOFF FAIL on the three rows of signoff/pending that it found stale: the start-up, agreement and agreement latch-hold rows were still listed as open from the first part, and signoff fails a pending row under which nothing fails. Those rows are removed, and the sweep has not run again since. Every figure is from
+the whole circuit with ota1 and integrator1 extracted and the other blocks from their
+schematics, at the sweep's settings:
 
 .. list-table::
    :header-rows: 1
@@ -118,11 +119,26 @@ with ota1 and integrator1 extracted and the other blocks from their schematics:
      - 0, 0
      - 0, 0
      - 0, 0
+   * - agreement: transistor ones at -0.45, +0.05 and +0.35 of full scale (the model's)
+     - 71 / 134 / 172 (70 / 135 / 173)
+     - 71 / 135 / 172 (70 / 134 / 173)
+     - 71 / 134 / 172 (70 / 135 / 173)
+     - 71 / 134 / 173 (70 / 135 / 172)
+   * - model_agreement_minus_0p45, _plus_0p05, _plus_0p35 (at most 0.012 each)
+     - 0.0039, 0.0039, 0.0039
+     - 0.0039, 0.0039, 0.0039
+     - 0.0039, 0.0039, 0.0039
+     - 0.0039, 0.0039, 0.0039
+   * - agreement_latch_hold_* (0)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
    * - startup (at most 20 us)
      - 7.42 us
-     - 15.6 us
-     - 10.9 us
-     - not settled
+     - 14.45 us
+     - 11.72 us
+     - 7.42 us
    * - ph2_length at 1.62 and 1.98 V (at least 150 ns)
      - 259.8, 280.3 ns
      - 192.7, 207.3 ns
@@ -134,22 +150,20 @@ with ota1 and integrator1 extracted and the other blocks from their schematics:
      - 12.6, 5.6 ns
      - 8.9, 4.5 ns
 
-No latch hold was disturbed in the 2,048 counted cycles of the eight long runs, so the
-setting passed this part of its acceptance test, and the latch nodes stayed within 2.4 to
-4.3 % of vdd of their rails. The start-up row is the one miss. At ff_cold the output common
-modes were still outside their 5 mV band in the deck's final-value window, so the deck
-printed no settling time. Run again to 48 us with its own options, the same deck settled at
-36.7 us, and with Gear integration in place of the trapezoidal rule at 16.8 us, with the
-same final bias gate voltage (0.62385 V) and common modes within 1.6 mV (design runs). The
-deck's reference at ff_cold (0.25 ns, reltol 1e-4, chgtol 1e-16, no bypass) settles in
-7.42 us, as at tt, where the deck's own options gave the same figure. With the long decks'
-sweep setting (Gear, 1 ns, chgtol 1e-16) the deck read 7.42, 14.8, 11.7 and 16.0 us at tt,
-ss_hot, ss_cold and ff_cold. So the start-up deck's own setting does not hold on the drawn
-core at ff_cold, no cheaper setting run reproduces the reference there, and the row stays
-open until the deck's options on the drawn core are chosen against it.
+No latch hold was disturbed in the 5,120 counted cycles of the twenty 288-cycle runs, so
+the sweep's setting passed its acceptance test, and the latch nodes stayed within
+2.4 to 4.3 % of vdd of their rails. The start-up deck at its sweep setting
+read each corner's reference to the cycle (doc/convergence.rst). The density, test-mode
+and phase figures equal those of the sweep's first part, which ran on commit 6cfb0d7
+through a throwaway configuration with the same cells and the start-up deck at its own
+options (59 minutes, 457.7 core-minutes); there the start-up deck read 7.42, 15.6 and
+10.9 us at tt, ss_hot and ss_cold and gave no figure at ff_cold.
 
-Cost by bench (``python3 scripts/bench_minutes.py`` on the run's folder, each run on one
-core):
+The model in the agreement is characterised on the same drawn core at each corner, so
+its counts can differ from the regression's model by a count.
+
+Cost by bench (``python3 scripts/bench_minutes.py build/signoff/modulator_postlayout``
+after the run, each run on one core):
 
 .. list-table::
    :header-rows: 1
@@ -159,68 +173,114 @@ core):
      - Runs
      - Core-minutes
      - Transient Newton iterations
+   * - model_agreement_minus_0p45
+     - 4
+     - 262.1
+     - 4,551,956
+   * - model_agreement_plus_0p05
+     - 4
+     - 253.5
+     - 4,488,470
+   * - model_agreement_plus_0p35
+     - 4
+     - 222.1
+     - 4,558,033
    * - modulator_dc
      - 4
-     - 223.3
+     - 245.9
      - 4,610,755
    * - test_count
      - 4
-     - 203.8
+     - 220.1
      - 4,166,722
-   * - phases
-     - 8
-     - 16.0
-     - 302,330
    * - startup
      - 4
-     - 14.6
-     - 298,719
+     - 114.5
+     - 2,232,428
+   * - phases
+     - 8
+     - 15.5
+     - 302,330
    * - total
-     - 20
-     - 457.7
-     - 9,378,526
+     - 32
+     - 1,333.8
+     - 24,910,694
+
+The agreement's core-minutes hold its characterisation too. The run took 79,648 s of user
+time, and its longest bench run was an agreement run at tt, 66 minutes.
 
 Regression against the sweep
 ----------------------------
 
 The README gives each whole-circuit figure in both tiers. Against the CI run of a2eeb45 the
-density differs by two counts at ss_cold (162 against 160) and the test count by two at
+density differed by two counts at ss_cold (162 against 160) and the test count by two at
 ff_cold (128 against 126), and elsewhere by at most one. Where the tiers differ by more
-than one count, that deck's regression setting is to be tightened to the cheapest one that
-matches the sweep within one count. One candidate has run, the CI run's own decks again
-with Gear integration at the regression's tolerances (``scripts/convergence.py deck``,
-design runs on the schematic):
+than one count, that deck's regression setting is tightened to the cheapest one that
+matches the sweep within one count. Two candidates ran, each on the CI run's own decks
+again (``scripts/convergence.py deck``, design runs on the schematic, up to eight
+simulations at once):
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - Deck, Gear at 5 ns, reltol 2e-3, bypass
+   * - Deck and setting: ones, holds disturbed, Newton iterations
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - modulator_dc: ones, holds disturbed
-     - 159, 2
-     - 159, 1
-     - 160, 0
-     - 160, 3
-   * - modulator_dc: Newton iterations
-     - 506,266
-     - 394,662
-     - 422,772
-     - 567,821
-   * - test_count: count, holds disturbed
+   * - modulator_dc, the regression's (trapezoidal, 5 ns, reltol 2e-3, bypass)
+     - 160, 6, 237,998
+     - 159, 3
+     - 162, 15
+     - 160, 8
+   * - modulator_dc, Gear at the regression's tolerances
+     - 159, 2, 506,266
+     - 159, 1, 394,662
+     - 160, 0, 422,772
+     - 160, 3, 567,821
+   * - test_count, the regression's
+     - 128, 1
+     - 128, 3
+     - 128, 9
+     - 128, 11
+   * - test_count, Gear at the regression's tolerances
      -
-     - 130, 5
-     - 128, 2
-     - 128, 4
-   * - test_count: Newton iterations
+     - 130, 5, 240,782
+     - 128, 2, 282,946
+     - 128, 4, 359,533
+   * - test_count, Gear at 5 ns, reltol 2e-3, chgtol 1e-16, no bypass
+     - 128, 0, 510,422
+     - 128, 0, 493,246
      -
-     - 240,782
-     - 282,946
-     - 359,533
+     - 130, 6, 561,400
+   * - the sweep on the drawn core: density, test mode
+     - 160, 127
+     - 160, 127
+     - 160, 127
+     - 160, 126
 
-It brings the density deck within one count of the sweep at every corner, at 2.1 times the
-regression's iterations at tt (237,998), but not the test-mode deck, which moves the other
-way at ss_hot. The regression settings are unchanged until a candidate matches both decks.
+Gear at the regression's tolerances brings the density deck within one count of the sweep
+at every corner, at 2.1 times the regression's iterations at tt, so the density deck now
+integrates by Gear's rule when no configuration sets its options (the regression and
+``make density``). Neither candidate brings the test-mode deck within one count at
+ff_cold (two and four counts from the sweep's 126), and Gear at the regression's
+tolerances moves it three counts away at ss_hot, so the test-mode deck keeps the
+regression setting, and its difference at ff_cold stands in the README as the
+regression's. Whether those two counts are the drawn core's wiring or the regression's
+numerical error is not measured: the schematic deck at the sweep's setting would tell,
+at about the cost of one of the sweep's 288-cycle runs, and has not run. A third,
+tighter candidate for the test-mode deck has not run; at three to five times its
+iterations it would add 40 to 70 core-minutes to CI.
+
+The agreement decks differ between the tiers by more than one count at four places: at tt
+at +0.35 (174 in the regression against the sweep's 172), at ss_cold at -0.45 (69 against
+71) and at +0.35 (176 against 172), and at ff_cold at +0.05 (136 against 134); elsewhere
+by at most one. The convergence study's run of the regression's own agreement decks at
+ss_cold at Gear, 1 ns, reltol 1e-3 and chgtol 1e-16 on the schematic counted 71, 134 and
+173, within one count of the sweep, so at ss_cold the difference is the regression
+setting's. No regression candidate for the agreement decks has run yet. The agreement is
+CI's longest bench (71 to 89 core-minutes in the last CI runs), so Gear at 2.1 times its
+iterations would add some 80 core-minutes to a CI run that is already near its time on the
+slower machine (the README's CI section). The agreement decks keep the regression setting
+for now, and the row is met in both tiers at every corner.
