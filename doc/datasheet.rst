@@ -9,8 +9,8 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit a2eeb45 on
-2026-12-22, which gave every figure of the runs of a967073 and b8d702e again, and the other
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit c4be02f on
+2026-12-22, which gave every figure of the runs of a967073, b8d702e and a2eeb45 again apart from the density deck's (now by Gear's rule), and the other
 tables from earlier runs as they say. Figures of the drawn first integrator in the whole
 circuit come from the post-layout sweep on commit 855bff2 (doc/postlayout.rst) and say so.
 In the modulator's configuration ota1 is extracted in the benches that list it first
@@ -58,10 +58,10 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.625     0.621     0.633     0.625
+Ones density at +0.25 FS            modulator_dc 0.621     0.621     0.625     0.625
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.617 mW
+Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
 Test-mode count (125 to 131), CI    test_count   128       128       128       128
 Start-up settling (at most 20 us),  startup      9.38 us   12.1 us   10.9 us   9.77 us
 CI

@@ -613,7 +613,9 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        the machine measured, which alone runs the regression's density deck in 161 s, the
        faster machine's speed, but each of eight simulations at about half speed. The
        288-cycle benches stop at 300 minutes. The CI run of a2eeb45 took 2,215 s and 253 core-minutes on that machine, about 93
-       minutes scaled to the slower machine by the density deck's time alone
+       minutes scaled to the slower machine by the density deck's time alone; that of
+       c4be02f, with the density deck by Gear's rule, 2,706 s and 311.9 core-minutes,
+       about 113 minutes scaled, under CI's 120 but over the plan's 100, which is open
    * - 36
      - high
      - The regression's agreement verdict sits inside the regression setting's numerical

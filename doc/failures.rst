@@ -674,3 +674,12 @@ The regression's density deck counted two ones more than the drawn core at ss_co
   and 128 at ss_hot, ss_cold and ff_cold, and Gear at 5 ns with chgtol 1e-16 and no bypass
   128, 128 and 130 at tt, ss_hot and ff_cold (design runs), two and four counts from the
   sweep's 126 at ff_cold, so neither matches the sweep within one count there.
+
+The whole post-layout sweep ended SIGNOFF FAIL with every row met.
+  ``make postlayout`` on a clean clone of 855bff2 met all 17 rows at every corner, and
+  signoff failed the run on the three rows of signoff/pending that still listed the
+  sweep's start-up, agreement and agreement latch-hold rows as open from its first part:
+  a pending row under which nothing fails is itself a failure. The start-up row had been
+  fixed in the same commit, and the agreement rows had simply not run before. Fixed: the
+  three rows are removed. The sweep has not run again since, so its last verdict on record
+  is that FAIL, with the rows' figures in doc/postlayout.rst.

@@ -57,7 +57,7 @@ regression keeps the schematic and the sweep runs outside CI.
 ### Regression (CI)
 
 The figures below come from the run of `bash .ci/run` on a clean clone of commit
-a2eeb45 on 2026-12-22 (8 cores, both configurations side by side, HOME empty,
+c4be02f on 2026-12-22 (8 cores, both configurations side by side, HOME empty,
 `/usr/bin/time` around it). In signoff/modulator.toml ota1 is extracted in the benches
 that list it first in `cell` (model_agreement and model_sndr, and the characterisation
 behind them) and in ota1_ac. The whole-circuit deck benches (modulator_dc, test_count,
@@ -70,9 +70,9 @@ their reasons in signoff/pending.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.621 | 0.633 | 0.625 | CI, schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.621 | 0.621 | 0.625 | 0.625 | CI, schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | CI, schematic |
-| power (at most 1.3 mW, tt) | 0.617 mW | | | | CI, schematic |
+| power (at most 1.3 mW, tt) | 0.619 mW | | | | CI, schematic |
 | test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | CI, schematic |
 | ota1_dc_gain (at least 60 dB) | 75.2 dB | 74.8 dB | 77.0 dB | 74.4 dB | CI, extracted |
 | ota1_phase_margin (at least 60 deg, worse phase) | 69.7 | 72.0 | 68.7 | 65.5 | CI, extracted |
@@ -105,18 +105,24 @@ study's references shows, and the comparator bench judges the latch's margin in 
 most 3.66 % of vdd off the rails against a trip margin of 44 % or more). The sweep holds
 them at 0.
 
-The figures equal those of the CI runs of a967073 and b8d702e to the last digit, apart from
-the rows that are new here. The whole CI run took 2,215 s (37 minutes on 8 cores) and
-15,153 s of user time (253 core-minutes), by `/usr/bin/time`. On the same machine the
-regression's density deck takes 161 s alone at tt, against 169 s on the faster machine
-measured and about 405 s (2.4 times) on the slower, so the run scales to about 93 minutes
-there, under CI's 120. The Makefile gives the two configurations -j 2 and -j 6 on 8 cores,
-and every bench runs one simulation in its job slot, so at most 8 simulations ran at once
-(sampled every 15 s with `pgrep`). integrator1 and modulator both ended SIGNOFF PASS;
-signoff/pending holds the sweep's open rows and the two later blocks. The planted faults
+The figures equal those of the CI run of a2eeb45 to the last digit, apart from the density
+deck's, which now integrates by Gear's rule (Both tiers, below): its counts went from 160,
+159, 162 and 160 to 159, 159, 160 and 160, and its power at tt from 0.617 to 0.619 mW. The
+whole CI run took 2,706 s (45 minutes on 8 cores) and 18,663 s of user time (311.9
+core-minutes), by `/usr/bin/time`. On the same machine the regression's density deck took
+161 s alone at tt with the trapezoidal rule, against 169 s on the faster machine measured
+and about 405 s (2.4 times) on the slower, so the run scales to about 113 minutes there:
+under CI's 120, but over the plan's 100 minutes. The CI run of a2eeb45 took 2,215 s on the
+same machine (93 minutes scaled) and that of 18501b4 2,724 s with the same iterations, so
+about 20 core-minutes of the difference are the density deck's Gear rule (1,891,521
+iterations against 924,430) and the rest is the machine's spread. Bringing CI back under
+100 minutes on the slower machine is open. The Makefile gives the two configurations
+-j 2 and -j 6 on 8 cores, and every bench runs one simulation in its job slot, so at most
+8 simulations ran at once (sampled every 15 s with `pgrep`). integrator1 and modulator
+both ended SIGNOFF PASS; signoff/pending holds the two later blocks. The planted faults
 were caught: tests/faults/unstarved_driver.patch by s1_fall_match,
 tests/faults/input_well_on_vdd.patch by LVS, tests/faults/double_cs2.patch by the sndr row
-and tests/faults/late_settling.patch by counter_bench. 219 tests passed.
+and tests/faults/late_settling.patch by counter_bench. 221 tests passed.
 
 Core-minutes and Newton iterations by bench, from the run folders
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`
@@ -125,20 +131,20 @@ print no `rusage` show no iterations):
 
 | Bench | Runs | Core-minutes | Transient Newton iterations |
 |---|---|---|---|
-| model_agreement | 4 | 71.4 | 2,497,378 |
-| integrator1 injection (extracted) | 4 | 48.5 | |
-| injection (schematic) | 4 | 24.4 | |
-| test_count | 4 | 18.2 | 857,570 |
-| modulator_dc | 4 | 17.5 | 924,430 |
-| integrator1 phases (extracted) | 8 | 16.0 | 302,330 |
-| model_sndr, with the Cs2 fault's reruns | 8 | 15.8 | |
-| offset | 30 | 10.5 | |
-| phases | 8 | 9.2 | 293,555 |
-| startup | 4 | 6.8 | 273,645 |
-| comparator | 8 | 4.5 | 1,034,177 |
-| integrator1 slope (extracted), slope with the slope-driver fault's reruns | 12 | 6.8 | |
+| model_agreement | 4 | 77.5 | 2,497,378 |
+| integrator1 injection (extracted) | 4 | 58.9 | |
+| modulator_dc (Gear) | 4 | 42.8 | 1,891,521 |
+| injection (schematic) | 4 | 27.7 | |
+| test_count | 4 | 22.6 | 857,570 |
+| model_sndr, with the Cs2 fault's reruns | 8 | 17.7 | |
+| integrator1 phases (extracted) | 8 | 16.5 | 302,330 |
+| offset | 30 | 13.7 | |
+| phases | 8 | 10.4 | 293,555 |
+| startup | 4 | 8.8 | 273,645 |
+| comparator | 8 | 4.6 | 1,034,177 |
+| integrator1 slope (extracted), slope with the slope-driver fault's reruns | 12 | 6.3 | |
 | counter_flow, counter_cosim, ota1_ac (both), bias_ac, ota2_ac, counter_bench | 23 | 3.6 | 676,490 |
-| total | 121 | 253.3 | 6,859,575 |
+| total | 121 | 311.9 | 7,826,666 |
 
 The model agreement's three transistor runs go one after another in the bench's own job
 slot after its characterisation. At tt they counted 70, 135 and 174 ones at -0.45, +0.05
@@ -155,7 +161,7 @@ The post-layout sweep ran whole once, `make postlayout` on a clean clone of comm
 on 2026-12-22 (8 cores, `signoff run -j 8`, 186 minutes, at most 8
 simulations at once sampled every 15 s; doc/postlayout.rst, with its cost by bench). It
 ended with all 17 of its rows met at every corner, and SIGNOFF FAIL only on the three rows of signoff/pending that named rows it now met (start-up, agreement, agreement latch holds); those rows are removed, and the sweep has not run again since. Each whole-circuit figure in both tiers, the regression's from the
-CI run named above, the sweep's on the drawn core (ota1 and integrator1 extracted, the
+CI run named above (its density deck by Gear's rule), the sweep's on the drawn core (ota1 and integrator1 extracted, the
 other blocks from their schematics):
 
 | Row (limit) | Tier | tt | ss_hot | ss_cold | ff_cold |
