@@ -10,8 +10,9 @@ injection low without bottom-plate sampling.
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
 table comes from the CI run of ``bash .ci/run`` on a clean clone of commit c4be02f on
-2026-12-22, which gave every figure of the runs of a967073, b8d702e and a2eeb45 again apart from the density deck's (now by Gear's rule), and the other
-tables from earlier runs as they say. Figures of the drawn first integrator in the whole
+2026-12-22, which gave every figure of the runs of a967073, b8d702e and a2eeb45 again
+apart from the density deck's (now by Gear's rule), and the other tables from earlier
+runs as they say. Figures of the drawn first integrator in the whole
 circuit come from the post-layout sweep on commit 855bff2 (doc/postlayout.rst) and say so.
 In the modulator's configuration ota1 is extracted in the benches that list it first
 (model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
@@ -85,15 +86,17 @@ Model against transistors (at most  model_agree- 0.0039    0.0039    0.0117    0
 The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
 full scale and is met at every corner, with the bit taken 10 ns before each rising clock
 edge, at the end of the ph2 in which the DAC applies it. The density, test-mode and
-agreement decks take 5 ns steps, reltol 2e-3 and bypass, which the convergence study
-(doc/convergence.rst) shows are not converged: at +0.35 of full scale at tt the first
-integrator takes 0.81 % of full scale more than with 0.25 ns steps and reltol 1e-4, and
-the comparator's latch is disturbed in 3 to 15 of 256 counted holds of the density deck,
-so those counts can move by a one or so at the next tighter step. On the drawn first
+agreement decks take 5 ns steps, reltol 2e-3 and bypass, the density deck by Gear's rule,
+which the convergence study (doc/convergence.rst) shows are not converged: at +0.35 of
+full scale at tt the first integrator takes 0.81 % of full scale more than with 0.25 ns
+steps and reltol 1e-4 (trapezoidal rule), and in the CI run of c4be02f the comparator's
+latch is disturbed in 0 to 3 of 256 counted holds of the density deck and 1 to 11 of the
+test-mode deck, so those counts can move by a count or two at the next tighter step
+(README, Both tiers). On the drawn first
 integrator at the converged setting (post-layout sweep, commit 855bff2, extracted) the
 density deck counted 160 ones at every corner, the test mode 127, 127, 127 and 126, the
-agreement within 0.0039 of the model at every corner and input, with no latch hold disturbed, the power at tt was 0.632 mW, and the
-start-up settled in 7.42, 14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and ff_cold
+agreement within 0.0039 of the model at every corner and input, with no latch hold
+disturbed, the power at tt was 0.632 mW, and the start-up settled in 7.42, 14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and ff_cold
 (doc/postlayout.rst). From a 1 us supply
 ramp the bias and both output common modes settle within 9.38 us at tt and 12.1 us at the
 slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first

@@ -44,7 +44,8 @@ ff_cold costs what one at tt does.
 The whole-circuit rows are judged in two tiers (doc/postlayout.rst). CI's regression runs
 every row of the specification at every corner on each landing, with the long
 whole-circuit decks on the first integrator's schematic at the regression setting (5 ns
-steps, reltol 2e-3, bypass, the trapezoidal rule, and Gear's rule in the density deck). The post-layout sweep runs the same
+steps, reltol 2e-3, bypass, the trapezoidal rule, and Gear's rule in the density deck).
+The post-layout sweep runs the same
 decks on the drawn first integrator, Magic's extracted netlist with the drawn ota1 inside,
 at the setting that the convergence study found to hold there at every corner (Gear, 1 ns
 steps, reltol 2e-3, chgtol 1e-16, no bypass; doc/convergence.rst). The regression setting
