@@ -117,7 +117,15 @@ under CI's 120, but over the plan's 100 minutes. The CI run of a2eeb45 took 2,21
 same machine (93 minutes scaled) and that of 18501b4 2,724 s with the same iterations, so
 about 20 core-minutes of the difference are the density deck's Gear rule (1,891,521
 iterations against 924,430) and the rest is the machine's spread. Bringing CI back under
-100 minutes on the slower machine is open. The Makefile gives the two configurations
+100 minutes on the slower machine is open. What was measured toward it: the two
+configurations' spec checks ended within a minute of each other (integrator1 on 2 job
+slots in 2,382 s, modulator on 6 in 2,416 s), with 7.4 simulations at once on average over
+that time, so the split between them is not where the time goes; the modulator's fault
+reruns then took 262 s with about two simulations at once, as the Cs2 fault's model_sndr
+reruns went two corners at a time. On the extracted first integrator's injection deck (its
+first 2 us at tt, with one other simulation beside it) the KLU solver took 139 s against
+134 s with Sparse, so the device models, not the matrix solver, set the time. The
+landing's own CI of 9727492, the same work as c4be02f, reported 2,372 s. The Makefile gives the two configurations
 -j 2 and -j 6 on 8 cores, and every bench runs one simulation in its job slot, so at most
 8 simulations ran at once (sampled every 15 s with `pgrep`). integrator1 and modulator
 both ended SIGNOFF PASS; signoff/pending holds the two later blocks. The planted faults
