@@ -629,9 +629,13 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        regression's tolerances brought it within one count at every corner (159, 159, 160
        and 160, 2.1 times the iterations), so the regression's density deck now
        integrates by Gear's rule. The test-mode deck (128 against 126 at ff_cold) matched
-       with neither candidate run, and the agreement decks differ by two to four counts at
-       four of twelve points, with no candidate run. This finding stays open for those
-       two decks.
+       with neither candidate run, and the schematic's own deck at the sweep's setting
+       counted 128 as well, so that difference looks like the circuit's; the schematic's
+       converged setting has not run on it. The agreement decks differ by two to four
+       counts at four of twelve points; at the sweep's setting the schematic's decks match
+       the drawn core there, and Gear at the regression's tolerances matched at eleven of
+       twelve (136 against 134 at ff_cold at +0.05) at 2.11 times the iterations, about 77
+       core-minutes more than CI has. This finding stays open for those two decks.
    * - 37
      - medium
      - Neither tier judged ph2 on the drawn core, where the extracted S1 falls more slowly

@@ -673,7 +673,22 @@ The regression's density deck counted two ones more than the drawn core at ss_co
   Not fixed for the test-mode deck: Gear at the regression's tolerances counted 130, 128
   and 128 at ss_hot, ss_cold and ff_cold, and Gear at 5 ns with chgtol 1e-16 and no bypass
   128, 128 and 130 at tt, ss_hot and ff_cold (design runs), two and four counts from the
-  sweep's 126 at ff_cold, so neither matches the sweep within one count there.
+  sweep's 126 at ff_cold, so neither matches the sweep within one count there. A third run,
+  the schematic's own test-mode deck at ff_cold at the sweep's setting, counted 128 too
+  (751,924 iterations), so the two counts there look like the schematic first integrator
+  against the drawn one rather than the setting; it disturbed 6 of 256 latch holds, and the
+  schematic's converged setting (reltol 1e-3) has not run on that deck.
+
+The regression's agreement decks counted up to four ones away from the drawn core.
+  In the CI run of c4be02f the agreement's transistor runs on the schematic at the
+  regression setting counted 174 at tt at +0.35, 69 and 176 at ss_cold at -0.45 and
+  +0.35, and 136 at ff_cold at +0.05, where the sweep counted 172, 71, 172 and 134. At the
+  sweep's setting the schematic's decks counted 172 at tt and 134 at ff_cold (design runs),
+  so the cause is the regression setting's numerical error, the trapezoidal rule at 5 ns.
+  Gear at the regression's tolerances on all twelve decks came within one count at eleven
+  and counted 136 at ff_cold at +0.05 again, at 2.11 times the iterations (5,274,654
+  against 2,497,378), about 77 core-minutes more in CI. Not fixed: no setting that matches
+  at every point and fits CI's time has been found, and the row is met in both tiers.
 
 The whole post-layout sweep ended SIGNOFF FAIL with every row met.
   ``make postlayout`` on a clean clone of 855bff2 met all 17 rows at every corner, and

@@ -216,7 +216,7 @@ The README gives each whole-circuit figure in both tiers. Against the CI run of 
 density differed by two counts at ss_cold (162 against 160) and the test count by two at
 ff_cold (128 against 126), and elsewhere by at most one. Where the tiers differ by more
 than one count, that deck's regression setting is tightened to the cheapest one that
-matches the sweep within one count. Two candidates ran, each on the CI run's own decks
+matches the sweep within one count. The candidates ran on the CI run's own decks
 again (``scripts/convergence.py deck``, design runs on the schematic, up to eight
 simulations at once):
 
@@ -254,6 +254,11 @@ simulations at once):
      - 128, 0, 493,246
      -
      - 130, 6, 561,400
+   * - test_count, the sweep's setting (Gear, 1 ns, reltol 2e-3, chgtol 1e-16, no bypass)
+     -
+     -
+     -
+     - 128, 6, 751,924
    * - the sweep on the drawn core: density, test mode
      - 160, 127
      - 160, 127
@@ -267,20 +272,73 @@ integrates by Gear's rule when no configuration sets its options (the regression
 ff_cold (two and four counts from the sweep's 126), and Gear at the regression's
 tolerances moves it three counts away at ss_hot, so the test-mode deck keeps the
 regression setting, and its difference at ff_cold stands in the README as the
-regression's. Whether those two counts are the drawn core's wiring or the regression's
-numerical error is not measured: the schematic deck at the sweep's setting would tell,
-at about the cost of one of the sweep's 288-cycle runs, and has not run. A third,
-tighter candidate for the test-mode deck has not run; at three to five times its
-iterations it would add 40 to 70 core-minutes to CI.
+regression's. The schematic's own test-mode deck at ff_cold at the sweep's setting, a
+third run (24 minutes with seven other simulations beside it), counted 128 as the
+regression does, two counts from the drawn core's 126, so the difference there looks like
+the circuit's (the schematic first integrator against the drawn one) rather than the
+setting's. It is not shown at the schematic's converged setting of the convergence study
+(Gear, 1 ns, reltol 1e-3), which has not run on this deck. The same run disturbed 6 of
+its 256 latch holds, the worst of them across the whole supply, where the sweep on the
+drawn core disturbed none.
 
 The agreement decks differ between the tiers by more than one count at four places: at tt
 at +0.35 (174 in the regression against the sweep's 172), at ss_cold at -0.45 (69 against
 71) and at +0.35 (176 against 172), and at ff_cold at +0.05 (136 against 134); elsewhere
-by at most one. The convergence study's run of the regression's own agreement decks at
-ss_cold at Gear, 1 ns, reltol 1e-3 and chgtol 1e-16 on the schematic counted 71, 134 and
-173, within one count of the sweep, so at ss_cold the difference is the regression
-setting's. No regression candidate for the agreement decks has run yet. The agreement is
-CI's longest bench (71 to 89 core-minutes in the last CI runs), so Gear at 2.1 times its
-iterations would add some 80 core-minutes to a CI run that is already near its time on the
-slower machine (the README's CI section). The agreement decks keep the regression setting
-for now, and the row is met in both tiers at every corner.
+by at most one. Two settings ran on the regression's own agreement decks of the CI run of
+c4be02f (``scripts/convergence.py deck``, design runs on the schematic with ota1
+extracted, up to eight simulations at once): Gear at the regression's tolerances at all
+twelve, and the sweep's setting at two of the four places. Each cell gives the ones at
+-0.45, +0.05 and +0.35 of full scale, the holds disturbed in the three runs, and the
+three runs' Newton iterations:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Setting
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - the regression's (trapezoidal, 5 ns, reltol 2e-3, bypass), CI run of c4be02f
+     - 70 / 135 / 174, 15, 658,788
+     - 71 / 134 / 173, 14, 567,759
+     - 69 / 134 / 176, 15, 618,919
+     - 72 / 136 / 173, 29, 651,912
+   * - Gear at the regression's tolerances
+     - 72 / 134 / 172, 7, 1,453,241
+     - 72 / 134 / 172, 5, 1,008,259
+     - 70 / 133 / 172, 5, 1,213,096
+     - 72 / 136 / 172, 15, 1,600,058
+   * - the sweep's setting (Gear, 1 ns, reltol 2e-3, chgtol 1e-16, no bypass)
+     - +0.35: 172, 0, 925,192
+     -
+     -
+     - +0.05: 134, 1, 904,014
+   * - Gear, 1 ns, reltol 1e-3, chgtol 1e-16, no bypass (the convergence study)
+     -
+     -
+     - 71 / 134 / 173
+     -
+   * - the sweep on the drawn core
+     - 71 / 134 / 172
+     - 71 / 135 / 172
+     - 71 / 134 / 172
+     - 71 / 134 / 173
+   * - the model
+     - 70 / 135 / 173
+     - 70 / 134 / 173
+     - 70 / 135 / 173
+     - 70 / 135 / 172
+
+At the sweep's setting the schematic's decks count what the drawn core counts at the two
+places run, and at ss_cold so does the convergence study's run, so the differences there
+are the regression setting's. Gear at the regression's tolerances comes within one count
+of the sweep at eleven of the twelve points and counts 136 against 134 at ff_cold at
++0.05, where the regression also counts 136 and the sweep's setting on the schematic 134;
+its agreement with the model would be 0.0078 at every corner. It takes 2.11 times the
+regression's iterations (5,274,654 against 2,497,378), which would add about 77
+core-minutes to a CI run already over the plan's time on the slower machine (the README's
+CI section), and it still misses one point. No setting that matches within one count at
+every point and fits CI's time has been found, so the agreement decks keep the regression
+setting, and the row is met in both tiers at every corner.

@@ -203,15 +203,32 @@ asks for the cheapest regression setting that matches the sweep within one count
   (design runs), within one count everywhere, at 2.1 times the iterations, so the density
   deck now integrates by Gear's rule in the regression and in `make density`.
 - Test mode: 128 against 126 at ff_cold. Neither candidate run matched there (Gear at the
-  regression's tolerances 128, and with chgtol 1e-16 and no bypass 130; doc/postlayout.rst),
-  so the deck keeps the regression setting and the difference stands.
-- Agreement: the transistor counts differ by more than one count at tt at +0.35 (174 against 172), at ss_cold at -0.45 and +0.35 (69 and 176 against 71 and 172) and at ff_cold at +0.05 (136 against 134). At ss_cold the convergence study's run of the regression's own agreement decks at Gear and 1 ns counted 71, 134 and 173, so there the difference is the regression setting's. The agreement decks keep the regression setting; no candidate for
-  them has run.
+  regression's tolerances 128, and with chgtol 1e-16 and no bypass 130; doc/postlayout.rst).
+  The schematic's own deck at the sweep's setting (Gear, 1 ns, reltol 2e-3, chgtol 1e-16,
+  no bypass; a design run of 751,924 iterations, 24 minutes) also counted 128, so at
+  ff_cold the two counts look like the circuit's (the schematic first integrator against
+  the drawn one) rather than the regression setting's. That is not shown at the
+  schematic's own converged setting, Gear at 1 ns with reltol 1e-3 in the convergence
+  study, which has not run on this deck; the run at the sweep's setting disturbed 6 of its
+  256 latch holds. The deck keeps the regression setting.
+- Agreement: the transistor counts differ by more than one count at tt at +0.35 (174
+  against 172), at ss_cold at -0.45 and +0.35 (69 and 176 against 71 and 172) and at
+  ff_cold at +0.05 (136 against 134). At the sweep's setting the schematic's own decks
+  counted 172 at tt at +0.35 and 134 at ff_cold at +0.05 (design runs of 925,192 and
+  904,014 iterations), and in the convergence study 71, 134 and 173 at ss_cold, so those
+  differences are the regression setting's. Gear at the regression's tolerances, run on
+  all twelve of the CI run's agreement decks (design runs, doc/postlayout.rst), counted
+  within one count of the sweep at eleven of them and 136 against 134 at ff_cold at +0.05,
+  at 2.11 times the regression's iterations (5,274,654 against 2,497,378). That would
+  add about 77 core-minutes to a CI run already over the plan's time on the slower
+  machine, so the agreement decks keep the regression setting.
 
-So the regression's test-mode and agreement figures carry up to four counts of
-numerical error against the drawn core at the sweep's setting, and the tightening of those
-two decks is open. Each difference mixes the drawn core's wiring with the setting's error,
-and only the setting's part is the regression's.
+So the regression's agreement figures carry up to four counts of numerical error against
+the drawn core at the sweep's setting, and its test-mode figure two counts at ff_cold that
+the schematic keeps at a tighter setting. For the agreement decks no setting within one
+count at every point has been found, and the one that comes closest costs more than CI's
+time allows; for the test-mode deck the schematic's converged setting has not run. Both
+stay open.
 
 ## Getting started
 
