@@ -125,7 +125,14 @@ reruns then took 262 s with about two simulations at once, as the Cs2 fault's mo
 reruns went two corners at a time. On the extracted first integrator's injection deck (its
 first 2 us at tt, with one other simulation beside it) the KLU solver took 139 s against
 134 s with Sparse, so the device models, not the matrix solver, set the time. The
-landing's own CI of 9727492, the same work as c4be02f, reported 2,372 s. The Makefile gives the two configurations
+schematic injection deck at tt (design runs with up to seven simulations beside them) took
+312 s as CI runs it and gave CI's 11.552 uV; with chgtol 1e-16 in place of 1e-17 it took
+237 s and gave 11.049 uV, and with vntol 1e-7 in place of 1e-8 306 s and 11.461 uV. The
+looser charge tolerance would take about a quarter off the two injection benches (some 20
+of CI's 312 core-minutes) and moves the figure by 0.5 uV; it is not taken, since that is
+not enough alone and the deck's zero-input point is still to be settled (Design review
+of the plan, section Review of the landed drawn core and model, finding 16).
+The landing's own CI of 9727492, the same work as c4be02f, reported 2,372 s. The Makefile gives the two configurations
 -j 2 and -j 6 on 8 cores, and every bench runs one simulation in its job slot, so at most
 8 simulations ran at once (sampled every 15 s with `pgrep`). integrator1 and modulator
 both ended SIGNOFF PASS; signoff/pending holds the two later blocks. The planted faults
