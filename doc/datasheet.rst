@@ -13,7 +13,9 @@ table comes from the CI run of ``bash .ci/run`` on a clean clone of commit c4be0
 2026-12-22, which gave every figure of the runs of a967073, b8d702e and a2eeb45 again
 apart from the density deck's (now by Gear's rule), and the other tables from earlier
 runs as they say. Figures of the drawn first integrator in the whole
-circuit come from the post-layout sweep on commit 855bff2 (doc/postlayout.rst) and say so.
+circuit come from the post-layout sweep on commit 855bff2 (doc/postlayout.rst) and say so;
+its second whole run, on 27c7ef5 with the same circuits and benches, gave every one of them
+again and ended SIGNOFF PASS.
 In the modulator's configuration ota1 is extracted in the benches that list it first
 (model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
 the whole-circuit deck benches (modulator_dc, test_count, startup, phases) and the injection,

@@ -629,13 +629,14 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        regression's tolerances brought it within one count at every corner (159, 159, 160
        and 160, 2.1 times the iterations), so the regression's density deck now
        integrates by Gear's rule. The test-mode deck (128 against 126 at ff_cold) matched
-       with neither candidate run, and the schematic's own deck at the sweep's setting
-       counted 128 as well, so that difference looks like the circuit's; the schematic's
-       converged setting has not run on it. The agreement decks differ by two to four
+       with neither candidate run, and the schematic's own deck counted 128 at the
+       sweep's setting and again at its own converged setting (Gear, 1 ns, reltol 1e-3,
+       no hold disturbed), so that difference is the circuit's, the extracted first
+       integrator against its schematic. The agreement decks differ by two to four
        counts at four of twelve points; at the sweep's setting the schematic's decks match
        the drawn core there, and Gear at the regression's tolerances matched at eleven of
        twelve (136 against 134 at ff_cold at +0.05) at 2.11 times the iterations, about 77
-       core-minutes more than CI has. This finding stays open for those two decks.
+       core-minutes more than CI has. This finding stays open for the agreement decks.
    * - 37
      - medium
      - Neither tier judged ph2 on the drawn core, where the extracted S1 falls more slowly
@@ -653,4 +654,4 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
        study at that corner and input.
      - the sweep on 855bff2: 0 of 5,120 counted holds disturbed (density, test mode and
        the agreement's three inputs at four corners), latch nodes within 2.4 to 4.3 % of
-       vdd of their rails.
+       vdd of their rails; the same again in its second run on 27c7ef5 (SIGNOFF PASS).

@@ -676,8 +676,11 @@ The regression's density deck counted two ones more than the drawn core at ss_co
   sweep's 126 at ff_cold, so neither matches the sweep within one count there. A third run,
   the schematic's own test-mode deck at ff_cold at the sweep's setting, counted 128 too
   (751,924 iterations), so the two counts there look like the schematic first integrator
-  against the drawn one rather than the setting; it disturbed 6 of 256 latch holds, and the
-  schematic's converged setting (reltol 1e-3) has not run on that deck.
+  against the drawn one rather than the setting; it disturbed 6 of 256 latch holds. At the
+  schematic's converged setting (Gear, 1 ns, reltol 1e-3) the deck counted 128 again with no
+  hold disturbed (1,267,267 iterations), so at ff_cold the test count differs between the
+  tiers by the circuit, the extracted first integrator against its schematic, and no
+  regression setting is owed there.
 
 The regression's agreement decks counted up to four ones away from the drawn core.
   In the CI run of c4be02f the agreement's transistor runs on the schematic at the
@@ -696,5 +699,5 @@ The whole post-layout sweep ended SIGNOFF FAIL with every row met.
   sweep's start-up, agreement and agreement latch-hold rows as open from its first part:
   a pending row under which nothing fails is itself a failure. The start-up row had been
   fixed in the same commit, and the agreement rows had simply not run before. Fixed: the
-  three rows are removed. The sweep has not run again since, so its last verdict on record
-  is that FAIL, with the rows' figures in doc/postlayout.rst.
+  three rows are removed. The sweep ran again on 27c7ef5, with the same circuits and
+  benches, gave every figure again and ended SIGNOFF PASS (doc/postlayout.rst).

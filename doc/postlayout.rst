@@ -76,7 +76,20 @@ The whole sweep ran once, ``make postlayout`` on a clean clone of commit 855bff2
 2026-12-22, on the machine measured (8 cores, which runs the regression setting's density
 deck in 161 s alone, the faster machine's speed, but each of eight simulations at about
 half that speed): ``signoff run -j 8``, 186 minutes, at most 8
-simulations at once (``pgrep`` every 15 s). It ended with every one of its 17 rows met at every corner, and SIGNOFF FAIL on the three rows of signoff/pending that it found stale: the start-up, agreement and agreement latch-hold rows were still listed as open from the first part, and signoff fails a pending row under which nothing fails. Those rows are removed, and the sweep has not run again since. Every figure is from
+simulations at once (``pgrep`` every 15 s). It ended with every one of its 17 rows met at every corner, and SIGNOFF FAIL on the three rows of signoff/pending that it found stale: the start-up, agreement and agreement latch-hold rows were still listed as open from the first part, and signoff fails a pending row under which nothing fails. Those rows were removed.
+
+It ran again, whole, on a clean clone of commit 27c7ef5 on 2026-12-22, whose circuits,
+benches, configurations and tests are those of 855bff2 (only documents and signoff/pending
+changed between them): ``make postlayout``, ``signoff run -j 8``, 180 minutes 27 s of wall
+time and 76,399 s of user time, exit 0, ending ``SIGNOFF PASS modulator_postlayout``. At
+most 8 simulations ran at once (``pgrep`` every 15 s); in its last 40 minutes, once all of
+its runs had started and fewer than eight were left, four design runs of the regression
+study below ran beside it. Every figure of the table below came out the same to the last
+printed digit as in the first run. signoff's table and values.csv label these rows "met on
+the schematic", as they are rows of the whole modulator, which has no layout of its own;
+the run folders' cells.spice hold Magic's extracted integrator1 (1,074 capacitors in the
+density run at tt, 1,197 in the agreement run at +0.35), so the figures are the drawn
+core's. Every figure is from
 the whole circuit with ota1 and integrator1 extracted and the other blocks from their
 schematics, at the sweep's settings:
 
@@ -259,6 +272,11 @@ simulations at once):
      -
      -
      - 128, 6, 751,924
+   * - test_count, Gear, 1 ns, reltol 1e-3, chgtol 1e-16, no bypass
+     -
+     -
+     -
+     - 128, 0, 1,267,267
    * - the sweep on the drawn core: density, test mode
      - 160, 127
      - 160, 127
@@ -276,10 +294,15 @@ regression's. The schematic's own test-mode deck at ff_cold at the sweep's setti
 third run (24 minutes with seven other simulations beside it), counted 128 as the
 regression does, two counts from the drawn core's 126, so the difference there looks like
 the circuit's (the schematic first integrator against the drawn one) rather than the
-setting's. It is not shown at the schematic's converged setting of the convergence study
-(Gear, 1 ns, reltol 1e-3), which has not run on this deck. The same run disturbed 6 of
-its 256 latch holds, the worst of them across the whole supply, where the sweep on the
-drawn core disturbed none.
+setting's. The same run disturbed 6 of its 256 latch holds, the worst of them across the
+whole supply, where the sweep on the drawn core disturbed none. A fourth run, at the
+schematic's converged setting of the convergence study (Gear, 1 ns, reltol 1e-3, chgtol
+1e-16, no bypass; 1,267,267 iterations, 37 minutes beside the sweep's last runs), counted
+128 again and disturbed no hold (latch nodes within 2.9 % of vdd of their rails). So at
+ff_cold the schematic counts 128 once converged and the drawn core 126: the two counts are
+the circuit's, the extracted first integrator against its schematic, and a converged
+schematic deck does not match the sweep there. The six disturbed holds at reltol 2e-3 were
+numerical.
 
 The agreement decks differ between the tiers by more than one count at four places: at tt
 at +0.35 (174 in the regression against the sweep's 172), at ss_cold at -0.45 (69 against

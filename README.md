@@ -173,10 +173,16 @@ wiring capacitance.
 
 ### Both tiers
 
-The post-layout sweep ran whole once, `make postlayout` on a clean clone of commit 855bff2
+The post-layout sweep first ran whole as `make postlayout` on a clean clone of commit 855bff2
 on 2026-12-22 (8 cores, `signoff run -j 8`, 186 minutes, at most 8
 simulations at once sampled every 15 s; doc/postlayout.rst, with its cost by bench). It
-ended with all 17 of its rows met at every corner, and SIGNOFF FAIL only on the three rows of signoff/pending that named rows it now met (start-up, agreement, agreement latch holds); those rows are removed, and the sweep has not run again since. Each whole-circuit figure in both tiers, the regression's from the
+ended with all 17 of its rows met at every corner, and SIGNOFF FAIL only on the three rows
+of signoff/pending that named rows it now met (start-up, agreement, agreement latch holds);
+those rows were removed. It ran again on a clean clone of 27c7ef5, the same circuits,
+benches and configurations, on 2026-12-22: 180 minutes 27 s, 76,399 s of user time,
+1,278.5 core-minutes and 24,910,694 transient Newton iterations by bench, at most 8
+simulations at once, every figure the same to the last digit, and `SIGNOFF PASS
+modulator_postlayout`. Each whole-circuit figure in both tiers, the regression's from the
 CI run named above (its density deck by Gear's rule), the sweep's on the drawn core (ota1 and integrator1 extracted, the
 other blocks from their schematics):
 
@@ -213,11 +219,12 @@ asks for the cheapest regression setting that matches the sweep within one count
   regression's tolerances 128, and with chgtol 1e-16 and no bypass 130; doc/postlayout.rst).
   The schematic's own deck at the sweep's setting (Gear, 1 ns, reltol 2e-3, chgtol 1e-16,
   no bypass; a design run of 751,924 iterations, 24 minutes) also counted 128, so at
-  ff_cold the two counts look like the circuit's (the schematic first integrator against
-  the drawn one) rather than the regression setting's. That is not shown at the
-  schematic's own converged setting, Gear at 1 ns with reltol 1e-3 in the convergence
-  study, which has not run on this deck; the run at the sweep's setting disturbed 6 of its
-  256 latch holds. The deck keeps the regression setting.
+  ff_cold the two counts look like the circuit's rather than the regression setting's.
+  At the schematic's own converged setting (Gear, 1 ns, reltol 1e-3, chgtol 1e-16, no
+  bypass; 1,267,267 iterations, 37 minutes) it counted 128 again and disturbed no latch
+  hold, where the run at the sweep's setting had disturbed 6. So the two counts at ff_cold
+  are the extracted first integrator's against its schematic, a converged schematic deck
+  counts 128 there too, and the deck keeps the regression setting.
 - Agreement: the transistor counts differ by more than one count at tt at +0.35 (174
   against 172), at ss_cold at -0.45 and +0.35 (69 and 176 against 71 and 172) and at
   ff_cold at +0.05 (136 against 134). At the sweep's setting the schematic's own decks
@@ -231,11 +238,11 @@ asks for the cheapest regression setting that matches the sweep within one count
   machine, so the agreement decks keep the regression setting.
 
 So the regression's agreement figures carry up to four counts of numerical error against
-the drawn core at the sweep's setting, and its test-mode figure two counts at ff_cold that
-the schematic keeps at a tighter setting. For the agreement decks no setting within one
-count at every point has been found, and the one that comes closest costs more than CI's
-time allows; for the test-mode deck the schematic's converged setting has not run. Both
-stay open.
+the drawn core at the sweep's setting, while its test-mode figure differs from the sweep
+by two counts at ff_cold that the schematic keeps once converged: there the tiers differ
+by the circuit, not by the setting. For the agreement decks no setting within one count at
+every point has been found, and the one that comes closest costs more than CI's time
+allows, so their tightening stays open.
 
 ## Getting started
 
