@@ -132,7 +132,12 @@ looser charge tolerance would take about a quarter off the two injection benches
 of CI's 312 core-minutes) and moves the figure by 0.5 uV; it is not taken, since that is
 not enough alone and the deck's zero-input point is still to be settled (Design review
 of the plan, section Review of the landed drawn core and model, finding 16).
-The landing's own CI of 9727492, the same work as c4be02f, reported 2,372 s. The Makefile gives the two configurations
+The landing's own CI of 9727492, the same work as c4be02f, reported 2,372 s. CI ran again
+on a clean clone of 7ee07cd (documents only since c4be02f) with HOME empty: exit 0 in
+2,639 s (43 min 58 s by `/usr/bin/time`), 17,957 s of user time, 305.2 core-minutes and
+the same 7,826,666 transient Newton iterations, at most 8 simulations at once, both
+configurations SIGNOFF PASS, 221 tests passed and every planted fault caught; scaled the
+same way, about 111 minutes on the slower machine. The Makefile gives the two configurations
 -j 2 and -j 6 on 8 cores, and every bench runs one simulation in its job slot, so at most
 8 simulations ran at once (sampled every 15 s with `pgrep`). integrator1 and modulator
 both ended SIGNOFF PASS; signoff/pending holds the two later blocks. The planted faults
