@@ -291,7 +291,7 @@ ff_cold (two and four counts from the sweep's 126), and Gear at the regression's
 tolerances moves it three counts away at ss_hot, so the test-mode deck keeps the
 regression setting, and its difference at ff_cold stands in the README as the
 regression's. The schematic's own test-mode deck at ff_cold at the sweep's setting, a
-third run (24 minutes with seven other simulations beside it), counted 128 as the
+third run (24 minutes with up to seven other simulations beside it), counted 128 as the
 regression does, two counts from the drawn core's 126, so the difference there looks like
 the circuit's (the schematic first integrator against the drawn one) rather than the
 setting's. The same run disturbed 6 of its 256 latch holds, the worst of them across the

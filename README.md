@@ -185,7 +185,7 @@ ended with all 17 of its rows met at every corner, and SIGNOFF FAIL only on the 
 of signoff/pending that named rows it now met (start-up, agreement, agreement latch holds);
 those rows were removed. It ran again on a clean clone of 27c7ef5, the same circuits,
 benches and configurations, on 2026-12-22: 180 minutes 27 s, 76,399 s of user time,
-1,278.5 core-minutes and 24,910,694 transient Newton iterations by bench, at most 8
+1,278.5 core-minutes and 24,910,694 transient Newton iterations (scripts/bench_minutes.py), at most 8
 simulations at once, every figure the same to the last digit, and `SIGNOFF PASS
 modulator_postlayout`. Each whole-circuit figure in both tiers, the regression's from the
 CI run named above (its density deck by Gear's rule), the sweep's on the drawn core (ota1 and integrator1 extracted, the
