@@ -1,10 +1,18 @@
 # highlinear-deltasigma
 SIGNOFF ?= signoff
-PYTHON ?= python3
+
+# Every Python step runs in the project's own virtual environment, made from the first
+# python3 on PATH. A system Python that is externally managed refuses pip, and the
+# benches' own python3 lines reach the environment because its bin comes first on PATH.
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+# the layout pictures need klayout, which the tools' Python has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model layout merged decks density convergence convergence-drawn postlayout counter-flow counter-bench check test signoff deps plots clean
+.PHONY: all rtl model layout merged decks density convergence convergence-drawn postlayout counter-flow counter-bench check test signoff venv plots clean
 
 all: rtl model
 
@@ -34,41 +42,46 @@ layout:
 # the drawn first integrator as Magic extracts it (signoff's extract, which matches it
 # against its schematic first), and the same netlist with its parallel fingers merged
 # (doc/layout.rst). No configuration simulates the merged netlist yet.
-merged: layout
+merged: venv layout
 	$(SIGNOFF) extract signoff/integrator1.toml integrator1
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
 
 # main job: the modulator at +0.25 of full scale, typical corner. The configuration
 # extracts the drawn ota1, though this deck takes it inside the first integrator's schematic
-density: rtl layout
+density: venv rtl layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
 
 # convergence study of the whole-circuit density deck (doc/convergence.rst), several hours
 # on eight cores; the table goes to build/convergence/table.md
-convergence: rtl
+convergence: venv rtl
 	mkdir -p build/convergence
 	$(PYTHON) scripts/convergence.py study --folder build/convergence --jobs $(CORES) > build/convergence/table.md
 	cat build/convergence/table.md
 
 # the same study on the drawn first integrator, about an hour and a half on eight cores
-convergence-drawn: rtl layout decks
+convergence-drawn: venv rtl layout decks
 	mkdir -p build/convergence_drawn
 	$(PYTHON) scripts/convergence.py study --config postlayout/modulator_postlayout.toml --folder build/convergence_drawn \
 	  --jobs $(CORES) > build/convergence_drawn/table.md
 	cat build/convergence_drawn/table.md
 
 # ones counter through the stock OpenROAD flow, in build/counter_flow
-counter-flow:
+counter-flow: venv
 	flow/counter.sh
 
-counter-bench:
+counter-bench: venv
 	benches/counter_bench.sh
 
-deps:
-	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+venv: $(VENV)/installed
 
-test: deps rtl
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side with job counts that add up to the machine's
@@ -79,7 +92,7 @@ DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
 DRAWN_CONFIG := signoff/integrator1.toml
 MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG),$(CONFIGS))
-signoff: rtl model layout decks
+signoff: venv rtl model layout decks
 	@name=$(notdir $(basename $(DRAWN_CONFIG))); \
 	( $(SIGNOFF) run -j $(DRAWN_CORES) $(DRAWN_CONFIG) > build/$$name.signoff.log 2>&1; \
 	  echo $$? > build/$$name.signoff.status ) & \
@@ -95,14 +108,14 @@ signoff: rtl model layout decks
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # whole-circuit decks for the drawn first integrator, generated from the benches' own
-decks:
+decks: venv
 	$(PYTHON) scripts/drawn_decks.py build/drawn
 
 # post-layout sweep: every whole-circuit deck at every corner on the drawn first
 # integrator at the converged setting (doc/postlayout.rst). It is not part of CI; about three
 # hours on eight cores of the machine measured.
 SWEEP_CONFIG := postlayout/modulator_postlayout.toml
-postlayout: rtl model layout decks
+postlayout: venv rtl model layout decks
 	$(SIGNOFF) run -j $(CORES) $(SWEEP_CONFIG) > build/postlayout.signoff.log 2>&1; \
 	status=$$?; cat build/postlayout.signoff.log; \
 	$(PYTHON) scripts/bench_minutes.py build/signoff/modulator_postlayout; exit $$status
@@ -111,14 +124,14 @@ check: test signoff
 
 # datasheet curves from the last whole sign-off runs of both configurations, layout
 # pictures from a fresh build. The model sweeps take a few minutes.
-plots: layout
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements-plot.txt
+plots: venv layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plot.txt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/modulator doc/model_spectrum_6dbfs.png
 	$(PYTHON) scripts/plot_sndr_level.py build/signoff/modulator doc/model_sndr_vs_level.png
 	$(PYTHON) scripts/plot_density.py build/signoff/modulator doc/ones_density_vs_dc.png
 	$(PYTHON) scripts/plot_loop_gain.py build/signoff/integrator1 doc/ota1_loop_gain.png
 	$(PYTHON) scripts/plot_injection.py build/signoff/integrator1 doc/injection_deviation.png
-	$(PYTHON) scripts/plot_layout.py build/layout doc
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout doc
 
 clean:
 	rm -rf build

@@ -107,5 +107,6 @@ end
 * DC loop gain at 1 Hz
 let vocm_loop_gain_dc_db = min(db_light[0], db_heavy[0])
 print vocm_loop_gain_dc_db
+rusage all
 .endc
 .end

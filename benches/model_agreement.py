@@ -54,6 +54,10 @@ DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 se
 * a configuration may set a step and tolerances of its own for the whole-circuit decks
 if $?whole_circuit_options
   option $whole_circuit_options
+else
+* The regression integrates these decks by Gear's rule, as the density deck. With the
+* trapezoidal rule the count at ss_cold sat up to three ones off the post-layout sweep's.
+  option method=gear
 end
 save v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 if $?whole_circuit_step

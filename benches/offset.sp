@@ -19,6 +19,7 @@ reset
 
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2)
 tran 0.5n 5523.750n 0 2n
+rusage all
 wrdata offset.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2)
 .endc
 .end

@@ -46,9 +46,8 @@ x4 a b unit4
 
 * integration phase
 * Cs1 from the summing node to the reference, Cint1, and both CMFB pairs on the outputs
-.subckt phase_integration vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm
+.subckt phase_integration vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias
 xdut vdd 0 gp gn outp outn cfbx cmref ibias ota1
-ibias ibias 0 10u
 xcsp ysp vcm unit4
 xcsn ysn vcm unit4
 xcintp ysp outp unit16
@@ -77,9 +76,8 @@ xmtailcopy tailcopy ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.3
 
 * hold phase
 * Cint1 alone on the summing node, Cs2 to vcmi and the sense pair on the outputs
-.subckt phase_hold vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm
+.subckt phase_hold vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias
 xdut vdd 0 gp gn outp outn cfbx cmref ibias ota1
-ibias ibias 0 10u
 xcintp ysp outp unit16
 xcintn ysn outn unit16
 xcs2p outp vcmi unit2
@@ -96,11 +94,19 @@ cwoutn outn 0 40f
 xservo outp outn ysp ysn cfby cmref vcmi vocm bench_servo
 .ends
 
+* bias block at the corner, one for each copy, on the bench supply so that the
+* integration copy's supply current stays the OTA's own
+.include benches/bias_fixture.spice
+xbiasid vdd ibiasid ota1_bias
+xbiashd vdd ibiashd ota1_bias
+xbiasic vdd ibiasic ota1_bias
+xbiashc vdd ibiashc ota1_bias
+
 * one copy for each loop and phase
-xid vddid idgp idgn idsp idsn idcx idcy idop idon vcmi vocm vcm phase_integration
-xhd vdd hdgp hdgn hdsp hdsn hdcx hdcy hdop hdon vcmi vocm vcm phase_hold
-xic vdd icgp icgn icsp icsn iccx iccy icop icon vcmi vocm vcm phase_integration
-xhc vdd hcgp hcgn hcsp hcsn hccx hccy hcop hcon vcmi vocm vcm phase_hold
+xid vddid idgp idgn idsp idsn idcx idcy idop idon vcmi vocm vcm ibiasid phase_integration
+xhd vdd hdgp hdgn hdsp hdsn hdcx hdcy hdop hdon vcmi vocm vcm ibiashd phase_hold
+xic vdd icgp icgn icsp icsn iccx iccy icop icon vcmi vocm vcm ibiasic phase_integration
+xhc vdd hcgp hcgn hcsp hcsn hccx hccy hcop hcon vcmi vocm vcm ibiashc phase_hold
 
 * differential breaks at the gates
 vidp idgp idsn dc 0 ac 0.5
@@ -126,7 +132,7 @@ vhcn hcgn hcsp dc 0
 
 .control
 save idop idon idgp idgn idsp idsn hdop hdon hdgp hdgn hdsp hdsn iccx iccy hccx hccy
-+ vidp#branch vidn#branch vhdp#branch vhdn#branch vic#branch vhc#branch vddid#branch
++ vidp#branch vidn#branch vhdp#branch vhdn#branch vic#branch vhc#branch vddid#branch v.xbiasid.vsense#branch
 + vddid xid.xdut.tail inoise_spectrum inoise_total @m.xid.xmtailcopy.msky130_fd_pr__pfet_01v8[vdsat]
 
 * operating point
@@ -134,7 +140,8 @@ op
 let tail_vds_over_vdsat = (v(vddid) - v(xid.xdut.tail)) / @m.xid.xmtailcopy.msky130_fd_pr__pfet_01v8[vdsat]
 let output_cm_v = 0.5*(v(idop) + v(idon))
 let ota_current_ua = -i(vddid)*1e6
-print tail_vds_over_vdsat output_cm_v ota_current_ua
+let bias_current_ua = -i(v.xbiasid.vsense)*1e6
+print tail_vds_over_vdsat output_cm_v ota_current_ua bias_current_ua
 
 * voltage injection
 ac dec 20 1 10g
@@ -237,5 +244,6 @@ let noise_white_density_nv = density_white*1e9
 let noise_white_vrms2_est = density_white^2 * 1e4
 let noise_flicker_vrms2_est = inoise_total^2 - noise_white_vrms2_est
 print noise_white_density_nv noise_white_vrms2_est noise_flicker_vrms2_est
+rusage all
 .endc
 .end

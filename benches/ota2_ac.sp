@@ -40,9 +40,8 @@ x2 a b unit2
 
 * integration phase
 * Cs2 and Cd2 from the summing node to the reference, Cint2, and both CMFB pairs on the outputs
-.subckt phase_integration vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm
+.subckt phase_integration vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias
 xdut vdd 0 gp gn outp outn cfbx cmref ibias ota2
-ibias ibias 0 10u
 xcs2p ysp vcm unit2
 xcs2n ysn vcm unit2
 xcd2p ysp vcm unit1
@@ -69,9 +68,8 @@ xservo outp outn ysp ysn cfby cmref vcmi vocm bench_servo
 
 * hold phase
 * Cint2 alone on the summing node, the sense pair and the comparator on the outputs
-.subckt phase_hold vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm
+.subckt phase_hold vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias
 xdut vdd 0 gp gn outp outn cfbx cmref ibias ota2
-ibias ibias 0 10u
 xcintp ysp outp unit4
 xcintn ysn outn unit4
 xsensep cfby outp unit1
@@ -88,11 +86,19 @@ cwoutn outn 0 20f
 xservo outp outn ysp ysn cfby cmref vcmi vocm bench_servo
 .ends
 
+* bias block at the corner, one for each copy, on the bench supply so that the
+* integration copy's supply current stays the OTA's own
+.include benches/bias_fixture.spice
+xbiasid vdd ibiasid ota2_bias
+xbiashd vdd ibiashd ota2_bias
+xbiasic vdd ibiasic ota2_bias
+xbiashc vdd ibiashc ota2_bias
+
 * one copy for each loop and phase
-xid vddid idgp idgn idsp idsn idcx idcy idop idon vcmi vocm vcm phase_integration
-xhd vdd hdgp hdgn hdsp hdsn hdcx hdcy hdop hdon vcmi vocm vcm phase_hold
-xic vdd icgp icgn icsp icsn iccx iccy icop icon vcmi vocm vcm phase_integration
-xhc vdd hcgp hcgn hcsp hcsn hccx hccy hcop hcon vcmi vocm vcm phase_hold
+xid vddid idgp idgn idsp idsn idcx idcy idop idon vcmi vocm vcm ibiasid phase_integration
+xhd vdd hdgp hdgn hdsp hdsn hdcx hdcy hdop hdon vcmi vocm vcm ibiashd phase_hold
+xic vdd icgp icgn icsp icsn iccx iccy icop icon vcmi vocm vcm ibiasic phase_integration
+xhc vdd hcgp hcgn hcsp hcsn hccx hccy hcop hcon vcmi vocm vcm ibiashc phase_hold
 
 * differential breaks at the gates
 vidp idgp idsn dc 0 ac 0.5
@@ -118,7 +124,7 @@ vhcn hcgn hcsp dc 0
 
 .control
 save idop idon idgp idgn idsp idsn hdop hdon hdgp hdgn hdsp hdsn iccx iccy hccx hccy
-+ vidp#branch vidn#branch vhdp#branch vhdn#branch vic#branch vhc#branch vddid#branch
++ vidp#branch vidn#branch vhdp#branch vhdn#branch vic#branch vhc#branch vddid#branch v.xbiasid.vsense#branch
 + vddid xid.xdut.tail @m.xid.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
 
 * operating point
@@ -126,7 +132,8 @@ op
 let tail_vds_over_vdsat = (v(vddid) - v(xid.xdut.tail)) / @m.xid.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
 let output_cm_v = 0.5*(v(idop) + v(idon))
 let ota_current_ua = -i(vddid)*1e6
-print tail_vds_over_vdsat output_cm_v ota_current_ua
+let bias_current_ua = -i(v.xbiasid.vsense)*1e6
+print tail_vds_over_vdsat output_cm_v ota_current_ua bias_current_ua
 
 * voltage injection
 ac dec 20 1 10g
@@ -206,5 +213,6 @@ let loop_gain_dc_db = min(db_id[0], db_hd[0])
 let cm_loop_gain_dc_db = min(db_ic[0], db_hc[0])
 print dc_gain_db loop_gain_dc_db cm_loop_gain_dc_db
 
+rusage all
 .endc
 .end

@@ -18,6 +18,7 @@ reset
 
 save v(xdut.gatep) v(xdut.gaten)
 tran 0.1n 1290n 0 0.1n
+rusage all
 
 * mean slope from 1.3 to 1.0 V, as in the Sheu-Hu design, in cycles 2 and 3
 let rate_p = 1e9

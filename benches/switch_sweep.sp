@@ -32,6 +32,7 @@ foreach level 0.15 0.45 0.6 0.75 0.9 1.05 1.25
     let least_drive = drive
   end
 end
+rusage all
 let boot_ron_max_ohm = worst_ron
 let boot_drive_min_v = least_drive
 print boot_ron_max_ohm boot_drive_min_v

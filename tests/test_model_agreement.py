@@ -190,3 +190,10 @@ def test_one_input_alone(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert code == 0 and asked == [("plus_0p35",)]
     assert "density_error = 0.01171875" in out and "minus_0p45" not in out
+
+
+def test_agreement_decks_integrate_by_gear_in_the_regression_only():
+    deck = model_agreement.DECK
+    assert "if $?whole_circuit_options\n  option $whole_circuit_options\nelse\n" in deck
+    branch = deck.split("else\n", 1)[1].split("end\n", 1)[0]
+    assert "  option method=gear\n" in branch
