@@ -200,12 +200,12 @@ def test_erf_form_differential(probe):
 
 @pytest.mark.parametrize("input_voltage, error", [(0.3, 25e-6), (-0.3, -15e-6), (0.6, 50e-6), (0.0, 0.0)])
 def test_injection_table(probe, input_voltage, error):
-    value, output = probe(CASES / "injection_table.params", f"+input={input_voltage}")
+    value, output = probe(CASES / "injection_curve.params", f"+input={input_voltage}")
     assert value is not None, output
     assert value == pytest.approx(error, abs=1e-12)
 
 
 def test_injection_table_range(probe):
-    value, output = probe(CASES / "injection_table.params", "+input=0.61")
+    value, output = probe(CASES / "injection_curve.params", "+input=0.61")
     assert value is None
     assert "outside the injection table" in output
