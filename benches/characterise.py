@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Block figures of the modulator at one corner, written as a parameter file for the behavioural model."""
+import argparse
 import math
 import os
 import re
@@ -12,6 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+import injection  # noqa: E402
+
 PERIOD = 390.625e-9
 FIRST_EDGE = 50e-9
 INPUT_COMMON_MODE = 0.45
@@ -20,17 +26,15 @@ COMPARATOR_COMMON_MODE = 0.9
 # One deck at a time: a command bench holds one of signoff's job slots, so the simulations
 # running at once stay within the -j that the Makefile gives, itself within the machine's cores.
 JOBS = 1
-DECK_TIMEOUT = 1200
 
-# OTA fixture loads in 250 fF MIM units, per side
+# MIM unit of the loop capacitors
 UNIT_SIDE = "11.03"
-CS1_UNITS = 4
-CINT1_UNITS = 16
-CS2_UNITS = 2
-CD2_UNITS = 1
-CINT2_UNITS = 4
 
-# S1 fit sweep
+# the first integrator's injection deck, run here at the corner on the bench's own netlist
+INJECTION_DECK = BENCHES / "injection.sp"
+INJECTION_WAVES = "injection.txt"
+
+# S1 fit sweep, as characterise_switch.sp runs it
 DRAIN_OFFSET = 5e-3
 SOURCE_STEP = 0.05
 SOURCE_TOP = 0.8
@@ -39,7 +43,7 @@ GATE_TOP = 1.5
 SIGNAL_SOURCES = (0.15, 0.75)
 SURFACE_POTENTIALS = np.arange(0.2, 1.5005, 0.001)
 
-# sampling network run, differential input of each cycle
+# sampling network run, differential input of each cycle as characterise_sampling.sp steps it
 # Two cycles at zero let the CMFB and the bias settle. Then full-scale inputs against
 # the opposite DAC level give output steps of 0.3 V, and inputs 0.1 V short of the DAC
 # level give steps of 25 mV, which stay linear.
@@ -52,7 +56,7 @@ U_WINDOW = (1.3, 1.0)
 SLEW_PROGRESS = (0.3, 0.7)
 SETTLE_ERRORS = (0.5, 0.05)
 
-# OTA DC sweep
+# OTA DC sweep, as characterise_ota1.sp and characterise_ota2.sp run it
 # Every point needs gmin stepping. On ota1 at ss_cold 0.02 V steps gave the gain within
 # 0.002 dB of 0.01 V steps and the same swing, in 0.6 times the time.
 TARGET_SPAN = 1.2
@@ -64,14 +68,11 @@ SWING_GAIN_DROP_DB = 20.0
 WHITE_FREQUENCY = 1e6
 NOISE_BAND = (1.0, 10e3)
 
-# comparator ramp, in strobes
+# comparator ramp of characterise_comparator.sp, in strobes
 RAMP_SPAN = 1.5e-3
 RAMP_STROBES = 60
 RAMP_HOLD = 4
 STROBE_HIGH = 60e-9
-
-# measured injection curves, one file a corner, made by scripts/injection_table.py
-INJECTION_TABLES = Path("model/injection")
 
 # injection bench inputs, differential
 INJECTION_INPUTS = (0.0, 0.2, 0.4, 0.5, 0.55, 0.6, -0.2, -0.4, -0.5, -0.55, -0.6)
@@ -86,6 +87,8 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
                         re.IGNORECASE | re.MULTILINE)
 FALLBACK_NOTE = "Transient op started"
 SOLUTION_MARK = "Initial Transient Solution"
+TRANSIENT_ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)\s*$")
+TOTAL_ITERATIONS = re.compile(r"(?m)^\s*Total iterations\s*=\s*(\d+)\s*$")
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -166,9 +169,13 @@ def write_spice_init(folder):
     os.replace(temporary, path)
 
 
-def run_deck(folder, name, text, timeout=DECK_TIMEOUT, simulator="ngspice"):
-    """Run one deck in folder on one thread and return its log and wall time."""
+def run_deck(folder, name, text, deadline, simulator="ngspice"):
+    """Run one deck in folder on one thread, to be done by deadline (time.monotonic), and return its log and
+    wall time."""
     folder = Path(folder)
+    timeout = deadline - time.monotonic()
+    if timeout <= 0:
+        raise CharacterisationError(f"{name}.sp: the bench's time is used up before it starts")
     write_spice_init(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -178,7 +185,7 @@ def run_deck(folder, name, text, timeout=DECK_TIMEOUT, simulator="ngspice"):
         result = subprocess.run([simulator, "-b", deck.name, "-o", log.name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{name}.sp did not finish within {timeout} s") from None
+        raise CharacterisationError(f"{name}.sp did not finish within the {timeout:.0f} s left to the bench") from None
     elapsed = time.monotonic() - start
     output = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0:
@@ -186,6 +193,15 @@ def run_deck(folder, name, text, timeout=DECK_TIMEOUT, simulator="ngspice"):
         raise CharacterisationError(f"{name}.sp: ngspice exited with {result.returncode}\n{tail}")
     check_log(output, f"{name}.sp")
     return output, elapsed
+
+
+def iterations(text, deck):
+    """Transient and total Newton iterations that a deck's log prints, summed over its rusage reports."""
+    transient = [int(value) for value in TRANSIENT_ITERATIONS.findall(text)]
+    total = [int(value) for value in TOTAL_ITERATIONS.findall(text)]
+    if not total:
+        raise CharacterisationError(f"{deck}: the log prints no iterations")
+    return sum(transient), sum(total)
 
 
 # Netlist
@@ -319,276 +335,156 @@ def first_definition_note(netlist_text, subcircuit):
 
 # Decks
 
-def deck_head(title, header, netlist):
-    return f"{title}\n.include {header}\n.include {netlist}\n"
+def deck_file(name):
+    path = BENCHES / name
+    if not path.is_file():
+        raise CharacterisationError(f"no deck file at {path}")
+    return path.read_text()
 
 
-def switch_deck(header, netlist, geometry, vdd):
-    device = geometry["model"]
-    size = " ".join(f"{key}={geometry[key]}" for key in ("w", "l", "nf", "ad", "as", "pd", "ps") if key in geometry)
-    return deck_head("S1 device: conductance sweep for the Sheu-Hu fit, and capacitances", header, netlist) + f"""
-* source stepped against the grounded bulk, drain 5 mV above it, gate swept from the source
-vsource s 0 0
-vgate g s 0
-vdrain d s {DRAIN_OFFSET}
-xfit d g s 0 {device} {size}
-
-* closed at the common mode with the gate at vdd, and open with the gate at 0
-vonsource ons 0 {INPUT_COMMON_MODE}
-vongate ong 0 {{vdd}}
-xon ons ong ons 0 {device} {size}
-voffgate offg 0 0
-xoff ons offg ons 0 {device} {size}
-
-* vcmi hold capacitor, pfet gate at vcmi with the well on vdd
-vsupply vdd 0 {{vdd}}
-vhold hold 0 0.2
-xhold vdd hold vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=10 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
-
-* one MIM unit
-vunit unit 0 dc 0 ac 1
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-
-.control
-op
-let on_gate_f = @m.xon.m{device}[cgg] + @m.xon.m{device}[cgso] + @m.xon.m{device}[cgdo]
-let overlap_f = @m.xoff.m{device}[cgso]
-let hold_f = @m.xhold.msky130_fd_pr__pfet_01v8[cgg] + @m.xhold.msky130_fd_pr__pfet_01v8[cgso] + @m.xhold.msky130_fd_pr__pfet_01v8[cgdo]
-print on_gate_f overlap_f hold_f
-ac lin 1 1meg 1meg
-let unit_f = abs(imag(i(vunit)))/(2*pi*1e6)
-print unit_f
-dc vgate 0 {GATE_TOP} {GATE_STEP} vsource 0 {SOURCE_TOP} {SOURCE_STEP}
-wrdata switch_sweep.txt v(s) v(g,s) i(vdrain)
-.endc
-.end
-"""
+def defined_subcircuits(text):
+    return {words[1] for words in (line.split() for line in text.splitlines())
+            if len(words) > 1 and words[0].lower() == ".subckt"}
 
 
-def ota_fixture(ota):
-    """An OTA with its integrator's load in the integration phase, and a DC servo. The servo sets the summing
-    nodes from the outputs through 1 TH chokes, so at DC it holds the differential output at v(target) and the
-    common mode at vocm, and above 0.1 Hz it is open."""
-    if ota == "ota1":
-        sampling, feedback, wire_sum, wire_out = CS1_UNITS, CINT1_UNITS, "30f", "40f"
-    else:
-        sampling, feedback, wire_sum, wire_out = CS2_UNITS + CD2_UNITS, CINT2_UNITS, "10f", "20f"
-    unit = "sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03"
-    sampling_units = "\n".join(f"xs{side}{k} sum{side} vcm {unit}" for side in "pn" for k in range(sampling))
-    feedback_units = "\n".join(f"xi{side}{k} sum{side} out{side} {unit}" for side in "pn" for k in range(feedback))
-    return f"""
-* {ota}, inp on sumn through the noise probe
-xdut vdd 0 gate sump outp outn cfb cmref ibias {ota}
-vprobe gate sumn dc 0 ac 1
-
-* sampling capacitors to the reference, and the integrating capacitors
-{sampling_units}
-{feedback_units}
-
-* sense and refresh pairs on the outputs
-xsensep cfb outp {unit}
-xsensen cfb outn {unit}
-xrefreshp cfb outp {unit}
-xrefreshn cfb outn {unit}
-xbotcapp vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbotcapn vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwsump sump 0 {wire_sum}
-cwsumn sumn 0 {wire_sum}
-cwoutp outp 0 {wire_out}
-cwoutn outn 0 {wire_out}
-
-* DC servo
-bservop srvp 0 v = v(vcmi) + 0.5*(v(outp) - v(outn) - v(target))
-bservon srvn 0 v = v(vcmi) - 0.5*(v(outp) - v(outn) - v(target))
-bservoc srvc 0 v = v(cmref) + 0.5*(v(outp) + v(outn)) - v(vocm)
-lservop srvp sump 1e12
-lservon srvn sumn 1e12
-lservoc srvc cfb 1e12
-"""
+def inlined(path, defined, seen=None):
+    """The lines of a project SPICE file with its own includes inlined, less every subcircuit that is
+    already defined."""
+    # ngspice keeps the first definition of a subcircuit, so a second copy would be
+    # ignored anyway; dropping it keeps the deck as signoff writes its run.sp.
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise CharacterisationError(f"no file {path} to include")
+    lines, skipping = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include":
+            lines += inlined(path.parent / words[1].strip("\"'"), defined, seen)
+            continue
+        if keyword == ".subckt":
+            skipping = words[1] in defined
+            defined.add(words[1])
+        if not skipping:
+            lines.append(line)
+        if keyword == ".ends":
+            skipping = False
+    return lines
 
 
-def ota_deck(header, netlist, ota):
-    other, own = ("iota2", "iota1") if ota == "ota1" else ("iota1", "iota2")
-    noise, analyses = "", "DC sweep"
-    if ota == "ota1":
-        analyses = "DC sweep and input noise"
-        noise = f"""
-* input noise, the probe in series with one gate sees the OTA's own input noise
-noise v(outp, outn) vprobe dec 10 {WHITE_FREQUENCY:g} {10 * WHITE_FREQUENCY:g}
-setplot previous
-let white_density = inoise_spectrum[0]^2
-set white_density = "$&white_density"
-noise v(outp, outn) vprobe dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}
-let white_density = $white_density
-let band_noise = inoise_total^2
-print white_density band_noise
-"""
-    return deck_head(f"{ota} with its integrator load: {analyses}", header, netlist) + f"""
-vsupply vdd 0 {{vdd}}
-vcmsource vcmsrc 0 {INPUT_COMMON_MODE}
-rcm vcmsrc vcm 50
-vtarget target 0 0
-
-* bias block, with the other OTA's diode and the driver diode on its unused outputs
-xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
-xmother {other} {other} vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xmdrv idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-vbias {own} ibias 0
-{ota_fixture(ota)}
-* The gain comes from differences of microvolts at the gates, so the tolerances are tight. With reltol at
-* 1e-7 every point needed gmin stepping.
-.options reltol=1e-6 vntol=1e-12 abstol=1e-15
-
-.control
-dc vtarget {-TARGET_SPAN} {TARGET_SPAN} {TARGET_STEP}
-wrdata {ota}_sweep.txt v(outp) v(outn) v(gate) v(sump)
-{noise}
-.endc
-.end
-"""
+INNER_PATH = re.compile(r"\bxdut\.(\w+(?:\.\w+)+)")
 
 
-SAMPLING_START_NODES = ("xcmfb.refreshtopp", "xcmfb.refreshtopn", "xrefpn.gate", "xrefpn.top", "xcmfb.xoutp.gate",
-                        "xcmfb.xoutp.top", "xcmfb.xoutn.gate", "xcmfb.xoutn.top")
+def inner_nodes(text, netlist_text):
+    """The deck with every node path below xdut named as the netlist's integrator1 has it."""
+    return INNER_PATH.sub(lambda match: "xdut." + inner_node(netlist_text, "integrator1", match.group(1)), text)
 
 
-def sampling_deck(header, netlist, inputs=SAMPLING_INPUTS, netlist_text=None):
-    # the start values inside integrator1's own subcircuits name the nodes as the netlist has them
-    node = {path: (path if netlist_text is None else inner_node(netlist_text, "integrator1", path))
-            for path in SAMPLING_START_NODES}
+def assemble(deck_text, header, netlist, netlist_text, parameters=None):
+    """A runnable deck: the title line, the corner's header and netlist, the parameters that the script
+    gives, then the deck's own lines with the project's includes inlined and its inner nodes named as the
+    netlist has them."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise CharacterisationError("a deck must begin with its title line")
+    defined = defined_subcircuits(netlist_text)
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            body += inlined(ROOT / words[1].strip("\"'"), defined)
+        else:
+            body.append(line)
+    head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    if parameters:
+        head.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    return inner_nodes("\n".join(head + body) + "\n", netlist_text)
 
-    def knots(sign):
-        points, level = ["0 0.45"], INPUT_COMMON_MODE
-        for k, x in enumerate(inputs):
-            change = (FIRST_EDGE + k * PERIOD) * 1e9 + 1.0
-            points.append(f"{change - 1:.3f}n {level:.4f}")
-            level = INPUT_COMMON_MODE + sign * x / 2
-            points.append(f"{change:.3f}n {level:.4f}")
-        return "\n+ ".join(points)
 
-    stop = (FIRST_EDGE + len(inputs) * PERIOD) * 1e9 + 5
-    saved = ("v(clk) v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) "
-             "v(vocm)")
-    return deck_head("First integrator with the clock generator and bias: phases, S1 fall and output steps",
-                     header, netlist) + f"""
-* supply and references
-vsupply vdd 0 {{vdd}}
-vrefpsource vrefpsrc 0 0.75
-rrefp vrefpsrc vrefp 50
-vrefnsource vrefnsrc 0 0.15
-rrefn vrefnsrc vrefn 50
-vcmsource vcmsrc 0 0.45
-rcm vcmsrc vcm 50
+def with_iterations(deck_text):
+    """The deck with rusage at the end of each run of its control block, unless it prints its own."""
+    # reset starts ngspice's counts again, so the counts printed before each reset and at
+    # the end add up to the deck's whole cost even where two analyses share a count
+    if re.search(r"(?im)^\s*rusage\b", deck_text):
+        return deck_text
+    lines, inside = [], False
+    for line in deck_text.splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".control":
+            inside = True
+        elif inside and keyword in ("reset", ".endc"):
+            lines.append("rusage all")
+            inside = keyword != ".endc"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
-* clock with 1 ns edges through 50 ohm, rising edges at 50 ns + k T
-vclock clksrc 0 pulse(0 {{vdd}} 50n 1n 1n 194.3125n 390.625n)
-rclock clksrc clk 50
-vtest testsrc 0 0
-rtest testsrc test 50
 
-* inputs step 1 ns after each rising edge, once ph2 has fallen
-vinputp inpsrc 0 pwl({knots(1)})
-vinputn innsrc 0 pwl({knots(-1)})
-rinputp inpsrc inp 100
-rinputn innsrc inn 100
+S1_SIZE = ("w", "l", "nf", "ad", "as", "pd", "ps")
+S1_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 
-* DAC decisions, +0.6 V in even cycles
-vdecision decisionsrc 0 pulse(0 {{vdd}} 55n 1n 1n 389.625n 781.25n)
-rdecision decisionsrc q 50
-vdecisionb decisionbsrc 0 pulse({{vdd}} 0 55n 1n 1n 389.625n 781.25n)
-rdecisionb decisionbsrc qb 50
 
-xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
-xclock vdd 0 clk s1off ph1 ph1d ph1db ph2 ph2b strobe clockgen
-xdut vdd 0 inp inn test vrefp vrefn vcm vcmi vocm ph1 ph1d ph1db ph2 ph2b dp dn iota1 idrv
-+ outp outn s1off integrator1
-xdac vdd 0 q qb ph2 dp dn dac
+def switch_parameters(geometry):
+    """S1's size as the switch deck's parameters."""
+    if geometry["model"] != S1_MODEL:
+        raise CharacterisationError(f"the switch deck is written for {S1_MODEL}, the netlist's S1 is {geometry['model']}")
+    missing = [key for key in S1_SIZE if key not in geometry]
+    if missing:
+        raise CharacterisationError(f"the netlist's S1 gives no {', '.join(missing)}")
+    return {f"s1_{key}": geometry[key] for key in S1_SIZE}
 
-* next stage, Cs2 held on the outputs, and the second OTA's diode on iota2
-xloadp1 outp vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadp2 outp vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadn1 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xloadn2 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
-* start state of the nodes with no DC path, found by a 1 ns seeding run as in the injection bench
-.param sumstart=0.2 cmfbstart=0.16 outstart=0.9
-.ic v(xdut.sump)={{sumstart}} v(xdut.sumn)={{sumstart}} v(xdut.cmfb)={{cmfbstart}}
-+ v(xdut.{node["xcmfb.refreshtopp"]})={{cmfbstart}} v(xdut.{node["xcmfb.refreshtopn"]})={{cmfbstart}}
-+ v(outp)={{outstart}} v(outn)={{outstart}}
-+ v(xdut.{node["xrefpn.gate"]})={{0.75+0.9*vdd}} v(xdut.{node["xrefpn.top"]})={{0.75+0.9*vdd}}
-+ v(xdut.{node["xcmfb.xoutp.gate"]})={{outstart+0.9*vdd}} v(xdut.{node["xcmfb.xoutp.top"]})={{outstart+0.9*vdd}}
-+ v(xdut.{node["xcmfb.xoutn.gate"]})={{outstart+0.9*vdd}} v(xdut.{node["xcmfb.xoutn.top"]})={{outstart+0.9*vdd}}
+def block_decks(header, netlist, netlist_text, geometry):
+    """{name: deck text} of the block decks, in the order they run."""
+    def deck(name, parameters=None):
+        return assemble(deck_file(f"characterise_{name}.sp"), header, netlist, netlist_text, parameters)
 
-.option reltol=1e-4 method=gear
-
-.control
-tran 0.1n 1n
-let vcmi_v = v(vcmi)[0]
-let cmref_start = v(xdut.cmref)[0]
-let vocm_start = v(vocm)[0]
-alterparam sumstart = $&vcmi_v
-alterparam cmfbstart = $&cmref_start
-alterparam outstart = $&vocm_start
-reset
-
-save {saved}
-tran 0.5n {stop:.3f}n 0 0.5n
-wrdata sampling.txt {saved}
-.endc
-.end
-"""
+    return {"sampling": deck("sampling"), "ota1_dc": deck("ota1"), "ota2_dc": deck("ota2"),
+            "switch": deck("switch", switch_parameters(geometry)), "comparator": deck("comparator"),
+            "injection": with_iterations(assemble(INJECTION_DECK.read_text(), header, netlist, netlist_text))}
 
 
 SAMPLING_COLUMNS = ["clk", "outp", "outn", "inpsrc", "innsrc", "dp", "ph1", "ph1d", "ph2", "gatep", "gaten", "vocm"]
-
-
-def comparator_deck(header, netlist):
-    # ramp knots in strobe periods from the first strobe: hold low, up, hold high, down
-    knots = [(0.0, -RAMP_SPAN), (RAMP_HOLD - 0.5, -RAMP_SPAN), (RAMP_HOLD - 0.5 + RAMP_STROBES, RAMP_SPAN),
-             (RAMP_HOLD + 1.5 + RAMP_STROBES, RAMP_SPAN), (RAMP_HOLD + 1.5 + 2 * RAMP_STROBES, -RAMP_SPAN)]
-
-    def ramp(sign):
-        return " ".join(f"{(FIRST_EDGE + k * PERIOD) * 1e9:.3f}n {COMPARATOR_COMMON_MODE + sign * v / 2:.7f}"
-                        for k, v in knots)
-
-    stop = (FIRST_EDGE + (knots[-1][0] + 2) * PERIOD) * 1e9
-    high = STROBE_HIGH * 1e9
-    return deck_head("Comparator: slow differential ramp up and down for offset and hysteresis", header, netlist) + f"""
-vsupply vdd 0 {{vdd}}
-
-* inputs at the second integrator's output common mode, 100 ohm per side
-vinputp inpsrc 0 pwl(0 {COMPARATOR_COMMON_MODE - RAMP_SPAN / 2:.7f} {ramp(1)})
-vinputn innsrc 0 pwl(0 {COMPARATOR_COMMON_MODE + RAMP_SPAN / 2:.7f} {ramp(-1)})
-rinputp inpsrc inp 100
-rinputn innsrc inn 100
-
-* strobe with 1 ns edges through 50 ohm, high from 50 ns + k T
-vstrobe strobesrc 0 pulse(0 {{vdd}} 50n 1n 1n {high - 1:g}n 390.625n)
-rstrobe strobesrc strobe 50
-
-xcomp vdd 0 inp inn strobe q qb comparator
-* the DAC logic loads the latch, with ph2 held low
-vph2 ph2 0 0
-xdac vdd 0 q qb ph2 dp dn dac
-
-* latch starts with q low
-.ic v(xcomp.ql)=0 v(xcomp.qbl)={{vdd}} v(q)=0 v(qb)={{vdd}}
-
-* With the default tolerances the StrongARM regenerated from numerical error and flipped at random within
-* 0.7 mV of zero, so the tolerances are tight.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
-
-.control
-save v(inpsrc) v(innsrc) v(strobe) v(q)
-tran 1n {stop:.3f}n 0 1n
-wrdata comparator.txt v(inpsrc) v(innsrc) v(strobe) v(q)
-.endc
-.end
-"""
-
-
 COMPARATOR_COLUMNS = ["inpsrc", "innsrc", "strobe", "q"]
+
+
+def sampling_knots(sign, inputs=SAMPLING_INPUTS):
+    """PWL knots of one side of the sampling deck's input, as the deck must hold them."""
+    points, level = [(0.0, INPUT_COMMON_MODE)], INPUT_COMMON_MODE
+    for k, x in enumerate(inputs):
+        change = (FIRST_EDGE + k * PERIOD) + 1e-9
+        points.append((change - 1e-9, level))
+        level = INPUT_COMMON_MODE + sign * x / 2
+        points.append((change, level))
+    return points
+
+
+def comparator_knots(sign):
+    """PWL knots of one side of the comparator deck's ramp: hold low, up, hold high, down."""
+    strobes = [(0.0, -RAMP_SPAN), (RAMP_HOLD - 0.5, -RAMP_SPAN), (RAMP_HOLD - 0.5 + RAMP_STROBES, RAMP_SPAN),
+               (RAMP_HOLD + 1.5 + RAMP_STROBES, RAMP_SPAN), (RAMP_HOLD + 1.5 + 2 * RAMP_STROBES, -RAMP_SPAN)]
+    first = (0.0, COMPARATOR_COMMON_MODE - sign * RAMP_SPAN / 2)
+    return [first] + [(FIRST_EDGE + k * PERIOD, COMPARATOR_COMMON_MODE + sign * v / 2) for k, v in strobes]
+
+
+def pwl_knots(deck_text, source):
+    """The (time, value) knots of a PWL source of a deck."""
+    text = re.sub(r"\n\+", " ", deck_text)
+    found = re.search(rf"(?im)^{source}\s+\S+\s+\S+\s+pwl\(([^)]*)\)", text)
+    if found is None:
+        raise CharacterisationError(f"the deck has no PWL source {source}")
+    words = found.group(1).split()
+    scale = {"n": 1e-9, "u": 1e-6, "": 1.0}
+    values = []
+    for word in words:
+        match = re.fullmatch(r"([-+0-9.e]+)([nu]?)", word)
+        if match is None:
+            raise CharacterisationError(f"{source}: '{word}' is not a number")
+        values.append(float(match.group(1)) * scale[match.group(2)])
+    return list(zip(values[0::2], values[1::2]))
 
 
 # Reductions
@@ -874,25 +770,37 @@ def injection_deviation(parameters, inputs=INJECTION_INPUTS):
 
 # Characterisation
 
-def measured_injection(corner, folder=INJECTION_TABLES):
-    """Points of the committed injection curve of the corner, and the file's name, or None if there is none."""
-    path = Path(folder) / f"{corner}.txt"
-    if not path.is_file():
-        return None
-    points = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 3 or fields[0] != "injection_point":
-                raise ValueError
-            points.append((float(fields[1]), float(fields[2])))
-        except ValueError:
-            raise CharacterisationError(f"{path}:{number}: not an injection_point line") from None
-    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise CharacterisationError(f"{path}: two or more points with rising inputs are needed")
-    return points, str(path)
+def curve_points(inputs, sampled, tolerance=1e-6):
+    """Each point's sampled input less the best-fit line through all points, against its input, in rising
+    order, with points of the same input (the two zero points) averaged. Returns the (input, error) pairs and
+    the inputs that were averaged."""
+    inputs, sampled = np.asarray(inputs, dtype=float), np.asarray(sampled, dtype=float)
+    if len(inputs) != len(sampled) or not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(sampled)):
+        raise CharacterisationError("the injection points are not pairs of finite numbers")
+    groups = []
+    for k in np.argsort(inputs, kind="stable"):
+        if groups and inputs[k] - inputs[groups[-1][-1]] <= tolerance:
+            groups[-1].append(k)
+        else:
+            groups.append([k])
+    if len(groups) < 2:
+        raise CharacterisationError(f"{len(groups)} distinct injection inputs, two or more needed")
+    errors = sampled - np.polyval(np.polyfit(inputs, sampled, 1), inputs)
+    points = [(float(np.mean(inputs[group])), float(np.mean(errors[group]))) for group in groups]
+    averaged = [point[0] for point, group in zip(points, groups) if len(group) > 1]
+    return points, averaged
+
+
+def injection_curve(waves_path, vdd):
+    """The injection curve of a run of the injection deck (curve_points), the deck's own deviation, and the
+    inputs that were averaged."""
+    try:
+        runs = injection.points(injection.cycles(injection.load(waves_path), vdd))
+        worst, sampled, _, _ = injection.deviation(runs)
+    except ValueError as error:
+        raise CharacterisationError(f"injection.sp: {error}") from None
+    points, averaged = curve_points([x for x, _ in runs], sampled)
+    return points, worst, averaged
 
 
 class Characterisation:
@@ -901,6 +809,8 @@ class Characterisation:
         self.entries = []
         self.figures = {}
         self.seconds = {}
+        self.iterations = {}
+        self.notes = []
 
     def add(self, name, value, source):
         self.entries.append((name, value, source))
@@ -926,8 +836,9 @@ class Characterisation:
         return Path(path)
 
 
-def characterise(folder, environment=None, jobs=JOBS):
-    """Run the block decks of the environment's corner in folder and return the model's parameters."""
+def characterise(folder, deadline, environment=None, jobs=JOBS):
+    """Run the block decks of the environment's corner in folder, each to be done by deadline
+    (time.monotonic), and return the model's parameters."""
     environment = os.environ if environment is None else environment
     try:
         header = environment["SIGNOFF_HEADER"]
@@ -937,27 +848,28 @@ def characterise(folder, environment=None, jobs=JOBS):
         temperature = float(environment["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise CharacterisationError(f"the corner's environment is incomplete ({error})") from None
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
     geometry = s1_geometry(netlist_text)
     ota1_source = first_definition_note(netlist_text, "ota1")
+    integrator1_source = first_definition_note(netlist_text, "integrator1")
     units = loop_capacitors(netlist_text)
 
-    decks = {
-        "sampling": sampling_deck(header, netlist, netlist_text=netlist_text),
-        "ota1_dc": ota_deck(header, netlist, "ota1"),
-        "ota2_dc": ota_deck(header, netlist, "ota2"),
-        "switch": switch_deck(header, netlist, geometry, vdd),
-        "comparator": comparator_deck(header, netlist),
-    }
-    logs = {}
+    decks = block_decks(header, netlist, netlist_text, geometry)
+    logs, seconds = {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
-        for name, future in futures.items():
-            logs[name], seconds = future.result()
+        futures = {name: pool.submit(run_deck, folder, name, text, deadline) for name, text in decks.items()}
+        try:
+            for name, future in futures.items():
+                logs[name], seconds[name] = future.result()
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            raise
     result = Characterisation(corner)
-    result.seconds = {name: future.result()[1] for name, future in futures.items()}
+    result.seconds = seconds
+    result.iterations = {name: iterations(logs[name], f"{name}.sp") for name in decks}
 
     switch = read_printed(logs["switch"], ["on_gate_f", "overlap_f", "hold_f", "unit_f"], "switch.sp")
     fit = switch_fit(read_table(folder / "switch_sweep.txt", ["source", "gate", "current"], 50))
@@ -1024,14 +936,20 @@ def characterise(folder, environment=None, jobs=JOBS):
 
     device = (f"switch.sp: {geometry['model']} w={geometry.get('w')} l={geometry.get('l')} nf={geometry.get('nf', 1)} "
               f"as in integrator1, threshold fit error {fit['fit_error'] * 1e3:.2f} mV")
-    measured = measured_injection(corner)
-    if measured is None:
-        result.add("injection_form", "erf", "model's erf form of the Sheu-Hu error")
-    else:
-        points, source = measured
-        result.add("injection_form", "table", f"{source}: measured curve, which the erf form underestimates")
-        for x, error in points:
-            result.add("injection_point", f"{x:+.4f} {error:+.4e}", result.entries[-1][2])
+    try:
+        start = injection.start_note(folder / "injection.log")
+    except ValueError as error:
+        raise CharacterisationError(f"injection.sp: {error}") from None
+    points, deviation, averaged = injection_curve(folder / INJECTION_WAVES, vdd)
+    basis = integrator1_source if "extracted" in integrator1_source else "its schematic"
+    run = f"injection.sp run as {folder / 'injection.sp'} at {corner} on integrator1 as the netlist gives it ({basis})"
+    merged = f", the points at {', '.join(f'{x:+.4f}' for x in averaged)} V averaged" if averaged else ""
+    source = f"{run}: sampled input of each point less the best-fit line, {deviation * 1e6:.2f} uV at most{merged}"
+    result.notes.append(f"injection curve: {run}, {start}, {len(points)} points{merged}")
+    result.add("injection_form", "table", source)
+    for x, error in points:
+        result.add("injection_point", f"{x:+.6f} {error:+.4e}", source)
+        result.notes.append(f"injection point {x:+.4f} V: {error * 1e6:+.3f} uV off the line")
     result.add("s1_threshold", fit["threshold"], device)
     result.add("s1_body_factor", fit["body_factor"], device)
     result.add("s1_surface_potential", fit["surface_potential"], device)
@@ -1064,30 +982,42 @@ def characterise(folder, environment=None, jobs=JOBS):
         "comparator_offset_uv": comparator["offset"] * 1e6,
         "comparator_hysteresis_uv": comparator["hysteresis"] * 1e6,
         "injection_erf_deviation_uv": injection_deviation(parameters) * 1e6,
+        "injection_deviation_uv": deviation * 1e6,
+        "injection_points": len(points),
     }
     return result
 
 
-def parameter_file(folder, environment=None, jobs=JOBS):
+def parameter_file(folder, deadline, environment=None, jobs=JOBS):
     """Characterise the corner in folder and write model_CORNER.params there. Returns the path and the result."""
     start = time.monotonic()
-    result = characterise(folder, environment, jobs)
+    result = characterise(folder, deadline, environment, jobs)
     result.seconds["characterisation"] = time.monotonic() - start
     path = result.write(Path(folder) / f"model_{result.corner}.params")
     return path, result
 
 
 def print_result(result):
+    for note in result.notes:
+        print(note)
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in result.seconds.items():
         print(f"{name}_seconds = {value:.1f}")
+    for name, (transient, total) in result.iterations.items():
+        print(f"{name}_transient_iterations = {transient}")
+        print(f"{name}_iterations = {total}")
+    print(f"characterisation_transient_iterations = {sum(value[0] for value in result.iterations.values())}")
+    print(f"characterisation_iterations = {sum(value[1] for value in result.iterations.values())}")
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--minutes", type=float, required=True, help="time that the characterisation may take")
+    args = parser.parse_args(argv[1:])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        path, result = parameter_file(folder)
+        path, result = parameter_file(folder, time.monotonic() + 60 * args.minutes)
     except (CharacterisationError, OSError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1
@@ -1097,4 +1027,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -239,8 +239,9 @@ def density_error(transistors, model, names=tuple(INPUTS)):
     return max(abs(model[name] - transistors[name]) for name in names)
 
 
-def corner_parameters(folder, given):
-    """The model's parameter file: the one given, or the corner's own from the block decks."""
+def corner_parameters(folder, given, deadline=None):
+    """The model's parameter file: the one given, or the corner's own from the block decks, each deck to be
+    done by deadline (time.monotonic)."""
     if given:
         path = Path(given)
         if not path.is_file():
@@ -250,9 +251,11 @@ def corner_parameters(folder, given):
         from characterise import CharacterisationError, parameter_file
     except ImportError as error:
         raise ValueError(f"the characterisation cannot be loaded: {error}") from None
+    if deadline is None:
+        raise ValueError("the characterisation needs the bench's limit (--minutes)")
     start = time.monotonic()
     try:
-        path, _ = parameter_file(folder / "characterisation")
+        path, _ = parameter_file(folder / "characterisation", deadline)
     except CharacterisationError as error:
         raise ValueError(f"characterisation: {error}") from None
     return path, time.monotonic() - start
@@ -262,7 +265,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="parameter file to run the model with in place of the corner's characterisation")
     parser.add_argument("--input", choices=sorted(INPUTS), help="one of the three inputs alone, for a bench of its own")
+    parser.add_argument("--minutes", type=float, help="the bench's limit, as its configuration gives it")
     args = parser.parse_args(argv[1:])
+    # the transistor runs that follow have no limit of their own, so the characterisation may use the bench's
+    deadline = time.monotonic() + 60 * args.minutes if args.minutes else None
     names = (args.input,) if args.input else tuple(INPUTS)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -273,7 +279,7 @@ def main(argv):
         return 1
 
     try:
-        parameters, characterisation_seconds = corner_parameters(folder, args.params)
+        parameters, characterisation_seconds = corner_parameters(folder, args.params, deadline)
         if not args.params:
             print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
 

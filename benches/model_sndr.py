@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""SNDR and SFDR of the behavioural model at -6 dBFS with the block parameters of the corner."""
+"""SNDR and SFDR of the behavioural model at -6 dBFS with the block parameters of the corner, at three signal
+bins."""
+import argparse
+import math
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,39 +17,76 @@ import spectrum  # noqa: E402
 
 LEVEL_DBFS = -6.0
 RECORD = 65536
+RATE = 2.56e6
 SETTLE = 1024
 
-# Bin 35 (1.37 kHz) is odd, so the record holds every phase of the sine, and its 3rd, 5th and 7th harmonics
-# fall in the band. Over the bins 9 to 85 the undithered ideal loop, run as here, had an SFDR of 86.2 to
-# 96.0 dB, limited by idle tones. Bin 35 gave 94.6 dB, among the best of the odd bins below 50.
-SIGNAL_BIN = 35
+# The signal bins are the odd bins nearest these frequencies, fixed before any run at them.
+# An odd bin makes the record hold every phase of the sine, and below 3.33 kHz the third
+# harmonic stays in the 10 kHz band. The rows read the worst bin, because a single bin
+# can sit on a good or a bad idle tone (the quantisation floor alone spans 83.5 to 86.3 dB
+# over the odd bins 23 to 53).
+SIGNAL_FREQUENCIES = (1e3, 2e3, 3.3e3)
 MODEL_TIMEOUT = 600
+# kept from the bench's time for the six model runs of about 5 s each
+MODEL_RESERVE = 300
 
 
-def run_model(folder, name, source):
+def odd_bin(frequency, record=RECORD, rate=RATE):
+    """The odd bin of the record nearest a frequency."""
+    position = frequency * record / rate
+    low = 2 * math.floor((position - 1) / 2) + 1
+    return low if position - low <= low + 2 - position else low + 2
+
+
+SIGNAL_BINS = tuple(odd_bin(frequency) for frequency in SIGNAL_FREQUENCIES)
+
+
+def worst(measured, name, bins=SIGNAL_BINS):
+    """Lowest figure of one name over the signal bins. Every bin must have it, finite."""
+    missing = [signal_bin for signal_bin in bins if name not in measured.get(signal_bin, {})]
+    if missing:
+        raise ValueError(f"no {name} at bin {', '.join(str(b) for b in missing)}")
+    _, value = spectrum.worst({signal_bin: measured[signal_bin][name] for signal_bin in bins})
+    return value
+
+
+def run_model(folder, name, source, signal_bin, deadline):
     """Run the model on the sine and return its bitstream file and the model's own run time."""
-    out = folder / f"{name}.bits"
+    timeout = min(MODEL_TIMEOUT, deadline - time.monotonic())
+    if timeout <= 0:
+        raise RuntimeError(f"model run {name} at bin {signal_bin}: the bench's time is used up")
+    out = folder / f"{name}_bin{signal_bin}.bits"
     command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--build", str(folder / f"model_{name}"),
-               *source, "--sine", f"{LEVEL_DBFS:g}", str(SIGNAL_BIN), str(RECORD), "--settle", str(SETTLE),
-               "--timeout", str(MODEL_TIMEOUT), "--out", str(out)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=MODEL_TIMEOUT + 60)
+               *source, "--sine", f"{LEVEL_DBFS:g}", str(signal_bin), str(RECORD), "--settle", str(SETTLE),
+               "--timeout", f"{timeout:.0f}", "--out", str(out)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=timeout + 60)
     if result.returncode != 0:
-        raise RuntimeError(f"model run {name} failed:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"model run {name} at bin {signal_bin} failed:\n{result.stdout}{result.stderr}")
     printed = characterise.read_printed(result.stdout, ["model_seconds"], f"model run {name}")
     return out, printed["model_seconds"]
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--minutes", type=float, required=True, help="the bench's limit, as its configuration gives it")
+    args = parser.parse_args(argv[1:])
+    end = time.monotonic() + 60 * args.minutes
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    measured, seconds = {}, {"model": 0.0, "quantisation_model": 0.0}
     try:
-        parameters, result = characterise.parameter_file(folder)
+        parameters, result = characterise.parameter_file(folder, end - MODEL_RESERVE)
 
-        # the corner's model, then the quantisation-only loop, one at a time within the bench's slot
-        corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)])
-        ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"])
-
-        figures = spectrum.measure_file(corner_bits, SIGNAL_BIN)
-        floor = spectrum.measure_file(ideal_bits, SIGNAL_BIN)
+        # each bin's corner model, then its quantisation-only loop, one at a time within the bench's slot
+        for signal_bin in SIGNAL_BINS:
+            corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)], signal_bin, end)
+            ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"], signal_bin, end)
+            figures = spectrum.measure_file(corner_bits, signal_bin)
+            floor = spectrum.measure_file(ideal_bits, signal_bin)
+            measured[signal_bin] = {**figures, "quantisation_sndr_db": floor["sndr_db"],
+                                    "quantisation_sfdr_db": floor["sfdr_db"]}
+            seconds["model"] += corner_seconds
+            seconds["quantisation_model"] += ideal_seconds
+        figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "quantisation_sndr_db")}
     except (characterise.CharacterisationError, RuntimeError, ValueError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"model_sndr.py: {error}", file=sys.stderr)
@@ -53,15 +94,16 @@ def main():
 
     print(f"parameters: {parameters}")
     characterise.print_result(result)
-    print(f"signal_bin = {SIGNAL_BIN}")
+    for signal_bin in SIGNAL_BINS:
+        print(f"bin {signal_bin}: {signal_bin * RATE / RECORD:.1f} Hz")
+        for name, value in measured[signal_bin].items():
+            print(f"bin{signal_bin}_{name} = {value:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    print(f"quantisation_sndr_db = {floor['sndr_db']:.3f}")
-    print(f"quantisation_sfdr_db = {floor['sfdr_db']:.3f}")
-    print(f"model_seconds = {corner_seconds:.2f}")
-    print(f"quantisation_model_seconds = {ideal_seconds:.2f}")
+    print(f"model_seconds = {seconds['model']:.2f}")
+    print(f"quantisation_model_seconds = {seconds['quantisation_model']:.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -14,7 +14,10 @@ import numpy as np  # noqa: E402
 import run_folders  # noqa: E402
 import run_model  # noqa: E402
 import spectrum  # noqa: E402
-from model_sndr import RECORD, SETTLE, SIGNAL_BIN  # noqa: E402
+from model_sndr import RECORD, SETTLE, SIGNAL_BINS  # noqa: E402
+
+# the sweep runs at the bench's lowest signal bin
+SIGNAL_BIN = SIGNAL_BINS[0]
 
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -10, -6, -3, 0)
 BUILD = run_folders.ROOT / "build" / "plots"
@@ -66,7 +69,8 @@ def main(argv):
         folders = run_folders.corner_folders(run, "model_sndr")
         corners = {corner: run_folders.required(folder / f"model_{corner}.params")
                    for corner, folder in folders.items()}
-        bench = {corner: run_folders.printed(folder / "command.log", ["sndr_db"])["sndr_db"]
+        printed = f"bin{SIGNAL_BIN}_sndr_db"
+        bench = {corner: run_folders.printed(folder / "command.log", [printed])[printed]
                  for corner, folder in folders.items()}
         basis = {run_folders.model_basis(folder) for folder in folders.values()}
         curves = sweep(corners)
@@ -79,7 +83,7 @@ def main(argv):
         print(f"{level:10g} " + " ".join(f"{curve[k]:8.2f}" for curve in curves.values()))
     at_bench = LEVELS_DBFS.index(-6)
     for corner, curve in curves.items():
-        print(f"{corner}: {curve[at_bench]:.3f} dB at -6 dBFS here, {bench[corner]:.3f} dB printed by model_sndr")
+        print(f"{corner}: {curve[at_bench]:.3f} dB at -6 dBFS here, {bench[corner]:.3f} dB printed by model_sndr at bin {SIGNAL_BIN}")
     print(f"sweep_seconds = {seconds:.1f}")
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)

@@ -10,17 +10,19 @@ import numpy as np  # noqa: E402
 
 import run_folders  # noqa: E402
 import spectrum  # noqa: E402
-from model_sndr import LEVEL_DBFS, SIGNAL_BIN  # noqa: E402
+from model_sndr import LEVEL_DBFS, SIGNAL_BINS  # noqa: E402
 
 
 def worst_corner(run):
-    """Corner with the lowest SNDR, its bitstream and its figures."""
+    """Corner and signal bin with the lowest SNDR, its bitstream and its figures."""
     measured = {}
-    for corner, folder in run_folders.corner_folders(run, "model_sndr").items():
-        bits = run_folders.required(folder / "corner.bits")
-        measured[corner] = (folder, bits, spectrum.measure_file(bits, SIGNAL_BIN))
-    corner, _ = spectrum.worst({name: entry[2]["sndr_db"] for name, entry in measured.items()})
-    return (corner, len(measured), *measured[corner])
+    folders = run_folders.corner_folders(run, "model_sndr")
+    for corner, folder in folders.items():
+        for signal_bin in SIGNAL_BINS:
+            bits = run_folders.required(folder / f"corner_bin{signal_bin}.bits")
+            measured[(corner, signal_bin)] = (folder, bits, spectrum.measure_file(bits, signal_bin))
+    (corner, signal_bin), _ = spectrum.worst({key: entry[2]["sndr_db"] for key, entry in measured.items()})
+    return (corner, signal_bin, len(folders), *measured[(corner, signal_bin)])
 
 
 def main(argv):
@@ -29,7 +31,7 @@ def main(argv):
         return 2
     run, output = Path(argv[1]), Path(argv[2])
     try:
-        corner, count, folder, bits, figures = worst_corner(run)
+        corner, signal_bin, count, folder, bits, figures = worst_corner(run)
         basis = run_folders.model_basis(folder)
         levels, rate = spectrum.read_bitstream(bits)
     except (run_folders.RunFolderError, ValueError) as error:
@@ -40,9 +42,8 @@ def main(argv):
     dbfs = 10 * np.log10(np.maximum(power, 1e-30) / spectrum.FULL_SCALE_POWER)
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    label = f"{corner}: SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB"
-    if count > 1:
-        label += f", lowest SNDR of {count} corners"
+    label = f"{corner}, bin {signal_bin}: SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB"
+    label += f", lowest SNDR of {len(SIGNAL_BINS)} bins" + (f" and {count} corners" if count > 1 else "")
     axes.semilogx(frequency[1:], dbfs[1:], linewidth=0.5, label=label)
     axes.axvline(spectrum.BAND, color="0.3", linestyle="--", linewidth=0.8, label="10 kHz band edge")
     axes.set_xlim(frequency[1], rate / 2)
@@ -55,7 +56,7 @@ def main(argv):
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
     figure.savefig(output)
-    print(f"{corner} spectrum plotted into {output}: SNDR {figures['sndr_db']:.3f} dB, "
+    print(f"{corner} spectrum at bin {signal_bin} plotted into {output}: SNDR {figures['sndr_db']:.3f} dB, "
           f"SFDR {figures['sfdr_db']:.3f} dB")
     return 0
 

@@ -1,6 +1,8 @@
 """Tests of the characterisation's parsing and reductions, on logs and synthetic waveforms with known answers."""
 import math
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -53,7 +55,32 @@ def test_fallback_in_seeding_run_passes():
 
 def test_crashed_simulator_fails(tmp_path):
     with pytest.raises(c.CharacterisationError, match="exited with 134"):
-        c.run_deck(tmp_path, "crash", "crash test\n.end\n", simulator=str(CASES / "crashing_simulator.sh"))
+        c.run_deck(tmp_path, "crash", "crash test\n.end\n", time.monotonic() + 60,
+                   simulator=str(CASES / "crashing_simulator.sh"))
+
+
+def test_deck_stops_at_the_deadline(tmp_path):
+    with pytest.raises(c.CharacterisationError, match="did not finish within the 1 s left"):
+        c.run_deck(tmp_path, "slow", "slow test\n.end\n", time.monotonic() + 1,
+                   simulator=str(CASES / "slow_simulator.sh"))
+
+
+def test_deck_after_the_deadline_does_not_start(tmp_path):
+    with pytest.raises(c.CharacterisationError, match="used up"):
+        c.run_deck(tmp_path, "late", "late test\n.end\n", time.monotonic() - 1,
+                   simulator=str(CASES / "crashing_simulator.sh"))
+    assert not (tmp_path / "late.sp").exists()
+
+
+def test_iterations_summed_over_the_reports():
+    log = ("Total iterations = 337\nTransient iterations = 117\nTransient iterations for the last time point = 0\n"
+           "Total iterations = 30680\nTransient iterations = 30460\nTransient iterations for the last time point = 2\n")
+    assert c.iterations(log, "sampling.sp") == (30577, 31017)
+
+
+def test_deck_without_iterations_fails():
+    with pytest.raises(c.CharacterisationError, match="no iterations"):
+        c.iterations("Transient iterations for the last time point = 0\n", "switch.sp")
 
 
 def test_spice_init_written_once(tmp_path):
@@ -117,8 +144,12 @@ def test_inner_nodes_named_as_the_netlist_has_them():
     schematic = (CASES / "characterise_netlist.spice").read_text()
     assert c.inner_node(extracted, "integrator1", "xcmfb.xoutp.top") == "xcmfb_xoutp_top"
     assert c.inner_node(schematic, "integrator1", "xcmfb.xoutp.top") == "xcmfb.xoutp.top"
-    deck = c.sampling_deck("header.spice", "cells.spice", netlist_text=extracted)
+    deck = c.assemble(c.deck_file("characterise_sampling.sp"), "header.spice", "cells.spice", extracted)
     assert "v(xdut.xcmfb_xoutp_top)" in deck and "v(xdut.xcmfb.xoutp.top)" not in deck
+    deck = c.assemble(c.INJECTION_DECK.read_text(), "header.spice", "cells.spice", extracted)
+    assert "v(xdut.xcmfb_xoutp_top)" in deck and "v(xdut.xcmfb.xoutp.top)" not in deck
+    deck = c.assemble(c.deck_file("characterise_sampling.sp"), "header.spice", "cells.spice", schematic)
+    assert "v(xdut.xcmfb.xoutp.top)" in deck
 
 
 def test_capacitor_units_counted_from_the_netlist():
@@ -355,3 +386,142 @@ def test_injection_deviation_of_a_linear_error_is_zero():
     assert c.injection_deviation(parameters) < 1e-12
     parameters["s1_body_factor"] = 0.2
     assert c.injection_deviation(parameters) > 1e-6
+
+
+# Deck files
+
+def subcircuit_count(text, name):
+    return sum(1 for line in text.splitlines() if line.split()[:2] == [".subckt", name])
+
+
+def test_deck_begins_with_its_title_then_the_corner():
+    deck = c.assemble("A title\nr1 a 0 1\n.end\n", "/h/header.spice", "/n/cells.spice", "", {"s1_w": "32"})
+    assert deck.splitlines()[:4] == ["A title", '.include "/h/header.spice"', '.include "/n/cells.spice"',
+                                     ".param s1_w=32"]
+    with pytest.raises(c.CharacterisationError, match="title"):
+        c.assemble("* no title\n.end\n", "h", "n", "")
+
+
+def test_cells_in_the_netlist_are_not_defined_again():
+    # the injection deck includes bias, clockgen and dac from spice/
+    netlist = "* bias\n.subckt bias a b\n.ends\n.subckt vocm_regulator a b\n.ends\n.subckt dac a b\n.ends\n"
+    deck = c.assemble(c.INJECTION_DECK.read_text(), "h", "n", netlist)
+    assert subcircuit_count(deck, "bias") == 0 and subcircuit_count(deck, "vocm_regulator") == 0
+    assert subcircuit_count(deck, "dac") == 0
+    assert subcircuit_count(deck, "clockgen") == 1
+    assert not re.search(r"(?im)^\.include\s+spice/", deck)
+
+
+def test_inlined_files_bring_their_own_includes_once(tmp_path):
+    (tmp_path / "inner.spice").write_text(".subckt inner a\n.ends\n")
+    (tmp_path / "outer.spice").write_text(".include inner.spice\n.subckt outer a\nxi a inner\n.ends\n")
+    (tmp_path / "other.spice").write_text(".include inner.spice\n.subckt other a\n.ends\n")
+    lines = c.inlined(tmp_path / "outer.spice", set()) + c.inlined(tmp_path / "other.spice", {"inner", "outer"})
+    text = "\n".join(lines)
+    assert [subcircuit_count(text, name) for name in ("inner", "outer", "other")] == [1, 1, 1]
+    with pytest.raises(c.CharacterisationError, match="no file"):
+        c.inlined(tmp_path / "absent.spice", set())
+
+
+def test_injection_deck_prints_its_iterations_at_each_reset_and_at_the_end():
+    deck = c.with_iterations(c.assemble(c.INJECTION_DECK.read_text(), "h", "n", ""))
+    control = deck[deck.index(".control"):deck.index(".endc") + 5].splitlines()
+    ends = [k for k, line in enumerate(control) if line.split()[:1] in (["reset"], [".endc"])]
+    assert ends and all(control[k - 1] == "rusage all" for k in ends)
+    assert control.count("rusage all") == len(ends)
+    own = "t\n.control\ntran 1n 10n\nrusage all\n.endc\n"
+    assert c.with_iterations(own) == own
+
+
+def test_every_block_deck_prints_its_iterations():
+    for name in ("switch", "ota1", "ota2", "sampling", "comparator"):
+        text = c.deck_file(f"characterise_{name}.sp")
+        lines = [line.strip() for line in text.splitlines()]
+        analyses = [k for k, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+        assert all(lines[k + 1] == "rusage all" for k in analyses), name
+        assert "rusage all" in lines, name
+
+
+def test_sampling_deck_steps_the_script_inputs():
+    text = c.deck_file("characterise_sampling.sp")
+    for source, sign in (("vinputp", 1), ("vinputn", -1)):
+        deck = c.pwl_knots(text, source)
+        assert len(deck) == len(c.sampling_knots(sign))
+        assert np.allclose(deck, c.sampling_knots(sign), atol=1e-13)
+
+
+def test_comparator_deck_ramps_as_the_script_reads_it():
+    text = c.deck_file("characterise_comparator.sp")
+    for source, sign in (("vinputp", 1), ("vinputn", -1)):
+        assert np.allclose(c.pwl_knots(text, source), c.comparator_knots(sign), atol=1e-12)
+    assert f"{c.STROBE_HIGH * 1e9 - 1:g}n 390.625n" in text
+
+
+def test_sweeps_of_the_deck_files_are_the_script_steps():
+    switch = c.deck_file("characterise_switch.sp")
+    assert f"dc vgate 0 {c.GATE_TOP:g} {c.GATE_STEP:g} vsource 0 {c.SOURCE_TOP:g} {c.SOURCE_STEP:g}" in switch
+    assert f"vdrain d s {c.DRAIN_OFFSET:g}" in switch
+    for ota in ("ota1", "ota2"):
+        assert f"dc vtarget {-c.TARGET_SPAN:g} {c.TARGET_SPAN:g} {c.TARGET_STEP:g}" in c.deck_file(f"characterise_{ota}.sp")
+    assert f"dec 10 {c.WHITE_FREQUENCY:g}" in c.deck_file("characterise_ota1.sp")
+
+
+def test_pwl_with_a_garbled_knot_fails():
+    with pytest.raises(c.CharacterisationError, match="not a number"):
+        c.pwl_knots("t\nvinputp a 0 pwl(0 0.45 5x0n 0.3)\n", "vinputp")
+    with pytest.raises(c.CharacterisationError, match="no PWL source"):
+        c.pwl_knots("t\nvinputp a 0 0.45\n", "vinputp")
+
+
+def test_switch_deck_takes_the_size_of_the_netlist():
+    geometry = c.s1_geometry((CASES / "characterise_netlist.spice").read_text())
+    parameters = c.switch_parameters(geometry)
+    assert (parameters["s1_w"], parameters["s1_l"], parameters["s1_nf"]) == ("32", "0.15", "4")
+    with pytest.raises(c.CharacterisationError, match="written for"):
+        c.switch_parameters({**geometry, "model": "sky130_fd_pr__nfet_01v8"})
+    with pytest.raises(c.CharacterisationError, match="no ad"):
+        c.switch_parameters({key: value for key, value in geometry.items() if key != "ad"})
+
+
+# Injection curve from the run
+
+def test_curve_removes_the_line_and_keeps_the_bow():
+    inputs = np.array([0.4, -0.6, 0.2, 0.6, -0.4, -0.2])
+    sampled = 0.99 * inputs + 1e-4 + 2e-5 * inputs**2
+    points, averaged = c.curve_points(inputs, sampled)
+    x = np.sort(inputs)
+    bow = 2e-5 * x**2
+    assert [p[0] for p in points] == pytest.approx(list(x))
+    assert [p[1] for p in points] == pytest.approx(list(bow - np.polyval(np.polyfit(x, bow, 1), x)), abs=1e-12)
+    assert averaged == []
+
+
+@pytest.mark.parametrize("early, late", [(+10e-6, -20e-6), (-20e-6, +10e-6)])
+def test_both_zero_points_are_averaged(early, late):
+    # zero approached from each sign, with unequal errors in both orders
+    inputs = np.array([0.0, 0.3, -0.3, 0.0, 0.6, -0.6])
+    sampled = inputs.copy()
+    sampled[0] += early
+    sampled[3] += late
+    points, averaged = c.curve_points(inputs, sampled)
+    assert [p[0] for p in points] == pytest.approx([-0.6, -0.3, 0.0, 0.3, 0.6])
+    # The line through the points keeps slope 1 and rises by (early + late) / 6, so the zero
+    # points average (early + late) / 3 off it and every other point -(early + late) / 6.
+    assert points[2][1] == pytest.approx(-10e-6 / 3, abs=1e-12)
+    assert [p[1] for k, p in enumerate(points) if k != 2] == pytest.approx([10e-6 / 6] * 4, abs=1e-12)
+    assert averaged == [0.0]
+
+
+def test_curve_of_one_input_or_garbled_points_fails():
+    with pytest.raises(c.CharacterisationError, match="two or more"):
+        c.curve_points([0.2, 0.2, 0.2], [0.1, 0.2, 0.3])
+    with pytest.raises(c.CharacterisationError, match="finite"):
+        c.curve_points([0.0, 0.2, 0.4], [0.0, float("nan"), 0.4])
+
+
+def test_missing_or_garbled_injection_waves_fail(tmp_path):
+    with pytest.raises(c.CharacterisationError, match="no waveform file"):
+        c.injection_curve(tmp_path / "injection.txt", 1.8)
+    (tmp_path / "injection.txt").write_text("0 0.1 x\n")
+    with pytest.raises(c.CharacterisationError, match="injection.sp"):
+        c.injection_curve(tmp_path / "injection.txt", 1.8)
