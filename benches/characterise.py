@@ -386,8 +386,8 @@ def inner_nodes(text, netlist_text):
 
 def assemble(deck_text, header, netlist, netlist_text, parameters=None):
     """A runnable deck: the title line, the corner's header and netlist, the parameters that the script
-    gives, then the deck's own lines with the project's includes inlined and its inner nodes named as the
-    netlist has them."""
+    gives, then the deck's own lines with the project's includes inlined, $ROOT given and its inner nodes
+    named as the netlist has them."""
     lines = deck_text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
         raise CharacterisationError("a deck must begin with its title line")
@@ -402,7 +402,9 @@ def assemble(deck_text, header, netlist, netlist_text, parameters=None):
     head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     if parameters:
         head.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
-    return inner_nodes("\n".join(head + body) + "\n", netlist_text)
+    # $ROOT names the project's root in a deck, as signoff gives it
+    text = "\n".join(head + body).replace("$ROOT", str(ROOT))
+    return inner_nodes(text + "\n", netlist_text)
 
 
 def with_iterations(deck_text):

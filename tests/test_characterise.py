@@ -400,6 +400,8 @@ def test_deck_begins_with_its_title_then_the_corner():
                                      ".param s1_w=32"]
     with pytest.raises(c.CharacterisationError, match="title"):
         c.assemble("* no title\n.end\n", "h", "n", "")
+    deck = c.assemble('A title\n.model m d_cosim sim_args=["$ROOT/build/a.vvp"]\n', "h", "n", "")
+    assert f'["{c.ROOT}/build/a.vvp"]' in deck
 
 
 def test_cells_in_the_netlist_are_not_defined_again():
