@@ -44,6 +44,8 @@ cwoutp outp 0 20f
 cwoutn outn 0 20f
 
 * DC servo
+* Through the 1 TH chokes it holds the differential output at v(target) and the common
+* mode at vocm at DC, and it is open above 0.1 Hz.
 bservop srvp 0 v = v(vcmi) + 0.5*(v(outp) - v(outn) - v(target))
 bservon srvn 0 v = v(vcmi) - 0.5*(v(outp) - v(outn) - v(target))
 bservoc srvc 0 v = v(cmref) + 0.5*(v(outp) + v(outn)) - v(vocm)
