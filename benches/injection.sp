@@ -2,7 +2,6 @@ First integrator: input-sampling charge injection on DC points across full scale
 .include spice/bias.spice
 .include spice/clockgen.spice
 .include spice/dac.spice
-.include benches/step_window.spice
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -118,8 +117,7 @@ vs1copys s1copys 0 0.75
 * The default charge tolerance of 10 fC moved the sampled inputs by about 0.3 mV, so we
 * tighten it with the voltage and current tolerances. A time step above 0.5 ns lets the
 * integration step over the S1 turn-off and leaves up to 0.3 mV of signal-dependent
-* error on Cs1 that grows with U, so the step window holds the steps fine from the start
-* of each S1 fall to s1off, and 2 ns is the largest step elsewhere.
+* error on Cs1 that grows with U, so the step is held at 0.25 ns.
 .option reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear
 
 .control
@@ -132,44 +130,10 @@ alterparam sumstart = $&vcmi_v
 set vcmistart = $&vcmi_v
 alterparam cmfbstart = $&cmref_start
 alterparam outstart = $&vocm_start
-alterparam window_level = 0
-reset
-
-* S1 fall window from a coarse run
-* The start-up cycles and the first two points put both extremes of the input on either
-* S1. The window's timing needs no tight tolerances, so this run takes the defaults,
-* which reset restores to the deck's own for the measured run. Each fall starts where its
-* gate leaves vdd by 50 mV, and s1off rises through vdd/2.
-option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
-save v(vdd) v(xdut.gatep) v(xdut.gaten) v(s1off)
-tran 0.5n 4737.5n 0 2n
-rusage all
-let samples = length(time)
-let phase = time - 50n - floor((time - 50n)/390.625n)*390.625n
-let counted = time gt 440.625n
-let level = v(vdd)[0] - 0.05
-let highp = v(xdut.gatep) gt level
-let highn = v(xdut.gaten) gt level
-let fallp = highp[0,samples-2] * (1 - highp[1,samples-1]) * counted[1,samples-1]
-let falln = highn[0,samples-2] * (1 - highn[1,samples-1]) * counted[1,samples-1]
-let falls = (fallp + falln) gt 0
-let offhigh = v(s1off) gt (v(vdd)[0]/2)
-let offs = (1 - offhigh[0,samples-2]) * offhigh[1,samples-1] * counted[1,samples-1]
-let later = phase[1,samples-1]
-let fall_start_ns = vecmin(later + (1 - falls)*1) * 1e9
-let s1off_ns = vecmax(later * offs) * 1e9
-* The coarse run placed both edges up to 2 ns early at tt and ff_cold, so 5 ns is kept
-let margin = 5n
-let window_start = fall_start_ns*1n - margin
-let window_end = s1off_ns*1n + margin
-print fall_start_ns s1off_ns
-alterparam window_start = $&window_start
-alterparam window_end = $&window_end
-alterparam window_level = 1
 reset
 
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
-tran 0.5n 10992.500n 0 2n
+tran 0.5n 10992.500n 0 0.25n
 rusage all
 wrdata injection.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
 
