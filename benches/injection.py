@@ -11,8 +11,10 @@ GAIN = 0.25
 SETTLE_BEFORE_SAMPLE = 2e-9
 PLATE_BEFORE_PH2 = 1e-9
 MEASURED_CYCLES = 2
+ZERO_INPUT = 1e-6
 FALL_START_DROP = 0.05
 U_WINDOW = (1.3, 1.0)
+FALL_STEP_LIMIT = 0.5e-9
 FALLBACK_NOTE = "Transient op started"
 SOLUTION_MARK = "Initial Transient Solution"
 
@@ -70,18 +72,30 @@ def cycles(waves, vdd):
     return np.array(rows)
 
 
-def points(rows, measured=MEASURED_CYCLES):
-    """The last measured cycles of each run of equal input, as a list of (x, rows)."""
+def runs_of(inputs, measured=MEASURED_CYCLES):
+    """Runs of equal input after the start-up run, as (input, first index, end index). The start-up run
+    at zero input is dropped, and the sequence must approach zero input from both signs."""
     runs, start = [], 0
-    for k in range(1, len(rows) + 1):
-        if k == len(rows) or abs(rows[k, 1] - rows[start, 1]) > 1e-6:
-            if k - start < measured:
-                raise ValueError(f"input {rows[start, 1]:.4f} V held for {k - start} cycles, {measured} needed")
-            runs.append((rows[start, 1], rows[k - measured:k]))
+    for k in range(1, len(inputs) + 1):
+        if k == len(inputs) or abs(inputs[k] - inputs[start]) > 1e-6:
+            runs.append((inputs[start], start, k))
             start = k
-    if len(runs) < 5:
-        raise ValueError(f"only {len(runs)} input points found")
-    return runs
+    if not runs or abs(runs[0][0]) > ZERO_INPUT:
+        raise ValueError("the sequence does not start with its start-up cycles at zero input")
+    for x, start, end in runs[1:]:
+        if end - start < measured:
+            raise ValueError(f"input {x:.4f} V held for {end - start} cycles, {measured} needed")
+    approaches = {np.sign(runs[p - 1][0]) for p in range(2, len(runs)) if abs(runs[p][0]) <= ZERO_INPUT}
+    if approaches != {-1.0, 1.0}:
+        raise ValueError("the sequence lacks a zero point after a positive and one after a negative point")
+    if len(runs) - 1 < 5:
+        raise ValueError(f"only {len(runs) - 1} input points found")
+    return runs[1:]
+
+
+def points(rows, measured=MEASURED_CYCLES):
+    """The last measured cycles of each run of equal input after the start-up cycles, as a list of (x, rows)."""
+    return [(x, rows[end - measured:end]) for x, _, end in runs_of(rows[:, 1], measured)]
 
 
 def solve(runs, gain=GAIN, leakage=True):
@@ -140,18 +154,12 @@ def plate_charges(waves, vdd):
 def plate_deviation(rows, measured=MEASURED_CYCLES):
     """Largest distance of the mean plate voltage of each point from the best-fit line, and the largest
     spread between the measured cycles of one point."""
-    means, inputs, spread, start = [], [], 0.0, 0
-    for k in range(1, len(rows) + 1):
-        if k == len(rows) or abs(rows[k, 0] - rows[start, 0]) > 1e-6:
-            if k - start < measured:
-                raise ValueError(f"input {rows[start, 0]:.4f} V held for {k - start} cycles, {measured} needed")
-            last = rows[k - measured:k, 1]
-            inputs.append(rows[start, 0])
-            means.append(float(np.mean(last)))
-            spread = max(spread, float(np.max(last) - np.min(last)))
-            start = k
-    if len(inputs) < 5:
-        raise ValueError(f"only {len(inputs)} input points found")
+    means, inputs, spread = [], [], 0.0
+    for x, _, end in runs_of(rows[:, 0], measured):
+        last = rows[end - measured:end, 1]
+        inputs.append(x)
+        means.append(float(np.mean(last)))
+        spread = max(spread, float(np.max(last) - np.min(last)))
     inputs, means = np.array(inputs), np.array(means)
     residual = means - np.polyval(np.polyfit(inputs, means, 1), inputs)
     return float(np.max(np.abs(residual))), spread
@@ -199,6 +207,23 @@ def fall_timing(waves, vdd, after):
     return longest, highest, float(np.mean(rates))
 
 
+def fall_step(waves, vdd, after):
+    """Longest time step from the start of each S1 fall to s1off, over the falls from time after on."""
+    time = waves["t"]
+    starts = np.concatenate([falling_edges(time, waves[g], vdd - FALL_START_DROP) for g in ("gatep", "gaten")])
+    offs = rising_edges(time, waves["s1off"], vdd / 2)
+    longest = 0.0
+    for start in np.sort(starts[starts > after]):
+        later = offs[offs > start]
+        if len(later) == 0:
+            raise ValueError(f"s1off never rises after the S1 fall at {start:.4g} s")
+        inside = (time >= np.max(time[time <= start])) & (time <= np.min(time[time >= later[0]]))
+        longest = max(longest, float(np.max(np.diff(time[inside]))))
+    if longest == 0.0:
+        raise ValueError("no S1 fall in the measured cycles")
+    return longest
+
+
 def start_note(log):
     """How the run log says the operating point of the measured run was reached. The deck's seeding run
     and the measured run each print an initial transient solution; a transient fallback in the measured run
@@ -239,6 +264,10 @@ def main(argv):
         plates, spread = plate_deviation(plate_charges(waves, vdd))
         gate, difference = gates_at_s2_open(waves, vdd, after=first)
         fall, gate_at_off, rate = fall_timing(waves, vdd, after=first - 100e-9)
+        step = fall_step(waves, vdd, after=first - 100e-9)
+        if step > FALL_STEP_LIMIT:
+            raise ValueError(f"a {step * 1e9:.3f} ns time step lies between an S1 fall and s1off, "
+                             f"{FALL_STEP_LIMIT * 1e9:.1f} ns at most")
     except ValueError as error:
         print(f"injection.py: {error}", file=sys.stderr)
         return 1
@@ -256,6 +285,7 @@ def main(argv):
     print(f"s1_gate_at_s1off_mv = {gate_at_off * 1e3:.3f}")
     print(f"fall_to_s1off_ns = {fall * 1e9:.2f}")
     print(f"u_v_per_us = {rate * 1e-6:.2f}")
+    print(f"s1_fall_step_ns = {step * 1e9:.3f}")
     return 0
 
 

@@ -19,6 +19,9 @@ vtest testsrc 0 0
 rtest testsrc test 50
 
 * DC points, two cycles each after 8 start-up cycles at zero
+* The start-up cycles are not measured, because the core has not settled in them. Zero
+* input is measured twice inside the sequence, after +0.2 V and after -0.2 V, so that
+* it is approached from both signs like every other point.
 * Each point steps 250 ns after a rising clock edge, inside ph2 at every corner, while
 * the top plates sit on the references and the summing nodes on the OTA. The step's
 * coupling onto Cs1 then settles before ph2 ends and before the next S1 fall. A step
@@ -46,7 +49,11 @@ vinputp inpsrc 0 pwl(0 0.45
 + 9284.375n 0.250
 + 9285.375n 0.550
 + 10065.625n 0.550
-+ 10066.625n 0.350)
++ 10066.625n 0.450
++ 10846.875n 0.450
++ 10847.875n 0.350
++ 11628.125n 0.350
++ 11629.125n 0.450)
 vinputn innsrc 0 pwl(0 0.45
 + 3034.375n 0.450
 + 3035.375n 0.150
@@ -67,7 +74,11 @@ vinputn innsrc 0 pwl(0 0.45
 + 9284.375n 0.650
 + 9285.375n 0.350
 + 10065.625n 0.350
-+ 10066.625n 0.550)
++ 10066.625n 0.450
++ 10846.875n 0.450
++ 10847.875n 0.550
++ 11628.125n 0.550
++ 11629.125n 0.450)
 rinputp inpsrc inp 100
 rinputn innsrc inn 100
 
@@ -133,7 +144,7 @@ alterparam outstart = $&vocm_start
 reset
 
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
-tran 0.5n 10992.500n 0 0.25n
+tran 0.5n 12555.000n 0 0.25n
 rusage all
 wrdata injection.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
 

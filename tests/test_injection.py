@@ -10,7 +10,7 @@ import injection  # noqa: E402
 
 PERIOD = 390.625e-9
 VDD = 1.8
-POINTS = [0.0, 0.2, 0.4, 0.5, 0.55, 0.6, -0.2, -0.4, -0.5, -0.55, -0.6]
+POINTS = [0.6, -0.6, 0.55, -0.55, 0.5, -0.5, 0.4, -0.4, 0.2, 0.0, -0.2, 0.0]
 
 
 def sampled_input(x):
@@ -18,9 +18,9 @@ def sampled_input(x):
 
 
 def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakage=2e-3, dac=0.6, gates=None,
-              signals=injection.SIGNALS, plate_error=None, s1off_at=211e-9):
+              signals=injection.SIGNALS, plate_error=None, s1off_at=211e-9, offset=None, fine=None):
     """Waveforms of an ideal first-order loop around a leaky integrator, written as the deck writes them."""
-    schedule = [points[0]] * start + [x for x in points for _ in range(per)]
+    schedule = [0.0] * start + [x for x in points for _ in range(per)]
     edges = 50e-9 + PERIOD * np.arange(len(schedule) + 1)
     ramp = 0.5e-9
     out, sign = 0.0, 1.0
@@ -38,7 +38,8 @@ def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakag
     for k, x in enumerate(schedule):
         edge, following = edges[k], edges[k + 1]
         gate = gates[k] if gates is not None else (0.01, 0.02)
-        held = sampled(x) + (plate_error[k] if plate_error is not None else 0.0)
+        taken = sampled(x) + (offset[k] if offset is not None else 0.0)
+        held = taken + (plate_error[k] if plate_error is not None else 0.0)
 
         # ph2 ends, ph1 samples the input
         add(edge, **state)
@@ -62,7 +63,7 @@ def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakag
         # ph2 moves the sampled charge, with the DAC sign from the previous decision
         state.update(ph2=VDD, dp=VDD if sign > 0 else 0.0)
         add(edge + 220e-9, **state)
-        step = 0.25 * (sampled(x) - dac * sign) - 0.25 * leakage * out
+        step = 0.25 * (taken - dac * sign) - 0.25 * leakage * out
         out += step
         state.update(outp=0.9 + out / 2, outn=0.9 - out / 2, topp=0.6, topn=0.6)
         add(edge + 240e-9, **state)
@@ -76,6 +77,9 @@ def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakag
 
     grid = np.linspace(0, edges[-1] + 5e-9, 40 * len(schedule))
     grid = np.union1d(grid, np.array(times))
+    if fine is not None:
+        steps = [edge + np.arange(185e-9, 216e-9, fine) for edge in edges[:-1]]
+        grid = np.union1d(grid, np.concatenate(steps))
     columns = []
     for name in signals:
         columns += [grid, np.interp(grid, times, knots[name])]
@@ -212,3 +216,70 @@ def test_missing_signal_fails(tmp_path, capsys):
     path = synthetic(tmp_path / "short.txt", signals=injection.SIGNALS[:-1])
     assert injection.main(["injection.py", str(path)]) == 1
     assert "plate_deviation_uv" not in capsys.readouterr().out
+
+
+def test_startup_is_not_a_point(tmp_path):
+    offset = np.zeros(8 + 4 * len(POINTS))
+    offset[:8] = 200e-6
+    waves = injection.load(synthetic(tmp_path / "injection.txt", offset=offset))
+    rows = injection.cycles(waves, VDD)
+    runs = injection.points(rows)
+    assert [x for x, _ in runs] == pytest.approx(POINTS)
+    assert min(measured[0, 0] for _, measured in runs) > rows[8, 0] - 1e-9
+    worst, _, _, _ = injection.deviation(runs)
+    assert worst == pytest.approx(expected_deviation(), rel=1e-4)
+    plates, _ = injection.plate_deviation(injection.plate_charges(waves, VDD))
+    assert plates == pytest.approx(expected_deviation(), rel=1e-4)
+
+
+def test_two_zero_runs_are_two_points(tmp_path):
+    for late in (30e-6, -30e-6):
+        offset = np.zeros(8 + 4 * len(POINTS))
+        offset[8 + 4 * (len(POINTS) - 1):] = late
+        waves = injection.load(synthetic(tmp_path / f"zeros{late:+.0e}.txt", offset=offset))
+        runs = injection.points(injection.cycles(waves, VDD))
+        zeros = [p for p, (x, _) in enumerate(runs) if x == 0.0]
+        assert zeros == [POINTS.index(0.0), len(POINTS) - 1]
+        _, sampled, _, _ = injection.deviation(runs)
+        assert sampled[zeros[0]] == pytest.approx(sampled_input(0.0), abs=1e-9)
+        assert sampled[zeros[1]] - sampled[zeros[0]] == pytest.approx(late, abs=1e-9)
+
+
+def test_sequence_lacking_a_zero_point_fails(tmp_path, capsys):
+    for points in (POINTS[:-1], POINTS[:9] + POINTS[10:], [0.6, -0.6, 0.4, 0.0, -0.4, 0.2, 0.0, -0.2]):
+        path = synthetic(tmp_path / "injection.txt", points=points)
+        with pytest.raises(ValueError, match="zero point"):
+            injection.points(injection.cycles(injection.load(path), VDD))
+        assert injection.main(["injection.py", str(path)]) == 1
+    assert "deviation_uv" not in capsys.readouterr().out
+
+
+def test_sequence_without_startup_fails(tmp_path):
+    path = synthetic(tmp_path / "injection.txt", start=0)
+    with pytest.raises(ValueError, match="start-up"):
+        injection.points(injection.cycles(injection.load(path), VDD))
+
+
+def test_fall_step_known(tmp_path):
+    for step in (0.25e-9, 0.4e-9):
+        waves = injection.load(synthetic(tmp_path / "injection.txt", fine=step))
+        assert injection.fall_step(waves, VDD, after=0) == pytest.approx(step, rel=1e-3)
+    coarse = injection.load(synthetic(tmp_path / "coarse.txt"))
+    assert injection.fall_step(coarse, VDD, after=0) > 5e-9
+
+
+def test_printed_points_and_fall_step(tmp_path, capsys):
+    path = synthetic(tmp_path / "injection.txt", fine=0.25e-9)
+    assert injection.main(["injection.py", str(path)]) == 0
+    out = capsys.readouterr().out
+    printed = [line.split() for line in out.splitlines() if line.startswith("point ")]
+    assert [float(words[1]) for words in printed] == pytest.approx(POINTS)
+    assert float(next(line.split()[-1] for line in out.splitlines() if line.startswith("deviation_uv"))) == \
+        pytest.approx(expected_deviation() * 1e6, rel=1e-3)
+    assert "s1_fall_step_ns = 0.250" in out
+
+
+def test_coarse_fall_step_fails(tmp_path, capsys):
+    path = synthetic(tmp_path / "injection.txt", fine=0.8e-9)
+    assert injection.main(["injection.py", str(path)]) == 1
+    assert "time step" in capsys.readouterr().err
