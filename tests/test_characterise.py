@@ -425,12 +425,23 @@ def test_inlined_files_bring_their_own_includes_once(tmp_path):
         c.inlined(tmp_path / "absent.spice", set())
 
 
-def test_injection_deck_prints_its_iterations_at_each_reset_and_at_the_end():
+def test_injection_deck_prints_its_iterations_after_every_run():
     deck = c.with_iterations(c.assemble(c.INJECTION_DECK.read_text(), "h", "n", ""))
     control = deck[deck.index(".control"):deck.index(".endc") + 5].splitlines()
     ends = [k for k, line in enumerate(control) if line.split()[:1] in (["reset"], [".endc"])]
-    assert ends and all(control[k - 1] == "rusage all" for k in ends)
-    assert control.count("rusage all") == len(ends)
+    runs = [k for k, line in enumerate(control) if line.split()[:1] == ["tran"]]
+    assert ends and runs
+    for run in runs:
+        end = min(k for k in ends if k > run)
+        assert "rusage all" in control[run + 1:end]
+
+
+def test_a_deck_without_rusage_gets_one_before_each_reset_and_at_the_end():
+    bare = "t\n.control\ntran 1n 10n\nreset\ntran 1n 20n\n.endc\n"
+    control = c.with_iterations(bare).splitlines()
+    assert control.count("rusage all") == 2
+    assert control[control.index("reset") - 1] == "rusage all"
+    assert control[control.index(".endc") - 1] == "rusage all"
     own = "t\n.control\ntran 1n 10n\nrusage all\n.endc\n"
     assert c.with_iterations(own) == own
 
