@@ -123,12 +123,13 @@ def window_source(window):
 
     A smooth burst on a dummy 10 ohm and 10 pF forces the truncation error, and so the
     step, down where the window is open, and PWL corners would restart the integration at
-    first order instead. The step in the window scales as the burst's period.
+    first order instead. The step in the window scales as the burst's period. ngspice's
+    pwr keeps the sign of its base, so the distance from the centre is taken as abs.
     """
     start, end, frequency = window
     centre, half = (start + end) / 2, (end - start) / 2
     phase = f"(time - {FIRST_EDGE!r} - floor((time - {FIRST_EDGE!r})/{PERIOD!r})*{PERIOD!r})"
-    return (f"bwindow burst 0 v = exp(-pwr(({phase} - {centre!r})/{half!r}, 8)) * "
+    return (f"bwindow burst 0 v = exp(-pwr(abs({phase} - {centre!r})/{half!r}, 8)) * "
             f"sin({2 * np.pi * frequency!r}*time)\nrwindow burst burstload 10\ncwindow burstload 0 10p\n")
 
 
@@ -141,7 +142,7 @@ def gate_source(gate):
     the strobe, wherever the corner puts it, and set by the tolerances elsewhere.
     """
     nodes, frequency = gate["nodes"], gate["frequency"]
-    terms = " + ".join(f"exp(-pwr((v({node})/{{vdd}} - 0.5)/0.35, 8))" for node in nodes)
+    terms = " + ".join(f"exp(-pwr(abs(v({node})/{{vdd}} - 0.5)/0.35, 8))" for node in nodes)
     return (f"bgate burst 0 v = min({terms}, 1) * sin({2 * np.pi * frequency!r}*time)\n"
             f"rgate burst burstload 10\ncgate burstload 0 10p\n")
 

@@ -53,11 +53,15 @@ def test_window_has_no_breakpoint_and_is_open_only_inside():
     source = convergence.window_source((20e-9, 140e-9, 200e6))
     assert "pwl" not in source.lower() and "pulse" not in source.lower()
     assert "sin(1256637061" in source
-    # the envelope of the burst, as the B source computes it, at a few times since the edge
-    centre, half = 80e-9, 60e-9
+    # the envelope of the burst, evaluated from the source's own expression with ngspice's
+    # pwr, which keeps the sign of its base, at a few times since the edge
+    envelope = source.split("v = ", 1)[1].split(" * sin(", 1)[0]
+    functions = {"exp": np.exp, "abs": abs, "floor": np.floor,
+                 "pwr": lambda base, power: np.sign(base) * abs(base) ** power}
     for since, open_ in ((80e-9, True), (30e-9, True), (5e-9, False), (300e-9, False)):
-        envelope = np.exp(-((since - centre) / half) ** 8)
-        assert (envelope > 0.5) == open_
+        value = eval(envelope, functions, {"time": convergence.FIRST_EDGE + 3 * convergence.PERIOD + since})
+        assert 0 <= value <= 1
+        assert (value > 0.5) == open_
 
 
 def test_study_deck_takes_the_setting_and_the_input(tmp_path):
@@ -176,6 +180,7 @@ def test_edge_gate_is_open_between_the_rails_only():
     source = convergence.gate_source({"nodes": ["xdut.ph2", "xdut.strobe"], "frequency": 1e9})
     assert "pwl" not in source.lower() and "v(xdut.ph2)" in source and "v(xdut.strobe)" in source
     assert "sin(6283185307" in source
+    assert "pwr(abs(v(xdut.ph2)" in source and "pwr(abs(v(xdut.strobe)" in source
     # the gate of one node, as the B source computes it, at shares of vdd
     for share, open_ in ((0.5, True), (0.3, True), (0.75, True), (0.05, False), (0.97, False)):
         gate = np.exp(-((share - 0.5) / 0.35) ** 8)
