@@ -701,3 +701,41 @@ The whole post-layout sweep ended SIGNOFF FAIL with every row met.
   fixed in the same commit, and the agreement rows had simply not run before. Fixed: the
   three rows are removed. The sweep ran again on 27c7ef5, with the same circuits and
   benches, gave every figure again and ended SIGNOFF PASS (doc/postlayout.rst).
+
+Benches and the model
+---------------------
+
+A window of fine steps did not make the injection deck cheaper.
+  The deck was to take fine steps only from the start of each S1 fall to s1off, placed
+  by a coarse first run in the same deck, and 2 ns elsewhere. At the deck's tolerances
+  (reltol 1e-4, chgtol 1e-17) the tolerances and not the 0.25 ns limit set about three
+  quarters of the time points, so no window removed more than a quarter of them, and
+  every one needed more Newton iterations a point. On the extracted core with the
+  28-cycle sequence, against a reference at 0.125 ns over the whole run (547,556
+  iterations at tt, 544,518 at ff_cold), we tried four windows (design runs). A 250 MHz
+  burst with 2 ns outside took 465,526 iterations at tt and sat 2.6 uV off the reference
+  at tt and 0.9 uV at ff_cold. A 500 MHz burst took 538,428 iterations and sat 2.1 and
+  0.3 uV off. With 1 ns outside it took 476,001 iterations and sat 2.0 uV off at tt, and
+  with 0.5 ns outside 492,479 iterations and 0.8 uV off. A window opened from the clock
+  edge gave no result, because the written times stopped increasing. The 0.25 ns deck
+  took about 457,000 iterations and sat 0.7 uV off at tt and 4.7 uV at ff_cold, while
+  its deviation figure moved by 0.04 and 0.06 uV. Not fixed: the deck keeps 0.25 ns over
+  the whole run. The only window that held within 1 uV at tt cost more than the deck
+  it would replace. benches/step_window.spice stays for the short whole-circuit deck.
+
+A window of fine steps stopped the run on a time step too small.
+  The smooth burst's envelope was written as exp(-pwr(x, 8)), and ngspice's pwr keeps
+  the sign of its base, so before the window's centre the envelope was exp(+x^8) and the
+  source was clamped at 1e99 V. Both first runs stopped at a clock edge. Fixed with
+  abs() inside pwr. scripts/convergence.py wrote its window and its edge gate the same
+  way, so the convergence study's windowed and edge-gated candidates ran with that
+  burst outside their windows and their rows in doc/convergence.rst are void. The
+  study's chosen settings have no window and are not affected. The script is mended and
+  its test now evaluates the source's own expression.
+
+The coarse run that places the window cost as much as the deck.
+  Run at the deck's tolerances, the coarse run over the start-up cycles took 237 s, as
+  long a cycle as the reference. Options given with ``option`` before a ``reset`` are
+  dropped by it, and those given after it hold until the next one, so the coarse run now
+  sets loose tolerances after the seeding run's reset and the measured run gets the
+  deck's own back from the next reset (30 s).

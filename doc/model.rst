@@ -28,12 +28,14 @@ In its erf form the error of one sample is the Sheu-Hu channel term for the corn
 V_TE(V_in) = V_T0 + g (sqrt(Phi_B + V_in) - sqrt(Phi_B)), beta, C_G and U, with Cs1 as
 the load, plus the overlap term -(C_ov / Cs1)(V_in + V_TE - V_L). On the measured
 parameters the erf form gives 0.8 to 26 uV of deviation over the four corners, while
-the injection bench's transients give 27 to 51 uV on the drawn core. Where a measured
-curve of a corner is committed (model/injection/CORNER.txt), the model takes it instead
-and interpolates linearly between its points. Those files are written by
-scripts/injection_table.py from the injection bench on the extracted first integrator
-and name the run they came from. They hold the distance of each sampled input from the
-best-fit line, so the linear part, which only scales the signal, is left out.
+the injection bench's transients give 11 to 43 uV. So the model takes the measured
+curve instead and interpolates linearly between its points. The characterisation runs
+the injection deck (benches/injection.sp) itself, on the run's own netlist at the
+corner, and keeps the distance of each sampled input from the best-fit line, so the
+linear part, which only scales the signal, is left out. The two zero points of the
+sequence are averaged into one. In CI that netlist holds the first integrator's
+schematic with ota1 extracted, and in the post-layout sweep the drawn core. The
+parameter file names the run.
 
 ota1's white and flicker noise are .noise estimates. The white part enters each sample
 as a seeded normal sequence with the density times (pi/2) beta f_u, and the flicker part
@@ -74,44 +76,45 @@ sampling rate, then one bit a line) and fails on a missing header, a wrong count
 other character. It takes a four-term Blackman-Harris window, sums the power of the
 signal bin and four bins either side, and counts every other bin from bin 5 to the
 10 kHz edge (256 bins at 65,536 points) as noise and distortion. SFDR is the signal
-against the largest in-band spur. The model_sndr bench runs a coherent -6 dBFS sine in
-bin 35 (1367 Hz) for 65,536 cycles after 1,024 settling cycles. Bin 35 was chosen from
-a scan of bins 9 to 85 on the ideal loop, where the SFDR ranged from 86.2 to 96.0 dB
-with idle tones; it gave 94.6 dB and keeps the 3rd, 5th and 7th harmonics in band.
+against the largest in-band spur. The model_sndr bench runs a coherent -6 dBFS sine for 65,536 cycles after 1,024
+settling cycles in each of three bins fixed by a rule, the odd bins nearest 1, 2 and
+3.3 kHz (25, 51 and 85, that is 977, 1992 and 3320 Hz), so that the third harmonic of
+each stays in band. Each bin is an odd number, so the record holds every phase of the
+sine. The sndr and sfdr figures are the worst of the three. One bin alone would not do,
+because the undithered loop's quantisation floor moves by about 3 dB between bins. The
+quantisation-only loop gives 86.3, 83.4 and 84.7 dB of SNDR and 94.0, 90.6 and 89.5 dB
+of SFDR at the three bins, so the 90 dB SFDR stretch cannot be met at bin 85 even by
+the ideal loop.
 
 Figures
 -------
 
-From the CI run of commit 21b43b3 (model_sndr, with the measured injection curves of
-the stacked S1 layout); the erf form gave 81.1, 80.7, 81.1 and 80.7 dB in design runs
-before the curves were committed. The model times were taken with many simulations
-sharing the machine.
+Design runs of model_sndr at every corner (``signoff sim``, up to eight simulations on
+the machine), each characterisation with its own injection run, SNDR / SFDR in dB:
 
-=========  ========  =========  ==================  ==============
-Corner     SNDR dB   SFDR dB    quantisation only   model time, s
-=========  ========  =========  ==================  ==============
-tt         81.5      91.9       86.2                11.2
-ss_hot     79.1      86.0       86.2                13.0
-ss_cold    81.7      90.4       86.2                25.4
-ff_cold    80.1      87.2       86.2                22.9
-=========  ========  =========  ==================  ==============
+=============================  ===============  ===============  ===============  ===============
+Tier, bin                      tt               ss_hot           ss_cold          ff_cold
+=============================  ===============  ===============  ===============  ===============
+regression, bin 25             81.0 / 90.5      79.8 / 88.7      82.1 / 92.2      80.4 / 88.5
+regression, bin 51             81.2 / 89.2      80.0 / 89.0      81.9 / 93.8      81.0 / 86.9
+regression, bin 85             80.6 / 86.7      79.0 / 86.1      81.7 / 87.9      78.7 / 82.3
+post-layout, bin 25            81.5 / 90.7      81.5 / 89.5      82.3 / 91.2      80.4 / 87.1
+post-layout, bin 51            80.7 / 89.3      80.7 / 90.5      81.5 / 89.7      80.5 / 85.0
+post-layout, bin 85            79.1 / 83.5      80.1 / 87.4      80.2 / 85.0      78.6 / 81.6
+=============================  ===============  ===============  ===============  ===============
 
-With the curves of the 0.2 um S1 (extracted injection runs of commit 0760a61), design
-runs of model_sndr gave an SNDR of 79.4, 79.6, 82.0 and 80.8 dB and an SFDR of 86.3,
-86.9, 90.8 and 88.3 dB at tt, ss_hot, ss_cold and ff_cold. The tt curve's largest point
-grew from 16.0 to 23.2 uV, and the SFDR stretch is now met at ss_cold only.
+The regression row takes signoff/modulator.toml (first integrator schematic, ota1
+extracted) and the post-layout row postlayout/modulator_postlayout.toml (the drawn core
+extracted). Bin 85 sets the worst SNDR at every corner. At ff_cold the figure is within
+1 dB of the row and moves with the injection curve by a few tenths of a dB: with the
+injection deck at 0.125 ns the regression's ff_cold curve moved by about 5 uV at
+±0.2 V and the worst SNDR read 78.55 dB, and at 0.0625 ns and reltol 2.5e-5 78.95 dB
+(design runs on the 28-cycle deck). Every setting tried kept it above 78 dB.
 
-With the erf form the largest spur where the SFDR stretch was missed was shaped
-quantisation noise near the band edge (bins 226 to 254), and the 2nd, 3rd and 5th
-harmonics lay 92 to 100 dB below the signal. The measured curves are piecewise linear
-with their largest point at zero input, and they bring the SFDR down to 86.0 dB at
-ss_hot. Which spur sets it there has not been read from the spectrum.
-
-The model_agreement bench runs the whole transistor circuit and the model at -0.5, 0
-and +0.5 of full scale over the counter's window (32 settling and 256 counted cycles)
-and prints the largest difference of the ones densities. The transistor runs take 5 ns
-steps. An early version of the fixture (chgtol at 1e-12, 5 ns steps) counted 68, 128 and
-187 ones at tt against the model's 64, 128 and 192, a numerical loss of the input (see
-the failure notes, under Whole circuit). With the fixture as it is, 288-cycle design
-runs at tt count 64 and 192 ones at -0.5 and +0.5 of full scale with 3 ns steps, and 62
-and 194 with 5 ns.
+The model_agreement bench runs the whole transistor circuit and the model at -0.45,
++0.05 and +0.35 of full scale over the counter's window (32 settling and 256 counted
+cycles) and prints the largest difference of the ones densities. These inputs are no
+simple fractions of full scale, where a second-order 1-bit loop falls into periodic
+patterns and counts the same almost whatever its non-idealities. In the regression the
+transistor runs integrate by Gear's rule at 5 ns steps, and in the post-layout sweep at
+the sweep's setting (doc/postlayout.rst).
