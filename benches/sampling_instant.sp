@@ -1,0 +1,61 @@
+First integrator's sampled charge in the running loop, 40 cycles on a fine step window
+.param supply_start=1 supply_ramp=1n input_diff=0.24 test_level=0
+.include benches/modulator_fixture.spice
+.include benches/step_window.spice
+
+* the injection deck's tolerances, which override the fixture's
+.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear bypass=0
+
+.control
+* input levels
+* Fractions of full scale +0.40, -0.25, +0.10, -0.45 and +0.30, eight cycles each. Each
+* level steps 250 ns after a rising clock edge, inside ph2 at every corner, while Cs1 is
+* off the input. The alter is made again after reset, which restores the DC sources.
+compose inputp values 0 0.57 3034.375n 0.57 3035.375n 0.375 6159.375n 0.375 6160.375n 0.48
++ 9284.375n 0.48 9285.375n 0.315 12409.375n 0.315 12410.375n 0.54 15700n 0.54
+compose inputn values 0 0.33 3034.375n 0.33 3035.375n 0.525 6159.375n 0.525 6160.375n 0.42
++ 9284.375n 0.42 9285.375n 0.585 12409.375n 0.585 12410.375n 0.36 15700n 0.36
+alter @vinputp[pwl] = inputp
+alter @vinputn[pwl] = inputn
+
+* coarse run for the window
+* Four cycles without the burst find where the S1 fall starts and where s1off rises after
+* the fourth rising clock edge. The window opens 5 ns before the one and closes 5 ns after
+* the other, because the burst's edges are soft.
+tran 2n 1.8u 0 2n
+rusage all
+meas tran supply find v(vdd) at=1u
+let edge = 50n + 3*390.625n
+let start_level = supply - 0.05
+let half = supply/2
+meas tran fallp when v(xdut.xint1.gatep)=$&start_level fall=1 td=$&edge
+meas tran falln when v(xdut.xint1.gaten)=$&start_level fall=1 td=$&edge
+meas tran offrise when v(xdut.s1off)=$&half rise=1 td=$&edge
+let opening = fallp
+if falln < fallp
+  let opening = falln
+end
+let window_start_ns = (opening - edge)*1e9 - 5
+let window_end_ns = (offrise - edge)*1e9 + 5
+print window_start_ns window_end_ns
+let start_s = window_start_ns*1e-9
+let end_s = window_end_ns*1e-9
+alterparam window_start = $&start_s
+alterparam window_end = $&end_s
+reset
+alter @vinputp[pwl] = inputp
+alter @vinputn[pwl] = inputn
+
+* the measured run
+save v(xdut.ph1) v(xdut.ph2) v(xdut.s1off) v(xdut.dp) v(xdut.dn) v(inpsrc) v(innsrc)
++ v(xdut.xint1.topp) v(xdut.xint1.botp) v(xdut.xint1.topn) v(xdut.xint1.botn)
++ v(xdut.xint1.gatep) v(xdut.xint1.gaten)
+tran 0.5n 15.6u 0 2n
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata sampling.txt v(xdut.ph1) v(xdut.ph2) v(xdut.s1off) v(xdut.dp) v(xdut.dn) v(inpsrc) v(innsrc)
++ v(xdut.xint1.topp) v(xdut.xint1.botp) v(xdut.xint1.topn) v(xdut.xint1.botn)
++ v(xdut.xint1.gatep) v(xdut.xint1.gaten)
+.endc
+.end
