@@ -30,8 +30,12 @@ def load(path):
         raise ValueError(f"unreadable waveform file {path}: {error}") from None
     if table.shape[1] != len(names) or table.shape[0] < 100:
         raise ValueError(f"{path} has {table.shape[0]} rows of {table.shape[1]} columns, expected {len(names)}")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"{path} has non-finite values or a time axis that does not increase")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path} has non-finite values or a time axis that goes back")
+
+    # Steps of a few zeptoseconds at the clock edges print as equal times, so we keep the
+    # first row of each time.
+    table = table[np.concatenate([[True], np.diff(table[:, 0]) > 0])]
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

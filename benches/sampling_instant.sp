@@ -3,8 +3,11 @@ First integrator's sampled charge in the running loop, 40 cycles on a fine step 
 .include benches/modulator_fixture.spice
 .include benches/step_window.spice
 
-* the injection deck's tolerances, which override the fixture's
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear bypass=0
+* The injection deck's charge and relative tolerances, which override the fixture's. Its
+* vntol of 1e-8 V and abstol of 1e-14 A stopped the ff_cold run at a clock edge, on a time
+* step too small in the second OTA and then in the test pin's source, so both stay at
+* their defaults here.
+.options reltol=1e-4 chgtol=1e-17 method=gear bypass=0
 
 .control
 * input levels

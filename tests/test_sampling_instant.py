@@ -167,3 +167,22 @@ def test_degenerate_fit_fails():
     rows = np.column_stack([np.zeros(32), np.full(32, 0.1), np.where(np.arange(32) % 2, 1.0, -1.0), np.zeros(32)])
     with pytest.raises(ValueError, match="degenerate"):
         sampling_instant.fit(rows)
+
+
+def test_repeated_time_is_kept_once(tmp_path, capsys, monkeypatch):
+    synthetic(tmp_path / "sampling.txt")
+    lines = (tmp_path / "sampling.txt").read_text().splitlines()
+    lines.insert(40, lines[40])
+    (tmp_path / "repeated.txt").write_text("\n".join(lines) + "\n")
+    code, figures = run(tmp_path / "repeated.txt", capsys, monkeypatch)
+    assert code == 0
+    assert figures["residual_uv"] == pytest.approx(20, abs=0.01)
+
+
+def test_time_going_back_fails(tmp_path, capsys, monkeypatch):
+    synthetic(tmp_path / "sampling.txt")
+    lines = (tmp_path / "sampling.txt").read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    (tmp_path / "back.txt").write_text("\n".join(lines) + "\n")
+    code, _ = run(tmp_path / "back.txt", capsys, monkeypatch)
+    assert code == 1
