@@ -24,7 +24,14 @@ alter @vinputn[pwl] = inputn
 * coarse run for the window
 * Four cycles without the burst find where the S1 fall starts and where s1off rises after
 * the fourth rising clock edge. The window opens 5 ns before the one and closes 5 ns after
-* the other, because the burst's edges are soft.
+* the other, because the burst's edges are soft. The timing needs no tight tolerances, and
+* options given after a reset hold only until the next one, so the measured run gets the
+* deck's own back.
+alterparam window_level = 0
+reset
+alter @vinputp[pwl] = inputp
+alter @vinputn[pwl] = inputn
+option reltol=1e-3 chgtol=1e-14
 tran 2n 1.8u 0 2n
 rusage all
 meas tran supply find v(vdd) at=1u
@@ -45,6 +52,7 @@ let start_s = window_start_ns*1e-9
 let end_s = window_end_ns*1e-9
 alterparam window_start = $&start_s
 alterparam window_end = $&end_s
+alterparam window_level = 1
 reset
 alter @vinputp[pwl] = inputp
 alter @vinputn[pwl] = inputn

@@ -379,6 +379,119 @@ Faults measured in the first cut
      - the same deck rerun with the comparator's nodes saved (design runs,
        doc/failures.rst). Open in signoff/pending.
 
+Review of the changes after the drawn core
+------------------------------------------
+
+The drawn core and the model had landed, and the plan changed again: nfet lengths off
+the kit's slow short-channel bin, a window of fine steps for the sampling instant, the
+model's parameters from its own run, then the sinc3 decimator and the chopped first
+integrator. A reviewer with no part in the plan read it with the netlists and worked
+cases by hand and in short Python calculations, with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 11
+     - high
+     - A grid of fine steps over the whole S1 fall window in the 288-cycle decks would
+       add about 590 points a cycle on an extracted core of 330 devices, runs of 40 to
+       60 minutes past their time-outs.
+     - The 288-cycle decks keep their setting. A short whole-circuit deck of about 40
+       cycles a corner resolves the sampling instant, with its window placed by a
+       first run in the same deck, and its cost is measured before a time-out is set.
+     - sampling_instant at every corner (@SAMPLING@)
+   * - 12
+     - high
+     - chop_en low, ff_cold, hold phase: the input chopper's straight switches in series
+       with ota1's pair put a pole near 250 MHz and take about 19 degrees of margin.
+     - Both choppers inside ota1's cell, sized from the margin, ota1_ac in both chop
+       states and both phases.
+     - Not built yet: the chopped first integrator is open in signoff/pending.
+   * - 13
+     - medium
+     - A spread check of the Cs1 charge held under 50 uV cannot pass, because the charge
+       keeps a linear memory of the previous DAC sign (0.22 mV at ss_hot on the extracted
+       core).
+     - Fit each cycle's charge to the input and the previous DAC sign, print the sign
+       term alone and hold the rms residual under the injection limit.
+     - sampling_instant at every corner: sign term and residual (@SAMPLING@)
+   * - 14
+     - medium
+     - model_sndr and model_agreement read injection curves committed from design runs of
+       an older layout, picked by corner name and checked against nothing in the run.
+     - The characterisation runs the injection deck itself on the run's netlist at the
+       corner and takes its curve from that run.
+     - model_sndr and model_agreement: each log names its injection run and prints the
+       curve's deviation (CI, @CI@: 11.6, 17.3, 11.7 and 30.8 uV at tt, ss_hot, ss_cold
+       and ff_cold on the schematic first integrator with ota1 extracted)
+   * - 15
+     - medium
+     - sinc3 decimator: a ratio change from 64 to 32 with all ones gives two words of
+       110 and 107 times full scale, and after reset two words of densities 0.17 and
+       0.84, with valid high.
+     - Ratio registered and applied at an output boundary, valid low for two words after
+       each reset, ratio change and exit from ratio 3.
+     - Not built yet: the sinc3 decimator is open in signoff/pending.
+
+
+Review of the landed drawn core and model
+-----------------------------------------
+
+Measured on the landed circuit (commit 6e33621) by running the project's own decks with
+one change each. Each is a fault of the verification, not of the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 16
+     - high
+     - The injection deck took its zero point from the cycles right after its start. On
+       the extracted core a zero point taken after the sequence sampled 26 uV away at
+       ss_hot, and the early one set the injection figure there (35.3 uV) and, through
+       the model's curve, cost 1.6 dB of SNDR.
+     - Every point, zero included, is measured after the start-up cycles, and zero is
+       approached from both signs (32 cycles).
+     - injection, extracted, design runs of 0d12d67: 22.7, 11.1, 16.3 and 42.9 uV at tt,
+       ss_hot, ss_cold and ff_cold, against 23.2, 31.0, 13.5 and 45.2 before. At ss_hot
+       and ss_cold the zero point approached from below sets the figure.
+   * - 17
+     - medium
+     - ota1_ac and ota2_ac biased with an ideal 10 uA, while the bias block gives 9.90,
+       5.50, 8.51 and 19.99 uA at tt, ss_hot, ss_cold and ff_cold.
+     - The amplifier benches take their current from a bias block at the corner
+       (benches/bias_fixture.spice) and print it.
+     - ota1_ac extracted (@CI@): bias 9.90, 5.50, 8.54 and 19.99 uA, DC gain 75.1,
+       71.9, 76.3 and 78.0 dB, phase margin 69.6, 70.3, 68.1 and 68.2 degrees
+   * - 18
+     - medium
+     - model_agreement compared at -0.5, 0 and +0.5 of full scale, where the loop counts
+       64, 128 and 192 almost whatever its non-idealities.
+     - Three inputs that are no simple fraction (-0.45, +0.05, +0.35), fixed before any
+       run.
+     - model_agreement at every corner (@CI@)
+   * - 19
+     - medium
+     - model_sndr measured one signal bin, chosen for its SFDR, while the quantisation
+       floor alone spans 83.5 to 86.3 dB over the odd bins 23 to 53.
+     - Three bins fixed by a rule written in the bench, the odd bins nearest 1, 2 and
+       3.3 kHz (25, 51 and 85), and the worst of the three.
+     - model_sndr (@CI@): quantisation-only SNDR 86.3, 83.4 and 84.7 dB at the three
+       bins; sndr 80.6, 79.0, 81.7 and 78.7 dB at tt, ss_hot, ss_cold and ff_cold, set by
+       bin 85 at every corner
+
+
 Review of the whole circuit's time step
 ---------------------------------------
 
@@ -655,3 +768,97 @@ are from design runs of ``scripts/convergence.py`` on Magic's extracted first in
      - the sweep on 855bff2: 0 of 5,120 counted holds disturbed (density, test mode and
        the agreement's three inputs at four corners), latch nodes within 2.4 to 4.3 % of
        vdd of their rails; the same again in its second run on 27c7ef5 (SIGNOFF PASS).
+
+Review of the post-layout sweep
+-------------------------------
+
+Measured on the landed circuit (commit a0b0843) by a clean-clone CI run, by ``make
+density`` and .ci/run as a newcomer runs them, and by the project's own decks on the drawn
+core with one change each. Findings 39 to 42 are faults of the landed verification. A
+reviewer with no part in the plan then read the plan's fix and found 43 to 48.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 39
+     - high
+     - CI read model_agreement at ss_cold as 0.0117 against the 0.012 row, where the sweep
+       reads 0.0039 at every corner, so a change that moves no device could turn CI red.
+     - The agreement decks integrate by Gear's rule in the regression, as the density
+       deck does. CI's figure must stay at or under 0.008, and the ff_cold point at +0.05
+       of full scale (136 against the sweep's 134 in design runs) is the regression's
+       error.
+     - model_agreement in CI (@AGREE@)
+   * - 40
+     - medium
+     - The two injection decks take 0.25 ns steps over their whole run and cost 75 of
+       CI's 269 core-minutes.
+     - A window of fine steps from each S1 fall to s1off was tried and measured. It does
+       not pay at the deck's tolerances, which set about three quarters of the time
+       points, so the deck keeps 0.25 ns (doc/failures.rst).
+     - design runs on the extracted core, 28 cycles: the cheapest window took 465,526
+       iterations against about 457,000 for the 0.25 ns deck and sat 2.6 uV off a
+       0.125 ns reference at tt. Open.
+   * - 41
+     - medium
+     - Neither tier's SNDR came from the same corner's runs, and the sweep had no SNDR.
+     - The characterisation runs the injection deck on the run's own netlist, and
+       model_sndr is in the sweep's configuration with the sndr and sfdr rows.
+     - model_sndr in both tiers (@SWEEPSNDR@)
+   * - 42
+     - medium
+     - .ci/run and ``make check`` stopped after 0.5 s where the first python3 on PATH is
+       Debian's externally managed system Python.
+     - The Makefile makes a virtual environment under build/venv from the first python3
+       and runs every Python step in it, with its bin first on PATH.
+     - @DEBIANCI@
+   * - 43
+     - high
+     - The characterisations' twelve injection runs, the longer sequence and Gear in the
+       agreement decks could not be paid for by the window within 269 core-minutes.
+     - The budget books every added run and is set in iterations and in wall time scaled
+       by the trapezoidal density deck.
+     - CI's time and iterations by bench in the README (@BUDGET@)
+   * - 44
+     - high
+     - "Within one count of the sweep at every point" fails for the only setting CI can
+       afford (Gear counts 136 against 134 at ff_cold and +0.05).
+     - The rule is what Gear meets: at most 0.008 at every corner, the ff_cold point
+       recorded as the regression's error.
+     - model_agreement in CI (@AGREE@)
+   * - 45
+     - medium
+     - A ceiling in core-minutes is a reading of the machine, and the injection and
+       characterisation decks printed no iterations.
+     - Every deck prints its iterations with ``rusage all`` and the characterisation sums
+       them by deck; the budget is in iterations and scaled wall time.
+     - the README's cost table (@BUDGET@)
+   * - 46
+     - medium
+     - The window's 1 uV acceptance against today's deck would reject the zero-point
+       repair, which moves the zero point by 8.9 to 21.9 uV however exact the steps.
+     - Accept the window on today's sequence first, then take a 0.25 ns run of the new
+       sequence as its reference.
+     - design runs, extracted: no window met 1 uV at an acceptable cost on the old
+       sequence, so the new sequence's 0.25 ns deck is the deck itself; it lies within
+       0.7 uV of 0.125 ns at tt and 4.7 uV at ff_cold, its deviation within 0.06 uV
+   * - 47
+     - medium
+     - The characterisation stopped every deck at 1,200 s and model_sndr at 20 minutes,
+       which an injection run inside would pass on a slower machine.
+     - Each deck's time-out follows from its bench's limit, which the bench passes on;
+       model_sndr stops at 50 minutes in CI and 120 in the sweep.
+     - model_sndr in both tiers: the characterisation took 544 to 591 s in CI's
+       configuration with seven simulations on the machine (design runs)
+   * - 48
+     - low
+     - ``make plots`` in the virtual environment would stop at scripts/plot_layout.py,
+       which imports klayout.
+     - That script runs with the tools' Python ($PYTHON_EXE).
+     - the Makefile's plots target (not run in CI)
