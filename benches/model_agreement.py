@@ -246,19 +246,20 @@ def corner_parameters(folder, given, deadline=None):
         path = Path(given)
         if not path.is_file():
             raise ValueError(f"no parameter file at {path}")
-        return path, 0.0
+        return path
     try:
-        from characterise import CharacterisationError, parameter_file
+        from characterise import CharacterisationError, parameter_file, print_result
     except ImportError as error:
         raise ValueError(f"the characterisation cannot be loaded: {error}") from None
     if deadline is None:
         raise ValueError("the characterisation needs the bench's limit (--minutes)")
-    start = time.monotonic()
     try:
-        path, _ = parameter_file(folder / "characterisation", deadline)
+        path, result = parameter_file(folder / "characterisation", deadline)
     except CharacterisationError as error:
         raise ValueError(f"characterisation: {error}") from None
-    return path, time.monotonic() - start
+    # the decks' seconds and iterations, and the run behind the injection curve
+    print_result(result)
+    return path
 
 
 def main(argv):
@@ -279,9 +280,8 @@ def main(argv):
         return 1
 
     try:
-        parameters, characterisation_seconds = corner_parameters(folder, args.params, deadline)
-        if not args.params:
-            print(f"characterisation_seconds = {characterisation_seconds:.1f}", flush=True)
+        parameters = corner_parameters(folder, args.params, deadline)
+        sys.stdout.flush()
 
         transistors, disturbed, transistor_seconds = transistor_densities(folder, header, netlist, names)
         for name in names:

@@ -190,3 +190,20 @@ def test_one_input_alone(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert code == 0 and asked == [("plus_0p35",)]
     assert "density_error = 0.01171875" in out and "minus_0p45" not in out
+
+
+def test_characterisation_cost_is_printed_by_the_bench(tmp_path, monkeypatch, capsys):
+    import characterise
+    result = characterise.Characterisation("tt")
+    result.seconds = {"injection": 380.0, "characterisation": 460.0}
+    result.iterations = {"injection": (429638, 430078), "switch": (0, 26403)}
+    result.notes = ["injection curve: a test run"]
+    monkeypatch.setattr(characterise, "parameter_file", lambda folder, deadline: (tmp_path / "model_tt.params", result))
+    assert model_agreement.corner_parameters(tmp_path, None, deadline=1.0) == tmp_path / "model_tt.params"
+    printed = capsys.readouterr().out
+    assert "injection curve: a test run" in printed
+    assert "injection_transient_iterations = 429638" in printed
+    assert "characterisation_iterations = 456481" in printed
+    assert "characterisation_seconds = 460.0" in printed
+    with pytest.raises(ValueError, match="--minutes"):
+        model_agreement.corner_parameters(tmp_path, None)
