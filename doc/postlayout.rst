@@ -363,5 +363,51 @@ its agreement with the model would be 0.0078 at every corner. It takes 2.11 time
 regression's iterations (5,274,654 against 2,497,378), which would add about 77
 core-minutes to a CI run already over the plan's time on the slower machine (the README's
 CI section), and it still misses one point. No setting that matches within one count at
-every point and fits CI's time has been found, so the agreement decks keep the regression
-setting, and the row is met in both tiers at every corner.
+every point and fits CI's time has been found. Since CI read 0.0117 at ss_cold against the
+0.012 row, inside its own numerical error, the agreement decks now integrate by Gear's rule
+in the regression as the density deck does, CI's figure is held at or under 0.008 at every
+corner, and the ff_cold point at +0.05 of full scale (136 against the sweep's 134) stands as
+the regression's error.
+
+SNDR on the drawn core
+----------------------
+
+model_sndr is among the sweep's benches, so the SNDR is also judged on the drawn core's
+own parameters. Its characterisation runs the injection deck on the drawn core at the
+corner, and the other block decks on the drawn ota1 and the schematics of the rest. The
+four corners ran as ``signoff sim postlayout/modulator_postlayout.toml model_sndr`` on
+commit b7b5cd1 (design runs, four at once), with the whole-circuit decks of the sweep not
+run again, since no circuit has changed since the sweep on 27c7ef5. SNDR / SFDR in dB,
+worst of the three signal bins (doc/model.rst gives each bin):
+
+=============================  ===============  ===============  ===============  ===============
+Tier                           tt               ss_hot           ss_cold          ff_cold
+=============================  ===============  ===============  ===============  ===============
+regression (CI's netlist)      80.6 / 86.7      79.0 / 86.1      81.7 / 87.9      78.7 / 82.3
+post-layout (drawn core)       79.1 / 83.5      80.1 / 87.4      80.2 / 85.0      78.6 / 81.6
+injection curve, drawn, uV     22.7             11.1             16.3             42.9
+=============================  ===============  ===============  ===============  ===============
+
+Bin 85 sets every figure. The characterisation took 12.4 to 13.1 minutes a corner, 10 to 11
+of them in the extracted injection deck. The sweep's agreement benches take the same
+characterisation, so their model densities move with the new curve too. They have not run
+again, and the agreement figures above are those of the sweep on 27c7ef5.
+
+CI's time
+---------
+
+CI's budget is set in Newton iterations and in wall time scaled by the regression's density
+deck run alone at tt with the trapezoidal rule, about 165 s on the reference machine. What
+was measured toward it on earlier commits, with no change taken from it:
+
+- The two configurations' spec checks ended within a minute of each other in the CI run of
+  c4be02f (integrator1 on 2 job slots in 2,382 s, modulator on 6 in 2,416 s), with 7.4
+  simulations at once on average, and the modulator's fault reruns then took 262 s with
+  about two at once.
+- On the extracted injection deck's first 2 us at tt the KLU solver took 139 s against
+  134 s with Sparse, so the device models, not the matrix solver, set its time.
+- The schematic injection deck at tt took 312 s as CI ran it and gave 11.552 uV. chgtol
+  1e-16 in place of 1e-17 took 237 s and gave 11.049 uV, and vntol 1e-7 in place of 1e-8
+  306 s and 11.461 uV (design runs with up to seven simulations beside them).
+- A window of fine steps from each S1 fall to s1off, with 2 ns elsewhere, does not make the
+  injection deck cheaper at its tolerances (doc/failures.rst), so the deck keeps 0.25 ns.
