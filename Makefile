@@ -86,7 +86,10 @@ test: venv rtl
 
 # The configurations run side by side with job counts that add up to the machine's
 # cores, and every bench runs one simulation at a time in its job slot, so no more
-# simulations than cores run at once. The drawn core's configuration takes a quarter.
+# simulations than cores run at once. The drawn core's configuration takes a quarter. Its
+# work (the extracted injection deck at four corners, the phases and slope decks, layout
+# checks and extraction) is about a sixth of the modulator's in core-minutes, and on one
+# slot its four injection runs alone would outlast the modulator's configuration.
 CORES := $(shell nproc)
 DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
