@@ -484,6 +484,15 @@ tolerances, 12-cycle checks of the cost of three such gates and of a 45 ns windo
 S1's turn-off were stopped after four to six minutes, against 1.6 minutes for the same
 12 cycles without them.
 
+Note that every windowed and edge-gated run above had a fault in its burst: ngspice's pwr
+keeps the sign of its base, so the envelope exp(-pwr(x, 8)) grew without bound on one side
+of each window (before its centre, or while a gating node sat below mid-rail) and the
+source sat at its 1e99 V clamp there. Those runs measured that fault more than the window,
+and their figures are void. The script now takes abs() inside pwr (doc/failures.rst). None
+of the settings chosen from this study has a window. With the mended window the injection
+deck's study found no cheaper setting either, because at its tolerances they and not the
+step limit set most of the time points.
+
 The one setting that met every bound where it ran is Gear with 1 ns steps, reltol 1e-3 and
 chgtol 1e-16. It takes the reference's input within 0.001 % of full scale at tt at both
 +0.25 and +0.35 and within 0.021 % at ff_cold, with 0.03 to 0.06 mV of scatter and no

@@ -9,19 +9,16 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit c4be02f on
-2026-12-22, which gave every figure of the runs of a967073, b8d702e and a2eeb45 again
-apart from the density deck's (now by Gear's rule), and the other tables from earlier
-runs as they say. Figures of the drawn first integrator in the whole
-circuit come from the post-layout sweep on commit 855bff2 (doc/postlayout.rst) and say so;
-its second whole run, on 27c7ef5 with the same circuits and benches, gave every one of them
-again and ended SIGNOFF PASS.
-In the modulator's configuration ota1 is extracted in the benches that list it first
-(model_agreement, model_sndr and the characterisation behind them) and in ota1_ac, while
-the whole-circuit deck benches (modulator_dc, test_count, startup, phases) and the injection,
-offset and slope decks take the first integrator's schematic with the schematic ota1 inside
-it. signoff/integrator1.toml simulates ota1 and the first integrator extracted. Noise
-figures are ``.noise`` estimates, because ngspice has no periodic noise analysis.
+table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 3c3d863 on
+2026-12-22. Figures of the drawn first integrator in the whole circuit come from the
+post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
+the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
+extracted in the benches that list it first (model_agreement, model_sndr and the
+characterisation behind them) and in ota1_ac, while the whole-circuit deck benches
+(modulator_dc, test_count, startup, phases, sampling_instant) and the injection, offset and
+slope decks take the first integrator's schematic with the schematic ota1 inside it.
+signoff/integrator1.toml simulates ota1 and the first integrator extracted. Noise figures
+are ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
 Pins
 ----
@@ -68,46 +65,51 @@ Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
 Test-mode count (125 to 131), CI    test_count   128       128       128       128
 Start-up settling (at most 20 us),  startup      9.38 us   12.1 us   10.9 us   9.77 us
 CI
-Injection deviation (at most        injection    11.6 uV   17.0 uV   11.5 uV   30.0 uV
+Injection deviation (at most        injection    11.3 uV   17.0 uV   11.5 uV   30.3 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    23.2 uV   31.0 uV   13.5 uV   45.2 uV
+Injection deviation, extracted, CI  injection    22.7 uV   11.1 uV   16.3 uV   42.9 uV
 S1 gates apart when S2 opens        injection    0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
 S1 fall rates apart (at most 5 %),  slope        0.001 %   0 %       0 %       0.003 %
 CI
+Sampled Cs1 residual in the         sampling_    2.99 uV   2.81 uV   1.12 uV   10.5 uV
+running loop (at most 50 uV), CI    instant
 Offset, abs(mean) + 3 sigma (at     offset       2.78 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model_sndr   79.4 dB   79.6 dB   82.0 dB   80.8 dB
+SNDR at -6 dBFS (at least 78 dB),   model_sndr   80.6 dB   79.0 dB   81.7 dB   78.7 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model_sndr   86.3 dB   86.9 dB   90.8 dB   88.3 dB
+SFDR at -6 dBFS (stretch 90 dB),    model_sndr   86.7 dB   86.1 dB   87.9 dB   82.3 dB
 model, CI
-Model against transistors (at most  model_agree- 0.0039    0.0039    0.0117    0.0078
+SNDR, model on the drawn core       model_sndr   79.1 dB   80.1 dB   80.2 dB   78.6 dB
+(post-layout, design runs)
+Model against transistors (at most  model_agree- 0.0078    0.0078    0.0078    0.0078
 0.012), CI                          ment
 =================================== ============ ========= ========= ========= =========
 
 The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
 full scale and is met at every corner, with the bit taken 10 ns before each rising clock
 edge, at the end of the ph2 in which the DAC applies it. The density, test-mode and
-agreement decks take 5 ns steps, reltol 2e-3 and bypass, the density deck by Gear's rule,
-which the convergence study (doc/convergence.rst) shows are not converged: at +0.35 of
-full scale at tt the first integrator takes 0.81 % of full scale more than with 0.25 ns
-steps and reltol 1e-4 (trapezoidal rule), and in the CI run of c4be02f the comparator's
-latch is disturbed in 0 to 3 of 256 counted holds of the density deck and 1 to 11 of the
-test-mode deck, so those counts can move by a count or two at the next tighter step
-(README, Both tiers). On the drawn first
-integrator at the converged setting (post-layout sweep, commit 855bff2, extracted) the
-density deck counted 160 ones at every corner, the test mode 127, 127, 127 and 126, the
-agreement within 0.0039 of the model at every corner and input, with no latch hold
-disturbed, the power at tt was 0.632 mW, and the start-up settled in 7.42, 14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and ff_cold
-(doc/postlayout.rst). From a 1 us supply
-ramp the bias and both output common modes settle within 9.38 us at tt and 12.1 us at the
-slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first
+agreement decks take 5 ns steps, reltol 2e-3 and bypass, the density and agreement decks
+by Gear's rule, which the convergence study (doc/convergence.rst) shows are not
+converged, so those counts can move by a count or two at the next tighter step. On the
+drawn first integrator at the converged setting (post-layout sweep, commit 27c7ef5,
+extracted) the density deck counted 160 ones at every corner, the test mode 127, 127, 127
+and 126, the agreement within 0.0039 of the model at every corner and input, with no
+latch hold disturbed, the power at tt was 0.632 mW, and the start-up settled in 7.42,
+14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and ff_cold (doc/postlayout.rst). From a
+1 us supply ramp the bias and both output common modes settle within 9.38 us at tt and
+12.1 us at the slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first
 integrator the S1 gates carry about 28 fF of wiring each and fall more slowly than on
-the schematic, taking 113 ns from the start of the fall to s1off at ss_hot (design
-run). The two switches are stacked so that no plate track of one crosses the gate of
-the other, and the output deviates by 13 to 45 uV at the four corners. The SNDR
-figures use the measured injection curve of the drawn core at each corner. The
-quantisation-only SNDR of the model is 86.2 dB.
+the schematic, taking 113 ns from the start of the fall to s1off at ss_hot. The two
+switches are stacked so that no plate track of one crosses the gate of the other, and
+the output deviates by 11 to 43 uV at the four corners, extracted. Every injection point,
+zero included, is measured after the start-up cycles, and zero is approached from both
+signs. The SNDR figures use the injection curve that the characterisation measures at
+each corner on its own netlist, and are the worst of three signal bins (25, 51 and 85 of
+65,536). The quantisation-only SNDR of the model is 86.3, 83.4 and 84.7 dB at those bins.
+In the running loop the charge on Cs1 also keeps a memory of the previous DAC decision,
+26 to 120 uV at the four corners (sampling_instant), a linear two-level term that a 1-bit
+loop tolerates, and what is left after it is fitted is the residual above.
 
 The injection error at each point of the injection bench on the extracted first
 integrator is plotted below. It is drawn by ``make plots`` (scripts/plot_injection.py)
@@ -121,36 +123,42 @@ Blocks
 ================================= ========= ========= ========= =========
 ota1 with its integrator load     tt        ss_hot    ss_cold   ff_cold
 ================================= ========= ========= ========= =========
-DC gain (at least 60 dB)          75.2 dB   74.8 dB   77.0 dB   74.4 dB
-Phase margin, integration phase   76.3      78.2      75.6      72.8
-Phase margin, hold phase          69.7      72.0      68.7      65.5
+Bias from the bias block          9.90 uA   5.50 uA   8.54 uA   19.99 uA
+DC gain (at least 60 dB)          75.1 dB   71.9 dB   76.3 dB   78.0 dB
+Phase margin, integration phase   76.3      77.2      75.2      74.8
+Phase margin, hold phase          69.6      70.3      68.1      68.2
 (at least 60, worse phase)
-CM loop phase margin (at least    92.0      93.0      97.5      91.2
+CM loop phase margin (at least    92.0      90.5      95.4      93.0
 45)
-Loop crossover, integration       37.6 MHz  30.9 MHz  42.0 MHz  48.4 MHz
-Tail V_SD over V_DSAT             3.31      2.52      1.76      4.34
-Supply current                    203 uA    201 uA    199 uA    203 uA
-Flicker, 1 Hz to 10 kHz (.noise   5.6e-11   6.3e-11   4.3e-11   4.5e-11
+Loop crossover, integration       37.2 MHz  17.9 MHz  36.5 MHz  86.0 MHz
+Tail V_SD over V_DSAT             3.33      3.51      1.94      2.99
+Supply current                    201 uA    112 uA    171 uA    405 uA
+Flicker, 1 Hz to 10 kHz (.noise   5.7e-11   7.7e-11   4.5e-11   3.9e-11
 estimate, V^2)
-White density (.noise estimate)   12.9 nV/  14.9 nV/  10.2 nV/  10.4 nV/
+White density (.noise estimate)   13.0 nV/  20.7 nV/  11.0 nV/  7.8 nV/
                                   rtHz      rtHz      rtHz      rtHz
 ================================= ========= ========= ========= =========
 
 ================================= ========= ========= ========= =========
 ota2 with its integrator load     tt        ss_hot    ss_cold   ff_cold
 ================================= ========= ========= ========= =========
-DC gain                           72.1 dB   71.6 dB   73.3 dB   71.5 dB
-Phase margin, worse phase (at     74.6      76.1      74.0      71.8
+Bias from the bias block          9.91 uA   5.50 uA   8.54 uA   19.99 uA
+DC gain                           72.1 dB   70.0 dB   72.9 dB   73.6 dB
+Phase margin, worse phase (at     74.6      75.7      73.8      72.9
 least 45)
-CM loop phase margin (at least    87.3      89.5      91.9      85.4
+CM loop phase margin (at least    87.3      86.6      90.9      87.9
 45)
-Supply current                    93 uA     92 uA     91 uA     93 uA
+Supply current                    92 uA     51 uA     78 uA     186 uA
 ================================= ========= ========= ========= =========
 
-All from the ota1_ac and ota2_ac benches of the CI run of de47b37 in
-signoff/modulator.toml, ota1 extracted and ota2 schematic. The flicker estimate of
-ota1 is about twice the 3e-11 V^2 budget line of the plan, and the white figure is
-the input-referred density alone, without the noise folding of the sampled circuit.
+Both amplifiers take their bias from a bias block at the corner in their benches
+(benches/bias_fixture.spice), as in the modulator, so their currents follow the
+block's beta multiplier: about half of tt at ss_hot and twice at ff_cold. The figures
+are from the ota1_ac and ota2_ac benches as ``signoff sim`` design runs of 6517d05
+(ota1 extracted in both configurations, ota2 schematic), the same benches as in the
+CI run of 3c3d863. The flicker estimate of ota1 is about twice the 3e-11 V^2 line of the
+noise budget at tt, and the white figure is the input-referred density alone,
+without the noise folding of the sampled circuit.
 The bootstrapped switch keeps at least 1.50 V of gate drive and at most 263 ohm of
 on-resistance from 0.15 to 1.25 V at ss_cold. That figure is from ``signoff sim
 signoff/modulator.toml switch_sweep --corner ss_cold``, because the sweep has no row
@@ -221,12 +229,12 @@ Power at tt
 =========================================== ==========
 Block, from its own testbench (schematic)    Current
 =========================================== ==========
-ota1, with its 10 uA bias input             198 uA
-ota2, with its 10 uA bias input             93 uA
+ota1, on 9.90 uA from the bias block        201 uA
+ota2, on 9.91 uA from the bias block        92 uA
 bias, own supply pin (with the 10 uA idrv)  40 uA
 clock generator with its phase loads        13 uA
 comparator and DAC logic                    0.6 uA
-whole modulator, modulator_dc at tt         336 uA, 0.605 mW
+whole modulator, modulator_dc at tt         344 uA, 0.619 mW
 =========================================== ==========
 
 The whole-modulator figure is the mean over the 256 counted cycles of the CI run,

@@ -405,7 +405,7 @@ cases by hand and in short Python calculations, with no circuit simulation.
      - The 288-cycle decks keep their setting. A short whole-circuit deck of about 40
        cycles a corner resolves the sampling instant, with its window placed by a
        first run in the same deck, and its cost is measured before a time-out is set.
-     - sampling_instant at every corner (@SAMPLING@)
+     - sampling_instant at every corner (CI run of 3c3d863: residual 2.99, 2.81, 1.12 and 10.47 uV at tt, ss_hot, ss_cold and ff_cold; at tt 2.87 uV with the window's step halved and 2.97 uV at reltol 5e-5, design runs)
    * - 12
      - high
      - chop_en low, ff_cold, hold phase: the input chopper's straight switches in series
@@ -420,7 +420,7 @@ cases by hand and in short Python calculations, with no circuit simulation.
        core).
      - Fit each cycle's charge to the input and the previous DAC sign, print the sign
        term alone and hold the rms residual under the injection limit.
-     - sampling_instant at every corner: sign term and residual (@SAMPLING@)
+     - sampling_instant at every corner: sign term and residual (CI run of 3c3d863: residual 2.99, 2.81, 1.12 and 10.47 uV at tt, ss_hot, ss_cold and ff_cold; at tt 2.87 uV with the window's step halved and 2.97 uV at reltol 5e-5, design runs)
    * - 14
      - medium
      - model_sndr and model_agreement read injection curves committed from design runs of
@@ -428,7 +428,7 @@ cases by hand and in short Python calculations, with no circuit simulation.
      - The characterisation runs the injection deck itself on the run's netlist at the
        corner and takes its curve from that run.
      - model_sndr and model_agreement: each log names its injection run and prints the
-       curve's deviation (CI, @CI@: 11.6, 17.3, 11.7 and 30.8 uV at tt, ss_hot, ss_cold
+       curve's deviation (CI run of 3c3d863: 11.6, 17.3, 11.7 and 30.8 uV at tt, ss_hot, ss_cold
        and ff_cold on the schematic first integrator with ota1 extracted)
    * - 15
      - medium
@@ -472,7 +472,7 @@ one change each. Each is a fault of the verification, not of the circuit.
        5.50, 8.51 and 19.99 uA at tt, ss_hot, ss_cold and ff_cold.
      - The amplifier benches take their current from a bias block at the corner
        (benches/bias_fixture.spice) and print it.
-     - ota1_ac extracted (@CI@): bias 9.90, 5.50, 8.54 and 19.99 uA, DC gain 75.1,
+     - ota1_ac extracted (CI run of 3c3d863): bias 9.90, 5.50, 8.54 and 19.99 uA, DC gain 75.1,
        71.9, 76.3 and 78.0 dB, phase margin 69.6, 70.3, 68.1 and 68.2 degrees
    * - 18
      - medium
@@ -480,14 +480,14 @@ one change each. Each is a fault of the verification, not of the circuit.
        64, 128 and 192 almost whatever its non-idealities.
      - Three inputs that are no simple fraction (-0.45, +0.05, +0.35), fixed before any
        run.
-     - model_agreement at every corner (@CI@)
+     - model_agreement at every corner (CI run of 3c3d863): 0.0078 at every corner
    * - 19
      - medium
      - model_sndr measured one signal bin, chosen for its SFDR, while the quantisation
        floor alone spans 83.5 to 86.3 dB over the odd bins 23 to 53.
      - Three bins fixed by a rule written in the bench, the odd bins nearest 1, 2 and
        3.3 kHz (25, 51 and 85), and the worst of the three.
-     - model_sndr (@CI@): quantisation-only SNDR 86.3, 83.4 and 84.7 dB at the three
+     - model_sndr (CI run of 3c3d863): quantisation-only SNDR 86.3, 83.4 and 84.7 dB at the three
        bins; sndr 80.6, 79.0, 81.7 and 78.7 dB at tt, ss_hot, ss_cold and ff_cold, set by
        bin 85 at every corner
 
@@ -794,7 +794,7 @@ reviewer with no part in the plan then read the plan's fix and found 43 to 48.
        deck does. CI's figure must stay at or under 0.008, and the ff_cold point at +0.05
        of full scale (136 against the sweep's 134 in design runs) is the regression's
        error.
-     - model_agreement in CI (@AGREE@)
+     - model_agreement in the CI run of 3c3d863: 0.0078 at every corner, transistors 72 / 134 / 172, 72 / 134 / 172, 70 / 133 / 172 and 72 / 136 / 172 against the model's 70 / 134 / 173, 70 / 134 / 173, 70 / 135 / 173 and 70 / 134 / 173
    * - 40
      - medium
      - The two injection decks take 0.25 ns steps over their whole run and cost 75 of
@@ -810,35 +810,38 @@ reviewer with no part in the plan then read the plan's fix and found 43 to 48.
      - Neither tier's SNDR came from the same corner's runs, and the sweep had no SNDR.
      - The characterisation runs the injection deck on the run's own netlist, and
        model_sndr is in the sweep's configuration with the sndr and sfdr rows.
-     - model_sndr in both tiers (@SWEEPSNDR@)
+     - model_sndr: regression 80.6, 79.0, 81.7 and 78.7 dB (CI run of 3c3d863), post-layout 79.1, 80.1, 80.2 and 78.6 dB (design runs of b7b5cd1) at tt, ss_hot, ss_cold and ff_cold
    * - 42
      - medium
      - .ci/run and ``make check`` stopped after 0.5 s where the first python3 on PATH is
        Debian's externally managed system Python.
      - The Makefile makes a virtual environment under build/venv from the first python3
        and runs every Python step in it, with its bin first on PATH.
-     - @DEBIANCI@
+     - .ci/run on a clean clone of 3c3d863 with Debian's system python3 (3.13) first on
+       PATH and HOME empty: exit 0 in 4,996 s, 266 tests passed, both configurations
+       SIGNOFF PASS
    * - 43
      - high
      - The characterisations' twelve injection runs, the longer sequence and Gear in the
        agreement decks could not be paid for by the window within 269 core-minutes.
      - The budget books every added run and is set in iterations and in wall time scaled
        by the trapezoidal density deck.
-     - CI's time and iterations by bench in the README (@BUDGET@)
+     - CI's time and iterations by bench in the README: the CI run of 3c3d863 took 4,996 s and
+       28,351,209 iterations, about 68 minutes scaled to the reference machine. Open.
    * - 44
      - high
      - "Within one count of the sweep at every point" fails for the only setting CI can
        afford (Gear counts 136 against 134 at ff_cold and +0.05).
      - The rule is what Gear meets: at most 0.008 at every corner, the ff_cold point
        recorded as the regression's error.
-     - model_agreement in CI (@AGREE@)
+     - model_agreement in the CI run of 3c3d863: 0.0078 at every corner, transistors 72 / 134 / 172, 72 / 134 / 172, 70 / 133 / 172 and 72 / 136 / 172 against the model's 70 / 134 / 173, 70 / 134 / 173, 70 / 135 / 173 and 70 / 134 / 173
    * - 45
      - medium
      - A ceiling in core-minutes is a reading of the machine, and the injection and
        characterisation decks printed no iterations.
      - Every deck prints its iterations with ``rusage all`` and the characterisation sums
        them by deck; the budget is in iterations and scaled wall time.
-     - the README's cost table (@BUDGET@)
+     - the README's cost table, from the CI run of 3c3d863
    * - 46
      - medium
      - The window's 1 uV acceptance against today's deck would reject the zero-point

@@ -733,9 +733,38 @@ A window of fine steps stopped the run on a time step too small.
   study's chosen settings have no window and are not affected. The script is mended and
   its test now evaluates the source's own expression.
 
-The coarse run that places the window cost as much as the deck.
-  Run at the deck's tolerances, the coarse run over the start-up cycles took 237 s, as
-  long a cycle as the reference. Options given with ``option`` before a ``reset`` are
-  dropped by it, and those given after it hold until the next one, so the coarse run now
-  sets loose tolerances after the seeding run's reset and the measured run gets the
-  deck's own back from the next reset (30 s).
+The coarse run that places a window cost as much as the deck.
+  Run at the injection deck's tolerances, a coarse run over the start-up cycles took
+  237 s, as long a cycle as the reference. Options given with ``option`` before a
+  ``reset`` are dropped by it, and those given after it hold until the next one, so the
+  sampling-instant deck sets loose tolerances after its first reset for the coarse run,
+  and its measured run gets the deck's own back from the next reset. Its coarse run now
+  takes about 13 s.
+
+The sampling-instant deck stopped at ff_cold on a time step too small.
+  With the injection deck's tolerances the first runs stopped exactly on rising clock
+  edges, at 5.519 us on a drain node of the second OTA and, with vntol 1e-6, at 6.691 us
+  on the test pin's source. Those runs had a provisional window file with the same pwr
+  envelope as above, so the burst was clamped at 1e99 V for most of every cycle and held
+  the steps at about 0.012 ns (5,465 points a cycle at tt). abstol and vntol were first
+  put back to their defaults. With the mended window the deck runs at the injection deck's
+  full tolerances at ff_cold (605,648 iterations), the points fell from 330,370 to 192,815
+  at tt, and the residual moved from 2.85 to 2.99 uV there, so the deck keeps the full
+  tolerances.
+
+The sampling-instant deck's input came out garbled.
+  ``compose`` read a negative value after a number as a subtraction, which left a short
+  PWL vector. Each side's levels are now composed from positive voltages.
+
+The sampling-instant fit rejected the tt record.
+  Steps of a few zeptoseconds at the clock edges print as equal times in wrdata's output.
+  The fit keeps the first row of each time and fails only where time goes back.
+
+CI ran past its time once the model benches characterised with their own injection run.
+  The CI run of 3c3d863 took 4,996 s on 8 cores, about 68 minutes scaled to the reference
+  machine by the trapezoidal density deck (202.8 s there against 165 s), against the 45
+  minutes set for it. The characterisations' injection runs (about 7.5 minutes each, twelve
+  of them with the Cs2 fault's reruns), the agreement decks by Gear's rule and the
+  sampling-instant deck added about 165 core-minutes, and the window of fine steps that was
+  to pay for part of it does not (above). The modulator's configuration on six of the eight
+  job slots ends last, and its fault reruns run two at a time for 20 minutes. Not fixed.
