@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import decimation  # noqa: E402
 import spectrum  # noqa: E402
 
 LEVEL_DBFS = -6.0
@@ -27,6 +28,9 @@ SETTLE = 1024
 # over the odd bins 23 to 53).
 SIGNAL_FREQUENCIES = (1e3, 2e3, 3.3e3)
 MODEL_TIMEOUT = 600
+# the words are measured at R = 64 (ratio code 1), 40 kS/s, over the same 10 kHz
+DECIMATION_RATIO = 1
+DROOP_FREQUENCY = 10e3
 # kept from the bench's time for the six model runs of about 5 s each
 MODEL_RESERVE = 300
 
@@ -50,15 +54,29 @@ def worst(measured, name, bins=SIGNAL_BINS):
     return value
 
 
-def run_model(folder, name, source, signal_bin, deadline):
-    """Run the model on the sine and return its bitstream file and the model's own run time."""
+def remaining(deadline, what):
     timeout = min(MODEL_TIMEOUT, deadline - time.monotonic())
     if timeout <= 0:
-        raise RuntimeError(f"model run {name} at bin {signal_bin}: the bench's time is used up")
+        raise RuntimeError(f"{what}: the bench's time is used up")
+    return timeout
+
+
+def largest(measured, name, bins=SIGNAL_BINS):
+    """Highest figure of one name over the signal bins, for a loss."""
+    negated = {signal_bin: {name: -figures[name]} for signal_bin, figures in measured.items() if name in figures}
+    return -worst(negated, name, bins)
+
+
+def run_model(folder, name, source, signal_bin, deadline, all_out=None):
+    """Run the model on the sine and return its bitstream file and the model's own run time. all_out also
+    writes the bits with the settling cycles ahead of the record."""
+    timeout = remaining(deadline, f"model run {name} at bin {signal_bin}")
     out = folder / f"{name}_bin{signal_bin}.bits"
     command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--build", str(folder / f"model_{name}"),
                *source, "--sine", f"{LEVEL_DBFS:g}", str(signal_bin), str(RECORD), "--settle", str(SETTLE),
                "--timeout", f"{timeout:.0f}", "--out", str(out)]
+    if all_out is not None:
+        command += ["--all-out", str(all_out)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=timeout + 60)
     if result.returncode != 0:
         raise RuntimeError(f"model run {name} at bin {signal_bin} failed:\n{result.stdout}{result.stderr}")
@@ -72,22 +90,36 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     end = time.monotonic() + 60 * args.minutes
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    measured, seconds = {}, {"model": 0.0, "quantisation_model": 0.0}
+    measured, seconds = {}, {"model": 0.0, "quantisation_model": 0.0, "decimator": 0.0}
     try:
         parameters, result = characterise.parameter_file(folder, end - MODEL_RESERVE)
+        decimator = decimation.build(folder / "decimator")
 
-        # each bin's corner model, then its quantisation-only loop, one at a time within the bench's slot
+        # each bin's corner model and its words, then its quantisation-only loop, one at a time in the slot
         for signal_bin in SIGNAL_BINS:
-            corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)], signal_bin, end)
+            all_bits = folder / f"corner_bin{signal_bin}_settled.bits"
+            corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)], signal_bin, end,
+                                                    all_out=all_bits)
             ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"], signal_bin, end)
             figures = spectrum.measure_file(corner_bits, signal_bin)
             floor = spectrum.measure_file(ideal_bits, signal_bin)
+            started = time.monotonic()
+            words, count = decimation.measure(all_bits, DECIMATION_RATIO, signal_bin, RECORD, folder, decimator,
+                                              remaining(end, f"decimator at bin {signal_bin}"))
+            seconds["decimator"] += time.monotonic() - started
             measured[signal_bin] = {**figures, "quantisation_sndr_db": floor["sndr_db"],
-                                    "quantisation_sfdr_db": floor["sfdr_db"]}
+                                    "quantisation_sfdr_db": floor["sfdr_db"],
+                                    "decimated_sndr_db": words["sndr_db"], "decimated_sfdr_db": words["sfdr_db"],
+                                    "decimated_signal_dbfs": words["signal_dbfs"],
+                                    "decimation_loss_db": figures["sndr_db"] - words["sndr_db"],
+                                    "words_checked": count}
             seconds["model"] += corner_seconds
             seconds["quantisation_model"] += ideal_seconds
-        figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "quantisation_sndr_db")}
-    except (characterise.CharacterisationError, RuntimeError, ValueError, OSError,
+        figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "quantisation_sndr_db",
+                                                            "decimated_sndr_db")}
+        figures["decimation_loss_db"] = largest(measured, "decimation_loss_db")
+        droops = {ratio: decimation.droop_db(ratio, DROOP_FREQUENCY) for ratio in decimation.RATIOS.values()}
+    except (characterise.CharacterisationError, decimation.DecimationError, RuntimeError, ValueError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"model_sndr.py: {error}", file=sys.stderr)
         return 1
@@ -97,11 +129,15 @@ def main(argv):
     for signal_bin in SIGNAL_BINS:
         print(f"bin {signal_bin}: {signal_bin * RATE / RECORD:.1f} Hz")
         for name, value in measured[signal_bin].items():
-            print(f"bin{signal_bin}_{name} = {value:.3f}")
+            print(f"bin{signal_bin}_{name} = {value:.3f}" if name != "words_checked" else
+                  f"bin{signal_bin}_{name} = {value}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    for ratio, value in droops.items():
+        print(f"droop_r{ratio}_10khz_db = {value:.3f}")
     print(f"model_seconds = {seconds['model']:.2f}")
     print(f"quantisation_model_seconds = {seconds['quantisation_model']:.2f}")
+    print(f"decimator_seconds = {seconds['decimator']:.2f}")
     return 0
 
 

@@ -19,10 +19,10 @@ module model_run;
         .bit_out(bit_out)
     );
 
-    integer cycles, settle, signal_bin, file;
+    integer cycles, settle, signal_bin, file, all_file;
     real dc_level, amplitude;
     bit is_sine;
-    string out_path;
+    string out_path, all_path;
 
     function automatic real stimulus(input integer n);
         if (is_sine) return amplitude * $sin(2.0 * PI * signal_bin * n / cycles);
@@ -53,6 +53,15 @@ module model_run;
             $fatal(1, "model_run: cannot write %s", out_path);
         $fdisplay(file, "# modulator bitstream cycles=%0d fs=2560000", cycles);
 
+        // every bit, the settling cycles included, for a decimator that needs them ahead of the record
+        all_file = 0;
+        if ($value$plusargs("all_out=%s", all_path)) begin
+            all_file = $fopen(all_path, "w");
+            if (all_file == 0)
+                $fatal(1, "model_run: cannot write %s", all_path);
+            $fdisplay(all_file, "# modulator bitstream cycles=%0d fs=2560000", settle + cycles);
+        end
+
         // reset
         repeat (RESET_CYCLES) begin
             #HALF_PERIOD clk = 1'b1;
@@ -67,9 +76,11 @@ module model_run;
             #HALF_PERIOD clk = 1'b1;
             #HALF_PERIOD clk = 1'b0;
             if (n >= 0) $fdisplay(file, "%0d", bit_out);
+            if (all_file != 0) $fdisplay(all_file, "%0d", bit_out);
         end
 
         $fclose(file);
+        if (all_file != 0) $fclose(all_file);
         $finish;
     end
 

@@ -62,12 +62,16 @@ def run(args):
     parameters = ["+ideal"] if args.ideal else [f"+params={Path(args.params).resolve()}"]
     command = ["vvp", "-n", str(executable)] + parameters + stimulus + [
         f"+cycles={cycles}", f"+settle={args.settle}", f"+out={Path(args.out).resolve()}"]
+    if args.all_out:
+        command.append(f"+all_out={Path(args.all_out).resolve()}")
     start = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True, timeout=args.timeout)
     elapsed = time.monotonic() - start
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise RuntimeError("model run failed:\n" + result.stdout + result.stderr)
     ones = check_bitstream(args.out, cycles)
+    if args.all_out:
+        check_bitstream(args.all_out, args.settle + cycles)
     print(f"model_cycles = {cycles}")
     print(f"model_ones = {ones}")
     print(f"model_seconds = {elapsed:.2f}")
@@ -89,6 +93,7 @@ def main(argv):
                         help="cycles run before the record starts (default 0)")
     parser.add_argument("--timeout", type=float, default=600.0, help="seconds (default 600)")
     parser.add_argument("--out", required=True, help="bitstream file to write")
+    parser.add_argument("--all-out", help="second bitstream file with the settling cycles ahead of the record")
     args = parser.parse_args(argv[1:])
     if args.settle < 0:
         parser.error("--settle must not be negative")

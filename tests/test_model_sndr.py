@@ -82,3 +82,20 @@ def test_bench_without_its_limit_is_refused(capsys):
     with pytest.raises(SystemExit):
         model_sndr.main(["model_sndr.py"])
     assert "--minutes" in capsys.readouterr().err
+
+
+# Largest decimation loss
+
+LOSSES = {25: {"decimation_loss_db": 0.12}, 51: {"decimation_loss_db": -0.3}, 85: {"decimation_loss_db": 0.41}}
+
+
+@pytest.mark.parametrize("order", [(25, 51, 85), (85, 51, 25)])
+def test_largest_loss_whatever_the_order(order):
+    measured = {signal_bin: LOSSES[signal_bin] for signal_bin in order}
+    assert model_sndr.largest(measured, "decimation_loss_db", order) == pytest.approx(0.41)
+
+
+def test_missing_loss_fails():
+    measured = {25: LOSSES[25], 51: {}, 85: LOSSES[85]}
+    with pytest.raises(ValueError, match="no decimation_loss_db at bin 51"):
+        model_sndr.largest(measured, "decimation_loss_db", (25, 51, 85))
