@@ -16,9 +16,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: rtl model
 
-rtl: build/rtl/ones_counter.vvp
+rtl: build/rtl/ones_counter.vvp build/rtl/sinc3_decimator.vvp
 
 build/rtl/ones_counter.vvp: rtl/ones_counter_cosim.sv rtl/ones_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/sinc3_decimator.vvp: rtl/sinc3_decimator_cosim.sv rtl/sinc3_decimator.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
