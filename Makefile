@@ -16,15 +16,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: rtl model
 
-rtl: build/rtl/ones_counter.vvp build/rtl/sinc3_decimator.vvp
+# the ones counter and the sinc3 decimator in one Icarus top, because ngspice runs one
+# Icarus simulation a process
+rtl: build/rtl/logic.vvp
 
-build/rtl/ones_counter.vvp: rtl/ones_counter_cosim.sv rtl/ones_counter.sv
+build/rtl/logic.vvp: rtl/logic_cosim.sv rtl/ones_counter.sv rtl/sinc3_decimator.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
-
-build/rtl/sinc3_decimator.vvp: rtl/sinc3_decimator_cosim.sv rtl/sinc3_decimator.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s logic_cosim -o $@ $^
 
 # behavioural model with its stimulus top, run by model/run_model.py --build build/model
 model: build/model/modulator_model.vvp
@@ -134,6 +132,7 @@ check: test signoff
 plots: venv layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plot.txt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/modulator doc/model_spectrum_6dbfs.png
+	$(PYTHON) scripts/plot_decimated_spectrum.py build/signoff/modulator doc/decimated_spectrum_r64.png
 	$(PYTHON) scripts/plot_sndr_level.py build/signoff/modulator doc/model_sndr_vs_level.png
 	$(PYTHON) scripts/plot_density.py build/signoff/modulator doc/ones_density_vs_dc.png
 	$(PYTHON) scripts/plot_loop_gain.py build/signoff/integrator1 doc/ota1_loop_gain.png

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from decimation import LATENCY, weights
 from latch import disturbances
 from waves import read_waves
 
@@ -16,6 +17,10 @@ OUTPUT_HIGH = 1.0
 # closer than this to the threshold at a counter edge, the bit is not a clean sample
 MARGIN = 0.1
 LATCH_SIGNALS = ["vdd", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
+WORD_BITS = 22
+DECIMATOR_SIGNALS = ["vdd", "countclk", "resetsrc", "bit", "wordvalid"] + [f"q{k}" for k in range(WORD_BITS - 1, -1, -1)]
+# the decks run the decimator at R = 64
+DECIMATOR_RATIO = 64
 
 
 def load(path):
@@ -85,9 +90,52 @@ def latch_check(path, counted):
     return {"latch_disturbed": disturbed, "latch_excursion_pct": 100 * worst}
 
 
+def decimator_check(path, ratio=DECIMATOR_RATIO):
+    """The co-simulated decimator's words against the sinc3 convolution of the analog bitstream at the
+    decimator's own edges, and the density of its last valid word."""
+    waves = read_waves(path, DECIMATOR_SIGNALS)
+    time = waves["t"]
+    vdd = float(np.median(waves["vdd"]))
+    if not vdd > 0.5:
+        raise ValueError(f"supply of {vdd:.3g} V")
+    threshold = vdd / 2
+
+    # every clock edge after the reset's release takes one bit
+    releases = rising_edges(time, waves["resetsrc"], threshold)
+    if len(releases) != 1:
+        raise ValueError(f"the reset rises {len(releases)} times")
+    edges = rising_edges(time, waves["countclk"], threshold)
+    edges = edges[edges > releases[0]]
+    levels = np.interp(edges, time, waves["bit"])
+    unclear = np.abs(levels - threshold) < MARGIN * vdd
+    if np.any(unclear):
+        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} decimator edges")
+    bits = (levels > threshold).astype(np.int64)
+
+    # each word is read halfway through its valid cycle
+    starts = rising_edges(time, waves["wordvalid"], OUTPUT_HIGH / 2)
+    if len(starts) == 0:
+        raise ValueError("the decimator put out no valid word")
+    period = float(np.median(np.diff(edges)))
+    taps = weights(ratio)
+    words, expected = [], []
+    for start in starts:
+        clocked = int(np.count_nonzero(edges < start))
+        end = clocked - LATENCY
+        if end < len(taps):
+            raise ValueError(f"a valid word after {clocked} edges, before {len(taps)} bits had come")
+        sample = start + period / 4
+        word = sum(int(np.interp(sample, time, waves[f"q{k}"]) > OUTPUT_HIGH / 2) << k for k in range(WORD_BITS))
+        words.append(word)
+        expected.append(int(np.dot(taps[::-1], bits[end - len(taps):end])))
+    wrong = sum(word != value for word, value in zip(words, expected))
+    return {"decimated_words": len(words), "decimator_wrong_words": wrong,
+            "decimator_error": words[-1] - expected[-1], "decimated_density": words[-1] / ratio ** 3}
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    arguments = [argument for argument in argv[1:] if argument != "--latch"]
+    arguments = [argument for argument in argv[1:] if argument not in ("--latch", "--decimator")]
     path = Path(arguments[0]) if arguments else folder / "counter.txt"
     try:
         waves = load(path)
@@ -95,6 +143,9 @@ def main(argv):
         # the whole-circuit decks write the latch nodes beside the counter's waveforms
         if "--latch" in argv[1:]:
             figures.update(latch_check(path.with_name("latch.txt"), counted_edges(waves)))
+        # and the density deck the co-simulated decimator's words
+        if "--decimator" in argv[1:]:
+            figures.update(decimator_check(path.with_name("decimator.txt")))
     except ValueError as error:
         print(f"count check failed: {error}")
         return 1

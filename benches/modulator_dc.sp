@@ -17,6 +17,8 @@ end
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 + v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 + i(vsupply) i(vrefpsource) i(vrefnsource) i(vcmsource)
++ v(resetsrc) v(wordvalid) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11)
++ v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 if $?whole_circuit_step
   tran 2n 113u 0 $whole_circuit_step
 else
@@ -41,6 +43,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 wrdata latch.txt v(vdd) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
+wrdata decimator.txt v(vdd) v(countclk) v(resetsrc) v(bit) v(wordvalid) v(q21) v(q20) v(q19) v(q18) v(q17)
++ v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 
 * power over the counted cycles
 meas tran vsupplied avg v(vdd) from=13u to=112.5u
