@@ -1,10 +1,10 @@
 // sinc3 decimator of the bitstream, a Hogenauer cascade of three integrators at the clock
 // rate and three combs at the output rate, 22 bits wide in modulo arithmetic. The word put
 // out with valid at clock edge e covers the bits sampled at edges e - 3R + 1 to e - 2 with the
-// sinc3 weights, so its newest bit is two edges old. ratio is taken only at an output boundary,
-// ratio 3 holds data with valid low, and valid stays low for the two words after reset, a ratio
-// change or leaving ratio 3, so the first valid word covers exactly the 3R - 2 edges after the
-// boundary (or the reset). data changes only with valid and holds its last word in between.
+// sinc3 weights, so its newest bit is two edges old. ratio is taken at an output boundary, after
+// the word that ends there, and ratio 3 holds data with valid low. valid stays low for the two
+// words after reset, a ratio change or leaving ratio 3, so the first valid word covers exactly
+// the 3R - 2 edges after the event, and data changes only with valid.
 `timescale 1ns / 1ps
 
 module sinc3_decimator (
