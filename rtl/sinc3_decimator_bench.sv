@@ -402,7 +402,7 @@ module sinc3_decimator_bench;
         words(1, 2);
 
         for (int code = 0; code < 3; code++)
-            $display("R = %0d: %0d valid words checked against their convolution, %0d of them also against a closed form",
+            $display("ratio R of %0d: %0d valid words checked against their convolution, %0d of them also against a closed form",
                      period(code), words_checked[code], closed_form_words[code]);
         $display("%0d flushed words and %0d edges at ratio 3 checked, %0d edges in all", flushed_words, held_edges, edge_count);
         $display("words_r32 = %0d", words_checked[0]);
