@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
-import counter_figures  # noqa: E402
+import flow_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "counter_flow"
 
@@ -16,7 +16,7 @@ def run(capsys, route="route_clean.log", sta="sta_clean.log",
     arguments = ["--route-log", str(CASES / route), "--sta-log", str(CASES / sta),
                  "--setup", *[str(CASES / name) for name in setup],
                  "--hold", *[str(CASES / name) for name in hold]]
-    status = counter_figures.main(arguments)
+    status = flow_figures.main(arguments)
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
