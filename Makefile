@@ -12,7 +12,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl model layout merged decks density convergence convergence-drawn postlayout counter-flow counter-bench check test signoff venv plots clean
+.PHONY: all rtl model layout merged decks density convergence convergence-drawn postlayout counter-flow decimator-flow counter-bench check test signoff venv plots clean
 
 all: rtl model
 
@@ -73,6 +73,10 @@ convergence-drawn: venv rtl layout decks
 # ones counter through the stock OpenROAD flow, in build/counter_flow
 counter-flow: venv
 	flow/counter.sh
+
+# sinc3 decimator through the same flow, in build/decimator_flow
+decimator-flow: venv
+	flow/decimator.sh
 
 counter-bench: venv
 	benches/counter_bench.sh
