@@ -57,17 +57,21 @@ def counted_edges(waves):
     return counted
 
 
+def sampled_bits(waves, edges, vdd, what):
+    """The analog bit at each edge as 0 or 1. A bit near the threshold is no clean sample."""
+    levels = np.interp(edges, waves["t"], waves["bit"])
+    unclear = np.abs(levels - vdd / 2) < MARGIN * vdd
+    if np.any(unclear):
+        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} {what}")
+    return (levels > vdd / 2).astype(np.int64)
+
+
 def check(waves):
     """The counter's count, the bitstream's ones at the counted edges and their difference."""
     time = waves["t"]
     counted = counted_edges(waves)
     vdd = float(np.median(waves["vdd"]))
-    threshold = vdd / 2
-    levels = np.interp(counted, time, waves["bit"])
-    unclear = np.abs(levels - threshold) < MARGIN * vdd
-    if np.any(unclear):
-        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} counted edges")
-    ones = int(np.count_nonzero(levels > threshold))
+    ones = int(np.sum(sampled_bits(waves, counted, vdd, "counted edges")))
 
     finished = rising_edges(time, waves["done"], OUTPUT_HIGH / 2)
     if len(finished) != 1 or waves["done"][-1] < OUTPUT_HIGH / 2:
@@ -106,11 +110,7 @@ def decimator_check(path, ratio=DECIMATOR_RATIO):
         raise ValueError(f"the reset rises {len(releases)} times")
     edges = rising_edges(time, waves["countclk"], threshold)
     edges = edges[edges > releases[0]]
-    levels = np.interp(edges, time, waves["bit"])
-    unclear = np.abs(levels - threshold) < MARGIN * vdd
-    if np.any(unclear):
-        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} decimator edges")
-    bits = (levels > threshold).astype(np.int64)
+    bits = sampled_bits(waves, edges, vdd, "decimator edges")
 
     # each word is read halfway through its valid cycle
     starts = rising_edges(time, waves["wordvalid"], OUTPUT_HIGH / 2)

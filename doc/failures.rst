@@ -760,6 +760,42 @@ The sampling-instant fit rejected the tt record.
   Steps of a few zeptoseconds at the clock edges print as equal times in wrdata's output.
   The fit keeps the first row of each time and fails only where time goes back.
 
+Gear's rule at reltol 3e-3 in the agreement decks left a bit at the threshold.
+  To cut the agreement decks' cost we ran their twelve decks of the CI run of 3c3d863 at
+  cheaper settings (design runs). xtrtol 14 took exactly the iterations of xtrtol 7
+  (413,145 at ss_cold and +0.05 of full scale), so the truncation error does not set the
+  step there, and 10 ns steps saved 2.5 %. Gear at reltol 3e-3 took 18 to 24 % fewer
+  iterations and counted within one of the post-layout sweep at the eight points it
+  counted, but at ss_cold and +0.35 of full scale the bit lay within 0.162 V of the
+  threshold at one counted edge, which the bench refuses to read. Not taken: the decks
+  keep reltol 2e-3, and the ff_cold runs were stopped.
+
+KLU did not pay in the injection deck.
+  It took the deck at tt from 302.8 to 275.5 s with the same iterations within 0.1 %, but
+  moved the deviation from 11.306 to 11.092 uV, a numerical change of the deck's own
+  figure. The deck keeps ngspice's default solver.
+
+The second integrator's gain deck ran with a stopped clock.
+  Without the first integrator nothing drove s1off, so the clock generator kept ph1d high
+  and ph2 low for the whole run. The deck now takes the clock generator's own fixture,
+  whose s1off follows ph1 through a slow inverter.
+
+A second co-simulation in the same ngspice run got no ports.
+  A second d_cosim instance of Icarus beside the counter's printed "mismatched
+  XSPICE/co-simulator input counts: 4/0" and the run gave no value, because ngspice runs
+  one Icarus simulation a process. The counter and the sinc3 decimator now share one
+  Icarus top (rtl/logic_cosim.sv) in every deck that takes the counter.
+
+The decimator's testbench crashed vvp.
+  vvp stopped with a segmentation fault in of_RET_VEC4 while local variables of automatic
+  tasks were declared with a function call as their initial value. They are now declared
+  first and assigned after. Icarus also refused foreach over a two-dimensional array and
+  an automatic declaration inside a loop, so those are plain for loops.
+
+The decimator bench printed a figure that was not one.
+  Its summary line "R = 32: 252 valid words ..." was read by signoff as a figure r with no
+  value. The line now reads "ratio R of 32: ...".
+
 CI ran past its time once the model benches characterised with their own injection run.
   The CI run of 3c3d863 took 4,996 s on 8 cores, about 68 minutes scaled to the reference
   machine by the trapezoidal density deck (202.8 s there against 165 s), against the 45

@@ -142,3 +142,70 @@ def test_latch_check_counts_a_flipped_hold(tmp_path, capsys):
         np.savetxt(file, np.column_stack([time, waves["vdd"], strobe, q, qb]), fmt="%.12e")
     assert count_check.main(["count_check.py", "--latch", str(path)]) == 0
     assert "latch_disturbed = 1" in capsys.readouterr().out
+
+
+# Co-simulated decimator
+
+def decimator_waves(path, bits, corrupt=None, ratio=64):
+    """Decimator waveforms: edge k takes bit k (from 1 after the reset), and the word of the bits up to edge
+    e - 2 comes with valid from edge e = 3R, 4R and so on, as the RTL puts them out."""
+    bits = np.asarray(bits)
+    count = len(bits)
+    taps = count_check.weights(ratio)
+    rises = 40e-9 + PERIOD * np.arange(count)
+    times = [0, 5e-9, 20e-9, 21e-9]
+    for rise in rises:
+        times += [rise - 30e-9, rise, rise + 1e-9, rise + 2e-9, rise + 190e-9, rise + 191e-9]
+    time = np.unique(np.array(times))
+    edge = np.searchsorted(rises, time, side="right")
+    countclk = VDD * np.isin(time, np.concatenate([rises + 1e-9, rises + 2e-9, rises + 190e-9]))
+    reset = VDD * ((time < 5e-9) | (time >= 21e-9))
+    level = np.where(edge >= 1, bits[np.clip(edge - 1, 0, count - 1)], 0)
+    valid = np.zeros_like(time)
+    word_of = np.zeros((len(time), 22))
+    ends = np.arange(3 * ratio, count + 1, ratio)
+    for index, end in enumerate(ends):
+        word = int(np.dot(taps[::-1], bits[end - 2 - len(taps):end - 2]))
+        if corrupt == index:
+            word += 1
+        after = time >= rises[end - 1] + 2e-9
+        valid = np.where(after & (time < rises[end - 1] + PERIOD), 1.0, valid)
+        word_of[after] = [(word >> k) & 1 for k in range(22)]
+    columns = {"vdd": np.full_like(time, VDD), "countclk": countclk, "resetsrc": reset, "bit": VDD * level,
+               "wordvalid": valid}
+    columns.update({f"q{k}": word_of[:, k] for k in range(22)})
+    names = ["time"] + [f"v({name})" for name in count_check.DECIMATOR_SIGNALS]
+    with open(path, "w") as file:
+        file.write(" ".join(names) + "\n")
+        np.savetxt(file, np.column_stack([time] + [columns[name] for name in count_check.DECIMATOR_SIGNALS]), fmt="%.12e")
+    return path
+
+
+def test_decimator_words_and_density(tmp_path):
+    bits = pattern(300, 20)
+    figures = count_check.decimator_check(decimator_waves(tmp_path / "decimator.txt", bits))
+    assert figures["decimated_words"] == 2
+    assert figures["decimator_wrong_words"] == 0
+    assert figures["decimator_error"] == 0
+    assert figures["decimated_density"] == pytest.approx(20 / 32, abs=0.002)
+
+
+def test_decimator_wrong_word_is_counted(tmp_path):
+    figures = count_check.decimator_check(decimator_waves(tmp_path / "decimator.txt", pattern(300, 20), corrupt=1))
+    assert figures["decimator_wrong_words"] == 1
+    assert figures["decimator_error"] == 1
+
+
+def test_decimator_without_words_or_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no valid word"):
+        count_check.decimator_check(decimator_waves(tmp_path / "decimator.txt", pattern(150, 20)))
+    with pytest.raises(ValueError, match="no waveform file"):
+        count_check.decimator_check(tmp_path / "absent.txt")
+
+
+def test_decimator_words_one_edge_off_are_wrong(tmp_path, monkeypatch):
+    bits = np.random.default_rng(5).integers(0, 2, 300)
+    path = decimator_waves(tmp_path / "decimator.txt", bits)
+    assert count_check.decimator_check(path)["decimator_wrong_words"] == 0
+    monkeypatch.setattr(count_check, "LATENCY", 1)
+    assert count_check.decimator_check(path)["decimator_wrong_words"] == 2
