@@ -20,7 +20,9 @@ The first integrator, with ota1 as its own cell, is drawn in Magic Tcl from the 
 device generators (doc/layout.rst), and its rows are signed off on the extracted
 layout. The SNDR is judged on a real-number SystemVerilog model whose parameters are
 measured at each corner from the same netlists (doc/model.rst). The ones counter has a
-self-checking bench around the model and goes through the kit's stock OpenROAD flow.
+self-checking bench around the model and goes through the kit's stock OpenROAD flow, and
+so does a sinc3 decimator that gives 22-bit words at 80, 40 or 20 kS/s (R = 32, 64 or
+128), checked word by word against its own convolution.
 Every nfet with fingers wider than 0.42 um is 0.2 um long, S1 included, because the
 kit's shorter model fails Newton at ff and -40 C, and with it a whole-circuit run at
 ff_cold costs what one at tt does.
@@ -37,6 +39,7 @@ ff_cold costs what one at tt does.
              +------------------------ dac <------------------------+
  clk ---> clockgen: ph1, ph1d, ph2, strobe      bias: iota1, iota2, idrv, vcmi, vocm
  bit ---> ones_counter (SystemVerilog, production test): 32 settling cycles, count over 256
+ bit ---> sinc3_decimator (SystemVerilog): ratio 0/1/2 = R 32/64/128, data 22 bits, valid
 ```
 
 
@@ -56,17 +59,19 @@ are listed with their reasons in signoff/pending.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of 3c3d863 beside ../shared
-on 2026-12-22, with HOME empty and Debian's system python3 (3.13) first on PATH
-(8 cores, exit 0 in 4,996 s, 25,973 s of user time, at most 8 simulations at once sampled every 15 s; both configurations SIGNOFF PASS, 266 tests passed, every planted fault caught). In signoff/modulator.toml ota1 is extracted in ota1_ac and in
-the benches that list it first in `cell` (model_agreement, model_sndr and the
-characterisation behind them); the other decks there take the first integrator's
-schematic with its schematic ota1. signoff/integrator1.toml simulates ota1 and the first
-integrator extracted (capacitance only).
+The figures below come from `bash .ci/run` on a clean clone of 5f675f7 beside ../shared
+on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH
+(8 cores, exit 0 in 4,185 s, 24,609 s of user time, at most 8 simulations at once sampled
+every 15 s; both configurations SIGNOFF PASS, 315 tests passed, all five planted faults
+caught). In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
+list it first in `cell` (model_agreement, model_sndr and the characterisation behind
+them); the other decks there take the first integrator's schematic with its schematic
+ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
+(capacitance only).
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.621 | 0.621 | 0.625 | 0.625 | schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.621 | 0.625 | 0.621 | 0.625 | schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | schematic |
 | power (at most 1.3 mW, tt) | 0.619 mW | | | | schematic |
 | test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | schematic |
@@ -78,7 +83,7 @@ integrator extracted (capacitance only).
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic |
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0 % | 0.0029 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.78 mV (mean 0.15 mV, sigma 0.87 mV) | | | | schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.78 mV | | | | schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 305 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | schematic |
 | phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
 | ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 305.9 ns | 302.2, 325.9 ns | extracted |
@@ -86,6 +91,7 @@ integrator extracted (capacitance only).
 | comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.99 % | 0, 3.21 %; 0, 3.46 % | 0, 3.43 %; 0, 3.66 % | 0, 2.26 %; 0, 2.38 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
+| integrator2_a2 (0.49 to 0.51), integrator2_b2 (0.245 to 0.255): second integrator's charge gains | 0.4999, 0.2496 | 0.4998, 0.2496 | 0.4998, 0.2497 | 0.5000, 0.2496 | schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | schematic |
 | startup (at most 20 us) | 9.38 us | 12.1 us | 10.9 us | 9.77 us | schematic |
 | sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV) | 2.99 uV | 2.81 uV | 1.12 uV | 10.47 uV | schematic |
@@ -96,15 +102,25 @@ integrator extracted (capacitance only).
 | agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 72 / 134 / 172 (70 / 134 / 173) | 72 / 134 / 172 (70 / 134 / 173) | 70 / 133 / 172 (70 / 135 / 173) | 72 / 136 / 172 (70 / 134 / 173) | |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | OpenROAD |
+| decimator_bench, decimator_reset: failures and unknown outputs (0), 252 / 268 / 260 words checked at R = 32 / 64 / 128 | 0, 0 | | | | Icarus |
+| decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns); core 25,036 um^2, 1,319 cells | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
+| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6223 | 0.6227 | 0.6178 | 0.6245 | schematic, RTL in Icarus |
+| decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 of 2 | 0 of 2 | 0 of 2 | 0 of 2 | schematic, RTL in Icarus |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 81.1 dB | 79.9 dB | 82.4 dB | 79.7 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.58 dB | -0.88 dB | -0.72 dB | -0.96 dB | model, RTL in Icarus |
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
-because at the regression setting they count numerical flips: 2, 1, 0 and 3 of 256 in
-the density deck, 1, 3, 9 and 11 in test mode, and 7, 5, 5 and 15 in the agreement's three
+because at the regression setting they count numerical flips: 2, 4, 0 and 9 of 256 in
+the density deck, 2, 3, 11 and 9 in test mode, and 7, 5, 5 and 15 in the agreement's three
 runs at tt, ss_hot, ss_cold and ff_cold. The comparator bench judges the latch's real
-margin. The agreement decks now integrate by Gear's rule as the density deck does. In
-design runs of that setting on the decks of an earlier CI run they counted within one
-count of the sweep at eleven of twelve points, and 136 against the sweep's 134 at
-ff_cold at +0.05 of full scale, which stands as the regression's numerical error there.
+margin. Against the CI run of 3c3d863 the density deck moved by one count at ss_hot and
+ss_cold (160 and 159 against 159 and 160) and the latch counts moved, with no device
+changed: the decimator's 23 output bridges, added to the counter's co-simulation, move
+the time points, and the count moves within the regression setting's error of a count or
+two (doc/convergence.rst). The agreement decks integrate by Gear's rule as the density
+deck does. In design runs of that setting on the decks of an earlier CI run they counted
+within one count of the sweep at eleven of twelve points, and 136 against the sweep's 134
+at ff_cold at +0.05 of full scale, which stands as the regression's numerical error there.
 
 ### Post-layout sweep
 
@@ -206,6 +222,7 @@ Other targets:
 | `make model` | compiles the behavioural model into build/model |
 | `make counter-bench` | runs the counter's self-checking bench and reset test around the ideal model |
 | `make counter-flow` | takes the counter through the stock OpenROAD flow (sky130hd) into build/counter_flow |
+| `make decimator-flow` | takes the sinc3 decimator through the same flow into build/decimator_flow |
 | `make convergence` | runs the convergence study of the whole-circuit density deck on the schematic core (doc/convergence.rst) into build/convergence, several hours on eight cores |
 | `make convergence-drawn` | runs the study's runs on the drawn first integrator into build/convergence_drawn, about an hour and a half on eight cores |
 | `make decks` | writes the whole-circuit decks for the drawn first integrator into build/drawn |
@@ -226,8 +243,8 @@ doc/failures.rst the design failures met so far.
 | benches/ | plain ngspice decks, one a bench, the command benches of the model and the counter, and their measurement scripts |
 | layout/ | the Magic Tcl script that draws the first integrator and ota1 |
 | model/ | the behavioural model, its runner and the spectrum measurement |
-| rtl/ | the ones counter, its d_cosim top level and its self-checking bench |
-| flow/ | the counter's OpenROAD flow configuration, constraints and timing script |
+| rtl/ | the ones counter and the sinc3 decimator, their shared d_cosim top level and their self-checking benches |
+| flow/ | the OpenROAD flow configurations and constraints of the counter and the decimator, and their shared driver and timing script |
 | signoff/ | the two sign-off configurations, the locked limits and the open list |
 | postlayout/ | the post-layout sweep's configuration and its own limits file |
 | scripts/ | the generators of the datasheet's pictures, the convergence study and the run-cost summary |
