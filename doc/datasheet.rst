@@ -9,8 +9,9 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table comes from the CI run of ``bash .ci/run`` on a clean clone of commit 3c3d863 on
-2026-12-22. Figures of the drawn first integrator in the whole circuit come from the
+table and the decimator's figures come from the CI run of ``bash .ci/run`` on a clean
+clone of commit 269e55c on 2026-12-23, whose analog figures are those of the CI run of
+3c3d863 but for the density counts noted below. Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
 the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
 extracted in the benches that list it first (model_agreement, model_sndr and the
@@ -58,7 +59,7 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.621     0.621     0.625     0.625
+Ones density at +0.25 FS            modulator_dc 0.621     0.625     0.621     0.625
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
@@ -84,7 +85,14 @@ SNDR, model on the drawn core       model_sndr   79.1 dB   80.1 dB   80.2 dB   7
 (post-layout, design runs)
 Model against transistors (at most  model_agree- 0.0078    0.0078    0.0078    0.0078
 0.012), CI                          ment
+Second integrator's a2 (0.49 to     integrator2_ 0.4999    0.4998    0.4998    0.5000
+0.51) and b2 (0.245 to 0.255), CI   gain         0.2496    0.2496    0.2497    0.2496
 =================================== ============ ========= ========= ========= =========
+
+The density deck counted 159, 160, 159 and 160 ones, against 159, 159, 160 and 160 in
+the CI run of 3c3d863, with no device changed: the decimator's output bridges beside the
+counter's co-simulation move the time points, and the count moves within the regression
+setting's error.
 
 The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
 full scale and is met at every corner, with the bit taken 10 ns before each rising clock
@@ -200,6 +208,80 @@ run (``signoff sim signoff/modulator.toml counter_flow``) gave no routing violat
 309.065 ns of setup slack and 0.165 ns of hold slack. The self-checking bench feeds
 the counter from the model's bitstream at -0.5, 0, +0.25 and +0.9 of full scale with
 restarts and resets, and the reset test finds no unknown output.
+
+sinc3 decimator
+---------------
+
+The sinc3 decimator (rtl/sinc3_decimator.sv) turns the bitstream into 22-bit words at
+one of three output rates. It is a Hogenauer cascade of three integrators at the
+modulator clock and three combs at the output rate, 22 bits wide at every ratio in
+modulo arithmetic, so its output is the sum of the last 3R - 2 bits weighted by the
+coefficients of (1 + z^-1 + ... + z^-(R-1))^3. All ones give R^3, so the ones density
+is data / R^3.
+
+======== ========= ==================================================================
+Port     Direction Function
+======== ========= ==================================================================
+clk      input     modulator clock, the edge on which the counter samples the bit
+rst_n    input     asynchronous reset, active low
+bit_in   input     bitstream
+ratio    input     2 bits: 0, 1 (after reset) and 2 select R = 32, 64 and 128; 3 holds
+                   the output
+data     output    22 bits, unsigned, 0 to R^3
+valid    output    high for one clock cycle with each new word
+======== ========= ==================================================================
+
+===== ========== ============ ==================
+ratio R          Output rate  Droop at 10 kHz
+===== ========== ============ ==================
+0     32         80 kS/s      -0.67 dB
+1     64         40 kS/s      -2.74 dB
+2     128        20 kS/s      -11.77 dB
+===== ========== ============ ==================
+
+The word that comes with valid at clock edge e covers the bits sampled at edges
+e - 3R + 1 to e - 2. The ratio input is registered and takes effect at the next output
+boundary, where the output counter restarts. The first two words after a reset, a ratio
+change or leaving ratio 3 do not yet hold 3R - 2 bits that all follow the event, so valid
+stays low for them and data holds its last word. At R = 128 the 10 kHz band reaches the output's Nyquist
+frequency, so R = 64 is the ratio for the full band.
+
+============================== ========= ========= ========= =========
+Words at R = 64, model         tt        ss_hot    ss_cold   ff_cold
+============================== ========= ========= ========= =========
+SNDR, worst of three bins      81.1 dB   79.9 dB   82.4 dB   79.7 dB
+(at least 78 dB)
+Bitstream's SNDR minus the     -0.58 dB  -0.88 dB  -0.72 dB  -0.96 dB
+words' (at most 0.5 dB)
+Density of the last valid      0.6223    0.6227    0.6178    0.6245
+word, density run (0.610 to
+0.640), schematic
+============================== ========= ========= ========= =========
+
+The decimated SNDR is measured by model_sndr on the model's -6 dBFS bitstream at each
+corner's parameters: each bin's bits, with the settling cycles ahead of the record, go
+through the RTL in Icarus at R = 64, every valid word is checked against the sinc3
+convolution of its own bits, and the last 1,024 words are measured with the same
+spectrum code over 10 kHz. The words read 0.6 to 1.1 dB better than the bitstream at
+every corner and bin, so the loss is negative: the droop takes the shaped noise near
+10 kHz down by up to 2.7 dB, and the signal at the three bins by 0.03 to 0.3 dB. In the
+density deck the decimator runs in
+Icarus beside the counter on the analog bitstream (modulator_dc), and each of its valid
+words equals the sinc3 convolution of the analog bits at its own clock edges.
+
+The decimator goes through the same stock OpenROAD flow as the counter (sky130hd, the
+slow and fast Liberty corners, a 5 % derate, one thread) at the 390.625 ns clock: no
+routing violation, 302.275 ns of setup slack and 0.115 ns of hold slack, 1,319 cells
+(166 flip-flops, tap cells and buffers included) with 11,577 um^2 of cells in a
+25,036 um^2 core. The self-checking bench (benches/decimator_bench.sh) checks 252, 268
+and 260 valid words at R = 32, 64 and 128 against the direct convolution of their bits,
+across random bitstreams, runs of ones and zeros, resets and ratio changes in mid-stream
+and ratio 3, and finds no failure and no unknown output. These figures are from the CI
+run named above. The spectrum of the words at the worst corner and bin is below, drawn by
+``make plots`` (scripts/plot_decimated_spectrum.py) from the model_sndr run folders of a
+sign-off run.
+
+.. image:: decimated_spectrum_r64.png
 
 Timing at tt
 ------------

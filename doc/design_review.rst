@@ -437,7 +437,10 @@ cases by hand and in short Python calculations, with no circuit simulation.
        0.84, with valid high.
      - Ratio registered and applied at an output boundary, valid low for two words after
        each reset, ratio change and exit from ratio 3.
-     - Not built yet: the sinc3 decimator is open in signoff/pending.
+     - decimator_bench (CI run of 269e55c: 0 failures and 0 unknown outputs, with 252, 268
+       and 260 valid words checked against their own convolution at R = 32, 64 and 128,
+       and 84 flushed words across resets, every change between the three ratios in both
+       directions and ratio 3 entered and left); the comb-delay fault is caught there
 
 
 Review of the landed drawn core and model

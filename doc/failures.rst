@@ -803,4 +803,20 @@ CI ran past its time once the model benches characterised with their own injecti
   of them with the Cs2 fault's reruns), the agreement decks by Gear's rule and the
   sampling-instant deck added about 165 core-minutes, and the window of fine steps that was
   to pay for part of it does not (above). The modulator's configuration on six of the eight
-  job slots ends last, and its fault reruns run two at a time for 20 minutes. Not fixed.
+  job slots ended last, and its fault reruns ran two at a time for 20 minutes. Two changes
+  took back 22 minutes. The Cs2 fault now reruns the second integrator's gain deck, about
+  a minute a corner, instead of model_sndr, and the drawn core's configuration, 57
+  core-minutes of decks against the modulator's 318, takes one job slot of eight instead
+  of two, so both end together. The CI run of 269e55c took 3,675 s, about 51 minutes
+  scaled (198.9 s for the trapezoidal density deck alone there). Still over the 45
+  minutes: the agreement decks by Gear's rule (127 core-minutes with their
+  characterisations) and the twelve injection runs of the characterisations and the
+  benches on the same schematic are the bulk, and no cheaper agreement setting held
+  (above).
+
+The run-cost script overstated the drawn core's benches on one job slot.
+  signoff writes a run's command file when it queues the run, so on one slot the span
+  from that file to the run's last file included the wait for the runs before it: 67.5
+  core-minutes for the extracted injection deck at four corners, whose logs give 44.2 of
+  ngspice's own elapsed time. The README's cost table gives the decks' own times for that
+  configuration. Not fixed in scripts/bench_minutes.py.

@@ -86,6 +86,16 @@ quantisation-only loop gives 86.3, 83.4 and 84.7 dB of SNDR and 94.0, 90.6 and 8
 of SFDR at the three bins, so the 90 dB SFDR stretch cannot be met at bin 85 even by
 the ideal loop.
 
+The same bench passes each bin's bitstream through the sinc3 decimator's RTL at R = 64.
+The model writes a second file with the 1,024 settling cycles ahead of the record, the
+RTL takes it in Icarus (benches/decimate.sv), and benches/decimation.py checks every
+valid word against the sinc3 convolution of its own bits and measures the last 1,024
+words, whose first bit is the 897th of the settling cycles, with the same spectrum code at
+40 kS/s. The tone keeps its bin, since 1,024 words of 64 bits span the record's length.
+The bench prints each bin's decimated SNDR and SFDR and the loss, the bitstream's SNDR
+minus the words', and the rows read the worst SNDR and the largest loss of the three
+bins. Its droop figures at 10 kHz are computed from the sinc3 weights of each ratio.
+
 Figures
 -------
 

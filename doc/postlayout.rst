@@ -411,3 +411,12 @@ was measured toward it on earlier commits, with no change taken from it:
   306 s and 11.461 uV (design runs with up to seven simulations beside them).
 - A window of fine steps from each S1 fall to s1off, with 2 ns elsewhere, does not make the
   injection deck cheaper at its tolerances (doc/failures.rst), so the deck keeps 0.25 ns.
+- In the CI run of 269e55c the drawn core's configuration took one job slot and the
+  modulator's seven, and their spec checks took 3,426 and 3,386 s, with the modulator's
+  fault reruns 234 s after them. The run took 3,675 s, about 51 minutes scaled by the
+  trapezoidal density deck (198.9 s alone on that machine).
+- On the schematic injection deck at tt, KLU took 275.5 s against 302.8 s with Sparse (the
+  same iterations within 0.1 %) and moved the deviation from 11.306 to 11.092 uV.
+- Gear's rule at reltol 3e-3 took 18 to 24 % fewer iterations in the agreement decks, but
+  left the bit within 0.162 V of the threshold at one counted edge at ss_cold and +0.35 of
+  full scale (doc/failures.rst).

@@ -9,8 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-import decimation  # noqa: E402
 import run_folders  # noqa: E402
+import decimation  # noqa: E402
 import spectrum  # noqa: E402
 from model_sndr import DECIMATION_RATIO, LEVEL_DBFS, RECORD, SIGNAL_BINS  # noqa: E402
 

@@ -59,11 +59,12 @@ are listed with their reasons in signoff/pending.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of 5f675f7 beside ../shared
+The figures below come from `bash .ci/run` on a clean clone of 269e55c beside ../shared
 on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH
-(8 cores, exit 0 in 4,185 s, 24,609 s of user time, at most 8 simulations at once sampled
+(8 cores, exit 0 in 3,675 s, 22,215 s of user time, at most 8 simulations at once sampled
 every 15 s; both configurations SIGNOFF PASS, 315 tests passed, all five planted faults
-caught). In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
+caught). The CI run of 5f675f7 before it, with the drawn core's configuration on two job
+slots, gave the same figures in 4,185 s. In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
 list it first in `cell` (model_agreement, model_sndr and the characterisation behind
 them); the other decks there take the first integrator's schematic with its schematic
 ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
@@ -136,10 +137,10 @@ the circuit's (doc/postlayout.rst).
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Regression, same corners |
 |---|---|---|---|---|---|
-| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 159, 159, 160, 160 |
+| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 159, 160, 159, 160 |
 | test_count (125 to 131) | 127 | 127 | 127 | 126 | 128 at every corner |
 | count_agreement, test_count_agreement (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 at every corner |
-| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 2, 1, 0, 3 (density), 1, 3, 9, 11 (test mode), 7, 5, 5, 15 (agreement) |
+| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 2, 4, 0, 9 (density), 2, 3, 11, 9 (test mode), 7, 5, 5, 15 (agreement) |
 | power (at most 1.3 mW, tt) | 0.632 mW | | | | 0.619 mW |
 | startup (at most 20 us) | 7.42 us | 14.45 us | 11.72 us | 7.42 us | 9.38, 12.1, 10.9, 9.77 us |
 | ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 | 290, 305; 236, 247; 296, 324; 323, 341 ns |
@@ -150,39 +151,50 @@ the circuit's (doc/postlayout.rst).
 
 The agreement's model counts in the sweep are those of the sweep on 27c7ef5, whose
 characterisation still read the committed injection curves. The sweep's agreement benches
-now characterise with their own injection run as well and have not run again.
+now characterise with their own injection run as well and have not run again. Its
+configuration also holds the decimator's rows (the density of the last valid word, the
+words' agreement with the analog bits, the decimated SNDR and its loss), which have not
+run on the drawn core: the decimator is logic beside the analog circuit, and no analog
+circuit has changed.
 
 ### Cost
 
 Core-minutes and transient Newton iterations by bench in that run
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`;
 each run holds one core, fault reruns are folded into their bench, and the AC benches
-print no transient iterations):
+print no transient iterations). On its one job slot signoff writes the drawn core's next
+command file when it queues the run, so the script's spans there include the wait; the
+drawn core's rows below give the decks' own elapsed times from their logs instead.
 
 | Bench | Runs | Core-minutes | Transient Newton iterations |
 |---|---|---|---|
-| model_agreement (characterisation and three Gear decks a corner) | 4 | 135.0 | 8,593,035 |
-| model_sndr, with the Cs2 fault's reruns | 8 | 87.4 | 6,636,762 |
-| integrator1 injection (extracted) | 4 | 48.9 | 2,079,859 |
-| sampling_instant | 4 | 44.1 | 2,497,922 |
-| modulator_dc (Gear) | 4 | 27.6 | 1,891,521 |
-| injection (schematic) | 4 | 23.5 | 1,939,425 |
-| test_count | 4 | 15.0 | 857,570 |
-| integrator1 phases (extracted) | 8 | 12.6 | 302,330 |
-| offset | 30 | 10.2 | 889,203 |
-| phases | 8 | 7.1 | 293,555 |
-| startup | 4 | 6.2 | 273,645 |
-| comparator | 8 | 5.3 | 1,034,177 |
-| slope, both configurations, with the slope-driver fault's reruns | 12 | 6.1 | 385,715 |
-| counter_cosim, counter_flow, counter_bench, ota1_ac (both), ota2_ac, bias_ac | 23 | 5.6 | 676,490 |
-| total | 125 | 434.5 | 28,351,209 |
+| model_agreement (characterisation and three Gear decks a corner) | 4 | 127.0 | 8,593,035 |
+| sampling_instant | 4 | 44.8 | 2,497,922 |
+| integrator1 injection (extracted), decks' own time | 4 | 44.2 | 2,079,859 |
+| model_sndr (characterisation, six model runs and the decimator a corner) | 4 | 38.9 | 3,318,381 |
+| modulator_dc (Gear, counter and decimator co-simulated) | 4 | 24.2 | 1,893,745 |
+| injection (schematic) | 4 | 22.4 | 1,939,425 |
+| test_count | 4 | 12.6 | 851,802 |
+| integrator2_gain, with the Cs2 fault's reruns | 8 | 10.4 | 708,231 |
+| offset | 30 | 10.0 | 889,203 |
+| integrator1 phases (extracted), decks' own time | 8 | 9.0 | 302,330 |
+| phases | 8 | 6.5 | 293,555 |
+| startup | 4 | 5.6 | 273,645 |
+| comparator | 8 | 5.0 | 1,034,177 |
+| slope, both configurations, with the slope-driver fault's reruns (drawn core's decks' own time) | 12 | 6.7 | 385,715 |
+| decimator_flow, counter_flow (one thread each) | 2 | 4.8 | |
+| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 3.0 | 676,646 |
+| total | 132 | 375.1 | 25,737,671 |
 
-On that machine the trapezoidal density deck alone at tt took 202.8 s (237,776
-iterations), against about 165 s on the reference machine, so the run scales to about
-68 minutes there. That is over the 45 minutes set for CI after these repairs, and open.
-The modulator's configuration ends last: its spec checks took 3,757 s on six job slots,
-and its fault reruns another 1,210 s with two simulations at once, most of it the Cs2
-fault's four model_sndr reruns, each with its own characterisation and injection run.
+On that machine the trapezoidal density deck alone at tt took 198.9 s of transient
+(237,776 iterations, measured again after the run), against about 165 s on the reference
+machine, so the run scales to about 51 minutes there. That is over the 45 minutes set for
+CI after the repairs, and open, though within the 55 set for it once the chop mode has
+landed too. The two configurations now end together: the drawn core's spec checks took
+3,426 s on one job slot and the modulator's 3,386 s on seven, with 234 s of fault reruns
+after them. The Cs2 fault reruns the second integrator's gain deck (about a minute a
+corner) in place of model_sndr, whose four reruns with their characterisations took 20
+of the 83 minutes of the CI run of 3c3d863.
 
 ## Getting started
 
@@ -202,16 +214,19 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make density` | builds the ones counter and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics, the regression setting) at +0.25 of full scale at the typical corner, printing the ones density, the power, the counter's cross-check and the latch holds; it exits 0 when the density, power and counter rows are met (the latch holds are printed, not judged) |
+| `make density` | builds the ones counter, the sinc3 decimator and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics, the regression setting) at +0.25 of full scale at the typical corner, printing the ones density, the power, the counter's and the decimator's cross-checks, the density of the decimator's last valid word and the latch holds; it exits 0 when the density, power, counter and decimator rows are met (the latch holds are printed, not judged) |
 | `make check` | makes the virtual environment, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 On a clean clone of 855bff2, with HOME empty and four other simulations running on the
 8-core machine measured, `make density` took 8 min 12 s and exited 0, printing count 159,
 density 0.62109, power_mw 0.61882, count_error 0 and latch_disturbed 2, with one line for
-each judged row. Its deck has not changed since. It integrates by Gear's rule in the
-regression (doc/postlayout.rst). With the trapezoidal rule the same deck is the measure
-of a machine's speed for CI's budget: 202.8 s of transient alone at tt on the machine of
-the CI run below (237,776 Newton iterations), against about 165 s on the reference machine.
+each judged row. Its deck has since taken the decimator beside the counter, and `make
+density` has not been run again on a clean clone; the same bench at tt in the CI run above
+counted 159, drew 0.619 mW and read 0.6223 from the decimator's last valid word. It
+integrates by Gear's rule in the regression (doc/postlayout.rst). With the trapezoidal
+rule the deck of 855bff2 is the measure of a machine's speed for CI's budget: 198.9 s of
+transient alone at tt on the machine of the CI run above (237,776 Newton iterations),
+against about 165 s on the reference machine.
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
 Other targets:
 
