@@ -39,8 +39,10 @@ xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
 xdut vdd 0 inp inn vrefp vrefn vcm vcmi vocm ph1d ph1db ph2 ph2b dp dn iota2 outp outn integrator2
 xdac vdd 0 q qb ph2 dp dn dac
 
-* the first integrator's bias output, which the whole circuit loads with ota1
-xmiota1 iota1 iota1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the loads of the bias outputs that this deck does not use, as in the modulator: ota1's
+* input diode and the slope drivers' diode
+xmiota1 iota1 iota1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xmdrivers idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 * the comparator's input pair on the outputs
 xcomparatorp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcomparatorn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
