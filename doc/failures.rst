@@ -775,6 +775,11 @@ KLU did not pay in the injection deck.
   moved the deviation from 11.306 to 11.092 uV, a numerical change of the deck's own
   figure. The deck keeps ngspice's default solver.
 
+The second integrator's gain deck loaded the bias block's unused outputs wrongly.
+  Its iota1 carried one copy of ota1's input diode instead of ota1's two, and idrv carried
+  nothing. The deck now loads both as the modulator does (the amplifier benches' bias
+  fixture loads them the same way); a2 and b2 moved by at most 1e-5.
+
 The second integrator's gain deck ran with a stopped clock.
   Without the first integrator nothing drove s1off, so the clock generator kept ph1d high
   and ph2 low for the whole run. The deck now takes the clock generator's own fixture,
@@ -808,7 +813,9 @@ CI ran past its time once the model benches characterised with their own injecti
   a minute a corner, instead of model_sndr, and the drawn core's configuration, 57
   core-minutes of decks against the modulator's 318, takes one job slot of eight instead
   of two, so both end together. The CI run of 269e55c took 3,675 s, about 51 minutes
-  scaled (198.9 s for the trapezoidal density deck alone there). Still over the 45
+  scaled (198.9 s for the trapezoidal density deck alone there). The CI run of 479d2fb
+  did the same work (25,738,834 iterations) in 4,237 s with 15 % more user time, about 59
+  minutes scaled by the same deck, so the machine's speed moves the figure by minutes. Still over the 45
   minutes: the agreement decks by Gear's rule (127 core-minutes with their
   characterisations) and the twelve injection runs of the characterisations and the
   benches on the same schematic are the bulk, and no cheaper agreement setting held

@@ -64,7 +64,11 @@ on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH
 (8 cores, exit 0 in 3,675 s, 22,215 s of user time, at most 8 simulations at once sampled
 every 15 s; both configurations SIGNOFF PASS, 315 tests passed, all five planted faults
 caught). The CI run of 5f675f7 before it, with the drawn core's configuration on two job
-slots, gave the same figures in 4,185 s. In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
+slots, gave the same figures in 4,185 s. The CI run of 479d2fb after it, whose only
+circuit-side change gives the second integrator's gain deck the bias loads it has in the
+modulator, was green as well in 4,237 s (25,615 s of user time for 25,738,834 iterations,
+15 % more user time for the same work, so the machine ran slower), with the same figures
+but a2 at ss_hot, 0.49974 against 0.49975. In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
 list it first in `cell` (model_agreement, model_sndr and the characterisation behind
 them); the other decks there take the first integrator's schematic with its schematic
 ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
