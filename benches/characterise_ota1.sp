@@ -12,7 +12,11 @@ xmdrv idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.3
 vbias iota1 ibias 0
 
 * ota1, inp on sumn through the noise probe
-xdut vdd 0 gate sump outp outn cfb cmref ibias ota1
+xdut vdd 0 gate sump outp outn cfb cmref ibias chop chopb ota1
+
+* choppers in the straight state
+vchop chop 0 0
+vchopb chopb 0 {vdd}
 vprobe gate sumn dc 0 ac 1
 
 * sampling capacitors to the reference, and the integrating capacitors

@@ -51,10 +51,13 @@ rdecision decisionsrc q 50
 vdecisionb decisionbsrc 0 pulse({vdd} 0 55n 1n 1n 389.625n 781.25n)
 rdecisionb decisionbsrc qb 50
 
+* chop_en low
+vchopen chop_en 0 0
+
 xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
-xclock vdd 0 clk s1off ph1 ph1d ph1db ph2 ph2b strobe clockgen
+xclock vdd 0 clk s1off ph1 ph1d ph1db ph2 ph2b strobe chop_en chop chopb clockgen
 xdut vdd 0 inp inn test vrefp vrefn vcm vcmi vocm ph1 ph1d ph1db ph2 ph2b dp dn iota1 idrv
-+ outp outn s1off integrator1
++ outp outn s1off chop chopb integrator1
 xdac vdd 0 q qb ph2 dp dn dac
 
 * next stage, Cs2 held on the outputs, and the second OTA's diode on iota2
@@ -72,6 +75,7 @@ xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 + v(xdut.xrefpn.gate)={0.75+0.9*vdd} v(xdut.xrefpn.top)={0.75+0.9*vdd}
 + v(xdut.xcmfb.xoutp.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutp.top)={outstart+0.9*vdd}
 + v(xdut.xcmfb.xoutn.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutn.top)={outstart+0.9*vdd}
++ v(xclock.chopq)=0
 
 .option reltol=1e-4 method=gear
 

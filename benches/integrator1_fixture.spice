@@ -14,6 +14,9 @@ rclock clksrc clk 50
 vtest testsrc 0 0
 rtest testsrc test 50
 
+* chop enable, from the deck's chopsrc
+rchopen chopsrc chop_en 50
+
 * zero differential input
 vinputp inpsrc 0 0.45
 vinputn innsrc 0 0.45
@@ -27,9 +30,9 @@ vdecisionb decisionbsrc 0 pulse({vdd} 0 55n 1n 1n 389.625n 781.25n)
 rdecisionb decisionbsrc qb 50
 
 xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
-xclock vdd 0 clk s1off ph1 ph1d ph1db ph2 ph2b strobe clockgen
+xclock vdd 0 clk s1off ph1 ph1d ph1db ph2 ph2b strobe chop_en chop chopb clockgen
 xdut vdd 0 inp inn test vrefp vrefn vcm vcmi vocm ph1 ph1d ph1db ph2 ph2b dp dn iota1 idrv
-+ outp outn s1off integrator1
++ outp outn s1off chop chopb integrator1
 xdac vdd 0 q qb ph2 dp dn dac
 
 * next stage
@@ -54,4 +57,5 @@ xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 + v(xdut.xrefpn.gate)={0.75+0.9*vdd} v(xdut.xrefpn.top)={0.75+0.9*vdd}
 + v(xdut.xcmfb.xoutp.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutp.top)={outstart+0.9*vdd}
 + v(xdut.xcmfb.xoutn.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutn.top)={outstart+0.9*vdd}
++ v(xclock.chopq)=0
 

@@ -48,6 +48,9 @@ DECK = """Model agreement, whole circuit at {fraction:+.2f} of full scale, 32 se
 .include "{netlist}"
 .param supply_start=1 supply_ramp=1n input_diff={input_diff!r} test_level=0
 .include "{fixture}"
+
+* chop_en low
+vchopen chopsrc 0 0
 .options bypass=1
 
 .control

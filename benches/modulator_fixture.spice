@@ -24,7 +24,10 @@ rclock clksrc clk 50
 vtest testsrc 0 {test_level*vdd}
 rtest testsrc test 50
 
-xdut vdd 0 inp inn vrefp vrefn vcm clk test bit modulator
+* chop enable, from the deck's chopsrc
+rchopen chopsrc chop_en 50
+
+xdut vdd 0 inp inn vrefp vrefn vcm clk test chop_en bit modulator
 
 * output pad and counter input, estimated
 cbit bit 0 20f
@@ -70,3 +73,4 @@ cbit bit 0 20f
 + v(xdut.xint2.xreturnn.top)={1.5*vdd*supply_start}
 + v(bit)=0 v(xdut.bitb)={vdd*supply_start}
 + v(xdut.xcomp.ql)=0 v(xdut.xcomp.qbl)={vdd*supply_start}
++ v(xdut.xclock.chopq)=0

@@ -2,6 +2,9 @@ First integrator: input-referred offset at zero input
 
 .include benches/integrator1_fixture.spice
 
+* chop_en low
+vchopen chopsrc 0 0
+
 * With 10 ns steps the ph1d latch of the clock generator flipped within one step in
 * one mismatch sample and made a 2 ns ph2 glitch, so the step is held at 2 ns. Against
 * 1 ns steps the offset of one sample moved by 4 uV, and the run took 0.7 times as long.

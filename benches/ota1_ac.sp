@@ -1,4 +1,4 @@
-ota1 loop gain and input noise in the integration and hold phases
+ota1 loop gain and input noise in the integration and hold phases, both chop states
 
 * supplies and bench levels
 vdd vdd 0 {vdd}
@@ -9,6 +9,10 @@ vocmsrc vocmsrc 0 0.9
 rocm vocmsrc vocm 50
 vcmsrc vcmsrc 0 0.45
 rcm vcmsrc vcm 50
+
+* chop levels, straight and crossed
+vchophigh chophigh 0 {vdd}
+vchoplow choplow 0 0
 
 * DC servo
 * The summing nodes and cmfb have no DC path in the switched circuit. Chokes of
@@ -46,8 +50,8 @@ x4 a b unit4
 
 * integration phase
 * Cs1 from the summing node to the reference, Cint1, and both CMFB pairs on the outputs
-.subckt phase_integration vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias
-xdut vdd 0 gp gn outp outn cfbx cmref ibias ota1
+.subckt phase_integration vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias chop chopb
+xdut vdd 0 gp gn outp outn cfbx cmref ibias chop chopb ota1
 xcsp ysp vcm unit4
 xcsn ysn vcm unit4
 xcintp ysp outp unit16
@@ -76,8 +80,8 @@ xmtailcopy tailcopy ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.3
 
 * hold phase
 * Cint1 alone on the summing node, Cs2 to vcmi and the sense pair on the outputs
-.subckt phase_hold vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias
-xdut vdd 0 gp gn outp outn cfbx cmref ibias ota1
+.subckt phase_hold vdd gp gn ysp ysn cfbx cfby outp outn vcmi vocm vcm ibias chop chopb
+xdut vdd 0 gp gn outp outn cfbx cmref ibias chop chopb ota1
 xcintp ysp outp unit16
 xcintn ysn outn unit16
 xcs2p outp vcmi unit2
@@ -101,12 +105,22 @@ xbiasid vdd ibiasid ota1_bias
 xbiashd vdd ibiashd ota1_bias
 xbiasic vdd ibiasic ota1_bias
 xbiashc vdd ibiashc ota1_bias
+xbiasidx vdd ibiasidx ota1_bias
+xbiashdx vdd ibiashdx ota1_bias
+xbiasicx vdd ibiasicx ota1_bias
+xbiashcx vdd ibiashcx ota1_bias
 
-* one copy for each loop and phase
-xid vddid idgp idgn idsp idsn idcx idcy idop idon vcmi vocm vcm ibiasid phase_integration
-xhd vdd hdgp hdgn hdsp hdsn hdcx hdcy hdop hdon vcmi vocm vcm ibiashd phase_hold
-xic vdd icgp icgn icsp icsn iccx iccy icop icon vcmi vocm vcm ibiasic phase_integration
-xhc vdd hcgp hcgn hcsp hcsn hccx hccy hcop hcon vcmi vocm vcm ibiashc phase_hold
+* one copy for each loop, phase and chop state
+* the straight copies
+xid vddid idgp idgn idsp idsn idcx idcy idop idon vcmi vocm vcm ibiasid choplow chophigh phase_integration
+xhd vdd hdgp hdgn hdsp hdsn hdcx hdcy hdop hdon vcmi vocm vcm ibiashd choplow chophigh phase_hold
+xic vdd icgp icgn icsp icsn iccx iccy icop icon vcmi vocm vcm ibiasic choplow chophigh phase_integration
+xhc vdd hcgp hcgn hcsp hcsn hccx hccy hcop hcon vcmi vocm vcm ibiashc choplow chophigh phase_hold
+* the crossed copies
+xidx vdd idxgp idxgn idxsp idxsn idxcx idxcy idxop idxon vcmi vocm vcm ibiasidx chophigh choplow phase_integration
+xhdx vdd hdxgp hdxgn hdxsp hdxsn hdxcx hdxcy hdxop hdxon vcmi vocm vcm ibiashdx chophigh choplow phase_hold
+xicx vdd icxgp icxgn icxsp icxsn icxcx icxcy icxop icxon vcmi vocm vcm ibiasicx chophigh choplow phase_integration
+xhcx vdd hcxgp hcxgn hcxsp hcxsn hcxcx hcxcy hcxop hcxon vcmi vocm vcm ibiashcx chophigh choplow phase_hold
 
 * differential breaks at the gates
 vidp idgp idsn dc 0 ac 0.5
@@ -119,6 +133,16 @@ ihdp 0 hdgp dc 0 ac 0
 ihdn 0 hdgn dc 0 ac 0 180
 vidc idcx idcy dc 0
 vhdc hdcx hdcy dc 0
+vidxp idxgp idxsn dc 0 ac 0.5
+vidxn idxgn idxsp dc 0 ac 0.5 180
+iidxp 0 idxgp dc 0 ac 0
+iidxn 0 idxgn dc 0 ac 0 180
+vhdxp hdxgp hdxsn dc 0 ac 0.5
+vhdxn hdxgn hdxsp dc 0 ac 0.5 180
+ihdxp 0 hdxgp dc 0 ac 0
+ihdxn 0 hdxgn dc 0 ac 0 180
+vidxc idxcx idxcy dc 0
+vhdxc hdxcx hdxcy dc 0
 
 * common-mode breaks at the cmfb pins
 vic iccx iccy dc 0 ac 1
@@ -129,10 +153,20 @@ vicp icgp icsn dc 0
 vicn icgn icsp dc 0
 vhcp hcgp hcsn dc 0
 vhcn hcgn hcsp dc 0
+vicx icxcx icxcy dc 0 ac 1
+iicx 0 icxcx dc 0 ac 0
+vhcx hcxcx hcxcy dc 0 ac 1
+ihcx 0 hcxcx dc 0 ac 0
+vicxp icxgp icxsn dc 0
+vicxn icxgn icxsp dc 0
+vhcxp hcxgp hcxsn dc 0
+vhcxn hcxgn hcxsp dc 0
 
 .control
 save idop idon idgp idgn idsp idsn hdop hdon hdgp hdgn hdsp hdsn iccx iccy hccx hccy
 + vidp#branch vidn#branch vhdp#branch vhdn#branch vic#branch vhc#branch vddid#branch v.xbiasid.vsense#branch
++ idxop idxon idxgp idxgn idxsp idxsn hdxop hdxon hdxgp hdxgn hdxsp hdxsn icxcx icxcy hcxcx hcxcy
++ vidxp#branch vidxn#branch vhdxp#branch vhdxn#branch vicx#branch vhcx#branch
 + vddid xid.xdut.tail inoise_spectrum inoise_total @m.xid.xmtailcopy.msky130_fd_pr__pfet_01v8[vdsat]
 
 * operating point
@@ -149,8 +183,14 @@ let tv_id = -(v(idsn) - v(idsp)) / (v(idgp) - v(idgn))
 let tv_hd = -(v(hdsn) - v(hdsp)) / (v(hdgp) - v(hdgn))
 let tv_ic = -v(iccy) / v(iccx)
 let tv_hc = -v(hccy) / v(hccx)
+let tv_idx = -(v(idxsn) - v(idxsp)) / (v(idxgp) - v(idxgn))
+let tv_hdx = -(v(hdxsn) - v(hdxsp)) / (v(hdxgp) - v(hdxgn))
+let tv_icx = -v(icxcy) / v(icxcx)
+let tv_hcx = -v(hcxcy) / v(hcxcx)
 let gain_id = (v(idop) - v(idon)) / (v(idgp) - v(idgn))
 let gain_hd = (v(hdop) - v(hdon)) / (v(hdgp) - v(hdgn))
+let gain_idx = (v(idxop) - v(idxon)) / (v(idxgp) - v(idxgn))
+let gain_hdx = (v(hdxop) - v(hdxon)) / (v(hdxgp) - v(hdxgn))
 
 * current injection
 alter @vidp[acmag] = 0
@@ -159,12 +199,24 @@ alter @vhdp[acmag] = 0
 alter @vhdn[acmag] = 0
 alter @vic[acmag] = 0
 alter @vhc[acmag] = 0
+alter @vidxp[acmag] = 0
+alter @vidxn[acmag] = 0
+alter @vhdxp[acmag] = 0
+alter @vhdxn[acmag] = 0
+alter @vicx[acmag] = 0
+alter @vhcx[acmag] = 0
 alter @iidp[acmag] = 0.5
 alter @iidn[acmag] = 0.5
 alter @ihdp[acmag] = 0.5
 alter @ihdn[acmag] = 0.5
 alter @iic[acmag] = 1
 alter @ihc[acmag] = 1
+alter @iidxp[acmag] = 0.5
+alter @iidxn[acmag] = 0.5
+alter @ihdxp[acmag] = 0.5
+alter @ihdxn[acmag] = 0.5
+alter @iicx[acmag] = 1
+alter @ihcx[acmag] = 1
 ac dec 20 1 10g
 
 * loop gain from both runs
@@ -172,20 +224,36 @@ let ti_id = (i(vidp) - i(vidn)) / (1 - (i(vidp) - i(vidn)))
 let ti_hd = (i(vhdp) - i(vhdn)) / (1 - (i(vhdp) - i(vhdn)))
 let ti_ic = i(vic) / (1 - i(vic))
 let ti_hc = i(vhc) / (1 - i(vhc))
+let ti_idx = (i(vidxp) - i(vidxn)) / (1 - (i(vidxp) - i(vidxn)))
+let ti_hdx = (i(vhdxp) - i(vhdxn)) / (1 - (i(vhdxp) - i(vhdxn)))
+let ti_icx = i(vicx) / (1 - i(vicx))
+let ti_hcx = i(vhcx) / (1 - i(vhcx))
 let t_id = (ac1.tv_id*ti_id - 1) / (ac1.tv_id + ti_id + 2)
 let t_hd = (ac1.tv_hd*ti_hd - 1) / (ac1.tv_hd + ti_hd + 2)
 let t_ic = (ac1.tv_ic*ti_ic - 1) / (ac1.tv_ic + ti_ic + 2)
 let t_hc = (ac1.tv_hc*ti_hc - 1) / (ac1.tv_hc + ti_hc + 2)
+let t_idx = (ac1.tv_idx*ti_idx - 1) / (ac1.tv_idx + ti_idx + 2)
+let t_hdx = (ac1.tv_hdx*ti_hdx - 1) / (ac1.tv_hdx + ti_hdx + 2)
+let t_icx = (ac1.tv_icx*ti_icx - 1) / (ac1.tv_icx + ti_icx + 2)
+let t_hcx = (ac1.tv_hcx*ti_hcx - 1) / (ac1.tv_hcx + ti_hcx + 2)
 let db_id = db(t_id)
 let db_hd = db(t_hd)
 let db_ic = db(t_ic)
 let db_hc = db(t_hc)
+let db_idx = db(t_idx)
+let db_hdx = db(t_hdx)
+let db_icx = db(t_icx)
+let db_hcx = db(t_hcx)
 let ph_id = 180/pi*cph(t_id)
 let ph_hd = 180/pi*cph(t_hd)
 let ph_ic = 180/pi*cph(t_ic)
 let ph_hc = 180/pi*cph(t_hc)
+let ph_idx = 180/pi*cph(t_idx)
+let ph_hdx = 180/pi*cph(t_hdx)
+let ph_icx = 180/pi*cph(t_icx)
+let ph_hcx = 180/pi*cph(t_hcx)
 
-* differential loop gains of both phases for the datasheet plot
+* differential loop gains of both phases, straight state, for the datasheet plot
 wrdata ota1_loop_gain.txt db_id ph_id db_hd ph_hd
 
 * crossovers and phase at each
@@ -194,35 +262,64 @@ let crossover_integration_hz = -1
 let crossover_hold_hz = -1
 let cm_crossover_integration_hz = -1
 let cm_crossover_hold_hz = -1
+let crossover_integration_crossed_hz = -1
+let crossover_hold_crossed_hz = -1
+let cm_crossover_integration_crossed_hz = -1
+let cm_crossover_hold_crossed_hz = -1
 meas ac crossover_integration_hz when db_id=0 fall=1
 meas ac crossover_hold_hz when db_hd=0 fall=1
 meas ac cm_crossover_integration_hz when db_ic=0 fall=1
 meas ac cm_crossover_hold_hz when db_hc=0 fall=1
-if crossover_integration_hz > 0 & crossover_hold_hz > 0 & cm_crossover_integration_hz > 0 & cm_crossover_hold_hz > 0
+meas ac crossover_integration_crossed_hz when db_idx=0 fall=1
+meas ac crossover_hold_crossed_hz when db_hdx=0 fall=1
+meas ac cm_crossover_integration_crossed_hz when db_icx=0 fall=1
+meas ac cm_crossover_hold_crossed_hz when db_hcx=0 fall=1
+if crossover_integration_hz > 0 & crossover_hold_hz > 0 & cm_crossover_integration_hz > 0 & cm_crossover_hold_hz > 0 & crossover_integration_crossed_hz > 0 & crossover_hold_crossed_hz > 0 & cm_crossover_integration_crossed_hz > 0 & cm_crossover_hold_crossed_hz > 0
   meas ac phase_integration_deg find ph_id at=crossover_integration_hz
   meas ac phase_hold_deg find ph_hd at=crossover_hold_hz
   meas ac cm_phase_integration_deg find ph_ic at=cm_crossover_integration_hz
   meas ac cm_phase_hold_deg find ph_hc at=cm_crossover_hold_hz
-  let phase_margin_integration_deg = 180 + phase_integration_deg
-  let phase_margin_hold_deg = 180 + phase_hold_deg
-  let cm_phase_margin_integration_deg = 180 + cm_phase_integration_deg
-  let cm_phase_margin_hold_deg = 180 + cm_phase_hold_deg
+  meas ac phase_integration_crossed_deg find ph_idx at=crossover_integration_crossed_hz
+  meas ac phase_hold_crossed_deg find ph_hdx at=crossover_hold_crossed_hz
+  meas ac cm_phase_integration_crossed_deg find ph_icx at=cm_crossover_integration_crossed_hz
+  meas ac cm_phase_hold_crossed_deg find ph_hcx at=cm_crossover_hold_crossed_hz
+  let phase_margin_integration_straight_deg = 180 + phase_integration_deg
+  let phase_margin_hold_straight_deg = 180 + phase_hold_deg
+  let phase_margin_integration_crossed_deg = 180 + phase_integration_crossed_deg
+  let phase_margin_hold_crossed_deg = 180 + phase_hold_crossed_deg
+  let cm_phase_margin_integration_straight_deg = 180 + cm_phase_integration_deg
+  let cm_phase_margin_hold_straight_deg = 180 + cm_phase_hold_deg
+  let cm_phase_margin_integration_crossed_deg = 180 + cm_phase_integration_crossed_deg
+  let cm_phase_margin_hold_crossed_deg = 180 + cm_phase_hold_crossed_deg
+  print phase_margin_integration_straight_deg phase_margin_hold_straight_deg
+  print phase_margin_integration_crossed_deg phase_margin_hold_crossed_deg
+  print cm_phase_margin_integration_straight_deg cm_phase_margin_hold_straight_deg
+  print cm_phase_margin_integration_crossed_deg cm_phase_margin_hold_crossed_deg
+
+* the worse chop state of each phase, then the worse phase
+  let phase_margin_integration_deg = min(phase_margin_integration_straight_deg, phase_margin_integration_crossed_deg)
+  let phase_margin_hold_deg = min(phase_margin_hold_straight_deg, phase_margin_hold_crossed_deg)
+  let cm_phase_margin_integration_deg = min(cm_phase_margin_integration_straight_deg, cm_phase_margin_integration_crossed_deg)
+  let cm_phase_margin_hold_deg = min(cm_phase_margin_hold_straight_deg, cm_phase_margin_hold_crossed_deg)
   let phase_margin_deg = min(phase_margin_integration_deg, phase_margin_hold_deg)
   let cm_phase_margin_deg = min(cm_phase_margin_integration_deg, cm_phase_margin_hold_deg)
   let ugf_mhz = crossover_integration_hz/1e6
   let ugf_hold_mhz = crossover_hold_hz/1e6
+  let ugf_hold_crossed_mhz = crossover_hold_crossed_hz/1e6
   let cm_ugf_mhz = min(cm_crossover_integration_hz, cm_crossover_hold_hz)/1e6
   print phase_margin_integration_deg phase_margin_hold_deg cm_phase_margin_integration_deg cm_phase_margin_hold_deg
-  print phase_margin_deg cm_phase_margin_deg ugf_mhz ugf_hold_mhz cm_ugf_mhz
+  print phase_margin_deg cm_phase_margin_deg ugf_mhz ugf_hold_mhz ugf_hold_crossed_mhz cm_ugf_mhz
 else
   echo "error: a loop gain never crossed 0 dB"
 end
 
-* DC gain at 1 Hz
-let dc_gain_db = min(db(ac1.gain_id[0]), db(ac1.gain_hd[0]))
-let loop_gain_dc_db = min(db_id[0], db_hd[0])
-let cm_loop_gain_dc_db = min(db_ic[0], db_hc[0])
-print dc_gain_db loop_gain_dc_db cm_loop_gain_dc_db
+* DC gain at 1 Hz, the worst of both phases and both chop states
+let dc_gain_straight_db = min(db(ac1.gain_id[0]), db(ac1.gain_hd[0]))
+let dc_gain_crossed_db = min(db(ac1.gain_idx[0]), db(ac1.gain_hdx[0]))
+let dc_gain_db = min(dc_gain_straight_db, dc_gain_crossed_db)
+let loop_gain_dc_db = min(min(db_id[0], db_hd[0]), min(db_idx[0], db_hdx[0]))
+let cm_loop_gain_dc_db = min(min(db_ic[0], db_hc[0]), min(db_icx[0], db_hcx[0]))
+print dc_gain_straight_db dc_gain_crossed_db dc_gain_db loop_gain_dc_db cm_loop_gain_dc_db
 
 * input noise
 * the source in series with one gate sees the same gain as the OTA's own
@@ -233,6 +330,12 @@ alter @ihdp[acmag] = 0
 alter @ihdn[acmag] = 0
 alter @iic[acmag] = 0
 alter @ihc[acmag] = 0
+alter @iidxp[acmag] = 0
+alter @iidxn[acmag] = 0
+alter @ihdxp[acmag] = 0
+alter @ihdxn[acmag] = 0
+alter @iicx[acmag] = 0
+alter @ihcx[acmag] = 0
 alter @vidp[acmag] = 1
 noise v(idop, idon) vidp dec 10 1meg 10meg
 setplot previous

@@ -2,6 +2,9 @@ Clock phases of the whole circuit, timed from the rising clock edge
 .param supply_start=1 supply_ramp=1n input_diff=0.15 test_level=0
 .include benches/modulator_fixture.spice
 
+* chop_en low
+vchopen chopsrc 0 0
+
 * The whole-circuit decks let one time step cross a clock edge, which leaves the order
 * of the phases to chance, so this deck limits the step to 0.25 ns. At 0.1 ns the
 * edges at tt and 1.62 V came out within 0.25 ns of these (gaps within 0.16 ns), in

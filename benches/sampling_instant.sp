@@ -1,6 +1,9 @@
 First integrator's sampled charge in the running loop, 40 cycles on a fine step window
 .param supply_start=1 supply_ramp=1n input_diff=0.24 test_level=0
 .include benches/modulator_fixture.spice
+
+* chop_en low
+vchopen chopsrc 0 0
 .include benches/step_window.spice
 
 * the injection deck's tolerances, which override the fixture's

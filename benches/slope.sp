@@ -4,6 +4,9 @@ First integrator: fall rate of the two S1 gates through the turn-off window
 .include spice/dac.spice
 .include benches/integrator1_fixture.spice
 
+* chop_en low
+vchopen chopsrc 0 0
+
 .option reltol=1e-3 method=gear klu
 
 .control

@@ -2,6 +2,9 @@ Modulator start-up from a 1 us supply ramp with the clock running
 .param supply_start=0 supply_ramp=1u input_diff=0 test_level=0
 .include benches/modulator_fixture.spice
 
+* chop_en low
+vchopen chopsrc 0 0
+
 .control
 save v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 * a configuration may set a step and tolerances of its own for this deck

@@ -1,6 +1,9 @@
 Modulator in test mode with the inputs driven to +0.25 of full scale
 .param supply_start=1 supply_ramp=1n input_diff=0.15 test_level=1
 .include benches/modulator_fixture.spice
+
+* chop_en low
+vchopen chopsrc 0 0
 .include benches/counter_fixture.spice
 .options bypass=1
 

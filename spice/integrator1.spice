@@ -4,7 +4,7 @@
 .include cmfb.spice
 .include ota1.spice
 .subckt integrator1 vdd vss inp inn test vrefp vrefn vcm vcmi vocm ph1 ph1d ph1db ph2 ph2b dp dn
-+ iota idrv outp outn s1off
++ iota idrv outp outn s1off chop chopb
 
 * phase logic
 xmph1invn ph1n ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,7 +131,7 @@ xcint1n16 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * amplifier and common-mode loop
 * the positive path reaches outp through the inverting input
-xota vdd vss sumn sump outp outn cmfb cmref iota ota1
+xota vdd vss sumn sump outp outn cmfb cmref iota chop chopb ota1
 xcmfb vdd vss outp outn cmfb cmref vocm ph1d ph2 cmfb
 
 * s1off, both S1 gates pulled down

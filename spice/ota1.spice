@@ -1,5 +1,5 @@
 * Folded-cascode OTA of the first integrator, PMOS input pair at vcmi
-.subckt ota1 vdd vss inp inn outp outn cmfb cmref ibias
+.subckt ota1 vdd vss inp inn outp outn cmfb cmref ibias chop chopb
 
 * bias input
 * 10 uA from the bias block into two 5 uA units of 8/2
@@ -12,11 +12,21 @@ xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 * m on every repeated unit, so the mismatch draw shrinks with the total area.
 xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
 
+* input chopper
+* straight on chopb, crossed on chop, at vcmi
+* 6/0.2 in series with the pair's gate costs 4 degrees of the hold margin at ff_cold and
+* 3/0.2 costs 6 (schematic). The two switches on a pin turn over together, so their
+* channel charges cancel on the floating summing node except for their mismatch.
+xmchinps gatep chopb inp vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmchinns gaten chopb inn vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmchinpx gaten chop inp vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmchinnx gatep chop inn vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
 * input pair
 * 200/0.75 (150 um^2) each for flicker, moderate inversion at 40 uA
 * the wells sit on the tail, which keeps 0.27 V across the tail at ss_cold
-xminp foldn inp tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.75 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
-xminn foldp inn tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.75 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
+xminp foldn gatep tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.75 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
+xminn foldp gaten tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.75 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
 * fold sinks
 * 70 uA per side, seven 6/8 units at about 0.3 V of overdrive
@@ -24,10 +34,20 @@ xminn foldp inn tail tail sky130_fd_pr__pfet_01v8 w=200 l=0.75 nf=10 ad=29 as=34
 xmsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=7 mult=7
 xmsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=7 mult=7
 
+* output chopper
+* between the fold nodes and the cascode sources, so the sinks' offset and flicker are
+* chopped with the pair's
+* 6/0.2 is about 100 ohm below 0.55 V, small beside the cascodes' 1/gm, and 12/0.2
+* gave 0.1 degree less hold margin at ff_cold
+xmchfps foldp chopb cascsp vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmchfns foldn chopb cascsn vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmchfpx foldp chop cascsn vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmchfnx foldn chop cascsp vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
 * nfet cascodes
 * 20/0.5 near weak inversion keeps the fold poles above 400 MHz
-xmcascp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmcascn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmcascp outp vbnc cascsp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmcascn outn vbnc cascsn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * pfet cascodes
 * 60/0.5 for 0.1 V of saturation voltage, so the outputs reach 1.25 V at 1.62 V
