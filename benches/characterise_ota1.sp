@@ -7,7 +7,7 @@ vtarget target 0 0
 
 * bias block, with the other OTA's diode and the driver diode on its unused outputs
 xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
-xmother iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xmother iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xmdrv idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 vbias iota1 ibias 0
 

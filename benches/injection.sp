@@ -106,7 +106,7 @@ xloadp1 outp vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xloadp2 outp vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xloadn1 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xloadn2 outn vcmi sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 
 * S1 alone, gate high and 0.75 V on both sides
 xs1copy s1copyd s1copyg s1copys 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
