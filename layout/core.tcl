@@ -183,6 +183,33 @@ proc ring_down {name net ytrack} {
     connect $net $ytrack $x
 }
 
+proc ring_up {name net ytrack} {
+    set x [ring_x $name]
+    set y [expr {[dget $name y] + [dget $name w] / 2.0}]
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ytrack
+    via1 $x $ytrack v
+    connect $net $ytrack $x
+}
+
+# Gates of a multi-finger device under 0.26 um, where the kit puts the pad of
+# an even finger below and of an odd one above whatever botc says (at 0.2 um
+# still at the normal pitch). Each finger gives its net and "pad" for a track
+# at its pad, or the height of a track beyond the pad.
+proc pad_gates {name gates} {
+    set j 0
+    foreach {net ytrack} $gates {
+        set side [expr {$j % 2 ? "top" : "bottom"}]
+        if {$ytrack eq "pad"} {
+            gate $name $j $side $net
+        } elseif {$side eq "top"} {
+            gate_up $name $j $net $ytrack
+        } else {
+            gate_down $name $j $net $ytrack
+        }
+        incr j
+    }
+}
+
 # One single-finger device: drain, gate, source, ring, then the heights of
 # the tracks of each net below and above the band.
 proc small {name drain gatenet source ringnet below above} {
@@ -271,6 +298,8 @@ proc wire {name stripes gates ringnet trackmap} {
 # slot, which keeps a sampling plate's trunk away from its input's. With local set, a net that
 # is not a port takes its trunk among its own vias instead of at the cell's
 # edge, on a free 0.8 um grid slot, which keeps an internal node's wiring short.
+# local may instead pair nets with the x of their trunks; those nets go last in
+# order, so that their edge slots leave no gap.
 proc trunks {order xright {ports {}} {local 0}} {
     global tracks tracklow trackpoints trunk trunkspan
     array unset trunk
@@ -281,12 +310,14 @@ proc trunks {order xright {ports {}} {local 0}} {
         incr k
     }
     set order [lsearch -all -inline -not -exact $order -]
-    if {$local} {
+    if {$local eq "1"} {
         set slots {}
         foreach net $order {
             if {$net ni $ports} {set trunk($net) [local_trunk $net $slots]}
             lappend slots $trunk($net)
         }
+    } elseif {$local ne "0"} {
+        array set trunk $local
     }
     foreach key [array names tracks] {
         lassign $key net y
@@ -369,9 +400,10 @@ proc pair_stripes {outer units source} {
 # ota1
 #
 # Bands from the top: the pfet mirror units on ibias, the vbpc diode, the pfet
-# cascodes, the nfet cascodes, the input pair beside the common-mode pair, the
-# vbnc diode, and three rows of sink units on vbn. The fold and output trunks
-# sit next to the devices so that those nodes stay short.
+# cascodes, the nfet cascodes with the output chopper, the input pair beside the
+# common-mode pair and the input chopper, the vbnc diode, and three rows of sink
+# units on vbn. The fold and output trunks sit next to the devices so that those
+# nodes stay short.
 
 cellname create ota1
 load ota1
@@ -437,10 +469,38 @@ set yc [band [half_height nfet 5]]
 set xa [half_width 0.5 4]
 device cascp nfet_01v8 5 0.5 4 $xa $yc
 device cascn nfet_01v8 5 0.5 4 [expr {3 * $xa + $gap}] $yc
-set nband [dict create foldp -2.0 outp -1.0 vss 0.0 outn 1.0 foldn 2.0]
+set nband [dict create outp -2.0 cascsp -1.0 foldp -0.5 vss 0.0 foldn 0.5 cascsn 1.0 outn 2.0]
 set gates [lrepeat 4 "top vbnc"]
-wire cascp {foldp outp foldp outp foldp} $gates vss $nband
-wire cascn {foldn outn foldn outn foldn} $gates vss $nband
+wire cascp {cascsp outp cascsp outp cascsp} $gates vss $nband
+wire cascn {cascsn outn cascsn outn cascsn} $gates vss $nband
+
+# output chopper
+# One device for each cascode source, right of the cascodes, its straight
+# switch on chopb and its crossed one on chop. The two mirror each other about
+# the gap between them. The fold tracks run over the cascodes to them. The
+# gates leave on metal1 to tracks clear of the cascodes' output and bias
+# tracks. The two below are shared with the input chopper's upper device,
+# which sits dy above the pair's centre with its top pads on the chop track.
+set dy 10.775
+set ypair [expr {$ytop - [half_height pfet 20]}]
+set ychop [expr {$ypair + $dy + 1.775}]
+set xs [half_width 0.2 4]
+set xp [expr {4 * $xa + 2 * $gap + $xs}]
+device chopcascp nfet_01v8 3 0.2 4 $xp $yc
+device chopcascn nfet_01v8 3 0.2 4 [expr {$xp + 2 * $xs + $gap}] $yc
+wire chopcascp {cascsp foldp cascsp foldn cascsp} {} vss $nband
+wire chopcascn {cascsn foldp cascsn foldn cascsn} {} vss $nband
+set below [dict create chop $ychop chopb [expr {$ychop + 0.5}]]
+set above [dict create chop [expr {$yc + 3.4}] chopb [expr {$yc + 3.9}]]
+foreach {name nets} {chopcascp {chopb chopb chop chop} chopcascn {chop chop chopb chopb}} {
+    set gates {}
+    foreach net $nets side {below above below above} {
+        lappend gates $net [dict get [set $side] $net]
+    }
+    pad_gates $name $gates
+}
+set xcascsp [expr {4 * $xa + 1.5 * $gap}]
+set xcascsn [expr {$xp + $xs + 0.5 * $gap}]
 
 # input pair and common-mode pair
 # The input pair is five two-finger units a side in the order ABBAABBAAB,
@@ -454,10 +514,10 @@ set gates [list "tie 0"]
 foreach side $order {
     if {$side eq "A"} {
         lappend units foldn
-        lappend gates "top inp" "top inp"
+        lappend gates "top gatep" "top gatep"
     } else {
         lappend units foldp
-        lappend gates "bottom inn" "bottom inn"
+        lappend gates "bottom gaten" "bottom gaten"
     }
 }
 lappend gates "tie 22"
@@ -470,13 +530,36 @@ set gates [list "tie 0" "top cmfb" "top cmfb" "bottom cmref" "bottom cmref" \
 wire cmpair [pair_stripes cmtail {foldp vss vss foldn} cmtail] $gates cmtail \
     [dict create cmtail -1.8 foldp -0.6 vss 0.6 foldn 1.8]
 
+# input chopper
+# One device for each input, its straight switch on chopb and its crossed one
+# on chop, above and below the common-mode pair next to the input pair. The two
+# mirror each other about the pair's centre line with the sides exchanged, so
+# both inputs and both gates get the same wiring. Each device meets its near
+# gate on the pair's own pad track and its far gate through a trunk on its
+# right. The tracks keep clear of the pair's, and a vss track runs between the
+# pair's foldp and the chop tracks.
+set xi [expr {2 * $xa + $gap + $xs}]
+device chopinp nfet_01v8 3 0.2 4 $xi [expr {$yc + $dy}]
+device chopinn nfet_01v8 3 0.2 4 $xi [expr {$yc - $dy}]
+foreach i {0 1 2 3 4} upper {inp gatep inp gaten inp} lower {inn gaten inn gatep inn} {
+    stripe chopinp $i $upper [dict get {inp -1.175 gatep -0.455 gaten 0.045} $upper]
+    stripe chopinn $i $lower [dict get {inn 1.175 gaten 0.455 gatep -0.045} $lower]
+}
+pad_gates chopinp [list chopb pad chopb [expr {$yc + $dy + 2.275}] chop [expr {$yc + $dy - 2.275}] chop pad]
+pad_gates chopinn [list chopb [expr {$yc - $dy - 2.275}] chopb pad chop pad chop [expr {$yc - $dy + 2.275}]]
+ring_down chopinp vss [expr {$yc + $dy - 2.775}]
+ring_up chopinn vss [expr {$yc - $dy + 2.775}]
+set xgatep [expr {$xi + $xs + 0.4}]
+set xgaten [expr {$xgatep + 0.8}]
+
 # vbnc diode
 # The source is tied to the ring on metal1 because the stripe is too short for two tracks.
+# The ring meets vss below the stripe, clear of the input chopper's lower tracks.
 set yc [band [half_height nfet 1]]
 device bnc nfet_01v8 1 6 1 [half_width 6 1] $yc
 stripe bnc 1 vbnc 0.0
 tie bnc 0 1
-ring bnc vss 1.1
+ring bnc vss -1.1
 rect metal1 [expr {[ring_x bnc] - 0.115}] [expr {$yc - 0.115}] [expr {[stripe_x bnc 0] + 0.115}] [expr {$yc + 0.115}]
 
 # sink units on vbn
@@ -503,8 +586,11 @@ foreach units $rows {
 
 # trunks, nearest first
 # Quiet nets run between the two sides so that the fold nodes and the outputs
-# couple to ground rather than to each other.
-trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd} -1.2
+# couple to ground rather than to each other. The chop phases take the far
+# edge, an empty slot away from vdd, so that neither sees more of it.
+trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd
+    - chop chopb gatep gaten cascsp cascsn} -1.2 {} \
+    [list gatep $xgatep gaten $xgaten cascsp $xcascsp cascsn $xcascsn]
 set cellspans(ota1) [array get trunkspan]
 
 select top cell
@@ -1092,10 +1178,10 @@ load integrator1
 
 # channel tracks
 # Power runs wider. A shield track on vss lies on each side of every
-# differential net and of cmfb, so the two sides couple to ground rather
-# than to each other.
+# differential net, of cmfb and of each chop phase, so the two sides couple
+# to ground rather than to each other.
 set channel {vss topp - topn - botp - botn - sump - sumn - outp - outn - holdp - holdn -
-    cmfb - cmref isolate teston ph1d ph2 inp inn test ph1 idrv s1off vrefp vrefn vcm dp dn
+    cmfb - chop - chopb - cmref isolate teston ph1d ph2 inp inn test ph1 idrv s1off vrefp vrefn vcm dp dn
     vcmi vocm iota ph1db ph2b vdd}
 set widths [dict create vss 2.0 vdd 2.0]
 set shields {}
@@ -1146,7 +1232,7 @@ lassign $place(hold) x0 y0 side
 link_ports hold $x0 $y0 $side [concat $same {holdp holdp holdn holdn vcmi vcmi isolate isolate}]
 lassign $place(ota1) x0 y0 side
 link_ports ota1 $x0 $y0 $side [concat $same {inp sumn inn sump outp outp outn outn
-    cmfb cmfb cmref cmref ibias iota}]
+    cmfb cmfb cmref cmref ibias iota chop chop chopb chopb}]
 lassign $place(cmfb) x0 y0 side
 link_ports cmfb $x0 $y0 $side [concat $same {outp outp outn outn cmfb cmfb cmref cmref
     vocm vocm ph1d ph1d ph2 ph2}]
@@ -1196,11 +1282,16 @@ rect metal3 [expr {$xspine - 0.2}] [expr {$ylow - 0.2}] [expr {$xspine + 0.2}] [
 via2 $xspine $ylow
 lappend reach(vss) $xspine
 
+# chop and chopb enter at the channel's left end with the vss track, so that
+# both lines run the same length between their shields
 set xspare -4.0
 foreach net $channel {
     if {$net eq "-"} continue
     lassign $track($net) y width
-    if {[info exists reach($net)]} {
+    if {$net in {chop chopb}} {
+        set xstart [expr {$xspine - 1.0}]
+        set xend [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
+    } elseif {[info exists reach($net)]} {
         set xstart [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.0}]
         set xend [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
     } else {
