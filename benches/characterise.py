@@ -17,6 +17,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import injection  # noqa: E402
+import offset  # noqa: E402
 
 PERIOD = 390.625e-9
 FIRST_EDGE = 50e-9
@@ -33,6 +34,9 @@ UNIT_SIDE = "11.03"
 # the first integrator's injection deck, run here at the corner on the bench's own netlist
 INJECTION_DECK = BENCHES / "injection.sp"
 INJECTION_WAVES = "injection.txt"
+
+# the offset decks with chop_en low and high, nominal devices
+OFFSET_DECKS = {"offset": ("offset.sp", "offset.txt"), "offset_chop": ("offset_chop.sp", "offset_chop.txt")}
 
 # S1 fit sweep, as characterise_switch.sp runs it
 DRAIN_OFFSET = 5e-3
@@ -444,9 +448,12 @@ def block_decks(header, netlist, netlist_text, geometry):
     def deck(name, parameters=None):
         return assemble(deck_file(f"characterise_{name}.sp"), header, netlist, netlist_text, parameters)
 
-    return {"sampling": deck("sampling"), "ota1_dc": deck("ota1"), "ota2_dc": deck("ota2"),
-            "switch": deck("switch", switch_parameters(geometry)), "comparator": deck("comparator"),
-            "injection": with_iterations(assemble(INJECTION_DECK.read_text(), header, netlist, netlist_text))}
+    decks = {"sampling": deck("sampling"), "ota1_dc": deck("ota1"), "ota2_dc": deck("ota2"),
+             "switch": deck("switch", switch_parameters(geometry)), "comparator": deck("comparator")}
+    for name, (deck_name, _) in OFFSET_DECKS.items():
+        decks[name] = with_iterations(assemble(deck_file(deck_name), header, netlist, netlist_text))
+    decks["injection"] = with_iterations(assemble(INJECTION_DECK.read_text(), header, netlist, netlist_text))
+    return decks
 
 
 SAMPLING_COLUMNS = ["clk", "outp", "outn", "inpsrc", "innsrc", "dp", "ph1", "ph1d", "ph2", "gatep", "gaten", "vocm"]
@@ -793,6 +800,22 @@ def curve_points(inputs, sampled, tolerance=1e-6):
     return points, averaged
 
 
+def offset_figures(folder, vdd):
+    """Input-referred offset of the first integrator with chop_en low, and the residual and alternating
+    parts with chop_en high, in volts, from the two offset decks' waveforms in folder."""
+    folder = Path(folder)
+    try:
+        plain = offset.offset(injection.load(folder / OFFSET_DECKS["offset"][1], offset.SIGNALS), vdd)
+    except ValueError as error:
+        raise CharacterisationError(f"offset.sp: {error}") from None
+    try:
+        waves = injection.load(folder / OFFSET_DECKS["offset_chop"][1], offset.CHOP_SIGNALS)
+        residual, alternating = offset.offset_chop(waves, vdd)
+    except ValueError as error:
+        raise CharacterisationError(f"offset_chop.sp: {error}") from None
+    return {"offset": plain, "residual": residual, "alternating": alternating}
+
+
 def injection_curve(waves_path, vdd):
     """The injection curve of a run of the injection deck (curve_points), the deck's own deviation, and the
     inputs that were averaged."""
@@ -880,6 +903,7 @@ def characterise(folder, deadline, environment=None, jobs=JOBS):
     ota2 = ota_swing(read_table(folder / "ota2_sweep.txt", ["outp", "outn", "gate", "sump"], 20))
     sampling = sampling_figures(read_table(folder / "sampling.txt", SAMPLING_COLUMNS, 100), vdd)
     comparator = comparator_figures(read_table(folder / "comparator.txt", COMPARATOR_COLUMNS, 100), vdd)
+    offsets = offset_figures(folder, vdd)
 
     unit = switch["unit_f"]
     cs1, cint1 = units["cs1"] * unit, units["cint1"] * unit
@@ -887,7 +911,7 @@ def characterise(folder, deadline, environment=None, jobs=JOBS):
     vocm = sampling["vocm"]
 
     for name in ("ota1_gain_enable", "ota1_swing_enable", "ota1_settling_enable", "ota1_noise_enable",
-                 "ota2_gain_enable", "ota2_swing_enable", "ktc_noise_enable", "injection_enable",
+                 "ota1_offset_enable", "ota2_gain_enable", "ota2_swing_enable", "ktc_noise_enable", "injection_enable",
                  "comparator_enable"):
         result.add(name, 1, "every block effect on")
 
@@ -924,6 +948,14 @@ def characterise(folder, deadline, environment=None, jobs=JOBS):
     result.add("ota1_noise_white_density_est", noise["white_density"], noise_source)
     result.add("ota1_noise_flicker_coefficient_est", flicker_coefficient(noise["white_density"], noise["band_noise"]),
                noise_source)
+
+    # The whole offset with chop_en low is taken as ota1's, so the model turns it over with
+    # the chop sign. What chopping leaves is a charge on Cint1 each period, step times Cint1.
+    result.add("ota1_offset", offsets["offset"],
+               "offset.sp: input-referred offset of the first integrator at zero input, chop_en low, nominal devices")
+    result.add("chop_residual_charge", offsets["residual"] * injection.GAIN * cint1,
+               f"offset_chop.sp: residual offset with chop_en high ({offsets['residual'] * 1e6:+.2f} uV input-referred) "
+               f"times {injection.GAIN:g} Cint1, nominal devices")
 
     result.add("ota2_dc_gain_db", ota2["dc_gain_db"], "ota2_dc.sp: incremental gain at zero output")
     result.add("ota2_input_capacitance", 0.0, "ota2_dc.sp: input capacitance not modelled")
@@ -982,6 +1014,9 @@ def characterise(folder, deadline, environment=None, jobs=JOBS):
         "s1_threshold_v": fit["threshold"],
         "s1_beta_ma_per_v2": fit["beta"] * 1e3,
         "comparator_offset_uv": comparator["offset"] * 1e6,
+        "ota1_offset_uv": offsets["offset"] * 1e6,
+        "chop_residual_uv": offsets["residual"] * 1e6,
+        "chop_alternating_uv": offsets["alternating"] * 1e6,
         "comparator_hysteresis_uv": comparator["hysteresis"] * 1e6,
         "injection_erf_deviation_uv": injection_deviation(parameters) * 1e6,
         "injection_deviation_uv": deviation * 1e6,

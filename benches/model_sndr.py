@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """SNDR and SFDR of the behavioural model at -6 dBFS with the block parameters of the corner, at three signal
-bins."""
+bins, with chop_en low and high."""
 import argparse
 import math
 import os
@@ -31,7 +31,7 @@ MODEL_TIMEOUT = 600
 # the words are measured at R = 64 (ratio code 1), 40 kS/s, over the same 10 kHz
 DECIMATION_RATIO = 1
 DROOP_FREQUENCY = 10e3
-# kept from the bench's time for the six model runs of about 5 s each
+# kept from the bench's time for the nine model runs of about 5 s each
 MODEL_RESERVE = 300
 
 
@@ -52,6 +52,12 @@ def worst(measured, name, bins=SIGNAL_BINS):
         raise ValueError(f"no {name} at bin {', '.join(str(b) for b in missing)}")
     _, value = spectrum.worst({signal_bin: measured[signal_bin][name] for signal_bin in bins})
     return value
+
+
+def chopped(name):
+    """The name of a spectrum figure with chop_en high, sndr_db as sndr_chop_db."""
+    head, unit = name.rsplit("_", 1)
+    return f"{head}_chop_{unit}"
 
 
 def remaining(deadline, what):
@@ -90,18 +96,22 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     end = time.monotonic() + 60 * args.minutes
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    measured, seconds = {}, {"model": 0.0, "quantisation_model": 0.0, "decimator": 0.0}
+    measured, seconds = {}, {"model": 0.0, "chop_model": 0.0, "quantisation_model": 0.0, "decimator": 0.0}
     try:
         parameters, result = characterise.parameter_file(folder, end - MODEL_RESERVE)
         decimator = decimation.build(folder / "decimator")
 
-        # each bin's corner model and its words, then its quantisation-only loop, one at a time in the slot
+        # each bin's corner model and its words, the same with ota1 chopped, then its quantisation-only
+        # loop, one at a time in the slot
         for signal_bin in SIGNAL_BINS:
             all_bits = folder / f"corner_bin{signal_bin}_settled.bits"
             corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)], signal_bin, end,
                                                     all_out=all_bits)
+            chop_bits, chop_seconds = run_model(folder, "corner_chop", ["--params", str(parameters), "--chop"],
+                                                signal_bin, end)
             ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"], signal_bin, end)
             figures = spectrum.measure_file(corner_bits, signal_bin)
+            figures.update({chopped(name): value for name, value in spectrum.measure_file(chop_bits, signal_bin).items()})
             floor = spectrum.measure_file(ideal_bits, signal_bin)
             started = time.monotonic()
             words, count = decimation.measure(all_bits, DECIMATION_RATIO, signal_bin, RECORD, folder, decimator,
@@ -114,9 +124,10 @@ def main(argv):
                                     "decimation_loss_db": figures["sndr_db"] - words["sndr_db"],
                                     "words_checked": count}
             seconds["model"] += corner_seconds
+            seconds["chop_model"] += chop_seconds
             seconds["quantisation_model"] += ideal_seconds
-        figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "quantisation_sndr_db",
-                                                            "decimated_sndr_db")}
+        figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "sndr_chop_db", "sfdr_chop_db",
+                                                            "quantisation_sndr_db", "decimated_sndr_db")}
         figures["decimation_loss_db"] = largest(measured, "decimation_loss_db")
         droops = {ratio: decimation.droop_db(ratio, DROOP_FREQUENCY) for ratio in decimation.RATIOS.values()}
     except (characterise.CharacterisationError, decimation.DecimationError, RuntimeError, ValueError, OSError,
@@ -136,6 +147,7 @@ def main(argv):
     for ratio, value in droops.items():
         print(f"droop_r{ratio}_10khz_db = {value:.3f}")
     print(f"model_seconds = {seconds['model']:.2f}")
+    print(f"chop_model_seconds = {seconds['chop_model']:.2f}")
     print(f"quantisation_model_seconds = {seconds['quantisation_model']:.2f}")
     print(f"decimator_seconds = {seconds['decimator']:.2f}")
     return 0

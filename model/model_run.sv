@@ -9,12 +9,14 @@ module model_run;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic chop_en = 1'b0;
     real vin = 0.0;
     logic bit_out;
 
     modulator_model model (
         .clk(clk),
         .rst_n(rst_n),
+        .chop_en(chop_en),
         .vin(vin),
         .bit_out(bit_out)
     );
@@ -36,6 +38,8 @@ module model_run;
             $fatal(1, "model_run: +settle=N is required");
         if (!$value$plusargs("out=%s", out_path))
             $fatal(1, "model_run: +out=PATH is required");
+
+        chop_en = $test$plusargs("chop");
 
         // stimulus, a DC level or a coherent sine in volts
         is_sine = $value$plusargs("amplitude=%g", amplitude);

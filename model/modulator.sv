@@ -8,10 +8,12 @@
 // noise and the charge that S1 leaves as it turns off, Cs2 samples the first integrator on ph1d,
 // both integrators take their charge on ph2 with the OTAs' gain, settling and swing, and the
 // comparator decides at the strobe. Every block effect is switched in the parameter file named
-// by +params=PATH, and +ideal runs the quantisation-only loop without a file.
+// by +params=PATH, and +ideal runs the quantisation-only loop without a file. With chop_en high
+// ota1's offset and noise change sign every period, as the chopper in the circuit turns them over.
 module modulator_model (
     input  logic clk,
     input  logic rst_n,
+    input  logic chop_en,
     input  real  vin,
     output logic bit_out
 );
@@ -26,7 +28,7 @@ module modulator_model (
     localparam real FLICKER_CORNER_RATIO = 4.0;
 
     // effect switches
-    integer ota1_gain_enable, ota1_swing_enable, ota1_settling_enable, ota1_noise_enable;
+    integer ota1_gain_enable, ota1_swing_enable, ota1_settling_enable, ota1_noise_enable, ota1_offset_enable;
     integer ota2_gain_enable, ota2_swing_enable;
     integer ktc_noise_enable, injection_enable, comparator_enable;
 
@@ -39,6 +41,7 @@ module modulator_model (
     real ota1_dc_gain_db, ota1_input_capacitance, ota1_ugf, ota1_slew_rate;
     real ota1_output_low, ota1_output_high;
     real ota1_noise_white_density_est, ota1_noise_flicker_coefficient_est;
+    real ota1_offset, chop_residual_charge;
 
     // ota2
     real ota2_dc_gain_db, ota2_input_capacitance, ota2_output_low, ota2_output_high;
@@ -58,12 +61,12 @@ module modulator_model (
     real integrator1_leak, integrator1_gain, integrator1_tau;
     real integrator2_leak, integrator2_signal_gain, integrator2_dac_gain;
     real sample_sigma, hold_sigma, dac_sigma, cs2_sigma, cd2_sigma;
-    real ota1_white_sigma;
+    real ota1_white_sigma, ota1_offset_voltage, chop_residual_step;
     real flicker_pole [0:FLICKER_SECTIONS-1];
     real flicker_drive [0:FLICKER_SECTIONS-1];
 
     // state
-    real integrator1, integrator2;
+    real integrator1, integrator2, chop_sign;
     real flicker_state [0:FLICKER_SECTIONS-1];
     bit latched_bit;
     integer seed_sample, seed_hold, seed_dac, seed_cs2, seed_cd2, seed_white, seed_flicker;
@@ -119,6 +122,7 @@ module modulator_model (
         else if (name == "ota1_swing_enable")    ota1_swing_enable = switch_value(text, where);
         else if (name == "ota1_settling_enable") ota1_settling_enable = switch_value(text, where);
         else if (name == "ota1_noise_enable")    ota1_noise_enable = switch_value(text, where);
+        else if (name == "ota1_offset_enable")   ota1_offset_enable = switch_value(text, where);
         else if (name == "ota2_gain_enable")     ota2_gain_enable = switch_value(text, where);
         else if (name == "ota2_swing_enable")    ota2_swing_enable = switch_value(text, where);
         else if (name == "ktc_noise_enable")     ktc_noise_enable = switch_value(text, where);
@@ -145,6 +149,8 @@ module modulator_model (
             else if (name == "ota1_output_high")       ota1_output_high = value;
             else if (name == "ota1_noise_white_density_est")       ota1_noise_white_density_est = value;
             else if (name == "ota1_noise_flicker_coefficient_est") ota1_noise_flicker_coefficient_est = value;
+            else if (name == "ota1_offset")            ota1_offset = value;
+            else if (name == "chop_residual_charge")   chop_residual_charge = value;
             else if (name == "ota2_dc_gain_db")        ota2_dc_gain_db = value;
             else if (name == "ota2_input_capacitance") ota2_input_capacitance = value;
             else if (name == "ota2_output_low")        ota2_output_low = value;
@@ -213,6 +219,7 @@ module modulator_model (
         require("ota1_swing_enable", path);
         require("ota1_settling_enable", path);
         require("ota1_noise_enable", path);
+        require("ota1_offset_enable", path);
         require("ota2_gain_enable", path);
         require("ota2_swing_enable", path);
         require("ktc_noise_enable", path);
@@ -238,6 +245,8 @@ module modulator_model (
         require("ota1_output_high", path);
         require("ota1_noise_white_density_est", path);
         require("ota1_noise_flicker_coefficient_est", path);
+        require("ota1_offset", path);
+        require("chop_residual_charge", path);
         require("ota2_dc_gain_db", path);
         require("ota2_input_capacitance", path);
         require("ota2_output_low", path);
@@ -280,6 +289,7 @@ module modulator_model (
         ota1_swing_enable = 0;
         ota1_settling_enable = 0;
         ota1_noise_enable = 0;
+        ota1_offset_enable = 0;
         ota2_gain_enable = 0;
         ota2_swing_enable = 0;
         ktc_noise_enable = 0;
@@ -335,6 +345,11 @@ module modulator_model (
             cs2_sigma = $sqrt(4.0 * thermal_energy / cs2);
             cd2_sigma = $sqrt(4.0 * thermal_energy / cd2);
         end
+
+        // ota1 offset as the offset deck refers it to the input, and the charge that the
+        // chopper leaves on Cint1 each period
+        ota1_offset_voltage = ota1_offset_enable ? ota1_offset : 0.0;
+        chop_residual_step = ota1_offset_enable ? chop_residual_charge / cint1 : 0.0;
 
         // ota1 noise estimate from .noise
         // The white part is sampled at the end of ph2 through the closed loop, so each sample
@@ -443,6 +458,7 @@ module modulator_model (
     task automatic clear_state();
         integrator1 = 0.0;
         integrator2 = 0.0;
+        chop_sign = 1.0;
         latched_bit = 1'b0;
         bit_out <= 1'b0;
         for (int k = 0; k < FLICKER_SECTIONS; k++)
@@ -478,7 +494,7 @@ module modulator_model (
         real cs1_voltage, injection, sample_noise;
         real cs2_voltage, cd2_noise;
         real dac_voltage, cs1_reference, ota1_noise, flicker;
-        real integrator1_target, threshold;
+        real integrator1_target, threshold, chop_residual;
 
         // A reset edge at time 0 can come before the parameters are read, and the load clears
         // the state itself then.
@@ -487,6 +503,12 @@ module modulator_model (
         end else begin
             if (!parameters_ready)
                 $fatal(1, "modulator_model: clock edge before the parameters were read");
+
+            // ph1: the chopper turns over, or with chop_en low returns to straight
+            if (chop_en !== 1'b0 && chop_en !== 1'b1)
+                $fatal(1, "modulator_model: chop_en is neither 0 nor 1");
+            chop_sign = chop_en ? -chop_sign : 1.0;
+            chop_residual = chop_en ? chop_residual_step : 0.0;
 
             // ph1: Cs1 tracks the input, S1 turns off on the slow gate ramp
             injection = injection_error(vin);
@@ -522,9 +544,11 @@ module modulator_model (
                 ota1_noise = ota1_white_sigma * `STANDARD_NORMAL(seed_white) + flicker;
             end
 
-            // ph2: first integrator
+            // ph2: first integrator, with ota1's offset and noise turned over by the chopper
             integrator1_target = integrator1_leak * integrator1
-                                 + integrator1_gain * (cs1_voltage - cs1_reference + ota1_noise);
+                                 + integrator1_gain * (cs1_voltage - cs1_reference
+                                                       + chop_sign * (ota1_offset_voltage + ota1_noise))
+                                 + chop_residual;
             integrator1 = integrator1 + settled_step(integrator1_target - integrator1);
             if (ota1_swing_enable)
                 integrator1 = clipped(integrator1, ota1_output_low, ota1_output_high);

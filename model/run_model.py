@@ -60,6 +60,8 @@ def run(args):
     cycles, stimulus = stimulus_arguments(args)
     executable = build(Path(args.build))
     parameters = ["+ideal"] if args.ideal else [f"+params={Path(args.params).resolve()}"]
+    if args.chop:
+        parameters.append("+chop")
     command = ["vvp", "-n", str(executable)] + parameters + stimulus + [
         f"+cycles={cycles}", f"+settle={args.settle}", f"+out={Path(args.out).resolve()}"]
     if args.all_out:
@@ -89,6 +91,7 @@ def main(argv):
                           help="coherent sine: amplitude in dBFS, signal bin, record length")
     stimulus.add_argument("--dc", nargs=2, metavar=("FRACTION", "CYCLES"),
                           help="DC input as a fraction of full scale, record length")
+    parser.add_argument("--chop", action="store_true", help="chop_en high, ota1 chopped every period")
     parser.add_argument("--settle", type=int, default=0,
                         help="cycles run before the record starts (default 0)")
     parser.add_argument("--timeout", type=float, default=600.0, help="seconds (default 600)")

@@ -538,3 +538,47 @@ def test_missing_or_garbled_injection_waves_fail(tmp_path):
     (tmp_path / "injection.txt").write_text("0 0.1 x\n")
     with pytest.raises(c.CharacterisationError, match="injection.sp"):
         c.injection_curve(tmp_path / "injection.txt", 1.8)
+
+
+# Offset decks
+
+def offset_waves(folder, plain, residual, alternating):
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_offset import chopped, zero_input  # noqa: E402
+    zero_input(folder / "offset.txt", lambda x: plain + 0.98 * x)
+    chopped(folder / "offset_chop.txt", residual, alternating)
+
+
+@pytest.mark.parametrize("plain, residual, alternating", [(1.2e-3, -30e-6, 0.9e-3), (-0.4e-3, 12e-6, -1.5e-3)])
+def test_offset_figures_known_runs(tmp_path, plain, residual, alternating):
+    offset_waves(tmp_path, plain, residual, alternating)
+    figures = c.offset_figures(tmp_path, 1.8)
+    assert figures["offset"] == pytest.approx(plain, abs=1e-8)
+    assert figures["residual"] == pytest.approx(residual, abs=1e-8)
+    assert figures["alternating"] == pytest.approx(alternating, abs=1e-8)
+
+
+def test_missing_or_swapped_offset_waves_fail(tmp_path):
+    offset_waves(tmp_path, 1e-3, 10e-6, 1e-3)
+    (tmp_path / "offset_chop.txt").unlink()
+    with pytest.raises(c.CharacterisationError, match="offset_chop.sp: no waveform file"):
+        c.offset_figures(tmp_path, 1.8)
+    # the plain deck's file in place of the chopped one has one signal too few
+    (tmp_path / "offset_chop.txt").write_text((tmp_path / "offset.txt").read_text())
+    with pytest.raises(c.CharacterisationError, match="offset_chop.sp"):
+        c.offset_figures(tmp_path, 1.8)
+    (tmp_path / "offset.txt").unlink()
+    with pytest.raises(c.CharacterisationError, match="offset.sp: no waveform file"):
+        c.offset_figures(tmp_path, 1.8)
+
+
+def test_offset_decks_run_in_both_chop_states():
+    decks = c.block_decks("h", "n", "", {"model": c.S1_MODEL, **{key: "1" for key in c.S1_SIZE}})
+    assert list(decks)[-3:] == ["offset", "offset_chop", "injection"]
+    assert re.search(r"(?m)^vchopen chopsrc 0 0$", decks["offset"])
+    assert re.search(r"(?m)^vchopen chopsrc 0 \{vdd\}$", decks["offset_chop"])
+    for name in ("offset", "offset_chop"):
+        control = decks[name][decks[name].index(".control"):].splitlines()
+        runs = [k for k, line in enumerate(control) if line.split()[:1] == ["tran"]]
+        assert control[runs[-1] + 1] == "rusage all", name
+        assert f"wrdata {c.OFFSET_DECKS[name][1]} " in decks[name]

@@ -100,17 +100,47 @@ def test_estimate_corner_record_time_and_noise(build_dir, tmp_path, ideal_sine):
     assert in_band_noise(bits, 128) > 1.2 * in_band_noise(ideal_sine, 128)
 
 
-def test_reset_clears_state_and_noise(build_dir):
+@pytest.mark.parametrize("chop", [[], ["+chop"]])
+def test_reset_clears_state_and_noise(build_dir, chop):
     executable = build_dir / "reset_probe.vvp"
     command = ["iverilog", "-g2012", "-o", str(executable), str(ROOT / "model" / "modulator.sv"),
                str(CASES / "reset_probe.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    result = subprocess.run(["vvp", "-n", str(executable), f"+params={CASES / 'ss_cold_estimate.params'}"],
+    result = subprocess.run(["vvp", "-n", str(executable), f"+params={CASES / 'ss_cold_estimate.params'}", *chop],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "differences = 0" in result.stdout
     assert "unknown = 0" in result.stdout
+
+
+# Chopped ota1
+
+# chop_offset.params holds a 30 mV ota1 offset and a residual charge of -18 mV on 1 pF.
+# Over 1024 cycles at zero input the count moves by 1024 x / (2 Vref) from 512.
+@pytest.mark.parametrize("chop, shift", [([], 30e-3), (["--chop"], -18e-3)])
+def test_chopping_leaves_only_the_residual(build_dir, tmp_path, chop, shift):
+    bits, _ = bitstream(build_dir, tmp_path / "bits.txt", "--params", str(CASES / "chop_offset.params"),
+                        "--dc", "0", "1056", *chop)
+    count = bits[32:1056].sum()
+    assert abs(count - 512 * (1 + shift / FULL_SCALE)) < 2
+
+
+def test_chopping_without_offset_is_the_ideal_loop_at_dc(build_dir, tmp_path):
+    bits, _ = bitstream(build_dir, tmp_path / "bits.txt", "--ideal", "--dc", "0.25", "288", "--chop")
+    assert abs(bits[32:288].sum() - 256 * 1.25 / 2) < 2
+
+
+def test_chopping_moves_flicker_out_of_band(build_dir, tmp_path, ideal_sine):
+    params = str(CASES / "flicker_chop.params")
+    noise = {}
+    for name, chop in (("straight", []), ("chopped", ["--chop"])):
+        bits, _ = bitstream(build_dir, tmp_path / f"{name}.txt", "--params", params,
+                            "--sine", "-6", str(SINE_BIN), str(SINE_CYCLES), "--settle", "1024", *chop)
+        noise[name] = in_band_noise(bits, 128)
+    floor = in_band_noise(ideal_sine, 128)
+    assert noise["straight"] > 10 * floor
+    assert noise["chopped"] < 2 * floor
 
 
 # Parameter files
@@ -119,6 +149,8 @@ def test_reset_clears_state_and_noise(build_dir):
     ("unknown_name.params", "unknown parameter ota1_dc_gain"),
     ("missing_name.params", "required parameter ota1_slew_rate is missing"),
     ("garbled_value.params", "'54.5MHz' is not a number"),
+    ("missing_chop_residual.params", "required parameter chop_residual_charge is missing"),
+    ("garbled_offset.params", "'0.2mV' is not a number"),
 ])
 def test_bad_parameter_file_fails(build_dir, tmp_path, case, message):
     result = run_model(build_dir, tmp_path / "bits.txt", "--params", str(CASES / case), "--dc", "0", "16")

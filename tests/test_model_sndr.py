@@ -99,3 +99,20 @@ def test_missing_loss_fails():
     measured = {25: LOSSES[25], 51: {}, 85: LOSSES[85]}
     with pytest.raises(ValueError, match="no decimation_loss_db at bin 51"):
         model_sndr.largest(measured, "decimation_loss_db", (25, 51, 85))
+
+
+# Figures with chop_en high
+
+def test_chopped_names_keep_their_unit():
+    assert model_sndr.chopped("sndr_db") == "sndr_chop_db"
+    assert model_sndr.chopped("sfdr_db") == "sfdr_chop_db"
+    assert model_sndr.chopped("signal_dbfs") == "signal_chop_dbfs"
+
+
+@pytest.mark.parametrize("order", [(25, 51, 85), (85, 25, 51)])
+def test_worst_chopped_bin_is_its_own(order):
+    measured = {25: {"sndr_db": 80.1, "sndr_chop_db": 79.0}, 51: {"sndr_db": 79.2, "sndr_chop_db": 81.3},
+                85: {"sndr_db": 81.7, "sndr_chop_db": 80.4}}
+    measured = {signal_bin: measured[signal_bin] for signal_bin in order}
+    assert model_sndr.worst(measured, "sndr_chop_db", order) == 79.0
+    assert model_sndr.worst(measured, "sndr_db", order) == 79.2

@@ -5,6 +5,7 @@ module injection_probe;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic chop_en = 1'b0;
     real vin = 0.0;
     logic bit_out;
     real source, input_voltage;
@@ -12,6 +13,7 @@ module injection_probe;
     modulator_model model (
         .clk(clk),
         .rst_n(rst_n),
+        .chop_en(chop_en),
         .vin(vin),
         .bit_out(bit_out)
     );

@@ -8,6 +8,7 @@ module reset_probe;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic chop_en = 1'b0;
     real vin = 0.0;
     logic bit_out;
     logic first_run [0:CYCLES-1];
@@ -16,6 +17,7 @@ module reset_probe;
     modulator_model model (
         .clk(clk),
         .rst_n(rst_n),
+        .chop_en(chop_en),
         .vin(vin),
         .bit_out(bit_out)
     );
@@ -39,6 +41,7 @@ module reset_probe;
     endtask
 
     initial begin
+        chop_en = $test$plusargs("chop");
         run(0);
         run(1);
         $display("differences = %0d", differences);

@@ -1,0 +1,32 @@
+First integrator: input-referred residual offset at zero input, ota1 chopped
+
+.include benches/integrator1_fixture.spice
+
+* chop_en high
+vchopen chopsrc 0 {vdd}
+
+.option reltol=1e-3 method=gear klu
+
+* The fixture's DAC alternates every cycle, as the chop sign does, so a fit to the DAC
+* sign would take up the chopped offset. The measured run redraws both decision sources
+* to + + - - from the second cycle on (the first cycle keeps q low), which is orthogonal
+* to the chop sign over any four cycles and keeps the output centred on zero.
+.control
+tran 0.1n 1n
+let vcmi_start = v(vcmi)[0]
+let cmref_start = v(xdut.cmref)[0]
+let vocm_start = v(vocm)[0]
+let supply = v(vdd)[0]
+alterparam sumstart = $&vcmi_start
+alterparam cmfbstart = $&cmref_start
+alterparam outstart = $&vocm_start
+reset
+alter @vdecision[pulse] = [ 0 $&supply 445.625n 1n 1n 780.25n 1562.5n ]
+alter @vdecisionb[pulse] = [ $&supply 0 445.625n 1n 1n 780.25n 1562.5n ]
+
+save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2) v(chop)
+tran 0.5n 7086.25n 0 2n
+rusage all
+wrdata offset_chop.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2) v(chop)
+.endc
+.end
