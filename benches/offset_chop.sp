@@ -5,7 +5,10 @@ First integrator: input-referred residual offset at zero input, ota1 chopped
 * chop_en high
 vchopen chopsrc 0 {vdd}
 
-.option reltol=1e-3 method=gear klu
+* At the offset deck's 2 ns steps and reltol 1e-3 the chop divider turned over again at
+* the ph1 fall in two of 30 mismatch samples at tt and lost a whole ph1 in a third. At 1 ns
+* and 1e-4 the same samples chop every cycle, in about 80,000 iterations (50 s) a run.
+.option reltol=1e-4 method=gear klu
 
 * The fixture's DAC alternates every cycle, as the chop sign does, so a fit to the DAC
 * sign would take up the chopped offset. The measured run redraws both decision sources
@@ -25,7 +28,7 @@ alter @vdecision[pulse] = [ 0 $&supply 445.625n 1n 1n 780.25n 1562.5n ]
 alter @vdecisionb[pulse] = [ $&supply 0 445.625n 1n 1n 780.25n 1562.5n ]
 
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2) v(chop)
-tran 0.5n 7086.25n 0 2n
+tran 0.25n 7086.25n 0 1n
 rusage all
 wrdata offset_chop.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2) v(chop)
 .endc
