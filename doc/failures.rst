@@ -827,3 +827,61 @@ The run-cost script overstated the drawn core's benches on one job slot.
   core-minutes for the extracted injection deck at four corners, whose logs give 44.2 of
   ngspice's own elapsed time. The README's cost table gives the decks' own times for that
   configuration. Not fixed in scripts/bench_minutes.py.
+
+Chop mode
+---------
+
+The chop divider's master stuck halfway at ss_cold.
+  Its clocked inverters were stacks of two 0.84/0.15 pfets and two 0.42/0.15 nfets
+  against 0.42/1 keepers, and at ss_cold the pull-up stack lost to the keeper's nfet: the
+  master sat at 0.45 V with masterb still high, so chop never toggled with chop_en high
+  (the slave failed the same way in the density deck). The stacks are now 1.68/0.15 and
+  1.05/0.2 devices against 0.42/2 keepers, and chop toggles 0.5 to 1.5 ns after every ph1
+  rise at every corner (design runs of the clock generator alone).
+
+The chop divider turned over twice at one edge.
+  Both latches were clocked from ph1 and its local inverse, so for the inverter's delay
+  after ph1 rose both were transparent and the loop ran round twice. In the offset deck
+  at 2 ns steps this showed in two of 30 tt samples, and a third lost a toggle. The
+  master now follows the next state while ph2 is high and the slave takes it while ph1 is
+  high, and the two phases never overlap.
+
+The first input chopper cost 6 degrees of hold margin.
+  With 3/0.2 switches in series with the pair's 0.6 pF of gate, ota1_ac gave 64.9 degrees
+  in the hold phase at ff_cold on the schematic, against 71.2 without the chopper. 6/0.2
+  switches gave 67.1, while doubling the output chopper's switches gave nothing (64.8), so
+  the input chopper is 6/0.2 and the output chopper stays 6/0.2. Extracted, the worst margin
+  is 63.8 degrees at ff_cold, in the crossed state and the hold phase.
+
+The offset fit took the chopped offset for the DAC.
+  The offset deck alternates the DAC every cycle, and with chop_en high the chop sign
+  alternates every cycle too, so a fit to the DAC sign absorbs the chopped offset. The
+  chopped deck (benches/offset_chop.sp) drives the DAC as + + - -, which is orthogonal
+  to the chop sign and to a constant over every four cycles, and fits eight cycles.
+
+The chopped offset is far over its row.
+  Over the 30 tt samples the residual with chop_en high is 2.575 mV as |mean| + 3 sigma
+  (sigma 0.842 mV), against 3.021 mV with chop_en low (sigma 0.938 mV), and 0.2 mV is
+  the row. The part that chopping removes follows each sample's own offset, but the rest
+  has nearly the same spread, so most of the offset comes from devices that the choppers
+  inside ota1 do not reach. Not fixed, and open in signoff/pending.
+
+The chopper's gate pads did not meet their tracks.
+  Below 0.26 um the kit's generator gives each finger one gate pad, even fingers below and
+  odd ones above, where the layout's helper assumed that only below 0.2 um. The first
+  wiring left half the switch gates open and failed DRC on small isolated metal1. Every
+  finger is now wired from its own pad (pad_gates in layout/core.tcl).
+
+The planted well fault shorted vdd to chop.
+  Its vdd track ran at the height that the new chop track took, so LVS failed on a short
+  instead of on the well. The patch's track moved from 8.5 to 7.0 um, and the fault again
+  fails only on the well.
+
+The chop lines carried unequal loads.
+  With chop's trunk next to vdd's in ota1, chop carried 103.1 fF and chopb 100.4 fF. An
+  empty slot between them brought the two within 0.9 fF.
+
+The first integrator's benches loaded iota2 with the wrong diode.
+  The injection, offset and slope decks and ota1's characterisation put an 8/2 pfet on the
+  bias block's iota2 output, where the second OTA has two 4/1 units. They now carry the
+  second OTA's own diode.
