@@ -42,6 +42,15 @@ as a seeded normal sequence with the density times (pi/2) beta f_u, and the flic
 as ten first-order sections with corners from 1 Hz upwards in steps of four. Every
 noise source has its own seed, derived from ``noise_seed``.
 
+The model has a chop_en input, as the circuit does. With chop_en high a chop sign turns
+over at every ph1, starting straight after reset, and ota1's offset and all of its noise
+enter each ph2 multiplied by it, so they move to fs/2 as in the chopped ota1. What
+chopping leaves is a fixed charge on Cint1 each period (``chop_residual_charge``). The
+offset is taken whole from the offset deck with chop_en low at nominal devices, so at
+nominal devices it is a few uV and the SNDR with chop_en high differs from the one with
+chop_en low mainly through the flicker noise. model_sndr runs each of its three bins
+again with chop_en high and prints the worst as sndr_chop_db and sfdr_chop_db.
+
 Parameters
 ----------
 
@@ -49,19 +58,22 @@ benches/characterise.py measures every parameter at the corner of a sign-off run
 the same netlists as the other benches (ota1 extracted, the rest from schematics) and
 writes model_CORNER.params, each value with a comment naming the deck it came from.
 
-=============  ====================================================================
-Deck           Parameters
-=============  ====================================================================
-sampling.sp    ph2 length, S1 fall rate U, ota1's closed-loop time constant (from
-               25 mV steps, turned into the OTA's own unity-gain frequency) and its
-               effective slew rate (from 0.3 V steps)
-ota1_dc.sp     ota1 DC gain and output swing, from a sweep with its integrator load,
-               and its .noise estimates
-ota2_dc.sp     ota2 DC gain and output swing
-switch.sp      S1's V_T0, body factor, Phi_B and beta from the kit device, its gate and
-               overlap capacitances, the vcmi hold capacitor and the MIM unit
-comparator.sp  offset and hysteresis, from slow ramps in both directions
-=============  ====================================================================
+===============  ====================================================================
+Deck             Parameters
+===============  ====================================================================
+sampling.sp      ph2 length, S1 fall rate U, ota1's closed-loop time constant (from
+                 25 mV steps, turned into the OTA's own unity-gain frequency) and its
+                 effective slew rate (from 0.3 V steps)
+ota1_dc.sp       ota1 DC gain and output swing, from a sweep with its integrator load,
+                 and its .noise estimates
+ota2_dc.sp       ota2 DC gain and output swing
+switch.sp        S1's V_T0, body factor, Phi_B and beta from the kit device, its gate and
+                 overlap capacitances, the vcmi hold capacitor and the MIM unit
+comparator.sp    offset and hysteresis, from slow ramps in both directions
+offset.sp        ota1_offset, the first integrator's offset at zero input with chop_en
+                 low, nominal devices
+offset_chop.sp   chop_residual_charge, the residual with chop_en high times a1 Cint1
+===============  ====================================================================
 
 The swing is half the differential output where the incremental gain has dropped
 20 dB below its middle value. The slew rate is an effective one, fitted so that the
