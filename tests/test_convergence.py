@@ -172,8 +172,8 @@ def test_bench_deck_that_does_not_read_the_setting_fails(tmp_path):
 
 
 def test_every_whole_circuit_deck_reads_the_setting():
-    for name in ("modulator_dc.sp", "test_count.sp"):
-        assert convergence.reads_setting((ROOT / "benches" / name).read_text())
+    for name in ("modulator_dc.sp", "modulator_chop.sp", "test_count.sp"):
+        assert convergence.reads_setting("\n".join(convergence.inlined(ROOT / "benches" / name)))
 
 
 def test_edge_gate_is_open_between_the_rails_only():
@@ -208,8 +208,12 @@ def test_reference_check_compares_the_same_early_cycles(monkeypatch, capsys):
 
 
 def test_density_deck_integrates_by_gear_in_the_regression_only():
-    deck = (ROOT / "benches" / "modulator_dc.sp").read_text()
+    deck = "\n".join(convergence.inlined(ROOT / "benches" / "modulator_dc.sp")) + "\n"
     assert "if $?whole_circuit_options\n  option $whole_circuit_options\nelse\n" in deck
     branch = deck.split("else\n", 1)[1].split("end\n", 1)[0]
     assert "  option method=gear\n" in branch
     assert "method=gear" not in (ROOT / "benches" / "test_count.sp").read_text()
+    # the chopped density deck runs the same control section
+    chopped = "\n".join(convergence.inlined(ROOT / "benches" / "modulator_chop.sp")) + "\n"
+    assert chopped.split(".control\n", 1)[1] == deck.split(".control\n", 1)[1]
+    assert "vchopen chopsrc 0 {vdd}\n" in chopped and "vchopen chopsrc 0 0\n" in deck

@@ -1,0 +1,105 @@
+"""Settling of the ota1 bias and both output common modes after chop_en is switched on and off."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from latch import crossings
+from waves import read_waves
+
+SIGNALS = ["vdd", "clk", "chop_en", "xdut.iota1", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n"]
+# the start-up deck's instant and bands
+SAMPLE_LEAD = 50e-9
+BIAS_BAND = 1e-3
+COMMON_MODE_BAND = 5e-3
+# final values come from the last samples of each segment, an even number so that
+# the chopped ota1 is seen in both states equally often
+WINDOW = 8
+
+
+def sampled(waves):
+    """Sample times, 50 ns before each rising clock edge, and the sampled bias, common modes and out1."""
+    vdd = float(np.median(waves["vdd"]))
+    if not vdd > 0.5:
+        raise ValueError(f"supply of {vdd:.3g} V")
+    time = waves["t"]
+    instants = crossings(time, waves["clk"], vdd / 2) - SAMPLE_LEAD
+    instants = instants[instants >= time[0]]
+    if len(instants) < 2:
+        raise ValueError(f"{len(instants)} clock edges in the run")
+
+    def at(name):
+        return np.interp(instants, time, waves[name])
+
+    values = {"bias": at("xdut.iota1"),
+              "cm1": (at("xdut.out1p") + at("xdut.out1n")) / 2,
+              "cm2": (at("xdut.out2p") + at("xdut.out2n")) / 2,
+              "out1": at("xdut.out1p") - at("xdut.out1n")}
+    return instants, values
+
+
+def changes(waves):
+    """The times at which chop_en rises and falls, exactly once each and in that order."""
+    vdd = float(np.median(waves["vdd"]))
+    rises = crossings(waves["t"], waves["chop_en"], vdd / 2)
+    falls = crossings(waves["t"], waves["chop_en"], vdd / 2, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise ValueError(f"chop_en rises {len(rises)} and falls {len(falls)} times, once each and rise first expected")
+    return rises[0], falls[0]
+
+
+def settling(instants, values, start, end, what):
+    """Time from start until the bias and both common modes stay in their bands around the final values
+    of the samples between start and end, and those final values. A change that moves nothing settles
+    at the first sample after it."""
+    inside = np.nonzero((instants > start) & (instants < end))[0]
+    if len(inside) < 2 * WINDOW:
+        raise ValueError(f"{what}: {len(inside)} samples, at least {2 * WINDOW} needed")
+    final = {name: float(np.mean(wave[inside[-WINDOW:]])) for name, wave in values.items()}
+    outside = np.zeros(len(inside), dtype=bool)
+    for name, band in (("bias", BIAS_BAND), ("cm1", COMMON_MODE_BAND), ("cm2", COMMON_MODE_BAND)):
+        outside |= np.abs(values[name][inside] - final[name]) > band
+    late = np.nonzero(outside)[0]
+    if len(late) and late[-1] >= len(inside) - WINDOW:
+        raise ValueError(f"{what}: not settled before the final-value window")
+    first = late[-1] + 1 if len(late) else 0
+    return instants[inside[first]] - start, final
+
+
+def figures(waves):
+    """Settling after each change, the larger of the two, and the moves of the final values."""
+    instants, values = sampled(waves)
+    on, off = changes(waves)
+    start_settle, before = settling(instants, values, waves["t"][0], on, "before chop_en rises")
+    on_settle, chopped = settling(instants, values, on, off, "after chop_en rises")
+    off_settle, after = settling(instants, values, off, waves["t"][-1], "after chop_en falls")
+    return {"start_settle_us": 1e6 * start_settle,
+            "chop_on_settle_us": 1e6 * on_settle,
+            "chop_off_settle_us": 1e6 * off_settle,
+            "chop_settle_us": 1e6 * max(on_settle, off_settle),
+            "bias_move_on_mv": 1e3 * (chopped["bias"] - before["bias"]),
+            "bias_move_off_mv": 1e3 * (after["bias"] - chopped["bias"]),
+            "cm1_move_on_mv": 1e3 * (chopped["cm1"] - before["cm1"]),
+            "cm1_move_off_mv": 1e3 * (after["cm1"] - chopped["cm1"]),
+            "cm2_move_on_mv": 1e3 * (chopped["cm2"] - before["cm2"]),
+            "cm2_move_off_mv": 1e3 * (after["cm2"] - chopped["cm2"]),
+            "out1_move_on_mv": 1e3 * (chopped["out1"] - before["out1"]),
+            "out1_move_off_mv": 1e3 * (after["out1"] - chopped["out1"])}
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "chop_settle.txt"
+    try:
+        results = figures(read_waves(path, SIGNALS))
+    except ValueError as error:
+        print(f"chop_settle.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

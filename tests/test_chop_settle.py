@@ -1,0 +1,128 @@
+"""Tests of the chop settling measure on synthetic waveforms with known settling."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import chop_settle  # noqa: E402
+
+VDD = 1.8
+PERIOD = 390.625e-9
+STEP = 2e-9
+STOP = 160 * PERIOD
+ON = 12.45e-6
+OFF = 37.45e-6
+
+
+def square(time, rises, width):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave = np.maximum(wave, np.clip((time - rise) / 1e-9, 0, 1) * np.clip((rise + width - time) / 1e-9 + 1, 0, 1))
+    return VDD * wave
+
+
+def decay(time, start, amplitude, tau):
+    return np.where(time > start, amplitude * np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
+
+
+def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6), cm2_on=(0.0, 1e-6),
+              chop_rises=None, lines=None):
+    """Waves whose bias and common modes step at each change of chop_en and then decay exponentially."""
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    clock = square(time, 50e-9 + PERIOD * np.arange(160), 195e-9)
+    if chop_rises is None:
+        chop = VDD * (np.clip((time - on) / 2e-9, 0, 1) - np.clip((time - off) / 2e-9, 0, 1))
+    else:
+        chop = square(time, chop_rises, 5e-6)
+    chopped = (time > on) & (time < off)
+    bias = 0.9 + 0.5e-3 * chopped + decay(time, off, *bias_off)
+    cm1 = 0.9 + decay(time, on, *cm1_on)
+    cm2 = 0.9 - decay(time, on, *cm2_on)
+    # a 20 mV alternation every cycle, 3 mV more while chopped and 1 mV more after
+    out1 = 0.02 * np.where(np.floor(time / PERIOD) % 2 == 0, 1.0, -1.0) + 3e-3 * chopped + 1e-3 * (time > off)
+    columns = [time, np.full_like(time, VDD), clock, chop, bias,
+               cm1 + out1 / 2, cm1 - out1 / 2, cm2 + 0.1, cm2 - 0.1]
+    names = ["time"] + [f"v({name})" for name in chop_settle.SIGNALS]
+    with open(path, "w") as file:
+        file.write(" ".join(names) + "\n")
+        np.savetxt(file, np.column_stack(columns), fmt="%.12e")
+    if lines:
+        text = path.read_text().splitlines()
+        for index, line in lines.items():
+            text[index] = line
+        path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def expected(change, amplitude, tau, band):
+    """First sample instant (50 ns before a clock edge) after the decay has entered its band."""
+    leaves = change + tau * math.log(amplitude / band)
+    instant = math.ceil((leaves - (50e-9 + 0.5e-9 - 50e-9)) / PERIOD) * PERIOD + 0.5e-9
+    return (instant - change) * 1e6
+
+
+def run(path):
+    return chop_settle.figures(chop_settle.read_waves(path, chop_settle.SIGNALS))
+
+
+def test_known_settling_after_each_change(tmp_path):
+    figures = run(synthetic(tmp_path / "waves.txt"))
+    assert figures["chop_on_settle_us"] == pytest.approx(expected(ON, 20e-3, 2e-6, 5e-3), abs=0.01)
+    assert figures["chop_off_settle_us"] == pytest.approx(expected(OFF, 4e-3, 3e-6, 1e-3), abs=0.01)
+    assert figures["chop_settle_us"] == figures["chop_off_settle_us"]
+    # nothing moved before the first change, so the first sample is settled
+    assert figures["start_settle_us"] < PERIOD * 1e6
+    # the window after the fall still holds a few uV of its decay
+    assert figures["bias_move_on_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["bias_move_off_mv"] == pytest.approx(-0.5, abs=5e-3)
+    assert figures["cm1_move_on_mv"] == pytest.approx(0, abs=1e-3)
+
+
+def test_larger_settling_is_taken_in_either_order(tmp_path):
+    figures = run(synthetic(tmp_path / "waves.txt", bias_off=(2e-3, 1e-6), cm1_on=(40e-3, 3e-6)))
+    assert figures["chop_on_settle_us"] == pytest.approx(expected(ON, 40e-3, 3e-6, 5e-3), abs=0.01)
+    assert figures["chop_off_settle_us"] == pytest.approx(expected(OFF, 2e-3, 1e-6, 1e-3), abs=0.01)
+    assert figures["chop_settle_us"] == figures["chop_on_settle_us"]
+    assert figures["chop_on_settle_us"] > 2 * figures["chop_off_settle_us"]
+
+
+def test_second_integrator_common_mode_is_judged_in_its_own_band(tmp_path):
+    # 6 mV on cm2 leaves the 5 mV band briefly, 4 mV never does
+    wide = run(synthetic(tmp_path / "wide.txt", bias_off=(0.0, 1e-6), cm1_on=(0.0, 1e-6), cm2_on=(6e-3, 2e-6)))
+    assert wide["chop_on_settle_us"] == pytest.approx(expected(ON, 6e-3, 2e-6, 5e-3), abs=0.01)
+    narrow = run(synthetic(tmp_path / "narrow.txt", bias_off=(0.0, 1e-6), cm1_on=(0.0, 1e-6), cm2_on=(4e-3, 2e-6)))
+    assert narrow["chop_on_settle_us"] < PERIOD * 1e6
+    assert narrow["chop_off_settle_us"] < PERIOD * 1e6
+
+
+def test_first_integrator_moves_carry_their_sign(tmp_path):
+    figures = run(synthetic(tmp_path / "waves.txt"))
+    assert figures["out1_move_on_mv"] == pytest.approx(3, abs=0.01)
+    assert figures["out1_move_off_mv"] == pytest.approx(-2, abs=0.01)
+
+
+def test_unsettled_segment_fails(tmp_path):
+    with pytest.raises(ValueError, match="after chop_en falls: not settled"):
+        run(synthetic(tmp_path / "waves.txt", bias_off=(50e-3, 20e-6)))
+
+
+def test_chop_enable_must_rise_then_fall_once(tmp_path):
+    with pytest.raises(ValueError, match="rise first"):
+        run(synthetic(tmp_path / "swapped.txt", on=OFF, off=ON))
+    with pytest.raises(ValueError, match="rises 2"):
+        run(synthetic(tmp_path / "twice.txt", chop_rises=[ON, OFF]))
+    with pytest.raises(ValueError, match="rises 0"):
+        run(synthetic(tmp_path / "never.txt", on=2 * STOP, off=3 * STOP))
+
+
+def test_missing_or_garbled_waves_fail(tmp_path, capsys):
+    assert chop_settle.main(["chop_settle.py", str(tmp_path / "absent.txt")]) == 1
+    garbled = synthetic(tmp_path / "garbled.txt", lines={500: "1.0e-6 1.8 0.0 x 0.9"})
+    assert chop_settle.main(["chop_settle.py", str(garbled)]) == 1
+    assert "chop_settle.py:" in capsys.readouterr().err
+    good = synthetic(tmp_path / "good.txt")
+    assert chop_settle.main(["chop_settle.py", str(good)]) == 0
+    assert "chop_settle_us = " in capsys.readouterr().out
