@@ -67,6 +67,15 @@ def settling(instants, values, start, end, what):
     return instants[inside[first]] - start, final
 
 
+def window_range(instants, wave, start, end):
+    """Range of the WINDOW-sample running mean of wave over the second half of the samples between
+    start and end."""
+    inside = np.nonzero((instants > start) & (instants < end))[0]
+    half = wave[inside[len(inside) // 2:]]
+    means = np.convolve(half, np.ones(WINDOW) / WINDOW, mode="valid")
+    return float(np.max(means) - np.min(means))
+
+
 def figures(waves):
     """Settling after each change, the larger of the two, and the moves of the final values."""
     instants, values = sampled(waves)
@@ -85,7 +94,10 @@ def figures(waves):
             "cm2_move_on_mv": 1e3 * (chopped["cm2"] - before["cm2"]),
             "cm2_move_off_mv": 1e3 * (after["cm2"] - chopped["cm2"]),
             "out1_move_on_mv": 1e3 * (chopped["out1"] - before["out1"]),
-            "out1_move_off_mv": 1e3 * (after["out1"] - chopped["out1"])}
+            "out1_move_off_mv": 1e3 * (after["out1"] - chopped["out1"]),
+            # the loop's idle pattern moves the same means within a segment
+            "out1_window_range_mv": 1e3 * max(window_range(instants, values["out1"], start, end)
+                                              for start, end in ((waves["t"][0], on), (on, off), (off, waves["t"][-1])))}
 
 
 def main(argv):

@@ -29,7 +29,7 @@ def decay(time, start, amplitude, tau):
 
 
 def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6), cm2_on=(0.0, 1e-6),
-              chop_rises=None, lines=None):
+              chop_rises=None, lines=None, out1_ramp=0.0):
     """Waves whose bias and common modes step at each change of chop_en and then decay exponentially."""
     time = np.arange(0, STOP + STEP / 2, STEP)
     clock = square(time, 50e-9 + PERIOD * np.arange(160), 195e-9)
@@ -41,8 +41,10 @@ def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6),
     bias = 0.9 + 0.5e-3 * chopped + decay(time, off, *bias_off)
     cm1 = 0.9 + decay(time, on, *cm1_on)
     cm2 = 0.9 - decay(time, on, *cm2_on)
-    # a 20 mV alternation every cycle, 3 mV more while chopped and 1 mV more after
-    out1 = 0.02 * np.where(np.floor(time / PERIOD) % 2 == 0, 1.0, -1.0) + 3e-3 * chopped + 1e-3 * (time > off)
+    # a 20 mV alternation every cycle, changing halfway between samples, 3 mV more while
+    # chopped and 1 mV more after
+    out1 = 0.02 * np.where(np.floor((time - PERIOD / 2) / PERIOD) % 2 == 0, 1.0, -1.0) + 3e-3 * chopped + 1e-3 * (time > off)
+    out1 += out1_ramp * np.clip(time - on, 0, off - on)
     columns = [time, np.full_like(time, VDD), clock, chop, bias,
                cm1 + out1 / 2, cm1 - out1 / 2, cm2 + 0.1, cm2 - 0.1]
     names = ["time"] + [f"v({name})" for name in chop_settle.SIGNALS]
@@ -102,6 +104,15 @@ def test_first_integrator_moves_carry_their_sign(tmp_path):
     figures = run(synthetic(tmp_path / "waves.txt"))
     assert figures["out1_move_on_mv"] == pytest.approx(3, abs=0.01)
     assert figures["out1_move_off_mv"] == pytest.approx(-2, abs=0.01)
+
+
+def test_first_integrator_window_range_follows_a_drift(tmp_path):
+    steady = run(synthetic(tmp_path / "steady.txt"))
+    assert steady["out1_window_range_mv"] < 0.01
+    # 1 mV/us while chopped, over the second half of the segment less one window
+    drifting = run(synthetic(tmp_path / "drifting.txt", out1_ramp=1e3))
+    span = (32 - chop_settle.WINDOW) * PERIOD * 1e6
+    assert drifting["out1_window_range_mv"] == pytest.approx(span, rel=0.02)
 
 
 def test_unsettled_segment_fails(tmp_path):
