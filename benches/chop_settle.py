@@ -8,7 +8,7 @@ import numpy as np
 from latch import crossings
 from waves import read_waves
 
-SIGNALS = ["vdd", "clk", "chop_en", "xdut.iota1", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n"]
+SIGNALS = ["vdd", "clk", "chop_en", "xdut.chop", "xdut.iota1", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n"]
 # the start-up deck's instant and bands
 SAMPLE_LEAD = 50e-9
 BIAS_BAND = 1e-3
@@ -49,6 +49,20 @@ def changes(waves):
     return rises[0], falls[0]
 
 
+def chop_rises(waves, on, off):
+    """Rises of the chop phase, which must all lie between the two changes, about one every two periods.
+    Once chop_en is low the next ph1 can only take chop low."""
+    vdd = float(np.median(waves["vdd"]))
+    period = float(np.median(np.diff(crossings(waves["t"], waves["clk"], vdd / 2))))
+    rises = crossings(waves["t"], waves["xdut.chop"], vdd / 2)
+    stray = np.count_nonzero((rises < on) | (rises > off))
+    expected = int((off - on) / (2 * period))
+    if stray or abs(len(rises) - expected) > 1:
+        raise ValueError(f"chop rises {len(rises)} times, {stray} of them outside chop_en's high time, "
+                         f"{expected} expected inside")
+    return len(rises)
+
+
 def settling(instants, values, start, end, what):
     """Time from start until the bias and both common modes stay in their bands around the final values
     of the samples between start and end, and those final values. A change that moves nothing settles
@@ -80,10 +94,12 @@ def figures(waves):
     """Settling after each change, the larger of the two, and the moves of the final values."""
     instants, values = sampled(waves)
     on, off = changes(waves)
+    toggles = chop_rises(waves, on, off)
     start_settle, before = settling(instants, values, waves["t"][0], on, "before chop_en rises")
     on_settle, chopped = settling(instants, values, on, off, "after chop_en rises")
     off_settle, after = settling(instants, values, off, waves["t"][-1], "after chop_en falls")
-    return {"start_settle_us": 1e6 * start_settle,
+    return {"chop_rises": toggles,
+            "start_settle_us": 1e6 * start_settle,
             "chop_on_settle_us": 1e6 * on_settle,
             "chop_off_settle_us": 1e6 * off_settle,
             "chop_settle_us": 1e6 * max(on_settle, off_settle),
@@ -109,7 +125,7 @@ def main(argv):
         print(f"chop_settle.py: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -8,7 +8,7 @@ Modulator at zero input with chop_en switched on and off, 160 cycles
 vchopen chopsrc 0 pwl(0 0 12.449u 0 12.451u {vdd} 37.449u {vdd} 37.451u 0)
 
 .control
-save v(vdd) v(clk) v(chop_en) v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+save v(vdd) v(clk) v(chop_en) v(xdut.chop) v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 * a configuration may set a step and tolerances of its own, as for the start-up deck
 * The start-up deck's 2 ns and reltol 2e-3 left up to 9 mV of numerical scatter from cycle
 * to cycle on the output common modes at tt and ff_cold, which the 5 mV band read as late
@@ -27,6 +27,6 @@ rusage all
 
 set wr_singlescale
 set wr_vecnames
-wrdata chop_settle.txt v(vdd) v(clk) v(chop_en) v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+wrdata chop_settle.txt v(vdd) v(clk) v(chop_en) v(xdut.chop) v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .endc
 .end

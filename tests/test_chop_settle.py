@@ -29,7 +29,7 @@ def decay(time, start, amplitude, tau):
 
 
 def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6), cm2_on=(0.0, 1e-6),
-              chop_rises=None, lines=None, out1_ramp=0.0):
+              chop_rises=None, lines=None, out1_ramp=0.0, phase=None):
     """Waves whose bias and common modes step at each change of chop_en and then decay exponentially."""
     time = np.arange(0, STOP + STEP / 2, STEP)
     clock = square(time, 50e-9 + PERIOD * np.arange(160), 195e-9)
@@ -38,6 +38,11 @@ def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6),
     else:
         chop = square(time, chop_rises, 5e-6)
     chopped = (time > on) & (time < off)
+    # chop toggles 1 ns after each clock edge while chop_en is high
+    if phase is None:
+        edges = 50e-9 + PERIOD * np.arange(160)
+        toggles = edges[(edges > on) & (edges < off)]
+        phase = square(time, toggles[::2] + 1e-9, PERIOD)
     bias = 0.9 + 0.5e-3 * chopped + decay(time, off, *bias_off)
     cm1 = 0.9 + decay(time, on, *cm1_on)
     cm2 = 0.9 - decay(time, on, *cm2_on)
@@ -45,7 +50,7 @@ def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6),
     # chopped and 1 mV more after
     out1 = 0.02 * np.where(np.floor((time - PERIOD / 2) / PERIOD) % 2 == 0, 1.0, -1.0) + 3e-3 * chopped + 1e-3 * (time > off)
     out1 += out1_ramp * np.clip(time - on, 0, off - on)
-    columns = [time, np.full_like(time, VDD), clock, chop, bias,
+    columns = [time, np.full_like(time, VDD), clock, chop, phase, bias,
                cm1 + out1 / 2, cm1 - out1 / 2, cm2 + 0.1, cm2 - 0.1]
     names = ["time"] + [f"v({name})" for name in chop_settle.SIGNALS]
     with open(path, "w") as file:
@@ -113,6 +118,16 @@ def test_first_integrator_window_range_follows_a_drift(tmp_path):
     drifting = run(synthetic(tmp_path / "drifting.txt", out1_ramp=1e3))
     span = (32 - chop_settle.WINDOW) * PERIOD * 1e6
     assert drifting["out1_window_range_mv"] == pytest.approx(span, rel=0.02)
+
+
+def test_chop_phase_must_toggle_while_chop_en_is_high_only(tmp_path):
+    assert run(synthetic(tmp_path / "waves.txt"))["chop_rises"] == 32
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    with pytest.raises(ValueError, match="chop rises 0 times"):
+        run(synthetic(tmp_path / "still.txt", phase=np.zeros_like(time)))
+    late = square(time, 50e-9 + PERIOD * np.arange(32, 160, 2) + 1e-9, PERIOD)
+    with pytest.raises(ValueError, match="32 of them outside"):
+        run(synthetic(tmp_path / "late.txt", phase=late))
 
 
 def test_unsettled_segment_fails(tmp_path):
