@@ -17,6 +17,7 @@ OUTPUT_HIGH = 1.0
 # closer than this to the threshold at a counter edge, the bit is not a clean sample
 MARGIN = 0.1
 LATCH_SIGNALS = ["vdd", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
+CHOP_SIGNALS = ["vdd", "xdut.chop"]
 WORD_BITS = 22
 DECIMATOR_SIGNALS = ["vdd", "countclk", "resetsrc", "bit", "wordvalid"] + [f"q{k}" for k in range(WORD_BITS - 1, -1, -1)]
 # the decks run the decimator at R = 64
@@ -94,6 +95,21 @@ def latch_check(path, counted):
     return {"latch_disturbed": disturbed, "latch_excursion_pct": 100 * worst}
 
 
+def chop_check(path, counted):
+    """Rises of the chop phase between the first and last counted edges, which must come once every two
+    edges when chop_en is high."""
+    waves = read_waves(path, CHOP_SIGNALS)
+    vdd = float(np.median(waves["vdd"]))
+    if not vdd > 0.5:
+        raise ValueError(f"supply of {vdd:.3g} V")
+    rises = rising_edges(waves["t"], waves["xdut.chop"], vdd / 2)
+    inside = int(np.count_nonzero((rises > counted[0]) & (rises < counted[-1])))
+    expected = (len(counted) - 1) / 2
+    if abs(inside - expected) > 1:
+        raise ValueError(f"chop rises {inside} times over the counted window, {expected:g} expected")
+    return {"chop_rises": inside}
+
+
 def decimator_check(path, ratio=DECIMATOR_RATIO):
     """The co-simulated decimator's words against the sinc3 convolution of the analog bitstream at the
     decimator's own edges, and the density of its last valid word."""
@@ -135,7 +151,7 @@ def decimator_check(path, ratio=DECIMATOR_RATIO):
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    arguments = [argument for argument in argv[1:] if argument not in ("--latch", "--decimator")]
+    arguments = [argument for argument in argv[1:] if argument not in ("--latch", "--decimator", "--chop")]
     path = Path(arguments[0]) if arguments else folder / "counter.txt"
     try:
         waves = load(path)
@@ -146,6 +162,9 @@ def main(argv):
         # and the density deck the co-simulated decimator's words
         if "--decimator" in argv[1:]:
             figures.update(decimator_check(path.with_name("decimator.txt")))
+        # and the chopped density deck the chop phase
+        if "--chop" in argv[1:]:
+            figures.update(chop_check(path.with_name("chop.txt"), counted_edges(waves)))
     except ValueError as error:
         print(f"count check failed: {error}")
         return 1

@@ -13,7 +13,7 @@ else
   option method=gear
 end
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
-+ v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
++ v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl) v(xdut.chop)
 + i(vsupply) i(vrefpsource) i(vrefnsource) i(vcmsource)
 + v(resetsrc) v(wordvalid) v(q21) v(q20) v(q19) v(q18) v(q17) v(q16) v(q15) v(q14) v(q13) v(q12) v(q11)
 + v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
@@ -41,6 +41,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 wrdata latch.txt v(vdd) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
+wrdata chop.txt v(vdd) v(xdut.chop)
 wrdata decimator.txt v(vdd) v(countclk) v(resetsrc) v(bit) v(wordvalid) v(q21) v(q20) v(q19) v(q18) v(q17)
 + v(q16) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 

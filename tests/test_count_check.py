@@ -144,6 +144,35 @@ def test_latch_check_counts_a_flipped_hold(tmp_path, capsys):
     assert "latch_disturbed = 1" in capsys.readouterr().out
 
 
+def chop_waves(path, counter, rises):
+    waves = count_check.load(counter)
+    time = waves["t"]
+    chop = np.zeros_like(time)
+    for rise in rises:
+        chop = np.maximum(chop, np.clip((time - rise) / 1e-9, 0, 1) * np.clip((rise + PERIOD - time) / 1e-9 + 1, 0, 1))
+    with open(path, "w") as file:
+        file.write(" time v(vdd) v(xdut.chop)\n")
+        np.savetxt(file, np.column_stack([time, waves["vdd"], VDD * chop]), fmt="%.12e")
+
+
+def test_chop_check_needs_a_toggle_every_two_edges(tmp_path, capsys):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "no waveform file" in capsys.readouterr().out
+    # chop rises 1 ns after every second modulator edge, from the first
+    edges = 50e-9 + PERIOD * np.arange(CYCLES)
+    chop_waves(tmp_path / "chop.txt", path, edges[::2] + 1e-9)
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 0
+    assert "chop_rises = 128" in capsys.readouterr().out
+    # a divider that toggles on every fourth edge only, or not at all
+    chop_waves(tmp_path / "chop.txt", path, edges[::4] + 1e-9)
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "chop rises 64 times" in capsys.readouterr().out
+    chop_waves(tmp_path / "chop.txt", path, [])
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "chop rises 0 times" in capsys.readouterr().out
+
+
 # Co-simulated decimator
 
 def decimator_waves(path, bits, corrupt=None, ratio=64):
