@@ -60,6 +60,10 @@ def chop_rises(waves, on, off):
     if stray or abs(len(rises) - expected) > 1:
         raise ValueError(f"chop rises {len(rises)} times, {stray} of them outside chop_en's high time, "
                          f"{expected} expected inside")
+    # a divider that turns over twice at one ph1 rise keeps the count but leaves a short pulse
+    edges = np.sort(np.concatenate([rises, crossings(waves["t"], waves["xdut.chop"], vdd / 2, rising=False)]))
+    if len(edges) > 1 and np.min(np.diff(edges)) < period / 2:
+        raise ValueError(f"chop changes twice within {1e9 * np.min(np.diff(edges)):.3g} ns")
     return len(rises)
 
 

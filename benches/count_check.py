@@ -107,6 +107,12 @@ def chop_check(path, counted):
     expected = (len(counted) - 1) / 2
     if abs(inside - expected) > 1:
         raise ValueError(f"chop rises {inside} times over the counted window, {expected:g} expected")
+    # two changes at one ph1 rise keep the count but leave a short pulse
+    falls = rising_edges(waves["t"], -waves["xdut.chop"], -vdd / 2)
+    edges = np.sort(np.concatenate([rises, falls]))
+    period = (counted[-1] - counted[0]) / (len(counted) - 1)
+    if len(edges) > 1 and np.min(np.diff(edges)) < period / 2:
+        raise ValueError(f"chop changes twice within {1e9 * np.min(np.diff(edges)):.3g} ns")
     return {"chop_rises": inside}
 
 

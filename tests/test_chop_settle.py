@@ -128,6 +128,11 @@ def test_chop_phase_must_toggle_while_chop_en_is_high_only(tmp_path):
     late = square(time, 50e-9 + PERIOD * np.arange(32, 160, 2) + 1e-9, PERIOD)
     with pytest.raises(ValueError, match="32 of them outside"):
         run(synthetic(tmp_path / "late.txt", phase=late))
+    # a 10 ns pulse between two full periods of chop
+    rises = 50e-9 + PERIOD * np.arange(32, 96, 2) + 1e-9
+    twice = np.maximum(square(time, rises[:-1], PERIOD), square(time, [rises[10] + 1.5 * PERIOD], 10e-9))
+    with pytest.raises(ValueError, match="chop changes twice"):
+        run(synthetic(tmp_path / "twice.txt", phase=twice))
 
 
 def test_unsettled_segment_fails(tmp_path):

@@ -144,15 +144,17 @@ def test_latch_check_counts_a_flipped_hold(tmp_path, capsys):
     assert "latch_disturbed = 1" in capsys.readouterr().out
 
 
-def chop_waves(path, counter, rises):
+def chop_waves(path, counter, rises, glitch=None):
     waves = count_check.load(counter)
-    time = waves["t"]
+    time = np.unique(np.concatenate([waves["t"], np.arange(0, waves["t"][-1], 2e-9)]))
+    vdd = np.full_like(time, VDD)
     chop = np.zeros_like(time)
-    for rise in rises:
-        chop = np.maximum(chop, np.clip((time - rise) / 1e-9, 0, 1) * np.clip((rise + PERIOD - time) / 1e-9 + 1, 0, 1))
+    for rise in list(rises) + ([glitch] if glitch is not None else []):
+        width = 10e-9 if rise == glitch else PERIOD
+        chop = np.maximum(chop, np.clip((time - rise) / 1e-9, 0, 1) * np.clip((rise + width - time) / 1e-9 + 1, 0, 1))
     with open(path, "w") as file:
         file.write(" time v(vdd) v(xdut.chop)\n")
-        np.savetxt(file, np.column_stack([time, waves["vdd"], VDD * chop]), fmt="%.12e")
+        np.savetxt(file, np.column_stack([time, vdd, VDD * chop]), fmt="%.12e")
 
 
 def test_chop_check_needs_a_toggle_every_two_edges(tmp_path, capsys):
@@ -171,6 +173,10 @@ def test_chop_check_needs_a_toggle_every_two_edges(tmp_path, capsys):
     chop_waves(tmp_path / "chop.txt", path, [])
     assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
     assert "chop rises 0 times" in capsys.readouterr().out
+    # a 10 ns pulse while chop should stay low, with one full period fewer to keep the count
+    chop_waves(tmp_path / "chop.txt", path, np.delete(edges[::2], 60) + 1e-9, glitch=edges[101] + PERIOD / 2)
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "chop changes twice within" in capsys.readouterr().out
 
 
 # Co-simulated decimator
