@@ -5,5 +5,17 @@ Modulator at +0.25 of full scale with chop_en high, 32 settling and 256 counted 
 * chop_en high from the start
 * chopq starts low, so chop first goes high at the first rise of ph1.
 vchopen chopsrc 0 {vdd}
+
+* step and tolerances, unless a configuration sets its own
+* With the density deck's 5 ns steps and reltol 2e-3 the chop divider turned over twice at
+* some rises of ph1, at tt and in the clock generator alone too, and never at 2.5 ns with
+* reltol 1e-3, 1 ns or 0.1 ns with reltol 1e-4.
+.control
+if $?whole_circuit_step
+else
+  set whole_circuit_step=2.5n
+  set whole_circuit_options=( method=gear reltol=1e-3 )
+end
+.endc
 .include benches/density_run.spice
 .end

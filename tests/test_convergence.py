@@ -213,7 +213,8 @@ def test_density_deck_integrates_by_gear_in_the_regression_only():
     branch = deck.split("else\n", 1)[1].split("end\n", 1)[0]
     assert "  option method=gear\n" in branch
     assert "method=gear" not in (ROOT / "benches" / "test_count.sp").read_text()
-    # the chopped density deck runs the same control section
+    # the chopped density deck runs the same control section after its own default step
     chopped = "\n".join(convergence.inlined(ROOT / "benches" / "modulator_chop.sp")) + "\n"
-    assert chopped.split(".control\n", 1)[1] == deck.split(".control\n", 1)[1]
+    assert chopped.rsplit(".control\n", 1)[1] == deck.rsplit(".control\n", 1)[1]
+    assert "if $?whole_circuit_step\nelse\n  set whole_circuit_step=2.5n\n" in chopped
     assert "vchopen chopsrc 0 {vdd}\n" in chopped and "vchopen chopsrc 0 0\n" in deck
