@@ -53,11 +53,13 @@ def chop_rises(waves, on, off):
     """Rises of the chop phase, which must all lie between the two changes, about one every two periods.
     Once chop_en is low the next ph1 can only take chop low."""
     vdd = float(np.median(waves["vdd"]))
-    period = float(np.median(np.diff(crossings(waves["t"], waves["clk"], vdd / 2))))
+    clock = crossings(waves["t"], waves["clk"], vdd / 2)
+    period = float(np.median(np.diff(clock)))
     rises = crossings(waves["t"], waves["xdut.chop"], vdd / 2)
     stray = np.count_nonzero((rises < on) | (rises > off))
-    expected = int((off - on) / (2 * period))
-    if stray or abs(len(rises) - expected) > 1:
+    # chop is low when chop_en rises, so it rises at the first of every two clock edges
+    expected = (np.count_nonzero((clock > on) & (clock < off)) + 1) // 2
+    if stray or len(rises) != expected:
         raise ValueError(f"chop rises {len(rises)} times, {stray} of them outside chop_en's high time, "
                          f"{expected} expected inside")
     # a divider that turns over twice at one ph1 rise keeps the count but leaves a short pulse

@@ -133,6 +133,10 @@ def test_chop_phase_must_toggle_while_chop_en_is_high_only(tmp_path):
     twice = np.maximum(square(time, rises[:-1], PERIOD), square(time, [rises[10] + 1.5 * PERIOD], 10e-9))
     with pytest.raises(ValueError, match="chop changes twice"):
         run(synthetic(tmp_path / "twice.txt", phase=twice))
+    # one rise too many, as a divider that turns over twice at one edge and again at the next
+    extra = np.maximum(square(time, rises, PERIOD), square(time, [rises[10] + 1.5 * PERIOD], 10e-9))
+    with pytest.raises(ValueError, match="chop rises 33 times, 0 of them outside chop_en's high time, 32 expected"):
+        run(synthetic(tmp_path / "extra.txt", phase=extra))
 
 
 def test_unsettled_segment_fails(tmp_path):
