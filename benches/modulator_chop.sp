@@ -8,8 +8,9 @@ vchopen chopsrc 0 {vdd}
 
 * step and tolerances, unless a configuration sets its own
 * With the density deck's 5 ns steps and reltol 2e-3 the chop divider turned over twice at
-* some rises of ph1, at tt and in the clock generator alone too, and never at 2.5 ns with
-* reltol 1e-3, 1 ns or 0.1 ns with reltol 1e-4.
+* 25 rises of ph1 in a run at tt, and the clock generator alone did so too. Alone it was
+* clean at 2.5 ns with reltol 1e-3, as at 1 ns and at 0.1 ns with reltol 1e-4, but the whole
+* circuit at 2.5 ns still turned over twice 3 times, so the post's chop check decides.
 .control
 if $?whole_circuit_step
 else
