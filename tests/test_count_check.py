@@ -144,6 +144,41 @@ def test_latch_check_counts_a_flipped_hold(tmp_path, capsys):
     assert "latch_disturbed = 1" in capsys.readouterr().out
 
 
+def chop_waves(path, counter, rises, glitch=None):
+    waves = count_check.load(counter)
+    time = np.unique(np.concatenate([waves["t"], np.arange(0, waves["t"][-1], 2e-9)]))
+    vdd = np.full_like(time, VDD)
+    chop = np.zeros_like(time)
+    for rise in list(rises) + ([glitch] if glitch is not None else []):
+        width = 10e-9 if rise == glitch else PERIOD
+        chop = np.maximum(chop, np.clip((time - rise) / 1e-9, 0, 1) * np.clip((rise + width - time) / 1e-9 + 1, 0, 1))
+    with open(path, "w") as file:
+        file.write(" time v(vdd) v(xdut.chop)\n")
+        np.savetxt(file, np.column_stack([time, vdd, VDD * chop]), fmt="%.12e")
+
+
+def test_chop_check_needs_a_toggle_every_two_edges(tmp_path, capsys):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "no waveform file" in capsys.readouterr().out
+    # chop rises 1 ns after every second modulator edge, from the first
+    edges = 50e-9 + PERIOD * np.arange(CYCLES)
+    chop_waves(tmp_path / "chop.txt", path, edges[::2] + 1e-9)
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 0
+    assert "chop_rises = 128" in capsys.readouterr().out
+    # a divider that toggles on every fourth edge only, or not at all
+    chop_waves(tmp_path / "chop.txt", path, edges[::4] + 1e-9)
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "chop rises 64 times" in capsys.readouterr().out
+    chop_waves(tmp_path / "chop.txt", path, [])
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "chop rises 0 times" in capsys.readouterr().out
+    # a 10 ns pulse while chop should stay low, with one full period fewer to keep the count
+    chop_waves(tmp_path / "chop.txt", path, np.delete(edges[::2], 60) + 1e-9, glitch=edges[101] + PERIOD / 2)
+    assert count_check.main(["count_check.py", "--chop", str(path)]) == 1
+    assert "chop changes twice within" in capsys.readouterr().out
+
+
 # Co-simulated decimator
 
 def decimator_waves(path, bits, corrupt=None, ratio=64):
