@@ -7,10 +7,11 @@ Modulator at +0.25 of full scale with chop_en high, 32 settling and 256 counted 
 vchopen chopsrc 0 {vdd}
 
 * step and tolerances, unless a configuration sets its own
-* With the density deck's 5 ns steps and reltol 2e-3 the chop divider turned over twice at
-* 25 rises of ph1 in a run at tt, and the clock generator alone did so too. Alone it was
-* clean at 2.5 ns with reltol 1e-3, as at 1 ns and at 0.1 ns with reltol 1e-4, but the whole
-* circuit at 2.5 ns still turned over twice 3 times, so the post's chop check decides.
+* At the density deck's 5 ns steps and reltol 2e-3 the chop divider missed toggles at
+* ss_cold (105 rises in the counted window against 127.5), though it was clean at tt
+* (128). At 2.5 ns and reltol 1e-3 it rose 127 times at both corners, and the post's chop
+* check decides. A run took 9.6 to 9.9 minutes (721,613 to 723,685 iterations) at tt and
+* ss_cold with up to five other simulations on the machine (design runs).
 .control
 if $?whole_circuit_step
 else
