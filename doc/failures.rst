@@ -885,3 +885,18 @@ The first integrator's benches loaded iota2 with the wrong diode.
   The injection, offset and slope decks and ota1's characterisation put an 8/2 pfet on the
   bias block's iota2 output, where the second OTA has two 4/1 units. They now carry the
   second OTA's own diode.
+
+The chop divider missed toggles at 5 ns steps.
+  In the chopped density deck at the density deck's own setting (Gear, 5 ns, reltol
+  2e-3) chop rose 105 times in the counted window at ss_cold against 127.5, while it was
+  clean at tt (128). The chopped density deck takes 2.5 ns and reltol 1e-3, where it rose
+  127 times at tt and ss_cold, and its post fails unless chop rises 127.5 ± 1 times with
+  no two changes closer than half a period.
+
+The start-up deck's step read numerical scatter as late settling.
+  For the chop settling deck the start-up deck's 2 ns and reltol 2e-3 left 6 to 9 mV of
+  cycle-to-cycle scatter on the output common modes at tt and ff_cold, which the 5 mV
+  band read as unsettled. At 1 ns and reltol 1e-3 the scatter stays under 1.3 mV with
+  chop_en low, and a reference at 0.5 ns, reltol 1e-4, chgtol 1e-16 and no bypass gives
+  0.06 mV and the same settling times, so the chop settling deck runs at 1 ns. The start-up
+  deck itself still runs at 2 ns, so its row may rest on the same scatter. Not checked yet.
