@@ -400,10 +400,10 @@ proc pair_stripes {outer units source} {
 # ota1
 #
 # Bands from the top: the pfet mirror units on ibias, the vbpc diode, the pfet
-# cascodes, the nfet cascodes with the output chopper, the input pair beside the
-# common-mode pair and the input chopper, the vbnc diode, and three rows of sink
-# units on vbn. The fold and output trunks sit next to the devices so that those
-# nodes stay short.
+# cascodes with the load chopper, the nfet cascodes with the output chopper, the
+# input pair beside the common-mode pair and the input chopper, the vbnc diode,
+# and three rows of sink units on vbn. The fold and output trunks sit next to the
+# devices so that those nodes stay short.
 
 cellname create ota1
 load ota1
@@ -459,10 +459,34 @@ set yc [band [half_height pfet 10]]
 set xa [half_width 0.5 6]
 device pcascp pfet_01v8 10 0.5 6 $xa $yc
 device pcascn pfet_01v8 10 0.5 6 [expr {3 * $xa + $gap}] $yc
-set cband [dict create loadp -3.6 outp -2.2 vdd 0.0 outn 2.2 loadn 3.6]
+set cband [dict create outp -3.6 loadp -2.0 lcascp -1.0 vdd 0.0 lcascn 1.0 loadn 2.0 outn 3.6]
 set gates [lrepeat 6 "top vbpc"]
-wire pcascp {loadp outp loadp outp loadp outp loadp} $gates vdd $cband
-wire pcascn {loadn outn loadn outn loadn outn loadn} $gates vdd $cband
+wire pcascp {lcascp outp lcascp outp lcascp outp lcascp} $gates vdd $cband
+wire pcascn {lcascn outn lcascn outn lcascn outn lcascn} $gates vdd $cband
+
+# load chopper
+# One device for each cascode source, right of the pfet cascodes, drawn like
+# the output chopper. The load tracks run over the cascodes to it. Fingers of
+# 0.15 um have one gate pad each, so the even ones meet the chop tracks below
+# the devices and the odd ones those above, between the rings and the cascodes'
+# vbpc track.
+set xs [half_width 0.15 4]
+set xl [expr {4 * $xa + 2 * $gap + $xs}]
+device choploadp pfet_01v8 6 0.15 4 $xl $yc
+device choploadn pfet_01v8 6 0.15 4 [expr {$xl + 2 * $xs + $gap}] $yc
+wire choploadp {lcascp loadp lcascp loadn lcascp} {} vdd $cband
+wire choploadn {lcascn loadp lcascn loadn lcascn} {} vdd $cband
+set below [dict create chop [expr {$yc - 4.6}] chopb [expr {$yc - 5.1}]]
+set above [dict create chop [expr {$yc + 4.1}] chopb [expr {$yc + 4.6}]]
+foreach {name nets} {choploadp {chop chop chopb chopb} choploadn {chopb chopb chop chop}} {
+    set gates {}
+    foreach net $nets side {below above below above} {
+        lappend gates $net [dict get [set $side] $net]
+    }
+    pad_gates $name $gates
+}
+set xlcascp [expr {4 * $xa + 1.5 * $gap}]
+set xlcascn [expr {$xl + $xs + 0.5 * $gap}]
 
 # nfet cascodes
 set yc [band [half_height nfet 5]]
@@ -589,8 +613,8 @@ foreach units $rows {
 # couple to ground rather than to each other. The chop phases take the far
 # edge, an empty slot away from vdd, so that neither sees more of it.
 trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd
-    - chop chopb gatep gaten cascsp cascsn} -1.2 {} \
-    [list gatep $xgatep gaten $xgaten cascsp $xcascsp cascsn $xcascsn]
+    - chop chopb gatep gaten cascsp cascsn lcascp lcascn} -1.2 {} \
+    [list gatep $xgatep gaten $xgaten cascsp $xcascsp cascsn $xcascsn lcascp $xlcascp lcascn $xlcascn]
 set cellspans(ota1) [array get trunkspan]
 
 select top cell

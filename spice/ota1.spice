@@ -51,8 +51,16 @@ xmcascn outn vbnc cascsn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4
 
 * pfet cascodes
 * 60/0.5 for 0.1 V of saturation voltage, so the outputs reach 1.25 V at 1.62 V
-xmpcascp outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xmpcascn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmpcascp outp vbpc lcascp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xmpcascn outn vbpc lcascn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* load chopper
+* The loads sit outside the other two choppers and set most of the chopped offset, and
+* 0.35 V under vdd 12/0.15 pfets switch their drains with the full gate drive.
+xmchlps loadp chop lcascp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmchlns loadn chop lcascn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmchlpx loadp chopb lcascn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmchlnx loadn chopb lcascp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * loads
 * 25 uA per side, five units
