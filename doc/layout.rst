@@ -33,7 +33,7 @@ its own net.
 ota1
 ----
 
-ota1 is 133 by 88 um (11,676 um^2 of bounding box).
+ota1 is 135 by 88 um (11,887 um^2 of bounding box) with its three choppers.
 
 .. image:: ota1_layout.png
 
@@ -45,13 +45,26 @@ Band                Devices
 pfet mirrors        28 units of 8/2 (tail, loadp, loadn, diode) and 10 (cmtail, sink,
                     cascode and cmref sources) on ibias, two rows around shared vdd sources
 vbpc diode          3/2
-pfet cascodes       two 6-finger devices of 10/0.5
-nfet cascodes       two 4-finger devices of 5/0.5
+pfet cascodes       two 6-finger devices of 10/0.5, and the load chopper beside them, two
+                    4-finger devices of 6/0.15
+nfet cascodes       two 4-finger devices of 5/0.5, and the output chopper beside them, two
+                    4-finger devices of 3/0.2
 input pair          22 fingers of 20/0.75 in a well on the tail, beside the common-mode
-                    pair (10 fingers of 5/1 in a well on cmtail)
+                    pair (10 fingers of 5/1 in a well on cmtail), and the input chopper,
+                    one 4-finger device of 3/0.2 for each input pin above and below the
+                    pair's centre line
 vbnc diode          1/6
 sinks               three rows of six two-finger units of 3/8 on vbn
 ==================  ===================================================================
+
+Each chopper device holds a straight switch (two fingers on chopb, or on chop for the
+pfet load chopper) and a crossed one (two fingers on chop, or chopb), which mirror each
+other about the device's middle stripe. The two input chopper devices mirror each other
+about the pair's centre line, so inp and inn see the same wiring, and their extracted
+couplings to the pair's gates are 37.31 and 37.14 fF. Below 0.26 um the kit's generator
+gives each finger one gate pad, even fingers below and odd ones above, so every chopper
+finger meets a chop or chopb track on its own side. chop and chopb enter integrator1 at
+its channel's left end between vss shields and carry 101.7 and 100.9 fF extracted.
 
 The input pair is five two-finger units a side in the order ABBAABBAAB (A is
 xminp, B is xminn), so the two centroids are a fifth of a unit apart. inp takes

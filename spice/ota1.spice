@@ -55,8 +55,8 @@ xmpcascp outp vbpc lcascp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=
 xmpcascn outn vbpc lcascn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * load chopper
-* The loads sit outside the other two choppers and set most of the chopped offset, and
-* 0.35 V under vdd 12/0.15 pfets switch their drains with the full gate drive.
+* The loads sit outside the other two choppers and set most of the chopped offset. At
+* 0.35 V under vdd, 12/0.15 pfets switch the loads' drains with the full gate drive.
 xmchlps loadp chop lcascp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmchlns loadn chop lcascn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmchlpx loadp chopb lcascn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
