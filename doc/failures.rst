@@ -860,11 +860,17 @@ The offset fit took the chopped offset for the DAC.
   to the chop sign and to a constant over every four cycles, and fits eight cycles.
 
 The chopped offset is far over its row.
-  Over the 30 tt samples the residual with chop_en high is 2.575 mV as |mean| + 3 sigma
-  (sigma 0.842 mV), against 3.021 mV with chop_en low (sigma 0.938 mV), and 0.2 mV is
-  the row. The part that chopping removes follows each sample's own offset, but the rest
-  has nearly the same spread, so most of the offset comes from devices that the choppers
-  inside ota1 do not reach. Not fixed, and open in signoff/pending.
+  Over the 30 tt samples the residual with chop_en high was 2.572 mV as |mean| + 3 sigma
+  (sigma 0.842 mV) with the input and output choppers alone, against 3.021 mV with
+  chop_en low (sigma 0.938 mV), and 0.2 mV is the row. Sensitivity runs (one device's
+  threshold shifted by 5 mV at a time at tt, scripts/offset_sensitivity.py) times the
+  kit's matching constants gave 0.87 mV of sigma with chop_en high, 0.85 of it from the
+  pfet loads, which sit outside both choppers and whose sensitivity rises from 0.39 to
+  0.92 mV/mV with chopping. A third chopper between the loads and the pfet cascodes took
+  the figure to 0.449 mV (sigma 0.146 mV) with the margins within 0.04 degree, and it is
+  kept. What is left comes mostly from the nfet cascodes (0.11 mV of sigma) and the slope
+  driver's starving nfet (0.06 mV), and with every ota1 device ideal the same draws would
+  still give 0.21 mV. Not fixed, and open in signoff/pending.
 
 The chopper's gate pads did not meet their tracks.
   Below 0.26 um the kit's generator gives each finger one gate pad, even fingers below and
