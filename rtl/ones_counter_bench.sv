@@ -32,6 +32,7 @@ module ones_counter_bench;
         .clk(clk),
         .rst_n(modulator_rst_n),
         .vin(vin),
+        .chop_en(1'b0),
         .bit_out(bit_stream)
     );
 
