@@ -9,9 +9,8 @@ injection low without bottom-plate sampling.
 
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
-table and the decimator's figures come from the CI run of ``bash .ci/run`` on a clean
-clone of commit 269e55c on 2026-12-23, whose analog figures are those of the CI run of
-3c3d863 but for the density counts noted below. Figures of the drawn first integrator in the whole circuit come from the
+table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
+on a clean clone of commit CIRUN on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
 the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
 extracted in the benches that list it first (model_agreement, model_sndr and the
@@ -35,6 +34,7 @@ vrefn    input     0.15 V reference
 vcm      input     0.45 V, input common mode and reference midpoint
 clk      input     2.56 MHz clock, 50 % duty
 test     input     high: first integrator samples vcm, inputs left unloaded
+chop_en  input     high: ota1 chopped at half the clock rate; low: not chopped
 bit      output    bitstream, high for a one
 ======== ========= ==================================================================
 
@@ -59,40 +59,42 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.621     0.625     0.621     0.625
+Ones density at +0.25 FS            modulator_dc 0.625     0.621     0.625     0.629
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
-Test-mode count (125 to 131), CI    test_count   128       128       128       128
-Start-up settling (at most 20 us),  startup      9.38 us   12.1 us   10.9 us   9.77 us
+Test-mode count (125 to 131), CI    test_count   129       128       127       128
+Start-up settling (at most 20 us),  startup      7.42 us   12.1 us   10.5 us   19.5 us
 CI
-Injection deviation (at most        injection    11.3 uV   17.0 uV   11.5 uV   30.3 uV
+Injection deviation (at most        injection    11.3 uV   17.3 uV   11.6 uV   31.0 uV
 50 uV), CI
-Injection deviation, extracted, CI  injection    22.7 uV   11.1 uV   16.3 uV   42.9 uV
+Injection deviation, extracted, CI  injection    22.7 uV   11.5 uV   17.0 uV   42.9 uV
 S1 gates apart when S2 opens        injection    0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
-S1 fall rates apart (at most 5 %),  slope        0.001 %   0 %       0 %       0.003 %
+S1 fall rates apart (at most 5 %),  slope        0.001 %   0.001 %   0.002 %   0.003 %
 CI
-Sampled Cs1 residual in the         sampling_    2.99 uV   2.81 uV   1.12 uV   10.5 uV
+Sampled Cs1 residual in the         sampling_    2.89 uV   2.78 uV   1.08 uV   10.2 uV
 running loop (at most 50 uV), CI    instant
-Offset, abs(mean) + 3 sigma (at     offset       2.78 mV
+Offset, abs(mean) + 3 sigma (at     offset       2.67 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model_sndr   80.6 dB   79.0 dB   81.7 dB   78.7 dB
+SNDR at -6 dBFS (at least 78 dB),   model_sndr   79.4 dB   79.2 dB   80.3 dB   79.1 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model_sndr   86.7 dB   86.1 dB   87.9 dB   82.3 dB
+SFDR at -6 dBFS (stretch 90 dB),    model_sndr   84.7 dB   86.1 dB   86.8 dB   83.5 dB
 model, CI
 SNDR, model on the drawn core       model_sndr   79.1 dB   80.1 dB   80.2 dB   78.6 dB
 (post-layout, design runs)
-Model against transistors (at most  model_agree- 0.0078    0.0078    0.0078    0.0078
+Model against transistors (at most  model_agree- 0.0078    0.0039    0.0039    0.0039
 0.012), CI                          ment
 Second integrator's a2 (0.49 to     integrator2_ 0.4999    0.4998    0.4998    0.5000
 0.51) and b2 (0.245 to 0.255), CI   gain         0.2496    0.2496    0.2497    0.2496
 =================================== ============ ========= ========= ========= =========
 
-The density deck counted 159, 160, 159 and 160 ones, against 159, 159, 160 and 160 in
-the CI run of 3c3d863, with no device changed: the decimator's output bridges beside the
-counter's co-simulation move the time points, and the count moves within the regression
-setting's error.
+The density deck counted 160, 159, 160 and 161 ones with ota1 chopped but chop_en low,
+against 159, 160, 159 and 160 before the choppers, within the regression setting's error
+of a count or two. The start-up deck settled at ff_cold in 19.5 us against 9.77 us before.
+At its 2 ns steps that deck leaves up to 9 mV of cycle-to-cycle scatter on the output
+common modes at tt and ff_cold (doc/failures.rst), so the figure may rest on the scatter
+that the 5 mV band reads, which has not been checked at a finer step.
 
 The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
 full scale and is met at every corner, with the bit taken 10 ns before each rising clock
@@ -282,6 +284,73 @@ run named above. The spectrum of the words at the worst corner and bin is below,
 sign-off run.
 
 .. image:: decimated_spectrum_r64.png
+
+Chop mode
+---------
+
+With chop_en high, ota1 is chopped at half the clock rate. Three choppers inside its
+cell swap the two sides together: one between its input pins and its input pair, one
+between its fold nodes and the nfet cascodes' sources, and one between its pfet loads
+and the pfet cascodes' sources. ota1's gain keeps its sign, while the offset and flicker
+noise of its pair, sinks and loads reach the first integrator with a sign that turns
+over every period. They move to fs/2, where the sinc3 decimator and the counter's
+256-cycle window have zeros. No switch is in series with ota1's outputs or inside the
+bootstrapped range. The input chopper's switches are 6/0.2 nfets at vcmi, the output
+chopper's 6/0.2 nfets below 0.55 V, and the load chopper's 12/0.15 pfets about 0.35 V
+under vdd.
+
+The clock generator makes chop and chopb with a divide-by-two. Its master takes the
+next state while ph2 is high and its slave takes the master while ph1 is high, so chop
+changes state 0.5 to 1.5 ns after ph1 rises, while the first integrator holds. chop_en
+acts through the same latches, so the mode changes at the first ph1 after chop_en has
+changed, and with chop_en low the choppers rest in the straight state. Gate oxide on the
+divider's state node holds it low while the supply ramps, so the divider starts in the
+straight state.
+
+The nfet cascodes and the slope drivers' starving devices are outside the choppers, so
+what is left of the first integrator's offset with chop_en high is mainly theirs. The
+chopped offset row of 0.2 mV is not met (signoff/pending).
+
+================================ ============ ========= ========= ========= =========
+Figure (limit), source           Bench        tt        ss_hot    ss_cold   ff_cold
+================================ ============ ========= ========= ========= =========
+ota1 phase margin, worst of both ota1_ac      66.3      67.6      64.5      63.8
+chop states and phases (at least
+60 deg), extracted
+ota1 DC gain, worse chop state   ota1_ac      74.5 dB   71.3 dB   75.6 dB   77.4 dB
+(at least 60 dB), extracted
+Offset, abs(mean) + 3 sigma over offset       2.67 mV
+30 samples, chop_en low
+Residual, abs(mean) + 3 sigma    offset_chop  0.449 mV
+over the same samples, chop_en
+high (at most 0.2 mV), not met
+Residual at nominal devices,     offset_chop  1.1 uV    -0.1 uV   0.6 uV    0.0 uV
+chop_en high
+Residual at nominal devices with model_sndr   176 uV    131 uV    100 uV    229 uV
+the drawn ota1, chop_en high
+Ones density at +0.25 FS,        modulator_   0.621               0.621
+chop_en high (0.610 to 0.640)    chop
+Bands regained after chop_en     chop_settle  0.05 us   0.05 us   0.05 us   no figure
+rises and falls (at most 20 us)
+SNDR at -6 dBFS, chop_en low     model_sndr   79.4 dB   79.2 dB   80.3 dB   79.1 dB
+SNDR at -6 dBFS, chop_en high    model_sndr   80.1 dB   80.0 dB   81.3 dB   79.8 dB
+(at least 78 dB)
+SFDR at -6 dBFS, chop_en high    model_sndr   88.7 dB   88.3 dB   90.7 dB   85.6 dB
+================================ ============ ========= ========= ========= =========
+
+Every figure in the table is from the CI run named at the top of this page. The SNDR
+figures are the worst of the three signal bins. The chopped offset row is open: the
+load chopper took it from 2.57 to 0.449 mV, and sensitivity runs put most of what is left
+on the nfet cascodes and the slope drivers' starving devices. With the drawn ota1 in the
+schematic first integrator, as model_sndr's characterisation runs it, the residual at
+nominal devices is 100 to 229 uV against about 1 uV with the schematic ota1, so the drawn
+choppers leave a residual of their own, whose cause has not been found yet. At ff_cold the
+chop settling deck refused its own run, because the divider missed one toggle at that
+deck's 1 ns steps (signoff/pending). The spectrum below is the model's worst chopped bin
+(drawn by ``scripts/plot_spectrum.py --chop`` from that run's model_sndr folders), with the
+same bin at chop_en low behind it.
+
+.. image:: model_spectrum_6dbfs_chop.png
 
 Timing at tt
 ------------

@@ -906,3 +906,29 @@ The start-up deck's step read numerical scatter as late settling.
   chop_en low, and a reference at 0.5 ns, reltol 1e-4, chgtol 1e-16 and no bypass gives
   0.06 mV and the same settling times, so the chop settling deck runs at 1 ns. The start-up
   deck itself still runs at 2 ns, so its row may rest on the same scatter. Not checked yet.
+
+The counter's testbench left the model's chop_en open.
+  The model gained a chop_en input, and the counter's self-checking testbench did not
+  connect it, so the model stopped at its first period with "chop_en is neither 0 nor 1"
+  and both counter rows gave no figure in CI. The testbench ties it low.
+
+The chop fault gave no figure in ota1_ac.
+  With the output chopper on the wrong phase, ota1 is inverted while chop_en is low, and
+  ota1_ac's DC servo latches. At tt the bench still printed a margin of -113.8 degrees, but
+  at ss_hot and one more corner the loop gain never crossed 0 dB, so the row gave no figure
+  and signoff did not count the fault as caught. The test-mode count catches it with a
+  figure (256 ones at tt, design run), and the fault now names that row.
+
+The drawn choppers leave a residual offset of their own.
+  With the drawn ota1 inside the schematic first integrator, as model_sndr's
+  characterisation runs it, the chopped residual at nominal devices is 176, 131, 100 and
+  229 uV at tt, ss_hot, ss_cold and ff_cold, against about 1 uV with the schematic ota1
+  (CI run of c083c0a). The extracted couplings of chop and chopb to the two summing nodes
+  and to the two input nets are equal within 0.2 fF, so the cause is elsewhere, and it has
+  not been found yet. The model takes the residual from that run, so its chopped SNDR
+  carries it.
+
+The chop settling deck missed a toggle at ff_cold.
+  At its 1 ns steps the divider rose 31 times while chop_en was high, one period short,
+  so the deck's own check refused the run (CI run of c083c0a). The clock generator alone
+  toggles at every ph1 at 0.5 ns. Not fixed, and open in signoff/pending.

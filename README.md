@@ -22,7 +22,9 @@ layout. The SNDR is judged on a real-number SystemVerilog model whose parameters
 measured at each corner from the same netlists (doc/model.rst). The ones counter has a
 self-checking bench around the model and goes through the kit's stock OpenROAD flow, and
 so does a sinc3 decimator that gives 22-bit words at 80, 40 or 20 kS/s (R = 32, 64 or
-128), checked word by word against its own convolution.
+128), checked word by word against its own convolution. With the chop_en pin high, ota1 is
+chopped at half the clock rate by three choppers inside its cell, at its inputs, its fold
+nodes and its pfet loads, which move its offset and flicker noise to fs/2.
 Every nfet with fingers wider than 0.42 um is 0.2 um long, S1 included, because the
 kit's shorter model fails Newton at ff and -40 C, and with it a whole-circuit run at
 ff_cold costs what one at tt does.
@@ -38,6 +40,7 @@ ff_cold costs what one at tt does.
              ^ dp/dn                         ^ dp/dn                |
              +------------------------ dac <------------------------+
  clk ---> clockgen: ph1, ph1d, ph2, strobe      bias: iota1, iota2, idrv, vcmi, vocm
+ chop_en -> clockgen: chop, chopb (ph1 / 2) ---> ota1's input, fold and load choppers
  bit ---> ones_counter (SystemVerilog, production test): 32 settling cycles, count over 256
  bit ---> sinc3_decimator (SystemVerilog): ratio 0/1/2 = R 32/64/128, data 22 bits, valid
 ```
@@ -76,43 +79,49 @@ ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.621 | 0.625 | 0.621 | 0.625 | schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.621 | 0.625 | 0.629 | schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | schematic |
 | power (at most 1.3 mW, tt) | 0.619 mW | | | | schematic |
-| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | schematic |
-| ota1_dc_gain (at least 60 dB), on the bias block's current | 75.1 dB | 71.9 dB | 76.3 dB | 78.0 dB | extracted |
-| ota1_phase_margin (at least 60 deg, worse phase) | 69.6 | 70.3 | 68.1 | 68.2 | extracted |
-| ota1_cm_phase_margin (at least 45 deg) | 92.0 | 90.5 | 95.4 | 93.0 | extracted |
-| injection (at most 50 uV; stretch 15 uV), first integrator schematic | 11.3 uV | 17.0 uV | 11.5 uV | 30.3 uV | schematic |
-| injection, first integrator extracted | 22.7 uV | 11.1 uV | 16.3 uV | 42.9 uV | extracted |
+| test_count (125 to 131), test_count_agreement (0) | 129, 0 | 128, 0 | 127, 0 | 128, 0 | schematic |
+| ota1_dc_gain (at least 60 dB), on the bias block's current, worse chop state | 74.5 dB | 71.3 dB | 75.6 dB | 77.4 dB | extracted |
+| ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.3 | 67.6 | 64.5 | 63.8 | extracted |
+| ota1_cm_phase_margin (at least 45 deg) | 91.6 | 90.1 | 94.9 | 92.7 | extracted |
+| injection (at most 50 uV; stretch 15 uV), first integrator schematic | 11.3 uV | 17.3 uV | 11.6 uV | 31.0 uV | schematic |
+| injection, first integrator extracted | 22.7 uV | 11.5 uV | 17.0 uV | 42.9 uV | extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic |
-| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0 % | 0.0029 % | schematic |
+| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0.0006 % | 0.0020 % | 0.0029 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt) | 2.78 mV | | | | schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 305 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.67 mV | | | | schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 324, 341 ns | schematic |
 | phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
 | ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 305.9 ns | 302.2, 325.9 ns | extracted |
 | phase_gap on the drawn core | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.6, 5.6 ns | 8.9, 4.5 ns | extracted |
-| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.99 % | 0, 3.21 %; 0, 3.46 % | 0, 3.43 %; 0, 3.66 % | 0, 2.26 %; 0, 2.38 % | schematic |
+| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.89 %; 0, 3.00 % | 0, 3.25 %; 0, 3.45 % | 0, 3.34 %; 0, 3.64 % | 0, 2.28 %; 0, 2.39 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
 | integrator2_a2 (0.49 to 0.51), integrator2_b2 (0.245 to 0.255): second integrator's charge gains | 0.4999, 0.2496 | 0.4998, 0.2496 | 0.4998, 0.2497 | 0.5000, 0.2496 | schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | schematic |
-| startup (at most 20 us) | 9.38 us | 12.1 us | 10.9 us | 9.77 us | schematic |
-| sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV) | 2.99 uV | 2.81 uV | 1.12 uV | 10.47 uV | schematic |
-| sign term of the previous DAC decision on Cs1 (printed) | 55.5 uV | 40.0 uV | 26.0 uV | 120.2 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 80.6 dB | 79.0 dB | 81.7 dB | 78.7 dB | model |
-| sfdr (stretch, at least 90 dB) | 86.7 dB | 86.1 dB | 87.9 dB | 82.3 dB | model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0078 | 0.0078 | 0.0078 | schematic with ota1 extracted, and model |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 72 / 134 / 172 (70 / 134 / 173) | 72 / 134 / 172 (70 / 134 / 173) | 70 / 133 / 172 (70 / 135 / 173) | 72 / 136 / 172 (70 / 134 / 173) | |
+| startup (at most 20 us) | 7.42 us | 12.1 us | 10.5 us | 19.5 us | schematic |
+| sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV) | 2.89 uV | 2.78 uV | 1.08 uV | 10.19 uV | schematic |
+| sign term of the previous DAC decision on Cs1 (printed) | 55.5 uV | 40.1 uV | 25.2 uV | 117.6 uV | schematic |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.4 dB | 79.2 dB | 80.3 dB | 79.1 dB | model |
+| sfdr (stretch, at least 90 dB) | 84.7 dB | 86.1 dB | 86.8 dB | 83.5 dB | model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0039 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
+| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 171 (70 / 135 / 173) | 71 / 135 / 172 (70 / 135 / 173) | 70 / 134 / 173 (70 / 135 / 173) | 71 / 135 / 173 (70 / 135 / 173) | |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | OpenROAD |
 | decimator_bench, decimator_reset: failures and unknown outputs (0), 252 / 268 / 260 words checked at R = 32 / 64 / 128 | 0, 0 | | | | Icarus |
 | decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns); core 25,036 um^2, 1,319 cells | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
-| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6223 | 0.6227 | 0.6178 | 0.6245 | schematic, RTL in Icarus |
+| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6222 | 0.6224 | 0.6237 | 0.6240 | schematic, RTL in Icarus |
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 of 2 | 0 of 2 | 0 of 2 | 0 of 2 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 81.1 dB | 79.9 dB | 82.4 dB | 79.7 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.58 dB | -0.88 dB | -0.72 dB | -0.96 dB | model, RTL in Icarus |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.5 dB | 80.2 dB | 80.9 dB | 80.1 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.93 dB | -0.84 dB | -0.60 dB | -1.03 dB | model, RTL in Icarus |
+| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold) | 0.621 | | 0.621 | | schematic |
+| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), open | 0.449 mV | | | | schematic |
+| offset_chop at nominal devices (printed) | 1.1 uV | -0.1 uV | 0.6 uV | 0.0 uV | schematic |
+| chop_settle: bands regained after chop_en rises and falls (at most 20 us), open at ff_cold | 0.05 us | 0.05 us | 0.05 us | no figure | schematic |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.1 dB | 80.0 dB | 81.3 dB | 79.8 dB | model |
+| SFDR with chop_en high (printed) | 88.7 dB | 88.3 dB | 90.7 dB | 85.6 dB | model |
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
 because at the regression setting they count numerical flips: 2, 4, 0 and 9 of 256 in
