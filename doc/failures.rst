@@ -923,12 +923,14 @@ The drawn choppers leave a residual offset of their own.
   With the drawn ota1 inside the schematic first integrator, as model_sndr's
   characterisation runs it, the chopped residual at nominal devices is 176, 131, 100 and
   229 uV at tt, ss_hot, ss_cold and ff_cold, against about 1 uV with the schematic ota1
-  (CI run of c083c0a). The extracted couplings of chop and chopb to the two summing nodes
-  and to the two input nets are equal within 0.2 fF, so the cause is elsewhere, and it has
-  not been found yet. The model takes the residual from that run, so its chopped SNDR
+  (CI run of c083c0a). Before the load chopper was drawn, the extracted couplings of the
+  two sides' gate and input nets agreed within 0.2 fF and chopb's to inp and inn within
+  0.01 fF, which does not explain it. The load chopper's couplings were not read, and the
+  cause has not been found yet. The model takes the residual from that run, so its chopped SNDR
   carries it.
 
 The chop settling deck missed a toggle at ff_cold.
   At its 1 ns steps the divider rose 31 times while chop_en was high, one period short,
   so the deck's own check refused the run (CI run of c083c0a). The clock generator alone
-  toggles at every ph1 at 0.5 ns. Not fixed, and open in signoff/pending.
+  toggled at every ph1 over 3 us at 0.5 ns steps at every corner. Not fixed, and open in
+  signoff/pending.
