@@ -10,7 +10,7 @@ injection low without bottom-plate sampling.
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
 table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
-on a clean clone of commit CIRUN on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
+on a clean clone of commit c71ca06 on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
 the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
 extracted in the benches that list it first (model_agreement, model_sndr and the

@@ -414,7 +414,7 @@ cases by hand and in short Python calculations, with no circuit simulation.
        3/0.2 cost 6 degrees at ff_cold on the schematic and 6/0.2 costs 4. ota1_ac runs
        both chop states in both phases and takes the worst. A third chopper at the pfet
        loads, added for the offset, moved the margins by under 0.05 degree.
-     - ota1_ac at every corner, extracted (CI run of CIRUN): worst margin 66.3, 67.6, 64.5
+     - ota1_ac at every corner, extracted (CI run of c71ca06): worst margin 66.3, 67.6, 64.5
        and 63.8 degrees at tt, ss_hot, ss_cold and ff_cold, always the crossed state in the
        hold phase, against 69.6, 70.3, 68.1 and 68.2 before the choppers
    * - 13

@@ -62,16 +62,14 @@ are listed with their reasons in signoff/pending.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of 269e55c beside ../shared
+The figures below come from `bash .ci/run` on a clean clone of c71ca06 beside ../shared
 on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH
-(8 cores, exit 0 in 3,675 s, 22,215 s of user time, at most 8 simulations at once sampled
-every 15 s; both configurations SIGNOFF PASS, 315 tests passed, all five planted faults
-caught). The CI run of 5f675f7 before it, with the drawn core's configuration on two job
-slots, gave the same figures in 4,185 s. The CI run of 479d2fb after it, whose only
-circuit-side change gives the second integrator's gain deck the bias loads it has in the
-modulator, was green as well in 4,237 s (25,615 s of user time for 25,738,834 iterations,
-15 % more user time for the same work, so the machine ran slower), with the same figures
-but a2 at ss_hot, 0.49974 against 0.49975. In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
+(8 cores, exit 0 in 4,154 s, 26,563 s of user time, at most 8 simulations at once sampled
+every 15 s; integrator1 SIGNOFF PASS, modulator SIGNOFF OPEN on the two chop rows listed in
+signoff/pending, 357 tests passed, all six planted faults caught). ota1 has its three
+choppers in this run, with chop_en low in every row but the chop rows. The CI run of c083c0a
+before it gave the same analog figures and failed on the counter's testbench and the chop
+fault, which c71ca06 mends (doc/failures.rst). In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
 list it first in `cell` (model_agreement, model_sndr and the characterisation behind
 them); the other decks there take the first integrator's schematic with its schematic
 ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
@@ -176,38 +174,38 @@ Core-minutes and transient Newton iterations by bench in that run
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`;
 each run holds one core, fault reruns are folded into their bench, and the AC benches
 print no transient iterations). On its one job slot signoff writes the drawn core's next
-command file when it queues the run, so the script's spans there include the wait; the
-drawn core's rows below give the decks' own elapsed times from their logs instead.
+command file when it queues the run, so the script's spans there (injection and phases)
+include the wait.
 
 | Bench | Runs | Core-minutes | Transient Newton iterations |
 |---|---|---|---|
-| model_agreement (characterisation and three Gear decks a corner) | 4 | 127.0 | 8,593,035 |
-| sampling_instant | 4 | 44.8 | 2,497,922 |
-| integrator1 injection (extracted), decks' own time | 4 | 44.2 | 2,079,859 |
-| model_sndr (characterisation, six model runs and the decimator a corner) | 4 | 38.9 | 3,318,381 |
-| modulator_dc (Gear, counter and decimator co-simulated) | 4 | 24.2 | 1,893,745 |
-| injection (schematic) | 4 | 22.4 | 1,939,425 |
-| test_count | 4 | 12.6 | 851,802 |
-| integrator2_gain, with the Cs2 fault's reruns | 8 | 10.4 | 708,231 |
-| offset | 30 | 10.0 | 889,203 |
-| integrator1 phases (extracted), decks' own time | 8 | 9.0 | 302,330 |
-| phases | 8 | 6.5 | 293,555 |
-| startup | 4 | 5.6 | 273,645 |
-| comparator | 8 | 5.0 | 1,034,177 |
-| slope, both configurations, with the slope-driver fault's reruns (drawn core's decks' own time) | 12 | 6.7 | 385,715 |
-| decimator_flow, counter_flow (one thread each) | 2 | 4.8 | |
-| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 3.0 | 676,646 |
-| total | 132 | 375.1 | 25,737,671 |
+| model_agreement (characterisation and three Gear decks a corner) | 4 | 124.6 | 9,081,292 |
+| integrator1 injection (extracted), with the queue wait | 4 | 84.8 | 2,096,102 |
+| model_sndr (characterisation, nine model runs and the decimator a corner) | 4 | 49.5 | 3,744,405 |
+| sampling_instant | 4 | 39.2 | 2,515,045 |
+| test_count, with the chop fault's reruns | 8 | 29.8 | 1,718,165 |
+| offset_chop (30 samples and four corners) | 34 | 28.4 | 2,702,214 |
+| injection (schematic) | 4 | 22.8 | 1,950,306 |
+| modulator_dc | 4 | 21.7 | 1,889,782 |
+| chop_settle | 4 | 21.4 | 1,243,663 |
+| modulator_chop (tt and ss_cold) | 2 | 17.5 | 1,422,256 |
+| integrator1 phases (extracted), with the queue wait | 8 | 15.3 | 301,388 |
+| integrator2_gain, with the Cs2 fault's reruns | 8 | 10.8 | 708,771 |
+| offset | 30 | 9.9 | 897,532 |
+| slope, both configurations, with the slope-driver fault's reruns | 12 | 9.4 | 385,193 |
+| comparator, phases, startup | 20 | 15.3 | 1,590,563 |
+| decimator_flow, counter_flow (one thread each) | 2 | 3.8 | |
+| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 7.5 | 691,837 |
+| total | 176 | 511.7 | 32,938,514 |
 
 On that machine the trapezoidal density deck alone at tt took 198.9 s of transient
-(237,776 iterations, measured again after the run), against about 165 s on the reference
-machine, so the run scales to about 51 minutes there. That is over the 45 minutes set for
-CI after the repairs, and open, though within the 55 set for it once the chop mode has
-landed too. The two configurations now end together: the drawn core's spec checks took
-3,426 s on one job slot and the modulator's 3,386 s on seven, with 234 s of fault reruns
-after them. The Cs2 fault reruns the second integrator's gain deck (about a minute a
-corner) in place of model_sndr, whose four reruns with their characterisations took 20
-of the 83 minutes of the CI run of 3c3d863.
+(237,776 iterations, measured in the session before the run), against about 165 s on the
+reference machine, so the run scales to about 57 minutes there. That is over the 55 minutes
+set for CI with the chop mode and the decimator, and over the 45 set for it before the chop
+mode, so the budget is open. The run took 511.7 core-minutes against 375.1 in the CI run
+of 269e55c. The chop benches themselves took offset_chop 28.4, chop_settle 21.4 and
+modulator_chop 17.5, and the chop fault's test-mode reruns about 17. The modulator's fault
+reruns took 663 s after its 3,439 s of spec checks, and the drawn core's spec checks 3,300 s.
 
 ## Getting started
 
