@@ -5,9 +5,11 @@ First integrator: input-referred residual offset at zero input, ota1 chopped
 * chop_en high
 vchopen chopsrc 0 {vdd}
 
-* At the offset deck's 2 ns steps and reltol 1e-3 the chop divider turned over again at
-* the ph1 fall in two of 30 mismatch samples at tt and lost a whole ph1 in a third. At 1 ns
-* and 1e-4 the same samples chop every cycle, in about 80,000 iterations (50 s) a run.
+* At the offset deck's 2 ns steps and reltol 1e-3 the first chop divider, with both latches
+* on ph1, turned over again at the ph1 fall in two of 30 mismatch samples at tt and lost a
+* whole ph1 in a third, and the residuals moved by up to 0.62 mV. At 1 ns and 1e-4 the same
+* samples chop every cycle, in about 80,000 iterations (50 s) a run. The mended divider has
+* not been run at 2 ns here.
 .option reltol=1e-4 method=gear klu
 
 * The fixture's DAC alternates every cycle, as the chop sign does, so a fit to the DAC

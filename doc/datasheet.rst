@@ -346,7 +346,8 @@ schematic first integrator, as model_sndr's characterisation runs it, the residu
 nominal devices is 100 to 229 uV against about 1 uV with the schematic ota1, so the drawn
 choppers leave a residual of their own, whose cause has not been found yet. At ff_cold the
 chop settling deck refused its own run, because the divider missed one toggle at that
-deck's 1 ns steps (signoff/pending). The spectrum below is the model's worst chopped bin
+deck's 1 ns steps (signoff/pending). The chopped density has not been run at a step finer
+than its 2.5 ns on the mended divider, so it is not yet confirmed there. The spectrum below is the model's worst chopped bin
 (drawn by ``scripts/plot_spectrum.py --chop`` from that run's model_sndr folders), with the
 same bin at chop_en low behind it.
 

@@ -114,7 +114,7 @@ ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 of 2 | 0 of 2 | 0 of 2 | 0 of 2 | schematic, RTL in Icarus |
 | decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.5 dB | 80.2 dB | 80.9 dB | 80.1 dB | model, RTL in Icarus |
 | decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.93 dB | -0.84 dB | -0.60 dB | -1.03 dB | model, RTL in Icarus |
-| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold) | 0.621 | | 0.621 | | schematic |
+| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold; not yet checked at a finer step on the mended divider) | 0.621 | | 0.621 | | schematic |
 | offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), open | 0.449 mV | | | | schematic |
 | offset_chop at nominal devices (printed) | 1.1 uV | -0.1 uV | 0.6 uV | 0.0 uV | schematic |
 | chop_settle: bands regained after chop_en rises and falls (at most 20 us), open at ff_cold | 0.05 us | 0.05 us | 0.05 us | no figure | schematic |
