@@ -92,13 +92,12 @@ test: venv rtl
 
 # The configurations run side by side with job counts that add up to the machine's
 # cores, and every bench runs one simulation at a time in its job slot, so no more
-# simulations than cores run at once. The drawn core's configuration takes an eighth. In
-# the CI run of 5f675f7 its work (the extracted injection deck at four corners, the phases,
-# slope and ota1 decks, layout checks and extraction) was 58 core-minutes against the
-# modulator's 357, so on two of eight slots it ended after 30 minutes and left them idle
-# for the 40 that the modulator's six slots still took.
+# simulations than cores run at once. The drawn core's configuration takes a quarter: on
+# one slot of eight its work (the extracted injection deck at four corners, the phases,
+# slope and ota1 decks, layout checks and extraction) took 55 minutes in the CI run of
+# c71ca06, longer than the modulator's six slots.
 CORES := $(shell nproc)
-DRAWN_CORES := $(shell n=$$(( $(CORES) / 8 )); [ $$n -lt 1 ] && n=1; echo $$n)
+DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
 DRAWN_CONFIG := signoff/integrator1.toml
 MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG),$(CONFIGS))

@@ -248,44 +248,61 @@ def start_note(log):
     return note
 
 
+def analyse(path, vdd, log=None):
+    """Figures of one run of the injection deck from its waveforms, with the points and the start note of its log."""
+    note = start_note(log) if log is not None else None
+    waves = load(path)
+    if not np.isfinite(vdd):
+        vdd = float(np.max(waves["ph2"]))
+    rows = cycles(waves, vdd)
+    runs = points(rows)
+    worst, sampled, dac, leakage = deviation(runs)
+    first = min(measured[0, 0] for _, measured in runs)
+    plates, spread = plate_deviation(plate_charges(waves, vdd))
+    gate, difference = gates_at_s2_open(waves, vdd, after=first)
+    fall, gate_at_off, rate = fall_timing(waves, vdd, after=first - 100e-9)
+    step = fall_step(waves, vdd, after=first - 100e-9)
+    if step > FALL_STEP_LIMIT:
+        raise ValueError(f"a {step * 1e9:.3f} ns time step lies between an S1 fall and s1off, "
+                         f"{FALL_STEP_LIMIT * 1e9:.1f} ns at most")
+    figures = {
+        "dac_level_v": (dac, "{:.6f}"),
+        "leakage": (leakage, "{:.3e}"),
+        "deviation_uv": (worst * 1e6, "{:.3f}"),
+        "plate_deviation_uv": (plates * 1e6, "{:.3f}"),
+        "cycle_spread_uv": (spread * 1e6, "{:.3f}"),
+        "s1_gate_at_s2_open_v": (gate, "{:.4f}"),
+        "s1_gate_difference_at_s2_open_mv": (difference * 1e3, "{:.3f}"),
+        "s1_gate_at_s1off_mv": (gate_at_off * 1e3, "{:.3f}"),
+        "fall_to_s1off_ns": (fall * 1e9, "{:.2f}"),
+        "u_v_per_us": (rate * 1e-6, "{:.2f}"),
+        "s1_fall_step_ns": (step * 1e9, "{:.3f}"),
+    }
+    lines = [f"point {x:+.4f} V sampled {value:+.7f} V" for (x, _), value in zip(runs, sampled)]
+    return note, lines, figures
+
+
+def print_figures(note, lines, figures, names=None):
+    """The analysis as the bench prints it; names maps a figure to the name it is printed under."""
+    if note:
+        print(f"start: {note}")
+    for line in lines:
+        print(line)
+    for name, (value, form) in figures.items():
+        print(f"{(names or {}).get(name, name)} = {form.format(value)}")
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(argv[1]) if len(argv) > 1 else folder / "injection.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
-        note = start_note(folder / "run.log") if "SIGNOFF_DIR" in os.environ else None
-        waves = load(path)
-        if not np.isfinite(vdd):
-            vdd = float(np.max(waves["ph2"]))
-        rows = cycles(waves, vdd)
-        runs = points(rows)
-        worst, sampled, dac, leakage = deviation(runs)
-        first = min(measured[0, 0] for _, measured in runs)
-        plates, spread = plate_deviation(plate_charges(waves, vdd))
-        gate, difference = gates_at_s2_open(waves, vdd, after=first)
-        fall, gate_at_off, rate = fall_timing(waves, vdd, after=first - 100e-9)
-        step = fall_step(waves, vdd, after=first - 100e-9)
-        if step > FALL_STEP_LIMIT:
-            raise ValueError(f"a {step * 1e9:.3f} ns time step lies between an S1 fall and s1off, "
-                             f"{FALL_STEP_LIMIT * 1e9:.1f} ns at most")
+        log = folder / "run.log" if "SIGNOFF_DIR" in os.environ else None
+        note, lines, figures = analyse(path, vdd, log)
     except ValueError as error:
         print(f"injection.py: {error}", file=sys.stderr)
         return 1
-    if note:
-        print(f"start: {note}")
-    for (x, _), value in zip(runs, sampled):
-        print(f"point {x:+.4f} V sampled {value:+.7f} V")
-    print(f"dac_level_v = {dac:.6f}")
-    print(f"leakage = {leakage:.3e}")
-    print(f"deviation_uv = {worst * 1e6:.3f}")
-    print(f"plate_deviation_uv = {plates * 1e6:.3f}")
-    print(f"cycle_spread_uv = {spread * 1e6:.3f}")
-    print(f"s1_gate_at_s2_open_v = {gate:.4f}")
-    print(f"s1_gate_difference_at_s2_open_mv = {difference * 1e3:.3f}")
-    print(f"s1_gate_at_s1off_mv = {gate_at_off * 1e3:.3f}")
-    print(f"fall_to_s1off_ns = {fall * 1e9:.2f}")
-    print(f"u_v_per_us = {rate * 1e-6:.2f}")
-    print(f"s1_fall_step_ns = {step * 1e9:.3f}")
+    print_figures(note, lines, figures)
     return 0
 
 

@@ -114,8 +114,9 @@ def load(path):
     return read_waves(path, SIGNALS)
 
 
-def counted_ones(waves, stop=STOP_TIME):
-    """Ones of the latched bit at the counter's edges over the counted window."""
+def bit_readings(waves, stop=STOP_TIME):
+    """Ones of the latched bit at the counter's edges over the counted window, the counted edges at which the bit
+    lies too near the threshold to be read, and the sample times. Those bits are not among the ones."""
     time = waves["t"]
     if time[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the run ends at {time[-1] * 1e6:.4g} us, before its stop time of {stop * 1e6:.4g} us")
@@ -137,9 +138,17 @@ def counted_ones(waves, stop=STOP_TIME):
 
     levels = np.interp(samples, time, waves["bit"])
     unclear = np.abs(levels - threshold) < MARGIN * vdd
-    if np.any(unclear):
-        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {np.count_nonzero(unclear)} counted edges")
-    return int(np.count_nonzero(levels > threshold)), samples
+    ones = np.count_nonzero((levels > threshold) & ~unclear)
+    return int(ones), int(np.count_nonzero(unclear)), samples
+
+
+def counted_ones(waves, stop=STOP_TIME):
+    """Ones of the latched bit over the counted window, every counted bit clear of the threshold."""
+    ones, unclear, samples = bit_readings(waves, stop)
+    if unclear:
+        vdd = float(np.median(waves["vdd"]))
+        raise ValueError(f"the bit is within {MARGIN * vdd:.3g} V of the threshold at {unclear} counted edges")
+    return ones, samples
 
 
 def latch_disturbed(waves, samples):
@@ -167,25 +176,37 @@ def run_decks(folder, header, netlist, names):
     return {name: run_transistors(folder, name, header, netlist, fixture) for name in names}
 
 
-def transistor_densities(folder, header, netlist, names=tuple(INPUTS)):
-    """Run the decks and return their densities, latch disturbances and run times."""
+def transistor_readings(folder, header, netlist, names=tuple(INPUTS)):
+    """Run the decks and return, for each input, the lowest and highest density that its counted bits can be read
+    as, its unclear bits, its latch disturbances, its run time and its simulator log."""
     results = run_decks(folder, header, netlist, names)
-    densities, disturbed, seconds, failures = {}, {}, {}, []
+    readings, unclear, disturbed, seconds, logs, failures = {}, {}, {}, {}, {}, []
     for name in names:
-        code, log, seconds[name] = results[name]
+        code, logs[name], seconds[name] = results[name]
         try:
             if code != 0:
-                raise ValueError(f"ngspice exited with {code}, see {log.name}")
-            check_log(log)
+                raise ValueError(f"ngspice exited with {code}, see {logs[name].name}")
+            check_log(logs[name])
             waves = load(folder / f"transistors_{name}.txt")
-            ones, samples = counted_ones(waves)
-            densities[name] = ones / COUNT_CYCLES
+            ones, unclear[name], samples = bit_readings(waves)
+            readings[name] = (ones / COUNT_CYCLES, (ones + unclear[name]) / COUNT_CYCLES)
             disturbed[name] = latch_disturbed(waves, samples)
         except ValueError as error:
             failures.append(f"transistors at {INPUTS[name]:+.2f} of full scale: {error}")
     if failures:
         raise ValueError("; ".join(failures))
-    return densities, disturbed, seconds
+    return readings, unclear, disturbed, seconds, logs
+
+
+def transistor_densities(folder, header, netlist, names=tuple(INPUTS)):
+    """Run the decks and return their densities, latch disturbances and run times. A counted bit too near the
+    threshold fails its input here."""
+    readings, unclear, disturbed, seconds, _ = transistor_readings(folder, header, netlist, names)
+    failures = [f"transistors at {INPUTS[name]:+.2f} of full scale: the bit is within {MARGIN:g} of vdd of the "
+                f"threshold at {unclear[name]} counted edges" for name in names if unclear[name]]
+    if failures:
+        raise ValueError("; ".join(failures))
+    return {name: readings[name][0] for name in names}, disturbed, seconds
 
 
 # Model runs
@@ -238,12 +259,18 @@ def model_densities(folder, parameters, names=tuple(INPUTS)):
 # Comparison
 
 def density_error(transistors, model, names=tuple(INPUTS)):
-    """Largest |model - transistors| over the inputs. Every input needs both densities."""
-    missing = [f"{kind} density at {name}" for name in names for kind, densities in (("transistor", transistors), ("model", model))
-               if not np.isfinite(densities.get(name, np.nan))]
+    """Largest |model - transistors| over the inputs. Every input needs both densities. A transistor density may
+    be a pair of readings, lowest and highest, and then the worse of the two counts."""
+    def readings(name):
+        value = transistors.get(name, np.nan)
+        return tuple(value) if isinstance(value, tuple) else (value,)
+
+    missing = [f"{kind} density at {name}" for name in names
+               for kind, values in (("transistor", readings(name)), ("model", (model.get(name, np.nan),)))
+               if not all(np.isfinite(values))]
     if missing:
         raise ValueError(f"no {', '.join(missing)}")
-    return max(abs(model[name] - transistors[name]) for name in names)
+    return max(abs(model[name] - reading) for name in names for reading in readings(name))
 
 
 def corner_parameters(folder, given, deadline=None):

@@ -90,53 +90,43 @@ def run_model(folder, name, source, signal_bin, deadline, all_out=None):
     return out, printed["model_seconds"]
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--minutes", type=float, required=True, help="the bench's limit, as its configuration gives it")
-    args = parser.parse_args(argv[1:])
-    end = time.monotonic() + 60 * args.minutes
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    measured, seconds = {}, {"model": 0.0, "chop_model": 0.0, "quantisation_model": 0.0, "decimator": 0.0}
-    try:
-        parameters, result = characterise.parameter_file(folder, end - MODEL_RESERVE)
-        decimator = decimation.build(folder / "decimator")
+def measure(folder, parameters, end):
+    """Each bin's corner model and its words, the same with ota1 chopped, then its quantisation-only loop, one at a
+    time in the slot. Returns each bin's figures, the worst over the bins, the droops and the model's seconds."""
+    measured = {}
+    seconds = {"model": 0.0, "chop_model": 0.0, "quantisation_model": 0.0, "decimator": 0.0}
+    decimator = decimation.build(folder / "decimator")
+    for signal_bin in SIGNAL_BINS:
+        all_bits = folder / f"corner_bin{signal_bin}_settled.bits"
+        corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)], signal_bin, end,
+                                                all_out=all_bits)
+        chop_bits, chop_seconds = run_model(folder, "corner_chop", ["--params", str(parameters), "--chop"],
+                                            signal_bin, end)
+        ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"], signal_bin, end)
+        figures = spectrum.measure_file(corner_bits, signal_bin)
+        figures.update({chopped(name): value for name, value in spectrum.measure_file(chop_bits, signal_bin).items()})
+        floor = spectrum.measure_file(ideal_bits, signal_bin)
+        started = time.monotonic()
+        words, count = decimation.measure(all_bits, DECIMATION_RATIO, signal_bin, RECORD, folder, decimator,
+                                          remaining(end, f"decimator at bin {signal_bin}"))
+        seconds["decimator"] += time.monotonic() - started
+        measured[signal_bin] = {**figures, "quantisation_sndr_db": floor["sndr_db"],
+                                "quantisation_sfdr_db": floor["sfdr_db"],
+                                "decimated_sndr_db": words["sndr_db"], "decimated_sfdr_db": words["sfdr_db"],
+                                "decimated_signal_dbfs": words["signal_dbfs"],
+                                "decimation_loss_db": figures["sndr_db"] - words["sndr_db"],
+                                "words_checked": count}
+        seconds["model"] += corner_seconds
+        seconds["chop_model"] += chop_seconds
+        seconds["quantisation_model"] += ideal_seconds
+    figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "sndr_chop_db", "sfdr_chop_db",
+                                                        "quantisation_sndr_db", "decimated_sndr_db")}
+    figures["decimation_loss_db"] = largest(measured, "decimation_loss_db")
+    droops = {ratio: decimation.droop_db(ratio, DROOP_FREQUENCY) for ratio in decimation.RATIOS.values()}
+    return measured, figures, droops, seconds
 
-        # each bin's corner model and its words, the same with ota1 chopped, then its quantisation-only
-        # loop, one at a time in the slot
-        for signal_bin in SIGNAL_BINS:
-            all_bits = folder / f"corner_bin{signal_bin}_settled.bits"
-            corner_bits, corner_seconds = run_model(folder, "corner", ["--params", str(parameters)], signal_bin, end,
-                                                    all_out=all_bits)
-            chop_bits, chop_seconds = run_model(folder, "corner_chop", ["--params", str(parameters), "--chop"],
-                                                signal_bin, end)
-            ideal_bits, ideal_seconds = run_model(folder, "ideal", ["--ideal"], signal_bin, end)
-            figures = spectrum.measure_file(corner_bits, signal_bin)
-            figures.update({chopped(name): value for name, value in spectrum.measure_file(chop_bits, signal_bin).items()})
-            floor = spectrum.measure_file(ideal_bits, signal_bin)
-            started = time.monotonic()
-            words, count = decimation.measure(all_bits, DECIMATION_RATIO, signal_bin, RECORD, folder, decimator,
-                                              remaining(end, f"decimator at bin {signal_bin}"))
-            seconds["decimator"] += time.monotonic() - started
-            measured[signal_bin] = {**figures, "quantisation_sndr_db": floor["sndr_db"],
-                                    "quantisation_sfdr_db": floor["sfdr_db"],
-                                    "decimated_sndr_db": words["sndr_db"], "decimated_sfdr_db": words["sfdr_db"],
-                                    "decimated_signal_dbfs": words["signal_dbfs"],
-                                    "decimation_loss_db": figures["sndr_db"] - words["sndr_db"],
-                                    "words_checked": count}
-            seconds["model"] += corner_seconds
-            seconds["chop_model"] += chop_seconds
-            seconds["quantisation_model"] += ideal_seconds
-        figures = {name: worst(measured, name) for name in ("sndr_db", "sfdr_db", "sndr_chop_db", "sfdr_chop_db",
-                                                            "quantisation_sndr_db", "decimated_sndr_db")}
-        figures["decimation_loss_db"] = largest(measured, "decimation_loss_db")
-        droops = {ratio: decimation.droop_db(ratio, DROOP_FREQUENCY) for ratio in decimation.RATIOS.values()}
-    except (characterise.CharacterisationError, decimation.DecimationError, RuntimeError, ValueError, OSError,
-            subprocess.TimeoutExpired) as error:
-        print(f"model_sndr.py: {error}", file=sys.stderr)
-        return 1
 
-    print(f"parameters: {parameters}")
-    characterise.print_result(result)
+def print_measured(measured, figures, droops):
     for signal_bin in SIGNAL_BINS:
         print(f"bin {signal_bin}: {signal_bin * RATE / RECORD:.1f} Hz")
         for name, value in measured[signal_bin].items():
@@ -146,6 +136,28 @@ def main(argv):
         print(f"{name} = {value:.3f}")
     for ratio, value in droops.items():
         print(f"droop_r{ratio}_10khz_db = {value:.3f}")
+
+
+ERRORS = (characterise.CharacterisationError, decimation.DecimationError, RuntimeError, ValueError, OSError,
+          subprocess.TimeoutExpired)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--minutes", type=float, required=True, help="the bench's limit, as its configuration gives it")
+    args = parser.parse_args(argv[1:])
+    end = time.monotonic() + 60 * args.minutes
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        parameters, result = characterise.parameter_file(folder, end - MODEL_RESERVE)
+        measured, figures, droops, seconds = measure(folder, parameters, end)
+    except ERRORS as error:
+        print(f"model_sndr.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"parameters: {parameters}")
+    characterise.print_result(result)
+    print_measured(measured, figures, droops)
     print(f"model_seconds = {seconds['model']:.2f}")
     print(f"chop_model_seconds = {seconds['chop_model']:.2f}")
     print(f"quantisation_model_seconds = {seconds['quantisation_model']:.2f}")

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Minutes of every bench of a sign-off run, from the times of the files in its run folders.
+"""Minutes of every bench of a sign-off run, from the elapsed times that its simulator logs print.
 
 Each run (a bench at one corner, supply or sample) runs one simulation at a time on one
-thread, so the span from its first file to its last is its core time, as long as no more
-simulations than cores ran at once. Fault reruns are folded into their bench.
+thread, so the elapsed times of its ngspice runs add up to its core time. A run whose logs
+print none (AC decks without rusage, the flows, Icarus) is timed by the span of its files
+instead, which includes any wait in signoff's queue. Fault reruns are folded into their bench.
 """
 import argparse
 import re
@@ -11,6 +12,7 @@ import sys
 from pathlib import Path
 
 ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\d+)\s*$")
+ELAPSED = re.compile(r"(?m)^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)\s*$")
 
 
 def run_span(folder):
@@ -22,6 +24,24 @@ def run_span(folder):
     if not starts:
         raise ValueError(f"{folder} holds no command file, so its start is not known")
     return max(path.stat().st_mtime for path in files) - min(starts)
+
+
+def run_elapsed(folder):
+    """Seconds of a run's ngspice runs, the last elapsed time that each log prints, or None where none prints one."""
+    # ngspice's elapsed time counts from its own start, so a log's last report covers the whole run
+    found = [ELAPSED.findall(path.read_text(errors="replace")) for path in Path(folder).rglob("*.log") if path.is_file()]
+    found = [values for values in found if values]
+    if not found:
+        return None
+    try:
+        return sum(float(values[-1]) for values in found)
+    except ValueError:
+        raise ValueError(f"{folder}: an elapsed time that is not a number") from None
+
+
+def run_seconds(folder):
+    elapsed = run_elapsed(folder)
+    return run_span(folder) if elapsed is None else elapsed
 
 
 def run_iterations(folder):
@@ -42,7 +62,7 @@ def bench_minutes(run):
         for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
             runs = [path for path in bench.iterdir() if path.is_dir()]
             count, minutes, iterations = totals.get(bench.name, (0, 0.0, 0))
-            totals[bench.name] = (count + len(runs), minutes + sum(run_span(path) for path in runs) / 60,
+            totals[bench.name] = (count + len(runs), minutes + sum(run_seconds(path) for path in runs) / 60,
                                   iterations + sum(run_iterations(path) for path in runs))
     if not totals:
         raise ValueError(f"{spec} holds no bench folders")

@@ -1,4 +1,4 @@
-"""Spectrum of the sinc3 decimator's words at R = 64 on the model's -6 dBFS bitstream, from the model_sndr
+"""Spectrum of the sinc3 decimator's words at R = 64 on the model's -6 dBFS bitstream, from the model
 bench's run folders, beside the bitstream's own."""
 import sys
 from pathlib import Path
@@ -19,7 +19,7 @@ def worst_corner(run):
     """Corner and signal bin with the lowest decimated SNDR, with its words, its bitstream and their figures."""
     ratio = decimation.RATIOS[DECIMATION_RATIO]
     measured = {}
-    folders = run_folders.corner_folders(run, "model_sndr")
+    folders = run_folders.model_folders(run, "model_sndr")
     for corner, folder in folders.items():
         for signal_bin in SIGNAL_BINS:
             words = decimation.read_words(run_folders.required(folder / f"corner_bin{signal_bin}_settled_r{ratio}.words"))

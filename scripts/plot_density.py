@@ -39,19 +39,19 @@ def model_sweep(parameters, folder):
 
 
 def transistor_points(run):
-    """{corner: (parameter file, {input: density})} from the model_agreement bench."""
+    """{corner: (parameter file, {input: density})} from the model bench."""
     names = [f"transistor_density_{name}" for name in INPUTS]
     points = {}
-    for corner, folder in run_folders.corner_folders(run, "model_agreement").items():
+    for corner, folder in run_folders.model_folders(run, "model_agreement").items():
         try:
             printed = run_folders.printed(folder / "command.log", names)
         except run_folders.RunFolderError as error:
             left_out(corner, "model_agreement", error)
             continue
-        parameters = run_folders.required(folder / "characterisation" / f"model_{corner}.params")
+        parameters = run_folders.parameter_file(folder, corner)
         points[corner] = (parameters, {INPUTS[name]: printed[f"transistor_density_{name}"] for name in INPUTS})
     if not points:
-        raise run_folders.RunFolderError(f"{run}: no corner of model_agreement printed its densities")
+        raise run_folders.RunFolderError(f"{run}: no corner of the model bench printed its densities")
     return points
 
 
@@ -78,7 +78,7 @@ def main(argv):
     try:
         transistors = transistor_points(run)
         dc_bench = dc_bench_points(run)
-        sources = {run_folders.model_basis(folder) for folder in run_folders.corner_folders(run, "model_agreement").values()}
+        sources = {run_folders.model_basis(folder) for folder in run_folders.model_folders(run, "model_agreement").values()}
         curves = {corner: model_sweep(parameters, BUILD / "density" / corner) for corner, (parameters, _) in transistors.items()}
     except (run_folders.RunFolderError, RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         return run_folders.fail("plot_density.py", error)
@@ -99,7 +99,7 @@ def main(argv):
             x = np.array(list(points))
             y = np.array(list(points.values()))
             density.plot(x, y, color=color, linestyle="none", marker="o", fillstyle="none",
-                         label=f"{corner} transistors (model_agreement)")
+                         label=f"{corner} transistors (model bench)")
             error.plot(x, (y - (1 + x) / 2) * COUNT_CYCLES, color=color, linestyle="none", marker="o", fillstyle="none")
             print(f"{corner} transistors: " + ", ".join(f"{k:+.2f} -> {v:.6f}" for k, v in points.items()))
             print(f"{corner} model sweep: " + ", ".join(

@@ -66,8 +66,8 @@ def main(argv):
     run, output = Path(argv[1]), Path(argv[2])
     start = time.monotonic()
     try:
-        folders = run_folders.corner_folders(run, "model_sndr")
-        corners = {corner: run_folders.required(folder / f"model_{corner}.params")
+        folders = run_folders.model_folders(run, "model_sndr")
+        corners = {corner: run_folders.parameter_file(folder, corner)
                    for corner, folder in folders.items()}
         printed = f"bin{SIGNAL_BIN}_sndr_db"
         bench = {corner: run_folders.printed(folder / "command.log", [printed])[printed]

@@ -1,4 +1,4 @@
-"""Output spectrum of the behavioural model at -6 dBFS, from the model_sndr bench's bitstream."""
+"""Output spectrum of the behavioural model at -6 dBFS, from the model bench's bitstream."""
 import argparse
 import sys
 from pathlib import Path
@@ -17,7 +17,7 @@ def bits_name(signal_bin, chop):
 def worst_corner(run, chop=False):
     """Corner and signal bin with the lowest SNDR, its bitstream and its figures, with chop_en high or low."""
     measured = {}
-    folders = run_folders.corner_folders(run, "model_sndr")
+    folders = run_folders.model_folders(run, "model_sndr")
     for corner, folder in folders.items():
         for signal_bin in SIGNAL_BINS:
             bits = run_folders.required(folder / bits_name(signal_bin, chop))

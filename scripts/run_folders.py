@@ -33,6 +33,22 @@ def corner_folders(run, bench):
     return {path.name: path for path in sorted(folders, key=rank)}
 
 
+def model_folders(run, sweep_bench):
+    """{corner: folder} of the regression's model bench, or of the sweep's own bench of that name."""
+    if (Path(run) / "spec" / "model").is_dir():
+        return corner_folders(run, "model")
+    return corner_folders(run, sweep_bench)
+
+
+def parameter_file(folder, corner):
+    """The model parameters that a model bench's characterisation wrote in its corner folder."""
+    folder = Path(folder)
+    for path in (folder / "characterisation" / f"model_{corner}.params", folder / f"model_{corner}.params"):
+        if path.is_file():
+            return required(path)
+    raise RunFolderError(f"{folder} holds no model_{corner}.params")
+
+
 def required(path):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:

@@ -47,3 +47,23 @@ def test_run_without_its_command_file_fails(tmp_path):
     with pytest.raises(ValueError, match="command file"):
         bench_minutes.bench_minutes(tmp_path)
     assert bench_minutes.main([str(tmp_path / "absent")]) == 1
+
+
+def test_elapsed_times_of_the_logs_before_the_span(tmp_path):
+    run = tmp_path / "spec" / "agreement" / "tt"
+    make_run(run, 1000, 4600)
+    (run / "run.log").write_text("Total elapsed time (seconds) = 10.5 \nTotal elapsed time (seconds) = 120.0 \n")
+    (run / "characterisation").mkdir()
+    (run / "characterisation" / "injection.log").write_text("Total elapsed time (seconds) = 60.0\n")
+    make_run(tmp_path / "spec" / "ota1_ac" / "tt", 1000, 1090)
+    totals = bench_minutes.bench_minutes(tmp_path)
+    assert totals["agreement"][1] == pytest.approx(3.0)
+    assert totals["ota1_ac"][1] == pytest.approx(1.5)
+
+
+def test_garbled_elapsed_time_fails(tmp_path):
+    run = tmp_path / "spec" / "agreement" / "tt"
+    make_run(run, 1000, 1600)
+    (run / "run.log").write_text("Total elapsed time (seconds) = soon\n")
+    with pytest.raises(ValueError, match="not a number"):
+        bench_minutes.bench_minutes(tmp_path)

@@ -61,7 +61,7 @@ def test_missing_or_broken_figure_fails():
 def model_benches():
     for path in (ROOT / "signoff" / "modulator.toml", ROOT / "postlayout" / "modulator_postlayout.toml"):
         for bench in tomllib.loads(path.read_text()).get("bench", []):
-            if re.search(r"benches/model_(sndr|agreement)\.py", bench.get("command", "")):
+            if re.search(r"benches/model(_sndr|_agreement)?\.py", bench.get("command", "")):
                 yield path.name, bench
 
 
@@ -74,7 +74,7 @@ def test_every_model_bench_passes_its_own_limit():
 
 
 def test_model_sndr_has_fifty_minutes_or_more():
-    limits = [bench["minutes"] for _, bench in model_benches() if bench["name"] == "model_sndr"]
+    limits = [bench["minutes"] for _, bench in model_benches() if bench["name"] in ("model_sndr", "model")]
     assert len(limits) == 2 and min(limits) >= 50
 
 

@@ -71,3 +71,21 @@ def test_printed_figures(tmp_path):
     log.write_text("density = 6.250000e-01\ndensity = 6.250000e-01\n")
     with pytest.raises(run_folders.RunFolderError, match="printed twice"):
         run_folders.printed(log, ["density"])
+
+
+def test_model_bench_before_the_sweep_bench(tmp_path):
+    bench(tmp_path, "model_sndr", ["tt"])
+    assert list(run_folders.model_folders(tmp_path, "model_sndr")) == ["tt"]
+    bench(tmp_path, "model", ["ss_hot", "tt"])
+    folders = run_folders.model_folders(tmp_path, "model_sndr")
+    assert list(folders) == ["tt", "ss_hot"] and folders["tt"].parent.name == "model"
+
+
+def test_parameters_from_either_folder(tmp_path):
+    (tmp_path / "characterisation").mkdir()
+    with pytest.raises(run_folders.RunFolderError, match="no model_tt.params"):
+        run_folders.parameter_file(tmp_path, "tt")
+    (tmp_path / "model_tt.params").write_text("cs1 1e-12\n")
+    assert run_folders.parameter_file(tmp_path, "tt") == tmp_path / "model_tt.params"
+    (tmp_path / "characterisation" / "model_tt.params").write_text("cs1 1e-12\n")
+    assert run_folders.parameter_file(tmp_path, "tt") == tmp_path / "characterisation" / "model_tt.params"
