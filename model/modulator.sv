@@ -27,6 +27,9 @@ module modulator_model (
     localparam real FLICKER_LOWEST_CORNER = 1.0;
     localparam real FLICKER_CORNER_RATIO = 4.0;
 
+    // parameter file line, newline included
+    localparam integer LINE_LENGTH = 1024;
+
     // effect switches
     integer ota1_gain_enable, ota1_swing_enable, ota1_settling_enable, ota1_noise_enable, ota1_offset_enable;
     integer ota2_gain_enable, ota2_swing_enable;
@@ -108,17 +111,12 @@ module modulator_model (
             if (text != "erf" && text != "table")
                 $fatal(1, "modulator_model: %s: injection_form is erf or table, not %s", where, text);
             injection_form = text;
-            return;
-        end
-        if (name == "noise_seed") begin
+        end else if (name == "noise_seed") begin
             value = number(text, where);
             if (value != real'(integer'(value)))
                 $fatal(1, "modulator_model: %s: noise_seed must be an integer", where);
             noise_seed = integer'(value);
-            return;
-        end
-
-        if      (name == "ota1_gain_enable")     ota1_gain_enable = switch_value(text, where);
+        end else if (name == "ota1_gain_enable")     ota1_gain_enable = switch_value(text, where);
         else if (name == "ota1_swing_enable")    ota1_swing_enable = switch_value(text, where);
         else if (name == "ota1_settling_enable") ota1_settling_enable = switch_value(text, where);
         else if (name == "ota1_noise_enable")    ota1_noise_enable = switch_value(text, where);
@@ -186,6 +184,7 @@ module modulator_model (
 
     task automatic read_parameters(input string path);
         integer file, line_number, count, cut;
+        reg [8 * LINE_LENGTH - 1:0] buffer;
         string line, name, first, second, extra, where;
 
         file = $fopen(path, "r");
@@ -193,17 +192,23 @@ module modulator_model (
             $fatal(1, "modulator_model: cannot open parameter file %s", path);
 
         line_number = 0;
-        while ($fgets(line, file) > 0) begin
+        // Icarus 12 reads a line into a vector only, not into a string.
+        while ($fgets(buffer, file) > 0) begin
+            line = string'(buffer);
             line_number++;
             $sformat(where, "%s:%0d", path, line_number);
-            for (cut = 0; cut < line.len(); cut++)
-                if (line[cut] == "#") break;
+            if (line[line.len() - 1] != "\n" && !$feof(file))
+                $fatal(1, "modulator_model: %s: line longer than %0d characters", where, LINE_LENGTH - 1);
+            cut = 0;
+            while (cut < line.len() && line[cut] != "#")
+                cut++;
             line = line.substr(0, cut - 1);
             name = "";
             count = $sscanf(line, "%s %s %s %s", name, first, second, extra);
-            if (count <= 0) continue;
 
-            if (name == "injection_point") begin
+            if (count <= 0) begin
+                // blank or comment line
+            end else if (name == "injection_point") begin
                 if (count != 3)
                     $fatal(1, "modulator_model: %s: injection_point takes an input and an error", where);
                 add_injection_point(first, second, where);

@@ -23,7 +23,7 @@ module ones_counter_bench;
     int edge_index = 0;
     bit reset_seen = 1'b0;
     logic sampled_bits [MAX_EDGES];
-    real levels [4] = '{-0.5, 0.0, 0.25, 0.9};
+    real levels [4];
     int level_counts [4];
 
     always #(PERIOD / 2) clk = ~clk;
@@ -95,11 +95,11 @@ module ones_counter_bench;
         launch = edge_index;
         first = launch + SETTLE_CYCLES + 1;
 
-        forever begin
-            @(negedge clk);
-            if (edge_index >= first + COUNT_CYCLES) break;
+        @(negedge clk);
+        while (edge_index < first + COUNT_CYCLES) begin
             check(done === 1'b0, "done high before the window closed");
             if (early_release && edge_index == first + COUNT_CYCLES / 2) start = 1'b0;
+            @(negedge clk);
         end
 
         expected = ones_from(first);
@@ -144,6 +144,10 @@ module ones_counter_bench;
         int expected;
 
         $timeformat(-6, 3, " us", 12);
+        levels[0] = -0.5;
+        levels[1] = 0.0;
+        levels[2] = 0.25;
+        levels[3] = 0.9;
 
         // Reset
         #10 rst_n = 1'b0;

@@ -53,8 +53,8 @@ module sinc3_decimator_bench;
     logic [21:0] held_data = '0;
     int previous_valid_edge = -1;
     int previous_valid_regime = -1;
-    int words_checked [3] = '{0, 0, 0};
-    int closed_form_words [3] = '{0, 0, 0};
+    int words_checked [3];
+    int closed_form_words [3];
     int flushed_words = 0;
     int held_edges = 0;
 
@@ -191,13 +191,14 @@ module sinc3_decimator_bench;
         if (data !== 22'(expected)) fail($sformatf("word at R = %0d is not its convolution %0d", length, expected));
         words_checked[expect_code]++;
 
-        if (first < 0) return;
-        pattern = segment_pattern[segment_of[first]];
-        if (segment_of[checked_edge - 2] == segment_of[first] && pattern != RANDOM) begin
-            expected = closed_form(pattern, expect_code);
-            if (data !== 22'(expected))
-                fail($sformatf("word of pattern %s at R = %0d is not %0d", pattern.name(), length, expected));
-            closed_form_words[expect_code]++;
+        if (first >= 0) begin
+            pattern = pattern_t'(segment_pattern[segment_of[first]]);
+            if (segment_of[checked_edge - 2] == segment_of[first] && pattern != RANDOM) begin
+                expected = closed_form(pattern, expect_code);
+                if (data !== 22'(expected))
+                    fail($sformatf("word of pattern %s at R = %0d is not %0d", pattern.name(), length, expected));
+                closed_form_words[expect_code]++;
+            end
         end
     endtask
 
@@ -304,8 +305,11 @@ module sinc3_decimator_bench;
         return 1 + $unsigned($random(seed)) % (period(code) - 1);
     endfunction
 
-    int change_from [6] = '{0, 1, 0, 2, 1, 2};
-    int change_to [6] = '{1, 0, 2, 0, 2, 1};
+    // Ratio changes, two bits a code in flat vectors, because Icarus 12 takes no unpacked
+    // array initialiser and fails on an index into a two-dimensional packed one.
+    localparam int CHANGES = 6;
+    localparam bit [0:2 * CHANGES - 1] CHANGE_FROM = {2'd0, 2'd1, 2'd0, 2'd2, 2'd1, 2'd2};
+    localparam bit [0:2 * CHANGES - 1] CHANGE_TO = {2'd1, 2'd0, 2'd2, 2'd0, 2'd2, 2'd1};
 
     initial begin
         $timeformat(-6, 3, " us", 12);
@@ -328,12 +332,12 @@ module sinc3_decimator_bench;
         end
 
         // Every ratio change, mid-word
-        foreach (change_from[index]) begin
-            ratio = 2'(change_from[index]);
-            words(change_from[index], 5);
-            random_bits(offset(change_from[index]));
-            ratio = 2'(change_to[index]);
-            words(change_to[index], 5);
+        for (int index = 0; index < CHANGES; index++) begin
+            ratio = CHANGE_FROM[2 * index +: 2];
+            words(ratio, 5);
+            random_bits(offset(ratio));
+            ratio = CHANGE_TO[2 * index +: 2];
+            words(ratio, 5);
         end
 
         // Changes on a boundary edge, just after one and inside a flush
