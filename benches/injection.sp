@@ -133,7 +133,9 @@ vs1copys s1copys 0 0.75
 * tighten it with the voltage and current tolerances. A time step above 0.5 ns lets the
 * integration step over the S1 turn-off and leaves up to 0.3 mV of signal-dependent
 * error on Cs1 that grows with U, so the step is held at 0.25 ns.
-.option reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear
+* KLU moved the extracted deviation by 0.010 uV at tt and 0.005 uV at ff_cold (22.685 and
+* 42.883 uV, design runs), against the deck's 0.7 and 4.7 uV from its 0.125 ns reference.
+.option reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear klu
 
 .control
 tran 0.1n 1n
