@@ -825,8 +825,9 @@ The run-cost script overstated the drawn core's benches on one job slot.
   signoff writes a run's command file when it queues the run, so on one slot the span
   from that file to the run's last file included the wait for the runs before it: 67.5
   core-minutes for the extracted injection deck at four corners, whose logs give 44.2 of
-  ngspice's own elapsed time. The README's cost table gives the decks' own times for that
-  configuration. Not fixed in scripts/bench_minutes.py.
+  ngspice's own elapsed time. The script now adds up ngspice's own elapsed times from the
+  logs and keeps the span only for runs whose logs print none (the AC decks, the flows and
+  Icarus).
 
 Chop mode
 ---------
@@ -934,3 +935,55 @@ The chop settling deck missed a toggle at ff_cold.
   so the deck's own check refused the run (CI run of c083c0a). The clock generator alone
   toggled at every ph1 over 3 us at 0.5 ns steps at every corner. Not fixed, and open in
   signoff/pending.
+
+CI's cost and the tools
+-----------------------
+
+Every corner was characterised twice and its injection deck run three times.
+  model_agreement and model_sndr each characterised the corner with their own run of the
+  injection deck, and the injection row ran the same deck on the same schematic again, so
+  CI spent about 72 core-minutes on work that one run gives (CI run of c71ca06). One
+  command bench, model, now characterises once, prints the injection rows from that
+  characterisation's own injection run, and runs the model and the three agreement decks
+  after it. At tt it took 401 s of characterisation, 17 s of model runs and 691 s of
+  whole-circuit decks (design run with seven other simulations on the machine).
+
+One unclear bit would have voided a whole corner of the model bench.
+  The agreement decks refused a counted bit within 10 % of vdd of the threshold, as Gear at
+  reltol 3e-3 once left one at ss_cold (above). Inside one bench that refusal would also
+  have taken the SNDR, SFDR, chopped and decimated rows of the corner with it. Such a bit
+  is now read both ways, the density error takes the worse reading, and the bits are
+  counted in agreement_unclear_bits, which is held at 0.
+
+The chop fault needed a 288-cycle deck.
+  With ota1's output chopper on the inverse phase, ota1_ac's servo latched and gave no
+  figure, so the fault was caught only by the test count, at about 17 core-minutes of
+  reruns. A gain deck of the first integrator (40 s a corner) reads a1 = -1.29 to -1.69
+  under the fault at the four corners against 0.247 to 0.248, and now catches it.
+
+The first integrator's gain deck read its input after the source resistor.
+  Its first cut read the input at inp, after the 100 ohm, as the second integrator's deck
+  does. At ff_cold S1's turn-off charge was still on that node when ph1d fell, so 3 of 23
+  cycles read up to 7 mV off and the fit left 0.56 mV of residual (3 uV at the other
+  corners). The deck reads the sources ahead of the resistor, and the residual at ff_cold
+  is 8 uV.
+
+Debian's Icarus 12 refused the model.
+  The model and the two logic testbenches used break, continue, return from a task,
+  $fgets into a string and initialisers of unpacked arrays. Icarus 13 takes all of them,
+  and Icarus 12.0 refuses them, the string $fgets only at run time. With Debian's iverilog
+  first on PATH, 34 tests failed and 14 errored. They were rewritten within what 12.0
+  compiles, and the same bitstreams and bench logs came out under both versions.
+
+ngspice's co-simulation needs its own Icarus version.
+  ivlng.so runs the counter and the decimator in the libvvp beside it (Icarus 13.0 here),
+  and a libvvp refuses a file compiled by another version. With Debian's 12.0 first on
+  PATH, counter_cosim stopped at once with "VVP input file 12.0 can not be run with run
+  time version 13.0". .ci/run compares iverilog's version with that libvvp's and stops
+  with both named.
+
+KLU now pays in the injection deck.
+  On the extracted first integrator it moved the deviation by 0.010 uV at tt and
+  0.005 uV at ff_cold (22.685 and 42.883 uV against 22.695 and 42.878), far less than the
+  deck's 0.7 and 4.7 uV from its 0.125 ns reference, with the same iterations (526,780
+  and 528,425). The deck takes it.
