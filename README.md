@@ -212,7 +212,12 @@ reruns took 663 s after its 3,439 s of spec checks, and the drawn core's spec ch
 The project needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, a Python 3 with its venv module,
 the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is installed
-on the design machines and is not part of this repository. Only a run whose last line
+on the design machines and is not part of this repository. The model, the counter, the
+decimator and their testbenches build and pass with Icarus 12.0 (Debian's) and 13.0. The
+whole-circuit decks co-simulate the counter and the decimator through ngspice's d_cosim,
+whose ivlng.so runs them in the libvvp installed beside it, and a libvvp runs only files
+compiled by its own Icarus version, so iverilog must be exactly that version (13.0 with the
+tools on the design machines). .ci/run checks this and stops with both versions named. Only a run whose last line
 is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the open
 list in signoff/pending. The Makefile makes its own virtual environment in build/venv
 from the first python3 on PATH, installs requirements.txt (numpy and pytest) into it, and
