@@ -7,8 +7,8 @@ import numpy as np
 
 SIGNALS = ["xdut.ph1", "xdut.ph2", "xdut.s1off", "xdut.dp", "xdut.dn", "inpsrc", "innsrc", "xdut.xint1.topp",
            "xdut.xint1.botp", "xdut.xint1.topn", "xdut.xint1.botn", "xdut.xint1.gatep", "xdut.xint1.gaten"]
-CYCLES = 40
-SKIP = 8
+CYCLES = 20
+SKIP = 4
 PLATE_BEFORE_PH2 = 1e-9
 FALL_START_DROP = 0.05
 

@@ -1,4 +1,4 @@
-First integrator's sampled charge in the running loop, 40 cycles on a fine step window
+First integrator's sampled charge in the running loop, 20 cycles on a fine step window
 .param supply_start=1 supply_ramp=1n input_diff=0.24 test_level=0
 .include benches/modulator_fixture.spice
 
@@ -6,18 +6,26 @@ First integrator's sampled charge in the running loop, 40 cycles on a fine step 
 vchopen chopsrc 0 0
 .include benches/step_window.spice
 
-* the injection deck's tolerances, which override the fixture's
-.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear bypass=0
+* tolerances, which override the fixture's
+* The injection deck's reltol with chgtol 1e-15, where that deck takes 1e-17. The residual
+* must stay within a tenth of its figure or 1 uV, whichever is larger, of the 40-cycle deck
+* at 1e-17. It read 3.23 and 10.03 uV against 2.89 and 10.19 at tt and ff_cold, in 171,000
+* and 167,000 iterations against 624,000 and 609,000 (design runs, schematic). At ff_cold
+* chgtol 1e-14 read 8.75 uV, and with 40 cycles reltol 3e-4 read 13.8 uV.
+.options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-15 method=gear bypass=0
 
 .control
 * input levels
-* Fractions of full scale +0.40, -0.25, +0.10, -0.45 and +0.30, eight cycles each. Each
+* Fractions of full scale +0.40, -0.25, +0.10, -0.45 and +0.30, four cycles each. Each
 * level steps 250 ns after a rising clock edge, inside ph2 at every corner, while Cs1 is
 * off the input. The alter is made again after reset, which restores the DC sources.
-compose inputp values 0 0.57 3034.375n 0.57 3035.375n 0.375 6159.375n 0.375 6160.375n 0.48
-+ 9284.375n 0.48 9285.375n 0.315 12409.375n 0.315 12410.375n 0.54 15700n 0.54
-compose inputn values 0 0.33 3034.375n 0.33 3035.375n 0.525 6159.375n 0.525 6160.375n 0.42
-+ 9284.375n 0.42 9285.375n 0.585 12409.375n 0.585 12410.375n 0.36 15700n 0.36
+* The residual is mostly a step from one level to the next, so four cycles a level read
+* it as eight did. Fitted on the first four cycles of each level only, the 40-cycle runs at
+* tt and ff_cold gave 2.72 and 9.87 uV against their 2.89 and 10.19.
+compose inputp values 0 0.57 1471.875n 0.57 1472.875n 0.375 3034.375n 0.375 3035.375n 0.48
++ 4596.875n 0.48 4597.875n 0.315 6159.375n 0.315 6160.375n 0.54 7900n 0.54
+compose inputn values 0 0.33 1471.875n 0.33 1472.875n 0.525 3034.375n 0.525 3035.375n 0.42
++ 4596.875n 0.42 4597.875n 0.585 6159.375n 0.585 6160.375n 0.36 7900n 0.36
 alter @vinputp[pwl] = inputp
 alter @vinputn[pwl] = inputn
 
@@ -61,7 +69,7 @@ alter @vinputn[pwl] = inputn
 save v(xdut.ph1) v(xdut.ph2) v(xdut.s1off) v(xdut.dp) v(xdut.dn) v(inpsrc) v(innsrc)
 + v(xdut.xint1.topp) v(xdut.xint1.botp) v(xdut.xint1.topn) v(xdut.xint1.botn)
 + v(xdut.xint1.gatep) v(xdut.xint1.gaten)
-tran 0.5n 15.6u 0 2n
+tran 0.5n 7.8u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames

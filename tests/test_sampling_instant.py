@@ -26,13 +26,13 @@ def orthogonal_noise(inputs, previous, rms, seed=3):
     return noise * rms / np.sqrt(np.mean(noise ** 2))
 
 
-def synthetic(path, gain=0.98, sign_term=110e-6, constant=1.5e-3, residual=20e-6, cycles=40, current_sign=False):
+def synthetic(path, gain=0.98, sign_term=110e-6, constant=1.5e-3, residual=20e-6, cycles=20, current_sign=False):
     """A running loop as the deck writes it, with sign k applied in ph2 of cycle k. Returns the previous
     signs, so that a test can check which one was read."""
     signs = loop_signs(cycles)
     previous = np.concatenate([[signs[-1]], signs[:cycles - 1]])
     applied = signs[:cycles] if current_sign else previous
-    inputs = np.array([LEVELS[min(k // 8, len(LEVELS) - 1)] for k in range(cycles)])
+    inputs = np.array([LEVELS[min(k // 4, len(LEVELS) - 1)] for k in range(cycles)])
     noise = np.zeros(cycles)
     fitted = slice(sampling_instant.SKIP, cycles)
     noise[fitted] = orthogonal_noise(inputs[fitted], applied[fitted], residual)
@@ -95,7 +95,7 @@ def test_known_gain_sign_and_residual(tmp_path, capsys, monkeypatch):
     synthetic(tmp_path / "sampling.txt")
     code, figures = run(tmp_path / "sampling.txt", capsys, monkeypatch)
     assert code == 0
-    assert figures["cycles_fitted"] == 32
+    assert figures["cycles_fitted"] == 16
     assert figures["gain"] == pytest.approx(0.98, abs=1e-6)
     assert figures["sign_term_uv"] == pytest.approx(110, abs=0.01)
     assert figures["constant_mv"] == pytest.approx(1.5, abs=1e-4)
@@ -113,9 +113,9 @@ def test_negative_sign_term(tmp_path, capsys, monkeypatch):
 def test_previous_sign_is_read(tmp_path):
     previous = synthetic(tmp_path / "sampling.txt")
     rows = sampling_instant.records(sampling_instant.load(tmp_path / "sampling.txt"), VDD)
-    assert len(rows) == 40
+    assert len(rows) == 20
     assert np.array_equal(rows[:, 2], previous)
-    assert np.allclose(rows[:8, 1], 0.24) and np.allclose(rows[8:16, 1], -0.15)
+    assert np.allclose(rows[:4, 1], 0.24) and np.allclose(rows[4:8, 1], -0.15)
 
 
 def test_current_sign_is_not_fitted(tmp_path, capsys, monkeypatch):
@@ -134,9 +134,16 @@ def test_fall_steps(tmp_path):
 
 
 def test_too_few_cycles_fails(tmp_path, capsys, monkeypatch):
-    synthetic(tmp_path / "sampling.txt", cycles=30)
+    synthetic(tmp_path / "sampling.txt", cycles=15)
     code, _ = run(tmp_path / "sampling.txt", capsys, monkeypatch)
     assert code == 1
+
+
+def test_waves_of_the_earlier_40_cycle_deck_fail(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    synthetic(tmp_path / "sampling.txt", cycles=40)
+    assert sampling_instant.main(["sampling_instant.py", str(tmp_path / "sampling.txt")]) == 1
+    assert "40 cycles found" in capsys.readouterr().err
 
 
 def test_file_cut_mid_line_fails(tmp_path, capsys, monkeypatch):
