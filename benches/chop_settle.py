@@ -66,6 +66,11 @@ def chop_rises(waves, on, off):
     edges = np.sort(np.concatenate([rises, crossings(waves["t"], waves["xdut.chop"], vdd / 2, rising=False)]))
     if len(edges) > 1 and np.min(np.diff(edges)) < period / 2:
         raise ValueError(f"chop changes twice within {1e9 * np.min(np.diff(edges)):.3g} ns")
+    # A single missed toggle only shifts the later rises by a period, which the count can miss,
+    # so chop must also change at every ph1 while chop_en is high.
+    holds = np.diff(np.concatenate([[on], edges[(edges > on) & (edges < off)], [off]]))
+    if np.max(holds) > 1.5 * period:
+        raise ValueError(f"chop holds for {1e9 * np.max(holds):.4g} ns while chop_en is high, so the divider missed a toggle")
     return len(rises)
 
 

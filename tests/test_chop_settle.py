@@ -29,10 +29,10 @@ def decay(time, start, amplitude, tau):
 
 
 def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6), cm2_on=(0.0, 1e-6),
-              chop_rises=None, lines=None, out1_ramp=0.0, phase=None):
+              chop_rises=None, lines=None, out1_ramp=0.0, phase=None, cycles=160):
     """Waves whose bias and common modes step at each change of chop_en and then decay exponentially."""
-    time = np.arange(0, STOP + STEP / 2, STEP)
-    clock = square(time, 50e-9 + PERIOD * np.arange(160), 195e-9)
+    time = np.arange(0, cycles * PERIOD + STEP / 2, STEP)
+    clock = square(time, 50e-9 + PERIOD * np.arange(cycles), 195e-9)
     if chop_rises is None:
         chop = VDD * (np.clip((time - on) / 2e-9, 0, 1) - np.clip((time - off) / 2e-9, 0, 1))
     else:
@@ -40,7 +40,7 @@ def synthetic(path, on=ON, off=OFF, bias_off=(4e-3, 3e-6), cm1_on=(20e-3, 2e-6),
     chopped = (time > on) & (time < off)
     # chop toggles 1 ns after each clock edge while chop_en is high
     if phase is None:
-        edges = 50e-9 + PERIOD * np.arange(160)
+        edges = 50e-9 + PERIOD * np.arange(cycles)
         toggles = edges[(edges > on) & (edges < off)]
         phase = square(time, toggles[::2] + 1e-9, PERIOD)
     bias = 0.9 + 0.5e-3 * chopped + decay(time, off, *bias_off)
@@ -137,6 +137,47 @@ def test_chop_phase_must_toggle_while_chop_en_is_high_only(tmp_path):
     extra = np.maximum(square(time, rises, PERIOD), square(time, [rises[10] + 1.5 * PERIOD], 10e-9))
     with pytest.raises(ValueError, match="chop rises 33 times, 0 of them outside chop_en's high time, 32 expected"):
         run(synthetic(tmp_path / "extra.txt", phase=extra))
+
+
+# the deck's own timing: 20 cycles, then 32 in each chop state
+DECK_CYCLES = 84
+DECK_ON = 7.7625e-6
+DECK_OFF = 20.2625e-6
+
+
+def test_deck_timing_reads_settling_up_to_24_cycles(tmp_path):
+    deck = {"on": DECK_ON, "off": DECK_OFF, "cycles": DECK_CYCLES, "bias_off": (4e-3, 1.5e-6)}
+    figures = run(synthetic(tmp_path / "waves.txt", **deck))
+    assert figures["chop_rises"] == 16
+    assert figures["chop_on_settle_us"] == pytest.approx(expected(DECK_ON, 20e-3, 2e-6, 5e-3), abs=0.01)
+    assert figures["chop_off_settle_us"] == pytest.approx(expected(DECK_OFF, 4e-3, 1.5e-6, 1e-3), abs=0.01)
+    # 0.2 V on cm1 decaying with 1.2 us is in its band after 4.4 us, and with 6 us after 22 us,
+    # past the 9.4 us that the deck can read
+    within = run(synthetic(tmp_path / "within.txt", cm1_on=(0.2, 1.2e-6), **deck))
+    assert within["chop_on_settle_us"] == pytest.approx(expected(DECK_ON, 0.2, 1.2e-6, 5e-3), abs=0.01)
+    assert within["chop_settle_us"] > 4
+    with pytest.raises(ValueError, match="after chop_en rises: not settled"):
+        run(synthetic(tmp_path / "late.txt", cm1_on=(0.2, 6e-6), **deck))
+
+
+def test_deck_timing_refuses_a_missed_toggle(tmp_path):
+    time = np.arange(0, DECK_CYCLES * PERIOD + STEP / 2, STEP)
+    edges = 50e-9 + PERIOD * np.arange(DECK_CYCLES)
+    rises = edges[(edges > DECK_ON) & (edges < DECK_OFF)][::2] + 1e-9
+    # The divider holds through one ph1, so chop stays high for two periods once and every later
+    # rise comes a period late. The count is still 16.
+    missed = np.maximum(square(time, rises[:7], PERIOD), square(time, rises[7:8], 2 * PERIOD))
+    missed = np.maximum(missed, square(time, rises[8:] + PERIOD, PERIOD))
+    with pytest.raises(ValueError, match="chop holds for 78[0-9] ns while chop_en is high"):
+        run(synthetic(tmp_path / "missed.txt", on=DECK_ON, off=DECK_OFF, cycles=DECK_CYCLES, phase=missed))
+    # the same on the earlier 160-cycle timing
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    edges = 50e-9 + PERIOD * np.arange(160)
+    rises = edges[(edges > ON) & (edges < OFF)][::2] + 1e-9
+    missed = np.maximum(square(time, rises[:20], PERIOD), square(time, rises[20:21], 2 * PERIOD))
+    missed = np.maximum(missed, square(time, rises[21:] + PERIOD, PERIOD))
+    with pytest.raises(ValueError, match="missed a toggle"):
+        run(synthetic(tmp_path / "missed_long.txt", phase=missed))
 
 
 def test_unsettled_segment_fails(tmp_path):
