@@ -12,6 +12,11 @@ vchopen chopsrc 0 {vdd}
 * (128). At 2.5 ns and reltol 1e-3 it rose 127 times at both corners, and the post's chop
 * check decides. A run took 9.6 to 9.9 minutes (721,613 to 723,685 iterations) at tt and
 * ss_cold with up to five other simulations on the machine (design runs).
+* The setting stays, because every cheaper one tried lost toggles. At ss_cold the divider
+* rose 107 times at 2.5 ns with reltol 2e-3 and again with 1.5e-3, and 111 times with the
+* trapezoidal rule at 1e-3 (126 at tt). 5 ns with 1e-3 counted 159 ones and 127 rises as
+* this setting does, but took 734,650 iterations against 713,342, since reltol and not the
+* step sets the time points (design runs, schematic).
 .control
 if $?whole_circuit_step
 else
