@@ -8,7 +8,7 @@ Modulator at zero input with chop_en switched on and off, 84 cycles
 * The start takes 20 cycles and each chop state 32, of which the post takes the last eight
 * as the final value, so the deck reads a settling of up to 9.4 us (24 cycles) and fails a
 * later one as unsettled. The 160-cycle deck, which could read 22 us, found every band
-* regained at the first sample after each change at tt and ss_hot (design runs).
+* regained at the first sample after each change at tt, ss_hot and ss_cold (design runs).
 vchopen chopsrc 0 pwl(0 0 7.7615u 0 7.7635u {vdd} 20.2615u {vdd} 20.2635u 0)
 
 .control
@@ -18,10 +18,11 @@ save v(vdd) v(clk) v(chop_en) v(xdut.chop) v(xdut.iota1) v(xdut.out1p) v(xdut.ou
 * to cycle on the output common modes at tt and ff_cold, which the 5 mV band read as late
 * settling. With 1 ns and reltol 1e-3 the scatter stays under 1.3 mV with chop_en low.
 * The deck must give the 160-cycle deck's figure at 1 ns and 1e-3 to the cycle. With 1 ns
-* and reltol 2e-3 it did so at tt and ss_hot, and after either change the common modes kept
-* within 1.0 and 2.7 mV of their final values there, against 0.8 and 3.2 mV in the longer
-* deck. At 2 ns and 1e-3 the figure held too, but the first integrator's common mode jumped
-* by 4.2 mV in one cycle at tt and at ss_hot, close to its 5 mV band.
+* and reltol 2e-3 it did so at tt, ss_hot and ss_cold, and after either change the common
+* modes kept within 1.0, 2.7 and 1.2 mV of their final values there, against 0.8, 3.2 and
+* 1.1 mV in the longer deck. At 2 ns and 1e-3 the figure held too, but the first
+* integrator's common mode jumped by 4.2 mV in one cycle at tt and at ss_hot, close to its
+* 5 mV band.
 if $?startup_options
   option $startup_options
 else

@@ -35,8 +35,9 @@ alter @vdecisionb[pulse] = [ $&supply 0 445.625n 1n 1n 780.25n 1562.5n ]
 * Every sample's residual must stay within a tenth of itself or 1 uV, whichever is larger,
 * of the 18-cycle deck's. Cut at 14 cycles, that deck's 30 tt samples all held (1.7 uV at
 * most, on a 58 uV sample), the nominal run read 0.7 uV against 1.1, and |mean| + 3 sigma
-* went from 0.4492 to 0.4499 mV. At 12 cycles a 10.2 uV sample moved by 1.12 uV (design
-* runs, schematic).
+* went from 0.4492 to 0.4499 mV. The nominal runs at ss_hot, ss_cold and ff_cold read -0.5,
+* -0.3 and 0.0 uV against -0.1, 0.6 and 0.0. At 12 cycles a 10.2 uV sample moved by 1.12 uV
+* (design runs, schematic).
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph2) v(chop)
 tran 0.25n 5523.75n 0 1n
 rusage all

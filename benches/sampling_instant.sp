@@ -10,8 +10,9 @@ vchopen chopsrc 0 0
 * The injection deck's reltol with chgtol 1e-15, where that deck takes 1e-17. The residual
 * must stay within a tenth of its figure or 1 uV, whichever is larger, of the 40-cycle deck
 * at 1e-17. It read 3.23 and 10.03 uV against 2.89 and 10.19 at tt and ff_cold, in 171,000
-* and 167,000 iterations against 624,000 and 609,000 (design runs, schematic). At ff_cold
-* chgtol 1e-14 read 8.75 uV, and with 40 cycles reltol 3e-4 read 13.8 uV.
+* and 167,000 iterations against 624,000 and 609,000 (design runs, schematic). On the drawn
+* core it read 4.22 and 8.89 uV against 4.16 and 9.69 (design runs, extracted). At ff_cold
+* chgtol 1e-14 read 8.75 uV on the schematic, and with 40 cycles reltol 3e-4 read 13.8 uV.
 .options reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-15 method=gear bypass=0
 
 .control
