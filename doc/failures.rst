@@ -987,3 +987,50 @@ KLU now pays in the injection deck.
   0.005 uV at ff_cold (22.685 and 42.883 uV against 22.695 and 42.878), far less than the
   deck's 0.7 and 4.7 uV from its 0.125 ns reference, with the same iterations (526,780
   and 528,425). The deck takes it.
+
+The start-up deck read numerical noise as settling.
+  At its 2 ns and reltol 2e-3 the deck strayed from a converged run (0.25 ns, reltol
+  1e-5, chgtol 1e-16, no bypass) by 12 to 300 mV on the output common modes during the
+  recovery from the start-up overload and by up to 4.4 mV near the 5 mV band, so its
+  reading missed the converged one in both directions: 19.53 against 6.64 us at ff_cold
+  and 10.55 against 12.11 us at ss_cold (design runs on the schematic core). The
+  tolerances were the cause, not the step. Reltol 1e-3 and above, bypass or the default
+  chgtol let the common modes wander or take kicks of several millivolts, while 2 ns and
+  0.5 ns at the same tight tolerances agree to 0.1 mV. The 0.5 ns setting itself missed
+  the finer run by up to 2.5 mV on the bias gate during the bias start-up, so the 0.25 ns
+  run is the reference. The deck now runs at 2 ns, reltol 2e-4, chgtol 1e-16 and no
+  bypass, within 0.79 mV of the reference from 2.34 to 19.92 us at every corner and with
+  the reference's own start-up times, at 5.2 times the earlier iterations. The kicks at
+  reltol 1e-3 were not traced to a device.
+
+The sampling-instant deck's residual is partly numerical at loose tolerances.
+  At ff_cold reltol 1e-3 with chgtol 1e-16 read 17.3 uV against 10.2 and reltol 3e-4 read
+  13.8, and at 20 cycles chgtol 1e-14 read 8.7 uV (design runs). The deck keeps reltol
+  1e-4, takes chgtol 1e-15 and fits 16 of 20 cycles, four a level, which reproduced the
+  figure within 0.4 uV at tt and ff_cold in 0.27 of the iterations.
+
+The chopped offset still needs 1 ns and reltol 1e-4 on the mended divider.
+  At 2 ns and reltol 1e-3 the first four tt samples moved by up to 0.45 mV, and at 1 ns
+  and 1e-3 by up to 0.34 mV. Only the cycle count could be cut, from 18 to 14, where every
+  one of the 30 samples stays within a tenth of itself or 1 uV.
+
+The chop rise count did not see a single missed toggle.
+  When the divider misses one toggle every later rise comes a period late, and the number
+  of rises while chop_en is high does not change. The 160-cycle chop settling deck at
+  ff_cold missed two (chop held over clock edges 15 to 17 and 34 to 36), so it ended one
+  rise short and was refused, but a single miss would have passed. The settling post now
+  refuses any chop level held for more than 1.5 periods while chop_en is high. The
+  density decks' count check (within one of 127.5 rises) has the same blind spot and has
+  not been changed. The divider misses at ff_cold at 1 ns with reltol 1e-3 and 2e-3 and at
+  ss_cold at reltol 1.5e-3, 2e-3 and with the trapezoidal rule, which supports the review's
+  finding that the ratioed divider is marginal.
+
+A larger truncation tolerance in the agreement decks left bits at the threshold.
+  These decks hold no XSPICE device, so ngspice keeps its own trtol of 7 there and the
+  xtrtol tried before changed nothing. trtol 14 took 38 % of the iterations off at tt
+  (315,184, 295,986 and 290,547 against 480,464, 507,217 and 476,057) and counted the
+  sweep's 71 / 134 / 172 there, and within one of it at ss_hot, but at ss_cold it left 4,
+  4 and 1 counted bits within 10 % of vdd of the threshold and at ff_cold it counted 73
+  against 71 at -0.45 of full scale. trtol 10 still left one such bit at ss_cold at +0.05
+  and +0.35 of full scale (design runs on the model bench's tt netlist with each corner's
+  models). Not taken: the decks keep trtol 7.

@@ -48,7 +48,7 @@ enter each ph2 multiplied by it, so they move to fs/2 as in the chopped ota1. Wh
 chopping leaves is a fixed charge on Cint1 each period (``chop_residual_charge``). The
 offset is taken whole from the offset deck with chop_en low at nominal devices, so at
 nominal devices it is a few uV and the SNDR with chop_en high differs from the one with
-chop_en low mainly through the flicker noise. model_sndr runs each of its three bins
+chop_en low mainly through the flicker noise. The SNDR bench runs each of its three bins
 again with chop_en high and prints the worst as sndr_chop_db and sfdr_chop_db.
 
 Parameters
@@ -88,7 +88,8 @@ sampling rate, then one bit a line) and fails on a missing header, a wrong count
 other character. It takes a four-term Blackman-Harris window, sums the power of the
 signal bin and four bins either side, and counts every other bin from bin 5 to the
 10 kHz edge (256 bins at 65,536 points) as noise and distortion. SFDR is the signal
-against the largest in-band spur. The model_sndr bench runs a coherent -6 dBFS sine for 65,536 cycles after 1,024
+against the largest in-band spur. The SNDR benches (model in the regression, model_sndr in the
+post-layout sweep) run a coherent -6 dBFS sine for 65,536 cycles after 1,024
 settling cycles in each of three bins fixed by a rule, the odd bins nearest 1, 2 and
 3.3 kHz (25, 51 and 85, that is 977, 1992 and 3320 Hz), so that the third harmonic of
 each stays in band. Each bin is an odd number, so the record holds every phase of the
@@ -133,9 +134,15 @@ injection deck at 0.125 ns the regression's ff_cold curve moved by about 5 uV at
 ±0.2 V and the worst SNDR read 78.55 dB, and at 0.0625 ns and reltol 2.5e-5 78.95 dB
 (design runs on the 28-cycle deck). Every setting tried kept it above 78 dB.
 
-The model_agreement bench runs the whole transistor circuit and the model at -0.45,
-+0.05 and +0.35 of full scale over the counter's window (32 settling and 256 counted
-cycles) and prints the largest difference of the ones densities. These inputs are no
+The agreement runs the whole transistor circuit and the model at -0.45, +0.05 and +0.35
+of full scale over the counter's window (32 settling and 256 counted cycles) and prints
+the largest difference of the ones densities. In the regression the model bench runs the
+three whole-circuit decks one after another after its characterisation and model runs,
+and in the post-layout sweep each input is a bench of its own (model_agreement with
+``--input``), because there a deck takes about an hour. A counted bit that lies within
+10 % of vdd of the threshold is read both ways in the model bench, the density error
+takes the worse reading, and agreement_unclear_bits counts such bits and is held at 0,
+so that one such bit voids none of the corner's other rows. These inputs are no
 simple fractions of full scale, where a second-order 1-bit loop falls into periodic
 patterns and counts the same almost whatever its non-idealities. In the regression the
 transistor runs integrate by Gear's rule at 5 ns steps, and in the post-layout sweep at
