@@ -56,24 +56,24 @@ trapezoidal rule elsewhere). That setting is not converged, and on the drawn cor
 error is five times larger (doc/convergence.rst), so the post-layout sweep runs the same
 decks on the drawn first integrator at the setting found to hold there (Gear, 1 ns
 steps, reltol 2e-3, chgtol 1e-16, no bypass), outside CI. The SNDR is judged on the
-behavioural model with the parameters that model_sndr measures at each corner on the
+behavioural model with the parameters that the model bench (model_sndr in the sweep) measures at each corner on the
 tier's own netlist, its injection curve included (doc/model.rst). Rows that are not met
 are listed with their reasons in signoff/pending.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of c71ca06 beside ../shared
-on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH
-(8 cores, exit 0 in 4,154 s, 26,563 s of user time, at most 8 simulations at once sampled
-every 15 s; integrator1 SIGNOFF PASS, modulator SIGNOFF OPEN on the two chop rows listed in
-signoff/pending, 357 tests passed, all six planted faults caught). ota1 has its three
-choppers in this run, with chop_en low in every row but the chop rows. The CI run of c083c0a
-before it gave the same analog figures and failed on the counter's testbench and the chop
-fault, which c71ca06 mends (doc/failures.rst). In signoff/modulator.toml ota1 is extracted in ota1_ac and in the benches that
-list it first in `cell` (model_agreement, model_sndr and the characterisation behind
-them); the other decks there take the first integrator's schematic with its schematic
-ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
-(capacitance only).
+The figures below come from `bash .ci/run` on a clean clone of e87c7c4 beside ../shared
+on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH (the
+tools' Icarus 13 still ahead of Debian's), 8 cores: exit 0 in 1,868 s, 11,548 s of user
+time, 25,181,702 transient Newton iterations, at most 8 simulations at once (sampled every
+15 s). integrator1 SIGNOFF PASS, modulator SIGNOFF OPEN on the two chop rows listed in
+signoff/pending, 392 tests passed, all six planted faults caught. In signoff/modulator.toml
+ota1 is extracted in ota1_ac and in the model bench, which lists it first in `cell`, so its
+characterisation, its injection run and its three agreement decks take the first
+integrator's schematic with the drawn ota1 inside. The other decks there take the first
+integrator's schematic with its schematic ota1. signoff/integrator1.toml simulates ota1
+and the first integrator extracted (capacitance only). chop_en is low in every row but
+the chop rows.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -84,81 +84,89 @@ ota1. signoff/integrator1.toml simulates ota1 and the first integrator extracted
 | ota1_dc_gain (at least 60 dB), on the bias block's current, worse chop state | 74.5 dB | 71.3 dB | 75.6 dB | 77.4 dB | extracted |
 | ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.3 | 67.6 | 64.5 | 63.8 | extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 91.6 | 90.1 | 94.9 | 92.7 | extracted |
-| injection (at most 50 uV; stretch 15 uV), first integrator schematic | 11.3 uV | 17.3 uV | 11.6 uV | 31.0 uV | schematic |
+| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.0 uV | 17.0 uV | 12.1 uV | 31.7 uV | schematic, ota1 extracted |
 | injection, first integrator extracted | 22.7 uV | 11.5 uV | 17.0 uV | 42.9 uV | extracted |
-| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV) | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic |
+| s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV), model bench's injection run | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic, ota1 extracted |
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0.0006 % | 0.0020 % | 0.0029 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.67 mV | | | | schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 324, 341 ns | schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
-| ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 305.9 ns | 302.2, 325.9 ns | extracted |
-| phase_gap on the drawn core | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.6, 5.6 ns | 8.9, 4.5 ns | extracted |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
+| ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.2 ns | 266.8, 306.0 ns | 302.2, 325.8 ns | extracted |
+| phase_gap on the drawn core | 11.0, 6.1 ns | 14.2, 8.2 ns | 12.6, 5.6 ns | 8.9, 4.5 ns | extracted |
 | comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.89 %; 0, 3.00 % | 0, 3.25 %; 0, 3.45 % | 0, 3.34 %; 0, 3.64 % | 0, 2.28 %; 0, 2.39 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
+| integrator1_a1, integrator1_b1 (0.245 to 0.255): first integrator's charge gains | 0.2477, 0.2500 | 0.2479, 0.2500 | 0.2482, 0.2500 | 0.2469, 0.2500 | schematic |
 | integrator2_a2 (0.49 to 0.51), integrator2_b2 (0.245 to 0.255): second integrator's charge gains | 0.4999, 0.2496 | 0.4998, 0.2496 | 0.4998, 0.2497 | 0.5000, 0.2496 | schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | schematic |
-| startup (at most 20 us) | 7.42 us | 12.1 us | 10.5 us | 19.5 us | schematic |
-| sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV) | 2.89 uV | 2.78 uV | 1.08 uV | 10.19 uV | schematic |
-| sign term of the previous DAC decision on Cs1 (printed) | 55.5 uV | 40.1 uV | 25.2 uV | 117.6 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.4 dB | 79.2 dB | 80.3 dB | 79.1 dB | model |
-| sfdr (stretch, at least 90 dB) | 84.7 dB | 86.1 dB | 86.8 dB | 83.5 dB | model |
+| startup (at most 20 us), at 2 ns, reltol 2e-4, chgtol 1e-16, no bypass | 7.42 us | 12.50 us | 12.11 us | 6.64 us | schematic |
+| sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles | 3.23 uV | 2.10 uV | 1.18 uV | 10.03 uV | schematic |
+| sign term of the previous DAC decision on Cs1 (printed) | 53.7 uV | 38.3 uV | 24.8 uV | 118.3 uV | schematic |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.6 dB | 79.6 dB | 81.6 dB | 79.3 dB | model |
+| sfdr (stretch, at least 90 dB) | 85.9 dB | 88.1 dB | 89.6 dB | 83.9 dB | model |
 | model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0039 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
 | agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 171 (70 / 135 / 173) | 71 / 135 / 172 (70 / 135 / 173) | 70 / 134 / 173 (70 / 135 / 173) | 71 / 135 / 173 (70 / 135 / 173) | |
+| agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | OpenROAD |
 | decimator_bench, decimator_reset: failures and unknown outputs (0), 252 / 268 / 260 words checked at R = 32 / 64 / 128 | 0, 0 | | | | Icarus |
-| decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns); core 25,036 um^2, 1,319 cells | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
+| decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
 | decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6222 | 0.6224 | 0.6237 | 0.6240 | schematic, RTL in Icarus |
-| decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 of 2 | 0 of 2 | 0 of 2 | 0 of 2 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.5 dB | 80.2 dB | 80.9 dB | 80.1 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.93 dB | -0.84 dB | -0.60 dB | -1.03 dB | model, RTL in Icarus |
-| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold; not yet checked at a finer step on the mended divider) | 0.621 | | 0.621 | | schematic |
-| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), open | 0.449 mV | | | | schematic |
-| offset_chop at nominal devices (printed) | 1.1 uV | -0.1 uV | 0.6 uV | 0.0 uV | schematic |
-| chop_settle: bands regained after chop_en rises and falls (at most 20 us), open at ff_cold | 0.05 us | 0.05 us | 0.05 us | no figure | schematic |
-| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.1 dB | 80.0 dB | 81.3 dB | 79.8 dB | model |
-| SFDR with chop_en high (printed) | 88.7 dB | 88.3 dB | 90.7 dB | 85.6 dB | model |
+| decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 | 0 | 0 | 0 | schematic, RTL in Icarus |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.7 dB | 80.6 dB | 82.0 dB | 80.1 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.70 dB | -0.71 dB | -0.43 dB | -0.87 dB | model, RTL in Icarus |
+| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 127 chop rises at both | 0.621 | | 0.621 | | schematic |
+| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), 14 cycles, open | 0.450 mV | | | | schematic |
+| offset_chop at nominal devices (printed) | 0.7 uV | -0.5 uV | -0.3 uV | 0.0 uV | schematic |
+| chop_settle: bands regained after chop_en rises and falls (at most 20 us), 84 cycles, open at ff_cold | 0.05 us | 0.05 us | 0.05 us | no figure | schematic |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.2 dB | 80.7 dB | 81.0 dB | 79.1 dB | model |
+| SFDR with chop_en high (printed) | 86.8 dB | 89.4 dB | 88.1 dB | 82.0 dB | model |
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
-because at the regression setting they count numerical flips: 2, 4, 0 and 9 of 256 in
-the density deck, 2, 3, 11 and 9 in test mode, and 7, 5, 5 and 15 in the agreement's three
+because at the regression setting they count numerical flips: 2, 3, 3 and 8 of 256 in
+the density deck, 4, 3, 7 and 11 in test mode, and 1, 2, 0 and 17 in the agreement's three
 runs at tt, ss_hot, ss_cold and ff_cold. The comparator bench judges the latch's real
-margin. Against the CI run of 3c3d863 the density deck moved by one count at ss_hot and
-ss_cold (160 and 159 against 159 and 160) and the latch counts moved, with no device
-changed: the decimator's 23 output bridges, added to the counter's co-simulation, move
-the time points, and the count moves within the regression setting's error of a count or
-two (doc/convergence.rst). The agreement decks integrate by Gear's rule as the density
-deck does. In design runs of that setting on the decks of an earlier CI run they counted
-within one count of the sweep at eleven of twelve points, and 136 against the sweep's 134
-at ff_cold at +0.05 of full scale, which stands as the regression's numerical error there.
+margin. The agreement decks integrate by Gear's rule as the density deck does and count
+within one of the post-layout sweep at every one of the twelve points.
+
+Against the CI run of c71ca06 the model bench's figures differ in three ways. Its
+injection run is the characterisation's own, with ota1 extracted, where the injection row
+before ran the deck again on the schematic ota1 (11.3, 17.3, 11.6 and 31.0 uV then), and the
+deck takes KLU, which moved the extracted figure by 0.010 uV at tt and 0.005 uV at
+ff_cold. The SNDR moved by 0.2 to 1.3 dB (ss_cold the most). With chop_en low the only
+model input that changed is that injection curve, so the move is the model's sensitivity to
+it at these bins; it was not traced further. The offset_chop deck now fits 14 cycles, and chop_residual_charge
+moved with it by under 1 uV. The start-up times moved to those of a converged reference at
+every corner (doc/failures.rst). The other decks that were not changed gave the same
+figures as that run.
 
 ### Post-layout sweep
 
 The whole-circuit figures come from `make postlayout` on a clean clone of 27c7ef5
 (8 cores, 180 min 27 s, 24,910,694 transient Newton iterations, `SIGNOFF PASS
-modulator_postlayout`); no circuit has changed since. The SNDR rows come from
+modulator_postlayout`). The choppers have been added to ota1 since, and the sweep has not
+run with them (signoff/pending). The SNDR rows come from
 `signoff sim postlayout/modulator_postlayout.toml model_sndr` at every corner on
 b7b5cd1 (design runs). Every figure is on the drawn core: ota1 and integrator1 as
 Magic extracts them (capacitance only), the other blocks from their schematics. The
-regression's figure from the CI run above stands beside each, and a difference of more
+regression's figure from the CI run of e87c7c4 above stands beside each, and a difference of more
 than one count is the regression setting's numerical error or, for the test count,
 the circuit's (doc/postlayout.rst).
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Regression, same corners |
 |---|---|---|---|---|---|
-| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 159, 160, 159, 160 |
-| test_count (125 to 131) | 127 | 127 | 127 | 126 | 128 at every corner |
+| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 160, 159, 160, 161 |
+| test_count (125 to 131) | 127 | 127 | 127 | 126 | 129, 128, 127, 128 |
 | count_agreement, test_count_agreement (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 at every corner |
-| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 2, 4, 0, 9 (density), 2, 3, 11, 9 (test mode), 7, 5, 5, 15 (agreement) |
+| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 2, 3, 3, 8 (density), 4, 3, 7, 11 (test mode), 1, 2, 0, 17 (agreement) |
 | power (at most 1.3 mW, tt) | 0.632 mW | | | | 0.619 mW |
-| startup (at most 20 us) | 7.42 us | 14.45 us | 11.72 us | 7.42 us | 9.38, 12.1, 10.9, 9.77 us |
-| ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 | 290, 305; 236, 247; 296, 324; 323, 341 ns |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 135 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 173 (70 / 135 / 172) | 72 / 134 / 172, 72 / 134 / 172, 70 / 133 / 172, 72 / 136 / 172 |
-| model_agreement (at most 0.012) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0078 at every corner |
-| sndr (at least 78 dB, worst of bins 25, 51, 85) | 79.1 dB | 80.1 dB | 80.2 dB | 78.6 dB | 80.6, 79.0, 81.7, 78.7 dB |
-| sfdr (stretch, at least 90 dB) | 83.5 dB | 87.4 dB | 85.0 dB | 81.6 dB | 86.7, 86.1, 87.9, 82.3 dB |
+| startup (at most 20 us) | 7.42 us | 14.45 us | 11.72 us | 7.42 us | 7.42, 12.50, 12.11, 6.64 us |
+| ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 | 290, 304; 236, 247; 296, 324; 324, 341 ns |
+| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 135 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 173 (70 / 135 / 172) | 71 / 134 / 171, 71 / 135 / 172, 70 / 134 / 173, 71 / 135 / 173 |
+| model_agreement (at most 0.012) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0078, 0.0039, 0.0039, 0.0039 |
+| sndr (at least 78 dB, worst of bins 25, 51, 85) | 79.1 dB | 80.1 dB | 80.2 dB | 78.6 dB | 79.6, 79.6, 81.6, 79.3 dB |
+| sfdr (stretch, at least 90 dB) | 83.5 dB | 87.4 dB | 85.0 dB | 81.6 dB | 85.9, 88.1, 89.6, 83.9 dB |
 
 The agreement's model counts in the sweep are those of the sweep on 27c7ef5, whose
 characterisation still read the committed injection curves. The sweep's agreement benches
@@ -171,41 +179,59 @@ circuit has changed.
 ### Cost
 
 Core-minutes and transient Newton iterations by bench in that run
-(`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`;
-each run holds one core, fault reruns are folded into their bench, and the AC benches
-print no transient iterations). On its one job slot signoff writes the drawn core's next
-command file when it queues the run, so the script's spans there (injection and phases)
-include the wait.
+(`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`).
+Core-minutes are ngspice's own elapsed times from the logs, so a wait in signoff's queue
+does not count, and runs whose logs print none (the AC decks, the flows and Icarus) are
+timed by their files. Each run holds one core, and fault reruns are folded into their bench.
 
 | Bench | Runs | Core-minutes | Transient Newton iterations |
 |---|---|---|---|
-| model_agreement (characterisation and three Gear decks a corner) | 4 | 124.6 | 9,081,292 |
-| integrator1 injection (extracted), with the queue wait | 4 | 84.8 | 2,096,102 |
-| model_sndr (characterisation, nine model runs and the decimator a corner) | 4 | 49.5 | 3,744,405 |
-| sampling_instant | 4 | 39.2 | 2,515,045 |
-| test_count, with the chop fault's reruns | 8 | 29.8 | 1,718,165 |
-| offset_chop (30 samples and four corners) | 34 | 28.4 | 2,702,214 |
-| injection (schematic) | 4 | 22.8 | 1,950,306 |
-| modulator_dc | 4 | 21.7 | 1,889,782 |
-| chop_settle | 4 | 21.4 | 1,243,663 |
-| modulator_chop (tt and ss_cold) | 2 | 17.5 | 1,422,256 |
-| integrator1 phases (extracted), with the queue wait | 8 | 15.3 | 301,388 |
-| integrator2_gain, with the Cs2 fault's reruns | 8 | 10.8 | 708,771 |
-| offset | 30 | 9.9 | 897,532 |
-| slope, both configurations, with the slope-driver fault's reruns | 12 | 9.4 | 385,193 |
-| comparator, phases, startup | 20 | 15.3 | 1,590,563 |
-| decimator_flow, counter_flow (one thread each) | 2 | 3.8 | |
-| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 7.5 | 691,837 |
-| total | 176 | 511.7 | 32,938,514 |
+| model (characterisation, model runs, three Gear decks a corner) | 4 | 66.9 | 9,014,770 |
+| integrator1 injection (extracted, KLU) | 4 | 20.9 | 2,096,193 |
+| offset_chop (30 samples and four corners) | 34 | 14.3 | 2,106,028 |
+| startup | 4 | 13.4 | 1,387,376 |
+| modulator_dc | 4 | 12.3 | 1,889,782 |
+| modulator_chop (tt and ss_cold) | 2 | 10.0 | 1,422,256 |
+| sampling_instant | 4 | 7.0 | 747,008 |
+| test_count | 4 | 6.2 | 866,459 |
+| offset | 30 | 5.8 | 897,532 |
+| integrator1_gain, with the chop fault's reruns | 8 | 5.3 | 814,395 |
+| chop_settle | 4 | 5.2 | 528,699 |
+| integrator2_gain, with the Cs2 fault's reruns | 8 | 4.4 | 708,771 |
+| phases, both configurations | 16 | 7.3 | 594,472 |
+| comparator | 8 | 3.2 | 1,030,931 |
+| slope, both configurations, with the slope-driver fault's reruns | 12 | 3.1 | 385,193 |
+| decimator_flow, counter_flow (one thread each) | 2 | 2.4 | |
+| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 3.0 | 691,837 |
+| total | 172 | 190.8 | 25,181,702 |
 
-On that machine the trapezoidal density deck alone at tt took 198.9 s of transient
-(237,776 iterations, measured in the session before the run), against about 165 s on the
-reference machine, so the run scales to about 57 minutes there. That is over the 55 minutes
-set for CI with the chop mode and the decimator, and over the 45 set for it before the chop
-mode, so the budget is open. The run took 511.7 core-minutes against 375.1 in the CI run
-of 269e55c. The chop benches themselves took offset_chop 28.4, chop_settle 21.4 and
-modulator_chop 17.5, and the chop fault's test-mode reruns about 17. The modulator's fault
-reruns took 663 s after its 3,439 s of spec checks, and the drawn core's spec checks 3,300 s.
+The model bench split a corner as follows (ngspice's seconds, transient iterations):
+
+| Corner | Characterisation | of it, the injection deck | Model runs | Three agreement decks |
+|---|---|---|---|---|
+| tt | 357.7 s, 922,640 | 258.2 s, 492,155 | 16.8 s | 669.3 s, 1,463,738 |
+| ss_hot | 370.8 s, 911,254 | 258.0 s, 489,337 | 16.9 s | 460.2 s, 980,632 |
+| ss_cold | 391.5 s, 909,568 | 248.3 s, 471,683 | 16.7 s | 593.4 s, 1,254,000 |
+| ff_cold | 382.4 s, 934,421 | 260.5 s, 497,544 | 17.0 s | 793.4 s, 1,638,517 |
+
+The drawn core's configuration ended after 14.5 minutes on its two job slots (spec checks
+842 s), and the modulator's spec checks took 1,671 s on six, followed by 165 s of fault
+reruns: the chop fault's four gain decks took 2.7 core-minutes, the Cs2 fault's 2.2 and the
+slope-driver fault's 0.9. Eight simulations ran at once from 30 s to 796 s into signoff, and
+in the last ten minutes of the run between one and six ran.
+
+On this machine the trapezoidal density deck alone at tt took 99.8 s of transient
+(235,010 Newton iterations; design runs before and after the CI run gave 99.5 and 99.8 s),
+against 198.9 s on the machine of the earlier CI runs, so 1,868 s scales to about 3,720 s
+there. That is over the 2,700 s set for CI, so the budget is open in signoff/pending.
+Against the CI run of c71ca06 (511.7 core-minutes by its spans, 32.9 million iterations)
+the run did 25.2 million iterations. The merged model bench saved the second
+characterisation and two of the three schematic injection runs a corner, the chop fault
+reruns a 40 s gain deck instead of the 288-cycle test count, and the sampling-instant,
+chop settling and chopped offset decks were cut to their rows (doc/failures.rst), while the
+start-up deck at its converged setting costs 5.2 times its earlier iterations. The agreement
+decks (41.9 core-minutes) are the next cut: a larger truncation tolerance took 38 % off at
+tt but left bits at the threshold at ss_cold.
 
 ## Getting started
 
@@ -238,11 +264,12 @@ On a clean clone of 855bff2, with HOME empty and four other simulations running 
 density 0.62109, power_mw 0.61882, count_error 0 and latch_disturbed 2, with one line for
 each judged row. Its deck has since taken the decimator beside the counter, and `make
 density` has not been run again on a clean clone; the same bench at tt in the CI run above
-counted 159, drew 0.619 mW and read 0.6223 from the decimator's last valid word. It
+counted 160, drew 0.619 mW and read 0.6222 from the decimator's last valid word. It
 integrates by Gear's rule in the regression (doc/postlayout.rst). With the trapezoidal
-rule the deck of 855bff2 is the measure of a machine's speed for CI's budget: 198.9 s of
-transient alone at tt on the machine of the CI run above (237,776 Newton iterations),
-against about 165 s on the reference machine.
+rule the same deck is the measure of a machine's speed for CI's budget: 99.8 s of
+transient alone at tt on the machine of the CI run above (235,010 Newton iterations),
+against 198.9 s (237,776 iterations) on the machine of the earlier CI runs and about 165 s
+on the reference machine.
 CI runs `bash .ci/run`, which installs what it uses and then calls `make check`.
 Other targets:
 
