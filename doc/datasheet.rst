@@ -10,13 +10,13 @@ injection low without bottom-plate sampling.
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
 table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
-on a clean clone of commit c71ca06 on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
+on a clean clone of commit e87c7c4 on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
 the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
-extracted in the benches that list it first (model_agreement, model_sndr and the
-characterisation behind them) and in ota1_ac, while the whole-circuit deck benches
-(modulator_dc, test_count, startup, phases, sampling_instant) and the injection, offset and
-slope decks take the first integrator's schematic with the schematic ota1 inside it.
+extracted in the model bench, which lists it first (its characterisation, injection run
+and agreement decks), and in ota1_ac, while the whole-circuit deck benches
+(modulator_dc, test_count, startup, phases, sampling_instant) and the offset, slope and
+gain decks take the first integrator's schematic with the schematic ota1 inside it.
 signoff/integrator1.toml simulates ota1 and the first integrator extracted. Noise figures
 are ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
@@ -64,37 +64,40 @@ Ones density at +0.25 FS            modulator_dc 0.625     0.621     0.625     0
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
 Test-mode count (125 to 131), CI    test_count   129       128       127       128
-Start-up settling (at most 20 us),  startup      7.42 us   12.1 us   10.5 us   19.5 us
+Start-up settling (at most 20 us),  startup      7.42 us   12.5 us   12.1 us   6.64 us
 CI
-Injection deviation (at most        injection    11.3 uV   17.3 uV   11.6 uV   31.0 uV
-50 uV), CI
+Injection deviation (at most        model        12.0 uV   17.0 uV   12.1 uV   31.7 uV
+50 uV), ota1 extracted, CI
 Injection deviation, extracted, CI  injection    22.7 uV   11.5 uV   17.0 uV   42.9 uV
-S1 gates apart when S2 opens        injection    0.117 mV  0.063 mV  0.177 mV  0.187 mV
+S1 gates apart when S2 opens        model        0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
 S1 fall rates apart (at most 5 %),  slope        0.001 %   0.001 %   0.002 %   0.003 %
 CI
-Sampled Cs1 residual in the         sampling_    2.89 uV   2.78 uV   1.08 uV   10.2 uV
+Sampled Cs1 residual in the         sampling_    3.23 uV   2.10 uV   1.18 uV   10.0 uV
 running loop (at most 50 uV), CI    instant
 Offset, abs(mean) + 3 sigma (at     offset       2.67 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model_sndr   79.4 dB   79.2 dB   80.3 dB   79.1 dB
+SNDR at -6 dBFS (at least 78 dB),   model        79.6 dB   79.6 dB   81.6 dB   79.3 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model_sndr   84.7 dB   86.1 dB   86.8 dB   83.5 dB
+SFDR at -6 dBFS (stretch 90 dB),    model        85.9 dB   88.1 dB   89.6 dB   83.9 dB
 model, CI
 SNDR, model on the drawn core       model_sndr   79.1 dB   80.1 dB   80.2 dB   78.6 dB
 (post-layout, design runs)
-Model against transistors (at most  model_agree- 0.0078    0.0039    0.0039    0.0039
-0.012), CI                          ment
+Model against transistors (at most  model        0.0078    0.0039    0.0039    0.0039
+0.012), CI
+First integrator's a1 and b1        integrator1_ 0.2477    0.2479    0.2482    0.2469
+(0.245 to 0.255), CI                gain         0.2500    0.2500    0.2500    0.2500
 Second integrator's a2 (0.49 to     integrator2_ 0.4999    0.4998    0.4998    0.5000
 0.51) and b2 (0.245 to 0.255), CI   gain         0.2496    0.2496    0.2497    0.2496
 =================================== ============ ========= ========= ========= =========
 
 The density deck counted 160, 159, 160 and 161 ones with ota1 chopped but chop_en low,
 against 159, 160, 159 and 160 before the choppers, within the regression setting's error
-of a count or two. The start-up deck settled at ff_cold in 19.5 us against 9.77 us before.
-At its 2 ns steps that deck leaves up to 9 mV of cycle-to-cycle scatter on the output
-common modes at tt and ff_cold (doc/failures.rst), so the figure may rest on the scatter
-that the 5 mV band reads, which has not been checked at a finer step.
+of a count or two. The start-up deck runs at 2 ns, reltol 2e-4, chgtol 1e-16 and no
+bypass, which stays within 0.79 mV of a 0.25 ns, reltol 1e-5 reference on both output
+common modes from 2.3 to 19.9 us at every corner and reads the reference's own start-up
+times (design runs, doc/failures.rst). At the earlier 2 ns and reltol 2e-3 it read 19.5 us
+at ff_cold, three times the circuit's figure, on numerical scatter.
 
 The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
 full scale and is met at every corner, with the bit taken 10 ns before each rising clock
@@ -179,7 +182,7 @@ Behavioural model
 -----------------
 
 The SNDR rows are judged on the behavioural model with the parameters that the
-model_sndr bench measures at each corner (doc/model.rst). Its curves below are drawn
+model bench measures at each corner (doc/model.rst). Its curves below are drawn
 by the generators of ``make plots`` from the CI run of de47b37: the spectrum of the
 worst corner (tt) and the SNDR against level with each corner's parameters.
 
@@ -188,7 +191,7 @@ worst corner (tt) and the SNDR against level with each corner's parameters.
 .. image:: model_sndr_vs_level.png
 
 The ones density against a DC input, from the model over the counter's window and
-from the transistors (model_agreement at -0.45, +0.05 and +0.35 of full scale and
+from the transistors (the agreement decks at -0.45, +0.05 and +0.35 of full scale and
 modulator_dc at +0.25), is below, from the CI run of a967073 at every corner (drawn
 by scripts/plot_density.py from that run's folders).
 
@@ -251,20 +254,20 @@ frequency, so R = 64 is the ratio for the full band.
 ============================== ========= ========= ========= =========
 Words at R = 64, model         tt        ss_hot    ss_cold   ff_cold
 ============================== ========= ========= ========= =========
-SNDR, worst of three bins      81.1 dB   79.9 dB   82.4 dB   79.7 dB
+SNDR, worst of three bins      80.7 dB   80.6 dB   82.0 dB   80.1 dB
 (at least 78 dB)
-Bitstream's SNDR minus the     -0.58 dB  -0.88 dB  -0.72 dB  -0.96 dB
+Bitstream's SNDR minus the     -0.70 dB  -0.71 dB  -0.43 dB  -0.87 dB
 words' (at most 0.5 dB)
-Density of the last valid      0.6223    0.6227    0.6178    0.6245
+Density of the last valid      0.6222    0.6224    0.6237    0.6240
 word, density run (0.610 to
 0.640), schematic
 ============================== ========= ========= ========= =========
 
-The decimated SNDR is measured by model_sndr on the model's -6 dBFS bitstream at each
+The decimated SNDR is measured by the model bench on the model's -6 dBFS bitstream at each
 corner's parameters: each bin's bits, with the settling cycles ahead of the record, go
 through the RTL in Icarus at R = 64, every valid word is checked against the sinc3
 convolution of its own bits, and the last 1,024 words are measured with the same
-spectrum code over 10 kHz. The words read 0.6 to 1.1 dB better than the bitstream at
+spectrum code over 10 kHz. The words read 0.4 to 1.1 dB better than the bitstream at
 every corner and bin, so the loss is negative: the droop takes the shaped noise near
 10 kHz down by up to 2.7 dB, and the signal at the three bins by 0.03 to 0.3 dB. In the
 density deck the decimator runs in
@@ -280,7 +283,7 @@ and 260 valid words at R = 32, 64 and 128 against the direct convolution of thei
 across random bitstreams, runs of ones and zeros, resets and ratio changes in mid-stream
 and ratio 3, and finds no failure and no unknown output. These figures are from the CI
 run named above. The spectrum of the words at the worst corner and bin is below, drawn by
-``make plots`` (scripts/plot_decimated_spectrum.py) from the model_sndr run folders of a
+``make plots`` (scripts/plot_decimated_spectrum.py) from the model bench's run folders of a
 sign-off run.
 
 .. image:: decimated_spectrum_r64.png
@@ -321,34 +324,34 @@ ota1 DC gain, worse chop state   ota1_ac      74.5 dB   71.3 dB   75.6 dB   77.4
 (at least 60 dB), extracted
 Offset, abs(mean) + 3 sigma over offset       2.67 mV
 30 samples, chop_en low
-Residual, abs(mean) + 3 sigma    offset_chop  0.449 mV
+Residual, abs(mean) + 3 sigma    offset_chop  0.450 mV
 over the same samples, chop_en
 high (at most 0.2 mV), not met
-Residual at nominal devices,     offset_chop  1.1 uV    -0.1 uV   0.6 uV    0.0 uV
+Residual at nominal devices,     offset_chop  0.7 uV    -0.5 uV   -0.3 uV   0.0 uV
 chop_en high
-Residual at nominal devices with model_sndr   176 uV    131 uV    100 uV    229 uV
+Residual at nominal devices with model        176 uV    130 uV    100 uV    229 uV
 the drawn ota1, chop_en high
 Ones density at +0.25 FS,        modulator_   0.621               0.621
 chop_en high (0.610 to 0.640)    chop
 Bands regained after chop_en     chop_settle  0.05 us   0.05 us   0.05 us   no figure
 rises and falls (at most 20 us)
-SNDR at -6 dBFS, chop_en low     model_sndr   79.4 dB   79.2 dB   80.3 dB   79.1 dB
-SNDR at -6 dBFS, chop_en high    model_sndr   80.1 dB   80.0 dB   81.3 dB   79.8 dB
+SNDR at -6 dBFS, chop_en low     model        79.6 dB   79.6 dB   81.6 dB   79.3 dB
+SNDR at -6 dBFS, chop_en high    model        80.2 dB   80.7 dB   81.0 dB   79.1 dB
 (at least 78 dB)
-SFDR at -6 dBFS, chop_en high    model_sndr   88.7 dB   88.3 dB   90.7 dB   85.6 dB
+SFDR at -6 dBFS, chop_en high    model        86.8 dB   89.4 dB   88.1 dB   82.0 dB
 ================================ ============ ========= ========= ========= =========
 
 Every figure in the table is from the CI run named at the top of this page. The SNDR
 figures are the worst of the three signal bins. The chopped offset row is open: the
-load chopper took it from 2.57 to 0.449 mV, and sensitivity runs put most of what is left
+load chopper took it from 2.57 to 0.449 mV (0.450 mV with the 14-cycle deck), and sensitivity runs put most of what is left
 on the nfet cascodes and the slope drivers' starving devices. With the drawn ota1 in the
-schematic first integrator, as model_sndr's characterisation runs it, the residual at
+schematic first integrator, as the model bench's characterisation runs it, the residual at
 nominal devices is 100 to 229 uV against about 1 uV with the schematic ota1, so the drawn
 choppers leave a residual of their own, whose cause has not been found yet. At ff_cold the
-chop settling deck refused its own run, because the divider missed one toggle at that
-deck's 1 ns steps (signoff/pending). The chopped density has not been run at a step finer
+chop settling deck refused its own run, because the divider missed toggles at that
+deck's 1 ns steps (14 chop rises where 16 were due in the 84-cycle deck, signoff/pending). The chopped density has not been run at a step finer
 than its 2.5 ns on the mended divider, so it is not yet confirmed there. The spectrum below is the model's worst chopped bin
-(drawn by ``scripts/plot_spectrum.py --chop`` from that run's model_sndr folders), with the
+(drawn by ``scripts/plot_spectrum.py --chop`` from the model_sndr folders of the CI run of c71ca06), with the
 same bin at chop_en low behind it.
 
 .. image:: model_spectrum_6dbfs_chop.png

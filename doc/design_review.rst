@@ -872,3 +872,123 @@ reviewer with no part in the plan then read the plan's fix and found 43 to 48.
        which imports klayout.
      - That script runs with the tools' Python ($PYTHON_EXE).
      - the Makefile's plots target (not run in CI)
+
+Review of the chop mode
+-----------------------
+
+Measured on the landed circuit (commit 9e0ef10) by a clean-clone CI run, by the start-up
+deck on that run's ff_cold netlist with one change each, and by .ci/run with Debian's tools
+first on PATH. Findings 49 to 55 are faults of the landed design and its verification. A
+reviewer with no part in the plan then read the plan's fix and found 56 to 60. Findings
+53 to 55 and 57 concern the chop divider, the chopped offset and the injection stretch,
+whose fixes have not been built yet, so their covering runs are still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 49
+     - high
+     - Start-up at ff_cold read 19.53 us against the 20 us row in CI, where a run at 0.5 ns,
+       reltol 1e-4, chgtol 1e-16 and no bypass reads 6.64 us. At the deck's 2 ns and
+       reltol 2e-3 the output common modes scatter by 1.73 mV rms and up to 4.8 mV, so the
+       5 mV band is crossed at random.
+     - The deck at 2 ns, reltol 2e-4, chgtol 1e-16 and no bypass, accepted on its largest
+       common-mode difference from a 0.25 ns, reltol 1e-5 reference (0.79 mV at ss_cold,
+       from 2.34 to 19.92 us).
+     - startup: 7.42, 12.50, 12.11 and 6.64 us in the CI run of e87c7c4 (13.4 core-minutes).. Design runs at every corner: 7.42, 12.50, 12.11 and 6.64 us,
+       the reference's own figures, against 7.42, 12.11, 10.55 and 19.53 us at the old setting
+   * - 50
+     - high
+     - CI took 3,844 to 4,401 s on 8 cores (512 core-minutes), about 2.8 hours on the
+       slowest machine seen, and each corner ran the schematic injection deck three times.
+     - One model bench a corner, faults on short decks, the own decks cut to their rows,
+       KLU in the injection deck, two job slots for the drawn core.
+     - CI run of e87c7c4: 1,868 s on 8 cores, 190.8 core-minutes of ngspice, 25.2 million iterations; the density deck alone takes 99.8 s there, so about 3,720 s on the machine of the earlier runs, over the budget (open)
+   * - 51
+     - medium
+     - The chop fault reran the 288-cycle test-mode deck at every corner (about 17
+       core-minutes).
+     - A 24-cycle gain deck of the first integrator gives a1 and b1, held within 2 % of 0.25
+       by integrator1_a1 and integrator1_b1, and the fault names integrator1_a1.
+     - integrator1_gain: a1 = 0.2477, 0.2479, 0.2482 and 0.2469 and b1 = 0.2500 at every corner in the CI run of e87c7c4, the fault caught there. Under the fault a1 = -1.415, -1.695, -1.291 and -1.562
+       (design runs, 2.7 core-minutes for the four reruns)
+   * - 52
+     - medium
+     - With Debian's directories first on PATH, Icarus 12.0 stopped on the model's break
+       statements, and 34 tests failed and 14 errored.
+     - The model and the logic testbenches within what Icarus 12 compiles; .ci/run compares
+       iverilog with the version of ngspice's libvvp, which the co-simulation needs, and
+       stops with both named.
+     - ``make model rtl``, the tests and both logic benches with Debian's iverilog first on
+       PATH and with Icarus 13 (design runs, every test passed under both); counter_cosim
+       with a 12.0 file stopped at once with "VVP input file 12.0 can not be run with run
+       time version 13.0"
+   * - 53
+     - medium
+     - The chop divider's toggle count changes with the time step, and each latch is a
+       ratioed fight against a keeper, with chop_en unregistered.
+     - Static, unratioed latches on ph1 and ph2, chop_en registered, and a short deck that
+       counts missing and extra toggles.
+     - Not built yet. chop_settle's post now refuses a chop level held over more than 1.5
+       periods, which a single missed toggle leaves without changing the rise count; at
+       ff_cold the deck is still refused (open in signoff/pending)
+   * - 54
+     - medium
+     - With nominal devices the drawn ota1 leaves a chopped residual of 100 to 229 uV
+       against about 1 uV on the schematic, cause not found, and the chopped offset with
+       mismatch is 0.449 mV against 0.2 mV.
+     - Couplings read pair by pair, a mirror-symmetric ota1, a row at 50 uV on the drawn
+       residual, a third attempt at the chopped offset.
+     - Not built yet. offset_chop at 14 cycles: 0.450 mV in the CI run of e87c7c4 (0.4499 mV in design runs,
+       0.4492 at 18 cycles)
+   * - 55
+     - medium
+     - The extracted injection at ff_cold is 42.9 uV against the 15 uV stretch, and what
+       sets it is not known.
+     - The Sheu-Hu argument by corner and input, one-change runs at ff_cold, then a driver
+       bias change.
+     - Not built yet. injection in both configurations: 22.7, 11.5, 17.0 and 42.9 uV extracted and 12.0, 17.0, 12.1 and 31.7 uV in the model bench (CI run of e87c7c4)
+   * - 56
+     - high
+     - The budget was set at 40 minutes on the reference machine, 116 minutes on the
+       slowest machine seen, and the named cuts did not reach it.
+     - CI within 2,700 s on 8 cores of the machine of the last CI runs, scaled by the
+       trapezoidal density deck, with two slots for the drawn core and the agreement decks
+       next.
+     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled, so the budget is open in signoff/pending. trtol 14 and 10 in the agreement decks left bits at the threshold at ss_cold (design runs)
+   * - 57
+     - medium
+     - A lower chop rate cannot meet offset_chop, because 0.21 mV of the chopped offset comes
+       from devices outside ota1, and fs/64 is no zero of the sinc3 at R = 32.
+     - The third attempt at the S1 drivers' starving nfets; a lower rate, if ever, at fs/32.
+     - Not built yet
+   * - 58
+     - medium
+     - The plan wrote the Sheu-Hu argument without its factor 2, and a replica bias from vdd
+       would speed ff_cold up and follow the supply.
+     - The argument with its factor 2 (as doc/sheu_hu.rst has it); no replica; any new bias
+       from vgr.
+     - Not built yet
+   * - 59
+     - medium
+     - Scatter under a fifth of the band and settling within a cycle of the reference do not
+       bound the start-up figure, and the reference was never checked at half its step.
+     - The reference checked against 0.25 ns and reltol 1e-5 at ff_cold over the first
+       12 us; a setting accepted on its largest common-mode difference from the reference.
+     - The 0.5 ns reference missed the finer run by up to 2.5 mV on the bias gate and
+       1.6 mV on cm1 during the bias start-up and by 0.585 mV on cm2 at ss_cold, so the
+       0.25 ns, reltol 1e-5 run at every corner became the reference (design runs, 1.00 to
+       1.08 million iterations a corner)
+   * - 60
+     - low
+     - In one merged model bench a counted bit too near the threshold would void every row
+       of its corner.
+     - The density error takes the worse of the bit's two readings, and
+       agreement_unclear_bits counts such bits and is held at 0.
+     - model: 0 at every corner in the CI run of e87c7c4; tests/test_model_bench.py
