@@ -52,7 +52,8 @@ The whole-circuit rows are judged in two tiers (doc/postlayout.rst). CI's regres
 every row of the specification at every corner on each landing, with the long
 whole-circuit decks on the first integrator's schematic at the regression setting (5 ns
 steps, reltol 2e-3, bypass, Gear's rule in the density and agreement decks and the
-trapezoidal rule elsewhere). That setting is not converged, and on the drawn core its
+trapezoidal rule elsewhere; the start-up deck takes 2 ns, reltol 2e-4, chgtol 1e-16 and no
+bypass, checked against a 0.25 ns reference at every corner). That setting is not converged, and on the drawn core its
 error is five times larger (doc/convergence.rst), so the post-layout sweep runs the same
 decks on the drawn first integrator at the setting found to hold there (Gear, 1 ns
 steps, reltol 2e-3, chgtol 1e-16, no bypass), outside CI. The SNDR is judged on the
@@ -146,7 +147,10 @@ figures as that run.
 The whole-circuit figures come from `make postlayout` on a clean clone of 27c7ef5
 (8 cores, 180 min 27 s, 24,910,694 transient Newton iterations, `SIGNOFF PASS
 modulator_postlayout`). The choppers have been added to ota1 since, and the sweep has not
-run with them (signoff/pending). The SNDR rows come from
+run with them (signoff/pending). The sampling-instant deck that the sweep shares has also
+been cut to 20 cycles since; on the drawn core it read 4.22 and 8.89 uV at tt and ff_cold
+against 4.16 and 9.69 uV for the 40-cycle deck (design runs, extracted), and the sweep has
+not run it. The SNDR rows come from
 `signoff sim postlayout/modulator_postlayout.toml model_sndr` at every corner on
 b7b5cd1 (design runs). Every figure is on the drawn core: ota1 and integrator1 as
 Magic extracts them (capacitance only), the other blocks from their schematics. The
