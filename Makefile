@@ -95,16 +95,20 @@ test: venv rtl
 # simulations than cores run at once. The drawn core's configuration takes a quarter: on
 # one slot of eight its work (the extracted injection deck at four corners, the phases,
 # slope and ota1 decks, layout checks and extraction) took 55 minutes in the CI run of
-# c71ca06, longer than the modulator's six slots.
+# c71ca06, longer than the modulator's six slots. It ends about halfway through the
+# modulator's run, so the loop's configuration follows it in the same slots.
 CORES := $(shell nproc)
 DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
 DRAWN_CONFIG := signoff/integrator1.toml
-MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG),$(CONFIGS))
+AFTER_DRAWN_CONFIGS := signoff/loop.toml
+MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS),$(CONFIGS))
 signoff: venv rtl model layout decks
-	@name=$(notdir $(basename $(DRAWN_CONFIG))); \
-	( $(SIGNOFF) run -j $(DRAWN_CORES) $(DRAWN_CONFIG) > build/$$name.signoff.log 2>&1; \
-	  echo $$? > build/$$name.signoff.status ) & \
+	@( for config in $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run -j $(DRAWN_CORES) $$config > build/$$name.signoff.log 2>&1; \
+	    echo $$? > build/$$name.signoff.status; \
+	  done ) & \
 	for config in $(MODEL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( $(SIGNOFF) run -j $(MODEL_CORES) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \

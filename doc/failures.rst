@@ -1034,3 +1034,22 @@ A larger truncation tolerance in the agreement decks left bits at the threshold.
   against 71 at -0.45 of full scale. trtol 10 still left one such bit at ss_cold at +0.05
   and +0.35 of full scale (design runs on the model bench's tt netlist with each corner's
   models). Not taken: the decks keep trtol 7.
+
+Gear at reltol 3e-3 now reads every agreement bit clear.
+  On the netlist of the CI run of e87c7c4 the twelve agreement decks at reltol 3e-3 counted
+  72 / 134 / 172, 72 / 135 / 172, 71 / 134 / 173 and 72 / 135 / 173 at tt, ss_hot, ss_cold
+  and ff_cold, each within one of the post-layout sweep, with no counted bit within 10 % of
+  vdd of the threshold and the nearest 0.32 vdd from it, as at reltol 2e-3 (design runs).
+  They took 4.38 million iterations against 5.34 million, and at tt +0.35 of full scale
+  204 s against 256 s when both ran side by side. The bit that this setting left at the
+  threshold on the older netlist (above) does not recur, and the bench now reads such a
+  bit both ways and counts it in agreement_unclear_bits. The decks take reltol 3e-3.
+
+Three cheaper settings of other decks missed their figures.
+  At 10 ns steps the agreement decks took more iterations at two of the three tt inputs
+  (516,366 and 521,414 against 480,464 and 476,057) and counted 70 and 173 against the
+  sweep's 71 and 172. The density deck at reltol 3e-3 counted 162 at ff_cold against the
+  sweep's 160, one count further than at 2e-3. The injection deck at reltol 2e-4 moved the
+  schematic figure at ff_cold from 31.67 to 35.39 uV, more than a tenth of it, and on the
+  extracted core it took 18 % fewer iterations for 3 % less time (design runs). None was
+  taken.
