@@ -1045,11 +1045,12 @@ Gear at reltol 3e-3 now reads every agreement bit clear.
   threshold on the older netlist (above) does not recur, and the bench now reads such a
   bit both ways and counts it in agreement_unclear_bits. The decks take reltol 3e-3.
 
-Three cheaper settings of other decks missed their figures.
+Four cheaper settings of other decks missed their figures or saved nothing.
   At 10 ns steps the agreement decks took more iterations at two of the three tt inputs
   (516,366 and 521,414 against 480,464 and 476,057) and counted 70 and 173 against the
   sweep's 71 and 172. The density deck at reltol 3e-3 counted 162 at ff_cold against the
   sweep's 160, one count further than at 2e-3. The injection deck at reltol 2e-4 moved the
   schematic figure at ff_cold from 31.67 to 35.39 uV, more than a tenth of it, and on the
-  extracted core it took 18 % fewer iterations for 3 % less time (design runs). None was
-  taken.
+  extracted core it took 18 % fewer iterations for 3 % less time. The start-up deck at 4 ns
+  kept its figures at tt and ss_cold (7.42 and 12.11 us) for 2 % fewer iterations, since its
+  tolerances and not its step set the time points (design runs). None was taken.
