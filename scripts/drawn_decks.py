@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from drawn_core import flattened  # noqa: E402
 
 FIXTURE = "benches/modulator_fixture.spice"
-DECKS = ["modulator_dc.sp", "test_count.sp", "startup.sp", "phases.sp", "sampling_instant.sp"]
+DECKS = ["modulator_dc.sp", "test_count.sp", "startup.sp", "phases.sp", "sampling_instant.sp",
+         "modulator_chop.sp", "chop_settle.sp"]
 # The drawn core's own configuration lists only ota1 and integrator1, so the decks bring
 # the other blocks. A configuration that lists them drops these copies.
 BLOCKS = ["bias", "clockgen", "integrator2", "comparator", "dac"]
