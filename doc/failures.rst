@@ -920,15 +920,26 @@ The chop fault gave no figure in ota1_ac.
   and signoff did not count the fault as caught. The test-mode count catches it with a
   figure (256 ones at tt, design run), and the fault now names that row.
 
-The drawn choppers leave a residual offset of their own.
-  With the drawn ota1 inside the schematic first integrator, as model_sndr's
-  characterisation runs it, the chopped residual at nominal devices is 176, 131, 100 and
-  229 uV at tt, ss_hot, ss_cold and ff_cold, against about 1 uV with the schematic ota1
-  (CI run of c083c0a). Before the load chopper was drawn, the extracted couplings of the
-  two sides' gate and input nets agreed within 0.2 fF and chopb's to inp and inn within
-  0.01 fF, which does not explain it. The load chopper's couplings were not read, and the
-  cause has not been found yet. The model takes the residual from that run, so its chopped SNDR
-  carries it.
+The drawn choppers left a residual offset of their own.
+  With the drawn ota1 inside the schematic first integrator the chopped residual at nominal
+  devices was 176, 130, 100 and 229 uV at tt, ss_hot, ss_cold and ff_cold, against under 1 uV
+  with the schematic ota1. Three couplings to the chop phases cause all of it. outn couples
+  0.95 fF more to chop than outp, because in the pfet cascode band the load chopper's upper
+  chop track runs 0.3 um from outn's track and its lower one 0.8 um from outp's, and outn's
+  track is longer since pcascn sits right of pcascp. outp couples 0.38 fF more to chopb,
+  because in the nfet cascode band the output chopper's lower chopb track faces outp with
+  nothing between them. gatep couples 0.053 fF more to chop, because the pair's order
+  ABBAABBAAB starts gatep's pad track one unit further left, along the input chopper's chop
+  tracks. Put into the schematic one at a time they move the residual by +135, +126 and
+  -86 uV at tt, and together they give 176 uV (239 uV at ff_cold against 229). The outputs are
+  outside every chopper and still count (0.14 to 0.41 uV/aF), and the gates count ten times
+  more (1.6 to 2.0 uV/aF). With those three pairs levelled in the extracted netlist the
+  residual is 7 to 12 uV at the four corners (design runs, extracted ota1, offset_chop deck
+  with nominal devices). Every other pair moved it by 3 uV or less, but cascsp to chopb
+  (+16 uV at tt), and the couplings between the two halves of a pair moved nothing.
+  Resistance was not extracted, so any skew between chop and chopb along their tracks is not
+  in these runs. scripts/chopper_couplings.py lists every chopper node's couplings pair by
+  pair from the extracted ota1.
 
 The chop settling deck missed a toggle at ff_cold.
   At its 1 ns steps the divider rose 31 times while chop_en was high, one period short,
