@@ -920,6 +920,22 @@ The chop fault gave no figure in ota1_ac.
   and signoff did not count the fault as caught. The test-mode count catches it with a
   figure (256 ones at tt, design run), and the fault now names that row.
 
+The chopped offset is set by devices that no chopper covers.
+  With the static divider the chopped offset over the 30 tt samples is 0.430 mV as
+  |mean| + 3 sigma (sigma 0.132 mV) against the 0.2 mV row. One threshold at a time shifted
+  by 5 mV (scripts/offset_sensitivity.py, schematic at tt) times the kit's matching constants
+  gives 0.139 mV of sigma, and the per-sample prediction follows the 30 measured samples with a
+  correlation of 0.979 (0.028 mV rms apart). The parts by device, as sigma of the chopped
+  residual: ota1's nfet cascodes (20/0.5) 0.113 mV, the S1 drivers' starving nfets (2/1)
+  0.059 mV, the input chopper's straight switches (6/0.2) 0.041 mV, S1 itself 0.025 mV, the
+  crossed input switches 0.015 mV, and every other device under 0.012 mV. Taking devices out of
+  the measured samples by their predicted parts leaves 0.215 mV with the nfet cascodes ideal,
+  0.392 mV with the starving nfets ideal, 0.163 mV with every ota1 device ideal (0.21 mV with the
+  ratioed divider) and 0.104 mV with ota1 and the starving nfets ideal. So the starving nfets'
+  resizing alone cannot meet the row, and the nfet cascodes, which sit between the fold nodes and
+  the output chopper's switches, carry most of it. With chop_en low the same runs give 3.019 mV
+  (sigma 1.003 mV), mostly from the input pair. Open in signoff/pending.
+
 The drawn choppers left a residual offset of their own.
   With the drawn ota1 inside the schematic first integrator the chopped residual at nominal
   devices was 176, 130, 100 and 229 uV at tt, ss_hot, ss_cold and ff_cold, against under 1 uV

@@ -307,7 +307,7 @@ doc/failures.rst the design failures met so far.
 | model/ | the behavioural model, its runner and the spectrum measurement |
 | rtl/ | the ones counter and the sinc3 decimator, their shared d_cosim top level and their self-checking benches |
 | flow/ | the OpenROAD flow configurations and constraints of the counter and the decimator, and their shared driver and timing script |
-| signoff/ | the two sign-off configurations, the locked limits and the open list |
+| signoff/ | the three sign-off configurations (the modulator, the drawn first integrator and the loop's gain and sampling decks), the locked limits and the open list |
 | postlayout/ | the post-layout sweep's configuration and its own limits file |
 | scripts/ | the generators of the datasheet's pictures, the convergence study and the run-cost summary |
 | doc/ | design notes, the datasheet, the design review table and the failure notes |
