@@ -932,8 +932,8 @@ The chopped offset is set by devices that no chopper covers.
   the measured samples by their predicted parts leaves 0.215 mV with the nfet cascodes ideal,
   0.392 mV with the starving nfets ideal, 0.163 mV with every ota1 device ideal (0.21 mV with the
   ratioed divider) and 0.104 mV with ota1 and the starving nfets ideal. So the starving nfets'
-  resizing alone cannot meet the row, and the nfet cascodes, which sit between the fold nodes and
-  the output chopper's switches, carry most of it. With chop_en low the same runs give 3.019 mV
+  resizing alone cannot meet the row, and the nfet cascodes, which sit between the fold chopper's
+  switches and the outputs and so outside every chopper, carry most of it. With chop_en low the same runs give 3.019 mV
   (sigma 1.003 mV), mostly from the input pair. Open in signoff/pending.
 
 The drawn choppers left a residual offset of their own.
