@@ -1,5 +1,8 @@
 First integrator: input-referred residual offset at zero input, ota1 chopped
 
+.include spice/bias.spice
+.include spice/clockgen.spice
+.include spice/dac.spice
 .include benches/integrator1_fixture.spice
 
 * chop_en high

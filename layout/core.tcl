@@ -25,13 +25,19 @@ proc rect {layer x1 y1 x2 y2} {
 
 # A device with pads "top" has no bottom pad row, which moves its diffusion
 # down inside the ring (ydiff) and leaves room for stripes to run down.
-proc device {name type w l nf x y {pads both}} {
+# A flipped device is mirrored left to right about its centre, so its stripe 0
+# and the metal1 side of its ring are on the right.
+proc device {name type w l nf x y {pads both} {flip 0}} {
     global dev
     set botc [expr {$pads eq "both"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
         w $w l $l nf $nf guard 1 viagl 100 botc $botc]
     box values [q $x]um [q $y]um [q $x]um [q $y]um
-    getcell $cell child 0 0
+    if {$flip} {
+        getcell $cell h child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
     set pitch [pitch $l $nf]
     if {[string match nfet* $type]} {
         set padoffset 0.275
@@ -43,7 +49,7 @@ proc device {name type w l nf x y {pads both}} {
     set ydiff $y
     if {!$botc && ![alternate $l $nf]} {set ydiff [expr {$y - $shift}]}
     set dev($name) [dict create x $x y $y ydiff $ydiff w $w l $l nf $nf pitch $pitch \
-        padoffset $padoffset type $type]
+        padoffset $padoffset type $type side [expr {$flip ? -1 : 1}]]
 }
 
 proc dget {name key} {
@@ -52,7 +58,7 @@ proc dget {name key} {
 }
 
 proc stripe_x {name i} {
-    return [expr {[dget $name x] + ($i - [dget $name nf] / 2.0) * [dget $name pitch]}]
+    return [expr {[dget $name x] + [dget $name side] * ($i - [dget $name nf] / 2.0) * [dget $name pitch]}]
 }
 
 proc finger_x {name j} {
@@ -66,7 +72,7 @@ proc pad_y {name side} {
 }
 
 proc ring_x {name} {
-    return [expr {[stripe_x $name 0] - 0.57}]
+    return [expr {[stripe_x $name 0] - [dget $name side] * 0.57}]
 }
 
 # Fingers shorter than a gate pad is wide get pads on alternate sides, even
@@ -401,15 +407,22 @@ proc pair_stripes {outer units source} {
 #
 # Bands from the top: the pfet mirror units on ibias, the vbpc diode, the pfet
 # cascodes with the load chopper, the nfet cascodes with the output chopper, the
-# input pair beside the common-mode pair and the input chopper, the vbnc diode,
-# and three rows of sink units on vbn. The fold and output trunks sit next to the
-# devices so that those nodes stay short.
+# input chopper, the input pair, the common-mode pair, the vbnc diode, and three
+# rows of sink units on vbn.
+#
+# The cell is mirror-symmetric about a vertical axis through the sink rows. The
+# n half of every chopper and cascode is the p half flipped about the axis, the
+# pair and the common-mode pair sit on it, and the p nets take trunks on the
+# left of the cell while the n nets take the mirror slots on the right. chop
+# runs down the axis and chopb on both sides of it, so every chopper node sees
+# the same chop and chopb wiring as its twin.
 
 cellname create ota1
 load ota1
 
 set gap 1.6
 set ytop 0.0
+set axis [half_width 8 14]
 
 proc band {halfheight} {
     global ytop gap
@@ -418,14 +431,46 @@ proc band {halfheight} {
     return $centre
 }
 
+proc mirror {x} {
+    global axis
+    return [expr {2 * $axis - $x}]
+}
+
+# A stripe of a device on a second track, for nets that run on both sides of
+# the device's centre
+proc also {name stripes net y} {
+    set i 0
+    foreach stripenet $stripes {
+        if {$stripenet eq $net} {stripe $name $i $net $y}
+        incr i
+    }
+}
+
+# Chopper gates: fingers 0 and 1 on the first net, 2 and 3 on the second. The
+# chop track lies nearer the device than the chopb track on both sides.
+set chopheights {}
+set vssheights {}
+proc chopper_gates {name first second yc near far} {
+    global chopheights
+    set below [dict create chop [expr {$yc - $near}] chopb [expr {$yc - $far}]]
+    set above [dict create chop [expr {$yc + $near}] chopb [expr {$yc + $far}]]
+    set gates {}
+    foreach net [list $first $first $second $second] side {below above below above} {
+        lappend gates $net [dict get [set $side] $net]
+    }
+    pad_gates $name $gates
+    lappend chopheights [expr {$yc - $far}] [expr {$yc + $far}]
+}
+
 # pfet units on ibias
 # P1 holds the tail, the loads and the diode in 28 units around a shared
-# source, with the single-unit drains of loadp and loadn at its ends. P2
-# holds the remaining sources. A dummy at each end is tied to the end drain.
+# source, with the single-unit drains of loadp and loadn at its ends. Its
+# drain order is the mirror of itself with loadp and loadn exchanged, so it is
+# centred on the axis. P2 holds the remaining sources. A dummy at each end is
+# tied to the end drain.
 set yc [band [half_height pfet 8]]
-set x1 [half_width 2 30]
-device p1 pfet_01v8 8 2 30 $x1 $yc
-set x2 [expr {2 * $x1 + $gap + [half_width 2 12]}]
+device p1 pfet_01v8 8 2 30 $axis $yc
+set x2 [expr {$axis + [half_width 2 30] + $gap + [half_width 2 12]}]
 device p2 pfet_01v8 8 2 12 $x2 $yc
 set pband [dict create loadp -3.6 vdd -2.7 loadn -1.8 tail -0.9 ibias 0 vbnc 0.9 cmtail 1.8 vbn 2.7 cmref 3.6]
 
@@ -454,83 +499,82 @@ set yc [band [half_height pfet 3]]
 device bpc pfet_01v8 3 2 1 [half_width 2 1] $yc
 wire bpc {vdd vbpc} {{tie 1}} vdd [dict create vdd -0.6 vbpc 0.6]
 
-# pfet cascodes
+# pfet cascodes and load chopper
+# Each chopper device serves one cascode source and sits between its cascode
+# and the axis. The load tracks cross the axis on opposite sides of the
+# cascode-source track. Fingers of 0.15 um have one gate pad each, even ones
+# below and odd ones above.
 set yc [band [half_height pfet 10]]
-set xa [half_width 0.5 6]
-device pcascp pfet_01v8 10 0.5 6 $xa $yc
-device pcascn pfet_01v8 10 0.5 6 [expr {3 * $xa + $gap}] $yc
-set cband [dict create outp -3.6 loadp -2.0 lcascp -1.0 vdd 0.0 lcascn 1.0 loadn 2.0 outn 3.6]
-set gates [lrepeat 6 "top vbpc"]
-wire pcascp {lcascp outp lcascp outp lcascp outp lcascp} $gates vdd $cband
-wire pcascn {lcascn outn lcascn outn lcascn outn lcascn} $gates vdd $cband
-
-# load chopper
-# One device for each cascode source, right of the pfet cascodes, drawn like
-# the output chopper. The load tracks run over the cascodes to it. Fingers of
-# 0.15 um have one gate pad each, so the even ones meet the chop tracks below
-# the devices and the odd ones those above, between the rings and the cascodes'
-# vbpc track.
 set xs [half_width 0.15 4]
-set xl [expr {4 * $xa + 2 * $gap + $xs}]
+set xl [expr {$axis - 0.8 - $xs}]
+set xa [expr {$xl - $xs - $gap - [half_width 0.5 6]}]
+device pcascp pfet_01v8 10 0.5 6 $xa $yc
+device pcascn pfet_01v8 10 0.5 6 [mirror $xa] $yc both 1
 device choploadp pfet_01v8 6 0.15 4 $xl $yc
-device choploadn pfet_01v8 6 0.15 4 [expr {$xl + 2 * $xs + $gap}] $yc
-wire choploadp {lcascp loadp lcascp loadn lcascp} {} vdd $cband
-wire choploadn {lcascn loadp lcascn loadn lcascn} {} vdd $cband
-set below [dict create chop [expr {$yc - 4.6}] chopb [expr {$yc - 5.1}]]
-set above [dict create chop [expr {$yc + 4.1}] chopb [expr {$yc + 4.6}]]
-foreach {name nets} {choploadp {chop chop chopb chopb} choploadn {chopb chopb chop chop}} {
-    set gates {}
-    foreach net $nets side {below above below above} {
-        lappend gates $net [dict get [set $side] $net]
-    }
-    pad_gates $name $gates
+device choploadn pfet_01v8 6 0.15 4 [mirror $xl] $yc both 1
+set gates [lrepeat 6 "top vbpc"]
+foreach {name side} {pcascp p pcascn n} {
+    set stripes [string map [list @ $side] {lcasc@ out@ lcasc@ out@ lcasc@ out@ lcasc@}]
+    wire $name $stripes $gates vdd [dict create lcasc$side 0.0 out$side 3.6 vdd 2.4]
+    also $name $stripes out$side -3.6
+    ring $name vdd -2.4
 }
-set xlcascp [expr {4 * $xa + 1.5 * $gap}]
-set xlcascn [expr {$xl + $xs + 0.5 * $gap}]
+foreach {name side other} {choploadp p n choploadn n p} {
+    wire $name "lcasc$side load$side lcasc$side load$other lcasc$side" {} vdd \
+        [dict create lcasc$side 0.0 loadp 1.2 loadn -1.2 vdd 2.4]
+    ring $name vdd -2.4
+    chopper_gates $name chop chopb $yc 4.1 4.6
+}
+set xlcascp [expr {$xl - $xs - 0.5 * $gap}]
 
-# nfet cascodes
-set yc [band [half_height nfet 5]]
-set xa [half_width 0.5 4]
-device cascp nfet_01v8 5 0.5 4 $xa $yc
-device cascn nfet_01v8 5 0.5 4 [expr {3 * $xa + $gap}] $yc
-set nband [dict create outp -2.0 cascsp -1.0 foldp -0.5 vss 0.0 foldn 0.5 cascsn 1.0 outn 2.0]
-set gates [lrepeat 4 "top vbnc"]
-wire cascp {cascsp outp cascsp outp cascsp} $gates vss $nband
-wire cascn {cascsn outn cascsn outn cascsn} $gates vss $nband
-
-# output chopper
-# One device for each cascode source, right of the cascodes, its straight
-# switch on chopb and its crossed one on chop. The two mirror each other about
-# the gap between them. The fold tracks run over the cascodes to them. The
-# gates leave on metal1 to tracks clear of the cascodes' output and bias
-# tracks. The two below are shared with the input chopper's upper device,
-# which sits dy above the pair's centre with its top pads on the chop track.
-set dy 10.775
-set ypair [expr {$ytop - [half_height pfet 20]}]
-set ychop [expr {$ypair + $dy + 1.775}]
+# nfet cascodes and output chopper
+# Drawn like the pfet band, the straight switches on chopb.
+set yc [band 4.2]
 set xs [half_width 0.2 4]
-set xp [expr {4 * $xa + 2 * $gap + $xs}]
+set xp [expr {$axis - 0.8 - $xs}]
+set xa [expr {$xp - $xs - $gap - [half_width 0.5 4]}]
+device cascp nfet_01v8 5 0.5 4 $xa $yc
+device cascn nfet_01v8 5 0.5 4 [mirror $xa] $yc both 1
 device chopcascp nfet_01v8 3 0.2 4 $xp $yc
-device chopcascn nfet_01v8 3 0.2 4 [expr {$xp + 2 * $xs + $gap}] $yc
-wire chopcascp {cascsp foldp cascsp foldn cascsp} {} vss $nband
-wire chopcascn {cascsn foldp cascsn foldn cascsn} {} vss $nband
-set below [dict create chop $ychop chopb [expr {$ychop + 0.5}]]
-set above [dict create chop [expr {$yc + 3.4}] chopb [expr {$yc + 3.9}]]
-foreach {name nets} {chopcascp {chopb chopb chop chop} chopcascn {chop chop chopb chopb}} {
-    set gates {}
-    foreach net $nets side {below above below above} {
-        lappend gates $net [dict get [set $side] $net]
-    }
-    pad_gates $name $gates
+device chopcascn nfet_01v8 3 0.2 4 [mirror $xp] $yc both 1
+set gates [lrepeat 4 "top vbnc"]
+foreach {name side} {cascp p cascn n} {
+    set stripes [string map [list @ $side] {cascs@ out@ cascs@ out@ cascs@}]
+    wire $name $stripes $gates vss [dict create cascs$side 0.0 out$side 1.7 vss 2.2]
+    also $name $stripes out$side -1.7
+    ring $name vss -2.2
 }
-set xcascsp [expr {4 * $xa + 1.5 * $gap}]
-set xcascsn [expr {$xp + $xs + 0.5 * $gap}]
+foreach {name side other} {chopcascp p n chopcascn n p} {
+    wire $name "cascs$side fold$side cascs$side fold$other cascs$side" {} vss \
+        [dict create cascs$side 0.0 foldp 0.6 foldn -0.6 vss 2.2]
+    ring $name vss -2.2
+    lappend vssheights [expr {$yc - 2.2}] [expr {$yc + 2.2}]
+    chopper_gates $name chopb chop $yc 3.4 3.9
+}
+set xcascsp [expr {$xp - $xs - 0.5 * $gap}]
 
-# input pair and common-mode pair
-# The input pair is five two-finger units a side in the order ABBAABBAAB,
-# in its own well on the tail, with a dummy at each end tied to the tail.
+# input chopper
+# One device for each input pin, straight switches on chopb, drawn like the
+# output chopper. A vss track below it keeps the chop tracks away from the
+# pair's gate track.
+set yc [band 4.7]
+device chopinp nfet_01v8 3 0.2 4 $xp $yc
+device chopinn nfet_01v8 3 0.2 4 [mirror $xp] $yc both 1
+foreach {name side other} {chopinp p n chopinn n p} {
+    wire $name "in$side gate$side in$side gate$other in$side" {} vss \
+        [dict create in$side 0.0 gatep 0.6 gaten -0.6 vss 2.2]
+    ring $name vss -2.2
+    lappend vssheights [expr {$yc - 2.2}] [expr {$yc + 2.2}]
+    chopper_gates $name chopb chop $yc 3.4 3.9
+}
+set yshield [expr {$yc - 4.4}]
+
+# input pair
+# Five two-finger units a side in the order ABBAABBAAB, which is its own mirror
+# with the sides exchanged, in its own well on the tail, with a dummy at each
+# end tied to the tail.
 set yc [band [half_height pfet 20]]
-set xa [half_width 0.75 22]
+set xa $axis
 device input pfet_01v8 20 0.75 22 $xa $yc
 set order {A B B A A B B A A B}
 set units {}
@@ -547,38 +591,17 @@ foreach side $order {
 lappend gates "tie 22"
 wire input [pair_stripes tail $units tail] $gates tail [dict create foldn 4.5 tail 6.0 foldp 7.5]
 
-set xb [expr {2 * $xa + $gap + [half_width 1 10]}]
-device cmpair pfet_01v8 5 1 10 $xb $yc
+# common-mode pair
+# Its foldp and foldn stripes mirror each other, so both take one height.
+set yc [band [half_height pfet 5]]
+device cmpair pfet_01v8 5 1 10 $axis $yc
 set gates [list "tie 0" "top cmfb" "top cmfb" "bottom cmref" "bottom cmref" \
     "bottom cmref" "bottom cmref" "top cmfb" "top cmfb" "tie 10"]
 wire cmpair [pair_stripes cmtail {foldp vss vss foldn} cmtail] $gates cmtail \
-    [dict create cmtail -1.8 foldp -0.6 vss 0.6 foldn 1.8]
-
-# input chopper
-# One device for each input, its straight switch on chopb and its crossed one
-# on chop, above and below the common-mode pair next to the input pair. The two
-# mirror each other about the pair's centre line with the sides exchanged, so
-# both inputs and both gates get the same wiring. Each device meets its near
-# gate on the pair's own pad track and its far gate through a trunk on its
-# right. The tracks keep clear of the pair's, and a vss track runs between the
-# pair's foldp and the chop tracks.
-set xi [expr {2 * $xa + $gap + $xs}]
-device chopinp nfet_01v8 3 0.2 4 $xi [expr {$yc + $dy}]
-device chopinn nfet_01v8 3 0.2 4 $xi [expr {$yc - $dy}]
-foreach i {0 1 2 3 4} upper {inp gatep inp gaten inp} lower {inn gaten inn gatep inn} {
-    stripe chopinp $i $upper [dict get {inp -1.175 gatep -0.455 gaten 0.045} $upper]
-    stripe chopinn $i $lower [dict get {inn 1.175 gaten 0.455 gatep -0.045} $lower]
-}
-pad_gates chopinp [list chopb pad chopb [expr {$yc + $dy + 2.275}] chop [expr {$yc + $dy - 2.275}] chop pad]
-pad_gates chopinn [list chopb [expr {$yc - $dy - 2.275}] chopb pad chop pad chop [expr {$yc - $dy + 2.275}]]
-ring_down chopinp vss [expr {$yc + $dy - 2.775}]
-ring_up chopinn vss [expr {$yc - $dy + 2.775}]
-set xgatep [expr {$xi + $xs + 0.4}]
-set xgaten [expr {$xgatep + 0.8}]
+    [dict create cmtail -1.8 foldp -0.6 vss 0.6 foldn -0.6]
 
 # vbnc diode
 # The source is tied to the ring on metal1 because the stripe is too short for two tracks.
-# The ring meets vss below the stripe, clear of the input chopper's lower tracks.
 set yc [band [half_height nfet 1]]
 device bnc nfet_01v8 1 6 1 [half_width 6 1] $yc
 stripe bnc 1 vbnc 0.0
@@ -599,7 +622,7 @@ set r 0
 foreach units $rows {
     set yc [band [half_height nfet 3]]
     set name sink$r
-    device $name nfet_01v8 3 8 14 [half_width 8 14] $yc
+    device $name nfet_01v8 3 8 14 $axis $yc
     set gates [list "tie 0"]
     for {set j 1} {$j < 13} {incr j} {lappend gates "top vbn"}
     lappend gates "tie 14"
@@ -609,12 +632,57 @@ foreach units $rows {
 }
 
 # trunks, nearest first
-# Quiet nets run between the two sides so that the fold nodes and the outputs
-# couple to ground rather than to each other. The chop phases take the far
-# edge, an empty slot away from vdd, so that neither sees more of it.
-trunks {foldn vss foldp tail outn vbnc outp inn inp cmfb cmref vbn cmtail loadn loadp vbpc ibias vdd
-    - chop chopb gatep gaten cascsp cascsn lcascp lcascn} -1.2 {} \
-    [list gatep $xgatep gaten $xgaten cascsp $xcascsp cascsn $xcascsn lcascp $xlcascp lcascn $xlcascn]
+# The p nets and the quiet nets take the left edge, a quiet net between every
+# two p nets, and each n net the mirror of its p net's slot on the right. The
+# cascode sources meet their choppers on a local trunk in the gap between them.
+# inp and inn stay beside the axis, so that the summing nodes reach integrator1
+# as mirror images, each behind a vss trunk from the chop phases.
+set left {foldp vss outp tail loadp vbnc gatep cmfb cmref vbn cmtail vbpc ibias vdd}
+set right {foldn - outn - loadn - gaten}
+set places {}
+set k 0
+foreach net $left {
+    lappend places $net [expr {-1.2 - 0.8 * $k}]
+    incr k
+}
+set k 0
+foreach net $right {
+    if {$net ne "-"} {lappend places $net [mirror [expr {-1.2 - 0.8 * $k}]]}
+    incr k
+}
+lappend places chop $axis chopb [expr {$axis - 0.8}] inp [expr {$axis - 2.4}] inn [expr {$axis + 2.4}] \
+    cascsp $xcascsp cascsn [mirror $xcascsp] lcascp $xlcascp lcascn [mirror $xlcascp]
+set xshield [expr {-1.2 - 0.8 * [lsearch $left vss]}]
+connect vss $yshield [mirror $xshield]
+trunks [concat $left [lsearch -all -inline -not -exact $right -] inp inn chop chopb cascsp cascsn lcascp lcascn] \
+    0.0 {} $places
+
+# chop phases and shields to the top of the cell
+# chopb has a second trunk on the other side of the axis, on the same tracks.
+# Both chopb trunks and the chop trunk run up to the top edge, where integrator1
+# meets all three, and so do the vss trunks between them and inp and inn.
+set ylow [expr {[tcl::mathfunc::min {*}$chopheights] - 0.2}]
+set xtwin [expr {$axis + 0.8}]
+foreach y $chopheights {
+    via2 $xtwin $y
+}
+rect metal3 [expr {$xtwin - 0.2}] $ylow [expr {$xtwin + 0.2}] 0.0
+set chopbtwin [list $xtwin $ylow 0.0]
+foreach net {chop chopb} {
+    lassign $trunkspan($net) x y1 y2
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] 0.0
+    set trunkspan($net) [list $x $y1 0.0]
+}
+set vssheights [lsort -real -unique $vssheights]
+set ylow [expr {[lindex $vssheights 0] - 0.2}]
+set vssshields {}
+foreach x [list [expr {$axis - 1.6}] [expr {$axis + 1.6}]] {
+    foreach y $vssheights {
+        via2 $x $y
+    }
+    rect metal3 [expr {$x - 0.2}] $ylow [expr {$x + 0.2}] 0.0
+    lappend vssshields $x
+}
 set cellspans(ota1) [array get trunkspan]
 
 select top cell
@@ -1257,6 +1325,11 @@ link_ports hold $x0 $y0 $side [concat $same {holdp holdp holdn holdn vcmi vcmi i
 lassign $place(ota1) x0 y0 side
 link_ports ota1 $x0 $y0 $side [concat $same {inp sumn inn sump outp outp outn outn
     cmfb cmfb cmref cmref ibias iota chop chop chopb chopb}]
+lassign $chopbtwin xtwin y1 y2
+link chopb [expr {$x0 + $xtwin}] [expr {$y0 + $y2 - 0.2}]
+foreach x $vssshields {
+    link vss [expr {$x0 + $x}] [expr {$y0 + $y2 - 0.2}]
+}
 lassign $place(cmfb) x0 y0 side
 link_ports cmfb $x0 $y0 $side [concat $same {outp outp outn outn cmfb cmfb cmref cmref
     vocm vocm ph1d ph1d ph2 ph2}]
