@@ -3,8 +3,10 @@ Modulator at zero input with chop_en switched on and off, 84 cycles
 .include benches/modulator_fixture.spice
 
 * chop_en high from 7.7625 to 20.2625 us
-* Each change is 50 ns before a sample, in the middle of ph2, so the master latch of the
-* chop divider takes it well clear of its ph1 edges and chop follows at the next rise of ph1.
+* Each change is 50 ns before a sample, in the middle of ph2, well clear of the ph2 fall at
+* which the clock generator's register takes chop_en, and chop follows one period after
+* that fall. chop_en is high over 32 clock edges, an even number, so the last toggle, a
+* period after chop_en falls, takes chop low and no rise lies outside chop_en's high time.
 * The start takes 20 cycles and each chop state 32, of which the post takes the last eight
 * as the final value, so the deck reads a settling of up to 9.4 us (24 cycles) and fails a
 * later one as unsettled. The 160-cycle deck, which could read 22 us, found every band

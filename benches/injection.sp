@@ -127,7 +127,7 @@ vs1copys s1copys 0 0.75
 + v(xdut.xrefpn.gate)={0.75+0.9*vdd} v(xdut.xrefpn.top)={0.75+0.9*vdd}
 + v(xdut.xcmfb.xoutp.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutp.top)={outstart+0.9*vdd}
 + v(xdut.xcmfb.xoutn.gate)={outstart+0.9*vdd} v(xdut.xcmfb.xoutn.top)={outstart+0.9*vdd}
-+ v(xclock.chopq)=0
++ v(xclock.chopq)=0 v(xclock.enabled)=0
 
 * The default charge tolerance of 10 fC moved the sampled inputs by about 0.3 mV, so we
 * tighten it with the voltage and current tolerances. A time step above 0.5 ns lets the

@@ -3,7 +3,7 @@ Modulator at +0.25 of full scale with chop_en high, 32 settling and 256 counted 
 .include benches/modulator_fixture.spice
 
 * chop_en high from the start
-* chopq starts low, so chop first goes high at the first rise of ph1.
+* chopq and the chop_en register start low, so chop first goes high at the second rise of ph1.
 vchopen chopsrc 0 {vdd}
 
 * step and tolerances, unless a configuration sets its own

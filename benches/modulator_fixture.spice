@@ -73,4 +73,4 @@ cbit bit 0 20f
 + v(xdut.xint2.xreturnn.top)={1.5*vdd*supply_start}
 + v(bit)=0 v(xdut.bitb)={vdd*supply_start}
 + v(xdut.xcomp.ql)=0 v(xdut.xcomp.qbl)={vdd*supply_start}
-+ v(xdut.xclock.chopq)=0
++ v(xdut.xclock.chopq)=0 v(xdut.xclock.enabled)=0

@@ -138,47 +138,90 @@ xmstn strobe sta vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.304
 xmstp strobe sta vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * chop phase
-* A divide-by-two gated by chop_en. Its master follows the next state while ph2 is high
-* and its slave takes the master while ph1 is high, so chop changes state a few gate
-* delays after ph1 rises, while the first integrator holds. The two phases never overlap,
-* so the loop cannot race through both latches at one edge, as it did with both latches
-* on ph1 and its local inverse. With chop_en low the next ph1 leaves chop low, the
-* straight state. Both latches are built like the pending latch, with a 0.42/2 keeper
-* that the stacked 1.68/0.15 pfets and 1.05/0.2 nfets overcome at ss_cold.
+* A divide-by-two behind a registered chop_en. Every latch is a clocked inverter that
+* writes its node while its feedback inverter is clocked off and holds it through that
+* feedback otherwise, so no device ever pulls against another and the latches need no
+* ratio that a corner can upset. The ratioed latches used before lost toggles with the
+* time step at ss_cold and ff_cold.
+* chop_en is taken when ph2 falls and reaches the divider while ph1 is high, so the
+* divider sees it change only at that phase. The master follows the next state while
+* ph2 is high and the slave takes the master while ph1 is high, so chop changes state
+* a few gate delays after ph1 rises, while the first integrator holds, and one clock
+* period after the ph2 fall that took chop_en. With chop_en low the next ph1 takes chop
+* low, the straight state, and keeps it there.
+* The clocked inverters that write are 0.84/0.15 pfets over 0.42/0.15 nfets, which
+* keeps them at 0.15 um without the ff_cold slowness of wider short nfets.
+* The feedback is weak (0.42/4) and each held node carries 50 fF. A time step of a few
+* ns that crosses a clock edge otherwise let Newton land a held latch in its other
+* state, at up to 41 of 94 cycles at ff_cold and 1.98 V with 5 ns steps, though the
+* circuit itself never fights. The capacitor then anchors the node through the step.
 xmchph1n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmchph1p ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* next state, chop_en and not chopq
-xmnxna nextb chop_en nextm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* chop_en register, first latch, follows chop_en while ph2 is high
+xmrgap1 rgap chop_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgap2 takenb ph2b rgap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgan2 takenb ph2 rgan vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgan1 rgan chop_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgainvn taken takenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgainvp taken takenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgafp1 rgafp taken vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgafp2 takenb ph2 rgafp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgafn2 takenb ph2b rgafn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgafn1 rgafn taken vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* chop_en register, second latch, takes the first while ph1 is high
+xmrgbp1 rgbp takenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgbp2 enabled ph1b rgbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgbn2 enabled ph1 rgbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgbn1 rgbn takenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgbinvn enabledb enabled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgbinvp enabledb enabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgbfp1 rgbfp enabledb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgbfp2 enabled ph1 rgbfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrgbfn2 enabled ph1b rgbfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrgbfn1 rgbfn enabledb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* next state, enabled and not chopq
+xmnxna nextb enabled nextm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnxnb nextm chopqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnxpa nextb chop_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnxpa nextb enabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnxpb nextb chopqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * master, follows next while ph2 is high
-xmmsp1 mastp nextb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmmsp2 master ph2b mastp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmmsn2 master ph2 mastn vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmmsn1 mastn nextb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmmsp1 mastp nextb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmmsp2 master ph2b mastp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmmsn2 master ph2 mastn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmmsn1 mastn nextb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmmsinvn masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmmsinvp masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmmskeepn master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmmskeepp master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmmsfp1 mastfp masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmmsfp2 master ph2 mastfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmmsfn2 master ph2b mastfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmmsfn1 mastfn masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave, takes the master while ph1 is high
-xmslp1 slavp masterb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmslp2 chopq ph1b slavp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmsln2 chopq ph1 slavn vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmsln1 slavn masterb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmslp1 slavp masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmslp2 chopq ph1b slavp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsln2 chopq ph1 slavn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsln1 slavn masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmslinvn chopqb chopq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmslinvp chopqb chopq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmslkeepn chopq chopqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmslkeepp chopq chopqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmslfp1 slavfp chopqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmslfp2 chopq ph1 slavfp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmslfn2 chopq ph1b slavfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmslfn1 slavfn chopqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* power-up state
-* Gate oxide from chopq to vss and from chopqb to vdd holds chopq low while the supply
-* ramps, so the divider starts in the straight state whatever chop_en is.
-xmchpucapn vss chopq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmchpucapp vdd chopqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held nodes and power-up state
+* Each held node has its 50 fF to the rail of the straight, disabled state, so while the
+* supply ramps chopq, enabled and master stay low and takenb follows vdd, whatever
+* chop_en is. A bench that starts from an operating point must still set chopq and
+* enabled low, because the operating point sees no capacitor and the held latches have
+* two solutions there.
+xcchopq chopq vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcenabled enabled vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmaster master vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xctakenb takenb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * chop and chopb drivers, about 60 fF each with the chopper gates and their wiring
 xmchopn chop chopqb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
