@@ -151,10 +151,11 @@ xmstp strobe sta vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 * low, the straight state, and keeps it there.
 * The clocked inverters that write are 0.84/0.15 pfets over 0.42/0.15 nfets, which
 * keeps them at 0.15 um without the ff_cold slowness of wider short nfets.
-* The feedback is weak (0.42/4) and each held node carries 50 fF. A time step of a few
-* ns that crosses a clock edge otherwise let Newton land a held latch in its other
-* state, at up to 41 of 94 cycles at ff_cold and 1.98 V with 5 ns steps, though the
-* circuit itself never fights. The capacitor then anchors the node through the step.
+* The feedback is weak (0.42/4) and each held node carries 50 fF. With 0.15 um feedback
+* and no capacitor, a 5 ns time step across a clock edge let Newton land held latches in
+* their other state (41 toggle errors in 94 cycles at ff_cold and 1.98 V), though the
+* circuit never fights. The capacitor anchors the node through such a step, and the weak
+* feedback cannot pull it away within one.
 xmchph1n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmchph1p ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -223,9 +224,27 @@ xcenabled enabled vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcmaster master vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xctakenb takenb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* chop output stage
+* The held chopq moves too slowly behind its 50 fF for the chopper, so chop follows a copy
+* of the slave that ph1 writes at once with the stacks of the old slave and that copies
+* chopq while ph1 is low. The copy has no feedback of its own, so it cannot be left in a
+* wrong state. chop then changes about half a nanosecond after ph1 rises at tt, before
+* ph1d does. Taken straight from chopq it changed a nanosecond later, and the chopped
+* density deck at tt counted 154 ones against 159.
+xmotp1 otp masterb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmotp2 chopout ph1b otp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmotn2 chopout ph1 otn vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmotn1 otn masterb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmohp1 ohp chopqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmohp2 chopout ph1 ohp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmohn2 chopout ph1b ohn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmohn1 ohn chopqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoinvn chopoutb chopout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoinvp chopoutb chopout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * chop and chopb drivers, about 60 fF each with the chopper gates and their wiring
-xmchopn chop chopqb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmchopp chop chopqb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmchopbn chopb chopq vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xmchopbp chopb chopq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmchopn chop chopoutb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmchopp chop chopoutb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmchopbn chopb chopout vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmchopbp chopb chopout vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
