@@ -7,16 +7,13 @@ Modulator at +0.25 of full scale with chop_en high, 32 settling and 256 counted 
 vchopen chopsrc 0 {vdd}
 
 * step and tolerances, unless a configuration sets its own
-* At the density deck's 5 ns steps and reltol 2e-3 the chop divider missed toggles at
-* ss_cold (105 rises in the counted window against 127.5), though it was clean at tt
-* (128). At 2.5 ns and reltol 1e-3 it rose 127 times at both corners, and the post's chop
-* check decides. A run took 9.6 to 9.9 minutes (721,613 to 723,685 iterations) at tt and
-* ss_cold with up to five other simulations on the machine (design runs).
-* The setting stays, because every cheaper one tried lost toggles. At ss_cold the divider
-* rose 107 times at 2.5 ns with reltol 2e-3 and again with 1.5e-3, and 111 times with the
-* trapezoidal rule at 1e-3 (126 at tt). 5 ns with 1e-3 counted 159 ones and 127 rises as
-* this setting does, but took 734,650 iterations against 713,342, since reltol and not the
-* step sets the time points (design runs, schematic).
+* With the ratioed divider this deck needed 2.5 ns and reltol 1e-3, because every cheaper
+* setting tried lost toggles at ss_cold (105 rises in the counted window against 127.5 at
+* the density deck's own 5 ns and reltol 2e-3). The static divider rose 128 times and
+* counted 160 ones at tt and ss_cold at this setting (700,000 to 727,000 iterations), and
+* at the density deck's setting it rose 128 times and counted 160 and 159 ones in 516,037
+* and 455,627 iterations, with one disturbed hold of the comparator's SR latch at each
+* corner (design runs, schematic). The setting is kept until the latch holds there too.
 .control
 if $?whole_circuit_step
 else
