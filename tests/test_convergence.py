@@ -213,8 +213,8 @@ def test_density_deck_integrates_by_gear_in_the_regression_only():
     branch = deck.split("else\n", 1)[1].split("end\n", 1)[0]
     assert "  option method=gear\n" in branch
     assert "method=gear" not in (ROOT / "benches" / "test_count.sp").read_text()
-    # the chopped density deck runs the same control section after its own default step
+    # the chopped density deck runs the same control section at the density deck's own setting
     chopped = "\n".join(convergence.inlined(ROOT / "benches" / "modulator_chop.sp")) + "\n"
     assert chopped.rsplit(".control\n", 1)[1] == deck.rsplit(".control\n", 1)[1]
-    assert "if $?whole_circuit_step\nelse\n  set whole_circuit_step=2.5n\n" in chopped
+    assert "set whole_circuit_step" not in chopped and chopped.count(".control\n") == 1
     assert "vchopen chopsrc 0 {vdd}\n" in chopped and "vchopen chopsrc 0 0\n" in deck
