@@ -963,6 +963,58 @@ The chop settling deck missed a toggle at ff_cold.
   toggled at every ph1 over 3 us at 0.5 ns steps at every corner. Not fixed, and open in
   signoff/pending.
 
+The chop divider lost toggles with the time step.
+  The ratioed divider counted 105 chop rises of 127.5 at ss_cold with 5 ns steps and 31 of
+  32 at ff_cold with 1 ns steps, so chop_settle refused its ff_cold run. Each latch was a
+  node that a clocked stack wrote against a 0.42/2 keeper, and chop_en reached the divider
+  directly. The divider was rebuilt with clocked-inverter latches whose feedback is clocked
+  off while they are written, and chop_en is registered on the ph2 fall and passed on in
+  ph1. The static latches still flipped in simulation when a 5 ns step crossed a clock edge
+  (41 toggle errors in 94 cycles at ff_cold and 1.98 V), so each held node got weak
+  feedback (0.42/4) and 50 fF, which holds it through such a step and sets the power-up
+  state. benches/chop_divider.sp then reads no error at any corner and supply end at 5, 2.5
+  and 1 ns, and chop_settle reads 0.05 us at all four corners (design runs, schematic).
+
+The chopped density moved with chop's edge.
+  With chop taken from the slave's 50 fF node, chop changed a nanosecond later in ph1 and
+  the chopped density deck counted 154 ones at tt against 159 for the ratioed divider, also
+  in a reference run at 1 ns, reltol 1e-3 and chgtol 1e-16. Starting the register enabled,
+  which restores the earlier chop phase, did not move the count, so the cause was the edge's
+  timing. chop now comes from a copy of the slave that ph1 writes at once and that copies
+  the held node while ph1 is low, so chop changes about 0.5 ns after ph1 rises and the deck
+  counts 160 at tt and ss_cold. Which event in ph1 makes the density depend on chop's timing
+  has not been found, and no row guards that timing (design runs, schematic).
+
+The drawn core's chopped residual is set outside ota1's choppers.
+  With nominal devices the drawn core reads -0.21 to -0.43 mV chopped with the earlier ota1
+  and -0.29 to -0.57 mV with the mirror-symmetric one, against the 50 uV row, while the
+  schematic reads about 1 uV (design runs before the static divider). The symmetric drawing
+  matches every chopper node's couplings to chop and chopb within 0.025 fF and cuts the
+  chop-rate part of the residual by five to ten times, so those couplings are not what sets
+  the drawn core's figure. With every extracted wiring capacitor removed the same netlist
+  reads +5 uV at tt, with only ota1's internal wiring -81 uV (earlier ota1) and -92 uV
+  (symmetric), and removing one group at a time moves the tt residual by about 140 uV for the
+  summing nodes, 100 uV for the outputs, 80 uV for the Cs1 plates and 40 uV for the CMFB nets.
+  Inside ota1 the load nodes carry most of ota1's part. With the drawn ota1 alone inside the
+  schematic first integrator and the static divider, the residual is 77, 79, 87 and 92 uV
+  with the earlier ota1 and -69, -53, -46 and -74 uV with the symmetric one at tt, ss_hot,
+  ss_cold and ff_cold. Not fixed: which of these wiring loads is a mismatch between the two
+  sides and which a symmetric load that the chopped loop turns into an offset is not known.
+  Open in signoff/pending.
+
+A trunk at the far edge made the summing nodes unequal.
+  The first symmetric cut put inn's trunk at the right edge, mirror of inp's. In
+  integrator1's channel the sump track then ran 130 um further than sumn's, and inp's link
+  ran between the cmfb and cmref links (5.5 fF to each). The drawn residual was -0.463 mV at
+  tt. inp and inn now sit beside the axis, each behind a vss trunk, so both tracks end at the
+  same place (-0.419 mV).
+
+Twins of quiet trunks made ota1 less symmetric.
+  Twin trunks of tail, vbnc and vbn on the right edge, with those nets' tracks extended
+  across the cell to reach them, ran the extensions beside n tracks only. gaten then coupled
+  2.7 fF to vbnc against 0.9 fF for gatep, and the chop-rate part rose from 0.09 to 0.37 mV
+  at tt. They were dropped.
+
 CI's cost and the tools
 -----------------------
 
