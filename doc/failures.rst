@@ -921,7 +921,8 @@ The chop fault gave no figure in ota1_ac.
   figure (256 ones at tt, design run), and the fault now names that row.
 
 The chopped offset is set by devices that no chopper covers.
-  With the static divider the chopped offset over the 30 tt samples is 0.430 mV as
+  With the first cut of the static divider (before its output stage) the chopped offset over
+  the 30 tt samples is 0.430 mV as
   |mean| + 3 sigma (sigma 0.132 mV) against the 0.2 mV row. One threshold at a time shifted
   by 5 mV (scripts/offset_sensitivity.py, schematic at tt) times the kit's matching constants
   gives 0.139 mV of sigma, and the per-sample prediction follows the 30 measured samples with a
@@ -996,9 +997,9 @@ The drawn core's chopped residual is set outside ota1's choppers.
   (symmetric), and removing one group at a time moves the tt residual by about 140 uV for the
   summing nodes, 100 uV for the outputs, 80 uV for the Cs1 plates and 40 uV for the CMFB nets.
   Inside ota1 the load nodes carry most of ota1's part. With the drawn ota1 alone inside the
-  schematic first integrator and the static divider, the residual is 77, 79, 87 and 92 uV
-  with the earlier ota1 and -69, -53, -46 and -74 uV with the symmetric one at tt, ss_hot,
-  ss_cold and ff_cold. Not fixed: which of these wiring loads is a mismatch between the two
+  schematic first integrator and the first cut of the static divider (before its output
+  stage), the residual is 77, 79, 87 and 92 uV with the earlier ota1 and -69, -53, -46 and
+  -74 uV with the symmetric one at tt, ss_hot, ss_cold and ff_cold (design runs). Not fixed: which of these wiring loads is a mismatch between the two
   sides and which a symmetric load that the chopped loop turns into an offset is not known.
   Open in signoff/pending.
 
