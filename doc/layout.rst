@@ -33,48 +33,84 @@ its own net.
 ota1
 ----
 
-ota1 is 135 by 88 um (11,887 um^2 of bounding box) with its three choppers.
+ota1 is 137 by 109 um (14,902 um^2 of bounding box) with its three choppers.
 
 .. image:: ota1_layout.png
 
+The cell is mirror-symmetric about a vertical axis through the middle of the sink rows. Each
+device that serves one side (a cascode or a chopper device) is drawn left of the axis for the
+p side and flipped about the axis for the n side, and the devices that serve both sides (the
+mirror row, the input pair, the common-mode pair and the sink rows) are centred on it. The p
+nets take trunks at the left edge, a quiet net between every two of them, and each n net takes
+the mirror of its p net's slot at the right edge. A p track and its n twin then lie at the same
+height and run the same length. chop runs down the axis on metal3 and chopb on both sides of
+it, 0.8 um away. A vss trunk lies beyond each chopb trunk, and inp and inn lie beyond those.
+All six run up to the top edge, where integrator1 takes them into its channel, so the two
+summing nodes also reach the channel as mirror images.
+
 The bands, from the top:
 
-==================  ===================================================================
-Band                Devices
-==================  ===================================================================
-pfet mirrors        28 units of 8/2 (tail, loadp, loadn, diode) and 10 (cmtail, sink,
-                    cascode and cmref sources) on ibias, two rows around shared vdd sources
-vbpc diode          3/2
-pfet cascodes       two 6-finger devices of 10/0.5, and the load chopper beside them, two
-                    4-finger devices of 6/0.15
-nfet cascodes       two 4-finger devices of 5/0.5, and the output chopper beside them, two
-                    4-finger devices of 3/0.2
-input pair          22 fingers of 20/0.75 in a well on the tail, beside the common-mode
-                    pair (10 fingers of 5/1 in a well on cmtail), and the input chopper,
-                    one 4-finger device of 3/0.2 for each input pin above and below the
-                    pair's centre line
-vbnc diode          1/6
-sinks               three rows of six two-finger units of 3/8 on vbn
-==================  ===================================================================
+===================  ===================================================================
+Band                 Devices
+===================  ===================================================================
+pfet mirrors         28 units of 8/2 (tail, loadp, loadn, diode) centred on the axis and
+                     10 (cmtail, sink, cascode and cmref sources) to its right, on ibias
+vbpc diode           3/2
+pfet cascodes        a 6-finger device of 10/0.5 on each side, and the load chopper between
+                     them, a 4-finger device of 6/0.15 for each cascode source
+nfet cascodes        a 4-finger device of 5/0.5 on each side, and the output chopper
+                     between them, a 4-finger device of 3/0.2 for each cascode source
+input chopper        a 4-finger device of 3/0.2 for each input pin, with a vss track below
+                     that keeps the chop tracks away from the pair's gate track
+input pair           22 fingers of 20/0.75 in a well on the tail, on the axis
+common-mode pair     10 fingers of 5/1 in a well on cmtail, on the axis
+vbnc diode           1/6
+sinks                three rows of six two-finger units of 3/8 on vbn, on the axis
+===================  ===================================================================
 
-Each chopper device holds a straight switch (two fingers on chopb, or on chop for the
-pfet load chopper) and a crossed one (two fingers on chop, or chopb), which mirror each
-other about the device's middle stripe. The two input chopper devices mirror each other
-about the pair's centre line, so inp and inn see the same wiring, and their extracted
-couplings to the pair's gates are 37.31 and 37.14 fF. Below 0.26 um the kit's generator
-gives each finger one gate pad, even fingers below and odd ones above, so every chopper
-finger meets a chop or chopb track on its own side. chop and chopb enter integrator1 at
-its channel's left end between vss shields and carry 101.7 and 100.9 fF extracted.
+Each chopper device holds a straight switch (fingers 0 and 1) and a crossed one (fingers 2 and
+3). The input and output choppers switch straight on chopb and the load chopper on chop, as in
+the schematic. Below 0.26 um the kit gives each finger one gate pad, even fingers below and odd
+ones above, so every chopper has a chop and a chopb track on both sides, chop the nearer one.
+The chop tracks of a band span both devices and cross the axis, where chop meets its trunk by
+a via and chopb meets both of its own.
 
-The input pair is five two-finger units a side in the order ABBAABBAAB (A is
-xminp, B is xminn), so the two centroids are a fifth of a unit apart. inp takes
-the top gate pads and inn the bottom ones. The first pfet row holds its drains
-in the order loadp, tail x4, loadn x2, diode, loadp x2, tail x4, loadn, which
-puts the tail's centroid in the middle and those of the loads within a fifth of
-a drain stripe of it. The single-unit drains of loadp and loadn sit at the ends of the
-row, because every inner drain serves two units. The sink rows interleave the
-two sides' units with the vbn diode, the vbpc sink and the cmref sinks among
-them.
+A crossed switch connects a node of one side to a node of the other, so the crossed nets
+(foldp and foldn at the output chopper, loadp and loadn at the load chopper, gatep and gaten
+at the input chopper) must cross the axis, and a net and its twin cannot share a height. Each
+such pair is placed on either side of a mirrored track at equal distances, for example foldp
+0.6 um above the cascode-source tracks of the output chopper and foldn 0.6 um below them, so
+that each sees the same neighbours as its twin. The pair's drains and gates and the loads in
+the mirror row are drawn the same way.
+
+The input pair is five two-finger units a side in the order ABBAABBAAB (A is xminp, B is
+xminn), which is its own mirror image with the sides exchanged, so the two centroids are a
+fifth of a unit apart. inp takes the top gate pads and inn the bottom ones. The first pfet row
+holds its drains in the order loadp, tail x4, loadn x2, diode, loadp x2, tail x4, loadn, which
+is its own mirror image with loadp and loadn exchanged. The common-mode pair's foldp and foldn
+stripes mirror each other and share one track height.
+
+The extracted couplings of every chopper node and its twin to chop, to chopb and to each
+other agree within 0.025 fF (tt netlist):
+
+===============  ==============  ==============  ==========
+Nodes            chop (fF)       chopb (fF)      Between
+===============  ==============  ==============  ==========
+gatep, gaten     0.185, 0.183    0.229, 0.228    1.641
+foldp, foldn     0.178, 0.177    0.216, 0.216    1.243
+cascsp, cascsn   0.131, 0.131    0.149, 0.150    0.046
+loadp, loadn     0.275, 0.268    0.364, 0.350    0.341
+lcascp, lcascn   0.217, 0.217    0.220, 0.220    0.087
+sump, sumn       0.470, 0.447    0.874, 0.865    7.573
+===============  ==============  ==============  ==========
+
+The quiet slots of the left edge have no twins on the right, so the two sides still differ in
+what lies beside their trunks (foldp carries 104 fF and foldn 96 fF, mostly to vss).
+``python3 scripts/chopper_couplings.py EXTRACTED_OTA1`` lists these couplings pair by pair
+from an extracted ota1. On the earlier drawing, a column of devices wired from one trunk on
+its left, outn coupled 0.95 fF more to chop than outp, outp 0.38 fF more to chopb and gatep
+0.053 fF more to chop, which together set its chopped residual with the drawn ota1 in the
+schematic first integrator (doc/failures.rst).
 
 The mirror rows, the sink rows, the input pair and the common-mode pair each end
 in a dummy finger whose gate is tied to the end stripe. The stripes on both
@@ -82,15 +118,11 @@ sides of a dummy carry the same net, so LVS drops it. The ends of the first
 pfet row are the drains of loadp and loadn, and those of the second are vbnc
 and cmref, so their dummies sit on those nodes. The cascodes have no dummies.
 
-The fold nodes and the outputs have their trunks next to the devices, and a
-quiet net (vss, the tail or a bias) lies between the two sides in every band and
-in the channel. With the fold tracks side by side, 31 fF coupled foldp to foldn,
-which the differential loop sees twice. Separating them removed that coupling and
-gained a degree of phase margin at ff_cold, and tracks of 0.2 um rather than
-0.32 um (with the vias' own metal2 around each via) gained another 0.3 degree.
-Each fold node now carries about 95 fF of wiring, mostly to vss and the tail
-along the sink rows, against 20 fF in the first estimate, and each output about
-16 fF.
+The fold nodes and the outputs sit a quiet net (vss, the tail or a bias) away from
+their twins in every band and in the channel. With the fold tracks side by side, 31 fF
+coupled foldp to foldn, which the differential loop sees twice, and separating them gained
+a degree of phase margin at ff_cold. Each fold node carries 96 to 104 fF of wiring, mostly
+to vss and the tail along the sink rows, against 20 fF in the first estimate.
 
 Capacitor arrays
 ----------------
@@ -267,9 +299,10 @@ for integrator1, which contains every other cell. It finds zero DRC errors in
 the kit's KLayout deck and in Magic's full rules, and LVS of the flattened
 layout matches ``spice/integrator1.spice``. The run takes about 35 s.
 
-The rows of ota1 on the extracted netlist
+The rows of ota1 on the extracted netlist of the first drawing, before the choppers
 (``signoff sim signoff/integrator1.toml ota1_ac --corner CORNER``), next to the
-schematic figures with the earlier 20 fF estimate on each fold node:
+schematic figures with the earlier 20 fF estimate on each fold node, are below. The
+README's regression table gives the extracted rows of the present drawing:
 
 ===============================  ==========  ==========  ==========  ==========  ===============
 Figure                           tt          ss_hot      ss_cold     ff_cold     schematic range
