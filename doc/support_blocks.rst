@@ -148,7 +148,7 @@ The clock generator makes chop and chopb with a divide-by-two behind a register 
 
 Every latch is a clocked inverter that writes its node while its feedback inverter is clocked off, so no device fights another. The feedback is weak (0.42/4) and each held node carries a 5 um by 5 um MIM capacitor (about 50 fF) to the rail of the disabled state, which sets the power-up state while the supply ramps and keeps the simulator from flipping a held latch when a long time step crosses a clock edge. chop and chopb are driven from an output stage that ph1 writes directly and that copies the slave while ph1 is low, because chop taken from the slave's 50 fF node changed a nanosecond later and moved the chopped density. chop changes 0.40 to 0.55 ns after ph1 rises at tt and 1.8 V. A change of chop_en within about 0.5 ns of the ph2 fall can be taken either way at ss and 1.62 V, which delays the mode change by one period.
 
-The clock generator testbench (``benches/chop_divider.sp``) runs the clock generator with the loads of the first integrator and the DAC for 94 cycles and changes chop_en at forty times across the clock period, just before and just after the ph2 fall and the ph1 rise among them. Its post (``benches/chop_divider.py``) counts chop toggles that are missing, extra, outside ph1 or without their complement on chopb, against one toggle at every ph1 from one period after the ph2 fall that took chop_en high, and none once chop is straight with chop_en low. It counted none at every corner and both ends of the supply range, at its 5 ns steps and at 2.5 and 1 ns (design runs, schematic). CI's figures are in the README's regression table.
+The clock generator testbench (``benches/chop_divider.sp``) runs the clock generator with the loads that the integrators put on its phases (``benches/clock_loads.spice``) for 94 cycles and changes chop_en at forty times across the clock period, either side of the ph2 fall that the register takes and of the rise of ph2 among them. Its post (``benches/chop_divider.py``) counts chop toggles that are missing, extra, outside ph1 or without their complement on chopb, against one toggle at every ph1 from one period after the ph2 fall that took chop_en high, and none once chop is straight with chop_en low. It counted none at every corner and both ends of the supply range, at its 5 ns steps and at 2.5 and 1 ns (design runs, schematic). CI's figures are in the README's regression table.
 
 
 Comparator and DAC
