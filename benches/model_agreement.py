@@ -60,10 +60,9 @@ if $?whole_circuit_options
 else
 * The regression integrates these decks by Gear's rule, as the density deck. With the
 * trapezoidal rule the count at ss_cold sat up to three ones off the post-layout sweep's.
-* At reltol 3e-3 every count stayed within one of the sweep's at all four corners, with no
-* bit near the threshold, for 18 % fewer iterations than at the fixture's 2e-3. A larger
-* truncation tolerance (trtol 10 and 14) left bits at the threshold at ss_cold instead.
-  option method=gear reltol=3e-3
+* Reltol 3e-3 and a larger truncation tolerance (trtol 10 and 14) each left a counted bit at
+* the threshold at ss_cold on some netlist, so the decks keep the fixture's reltol 2e-3.
+  option method=gear
 end
 save v(vdd) v(clk) v(bit) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
 if $?whole_circuit_step

@@ -1115,15 +1115,17 @@ A larger truncation tolerance in the agreement decks left bits at the threshold.
   and +0.35 of full scale (design runs on the model bench's tt netlist with each corner's
   models). Not taken: the decks keep trtol 7.
 
-Gear at reltol 3e-3 now reads every agreement bit clear.
+Gear at reltol 3e-3 in the agreement decks held on one netlist and not on the next.
   On the netlist of the CI run of e87c7c4 the twelve agreement decks at reltol 3e-3 counted
   72 / 134 / 172, 72 / 135 / 172, 71 / 134 / 173 and 72 / 135 / 173 at tt, ss_hot, ss_cold
   and ff_cold, each within one of the post-layout sweep, with no counted bit within 10 % of
-  vdd of the threshold and the nearest 0.32 vdd from it, as at reltol 2e-3 (design runs).
-  They took 4.38 million iterations against 5.34 million, and at tt +0.35 of full scale
-  204 s against 256 s when both ran side by side. The bit that this setting left at the
-  threshold on the older netlist (above) does not recur, and the bench now reads such a
-  bit both ways and counts it in agreement_unclear_bits. The decks take reltol 3e-3.
+  vdd of the threshold, in 4.38 million iterations against 5.34 million (at tt +0.35 of full
+  scale 204 s against 256 s side by side). With the static divider and the mirror-symmetric
+  ota1 the same setting left one and two such bits at ss_cold at -0.45 and +0.35 of full
+  scale and counted 136 against the sweep's 134 at ff_cold and +0.05, as it had left one on
+  the netlist of 3c3d863 (above). At reltol 2e-3 the new netlist counted 70 / 135 / 173 at
+  ss_cold and 70 at ff_cold and -0.45 with every bit clear (design runs). The decks keep
+  reltol 2e-3.
 
 Four cheaper settings of other decks missed their figures or saved nothing.
   At 10 ns steps the agreement decks took more iterations at two of the three tt inputs

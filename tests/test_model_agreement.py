@@ -196,7 +196,7 @@ def test_agreement_decks_integrate_by_gear_in_the_regression_only():
     deck = model_agreement.DECK
     assert "if $?whole_circuit_options\n  option $whole_circuit_options\nelse\n" in deck
     branch = deck.split("else\n", 1)[1].split("end\n", 1)[0]
-    assert "  option method=gear reltol=3e-3\n" in branch
+    assert "  option method=gear\n" in branch
 
 
 def test_characterisation_cost_is_printed_by_the_bench(tmp_path, monkeypatch, capsys):
