@@ -1,12 +1,10 @@
 """Missing, extra and misplaced toggles of the chop phase against the registered chop_en."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from latch import crossings
-from waves import read_waves
+from waves import post_main
 
 SIGNALS = ["vdd", "chop_en", "ph1", "ph2", "chop", "chopb"]
 # A change of chop_en this close to the ph2 fall that takes it may be taken either way, since
@@ -84,16 +82,7 @@ def figures(waves):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "chop_divider.txt"
-    try:
-        results = figures(read_waves(path, SIGNALS))
-    except ValueError as error:
-        print(f"chop_divider.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "chop_divider.py", "chop_divider.txt", figures, SIGNALS)
 
 
 if __name__ == "__main__":

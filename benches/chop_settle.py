@@ -1,12 +1,10 @@
 """Settling of the ota1 bias and both output common modes after chop_en is switched on and off."""
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from latch import crossings
-from waves import read_waves
+from waves import post_main
 
 SIGNALS = ["vdd", "clk", "chop_en", "xdut.chop", "xdut.iota1", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n"]
 # the start-up deck's instant and bands
@@ -128,16 +126,7 @@ def figures(waves):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "chop_settle.txt"
-    try:
-        results = figures(read_waves(path, SIGNALS))
-    except ValueError as error:
-        print(f"chop_settle.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "chop_settle.py", "chop_settle.txt", figures, SIGNALS)
 
 
 if __name__ == "__main__":

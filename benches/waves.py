@@ -1,4 +1,6 @@
 """Waveforms that a deck wrote with wrdata, one scale column and one column a vector."""
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -28,3 +30,18 @@ def read_waves(path, signals, minimum_rows=100, scale="time"):
     waves = {"t": table[:, names.index(scale)]}
     waves.update({name: table[:, names.index(name)] for name in signals})
     return waves
+
+
+def post_main(argv, name, default, figures, signals):
+    """A deck post: read the deck's waveform file (or the one named), print its figures, and exit 1 on
+    any file that cannot be read."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / default
+    try:
+        results = figures(read_waves(path, signals))
+    except ValueError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in results.items():
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
+    return 0

@@ -7,6 +7,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from merge_fingers import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 TRANSISTORS = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -14,16 +16,6 @@ SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 
 class CouplingError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def value(text):
