@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from latch import crossings
-from waves import post_main
+from waves import post_main, read_waves
 
 SIGNALS = ["vdd", "chop_en", "ph1", "ph2", "chop", "chopb"]
 # A change of chop_en this close to the ph2 fall that takes it may be taken either way, since

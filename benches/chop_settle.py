@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from latch import crossings
-from waves import post_main
+from waves import post_main, read_waves
 
 SIGNALS = ["vdd", "clk", "chop_en", "xdut.chop", "xdut.iota1", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n"]
 # the start-up deck's instant and bands
