@@ -63,84 +63,92 @@ are listed with their reasons in signoff/pending.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of e87c7c4 beside ../shared
-on 2026-12-23, with HOME empty and Debian's system python3 (3.13) first on PATH (the
-tools' Icarus 13 still ahead of Debian's), 8 cores: exit 0 in 1,868 s, 11,548 s of user
-time, 25,181,702 transient Newton iterations, at most 8 simulations at once (sampled every
-15 s). integrator1 SIGNOFF PASS, modulator SIGNOFF OPEN on the two chop rows listed in
-signoff/pending, 392 tests passed, all six planted faults caught. In signoff/modulator.toml
+The figures below come from `bash .ci/run` on a clean clone of a18357f beside ../shared
+on 2026-12-23, with HOME empty and the pyenv python3 (3.11) first on PATH, 8 cores: exit 0
+in 2,866 s, 20,963 s of user time, 25,482,911 transient Newton iterations, at most 8
+simulations at once (sampled every 15 s). integrator1 SIGNOFF OPEN on offset_chop_drawn,
+loop SIGNOFF PASS, modulator SIGNOFF OPEN on offset_chop, both listed in signoff/pending,
+417 tests passed, all six planted faults caught. The commits after a18357f change documents,
+signoff/pending and, without changing any figure, the shared main of two deck posts (the
+tests pass on them; CI was not run again). In signoff/modulator.toml
 ota1 is extracted in ota1_ac and in the model bench, which lists it first in `cell`, so its
 characterisation, its injection run and its three agreement decks take the first
-integrator's schematic with the drawn ota1 inside. The other decks there take the first
-integrator's schematic with its schematic ota1. signoff/integrator1.toml simulates ota1
-and the first integrator extracted (capacitance only). chop_en is low in every row but
-the chop rows.
+integrator's schematic with the drawn ota1 inside. The other decks there, and those of
+signoff/loop.toml, take the first integrator's schematic with its schematic ota1.
+signoff/integrator1.toml simulates ota1 and the first integrator extracted (capacitance
+only). chop_en is low in every row but the chop rows.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.621 | 0.625 | 0.629 | schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.617 | 0.621 | 0.625 | schematic |
 | count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | schematic |
 | power (at most 1.3 mW, tt) | 0.619 mW | | | | schematic |
-| test_count (125 to 131), test_count_agreement (0) | 129, 0 | 128, 0 | 127, 0 | 128, 0 | schematic |
+| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | schematic |
 | ota1_dc_gain (at least 60 dB), on the bias block's current, worse chop state | 74.5 dB | 71.3 dB | 75.6 dB | 77.4 dB | extracted |
-| ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.3 | 67.6 | 64.5 | 63.8 | extracted |
-| ota1_cm_phase_margin (at least 45 deg) | 91.6 | 90.1 | 94.9 | 92.7 | extracted |
-| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.0 uV | 17.0 uV | 12.1 uV | 31.7 uV | schematic, ota1 extracted |
-| injection, first integrator extracted | 22.7 uV | 11.5 uV | 17.0 uV | 42.9 uV | extracted |
+| ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.5 | 67.8 | 64.6 | 64.0 | extracted |
+| ota1_cm_phase_margin (at least 45 deg) | 91.9 | 90.3 | 95.1 | 93.0 | extracted |
+| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.5 uV | 17.5 uV | 12.6 uV | 31.5 uV | schematic, ota1 extracted |
+| injection, first integrator extracted | 22.5 uV | 8.6 uV | 16.7 uV | 42.7 uV | extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV), model bench's injection run | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic, ota1 extracted |
-| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0.0006 % | 0.0020 % | 0.0029 % | schematic |
+| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0.0020 % | 0 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.67 mV | | | | schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.49 mV | | | | schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 324, 341 ns | schematic |
 | phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
-| ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.2 ns | 266.8, 306.0 ns | 302.2, 325.8 ns | extracted |
-| phase_gap on the drawn core | 11.0, 6.1 ns | 14.2, 8.2 ns | 12.6, 5.6 ns | 8.9, 4.5 ns | extracted |
-| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.89 %; 0, 3.00 % | 0, 3.25 %; 0, 3.45 % | 0, 3.34 %; 0, 3.64 % | 0, 2.28 %; 0, 2.39 % | schematic |
+| ph2_length on the drawn core | 259.8, 280.2 ns | 192.7, 207.2 ns | 266.8, 306.1 ns | 302.2, 326.0 ns | extracted |
+| phase_gap on the drawn core | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.6, 5.7 ns | 8.9, 4.5 ns | extracted |
+| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.97 % | 0, 3.21 %; 0, 3.45 % | 0, 3.35 %; 0, 3.66 % | 0, 2.28 %; 0, 2.36 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
-| integrator1_a1, integrator1_b1 (0.245 to 0.255): first integrator's charge gains | 0.2477, 0.2500 | 0.2479, 0.2500 | 0.2482, 0.2500 | 0.2469, 0.2500 | schematic |
-| integrator2_a2 (0.49 to 0.51), integrator2_b2 (0.245 to 0.255): second integrator's charge gains | 0.4999, 0.2496 | 0.4998, 0.2496 | 0.4998, 0.2497 | 0.5000, 0.2496 | schematic |
+| integrator1_a1, integrator1_b1 (0.245 to 0.255): first integrator's charge gains, signoff/loop.toml | 0.2477, 0.2500 | 0.2479, 0.2500 | 0.2482, 0.2500 | 0.2470, 0.2500 | schematic |
+| integrator2_a2 (0.49 to 0.51), integrator2_b2 (0.245 to 0.255): second integrator's charge gains, signoff/loop.toml | 0.4999, 0.2496 | 0.4998, 0.2496 | 0.4998, 0.2497 | 0.5000, 0.2496 | schematic |
 | counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | schematic |
 | startup (at most 20 us), at 2 ns, reltol 2e-4, chgtol 1e-16, no bypass | 7.42 us | 12.50 us | 12.11 us | 6.64 us | schematic |
-| sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles | 3.23 uV | 2.10 uV | 1.18 uV | 10.03 uV | schematic |
-| sign term of the previous DAC decision on Cs1 (printed) | 53.7 uV | 38.3 uV | 24.8 uV | 118.3 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.6 dB | 79.6 dB | 81.6 dB | 79.3 dB | model |
-| sfdr (stretch, at least 90 dB) | 85.9 dB | 88.1 dB | 89.6 dB | 83.9 dB | model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0039 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 171 (70 / 135 / 173) | 71 / 135 / 172 (70 / 135 / 173) | 70 / 134 / 173 (70 / 135 / 173) | 71 / 135 / 173 (70 / 135 / 173) | |
+| sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles, signoff/loop.toml | 3.36 uV | 1.97 uV | 1.12 uV | 9.23 uV | schematic |
+| sign term of the previous DAC decision on Cs1 (printed) | 55.3 uV | 38.0 uV | 24.8 uV | 118.0 uV | schematic |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.3 dB | 80.5 dB | 80.4 dB | 79.1 dB | model |
+| sfdr (stretch, at least 90 dB) | 83.8 dB | 91.2 dB | 85.5 dB | 82.5 dB | model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0039 | 0.0039 | 0 | 0.0078 | schematic with ota1 extracted, and model |
+| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 70 / 135 / 173 (70 / 135 / 173) | 70 / 133 / 173 (70 / 135 / 173) | |
 | agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | OpenROAD |
 | decimator_bench, decimator_reset: failures and unknown outputs (0), 252 / 268 / 260 words checked at R = 32 / 64 / 128 | 0, 0 | | | | Icarus |
 | decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
-| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6222 | 0.6224 | 0.6237 | 0.6240 | schematic, RTL in Icarus |
+| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6220 | 0.6226 | 0.6238 | 0.6273 | schematic, RTL in Icarus |
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 | 0 | 0 | 0 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.7 dB | 80.6 dB | 82.0 dB | 80.1 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.70 dB | -0.71 dB | -0.43 dB | -0.87 dB | model, RTL in Icarus |
-| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 127 chop rises at both | 0.621 | | 0.621 | | schematic |
-| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), 14 cycles, open | 0.450 mV | | | | schematic |
-| offset_chop at nominal devices (printed) | 0.7 uV | -0.5 uV | -0.3 uV | 0.0 uV | schematic |
-| chop_settle: bands regained after chop_en rises and falls (at most 20 us), 84 cycles, open at ff_cold | 0.05 us | 0.05 us | 0.05 us | no figure | schematic |
-| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.2 dB | 80.7 dB | 81.0 dB | 79.1 dB | model |
-| SFDR with chop_en high (printed) | 86.8 dB | 89.4 dB | 88.1 dB | 82.0 dB | model |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.4 dB | 81.0 dB | 81.5 dB | 80.6 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.87 dB | -0.50 dB | -0.93 dB | -0.43 dB | model, RTL in Icarus |
+| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 128 chop rises at both | 0.625 | | 0.621 | | schematic |
+| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), 14 cycles, open | 0.358 mV | | | | schematic |
+| offset_chop at nominal devices (printed) | -0.4 uV | -0.2 uV | -0.3 uV | 0.6 uV | schematic |
+| chop_settle: bands regained after chop_en rises and falls (at most 20 us), 84 cycles | 0.05 us | 0.05 us | 0.05 us | 0.05 us | schematic |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.1 dB | 80.7 dB | 81.7 dB | 79.4 dB | model |
+| SFDR with chop_en high (printed) | 87.5 dB | 89.4 dB | 89.9 dB | 82.6 dB | model |
+| chop_divider_toggles: chop toggles missing, extra or out of place, clock generator with its loads, at 1.62 and 1.98 V (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -50.9 uV | -38.2 uV | -17.8 uV | -29.8 uV | schematic, ota1 extracted |
+| offset_chop_drawn: the same on the drawn core (at most 50 uV), open | -0.348 mV | -0.253 mV | -0.192 mV | -0.467 mV | extracted |
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
-because at the regression setting they count numerical flips: 2, 3, 3 and 8 of 256 in
-the density deck, 4, 3, 7 and 11 in test mode, and 1, 2, 0 and 17 in the agreement's three
-runs at tt, ss_hot, ss_cold and ff_cold. The comparator bench judges the latch's real
-margin. The agreement decks integrate by Gear's rule as the density deck does and count
-within one of the post-layout sweep at every one of the twelve points.
+because at the regression setting they count numerical flips: 0, 2, 0 and 8 of 256 in
+the density deck, 4, 7, 10 and 6 in test mode, 1 and 1 in the chopped density deck (tt and
+ss_cold), and 2, 1, 3 and 18 in the agreement's three runs at tt, ss_hot, ss_cold and
+ff_cold. The comparator bench judges the latch's real margin. The agreement decks integrate
+by Gear's rule as the density deck does and count within one of the post-layout sweep at
+every one of the twelve points.
 
-Against the CI run of c71ca06 the model bench's figures differ in three ways. Its
-injection run is the characterisation's own, with ota1 extracted, where the injection row
-before ran the deck again on the schematic ota1 (11.3, 17.3, 11.6 and 31.0 uV then), and the
-deck takes KLU, which moved the extracted figure by 0.010 uV at tt and 0.005 uV at
-ff_cold. The SNDR moved by 0.2 to 1.3 dB (ss_cold the most). With chop_en low the only
-model input that changed is that injection curve, so the move is the model's sensitivity to
-it at these bins; it was not traced further. The offset_chop deck now fits 14 cycles, and chop_residual_charge
-moved with it by under 1 uV. The start-up times moved to those of a converged reference at
-every corner (doc/failures.rst). The other decks that were not changed gave the same
-figures as that run.
+Against the CI run of e87c7c4 the circuit differs in two ways: the chop phase comes from a
+register on chop_en and a static divider (doc/support_blocks.rst), and ota1 is drawn
+mirror-symmetric (doc/layout.rst). Every figure that moved is in the table. With the static
+divider the chopped density deck takes the density deck's own setting, chop_settle has a
+figure at ff_cold, the chopped offset fell from 0.450 to 0.358 mV and the chopped residual
+with the drawn ota1 in the characterisation from 176, 130, 100 and 229 uV to 51, 38, 18 and
+30 uV in magnitude. The drawn core's own chopped residual (a new row of the project's own in
+signoff/integrator1.toml) is -0.19 to -0.47 mV against 50 uV, and open. The density at
+ss_hot fell from 159 to 158 ones and the test count moved to 128 at every corner, within
+their rows and within the scatter that the regression setting leaves (doc/convergence.rst).
+The gain rows and the sampled-charge residual moved to signoff/loop.toml with their decks
+unchanged.
 
 ### Post-layout sweep
 
