@@ -155,30 +155,30 @@ unchanged.
 The whole-circuit figures come from `make postlayout` on a clean clone of 27c7ef5
 (8 cores, 180 min 27 s, 24,910,694 transient Newton iterations, `SIGNOFF PASS
 modulator_postlayout`). The choppers have been added to ota1 since, and the sweep has not
-run with them (signoff/pending). The sampling-instant deck that the sweep shares has also
+run with them (signoff/pending), nor with the static divider and the mirror-symmetric ota1 that came after. Its configuration now holds the chopped density, chop settling and chopped offset decks on the drawn core, which have not run. The sampling-instant deck that the sweep shares has also
 been cut to 20 cycles since; on the drawn core it read 4.22 and 8.89 uV at tt and ff_cold
 against 4.16 and 9.69 uV for the 40-cycle deck (design runs, extracted), and the sweep has
 not run it. The SNDR rows come from
 `signoff sim postlayout/modulator_postlayout.toml model_sndr` at every corner on
 b7b5cd1 (design runs). Every figure is on the drawn core: ota1 and integrator1 as
 Magic extracts them (capacitance only), the other blocks from their schematics. The
-regression's figure from the CI run of e87c7c4 above stands beside each, and a difference of more
+regression's figure from the CI run of a18357f above stands beside each, and a difference of more
 than one count is the regression setting's numerical error or, for the test count,
 the circuit's (doc/postlayout.rst).
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Regression, same corners |
 |---|---|---|---|---|---|
-| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 160, 159, 160, 161 |
-| test_count (125 to 131) | 127 | 127 | 127 | 126 | 129, 128, 127, 128 |
+| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 160, 158, 159, 160 |
+| test_count (125 to 131) | 127 | 127 | 127 | 126 | 128, 128, 128, 128 |
 | count_agreement, test_count_agreement (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 at every corner |
-| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 2, 3, 3, 8 (density), 4, 3, 7, 11 (test mode), 1, 2, 0, 17 (agreement) |
+| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 0, 2, 0, 8 (density), 4, 7, 10, 6 (test mode), 2, 1, 3, 18 (agreement) |
 | power (at most 1.3 mW, tt) | 0.632 mW | | | | 0.619 mW |
 | startup (at most 20 us) | 7.42 us | 14.45 us | 11.72 us | 7.42 us | 7.42, 12.50, 12.11, 6.64 us |
-| ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 | 290, 304; 236, 247; 296, 324; 324, 341 ns |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 135 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 173 (70 / 135 / 172) | 71 / 134 / 171, 71 / 135 / 172, 70 / 134 / 173, 71 / 135 / 173 |
-| model_agreement (at most 0.012) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0078, 0.0039, 0.0039, 0.0039 |
-| sndr (at least 78 dB, worst of bins 25, 51, 85) | 79.1 dB | 80.1 dB | 80.2 dB | 78.6 dB | 79.6, 79.6, 81.6, 79.3 dB |
-| sfdr (stretch, at least 90 dB) | 83.5 dB | 87.4 dB | 85.0 dB | 81.6 dB | 85.9, 88.1, 89.6, 83.9 dB |
+| ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 | 290, 304; 236, 247; 296, 324; 323, 341 ns |
+| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 135 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 173 (70 / 135 / 172) | 71 / 134 / 172, 71 / 134 / 172, 70 / 135 / 173, 70 / 133 / 173 |
+| model_agreement (at most 0.012) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0039, 0.0039, 0, 0.0078 |
+| sndr (at least 78 dB, worst of bins 25, 51, 85) | 79.1 dB | 80.1 dB | 80.2 dB | 78.6 dB | 79.3, 80.5, 80.4, 79.1 dB |
+| sfdr (stretch, at least 90 dB) | 83.5 dB | 87.4 dB | 85.0 dB | 81.6 dB | 83.8, 91.2, 85.5, 82.5 dB |
 
 The agreement's model counts in the sweep are those of the sweep on 27c7ef5, whose
 characterisation still read the committed injection curves. The sweep's agreement benches
