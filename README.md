@@ -191,59 +191,70 @@ circuit has changed.
 ### Cost
 
 Core-minutes and transient Newton iterations by bench in that run
-(`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1`).
+(`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1 build/signoff/loop`).
 Core-minutes are ngspice's own elapsed times from the logs, so a wait in signoff's queue
 does not count, and runs whose logs print none (the AC decks, the flows and Icarus) are
 timed by their files. Each run holds one core, and fault reruns are folded into their bench.
+The machine ran slower than in the CI run of e87c7c4 for much of this run (below), so the
+minutes are high for the same iterations.
 
 | Bench | Runs | Core-minutes | Transient Newton iterations |
 |---|---|---|---|
-| model (characterisation, model runs, three Gear decks a corner) | 4 | 66.9 | 9,014,770 |
-| integrator1 injection (extracted, KLU) | 4 | 20.9 | 2,096,193 |
-| offset_chop (30 samples and four corners) | 34 | 14.3 | 2,106,028 |
-| startup | 4 | 13.4 | 1,387,376 |
-| modulator_dc | 4 | 12.3 | 1,889,782 |
-| modulator_chop (tt and ss_cold) | 2 | 10.0 | 1,422,256 |
-| sampling_instant | 4 | 7.0 | 747,008 |
-| test_count | 4 | 6.2 | 866,459 |
-| offset | 30 | 5.8 | 897,532 |
-| integrator1_gain, with the chop fault's reruns | 8 | 5.3 | 814,395 |
-| chop_settle | 4 | 5.2 | 528,699 |
-| integrator2_gain, with the Cs2 fault's reruns | 8 | 4.4 | 708,771 |
-| phases, both configurations | 16 | 7.3 | 594,472 |
-| comparator | 8 | 3.2 | 1,030,931 |
-| slope, both configurations, with the slope-driver fault's reruns | 12 | 3.1 | 385,193 |
-| decimator_flow, counter_flow (one thread each) | 2 | 2.4 | |
-| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 3.0 | 691,837 |
-| total | 172 | 190.8 | 25,181,702 |
+| model (characterisation, model runs, three Gear decks a corner) | 4 | 126.8 | 9,020,822 |
+| integrator1 injection (extracted, KLU) | 4 | 47.8 | 2,089,635 |
+| startup | 4 | 37.8 | 1,385,380 |
+| offset_chop (30 samples and four corners) | 34 | 23.9 | 2,174,376 |
+| modulator_dc | 4 | 15.1 | 1,891,840 |
+| modulator_chop (tt and ss_cold), at the density deck's setting | 2 | 14.2 | 971,664 |
+| sampling_instant (loop) | 4 | 12.6 | 745,593 |
+| chop_settle | 4 | 11.4 | 534,596 |
+| integrator1_gain (loop), with the chop fault's reruns | 8 | 8.3 | 812,152 |
+| offset | 30 | 7.8 | 903,351 |
+| test_count | 4 | 7.6 | 866,468 |
+| integrator2_gain (loop), with the Cs2 fault's reruns | 8 | 7.1 | 707,713 |
+| phases, both configurations | 16 | 9.3 | 594,015 |
+| comparator | 8 | 4.8 | 1,033,685 |
+| slope, both configurations, with the slope-driver fault's reruns | 12 | 4.4 | 385,514 |
+| offset_chop on the drawn core (integrator1) | 4 | 3.4 | 264,658 |
+| decimator_flow, counter_flow (one thread each) | 2 | 3.6 | |
+| chop_divider | 8 | 1.8 | 407,768 |
+| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 4.0 | 693,681 |
+| total | 184 | 352.0 | 25,482,911 |
 
 The model bench split a corner as follows (ngspice's seconds, transient iterations):
 
 | Corner | Characterisation | of it, the injection deck | Model runs | Three agreement decks |
 |---|---|---|---|---|
-| tt | 357.7 s, 922,640 | 258.2 s, 492,155 | 16.8 s | 669.3 s, 1,463,738 |
-| ss_hot | 370.8 s, 911,254 | 258.0 s, 489,337 | 16.9 s | 460.2 s, 980,632 |
-| ss_cold | 391.5 s, 909,568 | 248.3 s, 471,683 | 16.7 s | 593.4 s, 1,254,000 |
-| ff_cold | 382.4 s, 934,421 | 260.5 s, 497,544 | 17.0 s | 793.4 s, 1,638,517 |
+| tt | 751.5 s, 921,541 | 628.1 s, 489,707 | 33.3 s | 1,126.3 s, 1,466,020 |
+| ss_hot | 880.1 s, 909,257 | 744.0 s, 486,363 | 32.7 s | 751.8 s, 995,828 |
+| ss_cold | 950.7 s, 914,551 | 778.9 s, 471,681 | 31.1 s | 902.7 s, 1,240,825 |
+| ff_cold | 1,006.8 s, 936,694 | 857.5 s, 495,534 | 31.3 s | 1,251.4 s, 1,636,106 |
 
-The drawn core's configuration ended after 14.5 minutes on its two job slots (spec checks
-842 s), and the modulator's spec checks took 1,671 s on six, followed by 165 s of fault
-reruns: the chop fault's four gain decks took 2.7 core-minutes, the Cs2 fault's 2.2 and the
-slope-driver fault's 0.9. Eight simulations ran at once from 30 s to 796 s into signoff, and
-in the last ten minutes of the run between one and six ran.
+The drawn core's configuration took its two job slots until its spec checks ended after
+1,803 s, and the loop's configuration followed in the same slots (spec 565 s, the chop and
+Cs2 faults 305 s). The modulator's spec checks took 2,769 s on six slots, followed by 57 s
+of fault reruns. Eight simulations ran at once for most of the run.
 
-On this machine the trapezoidal density deck alone at tt took 99.8 s of transient
-(235,010 Newton iterations; design runs before and after the CI run gave 99.5 and 99.8 s),
-against 198.9 s on the machine of the earlier CI runs, so 1,868 s scales to about 3,720 s
-there. That is over the 2,700 s set for CI, so the budget is open in signoff/pending.
-Against the CI run of c71ca06 (511.7 core-minutes by its spans, 32.9 million iterations)
-the run did 25.2 million iterations. The merged model bench saved the second
-characterisation and two of the three schematic injection runs a corner, the chop fault
-reruns a 40 s gain deck instead of the 288-cycle test count, and the sampling-instant,
-chop settling and chopped offset decks were cut to their rows (doc/failures.rst), while the
-start-up deck at its converged setting costs 5.2 times its earlier iterations. The agreement
-decks (41.9 core-minutes) are the next cut: a larger truncation tolerance took 38 % off at
-tt but left bits at the threshold at ss_cold.
+The machine was not the same machine throughout. The trapezoidal density deck alone at tt
+took 99.8 s of transient (235,010 Newton iterations) earlier in the day, and 202.6 and
+128.5 s (237,376) in two runs just after this one. Inside the run the same decks ran at half
+their usual rate for about a quarter of an hour: the start-up decks at tt and ss_hot took
+883 and 840 s against 200 and 190 s in the CI run of e87c7c4 with the same iterations, while
+those at ss_cold and ff_cold, which started after that window, took 291 and 254 s, and the
+first agreement deck at tt ran at 854 iterations a second against 1,885 for the next one.
+The user time was 20,963 s for 25.5 million iterations, against 11,548 s for 25.2 million
+in the CI run of e87c7c4. Scaled by the density deck just after the run, 2,866 s is about
+2,810 s on the 198.9 s machine, and scaled by the user time per iteration about 3,190 s;
+either way it is over the 2,700 s set for CI, so the budget stays open in signoff/pending.
+
+Against the CI run of e87c7c4 the work is the same to 1 % in iterations. The loop's gain
+and sampling decks and the two faults that rerun the gain decks left the modulator's six
+slots for the drawn core's two, which had sat idle for the second half of that run, and the
+chopped density deck, at the density deck's own setting with the static divider, took 32 %
+fewer iterations. The drawn core gained its chopped residual deck (3.4 core-minutes) and
+the modulator the divider's deck (1.8). The agreement decks stayed at reltol 2e-3: reltol
+3e-3 took 18 % off them and held on the netlist of e87c7c4, but left counted bits at the
+threshold at ss_cold on the present one (doc/failures.rst).
 
 ## Getting started
 
