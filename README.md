@@ -218,7 +218,7 @@ minutes are high for the same iterations.
 | offset_chop on the drawn core (integrator1) | 4 | 3.4 | 264,658 |
 | decimator_flow, counter_flow (one thread each) | 2 | 3.6 | |
 | chop_divider | 8 | 1.8 | 407,768 |
-| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 4.0 | 693,681 |
+| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 4.1 | 693,681 |
 | total | 184 | 352.0 | 25,482,911 |
 
 The model bench split a corner as follows (ngspice's seconds, transient iterations):
@@ -233,7 +233,7 @@ The model bench split a corner as follows (ngspice's seconds, transient iteratio
 The drawn core's configuration took its two job slots until its spec checks ended after
 1,803 s, and the loop's configuration followed in the same slots (spec 565 s, the chop and
 Cs2 faults 305 s). The modulator's spec checks took 2,769 s on six slots, followed by 57 s
-of fault reruns. Eight simulations ran at once for most of the run.
+of fault reruns. Eight simulations ran at once in 152 of the 191 samples taken every 15 s, from 60 s to 2,570 s into the run, and never more.
 
 The machine was not the same machine throughout. The trapezoidal density deck alone at tt
 took 99.8 s of transient (235,010 Newton iterations) earlier in the day, and 202.6 and
