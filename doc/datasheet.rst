@@ -10,7 +10,7 @@ injection low without bottom-plate sampling.
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
 table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
-on a clean clone of commit e87c7c4 on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
+on a clean clone of commit a18357f on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
 the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
 extracted in the model bench, which lists it first (its characterisation, injection run
@@ -59,41 +59,41 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.625     0.621     0.625     0.629
+Ones density at +0.25 FS            modulator_dc 0.625     0.617     0.621     0.625
 (0.610 to 0.640), CI
 Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
 Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
-Test-mode count (125 to 131), CI    test_count   129       128       127       128
+Test-mode count (125 to 131), CI    test_count   128       128       128       128
 Start-up settling (at most 20 us),  startup      7.42 us   12.5 us   12.1 us   6.64 us
 CI
-Injection deviation (at most        model        12.0 uV   17.0 uV   12.1 uV   31.7 uV
+Injection deviation (at most        model        12.5 uV   17.5 uV   12.6 uV   31.5 uV
 50 uV), ota1 extracted, CI
-Injection deviation, extracted, CI  injection    22.7 uV   11.5 uV   17.0 uV   42.9 uV
+Injection deviation, extracted, CI  injection    22.5 uV   8.6 uV    16.7 uV   42.7 uV
 S1 gates apart when S2 opens        model        0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
-S1 fall rates apart (at most 5 %),  slope        0.001 %   0.001 %   0.002 %   0.003 %
+S1 fall rates apart (at most 5 %),  slope        0.001 %   0 %       0.002 %   0 %
 CI
-Sampled Cs1 residual in the         sampling_    3.23 uV   2.10 uV   1.18 uV   10.0 uV
+Sampled Cs1 residual in the         sampling_    3.36 uV   1.97 uV   1.12 uV   9.23 uV
 running loop (at most 50 uV), CI    instant
-Offset, abs(mean) + 3 sigma (at     offset       2.67 mV
+Offset, abs(mean) + 3 sigma (at     offset       2.49 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model        79.6 dB   79.6 dB   81.6 dB   79.3 dB
+SNDR at -6 dBFS (at least 78 dB),   model        79.3 dB   80.5 dB   80.4 dB   79.1 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model        85.9 dB   88.1 dB   89.6 dB   83.9 dB
+SFDR at -6 dBFS (stretch 90 dB),    model        83.8 dB   91.2 dB   85.5 dB   82.5 dB
 model, CI
 SNDR, model on the drawn core       model_sndr   79.1 dB   80.1 dB   80.2 dB   78.6 dB
 (post-layout, design runs)
-Model against transistors (at most  model        0.0078    0.0039    0.0039    0.0039
+Model against transistors (at most  model        0.0039    0.0039    0         0.0078
 0.012), CI
-First integrator's a1 and b1        integrator1_ 0.2477    0.2479    0.2482    0.2469
+First integrator's a1 and b1        integrator1_ 0.2477    0.2479    0.2482    0.2470
 (0.245 to 0.255), CI                gain         0.2500    0.2500    0.2500    0.2500
 Second integrator's a2 (0.49 to     integrator2_ 0.4999    0.4998    0.4998    0.5000
 0.51) and b2 (0.245 to 0.255), CI   gain         0.2496    0.2496    0.2497    0.2496
 =================================== ============ ========= ========= ========= =========
 
-The density deck counted 160, 159, 160 and 161 ones with ota1 chopped but chop_en low,
-against 159, 160, 159 and 160 before the choppers, within the regression setting's error
-of a count or two. The start-up deck runs at 2 ns, reltol 2e-4, chgtol 1e-16 and no
+The density deck counted 160, 158, 159 and 160 ones with the static chop divider and
+chop_en low, against 160, 159, 160 and 161 with the ratioed divider and 159, 160, 159 and 160
+before the choppers, within the regression setting's error of a count or two. The start-up deck runs at 2 ns, reltol 2e-4, chgtol 1e-16 and no
 bypass, which stays within 0.79 mV of a 0.25 ns, reltol 1e-5 reference on both output
 common modes from 2.3 to 19.9 us at every corner and reads the reference's own start-up
 times (design runs, doc/failures.rst). At the earlier 2 ns and reltol 2e-3 it read 19.5 us
