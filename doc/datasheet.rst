@@ -302,57 +302,65 @@ bootstrapped range. The input chopper's switches are 6/0.2 nfets at vcmi, the ou
 chopper's 6/0.2 nfets below 0.55 V, and the load chopper's 12/0.15 pfets about 0.35 V
 under vdd.
 
-The clock generator makes chop and chopb with a divide-by-two. Its master takes the
-next state while ph2 is high and its slave takes the master while ph1 is high, so chop
-changes state 0.5 to 1.5 ns after ph1 rises, while the first integrator holds. chop_en
-acts through the same latches, so the mode changes at the first ph1 after chop_en has
-changed, and with chop_en low the choppers rest in the straight state. Gate oxide on the
-divider's state node holds it low while the supply ramps, so the divider starts in the
-straight state.
+The clock generator makes chop and chopb with a divide-by-two behind a register on
+chop_en. The register takes chop_en when ph2 falls and passes it on while ph1 is high, so
+chop_en may change at any time and the mode changes at the second ph1 after the ph2 fall
+that took it. The divider's latches are static and unratioed, and chop changes 0.40 to
+0.55 ns after ph1 rises, while the first integrator holds. With chop_en low the choppers
+rest in the straight state, in which the divider also starts while the supply ramps
+(doc/support_blocks.rst).
 
-The nfet cascodes and the slope drivers' starving devices are outside the choppers, so
-what is left of the first integrator's offset with chop_en high is mainly theirs. The
-chopped offset row of 0.2 mV is not met (signoff/pending).
+The nfet cascodes, which sit between the fold chopper and the outputs, and the slope
+drivers' starving devices are outside the choppers, so what is left of the first
+integrator's offset with chop_en high is mainly theirs. The chopped offset row of 0.2 mV is
+not met (signoff/pending).
 
 ================================ ============ ========= ========= ========= =========
 Figure (limit), source           Bench        tt        ss_hot    ss_cold   ff_cold
 ================================ ============ ========= ========= ========= =========
-ota1 phase margin, worst of both ota1_ac      66.3      67.6      64.5      63.8
+ota1 phase margin, worst of both ota1_ac      66.5      67.8      64.6      64.0
 chop states and phases (at least
 60 deg), extracted
 ota1 DC gain, worse chop state   ota1_ac      74.5 dB   71.3 dB   75.6 dB   77.4 dB
 (at least 60 dB), extracted
-Offset, abs(mean) + 3 sigma over offset       2.67 mV
+Offset, abs(mean) + 3 sigma over offset       2.49 mV
 30 samples, chop_en low
-Residual, abs(mean) + 3 sigma    offset_chop  0.450 mV
+Residual, abs(mean) + 3 sigma    offset_chop  0.358 mV
 over the same samples, chop_en
 high (at most 0.2 mV), not met
-Residual at nominal devices,     offset_chop  0.7 uV    -0.5 uV   -0.3 uV   0.0 uV
+Residual at nominal devices,     offset_chop  -0.4 uV   -0.2 uV   -0.3 uV   0.6 uV
 chop_en high
-Residual at nominal devices with model        176 uV    130 uV    100 uV    229 uV
+Residual at nominal devices with model        -50.9 uV  -38.2 uV  -17.8 uV  -29.8 uV
 the drawn ota1, chop_en high
-Ones density at +0.25 FS,        modulator_   0.621               0.621
+Residual at nominal devices on   offset_chop  -0.348 mV -0.253 mV -0.192 mV -0.467 mV
+the drawn core (at most 50 uV),
+extracted, not met
+Chop toggle errors at 1.62 and   chop_        0, 0      0, 0      0, 0      0, 0
+1.98 V (0)                       divider
+Ones density at +0.25 FS,        modulator_   0.625               0.621
 chop_en high (0.610 to 0.640)    chop
-Bands regained after chop_en     chop_settle  0.05 us   0.05 us   0.05 us   no figure
+Bands regained after chop_en     chop_settle  0.05 us   0.05 us   0.05 us   0.05 us
 rises and falls (at most 20 us)
-SNDR at -6 dBFS, chop_en low     model        79.6 dB   79.6 dB   81.6 dB   79.3 dB
-SNDR at -6 dBFS, chop_en high    model        80.2 dB   80.7 dB   81.0 dB   79.1 dB
+SNDR at -6 dBFS, chop_en low     model        79.3 dB   80.5 dB   80.4 dB   79.1 dB
+SNDR at -6 dBFS, chop_en high    model        80.1 dB   80.7 dB   81.7 dB   79.4 dB
 (at least 78 dB)
-SFDR at -6 dBFS, chop_en high    model        86.8 dB   89.4 dB   88.1 dB   82.0 dB
+SFDR at -6 dBFS, chop_en high    model        87.5 dB   89.4 dB   89.9 dB   82.6 dB
 ================================ ============ ========= ========= ========= =========
 
 Every figure in the table is from the CI run named at the top of this page. The SNDR
-figures are the worst of the three signal bins. The chopped offset row is open: the
-load chopper took it from 2.57 to 0.449 mV (0.450 mV with the 14-cycle deck), and sensitivity runs put most of what is left
-on the nfet cascodes and the slope drivers' starving devices. With the drawn ota1 in the
-schematic first integrator, as the model bench's characterisation runs it, the residual at
-nominal devices is 100 to 229 uV against about 1 uV with the schematic ota1, so the drawn
-choppers leave a residual of their own, whose cause has not been found yet. At ff_cold the
-chop settling deck refused its own run, because the divider missed toggles at that
-deck's 1 ns steps (14 chop rises where 16 were due in the 84-cycle deck, signoff/pending). The chopped density has not been run at a step finer
-than its 2.5 ns on the mended divider, so it is not yet confirmed there. The spectrum below is the model's worst chopped bin
-(drawn by ``scripts/plot_spectrum.py --chop`` from the model_sndr folders of the CI run of c71ca06), with the
-same bin at chop_en low behind it.
+figures are the worst of the three signal bins. The chopped offset row is open: the load
+chopper took it from 2.57 to 0.449 mV and the static divider to 0.358 mV, and sensitivity
+runs put most of what is left on the nfet cascodes, the slope drivers' starving devices and
+the input chopper's switches (doc/failures.rst). With the drawn ota1 in the schematic first
+integrator, as the model bench's characterisation runs it, the residual at nominal devices
+is 18 to 51 uV in magnitude, against 100 to 229 uV with the ratioed divider and the earlier
+drawing. On the drawn core, with the first integrator's wiring extracted too, it is 0.19 to
+0.47 mV, most of it from wiring outside ota1's choppers (summing nodes, outputs, Cs1 plates
+and CMFB nets, design runs), so that row is open. The chopped density deck runs at the
+density deck's own setting, and chop rose 128 times in its counted window at both corners.
+The spectrum below is the model's worst chopped bin (drawn by ``scripts/plot_spectrum.py
+--chop`` from the model_sndr folders of the CI run of c71ca06), with the same bin at
+chop_en low behind it.
 
 .. image:: model_spectrum_6dbfs_chop.png
 
