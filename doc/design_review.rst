@@ -880,8 +880,9 @@ Measured on the landed circuit (commit 9e0ef10) by a clean-clone CI run, by the 
 deck on that run's ff_cold netlist with one change each, and by .ci/run with Debian's tools
 first on PATH. Findings 49 to 55 are faults of the landed design and its verification. A
 reviewer with no part in the plan then read the plan's fix and found 56 to 60. Findings
-53 to 55 and 57 concern the chop divider, the chopped offset and the injection stretch,
-whose fixes have not been built yet, so their covering runs are still to come.
+53 to 55 and 57 concern the chop divider, the chopped offset and the injection stretch.
+The divider's fix and the symmetric ota1 are built and covered by the CI run of a18357f;
+the injection stretch's fix is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -909,7 +910,7 @@ whose fixes have not been built yet, so their covering runs are still to come.
        slowest machine seen, and each corner ran the schematic injection deck three times.
      - One model bench a corner, faults on short decks, the own decks cut to their rows,
        KLU in the injection deck, two job slots for the drawn core.
-     - CI run of e87c7c4: 1,868 s on 8 cores, 190.8 core-minutes of ngspice, 25.2 million iterations; the density deck alone takes 99.8 s there, so about 3,720 s on the machine of the earlier runs, over the budget (open)
+     - CI run of e87c7c4: 1,868 s on 8 cores, 190.8 core-minutes of ngspice, 25.2 million iterations; the density deck alone takes 99.8 s there, so about 3,720 s on the machine of the earlier runs. CI run of a18357f, with the loop's configuration in the drawn core's idle slots: 2,866 s for 25.5 million iterations on a machine that slowed down during the run (the density deck alone 202.6 and 128.5 s just after it), about 2,810 to 3,190 s scaled, over the budget (open)
    * - 51
      - medium
      - The chop fault reran the 288-cycle test-mode deck at every corner (about 17
@@ -935,9 +936,10 @@ whose fixes have not been built yet, so their covering runs are still to come.
        ratioed fight against a keeper, with chop_en unregistered.
      - Static, unratioed latches on ph1 and ph2, chop_en registered, and a short deck that
        counts missing and extra toggles.
-     - Not built yet. chop_settle's post now refuses a chop level held over more than 1.5
-       periods, which a single missed toggle leaves without changing the rise count; at
-       ff_cold the deck is still refused (open in signoff/pending)
+     - chop_divider: 0 toggle errors at every corner and both supply ends in the CI run of
+       a18357f (0 at 5, 2.5 and 1 ns in design runs); chop_settle 0.05 us at all four
+       corners and modulator_chop 128 rises at tt and ss_cold at the density deck's own
+       setting there
    * - 54
      - medium
      - With nominal devices the drawn ota1 leaves a chopped residual of 100 to 229 uV
@@ -945,8 +947,11 @@ whose fixes have not been built yet, so their covering runs are still to come.
        mismatch is 0.449 mV against 0.2 mV.
      - Couplings read pair by pair, a mirror-symmetric ota1, a row at 50 uV on the drawn
        residual, a third attempt at the chopped offset.
-     - Not built yet. offset_chop at 14 cycles: 0.450 mV in the CI run of e87c7c4 (0.4499 mV in design runs,
-       0.4492 at 18 cycles)
+     - Couplings: three pairs (outn and outp to chop and chopb, gatep to chop) set the drawn
+       ota1's residual, scripts/chopper_couplings.py (design runs). CI run of a18357f with the
+       symmetric ota1 and the static divider: the drawn ota1 in the characterisation -50.9,
+       -38.2, -17.8 and -29.8 uV; offset_chop_drawn on the drawn core -0.348 to -0.467 mV
+       against 50 uV and offset_chop 0.358 mV against 0.2 mV, both open
    * - 55
      - medium
      - The extracted injection at ff_cold is 42.9 uV against the 15 uV stretch, and what
@@ -961,13 +966,17 @@ whose fixes have not been built yet, so their covering runs are still to come.
      - CI within 2,700 s on 8 cores of the machine of the last CI runs, scaled by the
        trapezoidal density deck, with two slots for the drawn core and the agreement decks
        next.
-     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled, so the budget is open in signoff/pending. trtol 14 and 10 in the agreement decks left bits at the threshold at ss_cold (design runs)
+     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled. trtol 14 and 10 and reltol 3e-3 in the agreement decks left bits at the threshold at ss_cold (design runs). CI run of a18357f: 2,866 s on a machine slower than before, about 2,810 to 3,190 s scaled, so the budget is open in signoff/pending
    * - 57
      - medium
      - A lower chop rate cannot meet offset_chop, because 0.21 mV of the chopped offset comes
        from devices outside ota1, and fs/64 is no zero of the sinc3 at R = 32.
      - The third attempt at the S1 drivers' starving nfets; a lower rate, if ever, at fs/32.
-     - Not built yet
+     - Sensitivity runs with the first cut of the static divider: 0.430 mV as measured,
+       0.163 mV with every ota1 device ideal, 0.392 mV with the starving nfets ideal and
+       0.104 mV with both, the nfet cascodes the largest part (0.113 mV of sigma), so the
+       third attempt at the starving nfets alone cannot meet the row (doc/failures.rst).
+       Not built yet
    * - 58
      - medium
      - The plan wrote the Sheu-Hu argument without its factor 2, and a replica bias from vdd
