@@ -41,6 +41,15 @@ specification's limits for the rows it judges:
    * - phases
      - clock phases at 1.62 and 1.98 V, 0.25 ns steps
      - ph2_length, phase_gap
+   * - modulator_chop
+     - density deck with chop_en high from the start, tt and ss_cold, at the sweep's setting
+     - density_chop
+   * - chop_settle
+     - 84 cycles at zero input with chop_en raised and lowered, at the start-up deck's setting
+     - chop_settle
+   * - offset_chop
+     - the regression's chopped offset deck on the extracted first integrator, nominal devices
+     - offset_chop_nominal (at most 0.2 mV)
 
 The latch-hold rows are held at 0 here. At the regression setting they count numerical
 flips (no reference of the convergence study disturbs a hold), so CI's decks print the count
@@ -420,3 +429,7 @@ was measured toward it on earlier commits, with no change taken from it:
 - Gear's rule at reltol 3e-3 took 18 to 24 % fewer iterations in the agreement decks, but
   left the bit within 0.162 V of the threshold at one counted edge at ss_cold and +0.35 of
   full scale (doc/failures.rst).
+- The chop decks joined the sweep's configuration after its last run and have not run in
+  it. The regression's chopped offset deck on the drawn core, signoff/integrator1.toml's
+  offset_chop_drawn, read -0.348, -0.253, -0.192 and -0.467 mV in the CI run of a18357f, so
+  offset_chop_nominal (0.2 mV) would be missed at tt and ff_cold there.
