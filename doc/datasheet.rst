@@ -307,9 +307,8 @@ chop_en. The register takes chop_en when ph2 falls and passes it on while ph1 is
 chop_en may change at any time and the mode changes at the second ph1 after the ph2 fall
 that took it. The divider's latches are static and unratioed, and chop changes 0.40 to
 0.55 ns after ph1 rises, while the first integrator holds. With chop_en low the choppers
-rest in the straight state. Capacitors on the divider's held nodes are placed to start it
-in the straight state while the supply ramps, which has not been simulated with chop
-saved (doc/support_blocks.rst).
+rest in the straight state. Capacitors on the divider's held nodes start it in the
+straight state while the supply ramps (doc/support_blocks.rst).
 
 The nfet cascodes, which sit between the fold chopper and the outputs, and the slope
 drivers' starving devices are outside the choppers, so what is left of the first

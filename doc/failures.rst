@@ -972,8 +972,9 @@ The chop divider lost toggles with the time step.
   off while they are written, and chop_en is registered on the ph2 fall and passed on in
   ph1. The static latches still flipped in simulation when a 5 ns step crossed a clock edge
   (41 toggle errors in 94 cycles at ff_cold and 1.98 V), so each held node got weak
-  feedback (0.42/4) and 50 fF, which holds it through such a step and is placed to set the
-  power-up state (not yet simulated on a supply ramp with chop saved). benches/chop_divider.sp then reads no error at any corner and supply end at 5, 2.5
+  feedback (0.42/4) and 50 fF, which holds it through such a step and sets the power-up
+  state (chop stayed under 0.235 V through the 1 us supply ramp of the start-up deck at tt,
+  design run). benches/chop_divider.sp then reads no error at any corner and supply end at 5, 2.5
   and 1 ns, and chop_settle reads 0.05 us at all four corners (design runs, schematic).
 
 The chopped density moved with chop's edge.

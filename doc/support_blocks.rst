@@ -146,7 +146,7 @@ Chop phase
 
 The clock generator makes chop and chopb with a divide-by-two behind a register on chop_en. The register's first latch follows chop_en while ph2 is high and holds it from the ph2 fall, and its second latch passes it to the divider while ph1 is high, so chop_en may change at any time and the divider sees it change only in ph1. The divider's master takes the next state (enabled and not chopq) while ph2 is high, and its slave takes the master while ph1 is high. A chop_en change that a ph2 fall takes reaches chop at the ph1 one period later, and with chop_en low the next ph1 takes chop to the straight state and keeps it there. For example, chop_en rising in the middle of a ph2 makes chop rise at the second ph1 after it.
 
-Every latch is a clocked inverter that writes its node while its feedback inverter is clocked off, so no device fights another. The feedback is weak (0.42/4) and each held node carries a 5 um by 5 um MIM capacitor (about 50 fF) to the rail of the disabled state, which is placed to set the power-up state while the supply ramps (not yet simulated with chop saved) and keeps the simulator from flipping a held latch when a long time step crosses a clock edge. chop and chopb are driven from an output stage that ph1 writes directly and that copies the slave while ph1 is low, because chop taken from the slave's 50 fF node changed a nanosecond later and moved the chopped density. chop changes 0.40 to 0.55 ns after ph1 rises at tt and 1.8 V. A change of chop_en within about 0.5 ns of the ph2 fall can be taken either way at ss and 1.62 V, which delays the mode change by one period.
+Every latch is a clocked inverter that writes its node while its feedback inverter is clocked off, so no device fights another. The feedback is weak (0.42/4) and each held node carries a 5 um by 5 um MIM capacitor (about 50 fF) to the rail of the disabled state, which sets the power-up state while the supply ramps and keeps the simulator from flipping a held latch when a long time step crosses a clock edge. chop and chopb are driven from an output stage that ph1 writes directly and that copies the slave while ph1 is low, because chop taken from the slave's 50 fF node changed a nanosecond later and moved the chopped density. chop changes 0.40 to 0.55 ns after ph1 rises at tt and 1.8 V. A change of chop_en within about 0.5 ns of the ph2 fall can be taken either way at ss and 1.62 V, which delays the mode change by one period. On the start-up deck at tt with chop saved (design runs, schematic) chop never rose with chop_en low and stayed under 0.235 V during the 1 us supply ramp, and with chop_en high from the start it first rose at 1.23 us and then every 781.25 ns, 30 times to 23.9 us.
 
 The clock generator testbench (``benches/chop_divider.sp``) runs the clock generator with the loads that the integrators put on its phases (``benches/clock_loads.spice``) for 94 cycles and changes chop_en at forty times across the clock period, either side of the ph2 fall that the register takes and of the rise of ph2 among them. Its post (``benches/chop_divider.py``) counts chop toggles that are missing, extra, outside ph1 or without their complement on chopb, against one toggle at every ph1 from one period after the ph2 fall that took chop_en high, and none once chop is straight with chop_en low. It counted none at every corner and both ends of the supply range, at its 5 ns steps and at 2.5 and 1 ns (design runs, schematic). CI's figures are in the README's regression table.
 
