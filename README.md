@@ -68,9 +68,11 @@ on 2026-12-23, with HOME empty and the pyenv python3 (3.11) first on PATH, 8 cor
 in 2,866 s, 20,963 s of user time, 25,482,911 transient Newton iterations, at most 8
 simulations at once (sampled every 15 s). integrator1 SIGNOFF OPEN on offset_chop_drawn,
 loop SIGNOFF PASS, modulator SIGNOFF OPEN on offset_chop, both listed in signoff/pending,
-417 tests passed, all six planted faults caught. The commits after a18357f change documents,
-signoff/pending and, without changing any figure, the shared main of two deck posts (the
-tests pass on them; CI was not run again). In signoff/modulator.toml
+417 tests passed, all six planted faults caught. The same run on a clean clone of 65c8a8f,
+whose later commits change documents, signoff/pending, comments and the shared main of two
+deck posts, ended the same way in 2,457 s (18,328 s of user time) with the same
+25,482,911 iterations and the same figures at every corner. In signoff/modulator.toml
+In signoff/modulator.toml
 ota1 is extracted in ota1_ac and in the model bench, which lists it first in `cell`, so its
 characterisation, its injection run and its three agreement decks take the first
 integrator's schematic with the drawn ota1 inside. The other decks there, and those of
@@ -245,7 +247,11 @@ first agreement deck at tt ran at 854 iterations a second against 1,885 for the 
 The user time was 20,963 s for 25.5 million iterations, against 11,548 s for 25.2 million
 in the CI run of e87c7c4. Scaled by the density deck just after the run, 2,866 s is about
 2,810 s on the 198.9 s machine, and scaled by the user time per iteration about 3,190 s;
-either way it is over the 2,700 s set for CI, so the budget stays open in signoff/pending.
+either way it is over the 2,700 s set for CI. The run of 65c8a8f took 2,457 s with 18,328 s
+of user time for the same iterations, and the density deck alone took 219.1 s just after
+it, which scales it to about 2,230 s, while its user time per iteration scales it to about
+3,130 s. With the machine's speed moving by a factor of two within the session, neither run
+shows the budget met, and it stays open in signoff/pending.
 
 Against the CI run of e87c7c4 the work is the same to 1 % in iterations. The loop's gain
 and sampling decks and the two faults that rerun the gain decks left the modulator's six
