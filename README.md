@@ -250,7 +250,7 @@ in the CI run of e87c7c4. Scaled by the density deck just after the run, 2,866 s
 either way it is over the 2,700 s set for CI. The run of 65c8a8f took 2,457 s with 18,328 s
 of user time for the same iterations, and the density deck alone took 219.1 s just after
 it, which scales it to about 2,230 s, while its user time per iteration scales it to about
-3,130 s. With the machine's speed moving by a factor of two within the session, neither run
+3,120 s. With the machine's speed moving by a factor of two within the session, neither run
 shows the budget met, and it stays open in signoff/pending.
 
 Against the CI run of e87c7c4 the work is the same to 1 % in iterations. The loop's gain
