@@ -306,7 +306,7 @@ proc wire {name stripes gates ringnet trackmap} {
 # edge, on a free 0.8 um grid slot, which keeps an internal node's wiring short.
 # local may instead pair nets with the x of their trunks; those nets go last in
 # order, so that their edge slots leave no gap.
-proc trunks {order xright {ports {}} {local 0}} {
+proc trunks {order xright {ports {}} {local 0} {balance {}}} {
     global tracks tracklow trackpoints trunk trunkspan
     array unset trunk
     array unset trunkspan
@@ -325,6 +325,30 @@ proc trunks {order xright {ports {}} {local 0}} {
     } elseif {$local ne "0"} {
         array set trunk $local
     }
+
+    # equal track lengths for twin nets
+    # The tracks of each pair in balance are taken in order of height, and the
+    # shorter of two runs on past its last via to the length of the longer.
+    foreach {first second} $balance {
+        set keys {}
+        foreach net [list $first $second] {
+            lappend keys [lsort -real -index 1 [array names tracks [list $net *]]]
+        }
+        lassign $keys keysfirst keyssecond
+        if {[llength $keysfirst] != [llength $keyssecond]} {
+            error "$first and $second have different numbers of tracks"
+        }
+        foreach a $keysfirst b $keyssecond {
+            set lengtha [expr {$tracks($a) - $trunk($first)}]
+            set lengthb [expr {$tracks($b) - $trunk($second)}]
+            if {$lengtha < $lengthb} {
+                set tracks($a) [expr {$trunk($first) + $lengthb}]
+            } else {
+                set tracks($b) [expr {$trunk($second) + $lengtha}]
+            }
+        }
+    }
+
     foreach key [array names tracks] {
         lassign $key net y
         set x1 [expr {min($trunk($net) - 0.2, $tracklow($key) - 0.19)}]
@@ -657,6 +681,23 @@ connect vss $yshield [mirror $xshield]
 trunks [concat $left [lsearch -all -inline -not -exact $right -] inp inn chop chopb cascsp cascsn lcascp lcascn] \
     0.0 {} $places
 
+# vss shields in the mirror slots of vss and tail
+# foldn, outn and loadn then have a quiet neighbour wherever their p twins
+# have one. The shields meet vss on the track at yshield, which runs on to the
+# last of them. vbnc and cmfb get no shield, because their trunks are short and
+# a shield long enough to reach yshield loaded gaten more than they load gatep.
+set xlast [mirror $xshield]
+foreach k {1 3} {
+    lassign $trunkspan([lindex $left $k]) x y1 y2
+    set x [mirror $x]
+    set y1 [expr {min($y1, $yshield - 0.2)}]
+    set y2 [expr {max($y2, $yshield + 0.2)}]
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via2 $x $yshield
+    set xlast [expr {max($xlast, $x)}]
+}
+rect metal2 [mirror $xshield] [expr {$yshield - 0.1}] [expr {$xlast + 0.2}] [expr {$yshield + 0.1}]
+
 # chop phases and shields to the top of the cell
 # chopb has a second trunk on the other side of the axis, on the same tracks.
 # Both chopb trunks and the chop trunk run up to the top edge, where integrator1
@@ -904,8 +945,10 @@ set switches {
     78.0 outp refreshbotp ph2
     111.0 outn refreshbotn ph2
 }
+# Twin nets take heights in mirror order (refreshbotp, outp, outn, refreshbotn
+# and the like), so that each has its twin's kind of neighbour.
 set heights [dict create vdd 9.6 vss 10.2 ph1d 10.8 ph2 11.4 vocm 12.0 \
-    outp -2.4 outn -1.2 refreshbotp 0.0 refreshbotn 1.2]
+    refreshbotp -2.4 outp -1.2 outn 0.0 refreshbotn 1.2]
 foreach {x in out on} $switches {
     instance boot_switch $x 0.0
     port boot_switch $x vdd [dict get $heights vdd] vdd
@@ -916,16 +959,21 @@ foreach {x in out on} $switches {
 }
 
 # sense and refresh units, top plates on the cmfb side
+# Every plate track runs on under all four units to the far end, because a
+# track that stopped at its own unit passed under the plates of the units on
+# its left only, a different set for each side.
 set k 0
-foreach {topnet bottomnet} {cmfb outp cmfb outn refreshtopp refreshbotp refreshtopn refreshbotn} {
+foreach {topnet bottomnet} {refreshtopp refreshbotp cmfb outp cmfb outn refreshtopn refreshbotn} {
     mim_unit [expr {20.0 + 18.0 * $k}] 40.0 $topnet $bottomnet [expr {-1.0 - $k}] [expr {1.0 + $k}]
+    connect $topnet [expr {39.0 - $k}] 80.5
+    connect $bottomnet [expr {41.0 + $k}] 80.5
     incr k
 }
 
 # cmfb-side nfets
 set below [dict create]
 set k 0
-foreach net {vss refreshtopp refreshtopn cmref cmfb} {
+foreach net {vss refreshtopp cmfb refreshtopn cmref} {
     dict set below $net [expr {-13.6 - 0.6 * $k}]
     incr k
 }
@@ -953,8 +1001,10 @@ foreach {name gatenet} {mbotcapp refreshbotp mbotcapn refreshbotn} {
     set x [expr {$x + 9.0}]
 }
 
-trunks {cmfb refreshtopp refreshtopn refreshbotp refreshbotn outp outn cmref vocm ph1d ph2 vss vdd} 1.0 \
-    {vdd vss outp outn cmfb cmref vocm ph1d ph2}
+# outp and outn each have a supply trunk beside them. vocm is the last trunk,
+# between the clocks and the n trunks of ota1 just beyond the cell's left edge.
+trunks {vss outp refreshbotp refreshtopp - cmfb - refreshtopn refreshbotn outn vdd - cmref ph1d ph2 - vocm} 1.0 \
+    {vdd vss outp outn cmfb cmref vocm ph1d ph2} 0 {outp outn refreshbotp refreshbotn refreshtopp refreshtopn}
 set cellports(cmfb) [array get trunk]
 set cellspans(cmfb) [array get trunkspan]
 select top cell
@@ -984,14 +1034,18 @@ wire capp2 $stripes [lrepeat 7 "bottom holdp"] vdd {vdd 0.0}
 
 set yc [expr {-2 * $row}]
 set clear [clear_of nfet 2.67]
-set below [heights [expr {$yc - $clear}] -0.6 {vss holdp holdn vcmi}]
+set below [heights [expr {$yc - $clear}] -0.6 {vss holdp vcmi holdn}]
 set above [dict create isolate [expr {$yc + $clear}]]
 small_row nfet_01v8 $yc {
     mholdp 2.67 0.2 1 {vcmi holdp} {isolate}
     mholdn 2.67 0.2 1 {vcmi holdn} {isolate}
 } vss $below $above
 
-trunks {holdp holdn vcmi isolate vss vdd} -1.2 {holdp holdn vcmi isolate vss vdd}
+# isolate falls while the hold nodes set the sample, and a 0.5 fF difference
+# in its coupling to them moved the offset by about 90 uV. So its trunk sits
+# midway between the two hold trunks, each of which has a supply trunk on its
+# other side, and their tracks run the same lengths.
+trunks {vss holdp - isolate - holdn vdd vcmi} -1.2 {holdp holdn vcmi isolate vss vdd} 0 {holdp holdn}
 set cellports(hold) [array get trunk]
 set cellspans(hold) [array get trunkspan]
 select top cell
@@ -1006,7 +1060,10 @@ cellname create switches
 load switches
 
 set clear [clear_of nfet 5.33]
-set below [heights -$clear -0.6 {vss botp holdp botn holdn topp vrefn topn sump sumn vcm}]
+# The track heights and the trunks run p nets and n nets in mirror order about
+# vrefn, so that each net has its twin's kind of neighbour, and every track of
+# a pair runs the same length. dp and dn sit on either side of a vss trunk.
+set below [heights -$clear -0.6 {vss botp holdp topp sump vrefn sumn topn holdn botn vcm}]
 set above [heights $clear 0.6 {ph1d dn dp ph2 teston}]
 small_row nfet_01v8 0.0 {
     ms2p 5.33 0.2 1 {holdp botp} {ph1d}
@@ -1028,8 +1085,9 @@ foreach {x out on} {14.0 topp dp 47.0 topn dn} {
     }
 }
 
-trunks {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd} 1.0 \
-    {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd}
+trunks {- sump holdp botp topp - vrefn - topn botn holdn sumn - vcm vrefp ph1d ph2 vss dp - dn vdd teston} 1.0 \
+    {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd} 0 \
+    {topp topn botp botn holdp holdn sump sumn dp dn}
 set cellports(switches) [array get trunk]
 set cellspans(switches) [array get trunkspan]
 select top cell
@@ -1171,9 +1229,14 @@ foreach {name net} {s1p gatep s1n gaten} {
 gate_pair [expr {$yp + $clear}] [expr {$yn + $clear}]
 gate_pair [expr {$yp - $clear}] [expr {$yn - $clear}]
 
+# The plate trunks each have one quiet trunk 1.6 um away on the right (vss
+# beside topp, vdd beside topn) and their input 2.4 um away on the left. vss
+# also keeps ph1 away from topp. The plate tracks are not run on to equal
+# lengths here, because the extra length passed the S1 gate tracks, and a
+# plate's coupling to its S1 gate moved the offset by about 0.9 mV per fF.
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
     isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
-    teston gatep test gaten vss s1off isolate idrv ph1d ph1 - topp - - inp vdd topn - - inn} -1.2 \
+    teston gatep test gaten s1off isolate idrv ph1d ph1 - vss - topp - - inp - vdd - topn - - inn} -1.2 \
     {s1off isolate teston idrv ph1d test ph1 topp inp topn inn vss vdd} 1
 set cellspans(input_network) [array get trunkspan]
 select top cell
@@ -1224,7 +1287,7 @@ proc link_ports {cell x0 y0 side pairs} {
 # and the top plate's on metal4, and then run along the array's left side.
 set pitchx [expr {2 * $mimhalfx + $mimgapx}]
 set pitchy [expr {2 * $mimhalfy + $mimgapy}]
-proc link_array {cell x0 y0 side rows columns nets} {
+proc link_array {cell x0 y0 side rows columns nets {stubs 0}} {
     global mimhalfx mimhalfy pitchx pitchy
     lassign $nets topp botp topn botn
     set ymax [expr {($rows + 1) * $pitchy}]
@@ -1257,6 +1320,34 @@ proc link_array {cell x0 y0 side rows columns nets} {
     rect metal4 [expr {$xtop - 0.2}] [expr {min($ytop, $yturn) - 0.2}] [expr {$xtop + 0.2}] [expr {max($ytop, $yturn) + 0.2}]
     via3 $xtop $yturn
     link $topnet $xtop $yturn
+
+    # open stubs of the near plates
+    # The far plates come round the left end, a route that the near plates lack,
+    # and the wiring capacitance of a sampling plate moves the offset (about
+    # 11 uV per fF on a top plate and 15 on a bottom plate). So the near buses of
+    # Cs1 run round the right end to the far side as mirror images of the far
+    # route, and end there.
+    if {!$stubs} return
+    lassign $near topnet bottomnet ynear ynearbottom
+    set xmirror [expr {2 * $x0 + ($columns + 1) * $pitchx}]
+    set xright [expr {$xmirror - $xbottom}]
+    set xrighttop [expr {$xmirror - $xtop}]
+    set x2 [expr {$x0 + $columns * $pitchx + $mimhalfx + 0.7}]
+    if {$side eq "upper"} {
+        set bus3 [list [expr {$y0 + $busn - 0.6}] [expr {$y0 + $busn}]]
+        set bus4 [list [expr {$y0 + $busn - 1.8}] [expr {$y0 + $busn - 1.2}]]
+    } else {
+        set bus3 [list [expr {$y0 + $busp}] [expr {$y0 + $busp + 0.6}]]
+        set bus4 [list [expr {$y0 + $busp + 1.2}] [expr {$y0 + $busp + 1.8}]]
+    }
+    set yfar3 $ybottom
+    set yfar4 $ytop
+    rect metal3 [expr {$x2 - 0.6}] [lindex $bus3 0] [expr {$xright + 0.2}] [lindex $bus3 1]
+    set ymid3 [expr {([lindex $bus3 0] + [lindex $bus3 1]) / 2.0}]
+    rect metal3 [expr {$xright - 0.2}] [expr {min($ymid3, $yfar3) - 0.2}] [expr {$xright + 0.2}] [expr {max($ymid3, $yfar3) + 0.2}]
+    rect metal4 [expr {$x2 - 0.6}] [lindex $bus4 0] [expr {$xrighttop + 0.2}] [lindex $bus4 1]
+    set ymid4 [expr {([lindex $bus4 0] + [lindex $bus4 1]) / 2.0}]
+    rect metal4 [expr {$xrighttop - 0.2}] [expr {min($ymid4, $yfar4) - 0.2}] [expr {$xrighttop + 0.2}] [expr {max($ymid4, $yfar4) + 0.2}]
 }
 
 set cells {input_network cs1_array switches hold cint1_array ota1 cmfb}
@@ -1334,7 +1425,7 @@ lassign $place(cmfb) x0 y0 side
 link_ports cmfb $x0 $y0 $side [concat $same {outp outp outn outn cmfb cmfb cmref cmref
     vocm vocm ph1d ph1d ph2 ph2}]
 lassign $place(cs1_array) x0 y0 side
-link_array cs1_array $x0 $y0 $side 2 4 {topp botp topn botn}
+link_array cs1_array $x0 $y0 $side 2 4 {topp botp topn botn} 1
 lassign $place(cint1_array) x0 y0 side
 link_array cint1_array $x0 $y0 $side 4 8 {sump outp sumn outn}
 
@@ -1380,7 +1471,13 @@ via2 $xspine $ylow
 lappend reach(vss) $xspine
 
 # chop and chopb enter at the channel's left end with the vss track, so that
-# both lines run the same length between their shields
+# both lines run the same length between their shields. The shorter track of
+# each pair of twins runs on to the length of the longer.
+set twins [dict create]
+foreach {first second} {topp topn botp botn sump sumn outp outn holdp holdn} {
+    dict set twins $first $second
+    dict set twins $second $first
+}
 set xspare -4.0
 foreach net $channel {
     if {$net eq "-"} continue
@@ -1391,6 +1488,12 @@ foreach net $channel {
     } elseif {[info exists reach($net)]} {
         set xstart [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.0}]
         set xend [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
+        if {[dict exists $twins $net]} {
+            set other [dict get $twins $net]
+            set length [expr {max([tcl::mathfunc::max {*}$reach($net)] - [tcl::mathfunc::min {*}$reach($net)],
+                [tcl::mathfunc::max {*}$reach($other)] - [tcl::mathfunc::min {*}$reach($other)])}]
+            set xend [expr {$xstart + 1.0 + $length + 0.2}]
+        }
     } else {
         set xstart $xspare
         set xend [expr {$xspare + 2.0}]
