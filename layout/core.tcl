@@ -326,9 +326,11 @@ proc trunks {order xright {ports {}} {local 0} {balance {}}} {
         array set trunk $local
     }
 
-    # equal track lengths for twin nets
-    # The tracks of each pair in balance are taken in order of height, and the
-    # shorter of two runs on past its last via to the length of the longer.
+    # equal tracks for twin nets
+    # The tracks of each pair in balance are taken in order of height, and both
+    # of two are drawn over the span of the two together, from the further
+    # trunk to the further via. A track that was only lengthened past its last
+    # via ran into the next switch, where its twin had no wire.
     foreach {first second} $balance {
         set keys {}
         foreach net [list $first $second] {
@@ -339,12 +341,11 @@ proc trunks {order xright {ports {}} {local 0} {balance {}}} {
             error "$first and $second have different numbers of tracks"
         }
         foreach a $keysfirst b $keyssecond {
-            set lengtha [expr {$tracks($a) - $trunk($first)}]
-            set lengthb [expr {$tracks($b) - $trunk($second)}]
-            if {$lengtha < $lengthb} {
-                set tracks($a) [expr {$trunk($first) + $lengthb}]
-            } else {
-                set tracks($b) [expr {$trunk($second) + $lengtha}]
+            set low [expr {min($trunk($first), $trunk($second), $tracklow($a), $tracklow($b))}]
+            set high [expr {max($trunk($first), $trunk($second), $tracks($a), $tracks($b))}]
+            foreach key [list $a $b] {
+                set tracklow($key) $low
+                set tracks($key) $high
             }
         }
     }
@@ -945,10 +946,14 @@ set switches {
     78.0 outp refreshbotp ph2
     111.0 outn refreshbotn ph2
 }
-# Twin nets take heights in mirror order (refreshbotp, outp, outn, refreshbotn
-# and the like), so that each has its twin's kind of neighbour.
+# Twin nets take heights in mirror order (outp, refreshbotp, refreshbotn, outn),
+# so that each has its twin's kind of neighbour. All four lie in the lower half
+# of the band, where they cross only stripes. A track at 0 or 1.2 um crossed the
+# ph1d and ph2 gate risers of the switches. There the refresh plates differed by
+# 0.8 fF to ph1d, worth about 50 uV of offset, and the outputs are more
+# sensitive still.
 set heights [dict create vdd 9.6 vss 10.2 ph1d 10.8 ph2 11.4 vocm 12.0 \
-    refreshbotp -2.4 outp -1.2 outn 0.0 refreshbotn 1.2]
+    outp -2.4 refreshbotp -1.8 refreshbotn -1.2 outn -0.6]
 foreach {x in out on} $switches {
     instance boot_switch $x 0.0
     port boot_switch $x vdd [dict get $heights vdd] vdd
@@ -957,6 +962,9 @@ foreach {x in out on} $switches {
     port boot_switch $x out [dict get $heights $out] $out
     port boot_switch $x on [dict get $heights $on] $on
 }
+
+# A vss track above the four keeps the upper one (outn) from the gate pads.
+connect vss 0.0 [expr {111.0 + [dict get $cellports(boot_switch) in]}]
 
 # sense and refresh units, top plates on the cmfb side
 # Every plate track runs on under all four units to the far end, because a
@@ -1001,9 +1009,10 @@ foreach {name gatenet} {mbotcapp refreshbotp mbotcapn refreshbotn} {
     set x [expr {$x + 9.0}]
 }
 
-# outp and outn each have a supply trunk beside them. vocm is the last trunk,
-# between the clocks and the n trunks of ota1 just beyond the cell's left edge.
-trunks {vss outp refreshbotp refreshtopp - cmfb - refreshtopn refreshbotn outn vdd - cmref ph1d ph2 - vocm} 1.0 \
+# outp and outn each have a supply trunk beside them, and the clock trunks lie
+# some 6 um beyond outn. vocm is the last trunk, between the clocks and the n
+# trunks of ota1 just beyond the cell's left edge.
+trunks {vss outp refreshbotp refreshtopp - cmfb - refreshtopn refreshbotn outn vdd - cmref - - - - ph1d ph2 - vocm} 1.0 \
     {vdd vss outp outn cmfb cmref vocm ph1d ph2} 0 {outp outn refreshbotp refreshbotn refreshtopp refreshtopn}
 set cellports(cmfb) [array get trunk]
 set cellspans(cmfb) [array get trunkspan]
@@ -1063,6 +1072,9 @@ set clear [clear_of nfet 5.33]
 # The track heights and the trunks run p nets and n nets in mirror order about
 # vrefn, so that each net has its twin's kind of neighbour, and every track of
 # a pair runs the same length. dp and dn sit on either side of a vss trunk.
+# The clock trunks lie about 7 um beyond the last summing-node trunk, because
+# the summing nodes float while ph1d falls and a difference of 0.07 fF in
+# their couplings to it moved the offset by about 40 uV.
 set below [heights -$clear -0.6 {vss botp holdp topp sump vrefn sumn topn holdn botn vcm}]
 set above [heights $clear 0.6 {ph1d dn dp ph2 teston}]
 small_row nfet_01v8 0.0 {
@@ -1085,7 +1097,7 @@ foreach {x out on} {14.0 topp dp 47.0 topn dn} {
     }
 }
 
-trunks {- sump holdp botp topp - vrefn - topn botn holdn sumn - vcm vrefp ph1d ph2 vss dp - dn vdd teston} 1.0 \
+trunks {- sump holdp botp topp - vrefn - topn botn holdn sumn - vcm vrefp vdd - - - - ph1d ph2 vss dp - dn teston} 1.0 \
     {topp topn botp botn holdp holdn sump sumn vrefp vrefn vcm ph1d ph2 dp dn teston vss vdd} 0 \
     {topp topn botp botn holdp holdn sump sumn dp dn}
 set cellports(switches) [array get trunk]
@@ -1385,7 +1397,7 @@ set channeltop [expr {$y + 0.6}]
 # rows, left edges in um
 # The input network is placed by its right edge, so a new version of any
 # width or height fits without moving the other cells.
-set upper {cs1_array 112.0 switches 206.0 hold 294.0}
+set upper {cs1_array 112.0 switches 206.0 hold 297.5}
 set lower {cint1_array 116.0 ota1 272.0 cmfb 412.0}
 lassign $outline(input_network) llx lly urx ury
 set place(input_network) [list [expr {104.0 - $urx}] [expr {$channeltop + 2.0 - $lly}] upper]
