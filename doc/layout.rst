@@ -251,7 +251,7 @@ Its cells stand in two rows around a routing channel:
 Row    Cells from the left, with their left edges
 =====  ===============================================================
 upper  input_network (right edge at 104 um), cs1_array (112), switches
-       (206), hold (294)
+       (206), hold (297.5)
 lower  cint1_array (116), ota1 (272), cmfb (412)
 =====  ===============================================================
 
@@ -261,7 +261,9 @@ upper row and up from the lower one, and end on their net's track with a via2.
 The arrays have no trunks. Their near buses (the n side of cs1_array, the p side
 of cint1_array) drop straight into the channel, and their far buses are led
 round the array's left end, the bottom plate's on metal3 and the top plate's on
-metal4. Each array's dummies reach vss through a metal3 drop from a corner
+metal4. On cs1_array the near buses also run round the right end, as open
+stubs that mirror the far route, so that both sides of Cs1 carry the same
+wiring (see "Matching the two halves" below). Each array's dummies reach vss through a metal3 drop from a corner
 dummy. Since no two tracks share a height, two drops of different nets that
 overlap are the only possible short, and the script stops with an error if the
 placement makes one.
@@ -277,6 +279,87 @@ most of which now comes from inside the cells.
 Every port of integrator1 is labelled on its track at the track's left end.
 ph1db and ph2b are not used inside integrator1 and have a short labelled track
 each.
+
+Matching the two halves
+-----------------------
+
+With ota1 chopped, the first integrator's residual offset at nominal devices
+comes almost entirely from differences between the wiring of the two halves.
+On the extracted netlist of the earlier drawing, setting every extracted
+coupling to the mean of itself and its mirror (topp to vss beside topn to vss,
+sump to topn beside sumn to topp) took the residual from -348 uV to +0.5 uV at
+tt. So the rule for this cell is that each net of one half must see the same
+wiring as its twin, net for net, and not only the same total.
+
+How much a difference costs depends strongly on the net it couples to. These
+are the sensitivities we measured by putting one difference at a time into the
+extracted netlist (design runs, offset_chop deck at tt):
+
+=================================================  =====================  ====================
+Coupling                                           Offset per fF of       Why
+                                                   difference
+=================================================  =====================  ====================
+S1 gate to its own Cs1 top plate (gatep-topp)      about 850 uV           adds to S1's overlap
+                                                                          charge
+summing node to ph1d (sump-ph1d)                   about 600 uV           sump floats while
+                                                                          ph1d falls
+hold node to isolate (holdp-isolate)               about 160 uV           isolate falls while
+                                                                          the hold node sets
+                                                                          the sample
+Cs1 bottom plate to a quiet net                    15 uV                  charge sharing with
+                                                                          the summing node
+Cs1 top plate to a quiet net                       11 uV                  share of S1's charge
+summing node or output to a quiet net              under 1 uV             no net charge per
+                                                                          cycle
+=================================================  =====================  ====================
+
+A quiet net here is any net that does not move while the half is sampled
+(vss, vdd, vcmi, vcm, cmref, and teston outside test mode), and couplings to
+different quiet nets add up. So a top plate may couple to vss on one side and
+to vdd on the other, but a clock must couple equally to both halves within a
+few hundredths of a fF.
+
+The drawing follows from that:
+
+- In every cell with trunks on one side (switches, hold, cmfb, input_network)
+  the trunks and track heights of twin nets are placed in mirror order about a
+  quiet net, for example sump, holdp, botp, topp, vrefn, topn, botn, holdn,
+  sumn in the switches, so that each net has its own half's nets or a quiet net
+  beside it wherever its twin does.
+- Twin tracks are drawn over one span, from the further of the two trunks to
+  the further of the two vias, so both cross the same trunks and pass the same
+  devices. The exception is the input network's plate tracks, whose extra
+  length would pass the S1 gate tracks.
+- Clock trunks lie 6 to 7 um from the nearest summing-node or output trunk,
+  and isolate runs midway between the two hold trunks.
+- The CMFB cell's output and refresh-plate tracks lie in the lower half of the
+  switch band under a vss track, where they cross only stripes and no gate
+  pads.
+- Cs1's near plates have open stubs that mirror the far route. Cint1 needs
+  none, because its plates are the summing nodes and the outputs.
+- ota1 has vss shields in the right-edge slots that mirror vss and tail on its
+  left edge.
+
+``python3 scripts/half_couplings.py EXTRACTED --top 20`` lists every coupling of
+a half-circuit net beside its twin's, largest difference first, and marks the
+ones to clock-driven nets. On the present drawing the largest clock-related
+differences are dp to ph2 (1.9 fF, about 6 uV per fF), the refresh bottom plates
+to ph2 (0.56 fF) and the S1 drivers' inner nodes, and the largest to the
+summing nodes are under 0.04 fF.
+
+The residual with nominal devices on the present drawing (design runs,
+``signoff sim signoff/integrator1.toml offset_chop --corner CORNER``, extracted):
+
+===========  ==========  ==========  ==========  ==========
+Drawing      tt          ss_hot      ss_cold     ff_cold
+===========  ==========  ==========  ==========  ==========
+earlier      -348 uV     -253 uV     -192 uV     -467 uV
+present      -29.6 uV    -40.8 uV    +1.0 uV     -35.7 uV
+===========  ==========  ==========  ==========  ==========
+
+The earlier figures are from the CI run of a18357f. With chop_en low the present
+drawing reads -8.9 uV at tt and -22.0 uV at ff_cold, against -239 and -332 uV
+on the earlier one.
 
 Wire loads
 ----------
@@ -349,24 +432,25 @@ capacitor that touches the net, in fF):
 ========  =========  ========  =================================================
 Net       Extracted  Estimate  Largest parts
 ========  =========  ========  =================================================
-gatep     28         5         vss 12, gaten 4, idrv 3
-gaten     28         5         vss 16, gatep 4
-topp      168        8         vss 79, botp 51 (inside Cs1), inp 9, topn 7
-topn      176        8         vss 72, botn 53 (inside Cs1), vdd 12, inn 9
-botp      125        5         vss 54, topp 51
-botn      116        5         topn 53, vss 41
-holdp     166        3         vdd 95 (inside the hold cell), vss 39, holdn 24
-holdn     167        3         vdd 95, vss 33, holdp 24
-sump      320        10        outp 201 (inside Cint1), vss 59, sumn 14
-sumn      331        10        outn 202 (inside Cint1), vss 66, sump 14
-outp      417        20        sump 201, vss 131, outn 21
-outn      435        20        sumn 202, vss 138, outp 21
+gatep     27         5         vss 12, gaten 4, idrv 3
+gaten     28         5         vss 16, gatep 4, xdrivern_inb 2
+topp      179        8         vss 88, botp 58 (inside Cs1), inp 9
+topn      181        8         vss 80, botn 61 (inside Cs1), inn 9
+botp      130        5         topp 58, vss 56, holdp 8
+botn      130        5         topn 61, vss 51, holdn 8
+holdp     184        3         vdd 96 (inside the hold cell), vss 47, holdn 21
+holdn     177        3         vdd 101, vss 36, holdp 21
+sump      303        10        outp 196 (inside Cint1), vss 78, outn 9
+sumn      313        10        outn 202 (inside Cint1), vss 81, outp 9
+outp      462        20        sump 196, vss 161, refresh bottom plate 26
+outn      466        20        sumn 202, vss 160, refresh bottom plate 26
 ========  =========  ========  =================================================
 
 The coupling between the plates of an array (about 5% of Cs1 and of Cint1) lies
-in parallel with the units, so the ratio of the two arrays hardly moves. The
-far buses of the arrays make the two sides differ by about 10 fF (botp against
-botn, sump against sumn, outp against outn).
+in parallel with the units, so the ratio of the two arrays hardly moves. With
+the open stubs on Cs1, botp and botn carry 128 and 128 fF and topp and topn 176
+and 178 fF. Cint1's far buses still put about 10 fF more on sumn than on sump,
+which moves the offset by less than 5 uV.
 
 Magic extracts every finger as a device of its own, so the extracted integrator1
 has 330 transistors against the schematic's 173. With the earlier input

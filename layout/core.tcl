@@ -1245,7 +1245,7 @@ gate_pair [expr {$yp - $clear}] [expr {$yn - $clear}]
 # beside topp, vdd beside topn) and their input 2.4 um away on the left. vss
 # also keeps ph1 away from topp. The plate tracks are not run on to equal
 # lengths here, because the extra length passed the S1 gate tracks, and a
-# plate's coupling to its S1 gate moved the offset by about 0.9 mV per fF.
+# plate's coupling to its S1 gate moved the offset by about 0.85 mV per fF.
 trunks {inbp starvep sensep andmidp strongbp donep inbn starven sensen andmidn strongbn donen
     isolatemid samplemid testonmid offmid offlow testoff s1offb s1offd s1offe ph1n sample testn
     teston gatep test gaten s1off isolate idrv ph1d ph1 - vss - topp - - inp - vdd - topn - - inn} -1.2 \
