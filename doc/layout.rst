@@ -241,7 +241,7 @@ height, with the same ports, takes its place without moving anything else.
 integrator1
 -----------
 
-integrator1 is 598 by 226 um (135,154 um^2 of bounding box).
+integrator1 is 607 by 249 um (151,399 um^2 of bounding box).
 
 .. image:: integrator1_layout.png
 
