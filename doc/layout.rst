@@ -425,7 +425,7 @@ layout is still free of DRC errors, and LVS catches it
 Extracted integrator1
 ---------------------
 
-Signoff prints 4,711 fF as integrator1's total wiring capacitance. On the nets
+Signoff prints 5,156 fF as integrator1's total wiring capacitance. On the nets
 that had estimates in the schematic, the extraction gives (every extracted
 capacitor that touches the net, in fF):
 
