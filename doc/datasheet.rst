@@ -358,6 +358,16 @@ drawing. On the drawn core, with the first integrator's wiring extracted too, it
 0.47 mV, most of it from wiring outside ota1's choppers (summing nodes, outputs, Cs1 plates
 and CMFB nets, design runs), so that row is open. The chopped density deck runs at the
 density deck's own setting, and chop rose 128 times in its counted window at both corners.
+
+The post-layout sweep's chop decks ran on the drawn core at the sweep's setting, by
+``signoff sim postlayout/modulator_postlayout.toml`` on commit b442377 (whose circuits are
+those of the CI run above), outside a whole sweep. Chopped from the start, the density deck
+counted 160 ones at tt and 159 at ss_cold (0.625 and 0.621, 128 chop rises in the counted
+window at both, no latch hold lost). The settling deck regained its bands 0.05 us after
+chop_en rose and after it fell at every corner, with the ota1 bias gate moving by at most
+2.6 uV and the output common modes by at most 0.66 mV. The chopped offset deck there is the
+drawn core's row above and read the same four figures.
+
 The spectrum below is the model's worst chopped bin (drawn by ``scripts/plot_spectrum.py
 --chop`` from the model_sndr folders of the CI run of c71ca06), with the same bin at
 chop_en low behind it.

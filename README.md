@@ -72,7 +72,6 @@ loop SIGNOFF PASS, modulator SIGNOFF OPEN on offset_chop, both listed in signoff
 whose later commits change documents, signoff/pending, comments and the shared main of two
 deck posts, ended the same way in 2,457 s (18,328 s of user time) with the same
 25,482,911 iterations and the same figures at every corner. In signoff/modulator.toml
-In signoff/modulator.toml
 ota1 is extracted in ota1_ac and in the model bench, which lists it first in `cell`, so its
 characterisation, its injection run and its three agreement decks take the first
 integrator's schematic with the drawn ota1 inside. The other decks there, and those of
