@@ -10,9 +10,9 @@ injection low without bottom-plate sampling.
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
 table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
-on a clean clone of commit a18357f on 2026-12-23. Figures of the drawn first integrator in the whole circuit come from the
-post-layout sweep on commit 27c7ef5 (doc/postlayout.rst), and its SNDR from design runs of
-the sweep's model_sndr on b7b5cd1, and say so. In the modulator's configuration ota1 is
+on a clean clone of commit 156b853 on 2026-12-24. Figures of the drawn first integrator in the whole circuit come from the
+post-layout sweep on the same commit (doc/postlayout.rst), its SNDR from the sweep's
+model_sndr, and say so. In the modulator's configuration ota1 is
 extracted in the model bench, which lists it first (its characterisation, injection run
 and agreement decks), and in ota1_ac, while the whole-circuit deck benches
 (modulator_dc, test_count, startup, phases, sampling_instant) and the offset, slope and
@@ -66,9 +66,9 @@ Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
 Test-mode count (125 to 131), CI    test_count   128       128       128       128
 Start-up settling (at most 20 us),  startup      7.42 us   12.5 us   12.1 us   6.64 us
 CI
-Injection deviation (at most        model        12.5 uV   17.5 uV   12.6 uV   31.5 uV
+Injection deviation (at most        model        12.6 uV   18.1 uV   12.8 uV   31.5 uV
 50 uV), ota1 extracted, CI
-Injection deviation, extracted, CI  injection    22.5 uV   8.6 uV    16.7 uV   42.7 uV
+Injection deviation, extracted, CI  injection    16.0 uV   9.4 uV    6.4 uV    34.4 uV
 S1 gates apart when S2 opens        model        0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
 S1 fall rates apart (at most 5 %),  slope        0.001 %   0 %       0.002 %   0 %
@@ -77,13 +77,13 @@ Sampled Cs1 residual in the         sampling_    3.36 uV   1.97 uV   1.12 uV   9
 running loop (at most 50 uV), CI    instant
 Offset, abs(mean) + 3 sigma (at     offset       2.49 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model        79.3 dB   80.5 dB   80.4 dB   79.1 dB
+SNDR at -6 dBFS (at least 78 dB),   model        79.4 dB   80.1 dB   81.4 dB   78.2 dB
 model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model        83.8 dB   91.2 dB   85.5 dB   82.5 dB
+SFDR at -6 dBFS (stretch 90 dB),    model        85.1 dB   86.9 dB   88.6 dB   81.9 dB
 model, CI
-SNDR, model on the drawn core       model_sndr   79.1 dB   80.1 dB   80.2 dB   78.6 dB
-(post-layout, design runs)
-Model against transistors (at most  model        0.0039    0.0039    0         0.0078
+SNDR, model on the drawn core       model_sndr   79.3 dB   80.2 dB   81.7 dB   78.4 dB
+(post-layout sweep)
+Model against transistors (at most  model        0.0078    0.0078    0.0039    0.0039
 0.012), CI
 First integrator's a1 and b1        integrator1_ 0.2477    0.2479    0.2482    0.2470
 (0.245 to 0.255), CI                gain         0.2500    0.2500    0.2500    0.2500
@@ -105,17 +105,18 @@ edge, at the end of the ph2 in which the DAC applies it. The density, test-mode 
 agreement decks take 5 ns steps, reltol 2e-3 and bypass, the density and agreement decks
 by Gear's rule, which the convergence study (doc/convergence.rst) shows are not
 converged, so those counts can move by a count or two at the next tighter step. On the
-drawn first integrator at the converged setting (post-layout sweep, commit 27c7ef5,
-extracted) the density deck counted 160 ones at every corner, the test mode 127, 127, 127
-and 126, the agreement within 0.0039 of the model at every corner and input, with no
-latch hold disturbed, the power at tt was 0.632 mW, and the start-up settled in 7.42,
-14.45, 11.72 and 7.42 us at tt, ss_hot, ss_cold and ff_cold (doc/postlayout.rst). From a
+drawn first integrator at the converged setting (post-layout sweep, commit 156b853,
+extracted) the density deck counted 160, 160, 159 and 160 ones, the test mode 128 at every
+corner, the agreement within 0.0078 of the model at -0.45 and +0.05 of full scale (+0.35
+was not run on this drawing), with no latch hold disturbed, the power at tt was 0.632 mW,
+and the start-up settled in 7.81, 14.45, 11.72 and 6.64 us at tt, ss_hot, ss_cold and
+ff_cold (doc/postlayout.rst). From a
 1 us supply ramp the bias and both output common modes settle within 9.38 us at tt and
 12.1 us at the slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first
 integrator the S1 gates carry about 28 fF of wiring each and fall more slowly than on
 the schematic, taking 113 ns from the start of the fall to s1off at ss_hot. The two
 switches are stacked so that no plate track of one crosses the gate of the other, and
-the output deviates by 11 to 43 uV at the four corners, extracted. Every injection point,
+the output deviates by 6.4 to 34.4 uV at the four corners, extracted. Every injection point,
 zero included, is measured after the start-up cycles, and zero is approached from both
 signs. The SNDR figures use the injection curve that the characterisation measures at
 each corner on its own netlist, and are the worst of three signal bins (25, 51 and 85 of
@@ -126,7 +127,7 @@ loop tolerates, and what is left after it is fitted is the residual above.
 
 The injection error at each point of the injection bench on the extracted first
 integrator is plotted below. It is drawn by ``make plots`` (scripts/plot_injection.py)
-from the injection waveforms of a sign-off run of signoff/integrator1.toml.
+from the injection waveforms of signoff/integrator1.toml in the CI run of 156b853.
 
 .. image:: injection_deviation.png
 
@@ -183,8 +184,9 @@ Behavioural model
 
 The SNDR rows are judged on the behavioural model with the parameters that the
 model bench measures at each corner (doc/model.rst). Its curves below are drawn
-by the generators of ``make plots`` from the CI run of de47b37: the spectrum of the
-worst corner (tt) and the SNDR against level with each corner's parameters.
+by the generators of ``make plots``: the spectrum of the worst corner and bin (ff_cold, bin
+85, 78.2 dB) from the CI run of 156b853, and the SNDR against level with each corner's
+parameters from the CI run of de47b37.
 
 .. image:: model_spectrum_6dbfs.png
 
@@ -318,7 +320,7 @@ not met (signoff/pending).
 ================================ ============ ========= ========= ========= =========
 Figure (limit), source           Bench        tt        ss_hot    ss_cold   ff_cold
 ================================ ============ ========= ========= ========= =========
-ota1 phase margin, worst of both ota1_ac      66.5      67.8      64.6      64.0
+ota1 phase margin, worst of both ota1_ac      66.4      67.7      64.6      63.9
 chop states and phases (at least
 60 deg), extracted
 ota1 DC gain, worse chop state   ota1_ac      74.5 dB   71.3 dB   75.6 dB   77.4 dB
@@ -330,21 +332,21 @@ over the same samples, chop_en
 high (at most 0.2 mV), not met
 Residual at nominal devices,     offset_chop  -0.4 uV   -0.2 uV   -0.3 uV   0.6 uV
 chop_en high
-Residual at nominal devices with model        -50.9 uV  -38.2 uV  -17.8 uV  -29.8 uV
+Residual at nominal devices with model        -45.0 uV  -33.4 uV  -17.5 uV  -31.0 uV
 the drawn ota1, chop_en high
-Residual at nominal devices on   offset_chop  -0.348 mV -0.253 mV -0.192 mV -0.467 mV
+Residual at nominal devices on   offset_chop  -29.6 uV  -40.8 uV  +1.0 uV   -35.7 uV
 the drawn core (at most 50 uV),
-extracted, not met
+extracted
 Chop toggle errors at 1.62 and   chop_        0, 0      0, 0      0, 0      0, 0
 1.98 V (0)                       divider
 Ones density at +0.25 FS,        modulator_   0.625               0.621
 chop_en high (0.610 to 0.640)    chop
 Bands regained after chop_en     chop_settle  0.05 us   0.05 us   0.05 us   0.05 us
 rises and falls (at most 20 us)
-SNDR at -6 dBFS, chop_en low     model        79.3 dB   80.5 dB   80.4 dB   79.1 dB
-SNDR at -6 dBFS, chop_en high    model        80.1 dB   80.7 dB   81.7 dB   79.4 dB
+SNDR at -6 dBFS, chop_en low     model        79.4 dB   80.1 dB   81.4 dB   78.2 dB
+SNDR at -6 dBFS, chop_en high    model        80.5 dB   80.5 dB   81.3 dB   79.0 dB
 (at least 78 dB)
-SFDR at -6 dBFS, chop_en high    model        87.5 dB   89.4 dB   89.9 dB   82.6 dB
+SFDR at -6 dBFS, chop_en high    model        87.8 dB   91.0 dB   88.8 dB   83.0 dB
 ================================ ============ ========= ========= ========= =========
 
 Every figure in the table is from the CI run named at the top of this page. The SNDR
@@ -354,23 +356,25 @@ runs put most of what is left on the nfet cascodes, the slope drivers' starving 
 the input chopper's switches (doc/failures.rst). With the drawn ota1 in the schematic first
 integrator, as the model bench's characterisation runs it, the residual at nominal devices
 is 18 to 51 uV in magnitude, against 100 to 229 uV with the ratioed divider and the earlier
-drawing. On the drawn core, with the first integrator's wiring extracted too, it is 0.19 to
-0.47 mV, most of it from wiring outside ota1's choppers (summing nodes, outputs, Cs1 plates
-and CMFB nets, design runs), so that row is open. The chopped density deck runs at the
+drawing. On the drawn core, with the first integrator's wiring extracted too, it was 0.19
+to 0.47 mV until the wiring of the two halves was matched (doc/layout.rst), since a few
+clock couplings of single nets outside ota1 set it, and it is now within 41 uV at every
+corner. The chopped density deck runs at the
 density deck's own setting, and chop rose 128 times in its counted window at both corners.
 
-The post-layout sweep's chop decks ran on the drawn core at the sweep's setting, by
-``signoff sim postlayout/modulator_postlayout.toml`` on commit b442377 (whose circuits are
-those of the CI run above), outside a whole sweep. Chopped from the start, the density deck
-counted 160 ones at tt and 159 at ss_cold (0.625 and 0.621, 128 chop rises in the counted
-window at both, no latch hold lost). The settling deck regained its bands 0.05 us after
-chop_en rose and after it fell at every corner, with the ota1 bias gate moving by at most
-2.6 uV and the output common modes by at most 0.66 mV. The chopped offset deck there is the
-drawn core's row above and read the same four figures.
+On the drawn core at the post-layout sweep's setting (sweep on commit 156b853,
+doc/postlayout.rst), chopped from the start, the density deck counted 159 ones at tt and
+160 at ss_cold (0.621 and 0.625, 128 chop rises in the counted window at both, no latch hold
+disturbed). The settling deck regained its bands 0.05 us after chop_en rose and after it
+fell at every corner, with the ota1 bias gate moving by at most 2.6 uV and the output common
+modes by at most 0.66 mV. The chopped residual at nominal devices there is -29.6, -40.8,
++1.0 and -35.7 uV at tt, ss_hot, ss_cold and ff_cold. On the drawn core's own parameters the
+model gives 80.1, 80.7, 81.3 and 79.8 dB with chop_en high and 79.3, 80.2, 81.7 and 78.4 dB
+with it low, the worst of the three bins.
 
-The spectrum below is the model's worst chopped bin (drawn by ``scripts/plot_spectrum.py
---chop`` from the model_sndr folders of the CI run of c71ca06), with the same bin at
-chop_en low behind it.
+The spectrum below is the model's worst chopped bin (ff_cold, bin 85, 79.0 dB, drawn by
+``scripts/plot_spectrum.py --chop`` from the model folders of the CI run of 156b853), with
+the same bin at chop_en low behind it.
 
 .. image:: model_spectrum_6dbfs_chop.png
 
@@ -392,8 +396,8 @@ are from the phases bench in the CI run of de47b37, on the schematic. Over every
 both supply ends ph2 stays between 236 ns (ss_hot, 1.62 V) and 341 ns (ff_cold, 1.98 V),
 and the shortest gap is 4.4 ns (ff_cold, 1.98 V). On the drawn first integrator, whose S1
 gates fall more slowly, ph2 is 259.8 and 280.3 ns at tt and between 192.7 ns (ss_hot,
-1.62 V) and 325.9 ns (ff_cold, 1.98 V) over the corners, with the shortest gap 4.5 ns
-(ff_cold, 1.98 V), extracted, in the post-layout sweep on commit 855bff2
+1.62 V) and 325.8 ns (ff_cold, 1.98 V) over the corners, with the shortest gap 4.5 ns
+(ff_cold, 1.98 V), extracted, in the post-layout sweep on commit 156b853
 (doc/postlayout.rst).
 
 Power at tt

@@ -951,7 +951,12 @@ the injection stretch's fix is not built yet.
        ota1's residual, scripts/chopper_couplings.py (design runs). CI run of a18357f with the
        symmetric ota1 and the static divider: the drawn ota1 in the characterisation -50.9,
        -38.2, -17.8 and -29.8 uV; offset_chop_drawn on the drawn core -0.348 to -0.467 mV
-       against 50 uV and offset_chop 0.358 mV against 0.2 mV, both open
+       against 50 uV and offset_chop 0.358 mV against 0.2 mV, both open. Couplings of the
+       whole first integrator beside their twins (scripts/half_couplings.py) and one at a
+       time: clock couplings of single nets outside ota1 set the drawn core's residual, and
+       with every coupling set to the mean of itself and its mirror it read +0.5 uV (design
+       runs). After the redraw of the integrator's wiring, offset_chop_drawn -29.6, -40.8,
+       +1.0 and -35.7 uV (signoff/integrator1.toml, design run of d69e940)
    * - 55
      - medium
      - The extracted injection at ff_cold is 42.9 uV against the 15 uV stretch, and what
@@ -966,7 +971,7 @@ the injection stretch's fix is not built yet.
      - CI within 2,700 s on 8 cores of the machine of the last CI runs, scaled by the
        trapezoidal density deck, with two slots for the drawn core and the agreement decks
        next.
-     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled. trtol 14 and 10 and reltol 3e-3 in the agreement decks left bits at the threshold at ss_cold (design runs). CI run of a18357f: 2,866 s on a machine slower than before, about 2,810 to 3,190 s scaled, so the budget is open in signoff/pending
+     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled. trtol 14 and 10 and reltol 3e-3 in the agreement decks left bits at the threshold at ss_cold (design runs). CI run of a18357f: 2,866 s on a machine slower than before, about 2,810 to 3,190 s scaled. CI run of 156b853: 2,310 s for the same work, with the deck alone at 117.3 s just before and 172.1 s just after it (about 3,920 and 2,670 s scaled), so the budget is open in signoff/pending
    * - 57
      - medium
      - A lower chop rate cannot meet offset_chop, because 0.21 mV of the chopped offset comes

@@ -1000,9 +1000,48 @@ The drawn core's chopped residual is set outside ota1's choppers.
   Inside ota1 the load nodes carry most of ota1's part. With the drawn ota1 alone inside the
   schematic first integrator and the first cut of the static divider (before its output
   stage), the residual is 77, 79, 87 and 92 uV with the earlier ota1 and -69, -53, -46 and
-  -74 uV with the symmetric one at tt, ss_hot, ss_cold and ff_cold (design runs). Not fixed: which of these wiring loads is a mismatch between the two
-  sides and which a symmetric load that the chopped loop turns into an offset is not known.
-  Open in signoff/pending.
+  -74 uV with the symmetric one at tt, ss_hot, ss_cold and ff_cold (design runs). Which of
+  these wiring loads mattered is the next note.
+
+The drawn core's chopped residual came from clock couplings of single nets.
+  About 70 % of the drawn core's residual was there with chop_en low as well (-239 and
+  -332 uV at tt and ff_cold, against -348 and -467 uV chopped). Setting every extracted
+  coupling to the mean of itself and its mirror gave +0.5 uV at tt, so all of it came from
+  differences between the halves. Put in one at a time, a few couplings to clocks set it, at
+  several hundred uV per fF of difference: an S1 gate to its own Cs1 top plate (about 840),
+  a summing node to ph1d (about 620) and a hold node to isolate (about 160). The Cs1 plates'
+  loading by quiet nets followed at 11 to 15 uV per fF, while the quiet loading of the
+  summing nodes, outputs and hold nodes moved nothing. The trunks of the switch, hold and CMFB
+  cells were drawn in one order for both halves, so each p net had the other half's net or a
+  clock beside it. Fix: trunks and track heights in mirror order about a quiet net, twin
+  tracks over one span, clock trunks 6 to 7 um from the summing-node and output trunks,
+  isolate midway between the hold trunks, the CMFB cell's output and refresh-plate tracks low
+  in the switch band under a vss track, and open stubs on Cs1's near plates
+  (scripts/half_couplings.py lists every coupling beside its twin). The residual is -29.6,
+  -40.8, +1.0 and -35.7 uV at tt, ss_hot, ss_cold and ff_cold, and -8.9 and -22.0 uV with
+  chop_en low at tt and ff_cold (extracted, design runs and signoff/integrator1.toml).
+
+A clock trunk beside ota1 flipped the chop-rate part.
+  Reordering the CMFB cell's trunks made ph2 its last trunk, next to ota1's n trunks. ph2 then
+  coupled 0.40 fF into ota1's gaten and 0.23 fF into loadn and none into their twins, and the
+  chop-rate part of the residual went from +0.13 to -1.25 mV. Fix: a quiet trunk stays the
+  last trunk of the CMFB cell.
+
+A lengthened track reached the S1 gate tracks.
+  Drawing topp's track in the input network to the length of topn's ran it past the S1 gate
+  tracks and added 0.157 fF from gatep to topp, which alone was worth about 130 uV. Fix: the
+  input network's plate tracks keep their own lengths.
+
+Moving two tracks exposed the next one.
+  In the CMFB cell, moving the refresh-plate tracks lower left outn's track as the upper one,
+  under the gate pads of the ph1d switches, and outn coupled 0.45 fF more to ph1d than outp.
+  The tt residual went from -177 to -357 uV. Fix: all four tracks in the lower half of the
+  band and a vss track above them.
+
+The switch cell grew into the hold cell.
+  Empty trunk slots widened the switch cell by 3.2 um, and since cells are placed by their
+  left edges it reached the hold cell. DRC found a metal2 width error on the hold cell's edge
+  and LVS found vrefp shorted to vdd. Fix: the hold cell is placed at 297.5 um.
 
 A trunk at the far edge made the summing nodes unequal.
   The first symmetric cut put inn's trunk at the right edge, mirror of inp's. In

@@ -299,9 +299,9 @@ extracted netlist (design runs, offset_chop deck at tt):
 Coupling                                           Offset per fF of       Why
                                                    difference
 =================================================  =====================  ====================
-S1 gate to its own Cs1 top plate (gatep-topp)      about 850 uV           adds to S1's overlap
+S1 gate to its own Cs1 top plate (gatep-topp)      about 840 uV           adds to S1's overlap
                                                                           charge
-summing node to ph1d (sump-ph1d)                   about 600 uV           sump floats while
+summing node to ph1d (sump-ph1d)                   about 620 uV           sump floats while
                                                                           ph1d falls
 hold node to isolate (holdp-isolate)               about 160 uV           isolate falls while
                                                                           the hold node sets

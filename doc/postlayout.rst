@@ -81,6 +81,130 @@ on the extracted core in signoff/integrator1.toml (phases at both supply ends, s
 The sweep
 ---------
 
+The sweep ran on commit 156b853, the first whose drawing holds ota1's three choppers, the
+static chop divider, the mirror-symmetric ota1 and the first integrator's wiring matched
+between its halves: ``make postlayout`` on a clean clone on 2026-12-24, 8 cores, at most 8
+simulations at once (``pgrep`` every 15 s, with one sample of 9 in its first minute, while
+a design run of the earlier drawing was still ending). It was not a whole sweep. To leave
+the machine to CI, the four agreement runs at +0.35 of full scale were stopped in their
+transistor decks, so that bench gave no figure and the run ended without a verdict. Every
+other bench ran at every corner of its rows. The agreement at +0.35 of full scale has not
+run on this drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Row (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - density: ones of 256 at +0.25 of full scale (157 to 163)
+     - 160
+     - 160
+     - 159
+     - 160
+   * - count_agreement (0), latch_hold (0)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - power (at most 1.3 mW at tt)
+     - 0.632 mW
+     -
+     -
+     -
+   * - decimated_density (0.610 to 0.640), decimator_agreement (0)
+     - 0.6239, 0
+     - 0.6241, 0
+     - 0.6241, 0
+     - 0.6238, 0
+   * - test_count (125 to 131), test_count_agreement (0), test_latch_hold (0)
+     - 128, 0, 0
+     - 128, 0, 0
+     - 128, 0, 0
+     - 128, 0, 0
+   * - agreement: transistor ones at -0.45 and +0.05 of full scale (the model's)
+     - 72 / 135 (70 / 135)
+     - 71 / 134 (70 / 134)
+     - 71 / 134 (70 / 135)
+     - 71 / 135 (70 / 135)
+   * - model_agreement_minus_0p45, _plus_0p05 (at most 0.012 each), latch holds (0)
+     - 0.0078, 0, 0
+     - 0.0039, 0, 0
+     - 0.0039, 0.0039, 0
+     - 0.0039, 0, 0
+   * - startup (at most 20 us)
+     - 7.81 us
+     - 14.45 us
+     - 11.72 us
+     - 6.64 us
+   * - ph2_length at 1.62 and 1.98 V (at least 150 ns)
+     - 259.8, 280.3 ns
+     - 192.7, 207.3 ns
+     - 266.9, 306.1 ns
+     - 302.1, 325.8 ns
+   * - phase_gap at 1.62 and 1.98 V (at least 2 ns)
+     - 11.0, 6.1 ns
+     - 14.1, 8.3 ns
+     - 12.7, 5.6 ns
+     - 8.9, 4.5 ns
+   * - sampled_charge_residual (at most 50 uV)
+     - 3.54 uV
+     - 1.45 uV
+     - 1.07 uV
+     - 7.74 uV
+   * - sndr, worst of bins 25, 51 and 85 (at least 78 dB), chop_en low and high
+     - 79.3, 80.1 dB
+     - 80.2, 80.7 dB
+     - 81.7, 81.3 dB
+     - 78.4, 79.8 dB
+   * - sfdr (stretch, at least 90 dB), chop_en low and high
+     - 83.4, 85.9 dB
+     - 88.5, 89.0 dB
+     - 89.6, 90.0 dB
+     - 82.1, 84.5 dB
+   * - decimated_sndr at R = 64 (at least 78 dB), decimation_loss (at most 0.5 dB)
+     - 80.5 dB, -0.84 dB
+     - 80.7 dB, -0.52 dB
+     - 82.6 dB, -0.85 dB
+     - 79.8 dB, -1.11 dB
+   * - injection in the characterisation (the model's curve; stretch 15 uV)
+     - 16.0 uV
+     - 9.4 uV
+     - 6.4 uV
+     - 34.4 uV
+   * - density_chop: ones with chop_en high from the start (0.610 to 0.640, tt and ss_cold), chop rises in the counted window
+     - 159 (0.621), 128
+     -
+     - 160 (0.625), 128
+     -
+   * - chop_settle: bands regained after chop_en rises and falls (at most 20 us)
+     - 0.05 us
+     - 0.05 us
+     - 0.05 us
+     - 0.05 us
+   * - offset_chop_nominal: chopped residual at nominal devices (at most 0.2 mV)
+     - -29.6 uV
+     - -40.8 uV
+     - +1.0 uV
+     - -35.7 uV
+
+No latch hold was disturbed in the chopped density runs either, and the settling deck kept
+the ota1 bias gate within 2.6 uV and the output common modes within 0.66 mV of their values
+before each chop_en edge. The run took 102 minutes for its spec checks, 718.6 core-minutes and
+42,697,631 transient Newton iterations (``scripts/bench_minutes.py``), 40.6 core-minutes of
+them in the stopped agreement runs. The model's rows are characterised on the drawn core at
+each corner (model_sndr's own characterisation), so the SNDR is the drawn core's. Its worst figure, 78.4 dB at ff_cold,
+is 0.4 dB over the row, set by the injection there (the SFDR stretch is missed at every
+corner). Against the sweep of 27c7ef5 below, the density moved by one count at ss_cold and
+the test count by one at every corner, both within a count of the regression, and the
+start-up at tt read 7.81 against 7.42 us.
+
+Earlier sweeps
+--------------
+
 The whole sweep ran once, ``make postlayout`` on a clean clone of commit 855bff2 on
 2026-12-22, on the machine measured (8 cores, which runs the regression setting's density
 deck in 161 s alone, the faster machine's speed, but each of eight simulations at about
@@ -429,7 +553,7 @@ was measured toward it on earlier commits, with no change taken from it:
 - Gear's rule at reltol 3e-3 took 18 to 24 % fewer iterations in the agreement decks, but
   left the bit within 0.162 V of the threshold at one counted edge at ss_cold and +0.35 of
   full scale (doc/failures.rst).
-- The chop decks joined the sweep's configuration after its last run and have not run in
-  it. The regression's chopped offset deck on the drawn core, signoff/integrator1.toml's
-  offset_chop_drawn, read -0.348, -0.253, -0.192 and -0.467 mV in the CI run of a18357f, so
-  offset_chop_nominal (0.2 mV) would be missed at tt and ff_cold there.
+- The chop decks ran in the sweep on 156b853 (above). Before the first integrator's wiring
+  was matched between its halves, the chopped offset deck on the drawn core read -0.348,
+  -0.253, -0.192 and -0.467 mV (CI run of a18357f), so offset_chop_nominal (0.2 mV) would
+  have been missed at tt, ss_hot and ff_cold.

@@ -63,15 +63,16 @@ are listed with their reasons in signoff/pending.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of a18357f beside ../shared
-on 2026-12-23, with HOME empty and the pyenv python3 (3.11) first on PATH, 8 cores: exit 0
-in 2,866 s, 20,963 s of user time, 25,482,911 transient Newton iterations, at most 8
-simulations at once (sampled every 15 s). integrator1 SIGNOFF OPEN on offset_chop_drawn,
-loop SIGNOFF PASS, modulator SIGNOFF OPEN on offset_chop, both listed in signoff/pending,
-417 tests passed, all six planted faults caught. The same run on a clean clone of 65c8a8f,
-whose later commits change documents, signoff/pending, comments and the shared main of two
-deck posts, ended the same way in 2,457 s (18,328 s of user time) with the same
-25,482,911 iterations and the same figures at every corner. In signoff/modulator.toml
+The figures below come from `bash .ci/run` on a clean clone of 156b853 beside ../shared
+on 2026-12-24, with HOME empty and Debian's python3 (3.13) first on PATH, 8 cores: exit 0
+in 2,310 s, 17,063 s of user time, 25,495,543 transient Newton iterations, at most 8
+simulations at once (sampled every 15 s). integrator1 SIGNOFF PASS, loop SIGNOFF PASS,
+modulator SIGNOFF OPEN on offset_chop alone, listed in signoff/pending, 423 tests passed,
+all six planted faults caught. Its circuits are those of the CI runs of a18357f and
+65c8a8f (pyenv python3 first on PATH, 2,866 and 2,457 s, the same figures at every corner)
+but for the drawing of the first integrator, whose wiring is now matched between its
+halves (doc/layout.rst): the figures of the drawn ota1 and the drawn core moved, and every
+schematic figure is the same. In signoff/modulator.toml
 ota1 is extracted in ota1_ac and in the model bench, which lists it first in `cell`, so its
 characterisation, its injection run and its three agreement decks take the first
 integrator's schematic with the drawn ota1 inside. The other decks there, and those of
@@ -86,18 +87,18 @@ only). chop_en is low in every row but the chop rows.
 | power (at most 1.3 mW, tt) | 0.619 mW | | | | schematic |
 | test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | schematic |
 | ota1_dc_gain (at least 60 dB), on the bias block's current, worse chop state | 74.5 dB | 71.3 dB | 75.6 dB | 77.4 dB | extracted |
-| ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.5 | 67.8 | 64.6 | 64.0 | extracted |
+| ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.4 | 67.7 | 64.6 | 63.9 | extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 91.9 | 90.3 | 95.1 | 93.0 | extracted |
-| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.5 uV | 17.5 uV | 12.6 uV | 31.5 uV | schematic, ota1 extracted |
-| injection, first integrator extracted | 22.5 uV | 8.6 uV | 16.7 uV | 42.7 uV | extracted |
+| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.6 uV | 18.1 uV | 12.8 uV | 31.5 uV | schematic, ota1 extracted |
+| injection, first integrator extracted | 16.0 uV | 9.4 uV | 6.4 uV | 34.4 uV | extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV), model bench's injection run | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic, ota1 extracted |
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0.0020 % | 0 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.49 mV | | | | schematic |
 | ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 324, 341 ns | schematic |
 | phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
-| ph2_length on the drawn core | 259.8, 280.2 ns | 192.7, 207.2 ns | 266.8, 306.1 ns | 302.2, 326.0 ns | extracted |
-| phase_gap on the drawn core | 11.0, 6.1 ns | 14.2, 8.3 ns | 12.6, 5.7 ns | 8.9, 4.5 ns | extracted |
+| ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 306.1 ns | 302.1, 325.8 ns | extracted |
+| phase_gap on the drawn core | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 8.9, 4.5 ns | extracted |
 | comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.97 % | 0, 3.21 %; 0, 3.45 % | 0, 3.35 %; 0, 3.66 % | 0, 2.28 %; 0, 2.36 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
@@ -107,10 +108,10 @@ only). chop_en is low in every row but the chop rows.
 | startup (at most 20 us), at 2 ns, reltol 2e-4, chgtol 1e-16, no bypass | 7.42 us | 12.50 us | 12.11 us | 6.64 us | schematic |
 | sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles, signoff/loop.toml | 3.36 uV | 1.97 uV | 1.12 uV | 9.23 uV | schematic |
 | sign term of the previous DAC decision on Cs1 (printed) | 55.3 uV | 38.0 uV | 24.8 uV | 118.0 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.3 dB | 80.5 dB | 80.4 dB | 79.1 dB | model |
-| sfdr (stretch, at least 90 dB) | 83.8 dB | 91.2 dB | 85.5 dB | 82.5 dB | model |
-| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0039 | 0.0039 | 0 | 0.0078 | schematic with ota1 extracted, and model |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 70 / 135 / 173 (70 / 135 / 173) | 70 / 133 / 173 (70 / 135 / 173) | |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.4 dB | 80.1 dB | 81.4 dB | 78.2 dB | model |
+| sfdr (stretch, at least 90 dB) | 85.1 dB | 86.9 dB | 88.6 dB | 81.9 dB | model |
+| model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0078 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
+| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 72 / 134 / 172 (70 / 135 / 173) | 72 / 134 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 172 (70 / 135 / 173) | |
 | agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | OpenROAD |
@@ -118,25 +119,25 @@ only). chop_en is low in every row but the chop rows.
 | decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
 | decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6220 | 0.6226 | 0.6238 | 0.6273 | schematic, RTL in Icarus |
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 | 0 | 0 | 0 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.4 dB | 81.0 dB | 81.5 dB | 80.6 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.87 dB | -0.50 dB | -0.93 dB | -0.43 dB | model, RTL in Icarus |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.2 dB | 80.5 dB | 82.4 dB | 79.3 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.74 dB | -0.42 dB | -1.04 dB | -0.91 dB | model, RTL in Icarus |
 | density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 128 chop rises at both | 0.625 | | 0.621 | | schematic |
 | offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), 14 cycles, open | 0.358 mV | | | | schematic |
 | offset_chop at nominal devices (printed) | -0.4 uV | -0.2 uV | -0.3 uV | 0.6 uV | schematic |
 | chop_settle: bands regained after chop_en rises and falls (at most 20 us), 84 cycles | 0.05 us | 0.05 us | 0.05 us | 0.05 us | schematic |
-| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.1 dB | 80.7 dB | 81.7 dB | 79.4 dB | model |
-| SFDR with chop_en high (printed) | 87.5 dB | 89.4 dB | 89.9 dB | 82.6 dB | model |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.5 dB | 80.5 dB | 81.3 dB | 79.0 dB | model |
+| SFDR with chop_en high (printed) | 87.8 dB | 91.0 dB | 88.8 dB | 83.0 dB | model |
 | chop_divider_toggles: chop toggles missing, extra or out of place, clock generator with its loads, at 1.62 and 1.98 V (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -50.9 uV | -38.2 uV | -17.8 uV | -29.8 uV | schematic, ota1 extracted |
-| offset_chop_drawn: the same on the drawn core (at most 50 uV), open | -0.348 mV | -0.253 mV | -0.192 mV | -0.467 mV | extracted |
+| chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -45.0 uV | -33.4 uV | -17.5 uV | -31.0 uV | schematic, ota1 extracted |
+| offset_chop_drawn: the same on the drawn core (at most 50 uV), signoff/integrator1.toml | -29.6 uV | -40.8 uV | +1.0 uV | -35.7 uV | extracted |
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
 because at the regression setting they count numerical flips: 0, 2, 0 and 8 of 256 in
 the density deck, 4, 7, 10 and 6 in test mode, 1 and 1 in the chopped density deck (tt and
-ss_cold), and 2, 1, 3 and 18 in the agreement's three runs at tt, ss_hot, ss_cold and
+ss_cold), and 3, 5, 6 and 22 in the agreement's three runs at tt, ss_hot, ss_cold and
 ff_cold. The comparator bench judges the latch's real margin. The agreement decks integrate
 by Gear's rule as the density deck does and count within one of the post-layout sweep at
-every one of the twelve points.
+each of the eight points that the sweep ran on this drawing.
 
 Against the CI run of e87c7c4 the circuit differs in two ways: the chop phase comes from a
 register on chop_en and a static divider (doc/support_blocks.rst), and ota1 is drawn
@@ -145,7 +146,10 @@ divider the chopped density deck takes the density deck's own setting, chop_sett
 figure at ff_cold, the chopped offset fell from 0.450 to 0.358 mV and the chopped residual
 with the drawn ota1 in the characterisation from 176, 130, 100 and 229 uV to 51, 38, 18 and
 30 uV in magnitude. The drawn core's own chopped residual (a new row of the project's own in
-signoff/integrator1.toml) is -0.19 to -0.47 mV against 50 uV, and open. The density at
+signoff/integrator1.toml) was -0.19 to -0.47 mV against 50 uV, until the first integrator's
+wiring was matched between its halves, and is now -29.6, -40.8, +1.0 and -35.7 uV. That
+redraw also moved the extracted injection (from 22.5, 8.6, 16.7 and 42.7 uV) and, through
+the drawn ota1, the model's SNDR by up to 0.9 dB (79.1 to 78.2 dB at ff_cold). The density at
 ss_hot fell from 159 to 158 ones and the test count moved to 128 at every corner, within
 their rows and within the scatter that the regression setting leaves (doc/convergence.rst).
 The gain rows and the sampled-charge residual moved to signoff/loop.toml with their decks
@@ -153,41 +157,35 @@ unchanged.
 
 ### Post-layout sweep
 
-The whole-circuit figures come from `make postlayout` on a clean clone of 27c7ef5
-(8 cores, 180 min 27 s, 24,910,694 transient Newton iterations, `SIGNOFF PASS
-modulator_postlayout`). The choppers have been added to ota1 since, and the sweep has not
-run with them (signoff/pending), nor with the static divider and the mirror-symmetric ota1 that came after. Its configuration now holds the chopped density, chop settling and chopped offset decks on the drawn core, which have not run. The sampling-instant deck that the sweep shares has also
-been cut to 20 cycles since; on the drawn core it read 4.22 and 8.89 uV at tt and ff_cold
-against 4.16 and 9.69 uV for the 40-cycle deck (design runs, extracted), and the sweep has
-not run it. The SNDR rows come from
-`signoff sim postlayout/modulator_postlayout.toml model_sndr` at every corner on
-b7b5cd1 (design runs). Every figure is on the drawn core: ota1 and integrator1 as
-Magic extracts them (capacitance only), the other blocks from their schematics. The
-regression's figure from the CI run of a18357f above stands beside each, and a difference of more
-than one count is the regression setting's numerical error or, for the test count,
-the circuit's (doc/postlayout.rst).
+The drawn core's whole-circuit figures come from `make postlayout` on a clean clone of
+156b853 (8 cores, doc/postlayout.rst), the drawing with ota1's choppers, the static divider,
+the mirror-symmetric ota1 and the first integrator's wiring matched between its halves. It
+was not a whole sweep: the agreement runs at +0.35 of full scale were stopped to leave the
+machine to CI, so that input has not run on this drawing, and the run gave no verdict.
+Every figure is on the drawn core: ota1 and integrator1 as Magic extracts them
+(capacitance only), the other blocks from their schematics. The SNDR rows are the model
+with the parameters that the sweep's model_sndr measures on that netlist. The regression's
+figure from the CI run named above stands beside each.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Regression, same corners |
 |---|---|---|---|---|---|
-| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 160 | 160 | 160, 158, 159, 160 |
-| test_count (125 to 131) | 127 | 127 | 127 | 126 | 128, 128, 128, 128 |
+| density: ones of 256 at +0.25 FS (157 to 163) | 160 | 160 | 159 | 160 | 160, 158, 159, 160 |
+| test_count (125 to 131) | 128 | 128 | 128 | 128 | 128, 128, 128, 128 |
 | count_agreement, test_count_agreement (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 at every corner |
-| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged: 0, 2, 0, 8 (density), 4, 7, 10, 6 (test mode), 2, 1, 3, 18 (agreement) |
+| latch_hold, test_latch_hold, agreement_latch_hold (0) | 0 | 0 | 0 | 0 | printed, not judged |
 | power (at most 1.3 mW, tt) | 0.632 mW | | | | 0.619 mW |
-| startup (at most 20 us) | 7.42 us | 14.45 us | 11.72 us | 7.42 us | 7.42, 12.50, 12.11, 6.64 us |
-| ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 305.9 | 302.2, 325.9 | 290, 304; 236, 247; 296, 324; 323, 341 ns |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 135 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 173 (70 / 135 / 172) | 71 / 134 / 172, 71 / 134 / 172, 70 / 135 / 173, 70 / 133 / 173 |
-| model_agreement (at most 0.012) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0039, 0.0039, 0, 0.0078 |
-| sndr (at least 78 dB, worst of bins 25, 51, 85) | 79.1 dB | 80.1 dB | 80.2 dB | 78.6 dB | 79.3, 80.5, 80.4, 79.1 dB |
-| sfdr (stretch, at least 90 dB) | 83.5 dB | 87.4 dB | 85.0 dB | 81.6 dB | 83.8, 91.2, 85.5, 82.5 dB |
-
-The agreement's model counts in the sweep are those of the sweep on 27c7ef5, whose
-characterisation still read the committed injection curves. The sweep's agreement benches
-now characterise with their own injection run as well and have not run again. Its
-configuration also holds the decimator's rows (the density of the last valid word, the
-words' agreement with the analog bits, the decimated SNDR and its loss), which have not
-run on the drawn core: the decimator is logic beside the analog circuit, and no analog
-circuit has changed.
+| startup (at most 20 us) | 7.81 us | 14.45 us | 11.72 us | 6.64 us | 7.42, 12.50, 12.11, 6.64 us |
+| ph2_length at 1.62, 1.98 V (at least 150 ns) | 259.8, 280.3 | 192.7, 207.3 | 266.9, 306.1 | 302.1, 325.8 | 290, 304; 236, 247; 296, 324; 323, 341 ns |
+| sampled_charge_residual (at most 50 uV) | 3.54 uV | 1.45 uV | 1.07 uV | 7.74 uV | 3.36, 1.97, 1.12, 9.23 uV |
+| agreement ones at -0.45 / +0.05 FS, transistors (model) | 72 / 135 (70 / 135) | 71 / 134 (70 / 134) | 71 / 134 (70 / 135) | 71 / 135 (70 / 135) | |
+| model_agreement at -0.45 and +0.05 FS (at most 0.012) | 0.0078, 0 | 0.0039, 0 | 0.0039, 0.0039 | 0.0039, 0 | |
+| sndr (at least 78 dB, worst of bins 25, 51, 85) | 79.3 dB | 80.2 dB | 81.7 dB | 78.4 dB | 79.4, 80.1, 81.4, 78.2 dB |
+| sfdr (stretch, at least 90 dB) | 83.4 dB | 88.5 dB | 89.6 dB | 82.1 dB | 85.1, 86.9, 88.6, 81.9 dB |
+| sndr_chop (at least 78 dB) | 80.1 dB | 80.7 dB | 81.3 dB | 79.8 dB | 80.5, 80.5, 81.3, 79.0 dB |
+| decimated_sndr (at least 78 dB), decimation_loss (at most 0.5 dB) | 80.5, -0.84 dB | 80.7, -0.52 dB | 82.6, -0.85 dB | 79.8, -1.11 dB | |
+| density_chop: ones at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 128 chop rises at both | 159 | | 160 | | 160, 159 |
+| chop_settle (at most 20 us) | 0.05 us | 0.05 us | 0.05 us | 0.05 us | 0.05 us at every corner |
+| offset_chop_nominal: chopped residual at nominal devices (at most 0.2 mV) | -29.6 uV | -40.8 uV | +1.0 uV | -35.7 uV | -29.6, -40.8, +1.0, -35.7 uV (signoff/integrator1.toml) |
 
 ### Cost
 
@@ -196,70 +194,58 @@ Core-minutes and transient Newton iterations by bench in that run
 Core-minutes are ngspice's own elapsed times from the logs, so a wait in signoff's queue
 does not count, and runs whose logs print none (the AC decks, the flows and Icarus) are
 timed by their files. Each run holds one core, and fault reruns are folded into their bench.
-The machine ran slower than in the CI run of e87c7c4 for much of this run (below), so the
-minutes are high for the same iterations.
 
 | Bench | Runs | Core-minutes | Transient Newton iterations |
 |---|---|---|---|
-| model (characterisation, model runs, three Gear decks a corner) | 4 | 126.8 | 9,020,822 |
-| integrator1 injection (extracted, KLU) | 4 | 47.8 | 2,089,635 |
-| startup | 4 | 37.8 | 1,385,380 |
-| offset_chop (30 samples and four corners) | 34 | 23.9 | 2,174,376 |
+| model (characterisation, model runs, three Gear decks a corner) | 4 | 101.0 | 9,032,244 |
+| integrator1 injection (extracted, KLU) | 4 | 28.5 | 2,091,324 |
+| startup | 4 | 22.0 | 1,385,380 |
+| offset_chop (30 samples and four corners) | 34 | 21.6 | 2,174,376 |
 | modulator_dc | 4 | 15.1 | 1,891,840 |
-| modulator_chop (tt and ss_cold), at the density deck's setting | 2 | 14.2 | 971,664 |
-| sampling_instant (loop) | 4 | 12.6 | 745,593 |
-| chop_settle | 4 | 11.4 | 534,596 |
-| integrator1_gain (loop), with the chop fault's reruns | 8 | 8.3 | 812,152 |
-| offset | 30 | 7.8 | 903,351 |
-| test_count | 4 | 7.6 | 866,468 |
-| integrator2_gain (loop), with the Cs2 fault's reruns | 8 | 7.1 | 707,713 |
-| phases, both configurations | 16 | 9.3 | 594,015 |
-| comparator | 8 | 4.8 | 1,033,685 |
-| slope, both configurations, with the slope-driver fault's reruns | 12 | 4.4 | 385,514 |
-| offset_chop on the drawn core (integrator1) | 4 | 3.4 | 264,658 |
-| decimator_flow, counter_flow (one thread each) | 2 | 3.6 | |
-| chop_divider | 8 | 1.8 | 407,768 |
-| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 4.1 | 693,681 |
-| total | 184 | 352.0 | 25,482,911 |
+| sampling_instant (loop) | 4 | 10.4 | 745,593 |
+| modulator_chop (tt and ss_cold), at the density deck's setting | 2 | 10.0 | 971,664 |
+| integrator1_gain (loop), with the chop fault's reruns | 8 | 7.9 | 812,152 |
+| offset | 30 | 7.6 | 903,351 |
+| chop_settle | 4 | 7.6 | 534,596 |
+| test_count | 4 | 7.5 | 866,468 |
+| phases, both configurations | 16 | 12.4 | 594,716 |
+| integrator2_gain (loop), with the Cs2 fault's reruns | 8 | 6.4 | 707,713 |
+| comparator | 8 | 5.1 | 1,033,685 |
+| slope, both configurations, with the slope-driver fault's reruns | 12 | 4.9 | 386,299 |
+| offset_chop on the drawn core (integrator1) | 4 | 4.3 | 262,693 |
+| decimator_flow, counter_flow (one thread each) | 2 | 3.4 | |
+| chop_divider | 8 | 1.5 | 407,768 |
+| counter_cosim, counter_bench, decimator_bench, ota1_ac (both), ota2_ac, bias_ac | 24 | 5.1 | 693,681 |
+| total | 184 | 282.1 | 25,495,543 |
 
 The model bench split a corner as follows (ngspice's seconds, transient iterations):
 
 | Corner | Characterisation | of it, the injection deck | Model runs | Three agreement decks |
 |---|---|---|---|---|
-| tt | 751.5 s, 921,541 | 628.1 s, 489,707 | 33.3 s | 1,126.3 s, 1,466,020 |
-| ss_hot | 880.1 s, 909,257 | 744.0 s, 486,363 | 32.7 s | 751.8 s, 995,828 |
-| ss_cold | 950.7 s, 914,551 | 778.9 s, 471,681 | 31.1 s | 902.7 s, 1,240,825 |
-| ff_cold | 1,006.8 s, 936,694 | 857.5 s, 495,534 | 31.3 s | 1,251.4 s, 1,636,106 |
+| tt | 489.7 s, 921,937 | 364.4 s, 489,651 | 26.5 s | 1,085.4 s, 1,488,557 |
+| ss_hot | 511.4 s, 909,631 | 373.8 s, 486,619 | 26.5 s | 755.8 s, 1,002,537 |
+| ss_cold | 530.8 s, 912,274 | 359.8 s, 471,131 | 22.5 s | 941.8 s, 1,236,802 |
+| ff_cold | 526.3 s, 936,066 | 373.0 s, 495,600 | 24.7 s | 1,227.6 s, 1,624,440 |
 
 The drawn core's configuration took its two job slots until its spec checks ended after
-1,803 s, and the loop's configuration followed in the same slots (spec 565 s, the chop and
-Cs2 faults 305 s). The modulator's spec checks took 2,769 s on six slots, followed by 57 s
-of fault reruns. Eight simulations ran at once in 152 of the 191 samples taken every 15 s, from 60 s to 2,570 s into the run, and never more.
+1,334 s, and the loop's configuration followed in the same slots (spec 524 s, the chop and
+Cs2 faults 233 s). The modulator's spec checks took 2,218 s on six slots, followed by 48 s
+of fault reruns. Eight simulations ran at once in 125 of the 154 samples taken every 15 s,
+from 75 s to 2,104 s into the run, and never more.
 
-The machine was not the same machine throughout. The trapezoidal density deck alone at tt
-took 99.8 s of transient (235,010 Newton iterations) earlier in the day, and 202.6 and
-128.5 s (237,376) in two runs just after this one. Inside the run the same decks ran at half
-their usual rate for about a quarter of an hour: the start-up decks at tt and ss_hot took
-883 and 840 s against 200 and 190 s in the CI run of e87c7c4 with the same iterations, while
-those at ss_cold and ff_cold, which started after that window, took 291 and 254 s, and the
-first agreement deck at tt ran at 854 iterations a second against 1,885 for the next one.
-The user time was 20,963 s for 25.5 million iterations, against 11,548 s for 25.2 million
-in the CI run of e87c7c4. Scaled by the density deck just after the run, 2,866 s is about
-2,810 s on the 198.9 s machine, and scaled by the user time per iteration about 3,190 s;
-either way it is over the 2,700 s set for CI. The run of 65c8a8f took 2,457 s with 18,328 s
-of user time for the same iterations, and the density deck alone took 219.1 s just after
-it, which scales it to about 2,230 s, while its user time per iteration scales it to about
-3,120 s. With the machine's speed moving by a factor of two within the session, neither run
-shows the budget met, and it stays open in signoff/pending.
+CI's budget is 2,700 s on the machine on which the trapezoidal density deck alone at tt
+takes 198.9 s, scaled by that deck. On this machine the deck's own time moves more than
+CI's does. Alone, it took 117.3 s just before this run and 172.1 s just after it, which
+scale the run's 2,310 s to about 3,920 and 2,670 s; with six of the post-layout sweep's
+simulations beside it, a quarter of an hour earlier, it took 162.4 s. Eight copies of it at once, just after the single run that followed CI, took 145.5 to 161.1 s each (153.3 s on average), which scales the run to about 3,000 s. The
+three runs of the same work on this machine took 2,866, 2,457 and 2,310 s of wall time,
+while the deck alone took between 99.8 and 219.1 s. So the deck alone does not tell this
+machine's speed under eight simulations, the budget is not shown met, and it stays open in
+signoff/pending.
 
-Against the CI run of e87c7c4 the work is the same to 1 % in iterations. The loop's gain
-and sampling decks and the two faults that rerun the gain decks left the modulator's six
-slots for the drawn core's two, which had sat idle for the second half of that run, and the
-chopped density deck, at the density deck's own setting with the static divider, took 32 %
-fewer iterations. The drawn core gained its chopped residual deck (3.4 core-minutes) and
-the modulator the divider's deck (1.8). The agreement decks stayed at reltol 2e-3: reltol
-3e-3 took 18 % off them and held on the netlist of e87c7c4, but left counted bits at the
-threshold at ss_cold on the present one (doc/failures.rst).
+Against the CI run of a18357f the work is the same to 0.1 % in iterations. The redrawn
+first integrator added nothing that CI runs, and the minutes are lower because the machine
+was faster.
 
 ## Getting started
 
