@@ -95,7 +95,7 @@ only). chop_en is low in every row but the chop rows.
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0.0020 % | 0 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
 | offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.49 mV | | | | schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 324, 341 ns | schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | schematic |
 | phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
 | ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 306.1 ns | 302.1, 325.8 ns | extracted |
 | phase_gap on the drawn core | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 8.9, 4.5 ns | extracted |
