@@ -367,7 +367,7 @@ doc/postlayout.rst), chopped from the start, the density deck counted 159 ones a
 160 at ss_cold (0.621 and 0.625, 128 chop rises in the counted window at both, no latch hold
 disturbed). The settling deck regained its bands 0.05 us after chop_en rose and after it
 fell at every corner, with the ota1 bias gate moving by at most 2.6 uV and the output common
-modes by at most 0.66 mV. The chopped residual at nominal devices there is -29.6, -40.8,
+modes by at most 0.68 mV. The chopped residual at nominal devices there is -29.6, -40.8,
 +1.0 and -35.7 uV at tt, ss_hot, ss_cold and ff_cold. On the drawn core's own parameters the
 model gives 80.1, 80.7, 81.3 and 79.8 dB with chop_en high and 79.3, 80.2, 81.7 and 78.4 dB
 with it low, the worst of the three bins.

@@ -192,7 +192,7 @@ run on this drawing.
      - -35.7 uV
 
 No latch hold was disturbed in the chopped density runs either, and the settling deck kept
-the ota1 bias gate within 2.6 uV and the output common modes within 0.66 mV of their values
+the ota1 bias gate within 2.6 uV and the output common modes within 0.68 mV of their values
 before each chop_en edge. The run took 102 minutes for its spec checks, 718.6 core-minutes and
 42,697,631 transient Newton iterations (``scripts/bench_minutes.py``), 40.6 core-minutes of
 them in the stopped agreement runs. The model's rows are characterised on the drawn core at
