@@ -197,7 +197,7 @@ before each chop_en edge. The run took 102 minutes for its spec checks, 718.6 co
 42,697,631 transient Newton iterations (``scripts/bench_minutes.py``), 40.6 core-minutes of
 them in the stopped agreement runs. The model's rows are characterised on the drawn core at
 each corner (model_sndr's own characterisation), so the SNDR is the drawn core's. Its worst figure, 78.4 dB at ff_cold,
-is 0.4 dB over the row, set by the injection there (the SFDR stretch is missed at every
+is 0.4 dB over the row, at the corner with the largest injection (the SFDR stretch is missed at every
 corner). Against the sweep of 27c7ef5 below, the density moved by one count at ss_cold and
 the test count by one at every corner, both within a count of the regression, and the
 start-up at tt read 7.81 against 7.42 us.
