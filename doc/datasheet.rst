@@ -111,8 +111,8 @@ corner, the agreement within 0.0078 of the model at -0.45 and +0.05 of full scal
 was not run on this drawing), with no latch hold disturbed, the power at tt was 0.632 mW,
 and the start-up settled in 7.81, 14.45, 11.72 and 6.64 us at tt, ss_hot, ss_cold and
 ff_cold (doc/postlayout.rst). From a
-1 us supply ramp the bias and both output common modes settle within 9.38 us at tt and
-12.1 us at the slowest corner, ss_hot. S1 is 32/0.2 um. On the extracted first
+1 us supply ramp the bias and both output common modes settle within 7.42 us at tt and
+12.5 us at the slowest corner, ss_hot (startup, in the same CI run as the table above). S1 is 32/0.2 um. On the extracted first
 integrator the S1 gates carry about 28 fF of wiring each and fall more slowly than on
 the schematic, taking 113 ns from the start of the fall to s1off at ss_hot. The two
 switches are stacked so that no plate track of one crosses the gate of the other, and
@@ -122,7 +122,8 @@ signs. The SNDR figures use the injection curve that the characterisation measur
 each corner on its own netlist, and are the worst of three signal bins (25, 51 and 85 of
 65,536). The quantisation-only SNDR of the model is 86.3, 83.4 and 84.7 dB at those bins.
 In the running loop the charge on Cs1 also keeps a memory of the previous DAC decision,
-26 to 120 uV at the four corners (sampling_instant), a linear two-level term that a 1-bit
+24.8 to 118.0 uV at the four corners (sampling_instant, the same CI run), a linear
+two-level term that a 1-bit
 loop tolerates, and what is left after it is fitted is the residual above.
 
 The injection error at each point of the injection bench on the extracted first

@@ -963,7 +963,29 @@ the injection stretch's fix is not built yet.
        sets it is not known.
      - The Sheu-Hu argument by corner and input, one-change runs at ff_cold, then a driver
        bias change.
-     - Not built yet. injection in both configurations: 22.7, 11.5, 17.0 and 42.9 uV extracted and 12.0, 17.0, 12.1 and 31.7 uV in the model bench (CI run of e87c7c4)
+     - The argument by corner and input on the extracted core of 1229efa (scripts/sheu_hu_table.py,
+       design runs): B at least 2.37 and erf(B) at least 0.9992 at every point, and the residual a
+       step in the sign of the input (k = -23.0, +17.2, +7.1 and -55.1 uV at tt, ss_hot, ss_cold and
+       ff_cold). One change at a time at ff_cold: a quarter, half, twice and four times the starving
+       current gave 39.4, 28.7, 24.7 and 17.6 uV against 34.4, a higher trip 41.8, a lower trip
+       35.0 and an 11 ns later S2 34.3 uV. Twice the current gave 3.1, 22.4 and 26.9 uV at tt,
+       ss_hot and ss_cold (doc/sheu_hu.rst). Separate diodes for the two drivers left it within
+       0.8 uV at ff_cold, tt and ss_hot, and without the 3.6 fF between the gates it grew by 3 to
+       5 uV. The schematic, with no wiring, gave 30.6 uV at ff_cold with the same step. A
+       four times wider driver cascode gave 81.5 uV at ff_cold and 72.7 uV at tt, and one half
+       as wide 18.6 and 4.7 uV at the same fall rate. The cascode at 2.0, 1.33, 0.84 and
+       0.42 um at every corner where run: ss_hot 13.4, 17.5 and 18.6 uV at the first three
+       against 9.4, ff_cold 27.1, 18.6, 12.6 and 8.7 uV, so the width shifts the step the
+       same way at every corner and no width holds both ss_hot and ff_cold; with 0.84 um and
+       1.5 times the starving current at ff_cold alone, 3.7 uV there (design runs,
+       doc/sheu_hu.rst). The 2.0 um cascode with two to three times the current at ff_cold
+       alone gave 9.6 to 4.4 uV there, and 5.1 uV at ss_cold with today's current. The reading
+       that fits the runs is the cascode's knee (it leaves the width's 8 uV at ss_hot unexplained): with its gate at vdd it leaves saturation about a threshold under
+       vdd, among the turn-off levels of the inputs near mid-scale at 1.98 V. With the
+       starving device above the switch (drain on the S1 gate) the step is gone: 12.3, 15.0,
+       4.3 and 8.6 uV at tt, ss_hot, ss_cold and ff_cold, and 12.1, 14.1, 6.3 and 8.2 uV with the
+       starving devices resized for matching, at today's bias (design runs on the extracted
+       core of 1229efa, doc/sheu_hu.rst). The driver change is not built yet
    * - 56
      - high
      - The budget was set at 40 minutes on the reference machine, 116 minutes on the
@@ -971,7 +993,7 @@ the injection stretch's fix is not built yet.
      - CI within 2,700 s on 8 cores of the machine of the last CI runs, scaled by the
        trapezoidal density deck, with two slots for the drawn core and the agreement decks
        next.
-     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled. trtol 14 and 10 and reltol 3e-3 in the agreement decks left bits at the threshold at ss_cold (design runs). CI run of a18357f: 2,866 s on a machine slower than before, about 2,810 to 3,190 s scaled. CI run of 156b853: 2,310 s for the same work, with the deck alone at 117.3 s just before and 172.1 s just after it (about 3,920 and 2,670 s scaled), so the budget is open in signoff/pending
+     - CI run of e87c7c4: the drawn core ended after 14.5 minutes on two slots and the modulator's spec checks after 1,671 s on six; 1,868 s in all, about 3,720 s scaled. trtol 14 and 10 and reltol 3e-3 in the agreement decks left bits at the threshold at ss_cold (design runs). CI run of a18357f: 2,866 s on a machine slower than before, about 2,810 to 3,190 s scaled. CI run of 156b853: 2,310 s for the same work, with the deck alone at 117.3 s just before and 172.1 s just after it (about 3,920 and 2,670 s scaled), so the budget is open in signoff/pending. Clean-clone run of df16346 on a machine whose trapezoidal density deck alone took 522.0 s: 9,260 s for the same 25,495,543 iterations, 1.31 times the scaled 7,086 s and past CI's 7,200 s, with the model bench's chain at ff_cold 7,569 s. A second clean-clone run on that machine, of dc278d7: 8,863 s for the same iterations, the model bench's chain at ff_cold 7,450 s
    * - 57
      - medium
      - A lower chop rate cannot meet offset_chop, because 0.21 mV of the chopped offset comes
@@ -988,7 +1010,13 @@ the injection stretch's fix is not built yet.
        would speed ff_cold up and follow the supply.
      - The argument with its factor 2 (as doc/sheu_hu.rst has it); no replica; any new bias
        from vgr.
-     - Not built yet
+     - The argument is tabulated with its factor 2 at every corner and input (doc/sheu_hu.rst).
+       A slower ff_cold raised the extracted error (39.4 uV at a quarter of the current against
+       34.4), so a new bias would have to speed ff_cold up rather than slow it, and the driver's
+       cascode moves the error more than the bias (finding 55). A cascode of about 2/0.2 with a
+       fall two to three times faster at ff_cold alone holds every corner in design runs, and
+       so does the starving device moved above its switch at today's bias, which needs no new
+       bias (finding 55). Not built yet
    * - 59
      - medium
      - Scatter under a fifth of the band and settling within a cycle of the reference do not

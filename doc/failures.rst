@@ -140,6 +140,19 @@ An input step during ph2 disturbed that cycle.
   rising clock edge. It now steps 200 ns after the edge, early enough in ph2 for the
   disturbance to settle before ph2 ends (see the last note under Layout).
 
+The planned slower fall at ff_cold would have raised its injection error.
+  The plan was to slow ff_cold relative to the other corners, because the deck of the
+  switch alone had shown the deviation growing with U. On the extracted first
+  integrator at ff_cold a quarter of today's starving current gave 39.4 uV against
+  34.4, while half, twice and four times gave 28.7, 24.7 and 17.6 uV (design runs of
+  1229efa). The residual is a step in the sign of the input, of -55 uV there, whose
+  size follows the fall rate, and erf(B) is 0.9992 or more at every point and corner,
+  so the single-switch Sheu-Hu term does not set it. Twice the current gave 3.1 uV at
+  tt but 22.4 and 26.9 uV at ss_hot and ss_cold, so no uniform change of the starving
+  units serves every corner. The driver's output cascode moves it more: at half its width
+  the same runs gave 18.6 uV at ff_cold and 4.7 uV at tt at the same fall rate
+  (doc/sheu_hu.rst, What moves the error). The driver and its bias are unchanged so far.
+
 The offset fit took leakage for offset.
   With one input and alternating decisions, leakage and offset cannot be separated,
   and the first 30-sample run gave outliers down to -155 mV. The leakage term was
@@ -936,6 +949,13 @@ The chopped offset is set by devices that no chopper covers.
   resizing alone cannot meet the row, and the nfet cascodes, which sit between the fold chopper's
   switches and the outputs and so outside every chopper, carry most of it. With chop_en low the same runs give 3.019 mV
   (sigma 1.003 mV), mostly from the input pair. Open in signoff/pending.
+  On the mended divider three of the sensitivities were taken again (design runs of 1229efa):
+  the nfet cascodes 0.114 mV, the starving nfets 0.059 mV and the input chopper's straight
+  switches 0.017 mV of sigma. Starving nfets of 4/2 in one unit against a diode of four 4/2
+  units, four times the area at the same current density, took their part to 0.030 mV, with
+  the S1 fall rates within 2.6 % of today's at the four corners (slope bench, schematic). That
+  size is not in the circuit yet, because the drawn input network has not been redrawn for it,
+  and the 30 samples have not been run with it.
 
 The drawn choppers left a residual offset of their own.
   With the drawn ota1 inside the schematic first integrator the chopped residual at nominal
@@ -1176,3 +1196,42 @@ Four cheaper settings of other decks missed their figures or saved nothing.
   extracted core it took 18 % fewer iterations for 3 % less time. The start-up deck at 4 ns
   kept its figures at tt and ss_cold (7.42 and 12.11 us) for 2 % fewer iterations, since its
   tolerances and not its step set the time points (design runs). None was taken.
+
+A narrower driver cascode alone cannot hold ss_hot.
+  Narrowing both S1 drivers' output cascodes from 2.67/0.2 to 1.33/0.2 took the extracted
+  injection from 16.0 to 4.7 uV at tt and from 34.4 to 18.6 uV at ff_cold, but from 9.4 to
+  17.5 uV at ss_hot, past the 15 uV stretch (design runs on the extracted core of 1229efa).
+  The width shifts the signal step the same way at every corner (+15 to +16 uV at tt and
+  ff_cold, +8 uV at ss_hot), while the corners' own steps spread from -32 uV at ff_cold to
+  +9 uV at ss_hot, so ss_hot needs about 2 um or more and ff_cold about 1 um or less. The
+  starving devices resized for matching (4/2 against four 4/2 diode units) moved the step
+  the wrong way at ff_cold, 24.9 uV against 18.6 with the narrower cascode. The fix needs
+  a lever that acts on one corner: with 0.84/0.2 and 1.5 times the starving current at
+  ff_cold alone the figure there was 3.7 uV. So the change is a cascode of about 2/0.2 with
+  a bias that makes the fall two to three times faster at ff_cold and keeps the other
+  corners near today's rates. It is not in the circuit yet.
+
+The driver's output cascode put a step into the injection curve at mid-scale.
+  The extracted injection at ff_cold (34.4 uV against the 15 uV stretch) is a step at zero
+  differential input, and it moves with the cascode's width and the starving current at
+  every corner. Cause, as the waves and the runs below read it (it leaves unexplained why the
+  width still moves ss_hot's step by 8 uV): the cascode's gate is at vdd, so it leaves saturation once the S1
+  gate falls to about a threshold under vdd, and the fall slows there (59.8 to 55.9 V/us at
+  ff_cold). At 1.98 V that knee lies among the turn-off levels of the inputs near mid-scale,
+  so the switches on either side of it open at different rates. Fix, in design runs on the
+  extracted core of 1229efa: the starving device above the switch, its drain on the S1 gate,
+  so no knee remains above the trip level; the figures became 12.3, 15.0, 4.3 and 8.6 uV at
+  tt, ss_hot, ss_cold and ff_cold, and 12.1, 14.1, 6.3 and 8.2 uV with the starving devices
+  resized for matching (doc/sheu_hu.rst, the cascode's knee). Not in the circuit yet.
+
+CI does not end within its two hours on a machine 2.6 times slower than the budget's.
+  On a machine whose trapezoidal density deck alone at tt took 522.0 s against the budget
+  machine's 198.9 s, a clean-clone CI run of df16346 took 9,260 s for the same 25.5
+  million iterations, and the start-up deck's 20-minute time-out would have failed it
+  (its runs' transients took 1,467 to 1,569 s there). Causes: CI is 1.31 times its scaled
+  budget there and on the 237.8 s machine, and the model bench's serial chain at ff_cold (7,569 s there)
+  is longer than CI's limit by itself. The start-up bench now stops at 45 minutes. The fix
+  still needed is the chain split where it costs no extra characterisation and about a
+  quarter less work; the cheaper agreement settings recorded above did not hold.
+  A second run there, of dc278d7 with the same work, took 8,863 s, while the deck alone
+  had taken 387.6 s about an hour and a quarter before it; the model bench's chain at ff_cold took 7,450 s of it.

@@ -139,6 +139,16 @@ ff_cold. The comparator bench judges the latch's real margin. The agreement deck
 by Gear's rule as the density deck does and count within one of the post-layout sweep at
 each of the eight points that the sweep ran on this drawing.
 
+The SFDR stretch is read against the quantisation-only model at each bin, because the
+1-bit loop itself puts a third harmonic near -89 dBc at bin 85: that model gives 94.0, 90.6
+and 89.5 dB at bins 25, 51 and 85, so the target is 90 dB at bins 25 and 51 and 89.5 dB at
+bin 85. The model bench's SFDR at bins 25, 51 and 85 is 91.1, 90.3 and 85.1 dB at tt, 92.7,
+86.9 and 90.5 dB at ss_hot, 91.2, 92.0 and 88.6 dB at ss_cold and 88.4, 87.4 and 81.9 dB at
+ff_cold (the model bench of the stopped run of b54d632 described under Cost, whose SNDR,
+SFDR and injection figures equal the table's at every corner). So the target is missed at
+bin 85 at tt and ss_cold, at bin 51 at ss_hot and at every bin at ff_cold. What sets the
+injection curve behind it is traced in doc/sheu_hu.rst (What moves the error).
+
 Against the CI run of e87c7c4 the circuit differs in two ways: the chop phase comes from a
 register on chop_en and a static divider (doc/support_blocks.rst), and ota1 is drawn
 mirror-symmetric (doc/layout.rst). Every figure that moved is in the table. With the static
@@ -246,6 +256,36 @@ signoff/pending.
 Against the CI run of a18357f the work is the same to 0.1 % in iterations. The redrawn
 first integrator added nothing that CI runs, and the minutes are lower because the machine
 was faster.
+
+On a slower machine (8 x Xeon at 2.0 GHz, 2026-12-24), `bash .ci/run` on a clean clone of
+df16346 (the same circuits and decks, with the start-up bench's time-out raised from 20 to 45
+minutes; HOME empty, CI=true, 8 cores) exited 0 in 9,260 s, past CI's 7,200 s, with the same
+25,495,543 transient iterations and 1,177.2 core-minutes of ngspice's own time. There the
+trapezoidal density deck alone at tt took 522.0 s, which scales the 2,700 s budget to 7,086 s,
+so CI ran at 1.31 times its scaled budget. integrator1 SIGNOFF PASS (spec 6,242 s on two
+slots), loop SIGNOFF PASS (spec 1,931 s, faults 716 s), modulator SIGNOFF OPEN on offset_chop
+alone (spec 9,044 s on six slots, faults 114 s), 432 tests passed, every figure equal to the
+run above, at most 8 simulations at once (8 in 532 of 616 samples). The model bench's chain
+took 6,877, 5,528, 6,432 and 7,569 s at tt, ss_hot, ss_cold and ff_cold (characterisation
+1,923 to 2,077 s, the agreement decks 3,508 to 5,399 s), and each start-up run's transient 1,467 to
+1,569 s, over the former 20-minute time-out. Its largest benches in core-minutes: model
+434.0, the extracted injection 144.3, startup 100.6, modulator_dc 76.3, offset_chop 71.5,
+sampling_instant 40.2, test_count 38.9, modulator_chop 36.2, chop_settle 32.5. On such a
+machine CI lands only once the model bench's chain is split and its work is about a
+quarter smaller (signoff/pending, ci_time).
+
+A second clean-clone run on the same machine, of dc278d7 (the same circuits and decks;
+HOME empty, CI=true, 8 cores) in the evening of 2026-12-24, exited 0 in 8,863 s, again
+past 7,200 s, with the same 25,495,543 transient iterations and 1,132.2 core-minutes:
+integrator1 SIGNOFF PASS (spec 5,816 s on two slots), loop SIGNOFF PASS (spec 1,980 s,
+faults 740 s), modulator SIGNOFF OPEN on offset_chop alone (spec 8,654 s on six slots,
+faults 111 s), 432 tests passed, every figure equal to the run above, at most 8 simulations
+at once (8 in 508 of 590 samples). The trapezoidal density deck alone at tt had taken
+387.6 s about an hour and a quarter before, which scales the budget to 5,262 s, yet the run
+took only 4 % less than the afternoon's. The model bench's chain took 6,753, 5,371, 6,231 and 7,450 s at tt, ss_hot,
+ss_cold and ff_cold (characterisation 2,145 to 2,264 s, the agreement decks 3,138 to
+5,135 s), starting 1,060 to 1,148 s into the run, so at ff_cold it alone ran past CI's
+limit.
 
 ## Getting started
 
