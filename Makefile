@@ -49,10 +49,10 @@ merged: venv layout
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
 
-# main job: the modulator at +0.25 of full scale, typical corner. The configuration
-# extracts the drawn ota1, though this deck takes it inside the first integrator's schematic
+# main job: the modulator at +0.25 of full scale, typical corner, with the drawn ota1 inside the
+# first integrator's schematic as the model bench takes it in CI
 density: venv rtl layout
-	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt
+	$(SIGNOFF) sim density/modulator_density.toml modulator_dc --corner tt
 
 # convergence study of the whole-circuit density deck (doc/convergence.rst), several hours
 # on eight cores; the table goes to build/convergence/table.md
@@ -90,28 +90,34 @@ $(VENV)/installed: requirements.txt
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side with job counts that add up to the machine's
-# cores, and every bench runs one simulation at a time in its job slot, so no more
-# simulations than cores run at once. The drawn core's configuration takes a quarter: on
-# one slot of eight its work (the extracted injection deck at four corners, the phases,
-# slope and ota1 decks, layout checks and extraction) took 55 minutes in the CI run of
-# c71ca06, longer than the modulator's six slots. It ends about halfway through the
-# modulator's run, so the loop's configuration follows it in the same slots.
+# The configurations run side by side with job counts that add up to the machine's cores,
+# and every bench runs one simulation at a time in its job slot, but for the model bench,
+# whose second lane runs on a core token of its own from a pool under build/ (nproc less the
+# job slots of the configurations beside it), so no more simulations than cores run at once.
+# The drawn core's configuration takes a quarter of the cores, and the loop's configuration
+# follows it in the same slots once it ends. The modulator's configuration takes half, and
+# the rest are the model bench's tokens.
 CORES := $(shell nproc)
 DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
-MODEL_CORES := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) )); [ $$n -lt 1 ] && n=1; echo $$n)
+MODEL_CORES := $(shell n=$$(( $(CORES) / 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
+MODEL_TOKENS := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) - $(MODEL_CORES) )); [ $$n -lt 0 ] && n=0; echo $$n)
+TOKEN_POOL := build/model_tokens
 DRAWN_CONFIG := signoff/integrator1.toml
 AFTER_DRAWN_CONFIGS := signoff/loop.toml
 MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS),$(CONFIGS))
 signoff: venv rtl model layout decks
-	@( for config in $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS); do \
+	@rm -rf $(TOKEN_POOL); mkdir -p $(TOKEN_POOL); \
+	for k in $$(seq 1 $(MODEL_TOKENS)); do : > $(TOKEN_POOL)/token.$$k; done; \
+	echo "job slots: $(DRAWN_CORES) drawn and loop, $(MODEL_CORES) modulator, $(MODEL_TOKENS) model bench tokens"; \
+	( for config in $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    $(SIGNOFF) run -j $(DRAWN_CORES) $$config > build/$$name.signoff.log 2>&1; \
 	    echo $$? > build/$$name.signoff.status; \
 	  done ) & \
 	for config in $(MODEL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run -j $(MODEL_CORES) $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	  ( MODEL_TOKENS=$(abspath $(TOKEN_POOL)) $(SIGNOFF) run -j $(MODEL_CORES) $$config > build/$$name.signoff.log 2>&1; \
+	    echo $$? > build/$$name.signoff.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

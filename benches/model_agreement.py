@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from count_check import rising_edges
+from count_check import check, counted_edges, decimator_check, latch_check, rising_edges
+from count_check import load as load_counter
 from drawn_core import flattened, is_extracted
 from latch import disturbances
 from waves import read_waves
@@ -20,14 +21,24 @@ FIXTURE = ROOT / "benches" / "modulator_fixture.spice"
 RUNNER = ROOT / "model" / "run_model.py"
 
 FULL_SCALE = 0.6
-# Three inputs spread over full scale that are no simple fraction of it. At -0.5, 0 and
-# +0.5 a second-order 1-bit loop falls into the periodic patterns of 1/4, 1/2 and 3/4 and
-# counts 64, 128 and 192 almost whatever its non-idealities, so the row could not tell a
-# wrong model from a right one. These levels were fixed before any run at them.
-INPUTS = {"minus_0p45": -0.45, "plus_0p05": 0.05, "plus_0p35": 0.35}
+# Inputs spread over full scale that are no simple fraction of it. At -0.5, 0 and +0.5 a
+# second-order 1-bit loop falls into the periodic patterns of 1/4, 1/2 and 3/4 and counts
+# 64, 128 and 192 almost whatever its non-idealities, so the row could not tell a wrong
+# model from a right one. These levels were fixed before any run at them. The model bench
+# compares at -0.45, +0.05 and +0.25, where its deck is the density deck itself, and the
+# post-layout sweep at -0.45, +0.05 and +0.35.
+INPUTS = {"minus_0p45": -0.45, "plus_0p05": 0.05, "plus_0p25": 0.25, "plus_0p35": 0.35}
+SWEEP_INPUTS = ("minus_0p45", "plus_0p05", "plus_0p35")
 SETTLE_CYCLES = 32
 COUNT_CYCLES = 256
 STOP_TIME = 113e-6
+
+# the density deck, with the counter's and decimator's co-simulation and the supply currents
+DENSITY_DECK = ROOT / "benches" / "modulator_dc.sp"
+DENSITY_RUN = ROOT / "benches" / "density_run.spice"
+COUNTER_FIXTURE = ROOT / "benches" / "counter_fixture.spice"
+LOGIC = ROOT / "build" / "rtl" / "logic.vvp"
+POWER = re.compile(r"(?m)^\s*power_mw\s*=\s*(\S+)\s*$")
 SIGNALS = ["vdd", "clk", "bit", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
 
 # The bit is sampled 10 ns before each rising clock edge, at the end of the ph2 in which
@@ -99,6 +110,63 @@ def write_deck(folder, name, fraction, header, netlist, fixture):
     deck.write_text(DECK.format(fraction=fraction, header=header, netlist=netlist, input_diff=fraction * FULL_SCALE,
                                 fixture=fixture, stop=STOP_TIME, waves=f"transistors_{name}.txt"))
     return deck
+
+
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        raise ValueError(f"{what} does not hold '{old}' once")
+    return text.replace(old, new)
+
+
+def write_density_deck(folder, header, netlist, fixture, fraction=INPUTS["plus_0p25"]):
+    """The density deck in folder on the bench's netlist, its includes made absolute and its co-simulation
+    pointed at the project's logic. The deck's input must be the agreement's input."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = DENSITY_DECK.read_text()
+    given = re.search(r"\binput_diff=(\S+)", text)
+    if given is None or abs(float(given.group(1)) - fraction * FULL_SCALE) > 1e-9:
+        raise ValueError(f"{DENSITY_DECK.name} does not set input_diff to {fraction * FULL_SCALE:g} V")
+    if not LOGIC.is_file():
+        raise ValueError(f"no co-simulation logic at {LOGIC}; make rtl builds it")
+
+    # d_cosim takes the logic's path from the folder it runs in, as signoff links it
+    link = folder / "logic.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LOGIC)
+    counter = replace_once(COUNTER_FIXTURE.read_text(), '"$ROOT/build/rtl/logic.vvp"', '"./logic.vvp"',
+                           COUNTER_FIXTURE.name)
+    (folder / "counter_fixture.spice").write_text(counter)
+    run = replace_once(DENSITY_RUN.read_text(), ".include benches/counter_fixture.spice",
+                       f'.include "{folder / "counter_fixture.spice"}"', DENSITY_RUN.name)
+    (folder / "density_run.spice").write_text(run)
+
+    lines = text.splitlines()
+    body = "\n".join(lines[1:]) + "\n"
+    body = replace_once(body, ".include benches/modulator_fixture.spice", f'.include "{fixture}"', DENSITY_DECK.name)
+    body = replace_once(body, ".include benches/density_run.spice", f'.include "{folder / "density_run.spice"}"',
+                        DENSITY_DECK.name)
+    deck = folder / "density.sp"
+    deck.write_text("\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"']) + "\n" + body)
+    return deck
+
+
+def density_figures(folder):
+    """Figures of a finished density deck in folder: the counted ones of the analog bitstream, the counter's
+    count against them, the latch holds, the decimator's words and the power."""
+    folder = Path(folder)
+    log = folder / "density.log"
+    check_log(log)
+    powers = POWER.findall(log.read_text(errors="replace"))
+    if len(powers) != 1:
+        raise ValueError(f"{log.name} prints power_mw {len(powers)} times")
+    waves = load_counter(folder / "counter.txt")
+    figures = check(waves)
+    figures.update(latch_check(folder / "latch.txt", counted_edges(waves)))
+    figures.update(decimator_check(folder / "decimator.txt"))
+    figures["power_mw"] = float(powers[0])
+    return figures
 
 
 def check_log(path):
@@ -178,7 +246,18 @@ def run_decks(folder, header, netlist, names):
     return {name: run_transistors(folder, name, header, netlist, fixture) for name in names}
 
 
-def transistor_readings(folder, header, netlist, names=tuple(INPUTS)):
+def read_transistors(folder, name, code, log):
+    """The lowest and highest density that a finished deck's counted bits can be read as, its unclear bits and its
+    latch disturbances."""
+    if code != 0:
+        raise ValueError(f"ngspice exited with {code}, see {Path(log).name}")
+    check_log(log)
+    waves = load(Path(folder) / f"transistors_{name}.txt")
+    ones, unclear, samples = bit_readings(waves)
+    return (ones / COUNT_CYCLES, (ones + unclear) / COUNT_CYCLES), unclear, latch_disturbed(waves, samples)
+
+
+def transistor_readings(folder, header, netlist, names=SWEEP_INPUTS):
     """Run the decks and return, for each input, the lowest and highest density that its counted bits can be read
     as, its unclear bits, its latch disturbances, its run time and its simulator log."""
     results = run_decks(folder, header, netlist, names)
@@ -186,13 +265,7 @@ def transistor_readings(folder, header, netlist, names=tuple(INPUTS)):
     for name in names:
         code, logs[name], seconds[name] = results[name]
         try:
-            if code != 0:
-                raise ValueError(f"ngspice exited with {code}, see {logs[name].name}")
-            check_log(logs[name])
-            waves = load(folder / f"transistors_{name}.txt")
-            ones, unclear[name], samples = bit_readings(waves)
-            readings[name] = (ones / COUNT_CYCLES, (ones + unclear[name]) / COUNT_CYCLES)
-            disturbed[name] = latch_disturbed(waves, samples)
+            readings[name], unclear[name], disturbed[name] = read_transistors(folder, name, code, logs[name])
         except ValueError as error:
             failures.append(f"transistors at {INPUTS[name]:+.2f} of full scale: {error}")
     if failures:
@@ -200,7 +273,7 @@ def transistor_readings(folder, header, netlist, names=tuple(INPUTS)):
     return readings, unclear, disturbed, seconds, logs
 
 
-def transistor_densities(folder, header, netlist, names=tuple(INPUTS)):
+def transistor_densities(folder, header, netlist, names=SWEEP_INPUTS):
     """Run the decks and return their densities, latch disturbances and run times. A counted bit too near the
     threshold fails its input here."""
     readings, unclear, disturbed, seconds, _ = transistor_readings(folder, header, netlist, names)
@@ -239,7 +312,7 @@ def runner_figures(text):
     return figures
 
 
-def model_densities(folder, parameters, names=tuple(INPUTS)):
+def model_densities(folder, parameters, names=SWEEP_INPUTS):
     densities, seconds = {}, {}
     for name in names:
         fraction = INPUTS[name]
@@ -260,7 +333,7 @@ def model_densities(folder, parameters, names=tuple(INPUTS)):
 
 # Comparison
 
-def density_error(transistors, model, names=tuple(INPUTS)):
+def density_error(transistors, model, names=SWEEP_INPUTS):
     """Largest |model - transistors| over the inputs. Every input needs both densities. A transistor density may
     be a pair of readings, lowest and highest, and then the worse of the two counts."""
     def readings(name):
@@ -306,7 +379,7 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     # the transistor runs that follow have no limit of their own, so the characterisation may use the bench's
     deadline = time.monotonic() + 60 * args.minutes if args.minutes else None
-    names = (args.input,) if args.input else tuple(INPUTS)
+    names = (args.input,) if args.input else SWEEP_INPUTS
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()

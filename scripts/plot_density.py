@@ -14,8 +14,8 @@ from model_agreement import COUNT_CYCLES, INPUTS, SETTLE_CYCLES, read_bitstream,
 
 INPUT_STEP = 0.05
 BUILD = run_folders.ROOT / "build" / "plots"
-# input of the modulator_dc deck, as a fraction of full scale
-DC_BENCH_INPUT = 0.25
+# the model bench's three inputs; its deck at +0.25 is the density deck
+BENCH_INPUTS = ("minus_0p45", "plus_0p05", "plus_0p25")
 
 
 def model_sweep(parameters, folder):
@@ -40,7 +40,7 @@ def model_sweep(parameters, folder):
 
 def transistor_points(run):
     """{corner: (parameter file, {input: density})} from the model bench."""
-    names = [f"transistor_density_{name}" for name in INPUTS]
+    names = [f"transistor_density_{name}" for name in BENCH_INPUTS]
     points = {}
     for corner, folder in run_folders.model_folders(run, "model_agreement").items():
         try:
@@ -49,19 +49,9 @@ def transistor_points(run):
             left_out(corner, "model_agreement", error)
             continue
         parameters = run_folders.parameter_file(folder, corner)
-        points[corner] = (parameters, {INPUTS[name]: printed[f"transistor_density_{name}"] for name in INPUTS})
+        points[corner] = (parameters, {INPUTS[name]: printed[f"transistor_density_{name}"] for name in BENCH_INPUTS})
     if not points:
         raise run_folders.RunFolderError(f"{run}: no corner of the model bench printed its densities")
-    return points
-
-
-def dc_bench_points(run):
-    points = {}
-    for corner, folder in run_folders.corner_folders(run, "modulator_dc").items():
-        try:
-            points[corner] = run_folders.printed(folder / "run.log", ["density"])["density"]
-        except run_folders.RunFolderError as error:
-            left_out(corner, "modulator_dc", error)
     return points
 
 
@@ -77,7 +67,6 @@ def main(argv):
     run, output = Path(argv[1]), Path(argv[2])
     try:
         transistors = transistor_points(run)
-        dc_bench = dc_bench_points(run)
         sources = {run_folders.model_basis(folder) for folder in run_folders.model_folders(run, "model_agreement").values()}
         curves = {corner: model_sweep(parameters, BUILD / "density" / corner) for corner, (parameters, _) in transistors.items()}
     except (run_folders.RunFolderError, RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
@@ -87,7 +76,7 @@ def main(argv):
                                             gridspec_kw={"height_ratios": [2, 1]})
     ideal = np.linspace(-1, 1, 3)
     density.plot(ideal, (1 + ideal) / 2, color="0.5", linestyle="--", linewidth=0.8, label="ideal (1 + x)/2")
-    corners = list(dict.fromkeys([*transistors, *dc_bench]))
+    corners = list(transistors)
     for corner in corners:
         color = f"C{corners.index(corner)}"
         if corner in curves:
@@ -104,12 +93,6 @@ def main(argv):
             print(f"{corner} transistors: " + ", ".join(f"{k:+.2f} -> {v:.6f}" for k, v in points.items()))
             print(f"{corner} model sweep: " + ", ".join(
                 f"{k:+.2f} -> {model[np.argmin(np.abs(inputs - k))]:.6f}" for k in points))
-        if corner in dc_bench:
-            density.plot([DC_BENCH_INPUT], [dc_bench[corner]], color=color, linestyle="none", marker="s",
-                         fillstyle="none", label=f"{corner} transistors (modulator_dc)")
-            error.plot([DC_BENCH_INPUT], [(dc_bench[corner] - (1 + DC_BENCH_INPUT) / 2) * COUNT_CYCLES], color=color,
-                       linestyle="none", marker="s", fillstyle="none")
-            print(f"{corner} modulator_dc: {DC_BENCH_INPUT:+.2f} -> {dc_bench[corner]:.6f}")
 
     error.axhline(0, color="0.5", linestyle="--", linewidth=0.8)
     density.set_ylabel("ones density", fontsize=8)

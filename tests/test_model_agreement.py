@@ -113,7 +113,8 @@ def test_ideal_model_densities(tmp_path):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    densities, seconds = model_agreement.model_densities(tmp_path, CASES / "ideal.params")
+    names = tuple(model_agreement.INPUTS)
+    densities, seconds = model_agreement.model_densities(tmp_path, CASES / "ideal.params", names)
     for name, fraction in model_agreement.INPUTS.items():
         assert abs(densities[name] - (1 + fraction) / 2) < 2 / 256
     assert all(np.isfinite(list(seconds.values())))
@@ -214,3 +215,48 @@ def test_characterisation_cost_is_printed_by_the_bench(tmp_path, monkeypatch, ca
     assert "characterisation_seconds = 460.0" in printed
     with pytest.raises(ValueError, match="--minutes"):
         model_agreement.corner_parameters(tmp_path, None)
+
+
+# The density deck as the agreement's input at +0.25
+
+def test_density_deck_takes_the_bench_netlist_and_the_logic(tmp_path, monkeypatch):
+    logic = tmp_path / "logic.vvp"
+    logic.write_text("#! vvp\n")
+    monkeypatch.setattr(model_agreement, "LOGIC", logic)
+    folder = tmp_path / "density"
+    deck = model_agreement.write_density_deck(folder, "/h/header.spice", "/h/cells.spice", tmp_path / "fixture.spice")
+    lines = deck.read_text().splitlines()
+    assert lines[0].startswith("Modulator at +0.25 of full scale")
+    assert lines[1:3] == ['.include "/h/header.spice"', '.include "/h/cells.spice"']
+    assert f'.include "{tmp_path / "fixture.spice"}"' in lines
+    assert "input_diff=0.15" in deck.read_text()
+    run = (folder / "density_run.spice").read_text()
+    assert f'.include "{folder / "counter_fixture.spice"}"' in run and "power_mw" in run
+    counter = (folder / "counter_fixture.spice").read_text()
+    assert 'sim_args=["./logic.vvp"]' in counter and "$ROOT" not in counter
+    assert (folder / "logic.vvp").resolve() == logic.resolve()
+
+
+def test_density_deck_at_another_input_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_agreement, "LOGIC", tmp_path / "logic.vvp")
+    (tmp_path / "logic.vvp").write_text("")
+    with pytest.raises(ValueError, match="input_diff to 0.21"):
+        model_agreement.write_density_deck(tmp_path / "d", "h", "n", "f", fraction=0.35)
+
+
+def test_density_deck_without_the_logic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_agreement, "LOGIC", tmp_path / "absent.vvp")
+    with pytest.raises(ValueError, match="make rtl"):
+        model_agreement.write_density_deck(tmp_path / "d", "h", "n", "f")
+
+
+def test_density_figures_need_the_power_line(tmp_path):
+    (tmp_path / "density.log").write_text("Transient iterations = 10\n")
+    with pytest.raises(ValueError, match="power_mw 0 times"):
+        model_agreement.density_figures(tmp_path)
+
+
+def test_density_figures_of_an_aborted_run_fail(tmp_path):
+    (tmp_path / "density.log").write_text("Error: simulation(s) aborted\npower_mw = 6.1e-01\n")
+    with pytest.raises(ValueError, match="aborted"):
+        model_agreement.density_figures(tmp_path)
