@@ -90,35 +90,52 @@ $(VENV)/installed: requirements.txt
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side with job counts that add up to the machine's cores,
-# and every bench runs one simulation at a time in its job slot, but for the model bench,
-# whose second lane runs on a core token of its own from a pool under build/ (nproc less the
-# job slots of the configurations beside it), so no more simulations than cores run at once.
-# The drawn core's configuration takes a quarter of the cores, and the loop's configuration
-# follows it in the same slots once it ends. The modulator's configuration takes half, and
-# the rest are the model bench's tokens.
+# The model bench is the longest chain, so it starts alone with every core: the modulator's
+# configuration takes half the cores as job slots, the model bench's four corners first, and
+# the other half are core tokens under build/model_tokens, one for each corner's second lane.
+# A second lane marks the pool with done.CORNER once its token is back. The other configurations
+# run in two side lanes, each started once enough tokens are back that its job slots fit:
+# no more simulations than cores run at once. Without a mark, a side lane starts once the
+# modulator's configuration has ended.
 CORES := $(shell nproc)
-DRAWN_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -lt 1 ] && n=1; echo $$n)
 MODEL_CORES := $(shell n=$$(( $(CORES) / 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
-MODEL_TOKENS := $(shell n=$$(( $(CORES) - $(DRAWN_CORES) - $(MODEL_CORES) )); [ $$n -lt 0 ] && n=0; echo $$n)
+MODEL_TOKENS := $(shell echo $$(( $(CORES) - $(MODEL_CORES) )))
+MODEL_CORNERS := 4
 TOKEN_POOL := build/model_tokens
-DRAWN_CONFIG := signoff/integrator1.toml
-AFTER_DRAWN_CONFIGS := signoff/loop.toml
-MODEL_CONFIGS := $(filter-out $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS),$(CONFIGS))
-signoff: venv rtl model layout decks
-	@rm -rf $(TOKEN_POOL); mkdir -p $(TOKEN_POOL); \
-	for k in $$(seq 1 $(MODEL_TOKENS)); do : > $(TOKEN_POOL)/token.$$k; done; \
-	echo "job slots: $(DRAWN_CORES) drawn and loop, $(MODEL_CORES) modulator, $(MODEL_TOKENS) model bench tokens"; \
-	( for config in $(DRAWN_CONFIG) $(AFTER_DRAWN_CONFIGS); do \
+# the drawn core's lane and the loop's lane, half the tokens each; on one token they share one lane
+FIRST_SIDE_CORES := $(shell n=$$(( $(MODEL_TOKENS) / 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
+SECOND_SIDE_CORES := $(shell echo $$(( $(MODEL_TOKENS) - $(FIRST_SIDE_CORES) )))
+FIRST_SIDE_CONFIGS := signoff/integrator1.toml
+SECOND_SIDE_CONFIGS := signoff/loop.toml signoff/chop.toml
+ifeq ($(SECOND_SIDE_CORES),0)
+FIRST_SIDE_CONFIGS += $(SECOND_SIDE_CONFIGS)
+SECOND_SIDE_CONFIGS :=
+endif
+# corners whose token must be back before each side lane starts
+FIRST_SIDE_AFTER := $(shell n=$$(( $(MODEL_CORNERS) - $(MODEL_TOKENS) + $(FIRST_SIDE_CORES) )); [ $$n -lt 0 ] && n=0; echo $$n)
+SECOND_SIDE_AFTER := $(shell n=$$(( $(MODEL_CORNERS) - $(MODEL_TOKENS) + $(FIRST_SIDE_CORES) + $(SECOND_SIDE_CORES) )); [ $$n -lt 0 ] && n=0; echo $$n)
+MODEL_CONFIGS := $(filter-out $(FIRST_SIDE_CONFIGS) $(SECOND_SIDE_CONFIGS),$(CONFIGS))
+SIDE_LANE = ( while [ $$(ls $(TOKEN_POOL) | grep -c '^done\.') -lt $(1) ] && [ ! -f build/modulator.signoff.status ]; do sleep 5; done; \
+	  echo "$(3) on $(2) job slots, after $$(ls $(TOKEN_POOL) | grep -c '^done\.') corners were done"; \
+	  for config in $(3); do \
 	    name=$$(basename $$config .toml); \
-	    $(SIGNOFF) run -j $(DRAWN_CORES) $$config > build/$$name.signoff.log 2>&1; \
+	    $(SIGNOFF) run -j $(2) $$config > build/$$name.signoff.log 2>&1; \
 	    echo $$? > build/$$name.signoff.status; \
-	  done ) & \
+	  done )
+signoff: venv rtl model layout decks
+	@rm -rf $(TOKEN_POOL) build/*.signoff.status; mkdir -p $(TOKEN_POOL); \
+	for k in $$(seq 1 $(MODEL_TOKENS)); do : > $(TOKEN_POOL)/token.$$k; done; \
+	echo "$(MODEL_CORES) job slots for $(MODEL_CONFIGS) and $(MODEL_TOKENS) model bench tokens;" \
+	  "then $(FIRST_SIDE_CORES) for $(FIRST_SIDE_CONFIGS) after $(FIRST_SIDE_AFTER) corners" \
+	  "and $(SECOND_SIDE_CORES) for $(SECOND_SIDE_CONFIGS) after $(SECOND_SIDE_AFTER)"; \
 	for config in $(MODEL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( MODEL_TOKENS=$(abspath $(TOKEN_POOL)) $(SIGNOFF) run -j $(MODEL_CORES) $$config > build/$$name.signoff.log 2>&1; \
 	    echo $$? > build/$$name.signoff.status ) & \
-	done; wait; \
+	done; \
+	$(call SIDE_LANE,$(FIRST_SIDE_AFTER),$(FIRST_SIDE_CORES),$(FIRST_SIDE_CONFIGS)) & \
+	$(if $(SECOND_SIDE_CONFIGS),$(call SIDE_LANE,$(SECOND_SIDE_AFTER),$(SECOND_SIDE_CORES),$(SECOND_SIDE_CONFIGS)) &) \
+	wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/$$name.signoff.log; \

@@ -73,8 +73,8 @@ WHITE_FREQUENCY = 1e6
 NOISE_BAND = (1.0, 10e3)
 
 # comparator ramp of characterise_comparator.sp, in strobes
-RAMP_SPAN = 1.5e-3
-RAMP_STROBES = 60
+RAMP_SPAN = 0.5e-3
+RAMP_STROBES = 20
 RAMP_HOLD = 4
 STROBE_HIGH = 60e-9
 

@@ -63,7 +63,7 @@ class Lanes:
     once it holds a token from the pool, and gives it back when it has no deck left to start. Each deck is a
     callable of (deadline, stop) that returns its result."""
 
-    def __init__(self, first, second, pool, deadline):
+    def __init__(self, first, second, pool, deadline, marker=None):
         self.first = deque(first)
         self.second = deque(second)
         self.pool = pool
@@ -74,6 +74,9 @@ class Lanes:
         self.results, self.lane_of, self.failures = {}, {}, []
         self.second_started = False
         self.thread = None
+        # written once the second lane has ended or will never start, so that the Makefile can count the
+        # corners whose token is back in the pool
+        self.marker = marker
 
     def start_second(self):
         """The second lane's thread, started at once so that it takes a token while the first lane characterises."""
@@ -117,6 +120,11 @@ class Lanes:
         finally:
             if token is not None:
                 token.close()
+            self.mark()
+
+    def mark(self):
+        if self.marker is not None:
+            Path(self.marker).write_text("")
 
     def finish(self):
         """Run the first lane's own decks, then the second lane's where it holds no token, and wait for the second.
@@ -146,3 +154,5 @@ class Lanes:
                 self.stop.set()
             self.thread.join()
             self.thread = None
+        else:
+            self.mark()

@@ -52,9 +52,9 @@ def deck_iterations(log):
     return characterise.iterations(Path(log).read_text(errors="replace"), Path(log).name)
 
 
-def start_decks(folder, header, netlist, pool, deadline):
+def start_decks(folder, header, netlist, pool, deadline, corner=None):
     """The whole-circuit decks written and their lanes started: the second lane takes a token from pool at
-    once."""
+    once, and marks the pool with done.CORNER when it has ended."""
     fixture = agreement.write_fixture(folder, netlist)
 
     def deck(name):
@@ -64,7 +64,9 @@ def start_decks(folder, header, netlist, pool, deadline):
             path = agreement.write_deck(folder, name, agreement.INPUTS[name], header, netlist, fixture)
         return name, lambda end, stop: lanes.run_deck(path.parent, path, end, stop)
 
-    runs = lanes.Lanes([deck(name) for name in FIRST_LANE], [deck(name) for name in SECOND_LANE], pool, deadline)
+    marker = Path(pool) / f"done.{corner}" if pool and corner else None
+    runs = lanes.Lanes([deck(name) for name in FIRST_LANE], [deck(name) for name in SECOND_LANE], pool, deadline,
+                       marker)
     runs.start_second()
     return runs
 
@@ -110,7 +112,7 @@ def main(argv):
     # the Makefile's pool of core tokens; with none, every deck runs in the first lane
     pool = os.environ.get("MODEL_TOKENS") or None
     try:
-        runs = start_decks(folder, header, netlist, pool, end - ANALYSIS_SECONDS)
+        runs = start_decks(folder, header, netlist, pool, end - ANALYSIS_SECONDS, os.environ.get("SIGNOFF_CORNER"))
     except (ValueError, OSError, lanes.LaneError) as error:
         print(f"model.py: whole circuit: {error}", file=sys.stderr)
         return 1

@@ -136,3 +136,36 @@ def test_closing_before_the_first_lane_ends_stops_the_second(tmp_path):
     time.sleep(0.1)
     runs.close()
     assert "c" not in threads
+
+
+def test_marker_is_written_once_the_second_lane_ends(tmp_path):
+    threads = {}
+    folder = pool(tmp_path / "p", 1)
+    runs = lanes.Lanes([deck("a", threads, 0.2)], [deck("b", threads)], folder, time.monotonic() + 30,
+                       folder / "done.tt")
+    runs.start_second()
+    runs.finish()
+    assert (folder / "done.tt").is_file()
+
+
+def test_marker_is_written_when_the_first_lane_takes_the_decks(tmp_path):
+    folder = pool(tmp_path / "p", 1)
+    held = lanes.take_token(folder)
+    threads = {}
+    runs = lanes.Lanes([deck("a", threads, 0.2)], [deck("b", threads)], folder, time.monotonic() + 30,
+                       folder / "done.ss_hot")
+    runs.start_second()
+    runs.finish()
+    held.close()
+    assert (folder / "done.ss_hot").is_file()
+
+
+def test_marker_is_written_after_a_failure(tmp_path):
+    threads = {}
+    folder = pool(tmp_path / "p", 1)
+    runs = lanes.Lanes([deck("a", threads, 0.3)], [deck("b", threads, failure="crash")], folder,
+                       time.monotonic() + 30, folder / "done.ff_cold")
+    runs.start_second()
+    with pytest.raises(lanes.LaneError):
+        runs.finish()
+    assert (folder / "done.ff_cold").is_file()

@@ -115,7 +115,7 @@ def patch_runs(monkeypatch, tmp_path, unclear=None, failure=None):
     log = tmp_path / "deck.log"
     log.write_text("Transient iterations = 1000\nTotal iterations = 1010\n")
     runs = FakeLanes(log, failure)
-    monkeypatch.setattr(model, "start_decks", lambda folder, header, netlist, pool, deadline: runs)
+    monkeypatch.setattr(model, "start_decks", lambda folder, header, netlist, pool, deadline, corner: runs)
 
     def readings(folder, results):
         counts = unclear or dict.fromkeys(NAMES, 0)
