@@ -134,12 +134,20 @@ injection deck at 0.125 ns the regression's ff_cold curve moved by about 5 uV at
 ±0.2 V and the worst SNDR read 78.55 dB, and at 0.0625 ns and reltol 2.5e-5 78.95 dB
 (design runs on the 28-cycle deck). Every setting tried kept it above 78 dB.
 
-The agreement runs the whole transistor circuit and the model at -0.45, +0.05 and +0.35
-of full scale over the counter's window (32 settling and 256 counted cycles) and prints
-the largest difference of the ones densities. In the regression the model bench runs the
-three whole-circuit decks one after another after its characterisation and model runs,
-and in the post-layout sweep each input is a bench of its own (model_agreement with
-``--input``), because there a deck takes about an hour. A counted bit that lies within
+The agreement runs the whole transistor circuit and the model at three DC inputs over the
+counter's window (32 settling and 256 counted cycles) and prints the largest difference of
+the ones densities. In the regression the inputs are -0.45, +0.05 and +0.25 of full scale,
+and the deck at +0.25 is the density deck itself, with the counter and the decimator
+co-simulated and the supply and reference currents measured, so the same run gives the
+density, power, count and decimator rows. The model bench runs its decks in two lanes
+(benches/lanes.py). The first characterises the corner, runs the model and then the deck at
++0.05. The second starts with the bench, on a core token of its own from the pool that the
+Makefile makes, and runs the deck at +0.25 and then the one at -0.45. Without a token by
+the time the first lane is through its own deck, the first lane runs both after it. A
+failed or hung deck fails the bench with its lane and deck named, since each deck stops at
+the bench's own end less two minutes. In the post-layout sweep the inputs stay at -0.45,
++0.05 and +0.35, and each is a bench of its own (model_agreement with ``--input``),
+because there a deck takes about an hour. A counted bit that lies within
 10 % of vdd of the threshold is read both ways in the model bench, the density error
 takes the worse reading, and agreement_unclear_bits counts such bits and is held at 0,
 so that one such bit voids none of the corner's other rows. These inputs are no
