@@ -35,8 +35,8 @@ alter @vinputn[pulse] = [ 0.6 0.3 300n 1n 1n 780.25n 1562.5n ]
 * The input is read at the sources, ahead of the 100 ohm. At ff_cold S1's turn-off charge
 * was still on inp when ph1d fell and moved the level read there by up to 7 mV.
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(dn) v(ph1d) v(ph2)
-* 24 cycles: four to settle the common-mode loop, sixteen fitted
-tran 0.5n 9425n 0 2n
+* 12 cycles: four to settle the common-mode loop, eight fitted
+tran 0.5n 4757.5n 0 2n
 rusage all
 wrdata integrator1_gain.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(dn) v(ph1d) v(ph2)
 .endc

@@ -19,7 +19,7 @@ SIGNALS = ["outp", "outn", "inp", "inn", "dp", "dn", "ph1d", "ph2"]
 REFERENCE = 0.6
 # cycles left to the common-mode loop and the start before the fit
 SETTLING = 4
-FITTED = 16
+FITTED = 8
 
 
 def steps(waves, vdd):

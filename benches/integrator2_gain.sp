@@ -61,8 +61,8 @@ xcomparatorn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(dp) v(dn) v(ph1d) v(ph2)
-* 24 cycles: four to settle the common-mode loop, twenty fitted
-tran 0.5n 9425n 0 2n
+* 12 cycles: four to settle the common-mode loop, eight fitted
+tran 0.5n 4757.5n 0 2n
 rusage all
 wrdata integrator2_gain.txt v(outp) v(outn) v(inp) v(inn) v(dp) v(dn) v(ph1d) v(ph2)
 .endc

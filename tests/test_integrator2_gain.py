@@ -70,6 +70,9 @@ def test_stuck_dac_fails(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
+    # twelve steps after the first ph2 fall are the four settling and eight fitted ones, eleven are too few
+    path = synthetic(tmp_path / "integrator2_gain.txt", 0.5, 0.25, cycles=13)
+    assert integrator2_gain.main(["integrator2_gain.py", str(path)]) == 0
     path = synthetic(tmp_path / "integrator2_gain.txt", 0.5, 0.25, cycles=12)
     assert integrator2_gain.main(["integrator2_gain.py", str(path)]) == 1
 
