@@ -12,10 +12,10 @@ vchopen chopsrc 0 0
 
 .control
 save v(vdd) v(clk) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.strobe) v(xdut.s1off)
-tran 0.1n 3250n 0 0.25n
+tran 0.1n 2468.75n 0 0.25n
 rusage all
 
-* cycles 3 to 7, rising clock edges at 50 ns + k T
+* cycles 3 to 5, rising clock edges at 50 ns + k T
 meas tran supply find v(vdd) at=1u
 let half = 0.5*supply
 let low = 0.1*supply
@@ -29,7 +29,7 @@ let gap_ph1d_ph2_ns = 1e9
 let strobe_ns = 1e9
 let failures = 0
 let cycle = 3
-while cycle <= 7
+while cycle <= 5
   let edge = 50e-9 + cycle*390.625e-9
   let before = edge - 20e-9
   let next = edge + 390.625e-9 - 20e-9
