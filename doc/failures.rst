@@ -1235,3 +1235,20 @@ CI does not end within its two hours on a machine 2.6 times slower than the budg
   quarter less work; the cheaper agreement settings recorded above did not hold.
   A second run there, of dc278d7 with the same work, took 8,863 s, while the deck alone
   had taken 387.6 s about an hour and a quarter before it; the model bench's chain at ff_cold took 7,450 s of it.
+
+One deck a sample for both offset states did not pay.
+  A deck that fitted eight chopped cycles and then, once a ph2 fall had taken chop_en low,
+  four straight cycles had to keep the chopped deck's 1 ns and reltol 1e-4 throughout, and
+  each straight cycle then cost about 4,200 iterations against about 2,100 in the offset
+  deck. The chopped figures held (the nominal residual read -0.414 uV as before), and the
+  straight figure settled within a cycle and held to 1 uV over eleven cycles, but it read
+  -0.403, -0.342 and -0.184 mV on tt samples 1, 2 and 4 against -0.522, -0.372 and -0.176 mV
+  from the offset deck, whose own figure moves by up to 0.1 mV between fit windows. At best
+  it saved about 5 % of the two decks' iterations (design runs at tt). The two decks stay
+  apart. What sets the difference, the setting or the DAC pattern, was not traced.
+
+ngspice's resume kept the stopped run's tolerance.
+  A transient stopped at 5,523.75 ns and resumed after `option reltol=1e-3` took 103,690
+  iterations against 103,844 for the same run at reltol 1e-4 throughout, so the option did
+  not reach the resumed run, and a resumed run stops again at once on its own stop condition
+  unless that is deleted first. One transient cannot change its tolerance partway through.
