@@ -18,11 +18,11 @@ option reltol=2e-4 chgtol=1e-16 bypass=0
 if $?startup_options
   option $startup_options
 end
-* 62 cycles, so that the final values come from after the row's 20 us
+* 56 cycles, so that the final values come from after the row's 20 us
 if $?startup_step
-  tran 390.625n 24.21875u 0 $startup_step uic
+  tran 390.625n 21.875u 0 $startup_step uic
 else
-  tran 390.625n 24.21875u 0 2n uic
+  tran 390.625n 21.875u 0 2n uic
 end
 rusage all
 
@@ -33,9 +33,14 @@ let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2
 let samples = length(bias)
 
-* final values from 8 cycles before the last sample, which linearize may
+* final values from the 4 cycles before the last sample, which linearize may
 * place past the end of the run
-let first = samples - 9
+* The window starts at 20.3 us, so a settling is read up to 20.3 us and a later one is
+* reported as not settled. The 62-cycle deck took eight cycles from 21.1 us. Its samples at
+* tt were the same to the bit as this deck's up to 21.5 us, so the reference comparison
+* above holds, and this deck read the same settling at every corner (7.42, 12.50, 12.11
+* and 6.64 us), with final values within 0.06 mV of eight cycles of its own run (design runs).
+let first = samples - 5
 let last = samples - 2
 let bias_final = mean(bias[first,last])
 let cm1_final = mean(cm1[first,last])

@@ -46,7 +46,7 @@ def test_schematic_and_extracted_first_integrators_are_told_apart():
 def test_start_up_deck_takes_the_sweep_setting_and_keeps_its_own_otherwise():
     deck = (ROOT / "benches" / "startup.sp").read_text()
     assert "if $?startup_options\n  option $startup_options\nend" in deck
-    assert "if $?startup_step\n  tran 390.625n 24.21875u 0 $startup_step uic\nelse\n  tran 390.625n 24.21875u 0 2n uic\nend" in deck
+    assert "if $?startup_step\n  tran 390.625n 21.875u 0 $startup_step uic\nelse\n  tran 390.625n 21.875u 0 2n uic\nend" in deck
     sweep = (ROOT / "postlayout" / "modulator_postlayout.toml").read_text()
     regression = (ROOT / "signoff" / "modulator.toml").read_text()
     assert '"set startup_step=' in sweep and '"set startup_options=' in sweep
