@@ -1,17 +1,18 @@
-Modulator at zero input with chop_en switched on and off, 84 cycles
+Modulator at zero input with chop_en switched on and off, 60 cycles
 .param supply_start=1 supply_ramp=1n input_diff=0 test_level=0
 .include benches/modulator_fixture.spice
 
-* chop_en high from 7.7625 to 20.2625 us
+* chop_en high from 7.7625 to 15.575 us
 * Each change is 50 ns before a sample, in the middle of ph2, well clear of the ph2 fall at
 * which the clock generator's register takes chop_en, and chop follows one period after
-* that fall. chop_en is high over 32 clock edges, an even number, so the last toggle, a
+* that fall. chop_en is high over 20 clock edges, an even number, so the last toggle, a
 * period after chop_en falls, takes chop low and no rise lies outside chop_en's high time.
-* The start takes 20 cycles and each chop state 32, of which the post takes the last eight
-* as the final value, so the deck reads a settling of up to 9.4 us (24 cycles) and fails a
+* The start takes 20 cycles and each chop state 20, of which the post takes the last eight
+* as the final value, so the deck reads a settling of up to 4.7 us (12 cycles) and fails a
 * later one as unsettled. The 160-cycle deck, which could read 22 us, found every band
-* regained at the first sample after each change at tt, ss_hot and ss_cold (design runs).
-vchopen chopsrc 0 pwl(0 0 7.7615u 0 7.7635u {vdd} 20.2615u {vdd} 20.2635u 0)
+* regained at the first sample after each change at tt, ss_hot and ss_cold (design runs),
+* as did the 84-cycle deck with 32-cycle chop states at every corner in CI.
+vchopen chopsrc 0 pwl(0 0 7.7615u 0 7.7635u {vdd} 15.5740u {vdd} 15.5760u 0)
 
 .control
 save v(vdd) v(clk) v(chop_en) v(xdut.chop) v(xdut.iota1) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
@@ -31,9 +32,9 @@ else
   option reltol=2e-3
 end
 if $?startup_step
-  tran 390.625n 32.8125u 0 $startup_step
+  tran 390.625n 23.4375u 0 $startup_step
 else
-  tran 390.625n 32.8125u 0 1n
+  tran 390.625n 23.4375u 0 1n
 end
 rusage all
 
