@@ -6,11 +6,9 @@ Comparator with the clock generator and the DAC: its latch through the strobe an
 * second integrator moves during ph2. Large and small inputs, both signs, repeated and
 * alternating, so both latch nodes hold a decision through ph2's rise with the DAC's
 * NAND gates switching beside them. Half the differential input goes on each side.
-* The judged decisions are +150, -150 and -150 mV, then +1 mV and -0.3 mV. Against the
-* twelve-cycle deck, which also judged a third alternating +150 mV and +-30 and -1 mV, these
-* eight cycles read the same latch hold to 0.01 % of vdd at every corner and supply end but
-* ss_cold and 1.62 V, where they read 3.30 % against 3.35 %, which came from that third
-* large decision (design runs).
+* The judged decisions are +150, -150, +150 and +150 mV, then -1, +1 and -0.3 mV. The
+* +-30 mV pair that the twelve-cycle deck also judged set no figure, and without it the
+* latch hold read the same to 0.01 % of vdd at every corner and supply end (design runs).
 vcommon cmsrc 0 {vdd/2}
 vhalfp inpsrc cmsrc pwl(
 + 0.000n -0.075
@@ -19,13 +17,17 @@ vhalfp inpsrc cmsrc pwl(
 + 1081.250n 0.075
 + 1091.250n -0.075
 + 1471.875n -0.075
-+ 1481.875n -0.075
-+ 1862.500n -0.075
-+ 1872.500n 0.0005
-+ 2253.125n 0.0005
-+ 2263.125n -0.00015
-+ 2643.750n -0.00015
-+ 2653.750n 0.075)
++ 1481.875n 0.075
++ 1862.500n 0.075
++ 1872.500n 0.075
++ 2253.125n 0.075
++ 2263.125n -0.0005
++ 2643.750n -0.0005
++ 2653.750n 0.0005
++ 3034.375n 0.0005
++ 3044.375n -0.00015
++ 3425.000n -0.00015
++ 3435.000n 0.075)
 vhalfn cmsrc innsrc pwl(
 + 0.000n -0.075
 + 690.625n -0.075
@@ -33,13 +35,17 @@ vhalfn cmsrc innsrc pwl(
 + 1081.250n 0.075
 + 1091.250n -0.075
 + 1471.875n -0.075
-+ 1481.875n -0.075
-+ 1862.500n -0.075
-+ 1872.500n 0.0005
-+ 2253.125n 0.0005
-+ 2263.125n -0.00015
-+ 2643.750n -0.00015
-+ 2653.750n 0.075)
++ 1481.875n 0.075
++ 1862.500n 0.075
++ 1872.500n 0.075
++ 2253.125n 0.075
++ 2263.125n -0.0005
++ 2643.750n -0.0005
++ 2653.750n 0.0005
++ 3034.375n 0.0005
++ 3044.375n -0.00015
++ 3425.000n -0.00015
++ 3435.000n 0.075)
 * about what ota2 and its integrator capacitors present to the comparator
 rinp inpsrc inp 2k
 rinn innsrc inn 2k
@@ -70,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(tripin) v(tripout)
 save v(vdd) v(strobe) v(ph2) v(inp) v(inn) v(q) v(qb) v(xcomp.ql) v(xcomp.qbl)
-tran 0.05n 3175.000n 0 0.1n
+tran 0.05n 3956.250n 0 0.1n
 rusage all
 wrdata comparator.txt v(vdd) v(strobe) v(ph2) v(inp) v(inn) v(q) v(qb) v(xcomp.ql) v(xcomp.qbl)
 .endc
