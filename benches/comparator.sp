@@ -7,8 +7,9 @@ Comparator with the clock generator and the DAC: its latch through the strobe an
 * alternating, so both latch nodes hold a decision through ph2's rise with the DAC's
 * NAND gates switching beside them. Half the differential input goes on each side.
 * The judged decisions are +150, -150, +150 and +150 mV, then -1, +1 and -0.3 mV. The
-* +-30 mV pair that the twelve-cycle deck also judged set no figure: without it the latch
-* hold read within 0.01 % of vdd of that deck's at every corner and supply end (design runs).
+* +-30 mV pair that the twelve-cycle deck also judged set no worst figure: without it the
+* latch hold read within 0.01 % of vdd of that deck's at every corner and supply end but
+* ff_cold and 1.98 V, where it read 2.352 % against 2.36 % (design runs).
 vcommon cmsrc 0 {vdd/2}
 vhalfp inpsrc cmsrc pwl(
 + 0.000n -0.075
