@@ -1252,3 +1252,41 @@ ngspice's resume kept the stopped run's tolerance.
   iterations against 103,844 for the same run at reltol 1e-4 throughout, so the option did
   not reach the resumed run, and a resumed run stops again at once on its own stop condition
   unless that is deleted first. One transient cannot change its tolerance partway through.
+
+Two start-up cycles in the injection deck moved its figure past the deck's own distance from its reference.
+  The bottom plates' common mode drifts slowly from the seeded start: about 6 mV off its
+  final value after the first cycle at tt and 12 mV at ss_hot, and a few mV still several
+  points in, so the first points after a short start sample differently. With two start
+  cycles instead of eight the extracted figure read 16.86 uV at tt against 16.02 (0.84 uV
+  off, against the deck's 0.7 uV distance from its 0.125 ns reference) and 10.37 uV at
+  ss_hot against 9.4, where a 0.125 ns run of the same sequence sat within 0.19 uV of it,
+  so the move is the sequence's and not the step's (design runs on the extracted core of
+  1229efa). With four start cycles the sequence read 16.43, 9.24 and 6.26 uV extracted at
+  tt, ss_hot and ss_cold and 12.60 and 18.25 uV on the model bench's netlist at tt and
+  ss_hot, within 0.41 uV of today's figures, for about 12 % fewer iterations, and a 0.125 ns
+  reference of it at ss_hot read 9.19 uV; ff_cold in both tiers, ss_cold on the model bench's
+  netlist and the ss_cold reference were not run, so it is not taken. The deck keeps its
+  eight start cycles.
+
+One cycle a point cannot stand in for a point's pair in the injection deck.
+  On the extracted runs of the four-start-cycle sequence, reading one cycle a point with
+  the DAC level and leakage fitted from the pairs moved single points by up to 2.9 uV at tt
+  and 8.2 uV at ss_hot. The DAC alternates every cycle and the points alternate in sign, so a
+  single cycle's DAC sign follows the input's sign, and any error in the fitted DAC level
+  becomes a step at zero input. The deck keeps two cycles a point.
+
+Cutting the comparator deck to eight cycles dropped the worst latch hold at one point.
+  Judging +150, -150, -150, +1 and -0.3 mV read 3.30 % at ss_cold and 1.62 V against 3.35 %
+  for the twelve-cycle deck, whose largest excursion there comes from the third large
+  decision of the alternating row, which the cut had replaced by a repeat. Keeping that
+  alternation instead read 2.78 % against 2.86 % at tt and 1.62 V, because its +1 mV no
+  longer flipped the latch (design runs). The deck now leaves out only the +-30 mV pair,
+  which set no worst figure: ten cycles, within 0.01 % of vdd of the twelve-cycle deck at
+  every corner and supply end but ff_cold and 1.98 V (2.352 % against 2.36 %).
+
+Cutting the sampling-instant deck to 16 cycles read a lower residual at ff_cold.
+  Without its last level (+0.30 of full scale) the fit lost the largest level step, -0.45 to
+  +0.30, and read 8.04 uV against 9.23 at ff_cold, more than the deck's 1 uV allowance, while
+  tt, ss_hot and ss_cold read 2.95, 1.88 and 1.12 uV against 3.36, 1.97 and 1.12 (design
+  runs). The deck keeps its 20 cycles. A shorter sequence would have to keep its largest
+  level steps inside the fitted cycles.
