@@ -49,8 +49,8 @@ merged: venv layout
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/merged/integrator1.spice
 
-# main job: the modulator at +0.25 of full scale, typical corner, with the drawn ota1 inside the
-# first integrator's schematic as the model bench takes it in CI
+# main job: the modulator at +0.25 of full scale, typical corner, on the schematics; CI runs the
+# same deck inside the model bench with the drawn ota1
 density: venv rtl layout
 	$(SIGNOFF) sim density/modulator_density.toml modulator_dc --corner tt
 

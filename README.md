@@ -310,7 +310,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make density` | builds the ones counter, the sinc3 decimator and the drawn core, and runs the whole modulator (its first integrator from its schematic with the drawn ota1 inside, the regression setting) at +0.25 of full scale at the typical corner, through density/modulator_density.toml, printing the ones density, the power, the counter's and the decimator's cross-checks, the density of the decimator's last valid word and the latch holds; it exits 0 when the density, power, counter and decimator rows are met (the latch holds are printed, not judged). In CI the same deck runs inside the model bench as the agreement's input at +0.25 |
+| `make density` | builds the ones counter, the sinc3 decimator and the drawn core, and runs the whole modulator (its first integrator and ota1 from their schematics, the regression setting) at +0.25 of full scale at the typical corner, through density/modulator_density.toml, printing the ones density, the power, the counter's and the decimator's cross-checks, the density of the decimator's last valid word and the latch holds; it exits 0 when the density, power, counter and decimator rows are met (the latch holds are printed, not judged). In CI the same deck runs inside the model bench as the agreement's input at +0.25, with the drawn ota1 (159 ones at tt there, in a design run, against 160 here in the CI run of 156b853) |
 | `make check` | makes the virtual environment, builds everything from source (counter, model and layout), runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 On a clean clone of 855bff2, with HOME empty and four other simulations running on the
