@@ -61,6 +61,27 @@ behavioural model with the parameters that the model bench (model_sndr in the sw
 tier's own netlist, its injection curve included (doc/model.rst). Rows that are not met
 are listed with their reasons in signoff/pending.
 
+### How CI runs
+
+CI runs four configurations of signoff: signoff/modulator.toml (the specification's
+locked rows, with the model bench, the test-mode, start-up, offset, slope, phase, AC and
+logic benches and the chopped offset), signoff/integrator1.toml (the drawn core, extracted),
+signoff/loop.toml (the loop's coefficients, the sampled charge and the comparator) and
+signoff/chop.toml (the chopped density, the chop divider and chop settling). The model
+bench is the longest chain, so it starts alone with every core (Makefile, target
+`signoff`). The modulator's configuration takes half the cores as job slots, and the model
+bench's four corners take them first. The other half are core tokens under
+build/model_tokens, one for each corner's second lane. Each corner's first lane
+characterises, runs the model and then the agreement deck at +0.05 of full scale. Its second
+lane runs the density deck at +0.25, which is also the agreement's third input and gives the
+density, power, count and decimator rows, and then the deck at -0.45 (doc/model.rst). A
+second lane marks the pool once its token is back. The drawn core's configuration starts
+on a quarter of the cores once two corners have marked it, and the loop's and then the chop
+configuration on the last quarter once all four have, so no more simulations than cores run
+at once. Each planted circuit fault fails a row of the typical corner alone that stands
+beside its row at every corner (s1_fall_match_typical, integrator1_a1_typical,
+integrator2_a2_typical), so it reruns one deck and not four.
+
 ### Regression (CI)
 
 The figures below come from `bash .ci/run` on a clean clone of 156b853 beside ../shared
