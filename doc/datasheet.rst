@@ -10,13 +10,16 @@ injection low without bottom-plate sampling.
 Every figure on this page is from the schematic (junction areas and estimated wire
 loads) unless it says extracted or model, and names the run that made it. The performance
 table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
-on a clean clone of commit 156b853 on 2026-12-24. Figures of the drawn first integrator in the whole circuit come from the
+on a clean clone of commit 156b853 on 2026-12-24, but for the density, count and power rows, which the model
+bench's density deck now gives with the drawn ota1 inside the first integrator's schematic, from a clean-clone
+CI rehearsal of commit b6818be on 2026-12-25 (README, Cost). Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on the same commit (doc/postlayout.rst), its SNDR from the sweep's
 model_sndr, and say so. In the modulator's configuration ota1 is
 extracted in the model bench, which lists it first (its characterisation, injection run
 and agreement decks), and in ota1_ac, while the whole-circuit deck benches
-(modulator_dc, test_count, startup, phases, sampling_instant) and the offset, slope and
-gain decks take the first integrator's schematic with the schematic ota1 inside it.
+(test_count, startup, phases, sampling_instant, and modulator_dc in the run of 156b853) and
+the offset, slope and gain decks take the first integrator's schematic with the schematic ota1
+inside it.
 signoff/integrator1.toml simulates ota1 and the first integrator extracted. Noise figures
 are ``.noise`` estimates, because ngspice has no periodic noise analysis.
 
@@ -59,10 +62,13 @@ Performance
 =================================== ============ ========= ========= ========= =========
 Figure (limit)                      Bench        tt        ss_hot    ss_cold   ff_cold
 =================================== ============ ========= ========= ========= =========
-Ones density at +0.25 FS            modulator_dc 0.625     0.617     0.621     0.625
-(0.610 to 0.640), CI
-Counter minus bitstream ones, CI    modulator_dc 0         0         0         0
-Power (at most 1.3 mW at tt), CI    modulator_dc 0.619 mW
+Ones density at +0.25 FS            model        0.621     0.625     0.629     0.633
+(0.610 to 0.640), ota1
+extracted, CI rehearsal of b6818be
+Counter minus bitstream ones, CI    model        0         0         0         0
+rehearsal of b6818be
+Power (at most 1.3 mW at tt), CI    model        0.619 mW
+rehearsal of b6818be
 Test-mode count (125 to 131), CI    test_count   128       128       128       128
 Start-up settling (at most 20 us),  startup      7.42 us   12.5 us   12.1 us   6.64 us
 CI

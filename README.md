@@ -152,6 +152,22 @@ only). chop_en is low in every row but the chop rows.
 | chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -45.0 uV | -33.4 uV | -17.5 uV | -31.0 uV | schematic, ota1 extracted |
 | offset_chop_drawn: the same on the drawn core (at most 50 uV), signoff/integrator1.toml | -29.6 uV | -40.8 uV | +1.0 uV | -35.7 uV | extracted |
 
+In the clean-clone CI rehearsal of b6818be (described under Cost, stopped before its end)
+the model bench ran whole at every corner, with the density deck as its agreement input at
++0.25 of full scale. Its netlist holds the drawn ota1 inside the first integrator's
+schematic, where modulator_dc above took the schematic ota1, so the density moved by one
+to two counts. By corner tt / ss_hot / ss_cold / ff_cold (schematic, ota1 extracted):
+density 0.6211 / 0.6250 / 0.6289 / 0.6328 (159 / 160 / 161 / 162 ones), counter minus
+bitstream ones 0 at each, power 0.619 mW at tt, decimated density 0.6220 / 0.6281 /
+0.6236 / 0.6269 with no wrong word, agreement ones at -0.45 / +0.05 / +0.25 72 / 134 / 159,
+72 / 134 / 160, 71 / 134 / 161 and 71 / 134 / 162 against the model's 70 / 135 / 160,
+70 / 134 / 160, 70 / 135 / 161 and 70 / 135 / 161, model_agreement 0.0078 / 0.0078 /
+0.0039 / 0.0039, no unclear bit, latch holds disturbed 0, 5, 0 and 16 in the density deck.
+The characterisation's figures, the injection, SNDR and SFDR equal those of the table at
+every corner (sndr 79.4 / 80.1 / 81.4 / 78.2 dB, sfdr 85.1 / 86.9 / 88.6 / 81.9 dB,
+injection 12.6 / 18.1 / 12.8 / 31.5 uV), since no circuit changed and the comparator's
+offset and hysteresis came out the same on the shorter ramp.
+
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
 because at the regression setting they count numerical flips: 0, 2, 0 and 8 of 256 in
 the density deck, 4, 7, 10 and 6 in test mode, 1 and 1 in the chopped density deck (tt and
@@ -220,7 +236,51 @@ figure from the CI run named above stands beside each.
 
 ### Cost
 
-Core-minutes and transient Newton iterations by bench in that run
+CI's budget is at most 17.5 million transient Newton iterations (16 the aim), and no
+bench's chain of simulations one after another over 1.4 million, because the iterations
+are exact across machines while the minutes are not. The work of b6818be comes to about
+20.8 million, against 25,495,543 in the CI run of 156b853, so the budget is not met
+(signoff/pending, ci_time). The table gives the transient iterations by bench: the model
+bench's from the clean-clone CI rehearsal of b6818be described below, and the rest from
+the design runs of each fitted deck (their configuration comments) or, where a deck did
+not change, from the CI run of 156b853.
+
+| Bench | 156b853 | b6818be | Source of the later figure |
+|---|---|---|---|
+| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 8,137,164 | CI rehearsal |
+| modulator_dc | 1,891,840 | | now the model bench's deck at +0.25 |
+| integrator1 injection (extracted) | 2,091,324 | 2,091,324 | unchanged |
+| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | unchanged |
+| startup (56 cycles) | 1,385,380 | 1,247,554 | design runs |
+| comparator (ten cycles, loop) | 1,033,685 | 863,201 | design runs |
+| modulator_chop (chop) | 971,664 | 971,664 | unchanged |
+| offset | 903,351 | 903,351 | unchanged |
+| test_count | 866,468 | 866,468 | unchanged |
+| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 260,000 | design runs |
+| sampling_instant (loop) | 745,593 | 745,593 | unchanged |
+| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | design runs |
+| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | design runs |
+| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | design runs |
+| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | design runs |
+| slope, both configurations, with the slope-driver fault's one rerun | 386,299 | about 290,000 | nine of the twelve runs |
+| offset_chop on the drawn core | 262,693 | 262,693 | unchanged |
+| counter_cosim, AC decks and the rest | 693,681 | 693,681 | unchanged |
+| total | 25,495,543 | about 20,850,000 | |
+
+The model bench's lanes in the rehearsal (transient iterations, and ngspice's seconds with
+eight simulations on the machine):
+
+| Corner | First lane: characterisation, model, +0.05 | Second lane: +0.25, -0.45 |
+|---|---|---|
+| tt | 1,195,617 (684,927; 1,853 s, 83 s, 1,791 s) | 971,773 (1,522 s, 1,571 s) |
+| ss_hot | 996,110 (675,896; 1,974 s, 65 s, 1,154 s) | 711,889 (1,246 s, 893 s) |
+| ss_cold | 1,094,335 (670,843; 1,937 s, 65 s, 1,558 s) | 831,958 (1,450 s, 1,240 s) |
+| ff_cold | 1,226,481 (695,648; 2,006 s, 61 s, 2,078 s) | 1,109,001 (1,827 s, 1,952 s) |
+
+Every lane is under the 1.4 million cap. The characterisation's comparator ramp now takes
+74,271 to 77,946 iterations a corner against 308,006 to 319,377.
+
+Core-minutes and transient Newton iterations by bench in the CI run of 156b853
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1 build/signoff/loop`).
 Core-minutes are ngspice's own elapsed times from the logs, so a wait in signoff's queue
 does not count, and runs whose logs print none (the AC decks, the flows and Icarus) are
