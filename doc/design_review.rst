@@ -1034,3 +1034,135 @@ the injection stretch's fix is not built yet.
      - The density error takes the worse of the bit's two readings, and
        agreement_unclear_bits counts such bits and is held at 0.
      - model: 0 at every corner in the CI run of e87c7c4; tests/test_model_bench.py
+
+Review of the chop finish and the plan for the slowest machine
+---------------------------------------------------------------
+
+The review of the landed chop finish (commit 1229efa) found 61 to 64, a reviewer with no
+part in the plan found 65 to 69 in its fix, and 70 was found from the CI run's own model
+figures. A second review of the plan for the slowest machine, after two clean-clone runs
+of 1229efa's work took 8,863 and 9,260 s, found 71 to 75, and a measurement of the damped
+trapezoidal rule added 76. Findings 71 to 76 are built where this table says so. The
+injection stretch (61, 70), the chop edge (62, 67), the chopped offset's third attempt
+(63, 68) and the second integrator's drawing (66, 69) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering bench or run, and its figure
+   * - 61
+     - high
+     - CI's worst SNDR was 78.2 dB at ff_cold and the sweep's 78.4 dB, 0.2 and 0.4 dB over
+       the row, with the SFDR at 81.9 dB there: the injection curve's odd-order part sets
+       the figure, and a layout change of the same size can fail the headline row.
+     - The injection stretch with a target of 2 dB over the row at every corner on the
+       drawn core's own parameters; until then no change to ota1 or the first integrator
+       lands without the model bench's SNDR at every corner.
+     - Not built yet; no circuit changed. sndr in the model bench: 79.4, 80.1, 81.4 and 78.2 dB at tt, ss_hot, ss_cold and ff_cold in the CI rehearsal of b6818be, as in the CI run of 156b853
+   * - 62
+     - medium
+     - A 1 ns later chop edge moved the chopped density at tt from 159 to 154 ones, for a
+       cause not found, and the edge spreads 2.2 ns over the corners and supply ends while
+       density_chop runs at tt and ss_cold alone.
+     - The event found from runs that move the edge, the edge placed with a margin to it, an
+       edge row at every corner and supply end, and density_chop at every corner.
+     - Not built yet
+   * - 63
+     - medium
+     - The drivers' resizing cannot meet the chopped offset (0.392 mV with the starving nfets
+       ideal); the largest part is ota1's nfet cascodes.
+     - The third attempt inside ota1 at its measured parts; the drivers' resizing counts
+       toward the row but is not that attempt.
+     - Not built yet. offset_chop 0.358 mV in the CI run of 156b853, open in signoff/pending
+   * - 64
+     - medium
+     - The 2,700 s budget scaled by the deck alone could be neither shown nor refuted, since
+       the deck alone moved by a factor of two on one machine.
+     - The budget held in transient iterations.
+     - The README's cost table, iterations by bench
+   * - 65
+     - high
+     - A ceiling of 27 million stops growth but does not meet CI's 120 minutes on the
+       slowest machine.
+     - Withdrawn for the ceiling of 17.5 million (finding 73).
+     - ci_time in signoff/pending
+   * - 66
+     - medium
+     - The chopped density's two new corners and an extracted second integrator would break
+       the ceiling, and a second integrator's configuration would run beside the
+       modulator's at its job count.
+     - The chopped density's new corners wait unless they fit; the second integrator's
+       configuration gets a lane of its own.
+     - density_chop stays at tt and ss_cold (signoff/chop.toml); the second integrator is
+       not drawn yet
+   * - 67
+     - medium
+     - The clock-generator deck cannot see S1's closing and loads chop with 60 fF against
+       about 185 fF drawn.
+     - The edge row from the whole circuit's phases deck with chop_en high, in both
+       configurations.
+     - Not built yet
+   * - 68
+     - medium
+     - The plan's mechanism for the cascodes' part of the chopped offset would average to
+       fs/2.
+     - The sensitivity repeated on today's divider and the mechanism shown with a gate-drain
+       capacitor added, before a third attempt.
+     - Not built yet
+   * - 69
+     - medium
+     - With ota2 given a layout key, the model bench would still take the schematic ota2.
+     - ota2 listed ahead of integrator2 in the model bench's cell, and a check of which
+       definition was taken.
+     - Not built yet (the second integrator is not drawn)
+   * - 70
+     - medium
+     - The quantisation-only model itself gives 89.5 dB of SFDR at bin 85, so no injection fix
+       reaches 90 dB there.
+     - The SFDR target read against the ideal loop's own figure at each bin.
+     - The model bench's quantisation-only SFDR: 94.0, 90.6 and 89.5 dB at bins 25, 51 and 85 at tt in the CI rehearsal of b6818be; the README reads the target against them
+   * - 71
+     - high
+     - signoff's job slots count runs, so two lanes in the model bench would make up to twelve
+       ngspice processes on eight cores.
+     - The second lane takes a core token from a pool under build/ with flock, and without
+       one its decks run in the first lane after it.
+     - benches/lanes.py, tests/test_lanes.py, the Makefile's token pool and side lanes; at most 8 ngspice processes at once on 8 cores in the CI rehearsal of b6818be, sampled every 15 s
+   * - 72
+     - high
+     - The first lane at ff_cold was 1.48 million iterations, over a 1.4 million cap.
+     - The chain booked lane by lane at every corner, the cheapest deck last in the first lane.
+     - The model bench's lane1_transient_iterations and lane2_transient_iterations in the CI rehearsal of b6818be: first lanes 1.20, 1.00, 1.09 and 1.23 million and second lanes 0.97, 0.71, 0.83 and 1.11 million at tt, ss_hot, ss_cold and ff_cold
+   * - 73
+     - high
+     - A 16 million ceiling closes only with every cut at its upper bound, and without the
+       damped rule the cuts leave about 18.5 million.
+     - A ceiling of 17.5 million with 16 the aim; the chopped density's new corners wait.
+     - CI's transient iterations: about 20.85 million for b6818be by bench (README, Cost), over the ceiling, so ci_time stays open
+   * - 74
+     - medium
+     - With the density deck inside the model bench, a failed or hung deck fails every row of
+       its corner, and the decks had no time-out of their own inside a 200-minute bench.
+     - The density deck first in the second lane, each deck stopped at the bench's end less
+       two minutes, the bench at 105 minutes, and `make density` from a configuration of
+       its own.
+     - tests/test_lanes.py (a deck past its deadline is killed, a failure names its lane and
+       deck); density/modulator_density.toml
+   * - 75
+     - medium
+     - The injection deck's cut was to be accepted at tt and ff_cold alone, while the start
+       cycles set ss_hot's figure most.
+     - Accepted at every corner, with references of the new sequence at ss_hot and ss_cold.
+     - Two start cycles missed at tt and ss_hot and four were not run at ff_cold in time
+       (design runs, doc/failures.rst); the deck is unchanged
+   * - 76
+     - medium
+     - The damped trapezoidal rule carries about two counts of numerical scatter at 5 ns.
+     - The whole-circuit decks keep Gear's rule.
+     - Unchanged: every whole-circuit deck that counts ones integrates by Gear's rule but the
+       test-mode deck
