@@ -1290,3 +1290,18 @@ Cutting the sampling-instant deck to 16 cycles read a lower residual at ff_cold.
   tt, ss_hot and ss_cold read 2.95, 1.88 and 1.12 uV against 3.36, 1.97 and 1.12 (design
   runs). The deck keeps its 20 cycles. A shorter sequence would have to keep its largest
   level steps inside the fitted cycles.
+
+The model bench's second lanes hold every core at the start, and CI's work is still over its budget.
+  With the modulator's configuration on four job slots, the model bench's four corners
+  start at once there and their second lanes on the four core tokens, so the machine runs
+  eight model lanes for about an hour and the other configurations only start as the
+  tokens come back (the first side lane after two corners, the second after four). A
+  fixed split with the drawn core's configuration on two slots from the start would have
+  left only two tokens, and the two corners without one would have run their second
+  lane's decks after their first lane's, about 1.7 to 1.9 million iterations in one chain,
+  over the 1.4 million cap. The split holds every lane under the cap (first lanes 1.00 to
+  1.23 million, second lanes 0.71 to 1.11 million, CI rehearsal of b6818be). What it cannot
+  mend is the total: about 20.85 million iterations against the 17.5 million budget, since
+  the injection deck's start cycles, the merged offset deck and the sampling-instant cut
+  did not hold (above), and on a machine whose trapezoidal density deck took 659 to 733 s
+  alone that work runs well past CI's two hours.
