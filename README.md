@@ -280,6 +280,21 @@ eight simulations on the machine):
 Every lane is under the 1.4 million cap. The characterisation's comparator ramp now takes
 74,271 to 77,946 iterations a corner against 308,006 to 319,377.
 
+The rehearsal was `bash .ci/run` on a clean clone of b6818be beside ../shared on
+2026-12-25, with HOME empty, CI=true and nothing else running on 8 cores. The trapezoidal
+density deck alone at tt took 659.3 s that morning and 733.3 s (237,376 iterations) with
+one other simulation beside it just before the run. The run was stopped at 7,177 s, at
+CI's limit, with 15,343,585 transient iterations done and about 5.5 million left. By then
+453 tests had passed, loop had ended SIGNOFF PASS (spec 2,419 s, both planted faults caught
+in 142 s), the drawn core's DRC, LVS and extraction had passed, and the model bench had
+ended at every corner with every row met. ff_cold's first lane, the longest chain, took
+4,145 s. The side lanes started at 2,889 s and 3,977 s, and at most 8 ngspice
+processes ran at once (8 in 342 of 477 samples taken every 15 s). The modulator's chopped
+offset samples, the drawn core's injection runs at ss_cold and ff_cold (2,307 s a run at
+tt) and the chop configuration had not ended. On this machine the work of b6818be runs
+about three hours, so CI does not land from it until the budget is met (signoff/pending,
+ci_time).
+
 Core-minutes and transient Newton iterations by bench in the CI run of 156b853
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1 build/signoff/loop`).
 Core-minutes are ngspice's own elapsed times from the logs, so a wait in signoff's queue
