@@ -204,6 +204,11 @@ unchanged.
 
 ### Post-layout sweep
 
+The sweep was not run again after the decks were fitted: `make decks` now writes its
+start-up deck with 56 cycles, its chop-settling deck with 60 and its phases deck over cycles
+3 to 5, and no circuit or drawing changed, so the figures below are those of the earlier,
+longer decks on the same drawing.
+
 The drawn core's whole-circuit figures come from `make postlayout` on a clean clone of
 156b853 (8 cores, doc/postlayout.rst), the drawing with ota1's choppers, the static divider,
 the mirror-symmetric ota1 and the first integrator's wiring matched between its halves. It
