@@ -11,6 +11,7 @@ GAIN = 0.25
 SETTLE_BEFORE_SAMPLE = 2e-9
 PLATE_BEFORE_PH2 = 1e-9
 MEASURED_CYCLES = 2
+START_CYCLES = 4
 ZERO_INPUT = 1e-6
 FALL_START_DROP = 0.05
 U_WINDOW = (1.3, 1.0)
@@ -82,6 +83,8 @@ def runs_of(inputs, measured=MEASURED_CYCLES):
             start = k
     if not runs or abs(runs[0][0]) > ZERO_INPUT:
         raise ValueError("the sequence does not start with its start-up cycles at zero input")
+    if runs[0][2] < START_CYCLES:
+        raise ValueError(f"the start-up run at zero input holds {runs[0][2]} cycles, {START_CYCLES} needed")
     for x, start, end in runs[1:]:
         if end - start < measured:
             raise ValueError(f"input {x:.4f} V held for {end - start} cycles, {measured} needed")

@@ -18,8 +18,16 @@ rclock clksrc clk 50
 vtest testsrc 0 0
 rtest testsrc test 50
 
-* DC points, two cycles each after 8 start-up cycles at zero
-* The start-up cycles are not measured, because the core has not settled in them. Zero
+* DC points, two cycles each after 4 start-up cycles at zero
+* The start-up cycles are not measured, because the core has not settled in them. Four
+* start cycles in place of eight read 16.43 / 9.24 / 6.26 / 34.63 uV extracted against
+* 16.02 / 9.36 / 6.4 / 34.4 and 12.60 / 18.25 / 12.62 / 31.36 uV on the model bench's
+* netlist against 12.57 / 18.06 / 12.75 / 31.49 at tt / ss_hot / ss_cold / ff_cold, within
+* 0.41 uV everywhere, against the deck's 0.7 and 4.7 uV from its 0.125 ns reference at tt
+* and ff_cold; at ss_hot and ss_cold a 0.125 ns run of the same sequence read 9.19 and
+* 6.24 uV. The runs took 452,342 to 462,613 iterations extracted and 414,460 to 435,800 on
+* the model bench's netlist, about 12 % fewer (design runs). Two start cycles moved the
+* figure by 0.84 uV at tt, so the deck stops at four. Zero
 * input is measured twice inside the sequence, after +0.2 V and after -0.2 V, so that
 * it is approached from both signs like every other point.
 * Each point steps 250 ns after a rising clock edge, inside ph2 at every corner, while
@@ -30,55 +38,55 @@ rtest testsrc test 50
 * extracted core at ss_hot, where ph2 rises 197 to 204 ns after the edge, and coupled
 * onto the floating plates. The order alternates in sign to keep the output within 0.3 V.
 vinputp inpsrc 0 pwl(0 0.45
-+ 3034.375n 0.450
-+ 3035.375n 0.750
-+ 3815.625n 0.750
-+ 3816.625n 0.150
-+ 4596.875n 0.150
-+ 4597.875n 0.725
-+ 5378.125n 0.725
-+ 5379.125n 0.175
-+ 6159.375n 0.175
-+ 6160.375n 0.700
-+ 6940.625n 0.700
-+ 6941.625n 0.200
-+ 7721.875n 0.200
-+ 7722.875n 0.650
-+ 8503.125n 0.650
-+ 8504.125n 0.250
-+ 9284.375n 0.250
-+ 9285.375n 0.550
-+ 10065.625n 0.550
-+ 10066.625n 0.450
-+ 10846.875n 0.450
-+ 10847.875n 0.350
-+ 11628.125n 0.350
-+ 11629.125n 0.450)
-vinputn innsrc 0 pwl(0 0.45
-+ 3034.375n 0.450
-+ 3035.375n 0.150
-+ 3815.625n 0.150
-+ 3816.625n 0.750
-+ 4596.875n 0.750
-+ 4597.875n 0.175
-+ 5378.125n 0.175
-+ 5379.125n 0.725
-+ 6159.375n 0.725
-+ 6160.375n 0.200
-+ 6940.625n 0.200
-+ 6941.625n 0.700
-+ 7721.875n 0.700
-+ 7722.875n 0.250
-+ 8503.125n 0.250
-+ 8504.125n 0.650
-+ 9284.375n 0.650
++ 1471.875n 0.450
++ 1472.875n 0.750
++ 2253.125n 0.750
++ 2254.125n 0.150
++ 3034.375n 0.150
++ 3035.375n 0.725
++ 3815.625n 0.725
++ 3816.625n 0.175
++ 4596.875n 0.175
++ 4597.875n 0.700
++ 5378.125n 0.700
++ 5379.125n 0.200
++ 6159.375n 0.200
++ 6160.375n 0.650
++ 6940.625n 0.650
++ 6941.625n 0.250
++ 7721.875n 0.250
++ 7722.875n 0.550
++ 8503.125n 0.550
++ 8504.125n 0.450
++ 9284.375n 0.450
 + 9285.375n 0.350
 + 10065.625n 0.350
-+ 10066.625n 0.450
-+ 10846.875n 0.450
-+ 10847.875n 0.550
-+ 11628.125n 0.550
-+ 11629.125n 0.450)
++ 10066.625n 0.450)
+vinputn innsrc 0 pwl(0 0.45
++ 1471.875n 0.450
++ 1472.875n 0.150
++ 2253.125n 0.150
++ 2254.125n 0.750
++ 3034.375n 0.750
++ 3035.375n 0.175
++ 3815.625n 0.175
++ 3816.625n 0.725
++ 4596.875n 0.725
++ 4597.875n 0.200
++ 5378.125n 0.200
++ 5379.125n 0.700
++ 6159.375n 0.700
++ 6160.375n 0.250
++ 6940.625n 0.250
++ 6941.625n 0.650
++ 7721.875n 0.650
++ 7722.875n 0.350
++ 8503.125n 0.350
++ 8504.125n 0.450
++ 9284.375n 0.450
++ 9285.375n 0.550
++ 10065.625n 0.550
++ 10066.625n 0.450)
 rinputp inpsrc inp 100
 rinputn innsrc inn 100
 
@@ -135,6 +143,9 @@ vs1copys s1copys 0 0.75
 * error on Cs1 that grows with U, so the step is held at 0.25 ns.
 * KLU moved the extracted deviation by 0.010 uV at tt and 0.005 uV at ff_cold (22.685 and
 * 42.883 uV, design runs), against the deck's 0.7 and 4.7 uV from its 0.125 ns reference.
+* chgtol 1e-16 took 19 to 21 % fewer iterations and held the extracted figure (16.37 and
+* 34.78 uV at tt and ff_cold), but on the model bench's netlist it read 37.49 against
+* 31.36 uV at ff_cold, more than 4.7 uV off (design runs), so chgtol stays at 1e-17.
 .option reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 method=gear klu
 
 .control
@@ -150,7 +161,7 @@ alterparam outstart = $&vocm_start
 reset
 
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
-tran 0.5n 12555.000n 0 0.25n
+tran 0.5n 10992.500n 0 0.25n
 rusage all
 wrdata injection.txt v(outp) v(outn) v(inpsrc) v(innsrc) v(dp) v(ph1) v(ph1d) v(ph2) v(xdut.gatep) v(xdut.gaten) v(xdut.topp) v(xdut.botp) v(xdut.topn) v(xdut.botn) v(s1off)
 

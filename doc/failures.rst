@@ -1264,9 +1264,18 @@ Two start-up cycles in the injection deck moved its figure past the deck's own d
   1229efa). With four start cycles the sequence read 16.43, 9.24 and 6.26 uV extracted at
   tt, ss_hot and ss_cold and 12.60 and 18.25 uV on the model bench's netlist at tt and
   ss_hot, within 0.41 uV of today's figures, for about 12 % fewer iterations, and a 0.125 ns
-  reference of it at ss_hot read 9.19 uV; ff_cold in both tiers, ss_cold on the model bench's
-  netlist and the ss_cold reference were not run, so it is not taken. The deck keeps its
-  eight start cycles.
+  reference of it at ss_hot read 9.19 uV. Run later at the remaining points, it read 34.63 uV
+  extracted and 31.36 uV on the model bench's netlist at ff_cold against 34.4 and 31.49, and
+  12.62 uV on that netlist at ss_cold against 12.75, with a 0.125 ns reference at ss_cold of
+  6.24 uV against its 6.26, so the deck now takes four start cycles (design runs on fc7b90c).
+
+Charge tolerance 1e-16 in the injection deck moved the model bench's figure at ff_cold.
+  With four start cycles and chgtol 1e-16 in place of 1e-17 the extracted deck read 16.37 and
+  34.78 uV at tt and ff_cold (16.43 and 34.63 at 1e-17) in 19 to 21 % fewer iterations
+  (373,914 against 461,855 at tt), but on the model bench's netlist it read 12.59 uV at tt
+  and 37.49 uV at ff_cold against 12.60 and 31.36, 6.1 uV off where the deck's distance
+  from its reference is 4.7 uV (design runs on fc7b90c). The deck serves both tiers, so it
+  keeps chgtol 1e-17; its runs at ss_hot and ss_cold were stopped unfinished.
 
 One cycle a point cannot stand in for a point's pair in the injection deck.
   On the extracted runs of the four-start-cycle sequence, reading one cycle a point with
@@ -1290,6 +1299,15 @@ Cutting the sampling-instant deck to 16 cycles read a lower residual at ff_cold.
   tt, ss_hot and ss_cold read 2.95, 1.88 and 1.12 uV against 3.36, 1.97 and 1.12 (design
   runs). The deck keeps its 20 cycles. A shorter sequence would have to keep its largest
   level steps inside the fitted cycles.
+
+Cutting the offset deck to ten cycles moved single samples by up to 0.57 mV.
+  With four cycles of settling before its six fitted cycles instead of eight, the 30 tt
+  samples moved by 1 to 141 uV in 18 samples and by 32 to 566 uV in 12 (sample 29 read
+  0.033 against 0.598 mV, sample 20 -0.706 against -0.262), against the allowance of a tenth
+  of each sample or 1 uV, though |mean| + 3 sigma read 2.456 against 2.493 mV and the run
+  took 644,941 iterations against 903,351 (design run at tt against the CI rehearsal of
+  b6818be, the same draws). The moves are not a settling tail shared by the samples but
+  single samples that jump, so the deck keeps its 14 cycles.
 
 The model bench's second lanes hold every core at the start, and CI's work is still over its budget.
   With the modulator's configuration on four job slots, the model bench's four corners

@@ -11,13 +11,14 @@ import injection  # noqa: E402
 PERIOD = 390.625e-9
 VDD = 1.8
 POINTS = [0.6, -0.6, 0.55, -0.55, 0.5, -0.5, 0.4, -0.4, 0.2, 0.0, -0.2, 0.0]
+START = injection.START_CYCLES
 
 
 def sampled_input(x):
     return 0.98 * x + 1e-3 + 1e-3 * x**3
 
 
-def synthetic(path, points=POINTS, sampled=sampled_input, start=8, per=4, leakage=2e-3, dac=0.6, gates=None,
+def synthetic(path, points=POINTS, sampled=sampled_input, start=START, per=4, leakage=2e-3, dac=0.6, gates=None,
               signals=injection.SIGNALS, plate_error=None, s1off_at=211e-9, offset=None, fine=None):
     """Waveforms of an ideal first-order loop around a leaky integrator, written as the deck writes them."""
     schedule = [0.0] * start + [x for x in points for _ in range(per)]
@@ -116,7 +117,7 @@ def test_gain_and_sign(tmp_path):
 
 
 def test_highest_gate_in_either_order(tmp_path):
-    cycles = 8 + 4 * len(POINTS)
+    cycles = START + 4 * len(POINTS)
     for high_side in (0, 1):
         gates = [(0.01, 0.02)] * cycles
         pair = [0.05, 0.05]
@@ -160,18 +161,18 @@ def test_plate_deviation_known_and_scaled(tmp_path):
 
 
 def test_cycle_spread_in_either_order(tmp_path):
-    cycles = 8 + 4 * len(POINTS)
+    cycles = START + 4 * len(POINTS)
     for first in (0, 1):
         error = np.zeros(cycles)
-        error[8 + 4 * 3 + 2 + first] = 30e-6
-        error[8 + 4 * 5 + 3] = -12e-6
+        error[START + 4 * 3 + 2 + first] = 30e-6
+        error[START + 4 * 5 + 3] = -12e-6
         waves = injection.load(synthetic(tmp_path / f"spread{first}.txt", plate_error=error))
         _, spread = injection.plate_deviation(injection.plate_charges(waves, VDD))
         assert spread == pytest.approx(30e-6, rel=1e-3)
 
 
 def test_gate_difference_in_either_order(tmp_path):
-    cycles = 8 + 4 * len(POINTS)
+    cycles = START + 4 * len(POINTS)
     for high_side in (0, 1):
         gates = [(0.01, 0.02)] * cycles
         pair = [0.05, 0.05]
@@ -219,13 +220,13 @@ def test_missing_signal_fails(tmp_path, capsys):
 
 
 def test_startup_is_not_a_point(tmp_path):
-    offset = np.zeros(8 + 4 * len(POINTS))
-    offset[:8] = 200e-6
+    offset = np.zeros(START + 4 * len(POINTS))
+    offset[:START] = 200e-6
     waves = injection.load(synthetic(tmp_path / "injection.txt", offset=offset))
     rows = injection.cycles(waves, VDD)
     runs = injection.points(rows)
     assert [x for x, _ in runs] == pytest.approx(POINTS)
-    assert min(measured[0, 0] for _, measured in runs) > rows[8, 0] - 1e-9
+    assert min(measured[0, 0] for _, measured in runs) > rows[START, 0] - 1e-9
     worst, _, _, _ = injection.deviation(runs)
     assert worst == pytest.approx(expected_deviation(), rel=1e-4)
     plates, _ = injection.plate_deviation(injection.plate_charges(waves, VDD))
@@ -234,8 +235,8 @@ def test_startup_is_not_a_point(tmp_path):
 
 def test_two_zero_runs_are_two_points(tmp_path):
     for late in (30e-6, -30e-6):
-        offset = np.zeros(8 + 4 * len(POINTS))
-        offset[8 + 4 * (len(POINTS) - 1):] = late
+        offset = np.zeros(START + 4 * len(POINTS))
+        offset[START + 4 * (len(POINTS) - 1):] = late
         waves = injection.load(synthetic(tmp_path / f"zeros{late:+.0e}.txt", offset=offset))
         runs = injection.points(injection.cycles(waves, VDD))
         zeros = [p for p, (x, _) in enumerate(runs) if x == 0.0]
@@ -283,3 +284,23 @@ def test_coarse_fall_step_fails(tmp_path, capsys):
     path = synthetic(tmp_path / "injection.txt", fine=0.8e-9)
     assert injection.main(["injection.py", str(path)]) == 1
     assert "time step" in capsys.readouterr().err
+
+
+def test_sequence_of_the_deck(tmp_path):
+    path = synthetic(tmp_path / "injection.txt", per=injection.MEASURED_CYCLES, fine=0.25e-9)
+    runs = injection.points(injection.cycles(injection.load(path), VDD))
+    assert [x for x, _ in runs] == pytest.approx(POINTS)
+    assert all(len(measured) == injection.MEASURED_CYCLES for _, measured in runs)
+    worst, sampled, dac, leakage = injection.deviation(runs)
+    assert sampled == pytest.approx(sampled_input(np.array(POINTS)), abs=1e-9)
+    assert worst == pytest.approx(expected_deviation(), rel=1e-4)
+    assert dac == pytest.approx(0.6, rel=1e-6)
+    assert leakage == pytest.approx(2e-3, rel=1e-4)
+
+
+def test_short_startup_fails(tmp_path, capsys):
+    path = synthetic(tmp_path / "injection.txt", start=injection.START_CYCLES - 1, fine=0.25e-9)
+    with pytest.raises(ValueError, match="start-up run"):
+        injection.points(injection.cycles(injection.load(path), VDD))
+    assert injection.main(["injection.py", str(path)]) == 1
+    assert "deviation_uv" not in capsys.readouterr().out
