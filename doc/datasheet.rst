@@ -12,7 +12,9 @@ loads) unless it says extracted or model, and names the run that made it. The pe
 table, the decimator's and the chop mode's figures come from the CI run of ``bash .ci/run``
 on a clean clone of commit 156b853 on 2026-12-24, but for the density, count and power rows, which the model
 bench's density deck now gives with the drawn ota1 inside the first integrator's schematic, from a clean-clone
-CI rehearsal of commit b6818be on 2026-12-25 (README, Cost). Figures of the drawn first integrator in the whole circuit come from the
+CI rehearsal of commit b6818be on 2026-12-25 (README, Cost), and for the injection, SNDR and SFDR rows,
+which the injection deck's four start cycles moved, from the clean-clone CI rehearsal of commit da557a4 on
+2026-12-25 (README, Cost), as those rows say. Figures of the drawn first integrator in the whole circuit come from the
 post-layout sweep on the same commit (doc/postlayout.rst), its SNDR from the sweep's
 model_sndr, and say so. In the modulator's configuration ota1 is
 extracted in the model bench, which lists it first (its characterisation, injection run
@@ -72,9 +74,11 @@ rehearsal of b6818be
 Test-mode count (125 to 131), CI    test_count   128       128       128       128
 Start-up settling (at most 20 us),  startup      7.42 us   12.5 us   12.1 us   6.64 us
 CI
-Injection deviation (at most        model        12.6 uV   18.1 uV   12.8 uV   31.5 uV
+Injection deviation (at most        model        12.6 uV   18.2 uV   12.6 uV   31.4 uV
 50 uV), ota1 extracted, CI
-Injection deviation, extracted, CI  injection    16.0 uV   9.4 uV    6.4 uV    34.4 uV
+rehearsal of da557a4
+Injection deviation, extracted, CI  injection    16.4 uV   9.2 uV    6.3 uV    34.6 uV
+rehearsal of da557a4
 S1 gates apart when S2 opens        model        0.117 mV  0.063 mV  0.177 mV  0.187 mV
 (at most 1 mV), CI
 S1 fall rates apart (at most 5 %),  slope        0.001 %   0 %       0.002 %   0 %
@@ -83,10 +87,10 @@ Sampled Cs1 residual in the         sampling_    3.36 uV   1.97 uV   1.12 uV   9
 running loop (at most 50 uV), CI    instant
 Offset, abs(mean) + 3 sigma (at     offset       2.49 mV
 most 10 mV), 30 samples, CI
-SNDR at -6 dBFS (at least 78 dB),   model        79.4 dB   80.1 dB   81.4 dB   78.2 dB
-model, CI
-SFDR at -6 dBFS (stretch 90 dB),    model        85.1 dB   86.9 dB   88.6 dB   81.9 dB
-model, CI
+SNDR at -6 dBFS (at least 78 dB),   model        80.1 dB   80.0 dB   81.0 dB   78.2 dB
+model, CI rehearsal of da557a4
+SFDR at -6 dBFS (stretch 90 dB),    model        85.7 dB   87.4 dB   87.6 dB   80.7 dB
+model, CI rehearsal of da557a4
 SNDR, model on the drawn core       model_sndr   79.3 dB   80.2 dB   81.7 dB   78.4 dB
 (post-layout sweep)
 Model against transistors (at most  model        0.0078    0.0078    0.0039    0.0039
@@ -122,7 +126,7 @@ ff_cold (doc/postlayout.rst). From a
 integrator the S1 gates carry about 28 fF of wiring each and fall more slowly than on
 the schematic, taking 113 ns from the start of the fall to s1off at ss_hot. The two
 switches are stacked so that no plate track of one crosses the gate of the other, and
-the output deviates by 6.4 to 34.4 uV at the four corners, extracted. Every injection point,
+the output deviates by 6.3 to 34.6 uV at the four corners, extracted (CI rehearsal of da557a4). Every injection point,
 zero included, is measured after the start-up cycles, and zero is approached from both
 signs. The SNDR figures use the injection curve that the characterisation measures at
 each corner on its own netlist, and are the worst of three signal bins (25, 51 and 85 of
@@ -350,13 +354,16 @@ Ones density at +0.25 FS,        modulator_   0.625               0.621
 chop_en high (0.610 to 0.640)    chop
 Bands regained after chop_en     chop_settle  0.05 us   0.05 us   0.05 us   0.05 us
 rises and falls (at most 20 us)
-SNDR at -6 dBFS, chop_en low     model        79.4 dB   80.1 dB   81.4 dB   78.2 dB
-SNDR at -6 dBFS, chop_en high    model        80.5 dB   80.5 dB   81.3 dB   79.0 dB
-(at least 78 dB)
-SFDR at -6 dBFS, chop_en high    model        87.8 dB   91.0 dB   88.8 dB   83.0 dB
+SNDR at -6 dBFS, chop_en low,    model        80.1 dB   80.0 dB   81.0 dB   78.2 dB
+CI rehearsal of da557a4
+SNDR at -6 dBFS, chop_en high    model        80.6 dB   80.2 dB   81.0 dB   79.8 dB
+(at least 78 dB), CI rehearsal
+of da557a4
+SFDR at -6 dBFS, chop_en high,   model        89.2 dB   87.6 dB   86.0 dB   85.0 dB
+CI rehearsal of da557a4
 ================================ ============ ========= ========= ========= =========
 
-Every figure in the table is from the CI run named at the top of this page. The SNDR
+Every figure in the table is from the CI run named at the top of this page, or from the rehearsal that its row names. The SNDR
 figures are the worst of the three signal bins. The chopped offset row is open: the load
 chopper took it from 2.57 to 0.449 mV and the static divider to 0.358 mV, and sensitivity
 runs put most of what is left on the nfet cascodes, the slope drivers' starving devices and

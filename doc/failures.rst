@@ -1319,7 +1319,9 @@ The model bench's second lanes hold every core at the start, and CI's work is st
   lane's decks after their first lane's, about 1.7 to 1.9 million iterations in one chain,
   over the 1.4 million cap. The split holds every lane under the cap (first lanes 1.00 to
   1.23 million, second lanes 0.71 to 1.11 million, CI rehearsal of b6818be). What it cannot
-  mend is the total: about 20.85 million iterations against the 17.5 million budget, since
-  the injection deck's start cycles, the merged offset deck and the sampling-instant cut
-  did not hold (above), and on a machine whose trapezoidal density deck took 659 to 733 s
-  alone that work runs well past CI's two hours.
+  mend is the total: 20,361,301 iterations against the 17.5 million budget in the
+  clean-clone rehearsal of da557a4, with the injection deck's four start cycles in, since
+  two start cycles, the injection deck's looser charge tolerance, the merged and the shorter
+  offset decks and the sampling-instant cut did not hold (above). On a machine whose
+  trapezoidal density deck took 670 s alone at tt, that rehearsal ended green after 8,018 s,
+  818 s past CI's two hours, with the machine 92 % busy with ngspice over its length.

@@ -110,8 +110,8 @@ only). chop_en is low in every row but the chop rows.
 | ota1_dc_gain (at least 60 dB), on the bias block's current, worse chop state | 74.5 dB | 71.3 dB | 75.6 dB | 77.4 dB | extracted |
 | ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.4 | 67.7 | 64.6 | 63.9 | extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 91.9 | 90.3 | 95.1 | 93.0 | extracted |
-| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.6 uV | 18.1 uV | 12.8 uV | 31.5 uV | schematic, ota1 extracted |
-| injection, first integrator extracted | 16.0 uV | 9.4 uV | 6.4 uV | 34.4 uV | extracted |
+| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted, four start cycles (rehearsal of da557a4) | 12.6 uV | 18.2 uV | 12.6 uV | 31.4 uV | schematic, ota1 extracted |
+| injection, first integrator extracted, four start cycles (rehearsal of da557a4) | 16.4 uV | 9.2 uV | 6.3 uV | 34.6 uV | extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV), model bench's injection run | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic, ota1 extracted |
 | s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0.0020 % | 0 % | schematic |
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
@@ -129,8 +129,8 @@ only). chop_en is low in every row but the chop rows.
 | startup (at most 20 us), at 2 ns, reltol 2e-4, chgtol 1e-16, no bypass | 7.42 us | 12.50 us | 12.11 us | 6.64 us | schematic |
 | sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles, signoff/loop.toml | 3.36 uV | 1.97 uV | 1.12 uV | 9.23 uV | schematic |
 | sign term of the previous DAC decision on Cs1 (printed) | 55.3 uV | 38.0 uV | 24.8 uV | 118.0 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.4 dB | 80.1 dB | 81.4 dB | 78.2 dB | model |
-| sfdr (stretch, at least 90 dB) | 85.1 dB | 86.9 dB | 88.6 dB | 81.9 dB | model |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85), rehearsal of da557a4 | 80.1 dB | 80.0 dB | 81.0 dB | 78.2 dB | model |
+| sfdr (stretch, at least 90 dB), rehearsal of da557a4 | 85.7 dB | 87.4 dB | 87.6 dB | 80.7 dB | model |
 | model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0078 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
 | agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 72 / 134 / 172 (70 / 135 / 173) | 72 / 134 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 172 (70 / 135 / 173) | |
 | agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
@@ -140,14 +140,14 @@ only). chop_en is low in every row but the chop rows.
 | decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
 | decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6220 | 0.6226 | 0.6238 | 0.6273 | schematic, RTL in Icarus |
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 | 0 | 0 | 0 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.2 dB | 80.5 dB | 82.4 dB | 79.3 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.74 dB | -0.42 dB | -1.04 dB | -0.91 dB | model, RTL in Icarus |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins), rehearsal of da557a4 | 81.1 dB | 80.7 dB | 81.9 dB | 80.0 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB), rehearsal of da557a4 | -0.82 dB | -0.68 dB | -0.67 dB | -0.98 dB | model, RTL in Icarus |
 | density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 128 chop rises at both | 0.625 | | 0.621 | | schematic |
 | offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), 14 cycles, open | 0.358 mV | | | | schematic |
 | offset_chop at nominal devices (printed) | -0.4 uV | -0.2 uV | -0.3 uV | 0.6 uV | schematic |
 | chop_settle: bands regained after chop_en rises and falls (at most 20 us), 84 cycles | 0.05 us | 0.05 us | 0.05 us | 0.05 us | schematic |
-| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.5 dB | 80.5 dB | 81.3 dB | 79.0 dB | model |
-| SFDR with chop_en high (printed) | 87.8 dB | 91.0 dB | 88.8 dB | 83.0 dB | model |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins), rehearsal of da557a4 | 80.6 dB | 80.2 dB | 81.0 dB | 79.8 dB | model |
+| SFDR with chop_en high (printed), rehearsal of da557a4 | 89.2 dB | 87.6 dB | 86.0 dB | 85.0 dB | model |
 | chop_divider_toggles: chop toggles missing, extra or out of place, clock generator with its loads, at 1.62 and 1.98 V (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
 | chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -45.0 uV | -33.4 uV | -17.5 uV | -31.0 uV | schematic, ota1 extracted |
 | offset_chop_drawn: the same on the drawn core (at most 50 uV), signoff/integrator1.toml | -29.6 uV | -40.8 uV | +1.0 uV | -35.7 uV | extracted |
@@ -163,10 +163,13 @@ bitstream ones 0 at each, power 0.619 mW at tt, decimated density 0.6220 / 0.628
 72 / 134 / 160, 71 / 134 / 161 and 71 / 134 / 162 against the model's 70 / 135 / 160,
 70 / 134 / 160, 70 / 135 / 161 and 70 / 135 / 161, model_agreement 0.0078 / 0.0078 /
 0.0039 / 0.0039, no unclear bit, latch holds disturbed 0, 5, 0 and 16 in the density deck.
-The characterisation's figures, the injection, SNDR and SFDR equal those of the table at
-every corner (sndr 79.4 / 80.1 / 81.4 / 78.2 dB, sfdr 85.1 / 86.9 / 88.6 / 81.9 dB,
-injection 12.6 / 18.1 / 12.8 / 31.5 uV), since no circuit changed and the comparator's
-offset and hysteresis came out the same on the shorter ramp.
+That rehearsal's SNDR, SFDR and injection were 79.4 / 80.1 / 81.4 / 78.2 dB, 85.1 / 86.9 /
+88.6 / 81.9 dB and 12.6 / 18.1 / 12.8 / 31.5 uV, the same as in the CI run of 156b853. The clean-clone rehearsal of da557a4 (Cost),
+whose injection deck takes four start cycles in place of eight, gave the figures marked
+with it in the table: the injection moved by at most 0.41 uV in either tier, and through
+the model's injection curve the SNDR by up to 0.7 dB and the SFDR by up to 1.2 dB (80.7
+against 81.9 dB at ff_cold). It gave density, power, count, decimator, agreement and
+start-up figures equal to those above at every corner, with no circuit changed.
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
 because at the regression setting they count numerical flips: 0, 2, 0 and 8 of 256 in
@@ -179,11 +182,10 @@ each of the eight points that the sweep ran on this drawing.
 The SFDR stretch is read against the quantisation-only model at each bin, because the
 1-bit loop itself puts a third harmonic near -89 dBc at bin 85: that model gives 94.0, 90.6
 and 89.5 dB at bins 25, 51 and 85, so the target is 90 dB at bins 25 and 51 and 89.5 dB at
-bin 85. The model bench's SFDR at bins 25, 51 and 85 is 91.1, 90.3 and 85.1 dB at tt, 92.7,
-86.9 and 90.5 dB at ss_hot, 91.2, 92.0 and 88.6 dB at ss_cold and 88.4, 87.4 and 81.9 dB at
-ff_cold (the model bench of the stopped run of b54d632 described under Cost, whose SNDR,
-SFDR and injection figures equal the table's at every corner). So the target is missed at
-bin 85 at tt and ss_cold, at bin 51 at ss_hot and at every bin at ff_cold. What sets the
+bin 85. The model bench's SFDR at bins 25, 51 and 85 is 91.8, 90.5 and 85.7 dB at tt, 92.7,
+90.6 and 87.4 dB at ss_hot, 89.4, 92.3 and 87.6 dB at ss_cold and 88.2, 87.0 and 80.7 dB at
+ff_cold (clean-clone rehearsal of da557a4). So the target is missed at bin 85 at tt,
+ss_hot and ss_cold, at bin 25 at ss_cold and at every bin at ff_cold. What sets the
 injection curve behind it is traced in doc/sheu_hu.rst (What moves the error).
 
 Against the CI run of e87c7c4 the circuit differs in two ways: the chop phase comes from a
@@ -243,62 +245,63 @@ figure from the CI run named above stands beside each.
 
 CI's budget is at most 17.5 million transient Newton iterations (16 the aim), and no
 bench's chain of simulations one after another over 1.4 million, because the iterations
-are exact across machines while the minutes are not. The work of b6818be comes to about
-20.8 million, against 25,495,543 in the CI run of 156b853, so the budget is not met
-(signoff/pending, ci_time). The table gives the transient iterations by bench: the model
-bench's from the clean-clone CI rehearsal of b6818be described below, and the rest from
-the design runs of each fitted deck (their configuration comments) or, where a deck did
-not change, from the CI run of 156b853.
+are exact across machines while the minutes are not. The work of da557a4 took 20,361,301
+in its clean-clone CI rehearsal, against 25,495,543 in the CI run of 156b853, so the
+budget is not met (signoff/pending, ci_time). The table gives the transient iterations and
+ngspice's core-minutes by bench in that rehearsal (`python3 scripts/bench_minutes.py
+build/signoff/modulator build/signoff/integrator1 build/signoff/loop build/signoff/chop`),
+fault reruns folded into their bench.
 
-| Bench | 156b853 | b6818be | Source of the later figure |
+| Bench | 156b853 | da557a4 | Core-minutes, da557a4 |
 |---|---|---|---|
-| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 8,137,164 | CI rehearsal |
+| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 7,902,435 | 444.3 |
 | modulator_dc | 1,891,840 | | now the model bench's deck at +0.25 |
-| integrator1 injection (extracted) | 2,091,324 | 2,091,324 | unchanged |
-| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | unchanged |
-| startup (56 cycles) | 1,385,380 | 1,247,554 | design runs |
-| comparator (ten cycles, loop) | 1,033,685 | 863,201 | design runs |
-| modulator_chop (chop) | 971,664 | 971,664 | unchanged |
-| offset | 903,351 | 903,351 | unchanged |
-| test_count | 866,468 | 866,468 | unchanged |
-| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 260,000 | design runs |
-| sampling_instant (loop) | 745,593 | 745,593 | unchanged |
-| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | design runs |
-| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | design runs |
-| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | design runs |
-| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | design runs |
-| slope, both configurations, with the slope-driver fault's one rerun | 386,299 | about 290,000 | nine of the twelve runs |
-| offset_chop on the drawn core | 262,693 | 262,693 | unchanged |
-| counter_cosim, AC decks and the rest | 693,681 | 693,681 | unchanged |
-| total | 25,495,543 | about 20,850,000 | |
+| integrator1 injection (extracted, four start cycles) | 2,091,324 | 1,835,425 | 108.5 |
+| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | 71.7 |
+| startup (56 cycles) | 1,385,380 | 1,247,554 | 71.3 |
+| modulator_chop (chop) | 971,664 | 971,664 | 40.1 |
+| offset | 903,351 | 903,351 | 26.3 |
+| test_count | 866,468 | 866,468 | 37.9 |
+| comparator (ten cycles, loop) | 1,033,685 | 863,201 | 13.4 |
+| sampling_instant (loop) | 745,593 | 745,593 | 34.0 |
+| counter_cosim | | 693,681 | 5.8 |
+| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | 37.8 |
+| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | 22.2 |
+| slope, both configurations, with the slope-driver fault's one rerun | 386,299 | 290,979 | 16.0 |
+| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | 2.5 |
+| offset_chop on the drawn core | 262,693 | 262,693 | 13.8 |
+| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 259,999 | 9.1 |
+| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | 6.9 |
+| AC decks, flows and Icarus benches | | 0 | 25.0 |
+| total | 25,495,543 | 20,361,301 | 986.2 |
 
-The model bench's lanes in the rehearsal (transient iterations, and ngspice's seconds with
-eight simulations on the machine):
+In the CI run of 156b853 counter_cosim is inside "the rest" (693,681 with the AC decks).
+
+The model bench's lanes in the rehearsal of da557a4 (transient iterations, and ngspice's
+seconds with eight simulations on the machine):
 
 | Corner | First lane: characterisation, model, +0.05 | Second lane: +0.25, -0.45 |
 |---|---|---|
-| tt | 1,195,617 (684,927; 1,853 s, 83 s, 1,791 s) | 971,773 (1,522 s, 1,571 s) |
-| ss_hot | 996,110 (675,896; 1,974 s, 65 s, 1,154 s) | 711,889 (1,246 s, 893 s) |
-| ss_cold | 1,094,335 (670,843; 1,937 s, 65 s, 1,558 s) | 831,958 (1,450 s, 1,240 s) |
-| ff_cold | 1,226,481 (695,648; 2,006 s, 61 s, 2,078 s) | 1,109,001 (1,827 s, 1,952 s) |
+| tt | 1,136,419 (625,729; 1,976 s, 55 s, 1,606 s) | 971,773 (1,686 s, 1,548 s) |
+| ss_hot | 937,052 (616,838; 2,094 s, 55 s, 1,043 s) | 711,889 (1,416 s, 1,111 s) |
+| ss_cold | 1,037,665 (614,173; 2,191 s, 107 s, 1,446 s) | 831,958 (1,559 s, 1,324 s) |
+| ff_cold | 1,166,678 (635,845; 2,088 s, 64 s, 1,700 s) | 1,109,001 (2,091 s, 1,807 s) |
 
-Every lane is under the 1.4 million cap. The characterisation's comparator ramp now takes
-74,271 to 77,946 iterations a corner against 308,006 to 319,377.
+Every lane is under the 1.4 million cap. The characterisation takes 614,173 to 635,845
+iterations a corner, of it the injection deck with four start cycles 414,460 to 435,800
+(489,526 to 495,473 with eight in the rehearsal of b6818be).
 
-The rehearsal was `bash .ci/run` on a clean clone of b6818be beside ../shared on
-2026-12-25, with HOME empty, CI=true and nothing else running on 8 cores. The trapezoidal
-density deck alone at tt took 659.3 s that morning and 733.3 s (237,376 iterations) with
-one other simulation beside it just before the run. The run was stopped at 7,177 s, at
-CI's limit, with 15,343,585 transient iterations done and about 5.5 million left. By then
-453 tests had passed, loop had ended SIGNOFF PASS (spec 2,419 s, both planted faults caught
-in 142 s), the drawn core's DRC, LVS and extraction had passed, and the model bench had
-ended at every corner with every row met. ff_cold's first lane, the longest chain, took
-4,145 s. The side lanes started at 2,889 s and 3,977 s, and at most 8 ngspice
-processes ran at once (8 in 342 of 477 samples taken every 15 s). The modulator's chopped
-offset samples, the drawn core's injection runs at ss_cold and ff_cold (2,307 s a run at
-tt) and the chop configuration had not ended. On this machine the work of b6818be runs
-about three hours, so CI does not land from it until the budget is met (signoff/pending,
-ci_time).
+The rehearsal was `bash .ci/run` on a clean clone of da557a4 beside ../shared on
+2026-12-25 from 12:21 to 14:35 UTC, with HOME empty, CI=true and nothing else running on 8
+cores but layout checks and tests of another work tree (one or two processes, no ngspice)
+for some minutes in its first half hour. The
+trapezoidal density deck alone at tt took 670.1 s of ngspice time (237,376 iterations, 160
+ones) just before it. It ended with exit 0 after 8,018 s: 455 tests passed, integrator1,
+loop and chop SIGNOFF PASS, modulator SIGNOFF OPEN on offset_chop alone, every planted
+fault caught (three in modulator, two in loop, one in integrator1), 986.2 core-minutes of
+ngspice, at most 8 ngspice processes at once (8 in 379 of 533 samples taken every 15 s).
+On this machine, the slowest seen, that is 818 s over CI's two hours. The earlier rehearsal
+of b6818be on the same machine was stopped at 7,177 s with 15,343,585 iterations done.
 
 Core-minutes and transient Newton iterations by bench in the CI run of 156b853
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1 build/signoff/loop`).
