@@ -1143,7 +1143,7 @@ injection stretch (61, 70), the chop edge (62, 67), the chopped offset's third a
      - A 16 million ceiling closes only with every cut at its upper bound, and without the
        damped rule the cuts leave about 18.5 million.
      - A ceiling of 17.5 million with 16 the aim; the chopped density's new corners wait.
-     - CI's transient iterations: about 20.85 million for b6818be by bench (README, Cost), over the ceiling, so ci_time stays open
+     - CI's transient iterations: 20,361,301 in the clean-clone CI rehearsal of da557a4 (README, Cost), over the ceiling, so ci_time stays open
    * - 74
      - medium
      - With the density deck inside the model bench, a failed or hung deck fails every row of
@@ -1158,8 +1158,11 @@ injection stretch (61, 70), the chop edge (62, 67), the chopped offset's third a
      - The injection deck's cut was to be accepted at tt and ff_cold alone, while the start
        cycles set ss_hot's figure most.
      - Accepted at every corner, with references of the new sequence at ss_hot and ss_cold.
-     - Two start cycles missed at tt and ss_hot and four were not run at ff_cold in time
-       (design runs, doc/failures.rst); the deck is unchanged
+     - Two start cycles missed at tt and ss_hot. Four start cycles held at every corner in
+       both tiers, within 0.41 uV, with 0.125 ns references of the new sequence at ss_hot
+       and ss_cold (9.19 and 6.24 uV against 9.24 and 6.26), and the deck takes them
+       (design runs on fc7b90c, doc/failures.rst); the CI rehearsal of da557a4 gave the
+       SNDR beside it at every corner (80.1, 80.0, 81.0 and 78.2 dB)
    * - 76
      - medium
      - The damped trapezoidal rule carries about two counts of numerical scatter at 5 ns.
