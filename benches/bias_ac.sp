@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vocm vcmi iota1 iota2 idrv bias
 xmiota1 iota1 iota1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 xmiota2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xmidrv idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmidrv idrv idrv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * regulator inputs
 * Each copy of the regulator below takes its reference and its sink bias from the

@@ -1309,6 +1309,14 @@ Cutting the offset deck to ten cycles moved single samples by up to 0.57 mV.
   b6818be, the same draws). The moves are not a settling tail shared by the samples but
   single samples that jump, so the deck keeps its 14 cycles.
 
+The vocm loop-gain deck loaded idrv with an old copy of the driver diode.
+  Its diode on idrv was still four 1/1 units after the first integrator's diode had become
+  eight (988b6f2). A bench's copy of a bias load must follow the block it stands for, so the
+  deck now carries the eight units. The vocm phase margin read 65.44 / 71.87 / 67.62 /
+  57.03 deg at tt / ss_hot / ss_cold / ff_cold with either copy (signoff sim of bias_ac
+  against the CI rehearsal of da557a4), since the regulator's loop does not pass through
+  idrv.
+
 The model bench's second lanes hold every core at the start, and CI's work is still over its budget.
   With the modulator's configuration on four job slots, the model bench's four corners
   start at once there and their second lanes on the four core tokens, so the machine runs
