@@ -1317,6 +1317,22 @@ The vocm loop-gain deck loaded idrv with an old copy of the driver diode.
   against the CI rehearsal of da557a4), since the regulator's loop does not pass through
   idrv.
 
+With the starving device above its switch, the schematic first integrator's injection curve bends.
+  The injection deck with four start cycles read 12.68 / 14.92 / 7.95 / 8.31 uV on the drawn
+  core at tt / ss_hot / ss_cold / ff_cold (16.43 / 9.24 / 6.26 / 34.63 with the cascode),
+  at 27.9 / 13.8 / 46.0 / 64.2 V/us and 113.7 ns from the fall to s1off at ss_hot. On the
+  model bench's netlist, the first integrator's schematic with the drawn ota1, it read
+  41.56 / 38.61 / 7.73 / 26.63 uV (12.60 / 18.25 / 12.62 / 31.36 with the cascode). There
+  the sampled gain falls steadily with the input, from 0.99056 at 0.2 V to 0.99039 at 0.6 V,
+  where the cascode's gave a flat 0.99025 to 0.99034. The reading that fits is that, with
+  its drain on the S1 gate, the starving device's current follows the gate down, so the
+  fall rate depends on where each input turns its switch off. No run has tested that
+  reading yet, nor why the drawn core shows so little of it. The model bench takes its
+  injection curve from the schematic tier, so the change would lower the SNDR at tt and
+  ss_hot, and it is not taken as drawn (design runs on the branch driver-above of da557a4,
+  which also has the starving units resized to one 4/2 against a diode of four, drawn DRC
+  clean and LVS matched; not in the circuit).
+
 The model bench's second lanes hold every core at the start, and CI's work is still over its budget.
   With the modulator's configuration on four job slots, the model bench's four corners
   start at once there and their second lanes on the four core tokens, so the machine runs
