@@ -1324,10 +1324,11 @@ With the starving device above its switch, the schematic first integrator's inje
   model bench's netlist, the first integrator's schematic with the drawn ota1, it read
   41.56 / 38.61 / 7.73 / 26.63 uV (12.60 / 18.25 / 12.62 / 31.36 with the cascode). There
   the sampled gain falls steadily with the input, from 0.99056 at 0.2 V to 0.99039 at 0.6 V,
-  where the cascode's gave a flat 0.99025 to 0.99034. The reading that fits is that, with
-  its drain on the S1 gate, the starving device's current follows the gate down, so the
-  fall rate depends on where each input turns its switch off. No run has tested that
-  reading yet, nor why the drawn core shows so little of it. The model bench takes its
+  where the cascode's gave a flat 0.99025 to 0.99034. Channel-length modulation of the
+  starving device, whose drain now follows the S1 gate down, does not explain it alone: a
+  longer 8/4 starving device against a diode of four 8/4 units read 46.26 and 45.02 uV at
+  tt and ss_hot on the same netlist, worse than the 4/2. The cause, and why the drawn core
+  shows so little of it, are not found yet. The model bench takes its
   injection curve from the schematic tier, so the change would lower the SNDR at tt and
   ss_hot, and it is not taken as drawn (design runs on the branch driver-above of da557a4,
   which also has the starving units resized to one 4/2 against a diode of four, drawn DRC
