@@ -208,8 +208,9 @@ unchanged.
 
 The sweep was not run again after the decks were fitted: `make decks` now writes its
 start-up deck with 56 cycles, its chop-settling deck with 60 and its phases deck over cycles
-3 to 5, and no circuit or drawing changed, so the figures below are those of the earlier,
-longer decks on the same drawing.
+3 to 5, its characterisation's injection deck now takes four start cycles, and no circuit
+or drawing changed, so the figures below are those of the earlier, longer decks on the
+same drawing, the injection, sndr and sfdr rows included (eight start cycles).
 
 The drawn core's whole-circuit figures come from `make postlayout` on a clean clone of
 156b853 (8 cores, doc/postlayout.rst), the drawing with ota1's choppers, the static divider,
@@ -219,7 +220,10 @@ machine to CI, so that input has not run on this drawing, and the run gave no ve
 Every figure is on the drawn core: ota1 and integrator1 as Magic extracts them
 (capacitance only), the other blocks from their schematics. The SNDR rows are the model
 with the parameters that the sweep's model_sndr measures on that netlist. The regression's
-figure from the CI run named above stands beside each.
+figure beside each is from the CI run of 156b853 or the rehearsal of b6818be, as the
+regression table gave it before the injection deck's cut; the rehearsal of da557a4 moved
+the regression's injection, sndr, sfdr, sndr_chop and decimated rows, which the regression
+table gives.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Regression, same corners |
 |---|---|---|---|---|---|
