@@ -19,8 +19,13 @@ alterparam cmfbstart = $&cmref_start
 alterparam outstart = $&vocm_start
 reset
 
+* At 0.25 ns the fall rates came within 0.02 % of the 0.1 ns deck's and the mismatch within
+* 0.008 points at the four corners, here and on the drawn core (0.782 against 0.781 % at tt,
+* 0.822 against 0.829 % at ss_cold), in 15,388 to 16,999 iterations against 31,311 to 33,893.
+* At 0.5 ns the drawn mismatch moved by up to 0.009 points (design runs). The unstarved-driver
+* fault still reads 194.8 % at tt.
 save v(xdut.gatep) v(xdut.gaten)
-tran 0.1n 1290n 0 0.1n
+tran 0.1n 1290n 0 0.25n
 rusage all
 
 * mean slope from 1.3 to 1.0 V, as in the Sheu-Hu design, in cycles 2 and 3
