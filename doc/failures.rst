@@ -1350,3 +1350,28 @@ The model bench's second lanes hold every core at the start, and CI's work is st
   offset decks and the sampling-instant cut did not hold (above). On a machine whose
   trapezoidal density deck took 670 s alone at tt, that rehearsal ended green after 8,018 s,
   818 s past CI's two hours, with the machine 92 % busy with ngspice over its length.
+
+Coarser steps in the comparator deck moved the latch hold or stopped the run.
+  With the step limited to 1 ns in place of 0.1 ns the deck took 30,161 to 33,524
+  iterations against 106,540 to 111,298, but the worst latch hold read 3.236 % of vdd at
+  ss_cold and 1.62 V against 3.353 % and 3.013 against 2.966 % at tt and 1.98 V. At 0.5 ns
+  (38,644 to 41,165 iterations) it read 3.401 against 3.353 % at ss_cold and 1.62 V and
+  2.837 against 2.857 % at tt and 1.62 V, against the 0.01 % of vdd that the deck's cuts
+  are held to. At 0.25 ns every run stopped on a time step too small at 1.222 us, the
+  third clock edge after the first (design runs at the four corners and both supply
+  ends). The deck keeps 0.1 ns.
+
+The phases deck at 0.5 ns moved the phase gaps by up to 0.55 ns.
+  With the step limited to 0.5 ns in place of 0.25 ns the deck took 15,467 to 18,247
+  iterations against 27,297 to 32,064, and ph2 came within 2 ns of the 0.25 ns deck, but
+  the shorter gap moved by -0.55 to +0.09 ns, by more than 0.1 ns at 15 of the 16 corners
+  and supply ends here and on the drawn core (7.723 against 8.270 ns on the drawn core at ss_hot and 1.98 V, 10.823 against
+  11.121 ns here at tt and 1.62 V), against the 0.1 ns to which the deck gives them (design
+  runs). The deck keeps 0.25 ns, since the edges of the clock generator are placed by the
+  step and not by the tolerances.
+
+The chop settling deck at 1.5 ns read numerical scatter as settling at ss_hot.
+  With the step limited to 1.5 ns in place of 1 ns the deck took 65,910 to 86,300
+  iterations against 90,838 to 103,616, and read 0.05 us at tt, ss_cold and ff_cold as
+  before, but 0.83 us at ss_hot, where the first integrator's common mode moved by -4.46 mV
+  when chop_en rose against -0.14 to +0.14 mV at 1 ns (design runs). The deck keeps 1 ns.
