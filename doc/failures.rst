@@ -1374,4 +1374,4 @@ The chop settling deck at 1.5 ns read numerical scatter as settling at ss_hot.
   With the step limited to 1.5 ns in place of 1 ns the deck took 65,910 to 86,300
   iterations against 90,838 to 103,616, and read 0.05 us at tt, ss_cold and ff_cold as
   before, but 0.83 us at ss_hot, where the first integrator's common mode moved by -4.46 mV
-  when chop_en rose against -0.14 to +0.14 mV at 1 ns (design runs). The deck keeps 1 ns.
+  when chop_en rose against -0.18 to +0.17 mV at 1 ns (design runs). The deck keeps 1 ns.
