@@ -17,12 +17,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: rtl model
 
 # the ones counter and the sinc3 decimator in one Icarus top, because ngspice runs one
-# Icarus simulation a process
-rtl: build/rtl/logic.vvp
+# Icarus simulation a process, and the test-mode deck's two ones counters in another
+rtl: build/rtl/logic.vvp build/rtl/test_logic.vvp
 
 build/rtl/logic.vvp: rtl/logic_cosim.sv rtl/ones_counter.sv rtl/sinc3_decimator.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s logic_cosim -o $@ $^
+
+build/rtl/test_logic.vvp: rtl/test_cosim.sv rtl/ones_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s test_cosim -o $@ $^
 
 # behavioural model with its stimulus top, run by model/run_model.py --build build/model
 model: build/model/modulator_model.vvp
