@@ -37,12 +37,13 @@ STOP_TIME = 113e-6
 DENSITY_DECK = ROOT / "benches" / "modulator_dc.sp"
 DENSITY_RUN = ROOT / "benches" / "density_run.spice"
 COUNTER_FIXTURE = ROOT / "benches" / "counter_fixture.spice"
+COUNTER_CLOCK = ROOT / "benches" / "counter_clock.spice"
 LOGIC = ROOT / "build" / "rtl" / "logic.vvp"
 POWER = re.compile(r"(?m)^\s*power_mw\s*=\s*(\S+)\s*$")
 SIGNALS = ["vdd", "clk", "bit", "xdut.strobe", "xdut.xcomp.ql", "xdut.xcomp.qbl"]
 
 # The bit is sampled 10 ns before each rising clock edge, at the end of the ph2 in which
-# the DAC applies it, as the counter's clock does (benches/counter_fixture.spice). The
+# the DAC applies it, as the counter's clock does (benches/counter_clock.spice). The
 # sample before edge 33 takes the decision of edge 32, the first counted one.
 SAMPLE_LEAD = 10e-9
 FIRST_COUNTED_EDGE = SETTLE_CYCLES + 1
@@ -137,10 +138,19 @@ def write_density_deck(folder, header, netlist, fixture, fraction=INPUTS["plus_0
     link.symlink_to(LOGIC)
     counter = replace_once(COUNTER_FIXTURE.read_text(), '"$ROOT/build/rtl/logic.vvp"', '"./logic.vvp"',
                            COUNTER_FIXTURE.name)
+    counter = replace_once(counter, ".include benches/counter_clock.spice", f'.include "{COUNTER_CLOCK}"',
+                           COUNTER_FIXTURE.name)
     (folder / "counter_fixture.spice").write_text(counter)
     run = replace_once(DENSITY_RUN.read_text(), ".include benches/counter_fixture.spice",
                        f'.include "{folder / "counter_fixture.spice"}"', DENSITY_RUN.name)
     (folder / "density_run.spice").write_text(run)
+
+    # ngspice runs in the folder, so a project include left relative would not be found there
+    for name, written in (("counter_fixture.spice", counter), ("density_run.spice", run)):
+        for line in written.splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include" and not words[1].strip('"').startswith("/"):
+                raise ValueError(f"{name} keeps the relative include {words[1]}")
 
     lines = text.splitlines()
     body = "\n".join(lines[1:]) + "\n"

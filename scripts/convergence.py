@@ -21,7 +21,7 @@ PERIOD = 390.625e-9
 FIRST_EDGE = 50e-9
 SETTLE_CYCLES = 32
 FULL_SCALE = 0.6
-# the counter's clock rises 10 ns before each rising clock edge (benches/counter_fixture.spice)
+# the counter's clock rises 10 ns before each rising clock edge (benches/counter_clock.spice)
 SAMPLE_LEAD = 10e-9
 
 # the nodes whose edges decide what the first integrator samples and which bit the DAC applies

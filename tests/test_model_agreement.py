@@ -234,7 +234,27 @@ def test_density_deck_takes_the_bench_netlist_and_the_logic(tmp_path, monkeypatc
     assert f'.include "{folder / "counter_fixture.spice"}"' in run and "power_mw" in run
     counter = (folder / "counter_fixture.spice").read_text()
     assert 'sim_args=["./logic.vvp"]' in counter and "$ROOT" not in counter
+    assert f'.include "{model_agreement.COUNTER_CLOCK}"' in counter
     assert (folder / "logic.vvp").resolve() == logic.resolve()
+
+    # ngspice runs in the folder, so every project file must be named by its whole path
+    for written in (deck, folder / "density_run.spice", folder / "counter_fixture.spice"):
+        for line in written.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                name = line.split(None, 1)[1].strip('"')
+                assert name.startswith("/")
+                assert name.startswith("/h/") or name == str(tmp_path / "fixture.spice") or Path(name).is_file()
+
+
+def test_density_deck_with_a_relative_include_left_fails(tmp_path, monkeypatch):
+    logic = tmp_path / "logic.vvp"
+    logic.write_text("#! vvp\n")
+    monkeypatch.setattr(model_agreement, "LOGIC", logic)
+    fixture = tmp_path / "counter_fixture.spice"
+    fixture.write_text(model_agreement.COUNTER_FIXTURE.read_text() + ".include benches/more_sources.spice\n")
+    monkeypatch.setattr(model_agreement, "COUNTER_FIXTURE", fixture)
+    with pytest.raises(ValueError, match="relative include benches/more_sources.spice"):
+        model_agreement.write_density_deck(tmp_path / "d", "/h/header.spice", "/h/cells.spice", tmp_path / "f")
 
 
 def test_density_deck_at_another_input_is_refused(tmp_path, monkeypatch):
