@@ -22,6 +22,9 @@ WORD_BITS = 22
 DECIMATOR_SIGNALS = ["vdd", "countclk", "resetsrc", "bit", "wordvalid"] + [f"q{k}" for k in range(WORD_BITS - 1, -1, -1)]
 # the decks run the decimator at R = 64
 DECIMATOR_RATIO = 64
+# the test-mode deck's second counter and its bitstream of 19 ones in every 32 cycles
+KNOWN_SIGNALS = ["vdd", "countclk", "startsrc", "known", "knowndone"] + [f"b{k}" for k in range(8, -1, -1)]
+KNOWN_ONES = 152
 
 
 def load(path):
@@ -116,6 +119,20 @@ def chop_check(path, counted):
     return {"chop_rises": inside}
 
 
+def known_check(path):
+    """The second counter's count on the bitstream of known count, minus its 152 ones. The bitstream is
+    sampled at the counted edges as the modulator's is, so a stimulus out of place fails too."""
+    waves = read_waves(path, KNOWN_SIGNALS)
+    renamed = {name: waves[name] for name in ("t", "vdd", "countclk", "startsrc")}
+    renamed.update({"bit": waves["known"], "done": waves["knowndone"]})
+    renamed.update({f"a{k}": waves[f"b{k}"] for k in range(9)})
+    figures = check(renamed)
+    if figures["bitstream_ones"] != KNOWN_ONES:
+        raise ValueError(f"the known bitstream has {figures['bitstream_ones']} ones at the counted edges, "
+                         f"{KNOWN_ONES} expected")
+    return {"known_count": figures["counter_count"], "known_error": figures["counter_count"] - KNOWN_ONES}
+
+
 def decimator_check(path, ratio=DECIMATOR_RATIO):
     """The co-simulated decimator's words against the sinc3 convolution of the analog bitstream at the
     decimator's own edges, and the density of its last valid word."""
@@ -157,7 +174,7 @@ def decimator_check(path, ratio=DECIMATOR_RATIO):
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    arguments = [argument for argument in argv[1:] if argument not in ("--latch", "--decimator", "--chop")]
+    arguments = [argument for argument in argv[1:] if argument not in ("--latch", "--decimator", "--chop", "--known")]
     path = Path(arguments[0]) if arguments else folder / "counter.txt"
     try:
         waves = load(path)
@@ -171,6 +188,9 @@ def main(argv):
         # and the chopped density deck the chop phase
         if "--chop" in argv[1:]:
             figures.update(chop_check(path.with_name("chop.txt"), counted_edges(waves)))
+        # and the test-mode deck its second counter on the bitstream of known count
+        if "--known" in argv[1:]:
+            figures.update(known_check(path.with_name("known.txt")))
     except ValueError as error:
         print(f"count check failed: {error}")
         return 1

@@ -4,7 +4,7 @@ Modulator in test mode with the inputs driven to +0.25 of full scale
 
 * chop_en low
 vchopen chopsrc 0 0
-.include benches/counter_fixture.spice
+.include benches/test_counter_fixture.spice
 .options bypass=1
 
 .control
@@ -14,6 +14,7 @@ if $?whole_circuit_options
 end
 save v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 + v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
++ v(known) v(knowndone) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 if $?whole_circuit_step
   tran 2n 113u 0 $whole_circuit_step
 else
@@ -31,11 +32,13 @@ else
   echo "counter did not finish"
 end
 
-* waveforms for the counter cross-check, run after the deck
+* waveforms for the counter cross-check and the known count, run after the deck
 set wr_singlescale
 set wr_vecnames
 wrdata counter.txt v(vdd) v(countclk) v(startsrc) v(bit) v(done) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 wrdata latch.txt v(vdd) v(xdut.strobe) v(xdut.xcomp.ql) v(xdut.xcomp.qbl)
+wrdata known.txt v(vdd) v(countclk) v(startsrc) v(known) v(knowndone) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2)
++ v(b1) v(b0)
 
 .endc
 .end

@@ -45,7 +45,10 @@ def synthetic(path, bits, count=None, done_edge=288, shift=0.0, header=None):
     level = np.where(cycle >= 0, bits[np.maximum(cycle, 0)], 0)
     bit = VDD * level.astype(float)
     # the edge of edge 0 is the first after start, so edge k of the counter is clock_rises[k]
-    done = np.clip((time - clock_rises[done_edge] - 0.2e-9) / 0.1e-9, 0, 1)
+    if done_edge is None:
+        done = np.zeros_like(time)
+    else:
+        done = np.clip((time - clock_rises[done_edge] - 0.2e-9) / 0.1e-9, 0, 1)
     columns = {"vdd": np.full_like(time, VDD), "countclk": countclk, "startsrc": startsrc, "bit": bit, "done": done}
     for k in range(9):
         columns[f"a{k}"] = np.full_like(time, float((count >> k) & 1))
@@ -113,6 +116,68 @@ def test_missing_or_garbled_file_fails(tmp_path, capsys):
     renamed = synthetic(tmp_path / "renamed.txt", pattern(CYCLES), header=["time"] + [f"v(n{k})" for k in range(14)])
     assert count_check.main(["count_check.py", str(renamed)]) == 1
     assert "count_error" not in capsys.readouterr().out
+
+
+# Second counter on the bitstream of known count
+
+KNOWN_HEADER = ["time"] + [f"v({name})" for name in count_check.KNOWN_SIGNALS]
+
+
+def known_waves(folder, count=152, ones_per_32=19, done_edge=288):
+    """The test-mode deck's two files: the modulator's counter on its own bits and the second counter on 19
+    ones in every 32 cycles, in the same column order as the first."""
+    synthetic(folder / "counter.txt", pattern(CYCLES, 20))
+    synthetic(folder / "known.txt", pattern(CYCLES, ones_per_32), count=count, done_edge=done_edge,
+              header=KNOWN_HEADER)
+    return folder / "counter.txt"
+
+
+def test_second_counter_on_the_known_bitstream(tmp_path, capsys):
+    path = known_waves(tmp_path)
+    assert count_check.known_check(tmp_path / "known.txt") == {"known_count": 152, "known_error": 0}
+    assert count_check.main(["count_check.py", "--known", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "known_error = 0" in printed and "count_error = 0" in printed
+
+
+@pytest.mark.parametrize("count, error", [(153, 1), (151, -1), (0, -152)])
+def test_known_count_error_sign_and_size(tmp_path, capsys, count, error):
+    path = known_waves(tmp_path, count=count)
+    assert count_check.main(["count_check.py", "--known", str(path)]) == 0
+    assert f"known_error = {error}\n" in capsys.readouterr().out
+
+
+def test_missing_or_unfinished_known_counter_fails(tmp_path, capsys):
+    path = synthetic(tmp_path / "counter.txt", pattern(CYCLES))
+    assert count_check.main(["count_check.py", str(path)]) == 0
+    capsys.readouterr()
+    assert count_check.main(["count_check.py", "--known", str(path)]) == 1
+    assert "no waveform file" in capsys.readouterr().out
+    # a known counter that never finishes, or finishes at the wrong edge
+    for done_edge in (None, 280):
+        path = known_waves(tmp_path, done_edge=done_edge)
+        assert count_check.main(["count_check.py", "--known", str(path)]) == 1
+        printed = capsys.readouterr().out
+        assert "done rises" in printed and "known_error" not in printed
+
+
+def test_garbled_or_unnamed_known_file_fails(tmp_path, capsys):
+    path = known_waves(tmp_path)
+    known = tmp_path / "known.txt"
+    known.write_text(known.read_text().replace("e-", "x-", 50))
+    assert count_check.main(["count_check.py", "--known", str(path)]) == 1
+    # the modulator's counter columns in place of the second counter's
+    synthetic(known, pattern(CYCLES), count=152)
+    assert count_check.main(["count_check.py", "--known", str(path)]) == 1
+    printed = capsys.readouterr().out
+    assert "lacks known" in printed and "known_error" not in printed
+
+
+def test_known_bitstream_of_another_count_fails(tmp_path, capsys):
+    # 20 ones in every 32 cycles give 160 at the counted edges, which the counter may count right
+    path = known_waves(tmp_path, count=160, ones_per_32=20)
+    assert count_check.main(["count_check.py", "--known", str(path)]) == 1
+    assert "has 160 ones at the counted edges, 152 expected" in capsys.readouterr().out
 
 
 def test_latch_check_needs_its_file(tmp_path, capsys):
