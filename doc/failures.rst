@@ -1328,9 +1328,13 @@ With the starving device above its switch, the schematic first integrator's inje
   starving device, whose drain now follows the S1 gate down, does not explain it alone: a
   longer 8/4 starving device against a diode of four 8/4 units read 46.26 and 45.02 uV at
   tt and ss_hot on the same netlist, worse than the 4/2. The cause, and why the drawn core
-  shows so little of it, are not found yet. The model bench takes its
-  injection curve from the schematic tier, so the change would lower the SNDR at tt and
-  ss_hot, and it is not taken as drawn (design runs on the branch driver-above of da557a4,
+  shows so little of it, are not fully found yet. Part of it is the shared nbias: with a
+  capacitor on idrv the same netlist read 28.55 and 27.72 uV at tt and ss_hot with 0.5 pF
+  and 22.07 and 24.17 uV with 2 pF, at the same fall rates (design runs on the branch with
+  the capacitor added to the schematic alone), so part of the bend comes through the bias
+  line that both drivers share, and the rest, about 20 uV, has another cause. The model
+  bench takes its injection curve from the schematic tier, so the change would lower the
+  SNDR at tt and ss_hot, and it is not taken as drawn (design runs on the branch driver-above of da557a4,
   which also has the starving units resized to one 4/2 against a diode of four, drawn DRC
   clean and LVS matched; not in the circuit).
 
