@@ -1332,8 +1332,13 @@ With the starving device above its switch, the schematic first integrator's inje
   capacitor on idrv the same netlist read 28.55 and 27.72 uV at tt and ss_hot with 0.5 pF
   and 22.07 and 24.17 uV with 2 pF, at the same fall rates (design runs on the branch with
   the capacitor added to the schematic alone), so part of the bend comes through the bias
-  line that both drivers share, and the rest, about 20 uV, has another cause. The model
-  bench takes its injection curve from the schematic tier, so the change would lower the
+  line that both drivers share, and the rest, about 20 uV, has another cause. Read from
+  the waveforms of the same runs at tt, each gate's fall speeds up as its switch turns off
+  and the gate's capacitance drops: between 1.3 and 0.6 V at zero input from 34.8 to 50.3
+  V/us on the schematic and from 26.2 to 33.8 V/us on the drawn core, and at +0.6 V on the
+  higher input's side from 43.7 to 54.7 and from 30.8 to 35.3 V/us. The drawn gate wiring
+  adds fixed capacitance that the schematic does not carry, so the drawn fall stays
+  closer to a ramp. The model bench takes its injection curve from the schematic tier, so the change would lower the
   SNDR at tt and ss_hot, and it is not taken as drawn (design runs on the branch driver-above of da557a4,
   which also has the starving units resized to one 4/2 against a diode of four, drawn DRC
   clean and LVS matched; not in the circuit).
