@@ -15,22 +15,8 @@ module test_cosim (
     output logic       known_done
 );
 
-    ones_counter counter (
-        .clk(clk),
-        .rst_n(rst_n),
-        .start(start),
-        .bit_in(bit_in),
-        .count(count),
-        .done(done)
-    );
+    ones_counter counter (.clk, .rst_n, .start, .bit_in, .count, .done);
 
-    ones_counter known (
-        .clk(clk),
-        .rst_n(rst_n),
-        .start(start),
-        .bit_in(known_in),
-        .count(known_count),
-        .done(known_done)
-    );
+    ones_counter known (.clk, .rst_n, .start, .bit_in(known_in), .count(known_count), .done(known_done));
 
 endmodule
