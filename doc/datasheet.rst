@@ -109,7 +109,7 @@ common modes from 2.3 to 19.9 us at every corner and reads the reference's own s
 times (design runs, doc/failures.rst). At the earlier 2 ns and reltol 2e-3 it read 19.5 us
 at ff_cold, three times the circuit's figure, on numerical scatter.
 
-The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.35 of
+The power row holds at tt. The model agreement is compared at -0.45, +0.05 and +0.25 of
 full scale and is met at every corner, with the bit taken 10 ns before each rising clock
 edge, at the end of the ph2 in which the DAC applies it. The density, test-mode and
 agreement decks take 5 ns steps, reltol 2e-3 and bypass, the density and agreement decks

@@ -1358,7 +1358,12 @@ The model bench's second lanes hold every core at the start, and CI's work is st
   two start cycles, the injection deck's looser charge tolerance, the merged and the shorter
   offset decks and the sampling-instant cut did not hold (above). On a machine whose
   trapezoidal density deck took 670 s alone at tt, that rehearsal ended green after 8,018 s,
-  818 s past CI's two hours, with the machine 92 % busy with ngspice over its length.
+  818 s past CI's two hours, with the machine 92 % busy with ngspice over its length. With the known-count counter inside the test-mode deck and
+  the slope deck at 0.25 ns, the rehearsal of ee1b676 took 19,528,018 iterations, and on
+  the same machine, whose density deck then took 780.9 s alone, it ended green after
+  10,335 s, 3,135 s past the limit. The comparator, phases and chop settling decks at
+  coarser steps did not hold (above), so about 2.0 million iterations of cuts are still
+  missing.
 
 Coarser steps in the comparator deck moved the latch hold or stopped the run.
   With the step limited to 1 ns in place of 0.1 ns the deck took 30,161 to 33,524

@@ -84,98 +84,77 @@ integrator2_a2_typical), so it reruns one deck and not four.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of 156b853 beside ../shared
-on 2026-12-24, with HOME empty and Debian's python3 (3.13) first on PATH, 8 cores: exit 0
-in 2,310 s, 17,063 s of user time, 25,495,543 transient Newton iterations, at most 8
-simulations at once (sampled every 15 s). integrator1 SIGNOFF PASS, loop SIGNOFF PASS,
-modulator SIGNOFF OPEN on offset_chop alone, listed in signoff/pending, 423 tests passed,
-all six planted faults caught. Its circuits are those of the CI runs of a18357f and
-65c8a8f (pyenv python3 first on PATH, 2,866 and 2,457 s, the same figures at every corner)
-but for the drawing of the first integrator, whose wiring is now matched between its
-halves (doc/layout.rst): the figures of the drawn ota1 and the drawn core moved, and every
-schematic figure is the same. In signoff/modulator.toml
-ota1 is extracted in ota1_ac and in the model bench, which lists it first in `cell`, so its
-characterisation, its injection run and its three agreement decks take the first
-integrator's schematic with the drawn ota1 inside. The other decks there, and those of
-signoff/loop.toml, take the first integrator's schematic with its schematic ota1.
+The figures below come from `bash .ci/run` on a clean clone of ee1b676 beside ../shared on
+2026-12-25, with HOME empty, CI=true and 8 cores (its time and iterations are under Cost):
+exit 0, 463 tests passed, integrator1, loop and chop SIGNOFF PASS, modulator SIGNOFF
+OPEN on offset_chop alone, listed in signoff/pending, and all six planted faults caught.
+In signoff/modulator.toml ota1 is extracted in ota1_ac and in the model bench, which lists
+it first in `cell`, so its characterisation, its injection run and its three agreement
+decks take the first integrator's schematic with the drawn ota1 inside. The other decks
+there, and those of signoff/loop.toml, take the first integrator's schematic with its
+schematic ota1, as do the decks of signoff/chop.toml.
 signoff/integrator1.toml simulates ota1 and the first integrator extracted (capacitance
 only). chop_en is low in every row but the chop rows.
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.625 | 0.617 | 0.621 | 0.625 | schematic |
-| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | schematic |
-| power (at most 1.3 mW, tt) | 0.619 mW | | | | schematic |
-| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 128, 0 | 128, 0 | schematic |
+| density_typical, density: ones density at +0.25 FS (0.610 to 0.640) | 0.6211 | 0.6250 | 0.6289 | 0.6328 | schematic, ota1 extracted |
+| count_agreement: counter minus bitstream ones (0) | 0 | 0 | 0 | 0 | schematic, ota1 extracted |
+| power (at most 1.3 mW, tt) | 0.619 mW |  |  |  | schematic, ota1 extracted |
+| test_count (125 to 131), test_count_agreement (0) | 128, 0 | 128, 0 | 129, 0 | 128, 0 | schematic |
+| counter_known_count: second counter of the test-mode run on a 152-ones bitstream, minus 152 (0) | 0 | 0 | 0 | 0 | schematic |
 | ota1_dc_gain (at least 60 dB), on the bias block's current, worse chop state | 74.5 dB | 71.3 dB | 75.6 dB | 77.4 dB | extracted |
 | ota1_phase_margin (at least 60 deg, worst of both phases and both chop states) | 66.4 | 67.7 | 64.6 | 63.9 | extracted |
 | ota1_cm_phase_margin (at least 45 deg) | 91.9 | 90.3 | 95.1 | 93.0 | extracted |
-| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted, four start cycles (rehearsal of da557a4) | 12.6 uV | 18.2 uV | 12.6 uV | 31.4 uV | schematic, ota1 extracted |
-| injection, first integrator extracted, four start cycles (rehearsal of da557a4) | 16.4 uV | 9.2 uV | 6.3 uV | 34.6 uV | extracted |
+| injection (at most 50 uV; stretch 15 uV), model bench's injection run, first integrator schematic with ota1 extracted | 12.6 uV | 18.2 uV | 12.6 uV | 31.4 uV | schematic, ota1 extracted |
+| injection, first integrator extracted, signoff/integrator1.toml | 16.4 uV | 9.2 uV | 6.3 uV | 34.6 uV | extracted |
 | s1_gates_at_s2_open: gate difference when S2 opens (at most 1 mV), model bench's injection run | 0.117 mV | 0.063 mV | 0.177 mV | 0.187 mV | schematic, ota1 extracted |
-| s1_fall_match: S1 gate fall rates apart (at most 5 %) | 0.0012 % | 0 % | 0.0020 % | 0 % | schematic |
-| s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.83 % | 0.87 % | extracted |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | 2.49 mV | | | | schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290, 304 ns | 236, 247 ns | 296, 324 ns | 323, 341 ns | schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 9.0, 4.4 ns | schematic |
-| ph2_length on the drawn core | 259.8, 280.3 ns | 192.7, 207.3 ns | 266.9, 306.1 ns | 302.1, 325.8 ns | extracted |
-| phase_gap on the drawn core | 11.0, 6.1 ns | 14.1, 8.3 ns | 12.7, 5.6 ns | 8.9, 4.5 ns | extracted |
-| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.97 % | 0, 3.21 %; 0, 3.45 % | 0, 3.35 %; 0, 3.66 % | 0, 2.28 %; 0, 2.36 % | schematic |
+| s1_fall_match: S1 gate fall rates apart (at most 5 %), 0.25 ns steps | 0.0012 % | 0.0006 % | 0.0020 % | 0.0000 % | schematic |
+| s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.82 % | 0.87 % | extracted |
+| S1 fall rate from 1.3 to 1.0 V (printed) | 37.1 V/us | 17.8 V/us | 58.8 V/us | 85.6 V/us | schematic |
+| S1 fall rate on the drawn core (printed) | 27.9 V/us | 13.7 V/us | 44.9 V/us | 62.9 V/us | extracted |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | -2.493072 mV |  |  |  | schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290 ns, 304 ns | 236 ns, 247 ns | 296 ns, 324 ns | 324 ns, 341 ns | schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1 ns, 6.1 ns | 14.2 ns, 8.3 ns | 12.7 ns, 5.6 ns | 9.0 ns, 4.4 ns | schematic |
+| ph2_length on the drawn core | 259.9 ns, 280.3 ns | 192.9 ns, 207.3 ns | 266.9 ns, 306.2 ns | 302.2 ns, 325.8 ns | extracted |
+| phase_gap on the drawn core | 11.0 ns, 6.1 ns | 14.2 ns, 8.3 ns | 12.7 ns, 5.6 ns | 8.9 ns, 4.5 ns | extracted |
+| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.97 % | 0, 3.21 %; 0, 3.45 % | 0, 3.35 %; 0, 3.66 % | 0, 2.28 %; 0, 2.35 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
-| integrator1_a1, integrator1_b1 (0.245 to 0.255): first integrator's charge gains, signoff/loop.toml | 0.2477, 0.2500 | 0.2479, 0.2500 | 0.2482, 0.2500 | 0.2470, 0.2500 | schematic |
+| integrator1_a1, integrator1_b1 (0.245 to 0.255): first integrator's charge gains, signoff/loop.toml | 0.2477, 0.2500 | 0.2479, 0.2500 | 0.2482, 0.2500 | 0.2471, 0.2500 | schematic |
 | integrator2_a2 (0.49 to 0.51), integrator2_b2 (0.245 to 0.255): second integrator's charge gains, signoff/loop.toml | 0.4999, 0.2496 | 0.4998, 0.2496 | 0.4998, 0.2497 | 0.5000, 0.2496 | schematic |
-| counter_known_count: count of a 152-ones bitstream minus 152 (0) | 0 | 0 | 0 | 0 | schematic |
 | startup (at most 20 us), at 2 ns, reltol 2e-4, chgtol 1e-16, no bypass | 7.42 us | 12.50 us | 12.11 us | 6.64 us | schematic |
 | sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles, signoff/loop.toml | 3.36 uV | 1.97 uV | 1.12 uV | 9.23 uV | schematic |
 | sign term of the previous DAC decision on Cs1 (printed) | 55.3 uV | 38.0 uV | 24.8 uV | 118.0 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85), rehearsal of da557a4 | 80.1 dB | 80.0 dB | 81.0 dB | 78.2 dB | model |
-| sfdr (stretch, at least 90 dB), rehearsal of da557a4 | 85.7 dB | 87.4 dB | 87.6 dB | 80.7 dB | model |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 80.1 dB | 80.0 dB | 81.0 dB | 78.2 dB | model |
+| sfdr (stretch, at least 90 dB) | 85.7 dB | 87.4 dB | 87.6 dB | 80.7 dB | model |
+| SFDR at bins 25 / 51 / 85 (quantisation-only model 94.0 / 90.6 / 89.5 dB) | 91.8 / 90.5 / 85.7 | 92.7 / 90.6 / 87.4 | 89.4 / 92.3 / 87.6 | 88.2 / 87.0 / 80.7 | model |
 | model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0078 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
-| agreement ones at -0.45 / +0.05 / +0.35 FS, transistors (model) | 72 / 134 / 172 (70 / 135 / 173) | 72 / 134 / 172 (70 / 134 / 173) | 71 / 134 / 172 (70 / 135 / 173) | 71 / 134 / 172 (70 / 135 / 173) | |
+| agreement ones at -0.45 / +0.05 / +0.25 FS, transistors (model) | 72 / 134 / 159 (70 / 135 / 160) | 72 / 134 / 160 (70 / 134 / 160) | 71 / 134 / 161 (70 / 135 / 161) | 71 / 134 / 162 (70 / 135 / 161) |  |
 | agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
-| counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 | | | | Icarus |
-| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns | | | | OpenROAD |
-| decimator_bench, decimator_reset: failures and unknown outputs (0), 252 / 268 / 260 words checked at R = 32 / 64 / 128 | 0, 0 | | | | Icarus |
-| decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns | | | | OpenROAD |
-| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6220 | 0.6226 | 0.6238 | 0.6273 | schematic, RTL in Icarus |
+| counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 |  |  |  | Icarus |
+| counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns |  |  |  | OpenROAD |
+| decimator_bench, decimator_reset: failures and unknown outputs (0) | 0, 0 |  |  |  | Icarus |
+| decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns |  |  |  | OpenROAD |
+| decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6220 | 0.6281 | 0.6236 | 0.6269 | schematic, RTL in Icarus |
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 | 0 | 0 | 0 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins), rehearsal of da557a4 | 81.1 dB | 80.7 dB | 81.9 dB | 80.0 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB), rehearsal of da557a4 | -0.82 dB | -0.68 dB | -0.67 dB | -0.98 dB | model, RTL in Icarus |
-| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold), 128 chop rises at both | 0.625 | | 0.621 | | schematic |
-| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), 14 cycles, open | 0.358 mV | | | | schematic |
-| offset_chop at nominal devices (printed) | -0.4 uV | -0.2 uV | -0.3 uV | 0.6 uV | schematic |
-| chop_settle: bands regained after chop_en rises and falls (at most 20 us), 84 cycles | 0.05 us | 0.05 us | 0.05 us | 0.05 us | schematic |
-| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins), rehearsal of da557a4 | 80.6 dB | 80.2 dB | 81.0 dB | 79.8 dB | model |
-| SFDR with chop_en high (printed), rehearsal of da557a4 | 89.2 dB | 87.6 dB | 86.0 dB | 85.0 dB | model |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 81.1 dB | 80.7 dB | 81.9 dB | 80.0 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.82 dB | -0.68 dB | -0.67 dB | -0.98 dB | model, RTL in Icarus |
+| density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold) | 0.6250 |  | 0.6211 |  | schematic |
+| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), open | -0.357816 mV |  |  |  | schematic |
+| offset_chop at nominal devices (printed) | -0.4 uV | -0.2 uV | -0.3 uV | +0.6 uV | schematic |
+| chop_settle: bands regained after chop_en rises and falls (at most 20 us), 60 cycles | 0.05 us | 0.05 us | 0.05 us | 0.05 us | schematic |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.6 dB | 80.2 dB | 81.0 dB | 79.8 dB | model |
+| SFDR with chop_en high (printed) | 89.2 dB | 87.6 dB | 86.0 dB | 85.0 dB | model |
 | chop_divider_toggles: chop toggles missing, extra or out of place, clock generator with its loads, at 1.62 and 1.98 V (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
 | chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -45.0 uV | -33.4 uV | -17.5 uV | -31.0 uV | schematic, ota1 extracted |
 | offset_chop_drawn: the same on the drawn core (at most 50 uV), signoff/integrator1.toml | -29.6 uV | -40.8 uV | +1.0 uV | -35.7 uV | extracted |
 
-In the clean-clone CI rehearsal of b6818be (described under Cost, stopped before its end)
-the model bench ran whole at every corner, with the density deck as its agreement input at
-+0.25 of full scale. Its netlist holds the drawn ota1 inside the first integrator's
-schematic, where modulator_dc above took the schematic ota1, so the density moved by one
-to two counts. By corner tt / ss_hot / ss_cold / ff_cold (schematic, ota1 extracted):
-density 0.6211 / 0.6250 / 0.6289 / 0.6328 (159 / 160 / 161 / 162 ones), counter minus
-bitstream ones 0 at each, power 0.619 mW at tt, decimated density 0.6220 / 0.6281 /
-0.6236 / 0.6269 with no wrong word, agreement ones at -0.45 / +0.05 / +0.25 72 / 134 / 159,
-72 / 134 / 160, 71 / 134 / 161 and 71 / 134 / 162 against the model's 70 / 135 / 160,
-70 / 134 / 160, 70 / 135 / 161 and 70 / 135 / 161, model_agreement 0.0078 / 0.0078 /
-0.0039 / 0.0039, no unclear bit, latch holds disturbed 0, 5, 0 and 16 in the density deck.
-That rehearsal's SNDR, SFDR and injection were 79.4 / 80.1 / 81.4 / 78.2 dB, 85.1 / 86.9 /
-88.6 / 81.9 dB and 12.6 / 18.1 / 12.8 / 31.5 uV, the same as in the CI run of 156b853. The clean-clone rehearsal of da557a4 (Cost),
-whose injection deck takes four start cycles in place of eight, gave the figures marked
-with it in the table: the injection moved by at most 0.41 uV in either tier, and through
-the model's injection curve the SNDR by up to 0.7 dB and the SFDR by up to 1.2 dB (80.7
-against 81.9 dB at ff_cold). It gave density, power, count, decimator, agreement and
-start-up figures equal to those above at every corner, with no circuit changed.
-
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
-because at the regression setting they count numerical flips: 0, 2, 0 and 8 of 256 in
-the density deck, 4, 7, 10 and 6 in test mode, 1 and 1 in the chopped density deck (tt and
-ss_cold), and 3, 5, 6 and 22 in the agreement's three runs at tt, ss_hot, ss_cold and
-ff_cold. The comparator bench judges the latch's real margin. The agreement decks integrate
+because at the regression setting they count numerical flips: 0, 5, 0 and 16 of 256 in
+the density deck, 10, 7, 12 and 3 in test mode, 1 and 1 in the chopped density deck (tt and
+ss_cold), and 3, 7, 3 and 30 in the agreement's three runs, the density deck's among them, at tt, ss_hot, ss_cold and
+ff_cold (clean-clone rehearsal of ee1b676). The comparator bench judges the latch's real margin. The agreement decks integrate
 by Gear's rule as the density deck does and count within one of the post-layout sweep at
 each of the eight points that the sweep ran on this drawing.
 
@@ -184,25 +163,9 @@ The SFDR stretch is read against the quantisation-only model at each bin, becaus
 and 89.5 dB at bins 25, 51 and 85, so the target is 90 dB at bins 25 and 51 and 89.5 dB at
 bin 85. The model bench's SFDR at bins 25, 51 and 85 is 91.8, 90.5 and 85.7 dB at tt, 92.7,
 90.6 and 87.4 dB at ss_hot, 89.4, 92.3 and 87.6 dB at ss_cold and 88.2, 87.0 and 80.7 dB at
-ff_cold (clean-clone rehearsal of da557a4). So the target is missed at bin 85 at tt,
+ff_cold (clean-clone rehearsal of ee1b676). So the target is missed at bin 85 at tt,
 ss_hot and ss_cold, at bin 25 at ss_cold and at every bin at ff_cold. What sets the
 injection curve behind it is traced in doc/sheu_hu.rst (What moves the error).
-
-Against the CI run of e87c7c4 the circuit differs in two ways: the chop phase comes from a
-register on chop_en and a static divider (doc/support_blocks.rst), and ota1 is drawn
-mirror-symmetric (doc/layout.rst). Every figure that moved is in the table. With the static
-divider the chopped density deck takes the density deck's own setting, chop_settle has a
-figure at ff_cold, the chopped offset fell from 0.450 to 0.358 mV and the chopped residual
-with the drawn ota1 in the characterisation from 176, 130, 100 and 229 uV to 51, 38, 18 and
-30 uV in magnitude. The drawn core's own chopped residual (a new row of the project's own in
-signoff/integrator1.toml) was -0.19 to -0.47 mV against 50 uV, until the first integrator's
-wiring was matched between its halves, and is now -29.6, -40.8, +1.0 and -35.7 uV. That
-redraw also moved the extracted injection (from 22.5, 8.6, 16.7 and 42.7 uV) and, through
-the drawn ota1, the model's SNDR by up to 0.9 dB (79.1 to 78.2 dB at ff_cold). The density at
-ss_hot fell from 159 to 158 ones and the test count moved to 128 at every corner, within
-their rows and within the scatter that the regression setting leaves (doc/convergence.rst).
-The gain rows and the sampled-charge residual moved to signoff/loop.toml with their decks
-unchanged.
 
 ### Post-layout sweep
 
@@ -249,40 +212,43 @@ table gives.
 
 CI's budget is at most 17.5 million transient Newton iterations (16 the aim), and no
 bench's chain of simulations one after another over 1.4 million, because the iterations
-are exact across machines while the minutes are not. The work of da557a4 took 20,361,301
-in its clean-clone CI rehearsal, against 25,495,543 in the CI run of 156b853, so the
-budget is not met (signoff/pending, ci_time). The table gives the transient iterations and
-ngspice's core-minutes by bench in that rehearsal (`python3 scripts/bench_minutes.py
-build/signoff/modulator build/signoff/integrator1 build/signoff/loop build/signoff/chop`),
-fault reruns folded into their bench.
+are exact across machines while the minutes are not. The work of ee1b676 took 19,528,018
+in its clean-clone CI rehearsal, against 20,361,301 for da557a4 and 25,495,543 in the CI
+run of 156b853, so the budget is not met (signoff/pending, ci_time). Since da557a4 the
+known-count counter runs inside the test-mode deck (counter_cosim is gone, 689,064 fewer)
+and the slope deck takes 0.25 ns steps (144,219 fewer). The table gives the transient
+iterations and ngspice's core-minutes by bench in that rehearsal (`python3
+scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1
+build/signoff/loop build/signoff/chop`), fault reruns folded into their bench.
 
-| Bench | 156b853 | da557a4 | Core-minutes, da557a4 |
-|---|---|---|---|
-| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 7,902,435 | 444.3 |
-| modulator_dc | 1,891,840 | | now the model bench's deck at +0.25 |
-| integrator1 injection (extracted, four start cycles) | 2,091,324 | 1,835,425 | 108.5 |
-| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | 71.7 |
-| startup (56 cycles) | 1,385,380 | 1,247,554 | 71.3 |
-| modulator_chop (chop) | 971,664 | 971,664 | 40.1 |
-| offset | 903,351 | 903,351 | 26.3 |
-| test_count | 866,468 | 866,468 | 37.9 |
-| comparator (ten cycles, loop) | 1,033,685 | 863,201 | 13.4 |
-| sampling_instant (loop) | 745,593 | 745,593 | 34.0 |
-| counter_cosim | | 693,681 | 5.8 |
-| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | 37.8 |
-| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | 22.2 |
-| slope, both configurations, with the slope-driver fault's one rerun | 386,299 | 290,979 | 16.0 |
-| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | 2.5 |
-| offset_chop on the drawn core | 262,693 | 262,693 | 13.8 |
-| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 259,999 | 9.1 |
-| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | 6.9 |
-| AC decks, flows and Icarus benches | | 0 | 25.0 |
-| total | 25,495,543 | 20,361,301 | 986.2 |
+| Bench | 156b853 | da557a4 | ee1b676 | Core-minutes, ee1b676 |
+|---|---|---|---|---|
+| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 7,902,435 | 7,902,435 | 537.3 |
+| modulator_dc | 1,891,840 | | | now the model bench's deck at +0.25 |
+| integrator1 injection (extracted, four start cycles) | 2,091,324 | 1,835,425 | 1,835,425 | 153.0 |
+| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | 2,174,376 | 92.8 |
+| startup (56 cycles) | 1,385,380 | 1,247,554 | 1,247,554 | 94.9 |
+| modulator_chop (chop) | 971,664 | 971,664 | 971,664 | 52.3 |
+| offset | 903,351 | 903,351 | 903,351 | 44.6 |
+| test_count, with the known-count counter from ee1b676 | 866,468 | 866,468 | 871,085 | 59.9 |
+| comparator (ten cycles, loop) | 1,033,685 | 863,201 | 863,201 | 14.9 |
+| sampling_instant (loop) | 745,593 | 745,593 | 745,593 | 53.7 |
+| counter_cosim | | 693,681 | | now inside test_count |
+| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | 452,226 | 44.3 |
+| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | 385,328 | 27.0 |
+| slope, both configurations, with the slope-driver fault's one rerun (0.25 ns from ee1b676) | 386,299 | 290,979 | 146,760 | 9.8 |
+| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | 277,685 | 3.2 |
+| offset_chop on the drawn core | 262,693 | 262,693 | 262,693 | 19.2 |
+| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 259,999 | 259,999 | 15.3 |
+| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | 228,643 | 12.4 |
+| AC decks, flows and Icarus benches | | 0 | 0 | 32.6 |
+| total | 25,495,543 | 20,361,301 | 19,528,018 | 1,267.4 |
 
 In the CI run of 156b853 counter_cosim is inside "the rest" (693,681 with the AC decks).
 
-The model bench's lanes in the rehearsal of da557a4 (transient iterations, and ngspice's
-seconds with eight simulations on the machine):
+The model bench's lanes took the same iterations in the rehearsals of da557a4 and
+ee1b676 (transient iterations, and ngspice's seconds with eight simulations on the machine
+in the rehearsal of da557a4):
 
 | Corner | First lane: characterisation, model, +0.05 | Second lane: +0.25, -0.45 |
 |---|---|---|
@@ -292,20 +258,18 @@ seconds with eight simulations on the machine):
 | ff_cold | 1,166,678 (635,845; 2,088 s, 64 s, 1,700 s) | 1,109,001 (2,091 s, 1,807 s) |
 
 Every lane is under the 1.4 million cap. The characterisation takes 614,173 to 635,845
-iterations a corner, of it the injection deck with four start cycles 414,460 to 435,800
-(489,526 to 495,473 with eight in the rehearsal of b6818be).
+iterations a corner, of it the injection deck with four start cycles 414,460 to 435,800.
 
-The rehearsal was `bash .ci/run` on a clean clone of da557a4 beside ../shared on
-2026-12-25 from 12:21 to 14:35 UTC, with HOME empty, CI=true and nothing else running on 8
-cores but layout checks and tests of another work tree (one or two processes, no ngspice)
-for some minutes in its first half hour. The
-trapezoidal density deck alone at tt took 670.1 s of ngspice time (237,376 iterations, 160
-ones) just before it. It ended with exit 0 after 8,018 s: 455 tests passed, integrator1,
-loop and chop SIGNOFF PASS, modulator SIGNOFF OPEN on offset_chop alone, every planted
-fault caught (three in modulator, two in loop, one in integrator1), 986.2 core-minutes of
-ngspice, at most 8 ngspice processes at once (8 in 379 of 533 samples taken every 15 s).
-On this machine, the slowest seen, that is 818 s over CI's two hours. The earlier rehearsal
-of b6818be on the same machine was stopped at 7,177 s with 15,343,585 iterations done.
+The rehearsal of ee1b676 was `bash .ci/run` on a clean clone beside ../shared on
+2026-12-25 from 19:13 to 22:06 UTC, with HOME empty, CI=true and nothing else running on 8
+cores. The trapezoidal density deck alone at tt took 780.9 s of ngspice time (237,376
+iterations, 160 ones) just before it, the slowest yet on this machine. It ended with exit 0
+after 10,335 s: 463 tests passed, integrator1, loop and chop SIGNOFF PASS, modulator SIGNOFF
+OPEN on offset_chop alone, every planted fault caught (three in modulator, two in loop, one
+in integrator1), 1,267.4 core-minutes of ngspice, at most 8 ngspice processes at once (8 in
+498 of 687 samples taken every 15 s). That is 3,135 s over CI's two hours. The rehearsal of
+da557a4 on the same machine, whose density deck then took 670.1 s alone, ended after 8,018 s
+with 986.2 core-minutes.
 
 Core-minutes and transient Newton iterations by bench in the CI run of 156b853
 (`python3 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1 build/signoff/loop`).
