@@ -1375,6 +1375,36 @@ Coarser steps in the comparator deck moved the latch hold or stopped the run.
   third clock edge after the first (design runs at the four corners and both supply
   ends). The deck keeps 0.1 ns.
 
+A window of fine steps in the comparator deck moved the latch hold by up to 0.09 % of vdd.
+  Four 800 MHz bursts in quadrature, each on 2 V of offset so that its charge never
+  crosses zero, on dummy 10 ohm and 10 pF loads kept the step at 0.09 ns on average and
+  0.11 ns at most from 3 ns before to 20 ns after each rising clock edge, from 5 ns before
+  the strobe falls to 10 ns after ph2 rises, and through the input step (247 to 268 ns),
+  with 1 ns elsewhere. A run of 260 ns before the measured one placed the middle window
+  (2,655 to 3,027 iterations; it read the strobe's fall and ph2's rise within 0.07 ns of
+  the 0.1 ns deck). With it the deck took 59,969 to 62,907 iterations against 106,540 to
+  111,298 (490,392 against 863,201 over the eight runs), every decision was right and no
+  run stopped, but the latch hold read 2.818, 3.022 / 3.114, 3.445 / 3.355, 3.647 / 2.331,
+  2.385 % at tt / ss_hot / ss_cold / ff_cold and 1.62, 1.98 V against 2.857, 2.966 /
+  3.207, 3.453 / 3.353, 3.658 / 2.280, 2.352 %: within 0.01 % of vdd at two points and up
+  to 0.093 % off (ss_hot, 1.62 V). The output excursion moved by up to 0.020 % and the
+  trip point not at all. No cut of the step can hold the figure to 0.01 % of vdd, because
+  the deck's own step does not. The latch hold is the peak of a swing of about 0.1 ns on
+  the held latch node as the strobe falls, which the deck samples at the 20 to 40 ps steps
+  that the truncation error sets there, so each decision's reading moves by up to 0.19 %
+  of vdd with any change of the time grid, and the worst of seven moves with it. The
+  unchanged deck with a step limit of 0.0999 ns in place of 0.1 ns read the latch hold
+  0.050 % higher at ff_cold and 1.98 V and 0.033 % lower at tt and 1.62 V, and moved it by
+  more than 0.01 % at five of the eight points (105,791 to 112,611 iterations). The moves
+  at 0.5 and 1 ns (above) lie within the scatter of single decisions. Resolved at 7 to 8
+  ps steps, by 10 GHz bursts over 2 ns around the strobe's fall and ph2's rise beside the
+  windows above (78,308 to 81,977 iterations), the swing is smooth and the latch hold
+  reads 0.16 to 0.25 % of vdd below the present figures at every point (2.605, 2.794 /
+  3.033, 3.281 / 3.145, 3.487 / 2.084, 2.188 %), and 12 GHz bursts over a window moved by
+  0.2 ns read within 0.031 % of those (design runs). The deck keeps 0.1 ns; a cut of it
+  needs a bound on the latch hold that is looser than its grid scatter, or a figure that
+  is resolved.
+
 The phases deck at 0.5 ns moved the phase gaps by up to 0.55 ns.
   With the step limited to 0.5 ns in place of 0.25 ns the deck took 15,467 to 18,247
   iterations against 27,297 to 32,064, and ph2 came within 2 ns of the 0.25 ns deck, but
