@@ -1396,14 +1396,18 @@ A window of fine steps in the comparator deck moved the latch hold by up to 0.09
   unchanged deck with a step limit of 0.0999 ns in place of 0.1 ns read the latch hold
   0.050 % higher at ff_cold and 1.98 V and 0.033 % lower at tt and 1.62 V, and moved it by
   more than 0.01 % at five of the eight points (105,791 to 112,611 iterations). The moves
-  at 0.5 and 1 ns (above) lie within the scatter of single decisions. Resolved at 7 to 8
-  ps steps, by 10 GHz bursts over 2 ns around the strobe's fall and ph2's rise beside the
-  windows above (78,308 to 81,977 iterations), the swing is smooth and the latch hold
-  reads 0.16 to 0.25 % of vdd below the present figures at every point (2.605, 2.794 /
-  3.033, 3.281 / 3.145, 3.487 / 2.084, 2.188 %), and 12 GHz bursts over a window moved by
-  0.2 ns read within 0.031 % of those (design runs). The deck keeps 0.1 ns; a cut of it
-  needs a bound on the latch hold that is looser than its grid scatter, or a figure that
-  is resolved.
+  at 0.5 and 1 ns (above) lie within the scatter of single decisions. With 10 GHz bursts
+  over 2 ns around the strobe's fall and ph2's rise beside the windows above (7 to 8 ps
+  steps, 78,234 to 82,147 iterations) the latch hold read 2.607, 2.802 / 3.027, 3.269 /
+  3.132, 3.489 / 2.078, 2.188 %, but that did not hold at the next tighter setting either.
+  With 15 GHz bursts 0.5 ns wider on each side, 1.2 GHz bursts in the windows and a step
+  limit of 0.5 ns (5 to 6 ps steps, 106,942 to 111,544 iterations) it moved by up to 0.101 %
+  (3.234 against 3.132 % at ss_cold and 1.62 V) and by more than 0.02 % at six points,
+  though every decision, the output excursion (within 0.008 %) and the trip point held. The
+  swing's front rises by about 2 % of vdd in 20 ps. Even at 1.7 ps steps (80 GHz bursts) a
+  single decision at ss_cold moved by up to 0.12 % against 2.6 ps steps (40 GHz), while the
+  worst of seven agreed within 0.024 % (design runs). The deck keeps 0.1 ns. A cut of it
+  needs a bound on the latch hold looser than this scatter, or a figure that is resolved.
 
 The phases deck at 0.5 ns moved the phase gaps by up to 0.55 ns.
   With the step limited to 0.5 ns in place of 0.25 ns the deck took 15,467 to 18,247
