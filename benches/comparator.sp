@@ -66,9 +66,47 @@ xtrip vdd 0 vdd tripin tripout latch_nand
 
 .ic v(xcomp.ql)=0 v(xcomp.qbl)={vdd} v(q)=0 v(qb)={vdd}
 
-* The latch's edges are resolved: 0.1 ns steps and reltol 1e-4. With chgtol at 1e-16 as
-* well the run stopped on a time step too small at the third clock edge.
+* tolerances and windows of fine steps
+* The latch's edges take about 0.09 ns steps (0.11 ns at most) through each clock edge,
+* the strobe's fall and ph2's rise and the input step, and 1 ns elsewhere, where nothing
+* switches. The steps are forced by smooth bursts on dummy loads, not by breakpoints,
+* because ngspice drops to first order after each breakpoint. With chgtol at 1e-16 the
+* 0.1 ns deck stopped on a time step too small at the third clock edge, so chgtol stays
+* at its default. The latch hold is the peak of a swing of about 0.1 ns on the held
+* latch node, whose reading moves with the time grid: cuts of this deck are held to the
+* 0.3 % of vdd that separates its settings from ones that resolve the swing.
 .options reltol=1e-4
+
+* window timing after each rising clock edge
+* The hold window follows the strobe's fall and ph2's rise, which the placement run below
+* finds, because they lie 53 to 156 ns after the edge across the corners and supply ends.
+.param edge_start=-3n edge_end=20n step_start=247n step_end=268n
++ strobe_fall=110n ph2_rise=120n
++ hold_start={strobe_fall - 5n} hold_end={ph2_rise + 10n}
++ window_level=0 window_frequency=800meg
+
+* time since the last rising clock edge, from 10 ns before it
+.func since_edge() {time - 50n - floor((time - 40n)/390.625n)*390.625n}
+* ngspice's pwr keeps the sign of its base, hence the abs
+.func envelope(start, stop) {exp(-pwr(abs(since_edge() - (start + stop)/2)/((stop - start)/2), 16))}
+.func fine() {window_level*(envelope(edge_start, edge_end) + envelope(hold_start, hold_end)
++ + envelope(step_start, step_end))}
+
+* bursts for the fine steps
+* Four bursts in quadrature keep the forced step even over the burst's period, and each
+* sits on 2 V of offset so that its load's charge never crosses zero.
+bfine0 fine0 0 v = fine()*(2 + sin(2*pi*window_frequency*time))
+rfine0 fine0 fineload0 10
+cfine0 fineload0 0 10p
+bfine1 fine1 0 v = fine()*(2 + cos(2*pi*window_frequency*time))
+rfine1 fine1 fineload1 10
+cfine1 fineload1 0 10p
+bfine2 fine2 0 v = fine()*(2 - sin(2*pi*window_frequency*time))
+rfine2 fine2 fineload2 10
+cfine2 fineload2 0 10p
+bfine3 fine3 0 v = fine()*(2 - cos(2*pi*window_frequency*time))
+rfine3 fine3 fineload3 10
+cfine3 fineload3 0 10p
 
 .control
 save v(tripin) v(tripout)
@@ -76,8 +114,26 @@ dc vtrip 0 2 10m
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(tripin) v(tripout)
+
+* placement run
+* The first clock period without the bursts. The two edges go to placement.txt and not to
+* the log, because every "name = number" line in the log is read as a figure.
+save v(vdd) v(strobe) v(ph2)
+tran 0.1n 260n 0 1n
+rusage all
+let half = mean(v(vdd))/2
+meas tran strobe_time when v(strobe)=$&half fall=1 td=55n > placement.txt
+meas tran ph2_time when v(ph2)=$&half rise=1 td=55n >> placement.txt
+let strobe_phase = strobe_time - 50n
+let ph2_phase = ph2_time - 50n
+alterparam strobe_fall = $&strobe_phase
+alterparam ph2_rise = $&ph2_phase
+alterparam window_level = 1
+reset
+
+* the measured run
 save v(vdd) v(strobe) v(ph2) v(inp) v(inn) v(q) v(qb) v(xcomp.ql) v(xcomp.qbl)
-tran 0.05n 3956.250n 0 0.1n
+tran 0.05n 3956.250n 0 1n
 rusage all
 wrdata comparator.txt v(vdd) v(strobe) v(ph2) v(inp) v(inn) v(q) v(qb) v(xcomp.ql) v(xcomp.qbl)
 .endc

@@ -1375,7 +1375,7 @@ Coarser steps in the comparator deck moved the latch hold or stopped the run.
   third clock edge after the first (design runs at the four corners and both supply
   ends). The deck keeps 0.1 ns.
 
-A window of fine steps in the comparator deck moved the latch hold by up to 0.09 % of vdd.
+The comparator deck's latch hold could not be held to 0.01 % of vdd, not even by the deck itself.
   Four 800 MHz bursts in quadrature, each on 2 V of offset so that its charge never
   crosses zero, on dummy 10 ohm and 10 pF loads kept the step at 0.09 ns on average and
   0.11 ns at most from 3 ns before to 20 ns after each rising clock edge, from 5 ns before
@@ -1406,8 +1406,11 @@ A window of fine steps in the comparator deck moved the latch hold by up to 0.09
   though every decision, the output excursion (within 0.008 %) and the trip point held. The
   swing's front rises by about 2 % of vdd in 20 ps. Even at 1.7 ps steps (80 GHz bursts) a
   single decision at ss_cold moved by up to 0.12 % against 2.6 ps steps (40 GHz), while the
-  worst of seven agreed within 0.024 % (design runs). The deck keeps 0.1 ns. A cut of it
-  needs a bound on the latch hold looser than this scatter, or a figure that is resolved.
+  worst of seven agreed within 0.024 % (design runs). So the latch hold is known to about
+  0.3 % of vdd, and the 0.1 ns deck and the window deck both read 0.15 to 0.26 % above the
+  settings with 2 to 8 ps steps, which is the safe side of the row's 10 %. The deck now
+  takes the window of 0.09 ns steps with 1 ns elsewhere, and its comment holds its cuts to
+  that 0.3 % instead of the 0.01 % it could not meet.
 
 The phases deck at 0.5 ns moved the phase gaps by up to 0.55 ns.
   With the step limited to 0.5 ns in place of 0.25 ns the deck took 15,467 to 18,247
