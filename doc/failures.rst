@@ -1389,3 +1389,35 @@ The chop settling deck at 1.5 ns read numerical scatter as settling at ss_hot.
   iterations against 90,838 to 103,616, and read 0.05 us at tt, ss_cold and ff_cold as
   before, but 0.83 us at ss_hot, where the first integrator's common mode moved by -4.46 mV
   when chop_en rose against -0.18 to +0.17 mV at 1 ns (design runs). The deck keeps 1 ns.
+
+A windowed step in the phases deck moved the phase gaps by up to 0.23 ns.
+  Six bursts 30 degrees apart at 670 MHz, on while ph2 was low and for a few nanoseconds
+  around each rising clock edge, held the step at 0.249 ns there, and the rest of each
+  period ran at 2.5 ns. The deck took 12,028 to 19,965 iterations against 27,297 to 32,064
+  (236,904 against 452,226 over the 16 runs here and on the drawn core), and ph2 came
+  within 0.42 ns, but the shorter gap moved by +0.131 ns on the drawn core at ss_cold and
+  1.98 V (5.697 against 5.566 ns), and the gap from ph2 to ph1 by +0.218 ns here at tt and
+  1.98 V (6.282 against 6.064 ns). The trapezoidal rule does not see a burst faster than
+  half the sampling rate of the coarse step, so such a burst cannot pull the step down
+  before an edge. With a burst chirped from 60 MHz, which brought the step to 0.25 ns
+  25 ns before each edge and reproduced the present steps across the edge, the deck took
+  14,591 to 23,979 iterations (277,483) and the shorter gap moved by up to -0.228 ns
+  (13.960 against 14.188 ns on the drawn core at ss_hot and 1.62 V). The present deck's
+  own gaps vary by up to 0.17 ns over cycles 3 to 5 (5.647 to 5.818 ns from ph1d to ph2 on
+  the drawn core at ss_cold and 1.98 V), because each edge falls between time points, so
+  any change in where the steps fall moves the shortest of the three cycles by about that
+  much (design runs). The deck keeps 0.25 ns everywhere.
+
+A windowed step in the chop settling deck broke the phase order at tt.
+  A burst held the step at 1 ns from the fall of ph2 to about 40 ns after its rise, and
+  the rest of each period ran at 2.5 ns. The deck took 72,124 to 83,793 iterations against
+  90,838 to 103,616 (316,815 against 385,328) and read 0.05 us at every corner, and the
+  common-mode and bias moves changed by less than the range of the samples they average
+  (cm2 by 0.64 mV at tt against 1.02 mV, the most). But the trapezoidal ringing on s1off
+  while ph1 is high, 10 to 33 mV at 1 ns, reached 48 mV after the coarse stretches, and in
+  the fourth cycle at tt the ph1d latch cleared as ph1 fell, before s1off rose. ph2 then
+  rose 51 ns after the clock edge instead of about 89, and the first integrator's common
+  mode fell to 788 mV, so the start-up settling read 2.34 us against 0.78 us. At ff_cold
+  it read 0.78 against 0.39 us. With 1.5 ns outside the window the deck took 95,735
+  iterations at tt against 103,616 and read 0.39 us there (design runs). The deck keeps
+  1 ns.
