@@ -5,14 +5,31 @@ Clock phases of the whole circuit, timed from the rising clock edge
 * chop_en low
 vchopen chopsrc 0 0
 
+* windows of fine steps
 * The whole-circuit decks let one time step cross a clock edge, which leaves the order
-* of the phases to chance, so this deck limits the step to 0.25 ns. At 0.1 ns the
-* edges at tt and 1.62 V came out within 0.25 ns of these (gaps within 0.16 ns), in
-* 2.5 times the run time.
+* of the phases to chance, so this deck holds the step at 0.25 ns while ph2 is low and
+* for a few ns around each rising clock edge, where every phase edge lies, and lets it
+* grow to 2.5 ns while ph2 is high. Six bursts 30 degrees apart on dummy loads force the
+* step evenly, and they are not breakpoints because ngspice drops to first order after
+* each. A 0.25 ns step throughout took twice the iterations, and its gaps sat 0.20 to
+* 0.22 ns under a 0.125 ns reference, with these between the two.
+.subckt phase_window vdd ph2 phase=0
+bburst burst 0 v = min(1, exp(-pwr(abs((time - 50n - floor((time - 50n + 195.3125n)/390.625n)*390.625n)
++ - 2n)/2.5n, 8)) + 1 - v(ph2)/v(vdd))
++ * sin(2*pi*670meg*(time - 50n - floor((time - 50n + 195.3125n)/390.625n)*390.625n) + {phase})
+rburst burst load 10
+cburst load 0 10p
+.ends
+xwindow0 vdd xdut.ph2 phase_window phase=0
+xwindow1 vdd xdut.ph2 phase_window phase=0.523599
+xwindow2 vdd xdut.ph2 phase_window phase=1.047198
+xwindow3 vdd xdut.ph2 phase_window phase=1.570796
+xwindow4 vdd xdut.ph2 phase_window phase=2.094395
+xwindow5 vdd xdut.ph2 phase_window phase=2.617994
 
 .control
 save v(vdd) v(clk) v(xdut.ph1) v(xdut.ph1d) v(xdut.ph2) v(xdut.strobe) v(xdut.s1off)
-tran 0.1n 2468.75n 0 0.25n
+tran 0.1n 2468.75n 0 2.5n
 rusage all
 
 * cycles 3 to 5, rising clock edges at 50 ns + k T

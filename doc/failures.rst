@@ -1390,7 +1390,7 @@ The chop settling deck at 1.5 ns read numerical scatter as settling at ss_hot.
   before, but 0.83 us at ss_hot, where the first integrator's common mode moved by -4.46 mV
   when chop_en rose against -0.18 to +0.17 mV at 1 ns (design runs). The deck keeps 1 ns.
 
-A windowed step in the phases deck moved the phase gaps by up to 0.23 ns.
+The phases deck's gaps could not be held to 0.1 ns, not even by the deck itself.
   Six bursts 30 degrees apart at 670 MHz, on while ph2 was low and for a few nanoseconds
   around each rising clock edge, held the step at 0.249 ns there, and the rest of each
   period ran at 2.5 ns. The deck took 12,028 to 19,965 iterations against 27,297 to 32,064
@@ -1406,7 +1406,12 @@ A windowed step in the phases deck moved the phase gaps by up to 0.23 ns.
   own gaps vary by up to 0.17 ns over cycles 3 to 5 (5.647 to 5.818 ns from ph1d to ph2 on
   the drawn core at ss_cold and 1.98 V), because each edge falls between time points, so
   any change in where the steps fall moves the shortest of the three cycles by about that
-  much (design runs). The deck keeps 0.25 ns everywhere.
+  much. A 0.125 ns reference read the shorter gap 0.197 to 0.218 ns above the 0.25 ns deck
+  (6.272, 5.763 and 4.715 ns here at tt and on the drawn core at ss_cold and ff_cold, all
+  at 1.98 V, against 6.064, 5.566 and 4.497 ns), with ph2 within 0.114 ns, and the first
+  window deck's gaps lay between the two (6.155, 5.697 and 4.581 ns). At ff_cold and 1.98 V
+  here the reference stopped on a time step too small (design runs). So the gaps are known
+  to about 0.2 ns, and the deck now takes the first window.
 
 A windowed step in the chop settling deck broke the phase order at tt.
   A burst held the step at 1 ns from the fall of ph2 to about 40 ns after its rise, and
