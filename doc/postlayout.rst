@@ -39,7 +39,7 @@ specification's limits for the rows it judges:
      - supply ramp with the clock running, 0.5 ns steps, reltol 1e-4
      - startup
    * - phases
-     - clock phases at 1.62 and 1.98 V, 0.25 ns steps
+     - clock phases at 1.62 and 1.98 V, 0.25 ns steps in windows about the edges
      - ph2_length, phase_gap
    * - modulator_chop
      - density deck with chop_en high from the start, tt and ss_cold, at the sweep's setting
@@ -64,7 +64,7 @@ settings run that held on the drawn core at every corner. The start-up deck read
 reltol 1e-4, chgtol 1e-16 and no bypass, which reads the same settling cycle and final
 values as its reference at half the step at ss_hot, ss_cold and ff_cold, where the deck's
 own 2 ns and reltol 2e-3 did not (doc/convergence.rst, the start-up deck on the drawn
-core). The phase decks keep their own 0.25 ns steps.
+core). The phase decks keep their own windows of 0.25 ns steps about the edges.
 
 The drawn core's decks are the benches' own decks, written by ``scripts/drawn_decks.py``
 into build/drawn with the three start values below the first integrator's instances under
