@@ -1389,3 +1389,26 @@ The chop settling deck at 1.5 ns read numerical scatter as settling at ss_hot.
   iterations against 90,838 to 103,616, and read 0.05 us at tt, ss_cold and ff_cold as
   before, but 0.83 us at ss_hot, where the first integrator's common mode moved by -4.46 mV
   when chop_en rose against -0.18 to +0.17 mV at 1 ns (design runs). The deck keeps 1 ns.
+
+A windowed step in the chopped offset deck moved the nominal run at ss_cold by 1.6 uV.
+  Four bursts in quadrature on dummy 1 fF loads forced steps of about 0.95 ns from 10 ns
+  before each rising clock edge to 215 ns after it, and the step was limited to 2 ns for
+  the rest of the period. The 30 tt samples and the four nominal runs took 2,110,875
+  iterations against 2,174,376, and the drawn core's four runs 256,940 against 262,693.
+  Every sample held (|mean| + 3 sigma read 0.3576 against 0.3578 mV), and so did the drawn
+  core, but the nominal run read 1.30 against -0.25 uV at ss_cold and 0.55 against -0.41 uV
+  at tt, against the allowance of 1 uV. Windows around the clock generator's edges alone,
+  with 4 ns steps between them, moved sample 16 from 5.6 to -24.3 uV, because the tracking
+  in ph1 and the gap after it are not quiet at this level. The small figures are near the
+  deck's numerical floor. At 0.5 ns the present deck read 18.3 against 5.6 uV for sample 16,
+  -16.6 against -12.5 uV for sample 3 and 5.8 against 11.0 uV for sample 29 (design runs,
+  schematic). The deck keeps 1 ns over the whole period.
+
+A windowed step in the offset deck moved 25 of its 30 samples beyond their allowance.
+  With steps of about 2 ns forced from 6 ns before each rising clock edge to 122 ns after
+  it and from 188 to 204 ns, and 10 ns elsewhere, the 30 tt samples took 848,401 iterations
+  against 903,351. Only five samples stayed within a tenth of themselves, and sample 3 read
+  -1.479 against -0.335 mV and sample 29 -0.640 against 0.598 mV. The deck's output steps
+  scatter from cycle to cycle by up to 0.8 mV at 2 ns, so single samples follow the placement
+  of the steps. A step limit of 1.99 ns in place of 2 ns alone moved sample 22 from 0.042 to
+  -0.122 mV, and 1 ns read 0.096 mV (design runs, schematic). The deck keeps 2 ns.
