@@ -1300,14 +1300,16 @@ Cutting the sampling-instant deck to 16 cycles read a lower residual at ff_cold.
   runs). The deck keeps its 20 cycles. A shorter sequence would have to keep its largest
   level steps inside the fitted cycles.
 
-Cutting the offset deck to ten cycles moved single samples by up to 0.57 mV.
+Cutting the offset deck to ten cycles was first refused on single samples that the deck does not hold.
   With four cycles of settling before its six fitted cycles instead of eight, the 30 tt
   samples moved by 1 to 141 uV in 18 samples and by 32 to 566 uV in 12 (sample 29 read
-  0.033 against 0.598 mV, sample 20 -0.706 against -0.262), against the allowance of a tenth
-  of each sample or 1 uV, though |mean| + 3 sigma read 2.456 against 2.493 mV and the run
-  took 644,941 iterations against 903,351 (design run at tt against the CI rehearsal of
-  b6818be, the same draws). The moves are not a settling tail shared by the samples but
-  single samples that jump, so the deck keeps its 14 cycles.
+  0.033 against 0.598 mV, sample 20 -0.706 against -0.262), against an allowance of a tenth
+  of each sample or 1 uV, so the deck kept its 14 cycles at first. The 14-cycle deck misses
+  that allowance against itself. At 1 ns in place of 2 ns its samples moved by 0.297 mV rms
+  and by up to 0.849 mV (sample 29), at 1.99 ns by 0.207 mV rms and up to 0.568 mV, and
+  |mean| + 3 sigma read 2.752 and 2.834 against 2.493 mV. Judged at the row, the ten-cycle
+  deck reads 2.456 mV and its samples move by 0.150 mV rms, less than the step scatter, so
+  the deck now runs ten cycles (design runs, schematic).
 
 The vocm loop-gain deck loaded idrv with an old copy of the driver diode.
   Its diode on idrv was still four 1/1 units after the first integrator's diode had become
@@ -1412,3 +1414,13 @@ A windowed step in the offset deck moved 25 of its 30 samples beyond their allow
   scatter from cycle to cycle by up to 0.8 mV at 2 ns, so single samples follow the placement
   of the steps. A step limit of 1.99 ns in place of 2 ns alone moved sample 22 from 0.042 to
   -0.122 mV, and 1 ns read 0.096 mV (design runs, schematic). The deck keeps 2 ns.
+
+The chopped offset deck's single samples do not hold at 0.5 ns.
+  At 0.5 ns in place of 1 ns the 30 tt samples moved by 5.2 uV rms and by up to 12.7 uV
+  (sample 16 read 18.3 against 5.6 uV, sample 1 -151.4 against -162.4 uV), and samples 3,
+  8, 12, 16 and 29 moved by more than a tenth of themselves or 1 uV. |mean| + 3 sigma read
+  0.3532 against 0.3578 mV, and the samples took 2,171,071 iterations against 1,928,915.
+  The nominal runs read 0.21, -0.03, 1.43 and 0.23 uV at tt, ss_hot, ss_cold and ff_cold,
+  and the drawn core -33.2, -43.1, -0.7 and -38.3 uV (design runs). The row figure is
+  therefore known to about 5 uV, and any reading of the chopped offset must rest on the
+  spread of the 30 samples rather than on one of them.
