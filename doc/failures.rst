@@ -1300,14 +1300,16 @@ Cutting the sampling-instant deck to 16 cycles read a lower residual at ff_cold.
   runs). The deck keeps its 20 cycles. A shorter sequence would have to keep its largest
   level steps inside the fitted cycles.
 
-Cutting the offset deck to ten cycles moved single samples by up to 0.57 mV.
+Cutting the offset deck to ten cycles was first refused on single samples that the deck does not hold.
   With four cycles of settling before its six fitted cycles instead of eight, the 30 tt
   samples moved by 1 to 141 uV in 18 samples and by 32 to 566 uV in 12 (sample 29 read
-  0.033 against 0.598 mV, sample 20 -0.706 against -0.262), against the allowance of a tenth
-  of each sample or 1 uV, though |mean| + 3 sigma read 2.456 against 2.493 mV and the run
-  took 644,941 iterations against 903,351 (design run at tt against the CI rehearsal of
-  b6818be, the same draws). The moves are not a settling tail shared by the samples but
-  single samples that jump, so the deck keeps its 14 cycles.
+  0.033 against 0.598 mV, sample 20 -0.706 against -0.262), against an allowance of a tenth
+  of each sample or 1 uV, so the deck kept its 14 cycles at first. The 14-cycle deck misses
+  that allowance against itself. At 1 ns in place of 2 ns its samples moved by 0.297 mV rms
+  and by up to 0.849 mV (sample 29), at 1.99 ns by 0.207 mV rms and up to 0.568 mV, and
+  |mean| + 3 sigma read 2.752 and 2.834 against 2.493 mV. Judged at the row, the ten-cycle
+  deck reads 2.456 mV and its samples move by 0.150 mV rms, less than the step scatter, so
+  the deck now runs ten cycles (design runs, schematic).
 
 The vocm loop-gain deck loaded idrv with an old copy of the driver diode.
   Its diode on idrv was still four 1/1 units after the first integrator's diode had become
@@ -1463,3 +1465,36 @@ A windowed step in the chop settling deck broke the phase order at tt.
   it read 0.78 against 0.39 us. With 1.5 ns outside the window the deck took 95,735
   iterations at tt against 103,616 and read 0.39 us there (design runs). The deck keeps
   1 ns.
+
+A windowed step in the chopped offset deck moved the nominal run at ss_cold by 1.6 uV.
+  Four bursts in quadrature on dummy 1 fF loads forced steps of about 0.95 ns from 10 ns
+  before each rising clock edge to 215 ns after it, and the step was limited to 2 ns for
+  the rest of the period. The 30 tt samples and the four nominal runs took 2,110,875
+  iterations against 2,174,376, and the drawn core's four runs 256,940 against 262,693.
+  Every sample held (|mean| + 3 sigma read 0.3576 against 0.3578 mV), and so did the drawn
+  core, but the nominal run read 1.30 against -0.25 uV at ss_cold and 0.55 against -0.41 uV
+  at tt, against the allowance of 1 uV. Windows around the clock generator's edges alone,
+  with 4 ns steps between them, moved sample 16 from 5.6 to -24.3 uV, because the tracking
+  in ph1 and the gap after it are not quiet at this level. The small figures are near the
+  deck's numerical floor. At 0.5 ns the present deck read 18.3 against 5.6 uV for sample 16,
+  -16.6 against -12.5 uV for sample 3 and 5.8 against 11.0 uV for sample 29 (design runs,
+  schematic). The deck keeps 1 ns over the whole period.
+
+A windowed step in the offset deck moved 25 of its 30 samples beyond their allowance.
+  With steps of about 2 ns forced from 6 ns before each rising clock edge to 122 ns after
+  it and from 188 to 204 ns, and 10 ns elsewhere, the 30 tt samples took 848,401 iterations
+  against 903,351. Only five samples stayed within a tenth of themselves, and sample 3 read
+  -1.479 against -0.335 mV and sample 29 -0.640 against 0.598 mV. The deck's output steps
+  scatter from cycle to cycle by up to 0.8 mV at 2 ns, so single samples follow the placement
+  of the steps. A step limit of 1.99 ns in place of 2 ns alone moved sample 22 from 0.042 to
+  -0.122 mV, and 1 ns read 0.096 mV (design runs, schematic). The deck keeps 2 ns.
+
+The chopped offset deck's single samples do not hold at 0.5 ns.
+  At 0.5 ns in place of 1 ns the 30 tt samples moved by 5.2 uV rms and by up to 12.7 uV
+  (sample 16 read 18.3 against 5.6 uV, sample 1 -151.4 against -162.4 uV), and samples 3,
+  8, 12, 16 and 29 moved by more than a tenth of themselves or 1 uV. |mean| + 3 sigma read
+  0.3532 against 0.3578 mV, and the samples took 2,171,071 iterations against 1,928,915.
+  The nominal runs read 0.21, -0.03, 1.43 and 0.23 uV at tt, ss_hot, ss_cold and ff_cold,
+  and the drawn core -33.2, -43.1, -0.7 and -38.3 uV (design runs). The row figure is
+  therefore known to about 5 uV, and any reading of the chopped offset must rest on the
+  spread of the 30 samples rather than on one of them.
