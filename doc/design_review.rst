@@ -1143,7 +1143,7 @@ injection stretch (61, 70), the chop edge (62, 67), the chopped offset's third a
      - A 16 million ceiling closes only with every cut at its upper bound, and without the
        damped rule the cuts leave about 18.5 million.
      - A ceiling of 17.5 million with 16 the aim; the chopped density's new corners wait.
-     - CI's transient iterations: 20,361,301 in the clean-clone CI rehearsal of da557a4 and 19,528,018 in that of ee1b676, with the known-count counter inside the test-mode deck and the slope deck at 0.25 ns (README, Cost), over the ceiling, so ci_time stays open; the comparator, phases and chop settling decks at coarser steps did not hold (doc/failures.rst)
+     - CI's transient iterations: 20,361,301 in the clean-clone CI rehearsal of da557a4, 19,528,018 in that of ee1b676, with the known-count counter inside the test-mode deck and the slope deck at 0.25 ns, and 18,270,212 in that of c73fe5c, with windows of fine steps in the comparator and phases decks and the offset decks at ten and twelve cycles (README, Cost), over the ceiling, so ci_time stays open; coarser steps in the comparator, phases and chop settling decks and windowed steps in the offset and chop settling decks did not hold (doc/failures.rst)
    * - 74
      - medium
      - With the density deck inside the model bench, a failed or hung deck fails every row of

@@ -1498,3 +1498,28 @@ The chopped offset deck's single samples do not hold at 0.5 ns.
   and the drawn core -33.2, -43.1, -0.7 and -38.3 uV (design runs). The row figure is
   therefore known to about 5 uV, and any reading of the chopped offset must rest on the
   spread of the 30 samples rather than on one of them.
+
+CI's work is still 770,212 iterations over its budget after the windowed and shorter decks.
+  The clean-clone rehearsal of c73fe5c took 18,270,212 transient iterations against the
+  ceiling of 17.5 million, in 3,770 s on a machine whose trapezoidal density deck took
+  300.6 s alone. What is left is set by the switching events and the tolerances, not by
+  the step limits. In the density deck by Gear's rule at tt (499,972 iterations, 58,710
+  accepted and 15,668 rejected time points) the 5 ns limit binds only in the 10 ns stretches
+  that hold 22 % of the accepted points, and in the extracted injection deck at tt (461,855
+  iterations, 121,498 accepted and 31,185 rejected) the 0.25 ns limit binds in stretches
+  that hold 27 %. The start-up deck at tt took 64,973 accepted points over 56 cycles, about
+  six times what its 2 ns limit alone asks, and the sampling-instant deck spends 93 % of its
+  points inside its own window and at the edges. A window of fine steps would save few
+  iterations in any of them, since its bursts add points inside the windows too (design
+  runs). The budget stays open (signoff/pending, ci_time).
+
+The offset deck's cut moved the model's SNDR by up to 1 dB.
+  Cut from 14 to 10 cycles, the offset deck read ota1's offset at nominal devices with the
+  drawn ota1 as 22.3, 29.8, 15.7 and 14.1 uV at tt, ss_hot, ss_cold and ff_cold against
+  20.6, 24.3, 16.4 and 8.1 uV, both within the deck's own scatter, and the model's SNDR
+  went from 80.1, 80.0, 81.0 and 78.2 dB to 79.6, 80.0, 80.6 and 79.2 dB, its SFDR at bin 85
+  at ff_cold from 80.7 to 83.9 dB (clean-clone rehearsals of ee1b676 and c73fe5c, and the
+  characterisation's offset deck run again at 14 cycles from the later one's folders). No
+  other parameter moved but the chopped residual, by 0.2 uV at most. The 1-bit loop's
+  bitstream and noise record change with any parameter, so one model run gives the SNDR to
+  about a decibel, and the margin at ff_cold is read with that in mind.

@@ -182,7 +182,10 @@ gate-drain overlap of its stacked nfet couples that fall back into its input. Wi
 latch nodes driving the DAC directly, that input was the latch node itself, held up by one
 1 um pfet. The comparator bench (``benches/comparator.sp``) measures how far the latch
 nodes move between the strobe's fall and the next strobe, with the comparator, the clock
-generator and the DAC together, 0.1 ns steps and reltol 1e-4. Its input steps inside ph2
+generator and the DAC together, at reltol 1e-4 with steps of about 0.09 ns through the clock
+edges, the strobe's fall, ph2's rise and the input step and 1 ns between them. Its figure is
+known to about 0.3 % of vdd, because the latch node's swing is steep enough that its peak
+moves with the time grid (doc/failures.rst). Its input steps inside ph2
 through 2 kohm into 0.5 pF a side, over nine decisions from ±150 mV down to ±0.15 mV. It
 also sweeps one latch gate on its own for its trip point, the input at which its output
 equals it.

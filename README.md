@@ -84,8 +84,8 @@ integrator2_a2_typical), so it reruns one deck and not four.
 
 ### Regression (CI)
 
-The figures below come from `bash .ci/run` on a clean clone of ee1b676 beside ../shared on
-2026-12-25, with HOME empty, CI=true and 8 cores (its time and iterations are under Cost):
+The figures below come from `bash .ci/run` on a clean clone of c73fe5c beside ../shared on
+2026-12-26, with HOME empty, CI=true and 8 cores (its time and iterations are under Cost):
 exit 0, 463 tests passed, integrator1, loop and chop SIGNOFF PASS, modulator SIGNOFF
 OPEN on offset_chop alone, listed in signoff/pending, and all six planted faults caught.
 In signoff/modulator.toml ota1 is extracted in ota1_ac and in the model bench, which lists
@@ -113,12 +113,12 @@ only). chop_en is low in every row but the chop rows.
 | s1_fall_match on the drawn core | 0.78 % | 0.77 % | 0.82 % | 0.87 % | extracted |
 | S1 fall rate from 1.3 to 1.0 V (printed) | 37.1 V/us | 17.8 V/us | 58.8 V/us | 85.6 V/us | schematic |
 | S1 fall rate on the drawn core (printed) | 27.9 V/us | 13.7 V/us | 44.9 V/us | 62.9 V/us | extracted |
-| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low | -2.493072 mV |  |  |  | schematic |
-| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290 ns, 304 ns | 236 ns, 247 ns | 296 ns, 324 ns | 324 ns, 341 ns | schematic |
-| phase_gap (at least 2 ns, at 1.62 and 1.98 V) | 11.1 ns, 6.1 ns | 14.2 ns, 8.3 ns | 12.7 ns, 5.6 ns | 9.0 ns, 4.4 ns | schematic |
-| ph2_length on the drawn core | 259.9 ns, 280.3 ns | 192.9 ns, 207.3 ns | 266.9 ns, 306.2 ns | 302.2 ns, 325.8 ns | extracted |
-| phase_gap on the drawn core | 11.0 ns, 6.1 ns | 14.2 ns, 8.3 ns | 12.7 ns, 5.6 ns | 8.9 ns, 4.5 ns | extracted |
-| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd), at 1.62 and 1.98 V | 0, 2.86 %; 0, 2.97 % | 0, 3.21 %; 0, 3.45 % | 0, 3.35 %; 0, 3.66 % | 0, 2.28 %; 0, 2.35 % | schematic |
+| offset (at most 10 mV, abs(mean) + 3 sigma, 30 samples at tt), chop_en low, ten cycles (known to about 0.3 mV) | -2.455785 mV |  |  |  | schematic |
+| ph2_length (at least 150 ns, at 1.62 and 1.98 V) | 290 ns, 305 ns | 236 ns, 247 ns | 295 ns, 324 ns | 323 ns, 341 ns | schematic |
+| phase_gap (at least 2 ns, at 1.62 and 1.98 V), known to about 0.2 ns | 11.2 ns, 6.2 ns | 14.2 ns, 8.3 ns | 12.6 ns, 5.6 ns | 8.9 ns, 4.4 ns | schematic |
+| ph2_length on the drawn core | 259.8 ns, 280.3 ns | 192.6 ns, 207.1 ns | 266.9 ns, 305.9 ns | 302.2 ns, 325.8 ns | extracted |
+| phase_gap on the drawn core | 11.0 ns, 6.2 ns | 14.2 ns, 8.3 ns | 12.7 ns, 5.7 ns | 8.9 ns, 4.6 ns | extracted |
+| comparator_decisions (0), comparator_latch_hold (at most 10 % of vdd, known to about 0.3 %), at 1.62 and 1.98 V | 0, 2.82 %; 0, 3.02 % | 0, 3.11 %; 0, 3.44 % | 0, 3.36 %; 0, 3.64 % | 0, 2.31 %; 0, 2.38 % | schematic |
 | vocm_phase_margin (at least 45 deg) | 65.4 | 71.9 | 67.6 | 57.0 | schematic |
 | ota2_phase_margin, ota2_cm_phase_margin (at least 45 deg), on the bias block's current | 74.6, 87.3 | 75.7, 86.6 | 73.8, 90.9 | 72.9, 87.9 | schematic |
 | integrator1_a1, integrator1_b1 (0.245 to 0.255): first integrator's charge gains, signoff/loop.toml | 0.2477, 0.2500 | 0.2479, 0.2500 | 0.2482, 0.2500 | 0.2471, 0.2500 | schematic |
@@ -126,9 +126,9 @@ only). chop_en is low in every row but the chop rows.
 | startup (at most 20 us), at 2 ns, reltol 2e-4, chgtol 1e-16, no bypass | 7.42 us | 12.50 us | 12.11 us | 6.64 us | schematic |
 | sampled_charge_residual: rms residual of the sampled Cs1 voltage in the running loop (at most 50 uV), 20 cycles, signoff/loop.toml | 3.36 uV | 1.97 uV | 1.12 uV | 9.23 uV | schematic |
 | sign term of the previous DAC decision on Cs1 (printed) | 55.3 uV | 38.0 uV | 24.8 uV | 118.0 uV | schematic |
-| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 80.1 dB | 80.0 dB | 81.0 dB | 78.2 dB | model |
-| sfdr (stretch, at least 90 dB) | 85.7 dB | 87.4 dB | 87.6 dB | 80.7 dB | model |
-| SFDR at bins 25 / 51 / 85 (quantisation-only model 94.0 / 90.6 / 89.5 dB) | 91.8 / 90.5 / 85.7 | 92.7 / 90.6 / 87.4 | 89.4 / 92.3 / 87.6 | 88.2 / 87.0 / 80.7 | model |
+| sndr (at least 78 dB at -6 dBFS, worst of bins 25, 51, 85) | 79.6 dB | 80.0 dB | 80.6 dB | 79.2 dB | model |
+| sfdr (stretch, at least 90 dB) | 86.6 dB | 89.6 dB | 89.5 dB | 83.9 dB | model |
+| SFDR at bins 25 / 51 / 85 (quantisation-only model 94.0 / 90.6 / 89.5 dB) | 91.1 / 90.3 / 86.6 | 92.0 / 90.7 / 89.6 | 90.0 / 89.5 / 89.8 | 88.2 / 86.8 / 83.9 | model |
 | model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0078 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
 | agreement ones at -0.45 / +0.05 / +0.25 FS, transistors (model) | 72 / 134 / 159 (70 / 135 / 160) | 72 / 134 / 160 (70 / 134 / 160) | 71 / 134 / 161 (70 / 135 / 161) | 71 / 134 / 162 (70 / 135 / 161) |  |
 | agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
@@ -138,17 +138,17 @@ only). chop_en is low in every row but the chop rows.
 | decimator_route, decimator_setup_slack, decimator_hold_slack (0, at least 0 ns) | 0, 302.275 ns, 0.115 ns |  |  |  | OpenROAD |
 | decimated_density: last valid word at R = 64 in the density run (0.610 to 0.640) | 0.6220 | 0.6281 | 0.6236 | 0.6269 | schematic, RTL in Icarus |
 | decimator_agreement: words unlike the sinc3 convolution of the analog bits (0) | 0 | 0 | 0 | 0 | schematic, RTL in Icarus |
-| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 81.1 dB | 80.7 dB | 81.9 dB | 80.0 dB | model, RTL in Icarus |
-| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.82 dB | -0.68 dB | -0.67 dB | -0.98 dB | model, RTL in Icarus |
+| decimated_sndr: words at R = 64 (at least 78 dB, worst of the three bins) | 80.7 dB | 80.9 dB | 81.5 dB | 80.4 dB | model, RTL in Icarus |
+| decimation_loss: bitstream's SNDR minus the words' (at most 0.5 dB) | -0.76 dB | -0.93 dB | -0.62 dB | -0.96 dB | model, RTL in Icarus |
 | density_chop: ones density at +0.25 FS with chop_en high (0.610 to 0.640, tt and ss_cold) | 0.6250 |  | 0.6211 |  | schematic |
-| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), open | -0.357816 mV |  |  |  | schematic |
-| offset_chop at nominal devices (printed) | -0.4 uV | -0.2 uV | -0.3 uV | +0.6 uV | schematic |
+| offset_chop: residual with chop_en high (at most 0.2 mV, abs(mean) + 3 sigma, 30 samples at tt), open, twelve cycles | -0.357248 mV |  |  |  | schematic |
+| offset_chop at nominal devices (printed) | +0.3 uV | -0.1 uV | -0.4 uV | 0.0 uV | schematic |
 | chop_settle: bands regained after chop_en rises and falls (at most 20 us), 60 cycles | 0.05 us | 0.05 us | 0.05 us | 0.05 us | schematic |
-| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.6 dB | 80.2 dB | 81.0 dB | 79.8 dB | model |
-| SFDR with chop_en high (printed) | 89.2 dB | 87.6 dB | 86.0 dB | 85.0 dB | model |
+| sndr_chop: SNDR with chop_en high (at least 78 dB, worst of the three bins) | 80.2 dB | 80.3 dB | 81.4 dB | 79.5 dB | model |
+| SFDR with chop_en high (printed) | 86.5 dB | 88.6 dB | 87.4 dB | 83.9 dB | model |
 | chop_divider_toggles: chop toggles missing, extra or out of place, clock generator with its loads, at 1.62 and 1.98 V (0) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -45.0 uV | -33.4 uV | -17.5 uV | -31.0 uV | schematic, ota1 extracted |
-| offset_chop_drawn: the same on the drawn core (at most 50 uV), signoff/integrator1.toml | -29.6 uV | -40.8 uV | +1.0 uV | -35.7 uV | extracted |
+| chopped residual at nominal devices with the drawn ota1, model bench's characterisation (printed) | -44.9 uV | -33.4 uV | -17.5 uV | -31.2 uV | schematic, ota1 extracted |
+| offset_chop_drawn: the same on the drawn core (at most 50 uV), signoff/integrator1.toml | -28.8 uV | -39.4 uV | +0.8 uV | -36.6 uV | extracted |
 
 The latch holds that the whole-circuit decks disturb are printed and not judged in CI,
 because at the regression setting they count numerical flips: 0, 5, 0 and 16 of 256 in
@@ -161,11 +161,21 @@ each of the eight points that the sweep ran on this drawing.
 The SFDR stretch is read against the quantisation-only model at each bin, because the
 1-bit loop itself puts a third harmonic near -89 dBc at bin 85: that model gives 94.0, 90.6
 and 89.5 dB at bins 25, 51 and 85, so the target is 90 dB at bins 25 and 51 and 89.5 dB at
-bin 85. The model bench's SFDR at bins 25, 51 and 85 is 91.8, 90.5 and 85.7 dB at tt, 92.7,
-90.6 and 87.4 dB at ss_hot, 89.4, 92.3 and 87.6 dB at ss_cold and 88.2, 87.0 and 80.7 dB at
-ff_cold (clean-clone rehearsal of ee1b676). So the target is missed at bin 85 at tt,
-ss_hot and ss_cold, at bin 25 at ss_cold and at every bin at ff_cold. What sets the
-injection curve behind it is traced in doc/sheu_hu.rst (What moves the error).
+bin 85. The model bench's SFDR at bins 25, 51 and 85 is 91.1, 90.3 and 86.6 dB at tt, 92.0,
+90.7 and 89.6 dB at ss_hot, 90.0, 89.5 and 89.8 dB at ss_cold and 88.2, 86.8 and 83.9 dB at
+ff_cold (clean-clone rehearsal of c73fe5c). So the target is missed at bin 85 at tt, at bin
+51 at ss_cold and at every bin at ff_cold, and met at ss_hot. What sets the injection curve
+behind it is traced in doc/sheu_hu.rst (What moves the error).
+
+The model's SNDR and SFDR move with small changes of its parameters, because the bitstream
+and its noise record change with them. The offset deck's cut from 14 to 10 cycles moved
+the model's ota1 offset at nominal devices from 20.6, 24.3, 16.4 and 8.1 uV to 22.3, 29.8,
+15.7 and 14.1 uV at tt, ss_hot, ss_cold and ff_cold, both within the deck's own scatter,
+and with it the SNDR went from 80.1, 80.0, 81.0 and 78.2 dB (rehearsal of ee1b676) to 79.6,
+80.0, 80.6 and 79.2 dB, and the SFDR at bin 85 at ff_cold from 80.7 to 83.9 dB. No other
+parameter of the model moved between the two rehearsals but the chopped residual (by 0.2 uV
+at most). So a parameter change inside its deck's own scatter can move the SNDR by up to
+1 dB, and the 1.2 dB over the row at ff_cold is no firmer than that.
 
 ### Post-layout sweep
 
@@ -212,43 +222,49 @@ table gives.
 
 CI's budget is at most 17.5 million transient Newton iterations (16 the aim), and no
 bench's chain of simulations one after another over 1.4 million, because the iterations
-are exact across machines while the minutes are not. The work of ee1b676 took 19,528,018
-in its clean-clone CI rehearsal, against 20,361,301 for da557a4 and 25,495,543 in the CI
-run of 156b853, so the budget is not met (signoff/pending, ci_time). Since da557a4 the
-known-count counter runs inside the test-mode deck (counter_cosim is gone, 689,064 fewer)
-and the slope deck takes 0.25 ns steps (144,219 fewer). The table gives the transient
+are exact across machines while the minutes are not. The work of c73fe5c took 18,270,212
+in its clean-clone CI rehearsal, against 19,528,018 for ee1b676, 20,361,301 for da557a4 and
+25,495,543 in the CI run of 156b853, so the budget is still not met (signoff/pending,
+ci_time). Since ee1b676 the comparator deck takes 0.09 ns steps only in windows through
+its edges (372,754 fewer), the phases deck 0.25 ns steps only while ph2 is low and around
+the rising clock edge (215,322 fewer), the offset deck ten cycles (258,410 fewer) and the
+chopped offset deck twelve (307,430 fewer here, 37,159 on the drawn core, and 66,731 in the
+model bench's characterisation, which runs both decks). The table gives the transient
 iterations and ngspice's core-minutes by bench in that rehearsal (`python3
 scripts/bench_minutes.py build/signoff/modulator build/signoff/integrator1
 build/signoff/loop build/signoff/chop`), fault reruns folded into their bench.
 
-| Bench | 156b853 | da557a4 | ee1b676 | Core-minutes, ee1b676 |
-|---|---|---|---|---|
-| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 7,902,435 | 7,902,435 | 537.3 |
-| modulator_dc | 1,891,840 | | | now the model bench's deck at +0.25 |
-| integrator1 injection (extracted, four start cycles) | 2,091,324 | 1,835,425 | 1,835,425 | 153.0 |
-| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | 2,174,376 | 92.8 |
-| startup (56 cycles) | 1,385,380 | 1,247,554 | 1,247,554 | 94.9 |
-| modulator_chop (chop) | 971,664 | 971,664 | 971,664 | 52.3 |
-| offset | 903,351 | 903,351 | 903,351 | 44.6 |
-| test_count, with the known-count counter from ee1b676 | 866,468 | 866,468 | 871,085 | 59.9 |
-| comparator (ten cycles, loop) | 1,033,685 | 863,201 | 863,201 | 14.9 |
-| sampling_instant (loop) | 745,593 | 745,593 | 745,593 | 53.7 |
-| counter_cosim | | 693,681 | | now inside test_count |
-| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | 452,226 | 44.3 |
-| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | 385,328 | 27.0 |
-| slope, both configurations, with the slope-driver fault's one rerun (0.25 ns from ee1b676) | 386,299 | 290,979 | 146,760 | 9.8 |
-| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | 277,685 | 3.2 |
-| offset_chop on the drawn core | 262,693 | 262,693 | 262,693 | 19.2 |
-| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 259,999 | 259,999 | 15.3 |
-| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | 228,643 | 12.4 |
-| AC decks, flows and Icarus benches | | 0 | 0 | 32.6 |
-| total | 25,495,543 | 20,361,301 | 19,528,018 | 1,267.4 |
+| Bench | 156b853 | da557a4 | ee1b676 | c73fe5c | Core-minutes, c73fe5c |
+|---|---|---|---|---|---|
+| model (characterisation, model runs, three agreement decks a corner, the deck at +0.25 being the density deck) | 9,032,244 | 7,902,435 | 7,902,435 | 7,835,704 | 185.1 |
+| modulator_dc | 1,891,840 | | | | now the model bench's deck at +0.25 |
+| integrator1 injection (extracted, four start cycles) | 2,091,324 | 1,835,425 | 1,835,425 | 1,835,425 | 53.5 |
+| offset_chop (30 samples and four corners) | 2,174,376 | 2,174,376 | 2,174,376 | 1,866,946 | 37.5 |
+| startup (56 cycles) | 1,385,380 | 1,247,554 | 1,247,554 | 1,247,554 | 39.2 |
+| modulator_chop (chop) | 971,664 | 971,664 | 971,664 | 971,664 | 22.1 |
+| offset | 903,351 | 903,351 | 903,351 | 644,941 | 11.0 |
+| test_count, with the known-count counter from ee1b676 | 866,468 | 866,468 | 871,085 | 871,085 | 19.6 |
+| comparator (ten cycles, loop) | 1,033,685 | 863,201 | 863,201 | 490,447 | 4.9 |
+| sampling_instant (loop) | 745,593 | 745,593 | 745,593 | 745,593 | 18.2 |
+| counter_cosim | | 693,681 | | | now inside test_count |
+| phases, both configurations (cycles 3 to 5) | 594,716 | 452,226 | 452,226 | 236,904 | 14.7 |
+| chop_settle (chop, 60 cycles) | 534,596 | 385,328 | 385,328 | 385,328 | 11.7 |
+| slope, both configurations, with the slope-driver fault's one rerun (0.25 ns from ee1b676) | 386,299 | 290,979 | 146,760 | 146,760 | 3.7 |
+| chop_divider (chop, 62 cycles) | 407,768 | 277,685 | 277,685 | 277,685 | 1.8 |
+| offset_chop on the drawn core | 262,693 | 262,693 | 262,693 | 225,534 | 7.9 |
+| integrator1_gain (loop, 12 cycles), with the chop fault's one rerun | 812,152 | 259,999 | 259,999 | 259,999 | 4.7 |
+| integrator2_gain (loop, 12 cycles), with the Cs2 fault's one rerun | 707,713 | 228,643 | 228,643 | 228,643 | 3.4 |
+| AC decks, flows and Icarus benches | | 0 | 0 | 0 | 13.8 |
+| total | 25,495,543 | 20,361,301 | 19,528,018 | 18,270,212 | 453.0 |
 
 In the CI run of 156b853 counter_cosim is inside "the rest" (693,681 with the AC decks).
 
 The model bench's lanes took the same iterations in the rehearsals of da557a4 and
 ee1b676 (transient iterations, and ngspice's seconds with eight simulations on the machine
-in the rehearsal of da557a4):
+in the rehearsal of da557a4). In the rehearsal of c73fe5c the second lanes took the same
+and the first lanes 1,119,792, 920,991, 1,021,346 and 1,148,954 at tt, ss_hot, ss_cold and
+ff_cold (characterisation 609,102, 600,777, 597,854 and 618,121), the offset decks being
+shorter:
 
 | Corner | First lane: characterisation, model, +0.05 | Second lane: +0.25, -0.45 |
 |---|---|---|
@@ -259,6 +275,20 @@ in the rehearsal of da557a4):
 
 Every lane is under the 1.4 million cap. The characterisation takes 614,173 to 635,845
 iterations a corner, of it the injection deck with four start cycles 414,460 to 435,800.
+
+The rehearsal of c73fe5c was `bash .ci/run` on a clean clone beside ../shared on
+2026-12-26 from 00:54 to 01:57 UTC, with HOME empty, CI=true and nothing else running on 8
+cores (8 x AMD EPYC). The trapezoidal density deck alone at tt took 300.6 s of ngspice time
+(237,376 iterations, 160 ones) just before it, and 246.2 s two hours earlier. It ended with
+exit 0 after 3,770 s: 463 tests passed, integrator1, loop and chop SIGNOFF PASS, modulator
+SIGNOFF OPEN on offset_chop alone, every planted fault caught, 453.0 core-minutes of
+ngspice, at most 8 ngspice processes at once (8 in 162 of 251 samples taken every 15 s).
+The modulator's spec checks took 3,543 s on four slots and its faults 30 s, the drawn core's
+2,380 s, the loop's 909 s (faults 62 s) and the chop configuration's 1,085 s, the last two
+one after the other in the second side lane, which ended last with two simulations on the
+machine for its last six minutes. On this machine the run is well inside CI's two hours.
+Scaled by the density deck alone to the slowest machine seen (780.9 s there) it would take
+about 9,800 s, past them, though the deck alone has been a rough guide to a loaded machine.
 
 The rehearsal of ee1b676 was `bash .ci/run` on a clean clone beside ../shared on
 2026-12-25 from 19:13 to 22:06 UTC, with HOME empty, CI=true and nothing else running on 8
