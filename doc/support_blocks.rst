@@ -185,7 +185,7 @@ nodes move between the strobe's fall and the next strobe, with the comparator, t
 generator and the DAC together, at reltol 1e-4 with steps of about 0.09 ns through the clock
 edges, the strobe's fall, ph2's rise and the input step and 1 ns between them. Its figure is
 known to about 0.3 % of vdd, because the latch node's swing is steep enough that its peak
-moves with the time grid (doc/failures.rst). Its input steps inside ph2
+moves with the time grid (Design failures). Its input steps inside ph2
 through 2 kohm into 0.5 pF a side, over nine decisions from ±150 mV down to ±0.15 mV. It
 also sweeps one latch gate on its own for its trip point, the input at which its output
 equals it.

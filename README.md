@@ -130,7 +130,7 @@ only). chop_en is low in every row but the chop rows.
 | sfdr (stretch, at least 90 dB) | 86.6 dB | 89.6 dB | 89.5 dB | 83.9 dB | model |
 | SFDR at bins 25 / 51 / 85 (quantisation-only model 94.0 / 90.6 / 89.5 dB) | 91.1 / 90.3 / 86.6 | 92.0 / 90.7 / 89.6 | 90.0 / 89.5 / 89.8 | 88.2 / 86.8 / 83.9 | model |
 | model_agreement: largest abs(model - transistors) density (at most 0.012) | 0.0078 | 0.0078 | 0.0039 | 0.0039 | schematic with ota1 extracted, and model |
-| agreement ones at -0.45 / +0.05 / +0.25 FS, transistors (model) | 72 / 134 / 159 (70 / 135 / 160) | 72 / 134 / 160 (70 / 134 / 160) | 71 / 134 / 161 (70 / 135 / 161) | 71 / 134 / 162 (70 / 135 / 161) |  |
+| agreement ones at -0.45 / +0.05 / +0.25 FS, transistors (model) | 72 / 134 / 159 (70 / 135 / 160) | 72 / 134 / 160 (70 / 135 / 159) | 71 / 134 / 161 (70 / 135 / 161) | 71 / 134 / 162 (70 / 135 / 161) |  |
 | agreement_unclear_bits: counted agreement bits within 10 % of vdd of the threshold (0) | 0 | 0 | 0 | 0 | schematic with ota1 extracted |
 | counter_bench, counter_reset: failures and unknown outputs (0) | 0, 0 |  |  |  | Icarus |
 | counter_route, counter_setup_slack, counter_hold_slack (0, at least 0 ns) | 0, 309.065 ns, 0.165 ns |  |  |  | OpenROAD |
