@@ -1516,10 +1516,12 @@ CI's work is still 770,212 iterations over its budget after the windowed and sho
 The offset deck's cut moved the model's SNDR by up to 1 dB.
   Cut from 14 to 10 cycles, the offset deck read ota1's offset at nominal devices with the
   drawn ota1 as 22.3, 29.8, 15.7 and 14.1 uV at tt, ss_hot, ss_cold and ff_cold against
-  20.6, 24.3, 16.4 and 8.1 uV, both within the deck's own scatter, and the model's SNDR
+  20.6, 24.3, 16.4 and 8.1 uV. At 1 ns the 14-cycle deck read 16.5, 20.9, 14.3 and
+  16.7 uV, so the cut moved the figure by about as much as the step does, and by more at
+  ss_hot (5.5 against 3.4 uV). The model's SNDR
   went from 80.1, 80.0, 81.0 and 78.2 dB to 79.6, 80.0, 80.6 and 79.2 dB, its SFDR at bin 85
   at ff_cold from 80.7 to 83.9 dB (clean-clone rehearsals of ee1b676 and c73fe5c, and the
-  characterisation's offset deck run again at 14 cycles from the later one's folders). No
+  characterisation's offset deck run again at 14 cycles and at 1 ns from the later one's folders). No
   other parameter moved but the chopped residual, by 0.2 uV at most. The 1-bit loop's
   bitstream and noise record change with any parameter, so one model run gives the SNDR to
   about a decibel, and the margin at ff_cold is read with that in mind.

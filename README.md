@@ -170,20 +170,26 @@ behind it is traced in doc/sheu_hu.rst (What moves the error).
 The model's SNDR and SFDR move with small changes of its parameters, because the bitstream
 and its noise record change with them. The offset deck's cut from 14 to 10 cycles moved
 the model's ota1 offset at nominal devices from 20.6, 24.3, 16.4 and 8.1 uV to 22.3, 29.8,
-15.7 and 14.1 uV at tt, ss_hot, ss_cold and ff_cold, both within the deck's own scatter,
-and with it the SNDR went from 80.1, 80.0, 81.0 and 78.2 dB (rehearsal of ee1b676) to 79.6,
+15.7 and 14.1 uV at tt, ss_hot, ss_cold and ff_cold. The 14-cycle deck itself read 16.5,
+20.9, 14.3 and 16.7 uV at 1 ns, 4.1, 3.4, 2.1 and 8.6 uV from its 2 ns figures, so the
+cut's moves (1.7, 5.5, 0.7 and 6.0 uV) are of the deck's own size, though larger than its
+step's at ss_hot (design runs on the rehearsal's netlists). With the cut the SNDR went from 80.1, 80.0, 81.0 and 78.2 dB (rehearsal of ee1b676) to 79.6,
 80.0, 80.6 and 79.2 dB, and the SFDR at bin 85 at ff_cold from 80.7 to 83.9 dB. No other
 parameter of the model moved between the two rehearsals but the chopped residual (by 0.2 uV
-at most). So a parameter change inside its deck's own scatter can move the SNDR by up to
-1 dB, and the 1.2 dB over the row at ff_cold is no firmer than that.
+at most). So a parameter change of a few uV, about the size of its deck's own scatter, can move the
+SNDR by up to 1 dB, and the 1.2 dB over the row at ff_cold is no firmer than that.
 
 ### Post-layout sweep
 
 The sweep was not run again after the decks were fitted: `make decks` now writes its
 start-up deck with 56 cycles, its chop-settling deck with 60 and its phases deck over cycles
-3 to 5, its characterisation's injection deck now takes four start cycles, and no circuit
-or drawing changed, so the figures below are those of the earlier, longer decks on the
-same drawing, the injection, sndr and sfdr rows included (eight start cycles).
+3 to 5 with 0.25 ns steps only while ph2 is low and around the rising clock edge, its
+characterisation's injection deck now takes four start cycles and its offset decks ten and
+twelve cycles, and no circuit or drawing changed, so the figures below are those of the
+earlier, longer decks on the same drawing, the injection, phase, sndr and sfdr rows
+included (eight start cycles, 0.25 ns steps throughout in the phases deck). The
+regression's phases deck on the drawn core (signoff/integrator1.toml, rehearsal of
+c73fe5c) gives the windowed deck's figures there.
 
 The drawn core's whole-circuit figures come from `make postlayout` on a clean clone of
 156b853 (8 cores, doc/postlayout.rst), the drawing with ota1's choppers, the static divider,
