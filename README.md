@@ -296,6 +296,10 @@ machine for its last six minutes. On this machine the run is well inside CI's tw
 Scaled by the density deck alone to the slowest machine seen (780.9 s there) it would take
 about 9,800 s, past them, though the deck alone has been a rough guide to a loaded machine.
 
+A second clean-clone run, of 53e2f87 (documents and signoff/pending changed since c73fe5c),
+from 02:13 to 03:13 UTC the same night, ended with exit 0 after 3,597 s with every figure and
+all 18,270,212 iterations the same, 435.2 core-minutes and at most 8 ngspice processes at once.
+
 The rehearsal of ee1b676 was `bash .ci/run` on a clean clone beside ../shared on
 2026-12-25 from 19:13 to 22:06 UTC, with HOME empty, CI=true and nothing else running on 8
 cores. The trapezoidal density deck alone at tt took 780.9 s of ngspice time (237,376
